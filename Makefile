@@ -1,0 +1,29 @@
+# sst_tx build and verification
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all venv netlists test lane clean
+
+all: netlists
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlists: venv $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch | venv
+	$(PY) -m sst_tx.netlist $<
+
+test: netlists
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+"""ngspice runs on the IHP SG13G2 kit at the project's corners."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+NETLIST_DIR = BUILD / "netlist"
+LIMITS = ROOT / "signoff" / "sst_tx.limits.toml"
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The locked corners, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name):
+    """Model and corner lines for one corner, as a deck header."""
+    corner = corners()[corner_name]
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    lines = [
+        f"* corner {corner_name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_dir():
+    """A folder holding a .spiceinit that loads the kit's compiled models.
+
+    signoff hands its own folder to ngspice through SPICE_USERINIT_DIR; outside
+    signoff we write an equal one under build/.
+    """
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return Path(os.environ["SPICE_USERINIT_DIR"])
+    folder = BUILD / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        lines.append(f"osdi {OSDI}/{name}.osdi")
+    text = "\n".join(lines) + "\n"
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != text:
+        init.write_text(text)
+    return folder
+
+
+def header_file(corner_name, folder):
+    """The header to include: signoff's own under signoff, else ours."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    path = Path(folder) / "header.spice"
+    path.write_text(header(corner_name))
+    return path
+
+
+def netlist_file(cells, folder):
+    """The leaf cells' netlists: signoff's own under signoff, else build/netlist."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    parts = []
+    for cell in cells:
+        path = NETLIST_DIR / f"{cell}.spice"
+        if not path.exists():
+            raise SimulationError(f"no netlist for {cell}: run make netlists")
+        parts.append(path.read_text())
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def run(deck_text, folder, name="deck", timeout=3600):
+    """Run one deck in batch mode in its own folder and return its printed figures.
+
+    Any ngspice error, a missing or failed measure, or a non-zero exit raises
+    SimulationError, so a run that did not finish is never read as a result.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ)
+    env["SPICE_USERINIT_DIR"] = str(spiceinit_dir())
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"\berror\b|failed|not found|singular|timestep too small|aborted",
+                             line, re.IGNORECASE)
+                and "warning" not in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
