@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test lane clean
+.PHONY: all venv netlists test lane deemph-sweep clean
 
 all: netlists
 
@@ -24,6 +24,12 @@ build/netlist/%.spice: cells/%.sch | venv
 
 test: netlists
 	$(PY) -m pytest -q tests
+
+lane: netlists
+	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png
+
+deemph-sweep: netlists
+	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,221 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sst_tx import prbs, wave
+from tests.cases.signals import nrz
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "build" / "tests" / "lane"
+UI = lane.UI
+VDD = 1.2
+
+# tx_top stand-in: 1.0 Vppd open circuit behind 50 ohm a side, 100 ps linear edges, and
+# the first bit of a word two clk_ser edges after the register launched it. The RC
+# channel stand-in has 30 ohm a line, so the pads settle at 1.0 * 80 / 130 and the far
+# end at 1.0 * 50 / 130 of the open-circuit swing.
+PAD_SWING = 80 / 130
+FAR_SWING = 50 / 130
+STANDIN_LATENCY = 16
+DRIVE = lane.Drive(0, {segment: 1 for segment in lane.SEGMENTS}, 32, 32)
+
+
+def standin(top="standin_top.spice"):
+    files = [CASES / "standin_core.spice", CASES / top]
+    return lane.Design(files, CASES / "standin_channel.spice", None, "behavioural stand-ins")
+
+
+def folder_of(path):
+    return Path(path).parent
+
+
+def folder(name):
+    path = RUNS / name
+    shutil.rmtree(path, ignore_errors=True)
+    return path
+
+
+# measurement on synthetic waveforms
+
+def resampled(grid, pair):
+    return np.interp(grid, *pair)
+
+
+def timing_waves(period=lane.WORD, pattern=(1, 1, 1, 1, 0, 0, 0, 0)):
+    # stale bits from reset, the zero word, then the pattern from 18.3 UI after the clock edge
+    grid = np.arange(0, 25e-9, 2e-12)
+    clock = nrz([0] + [1, 0] * 8, ui=period / 2, amplitude=VDD / 2, transition=50e-12,
+                offset=2.6e-9 - period / 2)
+    stale = [0, 0, 1, 0, 1, 1, 0, 0, 0, 0]
+    pad = nrz(stale + [0] * 8 + list(pattern) * 6, ui=UI, amplitude=0.25, transition=100e-12,
+              offset=2.6e-9 + 0.3 * UI)
+    pad = resampled(grid, pad)
+    return {"time": grid, "v(ck_reg_a)": VDD / 2 + resampled(grid, clock),
+            "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2}
+
+
+def test_timing_analysis_known_answer():
+    timing = lane.analyse_timing(timing_waves(), VDD)
+    assert timing.word_edge == pytest.approx(2.6e-9, abs=1e-12)
+    assert timing.latency == 18
+    assert timing.swing == pytest.approx(0.5, abs=1e-6)
+    assert timing.edge == pytest.approx(60e-12, abs=0.5e-12)
+    assert timing.common == pytest.approx(0.6, abs=1e-6)
+    assert timing.pad_phase == pytest.approx(0.8, abs=2e-3)
+
+
+def test_timing_analysis_refuses_wrong_clock_or_pattern():
+    with pytest.raises(lane.LaneError, match="period"):
+        lane.analyse_timing(timing_waves(period=3.0e-9), VDD)
+    with pytest.raises(lane.LaneError, match="runs"):
+        lane.analyse_timing(timing_waves(pattern=(1, 1, 1, 0, 0, 0, 0, 0)), VDD)
+    flat = timing_waves()
+    flat["v(txp)"] = np.full_like(flat["time"], 0.4)
+    with pytest.raises(lane.LaneError, match="no data"):
+        lane.analyse_timing(flat, VDD)
+
+
+def far_end(sent, latency, fraction, origin, sign=1):
+    time, value = nrz(sent, ui=UI, amplitude=0.15, transition=120e-12,
+                      offset=origin + (latency + fraction) * UI)
+    return {"time": time, "v(far_p)": 0.6 + sign * value / 2, "v(far_n)": 0.6 - sign * value / 2}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lane_analysis_known_answer(sign):
+    sent = prbs.prbs(7, 400)
+    origin = 2.6e-9
+    timing = lane.Timing(origin, 16, 0.3, 0.5, 60e-12, 0.6, 0.0)
+    waves = far_end(sent, 16, 0.3, origin, sign)
+    figures = lane.analyse_lane(waves, sent, range(10, 23), 22, 22 + 127, origin, timing, DRIVE, 0.0)
+    assert figures["bits"] == 127
+    assert figures["latency_ui"] == 16
+    assert figures["sample_phase_ui"] % 1 == pytest.approx(0.8, abs=0.1)
+    if sign > 0:
+        assert figures["errors"] == 0 and not figures["inverted"]
+        assert figures["eye_height_mv"] == pytest.approx(300, abs=0.5)
+        assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    else:
+        assert figures["errors"] == 127 and figures["inverted"]
+        assert figures["eye_height_mv"] == pytest.approx(-300, abs=0.5)
+
+
+def test_drive_pins():
+    modes = {"s15": 1, "s8": 2, "s4": 3, "s2a": 4, "s2b": 0, "s1": 1}
+    pins = lane.Drive(16, modes, 0b101101, 0b000011).pins()
+    assert [pins[f"m8_{i}"] for i in range(3)] == [0, 1, 0]
+    assert [pins[f"m4_{i}"] for i in range(3)] == [1, 1, 0]
+    assert [pins[f"m2a_{i}"] for i in range(3)] == [0, 0, 1]
+    assert [pins[f"m2b_{i}"] for i in range(3)] == [0, 0, 0]
+    assert [pins[f"pu{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]
+    assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
+    assert pins["drv_en"] == 1
+    assert set(pins) | {"ckin_p"} <= set(lane.TOP_PORTS)
+    with pytest.raises(lane.LaneError):
+        lane.Drive(0, dict(modes, s8=5), 0, 0).pins()
+    with pytest.raises(lane.LaneError):
+        lane.Drive(0, modes, 64, 0).pins()
+
+
+def test_nrz_points():
+    points = lane.nrz([0, 1, 1, 0], [0, 1e-9, 2e-9, 3e-9], 100e-12)
+    assert points == [(0.0, 0), (0.95e-9, 0), (1.05e-9, 1), (2.95e-9, 1), (3.05e-9, 0)]
+
+
+def test_failed_simulation_prints_no_figure(monkeypatch, capsys):
+    broken = lane.Design([], CASES / "standin_channel.spice", None, "behavioural stand-ins")
+    monkeypatch.setattr(lane, "design", lambda run_folder: broken)
+    monkeypatch.setattr(lane, "drive", lambda setting: DRIVE)
+    status = lane.main(["--folder", str(folder("broken"))])
+    out = capsys.readouterr().out
+    assert status != 0
+    assert "=" not in out
+
+
+def test_missing_blocks_fail(monkeypatch, capsys):
+    monkeypatch.setattr(lane, "BLOCKS", [ROOT / "spice" / "absent_block.spice"])
+    status = lane.main(["--folder", str(folder("missing"))])
+    assert status != 0
+    assert "=" not in capsys.readouterr().out
+
+
+# the lane deck in ngspice with the stand-ins
+
+@pytest.fixture(scope="module")
+def timing():
+    return lane.timing_run("tt", folder("timing"), standin(), VDD, DRIVE)
+
+
+def test_timing_run_of_standin(timing):
+    # first ck4 edge of the stand-in at 2.527 ns, then its clk_ser resistor and two kit buffers
+    assert 2.53e-9 < timing.word_edge < 2.8e-9
+    assert timing.latency == STANDIN_LATENCY
+    assert timing.swing == pytest.approx(PAD_SWING, rel=0.01)
+    assert 60e-12 <= timing.edge < 75e-12
+    assert timing.common == pytest.approx(0.6, abs=1e-3)
+    # the calibrated aggressor source is the stand-in's own: 1.0 Vppd and 100 ps edges
+    assert timing.source_swing == pytest.approx(1.0, rel=0.02)
+    assert timing.source_ramp == pytest.approx(100e-12, rel=0.1)
+
+
+def test_standin_lane_is_error_free(timing):
+    plot = folder("good") / "eye.png"
+    figures = lane.lane_run("tt", folder("good"), standin(), DRIVE, timing, VDD,
+                            compare=127, plot=plot)
+    assert figures["bits"] == 127
+    assert figures["errors"] == 0
+    assert figures["latency_ui"] == STANDIN_LATENCY
+    assert not figures["inverted"]
+    assert 0.95 * FAR_SWING * 1e3 < figures["eye_height_mv"] < FAR_SWING * 1e3 + 1
+    assert 0.9 < figures["eye_width_ui"] <= 1.0
+    assert plot.stat().st_size < 100_000
+
+    # aggressor 1 settles at the victim's pad swing
+    waves = wave.load(folder_of(plot) / "lane.txt")
+    late = waves["time"] > 10e-9
+    aggressor = (waves["v(agg1_p)"] - waves["v(agg1_n)"])[late]
+    swing = np.percentile(aggressor, 95) - np.percentile(aggressor, 5)
+    assert swing == pytest.approx(timing.swing, rel=0.03)
+
+
+# The fault cases compare 32 bits only, to keep the test short; they prove that the
+# bench sees the fault, not any error rate.
+
+def test_inverted_standin_is_caught(timing):
+    figures = lane.lane_run("tt", folder("inverted"), standin("standin_top_inverted.spice"),
+                            DRIVE, timing, VDD, compare=32)
+    assert figures["inverted"]
+    assert figures["errors"] == figures["bits"] == 32
+
+
+def test_dropped_bit_is_caught(timing):
+    figures = lane.lane_run("tt", folder("dropped"), standin("standin_top_dropped.spice"),
+                            DRIVE, timing, VDD, compare=32)
+    sent = prbs.prbs(lane.VICTIM[0], 400, lane.VICTIM[1])
+    first = STANDIN_LATENCY + lane.LATENCY_WINDOW
+    index = np.arange(first, first + 32) - STANDIN_LATENCY
+    expected = int(np.count_nonzero((index % 8 == 5) & (sent[index] != sent[index - 1])))
+    assert expected > 0
+    assert figures["latency_ui"] == STANDIN_LATENCY
+    assert figures["errors"] == expected
+
+
+def test_sweep_table_records_failures():
+    import deemph_sweep
+    good = {"bits": 140, "errors": 0, "eye_height_mv": 312.4, "eye_width_ui": 0.714,
+            "latency_ui": 21, "cpu_s": 190.0}
+    worse = dict(good, eye_height_mv=280.0)
+    text = deemph_sweep.table("tt", "schematic", 140, [
+        (8, good, None, 1.0), (4, None, "SimulationError: timestep | too small", 1.0), (0, worse, None, 1.0)])
+    rows = [line for line in text.splitlines() if line.startswith("| ") and "setting" not in line]
+    assert [row.split("|")[1].strip() for row in rows] == ["0", "4", "8"]
+    assert all(row.count("|") == 9 for row in rows)
+    assert "failed: SimulationError: timestep / too small" in rows[1]
+    assert "312 mVppd at setting 8" in text
