@@ -1,0 +1,470 @@
+"""Transistor-level checks of tx_driver and the measurements they use."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sst_tx import deemph, spice, wave
+
+ROOT = spice.ROOT
+RUNS = spice.BUILD / "driver"
+RESULTS = RUNS / "results.txt"
+CELLS = ["tx_segctl", "tx_predrv_trim", "tx_predrv_fixed", "tx_outstage"]
+SEGMENTS = ("15", "8", "4", "2a", "2b", "1")
+PU_CODE = deemph.PU_CODE
+PD_CODE = deemph.PD_CODE
+UI = 400e-12
+DATA_EDGE = 40e-12
+LEG_OHMS = {"15": 1600 / 15, "8": 200.0, "4": 400.0}
+OVERLAP_FRACTION = 0.1
+
+
+# measurements
+
+class MeasureError(ValueError):
+    pass
+
+
+def _windows(time, mask):
+    edges = np.diff(mask.astype(int))
+    starts = list(time[1:][edges == 1])
+    ends = list(time[1:][edges == -1])
+    if mask[0]:
+        starts.insert(0, time[0])
+    if mask[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def conduction_overlaps(time, paths, threshold, step=0.1e-12):
+    """Windows in which two of a segment's paths conduct at once.
+
+    paths maps a path name (pull-up, pull-down, shunt) to its current. A path
+    conducts while its current exceeds threshold. Returns (first, second,
+    start, width) for every window, on a uniform grid of step.
+    """
+    time = np.asarray(time, dtype=float)
+    if threshold <= 0:
+        raise MeasureError("threshold must be positive")
+    if len(paths) < 2:
+        raise MeasureError("need two or more paths")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise monotonically")
+    grid = np.arange(time[0], time[-1], step)
+    on = {}
+    for name, current in paths.items():
+        current = np.asarray(current, dtype=float)
+        if current.shape != time.shape or not np.all(np.isfinite(current)):
+            raise MeasureError(f"path {name}: bad current record")
+        on[name] = np.interp(grid, time, np.abs(current)) > threshold
+    names = list(paths)
+    found = []
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            for start, end in _windows(grid, on[first] & on[second]):
+                found.append((first, second, start, end - start))
+    return sorted(found, key=lambda item: item[2])
+
+
+def bit_levels(time, value, bits, first_edge, where=0.7):
+    """Value sampled a fraction where of a UI into every bit from the first change.
+
+    first_edge is the pad's crossing at the pattern's first change, taken as
+    the start of that bit. Returns (index, transition, level) for every bit
+    inside the record.
+    """
+    bits = list(bits)
+    change = next((i for i in range(1, len(bits)) if bits[i] != bits[i - 1]), None)
+    if change is None:
+        raise MeasureError("pattern has no edge")
+    out = []
+    for index in range(change, len(bits)):
+        at = first_edge + (index - change + where) * UI
+        if at > time[-1]:
+            break
+        level = float(wave.sample(time, value, [at])[0])
+        out.append((index, bits[index] != bits[index - 1], level))
+    if not out:
+        raise MeasureError("no bit inside the record")
+    return out
+
+
+def deemphasis_db(levels):
+    """Non-transition against transition eye amplitude, in dB.
+
+    levels as returned by bit_levels, from a differential waveform. Transition
+    bits that follow a non-transition bit are used, so both kinds of bit start
+    from settled levels.
+    """
+    trans = [lv for i, (index, t, lv) in enumerate(levels) if t and i and not levels[i - 1][1]]
+    steady = [lv for index, t, lv in levels if not t]
+    t_high = [lv for lv in trans if lv > 0]
+    t_low = [lv for lv in trans if lv < 0]
+    n_high = [lv for lv in steady if lv > 0]
+    n_low = [lv for lv in steady if lv < 0]
+    if not (t_high and t_low and n_high and n_low):
+        raise MeasureError("need transition and non-transition bits of both signs")
+    swing_t = np.mean(t_high) - np.mean(t_low)
+    swing_n = np.mean(n_high) - np.mean(n_low)
+    if swing_t <= 0 or swing_n <= 0:
+        raise MeasureError("levels have the wrong sign")
+    return 20 * math.log10(swing_n / swing_t)
+
+
+def record(line):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    with open(RESULTS, "a") as handle:
+        handle.write(line + "\n")
+    print(line)
+
+
+# measurement tests
+
+def ramp(time, start, width, rising):
+    x = np.clip((time - start) / width, 0, 1)
+    return x if rising else 1 - x
+
+
+def test_overlap_of_known_ramps():
+    time = np.linspace(0, 1e-9, 2001)
+    # pull-down falls 400 to 440 ps, pull-up rises 430 to 470 ps, 1 mA each
+    pd = 1e-3 * ramp(time, 400e-12, 40e-12, False)
+    pu = 1e-3 * ramp(time, 430e-12, 40e-12, True)
+    found = conduction_overlaps(time, {"pu": pu, "pd": pd}, 0.1e-3)
+    # pd above 0.1 mA until 436 ps, pu above from 434 ps
+    assert len(found) == 1
+    first, second, start, width = found[0]
+    assert start == pytest.approx(434e-12, abs=0.2e-12)
+    assert width == pytest.approx(2e-12, abs=0.2e-12)
+
+
+def test_overlap_is_the_same_in_both_orders():
+    time = np.linspace(0, 1e-9, 2001)
+    a = 1e-3 * ramp(time, 400e-12, 40e-12, False)
+    b = 1e-3 * ramp(time, 420e-12, 40e-12, True)
+    one = conduction_overlaps(time, {"a": a, "b": b}, 0.1e-3)
+    two = conduction_overlaps(time, {"b": b, "a": a}, 0.1e-3)
+    assert one[0][3] == pytest.approx(two[0][3])
+    assert one[0][3] == pytest.approx(12e-12, abs=0.3e-12)
+
+
+def test_gap_gives_no_overlap_and_sign_is_ignored():
+    time = np.linspace(0, 1e-9, 2001)
+    pd = -1e-3 * ramp(time, 400e-12, 40e-12, False)
+    pu = 1e-3 * ramp(time, 460e-12, 40e-12, True)
+    sh = np.zeros_like(time)
+    assert conduction_overlaps(time, {"pu": pu, "pd": pd, "sh": sh}, 0.1e-3) == []
+    pu_early = 1e-3 * ramp(time, 380e-12, 40e-12, True)
+    assert conduction_overlaps(time, {"pu": pu_early, "pd": pd}, 0.1e-3)
+
+
+def synthetic_segment(time, overlaps):
+    """Finger currents of s8 on both pads, with a pull-down to pull-up overlap per pad."""
+    data = {"time": time}
+    for pad, overlap in overlaps.items():
+        groups = finger_currents(pad, "8")
+        for vectors in groups.values():
+            for v in vectors:
+                data[v] = np.zeros_like(time)
+        # 2 mA ramps of 20 ps against the 0.15 mA threshold at tt: the pull-down
+        # conducts until 418.5 ps, the pull-up from 1.5 ps after its start
+        data[groups["pull-down"][0]] = 2e-3 * ramp(time, 400e-12, 20e-12, False)
+        data[groups["pull-up"][0]] = 2e-3 * ramp(time, 417e-12 - overlap, 20e-12, True)
+    return data
+
+
+def test_worst_segment_overlap_in_both_orders():
+    time = np.linspace(0, 1e-9, 4001)
+    one = segment_overlaps(synthetic_segment(time, {"p": 3e-12, "n": 7e-12}), "tt")
+    two = segment_overlaps(synthetic_segment(time, {"p": 7e-12, "n": 3e-12}), "tt")
+    assert one == pytest.approx(two, abs=0.2e-12)
+    assert one == pytest.approx(7e-12, abs=0.2e-12)
+
+
+def test_overlap_refuses_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    good = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        conduction_overlaps(time, {"a": good, "b": good[:-1]}, 0.1)
+    with pytest.raises(MeasureError):
+        conduction_overlaps(time, {"a": good}, 0.1)
+    with pytest.raises(MeasureError):
+        conduction_overlaps(time, {"a": good, "b": good}, 0)
+    with pytest.raises(MeasureError):
+        conduction_overlaps(time[::-1], {"a": good, "b": good}, 0.1)
+    with pytest.raises(MeasureError):
+        conduction_overlaps(time, {"a": good, "b": good * np.nan}, 0.1)
+
+
+def synthetic_pad(bits, high, low):
+    """Differential pad waveform with full levels on transition bits."""
+    time = np.arange(0, len(bits) * UI, 1e-12)
+    value = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        transition = index == 0 or bit != bits[index - 1]
+        level = high if transition else low
+        sign = 1 if bit else -1
+        value[(time >= index * UI) & (time < (index + 1) * UI)] = sign * level
+    return time, value
+
+
+def test_deemphasis_of_known_levels():
+    bits = [0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0]
+    time, value = synthetic_pad(bits, 0.6, 0.3)
+    levels = bit_levels(time, value, bits, 4 * UI)
+    assert deemphasis_db(levels) == pytest.approx(-6.0206, abs=1e-3)
+    # swapped levels give the opposite sign, so a swap can't pass as de-emphasis
+    time, value = synthetic_pad(bits, 0.3, 0.6)
+    assert deemphasis_db(bit_levels(time, value, bits, 4 * UI)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_deemphasis_refuses_patterns_without_both_kinds():
+    bits = [0, 1, 0, 1, 0, 1, 0, 1]
+    time, value = synthetic_pad(bits, 0.6, 0.3)
+    with pytest.raises(MeasureError):
+        deemphasis_db(bit_levels(time, value, bits, 1 * UI))
+    with pytest.raises(MeasureError):
+        bit_levels(time, value, [1] * 8, 0)
+
+
+# transient benches
+
+def _pwl(bits, vdd):
+    points = [(0.0, vdd * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = index * UI
+            points.append((edge - DATA_EDGE / 2, vdd * bits[index - 1]))
+            points.append((edge + DATA_EDGE / 2, vdd * bits[index]))
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def driver_deck(corner, folder, setting, data, analysis, load="channel"):
+    """tx_driver with kit inverters on dm and dp and the pads' load.
+
+    data is a bit list for a transient, or a single 0 or 1 for a DC point.
+    The channel load is 200 fF and 50 ohm per pad to a centre tap that the
+    bench holds at vdd/2, which gives the differential signal the 100 ohm
+    receiver and keeps the pads at their mission levels. load="diff" puts a
+    100 ohm resistor between the pads instead.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    header = spice.header_file(corner, folder)
+    cells = spice.netlist_file(CELLS, folder)
+    modes = deemph.modes(setting)
+    lines = [f"tx_driver bench, {corner}, setting {setting}",
+             f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
+             f".include {ROOT / 'spice' / 'tx_driver.spice'}",
+             "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
+    if isinstance(data, int):
+        lines += [f"vdm sdm 0 {vdd * data}", f"vdp sdp 0 {vdd * data}"]
+    else:
+        late = [data[0]] + list(data[:-1])
+        lines += [f"vdm sdm 0 pwl({_pwl(data, vdd)})", f"vdp sdp 0 pwl({_pwl(late, vdd)})"]
+    # dp is the same stream one UI late, both through two kit inverters
+    lines += ["xdm1 sdm1 sdm vdd 0 sg13g2_inv_2", "xdm2 dm sdm1 vdd 0 sg13g2_inv_8",
+              "xdp1 sdp1 sdp vdd 0 sg13g2_inv_2", "xdp2 dp sdp1 vdd 0 sg13g2_inv_8",
+              "cwdm dm 0 15f", "cwdp dp 0 15f"]
+    for seg in SEGMENTS:
+        code = modes["s" + seg]
+        for bit in range(3):
+            lines.append(f"vm{seg}_{bit} m{seg}_{bit} 0 {vdd if (code >> bit) & 1 else 0}")
+    for bit in range(6):
+        lines.append(f"vpu{bit} pu{bit} 0 {vdd if (PU_CODE >> bit) & 1 else 0}")
+        lines.append(f"vpd{bit} pd{bit} 0 {vdd if (PD_CODE >> bit) & 1 else 0}")
+    lines.append(f"ven drv_en 0 {vdd}")
+    ports = (["dm", "dp"] + [f"m{s}_{b}" for s in SEGMENTS for b in range(3)] +
+             [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] +
+             ["drv_en", "txp", "txn", "vdd", "vddtx", "0"])
+    lines.append("xdrv " + " ".join(ports) + " tx_driver")
+    lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
+    if load == "diff":
+        lines.append("rdiff txp txn 100")
+    else:
+        lines += ["vterm vterm 0 {vdd/2}", "rtp txp vterm 50", "rtn txn vterm 50"]
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += list(analysis)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def finger_currents(pad, seg):
+    prefix = f"@n.xdrv.xout.xm{pad}{seg}"
+    pmos = [f"{prefix}ub.nsg13_lv_pmos[ids]"] + [f"{prefix}u{k}.nsg13_lv_pmos[ids]" for k in range(6)]
+    nmos = [f"{prefix}db.nsg13_lv_nmos[ids]"] + [f"{prefix}d{k}.nsg13_lv_nmos[ids]" for k in range(6)]
+    shunt = []
+    if seg != "15":
+        shunt = [f"{prefix}sn.nsg13_lv_nmos[ids]", f"{prefix}sp.nsg13_lv_pmos[ids]"]
+    return {"pull-up": pmos, "pull-down": nmos, "shunt": shunt}
+
+
+def transient(corner, setting, bits, name, extra=()):
+    folder = RUNS / f"{name}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    vectors = ["v(txp)", "v(txn)", "i(vddtx)", "i(vdd)"] + list(extra)
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    analysis = [f"save {' '.join(vectors)}", f"tran 10p {len(bits) * UI:.4e}",
+                f"wrdata {waves} {' '.join(vectors)}"]
+    spice.run(driver_deck(corner, folder, setting, bits, analysis), folder, "tran")
+    return wave.load(waves)
+
+
+def first_pad_edge(data):
+    """Zero crossing of the differential pad signal at the pattern's first edge."""
+    diff = data["v(txp)"] - data["v(txn)"]
+    found = wave.crossings(data["time"], diff, 0.0)
+    if found.size == 0:
+        raise MeasureError("pads never cross")
+    return found[0]
+
+
+# the pattern runs four bits each way, then isolated bits
+PATTERN = [0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0]
+
+
+@pytest.fixture(scope="module")
+def setting16():
+    runs = {}
+
+    def get(corner):
+        if corner not in runs:
+            currents = [c for pad in ("p", "n") for group in finger_currents(pad, "8").values() for c in group]
+            runs[corner] = transient(corner, 16, PATTERN, "setting16", currents)
+        return runs[corner]
+    return get
+
+
+def segment_overlaps(data, corner):
+    vdd = spice.corners()[corner]["vdd"]
+    threshold = OVERLAP_FRACTION * vdd / 4 / LEG_OHMS["8"]
+    worst = 0.0
+    for pad in ("p", "n"):
+        groups = finger_currents(pad, "8")
+        paths = {name: sum(np.abs(data[v]) for v in vectors) for name, vectors in groups.items()}
+        found = conduction_overlaps(data["time"], paths, threshold)
+        for first, second, start, width in found:
+            worst = max(worst, width)
+    return worst
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_break_before_make(setting16, corner):
+    """s8 of both pads shunting at setting 16, so every pair of paths switches.
+
+    Overlap is the time during which two of the segment's paths (pull-up
+    fingers, pull-down fingers, shunt gate) each carry more than 10% of the
+    leg's mission current vdd/4 over 200 ohm.
+    """
+    data = setting16(corner)
+    worst = segment_overlaps(data, corner)
+    record(f"overlap {corner} s8 worst {worst * 1e12:.2f} ps")
+    assert worst <= 5e-12
+
+
+def test_deemphasis_setting16_tt(setting16):
+    data = setting16("tt")
+    diff = data["v(txp)"] - data["v(txn)"]
+    edge = first_pad_edge(data)
+    levels = bit_levels(data["time"], diff, PATTERN, edge)
+    db = deemphasis_db(levels)
+    highs = [lv for _, t, lv in levels if not t and lv > 0]
+    lows = [lv for _, t, lv in levels if not t and lv < 0]
+    record(f"deemphasis tt setting 16 {db:.2f} dB, non-transition levels "
+           f"{np.mean(highs) * 1e3:.0f} / {np.mean(lows) * 1e3:.0f} mV")
+    assert abs(db - deemph.nominal_db(16)) <= 0.5
+
+
+@pytest.fixture(scope="module")
+def setting0_tt():
+    return transient("tt", 0, PATTERN, "setting0")
+
+
+def test_edge_tt(setting0_tt):
+    data = setting0_tt
+    time = data["time"]
+    diff = data["v(txp)"] - data["v(txn)"]
+    edge = first_pad_edge(data)
+    levels = bit_levels(time, diff, PATTERN, edge)
+    high = np.mean([lv for _, t, lv in levels if not t and lv > 0])
+    low = np.mean([lv for _, t, lv in levels if not t and lv < 0])
+    # edges that leave a settled level, both directions
+    change = PATTERN.index(1)
+    settled = [i for i in range(2, len(PATTERN))
+               if PATTERN[i] != PATTERN[i - 1] and PATTERN[i - 1] == PATTERN[i - 2]]
+    times = [wave.edge_time(time, diff, low, high, edge + (i - change - 0.5) * UI) for i in settled]
+    record(f"edge tt setting 0 20-80% {min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps "
+           f"over {len(times)} edges, swing {(high - low) * 1e3:.0f} mVppd")
+    assert len(times) == 3
+    assert 60e-12 <= min(times) and max(times) <= 80e-12
+
+
+# DC benches
+
+def dc_point(corner, setting, level, extra=()):
+    folder = RUNS / f"dc_{corner}_{setting}_{level}"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = {"vp": "v(txp)", "vn": "v(txn)", "vmid": "v(xdrv.xout.vmid)"}
+    names.update(dict(extra))
+    analysis = ["op"] + [f"let {k} = {v}" for k, v in names.items()] + [f"print {k}" for k in names]
+    figures = spice.run(driver_deck(corner, folder, setting, level, analysis, load="diff"), folder, "op")
+    missing = [k for k in names if k not in figures]
+    if missing:
+        raise MeasureError(f"{folder}: no figure for {missing}")
+    return figures
+
+
+def pad_impedance(corner):
+    vdd = spice.corners()[corner]["vdd"]
+    result = {}
+    for level in (1, 0):
+        f = dc_point(corner, 0, level)
+        current = (f["vp"] - f["vn"]) / 100
+        if abs(current) < 1e-4:
+            raise MeasureError("no current into the load")
+        high, low = (("txp", "txn") if level else ("txn", "txp"))
+        vhigh, vlow = (f["vp"], f["vn"]) if level else (f["vn"], f["vp"])
+        result[f"{high} pull-up"] = (vdd - vhigh) / abs(current)
+        result[f"{low} pull-down"] = vlow / abs(current)
+    return result
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_pad_impedance(corner):
+    """Each pad's impedance with the fixed codes, pads into 100 ohm differential.
+
+    The specification's 50 ohm +-10% holds after calibration, so only the
+    typical corner is held to it here; slow and fast are printed.
+    """
+    r = pad_impedance(corner)
+    record(f"impedance {corner} codes {PU_CODE}/{PD_CODE}: " +
+           ", ".join(f"{k} {v:.1f}" for k, v in sorted(r.items())))
+    for value in r.values():
+        assert math.isfinite(value) and value > 0
+        if corner == "tt":
+            assert 45 <= value <= 55
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_shunt_to_drive_ratio(corner):
+    """DC resistance of the s8 shunt leg against its drive leg, txp pad.
+
+    The drive leg is taken at the mission drop (setting 0, pad high into the
+    load), the shunt leg on a non-transition bit at setting 16.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    ups = {f"i{k}": f"@n.xdrv.xout.xmp8{k}.nsg13_lv_pmos[ids]" for k in ("ub", "u0", "u1", "u2", "u3", "u4", "u5")}
+    drive = dc_point(corner, 0, 1, ups.items())
+    drive_current = sum(abs(drive[k]) for k in ups)
+    r_drive = (vdd - drive["vp"]) / drive_current
+    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]"}
+    shunt = dc_point(corner, 16, 1, gates.items())
+    shunt_current = abs(shunt["isn"]) + abs(shunt["isp"])
+    if shunt_current < 1e-5:
+        raise MeasureError("no current in the shunt leg")
+    r_shunt = (shunt["vp"] - shunt["vmid"]) / shunt_current
+    ratio = r_shunt / r_drive
+    record(f"shunt/drive {corner} s8: drive {r_drive:.1f} ohm, shunt {r_shunt:.1f} ohm, ratio {ratio:.3f}")
+    assert 0.8 <= ratio <= 1.25
