@@ -78,6 +78,7 @@ def header_file(corner_name, folder):
     if os.environ.get("SIGNOFF_HEADER"):
         return Path(os.environ["SIGNOFF_HEADER"])
     path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(header(corner_name))
     return path
 
@@ -93,6 +94,7 @@ def netlist_file(cells, folder):
             raise SimulationError(f"no netlist for {cell}: run make netlists")
         parts.append(path.read_text())
     path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
     return path
 
