@@ -28,7 +28,7 @@ schematics:
 	  && $(PYTHON_BASE) predrv.py .. && $(PYTHON_BASE) driver.py ../../spice/tx_driver.spice 15=late 1=late
 
 test: netlists
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 6 --dist loadfile tests
 
 lane: netlists
 	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png
