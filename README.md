@@ -32,13 +32,40 @@ estimated wire loads, simulated in ngspice 45) unless it says otherwise. Nothing
 layout yet, and no model of the transmitter exists yet. A short transient run proves no low error
 rate, so every error count is given with the number of bits compared.
 
-RESULTS_TABLE
+| figure | tt | slow | fast | source and run |
+|---|---|---|---|---|
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | schematic, `benches/lane.py` (lane bench), setting 8 |
+| eye height at the far-end pad (limit 200 mVppd) | 519.7 mVppd | 395.5 mVppd | 654.3 mVppd | schematic, same runs |
+| eye width at the far-end pad (limit 0.6 UI) | 0.855 UI | 0.800 UI | 0.881 UI | schematic, same runs |
+| pad swing into the channel, setting 0 | 1274 mVppd | 1088 mVppd | 1449 mVppd | schematic, the lane's timing run |
+| pad edge, 20 to 80% | 73.4 ps | 110.1 ps | 49.2 ps | schematic, the lane's timing run |
+| pad edge into a 100 ohm equivalent load | 69 to 72 ps | not run | not run | schematic, tests/test_driver.py |
+| pull-up / pull-down impedance at codes 25 / 20 | 50.1 / 50.2 ohm | 61.0 / 63.5 ohm | 41.0 / 42.7 ohm | schematic, tests/test_driver.py, uncalibrated |
+| de-emphasis of setting 16 (nominal -6.02 dB) | -6.15 dB | not run | not run | schematic, tests/test_driver.py, codes 25 / 20 |
+| pull-up, pull-down and shunt overlap of s8 | 0 ps | 0 ps | 2.4 ps | schematic, tests/test_driver.py |
+| s8 shunt-leg to drive-leg resistance | 0.977 | 0.925 | 1.072 | schematic, tests/test_driver.py, codes 25 / 20 |
+| ck2, clk_ser, clk_word phase after two releases of por_n | equal within 4 ps | equal within 5 ps | equal within 3 ps | schematic, tests/test_clocks.py |
+| dp against dm of the previous UI at 25, 50, 75% | 0 mismatches | 0 mismatches | 0 mismatches | schematic, tests/test_serializer.py |
+| tightest select margin of the 2:1 stage (rule 0.5 UI) | 0.75 UI | 0.645 UI | 0.82 UI | schematic, tests/test_serializer.py |
+| power of clocks / serializer | 1.00 / 0.42 mW | 0.87 / 0.37 mW | 1.13 / 0.47 mW | schematic, tests/test_serializer.py and test_clocks.py runs |
+| power of the driver from vdd / vddtx, setting 16 | 9.9 / 8.4 mW | not run | not run | schematic, driver bench run at tt |
+| channel SDD21 at 1.25 GHz | -6.00 dB | | | channel model, ngspice .ac, tests/test_channel.py |
+| far-end crosstalk of each aggressor at 1.25 GHz | -26.0 dB | | | channel model, same run |
+| victim far end under a 1010 aggressor | 36.0 mV | | | channel model, ngspice transient, tests/test_channel.py |
 
-The lane runs at de-emphasis setting DEEMPH_SETTING, chosen by the sweep in
-doc/deemph_sweep_tt.md (`make deemph-sweep`, tt, 64 bits a setting) as the setting with the largest
-eye height. The impedance codes are fixed at pull-up 25 and pull-down 20 until calibration exists.
+The channel is linear and has no corners. The power figures are block runs at tt, not the supply
+bench, so the energy row stays open. They add up to about 7.9 pJ/bit (an estimate from block runs at
+setting 16). The vdd side of the driver is well over its 3 mW share of the budget, because each
+tx_segctl draws about 0.7 mA. The slow-corner pad edge of 110 ps is outside the 60 to 80 ps that the
+aggressors were planned for, and the aggressors of the lane copy each corner's own edge.
 
-CI (`.ci/run` on a clean clone) took CI_WALL of wall time on the 8-core machine.
+The lane runs at de-emphasis setting 8 (-2.5 dB nominal), chosen by the sweep in
+doc/deemph_sweep_tt.md (`make deemph-sweep`, schematic, tt, settings 0 to 16 in seven steps, 64 bits
+each) as the setting with the largest error-free eye height, 554 mVppd. The aggressors carry PRBS9
+and PRBS11 with the driver's measured swing and edge, and their edges are placed half a UI after the
+victim's at the pad, a stated phase, since the model that finds the worst phase is not built yet. The impedance codes are fixed at pull-up 25 and pull-down 20 until calibration exists.
+
+CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
 ## Getting started
 
@@ -71,7 +98,17 @@ Other targets:
 
 | block | file | what it is | devices |
 |---|---|---|---|
-DEVICE_TABLE
+| tx_clkbuf | cells/tx_clkbuf.sch | tapered clock inverters with cross-coupled outputs, por_n synchroniser on ck | 63 |
+| tx_div2 | cells/tx_div2.sch | static divide-by-two with asynchronous reset, three in a ripple chain | 46 |
+| tx_mux2 | cells/tx_mux2.sch | half-rate 2:1 with retiming latches and transmission-gate select | 36 |
+| tx_serbuf | cells/tx_serbuf.sch | dm and dp line driver for 60 fF | 6 |
+| tx_ser8 | spice/tx_ser8.spice | 8:4, 4:2 and 2:1 stages, dp mux on the previous half-rate bits | 300 |
+| tx_segctl | cells/tx_segctl.sch | full-rate segment logic, early and late outputs | 224 |
+| tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of a trimmed segment, NAND and NOR per finger | 88 |
+| tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
+| tx_outstage | cells/tx_outstage.sch | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling | 142 |
+| tx_driver | spice/tx_driver.spice | 6 tx_segctl, 12 pre-drivers, tx_outstage | 2182 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2683 |
 
 Leaf cells are xschem schematics in cells/, and the blocks above them are SPICE in spice/. The
 driver's four schematics and spice/tx_driver.spice are written by the generators in cells/gen
