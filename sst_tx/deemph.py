@@ -43,6 +43,12 @@ SWITCHING_CHARGE = 0.16
 PU_CODE = 25
 PD_CODE = 20
 
+# Static enables of tx_driver, decoded from a segment's mode in the RTL. s15 only
+# drives, so it has no shunt or split enables. Every enable low turns the segment off.
+MODE_PINS = {DRIVE: "drive", SHUNT: "shunt", SPLIT_UP: "up", SPLIT_DOWN: "down"}
+ENABLE_PINS = ("s15_drive",) + tuple(f"{segment}_{name}" for segment in SEGMENTS[1:]
+                                     for name in MODE_PINS.values())
+
 WORD = re.compile(r"^[01]{3}(_?[01]{3}){5}$")
 
 
@@ -97,6 +103,19 @@ def _setting(setting):
 def modes(setting, path=TABLE):
     """Segment mode codes for one setting, keyed s15 ... s1."""
     return dict(load(path)[_setting(setting)])
+
+
+def enables(setting, path=TABLE):
+    """tx_driver's static enable levels for one setting, at most one high per segment."""
+    levels = dict.fromkeys(ENABLE_PINS, 0)
+    for segment, mode in modes(setting, path).items():
+        if mode == OFF:
+            continue
+        pin = f"{segment}_{MODE_PINS[mode]}"
+        if pin not in levels:
+            raise TableError(f"setting {setting}: {segment} has no {MODE_PINS[mode]} enable")
+        levels[pin] = 1
+    return levels
 
 
 def nominal_db(setting):

@@ -85,3 +85,26 @@ def test_garbled_table_fails(tmp_path, damage):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(deemph.TableError):
         deemph.modes(0, tmp_path / "none.mem")
+
+
+def test_enables_of_setting_16():
+    levels = deemph.enables(16)
+    high = sorted(pin for pin, level in levels.items() if level)
+    assert high == ["s15_drive", "s1_drive", "s2a_down", "s2b_down", "s4_up", "s8_shunt"]
+    assert len(levels) == 21
+
+
+def test_enables_one_per_segment():
+    for k in deemph.SETTINGS:
+        levels = deemph.enables(k)
+        for segment in deemph.SEGMENTS:
+            assert sum(v for pin, v in levels.items() if pin.startswith(segment + "_")) == 1, (k, segment)
+
+
+def test_enables_refuse_a_shunting_s15(tmp_path):
+    rows = [deemph.word(deemph.modes(k)) for k in deemph.SETTINGS]
+    rows[3] = "010" + rows[3][3:]
+    table = tmp_path / "table.mem"
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(deemph.TableError):
+        deemph.enables(3, table)
