@@ -43,11 +43,13 @@ SWITCHING_CHARGE = 0.16
 PU_CODE = 25
 PD_CODE = 20
 
-# Static enables of tx_driver, decoded from a segment's mode in the RTL. s15 only
-# drives, so it has no shunt or split enables. Every enable low turns the segment off.
-MODE_PINS = {DRIVE: "drive", SHUNT: "shunt", SPLIT_UP: "up", SPLIT_DOWN: "down"}
+# Static enables of tx_driver, decoded in the RTL. drive sets what a segment does on
+# transition bits. shunt, up and down set a non-transition bit instead: shunt to vmid,
+# pull-up on, or pull-down on. A segment with shunt and no drive shunts on every bit,
+# which is how the swing field parks a segment. s15 only drives, so it has one enable.
+NEUTRAL_PINS = {SHUNT: "shunt", SPLIT_UP: "up", SPLIT_DOWN: "down"}
 ENABLE_PINS = ("s15_drive",) + tuple(f"{segment}_{name}" for segment in SEGMENTS[1:]
-                                     for name in MODE_PINS.values())
+                                     for name in ("drive", "shunt", "up", "down"))
 
 WORD = re.compile(r"^[01]{3}(_?[01]{3}){5}$")
 
@@ -106,15 +108,17 @@ def modes(setting, path=TABLE):
 
 
 def enables(setting, path=TABLE):
-    """tx_driver's static enable levels for one setting, at most one high per segment."""
+    """tx_driver's static enable levels for one setting at full swing."""
     levels = dict.fromkeys(ENABLE_PINS, 0)
     for segment, mode in modes(setting, path).items():
         if mode == OFF:
             continue
-        pin = f"{segment}_{MODE_PINS[mode]}"
-        if pin not in levels:
-            raise TableError(f"setting {setting}: {segment} has no {MODE_PINS[mode]} enable")
-        levels[pin] = 1
+        levels[f"{segment}_drive"] = 1
+        if mode in NEUTRAL_PINS:
+            pin = f"{segment}_{NEUTRAL_PINS[mode]}"
+            if pin not in levels:
+                raise TableError(f"setting {setting}: {segment} has no {NEUTRAL_PINS[mode]} enable")
+            levels[pin] = 1
     return levels
 
 

@@ -90,15 +90,19 @@ def test_missing_table_fails(tmp_path):
 def test_enables_of_setting_16():
     levels = deemph.enables(16)
     high = sorted(pin for pin, level in levels.items() if level)
-    assert high == ["s15_drive", "s1_drive", "s2a_down", "s2b_down", "s4_up", "s8_shunt"]
+    assert high == ["s15_drive", "s1_drive", "s2a_down", "s2a_drive", "s2b_down", "s2b_drive",
+                    "s4_drive", "s4_up", "s8_drive", "s8_shunt"]
     assert len(levels) == 21
 
 
-def test_enables_one_per_segment():
+def test_enables_every_segment_drives_with_one_neutral_mode():
     for k in deemph.SETTINGS:
         levels = deemph.enables(k)
         for segment in deemph.SEGMENTS:
-            assert sum(v for pin, v in levels.items() if pin.startswith(segment + "_")) == 1, (k, segment)
+            assert levels[f"{segment}_drive"] == 1, (k, segment)
+            neutral = sum(v for pin, v in levels.items()
+                          if pin.startswith(segment + "_") and not pin.endswith("_drive"))
+            assert neutral == (deemph.modes(k)[segment] != DRIVE), (k, segment)
 
 
 def test_enables_refuse_a_shunting_s15(tmp_path):
