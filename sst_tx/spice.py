@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,13 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# The kit's rppd and rhigh print these on every run where a leg carries more than the
+# model's vmax. They are kept apart by their exact text so that any other warning shows.
+KNOWN_WARNINGS = (
+    "WARNING: V(i1,c) voltage is greater than specified by vmax",
+    "WARNING: V(i2,c) voltage is greater than specified by vmax",
+)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -99,6 +107,18 @@ def netlist_file(cells, folder):
     return path
 
 
+def warnings(log_text):
+    """The known resistor warnings counted, and every other warning line of a log."""
+    known = 0
+    others = []
+    for line in log_text.splitlines():
+        if line.strip() in KNOWN_WARNINGS:
+            known += 1
+        elif "warning" in line.lower():
+            others.append(line.strip())
+    return known, others
+
+
 def run(deck_text, folder, name="deck", timeout=3600):
     """Run one deck in batch mode in its own folder and return its printed figures.
 
@@ -123,6 +143,9 @@ def run(deck_text, folder, name="deck", timeout=3600):
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit {result.returncode}"
         raise SimulationError(f"{deck}: {detail}")
+    _, others = warnings(text)
+    for line in dict.fromkeys(others):
+        print(f"{deck.name}: {line}", file=sys.stderr)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
