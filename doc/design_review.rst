@@ -104,3 +104,12 @@ signoff/pending.
      - command benches run their own simulations in parallel worker folders; faults aim at short
        benches
      - the README records CI's wall time for each landing
+   * - 19
+     - Schematics a reviewer can't read
+     - moderate
+     - leaf schematics with no wires and a label on every pin
+     - tx_clkbuf, tx_div2, tx_mux2 and tx_serbuf drawn as circuits, with the devices of each inverter,
+       stack, latch, keeper and transmission gate wired together, labels only on nets between groups,
+       and the reason for each size beside its devices
+     - tests/test_redraw.py netlists each cell and compares devices, sizes and connections with its
+       netlist from before the redraw (tests/cases/netlist_before), matching internal nets by structure.

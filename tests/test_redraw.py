@@ -251,8 +251,10 @@ def divergence(graphs, palette, state):
     odd_nets = [[net for net, colour in zip(graph.nets, nets) if colour in odd]
                 for graph, (devices, nets) in zip(graphs, state)]
 
-    # a change among internal nets shows on the devices one step later
-    if not any(colour in odd for side in state for colour in side[0]):
+    # a change among internal nets reaches the devices a few steps later
+    for _ in range(4):
+        if any(colour in odd for side in state for colour in side[0]):
+            break
         state = [graph.step(palette, *colours) for graph, colours in zip(graphs, state)]
         odd = odd_colours(state)
     odd_devices = [[device.line for device, colour in zip(graph.circuit.devices, devices) if colour in odd]
@@ -268,8 +270,10 @@ def divergence(graphs, palette, state):
     lines = []
     for title, nets, devices in zip(("reference", "current"), odd_nets, odd_devices):
         lines.append(f"  {title}, without a counterpart in the other netlist:")
-        if nets:
-            lines.append(f"    nets {' '.join(nets[:REPORT_LIMIT])}" + (" ..." if len(nets) > REPORT_LIMIT else ""))
+        if 0 < len(nets) <= REPORT_LIMIT:
+            lines.append(f"    nets {' '.join(nets)}")
+        elif nets:
+            lines.append(f"    {len(nets)} nets")
         lines += [f"    {line}" for line in devices[:REPORT_LIMIT]]
         if len(devices) > REPORT_LIMIT:
             lines.append(f"    ... and {len(devices) - REPORT_LIMIT} more devices")
@@ -347,6 +351,8 @@ def compare(reference, current):
         return differences
 
     graphs = [Graph(reference), Graph(current)]
+    if len(graphs[0].nets) != len(graphs[1].nets):
+        differences.append(f"{len(graphs[0].nets)} nets in the reference, {len(graphs[1].nets)} now")
     palette = Palette()
     state = [graph.first_colours(palette) for graph in graphs]
     try:
@@ -444,6 +450,14 @@ def test_symmetric_pair_needs_a_branch_and_matches():
     state = refine(graphs, palette, [graph.first_colours(palette) for graph in graphs])
     assert len(set(state[0][1])) < len(graphs[0].nets)
     assert compare(reference, current) == []
+
+
+def test_split_net_is_counted(tmp_path):
+    split = tmp_path / "split.spice"
+    split.write_text(BASE.read_text().replace("XM7 y mid vss vss", "XM7 y mid2 vss vss"))
+    differences = compare_files(BASE, split)
+    assert differences[0] == "9 nets in the reference, 10 now"
+    assert "XM7 y mid2 vss vss" in "\n".join(differences)
 
 
 def test_capacitor_terminals_are_interchangeable(tmp_path):
