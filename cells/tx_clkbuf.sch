@@ -424,7 +424,7 @@ N 520 1460 520 1740 {lab=f2_m2}
 N 520 1740 580 1740 {lab=f2_m2}
 C {lab_pin.sym} 580 1540 0 0 {name=l68 lab=ckb}
 C {lab_pin.sym} 580 1660 0 0 {name=l69 lab=ck}
-T {keeper, minimum size} 520 1360 0 0 0.15 0.15 {}
+T {keeper, as in the first flop} 520 1360 0 0 0.15 0.15 {}
 N 620 1600 700 1600 {lab=f2_m1}
 N 700 1600 700 1830 {lab=f2_m1}
 N 700 1830 90 1830 {lab=f2_m1}
@@ -506,7 +506,7 @@ N 1280 1460 1280 1740 {lab=f2_s2}
 N 1280 1740 1340 1740 {lab=f2_s2}
 C {lab_pin.sym} 1340 1540 0 0 {name=l82 lab=ck}
 C {lab_pin.sym} 1340 1660 0 0 {name=l83 lab=ckb}
-T {keeper, minimum size} 1280 1360 0 0 0.15 0.15 {}
+T {keeper, as in the first flop} 1280 1360 0 0 0.15 0.15 {}
 N 1380 1600 1460 1600 {lab=f2_s1}
 N 1460 1600 1460 1830 {lab=f2_s1}
 N 1460 1830 1000 1830 {lab=f2_s1}

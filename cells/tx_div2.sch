@@ -312,7 +312,7 @@ N 380 1060 380 1340 {lab=s2x}
 N 380 1340 440 1340 {lab=s2x}
 C {lab_pin.sym} 440 1140 0 0 {name=l56 lab=ck}
 C {lab_pin.sym} 440 1260 0 0 {name=l57 lab=ckb}
-T {keeper, minimum size} 380 960 0 0 0.15 0.15 {}
+T {keeper, the same as on the q side} 380 960 0 0 0.15 0.15 {}
 N 480 1200 560 1200 {lab=s1x}
 N 560 1200 560 1430 {lab=s1x}
 N 560 1430 160 1430 {lab=s1x}

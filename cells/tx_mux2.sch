@@ -242,7 +242,7 @@ N 1140 460 1140 740 {lab=b_retimed}
 N 1140 740 1200 740 {lab=b_retimed}
 C {lab_pin.sym} 1200 540 0 0 {name=l37 lab=ck}
 C {lab_pin.sym} 1200 660 0 0 {name=l38 lab=ckb}
-T {keeper, minimum size} 1140 360 0 0 0.15 0.15 {}
+T {keeper, as in the b latch} 1140 360 0 0 0.15 0.15 {}
 N 1240 600 1320 600 {lab=lr_x}
 N 1320 600 1320 830 {lab=lr_x}
 N 1320 830 860 830 {lab=lr_x}
