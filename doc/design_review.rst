@@ -104,3 +104,13 @@ signoff/pending.
      - command benches run their own simulations in parallel worker folders; faults aim at short
        benches
      - the README records CI's wall time for each landing
+   * - 19
+     - Generated driver schematics
+     - moderate
+     - the driver cells and spice/tx_driver.spice were written by generator scripts, with no reason
+       beside any size and a label on every pin instead of wires
+     - the generators and the make schematics target are deleted. tx_predrv_trim, tx_predrv_fixed
+       and tx_outstage are drawn by hand as wired gates and legs, with the reason for each size beside
+       its device. tx_segctl and spice/tx_driver.spice are redesigned by hand on the driver branch.
+     - tests/test_redraw.py compares the netlists of the three redrawn cells with their netlists from
+       before the redraw, by device, size and connection, and they match
