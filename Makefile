@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep clean
+.PHONY: all venv netlists test lane deemph-sweep clean
 
 all: netlists
 
@@ -21,11 +21,6 @@ netlists: venv $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch | venv
 	$(PY) -m sst_tx.netlist $<
-
-# driver schematics and tx_driver.spice are generated; the other cells are drawn by hand
-schematics:
-	cd cells/gen && $(PYTHON_BASE) segctl.py ../tx_segctl.sch && $(PYTHON_BASE) outstage.py ../tx_outstage.sch \
-	  && $(PYTHON_BASE) predrv.py .. && $(PYTHON_BASE) driver.py ../../spice/tx_driver.spice 15=late 1=late
 
 test: netlists
 	$(PY) -m pytest -q -n 6 --dist loadfile tests
