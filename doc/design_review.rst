@@ -113,3 +113,13 @@ signoff/pending.
        and the reason for each size beside its devices
      - tests/test_redraw.py netlists each cell and compares devices, sizes and connections with its
        netlist from before the redraw (tests/cases/netlist_before), matching internal nets by structure.
+   * - 19
+     - Generated driver schematics
+     - moderate
+     - the driver cells and spice/tx_driver.spice were written by generator scripts, with no reason
+       beside any size and a label on every pin instead of wires
+     - the generators and the make schematics target are deleted. tx_predrv_trim, tx_predrv_fixed
+       and tx_outstage are drawn by hand as wired gates and legs, with the reason for each size beside
+       its device. tx_segctl and spice/tx_driver.spice are redesigned by hand on the driver branch.
+     - tests/test_redraw.py compares the netlists of the three redrawn cells with their netlists from
+       before the redraw, by device, size and connection, and they match
