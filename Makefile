@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep clean
+.PHONY: all venv netlists schematics test lane deemph-sweep replica-tables clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ lane: netlists
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
+
+# replica tables that the logic bench and the code search read
+replica-tables: netlists
+	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
 
 clean:
 	rm -rf build
