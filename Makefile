@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep replica-tables clean
+.PHONY: all venv netlists schematics test lane deemph-sweep replica-tables rtl-bench reset-test lint synth clean
 
 all: netlists
 
@@ -39,6 +39,25 @@ deemph-sweep: netlists
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
+
+RTL := $(addprefix rtl/,zqcal.sv seq.sv regs.sv deemph_decode.sv prbs_gen.sv prbs_chk.sv ser16to8.sv tx_digital.sv)
+
+rtl-bench: venv
+	$(PY) benches/logic.py logic
+
+reset-test: venv
+	$(PY) benches/logic.py reset
+
+# waivers are in rtl/lint.vlt, each with its reason
+lint:
+	verilator --lint-only -Wall --top-module tx_digital rtl/lint.vlt $(RTL)
+
+synth: build/synth/tx_digital.v
+
+build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
+	grep -E "cells$$" build/synth/tx_digital.stat
 
 clean:
 	rm -rf build

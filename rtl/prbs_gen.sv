@@ -21,6 +21,7 @@ module prbs_gen (
   always_comb begin
     state_next = pattern == last_pattern ? state : '1;
     word_next = fixed_word;
+    feedback = 1'b0;
     if (pattern != FIXED) begin
       for (int i = 0; i < 16; i++) begin
         case (pattern)

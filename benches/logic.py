@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""sst_tx logic benches in Icarus: the self-checking bench of tx_digital and the reset test."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sst_tx import deemph  # noqa: E402
+
+RTL = ["zqcal", "seq", "regs", "deemph_decode", "prbs_gen", "prbs_chk", "ser16to8", "tx_digital"]
+BENCHES = {
+    "logic": {"sources": ["replica_model", "tx_harness", "tx_digital_tb"],
+              "figures": ["logic.failures", "logic.cal_fail_cases"]},
+    "reset": {"sources": ["reset_tb"],
+              "figures": ["reset.unknown_outputs", "reset.outputs_checked"]},
+}
+TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast")}
+
+ENABLES_LINE = re.compile(r"^deemph: setting=(\d+) enables=([01]{21})$", re.M)
+# Icarus only warns when $readmemb can't open or read its file
+READMEM_TROUBLE = re.compile(r"\$readmem[bh].*(unable|not enough|too many|error)", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figures(text, names):
+    """The named `name = integer` figures of a log, each printed exactly once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (-?\d+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"{name}: printed {len(values)} times, expected once")
+        found[name] = int(values[0])
+    return found
+
+
+def enable_mismatches(text):
+    """Settings whose full-swing enables from the RTL differ from sst_tx.deemph.enables."""
+    lines = ENABLES_LINE.findall(text)
+    seen = {int(setting): bits for setting, bits in lines}
+    if len(lines) != len(deemph.SETTINGS) or sorted(seen) != list(deemph.SETTINGS):
+        raise BenchError(f"expected one enables line for each of settings 0 to 16, got {len(lines)}")
+    wrong = []
+    for setting, bits in seen.items():
+        expected = deemph.enables(setting)
+        # the bench prints the vector MSB first, so port order runs from the right
+        printed = {pin: int(bit) for pin, bit in zip(deemph.ENABLE_PINS, reversed(bits))}
+        if printed != expected:
+            wrong.append(setting)
+    return wrong
+
+
+def run(name, folder, rtl=ROOT / "rtl"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+
+    bench = BENCHES[name]
+    sources = [Path(rtl) / f"{module}.sv" for module in RTL]
+    sources += [Path(rtl) / "tb" / f"{module}.sv" for module in bench["sources"]]
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
+
+    arguments = []
+    if name == "logic":
+        for corner, path in TABLES.items():
+            if not path.is_file():
+                raise BenchError(f"{path}: no replica table")
+            arguments.append(f"+table_{corner}={path}")
+
+    # the RTL reads rtl/deemph_table.mem from the project's root
+    result = subprocess.run(["vvp", "-n", str(image.resolve()), *arguments], capture_output=True,
+                            text=True, cwd=Path(rtl).parent)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"vvp exited with {result.returncode}:\n{log[-2000:]}")
+    if READMEM_TROUBLE.search(log):
+        raise BenchError(f"a table was not read:\n{READMEM_TROUBLE.search(log).group(0)}")
+    if "$finish called" not in log:
+        raise BenchError("the bench did not finish")
+
+    found = figures(log, bench["figures"])
+    if name == "logic":
+        wrong = enable_mismatches(log)
+        for setting in wrong:
+            print(f"FAIL: setting {setting}: RTL enables differ from sst_tx.deemph.enables")
+        found["logic.failures"] += len(wrong)
+    return log, found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic/BENCH)")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="RTL folder, for planted copies")
+    args = parser.parse_args()
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / args.bench
+
+    try:
+        log, found = run(args.bench, folder, Path(args.rtl))
+    except BenchError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if line.startswith(("case ", "FAIL", "unknown")):
+            print(line)
+    # signoff reads each figure under its name within the bench
+    for name, value in found.items():
+        print(f"{name.split('.', 1)[1]} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,359 @@
+`timescale 1ns/1ps
+
+// Self-checking bench of tx_digital closed around the replica model
+module tx_digital_tb;
+
+  localparam logic [2:0] SETTLE = 3'd0, DRIVER_ON = 3'd5, ERROR = 3'd6;
+  localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, CODES = 4'h4, STATUS = 4'h6,
+                         ERROR_COUNT = 4'h7, UNMAPPED = 4'hc;
+  localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
+  localparam int NORMAL = 0, OPEN = 1, SHORT = 2;
+  localparam int RESET_CODE = 32;
+  localparam int BRING_UP_LIMIT = 20000;
+  localparam longint CK_LIMIT = 64'd20_000_000;
+
+  integer failures = 0;
+  integer cal_fail_cases = 0;
+
+  // Clocks: ck runs from the bench, and the divider chain is held in reset by por_n
+  // through two flip-flops on ck, as tx_clkbuf and tx_div2 do. clk_word stops with it.
+  logic ck = 1'b0, ck2 = 1'b0, clk_ser = 1'b0, clk_word = 1'b0;
+  logic por_n;
+  logic [1:0] release_pipe = '0;
+  logic dividers_run;
+  integer word_edges_in_reset = 0;
+  longint ck_edges = 0;
+
+  always #0.4 ck = ~ck;
+
+  always @(posedge ck or negedge por_n) begin
+    if (!por_n) release_pipe <= '0;
+    else release_pipe <= {release_pipe[0], 1'b1};
+  end
+
+  assign dividers_run = release_pipe[1];
+
+  always @(posedge ck or negedge dividers_run)
+    if (!dividers_run) ck2 <= 1'b0;
+    else ck2 <= #0.1 ~ck2;
+
+  always @(posedge ck2 or negedge dividers_run)
+    if (!dividers_run) clk_ser <= 1'b0;
+    else clk_ser <= #0.1 ~clk_ser;
+
+  always @(posedge clk_ser or negedge dividers_run)
+    if (!dividers_run) clk_word <= 1'b0;
+    else clk_word <= #0.1 ~clk_word;
+
+  always @(posedge clk_word) if (!por_n) word_edges_in_reset = word_edges_in_reset + 1;
+
+  // count, not time, bounds the bench
+  always @(posedge ck) begin
+    ck_edges = ck_edges + 1;
+    if (ck_edges > CK_LIMIT) begin
+      $display("tx_digital_tb: no end within %0d ck cycles", CK_LIMIT);
+      $fatal(1);
+    end
+  end
+
+  tx_harness #(.CAL_TIMEOUT(8192)) lane (.clk_word, .clk_ser, .por_n);
+  tx_harness #(.CAL_TIMEOUT(200)) short_timeout (.clk_word, .clk_ser, .por_n);
+
+  // checks
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures = failures + 1;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  function automatic bit near_balance(input integer code, input integer balance_mlsb);
+    near_balance = 1000 * code - balance_mlsb <= 1000 && balance_mlsb - 1000 * code <= 1000;
+  endfunction
+
+  task automatic power_on();
+    por_n = 1'b0;
+    word_edges_in_reset = 0;
+    #100;
+    check(word_edges_in_reset == 0, "clk_word ran while por_n was low");
+    por_n = 1'b1;
+  endtask
+
+  // our own reading of the decode table and the swing field
+  logic [17:0] rows[0:16];
+
+  function automatic bit buildable(input integer setting, input logic [2:0] swing);
+    logic [4:0] parked;
+    if (setting > 16) return 1'b0;
+    parked = {1'b0, swing[2], 1'b0, swing[1], swing[0]};
+    for (int segment = 0; segment < 5; segment++)
+      if (parked[4-segment] && rows[setting][14-3*segment -: 3] != DRIVE) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic logic [20:0] expected_enables(input integer setting, input logic [2:0] swing);
+    logic [4:0] parked;
+    logic [2:0] mode;
+    integer base;
+    parked = {1'b0, swing[2], 1'b0, swing[1], swing[0]};
+    expected_enables = '0;
+    expected_enables[0] = rows[setting][17:15] == DRIVE;
+    for (int segment = 0; segment < 5; segment++) begin
+      mode = rows[setting][14-3*segment -: 3];
+      base = 1 + 4 * segment;
+      if (parked[4-segment]) expected_enables[base+1] = 1'b1;
+      else if (mode != OFF) begin
+        expected_enables[base] = 1'b1;
+        if (mode == SHUNT) expected_enables[base+1] = 1'b1;
+        if (mode == SPLIT_UP) expected_enables[base+2] = 1'b1;
+        if (mode == SPLIT_DOWN) expected_enables[base+3] = 1'b1;
+      end
+    end
+  endfunction
+
+  string tables[3];
+  string corners[3];
+  integer offsets[3];
+
+  initial begin : bench
+    bit reached, changed_once, ok;
+    logic [15:0] value, previous, status;
+    logic [5:0] old_pu, old_pd;
+    integer accepted, injected, pattern, index, first, offset;
+    logic [7:0] expected_bytes[4];
+    logic [15:0] word;
+    string path;
+
+    corners[0] = "tt";
+    corners[1] = "slow";
+    corners[2] = "fast";
+    offsets[0] = 0;
+    offsets[1] = 8000;
+    offsets[2] = -8000;
+
+    foreach (corners[index]) begin
+      if (!$value$plusargs({"table_", corners[index], "=%s"}, path)) begin
+        $display("tx_digital_tb: no +table_%s=PATH", corners[index]);
+        $fatal(1);
+      end
+      tables[index] = path;
+    end
+    $readmemb("rtl/deemph_table.mem", rows);
+    lane.replica.load_table(tables[0]);
+    short_timeout.replica.load_table(tables[0]);
+
+    // bring-up on every corner's table with offsets of both signs; clk_word stops in reset
+    foreach (tables[index]) begin
+      foreach (offsets[offset]) begin
+        lane.replica.load_table(tables[index]);
+        lane.replica.offset_uv = offsets[offset];
+        power_on();
+        lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+        lane.reg_read(STATUS, status);
+        $display("case bring_up %s offset %0d uV: pu %0d pd %0d balance %0d %0d mLSB", corners[index],
+                 offsets[offset], lane.pu_code, lane.pd_code, lane.replica.balance_mlsb(1'b0),
+                 lane.replica.balance_mlsb(1'b1));
+        check(reached, $sformatf("bring-up %s %0d uV: no driver on", corners[index], offsets[offset]));
+        check(near_balance(lane.pu_code, lane.replica.balance_mlsb(1'b0)),
+              $sformatf("bring-up %s %0d uV: pu_code off balance", corners[index], offsets[offset]));
+        check(near_balance(lane.pd_code, lane.replica.balance_mlsb(1'b1)),
+              $sformatf("bring-up %s %0d uV: pd_code off balance", corners[index], offsets[offset]));
+        check(lane.drv_en && !lane.rep_en && status[0] && !status[1] && !status[2],
+              $sformatf("bring-up %s %0d uV: status %h", corners[index], offsets[offset], status));
+        lane.reg_read(CODES, value);
+        check(value == {2'd0, lane.pd_code, 2'd0, lane.pu_code}, "code read-back");
+      end
+    end
+
+    // the time-out of the short instance ran during the last bring-up
+    short_timeout.wait_state(ERROR, BRING_UP_LIMIT, reached);
+    short_timeout.reg_read(STATUS, status);
+    $display("case timeout: state %0d status %h", short_timeout.dut.seq_state, status);
+    ok = reached && status[1] && status[2] && !status[0] && !short_timeout.drv_en;
+    check(ok, "time-out not flagged");
+    check(short_timeout.pu_code == RESET_CODE && short_timeout.pd_code == RESET_CODE,
+          "time-out copied codes");
+    if (ok) cal_fail_cases = cal_fail_cases + 1;
+
+    // reference open and shorted on each pin: fail flag, error state, no copy
+    lane.replica.load_table(tables[0]);
+    lane.replica.offset_uv = 0;
+    for (int fault = OPEN; fault <= SHORT; fault++) begin
+      for (int pull_down = 0; pull_down < 2; pull_down++) begin
+        lane.replica.pu_reference = pull_down ? NORMAL : fault;
+        lane.replica.pd_reference = pull_down ? fault : NORMAL;
+        power_on();
+        lane.wait_state(ERROR, BRING_UP_LIMIT, reached);
+        lane.reg_read(STATUS, status);
+        $display("case reference %0s %0s: state %0d status %h", pull_down ? "pd" : "pu",
+                 fault == OPEN ? "open" : "short", lane.dut.seq_state, status);
+        ok = reached && status[1] && !status[0] && !lane.drv_en;
+        check(ok, "reference fault not flagged");
+        check(lane.pu_code == RESET_CODE && lane.pd_code == RESET_CODE, "reference fault copied codes");
+        if (ok) cal_fail_cases = cal_fail_cases + 1;
+      end
+    end
+    lane.replica.pu_reference = NORMAL;
+    lane.replica.pd_reference = NORMAL;
+
+    // recalibration while data runs: codes change once, together, after both steps
+    power_on();
+    lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+    check(reached, "recalibration: no driver on");
+    lane.cycles(40);
+    lane.reg_write(CONTROL, 16'h0012);
+    lane.cycles(40);
+    old_pu = lane.pu_code;
+    old_pd = lane.pd_code;
+    lane.replica.load_table(tables[1]);
+    lane.reg_write(CONTROL, 16'h0003);
+    changed_once = 1'b0;
+    ok = 1'b1;
+    reached = 1'b0;
+    for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (!lane.drv_en) ok = 1'b0;
+      if (lane.pu_code != old_pu || lane.pd_code != old_pd) begin
+        if (changed_once || lane.pu_code == old_pu || lane.pd_code == old_pd || !lane.dut.cal_done)
+          ok = 1'b0;
+        changed_once = 1'b1;
+        old_pu = lane.pu_code;
+        old_pd = lane.pd_code;
+      end
+      reached = lane.dut.seq_state == DRIVER_ON && lane.dut.cal_done;
+    end
+    lane.reg_read(ERROR_COUNT, value);
+    $display("case recalibration: pu %0d pd %0d, checker errors %0d", lane.pu_code, lane.pd_code, value);
+    check(reached && ok && changed_once, "recalibration stepped the driver or never copied");
+    check(near_balance(lane.pu_code, lane.replica.balance_mlsb(1'b0))
+          && near_balance(lane.pd_code, lane.replica.balance_mlsb(1'b1)), "recalibration off balance");
+    check(lane.dut.chk_locked && value == 0, "data disturbed by the recalibration");
+
+    // a failed recalibration leaves the driver running on its codes
+    lane.replica.pd_reference = OPEN;
+    lane.reg_write(CONTROL, 16'h0003);
+    ok = 1'b1;
+    reached = 1'b0;
+    for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (!lane.drv_en || lane.pu_code != old_pu || lane.pd_code != old_pd) ok = 1'b0;
+      reached = lane.dut.seq_state == DRIVER_ON && lane.dut.cal_fail;
+    end
+    lane.reg_read(STATUS, status);
+    $display("case failed recalibration: status %h", status);
+    check(reached && ok && status[1], "failed recalibration not flagged or driver disturbed");
+    if (reached && ok && status[1]) cal_fail_cases = cal_fail_cases + 1;
+    lane.replica.pd_reference = NORMAL;
+
+    // every (swing, setting) pair, refused writes flagged and without effect
+    accepted = 0;
+    for (int swing = 0; swing < 8; swing++) begin
+      for (int setting = 0; setting < 32; setting++) begin
+        lane.reg_write(STATUS, 16'h0100);
+        lane.reg_read(DEEMPH, previous);
+        word = 16'((swing << 8) | setting);
+        lane.reg_write(DEEMPH, word);
+        lane.reg_read(STATUS, status);
+        lane.reg_read(DEEMPH, value);
+        lane.cycles(2);
+        #0.5;
+        ok = buildable(setting, 3'(swing));
+        if (ok) accepted = accepted + 1;
+        check(status[8] == !ok, $sformatf("swing %0d setting %0d: refused flag %0d", swing, setting, status[8]));
+        check(value == (ok ? word : previous),
+              $sformatf("swing %0d setting %0d: register %h", swing, setting, value));
+        check(lane.enables == expected_enables(value[4:0], value[10:8]),
+              $sformatf("swing %0d setting %0d: enables %b", swing, setting, lane.enables));
+        if (ok && swing == 0) $display("deemph: setting=%0d enables=%b", setting, lane.enables);
+      end
+    end
+    $display("case deemph pairs: %0d of 256 accepted", accepted);
+    lane.reg_write(DEEMPH, 16'h0000);
+    lane.reg_write(STATUS, 16'h0100);
+    lane.reg_write(CODES, 16'h0101);
+    lane.reg_read(STATUS, status);
+    lane.reg_read(CODES, value);
+    check(status[8] && value == {2'd0, lane.pd_code, 2'd0, lane.pu_code}, "read-only write not refused");
+    lane.reg_write(STATUS, 16'h0100);
+    lane.reg_write(UNMAPPED, 16'hffff);
+    lane.reg_read(STATUS, status);
+    check(status[8], "unmapped write not refused");
+    lane.reg_write(STATUS, 16'h0100);
+    lane.reg_read(STATUS, status);
+    check(!status[8], "refused flag not cleared");
+
+    // errors injected into the checker through the serializer loopback, counted exactly
+    for (pattern = 0; pattern < 3; pattern++) begin
+      word = 16'(2 | (pattern << 2));
+      lane.reg_write(CONTROL, word);
+      reached = 1'b0;
+      for (int count = 0; count < 200 && !reached; count++) begin
+        lane.cycles(1);
+        reached = lane.dut.chk_locked;
+      end
+      lane.reg_write(CONTROL, word | 16'h0010);
+      lane.cycles(20);
+      injected = 5 + 7 * pattern;
+      for (int count = 0; count < injected; count++) begin
+        lane.inject_error((count * 5 + pattern) % 16);
+        lane.cycles(4);
+      end
+      lane.cycles(10);
+      lane.reg_read(ERROR_COUNT, value);
+      $display("case checker pattern %0d: %0d injected, %0d counted", pattern, injected, value);
+      check(reached && lane.dut.chk_locked, $sformatf("checker pattern %0d: no lock", pattern));
+      check(value == injected, $sformatf("checker pattern %0d: count %0d of %0d", pattern, value, injected));
+    end
+
+    // word order: byte n of the stream is n, so a swapped or split pair shows at once
+    lane.reg_write(CONTROL, 16'h0000);
+    fork
+      begin
+        for (int count = 0; count < 200; count++) begin
+          @(posedge clk_word);
+          lane.data_in <= {8'(2 * count + 1), 8'(2 * count)};
+        end
+      end
+      begin
+        lane.cycles(8);
+        lane.bytes_logged = 0;
+        lane.logging = 1'b1;
+        lane.cycles(100);
+        lane.logging = 1'b0;
+      end
+    join
+    ok = lane.bytes_logged > 100;
+    for (index = 1; index < lane.bytes_logged; index++)
+      if (lane.byte_log[index] != 8'(lane.byte_log[index-1] + 1)) ok = 1'b0;
+    $display("case word order: %0d bytes, first %0d", lane.bytes_logged, lane.byte_log[0]);
+    check(ok, "ser16to8 word order");
+
+    // the first PRBS7 bits after reset match sst_tx.prbs, bit 0 first
+    expected_bytes[0] = 8'h40;
+    expected_bytes[1] = 8'h30;
+    expected_bytes[2] = 8'h14;
+    expected_bytes[3] = 8'h4f;
+    por_n = 1'b0;
+    #50;
+    lane.bytes_logged = 0;
+    lane.logging = 1'b1;
+    #50;
+    por_n = 1'b1;
+    lane.cycles(40);
+    lane.logging = 1'b0;
+    first = -1;
+    for (index = 0; index < lane.bytes_logged && first < 0; index++)
+      if (lane.byte_log[index] != 0) first = index;
+    ok = first >= 0 && first + 4 <= lane.bytes_logged;
+    for (index = 0; index < 4 && ok; index++)
+      if (lane.byte_log[first+index] != expected_bytes[index]) ok = 1'b0;
+    check(ok, "PRBS7 bit order after reset");
+
+    $display("logic.failures = %0d", failures);
+    $display("logic.cal_fail_cases = %0d", cal_fail_cases);
+    $finish;
+  end
+
+endmodule
