@@ -1,0 +1,130 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+from sst_tx import deemph  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / f"{module}.sv" for module in logic.RTL]
+
+
+def rtl_copy(tmp_path):
+    """A copy of rtl/ in a project-like folder, for planted changes."""
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    return tmp_path / "rtl"
+
+
+def test_lint_clean():
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "tx_digital",
+                          str(ROOT / "rtl" / "lint.vlt"), *map(str, SOURCES)],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "%Warning" not in run.stdout + run.stderr
+
+
+def test_every_waiver_has_a_reason():
+    lines = (ROOT / "rtl" / "lint.vlt").read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("lint_off"):
+            assert index > 0 and lines[index - 1].startswith("//"), line
+
+
+def test_synthesis_on_kit_cells(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    environment = dict(os.environ, TMPDIR="/tmp")
+    run = subprocess.run(["yosys", "-q", "-c", "rtl/synth.tcl"], capture_output=True, text=True,
+                         cwd=tmp_path, env=environment)
+    assert run.returncode == 0, run.stdout + run.stderr
+    stat = (tmp_path / "build" / "synth" / "tx_digital.stat").read_text()
+    cells = dict((name, int(count)) for count, name in re.findall(r"^\s+(\d+)\s+\S+\s+(sg13g2_\w+)$", stat, re.M))
+    total = int(re.search(r"^\s+(\d+)\s+\S+\s+cells$", stat, re.M).group(1))
+    assert total == sum(cells.values()), "cells left unmapped to the kit's library"
+    # one flip-flop per register bit, so a lost decode table or dropped block shows here
+    assert 250 <= cells.get("sg13g2_dfrbpq_1", 0) <= 320
+    netlist = (tmp_path / "build" / "synth" / "tx_digital.v").read_text()
+    assert not re.search(r"assign s8_shunt = 1'h[01];", netlist)
+
+
+def test_reset_test_sees_an_unreset_flop(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    seq = rtl / "seq.sv"
+    text = seq.read_text()
+    assert "      drv_en <= 1'b0;\n" in text
+    seq.write_text(text.replace("      drv_en <= 1'b0;\n", "", 1))
+    log, found = logic.run("reset", tmp_path / "run", rtl)
+    assert found["reset.unknown_outputs"] >= 1
+    assert "unknown: drv_en" in log
+
+
+def test_reset_test_checks_every_output():
+    ports = re.findall(r"^\s+output logic\s+(?:\[\d+:0\]\s+)?(\w+)", (ROOT / "rtl" / "tx_digital.sv").read_text(), re.M)
+    checked = re.findall(r'output_port\("(\w+)"', (ROOT / "rtl" / "tb" / "reset_tb.sv").read_text())
+    assert len(ports) == 32
+    assert sorted(set(checked)) == sorted(ports)
+
+
+def test_bench_without_figure_fails(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    bench = rtl / "tb" / "reset_tb.sv"
+    bench.write_text(bench.read_text().replace('$display("reset.outputs_checked = %0d", outputs_checked);', ""))
+    with pytest.raises(logic.BenchError):
+        logic.run("reset", tmp_path / "run", rtl)
+
+
+def test_bench_without_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(logic.TABLES, "slow", tmp_path / "none.txt")
+    with pytest.raises(logic.BenchError):
+        logic.run("logic", tmp_path / "run")
+
+
+def test_unread_decode_table_fails(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    (rtl / "deemph_table.mem").unlink()
+    with pytest.raises(logic.BenchError):
+        logic.run("reset", tmp_path / "run", rtl)
+
+
+def test_figures():
+    text = "case x\nlogic.failures = 0\nlogic.cal_fail_cases = 6\n"
+    assert logic.figures(text, ["logic.failures", "logic.cal_fail_cases"]) == {
+        "logic.failures": 0, "logic.cal_fail_cases": 6}
+    for bad in ("logic.failures = 0\n", "logic.failures = 0\nlogic.failures = 1\nlogic.cal_fail_cases = 6\n",
+                "logic.failures = none\nlogic.cal_fail_cases = 6\n"):
+        with pytest.raises(logic.BenchError):
+            logic.figures(bad, ["logic.failures", "logic.cal_fail_cases"])
+
+
+def enables_lines(change=None):
+    lines = []
+    for setting in deemph.SETTINGS:
+        levels = deemph.enables(setting)
+        if change and change[0] == setting:
+            levels = change[1](dict(levels))
+        bits = "".join(str(levels[pin]) for pin in reversed(deemph.ENABLE_PINS))
+        lines.append(f"deemph: setting={setting} enables={bits}")
+    return "\n".join(lines) + "\n"
+
+
+def swap(first, second):
+    def change(levels):
+        levels[first], levels[second] = levels[second], levels[first]
+        return levels
+    return change
+
+
+def test_enables_against_python():
+    assert logic.enable_mismatches(enables_lines()) == []
+    # setting 16 has s4 split-up and s2a split-down, so swapping those enables must show
+    assert logic.enable_mismatches(enables_lines((16, swap("s4_up", "s4_down")))) == [16]
+    assert logic.enable_mismatches(enables_lines((1, swap("s1_shunt", "s1_up")))) == [1]
+    with pytest.raises(logic.BenchError):
+        logic.enable_mismatches(enables_lines().replace("setting=7 ", "setting=77 "))
