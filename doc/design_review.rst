@@ -25,8 +25,9 @@ signoff/pending.
      - por_n resets the dividers asynchronously and is released by two flip-flops on ck in
        tx_clkbuf. The RTL never resets the dividers. ser16to8 takes its half select from clk_word.
      - tests/test_clocks.py restarts the clock chain twice and checks the phases of ck2, ck4 and
-       clk_word against ck. benches/lane.py compares the bit order after reset. The logic bench case
-       that stops clk_word during reset is not built yet (seq).
+       clk_word against ck. benches/lane.py compares the bit order after reset. The logic bench
+       (benches/logic.py logic) holds clk_word still while por_n is low in every bring-up, checks
+       that no clk_word edge came, and must reach driver on.
    * - 2
      - Calibration at the wrong drop
      - serious
@@ -89,8 +90,9 @@ signoff/pending.
      - moderate
      - s15 never shunts, so an all-shunt idle still drives 15/32 of the swing
      - no all-shunt idle; regs refuse every pair the decode table can't build
-     - sst_tx/deemph.py refuses settings outside the table (tests/test_deemph.py). regs and the logic
-       bench are not built yet.
+     - sst_tx/deemph.py refuses settings outside the table (tests/test_deemph.py). The logic bench
+       writes all 256 pairs of swing 0 to 7 and setting 0 to 31, and checks the refused flag, the
+       register and the enables after each write (65 pairs are accepted).
    * - 10
      - Drift after a single calibration
      - moderate
@@ -104,3 +106,14 @@ signoff/pending.
      - command benches run their own simulations in parallel worker folders; faults aim at short
        benches
      - the README records CI's wall time for each landing
+   * - 17
+     - Recalibration steps the live driver
+     - moderate
+     - the replica shares the driver's codes, so a search while data runs walks the driver through
+       trial codes for 1 to 2 us
+     - the replica has its own codes, and zqcal copies both to the driver on one clk_word edge after
+       both steps pass
+     - The logic bench recalibrates with PRBS7 running and checks every clk_word edge: drv_en stays
+       high, the codes change once and together after both steps, and the checker counts no error.
+       A failed recalibration must leave the codes as they were. The planted fault
+       tests/faults/zqcal_early_pullup_copy.patch is caught by it.
