@@ -127,3 +127,17 @@ Eye sampled at the edge of a flat top
 On an eye with a flat top the best phase was taken at the first of the tied phases, at the edge of
 the plateau. The middle of the tied phases is now taken.
 
+
+Logic outputs unknown after the first reset
+-------------------------------------------
+
+The first bring-up of the logic bench had every output of tx_digital unknown. The bench declared
+por_n low from time zero, so the asynchronous resets never saw a falling edge and no flip-flop was
+reset. The benches now start por_n unknown and drive it low, as a power-up does, and the reset test
+checks every output both in reset with the clocks stopped and after release.
+
+Combinational loop in the PRBS generator
+----------------------------------------
+
+Yosys reported a logic loop through the feedback bit of prbs_gen, which kept its old value in the
+fixed-word mode where the shift loop does not run. The bit now gets a default before the loop.

@@ -1,0 +1,223 @@
+tx_digital registers
+====================
+
+The register block of tx_digital sits on a plain parallel port in the clk_word domain. A write
+takes effect on the rising edge of clk_word at which ``reg_we`` is high, with ``reg_addr`` and
+``reg_wdata`` held for that edge. Reads are combinational from ``reg_addr``. Unused bits read as 0
+and are ignored on writes.
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 14 14 48
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x0
+     - CONTROL
+     - read/write
+     - 0x0002
+     - recalibration request, data source, pattern, error-count clear, code override
+   * - 0x1
+     - DEEMPH
+     - read/write
+     - 0x0000
+     - de-emphasis setting and swing, written together and checked as a pair
+   * - 0x2
+     - FIXED_WORD
+     - read/write
+     - 0x00FF
+     - the 16-bit word sent when CONTROL.pattern is 3, bit 0 first
+   * - 0x3
+     - OVERRIDE
+     - read/write
+     - 0x2020
+     - driver codes used while CONTROL.override is set
+   * - 0x4
+     - CODES
+     - read only
+     - 0x2020
+     - driver codes in use
+   * - 0x5
+     - REPLICA
+     - read only
+     - 0x2020
+     - replica codes, the trial codes during a search and the results after it
+   * - 0x6
+     - STATUS
+     - read, write 1 to clear bit 8
+     - 0x0000
+     - calibration and sequencer status, refused-write flag
+   * - 0x7
+     - ERROR_COUNT
+     - read only
+     - 0x0000
+     - checker errors counted while locked, saturating at 0xFFFF
+   * - 0x8 to 0xF
+     - none
+     - none
+     - reads 0
+     - every write is refused
+
+Fields
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Register
+     - Bits
+     - Field
+   * - CONTROL
+     - 0
+     - ``recal``: writing 1 requests a calibration run. It is taken in driver on and in the error
+       state, and ignored in the other states. Reads 0.
+   * - CONTROL
+     - 1
+     - ``pattern_en``: 1 sends the generator's words, 0 sends ``data_in``.
+   * - CONTROL
+     - 3:2
+     - ``pattern`` of generator and checker: 0 PRBS7, 1 PRBS15, 2 PRBS31, 3 FIXED_WORD.
+   * - CONTROL
+     - 4
+     - ``error_clear``: writing 1 clears ERROR_COUNT. Reads 0.
+   * - CONTROL
+     - 5
+     - ``override``: 1 drives ``pu_code`` and ``pd_code`` from OVERRIDE instead of the calibration.
+   * - DEEMPH
+     - 4:0
+     - ``setting``, 0 to 16. Setting k makes k/32 of each pad's conductance neutral on
+       non-transition bits.
+   * - DEEMPH
+     - 10:8
+     - ``swing``: segments parked in permanent shunt, one bit each (below).
+   * - OVERRIDE, CODES
+     - 5:0, 13:8
+     - pull-up code, pull-down code
+   * - REPLICA
+     - 5:0, 13:8
+     - ``rep_pu_code``, ``rep_pd_code``
+   * - STATUS
+     - 0
+     - ``cal_done``: the last run passed both steps and the codes were copied.
+   * - STATUS
+     - 1
+     - ``cal_fail``: the last run hit either end of the code range or was aborted by the time-out.
+   * - STATUS
+     - 2
+     - ``timeout``: the last run was aborted by the sequencer's time-out.
+   * - STATUS
+     - 3
+     - ``drv_en``
+   * - STATUS
+     - 4
+     - ``cal_busy``: a run is in progress.
+   * - STATUS
+     - 5
+     - ``chk_locked``: the checker is locked to the pattern on ``chk_data``.
+   * - STATUS
+     - 8
+     - ``refused``: a write was refused since the flag was last cleared. Write 1 to clear it.
+   * - STATUS
+     - 14:12
+     - sequencer state (below)
+
+Swing and refused writes
+------------------------
+
+The swing field parks segments in permanent shunt. A parked segment has its shunt enable high and
+drive, up and down low, so it shunts to vmid on every bit and the output impedance stays the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Swing bit
+     - Parks
+     - Swing removed
+   * - 0
+     - s1
+     - 1/32
+   * - 1
+     - s2b
+     - 2/32
+   * - 2
+     - s4
+     - 4/32
+
+A write is refused when it asks for something the hardware can't build. A refused write changes
+nothing and sets STATUS.refused. The rules are:
+
+- DEEMPH with a setting above 16.
+- DEEMPH with a swing that parks a segment whose row of the decode table (rtl/deemph_table.mem) uses
+  it in shunt, split-up or split-down mode. A parked segment that the row only drives is fine.
+- Any write to CODES, REPLICA, ERROR_COUNT or an unmapped address.
+
+For example, setting 16 splits s4 up against s2a and s2b down, so it is accepted with swing 0 or 1
+and refused with any swing that parks s2b or s4. Setting 0 drives every segment, so every swing is
+accepted with it. Of the 256 pairs of swing 0 to 7 and setting 0 to 31, 65 are accepted. Note that a
+parked segment also deepens the de-emphasis of the setting, because the setting's neutral share is
+taken from a smaller swing. The specification's rows are all taken at full swing.
+
+Sequencer
+---------
+
+After ``por_n`` is released and synchronised to clk_word, the sequencer waits 1024 clk_word cycles
+for the references to settle, then starts zqcal. zqcal runs the pull-up step and then the pull-down
+step on the replica's own codes. When both pass, the driver codes are copied on one clk_word edge,
+the replica is switched off, and 16 cycles later ``drv_en`` goes high. A normal run takes 1025
+clk_word cycles (6.6 us) in the Icarus runs of sst_tx.zqsearch on the three replica tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - State
+     - Name
+     - What happens
+   * - 0
+     - settle
+     - waits after reset
+   * - 1
+     - cal start
+     - pulses zqcal's start for one cycle
+   * - 2
+     - zq pull-up
+     - pull-up step, time-out after 8192 cycles
+   * - 3
+     - zq pull-down
+     - pull-down step, time-out after 8192 cycles
+   * - 4
+     - replica off
+     - waits 16 cycles with the replica off
+   * - 5
+     - driver on
+     - ``drv_en`` high, data runs
+   * - 6
+     - error
+     - ``drv_en`` low, waits for CONTROL.recal
+
+A failure during bring-up (either end of the code range, or a time-out that aborts zqcal) ends in the
+error state with the driver off and the codes at their reset value of 32. A recalibration requested
+in driver on keeps ``drv_en`` high throughout. If it fails, the sequencer returns to driver on with
+the codes it had, and STATUS shows the failure. The sequencer never resets the dividers, because
+clk_word comes from them. A missing ckin stops every clock of the logic, so the logic can't report
+it.
+
+Calibration details
+-------------------
+
+``comp_clk`` is clk_word divided by 8 and runs only during a run. Each decision skips one comp_clk
+period after a code change (parameter SETTLE) and then takes the majority of three comparisons
+(parameter COMPARES). A step searches once with each comp_swap polarity. Each search is a 6-bit
+successive approximation followed by one-LSB steps until the decision flips, and the flip points of
+the two polarities are averaged. The comparator offset cancels in the average, so the code lands
+within one LSB of the balance. For example, the typical replica table (a schematic run of
+tx_replica and tx_zqref at tt) puts the pull-up balance at code 25.75, and the logic bench returns
+26 with a comparator offset of 0, +8 and -8 mV in the replica model.
