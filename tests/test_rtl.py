@@ -50,8 +50,18 @@ def test_synthesis_on_kit_cells(tmp_path):
     assert total == sum(cells.values()), "cells left unmapped to the kit's library"
     # one flip-flop per register bit, so a lost decode table or dropped block shows here
     assert 250 <= cells.get("sg13g2_dfrbpq_1", 0) <= 320
-    netlist = (tmp_path / "build" / "synth" / "tx_digital.v").read_text()
-    assert not re.search(r"assign s8_shunt = 1'h[01];", netlist)
+
+    # the reset test on the gates, with the kit's cell models
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    image = tmp_path / "gates.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(image),
+                            str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"),
+                            str(tmp_path / "build" / "synth" / "tx_digital.v"),
+                            str(ROOT / "rtl" / "tb" / "reset_tb.sv")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    found = logic.figures(run.stdout, ["reset.unknown_outputs", "reset.outputs_checked"])
+    assert found == {"reset.unknown_outputs": 0, "reset.outputs_checked": 80}
 
 
 def test_reset_test_sees_an_unreset_flop(tmp_path):
