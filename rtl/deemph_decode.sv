@@ -43,7 +43,7 @@ module deemph_decode #(
 
   assign check_ok = check_setting <= 5'(LAST_SETTING) && (parked(check_swing) & used(check_row)) == '0;
 
-  // enables in tx_driver port order: s15_drive, then drive, shunt, up, down of s8 to s1
+  // enables in tx_driver port order
   logic [20:0] enables_next;
   logic [4:0] park;
   logic [2:0] mode;

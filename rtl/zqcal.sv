@@ -6,8 +6,8 @@
 // two flip points is kept, which cancels the comparator offset and lands within one LSB of
 // the balance. The driver codes take both results on one edge, and only after both steps passed.
 module zqcal #(
-    parameter int COMPARES = 3,
-    parameter int SETTLE = 1
+    parameter int COMPARES = 3,  // comparisons per decision, majority vote
+    parameter int SETTLE = 1     // comp_clk periods skipped after each change
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -80,7 +80,8 @@ module zqcal #(
     sample = tick && wait_count == '0;
     decided = sample && compare_count == LAST_COMPARE;
 
-    // pull-up step: pin above 3/4 vdd means too strong; pull-down step: above vdd/4 means too weak
+    // A high pin means a strong pull-up in the pull-up step and a weak pull-down in the
+    // pull-down step, and comp_swap inverts the decision.
     raise = comp_sync ^ swap ^ ~step;
     vote_total = {1'b0, votes} + (COUNT_BITS + 1)'(raise);
     decision = 32'(vote_total) * 2 > COMPARES;

@@ -68,7 +68,7 @@ module replica_model (
   endfunction
 
   // Code of the balance in thousandths of an LSB, by linear interpolation between the two
-  // codes around the tap; -1000 or 64000 when the tap is outside the table.
+  // codes around the tap. A tap outside the table gives -1000 or 64000.
   function automatic integer balance_mlsb(input bit pull_down);
     integer code, tap;
     tap = pull_down ? -tap_lo_uv : tap_hi_uv;
@@ -95,7 +95,7 @@ module replica_model (
       pin_uv = rep_step ? pd_pin_uv[rep_pd_code] : pu_pin_uv[rep_pu_code];
   end
 
-  // StrongARM with SR latch: decides on the rising edge and holds while comp_clk is low
+  // comparator decides on the rising edge, and its latch holds while comp_clk is low
   initial comp_out = 1'b0;
 
   always @(posedge comp_clk) begin

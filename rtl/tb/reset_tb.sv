@@ -68,12 +68,12 @@ module reset_tb;
   endtask
 
   initial begin
-    // Power-up: por_n low with the dividers, and so both clocks, held still
+    // power-up with both clocks held still
     #1 por_n = 1'b0;
     #50;
     check_outputs();
 
-    // por_n released: the dividers start, and the logic leaves reset two clk_word edges later
+    // release and run
     por_n = 1'b1;
     fork
       repeat (400) #1.6 clk_ser = ~clk_ser;

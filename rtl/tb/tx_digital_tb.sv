@@ -15,7 +15,7 @@ module tx_digital_tb;
   integer failures = 0;
   integer cal_fail_cases = 0;
 
-  // Clocks: ck runs from the bench, and the divider chain is held in reset by por_n
+  // The bench's ck runs all the time, and the divider chain is held in reset by por_n
   // through two flip-flops on ck, as tx_clkbuf and tx_div2 do. clk_word stops with it.
   logic ck = 1'b0, ck2 = 1'b0, clk_ser = 1'b0, clk_word = 1'b0;
   logic por_n;
@@ -142,7 +142,7 @@ module tx_digital_tb;
     lane.replica.load_table(tables[0]);
     short_timeout.replica.load_table(tables[0]);
 
-    // bring-up on every corner's table with offsets of both signs; clk_word stops in reset
+    // bring-up on each corner's table, offsets of both signs
     foreach (tables[index]) begin
       foreach (offsets[offset]) begin
         lane.replica.load_table(tables[index]);
@@ -175,7 +175,7 @@ module tx_digital_tb;
           "time-out copied codes");
     if (ok) cal_fail_cases = cal_fail_cases + 1;
 
-    // reference open and shorted on each pin: fail flag, error state, no copy
+    // reference open and shorted on each pin
     lane.replica.load_table(tables[0]);
     lane.replica.offset_uv = 0;
     for (int fault = OPEN; fault <= SHORT; fault++) begin
@@ -196,7 +196,7 @@ module tx_digital_tb;
     lane.replica.pu_reference = NORMAL;
     lane.replica.pd_reference = NORMAL;
 
-    // recalibration while data runs: codes change once, together, after both steps
+    // recalibration while data runs
     power_on();
     lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
     check(reached, "recalibration: no driver on");
@@ -307,7 +307,7 @@ module tx_digital_tb;
       check(value == injected, $sformatf("checker pattern %0d: count %0d of %0d", pattern, value, injected));
     end
 
-    // word order: byte n of the stream is n, so a swapped or split pair shows at once
+    // Word order. Byte n of the stream is n, so a swapped or split pair shows at once.
     lane.reg_write(CONTROL, 16'h0000);
     fork
       begin

@@ -43,7 +43,7 @@ module tx_harness #(
       .rep_en, .rep_step, .comp_swap, .rep_pu_code, .rep_pd_code, .comp_clk, .comp_out
   );
 
-  // Loopback: bytes are taken mid-period on clk_ser, and each clk_word fall hands the two
+  // Loopback. Bytes are taken mid-period on clk_ser, and each clk_word fall hands the two
   // latest ones to the checker, earlier byte low, with any injected error flipped in.
   logic [7:0] newer_byte = '0, older_byte = '0;
   logic [15:0] inject = '0;
