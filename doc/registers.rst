@@ -218,6 +218,33 @@ period after a code change (parameter SETTLE) and then takes the majority of thr
 (parameter COMPARES). A step searches once with each comp_swap polarity. Each search is a 6-bit
 successive approximation followed by one-LSB steps until the decision flips, and the flip points of
 the two polarities are averaged. The comparator offset cancels in the average, so the code lands
-within one LSB of the balance. For example, the typical replica table (a schematic run of
-tx_replica and tx_zqref at tt) puts the pull-up balance at code 25.75, and the logic bench returns
-26 with a comparator offset of 0, +8 and -8 mV in the replica model.
+within one LSB of the balance.
+
+The logic bench runs the calibration in Icarus on the replica tables in tests/cases, which are
+schematic runs of tx_replica and tx_zqref, with a comparator offset of 0, +8 and -8 mV in the
+replica model. It found the same codes at all three offsets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Pull-up balance
+     - Pull-up code
+     - Pull-down balance
+     - Pull-down code
+   * - tt
+     - 25.75
+     - 26
+     - 20.76
+     - 21
+   * - slow
+     - 51.40
+     - 52
+     - 51.52
+     - 52
+   * - fast
+     - 7.55
+     - 8
+     - 7.70
+     - 8
