@@ -141,3 +141,11 @@ Combinational loop in the PRBS generator
 
 Yosys reported a logic loop through the feedback bit of prbs_gen, which kept its old value in the
 fixed-word mode where the shift loop does not run. The bit now gets a default before the loop.
+
+Checker locked on a dead input
+------------------------------
+
+A self-synchronising checker fed all zeros predicts zeros from its own all-zero register and finds
+no error, so a dead loopback would have locked and counted nothing. prbs_chk now locks only with a
+register that is not all zeros, and the logic bench holds the loopback at zero and checks that the
+checker stays unlocked.

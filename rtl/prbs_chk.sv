@@ -2,8 +2,8 @@
 
 // Self-synchronising PRBS checker. While seeking, the register is loaded from the received
 // bits and each bit is compared with the prediction from the bits before it. After four
-// clean words the register runs on its own, so every received bit error counts once; a word
-// with eight or more errors drops the lock. Fixed words are compared word by word.
+// clean words the register runs on its own, so every received bit error counts once, and a
+// word with eight or more errors drops the lock. Fixed words are compared word by word.
 module prbs_chk (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,7 +24,7 @@ module prbs_chk (
   logic [4:0] error_total;
   logic [2:0] clean_words;
   logic [1:0] last_pattern;
-  logic predicted;
+  logic predicted, seeded;
   logic [16:0] count_sum;
 
   always_comb begin
@@ -45,6 +45,13 @@ module prbs_chk (
     for (int i = 0; i < 16; i++) error_total = error_total + 5'(errors[i]);
 
     count_sum = {1'b0, error_count} + 17'(error_total);
+
+    // an all-zero register predicts zeros forever, so a dead input must never lock
+    case (pattern)
+      PRBS7:   seeded = |state_next[6:0];
+      PRBS15:  seeded = |state_next[14:0];
+      default: seeded = |state_next;
+    endcase
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -64,8 +71,8 @@ module prbs_chk (
       end else if (pattern == FIXED) begin
         locked <= 1'b1;
       end else if (!locked) begin
-        clean_words <= error_total == '0 ? clean_words + 3'd1 : '0;
-        locked <= error_total == '0 && clean_words == LOCK_WORDS - 3'd1;
+        clean_words <= error_total == '0 && seeded ? clean_words + 3'd1 : '0;
+        locked <= error_total == '0 && seeded && clean_words == LOCK_WORDS - 3'd1;
       end else if (error_total >= UNLOCK_ERRORS) begin
         locked <= 1'b0;
         clean_words <= '0;

@@ -284,6 +284,19 @@ module tx_digital_tb;
     lane.reg_read(STATUS, status);
     check(!status[8], "refused flag not cleared");
 
+    // a dead loopback must not lock the checker
+    lane.reg_write(CONTROL, 16'h0006);
+    lane.loopback_dead = 1'b1;
+    lane.reg_write(CONTROL, 16'h0002);
+    reached = 1'b0;
+    for (int count = 0; count < 200; count++) begin
+      lane.cycles(1);
+      if (lane.dut.chk_locked) reached = 1'b1;
+    end
+    lane.loopback_dead = 1'b0;
+    $display("case dead loopback: %0s", reached ? "locked" : "no lock");
+    check(!reached, "checker locked on a dead loopback");
+
     // errors injected into the checker through the serializer loopback, counted exactly
     for (pattern = 0; pattern < 3; pattern++) begin
       word = 16'(2 | (pattern << 2));

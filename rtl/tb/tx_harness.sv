@@ -50,6 +50,7 @@ module tx_harness #(
   integer bytes_logged = 0;
   logic [7:0] byte_log[0:255];
   bit logging = 1'b0;
+  bit loopback_dead = 1'b0;
 
   always @(negedge clk_ser) begin
     older_byte <= newer_byte;
@@ -61,7 +62,7 @@ module tx_harness #(
   end
 
   always @(negedge clk_word) begin
-    chk_data <= {newer_byte, older_byte} ^ inject;
+    chk_data <= loopback_dead ? '0 : {newer_byte, older_byte} ^ inject;
     inject <= '0;
   end
 
