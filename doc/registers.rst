@@ -4,7 +4,8 @@ tx_digital registers
 The register block of tx_digital sits on a plain parallel port in the clk_word domain. A write
 takes effect on the rising edge of clk_word at which ``reg_we`` is high, with ``reg_addr`` and
 ``reg_wdata`` held for that edge. Reads are combinational from ``reg_addr``. Unused bits read as 0
-and are ignored on writes.
+and are ignored on writes. CONTROL is written whole, so a write that requests a recalibration must
+also carry the data source, pattern and override as they are to stay.
 
 Register map
 ------------
@@ -120,7 +121,9 @@ Fields
      - ``cal_busy``: a run is in progress.
    * - STATUS
      - 5
-     - ``chk_locked``: the checker is locked to the pattern on ``chk_data``.
+     - ``chk_locked``: the checker is locked to the pattern on ``chk_data``. It locks after four
+       error-free words, never on an all-zero input, and drops the lock on a word with eight or more
+       errors.
    * - STATUS
      - 8
      - ``refused``: a write was refused since the flag was last cleared. Write 1 to clear it.
