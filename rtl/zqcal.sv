@@ -29,7 +29,7 @@ module zqcal #(
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
-  localparam int WAIT_BITS = $clog2(SETTLE + 1);
+  localparam int WAIT_BITS = $clog2(SETTLE + 2);
   localparam int COUNT_BITS = $clog2(COMPARES + 1);
   localparam logic [WAIT_BITS-1:0] WAIT_START = WAIT_BITS'(SETTLE);
   localparam logic [COUNT_BITS-1:0] LAST_COMPARE = COUNT_BITS'(COMPARES - 1);
