@@ -10,8 +10,8 @@ from sst_tx import deemph, spice, wave
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
-CELLS = ["tx_segctl", "tx_predrv_trim", "tx_predrv_fixed", "tx_outstage"]
-SEGMENTS = ("15", "8", "4", "2a", "2b", "1")
+CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_fixed",
+         "tx_outstage"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
 UI = 400e-12
@@ -252,11 +252,11 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel"):
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
     cells = spice.netlist_file(CELLS, folder)
-    modes = deemph.modes(setting)
+    enables = deemph.enables(setting)
     lines = [f"tx_driver bench, {corner}, setting {setting}",
              f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
              f".include {ROOT / 'spice' / 'tx_driver.spice'}",
-             "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
+             "vseg vdd_seg 0 {vdd}", "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
     if isinstance(data, int):
         lines += [f"vdm sdm 0 {vdd * data}", f"vdp sdp 0 {vdd * data}"]
     else:
@@ -266,17 +266,15 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel"):
     lines += ["xdm1 sdm1 sdm vdd 0 sg13g2_inv_2", "xdm2 dm sdm1 vdd 0 sg13g2_inv_8",
               "xdp1 sdp1 sdp vdd 0 sg13g2_inv_2", "xdp2 dp sdp1 vdd 0 sg13g2_inv_8",
               "cwdm dm 0 15f", "cwdp dp 0 15f"]
-    for seg in SEGMENTS:
-        code = modes["s" + seg]
-        for bit in range(3):
-            lines.append(f"vm{seg}_{bit} m{seg}_{bit} 0 {vdd if (code >> bit) & 1 else 0}")
+    for pin, level in enables.items():
+        lines.append(f"v{pin} {pin} 0 {vdd * level}")
     for bit in range(6):
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (PU_CODE >> bit) & 1 else 0}")
         lines.append(f"vpd{bit} pd{bit} 0 {vdd if (PD_CODE >> bit) & 1 else 0}")
     lines.append(f"ven drv_en 0 {vdd}")
-    ports = (["dm", "dp"] + [f"m{s}_{b}" for s in SEGMENTS for b in range(3)] +
+    ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) +
              [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] +
-             ["drv_en", "txp", "txn", "vdd", "vddtx", "0"])
+             ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
     lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
     if load == "diff":
@@ -468,3 +466,87 @@ def test_shunt_to_drive_ratio(corner):
     ratio = r_shunt / r_drive
     record(f"shunt/drive {corner} s8: drive {r_drive:.1f} ohm, shunt {r_shunt:.1f} ohm, ratio {ratio:.3f}")
     assert 0.8 <= ratio <= 1.25
+
+
+# segment logic truth table
+
+def expected_gates(drive, shunt, up, down, en, dm, dp):
+    """Pull-up, pull-down and shunt requests of a segment for txp, from the enable rules."""
+    if not en:
+        return 0, 0, 0
+    transition = dm != dp
+    if transition and drive:
+        return dm, 1 - dm, 0
+    if shunt:
+        return 0, 0, 1
+    if up:
+        return 1, 0, 0
+    if down:
+        return 0, 1, 0
+    if drive:
+        return dm, 1 - dm, 0
+    return 0, 0, 0
+
+
+# (drive, shunt, up, down, en)
+LOGIC_CASES = [(1, 0, 0, 0, 1), (1, 1, 0, 0, 1), (1, 0, 1, 0, 1), (1, 0, 0, 1, 1), (0, 0, 0, 0, 1),
+               (0, 1, 0, 0, 1), (0, 0, 1, 0, 1), (0, 0, 0, 1, 1), (1, 1, 0, 0, 0), (0, 1, 0, 0, 0)]
+
+
+def logic_deck(corner, folder, dm, dp):
+    vdd = spice.corners()[corner]["vdd"]
+    header = spice.header_file(corner, folder)
+    cells = spice.netlist_file(["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate"], folder)
+    lines = [f"segment logic truth table, {corner}, dm {dm} dp {dp}", f".include {header}",
+             f".include {cells}", "vdd vdd 0 {vdd}", f"vdm dm 0 {vdd * dm}", f"vdp dp 0 {vdd * dp}",
+             "xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd 0 tx_segdata"]
+    names = {}
+    for index, (drive, shunt, up, down, en) in enumerate(LOGIC_CASES):
+        pins = " ".join(f"{vdd * bit}" for bit in (drive, shunt, up, down, en))
+        levels = [f"vcase{index}_{k} case{index}_{k} 0 {v}" for k, v in enumerate(pins.split())]
+        lines += levels
+        inputs = " ".join(f"case{index}_{k}" for k in range(5))
+        outputs = " ".join(f"c{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
+        lines.append(f"xseg{index} data data_b rise rise_b fall fall_b trans trans_b {inputs} {outputs} vdd 0 tx_segctl")
+        late = " ".join(f"l{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
+        lines.append(f"xlate{index} {outputs} {late} vdd 0 tx_seglate")
+        for o in ("pu", "pub", "pd", "pdb", "sh", "shb"):
+            names[f"c{index}_{o}"] = f"v(c{index}_{o})"
+            names[f"l{index}_{o}"] = f"v(l{index}_{o})"
+    for index, en in enumerate((1, 0)):
+        lines += [f"vs15d{index} s15d{index} 0 {vdd}", f"vs15e{index} s15e{index} 0 {vdd * en}",
+                  f"x15_{index} data data_b s15d{index} s15e{index} d{index}_pu d{index}_pub d{index}_pd "
+                  f"d{index}_pdb vdd 0 tx_segdrv"]
+        for o in ("pu", "pub", "pd", "pdb"):
+            names[f"d{index}_{o}"] = f"v(d{index}_{o})"
+    lines += [".control", "op"] + [f"let {k} = {v}" for k, v in names.items()]
+    lines += [f"print {k}" for k in names] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@pytest.mark.parametrize("dm,dp", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_segment_logic_truth_table(dm, dp):
+    """Every enable combination of tx_segctl, tx_seglate and tx_segdrv at each data pair, tt."""
+    folder = RUNS / f"logic_{dm}{dp}"
+    deck, _ = logic_deck("tt", folder, dm, dp)
+    figures = spice.run(deck, folder, "op")
+    vdd = spice.corners()["tt"]["vdd"]
+
+    def level(name):
+        value = figures.get(name)
+        if value is None:
+            raise MeasureError(f"no figure for {name}")
+        if 0.1 * vdd < value < 0.9 * vdd:
+            raise MeasureError(f"{name} at {value:.3f} V is not a logic level")
+        return int(value > vdd / 2)
+
+    for index, case in enumerate(LOGIC_CASES):
+        pu, pd, sh = expected_gates(*case, dm, dp)
+        for prefix in ("c", "l"):
+            got = {o: level(f"{prefix}{index}_{o}") for o in ("pu", "pub", "pd", "pdb", "sh", "shb")}
+            want = {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd, "sh": sh, "shb": 1 - sh}
+            assert got == want, f"enables {case}, {'late' if prefix == 'l' else 'early'}: {got}"
+    for index, en in enumerate((1, 0)):
+        pu, pd, _ = expected_gates(1, 0, 0, 0, en, dm, dp)
+        got = {o: level(f"d{index}_{o}") for o in ("pu", "pub", "pd", "pdb")}
+        assert got == {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd}, f"s15, en {en}: {got}"
