@@ -411,8 +411,8 @@ N 1920 460 2120 460 {lab=pub_node}
 N 2120 460 2320 460 {lab=pub_node}
 N 2320 460 2520 460 {lab=pub_node}
 N 2520 460 2580 460 {lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 440 2620 480 {lab=pub_mid}
 N 2580 410 2580 510 {lab=pub_node}
 C {lab_pin.sym} 2620 460 0 1 {name=l198 lab=pub_mid}
@@ -541,8 +541,8 @@ N 1920 1060 2120 1060 {lab=pdb_node}
 N 2120 1060 2320 1060 {lab=pdb_node}
 N 2320 1060 2520 1060 {lab=pdb_node}
 N 2520 1060 2580 1060 {lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1040 2620 1080 {lab=pdb_mid}
 N 2580 1010 2580 1110 {lab=pdb_node}
 C {lab_pin.sym} 2620 1060 0 1 {name=l258 lab=pdb_mid}
@@ -573,7 +573,7 @@ C {lab_pin.sym} 1820 1300 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 1920 1300 0 1 {name=l272 lab=vdd}
 N 1720 1360 1920 1360 {lab=sh_node}
 N 1920 1360 2580 1360 {lab=sh_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1310 0 0 {name=Msh_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1310 0 0 {name=Msh_p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1410 0 0 {name=Msh_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1340 2620 1380 {lab=sh_mid}
 N 2580 1310 2580 1410 {lab=sh_node}
@@ -606,7 +606,7 @@ C {lab_pin.sym} 1920 1600 0 1 {name=l287 lab=vdd}
 N 1720 1660 1920 1660 {lab=shb_node}
 N 1920 1660 2580 1660 {lab=shb_node}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1610 0 0 {name=Mshb_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1710 0 0 {name=Mshb_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1710 0 0 {name=Mshb_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1640 2620 1680 {lab=shb_mid}
 N 2580 1610 2580 1710 {lab=shb_node}
 C {lab_pin.sym} 2620 1660 0 1 {name=l288 lab=shb_mid}
@@ -649,8 +649,8 @@ C {lab_pin.sym} 2820 80 0 1 {name=l312 lab=vdd}
 C {lab_pin.sym} 2820 110 0 1 {name=l313 lab=vdd}
 C {lab_pin.sym} 2820 240 0 1 {name=l314 lab=vss}
 C {lab_pin.sym} 2820 210 0 1 {name=l315 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 460 2780 460 {lab=pub_mid}
 N 2820 440 2820 480 {lab=pub}
 N 2780 410 2780 510 {lab=pub_mid}
@@ -669,8 +669,8 @@ C {lab_pin.sym} 2820 680 0 1 {name=l322 lab=vdd}
 C {lab_pin.sym} 2820 710 0 1 {name=l323 lab=vdd}
 C {lab_pin.sym} 2820 840 0 1 {name=l324 lab=vss}
 C {lab_pin.sym} 2820 810 0 1 {name=l325 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1060 2780 1060 {lab=pdb_mid}
 N 2820 1040 2820 1080 {lab=pdb}
 N 2780 1010 2780 1110 {lab=pdb_mid}
@@ -680,7 +680,7 @@ C {lab_pin.sym} 2820 1010 0 1 {name=l328 lab=vdd}
 C {lab_pin.sym} 2820 1140 0 1 {name=l329 lab=vss}
 C {lab_pin.sym} 2820 1110 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1310 0 0 {name=Msh_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1360 2780 1360 {lab=sh_mid}
 N 2820 1340 2820 1380 {lab=sh}
 N 2780 1310 2780 1410 {lab=sh_mid}
@@ -689,7 +689,7 @@ C {lab_pin.sym} 2820 1280 0 1 {name=l332 lab=vdd}
 C {lab_pin.sym} 2820 1310 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2820 1440 0 1 {name=l334 lab=vss}
 C {lab_pin.sym} 2820 1410 0 1 {name=l335 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1710 0 0 {name=Mshb_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1660 2780 1660 {lab=shb_mid}
 N 2820 1640 2820 1680 {lab=shb}

@@ -211,10 +211,10 @@ N 980 400 980 500 {lab=mt}
 C {lab_pin.sym} 980 450 0 0 {name=l81 lab=mt}
 C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=data_b}
 T {rise = dm and not dp, 2-stack PMOS} 1160 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mrise_nb l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mrise_nb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 30 1220 40 {lab=rise_m}
 N 1220 100 1220 170 {lab=rise}
 N 1220 170 1320 170 {lab=rise}
@@ -252,10 +252,10 @@ C {lab_pin.sym} 1220 600 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1220 570 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 1320 450 0 1 {name=l105 lab=rise_b}
 T {fall = dp and not dm} 1460 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mfall_na l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mfall_nb l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mfall_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mfall_nb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 30 1520 40 {lab=fall_m}
 N 1520 100 1520 170 {lab=fall}
 N 1520 170 1620 170 {lab=fall}
@@ -293,14 +293,14 @@ C {lab_pin.sym} 1520 600 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1520 570 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l128 lab=fall_b}
 T {trans = dm xor dp, 2-stacks} 1760 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 90 0 0 {name=Mtrans_pb2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mtrans_na1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 270 0 0 {name=Mtrans_nb1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mtrans_na2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=Mtrans_nb2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 90 0 0 {name=Mtrans_pb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mtrans_na1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 270 0 0 {name=Mtrans_nb1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mtrans_na2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=Mtrans_nb2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 30 1920 30 {lab=trans_m}
 N 1820 30 1820 60 {lab=trans_m}
 N 1920 30 1920 60 {lab=trans_m}
@@ -332,14 +332,14 @@ C {lab_pin.sym} 1920 200 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1920 300 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1920 270 0 1 {name=l149 lab=vss}
 T {trans_b = dm xnor dp} 1760 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 520 0 0 {name=Mtrans_b_pb2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=Mtrans_b_na1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mtrans_b_nb1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mtrans_b_na2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=Mtrans_b_nb2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 520 0 0 {name=Mtrans_b_pb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=Mtrans_b_na1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mtrans_b_nb1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mtrans_b_na2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=Mtrans_b_nb2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 460 1920 460 {lab=trans_b_m}
 N 1820 460 1820 490 {lab=trans_b_m}
 N 1920 460 1920 490 {lab=trans_b_m}

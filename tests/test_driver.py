@@ -1,6 +1,8 @@
 """Transistor-level checks of tx_driver and the measurements they use."""
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -240,17 +242,33 @@ def _pwl(bits, vdd):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def driver_deck(corner, folder, setting, data, analysis, load="channel"):
+def header_at(corner, folder, temp=None):
+    """The corner's header, or the same corner at another temperature."""
+    if temp is None:
+        return spice.header_file(corner, folder)
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise MeasureError("signoff fixes the corner, so no temperature point can be set")
+    text = spice.header(corner)
+    line = f".temp {spice.corners()[corner]['temp']}"
+    if line not in text:
+        raise MeasureError(f"no {line!r} in the {corner} header")
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(line, f".temp {temp}"))
+    return path
+
+
+def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
     """tx_driver with kit inverters on dm and dp and the pads' load.
 
-    data is a bit list for a transient, or a single 0 or 1 for a DC point.
-    The channel load is 200 fF and 50 ohm per pad to a centre tap that the
-    bench holds at vdd/2, which gives the differential signal the 100 ohm
-    receiver and keeps the pads at their mission levels. load="diff" puts a
-    100 ohm resistor between the pads instead.
+    data is a bit list for a transient, a single 0 or 1 for a DC point on a
+    non-transition bit, or a (dm, dp) pair. The channel load is 200 fF and
+    50 ohm per pad to a centre tap that the bench holds at vdd/2, which gives
+    the differential signal the 100 ohm receiver and keeps the pads at their
+    mission levels. load="diff" puts load_ohms between the pads instead.
     """
     vdd = spice.corners()[corner]["vdd"]
-    header = spice.header_file(corner, folder)
+    header = header_at(corner, folder, temp)
     cells = spice.netlist_file(CELLS, folder)
     enables = deemph.enables(setting)
     lines = [f"tx_driver bench, {corner}, setting {setting}",
@@ -259,6 +277,8 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel"):
              "vseg vdd_seg 0 {vdd}", "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
     if isinstance(data, int):
         lines += [f"vdm sdm 0 {vdd * data}", f"vdp sdp 0 {vdd * data}"]
+    elif isinstance(data, tuple):
+        lines += [f"vdm sdm 0 {vdd * data[0]}", f"vdp sdp 0 {vdd * data[1]}"]
     else:
         late = [data[0]] + list(data[:-1])
         lines += [f"vdm sdm 0 pwl({_pwl(data, vdd)})", f"vdp sdp 0 pwl({_pwl(late, vdd)})"]
@@ -278,7 +298,7 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel"):
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
     lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
     if load == "diff":
-        lines.append("rdiff txp txn 100")
+        lines.append(f"rdiff txp txn {load_ohms}")
     else:
         lines += ["vterm vterm 0 {vdd/2}", "rtp txp vterm 50", "rtn txn vterm 50"]
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -376,12 +396,29 @@ def test_deemphasis_setting16_tt(setting16):
 
 
 @pytest.fixture(scope="module")
-def setting0_tt():
-    return transient("tt", 0, PATTERN, "setting0")
+def setting0():
+    runs = {}
+
+    def get(corner):
+        if corner not in runs:
+            runs[corner] = transient(corner, 0, PATTERN, "setting0")
+        return runs[corner]
+    return get
 
 
-def test_edge_tt(setting0_tt):
-    data = setting0_tt
+# The stagger is one inverter delay, which moves with the corner about as much as
+# the edges themselves, so one sizing can't hold all three corners in the window.
+EDGE_CORNERS = [
+    "tt",
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 93.9 to 96.8 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 47.0 to 47.2 ps, under 60 ps")),
+]
+
+
+@pytest.mark.parametrize("corner", EDGE_CORNERS)
+def test_edge(setting0, corner):
+    """Pad edge at setting 0, 20 to 80% of the settled levels, both directions."""
+    data = setting0(corner)
     time = data["time"]
     diff = data["v(txp)"] - data["v(txn)"]
     edge = first_pad_edge(data)
@@ -393,7 +430,7 @@ def test_edge_tt(setting0_tt):
     settled = [i for i in range(2, len(PATTERN))
                if PATTERN[i] != PATTERN[i - 1] and PATTERN[i - 1] == PATTERN[i - 2]]
     times = [wave.edge_time(time, diff, low, high, edge + (i - change - 0.5) * UI) for i in settled]
-    record(f"edge tt setting 0 20-80% {min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps "
+    record(f"edge {corner} setting 0 20-80% {min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps "
            f"over {len(times)} edges, swing {(high - low) * 1e3:.0f} mVppd")
     assert len(times) == 3
     assert 60e-12 <= min(times) and max(times) <= 80e-12
@@ -401,13 +438,15 @@ def test_edge_tt(setting0_tt):
 
 # DC benches
 
-def dc_point(corner, setting, level, extra=()):
-    folder = RUNS / f"dc_{corner}_{setting}_{level}"
+def dc_point(corner, setting, level, extra=(), temp=None, load_ohms=100):
+    state = "".join(map(str, level)) if isinstance(level, tuple) else level
+    folder = RUNS / f"dc_{corner}_{temp}_{setting}_{state}_{load_ohms}"
     folder.mkdir(parents=True, exist_ok=True)
     names = {"vp": "v(txp)", "vn": "v(txn)", "vmid": "v(xdrv.xout.vmid)"}
     names.update(dict(extra))
     analysis = ["op"] + [f"let {k} = {v}" for k, v in names.items()] + [f"print {k}" for k in names]
-    figures = spice.run(driver_deck(corner, folder, setting, level, analysis, load="diff"), folder, "op")
+    deck = driver_deck(corner, folder, setting, level, analysis, load="diff", temp=temp, load_ohms=load_ohms)
+    figures = spice.run(deck, folder, "op")
     missing = [k for k in names if k not in figures]
     if missing:
         raise MeasureError(f"{folder}: no figure for {missing}")
@@ -445,27 +484,90 @@ def test_pad_impedance(corner):
             assert 45 <= value <= 55
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
-def test_shunt_to_drive_ratio(corner):
-    """DC resistance of the s8 shunt leg against its drive leg, txp pad.
+# corners, and the two temperature points where the shunt gates are weakest and strongest
+SHUNT_POINTS = [("tt", None), ("slow", None), ("fast", None), ("slow", -40), ("fast", 105)]
 
-    The drive leg is taken at the mission drop (setting 0, pad high into the
-    load), the shunt leg on a non-transition bit at setting 16.
+
+def point_name(corner, temp):
+    return corner if temp is None else f"{corner} at {temp} C"
+
+
+def shunt_leg(corner, temp=None):
+    """s8 of txp: drive leg at the mission drop, shunt leg and its gate on a non-transition bit.
+
+    The drive leg is taken at setting 0 with the pad high into the load, the
+    shunt leg at setting 16 on a non-transition bit. The gate is the
+    transmission gate between the shunt resistor and vmid.
     """
     vdd = spice.corners()[corner]["vdd"]
     ups = {f"i{k}": f"@n.xdrv.xout.xmp8{k}.nsg13_lv_pmos[ids]" for k in ("ub", "u0", "u1", "u2", "u3", "u4", "u5")}
-    drive = dc_point(corner, 0, 1, ups.items())
+    drive = dc_point(corner, 0, 1, ups.items(), temp=temp)
     drive_current = sum(abs(drive[k]) for k in ups)
-    r_drive = (vdd - drive["vp"]) / drive_current
-    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]"}
-    shunt = dc_point(corner, 16, 1, gates.items())
+    if drive_current < 1e-5:
+        raise MeasureError("no current in the drive leg")
+    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]",
+             "vgate": "v(xdrv.xout.p8_h)"}
+    shunt = dc_point(corner, 16, 1, gates.items(), temp=temp)
     shunt_current = abs(shunt["isn"]) + abs(shunt["isp"])
     if shunt_current < 1e-5:
         raise MeasureError("no current in the shunt leg")
+    r_drive = (vdd - drive["vp"]) / drive_current
     r_shunt = (shunt["vp"] - shunt["vmid"]) / shunt_current
-    ratio = r_shunt / r_drive
-    record(f"shunt/drive {corner} s8: drive {r_drive:.1f} ohm, shunt {r_shunt:.1f} ohm, ratio {ratio:.3f}")
+    r_gate = (shunt["vgate"] - shunt["vmid"]) / shunt_current
+    return {"drive": r_drive, "shunt": r_shunt, "gate": r_gate, "resistor": r_shunt - r_gate}
+
+
+COLD_SHUNT = pytest.mark.xfail(strict=True, reason="s8 shunt leg 1.394 times its drive leg at ss, 1.14 V, -40 C, "
+                               "gate 132.5 ohm or 70% of its resistors; the gates are not widened, and the "
+                               "de-emphasis, impedance, return-loss and ripple rows over temperature decide")
+
+
+@pytest.mark.parametrize("corner,temp", [
+    pytest.param(c, t, id=point_name(c, t).replace(" ", ""), marks=[COLD_SHUNT] if (c, t) == ("slow", -40) else [])
+    for c, t in SHUNT_POINTS])
+def test_shunt_to_drive_ratio(corner, temp):
+    """DC resistance of the s8 shunt leg against its drive leg, txp pad."""
+    r = shunt_leg(corner, temp)
+    ratio = r["shunt"] / r["drive"]
+    record(f"shunt/drive {point_name(corner, temp)} s8: drive {r['drive']:.1f} ohm, shunt {r['shunt']:.1f} ohm, "
+           f"ratio {ratio:.3f}, gate {r['gate']:.1f} ohm ({100 * r['gate'] / r['resistor']:.0f}% of the resistors)")
     assert 0.8 <= ratio <= 1.25
+
+
+def pad_output_ohms(corner, setting, state, temp):
+    """Output impedance of one pad from the differential levels into 100 and 200 ohm."""
+    levels = {}
+    for ohms in (100, 200):
+        f = dc_point(corner, setting, state, temp=temp, load_ohms=ohms)
+        levels[ohms] = f["vp"] - f["vn"]
+    low, high = levels[100], levels[200]
+    if abs(low) < 1e-3 or abs(high) <= abs(low):
+        raise MeasureError(f"pad levels {low:.4f} and {high:.4f} V give no impedance")
+    return (low - high) / (2 * (high / 200 - low / 100))
+
+
+@pytest.mark.parametrize("corner,temp", [pytest.param("slow", -40, id="slow-40C"),
+                                         pytest.param("fast", 105, id="fast105C")])
+def test_shunt_state_over_temperature(corner, temp):
+    """Setting 16 from the settled levels, and the pad impedance driving and shunting.
+
+    The transition swing is taken between dm 1, dp 0 and dm 0, dp 1, the
+    non-transition swing between dm = dp = 1 and dm = dp = 0, all into 100 ohm
+    differential, so both polarities of the split pairs are in.
+    """
+    def level(state):
+        f = dc_point(corner, 16, state, temp=temp)
+        return f["vp"] - f["vn"]
+    swing_t = level((1, 0)) - level((0, 1))
+    swing_n = level(1) - level(0)
+    if swing_t <= 0 or swing_n <= 0:
+        raise MeasureError("levels have the wrong sign")
+    db = 20 * math.log10(swing_n / swing_t)
+    driving = pad_output_ohms(corner, 16, (1, 0), temp)
+    shunting = pad_output_ohms(corner, 16, 1, temp)
+    record(f"setting 16 {point_name(corner, temp)}: {db:.2f} dB from settled levels, pad {driving:.1f} ohm "
+           f"driving, {shunting:.1f} ohm on a non-transition bit")
+    assert abs(db - deemph.nominal_db(16)) <= 0.5
 
 
 # segment logic truth table
