@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep clean
+.PHONY: all venv netlists schematics test lane deemph-sweep driver-power clean
 
 all: netlists
 
@@ -35,6 +35,9 @@ lane: netlists
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
+
+driver-power: netlists
+	$(PY) benches/driver_power.py --corner tt
 
 clean:
 	rm -rf build

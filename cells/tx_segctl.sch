@@ -574,7 +574,7 @@ C {lab_pin.sym} 1920 1300 0 1 {name=l272 lab=vdd}
 N 1720 1360 1920 1360 {lab=sh_node}
 N 1920 1360 2580 1360 {lab=sh_node}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1310 0 0 {name=Msh_p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1410 0 0 {name=Msh_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1410 0 0 {name=Msh_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1340 2620 1380 {lab=sh_mid}
 N 2580 1310 2580 1410 {lab=sh_node}
 C {lab_pin.sym} 2620 1360 0 1 {name=l273 lab=sh_mid}
@@ -605,8 +605,8 @@ C {lab_pin.sym} 1820 1600 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 1920 1600 0 1 {name=l287 lab=vdd}
 N 1720 1660 1920 1660 {lab=shb_node}
 N 1920 1660 2580 1660 {lab=shb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1610 0 0 {name=Mshb_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1710 0 0 {name=Mshb_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1610 0 0 {name=Mshb_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1710 0 0 {name=Mshb_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1640 2620 1680 {lab=shb_mid}
 N 2580 1610 2580 1710 {lab=shb_node}
 C {lab_pin.sym} 2620 1660 0 1 {name=l288 lab=shb_mid}
@@ -679,8 +679,8 @@ C {lab_pin.sym} 2820 980 0 1 {name=l327 lab=vdd}
 C {lab_pin.sym} 2820 1010 0 1 {name=l328 lab=vdd}
 C {lab_pin.sym} 2820 1140 0 1 {name=l329 lab=vss}
 C {lab_pin.sym} 2820 1110 0 1 {name=l330 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1310 0 0 {name=Msh_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1310 0 0 {name=Msh_out_p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1360 2780 1360 {lab=sh_mid}
 N 2820 1340 2820 1380 {lab=sh}
 N 2780 1310 2780 1410 {lab=sh_mid}
@@ -689,8 +689,8 @@ C {lab_pin.sym} 2820 1280 0 1 {name=l332 lab=vdd}
 C {lab_pin.sym} 2820 1310 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2820 1440 0 1 {name=l334 lab=vss}
 C {lab_pin.sym} 2820 1410 0 1 {name=l335 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1710 0 0 {name=Mshb_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1710 0 0 {name=Mshb_out_n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1660 2780 1660 {lab=shb_mid}
 N 2820 1640 2820 1680 {lab=shb}
 N 2780 1610 2780 1710 {lab=shb_mid}

@@ -652,3 +652,82 @@ def test_segment_logic_truth_table(dm, dp):
         pu, pd, _ = expected_gates(1, 0, 0, 0, en, dm, dp)
         got = {o: level(f"d{index}_{o}") for o in ("pu", "pub", "pd", "pdb")}
         assert got == {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd}, f"s15, en {en}: {got}"
+
+
+# driver power bench measurements
+
+def power_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("driver_power", ROOT / "benches" / "driver_power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_average_of_a_ramp_and_a_short_window():
+    bench = power_bench()
+    time = np.linspace(0, 10e-9, 1001)
+    value = time / 10e-9
+    assert bench.average(time, value, 2e-9, 6e-9) == pytest.approx(0.4, abs=2e-3)
+    with pytest.raises(bench.BenchError):
+        bench.average(time, value, 2e-9, 2.02e-9)
+
+
+def synthetic_supplies(shunt_ma):
+    time = np.linspace(0, 4e-9, 401)
+    data = {"time": time, "i(vseg)": np.full_like(time, -1e-3), "i(vpre)": np.full_like(time, -3e-3),
+            "i(vtx)": np.full_like(time, -6e-3)}
+    names = []
+    for index, ma in enumerate(shunt_ma):
+        name = f"@n.shunt{index}[ids]"
+        data[name] = np.full_like(time, ma * 1e-3)
+        names.append(name)
+    return data, names
+
+
+def test_power_split_of_known_currents_in_both_orders():
+    bench = power_bench()
+    for order in ((-0.5, -0.25), (-0.25, -0.5), (0.5, 0.25)):
+        data, names = synthetic_supplies(order)
+        result = bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+        assert result["segment_logic_mw"] == pytest.approx(1.2)
+        assert result["shunt_gate_mw"] == pytest.approx(0.9)
+        assert result["predriver_data_mw"] == pytest.approx(2.7)
+        assert result["output_stage_mw"] == pytest.approx(7.2)
+
+
+def test_power_split_refuses_missing_and_implausible_currents():
+    bench = power_bench()
+    data, names = synthetic_supplies((-0.5,))
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names + ["@n.missing[ids]"])
+    data, names = synthetic_supplies((-3.5,))
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+    data, names = synthetic_supplies((-0.5,))
+    data["i(vseg)"] = data["i(vseg)"] * np.nan
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+
+
+CHAIN_NETLIST = """.subckt cell up sh shb u sn sp vdd vss
+XMa1p a1 up vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMa1n a1 up vss vss sg13_lv_nmos w=1u l=0.13u
+XMs1p s1 sh vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs1n s1 sh vss vss sg13_lv_nmos w=1u l=0.13u
+XMs2p sp s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs2n sp s1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMt1p sn shb vdd vdd sg13_lv_pmos w=1u
++ l=0.13u
+XMt1n sn shb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_shunt_chain_is_traced_from_sh_and_shb():
+    bench = power_bench()
+    cells = bench.subcircuits(CHAIN_NETLIST)
+    assert sorted(bench.shunt_chain_pmos(cells["cell"])) == ["XMs1p", "XMs2p", "XMt1p"]
+    without = bench.subcircuits(CHAIN_NETLIST.replace(" sh ", " up ").replace(" shb ", " up "))
+    with pytest.raises(bench.BenchError):
+        bench.shunt_chain_pmos(without["cell"])
