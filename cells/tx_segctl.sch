@@ -287,10 +287,10 @@ C {lab_pin.sym} 1120 1420 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1120 1550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
 T {output muxes: one gate a row is on, the others hold their shared line off} 1560 -140 0 0 0.3 0.3 {}
-T {data gates 0.4/0.8 um, the off gate passes a static level at minimum size} 1560 -90 0 0 0.15 0.15 {}
+T {data gates 0.3/0.6 um, the off gate passes a static level at minimum size} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 70 1720 70 {lab=data}
 N 1620 130 1720 130 {lab=pu_node}
 N 1720 130 1720 160 {lab=pu_node}
@@ -299,8 +299,8 @@ C {lab_pin.sym} 1580 100 0 0 {name=l144 lab=sel_data}
 C {lab_pin.sym} 1680 100 0 0 {name=l145 lab=sel_data_b}
 C {lab_pin.sym} 1620 100 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l147 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mpu_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=Mpu_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mpu_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=Mpu_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 70 1920 70 {lab=rise}
 N 1820 130 1920 130 {lab=pu_node}
 N 1920 130 1920 160 {lab=pu_node}
@@ -309,8 +309,8 @@ C {lab_pin.sym} 1780 100 0 0 {name=l149 lab=sel_shunt}
 C {lab_pin.sym} 1880 100 0 0 {name=l150 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 100 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1920 100 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=Mpu_down_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mpu_down_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=Mpu_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mpu_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 70 2120 70 {lab=rise}
 N 2020 130 2120 130 {lab=pu_node}
 N 2120 130 2120 160 {lab=pu_node}
@@ -319,8 +319,8 @@ C {lab_pin.sym} 1980 100 0 0 {name=l154 lab=sel_down}
 C {lab_pin.sym} 2080 100 0 0 {name=l155 lab=sel_down_b}
 C {lab_pin.sym} 2020 100 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 2120 100 0 1 {name=l157 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Mpu_up_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=Mpu_up_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Mpu_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=Mpu_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 70 2320 70 {lab=fall_b}
 N 2220 130 2320 130 {lab=pu_node}
 N 2320 130 2320 160 {lab=pu_node}
@@ -356,8 +356,8 @@ C {lab_pin.sym} 2620 110 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 2620 240 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2620 210 0 1 {name=l172 lab=vss}
 T {pub} 1500 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 370 1720 370 {lab=data_b}
 N 1620 430 1720 430 {lab=pub_node}
 N 1720 430 1720 460 {lab=pub_node}
@@ -366,8 +366,8 @@ C {lab_pin.sym} 1580 400 0 0 {name=l174 lab=sel_data}
 C {lab_pin.sym} 1680 400 0 0 {name=l175 lab=sel_data_b}
 C {lab_pin.sym} 1620 400 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 1720 400 0 1 {name=l177 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpub_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=Mpub_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpub_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=Mpub_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 370 1920 370 {lab=rise_b}
 N 1820 430 1920 430 {lab=pub_node}
 N 1920 430 1920 460 {lab=pub_node}
@@ -376,8 +376,8 @@ C {lab_pin.sym} 1780 400 0 0 {name=l179 lab=sel_shunt}
 C {lab_pin.sym} 1880 400 0 0 {name=l180 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 400 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1920 400 0 1 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mpub_down_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mpub_down_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mpub_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mpub_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 370 2120 370 {lab=rise_b}
 N 2020 430 2120 430 {lab=pub_node}
 N 2120 430 2120 460 {lab=pub_node}
@@ -386,8 +386,8 @@ C {lab_pin.sym} 1980 400 0 0 {name=l184 lab=sel_down}
 C {lab_pin.sym} 2080 400 0 0 {name=l185 lab=sel_down_b}
 C {lab_pin.sym} 2020 400 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l187 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Mpub_up_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=Mpub_up_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Mpub_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=Mpub_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 370 2320 370 {lab=fall}
 N 2220 430 2320 430 {lab=pub_node}
 N 2320 430 2320 460 {lab=pub_node}
@@ -421,8 +421,8 @@ C {lab_pin.sym} 2620 410 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 2620 540 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 2620 510 0 1 {name=l202 lab=vss}
 T {pd} 1500 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=Mpd_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=Mpd_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=Mpd_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=Mpd_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 670 1720 670 {lab=data_b}
 N 1620 730 1720 730 {lab=pd_node}
 N 1720 730 1720 760 {lab=pd_node}
@@ -431,8 +431,8 @@ C {lab_pin.sym} 1580 700 0 0 {name=l204 lab=sel_data}
 C {lab_pin.sym} 1680 700 0 0 {name=l205 lab=sel_data_b}
 C {lab_pin.sym} 1620 700 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1720 700 0 1 {name=l207 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mpd_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mpd_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mpd_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mpd_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 670 1920 670 {lab=fall}
 N 1820 730 1920 730 {lab=pd_node}
 N 1920 730 1920 760 {lab=pd_node}
@@ -441,8 +441,8 @@ C {lab_pin.sym} 1780 700 0 0 {name=l209 lab=sel_shunt}
 C {lab_pin.sym} 1880 700 0 0 {name=l210 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 700 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1920 700 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=Mpd_down_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=Mpd_down_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=Mpd_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=Mpd_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 670 2120 670 {lab=rise_b}
 N 2020 730 2120 730 {lab=pd_node}
 N 2120 730 2120 760 {lab=pd_node}
@@ -451,8 +451,8 @@ C {lab_pin.sym} 1980 700 0 0 {name=l214 lab=sel_down}
 C {lab_pin.sym} 2080 700 0 0 {name=l215 lab=sel_down_b}
 C {lab_pin.sym} 2020 700 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 2120 700 0 1 {name=l217 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=Mpd_up_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=Mpd_up_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=Mpd_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=Mpd_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 670 2320 670 {lab=fall}
 N 2220 730 2320 730 {lab=pd_node}
 N 2320 730 2320 760 {lab=pd_node}
@@ -486,8 +486,8 @@ C {lab_pin.sym} 2620 710 0 1 {name=l230 lab=vdd}
 C {lab_pin.sym} 2620 840 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2620 810 0 1 {name=l232 lab=vss}
 T {pdb} 1500 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mpdb_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=Mpdb_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mpdb_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=Mpdb_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 970 1720 970 {lab=data}
 N 1620 1030 1720 1030 {lab=pdb_node}
 N 1720 1030 1720 1060 {lab=pdb_node}
@@ -496,8 +496,8 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l234 lab=sel_data}
 C {lab_pin.sym} 1680 1000 0 0 {name=l235 lab=sel_data_b}
 C {lab_pin.sym} 1620 1000 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 1720 1000 0 1 {name=l237 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mpdb_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=Mpdb_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mpdb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=Mpdb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 970 1920 970 {lab=fall_b}
 N 1820 1030 1920 1030 {lab=pdb_node}
 N 1920 1030 1920 1060 {lab=pdb_node}
@@ -506,8 +506,8 @@ C {lab_pin.sym} 1780 1000 0 0 {name=l239 lab=sel_shunt}
 C {lab_pin.sym} 1880 1000 0 0 {name=l240 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 1000 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 1920 1000 0 1 {name=l242 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Mpdb_down_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mpdb_down_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Mpdb_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mpdb_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 970 2120 970 {lab=rise}
 N 2020 1030 2120 1030 {lab=pdb_node}
 N 2120 1030 2120 1060 {lab=pdb_node}
@@ -516,8 +516,8 @@ C {lab_pin.sym} 1980 1000 0 0 {name=l244 lab=sel_down}
 C {lab_pin.sym} 2080 1000 0 0 {name=l245 lab=sel_down_b}
 C {lab_pin.sym} 2020 1000 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 2120 1000 0 1 {name=l247 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mpdb_up_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mpdb_up_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mpdb_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mpdb_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 970 2320 970 {lab=fall_b}
 N 2220 1030 2320 1030 {lab=pdb_node}
 N 2320 1030 2320 1060 {lab=pdb_node}
@@ -551,8 +551,8 @@ C {lab_pin.sym} 2620 1010 0 1 {name=l260 lab=vdd}
 C {lab_pin.sym} 2620 1140 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
 T {sh} 1500 1260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1270 1720 1270 {lab=trans_b}
 N 1620 1330 1720 1330 {lab=sh_node}
 N 1720 1330 1720 1360 {lab=sh_node}
@@ -583,8 +583,8 @@ C {lab_pin.sym} 2620 1310 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 2620 1440 0 1 {name=l276 lab=vss}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
 T {shb} 1500 1560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1570 1720 1570 {lab=trans}
 N 1620 1630 1720 1630 {lab=shb_node}
 N 1720 1630 1720 1660 {lab=shb_node}

@@ -52,9 +52,9 @@ N 220 270 320 270 {lab=dm1}
 N 220 330 320 330 {lab=dm3}
 N 320 330 320 350 {lab=dm3}
 N 320 350 380 350 {lab=dm3}
-T {rails, about 19 um of gate each} 380 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rails, about 16 um of gate each} 380 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 130 0 1 {name=l16 lab=vss}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 420 100 0 1 {name=l17 lab=vss}
 N 420 30 420 70 {lab=mc}
 N 380 0 380 100 {lab=dm2}
 N 420 50 580 50 {lab=mc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mmt_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mmt_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mmt_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mmt_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 300 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 430 0 1 {name=l20 lab=vss}
@@ -130,8 +130,8 @@ N 220 870 320 870 {lab=dp1}
 N 220 930 320 930 {lab=dp3}
 N 320 930 320 950 {lab=dp3}
 N 320 950 380 950 {lab=dp3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mpc_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=Mpc_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mpc_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=Mpc_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 420 730 0 1 {name=l47 lab=vss}
@@ -139,8 +139,8 @@ C {lab_pin.sym} 420 700 0 1 {name=l48 lab=vss}
 N 420 630 420 670 {lab=pc}
 N 380 600 380 700 {lab=dp2}
 N 420 650 580 650 {lab=pc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=Mpt_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Mpt_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=Mpt_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Mpt_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 420 1030 0 1 {name=l51 lab=vss}
@@ -189,8 +189,8 @@ C {lab_pin.sym} 700 1220 0 0 {name=l69 lab=pc}
 C {lab_pin.sym} 700 1280 0 0 {name=l70 lab=vss}
 T {functions, each drives one shared line to the six segment cells} 980 -140 0 0 0.3 0.3 {}
 T {data = dm, up to twelve mux inputs} 960 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mdata_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mdata_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mdata_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mdata_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 1020 130 0 1 {name=l73 lab=vss}
@@ -200,8 +200,8 @@ N 980 0 980 100 {lab=mc}
 C {lab_pin.sym} 980 50 0 0 {name=l75 lab=mc}
 C {lab_pin.sym} 1020 50 0 1 {name=l76 lab=data}
 T {data_b = not dm} 960 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mdata_b_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mdata_b_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mdata_b_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mdata_b_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1020 400 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 1020 530 0 1 {name=l79 lab=vss}
@@ -211,10 +211,10 @@ N 980 400 980 500 {lab=mt}
 C {lab_pin.sym} 980 450 0 0 {name=l81 lab=mt}
 C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=data_b}
 T {rise = dm and not dp, 2-stack PMOS} 1160 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mrise_nb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mrise_nb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 30 1220 40 {lab=rise_m}
 N 1220 100 1220 170 {lab=rise}
 N 1220 170 1320 170 {lab=rise}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 1320 230 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1320 170 0 1 {name=l94 lab=rise}
 T {rise_b, 2-stack NMOS} 1160 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mrise_b_pa l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=Mrise_b_pb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mrise_b_na l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=Mrise_b_nb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mrise_b_pa l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=Mrise_b_pb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mrise_b_na l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=Mrise_b_nb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 430 1220 470 {lab=rise_b}
 N 1320 430 1320 450 {lab=rise_b}
 N 1220 450 1320 450 {lab=rise_b}
@@ -252,10 +252,10 @@ C {lab_pin.sym} 1220 600 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1220 570 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 1320 450 0 1 {name=l105 lab=rise_b}
 T {fall = dp and not dm} 1460 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mfall_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mfall_nb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mfall_na l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mfall_nb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 30 1520 40 {lab=fall_m}
 N 1520 100 1520 170 {lab=fall}
 N 1520 170 1620 170 {lab=fall}
@@ -272,10 +272,10 @@ C {lab_pin.sym} 1620 230 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1620 170 0 1 {name=l117 lab=fall}
 T {fall_b} 1460 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mfall_b_pa l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Mfall_b_pb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mfall_b_na l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=Mfall_b_nb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mfall_b_pa l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Mfall_b_pb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mfall_b_na l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=Mfall_b_nb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 430 1520 470 {lab=fall_b}
 N 1620 430 1620 450 {lab=fall_b}
 N 1520 450 1620 450 {lab=fall_b}

@@ -48,8 +48,8 @@ C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
 T {data gates as in tx_segctl, so s15 keeps the timing of the other segments} 560 -140 0 0 0.3 0.3 {}
 T {pub} 500 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mpub_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mpub_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 70 720 70 {lab=data_b}
 N 620 130 720 130 {lab=pub_node}
 N 720 130 720 160 {lab=pub_node}
@@ -86,8 +86,8 @@ C {lab_pin.sym} 1220 110 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1220 240 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1220 210 0 1 {name=l85 lab=vss}
 T {pu} 500 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mpu_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=Mpu_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mpu_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=Mpu_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 370 720 370 {lab=data}
 N 620 430 720 430 {lab=pu_node}
 N 720 430 720 460 {lab=pu_node}
@@ -124,8 +124,8 @@ C {lab_pin.sym} 1220 410 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1220 540 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1220 510 0 1 {name=l90 lab=vss}
 T {pdb} 500 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=Mpdb_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=Mpdb_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=Mpdb_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=Mpdb_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 670 720 670 {lab=data}
 N 620 730 720 730 {lab=pdb_node}
 N 720 730 720 760 {lab=pdb_node}
@@ -162,8 +162,8 @@ C {lab_pin.sym} 1220 710 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1220 840 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1220 810 0 1 {name=l95 lab=vss}
 T {pd} 500 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mpd_data_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=Mpd_data_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mpd_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=Mpd_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 970 720 970 {lab=data_b}
 N 620 1030 720 1030 {lab=pd_node}
 N 720 1030 720 1060 {lab=pd_node}
