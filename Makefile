@@ -22,10 +22,9 @@ netlists: venv $(NETLISTS)
 build/netlist/%.spice: cells/%.sch | venv
 	$(PY) -m sst_tx.netlist $<
 
-# driver schematics and tx_driver.spice are generated; the other cells are drawn by hand
+# the pre-driver and output-stage schematics are generated; the other cells are drawn by hand
 schematics:
-	cd cells/gen && $(PYTHON_BASE) segctl.py ../tx_segctl.sch && $(PYTHON_BASE) outstage.py ../tx_outstage.sch \
-	  && $(PYTHON_BASE) predrv.py .. && $(PYTHON_BASE) driver.py ../../spice/tx_driver.spice 15=late 1=late
+	cd cells/gen && $(PYTHON_BASE) outstage.py ../tx_outstage.sch && $(PYTHON_BASE) predrv.py ..
 
 test: netlists
 	$(PY) -m pytest -q -n 6 --dist loadfile tests

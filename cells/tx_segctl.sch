@@ -411,8 +411,8 @@ N 1920 460 2120 460 {lab=pub_node}
 N 2120 460 2320 460 {lab=pub_node}
 N 2320 460 2520 460 {lab=pub_node}
 N 2520 460 2580 460 {lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 440 2620 480 {lab=pub_mid}
 N 2580 410 2580 510 {lab=pub_node}
 C {lab_pin.sym} 2620 460 0 1 {name=l198 lab=pub_mid}
@@ -541,8 +541,8 @@ N 1920 1060 2120 1060 {lab=pdb_node}
 N 2120 1060 2320 1060 {lab=pdb_node}
 N 2320 1060 2520 1060 {lab=pdb_node}
 N 2520 1060 2580 1060 {lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1040 2620 1080 {lab=pdb_mid}
 N 2580 1010 2580 1110 {lab=pdb_node}
 C {lab_pin.sym} 2620 1060 0 1 {name=l258 lab=pdb_mid}

@@ -53,8 +53,8 @@ N 220 330 320 330 {lab=dm3}
 N 320 330 320 350 {lab=dm3}
 N 320 350 380 350 {lab=dm3}
 T {rails, about 16 um of gate each} 380 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 130 0 1 {name=l16 lab=vss}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 420 100 0 1 {name=l17 lab=vss}
 N 420 30 420 70 {lab=mc}
 N 380 0 380 100 {lab=dm2}
 N 420 50 580 50 {lab=mc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mmt_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mmt_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mmt_p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mmt_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 300 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 430 0 1 {name=l20 lab=vss}
@@ -130,8 +130,8 @@ N 220 870 320 870 {lab=dp1}
 N 220 930 320 930 {lab=dp3}
 N 320 930 320 950 {lab=dp3}
 N 320 950 380 950 {lab=dp3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mpc_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=Mpc_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mpc_p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=Mpc_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 420 730 0 1 {name=l47 lab=vss}
@@ -139,8 +139,8 @@ C {lab_pin.sym} 420 700 0 1 {name=l48 lab=vss}
 N 420 630 420 670 {lab=pc}
 N 380 600 380 700 {lab=dp2}
 N 420 650 580 650 {lab=pc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=Mpt_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Mpt_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=Mpt_p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Mpt_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 420 1030 0 1 {name=l51 lab=vss}
@@ -189,8 +189,8 @@ C {lab_pin.sym} 700 1220 0 0 {name=l69 lab=pc}
 C {lab_pin.sym} 700 1280 0 0 {name=l70 lab=vss}
 T {functions, each drives one shared line to the six segment cells} 980 -140 0 0 0.3 0.3 {}
 T {data = dm, up to twelve mux inputs} 960 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mdata_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mdata_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mdata_p l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mdata_n l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 1020 130 0 1 {name=l73 lab=vss}
@@ -200,8 +200,8 @@ N 980 0 980 100 {lab=mc}
 C {lab_pin.sym} 980 50 0 0 {name=l75 lab=mc}
 C {lab_pin.sym} 1020 50 0 1 {name=l76 lab=data}
 T {data_b = not dm} 960 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mdata_b_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mdata_b_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mdata_b_p l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mdata_b_n l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1020 400 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 1020 530 0 1 {name=l79 lab=vss}

@@ -66,8 +66,8 @@ C {lab_pin.sym} 820 100 0 1 {name=l24 lab=vdd}
 N 720 160 820 160 {lab=pub_node}
 N 820 160 980 160 {lab=pub_node}
 C {lab_pin.sym} 900 160 0 1 {name=l25 lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 210 0 0 {name=Mpub_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 210 0 0 {name=Mpub_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 140 1020 180 {lab=pub_mid}}
 N 980 110 980 210 {lab=pub_node}
 C {lab_pin.sym} 1020 160 0 1 {name=l26 lab=pub_mid}}
@@ -142,8 +142,8 @@ C {lab_pin.sym} 820 700 0 1 {name=l52 lab=vdd}
 N 720 760 820 760 {lab=pdb_node}
 N 820 760 980 760 {lab=pdb_node}
 C {lab_pin.sym} 900 760 0 1 {name=l53 lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=Mpdb_n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=Mpdb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 740 1020 780 {lab=pdb_mid}}
 N 980 710 980 810 {lab=pdb_node}
 C {lab_pin.sym} 1020 760 0 1 {name=l54 lab=pdb_mid}}

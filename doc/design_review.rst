@@ -104,3 +104,29 @@ signoff/pending.
      - command benches run their own simulations in parallel worker folders; faults aim at short
        benches
      - the README records CI's wall time for each landing
+   * - 13
+     - Shunt gates nearly off at ss, 1.14 V, -40 C
+     - serious
+     - s8 shunt leg 1.39 times its drive leg, gate 132 ohm or 70% of the leg's resistor, setting 16 at
+       -5.71 dB, pad 69.2 ohm in the shunt state
+     - The gates are not widened (row 14). The cold case is judged by the de-emphasis, impedance,
+       return-loss and ripple rows over temperature.
+     - tests/test_driver.py runs the shunt-to-drive check also at ss, 1.14 V, -40 C and at ff,
+       1.26 V, 105 C (schematic, DC). Cold: ratio 1.394, gate 132.5 ohm or 70% of the shunt leg's
+       resistors, a listed miss against 1.25. Setting 16 from the settled levels is -5.84 dB, and the
+       txp pad is 58.2 ohm driving and 66.9 ohm on a non-transition bit. Hot: ratio 0.984, gate
+       10.1 ohm, -6.26 dB, 48.2 and 49.5 ohm. The rows over temperature wait for their benches.
+   * - 15
+     - Segment logic burns more than the shunt saves
+     - serious
+     - each tx_segctl has 224 devices and decodes the static mode at full rate; the six take 2.96 mW
+       at tt, with 2.87 mW in the pre-driver data chains and 2.19 mW in the shunt-gate chains
+       (40 bits of PRBS7, setting 16)
+     - The RTL's 21 static enables select the gates. tx_segdata forms the data functions of dm and
+       dp once, and each segment cell passes the shared lines that its enables select through static
+       transmission gates to two inverters. tx_driver has 1580 devices instead of 2182.
+     - benches/driver_power.py (make driver-power), schematic, tt, setting 16, 127 bits of PRBS7:
+       segment logic 1.26 mW, over the 0.5 mW allocation, pre-driver data chains 3.27 mW and
+       shunt-gate chains 3.24 mW. The landed figures came from 40 bits, not from this run.
+       tests/test_driver.py checks the segment logic against the enable rules in every enable
+       combination.

@@ -127,3 +127,31 @@ Eye sampled at the edge of a flat top
 On an eye with a flat top the best phase was taken at the first of the tied phases, at the edge of
 the plateau. The middle of the tied phases is now taken.
 
+
+Isolated bits lost on the shared data lines
+-------------------------------------------
+
+The first static segment logic drove each output inverter straight from the shared lines of
+tx_segdata through its mux gate. At setting 0 the data line carried twelve selected mux nodes and
+their inverters, its edges took most of a UI, the isolated bits of the test pattern never reached
+the pads and the pad edge came 1.1 ns after dm. Each mux now feeds a small inverter ahead of the
+output inverter, and the function gates were made larger. The data line still moved isolated edges
+by 36 to 43 ps at tt, so its inverters were enlarged again, to 3.0/6.0 um. The test pattern now
+shows about 2 ps of data-dependent shift at tt and 18 ps at slow (schematic, the setting 0
+transient of tests/test_driver.py).
+
+Shunt of s8 on while its leg still drove
+----------------------------------------
+
+At setting 16 the shunt gate of s8 overlapped its pull-down by 15 ps at tt. sh and shb each carry two
+pre-driver shunt inputs and the longer route to both pads, and they arrived late. Once they were
+sized for that load they turned on too early, and the overlap was 20 to 40 ps. The sh and shb
+outputs are now sized for their load, and their first inverter delays only the turn-on edge. The
+overlap is 0 ps at tt, slow and fast (tests/test_driver.py).
+
+Pad edge outside its window at slow and fast
+--------------------------------------------
+
+The stagger of s15 and s1 is one inverter delay, which moves with the corner about as much as the
+edges themselves. Sized for 66 ps at tt, the edge is 98 ps at slow (110 ps before) and 48 ps at
+fast. This is not fixed. Both corners are listed misses in tests/test_driver.py.
