@@ -286,7 +286,7 @@ C {lab_pin.sym} 1120 1390 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1120 1420 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1120 1550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
-T {output muxes: one gate a row is on, the others hold their shared line off} 1560 -140 0 0 0.3 0.3 {}
+T {output muxes, one gate on in each row} 1560 -140 0 0 0.3 0.3 {}
 T {data gates 0.3/0.6 um, the off gate passes a static level at minimum size} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -356,6 +356,7 @@ C {lab_pin.sym} 2620 110 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 2620 240 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2620 210 0 1 {name=l172 lab=vss}
 T {pub} 1500 360 0 0 0.3 0.3 {}
+T {pub and pdb drive the larger dnb input of the pre-driver} 2540 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 370 1720 370 {lab=data_b}
@@ -551,6 +552,8 @@ C {lab_pin.sym} 2620 1010 0 1 {name=l260 lab=vdd}
 C {lab_pin.sym} 2620 1140 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
 T {sh} 1500 1260 0 0 0.3 0.3 {}
+T {0.15 um NMOS delays the rising edge, so the shunt turns on after the leg has stopped driving} 2540 1460 0 0 0.15 0.15 {}
+T {two shunt inputs and the route to both pads} 2760 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1270 1720 1270 {lab=trans_b}
@@ -583,6 +586,7 @@ C {lab_pin.sym} 2620 1310 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 2620 1440 0 1 {name=l276 lab=vss}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
 T {shb} 1500 1560 0 0 0.3 0.3 {}
+T {0.3 um PMOS delays the falling edge, the turn-on of the shunt} 2540 1760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1570 1720 1570 {lab=trans}

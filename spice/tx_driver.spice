@@ -8,7 +8,7 @@ xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd_seg vss tx_seg
 
 * segment logic
 * s15 and s1 go through tx_seglate, one inverter behind the others, so half the
-* conductance turns on later and the pad edge stays within 60 to 80 ps
+* conductance turns on later, which sets the pad edge
 xc15 data data_b s15_drive drv_en c15e_pu c15e_pub c15e_pd c15e_pdb vdd_seg vss tx_segdrv
 xl15 c15e_pu c15e_pub c15e_pd c15e_pdb vss vdd_seg c15_pu c15_pub c15_pd c15_pdb c15_sh c15_shb
 + vdd_seg vss tx_seglate
