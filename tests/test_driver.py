@@ -604,9 +604,8 @@ def logic_deck(corner, folder, dm, dp):
              "xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd 0 tx_segdata"]
     names = {}
     for index, (drive, shunt, up, down, en) in enumerate(LOGIC_CASES):
-        pins = " ".join(f"{vdd * bit}" for bit in (drive, shunt, up, down, en))
-        levels = [f"vcase{index}_{k} case{index}_{k} 0 {v}" for k, v in enumerate(pins.split())]
-        lines += levels
+        lines += [f"vcase{index}_{k} case{index}_{k} 0 {vdd * bit}"
+                  for k, bit in enumerate((drive, shunt, up, down, en))]
         inputs = " ".join(f"case{index}_{k}" for k in range(5))
         outputs = " ".join(f"c{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
         lines.append(f"xseg{index} data data_b rise rise_b fall fall_b trans trans_b {inputs} {outputs} vdd 0 tx_segctl")
