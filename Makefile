@@ -6,7 +6,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test lane deemph-sweep replica-tables rtl-bench reset-test lint synth clean
+.PHONY: all venv netlists test lane deemph-sweep replica-tables rtl-bench reset-test lint synth driver-power clean
 
 all: netlists
 
@@ -53,6 +53,9 @@ build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 	grep -E "cells$$" build/synth/tx_digital.stat
+
+driver-power: netlists
+	$(PY) benches/driver_power.py --corner tt
 
 clean:
 	rm -rf build

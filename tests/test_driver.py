@@ -1,6 +1,8 @@
 """Transistor-level checks of tx_driver and the measurements they use."""
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +12,8 @@ from sst_tx import deemph, spice, wave
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
-CELLS = ["tx_segctl", "tx_predrv_trim", "tx_predrv_fixed", "tx_outstage"]
-SEGMENTS = ("15", "8", "4", "2a", "2b", "1")
+CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_fixed",
+         "tx_outstage"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
 UI = 400e-12
@@ -240,25 +242,43 @@ def _pwl(bits, vdd):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def driver_deck(corner, folder, setting, data, analysis, load="channel"):
+def header_at(corner, folder, temp=None):
+    """The corner's header, or the same corner at another temperature."""
+    if temp is None:
+        return spice.header_file(corner, folder)
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise MeasureError("signoff fixes the corner, so no temperature point can be set")
+    text = spice.header(corner)
+    line = f".temp {spice.corners()[corner]['temp']}"
+    if line not in text:
+        raise MeasureError(f"no {line!r} in the {corner} header")
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(line, f".temp {temp}"))
+    return path
+
+
+def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
     """tx_driver with kit inverters on dm and dp and the pads' load.
 
-    data is a bit list for a transient, or a single 0 or 1 for a DC point.
-    The channel load is 200 fF and 50 ohm per pad to a centre tap that the
-    bench holds at vdd/2, which gives the differential signal the 100 ohm
-    receiver and keeps the pads at their mission levels. load="diff" puts a
-    100 ohm resistor between the pads instead.
+    data is a bit list for a transient, a single 0 or 1 for a DC point on a
+    non-transition bit, or a (dm, dp) pair. The channel load is 200 fF and
+    50 ohm per pad to a centre tap that the bench holds at vdd/2, which gives
+    the differential signal the 100 ohm receiver and keeps the pads at their
+    mission levels. load="diff" puts load_ohms between the pads instead.
     """
     vdd = spice.corners()[corner]["vdd"]
-    header = spice.header_file(corner, folder)
+    header = header_at(corner, folder, temp)
     cells = spice.netlist_file(CELLS, folder)
-    modes = deemph.modes(setting)
+    enables = deemph.enables(setting)
     lines = [f"tx_driver bench, {corner}, setting {setting}",
              f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
              f".include {ROOT / 'spice' / 'tx_driver.spice'}",
-             "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
+             "vseg vdd_seg 0 {vdd}", "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
     if isinstance(data, int):
         lines += [f"vdm sdm 0 {vdd * data}", f"vdp sdp 0 {vdd * data}"]
+    elif isinstance(data, tuple):
+        lines += [f"vdm sdm 0 {vdd * data[0]}", f"vdp sdp 0 {vdd * data[1]}"]
     else:
         late = [data[0]] + list(data[:-1])
         lines += [f"vdm sdm 0 pwl({_pwl(data, vdd)})", f"vdp sdp 0 pwl({_pwl(late, vdd)})"]
@@ -266,21 +286,19 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel"):
     lines += ["xdm1 sdm1 sdm vdd 0 sg13g2_inv_2", "xdm2 dm sdm1 vdd 0 sg13g2_inv_8",
               "xdp1 sdp1 sdp vdd 0 sg13g2_inv_2", "xdp2 dp sdp1 vdd 0 sg13g2_inv_8",
               "cwdm dm 0 15f", "cwdp dp 0 15f"]
-    for seg in SEGMENTS:
-        code = modes["s" + seg]
-        for bit in range(3):
-            lines.append(f"vm{seg}_{bit} m{seg}_{bit} 0 {vdd if (code >> bit) & 1 else 0}")
+    for pin, level in enables.items():
+        lines.append(f"v{pin} {pin} 0 {vdd * level}")
     for bit in range(6):
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (PU_CODE >> bit) & 1 else 0}")
         lines.append(f"vpd{bit} pd{bit} 0 {vdd if (PD_CODE >> bit) & 1 else 0}")
     lines.append(f"ven drv_en 0 {vdd}")
-    ports = (["dm", "dp"] + [f"m{s}_{b}" for s in SEGMENTS for b in range(3)] +
+    ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) +
              [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] +
-             ["drv_en", "txp", "txn", "vdd", "vddtx", "0"])
+             ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
     lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
     if load == "diff":
-        lines.append("rdiff txp txn 100")
+        lines.append(f"rdiff txp txn {load_ohms}")
     else:
         lines += ["vterm vterm 0 {vdd/2}", "rtp txp vterm 50", "rtn txn vterm 50"]
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -378,12 +396,29 @@ def test_deemphasis_setting16_tt(setting16):
 
 
 @pytest.fixture(scope="module")
-def setting0_tt():
-    return transient("tt", 0, PATTERN, "setting0")
+def setting0():
+    runs = {}
+
+    def get(corner):
+        if corner not in runs:
+            runs[corner] = transient(corner, 0, PATTERN, "setting0")
+        return runs[corner]
+    return get
 
 
-def test_edge_tt(setting0_tt):
-    data = setting0_tt
+# The stagger is one inverter delay, which moves with the corner about as much as
+# the edges themselves, so one sizing can't hold all three corners in the window.
+EDGE_CORNERS = [
+    "tt",
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 97.8 to 98.2 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 47.5 to 47.6 ps, under 60 ps")),
+]
+
+
+@pytest.mark.parametrize("corner", EDGE_CORNERS)
+def test_edge(setting0, corner):
+    """Pad edge at setting 0, 20 to 80% of the settled levels, both directions."""
+    data = setting0(corner)
     time = data["time"]
     diff = data["v(txp)"] - data["v(txn)"]
     edge = first_pad_edge(data)
@@ -395,7 +430,7 @@ def test_edge_tt(setting0_tt):
     settled = [i for i in range(2, len(PATTERN))
                if PATTERN[i] != PATTERN[i - 1] and PATTERN[i - 1] == PATTERN[i - 2]]
     times = [wave.edge_time(time, diff, low, high, edge + (i - change - 0.5) * UI) for i in settled]
-    record(f"edge tt setting 0 20-80% {min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps "
+    record(f"edge {corner} setting 0 20-80% {min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps "
            f"over {len(times)} edges, swing {(high - low) * 1e3:.0f} mVppd")
     assert len(times) == 3
     assert 60e-12 <= min(times) and max(times) <= 80e-12
@@ -403,13 +438,15 @@ def test_edge_tt(setting0_tt):
 
 # DC benches
 
-def dc_point(corner, setting, level, extra=()):
-    folder = RUNS / f"dc_{corner}_{setting}_{level}"
+def dc_point(corner, setting, level, extra=(), temp=None, load_ohms=100):
+    state = "".join(map(str, level)) if isinstance(level, tuple) else level
+    folder = RUNS / f"dc_{corner}_{temp}_{setting}_{state}_{load_ohms}"
     folder.mkdir(parents=True, exist_ok=True)
     names = {"vp": "v(txp)", "vn": "v(txn)", "vmid": "v(xdrv.xout.vmid)"}
     names.update(dict(extra))
     analysis = ["op"] + [f"let {k} = {v}" for k, v in names.items()] + [f"print {k}" for k in names]
-    figures = spice.run(driver_deck(corner, folder, setting, level, analysis, load="diff"), folder, "op")
+    deck = driver_deck(corner, folder, setting, level, analysis, load="diff", temp=temp, load_ohms=load_ohms)
+    figures = spice.run(deck, folder, "op")
     missing = [k for k in names if k not in figures]
     if missing:
         raise MeasureError(f"{folder}: no figure for {missing}")
@@ -447,24 +484,249 @@ def test_pad_impedance(corner):
             assert 45 <= value <= 55
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
-def test_shunt_to_drive_ratio(corner):
-    """DC resistance of the s8 shunt leg against its drive leg, txp pad.
+# corners, and the two temperature points where the shunt gates are weakest and strongest
+SHUNT_POINTS = [("tt", None), ("slow", None), ("fast", None), ("slow", -40), ("fast", 105)]
 
-    The drive leg is taken at the mission drop (setting 0, pad high into the
-    load), the shunt leg on a non-transition bit at setting 16.
+
+def point_name(corner, temp):
+    return corner if temp is None else f"{corner} at {temp} C"
+
+
+def shunt_leg(corner, temp=None):
+    """s8 of txp: drive leg at the mission drop, shunt leg and its gate on a non-transition bit.
+
+    The drive leg is taken at setting 0 with the pad high into the load, the
+    shunt leg at setting 16 on a non-transition bit. The gate is the
+    transmission gate between the shunt resistor and vmid.
     """
     vdd = spice.corners()[corner]["vdd"]
     ups = {f"i{k}": f"@n.xdrv.xout.xmp8{k}.nsg13_lv_pmos[ids]" for k in ("ub", "u0", "u1", "u2", "u3", "u4", "u5")}
-    drive = dc_point(corner, 0, 1, ups.items())
+    drive = dc_point(corner, 0, 1, ups.items(), temp=temp)
     drive_current = sum(abs(drive[k]) for k in ups)
-    r_drive = (vdd - drive["vp"]) / drive_current
-    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]"}
-    shunt = dc_point(corner, 16, 1, gates.items())
+    if drive_current < 1e-5:
+        raise MeasureError("no current in the drive leg")
+    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]",
+             "vgate": "v(xdrv.xout.p8_h)"}
+    shunt = dc_point(corner, 16, 1, gates.items(), temp=temp)
     shunt_current = abs(shunt["isn"]) + abs(shunt["isp"])
     if shunt_current < 1e-5:
         raise MeasureError("no current in the shunt leg")
+    r_drive = (vdd - drive["vp"]) / drive_current
     r_shunt = (shunt["vp"] - shunt["vmid"]) / shunt_current
-    ratio = r_shunt / r_drive
-    record(f"shunt/drive {corner} s8: drive {r_drive:.1f} ohm, shunt {r_shunt:.1f} ohm, ratio {ratio:.3f}")
+    r_gate = (shunt["vgate"] - shunt["vmid"]) / shunt_current
+    return {"drive": r_drive, "shunt": r_shunt, "gate": r_gate, "resistor": r_shunt - r_gate}
+
+
+COLD_SHUNT = pytest.mark.xfail(strict=True, reason="s8 shunt leg 1.394 times its drive leg at ss, 1.14 V, -40 C, "
+                               "gate 132.5 ohm or 70% of its resistors; the gates are not widened, and the "
+                               "de-emphasis, impedance, return-loss and ripple rows over temperature decide")
+
+
+@pytest.mark.parametrize("corner,temp", [
+    pytest.param(c, t, id=point_name(c, t).replace(" ", ""), marks=[COLD_SHUNT] if (c, t) == ("slow", -40) else [])
+    for c, t in SHUNT_POINTS])
+def test_shunt_to_drive_ratio(corner, temp):
+    """DC resistance of the s8 shunt leg against its drive leg, txp pad."""
+    r = shunt_leg(corner, temp)
+    ratio = r["shunt"] / r["drive"]
+    record(f"shunt/drive {point_name(corner, temp)} s8: drive {r['drive']:.1f} ohm, shunt {r['shunt']:.1f} ohm, "
+           f"ratio {ratio:.3f}, gate {r['gate']:.1f} ohm ({100 * r['gate'] / r['resistor']:.0f}% of the resistors)")
     assert 0.8 <= ratio <= 1.25
+
+
+def pad_output_ohms(corner, setting, state, temp):
+    """Output impedance of one pad from the differential levels into 100 and 200 ohm."""
+    levels = {}
+    for ohms in (100, 200):
+        f = dc_point(corner, setting, state, temp=temp, load_ohms=ohms)
+        levels[ohms] = f["vp"] - f["vn"]
+    low, high = levels[100], levels[200]
+    if abs(low) < 1e-3 or abs(high) <= abs(low):
+        raise MeasureError(f"pad levels {low:.4f} and {high:.4f} V give no impedance")
+    return (low - high) / (2 * (high / 200 - low / 100))
+
+
+@pytest.mark.parametrize("corner,temp", [pytest.param("slow", -40, id="slow-40C"),
+                                         pytest.param("fast", 105, id="fast105C")])
+def test_shunt_state_over_temperature(corner, temp):
+    """Setting 16 from the settled levels, and the pad impedance driving and shunting.
+
+    The transition swing is taken between dm 1, dp 0 and dm 0, dp 1, the
+    non-transition swing between dm = dp = 1 and dm = dp = 0, all into 100 ohm
+    differential, so both polarities of the split pairs are in.
+    """
+    def level(state):
+        f = dc_point(corner, 16, state, temp=temp)
+        return f["vp"] - f["vn"]
+    swing_t = level((1, 0)) - level((0, 1))
+    swing_n = level(1) - level(0)
+    if swing_t <= 0 or swing_n <= 0:
+        raise MeasureError("levels have the wrong sign")
+    db = 20 * math.log10(swing_n / swing_t)
+    driving = pad_output_ohms(corner, 16, (1, 0), temp)
+    shunting = pad_output_ohms(corner, 16, 1, temp)
+    record(f"setting 16 {point_name(corner, temp)}: {db:.2f} dB from settled levels, pad {driving:.1f} ohm "
+           f"driving, {shunting:.1f} ohm on a non-transition bit")
+    assert abs(db - deemph.nominal_db(16)) <= 0.5
+
+
+# segment logic truth table
+
+def expected_gates(drive, shunt, up, down, en, dm, dp):
+    """Pull-up, pull-down and shunt requests of a segment for txp, from the enable rules."""
+    if not en:
+        return 0, 0, 0
+    transition = dm != dp
+    if transition and drive:
+        return dm, 1 - dm, 0
+    if shunt:
+        return 0, 0, 1
+    if up:
+        return 1, 0, 0
+    if down:
+        return 0, 1, 0
+    if drive:
+        return dm, 1 - dm, 0
+    return 0, 0, 0
+
+
+# (drive, shunt, up, down, en)
+LOGIC_CASES = [(1, 0, 0, 0, 1), (1, 1, 0, 0, 1), (1, 0, 1, 0, 1), (1, 0, 0, 1, 1), (0, 0, 0, 0, 1),
+               (0, 1, 0, 0, 1), (0, 0, 1, 0, 1), (0, 0, 0, 1, 1), (1, 1, 0, 0, 0), (0, 1, 0, 0, 0)]
+
+
+def logic_deck(corner, folder, dm, dp):
+    vdd = spice.corners()[corner]["vdd"]
+    header = spice.header_file(corner, folder)
+    cells = spice.netlist_file(["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate"], folder)
+    lines = [f"segment logic truth table, {corner}, dm {dm} dp {dp}", f".include {header}",
+             f".include {cells}", "vdd vdd 0 {vdd}", f"vdm dm 0 {vdd * dm}", f"vdp dp 0 {vdd * dp}",
+             "xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd 0 tx_segdata"]
+    names = {}
+    for index, (drive, shunt, up, down, en) in enumerate(LOGIC_CASES):
+        lines += [f"vcase{index}_{k} case{index}_{k} 0 {vdd * bit}"
+                  for k, bit in enumerate((drive, shunt, up, down, en))]
+        inputs = " ".join(f"case{index}_{k}" for k in range(5))
+        outputs = " ".join(f"c{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
+        lines.append(f"xseg{index} data data_b rise rise_b fall fall_b trans trans_b {inputs} {outputs} vdd 0 tx_segctl")
+        late = " ".join(f"l{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
+        lines.append(f"xlate{index} {outputs} {late} vdd 0 tx_seglate")
+        for o in ("pu", "pub", "pd", "pdb", "sh", "shb"):
+            names[f"c{index}_{o}"] = f"v(c{index}_{o})"
+            names[f"l{index}_{o}"] = f"v(l{index}_{o})"
+    for index, en in enumerate((1, 0)):
+        lines += [f"vs15d{index} s15d{index} 0 {vdd}", f"vs15e{index} s15e{index} 0 {vdd * en}",
+                  f"x15_{index} data data_b s15d{index} s15e{index} d{index}_pu d{index}_pub d{index}_pd "
+                  f"d{index}_pdb vdd 0 tx_segdrv"]
+        for o in ("pu", "pub", "pd", "pdb"):
+            names[f"d{index}_{o}"] = f"v(d{index}_{o})"
+    lines += [".control", "op"] + [f"let {k} = {v}" for k, v in names.items()]
+    lines += [f"print {k}" for k in names] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@pytest.mark.parametrize("dm,dp", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_segment_logic_truth_table(dm, dp):
+    """Every enable combination of tx_segctl, tx_seglate and tx_segdrv at each data pair, tt."""
+    folder = RUNS / f"logic_{dm}{dp}"
+    deck, _ = logic_deck("tt", folder, dm, dp)
+    figures = spice.run(deck, folder, "op")
+    vdd = spice.corners()["tt"]["vdd"]
+
+    def level(name):
+        value = figures.get(name)
+        if value is None:
+            raise MeasureError(f"no figure for {name}")
+        if 0.1 * vdd < value < 0.9 * vdd:
+            raise MeasureError(f"{name} at {value:.3f} V is not a logic level")
+        return int(value > vdd / 2)
+
+    for index, case in enumerate(LOGIC_CASES):
+        pu, pd, sh = expected_gates(*case, dm, dp)
+        for prefix in ("c", "l"):
+            got = {o: level(f"{prefix}{index}_{o}") for o in ("pu", "pub", "pd", "pdb", "sh", "shb")}
+            want = {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd, "sh": sh, "shb": 1 - sh}
+            assert got == want, f"enables {case}, {'late' if prefix == 'l' else 'early'}: {got}"
+    for index, en in enumerate((1, 0)):
+        pu, pd, _ = expected_gates(1, 0, 0, 0, en, dm, dp)
+        got = {o: level(f"d{index}_{o}") for o in ("pu", "pub", "pd", "pdb")}
+        assert got == {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd}, f"s15, en {en}: {got}"
+
+
+# driver power bench measurements
+
+def power_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("driver_power", ROOT / "benches" / "driver_power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_average_of_a_ramp_and_a_short_window():
+    bench = power_bench()
+    time = np.linspace(0, 10e-9, 1001)
+    value = time / 10e-9
+    assert bench.average(time, value, 2e-9, 6e-9) == pytest.approx(0.4, abs=2e-3)
+    with pytest.raises(bench.BenchError):
+        bench.average(time, value, 2e-9, 2.02e-9)
+
+
+def synthetic_supplies(shunt_ma):
+    time = np.linspace(0, 4e-9, 401)
+    data = {"time": time, "i(vseg)": np.full_like(time, -1e-3), "i(vpre)": np.full_like(time, -3e-3),
+            "i(vtx)": np.full_like(time, -6e-3)}
+    names = []
+    for index, ma in enumerate(shunt_ma):
+        name = f"@n.shunt{index}[ids]"
+        data[name] = np.full_like(time, ma * 1e-3)
+        names.append(name)
+    return data, names
+
+
+def test_power_split_of_known_currents_in_both_orders():
+    bench = power_bench()
+    for order in ((-0.5, -0.25), (-0.25, -0.5), (0.5, 0.25)):
+        data, names = synthetic_supplies(order)
+        result = bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+        assert result["segment_logic_mw"] == pytest.approx(1.2)
+        assert result["shunt_gate_mw"] == pytest.approx(0.9)
+        assert result["predriver_data_mw"] == pytest.approx(2.7)
+        assert result["output_stage_mw"] == pytest.approx(7.2)
+
+
+def test_power_split_refuses_missing_and_implausible_currents():
+    bench = power_bench()
+    data, names = synthetic_supplies((-0.5,))
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names + ["@n.missing[ids]"])
+    data, names = synthetic_supplies((-3.5,))
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+    data, names = synthetic_supplies((-0.5,))
+    data["i(vseg)"] = data["i(vseg)"] * np.nan
+    with pytest.raises(bench.BenchError):
+        bench.powers(data, 1.2, 0.5e-9, 3.5e-9, names)
+
+
+CHAIN_NETLIST = """.subckt cell up sh shb u sn sp vdd vss
+XMa1p a1 up vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMa1n a1 up vss vss sg13_lv_nmos w=1u l=0.13u
+XMs1p s1 sh vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs1n s1 sh vss vss sg13_lv_nmos w=1u l=0.13u
+XMs2p sp s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs2n sp s1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMt1p sn shb vdd vdd sg13_lv_pmos w=1u
++ l=0.13u
+XMt1n sn shb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_shunt_chain_is_traced_from_sh_and_shb():
+    bench = power_bench()
+    cells = bench.subcircuits(CHAIN_NETLIST)
+    assert sorted(bench.shunt_chain_pmos(cells["cell"])) == ["XMs1p", "XMs2p", "XMt1p"]
+    without = bench.subcircuits(CHAIN_NETLIST.replace(" sh ", " up ").replace(" shb ", " up "))
+    with pytest.raises(bench.BenchError):
+        bench.shunt_chain_pmos(without["cell"])
