@@ -1,0 +1,337 @@
+"""tx_driver held in static states: decks, settled pad levels, pad impedance and code search."""
+
+import os
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from sst_tx import deemph, spice
+
+ROOT = spice.ROOT
+DRIVER = ROOT / "spice" / "tx_driver.spice"
+
+CODE_PINS = tuple(f"pu{i}" for i in range(6)) + tuple(f"pd{i}" for i in range(6))
+PORTS = (("dm", "dp", "drv_en") + deemph.ENABLE_PINS + CODE_PINS
+         + ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss"))
+CODES = range(64)
+SUPPLIES = ("vdd_seg", "vdd", "vddtx")
+
+# bench sources
+SOURCE_OHM = 50
+PIN_OHM = 1000
+DATA_WIRE = 15e-15
+PAD_CAP = 200e-15
+RECEIVER_OHM = 100
+HOLD_OHM = 50
+TARGET_OHM = 50.0
+
+# coarse codes of the search; the fine pass tries every code between two of them
+COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+
+class StateError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    """One static state of the driver's inputs."""
+    dm: int
+    dp: int
+    setting: int = 0
+    pu: int = deemph.PU_CODE
+    pd: int = deemph.PD_CODE
+    drv_en: int = 1
+
+    @property
+    def transition(self):
+        return self.dm != self.dp
+
+    def pins(self):
+        """Logic level of every static pin, and of the dm and dp sources."""
+        for name in ("dm", "dp", "drv_en"):
+            if getattr(self, name) not in (0, 1):
+                raise StateError(f"{name} = {getattr(self, name)!r} is not 0 or 1")
+        for name in ("pu", "pd"):
+            code = getattr(self, name)
+            if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+                raise StateError(f"{name} code {code!r} is not 0 to 63")
+        levels = {"dm": self.dm, "dp": self.dp, "drv_en": self.drv_en}
+        levels.update(deemph.enables(self.setting))
+        for i in range(6):
+            levels[f"pu{i}"] = (self.pu >> i) & 1
+            levels[f"pd{i}"] = (self.pd >> i) & 1
+        return levels
+
+
+def drive_states(setting, pu, pd):
+    """The four data states of a setting: transition high and low, non-transition high and low."""
+    return {"transition_high": State(1, 0, setting, pu, pd), "transition_low": State(0, 1, setting, pu, pd),
+            "steady_high": State(1, 1, setting, pu, pd), "steady_low": State(0, 0, setting, pu, pd)}
+
+
+@dataclass(frozen=True)
+class Load:
+    """Pad load: 100 ohm across the pads (diff), or each pad through a resistor to a level (hold).
+
+    A hold level is a fraction of vdd. Both loads carry the pad capacitance.
+    """
+    kind: str = "diff"
+    ohms: float = RECEIVER_OHM
+    level: float = 0.5
+    pad_cap: float = PAD_CAP
+
+    def lines(self, vdd):
+        lines = [f"cpadp txp 0 {self.pad_cap:.4g}", f"cpadn txn 0 {self.pad_cap:.4g}"]
+        if self.kind == "diff":
+            return lines + [f"rload txp txn {self.ohms:.6g}"]
+        if self.kind == "hold":
+            return lines + [f"vhold hold 0 dc {self.level * vdd:.6g}",
+                            f"rholdp txp hold {self.ohms:.6g}", f"rholdn txn hold {self.ohms:.6g}"]
+        if self.kind == "open":
+            return lines
+        raise StateError(f"unknown load {self.kind!r}")
+
+
+DIFF = Load("diff")
+HOLD = Load("hold", HOLD_OHM, 0.5)
+
+
+@dataclass
+class Setup:
+    """Where the models, cells and driver come from, and the supply of the run."""
+    header: Path
+    netlist: Path
+    files: list
+    vdd: float
+    stdcells: bool
+
+
+def supply(corner):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(spice.corners()[corner]["vdd"])
+
+
+def driver_cells():
+    return sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
+
+
+def setup(corner, folder, files=None, cells=None):
+    """Header, leaf netlists and tx_driver for a run at a corner, signoff's own under signoff."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [Path(f) for f in (files or [DRIVER])]
+    missing = [str(f) for f in files if not f.exists()]
+    if missing:
+        raise StateError(f"missing {', '.join(missing)}")
+    header = spice.header_file(corner, folder)
+    netlist = spice.netlist_file(driver_cells() if cells is None else cells, folder)
+    text = Path(netlist).read_text().lower()
+    return Setup(Path(header), Path(netlist), files, supply(corner),
+                 ".subckt sg13g2_inv_2 " not in text)
+
+
+def circuit(setup, state, load, dm_source=None, dp_source=None):
+    """Deck lines of tx_driver in a state, with its sources and load, without analysis.
+
+    dm and dp each come from a source through SOURCE_OHM and two kit inverters.
+    dm_source and dp_source replace the DC source value (a PWL for a transient).
+    Every static pin is fed from its own DC source through PIN_OHM, so alter_lines
+    can move the driver to another state in the same run.
+    """
+    levels = state.pins()
+    lines = [f".include {setup.header.resolve()}", f".include {setup.netlist.resolve()}"]
+    if setup.stdcells:
+        lines.append(f".include {spice.STDCELLS}")
+    lines += [f".include {Path(f).resolve()}" for f in setup.files]
+
+    # supplies, split so that each current can be read
+    lines += [""] + [f"v{name} {name} 0 dc {setup.vdd:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
+
+    # data drivers
+    sources = {"dm": dm_source, "dp": dp_source}
+    for name in ("dm", "dp"):
+        value = sources[name] or f"dc {setup.vdd * levels[name]:.6g}"
+        lines += [f"v{name} {name}_src 0 {value}",
+                  f"r{name} {name}_src {name}_in {SOURCE_OHM}",
+                  f"x{name}1 {name}_b {name}_in vdd vss sg13g2_inv_2",
+                  f"x{name}2 {name} {name}_b vdd vss sg13g2_inv_8",
+                  f"cw{name} {name} vss {DATA_WIRE:.4g}"]
+
+    # static pins
+    lines.append("")
+    for pin in ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS:
+        lines += [f"vs_{pin} {pin}_src 0 dc {setup.vdd * levels[pin]:.6g}",
+                  f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
+
+    lines += ["", "xdrv " + " ".join(PORTS) + " tx_driver", ""]
+    return lines + load.lines(setup.vdd)
+
+
+def alter_lines(setup, before, after):
+    """Control lines that move the sources from one state to another."""
+    old, new = before.pins(), after.pins()
+    lines = []
+    for pin, level in new.items():
+        if old[pin] != level:
+            source = f"v{pin}" if pin in ("dm", "dp") else f"vs_{pin}"
+            lines.append(f"alter {source} dc = {setup.vdd * level:.6g}")
+    return lines
+
+
+def deck(title, lines, control):
+    text = [f"* {title}"] + list(lines) + ["", ".option klu", ".control", "set num_threads=1"]
+    return "\n".join(text + list(control) + [".endc", ".end"]) + "\n"
+
+
+def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
+    """Settled pad levels of each state, by one operating point a state in one run.
+
+    states maps a label (letters, digits and _) to a State. Returns, per label,
+    the pad voltages vp and vn and the supply currents drawn from vdd_seg, vdd
+    and vddtx (positive into the driver).
+    """
+    if not states:
+        raise StateError("no states to settle")
+    for label in states:
+        if not label.replace("_", "").isalnum():
+            raise StateError(f"state label {label!r} is not a plain name")
+    setup_ = setup_ or setup(corner, folder)
+    items = list(states.items())
+    control = []
+    previous = items[0][1]
+    quantities = {"vp": "v(txp)", "vn": "v(txn)"}
+    quantities.update({f"i_{s}": f"-i(v{s})" for s in SUPPLIES})
+    for index, (label, state) in enumerate(items):
+        control += alter_lines(setup_, previous, state)
+        control.append("op")
+        for key, expression in quantities.items():
+            control.append(f"let q{index}_{key} = {expression}")
+            control.append(f"print q{index}_{key}")
+        previous = state
+    title = f"tx_driver static states, {corner}, {len(items)} states"
+    text = deck(title, circuit(setup_, items[0][1], load), control)
+    figures = spice.run(text, folder, name)
+    result = {}
+    for index, (label, state) in enumerate(items):
+        values = {}
+        for key in quantities:
+            figure = f"q{index}_{key}"
+            if figure not in figures:
+                raise StateError(f"{folder}: no value for {label} {key}")
+            values[key] = figures[figure]
+        result[label] = values
+    return result
+
+
+def differential(levels):
+    return levels["vp"] - levels["vn"]
+
+
+def impedances(levels, vdd, load):
+    """Pull-up and pull-down impedance of each pad from a held-pad run.
+
+    levels holds a high state (txp pulled up, txn pulled down) and a low state.
+    Returns {"txp_pu", "txp_pd", "txn_pu", "txn_pd"} in ohm.
+    """
+    if load.kind != "hold":
+        raise StateError("impedance needs each pad held through its own resistor")
+    hold = load.level * vdd
+    result = {}
+    for state, (up_pad, down_pad) in (("high", ("vp", "vn")), ("low", ("vn", "vp"))):
+        up = levels[state][up_pad]
+        down = levels[state][down_pad]
+        up_current = (up - hold) / load.ohms
+        down_current = (hold - down) / load.ohms
+        if up_current <= 0 or down_current <= 0:
+            raise StateError(f"{state} state: pads at {up:.4g} and {down:.4g} V do not drive against "
+                             f"the hold level {hold:.4g} V")
+        pads = {"vp": "txp", "vn": "txn"}
+        result[f"{pads[up_pad]}_pu"] = (vdd - up) / up_current
+        result[f"{pads[down_pad]}_pd"] = down / down_current
+    return result
+
+
+def code_impedances(corner, folder, codes, load=HOLD, setup_=None, name="codes"):
+    """Mean pad impedance of the pull-ups and of the pull-downs at each code, setting 0.
+
+    A code is applied to pu and pd at once, since a pad's pull-up never conducts
+    with its pull-down. Returns {code: (pull-up ohm, pull-down ohm)}.
+    """
+    setup_ = setup_ or setup(corner, folder)
+    states = {}
+    for code in codes:
+        states[f"c{code}_high"] = State(1, 1, 0, code, code)
+        states[f"c{code}_low"] = State(0, 0, 0, code, code)
+    levels = settle(corner, folder, states, load, setup_, name)
+    result = {}
+    for code in codes:
+        z = impedances({"high": levels[f"c{code}_high"], "low": levels[f"c{code}_low"]}, setup_.vdd, load)
+        result[code] = ((z["txp_pu"] + z["txn_pu"]) / 2, (z["txp_pd"] + z["txn_pd"]) / 2)
+    return result
+
+
+def nearest(table, target=TARGET_OHM):
+    """The code whose impedance is nearest target, from {code: ohm}, ties to the lower code.
+
+    Impedance must fall as the code rises (more fingers on).
+    """
+    if not table:
+        raise StateError("no codes measured")
+    codes = sorted(table)
+    values = [table[c] for c in codes]
+    for value in values:
+        if not value > 0:
+            raise StateError(f"impedance {value!r} is not positive")
+    for (a, za), (b, zb) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if zb >= za:
+            raise StateError(f"impedance does not fall from code {a} ({za:.2f} ohm) to {b} ({zb:.2f} ohm)")
+    return min(codes, key=lambda c: (abs(table[c] - target), c))
+
+
+def bracket(table, target=TARGET_OHM):
+    """The two neighbouring measured codes whose impedances enclose target, or the end code."""
+    codes = sorted(table)
+    for a, b in zip(codes, codes[1:]):
+        if table[a] >= target >= table[b]:
+            return range(a, b + 1)
+    return range(codes[0], codes[0] + 1) if table[codes[0]] < target else range(codes[-1], codes[-1] + 1)
+
+
+def find_codes(corner, folder, target=TARGET_OHM, load=HOLD, setup_=None):
+    """Pull-up and pull-down codes nearest target ohm, with the impedances found.
+
+    A coarse pass over COARSE is followed by every code between the two coarse
+    codes that enclose the target. A target outside the code range gives the
+    end code, with its impedance, and is flagged by at_end.
+    """
+    setup_ = setup_ or setup(corner, folder)
+    coarse = code_impedances(corner, folder, COARSE, load, setup_, "codes_coarse")
+    found = {}
+    fine_codes = set()
+    for side, index in (("pu", 0), ("pd", 1)):
+        table = {c: z[index] for c, z in coarse.items()}
+        nearest(table, target)
+        fine_codes.update(bracket(table, target))
+    fine = code_impedances(corner, folder, sorted(fine_codes - set(COARSE)), load, setup_, "codes_fine") \
+        if fine_codes - set(COARSE) else {}
+    every = {**coarse, **fine}
+    for side, index in (("pu", 0), ("pd", 1)):
+        table = {c: z[index] for c, z in every.items()}
+        code = nearest(table, target)
+        found[side] = code
+        found[f"{side}_ohm"] = table[code]
+        found[f"{side}_at_end"] = int(code in (CODES[0], CODES[-1]))
+    return found
+
+
+def pad_impedance(corner, folder, pu, pd, load=HOLD, setup_=None):
+    """Each pad's pull-up and pull-down impedance at the given codes, setting 0."""
+    setup_ = setup_ or setup(corner, folder)
+    levels = settle(corner, folder, {"high": State(1, 1, 0, pu, pd), "low": State(0, 0, 0, pu, pd)},
+                    load, setup_, "impedance")
+    return impedances(levels, setup_.vdd, load)
+
+
+def with_codes(state, pu, pd):
+    return replace(state, pu=pu, pd=pd)

@@ -1,0 +1,124 @@
+"""tx_driver state decks and the code search, on the behavioural stand-in of tests/cases."""
+
+import shutil
+
+import pytest
+
+from sst_tx import deemph, drivestate, spice
+from sst_tx.drivestate import State, StateError
+
+STANDIN = spice.ROOT / "tests" / "cases" / "standin_driver.spice"
+RUNS = spice.BUILD / "tests" / "drivestate"
+
+
+def standin_setup(name):
+    folder = RUNS / name
+    shutil.rmtree(folder, ignore_errors=True)
+    return folder, drivestate.setup("tt", folder, files=[STANDIN], cells=[])
+
+
+def test_setting_16_levels_of_the_standin():
+    # transition bits: 1.2 V open circuit behind 50 ohm a pad into 100 ohm gives 0.6 V.
+    # Non-transition bits of setting 16 open-circuit at 3/4 and 1/4 vdd, so 0.3 V.
+    folder, setup = standin_setup("levels")
+    levels = drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
+    diff = {label: drivestate.differential(value) for label, value in levels.items()}
+    assert diff["transition_high"] == pytest.approx(0.6, abs=1e-6)
+    assert diff["transition_low"] == pytest.approx(-0.6, abs=1e-6)
+    assert diff["steady_high"] == pytest.approx(0.3, abs=1e-6)
+    assert diff["steady_low"] == pytest.approx(-0.3, abs=1e-6)
+    # DC current of a non-transition bit is 1.25 of a transition bit, plus 60 uA of divider
+    ratio = (levels["steady_high"]["i_vddtx"] - 60e-6) / (levels["transition_high"]["i_vddtx"] - 60e-6)
+    assert ratio == pytest.approx(1.25, abs=1e-3)
+
+
+def test_drv_en_low_turns_the_pads_off():
+    folder, setup = standin_setup("off")
+    levels = drivestate.settle("tt", folder, {"off": State(1, 0, 16, 25, 20, drv_en=0)}, setup_=setup)
+    assert abs(drivestate.differential(levels["off"])) < 1e-6
+
+
+def test_impedance_and_codes_of_the_standin():
+    folder, setup = standin_setup("codes")
+    z = drivestate.pad_impedance("tt", folder, 25, 20, setup_=setup)
+    for name in ("txp_pu", "txn_pu", "txp_pd", "txn_pd"):
+        assert z[name] == pytest.approx(50.0, abs=1e-3)
+    # pull-ups at code 57 are 50 * 57 / 89 ohm, pull-downs at code 20 stay 50 ohm
+    z = drivestate.pad_impedance("tt", folder, 57, 20, setup_=setup)
+    assert z["txp_pu"] == pytest.approx(50 * 57 / 89, abs=1e-3)
+    assert z["txn_pd"] == pytest.approx(50.0, abs=1e-3)
+    found = drivestate.find_codes("tt", folder, setup_=setup)
+    assert (found["pu"], found["pd"]) == (25, 20)
+    assert found["pu_ohm"] == pytest.approx(50.0, abs=1e-3)
+    assert not found["pu_at_end"] and not found["pd_at_end"]
+    found = drivestate.find_codes("tt", folder, target=40.0, setup_=setup)
+    # 50 * 57 / (c + 32) nearest 40 ohm is code 39 (40.14), and 50 * 52 / (c + 32) is code 33 (40.0)
+    assert (found["pu"], found["pd"]) == (39, 33)
+
+
+def test_nearest_code_in_both_orders_and_ties():
+    assert drivestate.nearest({10: 60.0, 11: 52.0, 12: 49.0, 13: 45.0}) == 12
+    assert drivestate.nearest({13: 45.0, 12: 49.0, 11: 52.0, 10: 60.0}) == 12
+    assert drivestate.nearest({4: 51.0, 5: 49.0}) == 4
+    assert drivestate.nearest({0: 40.0, 1: 30.0}) == 0
+
+
+def test_nearest_refuses_rising_or_bad_impedance():
+    with pytest.raises(StateError):
+        drivestate.nearest({0: 50.0, 1: 52.0})
+    with pytest.raises(StateError):
+        drivestate.nearest({0: 60.0, 1: -5.0})
+    with pytest.raises(StateError):
+        drivestate.nearest({})
+
+
+def test_impedance_refuses_pads_that_do_not_drive():
+    levels = {"high": {"vp": 0.55, "vn": 0.3}, "low": {"vp": 0.3, "vn": 0.9}}
+    with pytest.raises(StateError):
+        drivestate.impedances(levels, 1.2, drivestate.HOLD)
+    with pytest.raises(StateError):
+        drivestate.impedances(levels, 1.2, drivestate.DIFF)
+
+
+def test_known_impedance_from_levels():
+    # 60 ohm pull-up against 50 ohm to 0.6 V: pad at 0.6 + 0.6 * 50 / 110
+    up = 0.6 + 0.6 * 50 / 110
+    down = 0.6 - 0.6 * 50 / 90
+    z = drivestate.impedances({"high": {"vp": up, "vn": down}, "low": {"vp": down, "vn": up}},
+                              1.2, drivestate.HOLD)
+    assert z["txp_pu"] == pytest.approx(60.0, abs=1e-9)
+    assert z["txn_pd"] == pytest.approx(40.0, abs=1e-9)
+    assert z["txp_pd"] == pytest.approx(40.0, abs=1e-9)
+
+
+def test_bad_states_and_inputs_fail():
+    with pytest.raises(StateError):
+        State(2, 0).pins()
+    with pytest.raises(StateError):
+        State(1, 0, pu=64).pins()
+    with pytest.raises(ValueError):
+        State(1, 0, setting=17).pins()
+    folder = RUNS / "missing"
+    with pytest.raises(StateError):
+        drivestate.setup("tt", folder, files=[RUNS / "no_such_driver.spice"], cells=[])
+    folder, setup = standin_setup("labels")
+    with pytest.raises(StateError):
+        drivestate.settle("tt", folder, {"a b": State(1, 0)}, setup_=setup)
+    with pytest.raises(StateError):
+        drivestate.settle("tt", folder, {}, setup_=setup)
+
+
+def test_garbled_driver_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(STANDIN.read_text().replace("bpup vddtx txp", "bpup vddtx txp_open"))
+    folder, _ = standin_setup("broken")
+    setup = drivestate.setup("tt", folder, files=[broken], cells=[])
+    with pytest.raises((StateError, spice.SimulationError)):
+        drivestate.find_codes("tt", folder, setup_=setup)
+
+
+def test_enables_reach_every_port():
+    assert drivestate.PORTS[:3] == ("dm", "dp", "drv_en")
+    assert drivestate.PORTS[3:24] == deemph.ENABLE_PINS
+    assert drivestate.PORTS[-6:] == ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss")
+    assert len(drivestate.PORTS) == 42
