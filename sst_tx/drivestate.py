@@ -34,13 +34,18 @@ class StateError(RuntimeError):
 
 @dataclass(frozen=True)
 class State:
-    """One static state of the driver's inputs."""
+    """One static state of the driver's inputs.
+
+    The enables are those of the de-emphasis setting, unless high names the
+    enable pins to set high instead (every other enable low).
+    """
     dm: int
     dp: int
     setting: int = 0
     pu: int = deemph.PU_CODE
     pd: int = deemph.PD_CODE
     drv_en: int = 1
+    high: tuple = None
 
     @property
     def transition(self):
@@ -56,7 +61,13 @@ class State:
             if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
                 raise StateError(f"{name} code {code!r} is not 0 to 63")
         levels = {"dm": self.dm, "dp": self.dp, "drv_en": self.drv_en}
-        levels.update(deemph.enables(self.setting))
+        if self.high is None:
+            levels.update(deemph.enables(self.setting))
+        else:
+            unknown = set(self.high) - set(deemph.ENABLE_PINS)
+            if unknown:
+                raise StateError(f"no enable pins {sorted(unknown)}")
+            levels.update({pin: int(pin in self.high) for pin in deemph.ENABLE_PINS})
         for i in range(6):
             levels[f"pu{i}"] = (self.pu >> i) & 1
             levels[f"pd{i}"] = (self.pd >> i) & 1
@@ -73,20 +84,32 @@ def drive_states(setting, pu, pd):
 class Load:
     """Pad load: 100 ohm across the pads (diff), or each pad through a resistor to a level (hold).
 
-    A hold level is a fraction of vdd. Both loads carry the pad capacitance.
+    Hold levels are fractions of vdd, level for txp and level_n for txn (the same
+    when None). ac puts a 1 V differential AC source across the two hold levels,
+    so the pads see a 2 * ohms differential port. Every load carries the pad
+    capacitance.
     """
     kind: str = "diff"
     ohms: float = RECEIVER_OHM
     level: float = 0.5
+    level_n: float = None
+    ac: bool = False
     pad_cap: float = PAD_CAP
+
+    def levels(self, vdd):
+        return self.level * vdd, (self.level if self.level_n is None else self.level_n) * vdd
 
     def lines(self, vdd):
         lines = [f"cpadp txp 0 {self.pad_cap:.4g}", f"cpadn txn 0 {self.pad_cap:.4g}"]
+        if self.ac and self.kind != "hold":
+            raise StateError("an AC port needs the hold load")
         if self.kind == "diff":
             return lines + [f"rload txp txn {self.ohms:.6g}"]
         if self.kind == "hold":
-            return lines + [f"vhold hold 0 dc {self.level * vdd:.6g}",
-                            f"rholdp txp hold {self.ohms:.6g}", f"rholdn txn hold {self.ohms:.6g}"]
+            positive, negative = self.levels(vdd)
+            ac_p, ac_n = (" ac 0.5", " ac 0.5 180") if self.ac else ("", "")
+            return lines + [f"vholdp holdp 0 dc {positive:.6g}{ac_p}", f"vholdn holdn 0 dc {negative:.6g}{ac_n}",
+                            f"rholdp txp holdp {self.ohms:.6g}", f"rholdn txn holdn {self.ohms:.6g}"]
         if self.kind == "open":
             return lines
         raise StateError(f"unknown load {self.kind!r}")
@@ -205,10 +228,14 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
     for index, (label, state) in enumerate(items):
         control += alter_lines(setup_, previous, state)
         control.append("op")
-        for key, expression in quantities.items():
-            control.append(f"let q{index}_{key} = {expression}")
-            control.append(f"print q{index}_{key}")
+        control += [f"let q{index}_{key} = {expression}" for key, expression in quantities.items()]
+        control.append(f"set plot{index} = $curplot")
         previous = state
+
+    # printed after the last point, so that no solver message splits a line
+    for index in range(len(items)):
+        control.append(f"setplot $plot{index}")
+        control += [f"print q{index}_{key}" for key in quantities]
     title = f"tx_driver static states, {corner}, {len(items)} states"
     text = deck(title, circuit(setup_, items[0][1], load), control)
     figures = spice.run(text, folder, name)
@@ -236,16 +263,16 @@ def impedances(levels, vdd, load):
     """
     if load.kind != "hold":
         raise StateError("impedance needs each pad held through its own resistor")
-    hold = load.level * vdd
+    holds = dict(zip(("vp", "vn"), load.levels(vdd)))
     result = {}
     for state, (up_pad, down_pad) in (("high", ("vp", "vn")), ("low", ("vn", "vp"))):
         up = levels[state][up_pad]
         down = levels[state][down_pad]
-        up_current = (up - hold) / load.ohms
-        down_current = (hold - down) / load.ohms
+        up_current = (up - holds[up_pad]) / load.ohms
+        down_current = (holds[down_pad] - down) / load.ohms
         if up_current <= 0 or down_current <= 0:
             raise StateError(f"{state} state: pads at {up:.4g} and {down:.4g} V do not drive against "
-                             f"the hold level {hold:.4g} V")
+                             f"the hold levels")
         pads = {"vp": "txp", "vn": "txn"}
         result[f"{pads[up_pad]}_pu"] = (vdd - up) / up_current
         result[f"{pads[down_pad]}_pd"] = down / down_current

@@ -59,6 +59,8 @@ bsh sh vss v = 8 * (1 - v(r8)) * v(s8) + 4 * (1 - v(r4)) * v(s4) + 2 * (1 - v(r2
 + + 2 * (1 - v(r2b)) * v(s2b) + 1 * (1 - v(r1)) * v(s1)
 
 * pads
+rleakp txp vss 1g
+rleakn txn vss 1g
 rmidu vddtx vmid 10k
 rmidd vmid vss 10k
 cmid vmid vss 4p

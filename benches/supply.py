@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Output-stage supply charge per bit of tx_driver at setting 16 under PRBS7."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sst_tx import bits as bitcheck, drivestate, prbs, spice, wave  # noqa: E402
+from sst_tx.drivestate import State  # noqa: E402
+
+SETTING = 16
+UI = 400e-12
+DATA_EDGE = 40e-12
+PATTERN = (7, 0x7F)
+SETTLE_BITS = 8
+COMPARE_BITS = prbs.period(7)
+MAX_STEP = 10e-12
+CLASSES = ("transition_after_transition", "transition_after_steady",
+           "steady_after_transition", "steady_after_steady")
+
+
+class SupplyError(ValueError):
+    pass
+
+
+def pattern():
+    """The bits sent: a settling lead-in, one whole PRBS7 period, and one bit to close the last window."""
+    return prbs.prbs(PATTERN[0], SETTLE_BITS + COMPARE_BITS + 1, PATTERN[1])
+
+
+def source(stream, vdd, delay=0.0):
+    """PWL text of a bit stream, bit n from n * UI + delay, with DATA_EDGE edges."""
+    points = [(0.0, vdd * stream[0])]
+    for index in range(1, len(stream)):
+        if stream[index] != stream[index - 1]:
+            at = index * UI + delay
+            points.append((at - DATA_EDGE / 2, vdd * stream[index - 1]))
+            points.append((at + DATA_EDGE / 2, vdd * stream[index]))
+    pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def bit_charges(time, current, starts):
+    """Charge of each window [start, start + UI] by the trapezoid rule on the record."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise SupplyError("time and current must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise SupplyError("record holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise SupplyError("time does not rise")
+    if starts.size == 0 or starts.min() < time[0] or starts.max() + UI > time[-1]:
+        raise SupplyError("a bit window lies outside the record")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+    # linear current inside the sample step that holds a window edge
+    def integral(at):
+        index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+        t0, t1 = time[index], time[index + 1]
+        i0, i1 = current[index], current[index + 1]
+        fraction = (at - t0) / (t1 - t0)
+        part = (at - t0) * (i0 + (i0 + (i1 - i0) * fraction)) / 2
+        return cumulative[index] + part
+
+    return integral(starts + UI) - integral(starts)
+
+
+def classify(stream, indices):
+    """Class of each bit: transition or not, after a transition or not."""
+    stream = np.asarray(stream)
+    indices = np.asarray(indices)
+    if indices.min() < 2:
+        raise SupplyError("a classified bit needs two bits before it")
+    now = stream[indices] != stream[indices - 1]
+    before = stream[indices - 1] != stream[indices - 2]
+    names = np.empty(indices.size, dtype=object)
+    names[now & before] = CLASSES[0]
+    names[now & ~before] = CLASSES[1]
+    names[~now & before] = CLASSES[2]
+    names[~now & ~before] = CLASSES[3]
+    return names
+
+
+def ripple(charges, classes, minimum=COMPARE_BITS):
+    """Ripple in % of the mean charge, and the mean charge of each class in C."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < minimum:
+        raise SupplyError(f"{charges.size} bits, fewer than {minimum}")
+    mean = charges.mean()
+    if not mean > 0:
+        raise SupplyError(f"mean charge {mean:.4g} C is not positive")
+    result = {"ripple_pct": float(np.max(np.abs(charges - mean)) / mean * 100), "mean": float(mean)}
+    for name in CLASSES:
+        members = charges[np.asarray(classes) == name]
+        if members.size == 0:
+            raise SupplyError(f"no bit of class {name}")
+        result[name] = float(members.mean())
+    return result
+
+
+def windows(time, dm, vdd, first, count):
+    """Start of every bit window from the dm crossings at the driver's input.
+
+    Bit n starts where dm crosses vdd/2 for bit n, so each window holds the whole
+    response of the driver to the edge that starts it. The phase is the mean of
+    every crossing, so bits without an edge share it.
+    """
+    time = np.asarray(time, dtype=float)
+    crossings = wave.crossings(time, np.asarray(dm, dtype=float), vdd / 2)
+    if crossings.size < 8:
+        raise SupplyError(f"{crossings.size} dm edges, fewer than 8")
+    phase = bitcheck.crossing_phase(time, np.asarray(dm) - vdd / 2, UI, 0.0, time[0], time[-1])
+    return (np.arange(first, first + count) + phase) * UI
+
+
+def measure(data, stream, vdd, first=SETTLE_BITS, count=COMPARE_BITS):
+    starts = windows(data["time"], data["v(dm)"], vdd, first, count)
+    charges = bit_charges(data["time"], -data["i(vvddtx)"], starts)
+    classes = classify(stream, np.arange(first, first + count))
+    return ripple(charges, classes, minimum=min(count, COMPARE_BITS))
+
+
+def transient(corner, folder, setup, pu, pd, stream):
+    folder = Path(folder)
+    late = np.concatenate(([stream[0]], stream[:-1]))
+    state = State(int(stream[0]), int(late[0]), SETTING, pu, pd)
+    lines = drivestate.circuit(setup, state, drivestate.DIFF,
+                               dm_source=source(stream, setup.vdd), dp_source=source(late, setup.vdd))
+    stop = (len(stream) + 0.5) * UI
+    output = folder / "supply.txt"
+    output.unlink(missing_ok=True)
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
+               f"wrdata {output.name} v(dm) v(txp) v(txn) i(vvddtx) i(vvdd) i(vvdd_seg)"]
+    text = drivestate.deck(f"tx_driver supply charge, {corner}, setting {SETTING}", lines, control)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(text, folder, "supply")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = wave.load(output)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise SupplyError(f"run ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
+    return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run(corner, folder, files=None, cells=None):
+    folder = Path(folder)
+    setup = drivestate.setup(corner, folder, files, cells)
+    codes = drivestate.find_codes(corner, folder, setup_=setup)
+    stream = pattern()
+    data, cpu = transient(corner, folder, setup, codes["pu"], codes["pd"], stream)
+    found = measure(data, stream, setup.vdd)
+    result = {"ripple_pct": found["ripple_pct"], "bits": COMPARE_BITS, "mean_pc": found["mean"] * 1e12}
+    for name in CLASSES:
+        result[f"{name}_pc"] = found[name] * 1e12
+    result["pu_code"] = codes["pu"]
+    result["pd_code"] = codes["pd"]
+    result["cpu_s"] = cpu
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/supply/CORNER)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / args.corner)
+    try:
+        result = run(args.corner, folder)
+    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

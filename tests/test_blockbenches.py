@@ -1,0 +1,294 @@
+"""Measurements of the deemph, rloss and supply benches, on known signals and the driver stand-in."""
+
+import math
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+from sst_tx import deemph as table, prbs, spice
+
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import deemph  # noqa: E402
+import rloss  # noqa: E402
+import supply  # noqa: E402
+
+STANDIN = spice.ROOT / "tests" / "cases" / "standin_driver.spice"
+RUNS = spice.BUILD / "tests" / "blockbenches"
+UI = supply.UI
+
+
+def folder(name):
+    path = RUNS / name
+    shutil.rmtree(path, ignore_errors=True)
+    return path
+
+
+# de-emphasis
+
+def levels(high_t, high_s, low_t, low_s):
+    return {"transition_high": high_t, "steady_high": high_s, "transition_low": low_t, "steady_low": low_s}
+
+
+def nominal_settings(shift=None):
+    """Every setting at its nominal, both polarities, with optional {(setting, polarity): dB} changes."""
+    result = {k: {"high": table.nominal_db(k), "low": table.nominal_db(k)} for k in table.SETTINGS}
+    for (k, polarity), value in (shift or {}).items():
+        result[k][polarity] = value
+    return result
+
+
+def test_setting_db_known_levels():
+    found = deemph.setting_db(levels(0.6, 0.3, -0.6, -0.45))
+    assert found["high"] == pytest.approx(-6.0206, abs=1e-4)
+    assert found["low"] == pytest.approx(20 * math.log10(0.75), abs=1e-9)
+    # a swap of the two kinds of bit reads as gain, never as de-emphasis
+    assert deemph.setting_db(levels(0.3, 0.6, -0.3, -0.6))["high"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_setting_db_refuses_wrong_sign_or_missing_level():
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_db(levels(0.6, -0.3, -0.6, -0.3))
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_db(levels(-0.6, -0.3, 0.6, 0.3))
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_db({"transition_high": 0.6, "steady_high": 0.3, "transition_low": -0.6})
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_db(levels(0.6, float("nan"), -0.6, -0.3))
+
+
+def test_nominal_table_figures():
+    found = deemph.figures(nominal_settings())
+    assert found["error_db"] == pytest.approx(0, abs=1e-12)
+    # the largest nominal step is the last one, 6.02 - 5.49 dB
+    assert found["step_db"] == pytest.approx(table.nominal_db(15) - table.nominal_db(16), abs=1e-9)
+    assert found["deepest_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert found["shallowest_db"] == 0
+
+
+def test_worst_polarity_in_both_orders():
+    for worse in ("high", "low"):
+        better = "low" if worse == "high" else "high"
+        found = deemph.figures(nominal_settings({(16, worse): -5.4, (16, better): -5.9,
+                                                 (0, worse): -0.3, (0, better): 0.1,
+                                                 (9, worse): table.nominal_db(9) + 0.4}))
+        assert found["deepest_db"] == pytest.approx(5.4)
+        assert found["shallowest_db"] == pytest.approx(0.3)
+        assert found["error_db"] == pytest.approx(max(abs(-5.4 - table.nominal_db(16)), 0.4, 0.3), abs=1e-9)
+
+
+def test_error_and_step_pick_the_largest():
+    found = deemph.figures(nominal_settings({(5, "low"): table.nominal_db(5) - 0.45}))
+    assert found["error_db"] == pytest.approx(0.45, abs=1e-9)
+    # the step from 5 to 6 shrinks, the one from 4 to 5 grows by 0.45
+    assert found["step_db"] == pytest.approx(table.nominal_db(4) - table.nominal_db(5) + 0.45, abs=1e-9)
+    found = deemph.figures(nominal_settings({(5, "high"): table.nominal_db(5) + 0.45}))
+    assert found["step_db"] == pytest.approx(table.nominal_db(5) - table.nominal_db(6) + 0.45, abs=1e-9)
+
+
+def test_shallowest_keeps_its_sign():
+    assert deemph.figures(nominal_settings({(0, "high"): 0.2}))["shallowest_db"] == pytest.approx(-0.2)
+    assert deemph.figures(nominal_settings({(0, "low"): -0.2}))["shallowest_db"] == pytest.approx(0.2)
+
+
+def test_figures_need_every_setting():
+    settings = nominal_settings()
+    del settings[7]
+    with pytest.raises(deemph.DeemphError):
+        deemph.figures(settings)
+
+
+def test_shunt_ratio_known_levels():
+    # 200 ohm drive leg against 200 ohm to 0.6 V, and 250 ohm shunt legs in 200 + 250 + 250 + 200 ohm
+    vdd = 1.2
+    drive = {"vp": 0.6 + 0.6 * 200 / 400, "vn": 0.3}
+    current = vdd / 900
+    shunt = {"vp": vdd - 200 * current, "vn": 200 * current}
+    ratio, r_drive, r_shunt = deemph.shunt_ratio(drive, shunt, vdd)
+    assert r_drive == pytest.approx(200)
+    assert r_shunt == pytest.approx(250)
+    assert ratio == pytest.approx(1.25)
+    with pytest.raises(deemph.DeemphError):
+        deemph.shunt_ratio({"vp": 0.5, "vn": 0.3}, shunt, vdd)
+
+
+def test_deemph_bench_on_the_standin():
+    result, per_setting = deemph.run("tt", folder("deemph"), files=[STANDIN], cells=[])
+    assert result["error_db"] == pytest.approx(0, abs=1e-4)
+    assert result["deepest_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert result["step_db"] == pytest.approx(table.nominal_db(15) - table.nominal_db(16), abs=1e-3)
+    assert result["s8_shunt_to_drive"] == pytest.approx(1.0, abs=0.01)
+    assert (result["pu_code"], result["pd_code"]) == (25, 20)
+
+
+# return loss
+
+def port_voltage(frequency, impedance):
+    return impedance / (impedance + rloss.REFERENCE_OHM)
+
+
+def test_return_loss_known_loads():
+    frequency = np.linspace(rloss.START, rloss.STOP, 126)
+    # 100 ohm in parallel with the 100 fF that two 200 fF pad capacitors make across the pads
+    matched = 100 / (1 + 1j * 2 * np.pi * frequency * 100e-15 * 100)
+    loss, at = rloss.return_loss(frequency, port_voltage(frequency, matched))
+    x = 2 * np.pi * rloss.STOP * 100e-15 * 100
+    assert loss == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=1e-6)
+    assert at == pytest.approx(rloss.STOP)
+    # 60 ohm reflects 0.25 at every frequency: 12.04 dB
+    loss, _ = rloss.return_loss(frequency, port_voltage(frequency, np.full(frequency.size, 60.0)))
+    assert loss == pytest.approx(12.0412, abs=1e-4)
+    assert abs(rloss.impedance(port_voltage(1.0, 60.0))) == pytest.approx(60.0)
+
+
+def test_worst_state_in_both_orders():
+    assert rloss.worst_state({"drive": (14.0, 1e9), "shunt": (11.0, 1.2e9)}) == "shunt"
+    assert rloss.worst_state({"shunt": (14.0, 1e9), "drive": (11.0, 1.2e9)}) == "drive"
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.worst_state({})
+
+
+def test_return_loss_refuses_short_or_garbled_sweeps():
+    frequency = np.linspace(rloss.START, 1.0e9, 100)
+    good = port_voltage(frequency, np.full(frequency.size, 60.0))
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.return_loss(frequency, good)
+    frequency = np.linspace(rloss.START, rloss.STOP, 100)
+    good = port_voltage(frequency, np.full(frequency.size, 60.0))
+    bad = good.copy()
+    bad[4] = np.nan
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.return_loss(frequency, bad)
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.return_loss(frequency[::-1], good)
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.return_loss(frequency, good[:-1])
+    # an active port (a pad voltage above the source's) is not a load
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.return_loss(frequency, np.full(frequency.size, 1.2 + 0j))
+
+
+def test_rloss_bench_on_the_standin():
+    result, worst = rloss.run("tt", folder("rloss"), files=[STANDIN], cells=[])
+    x = 2 * np.pi * rloss.STOP * 100e-15 * 100
+    assert result["return_loss_db"] == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=1e-3)
+    assert result["shunt_high_zdiff_ohm"] == pytest.approx(100, abs=0.01)
+
+
+# supply charge
+
+def test_bit_charges_of_known_currents():
+    time = np.linspace(0, 10 * UI, 4001)
+    current = np.full(time.size, 5e-3)
+    starts = np.arange(0, 9) * UI + 0.123 * UI
+    assert supply.bit_charges(time, current, starts) == pytest.approx(np.full(9, 2e-12), rel=1e-9)
+    # a ramp of 1 mA/ns integrates to the window's mid-time current times the UI
+    ramp = 1e6 * time
+    charges = supply.bit_charges(time, ramp, starts)
+    assert charges == pytest.approx(1e6 * (starts + UI / 2) * UI, rel=1e-9)
+
+
+def test_bit_charges_refuse_bad_records():
+    time = np.linspace(0, 10 * UI, 101)
+    current = np.ones_like(time)
+    with pytest.raises(supply.SupplyError):
+        supply.bit_charges(time, current, [9.5 * UI])
+    with pytest.raises(supply.SupplyError):
+        supply.bit_charges(time, current[:-1], [UI])
+    bad = current.copy()
+    bad[3] = np.inf
+    with pytest.raises(supply.SupplyError):
+        supply.bit_charges(time, bad, [UI])
+    with pytest.raises(supply.SupplyError):
+        supply.bit_charges(time[::-1], current, [UI])
+
+
+def test_classes_of_a_known_stream():
+    stream = np.array([0, 0, 1, 0, 0, 0, 1, 1])
+    names = supply.classify(stream, np.arange(2, 8))
+    assert list(names) == ["transition_after_steady", "transition_after_transition", "steady_after_transition",
+                           "steady_after_steady", "transition_after_steady", "steady_after_transition"]
+    with pytest.raises(supply.SupplyError):
+        supply.classify(stream, np.arange(1, 8))
+
+
+def synthetic_supply(stream, base, extra, vdd=1.2, delay=30e-12):
+    """dm at the driver, and a vddtx current of base plus a pulse of charge extra on each transition."""
+    time = np.arange(0, (len(stream) + 1) * UI, 1e-12)
+    dm = np.interp(time, *supply_edges(stream, vdd))
+    current = np.full(time.size, base)
+    for index in range(1, len(stream)):
+        if stream[index] != stream[index - 1]:
+            # 40 ps triangle from delay after the bit's dm crossing
+            start = index * UI + delay
+            shape = np.clip(1 - np.abs(time - start - 20e-12) / 20e-12, 0, None)
+            current += extra / 20e-12 * shape
+    return {"time": time, "v(dm)": dm, "i(vvddtx)": -current}
+
+
+def supply_edges(stream, vdd):
+    times, values = [0.0], [vdd * stream[0]]
+    for index in range(1, len(stream)):
+        if stream[index] != stream[index - 1]:
+            times += [index * UI - 20e-12, index * UI + 20e-12]
+            values += [vdd * stream[index - 1], vdd * stream[index]]
+    times.append((len(stream) + 1) * UI)
+    values.append(vdd * stream[-1])
+    return np.array(times), np.array(values)
+
+
+def test_ripple_of_a_known_supply():
+    stream = supply.pattern()
+    data = synthetic_supply(stream, 7e-3, 0.5e-12)
+    found = supply.measure(data, stream, 1.2)
+    steady = 7e-3 * UI
+    transition = steady + 0.5e-12
+    compared = stream[supply.SETTLE_BITS:supply.SETTLE_BITS + supply.COMPARE_BITS + 1]
+    count = int(np.sum(compared[1:] != compared[:-1]))
+    mean = (count * transition + (supply.COMPARE_BITS - count) * steady) / supply.COMPARE_BITS
+    assert count == 64
+    assert found["mean"] == pytest.approx(mean, rel=1e-4)
+    assert found["transition_after_steady"] == pytest.approx(transition, rel=1e-4)
+    assert found["steady_after_transition"] == pytest.approx(steady, rel=1e-4)
+    # 64 transitions in 127 bits put the mean just below the middle, so the steady bits are farthest
+    assert found["ripple_pct"] == pytest.approx((mean - steady) / mean * 100, rel=1e-4)
+
+
+def test_ripple_picks_the_largest_distance_in_both_orders():
+    classes = np.array(list(supply.CLASSES) * 40)
+    charges = np.full(classes.size, 3e-12)
+    charges[5] = 3.3e-12
+    charges[9] = 2.55e-12
+    mean = charges.mean()
+    found = supply.ripple(charges, classes)
+    assert found["ripple_pct"] == pytest.approx((mean - 2.55e-12) / mean * 100)
+    charges[5], charges[9] = 3.45e-12, 2.8e-12
+    mean = charges.mean()
+    assert supply.ripple(charges, classes)["ripple_pct"] == pytest.approx((3.45e-12 - mean) / mean * 100)
+
+
+def test_ripple_refuses_short_or_incomplete_runs():
+    classes = np.array(list(supply.CLASSES) * 40)
+    with pytest.raises(supply.SupplyError):
+        supply.ripple(np.full(100, 3e-12), classes[:100])
+    with pytest.raises(supply.SupplyError):
+        supply.ripple(np.full(160, 3e-12), np.array([supply.CLASSES[0]] * 160))
+    with pytest.raises(supply.SupplyError):
+        supply.ripple(np.full(160, -3e-12), classes)
+
+
+def test_supply_windows_need_dm_edges():
+    time = np.linspace(0, 20 * UI, 2001)
+    with pytest.raises(supply.SupplyError):
+        supply.windows(time, np.zeros_like(time), 1.2, 2, 10)
+
+
+def test_supply_bench_on_the_standin():
+    # the stand-in draws 6.0 mA on transition bits and 7.5 mA on others, plus 60 uA of divider,
+    # and the pad capacitance adds a little to the first bit after each change of level
+    result = supply.run("tt", folder("supply"), files=[STANDIN], cells=[])
+    assert result["bits"] == prbs.period(7)
+    assert result["transition_after_steady_pc"] == pytest.approx(6.06e-3 * UI * 1e12, rel=0.03)
+    assert result["steady_after_steady_pc"] == pytest.approx(7.56e-3 * UI * 1e12, rel=0.03)
+    assert 8 < result["ripple_pct"] < 13
