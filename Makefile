@@ -1,12 +1,13 @@
 # sst_tx build and verification
 
 PYTHON_BASE ?= python3
+CORNER ?= tt
 VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep clean
+.PHONY: all venv netlists schematics test lane deemph-sweep deemph rloss supply energy clean
 
 all: netlists
 
@@ -35,6 +36,18 @@ lane: netlists
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
+
+deemph: netlists
+	$(PY) benches/deemph.py --corner tt
+
+rloss: netlists
+	$(PY) benches/rloss.py --corner tt
+
+supply: netlists
+	$(PY) benches/supply.py --corner tt
+
+energy: netlists
+	$(PY) benches/energy.py --corner tt
 
 clean:
 	rm -rf build

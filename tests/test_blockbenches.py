@@ -292,3 +292,36 @@ def test_supply_bench_on_the_standin():
     assert result["transition_after_steady_pc"] == pytest.approx(6.06e-3 * UI * 1e12, rel=0.03)
     assert result["steady_after_steady_pc"] == pytest.approx(7.56e-3 * UI * 1e12, rel=0.03)
     assert 8 < result["ripple_pct"] < 13
+
+
+# energy
+
+def test_energy_of_known_currents():
+    import energy
+    time = np.linspace(0, 20e-9, 20001)
+    ripple = 1e-3 * np.sin(2 * np.pi * time / 1.6e-9)
+    currents = {"clocks": -0.8e-3 + ripple, "serializer": np.full(time.size, -0.4e-3),
+                "driver_logic": np.full(time.size, -5e-3), "output_stage": np.full(time.size, -7e-3)}
+    # whole periods of the ripple, so it averages out
+    powers = energy.mean_power(time, currents, 1.2, 3.2e-9, 3.2e-9 + 8 * 1.6e-9)
+    assert powers["clocks"] == pytest.approx(0.96e-3, rel=1e-4)
+    assert powers["output_stage"] == pytest.approx(8.4e-3, rel=1e-9)
+    # 13.2 mA from 1.2 V at 2.5 Gb/s
+    assert energy.pj_per_bit(powers) == pytest.approx(13.2e-3 * 1.2 / 2.5e9 * 1e12, rel=1e-4)
+
+
+def test_energy_refuses_missing_or_wrong_records():
+    import energy
+    time = np.linspace(0, 20e-9, 2001)
+    currents = {name: np.full(time.size, -1e-3) for name in energy.DOMAINS}
+    with pytest.raises(energy.EnergyError):
+        energy.mean_power(time, currents, 1.2, 10e-9, 25e-9)
+    del currents["serializer"]
+    with pytest.raises(energy.EnergyError):
+        energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)
+    currents["serializer"] = np.full(time.size, 1e-3)
+    with pytest.raises(energy.EnergyError):
+        energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)
+    currents["serializer"] = np.full(time.size - 1, -1e-3)
+    with pytest.raises(energy.EnergyError):
+        energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from sst_tx import drivestate, prbs  # noqa: E402
+
+SETTING = 16
+BIT_RATE = 1 / lane.UI
+CLOCK_WORD = 16 * lane.UI
+MEASURE_WORDS = 4
+SETTLE_UI = 8
+
+# tx_top's supply domains and the lane deck's source on each
+DOMAINS = {"clocks": "vdd_ck", "serializer": "vdd_ser", "driver_logic": "vdd", "output_stage": "vddtx"}
+
+
+class EnergyError(ValueError):
+    pass
+
+
+def mean_power(time, currents, vdd, start, stop):
+    """Mean power of each domain over [start, stop] in W, from its source current (negative when it delivers)."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise EnergyError("time must rise over two or more points")
+    if not time[0] <= start < stop <= time[-1]:
+        raise EnergyError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    missing = [name for name in DOMAINS if name not in currents]
+    if missing:
+        raise EnergyError(f"no current for {', '.join(missing)}")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 0.5e-12)) + 1)
+    result = {}
+    for name in DOMAINS:
+        current = np.asarray(currents[name], dtype=float)
+        if current.shape != time.shape or not np.all(np.isfinite(current)):
+            raise EnergyError(f"{name}: bad current record")
+        drawn = -np.interp(grid, time, current)
+        result[name] = vdd * np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) / (stop - start)
+    for name, value in result.items():
+        if not value > 0:
+            raise EnergyError(f"{name} draws {value:.4g} W")
+    return result
+
+
+def pj_per_bit(powers, bit_rate=BIT_RATE):
+    return sum(powers.values()) / bit_rate * 1e12
+
+
+def run(corner, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = lane.supply(corner)
+    blocks = lane.design(folder)
+    setup = drivestate.setup(corner, folder / "codes")
+    codes = drivestate.find_codes(corner, folder / "codes", setup_=setup)
+    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0))
+    drive = lane.drive(SETTING)
+    drive.pu, drive.pd = codes["pu"], codes["pd"]
+
+    # the measured window holds whole clk_word periods once the first word has reached the pads
+    start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI
+    stop = start + MEASURE_WORDS * CLOCK_WORD
+    words = int(np.ceil(stop / lane.WORD)) + 1
+    sent = prbs.prbs(lane.VICTIM[0], 8 * words, lane.VICTIM[1])
+    boundaries = timing.word_edge + (np.arange(words) - 0.5) * lane.WORD
+    data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
+    probes = [f"i(v{source})" for source in DOMAINS.values()]
+    text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
+                     blocks, vdd, drive, data, None, stop, probes, "energy.txt")
+    for source in DOMAINS.values():
+        if f"\nv{source} {source} " not in text:
+            raise EnergyError(f"the lane deck has no source v{source} of its own")
+    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop)
+    currents = {name: waves[f"i(v{source})"] for name, source in DOMAINS.items()}
+    powers = mean_power(waves["time"], currents, vdd, start, stop)
+    result = {"pj_per_bit": pj_per_bit(powers)}
+    result.update({f"{name}_mw": value * 1e3 for name, value in powers.items()})
+    result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
+                   "cpu_s": timing.cpu + cpu})
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/energy/CORNER)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "energy" / args.corner)
+    try:
+        result = run(args.corner, folder)
+    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"energy: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
