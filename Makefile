@@ -38,16 +38,16 @@ deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
 
 deemph: netlists
-	$(PY) benches/deemph.py --corner tt
+	$(PY) benches/deemph.py --corner $(CORNER)
 
 rloss: netlists
-	$(PY) benches/rloss.py --corner tt
+	$(PY) benches/rloss.py --corner $(CORNER)
 
 supply: netlists
-	$(PY) benches/supply.py --corner tt
+	$(PY) benches/supply.py --corner $(CORNER)
 
 energy: netlists
-	$(PY) benches/energy.py --corner tt
+	$(PY) benches/energy.py --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ DATA_EDGE = 40e-12
 PATTERN = (7, 0x7F)
 SETTLE_BITS = 8
 COMPARE_BITS = prbs.period(7)
-MAX_STEP = 10e-12
+MAX_STEP = 25e-12
 CLASSES = ("transition_after_transition", "transition_after_steady",
            "steady_after_transition", "steady_after_steady")
 
