@@ -1,12 +1,13 @@
 # sst_tx build and verification
 
 PYTHON_BASE ?= python3
+CORNER ?= tt
 VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep replica-tables clean
+.PHONY: all venv netlists schematics test lane deemph-sweep deemph rloss supply energy replica-tables clean
 
 all: netlists
 
@@ -39,6 +40,18 @@ deemph-sweep: netlists
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
+
+deemph: netlists
+	$(PY) benches/deemph.py --corner $(CORNER)
+
+rloss: netlists
+	$(PY) benches/rloss.py --corner $(CORNER)
+
+supply: netlists
+	$(PY) benches/supply.py --corner $(CORNER)
+
+energy: netlists
+	$(PY) benches/energy.py --corner $(CORNER)
 
 clean:
 	rm -rf build
