@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""sst_tx zcal: the ZQ loop closed on tx_cal with the zqcal RTL, then each pad's impedance."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sst_tx import drivestate, spice, zcal  # noqa: E402
+
+CAL_CELLS = ("tx_replica", "tx_zqref", "tx_comp")
+CAL = ROOT / "spice" / "tx_cal.spice"
+RTL = ROOT / "rtl" / "zqcal.sv"
+WRAPPER = ROOT / "benches" / "zcal_top.sv"
+
+CAL_PORTS = (["rep_en", "rep_step", "comp_swap"] + [f"rep_pu{i}" for i in range(6)]
+             + [f"rep_pd{i}" for i in range(6)] + ["comp_clk", "comp_out", "zq_pu", "zq_pd", "vdd", "vddtx", "vss"])
+STATIC_PINS = ["rep_en", "rep_step", "comp_swap"] + [f"rep_pu{i}" for i in range(6)] + [f"rep_pd{i}" for i in range(6)]
+
+# The reference resistors are external precision parts on the bench, modelled as
+# plain resistors with no temperature coefficient.
+R_REF = 600.0
+ZQ_PAD_CAP = 200e-15
+
+# pins driven by RTL flops, through their wire and output resistance
+PIN_OHM = 1000
+PIN_EDGE = 100e-12
+
+# comp_clk is clk_word (6.4 ns) divided by 8 in zqcal
+COMP_PERIOD = 8 * 6.4e-9
+LOOP_LIMIT = 40e-6
+MAX_STEP = 5e-9
+
+# Steps longer than half of clk_word let the analog time pass RTL events, and the
+# solver then fails on a step too small.
+LOOP_STEP = 3.2e-9
+
+# comparator offset: a coarse staircase and then a fine one around its threshold
+COARSE_MV = 16.0
+FINE_MV = 2.0
+STAIR = 16
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def supply(corner):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(spice.corners()[corner]["vdd"])
+
+
+def cal_lines(header, netlist, vdd, ref_pu, ref_pd):
+    """tx_cal with its supplies, ZQ pads and reference resistors.
+
+    Every deck of a run instantiates tx_cal first and alone among the
+    subcircuits, so a mismatch sample draws the same devices in each deck.
+    """
+    return [
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {CAL}",
+        f"vvdd vdd 0 dc {vdd:.6g}",
+        f"vvddtx vddtx 0 dc {vdd:.6g}",
+        "vvss vss 0 0",
+        "xcal " + " ".join(CAL_PORTS) + " tx_cal",
+        f"cpadpu zq_pu 0 {ZQ_PAD_CAP:.4g}",
+        f"cpadpd zq_pd 0 {ZQ_PAD_CAP:.4g}",
+        f"vrefpu refpu 0 {ref_pu}",
+        f"rrefpu zq_pu refpu {R_REF:.6g}",
+        f"vrefpd refpd 0 {ref_pd}",
+        f"rrefpd zq_pd refpd {R_REF:.6g}",
+        "crtl comp_out 0 5f",
+    ]
+
+
+def static_sources(vdd, levels):
+    lines = []
+    for pin in STATIC_PINS:
+        lines += [f"vs_{pin} {pin}_src 0 dc {vdd * levels.get(pin, 0):.6g}", f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
+    return lines
+
+
+def code_levels(name, code):
+    return {f"rep_{name}{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+def read_rows(path, width):
+    """Rows of numbers that a deck echoed into a file, each with its tag first.
+
+    width, where given, is the count of numbers every row must hold.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise BenchError(f"{path}: unreadable row {line!r}") from error
+        if width is not None and len(values) != width:
+            raise BenchError(f"{path}: row {line!r} has {len(values)} values, not {width}")
+        rows[words[0]] = values
+    return rows
+
+
+# Loop
+
+def compile_rtl(folder, rtl):
+    if not Path(rtl).exists():
+        raise BenchError(f"{rtl} is missing, so the loop can't be closed")
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not installed")
+    vvp = Path(folder) / "zcal_top.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "zcal_top", str(WRAPPER), str(rtl)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.exists():
+        raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return vvp
+
+
+def loop_deck(corner, header, netlist, vdd, vvp):
+    lines = [f"sst_tx zcal loop, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
+
+    # clk_word, reset and start come from the Verilog wrapper
+    lines += [
+        f'.model zq_rtl d_cosim simulation="ivlng" sim_args=["{vvp.resolve()}"]',
+    ]
+    analog = ["comp_clk", "rep_en", "rep_step", "comp_swap"]
+    analog += [f"rep_pu{bit}" for bit in range(5, -1, -1)] + [f"rep_pd{bit}" for bit in range(5, -1, -1)]
+    readback = [f"pu{bit}" for bit in range(5, -1, -1)] + [f"pd{bit}" for bit in range(5, -1, -1)]
+    readback += ["done", "fail", "finished"]
+    outputs = [f"{name}_d" for name in analog + readback]
+    lines += [
+        f".model zq_in adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=10p fall_delay=10p",
+        "ain [comp_out] [comp_d] zq_in",
+        "artl [comp_d] [" + " ".join(outputs) + "] zq_rtl",
+        f".model zq_out dac_bridge out_low=0 out_high={vdd:.6g} t_rise={PIN_EDGE:.3g} t_fall={PIN_EDGE:.3g}",
+        "aout [" + " ".join(outputs) + "] [" + " ".join(f"{name}_o" for name in analog + readback) + "] zq_out",
+    ]
+    lines += [f"r{name} {name}_o {name} {PIN_OHM}" for name in analog]
+    lines += [f"r{name} {name}_o 0 1meg" for name in readback]
+
+    # run until the RTL is done or failed, and read the driver codes it copied
+    names = [f"{name}_o" for name in readback]
+    control = [".control", "set num_threads=1",
+               f"stop when v(finished_o) > {vdd / 2:.4g}",
+               f"tran 20p {LOOP_LIMIT:.4g} 0 {LOOP_STEP:.3g}",
+               "let last = length(time) - 1",
+               "let end_time = time[last]",
+               'echo "loop $&end_time" > loop.txt']
+    for name in names:
+        control.append(f"let {name}_end = v({name})[last]")
+    control.append('echo "levels ' + " ".join(f"$&{name}_end" for name in names) + '" >> loop.txt')
+    control += ["wrdata loop_pins.txt v(zq_pu) v(zq_pd) v(xcal.tap_hi) v(xcal.tap_lo) v(rep_step) v(rep_en)",
+                ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", readback
+
+
+def run_loop(corner, folder, header, netlist, vdd, rtl):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = compile_rtl(folder, rtl)
+    text, readback = loop_deck(corner, header, netlist, vdd, vvp)
+    spice.run(text, folder, "loop")
+    rows = read_rows(folder / "loop.txt", None)
+    if "loop" not in rows or len(rows["loop"]) != 1:
+        raise BenchError("the loop deck wrote no end time")
+    if "levels" not in rows or len(rows["levels"]) != len(readback):
+        raise BenchError("the loop deck wrote no read-back levels")
+    end = rows["loop"][0]
+    bits = {name: int(value > vdd / 2) for name, value in zip(readback, rows["levels"])}
+    pu = sum(bits[f"pu{bit}"] << bit for bit in range(6))
+    pd = sum(bits[f"pd{bit}"] << bit for bit in range(6))
+    if not bits["finished"]:
+        raise BenchError(f"zqcal neither finished nor failed within {LOOP_LIMIT * 1e6:.0f} us")
+    return {"pu": pu, "pd": pd, "done": bits["done"], "fail": bits["fail"], "loop_us": end * 1e6}
+
+
+# Replica legs at the codes found
+
+def run_legs(corner, folder, header, netlist, vdd, pu, pd):
+    """Pin voltages of both copies at the codes found and one code above."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"sst_tx zcal replica legs, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
+    lines += static_sources(vdd, {"rep_en": 1})
+    lines += ["vs_clk comp_clk 0 0"]
+    control = [".control", "set num_threads=1", 'echo "# legs" > legs.txt']
+    points = []
+    for name, step, code in (("pu", 0, pu), ("pd", 1, pd)):
+        control.append(f"alter vs_rep_step dc = {vdd * step:.6g}")
+        for offset in (0, 1):
+            value = min(code + offset, 63)
+            for pin, level in code_levels(name, value).items():
+                control.append(f"alter vs_{pin} dc = {vdd * level:.6g}")
+            control.append("op")
+            tag = f"{name}{offset}"
+            control.append(f'echo "{tag} $&v(zq_{name}) $&v(xcal.tap_hi) $&v(xcal.tap_lo)" >> legs.txt')
+            points.append(tag)
+        for pin in code_levels(name, 0):
+            control.append(f"alter vs_{pin} dc = 0")
+    control += [".endc", ".end"]
+    spice.run("\n".join(lines + control) + "\n", folder, "legs")
+    rows = read_rows(folder / "legs.txt", 3)
+    missing = [tag for tag in points if tag not in rows]
+    if missing:
+        raise BenchError(f"no leg voltages for {missing}")
+    return rows
+
+
+# Comparator offset
+
+def stairs(center_mv, span_mv, count):
+    return [center_mv + span_mv * (2 * index / (count - 1) - 1) for index in range(count)]
+
+
+def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
+    """Both comparators on staircases of pin voltage, swap low and then high, replica off.
+
+    levels_* hold (swap 0 steps, swap 1 steps) of pin minus nominal tap in mV.
+    Each step holds for one comp_clk period and changes in the middle of the low half.
+    """
+    count = len(levels_pu[0]) + len(levels_pu[1])
+    stop = (count + 1) * COMP_PERIOD
+    nominal_hi, nominal_lo = 0.75 * vdd, 0.25 * vdd
+
+    def staircase(nominal, steps):
+        points = [(0.0, nominal + steps[0] * 1e-3)]
+        for index, value in enumerate(steps):
+            at = (index + 0.25) * COMP_PERIOD
+            points += [(at, points[-1][1]), (at + 1e-9, nominal + value * 1e-3)]
+        return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+    ref_pu = staircase(nominal_hi, list(levels_pu[0]) + list(levels_pu[1]))
+    ref_pd = staircase(nominal_lo, list(levels_pd[0]) + list(levels_pd[1]))
+    lines = [f"sst_tx zcal comparator offset, {corner}"] + cal_lines(header, netlist, vdd, ref_pu, ref_pd)
+    lines += static_sources(vdd, {})
+
+    # comp_clk high in the first half of each period from the second period on
+    swap_at = (len(levels_pu[0]) + 0.25) * COMP_PERIOD
+    lines += [
+        f"vclk comp_clk_src 0 pulse(0 {vdd:.6g} {COMP_PERIOD:.6g} {PIN_EDGE:.3g} {PIN_EDGE:.3g} "
+        f"{COMP_PERIOD / 2 - PIN_EDGE:.6g} {COMP_PERIOD:.6g})",
+        f"rclk comp_clk_src comp_clk {PIN_OHM}",
+    ]
+    control = [".option method=gear", ".control", "set num_threads=1",
+               f"alter vs_comp_swap pwl = [ 0 0 {swap_at:.6g} 0 {swap_at + PIN_EDGE:.6g} {vdd:.6g} ]",
+               f"tran 20p {stop:.6g} 0 {MAX_STEP:.3g}",
+               "wrdata offset.txt v(zq_pu) v(xcal.tap_hi) v(zq_pd) v(xcal.tap_lo) "
+               "v(xcal.xcomp.q_hi) v(xcal.xcomp.q_lo)",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def decisions(path, vdd, count):
+    """Pin-minus-tap difference in mV and decision of both comparators at each comp_clk edge."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise BenchError(f"{path}: expected six vectors")
+    time = data[:, 0]
+    columns = {name: data[:, 2 * k + 1] for k, name in
+               enumerate(("pu", "tap_hi", "pd", "tap_lo", "q_hi", "q_lo"))}
+    result = {"hi": ([], []), "lo": ([], [])}
+    for index in range(count):
+        edge = (index + 1) * COMP_PERIOD
+        before = np.searchsorted(time, edge - 0.2e-9) - 1
+        after = np.searchsorted(time, edge + COMP_PERIOD / 4)
+        if before < 0 or after >= time.size:
+            raise BenchError(f"{path}: the run ends before decision {index}")
+        for side, pin, tap, out in (("hi", "pu", "tap_hi", "q_hi"), ("lo", "pd", "tap_lo", "q_lo")):
+            level = columns[out][after]
+            if vdd * 0.2 < level < vdd * 0.8:
+                raise BenchError(f"{path}: {out} at {level:.3g} V after decision {index}")
+            result[side][0].append(1e3 * (columns[pin][before] - columns[tap][before]))
+            result[side][1].append(int(level > vdd / 2))
+    return result
+
+
+def run_offset(corner, folder, header, netlist, vdd):
+    """Offset and swap residual of both comparators, in mV."""
+    folder = Path(folder)
+    centers = {"hi": (0.0, 0.0), "lo": (0.0, 0.0)}
+    for name, span in (("coarse", COARSE_MV), ("fine", FINE_MV)):
+        levels = {side: (stairs(centers[side][0], span, STAIR), stairs(centers[side][1], span, STAIR))
+                  for side in centers}
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        spice.run(offset_deck(corner, header, netlist, vdd, levels["hi"], levels["lo"]), run, "offset")
+        found = decisions(run / "offset.txt", vdd, 2 * STAIR)
+        thresholds = {}
+        for side in ("hi", "lo"):
+            differences, outs = found[side]
+            straight = zcal.threshold(differences[:STAIR], outs[:STAIR])
+            swapped = zcal.threshold(differences[STAIR:], [1 - out for out in outs[STAIR:]])
+            thresholds[side] = (straight, swapped)
+        centers = thresholds
+    return {side: zcal.offsets(*centers[side]) for side in centers}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/zcal/CORNER)")
+    parser.add_argument("--rtl", default=str(RTL), help="zqcal source")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "zcal" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = supply(args.corner)
+
+    try:
+        header = spice.header_file(args.corner, folder)
+        netlist = spice.netlist_file(CAL_CELLS + tuple(drivestate.driver_cells()), folder)
+
+        loop = run_loop(args.corner, folder / "loop", header, netlist, vdd, args.rtl)
+        pu, pd = loop["pu"], loop["pd"]
+        legs = run_legs(args.corner, folder / "legs", header, netlist, vdd, pu, pd)
+        offset = run_offset(args.corner, folder / "offset", header, netlist, vdd)
+        impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd)
+
+        pad_pu, zout_pu = zcal.worst(impedance, "pu")
+        pad_pd, zout_pd = zcal.worst(impedance, "pd")
+        pu_pins = {pu: legs["pu0"][0], pu + 1: legs["pu1"][0]}
+        pd_pins = {pd: legs["pd0"][0], pd + 1: legs["pd1"][0]}
+        lsb_pu = zcal.lsb_pct(pu_pins, pu, vdd, R_REF, "pu") if pu < 63 else float("nan")
+        lsb_pd = zcal.lsb_pct(pd_pins, pd, vdd, R_REF, "pd") if pd < 63 else float("nan")
+    except (BenchError, spice.SimulationError, zcal.MeasureError, drivestate.StateError) as error:
+        print(f"zcal: {error}", file=sys.stderr)
+        return 1
+
+    source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
+    print(f"zcal {args.corner}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
+          f"impedance on tx_driver with the pads held at 50 ohm to vdd/2")
+    figures = {
+        "zout_pu_ohm": zout_pu, "zout_pd_ohm": zout_pd,
+        "zout_pu_txp_ohm": impedance["txp_pu"], "zout_pu_txn_ohm": impedance["txn_pu"],
+        "zout_pd_txp_ohm": impedance["txp_pd"], "zout_pd_txn_ohm": impedance["txn_pd"],
+        "worst_pu_is_txn": int(pad_pu == "txn"), "worst_pd_is_txn": int(pad_pd == "txn"),
+        "pu_code": pu, "pd_code": pd, "done": loop["done"], "fail": loop["fail"],
+        "pu_spare_low": zcal.spare(pu)[0], "pu_spare_high": zcal.spare(pu)[1],
+        "pd_spare_low": zcal.spare(pd)[0], "pd_spare_high": zcal.spare(pd)[1],
+        "comp_offset_hi_mv": offset["hi"][0], "comp_residual_hi_mv": offset["hi"][1],
+        "comp_offset_lo_mv": offset["lo"][0], "comp_residual_lo_mv": offset["lo"][1],
+        "lsb_pu_pct": lsb_pu, "lsb_pd_pct": lsb_pd,
+        "pin_pu_v": legs["pu0"][0], "pin_pd_v": legs["pd0"][0],
+        "leg_pu_v": vdd - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],
+        "tap_hi_v": legs["pu0"][1], "tap_lo_v": legs["pu0"][2],
+        "loop_us": loop["loop_us"], "cpu_s": cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print(f"zcal.{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
