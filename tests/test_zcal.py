@@ -1,0 +1,299 @@
+"""Measurement code of the ZQ calibration and the replica tables, on known answers."""
+
+import random
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sst_tx import replica, zcal
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import zcal as bench  # noqa: E402
+
+
+# comparator thresholds
+
+def comparator(differences, offset_mv, swap):
+    """Decisions of an ideal comparator with an input offset, inverted back when swapped."""
+    out = []
+    for difference in differences:
+        inp, inn = (difference, 0.0) if not swap else (0.0, difference)
+        decision = int(inp - inn > offset_mv)
+        out.append(1 - decision if swap else decision)
+    return out
+
+
+def test_threshold_of_a_known_step():
+    differences = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert zcal.threshold(differences, [0, 0, 0, 1, 1, 1]) == pytest.approx(2.5)
+
+
+def test_threshold_in_any_order():
+    differences = [x * 0.5 - 8 for x in range(33)]
+    decisions = [int(x > -3.2) for x in differences]
+    pairs = list(zip(differences, decisions))
+    random.Random(3).shuffle(pairs)
+    shuffled = zcal.threshold([p[0] for p in pairs], [p[1] for p in pairs])
+    assert shuffled == pytest.approx(-3.25)
+    assert zcal.threshold(differences, decisions) == pytest.approx(shuffled)
+
+
+def test_threshold_survives_one_stray_decision():
+    differences = list(range(20))
+    decisions = [int(x >= 12) for x in differences]
+    decisions[3] = 1
+    assert zcal.threshold(differences, decisions) == pytest.approx(11.5)
+
+
+@pytest.mark.parametrize("differences, decisions", [
+    ([0, 1, 2, 3], [0, 0, 0, 0]),
+    ([0, 1, 2, 3], [1, 1, 1, 1]),
+    ([0, 1, 2], [0, 1, 1]),
+    ([0, 1, 2, 3], [0, 1, 1]),
+    ([0, 1, 2, 3], [0, 2, 1, 1]),
+    ([0, float("nan"), 2, 3], [0, 0, 1, 1]),
+    ([0, 1, 2, 3, 4, 5, 6, 7], [0, 1, 0, 1, 0, 1, 0, 1]),
+])
+def test_threshold_refuses_bad_decisions(differences, decisions):
+    with pytest.raises(zcal.MeasureError):
+        zcal.threshold(differences, decisions)
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -4.5])
+def test_offset_from_both_polarities(offset_mv):
+    differences = [x * 0.25 - 10 for x in range(81)]
+    straight = zcal.threshold(differences, comparator(differences, offset_mv, False))
+    swapped = zcal.threshold(differences, comparator(differences, offset_mv, True))
+    offset, residual = zcal.offsets(straight, swapped)
+    assert offset == pytest.approx(offset_mv, abs=0.13)
+    assert residual == pytest.approx(0.0, abs=0.13)
+
+
+def test_offsets_keep_their_sign_and_order():
+    assert zcal.offsets(4.0, -2.0) == pytest.approx((3.0, 1.0))
+    assert zcal.offsets(-2.0, 4.0) == pytest.approx((-3.0, 1.0))
+    with pytest.raises(zcal.MeasureError):
+        zcal.offsets(float("nan"), 1.0)
+
+
+# replica legs
+
+def test_leg_at_balance_is_a_third_of_the_reference():
+    assert zcal.leg_ohm(0.9, 1.2, 600, "pu") == pytest.approx(200)
+    assert zcal.leg_ohm(0.3, 1.2, 600, "pd") == pytest.approx(200)
+    assert zcal.leg_ohm(0.8, 1.2, 600, "pu") == pytest.approx(300)
+    assert zcal.leg_ohm(0.4, 1.2, 600, "pd") == pytest.approx(300)
+
+
+@pytest.mark.parametrize("pin, step", [(0.0, "pu"), (1.2, "pd"), (1.3, "pu"), (0.5, "up")])
+def test_leg_refuses_bad_input(pin, step):
+    with pytest.raises(zcal.MeasureError):
+        zcal.leg_ohm(pin, 1.2, 600, step)
+
+
+def test_lsb_of_known_legs():
+    vdd, r_ref = 1.2, 600.0
+    legs = {25: 200.0, 26: 196.0}
+    pu = {code: vdd * r_ref / (r_ref + r) for code, r in legs.items()}
+    pd = {code: vdd * r / (r_ref + r) for code, r in legs.items()}
+    assert zcal.lsb_pct(pu, 25, vdd, r_ref, "pu") == pytest.approx(2.0)
+    assert zcal.lsb_pct(pd, 25, vdd, r_ref, "pd") == pytest.approx(2.0)
+    with pytest.raises(zcal.MeasureError):
+        zcal.lsb_pct(pd, 25, vdd, r_ref, "pu")
+    with pytest.raises(zcal.MeasureError):
+        zcal.lsb_pct(pu, 63, vdd, r_ref, "pu")
+
+
+def test_spare_codes():
+    assert zcal.spare(26) == (26, 37)
+    assert zcal.spare(0) == (0, 63)
+    for code in (64, -1, True, 2.5):
+        with pytest.raises(zcal.MeasureError):
+            zcal.spare(code)
+
+
+# worst pad
+
+def test_worst_pad_in_both_orders():
+    assert zcal.worst({"txp_pu": 48.0, "txn_pu": 53.0}, "pu") == ("txn", 53.0)
+    assert zcal.worst({"txp_pu": 53.0, "txn_pu": 48.0}, "pu") == ("txp", 53.0)
+    assert zcal.worst({"txp_pd": 44.0, "txn_pd": 52.0}, "pd") == ("txp", 44.0)
+    assert zcal.worst({"txp_pd": 52.0, "txn_pd": 44.0}, "pd") == ("txn", 44.0)
+
+
+@pytest.mark.parametrize("values, side", [
+    ({"txp_pu": 50.0}, "pu"),
+    ({"txp_pu": 50.0, "txn_pu": -3.0}, "pu"),
+    ({"txp_pu": 50.0, "txn_pu": float("inf")}, "pu"),
+    ({"txp_pu": 50.0, "txn_pu": 50.0}, "up"),
+])
+def test_worst_pad_refuses_bad_input(values, side):
+    with pytest.raises(zcal.MeasureError):
+        zcal.worst(values, side)
+
+
+# bench readers
+
+def synthetic_offset(path, vdd, offset_mv, count):
+    """Waveforms in the layout of the offset deck: both comparators, swap low then high."""
+    period = bench.COMP_PERIOD
+    time = np.arange(0, (count + 1.5) * period, 0.5e-9)
+    steps = np.floor(time / period - 0.25).clip(0, count - 1).astype(int)
+    levels = np.array(bench.stairs(0.0, 8.0, count // 2) * 2)
+    difference = levels[steps] * 1e-3
+    index = np.floor((time - period) / period).astype(int).clip(0, count - 1)
+    swapped = index >= count // 2
+    seen = levels[index]
+    decision = np.where(swapped, seen < -offset_mv, seen > offset_mv)
+    high = np.where(decision, vdd, 0.0)
+    columns = [0.75 * vdd + difference, np.full_like(time, 0.75 * vdd),
+               0.25 * vdd + difference, np.full_like(time, 0.25 * vdd), high, high]
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_decisions_read_the_offset_back(tmp_path):
+    path = tmp_path / "offset.txt"
+    synthetic_offset(path, 1.2, 2.2, 32)
+    found = bench.decisions(path, 1.2, 32)
+    for side in ("hi", "lo"):
+        differences, outs = found[side]
+        straight = zcal.threshold(differences[:16], outs[:16])
+        swapped = zcal.threshold(differences[16:], [1 - out for out in outs[16:]])
+        offset, residual = zcal.offsets(straight, swapped)
+        assert offset == pytest.approx(2.2, abs=0.6)
+        assert abs(residual) < 0.6
+
+
+def test_decisions_refuse_a_short_or_garbled_run(tmp_path):
+    path = tmp_path / "offset.txt"
+    synthetic_offset(path, 1.2, 0.0, 32)
+    with pytest.raises(bench.BenchError):
+        bench.decisions(path, 1.2, 40)
+    data = np.loadtxt(path)
+    np.savetxt(path, data[:, :8])
+    with pytest.raises(bench.BenchError):
+        bench.decisions(path, 1.2, 32)
+
+
+def test_echoed_rows(tmp_path):
+    path = tmp_path / "legs.txt"
+    path.write_text("# legs\npu0 0.9 0.9 0.3\npd0 0.3 0.9 0.3\n")
+    assert bench.read_rows(path, 3)["pd0"] == [0.3, 0.9, 0.3]
+    path.write_text("# legs\npu0 0.9 0.9\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_rows(path, 3)
+    path.write_text("pu0 0.9 abc 0.3\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_rows(path, 3)
+    with pytest.raises(bench.BenchError):
+        bench.read_rows(tmp_path / "none.txt", 3)
+
+
+# replica tables
+
+def rows_text(pu, pd, skip=None, tap=(0.9, 0.3)):
+    lines = ["# 1.2 V"]
+    for step, pins in (("pu", pu), ("pd", pd)):
+        for code, value in enumerate(pins):
+            if (step, code) != skip:
+                lines.append(f"row {step} {code} {value} {tap[0]} {tap[1]}")
+    return "\n".join(lines) + "\n"
+
+
+def test_rows_become_a_table_in_microvolts():
+    pu = [0.8 + 0.002 * code for code in range(64)]
+    pd = [0.4 - 0.002 * code for code in range(64)]
+    table = replica.parse(rows_text(pu, pd), 1.2)
+    assert (table.vdd_uv, table.tap_hi_uv, table.tap_lo_uv) == (1200000, 900000, 300000)
+    assert table.pu_uv[0] == 800000 and table.pu_uv[63] == 926000
+    assert table.pd_uv[10] == 380000
+
+
+def test_rows_refuse_a_missing_or_doubled_code():
+    pu = [0.8] * 64
+    pd = [0.4] * 64
+    with pytest.raises(replica.TableError):
+        replica.parse(rows_text(pu, pd, skip=("pd", 17)), 1.2)
+    text = rows_text(pu, pd) + "row pu 5 0.8 0.9 0.3\n"
+    with pytest.raises(replica.TableError):
+        replica.parse(text, 1.2)
+    with pytest.raises(replica.TableError):
+        replica.parse(rows_text(pu, [1.5] * 64), 1.2)
+
+
+def test_table_round_trip(tmp_path):
+    table = replica.Table(1140000, 855000, 285000, list(range(700000, 700064)), list(range(400000, 399936, -1)),
+                          ["written by a test"])
+    path = replica.write(table, tmp_path / "replica.txt")
+    again = replica.read(path)
+    assert again == table
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by a test"
+    assert lines[1] == "1140000 855000 285000"
+    assert lines[2 + 63] == "63 700063 399937"
+
+
+def test_garbled_tables_fail(tmp_path):
+    table = replica.Table(1200000, 900000, 300000, [800000] * 64, [400000] * 64, ["test"])
+    text = replica.write(table, tmp_path / "good.txt").read_text()
+    for name, bad in (("nocomment", "\n".join(text.splitlines()[1:])),
+                      ("short", "\n".join(text.splitlines()[:-1])),
+                      ("float", text.replace("800000", "800000.5", 1)),
+                      ("order", text.replace("\n5 ", "\n6 ", 1))):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(bad + "\n")
+        with pytest.raises(replica.TableError):
+            replica.read(path)
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("slow", 1.14), ("fast", 1.26)])
+def test_committed_tables(corner, vdd):
+    table = replica.read(CASES / f"replica_{corner}.txt")
+    assert table.comments[0].startswith("written by sst_tx/replica.py")
+    assert f"corner {corner}" in table.comments[0]
+    assert table.vdd_uv == round(vdd * 1e6)
+    assert abs(table.tap_hi_uv - 0.75 * table.vdd_uv) < 2000
+    assert abs(table.tap_lo_uv - 0.25 * table.vdd_uv) < 2000
+
+    # stronger legs at higher codes, and a balance inside the code range
+    assert all(b > a for a, b in zip(table.pu_uv, table.pu_uv[1:]))
+    assert all(b < a for a, b in zip(table.pd_uv, table.pd_uv[1:]))
+    assert table.pu_uv[0] < table.tap_hi_uv < table.pu_uv[63]
+    assert table.pd_uv[63] < table.tap_lo_uv < table.pd_uv[0]
+
+
+# the replica is the s8 leg of the output stage
+
+def devices(text, pattern):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.fullmatch(pattern, words[0], re.IGNORECASE):
+            first = next(i for i, word in enumerate(words) if "=" in word)
+            found[words[0]] = (words[1:first - 1], words[first - 1],
+                               dict(word.split("=") for word in words[first:]))
+    return found
+
+
+def test_replica_copies_the_s8_leg():
+    netlists = ROOT / "build" / "netlist"
+    outstage = (netlists / "tx_outstage.spice").read_text()
+    copy = (netlists / "tx_replica.spice").read_text()
+    leg = devices(outstage, r"XMp8(ub|db|u\d|d\d)|XRp8")
+    ours = devices(copy, r"XMpu(base|\d)|XMpd(base|\d)|XRpu|XRpd")
+    pairs = {"XMp8ub": "XMpubase", "XMp8db": "XMpdbase", "XRp8": "XRpu"}
+    pairs.update({f"XMp8u{k}": f"XMpu{k}" for k in range(6)})
+    pairs.update({f"XMp8d{k}": f"XMpd{k}" for k in range(6)})
+    for theirs, mine in pairs.items():
+        assert leg[theirs][1] == ours[mine][1], theirs
+        for key in ("w", "l", "ng", "m", "b"):
+            assert leg[theirs][2].get(key) == ours[mine][2].get(key), (theirs, key)
+    assert ours["XRpd"][1:] == ours["XRpu"][1:]
+    assert ours["XRpu"][1] == "rppd" and ours["XMpu0"][1] == "sg13_lv_pmos"
