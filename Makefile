@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists schematics test lane deemph-sweep deemph rloss supply energy replica-tables rtl-bench reset-test lint synth clean
+.PHONY: all venv netlists schematics test lane deemph-sweep deemph rloss supply energy replica-tables zcal zcal-drift rtl-bench reset-test lint synth clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ deemph-sweep: netlists
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
+
+zcal: netlists
+	$(PY) benches/zcal.py --corner $(CORNER)
+
+# codes found at -40 and 25 C, impedance at 105 C with the same codes
+zcal-drift: netlists
+	for temp in -40 25; do $(PY) benches/zcal.py --corner tt --temp $$temp --zout-temp 105 \
+	  --folder build/zcal/drift_$$temp || exit 1; done
 
 deemph: netlists
 	$(PY) benches/deemph.py --corner $(CORNER)

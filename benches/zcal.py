@@ -45,13 +45,32 @@ MAX_STEP = 5e-9
 LOOP_STEP = 3.2e-9
 
 # comparator offset: a coarse staircase and then a fine one around its threshold
-COARSE_MV = 16.0
-FINE_MV = 2.0
+COARSE_MV = 24.0
+FINE_MV = 3.2
 STAIR = 16
+
+
+# ngspice now and then stops on a step too small while a comparator regenerates from
+# near balance, with either integration method, on a node far from the comparator. The
+# same deck is then run again with the other method, and at last with a tighter charge
+# tolerance, which has passed every case seen but takes about four times as long.
+LOOP_SOLVERS = ("method=trap", "method=gear", "method=gear chgtol=1e-16")
+OFFSET_SOLVERS = ("method=gear", "method=trap", "method=gear chgtol=1e-16")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def simulate(text, folder, name, solvers, retries):
+    """Run a deck with the first solver options that finish; retries counts the extra runs."""
+    for attempt, options in enumerate(solvers):
+        try:
+            return spice.run(text.replace(".option solver", f".option {options}"), folder, name)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(solvers) - 1:
+                raise
+            retries.append(f"{name} stopped on a step too small with {options}")
 
 
 def supply(corner):
@@ -157,7 +176,7 @@ def loop_deck(corner, header, netlist, vdd, vvp):
 
     # run until the RTL is done or failed, and read the driver codes it copied
     names = [f"{name}_o" for name in readback]
-    control = [".control", "set num_threads=1",
+    control = [".option solver", ".control", "set num_threads=1",
                f"stop when v(finished_o) > {vdd / 2:.4g}",
                f"tran 20p {LOOP_LIMIT:.4g} 0 {LOOP_STEP:.3g}",
                "let last = length(time) - 1",
@@ -171,12 +190,12 @@ def loop_deck(corner, header, netlist, vdd, vvp):
     return "\n".join(lines + control) + "\n", readback
 
 
-def run_loop(corner, folder, header, netlist, vdd, rtl):
+def run_loop(corner, folder, header, netlist, vdd, rtl, retries):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = compile_rtl(folder, rtl)
     text, readback = loop_deck(corner, header, netlist, vdd, vvp)
-    spice.run(text, folder, "loop")
+    simulate(text, folder, "loop", LOOP_SOLVERS, retries)
     rows = read_rows(folder / "loop.txt", None)
     if "loop" not in rows or len(rows["loop"]) != 1:
         raise BenchError("the loop deck wrote no end time")
@@ -258,7 +277,7 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
         f"{COMP_PERIOD / 2 - PIN_EDGE:.6g} {COMP_PERIOD:.6g})",
         f"rclk comp_clk_src comp_clk {PIN_OHM}",
     ]
-    control = [".option method=gear", ".control", "set num_threads=1",
+    control = [".option solver", ".control", "set num_threads=1",
                f"alter vs_comp_swap pwl = [ 0 0 {swap_at:.6g} 0 {swap_at + PIN_EDGE:.6g} {vdd:.6g} ]",
                f"tran 20p {stop:.6g} 0 {MAX_STEP:.3g}",
                "wrdata offset.txt v(zq_pu) v(xcal.tap_hi) v(zq_pd) v(xcal.tap_lo) "
@@ -268,14 +287,19 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
 
 
 def decisions(path, vdd, count):
-    """Pin-minus-tap difference in mV and decision of both comparators at each comp_clk edge."""
+    """Pin-minus-tap difference in mV and decision of both comparators at each comp_clk edge.
+
+    Returns, for "hi" and "lo", the differences, the decisions and the mean
+    distance of the tap from its nominal 3/4 or 1/4 vdd in mV.
+    """
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 12:
         raise BenchError(f"{path}: expected six vectors")
     time = data[:, 0]
     columns = {name: data[:, 2 * k + 1] for k, name in
                enumerate(("pu", "tap_hi", "pd", "tap_lo", "q_hi", "q_lo"))}
-    result = {"hi": ([], []), "lo": ([], [])}
+    nominal = {"tap_hi": 0.75 * vdd, "tap_lo": 0.25 * vdd}
+    result = {"hi": ([], [], []), "lo": ([], [], [])}
     for index in range(count):
         edge = (index + 1) * COMP_PERIOD
         before = np.searchsorted(time, edge - 0.2e-9) - 1
@@ -288,11 +312,17 @@ def decisions(path, vdd, count):
                 raise BenchError(f"{path}: {out} at {level:.3g} V after decision {index}")
             result[side][0].append(1e3 * (columns[pin][before] - columns[tap][before]))
             result[side][1].append(int(level > vdd / 2))
-    return result
+            result[side][2].append(1e3 * (columns[tap][before] - nominal[tap]))
+    return {side: (differences, outs, float(np.mean(errors)))
+            for side, (differences, outs, errors) in result.items()}
 
 
-def run_offset(corner, folder, header, netlist, vdd):
-    """Offset and swap residual of both comparators, in mV."""
+def run_offset(corner, folder, header, netlist, vdd, retries):
+    """Offset and swap residual of both comparators, in mV.
+
+    The staircases are set against the nominal taps, so the fine pass is moved
+    by the tap's distance from nominal that the coarse pass saw.
+    """
     folder = Path(folder)
     centers = {"hi": (0.0, 0.0), "lo": (0.0, 0.0)}
     for name, span in (("coarse", COARSE_MV), ("fine", FINE_MV)):
@@ -300,16 +330,38 @@ def run_offset(corner, folder, header, netlist, vdd):
                   for side in centers}
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        spice.run(offset_deck(corner, header, netlist, vdd, levels["hi"], levels["lo"]), run, "offset")
+        simulate(offset_deck(corner, header, netlist, vdd, levels["hi"], levels["lo"]), run, "offset",
+                 OFFSET_SOLVERS, retries)
         found = decisions(run / "offset.txt", vdd, 2 * STAIR)
         thresholds = {}
         for side in ("hi", "lo"):
-            differences, outs = found[side]
+            differences, outs, tap_error = found[side]
             straight = zcal.threshold(differences[:STAIR], outs[:STAIR])
             swapped = zcal.threshold(differences[STAIR:], [1 - out for out in outs[STAIR:]])
             thresholds[side] = (straight, swapped)
-        centers = thresholds
-    return {side: zcal.offsets(*centers[side]) for side in centers}
+            centers[side] = (straight + tap_error, swapped + tap_error)
+    return {side: zcal.offsets(*thresholds[side]) for side in thresholds}
+
+
+def header_at(corner, folder, temp):
+    """The run's model header, at another temperature where temp is given."""
+    header = spice.header_file(corner, folder)
+    if temp is None:
+        return header
+    lines = Path(header).read_text().splitlines()
+    if sum(line.lower().startswith(".temp ") for line in lines) != 1:
+        raise BenchError(f"{header} does not hold exactly one .temp line")
+    lines = [f".temp {temp:g}" if line.lower().startswith(".temp ") else line for line in lines]
+    path = Path(folder) / f"header_{temp:g}C.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_temp(header):
+    for line in Path(header).read_text().splitlines():
+        if line.lower().startswith(".temp "):
+            return line.split()[1]
+    raise BenchError(f"{header} holds no .temp line")
 
 
 def cpu_seconds():
@@ -323,20 +375,28 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/zcal/CORNER)")
     parser.add_argument("--rtl", default=str(RTL), help="zqcal source")
+    parser.add_argument("--temp", type=float, help="calibration temperature (default the corner's)")
+    parser.add_argument("--zout-temp", type=float,
+                        help="temperature of the impedance run (default the calibration temperature)")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "zcal" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply(args.corner)
 
     try:
-        header = spice.header_file(args.corner, folder)
+        header = header_at(args.corner, folder, args.temp)
+        zout_temp = args.temp if args.zout_temp is None else args.zout_temp
+        zout_header = header_at(args.corner, folder, zout_temp)
         netlist = spice.netlist_file(CAL_CELLS + tuple(drivestate.driver_cells()), folder)
 
-        loop = run_loop(args.corner, folder / "loop", header, netlist, vdd, args.rtl)
+        retries = []
+        loop = run_loop(args.corner, folder / "loop", header, netlist, vdd, args.rtl, retries)
         pu, pd = loop["pu"], loop["pd"]
         legs = run_legs(args.corner, folder / "legs", header, netlist, vdd, pu, pd)
-        offset = run_offset(args.corner, folder / "offset", header, netlist, vdd)
-        impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd)
+        offset = run_offset(args.corner, folder / "offset", header, netlist, vdd, retries)
+        driver = drivestate.setup(args.corner, folder / "impedance")
+        driver.header = Path(zout_header)
+        impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd, setup_=driver)
 
         pad_pu, zout_pu = zcal.worst(impedance, "pu")
         pad_pd, zout_pd = zcal.worst(impedance, "pd")
@@ -349,8 +409,13 @@ def main(argv=None):
         return 1
 
     source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
-    print(f"zcal {args.corner}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
+    temps = ""
+    if args.temp is not None or args.zout_temp is not None:
+        temps = f", calibrated at {read_temp(header)} C, impedance at {read_temp(zout_header)} C"
+    print(f"zcal {args.corner}{temps}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
           f"impedance on tx_driver with the pads held at 50 ohm to vdd/2")
+    for retry in retries:
+        print(f"{retry}, run again")
     figures = {
         "zout_pu_ohm": zout_pu, "zout_pd_ohm": zout_pd,
         "zout_pu_txp_ohm": impedance["txp_pu"], "zout_pu_txn_ohm": impedance["txn_pu"],
@@ -365,10 +430,10 @@ def main(argv=None):
         "pin_pu_v": legs["pu0"][0], "pin_pd_v": legs["pd0"][0],
         "leg_pu_v": vdd - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],
         "tap_hi_v": legs["pu0"][1], "tap_lo_v": legs["pu0"][2],
-        "loop_us": loop["loop_us"], "cpu_s": cpu_seconds(),
+        "loop_us": loop["loop_us"], "solver_retries": len(retries), "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():
-        print(f"zcal.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -159,11 +159,11 @@ C {lab_pin.sym} 680 750 0 1 {name=li18 lab=stepb}
 
 T {hold caps on the comparator inputs, equal on both sides so the kickback in the} -40 1000 0 0 0.2 0.2 {}
 T {decision window is common mode whatever drives the pins} -40 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cinp_hi model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cinn_hi model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 1150 0 0 {name=Cinp_lo model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 600 1150 0 0 {name=Cinn_lo model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-T {200 fF, 25 times the input gate} 640 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cinp_hi model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cinn_hi model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1150 0 0 {name=Cinp_lo model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1150 0 0 {name=Cinn_lo model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+T {400 fF, about ten times the input gate} 640 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1120 0 0 {name=lc1 lab=inp_hi}
 C {lab_pin.sym} 200 1120 0 0 {name=lc2 lab=inn_hi}
 C {lab_pin.sym} 400 1120 0 0 {name=lc3 lab=inp_lo}
@@ -172,12 +172,12 @@ N 0 1180 600 1180 {lab=vss}
 C {lab_pin.sym} 0 1180 0 0 {name=lc5 lab=vss}
 
 T {NMOS StrongARM, inputs near 3/4 vdd} 1480 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mhro1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=Mhcp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 1 {name=Mhcp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 200 0 1 {name=Mhro2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset} 1400 230 0 0 0.15 0.15 {}
-T {regeneration, 2 um keeps the latch fast at ss} 1640 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mhro1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=Mhcp1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 1 {name=Mhcp2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 200 0 1 {name=Mhro2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset, sized to precharge the larger latch in 2 ns} 1400 230 0 0 0.15 0.15 {}
+T {regeneration, 4 um2 as the input pair, so the latch adds no more offset than the pair} 1640 140 0 0 0.15 0.15 {}
 N 1520 170 1920 170 {lab=vdd}
 C {lab_pin.sym} 1720 170 0 0 {name=lh1 lab=vdd}
 C {lab_pin.sym} 1520 200 0 1 {name=lh2 lab=vdd}
@@ -198,14 +198,14 @@ N 1620 250 1660 250 {lab=outn_hi}
 N 1820 250 1780 250 {lab=outp_hi}
 C {lab_pin.sym} 1660 250 0 1 {name=lh10 lab=outn_hi}
 C {lab_pin.sym} 1780 250 0 0 {name=lh11 lab=outp_hi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=Mhcn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 300 0 1 {name=Mhcn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=Mhcn1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 300 0 1 {name=Mhcn2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 300 0 1 {name=lh12 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=lh13 lab=vss}
 C {lab_pin.sym} 1580 300 0 0 {name=lh14 lab=outp_hi}
 C {lab_pin.sym} 1860 300 0 1 {name=lh15 lab=outn_hi}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=Mhrx1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 320 0 1 {name=Mhrx2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=Mhrx1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 320 0 1 {name=Mhrx2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 1 {name=lh16 lab=vdd}
 C {lab_pin.sym} 1520 320 0 1 {name=lh17 lab=vdd}
 C {lab_pin.sym} 1920 290 0 0 {name=lh18 lab=vdd}
@@ -216,9 +216,9 @@ N 1620 330 1620 370 {lab=x1_hi}
 N 1820 330 1820 370 {lab=x2_hi}
 N 1520 350 1620 350 {lab=x1_hi}
 N 1920 350 1820 350 {lab=x2_hi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mhin1 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 400 0 1 {name=Mhin2 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair kept small to limit kickback, swap cancels its offset} 1380 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mhin1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 400 0 1 {name=Mhin2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 4 um2 each, offset about 2 mV sigma} 1380 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 400 0 1 {name=lh22 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=lh23 lab=vss}
 C {lab_pin.sym} 1580 400 0 0 {name=lh24 lab=inp_hi}
@@ -227,14 +227,14 @@ N 1620 430 1620 450 {lab=tail_hi}
 N 1620 450 1820 450 {lab=tail_hi}
 N 1820 430 1820 450 {lab=tail_hi}
 N 1720 450 1720 470 {lab=tail_hi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=Mhtail l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=Mhtail l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail, half the pair width} 1740 520 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 500 0 0 {name=lh26 lab=comp_clk}
 C {lab_pin.sym} 1720 500 0 1 {name=lh27 lab=vss}
 C {lab_pin.sym} 1720 530 0 1 {name=lh28 lab=vss}
 
 T {PMOS StrongARM, inputs near 1/4 vdd} 1480 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=Mltail l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=Mltail l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, half the pair width} 1740 860 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1720 870 0 1 {name=lk1 lab=vdd}
 C {lab_pin.sym} 1720 900 0 1 {name=lk2 lab=vdd}
@@ -243,8 +243,8 @@ N 1720 930 1720 950 {lab=tail_lo}
 N 1620 950 1820 950 {lab=tail_lo}
 N 1620 950 1620 970 {lab=tail_lo}
 N 1820 950 1820 970 {lab=tail_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=Mlin1 l=0.26u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1000 0 1 {name=Mlin2 l=0.26u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=Mlin1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1000 0 1 {name=Mlin2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input pair, twice the NMOS width for equal gain} 1380 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1000 0 1 {name=lk4 lab=vdd}
 C {lab_pin.sym} 1820 1000 0 0 {name=lk5 lab=vdd}
@@ -252,8 +252,8 @@ C {lab_pin.sym} 1580 1000 0 0 {name=lk6 lab=inp_lo}
 C {lab_pin.sym} 1860 1000 0 1 {name=lk7 lab=inn_lo}
 N 1620 1030 1620 1070 {lab=y1_lo}
 N 1820 1030 1820 1070 {lab=y2_lo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1080 0 0 {name=Mlry1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1080 0 1 {name=Mlry2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1080 0 0 {name=Mlry1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1080 0 1 {name=Mlry2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1080 0 0 {name=lk8 lab=clkb}
 C {lab_pin.sym} 1960 1080 0 1 {name=lk9 lab=clkb}
 C {lab_pin.sym} 1520 1080 0 1 {name=lk10 lab=vss}
@@ -262,9 +262,9 @@ C {lab_pin.sym} 1520 1110 0 1 {name=lk12 lab=vss}
 C {lab_pin.sym} 1920 1110 0 0 {name=lk13 lab=vss}
 N 1520 1050 1620 1050 {lab=y1_lo}
 N 1920 1050 1820 1050 {lab=y2_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=Mlcp1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1100 0 1 {name=Mlcp2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {regeneration} 1640 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=Mlcp1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1100 0 1 {name=Mlcp2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regeneration, long channel as in the NMOS comparator} 1640 1080 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1100 0 1 {name=lk14 lab=vdd}
 C {lab_pin.sym} 1820 1100 0 0 {name=lk15 lab=vdd}
 C {lab_pin.sym} 1580 1100 0 0 {name=lk16 lab=outp_lo}
@@ -279,10 +279,10 @@ N 1620 1150 1660 1150 {lab=outn_lo}
 N 1820 1150 1780 1150 {lab=outp_lo}
 C {lab_pin.sym} 1660 1150 0 1 {name=lk18 lab=outn_lo}
 C {lab_pin.sym} 1780 1150 0 0 {name=lk19 lab=outp_lo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mlro1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=Mlcn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1200 0 1 {name=Mlcn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1200 0 1 {name=Mlro2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mlro1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=Mlcn1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1200 0 1 {name=Mlcn2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1200 0 1 {name=Mlro2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reset} 1400 1230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1480 1200 0 0 {name=lk20 lab=clkb}
 C {lab_pin.sym} 1960 1200 0 1 {name=lk21 lab=clkb}

@@ -149,3 +149,61 @@ A self-synchronising checker fed all zeros predicts zeros from its own all-zero 
 no error, so a dead loopback would have locked and counted nothing. prbs_chk now locks only with a
 register that is not all zeros, and the logic bench holds the loopback at zero and checks that the
 checker stays unlocked.
+
+ZQ comparator decided on the kickback
+-------------------------------------
+
+The first tx_comp had no capacitance of its own on the comparator inputs. When comp_clk rose, the
+input pair kicked both gates by about 80 mV through the swap switches, and the two sides recovered
+at different rates, because the pin side has 230 fF behind 150 ohm and the tap side 2 pF behind
+several kilohm. The NMOS comparator then decided 1 at every input from -10 to +10 mV. Each
+comparator input now has 400 fF of MIM capacitance after its switch, equal on both sides, so the
+kick in the decision window is common mode whatever drives the pins.
+
+ZQ comparator remembered its last decision
+------------------------------------------
+
+With the SR latch driven straight from the StrongARM outputs, the load on each output depended on
+the state the latch held, because one NAND input sat over a conducting stack and the other over an
+open one. Decisions near balance alternated from cycle to cycle and moved with the simulator's time
+step. An inverter now buffers each StrongARM output, so both outputs see the same load in every
+state, and the latch follows the inverters.
+
+Replica table rows split by solver notes
+----------------------------------------
+
+The first replica table run printed its rows into the ngspice log, where notes on gmin stepping
+from stderr could land in the middle of a row, and codes went missing at the slow corner. The rows
+are now echoed into a file of their own, and a table with any code missing is refused.
+
+Comparator offset run missed its fine window under mismatch
+-----------------------------------------------------------
+
+The offset run sets its staircases against the nominal taps and measures against the actual ones.
+In a mismatch sample the 1/4 vdd tap sat 2 mV from nominal, so the fine staircase around the coarse
+threshold ended short of it and every decision was equal. The fine pass is now moved by the tap's
+distance from nominal that the coarse pass saw.
+
+Comparator offset of 10 mV under mismatch
+-----------------------------------------
+
+With 2 um by 0.13 um and later 4 um by 0.26 um latch devices, mismatch samples at tt gave comparator
+offsets of -10 and -9 mV. Swap averaging cancels them to a few tenths of a millivolt, but at the slow
+corner one code moves the pin by only 1.2 mV, so such an offset shifts each polarity's search by
+about eight codes against eleven spare codes. The input pairs are now 4 um2 and the cross-coupled
+pairs as large, at 0.5 um length.
+
+Solver stops while a comparator regenerates
+-------------------------------------------
+
+In some mismatch samples ngspice stopped with a time step too small just after a comp_clk edge, with
+either integration method, and named a static node of the replica logic. The same deck passes with
+the other method or with a tighter charge tolerance. The zcal bench reruns such a deck with the
+other method and then with chgtol=1e-16, and prints the count of reruns (solver_retries).
+
+Analog time stepped past the RTL's events
+-----------------------------------------
+
+With clk_word made in the Verilog and a 5 ns maximum step, the zcal loop stopped with a time step
+too small at the first comp_clk edge after 1.68 us. The maximum step of the loop is now half a
+clk_word period (3.2 ns).

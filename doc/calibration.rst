@@ -1,0 +1,131 @@
+ZQ calibration
+==============
+
+The driver's pull-up and pull-down codes are trimmed against two external 600 ohm resistors, one
+from zq_pu to vss and one from zq_pd to vdd. A replica of one s8 leg drives each pin, a clocked
+comparator compares the pin with a tap of vdd, and zqcal in the RTL searches the replica's own codes
+until the pin sits at the tap. 600 ohm is three times the 200 ohm of s8, so at balance the pull-up
+copy holds zq_pu at 3/4 vdd and the pull-down copy holds zq_pd at vdd/4. Each copy then drops vdd/4
+with its full gate drive, as a driving leg does on a transition bit. zqcal copies both codes to the
+driver on one clk_word edge after both steps have passed, so a recalibration while data runs never
+walks the live driver through trial codes.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 56
+
+   * - Block
+     - File
+     - Contents
+   * - tx_replica
+     - cells/tx_replica.sch
+     - one copy of the s8 pull-up path and one of its pull-down path of tx_outstage: the same base
+       and binary fingers and the same 4 um rppd, on vddtx. The finger gates come from vdd, a NAND a
+       bit for the pull-up and an inverted code bit and a NOR a bit for the pull-down, as in the
+       pre-driver. rep_step low turns the pull-up copy on, rep_step high the pull-down copy, and
+       rep_en low turns both off.
+   * - tx_zqref
+     - cells/tx_zqref.sch
+     - four equal rhigh units of 2.5 kohm (4 um by 7.1 um) from vdd to vss, 120 uA. The taps at
+       3/4 and 1/4 vdd see 1.9 kohm and carry 2 pF of MIM each, so the comparators' kickback
+       settles within the low half of comp_clk.
+   * - tx_comp
+     - cells/tx_comp.sch
+     - an NMOS-input StrongARM for the 3/4 vdd step and a PMOS-input StrongARM for the 1/4 vdd
+       step, each with transmission-gate input swap, 400 fF hold capacitors on both inputs, an
+       inverter on each output and an SR latch. comp_out carries the latch of the step that
+       rep_step selects.
+   * - tx_cal
+     - spice/tx_cal.spice
+     - the three leaves with estimated wire loads on the pins and taps
+
+tx_cal ports, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port
+     - Direction
+     - Function
+   * - rep_en
+     - in
+     - replica on; low in mission
+   * - rep_step
+     - in
+     - 0 for the pull-up step, 1 for the pull-down step
+   * - comp_swap
+     - in
+     - swaps the comparator inputs, which inverts the decision and the sign of the offset
+   * - rep_pu0 .. rep_pu5, rep_pd0 .. rep_pd5
+     - in
+     - the replica's own codes; more code turns more fingers on
+   * - comp_clk
+     - in
+     - comparator clock from zqcal, clk_word / 8; the comparators evaluate while it is high
+   * - comp_out
+     - out
+     - 1 when the stepped pin is above its tap, with comp_swap low
+   * - zq_pu, zq_pd
+     - inout
+     - the reference pins, 600 ohm to vss and 600 ohm to vdd on the board
+   * - vdd, vddtx, vss
+     - supply
+     - logic and comparators, replica legs, ground
+
+Operation
+---------
+
+zqcal runs the pull-up step and then the pull-down step. In each step it runs a 6-bit successive
+approximation on the replica code and then walks one code at a time until the decision flips, once
+with comp_swap low and once with it high, and keeps the centre of the two flip points. The offset of
+the comparator moves the two flip points by equal amounts in opposite directions, so the centre
+does not depend on it. A search that runs into either end of the code range raises fail.
+
+At balance the pin moves by 0.19 vdd for a 100% change of the leg. One code is 0.6 to 1.7% of the
+leg depending on the corner, that is 1.2 to 3.3 mV at the pin, against which the comparator offset
+is cancelled by the swap rather than held small by size. The comparator inputs are still 4 um2 so
+that a large offset does not use up the spare codes at the slow corner.
+
+Replica tables
+--------------
+
+``make replica-tables`` runs sst_tx/replica.py at tt, slow and fast and writes
+tests/cases/replica_tt.txt, replica_slow.txt and replica_fast.txt. Each is one operating point of
+tx_replica and tx_zqref per code and step, with the reference resistors on the pins. The first
+comment line names the generator, the corner and the source. The first data line holds the supply
+and the two taps, and each of the next 64 lines holds a code and the zq_pu and zq_pd voltages at it,
+all in microvolts. The logic bench and the code search read them as the replica's model. For
+example, at tt the pull-up pin crosses the 900000 uV tap between codes 25 and 26.
+
+The zcal bench
+--------------
+
+benches/zcal.py closes the loop on transistors. zqcal runs in Icarus inside ngspice through
+d_cosim (benches/zcal_top.sv makes clk_word, the reset and one start pulse), and its outputs reach
+tx_cal through 1 kohm with 100 ps edges. After the loop it runs four operating points of the
+replica at the codes found and one code above them (leg voltages and the LSB), a coarse and a fine
+staircase on both comparators with the replica off (offset and what the swap leaves of it), and the
+two static states of tx_driver at the codes found with each pad held through 50 ohm at vdd/2, which
+puts the pads at 3/4 and 1/4 vdd. It prints the worse pad's impedance as zout_pu_ohm and
+zout_pd_ohm.
+
+Two choices keep a run near 100 CPU s. The bench runs zqcal with one comparison a decision instead
+of the product's majority of three, because a transient has no noise and three equal comparisons
+give what one gives. clk_word is made in the Verilog, because an analog clock source forces ngspice
+to take short steps at every clk_word edge, which tripled the loop's run time. Where ngspice stops
+on a time step too small while a comparator regenerates, the bench runs the same deck again with
+the other integration method and then with a tighter charge tolerance, and prints the count as
+solver_retries.
+
+Every deck of a run instantiates tx_cal first and alone, so that a mismatch sample draws the same
+devices in the loop, the leg points and the offset staircases.
+
+Results
+-------
+
+All figures below are from the schematic (junction areas from the kit's models, estimated wire
+loads) in ngspice 45, with zqcal from rtl/zqcal.sv, by benches/zcal.py.
