@@ -163,7 +163,8 @@ def test_decisions_read_the_offset_back(tmp_path):
     synthetic_offset(path, 1.2, 2.2, 32)
     found = bench.decisions(path, 1.2, 32)
     for side in ("hi", "lo"):
-        differences, outs = found[side]
+        differences, outs, tap_error = found[side]
+        assert tap_error == pytest.approx(0.0, abs=1e-6)
         straight = zcal.threshold(differences[:16], outs[:16])
         swapped = zcal.threshold(differences[16:], [1 - out for out in outs[16:]])
         offset, residual = zcal.offsets(straight, swapped)
