@@ -51,9 +51,11 @@ STAIR = 16
 
 
 # ngspice now and then stops on a step too small while a comparator regenerates from
-# near balance, with either integration method, on a node far from the comparator. The
-# same deck is then run again with the other method, and at last with a tighter charge
-# tolerance, which has passed every case seen but takes about four times as long.
+# near balance, with either integration method, on a node far from the comparator. In
+# the loop it can also reject a step after Icarus has run past it, which the Icarus shim
+# reports as a time reversal. The same deck is then run again with the other method, and
+# at last with a tighter charge tolerance, which takes about four times as long.
+RETRY_CAUSES = ("timestep too small", "time reversal")
 LOOP_SOLVERS = ("method=trap", "method=gear", "method=gear chgtol=1e-16")
 OFFSET_SOLVERS = ("method=gear", "method=trap", "method=gear chgtol=1e-16")
 
@@ -68,9 +70,11 @@ def simulate(text, folder, name, solvers, retries):
         try:
             return spice.run(text.replace(".option solver", f".option {options}"), folder, name)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(solvers) - 1:
+            message = str(error).lower()
+            cause = next((cause for cause in RETRY_CAUSES if cause in message), None)
+            if cause is None or attempt == len(solvers) - 1:
                 raise
-            retries.append(f"{name} stopped on a step too small with {options}")
+            retries.append(f"{name} stopped on {cause} with {options}")
 
 
 def supply(corner):

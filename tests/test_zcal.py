@@ -312,3 +312,36 @@ def test_header_at_another_temperature(tmp_path, monkeypatch):
     header.write_text("* corner tt\n.param vdd=1.2\n")
     with pytest.raises(bench.BenchError):
         bench.header_at("tt", tmp_path, 105)
+
+
+def test_solver_reruns(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(text, folder, name):
+        option = text.split(".option ")[1].split("\n")[0]
+        seen.append(option)
+        if option == "method=trap":
+            raise bench.spice.SimulationError("deck: doAnalyses: TRAN:  Timestep too small; time = 1e-6")
+        return {"x": 1.0}
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    retries = []
+    assert bench.simulate("* t\n.option solver\n.end\n", tmp_path, "loop", bench.LOOP_SOLVERS, retries) == {"x": 1.0}
+    assert seen == ["method=trap", "method=gear"]
+    assert retries == ["loop stopped on timestep too small with method=trap"]
+
+    def broken(text, folder, name):
+        raise bench.spice.SimulationError("deck: Error: unknown subckt")
+
+    monkeypatch.setattr(bench.spice, "run", broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate("* t\n.option solver\n.end\n", tmp_path, "loop", bench.LOOP_SOLVERS, [])
+
+    def always(text, folder, name):
+        raise bench.spice.SimulationError("deck: Error: time reversal in Icarus Shim VPI!")
+
+    monkeypatch.setattr(bench.spice, "run", always)
+    retries = []
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate("* t\n.option solver\n.end\n", tmp_path, "loop", bench.LOOP_SOLVERS, retries)
+    assert len(retries) == len(bench.LOOP_SOLVERS) - 1
