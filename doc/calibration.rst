@@ -129,3 +129,115 @@ Results
 
 All figures below are from the schematic (junction areas from the kit's models, estimated wire
 loads) in ngspice 45, with zqcal from rtl/zqcal.sv, by benches/zcal.py.
+
+Each row is one run of the zcal bench. The impedance is the worse pad of the two, and the LSB is the
+change of the replica leg from the code found to the next code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 12 12 14 12 10
+
+   * - Corner
+     - Temp (C)
+     - Codes pu / pd
+     - Pull-up (ohm)
+     - Pull-down (ohm)
+     - Spare codes pu / pd, below and above
+     - LSB pu / pd (%)
+     - CPU (s)
+   * - tt
+     - 25
+     - 26 / 21
+     - 49.7
+     - 49.8
+     - 26, 37 / 21, 42
+     - 0.97 / 1.05
+     - 159
+   * - tt
+     - -40
+     - 22 / 15
+     - 49.6
+     - 49.5
+     - 22, 41 / 15, 48
+     - 1.05 / 1.34
+     - 215
+   * - tt
+     - 105
+     - 30 / 34
+     - 49.7
+     - 49.8
+     - 30, 33 / 34, 29
+     - 0.88 / 0.74
+     - 149
+   * - slow
+     - 105
+     - 52 / 52
+     - 50.7
+     - 50.7
+     - 52, 11 / 52, 11
+     - 0.57 / 0.54
+     - 158
+   * - slow
+     - -40
+     - 42 / 27
+     - 50.3
+     - 50.1
+     - 42, 21 / 27, 36
+     - 0.67 / 0.93
+     - 155
+   * - fast
+     - -40
+     - 8 / 8
+     - 48.4
+     - 48.7
+     - 8, 55 / 8, 55
+     - 1.62 / 1.74
+     - 148
+
+Every run ended with done and without fail. At the codes found, each replica leg dropped vdd/4
+within half an LSB (1.8 mV at most), and the comparators without mismatch had less than 0.001 mV of
+offset and 0.05 to 0.26 mV left after the swap. The three solver reruns (tt at -40 C, slow at 105 C
+and mismatch sample 5) each passed on the second setting. The CPU times were taken while other runs
+shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs were
+enlarged.
+
+Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Lowest
+     - Highest
+     - Limit
+   * - pull-up impedance, worse pad (ohm)
+     - 48.8
+     - 51.2
+     - 45 to 55
+   * - pull-down impedance, worse pad (ohm)
+     - 49.0
+     - 50.3
+     - 45 to 55
+   * - codes pu / pd
+     - 23 / 20
+     - 29 / 23
+     -
+   * - offset of the 3/4 vdd comparator (mV)
+     - -6.2
+     - 6.2
+     -
+   * - offset of the 1/4 vdd comparator (mV)
+     - -11.8
+     - 6.2
+     -
+   * - left after the swap, either comparator (mV)
+     - -0.69
+     - 0.28
+     -
+
+The offsets are larger than the 4 um2 input pairs alone would give, so most of them come from the
+regeneration and the reset devices. The swap takes them down to less than a third of an LSB. At the
+slow corner an offset of 12 mV would move each polarity's search by about ten codes, against eleven
+spare codes at the top, so a sample at the slow corner with such an offset can end in fail. This
+has not been simulated, because the mismatch rows run at tt.

@@ -36,7 +36,11 @@ signoff/pending.
      - R_ref = 600 ohm, the pull-up step balances at 3/4 vdd, the pull-down step stacks three
        calibrated pull-up copies over the pull-down copy and balances at vdd/4. NMOS-input comparator
        for 3/4, PMOS-input for 1/4. Nearest-code dither.
-     - Not built yet: tx_replica, tx_comp, tx_zqref, zqcal and the zcal bench. Codes are fixed.
+     - The pull-down reference became a pin of its own (row 12). benches/zcal.py (bench zcal, rows
+       zout_pu and zout_pd at every corner at -40 and 105 C, zout_pu_mismatch and zout_pd_mismatch
+       in 10 samples) runs rtl/zqcal.sv in Icarus on the transistors of tx_cal, then measures each
+       pad of tx_driver at the codes found with the pads at 3/4 and 1/4 vdd. It prints the codes and
+       the replica leg voltages. Results are in doc/calibration.rst.
    * - 3
      - Shunt legs outside calibration
      - serious
@@ -83,8 +87,10 @@ signoff/pending.
      - moderate
      - base plus five bits covers a slow/fast ratio of 2.25 but not 2.5
      - six bits, transistor share 40 to 50%, four spare codes each end
-     - cells/tx_outstage.sch has six-bit trim. The zcal bench that prints codes and spare codes is not
-       built yet.
+     - cells/tx_outstage.sch has six-bit trim. The zcal bench prints the codes found, the spare codes
+       at each end and the LSB at the code found. The fewest spare codes were 11 at the top (slow,
+       105 C, codes 52 and 52) and 8 at the bottom (fast, -40 C, codes 8 and 8, LSB 1.6 and 1.7%),
+       from the schematic (doc/calibration.rst).
    * - 9
      - Unbuildable modes accepted
      - moderate
@@ -117,3 +123,23 @@ signoff/pending.
        high, the codes change once and together after both steps, and the checker counts no error.
        A failed recalibration must leave the codes as they were. The planted fault
        tests/faults/zqcal_early_pullup_copy.patch is caught by it.
+   * - 12
+     - Series pull-up copies can't be the pull-down reference
+     - serious
+     - at ss and 1.14 V the upper copies of the stack lose gate drive and gain body effect, so the
+       stack is far above 600 ohm and the pull-down code runs weak or out of range
+     - a second pin, zq_pd with 600 ohm to vdd, and one pull-down copy balanced at vdd/4 against it
+     - tx_replica has a pull-down copy of its own that pulls zq_pd, and tx_comp a PMOS-input
+       comparator for the vdd/4 tap. The zcal bench closes both steps with zqcal on transistors at
+       every corner, at -40 and 105 C and in 10 mismatch samples.
+   * - 18
+     - Comparator offset budget understated
+     - moderate
+     - one 2% LSB is 4.3 mV at 1.14 V, so an 8 mV (3 sigma) offset is 3.7% of impedance
+     - input swap switches in tx_comp, and zqcal keeps the centre of the flip points of both
+       polarities
+     - The zcal bench measures each comparator's offset and what the swap leaves of it with two
+       staircases on the pins, and prints both in every run and mismatch sample. In 10 samples at
+       tt the offsets reached -11.8 and +6.2 mV and the swap left at most 0.69 mV, a third of an
+       LSB; both impedances stayed within 48.8 to 51.2 ohm (schematic, doc/calibration.rst).
+

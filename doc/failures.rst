@@ -207,3 +207,11 @@ Analog time stepped past the RTL's events
 With clk_word made in the Verilog and a 5 ns maximum step, the zcal loop stopped with a time step
 too small at the first comp_clk edge after 1.68 us. The maximum step of the loop is now half a
 clk_word period (3.2 ns).
+
+Icarus shim refused a time reversal
+-----------------------------------
+
+At fast and 105 C the zcal loop stopped with a time reversal in the Icarus shim: ngspice rejected a
+step after Icarus had already run to its end, and the shim can't go back. The same deck passed with
+gear integration. The bench now treats this like a step too small and reruns the deck with the
+next solver setting.
