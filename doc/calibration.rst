@@ -241,3 +241,31 @@ regeneration and the reset devices. The swap takes them down to less than a thir
 slow corner an offset of 12 mV would move each polarity's search by about ten codes, against eleven
 spare codes at the top, so a sample at the slow corner with such an offset can end in fail. This
 has not been simulated, because the mismatch rows run at tt.
+
+Drift after one calibration
+---------------------------
+
+``make zcal-drift`` calibrates at tt at -40 C and at 25 C and measures the pads at 105 C with the
+codes found. The pull-down drifts the most, because its fingers lose more drive with temperature
+than the rppd gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Calibrated at (C)
+     - Codes pu / pd
+     - Pull-up at 105 C (ohm)
+     - Pull-down at 105 C (ohm)
+   * - -40
+     - 22 / 15
+     - 53.2
+     - 58.3
+   * - 25
+     - 26 / 21
+     - 51.3
+     - 54.9
+
+A calibration at -40 C used at 105 C leaves the pull-down 17% high, outside the 50 ohm +-10% of
+the specification, and one at 25 C leaves it 10% high, at the limit. A recalibration must therefore
+follow a large change of die temperature, as the datasheet has to state.

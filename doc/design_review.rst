@@ -104,7 +104,10 @@ signoff/pending.
      - moderate
      - codes found at 25 C and used at 105 C move the impedance about 10%
      - recalibration on request; the datasheet gives the drift
-     - Not built yet (calibration and its make target).
+     - make zcal-drift (benches/zcal.py at tt, codes found at -40 and 25 C, pads measured at
+       105 C). Calibrated at -40 C the pull-up reads 53.2 ohm and the pull-down 58.3 ohm at 105 C,
+       and calibrated at 25 C 51.3 and 54.9 ohm (schematic, doc/calibration.rst). Recalibration
+       after a large temperature change is required.
    * - 11
      - CI time
      - moderate
