@@ -246,8 +246,7 @@ Drift after one calibration
 ---------------------------
 
 ``make zcal-drift`` calibrates at tt at -40 C and at 25 C and measures the pads at 105 C with the
-codes found. The pull-down drifts the most, because its fingers lose more drive with temperature
-than the rppd gains.
+codes found. The pull-down drifts the most.
 
 .. list-table::
    :header-rows: 1
