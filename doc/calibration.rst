@@ -203,13 +203,14 @@ change of the replica leg from the code found to the next code.
      - 283
 
 Every run ended with done and without fail. At the codes found each pin sat within 2.6 mV of its
-tap, about one LSB, and in every run on the side of the stronger leg (zq_pu above tap_hi, zq_pd
-below tap_lo), so the centre that zqcal keeps rounds toward the stronger code. The comparators
-without mismatch had less than 0.001 mV of offset and 0.05 to 0.59 mV left after the swap. Four runs
-needed a solver rerun (tt at -40 C, slow at 105 C, fast at 105 C after a time reversal in the Icarus
-shim, and mismatch sample 5), and each passed on the second setting. The CPU times were taken while
-other runs shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs
-were enlarged.
+tap, about one LSB. In 32 of the 34 steps it sat on the side of the stronger leg (zq_pu above
+tap_hi, zq_pd below tap_lo), by 0.1 to 2.6 mV, so the centre that zqcal keeps mostly rounds toward
+the stronger code. The two others were 0.1 and 0.3 mV on the weak side. The comparators without
+mismatch had less than 0.001 mV of offset and 0.05 to 0.59 mV left after the swap. Four runs needed
+a solver rerun (tt at -40 C, slow at 105 C, fast at 105 C after a time reversal in the Icarus shim,
+and mismatch sample 5), and each passed on the second setting. The CPU times were taken while other
+runs shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs were
+enlarged.
 
 Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models):
 
