@@ -113,16 +113,17 @@ two static states of tx_driver at the codes found with each pad held through 50 
 puts the pads at 3/4 and 1/4 vdd. It prints the worse pad's impedance as zout_pu_ohm and
 zout_pd_ohm.
 
-Two choices keep a run near 100 CPU s. The bench runs zqcal with one comparison a decision instead
-of the product's majority of three, because a transient has no noise and three equal comparisons
-give what one gives. clk_word is made in the Verilog, because an analog clock source forces ngspice
-to take short steps at every clk_word edge, which tripled the loop's run time. Where ngspice stops
-on a time step too small while a comparator regenerates, the bench runs the same deck again with
-the other integration method and then with a tighter charge tolerance, and prints the count as
-solver_retries.
+Two choices keep a run at 150 to 200 CPU s on a shared machine. The bench runs zqcal with one
+comparison a decision instead of the product's majority of three, because a transient has no noise
+and three equal comparisons give what one gives. clk_word is made in the Verilog, because an analog
+clock source forced ngspice to take about 30 time points in every clk_word period. Where ngspice
+stops on a time step too small while a comparator regenerates, or Icarus reports a time reversal,
+the bench runs the same deck again with the other integration method and then with a tighter charge
+tolerance, and prints the count as solver_retries.
 
 Every deck of a run instantiates tx_cal first and alone, so that a mismatch sample draws the same
-devices in the loop, the leg points and the offset staircases.
+devices in the loop, the leg points and the offset staircases. In mismatch samples 3 and 4 the taps
+of the loop and of the leg points agreed within 0.1 mV, while they sat up to 7 mV from nominal.
 
 Results
 -------
