@@ -187,11 +187,13 @@ distance from nominal that the coarse pass saw.
 Comparator offset of 10 mV under mismatch
 -----------------------------------------
 
-With 2 um by 0.13 um and later 4 um by 0.26 um latch devices, mismatch samples at tt gave comparator
-offsets of -10 and -9 mV. Swap averaging cancels them to a few tenths of a millivolt, but at the slow
-corner one code moves the pin by only 1.2 mV, so such an offset shifts each polarity's search by
-about eight codes against eleven spare codes. The input pairs are now 4 um2 and the cross-coupled
-pairs as large, at 0.5 um length.
+With 4 um by 0.26 um input and latch devices, mismatch samples at tt gave comparator offsets of -10
+and -9 mV. Swap averaging cancels them to a few tenths of a millivolt, but at the slow corner one
+code moves the pin by only 1.2 mV, so such an offset shifts each polarity's search by about eight
+codes against eleven spare codes. The input pairs and the cross-coupled pairs are now 4 um2 each at
+0.5 um length. This did not bring the offset down: the ten samples still reach -11.8 mV, so most of
+it comes from elsewhere in the comparator (the reset devices are the next suspects), and the swap
+remains what holds the impedance. A slow-corner mismatch run of the zcal bench has not been made.
 
 Solver stops while a comparator regenerates
 -------------------------------------------
