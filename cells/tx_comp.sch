@@ -143,7 +143,7 @@ C {lab_pin.sym} 240 750 0 0 {name=li11 lab=comp_clk}
 N 320 730 320 770 {lab=clkb}
 N 320 750 380 750 {lab=clkb}
 C {lab_pin.sym} 380 750 0 1 {name=li12 lab=clkb}
-T {PMOS tail and three resets} 260 860 0 0 0.15 0.15 {}
+T {PMOS tail and four resets} 260 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=MPstep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 1 {name=li13 lab=vdd}
 C {lab_pin.sym} 620 700 0 1 {name=li14 lab=vdd}
@@ -176,8 +176,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mhro1 l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=Mhcp1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 1 {name=Mhcp2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 200 0 1 {name=Mhro2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset, sized to precharge the larger latch in 2 ns} 1400 230 0 0 0.15 0.15 {}
-T {regeneration, 4 um2 as the input pair, so the latch adds no more offset than the pair} 1640 140 0 0 0.15 0.15 {}
+T {reset} 1400 230 0 0 0.15 0.15 {}
+T {regeneration, 4 um2 as the input pair} 1640 140 0 0 0.15 0.15 {}
 N 1520 170 1920 170 {lab=vdd}
 C {lab_pin.sym} 1720 170 0 0 {name=lh1 lab=vdd}
 C {lab_pin.sym} 1520 200 0 1 {name=lh2 lab=vdd}
@@ -218,7 +218,7 @@ N 1520 350 1620 350 {lab=x1_hi}
 N 1920 350 1820 350 {lab=x2_hi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mhin1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 400 0 1 {name=Mhin2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair, 4 um2 each, offset about 2 mV sigma} 1380 440 0 0 0.15 0.15 {}
+T {input pair, 4 um2 each} 1380 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 400 0 1 {name=lh22 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=lh23 lab=vss}
 C {lab_pin.sym} 1580 400 0 0 {name=lh24 lab=inp_hi}
@@ -245,7 +245,7 @@ N 1620 950 1620 970 {lab=tail_lo}
 N 1820 950 1820 970 {lab=tail_lo}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=Mlin1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1000 0 1 {name=Mlin2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, twice the NMOS width for equal gain} 1380 960 0 0 0.15 0.15 {}
+T {input pair, twice the NMOS width} 1380 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1000 0 1 {name=lk4 lab=vdd}
 C {lab_pin.sym} 1820 1000 0 0 {name=lk5 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=lk6 lab=inp_lo}

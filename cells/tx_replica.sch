@@ -463,7 +463,7 @@ T {pull-up copy: the s8 pull-up of tx_outstage, same fingers and rppd, on vddtx}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Mpubase l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {base, on at every code} 2940 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=Mpu0 l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {LSB, about 2%} 3060 60 0 0 0.15 0.15 {}
+T {LSB, 0.6 to 1.7% of the leg over the corners} 3060 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=Mpu1 l=0.13u w=0.44u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=Mpu2 l=0.13u w=0.44u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=Mpu3 l=0.13u w=0.44u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
@@ -502,7 +502,7 @@ T {pull-down copy: the s8 pull-down of tx_outstage, same fingers and rppd} 2960 
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=Mpdbase l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {base, on at every code} 2940 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=Mpd0 l=0.4u w=0.355u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {LSB, long so one finger is about 2%} 3060 660 0 0 0.15 0.15 {}
+T {LSB, long channel keeps one finger near 1% of the leg} 3060 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=Mpd1 l=0.4u w=0.355u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 600 0 0 {name=Mpd2 l=0.4u w=0.355u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 600 0 0 {name=Mpd3 l=0.4u w=0.355u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
