@@ -1,12 +1,13 @@
 # sst_tx build and verification
 
 PYTHON_BASE ?= python3
+CORNER ?= tt
 VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test lane deemph-sweep replica-tables rtl-bench reset-test lint synth driver-power clean
+.PHONY: all venv netlists test lane deemph-sweep replica-tables rtl-bench reset-test lint synth driver-power deemph rloss supply energy zcal zcal-drift clean
 
 all: netlists
 
@@ -34,6 +35,26 @@ deemph-sweep: netlists
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
+
+zcal: netlists
+	$(PY) benches/zcal.py --corner $(CORNER)
+
+# codes found at -40 and 25 C, impedance at 105 C with the same codes
+zcal-drift: netlists
+	for temp in -40 25; do $(PY) benches/zcal.py --corner tt --temp $$temp --zout-temp 105 \
+	  --folder build/zcal/drift_$$temp || exit 1; done
+
+deemph: netlists
+	$(PY) benches/deemph.py --corner $(CORNER)
+
+rloss: netlists
+	$(PY) benches/rloss.py --corner $(CORNER)
+
+supply: netlists
+	$(PY) benches/supply.py --corner $(CORNER)
+
+energy: netlists
+	$(PY) benches/energy.py --corner $(CORNER)
 
 RTL := $(addprefix rtl/,zqcal.sv seq.sv regs.sv deemph_decode.sv prbs_gen.sv prbs_chk.sv ser16to8.sv tx_digital.sv)
 
