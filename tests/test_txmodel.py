@@ -1,0 +1,276 @@
+import numpy as np
+import pytest
+from scipy.special import ndtri
+
+from sst_tx import channel, eye, prbs, spice, txmodel
+from sst_tx.txmodel import UI, Levels, ModelError
+
+RUNS = spice.BUILD / "txmodel"
+WIDE = np.linspace(0, 500e9, 5001)
+
+
+def model_of(transfer, levels=None, aggressors=(), swing=0.0, rise=1e-12, dcd=0.0, frequency=WIDE):
+    time, step = txmodel.ramp_step(rise, length=2e-9)
+    chan = txmodel.Channel(frequency, transfer, tuple(aggressors))
+    parameters = txmodel.Parameters(chan, time, step, levels or {0: Levels(0.5, 0.5)}, swing, dcd)
+    return txmodel.Model(parameters)
+
+
+def single_pole(tau, frequency=WIDE):
+    return 1 / (1 + 2j * np.pi * frequency * tau)
+
+
+# single-pole channel: g(t) = 1 - exp(-t / tau), and sampled at the end of the UI the
+# post-cursors add to exp(-T / tau), so the worst-case eye of +-A is 2 A (1 - 2 exp(-T / tau))
+
+def test_single_pole_step():
+    tau = UI / 2
+    model = model_of(single_pole(tau))
+    for at in (tau / 2, tau, 3 * tau):
+        assert np.interp(at, model.time, model.victim_step) == pytest.approx(1 - np.exp(-at / tau), abs=2e-3)
+    assert np.interp(-UI / 2, model.time, model.victim_step) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.5, 0.25])
+def test_single_pole_worst_case_eye(amplitude):
+    tau = UI / 2
+    model = model_of(single_pole(tau), {0: Levels(amplitude, amplitude)})
+    worst = txmodel.worst_case_eye(model.responses(0), crosstalk=False)
+    assert worst.height == pytest.approx(2 * amplitude * (1 - 2 * np.exp(-2)), rel=3e-3)
+    assert worst.phase == pytest.approx(UI, abs=3e-12)
+
+
+def test_matched_post_cursor_removes_the_tail():
+    # c1 = -c0 exp(-T / tau) cancels a single pole: no ISI, eye 2 c0 (1 - exp(-T / tau))
+    tau = UI / 2
+    c0 = 0.4
+    c1 = -c0 * np.exp(-2)
+    levels = {0: Levels(c0 - c1, c0 + c1)}
+    worst = txmodel.worst_case_eye(model_of(single_pole(tau), levels).responses(0), crosstalk=False)
+    assert worst.height == pytest.approx(2 * c0 * (1 - np.exp(-2)), rel=3e-3)
+
+    # the same tap with its sign swapped boosts the tail instead
+    swapped = {0: Levels(c0 + c1, c0 - c1)}
+    wrong = txmodel.worst_case_eye(model_of(single_pole(tau), swapped).responses(0), crosstalk=False)
+    assert wrong.height < 0.7 * worst.height
+
+
+def test_levels_to_taps():
+    c0, c1 = Levels(0.6, 0.3).taps()
+    assert (c0, c1) == pytest.approx((0.45, -0.15))
+    assert Levels(0.6, 0.3).deemphasis_db() == pytest.approx(-6.02, abs=0.01)
+
+
+def test_flat_channel_eye_is_one_ui():
+    worst = txmodel.worst_case_eye(model_of(np.ones_like(WIDE), rise=10e-12).responses(0))
+    assert worst.height == pytest.approx(1.0, abs=1e-6)
+    assert worst.width == pytest.approx(1.0, abs=2e-3)
+
+
+def test_duty_cycle_distortion_narrows_the_eye():
+    # even UIs 10 ps long and odd ones 10 ps short move each boundary by 5 ps
+    dcd = 20e-12
+    worst = txmodel.worst_case_eye(model_of(np.ones_like(WIDE), rise=10e-12, dcd=dcd).responses(0))
+    assert worst.width == pytest.approx(1 - dcd / 2 / UI, abs=3e-3)
+
+
+# statistical eye
+
+def test_noise_alone():
+    model = model_of(np.ones_like(WIDE), rise=10e-12)
+    stat = txmodel.statistical_eye(model.responses(0), jitter=0)
+    assert stat.height == pytest.approx(2 * (0.5 + 1e-3 * ndtri(1e-12)), abs=0.5e-3)
+    assert stat.height == pytest.approx(txmodel.gaussian_eye_height(0.5, 1e-3), abs=0.5e-3)
+
+
+def test_random_jitter_alone():
+    # a crisp eye closes at each boundary for half of the bits, so its 1e-12 width is
+    # one UI less 2 Q(2e-12) sigma
+    model = model_of(np.ones_like(WIDE), rise=10e-12)
+    stat = txmodel.statistical_eye(model.responses(0), noise=0)
+    assert stat.width == pytest.approx(1 + 2 * 1.5e-12 * ndtri(2e-12) / UI, abs=4e-3)
+    double = txmodel.statistical_eye(model.responses(0), noise=0, jitter=3e-12)
+    assert 1 - double.width == pytest.approx(2 * (1 - stat.width), rel=0.1)
+
+
+def test_one_cursor_and_noise():
+    # a +-c cursor: the ones' lower tail is half a Gaussian below main - c
+    cursors = np.array([[0.3, 0.05]])
+    voltages, pdf = txmodel.signal_distribution(cursors, 1e-3, bin_size=0.05e-3)
+    low = txmodel.contour(voltages, pdf, 1e-12)[0]
+    assert low == pytest.approx(0.25 + 1e-3 * ndtri(2e-12), abs=0.1e-3)
+    assert pdf.sum() == pytest.approx(1.0)
+
+
+def test_statistical_eye_within_worst_case_and_quiet_eye():
+    model = model_of(single_pole(UI / 2), rise=60e-12)
+    responses = model.responses(0)
+    worst = txmodel.worst_case_eye(responses)
+    stat = txmodel.statistical_eye(responses)
+    quiet = txmodel.statistical_eye(responses, noise=0, jitter=0)
+    assert worst.height - 0.02 < stat.height < quiet.height
+    assert stat.width < quiet.width
+
+
+# crosstalk
+
+def test_flat_crosstalk_closure():
+    # an aggressor through a flat -20 dB path with swing S closes the eye by 0.1 S at mid-bit
+    swing = 0.8
+    model = model_of(np.ones_like(WIDE), aggressors=[0.1 * np.ones_like(WIDE)], swing=swing, rise=10e-12)
+    responses = model.responses(0)
+    closure = txmodel.crosstalk_closure(responses, 0.0, UI / 2)
+    assert closure == pytest.approx(0.1 * swing, rel=1e-3)
+    worst = txmodel.worst_case_eye(responses, 0.0)
+    assert worst.height == pytest.approx(1.0 - 0.1 * swing, abs=1e-3)
+
+
+def derivative_path(gain):
+    # far-end crosstalk grows with frequency: a scaled derivative with a little delay
+    return gain * 2j * np.pi * WIDE * 50e-12 * np.exp(-2j * np.pi * WIDE * 20e-12) / (1 + 2j * np.pi * WIDE * 10e-12)
+
+
+def test_worst_phase_puts_aggressor_edges_on_the_sample():
+    # the single-pole eye peaks near the end of the UI (385 ps here) and the derivative path
+    # peaks 40 ps after the aggressor's edge, so the worst phase is near 345 / 400 UI
+    model = model_of(single_pole(UI / 2), aggressors=[derivative_path(0.2)], swing=1.0, rise=40e-12)
+    phases = np.arange(20) / 20
+    worst, heights = txmodel.worst_phase(model, 0, phases)
+    assert worst == pytest.approx(0.85)
+    assert heights[worst] < heights[0.0] - 0.05
+    # the same in reverse order
+    again, _ = txmodel.worst_phase(model, 0, phases[::-1])
+    assert again == worst
+
+
+def test_two_aggressors_add():
+    one = model_of(np.ones_like(WIDE), aggressors=[derivative_path(0.2)], swing=1.0, rise=40e-12)
+    two = model_of(np.ones_like(WIDE), aggressors=[derivative_path(0.2)] * 2, swing=1.0, rise=40e-12)
+    single = txmodel.crosstalk_closure(one.responses(0), 0.45, UI / 2)
+    double = txmodel.crosstalk_closure(two.responses(0), 0.45, UI / 2)
+    assert single > 0.01
+    assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+# choices
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_setting_either_order(order):
+    scores = dict(list({0: 0.31, 4: 0.36, 8: 0.33}.items())[::order])
+    assert txmodel.best_setting(scores) == 4
+    assert txmodel.best_setting({3: 0.2, 1: 0.2}) == 1
+    with pytest.raises(ModelError):
+        txmodel.best_setting({})
+
+
+def test_training_picks_the_matched_tap():
+    # on a single pole the tap nearest -exp(-T / tau) of the main cursor wins
+    tau = UI / 3
+    levels = {}
+    for setting, ratio in enumerate([0.0, 0.03, 0.05, 0.1, 0.2]):
+        c0, c1 = 0.4, -0.4 * ratio
+        levels[setting] = Levels(c0 - c1, c0 + c1)
+    model = model_of(single_pole(tau), levels, rise=30e-12)
+    choice = txmodel.train(model, aggressor_phases=[0.0])
+    assert choice.setting == 2
+    assert choice.by_setting[2] > choice.by_setting[0]
+
+
+# bit sequences
+
+def test_waveform_of_prbs_matches_worst_case():
+    # PRBS7 holds runs of up to seven, so on a single pole its eye is the worst case
+    model = model_of(single_pole(UI / 2), rise=30e-12)
+    responses = model.responses(0)
+    sent = prbs.prbs(7, 300)
+    time, value = txmodel.waveform(responses, sent)
+    worst = txmodel.worst_case_eye(responses, crosstalk=False)
+    compared = np.arange(40, 280)
+    opened = worst.phases[worst.heights > 0]
+    centres = compared * UI + (opened.min() + opened.max()) / 2
+    measured = eye.measure(time, value, UI, centres, sent[compared])
+    assert measured.height == pytest.approx(worst.height, rel=2e-3)
+
+
+def test_waveform_levels_and_sign():
+    levels = {0: Levels(0.6, 0.3)}
+    model = model_of(np.ones_like(WIDE), levels, rise=10e-12)
+    bits = np.array([0, 0, 0, 1, 1, 1, 1, 0, 0])
+    time, value = txmodel.waveform(model.responses(0), bits)
+    middle = lambda n: np.interp((n + 0.5) * UI, time, value)  # noqa: E731
+    assert middle(3) == pytest.approx(0.6, abs=1e-3)
+    assert middle(5) == pytest.approx(0.3, abs=1e-3)
+    assert middle(7) == pytest.approx(-0.6, abs=1e-3)
+    assert middle(8) == pytest.approx(-0.3, abs=1e-3)
+
+
+# missing and garbled input
+
+def test_garbled_inputs_fail():
+    time, step = txmodel.ramp_step(10e-12)
+    good = txmodel.Channel(WIDE, np.ones_like(WIDE), ())
+    with pytest.raises(ModelError):
+        txmodel.Channel(WIDE[1:], np.ones(WIDE.size - 1), ())
+    with pytest.raises(ModelError):
+        txmodel.Channel(WIDE, np.full(WIDE.size, np.nan), ())
+    with pytest.raises(ModelError):
+        txmodel.Channel(WIDE, np.ones(10), ())
+    with pytest.raises(ModelError):
+        txmodel.Parameters(good, time, step, {}, 0.0)
+    with pytest.raises(ModelError):
+        txmodel.Parameters(good, time, step, {0: Levels(0.5, -0.1)}, 0.0)
+    with pytest.raises(ModelError):
+        txmodel.Parameters(good, time, step, {0: Levels(0.5, 0.5)}, float("nan"))
+    with pytest.raises(ModelError):
+        txmodel.unit_step(time, np.zeros_like(time))
+    with pytest.raises(ModelError):
+        txmodel.unit_step(time, step + 0.1 * np.sin(time / 30e-12))
+    model = model_of(np.ones_like(WIDE))
+    with pytest.raises(ModelError):
+        model.responses(5)
+    with pytest.raises(ModelError):
+        txmodel.waveform(model.responses(0), [0, 2, 1])
+    with pytest.raises(ModelError):
+        txmodel.statistical_eye(model.responses(0), target=0.7)
+
+
+def test_response_longer_than_record_fails():
+    model = model_of(single_pole(20 * UI))
+    with pytest.raises(ModelError, match="died out"):
+        model.responses(0)
+
+
+# the project's channel: a 1010 aggressor at -26 dB gives 36 mV at the victim
+
+@pytest.fixture(scope="module")
+def project_channel():
+    driven = channel.VICTIM_NEAR + channel.AGGRESSOR_NEAR[1] + channel.AGGRESSOR_NEAR[2]
+    frequency, s = channel.run_ac(RUNS / "ac", driven, 1025, 51.2e9, corner="tt")
+    return frequency, s
+
+
+@pytest.mark.parametrize("aggressor", [1, 2])
+def test_1010_aggressor_gives_36_mv(project_channel, aggressor):
+    # complementary 0/1.2 V sides behind 50 ohm with 70 ps 20-80% edges: the source sees a
+    # matched port, so the far end is the open-circuit source through SDD21 / 2
+    frequency, s = project_channel
+    fext = channel.mixed_mode(s, channel.VICTIM_FAR, channel.AGGRESSOR_NEAR[aggressor]) / 2
+    time, step = txmodel.ramp_step(70e-12 / 0.6)
+    chan = txmodel.Channel(frequency, np.zeros(frequency.size), (fext,))
+    parameters = txmodel.Parameters(chan, time, step, {0: Levels(0.5, 0.5)}, 2.4)
+    responses = txmodel.Model(parameters).responses(0)
+    pattern = np.tile([1, 0], 40)
+    wave_time, value = txmodel.waveform(responses, np.zeros(pattern.size, dtype=int), [pattern])
+    late = (wave_time > 20 * UI) & (wave_time < 70 * UI)
+    peak = np.max(np.abs(value[late]))
+    assert peak == pytest.approx(0.036, rel=0.05)
+
+
+def test_project_channel_model(project_channel):
+    frequency, s = project_channel
+    chan = txmodel.channel_from_s(frequency, s, channel.VICTIM_NEAR, channel.VICTIM_FAR,
+                                  (channel.AGGRESSOR_NEAR[1], channel.AGGRESSOR_NEAR[2]))
+    # the pad-to-far-end loss at 1.25 GHz is the channel's -6 dB less its input mismatch
+    at = channel.at(frequency, chan.victim, 1.25e9)
+    assert 20 * np.log10(abs(at)) == pytest.approx(-6.0, abs=1.0)
+    assert abs(chan.victim[0]) == pytest.approx(1.0, abs=0.02)
