@@ -1,12 +1,14 @@
 # sst_tx build and verification
 
 PYTHON_BASE ?= python3
+CORNER ?= tt
 VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists schematics test lane deemph-sweep replica-tables rtl-bench reset-test lint synth clean
+.PHONY: deemph rloss supply energy
 
 all: netlists
 
@@ -58,6 +60,17 @@ build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 	grep -E "cells$$" build/synth/tx_digital.stat
+deemph: netlists
+	$(PY) benches/deemph.py --corner $(CORNER)
+
+rloss: netlists
+	$(PY) benches/rloss.py --corner $(CORNER)
+
+supply: netlists
+	$(PY) benches/supply.py --corner $(CORNER)
+
+energy: netlists
+	$(PY) benches/energy.py --corner $(CORNER)
 
 clean:
 	rm -rf build
