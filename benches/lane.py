@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""sst_tx lane: PRBS7 through tx_top, the channel and two switching aggressors."""
+"""sst_tx model and lane: block runs and txmodel, then PRBS7 through tx_top, the channel and two aggressors."""
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import bits, eye, prbs, spice, wave  # noqa: E402
+from sst_tx import bits, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
+from sst_tx import channel as channel_model  # noqa: E402
 
 UI = 400e-12
 CLOCK = 2 * UI
@@ -33,31 +35,41 @@ RECEIVER_OHM = 100
 # patterns
 VICTIM = (7, 0x7F)
 AGGRESSORS = ((9, 0x1FF), (11, 0x7FF))
-TIMING_WORD = 0x0F
 CALIBRATION_SWING = 1.0
 
-# The aggressor edges are placed half a UI after the victim's edges at the pad, so
-# that their far-end crosstalk peaks on the victim's sampling instant.
+# The front run holds one word on the register, 1 1 1 0 1 0 0 0 from bit 0, whose edges
+# fall on even and odd UI boundaries alike and whose zero runs are at most three UI long.
+FRONT_WORD = 0x17
+FRONT_UI = 40
+
+# driver step run: setting 0, dm rises at STEP_AT and the pads settle into the channel
+STEP_AT = 300e-12
+STEP_UI = 9
+
+# Used when the model is not asked for a phase: aggressor edges half a UI after the victim's
 AGGRESSOR_PHASE = 0.5
+AGGRESSOR_PHASES = tuple(np.arange(16) / 16)
 
 # run lengths in UI
-TIMING_LATENCY = 24
-LATENCY_WINDOW = 6
+LATENCY_WINDOW = 3
 COMPARE_BITS = 140
 MAX_STEP = 20e-12
 
-# Setting used until the model picks the best one
+# channel sweep for the model: 100 MHz steps to 40 GHz
+SWEEP_POINTS = 401
+SWEEP_STOP = 40e9
+
 DEFAULT_SETTING = 8
 
 BLOCKS = [ROOT / "spice" / "tx_ser8.spice", ROOT / "spice" / "tx_driver.spice",
           ROOT / "spice" / "tx_top.spice"]
 CHANNEL = ROOT / "channel" / "channel.spice"
 
-SEGMENTS = ("s15", "s8", "s4", "s2a", "s2b", "s1")
+SUPPLIES = ("vdd_ck", "vdd_ser", "vdd", "vddtx")
 TOP_PORTS = (["ckin_p", "ckin_n", "por_n"] + [f"ser{i}" for i in range(8)] + ["clk_ser", "clk_word"]
-             + [f"m{segment[1:]}_{i}" for segment in SEGMENTS for i in range(3)]
+             + list(deemph.ENABLE_PINS)
              + [f"pu{i}" for i in range(6)] + [f"pd{i}" for i in range(6)]
-             + ["drv_en", "txp", "txn", "vdd", "vddtx", "vss"])
+             + ["drv_en", "txp", "txn"] + list(SUPPLIES) + ["vss"])
 
 
 class LaneError(RuntimeError):
@@ -75,18 +87,18 @@ class Design:
 @dataclass
 class Drive:
     setting: int
-    modes: dict
+    enables: dict
     pu: int
     pd: int
 
     def pins(self):
         levels = {"drv_en": 1}
-        for segment in SEGMENTS:
-            code = int(self.modes[segment])
-            if not 0 <= code <= 4:
-                raise LaneError(f"mode {code} of {segment} is not 0 to 4")
-            for i in range(3):
-                levels[f"m{segment[1:]}_{i}"] = (code >> i) & 1
+        if set(self.enables) != set(deemph.ENABLE_PINS):
+            raise LaneError(f"enables {sorted(self.enables)} are not tx_driver's {len(deemph.ENABLE_PINS)} pins")
+        for pin in deemph.ENABLE_PINS:
+            if self.enables[pin] not in (0, 1):
+                raise LaneError(f"enable {pin} = {self.enables[pin]!r} is not 0 or 1")
+            levels[pin] = int(self.enables[pin])
         for name, code in (("pu", self.pu), ("pd", self.pd)):
             if not 0 <= int(code) < 64:
                 raise LaneError(f"{name} code {code} is not 0 to 63")
@@ -106,6 +118,11 @@ class Timing:
     cpu: float
     source_swing: float = 0.0
     source_ramp: float = 0.0
+    dm_latency: float = 0.0
+    driver_delay: float = 0.0
+    dcd: float = 0.0
+    step_time: np.ndarray = field(default=None, repr=False)
+    step_value: np.ndarray = field(default=None, repr=False)
 
 
 def leaf_cells():
@@ -124,16 +141,21 @@ def design(folder):
     return Design(list(BLOCKS), CHANNEL, spice.netlist_file(cells, folder), source)
 
 
-def drive(setting):
-    """Mode pins for a de-emphasis setting and the fixed impedance codes."""
-    from sst_tx import deemph
-    return Drive(setting, deemph.modes(setting), deemph.PU_CODE, deemph.PD_CODE)
+def drive(setting, pu=deemph.PU_CODE, pd=deemph.PD_CODE):
+    """Static pins of a de-emphasis setting at full swing, and the impedance codes."""
+    return Drive(setting, deemph.enables(setting), pu, pd)
 
 
 def supply(corner):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
     return float(spice.corners()[corner]["vdd"])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def pwl(points):
@@ -154,21 +176,23 @@ def nrz(values, boundaries, edge):
     return points
 
 
-def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, output):
-    """Lane deck text. data holds the eight register D sources; aggressors is None for quiet
-    aggressor lines or a pair of (p, n) PWL sources."""
-    lines = [f"* {title}", f".include {Path(header).resolve()}"]
+# Deck parts shared by the lane and its front run
+
+def includes(header, design):
+    lines = [f".include {Path(header).resolve()}"]
     if design.netlist is not None:
         lines.append(f".include {Path(design.netlist).resolve()}")
     netlist_text = Path(design.netlist).read_text() if design.netlist is not None else ""
     if ".subckt sg13g2_dfrbp_1" not in netlist_text.lower():
         lines.append(f".include {spice.STDCELLS}")
-    lines += [f".include {Path(path).resolve()}" for path in design.files + [design.channel]]
+    return lines + [f".include {Path(path).resolve()}" for path in design.files + [design.channel]]
 
-    # supplies
-    lines += ["", f"vvdd vdd 0 {vdd}", f"vvddtx vddtx 0 {vdd}", "vvss vss 0 0"]
 
-    # bench clock and reset
+def bench_sources(vdd, drive):
+    """Supplies, bench clock and reset, static pins, and the RTL output register on its own
+    supply (vdd_rtl) so that the IP's domains carry only the IP."""
+    lines = [""] + [f"v{name} {name} 0 {vdd}" for name in SUPPLIES + ("vdd_rtl",)] + ["vvss vss 0 0"]
+
     high = CLOCK / 2 - CLOCK_EDGE
     lines += [
         "",
@@ -181,26 +205,50 @@ def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, outp
         f"rporreg por_src por_reg {PIN_OHM}",
     ]
 
-    # static pins
     lines += ["", f"vpinhi pin_hi 0 {vdd}", "vpinlo pin_lo 0 0"]
     for pin, level in drive.pins().items():
         lines.append(f"r{pin} {'pin_hi' if level else 'pin_lo'} {pin} {PIN_OHM}")
+    return lines
 
-    # RTL output register and its clock tree
-    lines += [
+
+def register(data):
+    """The RTL's output register (kit flip-flops) and its clock tree (kit buffers)."""
+    lines = [
         "",
-        "xtreeroot ck_tree clk_ser vdd vss sg13g2_buf_4",
-        "xtreea ck_reg_a ck_tree vdd vss sg13g2_buf_4",
-        "xtreeb ck_reg_b ck_tree vdd vss sg13g2_buf_4",
-        "xwordtree ck_word_tree clk_word vdd vss sg13g2_buf_4",
+        "xtreeroot ck_tree clk_ser vdd_rtl vss sg13g2_buf_4",
+        "xtreea ck_reg_a ck_tree vdd_rtl vss sg13g2_buf_4",
+        "xtreeb ck_reg_b ck_tree vdd_rtl vss sg13g2_buf_4",
+        "xwordtree ck_word_tree clk_word vdd_rtl vss sg13g2_buf_4",
     ]
     for i in range(8):
         clock = "ck_reg_a" if i < 4 else "ck_reg_b"
         lines += [
-            f"xreg{i} ser{i} ser{i}_n {clock} d{i} por_reg vdd vss sg13g2_dfrbp_1",
+            f"xreg{i} ser{i} ser{i}_n {clock} d{i} por_reg vdd_rtl vss sg13g2_dfrbp_1",
             f"vd{i} d{i}_src 0 {data[i]}",
             f"rd{i} d{i}_src d{i} {PIN_OHM}",
         ]
+    return lines
+
+
+def control(stop, probes, output):
+    return [
+        "",
+        ".option klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.6g} 0 {MAX_STEP}",
+        f"wrdata {output} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+
+
+def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, output):
+    """Lane deck text. data holds the eight register D sources; aggressors is None for quiet
+    aggressor lines or a pair of (p, n) PWL sources."""
+    lines = [f"* {title}"] + includes(header, design) + bench_sources(vdd, drive) + register(data)
 
     # transmitter, channel and receiver
     lines += [
@@ -223,19 +271,7 @@ def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, outp
                 f"ra{index}p agg{index}_src_p agg{index}_p {SOURCE_OHM}",
                 f"ra{index}n agg{index}_src_n agg{index}_n {SOURCE_OHM}",
             ]
-
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 {MAX_STEP}",
-        f"wrdata {output} " + " ".join(probes),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + control(stop, probes, output)) + "\n"
 
 
 def simulate(text, folder, name, output, stop):
@@ -250,18 +286,228 @@ def simulate(text, folder, name, output, stop):
     return data, cpu
 
 
-def timing_run(corner, folder, design, vdd, drive):
-    """Short run of tx_top at setting 0 with one constant word: the clk_ser phase at the
-    register after reset, the first bit's latency, and the pad's swing, edge and phase."""
+# Front run: tx_top without its driver
+
+def subckt_body(path, name):
+    """Element lines of a subcircuit, continuation lines joined, comments dropped."""
+    text = Path(path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if match is None:
+        raise LaneError(f"{path}: no subcircuit {name}")
+    ports = match.group(1).split()
+    ports = ports[:ports.index("params:")] if "params:" in ports else ports
+    body = [line.strip() for line in match.group(2).splitlines()
+            if line.strip() and not line.strip().startswith("*")]
+    return ports, body
+
+
+def defining(files, name):
+    """The one file of a design that defines a subcircuit."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\b", re.M | re.I)
+    found = [path for path in files if pattern.search(Path(path).read_text())]
+    if len(found) != 1:
+        raise LaneError(f"{len(found)} files of the design define {name}")
+    return found[0]
+
+
+def instance_of(line, name):
+    """Nets of an instance line of subcircuit name, or None for any other line."""
+    fields = line.split()
+    if fields[0][0].lower() != "x":
+        return None
+    names = [index for index, token in enumerate(fields) if token.lower() == name]
+    return fields[1:names[0]] if names else None
+
+
+def front_lines(files):
+    """tx_top's elements with the driver left out and its dm and dp inputs in its place.
+
+    The driver's input stage is every element of tx_driver that touches dm or dp; it is
+    placed with its other nets renamed, so that the serializer sees its real load.
+    """
+    top_ports, body = subckt_body(defining(files, "tx_top"), "tx_top")
+    driver_ports, driver_body = subckt_body(defining(files, "tx_driver"), "tx_driver")
+    missing = set(top_ports) - set(TOP_PORTS)
+    if missing:
+        raise LaneError(f"tx_top has ports the lane does not drive: {sorted(missing)}")
+    placed = [line for line in body if instance_of(line, "tx_driver") is None]
+    instances = [instance_of(line, "tx_driver") for line in body if instance_of(line, "tx_driver") is not None]
+    if len(instances) != 1 or len(instances[0]) != len(driver_ports):
+        raise LaneError("tx_top must hold one tx_driver instance on all its ports")
+    mapping = dict(zip(driver_ports, instances[0]))
+    inputs = {mapping["dm"], mapping["dp"]}
+    for line in driver_body:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind not in "xc" or not inputs & {mapping.get(net) for net in fields[1:]}:
+            continue
+        count = 2 if kind == "c" else len(fields) - 2
+        renamed = [mapping.get(net, f"drvload_{net}") for net in fields[1:1 + count]]
+        placed.append(" ".join([f"{fields[0]}_load"] + renamed + fields[1 + count:]))
+    return placed
+
+
+def front_run(corner, folder, design, vdd, drive):
+    """Clocks and serializer of tx_top on the lane's own bench sources, with one word held
+    on the register: the register clock's phase, the first bit's delay to dm, and dm's even
+    and odd UI."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header_file(corner, folder)
-    data = [f"DC {vdd if (TIMING_WORD >> i) & 1 else 0}" for i in range(8)]
-    stop = RELEASE + 2 * WORD + (TIMING_LATENCY + 17) * UI
-    text = deck(f"sst_tx lane timing, {corner}", header, design, vdd, drive, data, None,
-                stop, ["v(ck_reg_a)", "v(txp)", "v(txn)"], "timing.txt")
-    waves, cpu = simulate(text, folder, "timing", "timing.txt", stop)
-    return calibrate(corner, folder, design, analyse_timing(waves, vdd, cpu))
+    data = [f"DC {vdd if (FRONT_WORD >> i) & 1 else 0}" for i in range(8)]
+    stop = RELEASE + 2 * WORD + FRONT_UI * UI
+    lines = [f"* sst_tx front run, {corner}"] + includes(header, design) + bench_sources(vdd, drive)
+    lines += register(data) + [""] + front_lines(design.files)
+    text = "\n".join(lines + control(stop, ["v(ck_reg_a)", "v(dm)", "v(dp)"], "front.txt")) + "\n"
+    waves, cpu = simulate(text, folder, "front", "front.txt", stop)
+    return analyse_front(waves, vdd) + (cpu,)
+
+
+def analyse_front(waves, vdd):
+    """(word edge, first bit at dm after it, duty-cycle distortion) of a front run.
+
+    The register holds FRONT_WORD from its first clock edge after reset, so dm is low
+    before the first bit, and after it the runs follow the word. dcd is the even UI's
+    width less the odd UI's, with bit 0 of a word even.
+    """
+    time = waves["time"]
+    edges = wave.crossings(time, waves["v(ck_reg_a)"], vdd / 2, +1)
+    edges = edges[edges > RELEASE]
+    if edges.size < 3:
+        raise LaneError(f"{edges.size} clk_ser edges at the register after reset, fewer than 3")
+    periods = np.diff(edges)
+    if np.any(np.abs(periods - WORD) > 0.02 * WORD):
+        raise LaneError(f"clk_ser period {periods.min():.4g} to {periods.max():.4g} s, not {WORD:.4g} s")
+    word_edge = float(edges[0])
+
+    dm = waves["v(dm)"]
+    rising = wave.crossings(time, dm, vdd / 2, +1)
+    rising = [at for at in rising[rising > word_edge]
+              if np.all(dm[(time >= at - 5 * UI) & (time < at - UI / 2)] < vdd / 2)]
+    if not rising:
+        raise LaneError("no data at dm after reset")
+    first = float(rising[-1])
+
+    # every crossing against the word's pattern
+    available = int((time[-1] - first) / UI) - 1
+    pattern = [(FRONT_WORD >> (i % 8)) & 1 for i in range(available)]
+    expected = [i for i in range(1, len(pattern)) if pattern[i] != pattern[i - 1]]
+    if len(expected) < 8:
+        raise LaneError(f"{len(expected)} dm edges after the first bit, fewer than 8")
+    crossings = wave.crossings(time, dm, vdd / 2)
+    offsets = {0: [], 1: []}
+    for index in expected:
+        nominal = first + index * UI
+        near = crossings[np.abs(crossings - nominal) < UI / 3]
+        if near.size != 1:
+            raise LaneError(f"dm has {near.size} edges near bit {index} of word 0x{FRONT_WORD:02X}")
+        offsets[index % 2].append(near[0] - nominal)
+    even, odd = float(np.mean(offsets[0])), float(np.mean(offsets[1]))
+    return word_edge, first - word_edge, 2 * (odd - even)
+
+
+# Driver step and levels into the channel
+
+class ChannelLoad:
+    """The channel with its receiver and quiet aggressor lines, as a drivestate load."""
+    kind = "channel"
+
+    def __init__(self, path):
+        self.path = Path(path)
+
+    def lines(self, vdd):
+        return [f".include {self.path.resolve()}",
+                "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel",
+                f"rrx far_p far_n {RECEIVER_OHM}"] + [
+            f"rq_{node} {node}_p {node}_n {RECEIVER_OHM}" for node in ("agg1", "agg1f", "agg2", "agg2f")]
+
+
+def driver_setup(corner, folder, design):
+    cells = None if design.netlist is not None else []
+    return drivestate.setup(corner, folder, files=[defining(design.files, "tx_driver")], cells=cells)
+
+
+def driver_levels(corner, folder, design, settings, pu, pd):
+    """Settled differential pad levels into the channel, for every setting: {setting: Levels}.
+
+    Both polarities of each state are run and their magnitudes averaged.
+    """
+    setup = driver_setup(corner, folder, design)
+    states = {}
+    for setting in settings:
+        for label, state in drivestate.drive_states(setting, pu, pd).items():
+            states[f"s{setting}_{label}"] = state
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    levels = drivestate.settle(corner, folder, states, ChannelLoad(design.channel), setup, "levels")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = {}
+    for setting in settings:
+        value = {label: drivestate.differential(levels[f"s{setting}_{label}"])
+                 for label in ("transition_high", "transition_low", "steady_high", "steady_low")}
+        result[setting] = txmodel.Levels((value["transition_high"] - value["transition_low"]) / 2,
+                                         (value["steady_high"] - value["steady_low"]) / 2)
+    return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def step_run(corner, folder, design, pu, pd):
+    """tx_driver at setting 0 driving the channel while dm and dp rise one UI apart."""
+    folder = Path(folder)
+    setup = driver_setup(corner, folder, design)
+    vdd = setup.vdd
+    stop = STEP_AT + STEP_UI * UI
+    sources = [f"PWL(0 0 {STEP_AT - PIN_EDGE / 2:.6g} 0 {STEP_AT + PIN_EDGE / 2:.6g} {vdd})",
+               f"PWL(0 0 {STEP_AT + UI - PIN_EDGE / 2:.6g} 0 {STEP_AT + UI + PIN_EDGE / 2:.6g} {vdd})"]
+    state = drivestate.State(0, 0, 0, pu, pd)
+    lines = drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
+    text = drivestate.deck(f"tx_driver step into the channel, {corner}", lines, [
+        "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP}",
+        "wrdata step.txt v(dm) v(txp) v(txn) v(far_p) v(far_n)"])
+    waves, cpu = simulate(text, folder, "step", "step.txt", stop)
+    return analyse_step(waves, vdd) + (cpu,)
+
+
+def analyse_step(waves, vdd):
+    """(pad step time and value, dm-to-pad delay, swing, 20-80% edge, common mode) of a step run."""
+    time = waves["time"]
+    pad = waves["v(txp)"] - waves["v(txn)"]
+    dm = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
+    if dm.size != 1:
+        raise LaneError(f"dm rises {dm.size} times in the step run")
+    crossing = wave.crossings(time, pad, 0.0, +1)
+    if crossing.size < 1:
+        raise LaneError("the pads do not cross in the step run")
+    keep = time >= crossing[0] - 2 * UI
+    step_time, step_value = time[keep], pad[keep]
+    low = float(pad[time <= dm[0] - UI / 2].mean()) if np.any(time <= dm[0] - UI / 2) else float(pad[0])
+    high = float(pad[time >= time[-1] - UI].mean())
+    if high - low <= 0:
+        raise LaneError("pad swing of the step run is not positive")
+    edge = wave.edge_time(time, pad, low, high, dm[0])
+    common = float(((waves["v(txp)"] + waves["v(txn)"]) / 2)[time >= time[-1] - UI].mean())
+    settled = pad[time >= time[-1] - 2 * UI]
+    if np.ptp(settled) > 0.02 * (high - low):
+        raise LaneError("pads not settled at the end of the step run")
+    return step_time, step_value, float(crossing[0] - dm[0]), high - low, edge, common
+
+
+# Timing and aggressor sources from block runs
+
+def timing_run(corner, folder, design, vdd, drive):
+    """Everything the lane deck needs before it is written, from short block runs: the
+    register clock's phase and the first bit's delay to dm (front run), the driver's
+    delay, swing, edge and common mode at the pad (step run), and the aggressor source
+    that copies them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    word_edge, dm_latency, dcd, front_cpu = front_run(corner, folder / "front", design, vdd, drive)
+    step_time, step_value, delay, swing, edge, common, step_cpu = step_run(
+        corner, folder / "step", design, drive.pu, drive.pd)
+    first = word_edge + dm_latency + delay
+    timing = Timing(word_edge, int(round((first - word_edge) / UI)), (first / UI) % 1.0, swing, edge,
+                    common, front_cpu + step_cpu, dm_latency=dm_latency, driver_delay=delay, dcd=dcd,
+                    step_time=step_time, step_value=step_value)
+    return calibrate(corner, folder, design, timing)
 
 
 def calibrate(corner, folder, design, timing, runs=3):
@@ -318,14 +564,14 @@ def calibrate(corner, folder, design, timing, runs=3):
 
 
 def word_pattern(time, pad, first):
-    """Crossings, settled levels and mean 20-80% edge of the timing word at a pad."""
+    """Crossings, settled levels and mean 20-80% edge of four-UI runs at a pad."""
     every = wave.crossings(time, pad, 0.0)
     every = every[(every >= first - UI / 4) & (every <= first + 16.5 * UI)]
     if every.size < 5:
         raise LaneError(f"{every.size} pad crossings in two words after the first bit, fewer than 5")
     runs = np.diff(every) / UI
     if np.any(np.abs(runs - 4) > 0.25):
-        raise LaneError(f"pad runs of {runs.min():.2f} to {runs.max():.2f} UI, not 4 (word 0x{TIMING_WORD:02X})")
+        raise LaneError(f"pad runs of {runs.min():.2f} to {runs.max():.2f} UI, not 4")
 
     # levels and edges after the first run
     highs, lows = [], []
@@ -342,46 +588,83 @@ def word_pattern(time, pad, first):
     return every, high, low, edge
 
 
-def analyse_timing(waves, vdd, cpu=0.0):
-    time = waves["time"]
+# Model
 
-    # clk_ser at the register
-    edges = wave.crossings(time, waves["v(ck_reg_a)"], vdd / 2, +1)
-    edges = edges[edges > RELEASE]
-    if edges.size < 3:
-        raise LaneError(f"{edges.size} clk_ser edges at the register after reset, fewer than 3")
-    periods = np.diff(edges)
-    if np.any(np.abs(periods - WORD) > 0.02 * WORD):
-        raise LaneError(f"clk_ser period {periods.min():.4g} to {periods.max():.4g} s, not {WORD:.4g} s")
-    word_edge = float(edges[0])
+@dataclass
+class ModelRun:
+    model: txmodel.Model
+    choice: txmodel.Choice
+    codes: dict
+    cpu: float
 
-    # First bit at the pad. The serializer can send stale bits from reset ahead of the
-    # all-zero word that the register held at its first edge, and the word pattern is
-    # never low for more than four UI, so the first bit is the last rising edge after
-    # five low UI.
-    pad = waves["v(txp)"] - waves["v(txn)"]
-    rising = wave.crossings(time, pad, 0.0, +1)
-    rising = [at for at in rising[rising > word_edge]
-              if np.all(pad[(time >= at - 5 * UI) & (time < at - UI / 2)] < 0)]
-    if not rising:
-        raise LaneError("no data at the pad after reset")
-    first = float(rising[-1])
-    latency = int(round((first - word_edge) / UI))
 
-    every, high, low, edge = word_pattern(time, pad, first)
-    span = (time >= every[0]) & (time <= every[-1])
-    common = float(((waves["v(txp)"] + waves["v(txn)"]) / 2)[span].mean())
-    phase = bits.crossing_phase(time, pad, UI, 0.0, every[0] - UI / 2, every[-1] + UI / 2, minimum=4)
-    return Timing(word_edge, latency, phase, high - low, edge, common, cpu)
+def codes(corner, folder):
+    """Impedance codes that zqcal finds in Icarus on a replica table made at the corner."""
+    from sst_tx import replica, zqsearch
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = replica.table(corner, folder / "replica")
+    found = zqsearch.find_codes(table, folder / "zqsearch")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if found["fail"]:
+        raise LaneError(f"zqcal failed on the replica table of {corner} (pu {found['pu']}, pd {found['pd']})")
+    found["cpu"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return found
 
+
+def channel_sweep(corner, folder, design):
+    driven = channel_model.VICTIM_NEAR + channel_model.AGGRESSOR_NEAR[1] + channel_model.AGGRESSOR_NEAR[2]
+    frequency, s = channel_model.run_ac(folder, driven, SWEEP_POINTS, SWEEP_STOP, corner=corner,
+                                        netlist=Path(design.channel).resolve())
+    return txmodel.channel_from_s(frequency, s, channel_model.VICTIM_NEAR, channel_model.VICTIM_FAR,
+                                  (channel_model.AGGRESSOR_NEAR[1], channel_model.AGGRESSOR_NEAR[2]))
+
+
+def build_model(corner, folder, design, timing, pu, pd, settings=deemph.SETTINGS):
+    folder = Path(folder)
+    chan = channel_sweep(corner, folder / "channel", design)
+    levels, cpu = driver_levels(corner, folder / "levels", design, list(settings), pu, pd)
+    parameters = txmodel.Parameters(chan, timing.step_time, timing.step_value, levels, timing.swing,
+                                    timing.dcd, UI, design.source)
+    return txmodel.Model(parameters), cpu
+
+
+def model_figures(run):
+    choice = run.choice
+    return {
+        "eye_height_1e12_mv": choice.statistical.height * 1e3,
+        "eye_width_1e12_ui": choice.statistical.width,
+        "worst_eye_height_mv": choice.worst.height * 1e3,
+        "worst_eye_width_ui": choice.worst.width,
+        "crosstalk_closure_mv": choice.closure * 1e3,
+        "quiet_worst_eye_height_mv": choice.crosstalk_free.height * 1e3,
+        "setting": choice.setting,
+        "aggressor_phase_ui": choice.aggressor_phase,
+        "random_jitter_ps": txmodel.RANDOM_JITTER * 1e12,
+        "noise_mv": txmodel.NOISE * 1e3,
+        "pu_code": run.codes["pu"],
+        "pd_code": run.codes["pd"],
+    }
+
+
+def state_model(run, stream=sys.stdout):
+    choice = run.choice
+    print(f"model: estimates at 1e-12 with {txmodel.RANDOM_JITTER * 1e12:.1f} ps rms random jitter and "
+          f"{txmodel.NOISE * 1e3:.0f} mV rms noise at the receiver: eye "
+          f"{choice.statistical.height * 1e3:.0f} mVppd, {choice.statistical.width:.3f} UI at setting "
+          f"{choice.setting}, aggressors {choice.aggressor_phase:.4g} UI after the victim; crosstalk alone "
+          f"closes {choice.closure * 1e3:.0f} mVppd", file=stream)
+
+
+# Lane
 
 def lane_run(corner, folder, design, drive, timing, vdd, compare=COMPARE_BITS,
-             aggressor_phase=AGGRESSOR_PHASE, plot=None):
+             aggressor_phase=AGGRESSOR_PHASE, plot=None, model=None):
     """The lane at the drive's setting, and its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header_file(corner, folder)
-    window = range(max(timing.latency - LATENCY_WINDOW, 0), timing.latency + LATENCY_WINDOW + 1)
+    window = range(max(timing.latency - LATENCY_WINDOW, 0), timing.latency + LATENCY_WINDOW + 2)
     first = window[-1]
     last = first + compare
     stop = timing.word_edge + (last + 2) * UI
@@ -397,11 +680,13 @@ def lane_run(corner, folder, design, drive, timing, vdd, compare=COMPARE_BITS,
     start = (timing.pad_phase + aggressor_phase) % 1.0 + 1.0
     count = int(np.ceil(stop / UI)) + 2
     aggressors = []
+    patterns = []
     for order, seed in AGGRESSORS:
-        pattern = prbs.prbs(order, count, seed).astype(float) * 2 - 1
+        pattern = prbs.prbs(order, count, seed)
+        patterns.append(pattern)
         edges = (start + np.arange(count) - 1) * UI
-        positive = timing.common + pattern * timing.source_swing / 4
-        negative = timing.common - pattern * timing.source_swing / 4
+        positive = timing.common + (pattern * 2.0 - 1) * timing.source_swing / 4
+        negative = timing.common - (pattern * 2.0 - 1) * timing.source_swing / 4
         aggressors.append((pwl(nrz(positive, edges, timing.source_ramp)),
                            pwl(nrz(negative, edges, timing.source_ramp))))
 
@@ -409,11 +694,57 @@ def lane_run(corner, folder, design, drive, timing, vdd, compare=COMPARE_BITS,
     text = deck(title, header, design, vdd, drive, data, aggressors, stop,
                 ["v(far_p)", "v(far_n)", "v(txp)", "v(txn)", "v(agg1_p)", "v(agg1_n)"], "lane.txt")
     waves, cpu = simulate(text, folder, "lane", "lane.txt", stop)
-    return analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu,
-                        plot=plot, title=f"sst_tx lane, {design.source}, {corner}, setting {drive.setting}")
+    reference = None
+    if model is not None:
+        reference = (model.responses(drive.setting), patterns, (start - 1.0) * UI)
+    return analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, plot=plot,
+                        title=f"sst_tx lane, {design.source}, {corner}, setting {drive.setting}",
+                        reference=reference)
 
 
-def analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, plot=None, title=""):
+def pad_alignment(time, pad, sent, window, first, last, origin):
+    """Start of sent bit 0 at the pad, from the pad's own crossings and alignment."""
+    crossing = bits.crossing_phase(time, pad, UI, origin, origin + first * UI, origin + last * UI)
+    phase = (crossing + 0.5) % 1.0
+    index = np.arange(last)
+    received = bits.sample_bits(time, pad, origin + (index + phase) * UI)
+    alignment = bits.align(sent, received, window, first, min_bits=min(bits.MIN_BITS, last - first))
+    if alignment.inverted:
+        raise LaneError("the pads carry the inverted stream")
+    return origin + (alignment.latency + phase - 0.5) * UI
+
+
+def model_eye(reference, waves, sent, bit_indices, pad_start):
+    """The model's far-end eye for the lane's own victim bits and aggressor bits.
+
+    pad_start is where sent bit 0 starts at the pad; the aggressors' phase is measured on
+    their pads in the same run.
+    """
+    responses, patterns, first_edge = reference
+    time = waves["time"]
+    aggressor = waves["v(agg1_p)"] - waves["v(agg1_n)"]
+    span = (time > pad_start + 4 * UI)
+    victim_pad = waves["v(txp)"] - waves["v(txn)"]
+    victim_phase = bits.crossing_phase(time[span], victim_pad[span], UI, pad_start, time[span][0], time[-1])
+    aggressor_phase = bits.crossing_phase(time[span], aggressor[span], UI, pad_start, time[span][0], time[-1])
+    delay = (aggressor_phase - victim_phase) % 1.0
+
+    # aggressor symbol m leaves its source at first_edge + m UI and reaches its pad a few ps later
+    offset = int(round((pad_start + delay * UI - first_edge) / UI))
+    if offset < 0:
+        raise LaneError("the aggressor patterns start after the victim's first bit")
+    count = int(bit_indices[-1]) + 8
+    model_time, value = txmodel.waveform(responses, sent[:count],
+                                         [pattern[offset:offset + count + 1] for pattern in patterns], delay)
+    crossing = bits.crossing_phase(model_time, value, UI, 0.0, bit_indices[0] * UI, bit_indices[-1] * UI)
+    middle = txmodel.centre(responses)
+    centre = crossing + 0.5 + np.round((middle - (crossing + 0.5) * UI) / UI)
+    measured = eye.measure(model_time, value, UI, bit_indices * UI + centre * UI, sent[bit_indices])
+    return measured, delay
+
+
+def analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, plot=None, title="",
+                 reference=None):
     time = waves["time"]
     far = waves["v(far_p)"] - waves["v(far_n)"]
     index = np.arange(last)
@@ -437,25 +768,37 @@ def analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, p
     if plot:
         eye.plot(plot, time, far, UI, centres, measured, f"{title}, {final.bits} bits compared")
     whole = int(np.floor(phase))
-    return {
+    figures = {
         "errors": final.errors,
         "bits": final.bits,
         "eye_height_mv": measured.height * 1e3,
         "eye_width_ui": measured.width,
         "latency_ui": final.latency + whole,
         "setting": drive.setting,
+        "pu_code": drive.pu,
+        "pd_code": drive.pd,
         "sample_phase_ui": phase - whole,
         "inverted": int(final.inverted),
         "pad_swing_mv": timing.swing * 1e3,
         "pad_edge_ps": timing.edge * 1e12,
         "aggressor_source_mv": timing.source_swing * 1e3,
         "aggressor_ramp_ps": timing.source_ramp * 1e12,
-        "cpu_s": timing.cpu + cpu,
     }
+    if reference is not None:
+        pad = waves["v(txp)"] - waves["v(txn)"]
+        pad_start = pad_alignment(time, pad, sent, window, first, last, origin)
+        model, delay = model_eye(reference, waves, sent, compared - final.latency, pad_start)
+        figures["model_eye_height_mv"] = model.height * 1e3
+        figures["model_eye_width_ui"] = model.width
+        figures["model_eye_error_pct"] = 100 * abs(model.height - measured.height) / abs(measured.height)
+        figures["aggressor_phase_ui"] = delay
+    figures["cpu_s"] = timing.cpu + cpu
+    return figures
 
 
 def report(figures, stream=sys.stdout):
-    formats = {"errors": "d", "bits": "d", "latency_ui": "d", "setting": "d", "inverted": "d"}
+    formats = {"errors": "d", "bits": "d", "latency_ui": "d", "setting": "d", "inverted": "d",
+               "pu_code": "d", "pd_code": "d"}
     for name, value in figures.items():
         form = formats.get(name, ".4g")
         print(f"{name} = {value:{form}}", file=stream)
@@ -463,36 +806,106 @@ def report(figures, stream=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--setting", type=int, default=DEFAULT_SETTING,
-                        help=f"de-emphasis setting 0 to 16 (default {DEFAULT_SETTING})")
+    parser.add_argument("--model-only", action="store_true",
+                        help="block runs and the model, without the transistor lane (the model bench)")
+    parser.add_argument("--setting", type=int, help="de-emphasis setting 0 to 16 (default: the model's)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/lane/CORNER_sSETTING)")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/lane/CORNER)")
     parser.add_argument("--bits", type=int, default=COMPARE_BITS,
                         help=f"bits to compare (default {COMPARE_BITS}; under {bits.MIN_BITS} is a short run)")
-    parser.add_argument("--aggressor-phase", type=float, default=AGGRESSOR_PHASE,
-                        help="aggressor edges after the victim's pad edges, UI")
-    parser.add_argument("--plot", help="write the eye diagram to this PNG")
+    parser.add_argument("--aggressor-phase", type=float,
+                        help="aggressor edges after the victim's pad edges, UI (default: the model's worst)")
+    parser.add_argument("--fixed-codes", action="store_true",
+                        help=f"codes {deemph.PU_CODE}/{deemph.PD_CODE} instead of zqcal's")
+    parser.add_argument("--plot", help="write the lane's eye diagram to this PNG")
+    parser.add_argument("--training-plot", help="write eye against setting to this PNG")
+    parser.add_argument("--bathtub-plot", help="write the model's bathtub to this PNG")
     args = parser.parse_args(argv)
 
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR")
-                  or ROOT / "build" / "lane" / f"{args.corner}_s{args.setting}")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
+    name = "model" if args.model_only else "lane"
     try:
+        folder = folder.resolve()
         folder.mkdir(parents=True, exist_ok=True)
         vdd = supply(args.corner)
         blocks = design(folder)
-        timing = timing_run(args.corner, folder / "timing", blocks, vdd, drive(0))
-        print(f"timing: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit after "
-              f"{timing.latency} UI, pad {timing.swing * 1e3:.0f} mVppd, "
-              f"{timing.edge * 1e12:.1f} ps, {timing.cpu:.0f} s CPU", file=sys.stderr)
-        figures = lane_run(args.corner, folder, blocks, drive(args.setting), timing, vdd,
-                           compare=args.bits, aggressor_phase=args.aggressor_phase, plot=args.plot)
+        if args.fixed_codes:
+            found = {"pu": deemph.PU_CODE, "pd": deemph.PD_CODE, "cpu": 0.0}
+            print(f"{name}: fixed codes {deemph.PU_CODE}/{deemph.PD_CODE}", file=sys.stderr)
+        else:
+            found = codes(args.corner, folder / "codes")
+        timing = timing_run(args.corner, folder / "timing", blocks, vdd, drive(0, found["pu"], found["pd"]))
+        print(f"{name}: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit at dm after "
+              f"{timing.dm_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
+              f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
+              file=sys.stderr)
+        model, levels_cpu = build_model(args.corner, folder / "model", blocks, timing, found["pu"], found["pd"])
+        choice = txmodel.train(model, AGGRESSOR_PHASES)
+        run = ModelRun(model, choice, found, 0.0)
+        state_model(run)
+        figures = model_figures(run)
+        if args.training_plot:
+            plot_training(args.training_plot, run, args.corner)
+        if args.bathtub_plot:
+            plot_bathtub(args.bathtub_plot, run, args.corner)
+        if not args.model_only:
+            setting = choice.setting if args.setting is None else args.setting
+            phase = choice.aggressor_phase if args.aggressor_phase is None else args.aggressor_phase
+            lane = lane_run(args.corner, folder / "lane", blocks, drive(setting, found["pu"], found["pd"]),
+                            timing, vdd, compare=args.bits, aggressor_phase=phase, plot=args.plot, model=model)
+            figures = {**{f"model_{key}": value for key, value in figures.items()}, **lane}
+            if lane["inverted"]:
+                print("lane: the received stream is inverted", file=sys.stderr)
     except (RuntimeError, ValueError, OSError, KeyError, ImportError, subprocess.TimeoutExpired) as error:
-        print(f"lane: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    if figures["inverted"]:
-        print("lane: the received stream is inverted", file=sys.stderr)
+    figures["cpu_s"] = cpu_seconds()
     report(figures)
     return 0
+
+
+# Plots
+
+def plot_training(path, run, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    settings = sorted(run.choice.by_setting)
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.plot(settings, [run.choice.by_setting[s] * 1e3 for s in settings], "o-", color="tab:blue")
+    axes.axvline(run.choice.setting, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("de-emphasis setting")
+    axes.set_ylabel("eye height at 1e-12 (mVppd)")
+    axes.set_title(f"model training, {corner}, {run.model.parameters.source}, worst aggressor phase of each\n"
+                   f"estimate with {txmodel.RANDOM_JITTER * 1e12:.1f} ps rms RJ and {txmodel.NOISE * 1e3:.0f} mV "
+                   f"rms noise", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_bathtub(path, run, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    stat = run.choice.statistical
+    phases = (stat.phases - stat.phase) / UI
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.semilogy(phases, np.clip(stat.errors, 1e-18, 1), color="tab:blue")
+    axes.axhline(txmodel.TARGET, color="tab:red", linewidth=0.8)
+    axes.set_ylim(1e-18, 1)
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("bit error probability")
+    axes.set_title(f"model bathtub, {corner}, setting {run.choice.setting}, aggressors "
+                   f"{run.choice.aggressor_phase:.3g} UI late\nestimate with {txmodel.RANDOM_JITTER * 1e12:.1f} ps "
+                   f"rms RJ and {txmodel.NOISE * 1e3:.0f} mV rms noise", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sst_tx import prbs, wave
+from sst_tx import deemph, prbs, wave
 from tests.cases.signals import nrz
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,18 +17,18 @@ RUNS = ROOT / "build" / "tests" / "lane"
 UI = lane.UI
 VDD = 1.2
 
-# tx_top stand-in: 1.0 Vppd open circuit behind 50 ohm a side, 100 ps linear edges, and
-# the first bit of a word two clk_ser edges after the register launched it. The RC
-# channel stand-in has 30 ohm a line, so the pads settle at 1.0 * 80 / 130 and the far
-# end at 1.0 * 50 / 130 of the open-circuit swing.
+# tx_top stand-in: 1.0 Vppd open circuit behind 50 ohm a side that follows dm's 100 ps linear
+# edges, and the first bit of a word two clk_ser edges after the register launched it. The RC
+# channel stand-in has 30 ohm a line, so the pads settle at 1.0 * 80 / 130 and the far end at
+# 1.0 * 50 / 130 of the open-circuit swing.
 PAD_SWING = 80 / 130
 FAR_SWING = 50 / 130
 STANDIN_LATENCY = 16
-DRIVE = lane.Drive(0, {segment: 1 for segment in lane.SEGMENTS}, 32, 32)
+DRIVE = lane.drive(0, 25, 20)
 
 
 def standin(top="standin_top.spice"):
-    files = [CASES / "standin_core.spice", CASES / top]
+    files = [CASES / "standin_core.spice", CASES / "standin_pads.spice", CASES / top]
     return lane.Design(files, CASES / "standin_channel.spice", None, "behavioural stand-ins")
 
 
@@ -48,38 +48,67 @@ def resampled(grid, pair):
     return np.interp(grid, *pair)
 
 
-def timing_waves(period=lane.WORD, pattern=(1, 1, 1, 1, 0, 0, 0, 0)):
-    # stale bits from reset, the zero word, then the pattern from 18.3 UI after the clock edge
-    grid = np.arange(0, 25e-9, 2e-12)
+def front_waves(period=lane.WORD, word=lane.FRONT_WORD, skew=0.0):
+    # stale bits from reset, the zero word, then the word from 14.3 UI after the clock edge;
+    # skew moves every even UI boundary later and every odd one earlier
+    grid = np.arange(0, 28e-9, 2e-12)
     clock = nrz([0] + [1, 0] * 8, ui=period / 2, amplitude=VDD / 2, transition=50e-12,
                 offset=2.6e-9 - period / 2)
     stale = [0, 0, 1, 0, 1, 1, 0, 0, 0, 0]
-    pad = nrz(stale + [0] * 8 + list(pattern) * 6, ui=UI, amplitude=0.25, transition=100e-12,
-              offset=2.6e-9 + 0.3 * UI)
-    pad = resampled(grid, pad)
+    pattern = [(word >> (i % 8)) & 1 for i in range(48)]
+    stream = stale + [0] * 8 + pattern
+    dm = nrz(stream, ui=UI, amplitude=VDD / 2, transition=100e-12, offset=2.6e-9 + (14.3 - 18) * UI,
+             jitter=skew)
     return {"time": grid, "v(ck_reg_a)": VDD / 2 + resampled(grid, clock),
-            "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2}
+            "v(dm)": VDD / 2 + resampled(grid, dm)}
 
 
-def test_timing_analysis_known_answer():
-    timing = lane.analyse_timing(timing_waves(), VDD)
-    assert timing.word_edge == pytest.approx(2.6e-9, abs=1e-12)
-    assert timing.latency == 18
-    assert timing.swing == pytest.approx(0.5, abs=1e-6)
-    assert timing.edge == pytest.approx(60e-12, abs=0.5e-12)
-    assert timing.common == pytest.approx(0.6, abs=1e-6)
-    assert timing.pad_phase == pytest.approx(0.8, abs=2e-3)
+def test_front_analysis_known_answer():
+    word_edge, latency, dcd = lane.analyse_front(front_waves(), VDD)
+    assert word_edge == pytest.approx(2.6e-9, abs=1e-12)
+    assert latency == pytest.approx(14.3 * UI, abs=1e-12)
+    assert dcd == pytest.approx(0.0, abs=0.5e-12)
 
 
-def test_timing_analysis_refuses_wrong_clock_or_pattern():
+@pytest.mark.parametrize("skew", [5e-12, -5e-12])
+def test_front_analysis_duty_cycle(skew):
+    # the stream's bit 0 is even (stale and zero bits come in whole words), and even
+    # boundaries late by skew make even UIs shorter by 2 skew and odd ones longer
+    _, _, dcd = lane.analyse_front(front_waves(skew=skew), VDD)
+    assert dcd == pytest.approx(-4 * skew, abs=0.5e-12)
+
+
+def test_front_analysis_refuses_wrong_clock_or_pattern():
     with pytest.raises(lane.LaneError, match="period"):
-        lane.analyse_timing(timing_waves(period=3.0e-9), VDD)
-    with pytest.raises(lane.LaneError, match="runs"):
-        lane.analyse_timing(timing_waves(pattern=(1, 1, 1, 0, 0, 0, 0, 0)), VDD)
-    flat = timing_waves()
-    flat["v(txp)"] = np.full_like(flat["time"], 0.4)
+        lane.analyse_front(front_waves(period=3.0e-9), VDD)
+    with pytest.raises(lane.LaneError, match="edges near"):
+        lane.analyse_front(front_waves(word=0x33), VDD)
+    flat = front_waves()
+    flat["v(dm)"] = np.full_like(flat["time"], 0.1)
     with pytest.raises(lane.LaneError, match="no data"):
-        lane.analyse_timing(flat, VDD)
+        lane.analyse_front(flat, VDD)
+
+
+def step_waves(swing=0.5, delay=60e-12, settle=True):
+    grid = np.arange(0, 4e-9, 1e-12)
+    dm = VDD * np.clip((grid - 0.3e-9) / 50e-12 + 0.5, 0, 1)
+    pad = swing * (np.clip((grid - 0.3e-9 - delay) / 100e-12 + 0.5, 0, 1) - 0.5)
+    if not settle:
+        pad = pad + 0.1 * swing * np.sin(grid / 100e-12)
+    return {"time": grid, "v(dm)": dm, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2}
+
+
+def test_step_analysis_known_answer():
+    time, value, delay, swing, edge, common = lane.analyse_step(step_waves(), VDD)
+    assert delay == pytest.approx(60e-12, abs=1e-12)
+    assert swing == pytest.approx(0.5, abs=1e-6)
+    assert edge == pytest.approx(60e-12, abs=1e-12)
+    assert common == pytest.approx(0.6, abs=1e-6)
+    assert value[-1] == pytest.approx(0.25, abs=1e-6)
+    with pytest.raises(lane.LaneError, match="settled"):
+        lane.analyse_step(step_waves(settle=False), VDD)
+    with pytest.raises(lane.LaneError):
+        lane.analyse_step(step_waves(swing=-0.5), VDD)
 
 
 def far_end(sent, latency, fraction, origin, sign=1):
@@ -108,20 +137,35 @@ def test_lane_analysis_known_answer(sign):
 
 
 def test_drive_pins():
-    modes = {"s15": 1, "s8": 2, "s4": 3, "s2a": 4, "s2b": 0, "s1": 1}
-    pins = lane.Drive(16, modes, 0b101101, 0b000011).pins()
-    assert [pins[f"m8_{i}"] for i in range(3)] == [0, 1, 0]
-    assert [pins[f"m4_{i}"] for i in range(3)] == [1, 1, 0]
-    assert [pins[f"m2a_{i}"] for i in range(3)] == [0, 0, 1]
-    assert [pins[f"m2b_{i}"] for i in range(3)] == [0, 0, 0]
+    pins = lane.drive(16, 0b101101, 0b000011).pins()
+    assert {pin: pins[pin] for pin in deemph.ENABLE_PINS} == deemph.enables(16)
     assert [pins[f"pu{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]
     assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
     assert pins["drv_en"] == 1
-    assert set(pins) | {"ckin_p"} <= set(lane.TOP_PORTS)
+    assert set(pins) <= set(lane.TOP_PORTS)
+    assert lane.TOP_PORTS[13:34] == list(deemph.ENABLE_PINS)
+    assert lane.TOP_PORTS[-8:] == ["drv_en", "txp", "txn", "vdd_ck", "vdd_ser", "vdd", "vddtx", "vss"]
     with pytest.raises(lane.LaneError):
-        lane.Drive(0, dict(modes, s8=5), 0, 0).pins()
+        lane.Drive(0, dict(deemph.enables(0), s8_shunt=2), 0, 0).pins()
     with pytest.raises(lane.LaneError):
-        lane.Drive(0, modes, 64, 0).pins()
+        lane.Drive(0, {"s15_drive": 1}, 0, 0).pins()
+    with pytest.raises(lane.LaneError):
+        lane.drive(0, 64, 0).pins()
+
+
+def test_deck_has_a_source_for_each_domain():
+    text = lane.deck("t", CASES / "standin_channel.spice", standin(), VDD, DRIVE, ["DC 0"] * 8, None,
+                     1e-9, ["v(txp)"], "out.txt")
+    for name in lane.SUPPLIES:
+        assert f"\nv{name} {name} 0 {VDD}" in text
+    assert "\n.option klu" in text
+
+
+def test_front_lines_keep_the_driver_input_only():
+    lines = lane.front_lines(standin().files)
+    assert not any(" tx_driver" in line for line in lines)
+    assert any(line.startswith("xcore ") for line in lines)
+    assert "cdm_load dm vss 30f" in lines and "cdp_load dp vss 30f" in lines
 
 
 def test_nrz_points():
@@ -132,8 +176,8 @@ def test_nrz_points():
 def test_failed_simulation_prints_no_figure(monkeypatch, capsys):
     broken = lane.Design([], CASES / "standin_channel.spice", None, "behavioural stand-ins")
     monkeypatch.setattr(lane, "design", lambda run_folder: broken)
-    monkeypatch.setattr(lane, "drive", lambda setting: DRIVE)
-    status = lane.main(["--folder", str(folder("broken"))])
+    monkeypatch.setattr(lane, "drive", lambda *args: DRIVE)
+    status = lane.main(["--folder", str(folder("broken")), "--fixed-codes"])
     out = capsys.readouterr().out
     assert status != 0
     assert "=" not in out
@@ -141,7 +185,7 @@ def test_failed_simulation_prints_no_figure(monkeypatch, capsys):
 
 def test_missing_blocks_fail(monkeypatch, capsys):
     monkeypatch.setattr(lane, "BLOCKS", [ROOT / "spice" / "absent_block.spice"])
-    status = lane.main(["--folder", str(folder("missing"))])
+    status = lane.main(["--folder", str(folder("missing")), "--fixed-codes"])
     assert status != 0
     assert "=" not in capsys.readouterr().out
 
@@ -165,10 +209,28 @@ def test_timing_run_of_standin(timing):
     assert timing.source_ramp == pytest.approx(100e-12, rel=0.1)
 
 
-def test_standin_lane_is_error_free(timing):
+@pytest.fixture(scope="module")
+def standin_model(timing):
+    model, _ = lane.build_model("tt", folder("model"), standin(), timing, 25, 20, settings=[0, 8])
+    return model
+
+
+def test_standin_model_levels(standin_model):
+    # the stand-in has no de-emphasis: both settings give the pad's own half swing
+    for setting in (0, 8):
+        level = standin_model.parameters.levels[setting]
+        assert level.transition == pytest.approx(PAD_SWING / 2, rel=0.01)
+        assert level.steady == pytest.approx(PAD_SWING / 2, rel=0.01)
+    assert standin_model.parameters.aggressor_swing == pytest.approx(PAD_SWING, rel=0.01)
+
+
+def test_standin_lane_is_error_free(timing, standin_model):
     plot = folder("good") / "eye.png"
     figures = lane.lane_run("tt", folder("good"), standin(), DRIVE, timing, VDD,
-                            compare=127, plot=plot)
+                            compare=127, plot=plot, model=standin_model)
+    # the stand-ins are linear, so the model must land on the same eye
+    assert figures["model_eye_error_pct"] < 3
+    assert figures["aggressor_phase_ui"] == pytest.approx(lane.AGGRESSOR_PHASE, abs=0.05)
     assert figures["bits"] == 127
     assert figures["errors"] == 0
     assert figures["latency_ui"] == STANDIN_LATENCY
@@ -199,7 +261,7 @@ def test_dropped_bit_is_caught(timing):
     figures = lane.lane_run("tt", folder("dropped"), standin("standin_top_dropped.spice"),
                             DRIVE, timing, VDD, compare=32)
     sent = prbs.prbs(lane.VICTIM[0], 400, lane.VICTIM[1])
-    first = STANDIN_LATENCY + lane.LATENCY_WINDOW
+    first = STANDIN_LATENCY + lane.LATENCY_WINDOW + 1
     index = np.arange(first, first + 32) - STANDIN_LATENCY
     expected = int(np.count_nonzero((index % 8 == 5) & (sent[index] != sent[index - 1])))
     assert expected > 0

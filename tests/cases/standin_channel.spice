@@ -1,7 +1,7 @@
 * RC stand-in for the channel with capacitive crosstalk: a known-answer input of the lane bench tests
 * Each line is three 10 ohm sections with 150 fF at the two inner nodes, and the 200 fF pads
 * sit at every port. Each aggressor line couples 15 fF at each inner node into the victim line
-* of its own polarity.
+* of its own polarity. The loss switches of the project's channel are accepted and ignored.
 .subckt standin_line near far inner1 inner2
 r1 near inner1 10
 r2 inner1 inner2 10
@@ -12,7 +12,7 @@ cnear near 0 200f
 cfar far 0 200f
 .ends standin_line
 
-.subckt channel vn_p vn_n vf_p vf_n a1n_p a1n_n a1f_p a1f_n a2n_p a2n_n a2f_p a2f_n
+.subckt channel vn_p vn_n vf_p vf_n a1n_p a1n_n a1f_p a1f_n a2n_p a2n_n a2f_p a2f_n params: skin=1 dielectric=1
 xvp vn_p vf_p vp1 vp2 standin_line
 xvn vn_n vf_n vn1 vn2 standin_line
 x1p a1n_p a1f_p a1p1 a1p2 standin_line

@@ -1,16 +1,14 @@
-* Behavioural stand-in for tx_top: a known-answer input of the lane bench tests, never a design view
-* Serial order and latency follow tx_top: bit 0 of each word first, and the word launched on
-* clk_ser edge n leaves from edge n+2 on. The pads are a 1.0 Vppd open-circuit source behind
-* 50 ohm on each side with 100 ps linear edges. invert=1 swaps the pads, and drop=1 sends bit 4
-* of every word in place of bit 5.
+* Behavioural stand-in for tx_top's clocks and serializer: a known-answer input of the lane bench
+* tests, never a design view. Serial order and latency follow tx_top: bit 0 of each word first, and
+* the word launched on clk_ser edge n leaves from edge n+2 on. dm is a CMOS level on vdd_ser behind
+* 100 ohm with 100 ps linear edges, and dp repeats dm, so only settings without de-emphasis mean
+* anything here. drop=1 sends bit 4 of every word in place of bit 5.
 .subckt standin_core ckin_p ckin_n por_n ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk_ser clk_word
-+ m15_0 m15_1 m15_2 m8_0 m8_1 m8_2 m4_0 m4_1 m4_2 m2a_0 m2a_1 m2a_2 m2b_0 m2b_1 m2b_2 m1_0 m1_1 m1_2
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 drv_en txp txn vdd vddtx vss
-+ params: invert=0 drop=0
++ dm dp vdd_ck vdd_ser vss params: drop=0
 
 * inputs
 bsel ser5_sel vss V = {drop} > 0.5 ? v(ser4, vss) : v(ser5, vss)
-aadc [vdd ckin_p por_n ser0 ser1 ser2 ser3 ser4 ser5_sel ser6 ser7]
+aadc [vdd_ck ckin_p por_n ser0 ser1 ser2 ser3 ser4 ser5_sel ser6 ser7]
 + [one ck por w0 w1 w2 w3 w4 w5 w6 w7] standin_adc
 ainvck ck ckb standin_inv
 ainvpor por reset standin_inv
@@ -52,12 +50,11 @@ aor [s0 s1 s2 s3 s4 s5 s6 s7] dout standin_or
 * outputs
 adata [dout] [aout] standin_dac_data
 aclk [ck4 ck8] [aclk aword] standin_dac_clock
-btxp txp_src vss V = v(vddtx, vss) / 2 + (1 - 2 * {invert}) * 0.25 * (2 * v(aout) - 1)
-btxn txn_src vss V = v(vddtx, vss) / 2 - (1 - 2 * {invert}) * 0.25 * (2 * v(aout) - 1)
-rtxp txp_src txp 50
-rtxn txn_src txn 50
-bclk clk_src vss V = v(vdd, vss) * v(aclk)
-bword word_src vss V = v(vdd, vss) * v(aword)
+bdm dm_src vss V = v(vdd_ser, vss) * v(aout)
+rdm dm_src dm 100
+rdp dm_src dp 100
+bclk clk_src vss V = v(vdd_ck, vss) * v(aclk)
+bword word_src vss V = v(vdd_ck, vss) * v(aword)
 rclk clk_src clk_ser 100
 rword word_src clk_word 100
 

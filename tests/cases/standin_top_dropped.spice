@@ -1,8 +1,14 @@
 * tx_top as the behavioural stand-in, sending bit 4 of every word in place of bit 5
 .subckt tx_top ckin_p ckin_n por_n ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk_ser clk_word
-+ m15_0 m15_1 m15_2 m8_0 m8_1 m8_2 m4_0 m4_1 m4_2 m2a_0 m2a_1 m2a_2 m2b_0 m2b_1 m2b_2 m1_0 m1_1 m1_2
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 drv_en txp txn vdd vddtx vss
-xcore ckin_p ckin_n por_n ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk_ser clk_word
-+ m15_0 m15_1 m15_2 m8_0 m8_1 m8_2 m4_0 m4_1 m4_2 m2a_0 m2a_1 m2a_2 m2b_0 m2b_1 m2b_2 m1_0 m1_1 m1_2
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 drv_en txp txn vdd vddtx vss standin_core drop=1
++ s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt
++ s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ drv_en txp txn vdd_ck vdd_ser vdd vddtx vss
+xcore ckin_p ckin_n por_n ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk_ser clk_word dm dp vdd_ck vdd_ser
++ vss standin_core drop=1
+xdrv dm dp drv_en
++ s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt
++ s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ txp txn vdd vdd vddtx vss tx_driver
 .ends tx_top
