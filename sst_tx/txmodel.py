@@ -318,6 +318,7 @@ class Eye:
     phase: float
     phases: np.ndarray = field(repr=False)
     heights: np.ndarray = field(repr=False)
+    errors: np.ndarray = field(repr=False, default=None)
 
 
 def open_span(phases, heights, ui):
@@ -477,7 +478,8 @@ def statistical_eye(responses, aggressor_phase=0.0, phases=None, noise=NOISE, ji
         mixed = part / 2 if mixed is None else mixed + part / 2
     heights = 2 * contour(voltages, mixed, target)
     width, best = open_span(phases, heights, responses.ui)
-    return Eye(float(heights[best]), width, float(phases[best]), phases, heights)
+    errors = mixed[:, voltages < 0].sum(axis=1) + 0.5 * mixed[:, voltages == 0].sum(axis=1)
+    return Eye(float(heights[best]), width, float(phases[best]), phases, heights, errors)
 
 
 def gaussian_eye_height(main, noise, target=TARGET):
