@@ -7,7 +7,7 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -40,11 +40,12 @@ CALIBRATION_SWING = 1.0
 # The front run holds one word on the register, 1 1 1 0 1 0 0 0 from bit 0, whose edges
 # fall on even and odd UI boundaries alike and whose zero runs are at most three UI long.
 FRONT_WORD = 0x17
-FRONT_UI = 40
+FRONT_UI = 24
 
-# driver step run: setting 0, dm rises at STEP_AT and the pads settle into the channel
+# driver step run: setting 0, dm rises at STEP_AT and falls STEP_UI later, and the pads
+# settle into the channel after each edge
 STEP_AT = 300e-12
-STEP_UI = 9
+STEP_UI = 6
 
 # Used when the model is not asked for a phase: aggressor edges half a UI after the victim's
 AGGRESSOR_PHASE = 0.5
@@ -429,38 +430,66 @@ def driver_setup(corner, folder, design):
 
 
 def driver_levels(corner, folder, design, settings, pu, pd):
-    """Settled differential pad levels into the channel, for every setting: {setting: Levels}.
+    """Settled differential pad levels of every setting into the channel: {setting: Levels}.
 
-    Both polarities of each state are run and their magnitudes averaged.
+    One operating point a state: a transition bit at setting 0, then a non-transition bit
+    at each other setting. Every setting drives all its segments on a transition bit at
+    full swing, so one transition level serves them all, and txn takes txp's pull-down as
+    its pull-up, so a negative bit's differential level is the same as a positive one's.
     """
+    folder = Path(folder)
     setup = driver_setup(corner, folder, design)
-    states = {}
-    for setting in settings:
-        for label, state in drivestate.drive_states(setting, pu, pd).items():
-            states[f"s{setting}_{label}"] = state
+    steady = [setting for setting in settings if setting != 0]
+    states = [("transition", drivestate.State(1, 0, 0, pu, pd))]
+    states += [(f"steady{setting}", drivestate.State(1, 1, setting, pu, pd)) for setting in steady]
+    rows = folder / "levels_rows.txt"
+    rows.unlink(missing_ok=True)
+
+    # The shunt and split states send tx_driver's .op into gmin stepping, at 10 to 25 s a
+    # point, with KLU worse still. Source stepping finds the same point in about 9 s.
+    control = [".option gminsteps=0", ".control", "set num_threads=1"]
+    previous = states[0][1]
+    for label, state in states:
+        control += drivestate.alter_lines(setup, previous, state)
+        control += ["op", f'echo "level {label} $&v(txp) $&v(txn)" >> {rows.name}']
+        previous = state
+    lines = [f"* tx_driver pad levels into the channel, {corner}"]
+    lines += drivestate.circuit(setup, states[0][1], ChannelLoad(design.channel))
+    text = "\n".join(lines + control + [".endc", ".end"]) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    levels = drivestate.settle(corner, folder, states, ChannelLoad(design.channel), setup, "levels")
+    spice.run(text, folder, "levels")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = {}
+    if rows.exists():
+        for line in rows.read_text().splitlines():
+            fields = line.split()
+            if len(fields) == 4 and fields[0] == "level":
+                found[fields[1]] = float(fields[2]) - float(fields[3])
+    missing = [label for label, _ in states if label not in found]
+    if missing:
+        raise LaneError(f"no pad levels for {', '.join(missing)} in {rows}")
     result = {}
     for setting in settings:
-        value = {label: drivestate.differential(levels[f"s{setting}_{label}"])
-                 for label in ("transition_high", "transition_low", "steady_high", "steady_low")}
-        result[setting] = txmodel.Levels((value["transition_high"] - value["transition_low"]) / 2,
-                                         (value["steady_high"] - value["steady_low"]) / 2)
+        level = found["transition"] if setting == 0 else found[f"steady{setting}"]
+        result[setting] = txmodel.Levels(found["transition"], level)
     return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def step_run(corner, folder, design, pu, pd):
-    """tx_driver at setting 0 driving the channel while dm and dp rise one UI apart."""
+def step_run(corner, folder, design, pu, pd, setting=0):
+    """tx_driver driving the channel while dm and dp rise, and later fall, one UI apart."""
     folder = Path(folder)
     setup = driver_setup(corner, folder, design)
     vdd = setup.vdd
-    stop = STEP_AT + STEP_UI * UI
-    sources = [f"PWL(0 0 {STEP_AT - PIN_EDGE / 2:.6g} 0 {STEP_AT + PIN_EDGE / 2:.6g} {vdd})",
-               f"PWL(0 0 {STEP_AT + UI - PIN_EDGE / 2:.6g} 0 {STEP_AT + UI + PIN_EDGE / 2:.6g} {vdd})"]
-    state = drivestate.State(0, 0, 0, pu, pd)
+    fall = STEP_AT + STEP_UI * UI
+    stop = fall + STEP_UI * UI
+    sources = []
+    for delay in (0.0, UI):
+        rise_at, fall_at = STEP_AT + delay, fall + delay
+        sources.append(pwl([(0.0, 0.0), (rise_at - PIN_EDGE / 2, 0.0), (rise_at + PIN_EDGE / 2, vdd),
+                            (fall_at - PIN_EDGE / 2, vdd), (fall_at + PIN_EDGE / 2, 0.0)]))
+    state = drivestate.State(0, 0, setting, pu, pd)
     lines = drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
-    text = drivestate.deck(f"tx_driver step into the channel, {corner}", lines, [
+    text = drivestate.deck(f"tx_driver step into the channel, {corner}, setting {setting}", lines, [
         "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP}",
         "wrdata step.txt v(dm) v(txp) v(txn) v(far_p) v(far_n)"])
     waves, cpu = simulate(text, folder, "step", "step.txt", stop)
@@ -468,27 +497,42 @@ def step_run(corner, folder, design, pu, pd):
 
 
 def analyse_step(waves, vdd):
-    """(pad step time and value, dm-to-pad delay, swing, 20-80% edge, common mode) of a step run."""
+    """(pad step time and value, dm-to-pad delay, swing, 20-80% edge, common mode) of a step run.
+
+    The step is the mean of the rising edge and the inverted falling edge, each on its own
+    time from its dm crossing, so that a slow pull-up or pull-down shows in the model.
+    """
     time = waves["time"]
     pad = waves["v(txp)"] - waves["v(txn)"]
-    dm = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
-    if dm.size != 1:
-        raise LaneError(f"dm rises {dm.size} times in the step run")
+    dm_rise = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
+    dm_fall = wave.crossings(time, waves["v(dm)"], vdd / 2, -1)
+    if dm_rise.size != 1 or dm_fall.size != 1 or dm_fall[0] < dm_rise[0] + 4 * UI:
+        raise LaneError(f"dm rises {dm_rise.size} and falls {dm_fall.size} times in the step run")
+    half = (dm_fall[0] - dm_rise[0]) / 2
+    before = pad[time <= dm_rise[0] - UI / 4]
+    if before.size == 0:
+        raise LaneError("no pad record ahead of the step")
+    low = float(before.mean())
+    high = float(pad[(time >= dm_fall[0] - UI) & (time <= dm_fall[0] - UI / 4)].mean())
+    end = float(pad[time >= time[-1] - UI].mean())
+    if high - low <= 0 or high - end <= 0:
+        raise LaneError("pad swing of the step run is not positive")
+    for level, at in ((high, dm_fall[0] - UI / 4), (end, time[-1])):
+        settled = pad[(time >= at - 1.5 * UI) & (time <= at)]
+        if np.ptp(settled) > 0.02 * (high - low):
+            raise LaneError("pads not settled ahead of an edge of the step run")
+
+    # each edge from 2 UI ahead of its dm crossing to half-way to the other edge
+    offset = np.arange(-2 * UI, half, 1e-12)
+    rising = (np.interp(dm_rise[0] + offset, time, pad) - low) / (high - low)
+    falling = (high - np.interp(dm_fall[0] + offset, time, pad)) / (high - end)
+    step_value = (high - low) * (rising + falling) / 2 + low
     crossing = wave.crossings(time, pad, 0.0, +1)
     if crossing.size < 1:
         raise LaneError("the pads do not cross in the step run")
-    keep = time >= crossing[0] - 2 * UI
-    step_time, step_value = time[keep], pad[keep]
-    low = float(pad[time <= dm[0] - UI / 2].mean()) if np.any(time <= dm[0] - UI / 2) else float(pad[0])
-    high = float(pad[time >= time[-1] - UI].mean())
-    if high - low <= 0:
-        raise LaneError("pad swing of the step run is not positive")
-    edge = wave.edge_time(time, pad, low, high, dm[0])
+    edge = wave.edge_time(time, pad, low, high, dm_rise[0])
     common = float(((waves["v(txp)"] + waves["v(txn)"]) / 2)[time >= time[-1] - UI].mean())
-    settled = pad[time >= time[-1] - 2 * UI]
-    if np.ptp(settled) > 0.02 * (high - low):
-        raise LaneError("pads not settled at the end of the step run")
-    return step_time, step_value, float(crossing[0] - dm[0]), high - low, edge, common
+    return offset, step_value, float(crossing[0] - dm_rise[0]), high - low, edge, common
 
 
 # Timing and aggressor sources from block runs
@@ -508,6 +552,19 @@ def timing_run(corner, folder, design, vdd, drive):
                     common, front_cpu + step_cpu, dm_latency=dm_latency, driver_delay=delay, dcd=dcd,
                     step_time=step_time, step_value=step_value)
     return calibrate(corner, folder, design, timing)
+
+
+def retime(corner, folder, design, timing, drive):
+    """The timing at another setting. The driver's delay from dm to the pad moves with the
+    setting (about 100 ps between settings 0 and 9 at tt), so a step run at the lane's own
+    setting places the aggressors. Swing, edge and common mode stay those of setting 0."""
+    if drive.setting == 0:
+        return timing
+    _, _, delay, _, _, _, cpu = step_run(corner, Path(folder) / f"step{drive.setting}", design,
+                                         drive.pu, drive.pd, drive.setting)
+    first = timing.word_edge + timing.dm_latency + delay
+    return replace(timing, latency=int(round((first - timing.word_edge) / UI)), pad_phase=(first / UI) % 1.0,
+                   driver_delay=delay, cpu=timing.cpu + cpu)
 
 
 def calibrate(corner, folder, design, timing, runs=3):
@@ -851,8 +908,10 @@ def main(argv=None):
         if not args.model_only:
             setting = choice.setting if args.setting is None else args.setting
             phase = choice.aggressor_phase if args.aggressor_phase is None else args.aggressor_phase
-            lane = lane_run(args.corner, folder / "lane", blocks, drive(setting, found["pu"], found["pd"]),
-                            timing, vdd, compare=args.bits, aggressor_phase=phase, plot=args.plot, model=model)
+            chosen = drive(setting, found["pu"], found["pd"])
+            timing = retime(args.corner, folder / "timing", blocks, timing, chosen)
+            lane = lane_run(args.corner, folder / "lane", blocks, chosen, timing, vdd, compare=args.bits,
+                            aggressor_phase=phase, plot=args.plot, model=model)
             figures = {**{f"model_{key}": value for key, value in figures.items()}, **lane}
             if lane["inverted"]:
                 print("lane: the received stream is inverted", file=sys.stderr)

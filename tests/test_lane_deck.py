@@ -89,10 +89,13 @@ def test_front_analysis_refuses_wrong_clock_or_pattern():
         lane.analyse_front(flat, VDD)
 
 
-def step_waves(swing=0.5, delay=60e-12, settle=True):
-    grid = np.arange(0, 4e-9, 1e-12)
-    dm = VDD * np.clip((grid - 0.3e-9) / 50e-12 + 0.5, 0, 1)
-    pad = swing * (np.clip((grid - 0.3e-9 - delay) / 100e-12 + 0.5, 0, 1) - 0.5)
+def step_waves(swing=0.5, delay=60e-12, settle=True, fall_edge=100e-12):
+    # dm rises at 0.3 ns and falls 6 UI later; the pads follow with linear edges
+    grid = np.arange(0, 0.3e-9 + 12 * UI, 1e-12)
+    fall = 0.3e-9 + 6 * UI
+    dm = VDD * (np.clip((grid - 0.3e-9) / 50e-12 + 0.5, 0, 1) - np.clip((grid - fall) / 50e-12 + 0.5, 0, 1))
+    pad = swing * (np.clip((grid - 0.3e-9 - delay) / 100e-12 + 0.5, 0, 1)
+                   - np.clip((grid - fall - delay) / fall_edge + 0.5, 0, 1) - 0.5)
     if not settle:
         pad = pad + 0.1 * swing * np.sin(grid / 100e-12)
     return {"time": grid, "v(dm)": dm, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2}
@@ -105,10 +108,25 @@ def test_step_analysis_known_answer():
     assert edge == pytest.approx(60e-12, abs=1e-12)
     assert common == pytest.approx(0.6, abs=1e-6)
     assert value[-1] == pytest.approx(0.25, abs=1e-6)
+    assert np.interp(60e-12, time, value) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_step_is_the_mean_of_both_edges():
+    # a falling edge of 300 ps against a rising one of 100 ps: 100 ps past the middle the
+    # rise is done and the fall is 5/6 of the way
+    time, value, *_ = lane.analyse_step(step_waves(fall_edge=300e-12), VDD)
+    assert np.interp(160e-12, time, value) == pytest.approx(-0.25 + 0.5 * (1 + 5 / 6) / 2, abs=2e-3)
+
+
+def test_step_analysis_refuses_bad_runs():
     with pytest.raises(lane.LaneError, match="settled"):
         lane.analyse_step(step_waves(settle=False), VDD)
     with pytest.raises(lane.LaneError):
         lane.analyse_step(step_waves(swing=-0.5), VDD)
+    waves = step_waves()
+    waves["v(dm)"] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.LaneError, match="dm rises"):
+        lane.analyse_step(waves, VDD)
 
 
 def far_end(sent, latency, fraction, origin, sign=1):
