@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists schematics test lane deemph-sweep replica-tables rtl-bench reset-test lint synth clean
-.PHONY: deemph rloss supply energy
+.PHONY: deemph rloss supply energy lane-sweep model
 
 all: netlists
 
@@ -33,10 +33,20 @@ test: netlists
 	$(PY) -m pytest -q -n 6 --dist loadfile tests
 
 lane: netlists
-	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png
+	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png --training-plot doc/training_tt.png \
+	  --bathtub-plot doc/bathtub_tt.png
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
+
+# lane at several settings at every corner, against the model's choice (hours of CPU)
+lane-sweep: netlists
+	for corner in tt slow fast; do $(PY) benches/deemph_sweep.py --corner $$corner --workers 2 \
+	  --table doc/lane_sweep_$$corner.md || exit 1; done
+
+# model bench at tt with its plots
+model: netlists
+	$(PY) benches/lane.py --model-only --corner tt --training-plot doc/training_tt.png --bathtub-plot doc/bathtub_tt.png
 
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
@@ -60,6 +70,7 @@ build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 	grep -E "cells$$" build/synth/tx_digital.stat
+
 deemph: netlists
 	$(PY) benches/deemph.py --corner $(CORNER)
 

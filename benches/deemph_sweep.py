@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane at several de-emphasis settings in parallel worker folders, recorded as a table."""
+"""Lane at several de-emphasis settings in parallel worker folders against the model's choice, as a table."""
 
 import argparse
 import sys
@@ -17,13 +17,15 @@ import lane  # noqa: E402
 SETTINGS = (0, 4, 8, 10, 12, 14, 16)
 
 
-def one(corner, setting, folder, timing, vdd, compare):
-    """One lane run; any failure comes back as text for the table."""
+def one(corner, setting, folder, timing, vdd, compare, codes, phase):
+    """One lane run at the model's aggressor phase; any failure comes back as text for the table."""
     start = time.monotonic()
     try:
         blocks = lane.design(folder)
-        figures = lane.lane_run(corner, folder, blocks, lane.drive(setting), timing, vdd,
-                                compare=compare)
+        chosen = lane.drive(setting, codes["pu"], codes["pd"])
+        moved = lane.retime(corner, folder, blocks, timing, chosen)
+        figures = lane.lane_run(corner, folder, blocks, chosen, moved, vdd, compare=compare,
+                                aggressor_phase=phase)
         figures["cpu_s"] -= timing.cpu
         return setting, figures, None, time.monotonic() - start
     except Exception as error:  # noqa: BLE001  every failure is recorded
@@ -38,7 +40,7 @@ def nominal(setting):
         return "?"
 
 
-def table(corner, source, compare, results):
+def table(corner, source, compare, results, choice=None):
     lines = [
         f"# De-emphasis sweep at {corner}",
         "",
@@ -66,6 +68,10 @@ def table(corner, source, compare, results):
         lines.append(f"The largest error-free eye is {height:.0f} mVppd at setting {setting}.")
     else:
         lines.append("No setting ran error-free.")
+    if choice is not None:
+        lines.append(f"The model chose setting {choice.setting} with its aggressors "
+                     f"{choice.aggressor_phase:.3g} UI after the victim's edges, where it estimates "
+                     f"{choice.statistical.height * 1e3:.0f} mVppd at 1e-12.")
     return "\n".join(lines) + "\n"
 
 
@@ -82,22 +88,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     settings = [int(text) for text in args.settings.split(",") if text.strip()]
-    folder = Path(args.folder or ROOT / "build" / "deemph_sweep" / args.corner)
+    folder = Path(args.folder or ROOT / "build" / "deemph_sweep" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         vdd = lane.supply(args.corner)
         blocks = lane.design(folder)
-        timing = lane.timing_run(args.corner, folder / "timing", blocks, vdd, lane.drive(0))
+        codes = lane.codes(args.corner, folder / "codes")
+        timing = lane.timing_run(args.corner, folder / "timing", blocks, vdd,
+                                 lane.drive(0, codes["pu"], codes["pd"]))
+        model, _ = lane.build_model(args.corner, folder / "model", blocks, timing, codes["pu"], codes["pd"])
+        choice = lane.txmodel.train(model, lane.AGGRESSOR_PHASES)
     except Exception as error:  # noqa: BLE001
-        print(f"deemph_sweep: timing run failed: {error}", file=sys.stderr)
+        print(f"deemph_sweep: block runs or model failed: {error}", file=sys.stderr)
         return 1
 
     with ProcessPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        futures = [pool.submit(one, args.corner, setting, folder / f"s{setting}", timing, vdd, args.bits)
+        futures = [pool.submit(one, args.corner, setting, folder / f"s{setting}", timing, vdd, args.bits,
+                               codes, choice.aggressor_phase)
                    for setting in settings]
         results = [future.result() for future in futures]
 
-    text = table(args.corner, blocks.source, args.bits, results)
+    text = table(args.corner, blocks.source, args.bits, results, choice)
     path = Path(args.table) if args.table else folder / "sweep.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

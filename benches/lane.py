@@ -951,12 +951,14 @@ def plot_bathtub(path, run, corner):
     import matplotlib.pyplot as plt
 
     stat = run.choice.statistical
-    phases = (stat.phases - stat.phase) / UI
+    opened = stat.phases[stat.errors <= txmodel.TARGET]
+    middle = (opened.min() + opened.max()) / 2 if opened.size else stat.phase
+    phases = (stat.phases - middle) / UI
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     axes.semilogy(phases, np.clip(stat.errors, 1e-18, 1), color="tab:blue")
     axes.axhline(txmodel.TARGET, color="tab:red", linewidth=0.8)
     axes.set_ylim(1e-18, 1)
-    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_xlabel("sampling phase from the middle of the 1e-12 opening (UI)")
     axes.set_ylabel("bit error probability")
     axes.set_title(f"model bathtub, {corner}, setting {run.choice.setting}, aggressors "
                    f"{run.choice.aggressor_phase:.3g} UI late\nestimate with {txmodel.RANDOM_JITTER * 1e12:.1f} ps "

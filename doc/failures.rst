@@ -127,3 +127,20 @@ Eye sampled at the edge of a flat top
 On an eye with a flat top the best phase was taken at the first of the tied phases, at the edge of
 the plateau. The middle of the tied phases is now taken.
 
+
+Driver levels by operating point took over ten minutes
+------------------------------------------------------
+
+The model's pad levels were first taken as one .op a state under KLU, 68 states at tt. In the
+shunt and split states tx_driver's operating point fell into gmin stepping, at 10 to 25 s a point,
+and the levels cost 650 CPU s. KLU made these points slower still. The levels now come from one deck
+without KLU and with source stepping, with only positive bits and one transition level for every
+setting, 17 points in 98 s at tt.
+
+Aggressors 0.3 UI away from the chosen phase
+--------------------------------------------
+
+The lane placed its aggressors from the driver's delay at setting 0, but tx_driver reaches the pads
+about 100 ps sooner at setting 9 (656 ps against 755 ps from dm at tt). Aggressors asked for at
+0.5 UI landed 0.8 UI after the victim's edges. The lane now makes a step run at its own setting
+before the deck is written, and it measures the phase it got on the pads.

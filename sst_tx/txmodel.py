@@ -1,12 +1,4 @@
-"""Peak-distortion and statistical model of the sst_tx driver and channel.
-
-We describe the driver by its differential pad step (the pad waveform of setting 0 while it drives
-the channel, normalised to a unit step whose 50% point is at t = 0) and by the settled pad levels of
-each setting. The far end is the pad waveform through S21 / (1 + S11) of the channel, which holds for
-any source impedance because the far end is matched. A bit n of sign d(n) sends c0 d(n) + c1 d(n-1)
-at the pad, with c0 and c1 taken from the transition and non-transition levels, and the aggressors
-are bench sources with the victim's own pad step and swing.
-"""
+"""Peak-distortion and statistical model of the sst_tx driver and channel."""
 
 from dataclasses import dataclass, field
 
@@ -20,8 +12,8 @@ RANDOM_JITTER = 1.5e-12
 NOISE = 1e-3
 TARGET = 1e-12
 
-# Cursors smaller than this are lumped into a Gaussian of the same variance. At 1e-12 a
-# Gaussian overstates the tail of a bounded sum, so the lumping can only close the eye.
+# Cursors smaller than this are lumped with the noise into one Gaussian of the same variance,
+# which keeps the exact distribution to the few dozen cursors that matter.
 SMALL_CURSOR = 0.3e-3
 VOLTAGE_BIN = 0.2e-3
 
@@ -60,7 +52,11 @@ class Channel:
 
 
 def pad_transfer(s21, s11):
-    """Pad voltage to far-end voltage for a matched far end: S21 / (1 + S11)."""
+    """Pad voltage to far-end voltage, S21 / (1 + S11).
+
+    The far end is matched, so this holds whatever the driver's own impedance is, and we
+    can take the driver as the pad waveform it makes while driving the channel.
+    """
     s21 = np.asarray(s21, dtype=complex)
     s11 = np.asarray(s11, dtype=complex)
     denominator = 1 + s11
@@ -161,7 +157,13 @@ class Levels:
 
 @dataclass
 class Parameters:
-    """Everything the model takes from the block runs of one corner."""
+    """Everything the model takes from the block runs of one corner.
+
+    step_time and step_value are the differential pad step of setting 0 into the channel,
+    levels the settled pad levels of each setting, and aggressor_swing the pad swing that
+    the bench's aggressor sources copy, with the victim's own edge. dcd is the even UI's
+    width less the odd UI's.
+    """
     channel: Channel
     step_time: np.ndarray
     step_value: np.ndarray

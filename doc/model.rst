@@ -1,0 +1,136 @@
+Transmitter and channel model
+=============================
+
+txmodel (sst_tx/txmodel.py) is a peak-distortion and statistical model of the driver and the
+channel. It carries the voltage and timing budget, picks the de-emphasis setting and the worst
+aggressor phase for the lane, and is held against the transistors on the lane's own bits. Its
+parameters come from block runs that benches/lane.py makes at the corner it runs, so nothing is
+carried over from another corner or another bench.
+
+Parameters
+----------
+
+The block runs are short. Each one feeds its block through the lane's own bench sources and loads
+it with its next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Run
+     - What is simulated
+     - What the model takes
+   * - codes
+     - tx_replica and tx_zqref at every code (sst_tx.replica), then zqcal in Icarus on that table
+       (sst_tx.zqsearch)
+     - pull-up and pull-down codes for every other run
+   * - front
+     - tx_top without its driver, with tx_driver's input stage on dm and dp, one word held on the
+       RTL register
+     - the register clock's phase, the first bit's delay to dm, the even and odd UI of dm
+   * - step
+     - tx_driver at setting 0 into the channel, dm and dp rising and later falling one UI apart
+     - the differential pad step (mean of both edges), the pad swing, edge and common mode
+   * - levels
+     - one operating point of tx_driver into the channel for a transition bit and for a
+       non-transition bit of every setting
+     - the settled pad levels of each setting
+   * - channel
+     - .ac of channel/channel.spice with every port terminated, 100 MHz steps to 40 GHz
+     - SDD21 and SDD11 of the victim, and each aggressor's far-end crosstalk
+
+Equations
+---------
+
+The far end is matched, so the pad voltage reaches it through S21 / (1 + S11) whatever the
+driver's impedance is. We filter the pad step through that transfer function to get the far-end
+step g(t), and a pulse of one UI is g(t) - g(t - T). A bit of sign d(n) sends c0 d(n) + c1 d(n-1)
+at the pad, with c0 and c1 from the transition level Vt and the non-transition level Vs of the
+setting::
+
+   c0 = (Vt + Vs) / 2        c1 = (Vs - Vt) / 2
+
+so the symbol response is h(t) = c0 p(t) + c1 p(t - T). The serializer's even and odd UI differ
+by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
+the bench's sources, with the victim's own pad step and swing at their pads, and their symbol
+responses come from the crosstalk transfer functions in the same way.
+
+For a sampling phase, the cursors are the symbol responses sampled one UI apart. The worst-case
+eye is the main cursor less the magnitude of every other cursor, victim and aggressors, in both
+parities. The crosstalk-only closure is twice the aggressors' part of that sum at the eye centre.
+The statistical eye treats every other bit as an independent, equally likely +-1 symbol, adds
+1 mV rms of Gaussian noise at the receiver and 1.5 ps rms of Gaussian random jitter of the
+sampling phase, and reads the eye where each bit's error probability is 1e-12. Cursors under
+0.3 mV are lumped with the noise into one Gaussian. These rates are estimates under those stated
+noise and jitter figures, and no transient run can confirm them.
+
+Training takes, for every setting, the aggressor phase (in 1/16 UI steps) that closes its
+worst-case eye most, scores the setting by its statistical eye height there, and keeps the highest.
+
+The lane
+--------
+
+The lane bench makes the same runs and the same choice, then a step run at the chosen setting,
+because the driver's delay from dm to the pads moves by about 100 ps between settings. That places
+the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
+on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
+waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
+on the same bits, and the model's error is their difference over the transistors' eye height.
+
+Results at tt
+-------------
+
+One run of benches/lane.py at tt (schematic, codes 26/21 from zqcal on the corner's replica table)
+gave the figures below. The model's figures at 1e-12 are estimates with 1.5 ps rms random jitter
+and 1 mV rms noise. The lane compared 140 bits, which proves no low error rate. The slow and fast
+corners have not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Source
+   * - setting chosen by the model
+     - 9 (-3.01 dB at the pads)
+     - model
+   * - worst aggressor phase, after the victim's edges
+     - 0.5 UI
+     - model
+   * - eye height at 1e-12 (limit 200 mVppd)
+     - 408 mVppd
+     - model, estimate
+   * - eye width at 1e-12 (limit 0.6 UI)
+     - 0.762 UI
+     - model, estimate
+   * - worst-case eye height and width
+     - 411 mVppd, 0.787 UI
+     - model
+   * - crosstalk-only closure at the eye centre
+     - 204 mVppd
+     - model
+   * - duty-cycle distortion of dm (even UI less odd UI)
+     - 6.5 ps
+     - front run, schematic
+   * - errors in the lane
+     - 0 of 140 bits
+     - lane, schematic
+   * - eye height and width at the far-end pad
+     - 522 mVppd, 0.857 UI
+     - lane, schematic
+   * - model's eye for the same bits
+     - 518 mVppd, 0.883 UI
+     - model
+   * - model against transistors (limit 20%)
+     - 0.9%
+     - lane and model
+   * - aggressor phase measured on the pads
+     - 0.499 UI
+     - lane, schematic
+   * - CPU of the lane bench (budget 900 s)
+     - 1,279 s
+     - lane bench, one process
+
+doc/training_tt.png shows the model's eye height at each setting, doc/bathtub_tt.png its error
+probability against sampling phase at the chosen setting, and doc/eye_tt.png the lane's eye.
