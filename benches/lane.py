@@ -522,8 +522,9 @@ def analyse_step(waves, vdd):
         if np.ptp(settled) > 0.02 * (high - low):
             raise LaneError("pads not settled ahead of an edge of the step run")
 
-    # each edge from 2 UI ahead of its dm crossing to half-way to the other edge
-    offset = np.arange(-2 * UI, half, 1e-12)
+    # Each edge from 2 UI ahead of its dm crossing until the other dm edge. The pads answer
+    # dm some 0.7 ns late, so this keeps the channel's reflections and leaves out the other edge.
+    offset = np.arange(-2 * UI, min(2 * half, time[-1] - dm_fall[0]), 1e-12)
     rising = (np.interp(dm_rise[0] + offset, time, pad) - low) / (high - low)
     falling = (high - np.interp(dm_fall[0] + offset, time, pad)) / (high - end)
     step_value = (high - low) * (rising + falling) / 2 + low

@@ -147,8 +147,8 @@ class Levels:
         """Main and post-cursor weights of a +-1 symbol: c0 d(n) + c1 d(n-1)."""
         if not (np.isfinite(self.transition) and np.isfinite(self.steady)):
             raise ModelError("pad level is not finite")
-        if self.transition <= 0 or self.steady <= 0:
-            raise ModelError(f"pad levels {self.transition:.4g} and {self.steady:.4g} V must be positive")
+        if self.transition <= 0:
+            raise ModelError(f"transition level {self.transition:.4g} V of a positive bit is not positive")
         return (self.transition + self.steady) / 2, (self.steady - self.transition) / 2
 
     def deemphasis_db(self):
@@ -300,6 +300,8 @@ def centre(responses):
     """Middle of the phases where the main cursor is above half its peak, where we centre
     every phase sweep."""
     main = responses.even + responses.odd
+    if main.max() <= 0:
+        return float(responses.time[np.argmax(main)])
     above = np.nonzero(main >= 0.5 * main.max())[0]
     return float((responses.time[above[0]] + responses.time[above[-1]]) / 2)
 

@@ -58,6 +58,9 @@ def test_matched_post_cursor_removes_the_tail():
 def test_levels_to_taps():
     c0, c1 = Levels(0.6, 0.3).taps()
     assert (c0, c1) == pytest.approx((0.45, -0.15))
+    # a broken driver can leave a non-transition bit below zero; its eye is then closed
+    c0, c1 = Levels(0.05, -0.02).taps()
+    assert (c0, c1) == pytest.approx((0.015, -0.035))
     assert Levels(0.6, 0.3).deemphasis_db() == pytest.approx(-6.02, abs=0.01)
 
 
@@ -218,7 +221,9 @@ def test_garbled_inputs_fail():
     with pytest.raises(ModelError):
         txmodel.Parameters(good, time, step, {}, 0.0)
     with pytest.raises(ModelError):
-        txmodel.Parameters(good, time, step, {0: Levels(0.5, -0.1)}, 0.0)
+        txmodel.Parameters(good, time, step, {0: Levels(-0.5, 0.1)}, 0.0)
+    with pytest.raises(ModelError):
+        txmodel.Parameters(good, time, step, {0: Levels(0.5, float("nan"))}, 0.0)
     with pytest.raises(ModelError):
         txmodel.Parameters(good, time, step, {0: Levels(0.5, 0.5)}, float("nan"))
     with pytest.raises(ModelError):
