@@ -279,3 +279,15 @@ def test_project_channel_model(project_channel):
     at = channel.at(frequency, chan.victim, 1.25e9)
     assert 20 * np.log10(abs(at)) == pytest.approx(-6.0, abs=1.0)
     assert abs(chan.victim[0]) == pytest.approx(1.0, abs=0.02)
+
+
+def test_broken_driver_gives_a_closed_eye_not_a_crash():
+    # a segment driving against the others leaves a tiny transition level and a non-transition
+    # level of the wrong sign: the model must still print an eye, and a closed one
+    levels = {0: Levels(0.05, -0.02), 1: Levels(0.05, 0.01)}
+    model = model_of(single_pole(UI / 2), levels, rise=30e-12)
+    choice = txmodel.train(model, aggressor_phases=[0.0])
+    assert choice.setting == 1
+    assert choice.statistical.height < 0.05
+    quiet = txmodel.worst_case_eye(model.responses(0), crosstalk=False)
+    assert quiet.height < 0 and quiet.width == 0
