@@ -110,15 +110,15 @@ signoff/pending.
      - two aggressors at the worst phase close the eye by 200 to 280 mVppd
      - the model finds the worst aggressor phase, and the lane runs its aggressors there
      - tests/test_txmodel.py checks that a 1010 aggressor gives 36 mV through the channel in the
-       model. The model bench prints the crosstalk-only closure (204 mVppd at tt, worst phase
+       model. The model bench prints the crosstalk-only closure (199 mVppd at tt, worst phase
        0.5 UI). The lane measures the phase it got on the pads (0.499 UI at tt) and compares the
-       model's eye with the transistors' on the same bits (0.9% at tt, 140 bits).
+       model's eye with the transistors' on the same bits (3.0% at tt, 140 bits).
    * - 16
      - Lane CPU far over budget
      - serious
      - the first lane took 1,600 to 2,000 CPU s a corner
      - KLU in the transients, the driver's static enables, block runs in place of the full timing
        run; limit 900 CPU s a corner with block runs and model
-     - benches/lane.py prints cpu_s. At tt it cost 1,279 CPU s for 140 bits, so the budget is not
-       met. About 260 s are block runs and the model, and the transient of tx_top runs at about
+     - benches/lane.py prints cpu_s. At tt it cost 1,272 CPU s for 140 bits, so the budget is not
+       met. About 280 s are block runs and the model, and the transient of tx_top runs at about
        5.9 CPU s a UI.

@@ -144,3 +144,10 @@ The lane placed its aggressors from the driver's delay at setting 0, but tx_driv
 about 100 ps sooner at setting 9 (656 ps against 755 ps from dm at tt). Aggressors asked for at
 0.5 UI landed 0.8 UI after the victim's edges. The lane now makes a step run at its own setting
 before the deck is written, and it measures the phase it got on the pads.
+
+Pad step cut before the channel's reflections
+---------------------------------------------
+
+The model's pad step ended three UI after dm, only about 0.45 ns after the pads moved, so the
+reflection that returns from the far end 0.6 ns later was left out and the model's eye read 6%
+high at tt. The step now runs until the next dm edge.

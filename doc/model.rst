@@ -80,10 +80,11 @@ on the same bits, and the model's error is their difference over the transistors
 Results at tt
 -------------
 
-One run of benches/lane.py at tt (schematic, codes 26/21 from zqcal on the corner's replica table)
-gave the figures below. The model's figures at 1e-12 are estimates with 1.5 ps rms random jitter
-and 1 mV rms noise. The lane compared 140 bits, which proves no low error rate. The slow and fast
-corners have not been run.
+The figures below come from one run of the lane bench at tt under signoff
+(``signoff sim signoff/sst_tx.toml lane --corner tt``), on the schematic, with codes 26/21 from
+zqcal on the corner's replica table. The model's figures at 1e-12 are estimates with 1.5 ps rms
+random jitter and 1 mV rms noise. The lane compared 140 bits, which proves no low error rate. The
+slow and fast corners have not been run.
 
 .. list-table::
    :header-rows: 1
@@ -99,16 +100,16 @@ corners have not been run.
      - 0.5 UI
      - model
    * - eye height at 1e-12 (limit 200 mVppd)
-     - 408 mVppd
+     - 385 mVppd
      - model, estimate
    * - eye width at 1e-12 (limit 0.6 UI)
-     - 0.762 UI
+     - 0.757 UI
      - model, estimate
    * - worst-case eye height and width
-     - 411 mVppd, 0.787 UI
+     - 388 mVppd, 0.781 UI
      - model
    * - crosstalk-only closure at the eye centre
-     - 204 mVppd
+     - 199 mVppd
      - model
    * - duty-cycle distortion of dm (even UI less odd UI)
      - 6.5 ps
@@ -120,17 +121,22 @@ corners have not been run.
      - 522 mVppd, 0.857 UI
      - lane, schematic
    * - model's eye for the same bits
-     - 518 mVppd, 0.883 UI
+     - 507 mVppd, 0.886 UI
      - model
    * - model against transistors (limit 20%)
-     - 0.9%
+     - 3.0%
      - lane and model
    * - aggressor phase measured on the pads
      - 0.499 UI
      - lane, schematic
    * - CPU of the lane bench (budget 900 s)
-     - 1,279 s
+     - 1,272 s
      - lane bench, one process
 
-doc/training_tt.png shows the model's eye height at each setting, doc/bathtub_tt.png its error
-probability against sampling phase at the chosen setting, and doc/eye_tt.png the lane's eye.
+The CPU budget is not met. About 280 s go to the block runs and the model, and the transient of
+tx_top runs at about 5.9 CPU s a UI.
+
+doc/training_tt.png shows the model's eye height at each setting and doc/bathtub_tt.png its error
+probability against sampling phase at the chosen setting, both from a run of the model bench at
+tt. doc/eye_tt.png is the lane's eye from a run of benches/lane.py at tt with the same transistor
+figures.
