@@ -140,3 +140,11 @@ doc/training_tt.png shows the model's eye height at each setting and doc/bathtub
 probability against sampling phase at the chosen setting, both from a run of the model bench at
 tt. doc/eye_tt.png is the lane's eye from a run of benches/lane.py at tt with the same transistor
 figures.
+
+Planted fault
+-------------
+
+tests/faults/s15_data_swapped.patch swaps data and data_b on s15's segment logic, so the largest
+segment drives against the others. In a copy with the patch applied, the model bench at tt ran to
+the end and printed 18.5 mVppd and 0.523 UI at 1e-12 (pad swing 105 mVppd), so both model rows
+fail there. The slow and fast corners were not run with the fault.
