@@ -7,7 +7,8 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test lane deemph-sweep replica-tables rtl-bench reset-test lint synth driver-power deemph rloss supply energy zcal zcal-drift clean
+.PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables zcal zcal-drift deemph rloss supply \
+        energy driver-power rtl-bench reset-test lint synth clean
 
 all: netlists
 
@@ -27,10 +28,20 @@ test: netlists
 	$(PY) -m pytest -q -n 6 --dist loadfile tests
 
 lane: netlists
-	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png
+	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png --training-plot doc/training_tt.png \
+	  --bathtub-plot doc/bathtub_tt.png
+
+# model bench at tt with its plots
+model: netlists
+	$(PY) benches/lane.py --model-only --corner tt --training-plot doc/training_tt.png --bathtub-plot doc/bathtub_tt.png
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
+
+# lane at several settings at every corner, against the model's choice (hours of CPU)
+lane-sweep: netlists
+	for corner in tt slow fast; do $(PY) benches/deemph_sweep.py --corner $$corner --workers 2 \
+	  --table doc/lane_sweep_$$corner.md || exit 1; done
 
 # replica tables that the logic bench and the code search read
 replica-tables: netlists

@@ -244,3 +244,26 @@ At fast and 105 C the zcal loop stopped with a time reversal in the Icarus shim:
 step after Icarus had already run to its end, and the shim can't go back. The same deck passed with
 gear integration. The bench now treats this like a step too small and reruns the deck with the
 next solver setting.
+Driver levels by operating point took over ten minutes
+------------------------------------------------------
+
+The model's pad levels were first taken as one .op a state under KLU, 68 states at tt. In the
+shunt and split states tx_driver's operating point fell into gmin stepping, at 10 to 25 s a point,
+and the levels cost 650 CPU s. KLU made these points slower still. The levels now come from one deck
+without KLU and with source stepping, with only positive bits and one transition level for every
+setting, 17 points in 98 s at tt.
+
+Aggressors 0.3 UI away from the chosen phase
+--------------------------------------------
+
+The lane placed its aggressors from the driver's delay at setting 0, but tx_driver reaches the pads
+about 100 ps sooner at setting 9 (656 ps against 755 ps from dm at tt). Aggressors asked for at
+0.5 UI landed 0.8 UI after the victim's edges. The lane now makes a step run at its own setting
+before the deck is written, and it measures the phase it got on the pads.
+
+Pad step cut before the channel's reflections
+---------------------------------------------
+
+The model's pad step ended three UI after dm, only about 0.45 ns after the pads moved, so the
+reflection that returns from the far end 0.6 ns later was left out and the model's eye read 6%
+high at tt. The step now runs until the next dm edge.
