@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from sst_tx import deemph, spice
+from sst_tx import deemph, spice, wave
 
 ROOT = spice.ROOT
 DRIVER = ROOT / "spice" / "tx_driver.spice"
@@ -24,8 +24,16 @@ RECEIVER_OHM = 100
 HOLD_OHM = 50
 TARGET_OHM = 50.0
 
-# coarse codes of the search; the fine pass tries every code between two of them
+# stepped transient of static states
+DATA_EDGE = 40e-12
+PIN_EDGE = 100e-12
+HOLD_TIME = 1e-9
+HOLD_STEP = 100e-12
+SETTLED = 0.5e-3
+
+# coarse codes of the search, and the codes tried either side of the interpolated one
 COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+FINE_SPREAD = 2
 
 
 class StateError(RuntimeError):
@@ -154,15 +162,23 @@ def setup(corner, folder, files=None, cells=None):
                  ".subckt sg13g2_inv_2 " not in text)
 
 
-def circuit(setup, state, load, dm_source=None, dp_source=None):
+def circuit(setup, state, load, dm_source=None, dp_source=None, sources=None):
     """Deck lines of tx_driver in a state, with its sources and load, without analysis.
 
     dm and dp each come from a source through SOURCE_OHM and two kit inverters.
-    dm_source and dp_source replace the DC source value (a PWL for a transient).
-    Every static pin is fed from its own DC source through PIN_OHM, so alter_lines
-    can move the driver to another state in the same run.
+    Every static pin is fed from its own source through PIN_OHM. sources maps a
+    pin to a source value that replaces its DC level (a PWL for a transient);
+    dm_source and dp_source are the same for the data pins.
     """
     levels = state.pins()
+    sources = dict(sources or {})
+    if dm_source:
+        sources["dm"] = dm_source
+    if dp_source:
+        sources["dp"] = dp_source
+    unknown = set(sources) - set(levels)
+    if unknown:
+        raise StateError(f"no driver pins {sorted(unknown)}")
     lines = [f".include {setup.header.resolve()}", f".include {setup.netlist.resolve()}"]
     if setup.stdcells:
         lines.append(f".include {spice.STDCELLS}")
@@ -172,9 +188,8 @@ def circuit(setup, state, load, dm_source=None, dp_source=None):
     lines += [""] + [f"v{name} {name} 0 dc {setup.vdd:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
     # data drivers
-    sources = {"dm": dm_source, "dp": dp_source}
     for name in ("dm", "dp"):
-        value = sources[name] or f"dc {setup.vdd * levels[name]:.6g}"
+        value = sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}"
         lines += [f"v{name} {name}_src 0 {value}",
                   f"r{name} {name}_src {name}_in {SOURCE_OHM}",
                   f"x{name}1 {name}_b {name}_in vdd vss sg13g2_inv_2",
@@ -184,11 +199,34 @@ def circuit(setup, state, load, dm_source=None, dp_source=None):
     # static pins
     lines.append("")
     for pin in ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS:
-        lines += [f"vs_{pin} {pin}_src 0 dc {setup.vdd * levels[pin]:.6g}",
-                  f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
+        value = sources.get(pin) or f"dc {setup.vdd * levels[pin]:.6g}"
+        lines += [f"vs_{pin} {pin}_src 0 {value}", f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
 
     lines += ["", "xdrv " + " ".join(PORTS) + " tx_driver", ""]
     return lines + load.lines(setup.vdd)
+
+
+def pwl(points):
+    pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def stepped_sources(setup, states, hold):
+    """PWL sources that take the pins through the states in turn, hold seconds each."""
+    levels = [state.pins() for state in states]
+    sources = {}
+    for pin in levels[0]:
+        edge = DATA_EDGE if pin in ("dm", "dp") else PIN_EDGE
+        values = [setup.vdd * level[pin] for level in levels]
+        if len(set(values)) == 1:
+            continue
+        points = [(0.0, values[0])]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                points += [(index * hold - edge / 2, values[index - 1]), (index * hold + edge / 2, values[index])]
+        sources[pin] = pwl(points)
+    return sources
 
 
 def alter_lines(setup, before, after):
@@ -208,11 +246,13 @@ def deck(title, lines, control):
 
 
 def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
-    """Settled pad levels of each state, by one operating point a state in one run.
+    """Settled pad levels of each state, from one transient that holds each state for HOLD_TIME.
 
     states maps a label (letters, digits and _) to a State. Returns, per label,
     the pad voltages vp and vn and the supply currents drawn from vdd_seg, vdd
-    and vddtx (positive into the driver).
+    and vddtx (positive into the driver), read at the end of the state. A pad
+    that still moves by more than SETTLED between 70% of the hold and its end
+    fails.
     """
     if not states:
         raise StateError("no states to settle")
@@ -220,34 +260,38 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
         if not label.replace("_", "").isalnum():
             raise StateError(f"state label {label!r} is not a plain name")
     setup_ = setup_ or setup(corner, folder)
-    items = list(states.items())
-    control = []
-    previous = items[0][1]
-    quantities = {"vp": "v(txp)", "vn": "v(txn)"}
-    quantities.update({f"i_{s}": f"-i(v{s})" for s in SUPPLIES})
-    for index, (label, state) in enumerate(items):
-        control += alter_lines(setup_, previous, state)
-        control.append("op")
-        control += [f"let q{index}_{key} = {expression}" for key, expression in quantities.items()]
-        control.append(f"set plot{index} = $curplot")
-        previous = state
+    labels = list(states)
+    sequence = [states[label] for label in labels]
+    lines = circuit(setup_, sequence[0], load, sources=stepped_sources(setup_, sequence, HOLD_TIME))
+    stop = len(sequence) * HOLD_TIME
+    output = Path(folder) / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    probes = ["v(txp)", "v(txn)"] + [f"i(v{supply})" for supply in SUPPLIES]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 {HOLD_STEP:.6g}",
+               f"wrdata {output.name} {' '.join(probes)}"]
+    title = f"tx_driver static states, {corner}, {len(sequence)} states"
+    spice.run(deck(title, lines, control), folder, name)
+    return read_states(wave.load(output), labels)
 
-    # printed after the last point, so that no solver message splits a line
-    for index in range(len(items)):
-        control.append(f"setplot $plot{index}")
-        control += [f"print q{index}_{key}" for key in quantities]
-    title = f"tx_driver static states, {corner}, {len(items)} states"
-    text = deck(title, circuit(setup_, items[0][1], load), control)
-    figures = spice.run(text, folder, name)
+
+def read_states(data, labels, hold=None):
+    """Levels at the end of each hold window of a stepped transient."""
+    hold = hold or HOLD_TIME
+    time = data["time"]
+    if time[-1] < len(labels) * hold * (1 - 1e-6):
+        raise StateError(f"run ended at {time[-1]:.4g} s, before the last state")
     result = {}
-    for index, (label, state) in enumerate(items):
-        values = {}
-        for key in quantities:
-            figure = f"q{index}_{key}"
-            if figure not in figures:
-                raise StateError(f"{folder}: no value for {label} {key}")
-            values[key] = figures[figure]
-        result[label] = values
+    for index, label in enumerate(labels):
+        end = (index + 1) * hold - PIN_EDGE
+        values = {"vp": data["v(txp)"], "vn": data["v(txn)"]}
+        values.update({f"i_{supply}": -data[f"i(v{supply})"] for supply in SUPPLIES})
+        levels = {key: float(wave.sample(time, value, [end])[0]) for key, value in values.items()}
+        for key in ("vp", "vn"):
+            earlier = float(wave.sample(time, values[key], [index * hold + 0.7 * (end - index * hold)])[0])
+            if abs(levels[key] - earlier) > SETTLED:
+                raise StateError(f"{label}: {key} moved {abs(levels[key] - earlier) * 1e3:.2f} mV "
+                                 "late in its hold, not settled")
+        result[label] = levels
     return result
 
 
@@ -279,23 +323,24 @@ def impedances(levels, vdd, load):
     return result
 
 
-def code_impedances(corner, folder, codes, load=HOLD, setup_=None, name="codes"):
-    """Mean pad impedance of the pull-ups and of the pull-downs at each code, setting 0.
+def code_impedances(corner, folder, pairs, load=HOLD, setup_=None, name="codes"):
+    """Mean pad impedance of the pull-ups and of the pull-downs at (pull-up, pull-down) code pairs, setting 0.
 
-    A code is applied to pu and pd at once, since a pad's pull-up never conducts
-    with its pull-down. Returns {code: (pull-up ohm, pull-down ohm)}.
+    A pad's pull-up never conducts with its own pull-down, so each pair measures
+    one pull-up code and one pull-down code. Returns ({pu code: ohm}, {pd code: ohm}).
     """
     setup_ = setup_ or setup(corner, folder)
     states = {}
-    for code in codes:
-        states[f"c{code}_high"] = State(1, 1, 0, code, code)
-        states[f"c{code}_low"] = State(0, 0, 0, code, code)
+    for index, (pu, pd) in enumerate(pairs):
+        states[f"p{index}_high"] = State(1, 1, 0, pu, pd)
+        states[f"p{index}_low"] = State(0, 0, 0, pu, pd)
     levels = settle(corner, folder, states, load, setup_, name)
-    result = {}
-    for code in codes:
-        z = impedances({"high": levels[f"c{code}_high"], "low": levels[f"c{code}_low"]}, setup_.vdd, load)
-        result[code] = ((z["txp_pu"] + z["txn_pu"]) / 2, (z["txp_pd"] + z["txn_pd"]) / 2)
-    return result
+    ups, downs = {}, {}
+    for index, (pu, pd) in enumerate(pairs):
+        z = impedances({"high": levels[f"p{index}_high"], "low": levels[f"p{index}_low"]}, setup_.vdd, load)
+        ups[pu] = (z["txp_pu"] + z["txn_pu"]) / 2
+        downs[pd] = (z["txp_pd"] + z["txn_pd"]) / 2
+    return ups, downs
 
 
 def nearest(table, target=TARGET_OHM):
@@ -316,35 +361,48 @@ def nearest(table, target=TARGET_OHM):
     return min(codes, key=lambda c: (abs(table[c] - target), c))
 
 
-def bracket(table, target=TARGET_OHM):
-    """The two neighbouring measured codes whose impedances enclose target, or the end code."""
+def candidates(table, target=TARGET_OHM, spread=FINE_SPREAD):
+    """Codes worth measuring between the two coarse codes that enclose target.
+
+    The code is estimated by interpolating the conductance, which is close to
+    linear in the code, and the codes within spread of it are returned. A target
+    outside the coarse range gives no candidates.
+    """
     codes = sorted(table)
     for a, b in zip(codes, codes[1:]):
         if table[a] >= target >= table[b]:
-            return range(a, b + 1)
-    return range(codes[0], codes[0] + 1) if table[codes[0]] < target else range(codes[-1], codes[-1] + 1)
+            ga, gb = 1 / table[a], 1 / table[b]
+            estimate = a + (b - a) * (1 / target - ga) / (gb - ga)
+            low = max(a + 1, int(round(estimate)) - spread)
+            high = min(b - 1, int(round(estimate)) + spread)
+            return list(range(low, high + 1))
+    return []
 
 
 def find_codes(corner, folder, target=TARGET_OHM, load=HOLD, setup_=None):
     """Pull-up and pull-down codes nearest target ohm, with the impedances found.
 
-    A coarse pass over COARSE is followed by every code between the two coarse
-    codes that enclose the target. A target outside the code range gives the
-    end code, with its impedance, and is flagged by at_end.
+    A coarse pass over COARSE is followed by the codes near the interpolated
+    crossing of target. A target outside the code range gives the end code,
+    with its impedance, and is flagged by at_end.
     """
     setup_ = setup_ or setup(corner, folder)
-    coarse = code_impedances(corner, folder, COARSE, load, setup_, "codes_coarse")
-    found = {}
-    fine_codes = set()
-    for side, index in (("pu", 0), ("pd", 1)):
-        table = {c: z[index] for c, z in coarse.items()}
+    ups, downs = code_impedances(corner, folder, [(c, c) for c in COARSE], load, setup_, "codes_coarse")
+    for table in (ups, downs):
         nearest(table, target)
-        fine_codes.update(bracket(table, target))
-    fine = code_impedances(corner, folder, sorted(fine_codes - set(COARSE)), load, setup_, "codes_fine") \
-        if fine_codes - set(COARSE) else {}
-    every = {**coarse, **fine}
-    for side, index in (("pu", 0), ("pd", 1)):
-        table = {c: z[index] for c, z in every.items()}
+    fine_up, fine_down = candidates(ups, target), candidates(downs, target)
+    if fine_up or fine_down:
+        count = max(len(fine_up), len(fine_down))
+        pad_up = fine_up + [fine_up[-1] if fine_up else COARSE[0]] * (count - len(fine_up))
+        pad_down = fine_down + [fine_down[-1] if fine_down else COARSE[0]] * (count - len(fine_down))
+        more_up, more_down = code_impedances(corner, folder, list(zip(pad_up, pad_down)), load, setup_,
+                                             "codes_fine")
+        if fine_up:
+            ups.update(more_up)
+        if fine_down:
+            downs.update(more_down)
+    found = {}
+    for side, table in (("pu", ups), ("pd", downs)):
         code = nearest(table, target)
         found[side] = code
         found[f"{side}_ohm"] = table[code]

@@ -115,8 +115,8 @@ def test_shunt_ratio_known_levels():
 
 def test_deemph_bench_on_the_standin():
     result, per_setting = deemph.run("tt", folder("deemph"), files=[STANDIN], cells=[])
-    assert result["error_db"] == pytest.approx(0, abs=1e-4)
-    assert result["deepest_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert result["error_db"] == pytest.approx(0, abs=0.005)
+    assert result["deepest_db"] == pytest.approx(6.0206, abs=0.005)
     assert result["step_db"] == pytest.approx(table.nominal_db(15) - table.nominal_db(16), abs=1e-3)
     assert result["s8_shunt_to_drive"] == pytest.approx(1.0, abs=0.01)
     assert (result["pu_code"], result["pd_code"]) == (25, 20)

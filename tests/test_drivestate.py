@@ -2,6 +2,8 @@
 
 import shutil
 
+import numpy as np
+
 import pytest
 
 from sst_tx import deemph, drivestate, spice
@@ -23,10 +25,11 @@ def test_setting_16_levels_of_the_standin():
     folder, setup = standin_setup("levels")
     levels = drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
     diff = {label: drivestate.differential(value) for label, value in levels.items()}
-    assert diff["transition_high"] == pytest.approx(0.6, abs=1e-6)
-    assert diff["transition_low"] == pytest.approx(-0.6, abs=1e-6)
-    assert diff["steady_high"] == pytest.approx(0.3, abs=1e-6)
-    assert diff["steady_low"] == pytest.approx(-0.3, abs=1e-6)
+    # vmid's 20 ns time constant leaves a few tens of microvolts after each change of state
+    assert diff["transition_high"] == pytest.approx(0.6, abs=2e-4)
+    assert diff["transition_low"] == pytest.approx(-0.6, abs=2e-4)
+    assert diff["steady_high"] == pytest.approx(0.3, abs=2e-4)
+    assert diff["steady_low"] == pytest.approx(-0.3, abs=2e-4)
     # DC current of a non-transition bit is 1.25 of a transition bit, plus 60 uA of divider
     ratio = (levels["steady_high"]["i_vddtx"] - 60e-6) / (levels["transition_high"]["i_vddtx"] - 60e-6)
     assert ratio == pytest.approx(1.25, abs=1e-3)
@@ -122,3 +125,38 @@ def test_enables_reach_every_port():
     assert drivestate.PORTS[3:24] == deemph.ENABLE_PINS
     assert drivestate.PORTS[-6:] == ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss")
     assert len(drivestate.PORTS) == 42
+
+
+def test_candidates_around_the_interpolated_code():
+    # conductance linear in the code: 1 / (50 * 57 / (c + 32)), so 50 ohm falls on code 25
+    table = {c: 50 * 57 / (c + 32) for c in drivestate.COARSE}
+    # codes 24 and 32 enclose it and are measured already
+    assert drivestate.candidates(table) == [25, 26, 27]
+    assert drivestate.candidates(table, target=10.0) == []
+
+
+def stepped(levels, hold=drivestate.HOLD_TIME, late=None):
+    """A stepped record holding each level for hold, with an optional late drift in one state."""
+    time = np.arange(0, len(levels) * hold + 1e-12, 10e-12)
+    vp = np.repeat(levels, int(round(hold / 10e-12)))
+    vp = np.append(vp, levels[-1])
+    if late is not None:
+        index, size = late
+        window = (time > (index + 0.75) * hold) & (time < (index + 1) * hold)
+        vp[window] += size
+    zero = np.zeros_like(time)
+    return {"time": time, "v(txp)": vp, "v(txn)": zero, "i(vvdd_seg)": zero, "i(vvdd)": zero,
+            "i(vvddtx)": -0.01 + zero}
+
+
+def test_read_states_of_a_known_record():
+    found = drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"])
+    assert [found[k]["vp"] for k in "abc"] == pytest.approx([0.9, 0.3, 0.75])
+    assert found["b"]["i_vddtx"] == pytest.approx(0.01)
+
+
+def test_read_states_refuses_unsettled_or_short_records():
+    with pytest.raises(StateError):
+        drivestate.read_states(stepped([0.9, 0.3, 0.75], late=(1, 2e-3)), ["a", "b", "c"])
+    with pytest.raises(StateError):
+        drivestate.read_states(stepped([0.9, 0.3]), ["a", "b", "c"])
