@@ -66,9 +66,8 @@ def run(corner, folder):
     blocks = lane.design(folder)
     setup = drivestate.setup(corner, folder / "codes")
     codes = drivestate.find_codes(corner, folder / "codes", setup_=setup)
-    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0))
-    drive = lane.drive(SETTING)
-    drive.pu, drive.pd = codes["pu"], codes["pd"]
+    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0, codes["pu"], codes["pd"]))
+    drive = lane.drive(SETTING, codes["pu"], codes["pd"])
 
     # the measured window holds whole clk_word periods once the first word has reached the pads
     start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI

@@ -27,9 +27,9 @@ TARGET_OHM = 50.0
 # stepped transient of static states
 DATA_EDGE = 40e-12
 PIN_EDGE = 100e-12
-HOLD_TIME = 1e-9
+HOLD_TIME = 2e-9
 HOLD_STEP = 100e-12
-SETTLED = 0.5e-3
+SETTLED = 2e-3
 
 # coarse codes of the search, and the codes tried either side of the interpolated one
 COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
