@@ -17,6 +17,9 @@ from sst_tx.drivestate import Load, State  # noqa: E402
 
 STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
 
+# vmid's decoupling settles through the shunt legs, slowest at setting 1 (about 4 ns with s1 alone shunting)
+VMID_HOLD = 12e-9
+
 # s8 alone, held so that each leg drops vdd/4 with the 200 ohm leg at its target
 S8_DRIVE = ("s8_drive",)
 S8_SHUNT = ("s8_shunt",)
@@ -92,11 +95,15 @@ def run(corner, folder, files=None, cells=None):
     setup = drivestate.setup(corner, folder, files, cells)
     codes = drivestate.find_codes(corner, folder, setup_=setup)
     pu, pd = codes["pu"], codes["pd"]
-    states = {}
+    # Each setting starts on a non-transition bit, held until vmid has settled on its shunt legs.
+    # The other non-transition bit leaves vmid where it is, and transition bits do not load it.
+    states, holds = {}, {}
     for k in deemph.SETTINGS:
-        for name, state in drivestate.drive_states(k, pu, pd).items():
-            states[f"k{k}_{name}"] = state
-    levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings")
+        four = drivestate.drive_states(k, pu, pd)
+        for name in ("steady_high", "steady_low", "transition_high", "transition_low"):
+            states[f"k{k}_{name}"] = four[name]
+        holds[f"k{k}_steady_high"] = VMID_HOLD
+    levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings", holds)
     per_setting = {}
     for k in deemph.SETTINGS:
         per_setting[k] = setting_db({name: drivestate.differential(levels[f"k{k}_{name}"]) for name in STATES})

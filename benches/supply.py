@@ -21,9 +21,13 @@ SETTING = 16
 UI = 400e-12
 DATA_EDGE = 40e-12
 PATTERN = (7, 0x7F)
-SETTLE_BITS = 8
+SETTLE_BITS = 4
+TAIL_BITS = 6
 COMPARE_BITS = prbs.period(7)
 MAX_STEP = 25e-12
+# A pad edge of 60 to 80 ps (20 to 80%) starts switching about 50 ps ahead of its crossing, so each
+# window opens that much earlier to keep the whole edge in its own bit.
+LEAD = 50e-12
 CLASSES = ("transition_after_transition", "transition_after_steady",
            "steady_after_transition", "steady_after_steady")
 
@@ -33,8 +37,9 @@ class SupplyError(ValueError):
 
 
 def pattern():
-    """The bits sent: a settling lead-in, one whole PRBS7 period, and one bit to close the last window."""
-    return prbs.prbs(PATTERN[0], SETTLE_BITS + COMPARE_BITS + 1, PATTERN[1])
+    """The bits sent: a settling lead-in, one whole PRBS7 period, and TAIL_BITS that carry the last windows
+    through the driver's delay."""
+    return prbs.prbs(PATTERN[0], SETTLE_BITS + COMPARE_BITS + TAIL_BITS, PATTERN[1])
 
 
 def source(stream, vdd, delay=0.0):
@@ -110,26 +115,40 @@ def ripple(charges, classes, minimum=COMPARE_BITS):
     return result
 
 
-def windows(time, dm, vdd, first, count):
-    """Start of every bit window from the dm crossings at the driver's input.
+def windows(data, vdd, first, count):
+    """Start of every bit window, LEAD ahead of the pad crossing that the bit's dm edge makes.
 
-    Bit n starts where dm crosses vdd/2 for bit n, so each window holds the whole
-    response of the driver to the edge that starts it. The phase is the mean of
-    every crossing, so bits without an edge share it.
+    The driver's delay from dm to the pads is taken from the first dm edge and
+    the first pad crossing, and the phase from the mean of every dm
+    crossing, so bits without an edge share it. Each window then holds the
+    whole of the output stage's switching for its own edge.
     """
-    time = np.asarray(time, dtype=float)
-    crossings = wave.crossings(time, np.asarray(dm, dtype=float), vdd / 2)
-    if crossings.size < 8:
-        raise SupplyError(f"{crossings.size} dm edges, fewer than 8")
-    phase = bitcheck.crossing_phase(time, np.asarray(dm) - vdd / 2, UI, 0.0, time[0], time[-1])
-    return (np.arange(first, first + count) + phase) * UI
+    time = np.asarray(data["time"], dtype=float)
+    dm = np.asarray(data["v(dm)"], dtype=float)
+    pad = np.asarray(data["v(txp)"], dtype=float) - np.asarray(data["v(txn)"], dtype=float)
+    edges = wave.crossings(time, dm, vdd / 2)
+    if edges.size < 8:
+        raise SupplyError(f"{edges.size} dm edges, fewer than 8")
+    crossings = wave.crossings(time, pad, 0.0)
+    if np.any(crossings < edges[0] - UI / 2):
+        raise SupplyError("the pads cross before the first dm edge")
+    if crossings.size == 0:
+        raise SupplyError("the pads never cross")
+    delay = crossings[0] - edges[0]
+    if not -UI / 2 < delay < 4 * UI:
+        raise SupplyError(f"dm to pad delay of {delay:.4g} s is out of range")
+    phase = bitcheck.crossing_phase(time, dm - vdd / 2, UI, 0.0, time[0], time[-1])
+    phase = phase - 1 if phase >= 0.5 else phase
+    return (np.arange(first, first + count) + phase) * UI + delay - LEAD, delay
 
 
 def measure(data, stream, vdd, first=SETTLE_BITS, count=COMPARE_BITS):
-    starts = windows(data["time"], data["v(dm)"], vdd, first, count)
+    starts, delay = windows(data, vdd, first, count)
     charges = bit_charges(data["time"], -data["i(vvddtx)"], starts)
     classes = classify(stream, np.arange(first, first + count))
-    return ripple(charges, classes, minimum=min(count, COMPARE_BITS))
+    result = ripple(charges, classes, minimum=min(count, COMPARE_BITS))
+    result["delay"] = delay
+    return result
 
 
 def transient(corner, folder, setup, pu, pd, stream):
@@ -161,7 +180,8 @@ def run(corner, folder, files=None, cells=None):
     stream = pattern()
     data, cpu = transient(corner, folder, setup, codes["pu"], codes["pd"], stream)
     found = measure(data, stream, setup.vdd)
-    result = {"ripple_pct": found["ripple_pct"], "bits": COMPARE_BITS, "mean_pc": found["mean"] * 1e12}
+    result = {"ripple_pct": found["ripple_pct"], "bits": COMPARE_BITS, "mean_pc": found["mean"] * 1e12,
+              "dm_to_pad_ps": found["delay"] * 1e12}
     for name in CLASSES:
         result[f"{name}_pc"] = found[name] * 1e12
     result["pu_code"] = codes["pu"]

@@ -1,6 +1,7 @@
 """tx_driver held in static states: decks, settled pad levels, pad impedance and code search."""
 
 import os
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -28,7 +29,7 @@ TARGET_OHM = 50.0
 DATA_EDGE = 40e-12
 PIN_EDGE = 100e-12
 HOLD_TIME = 2e-9
-HOLD_STEP = 100e-12
+HOLD_STEP = 200e-12
 SETTLED = 2e-3
 
 # coarse codes of the search, and the codes tried either side of the interpolated one
@@ -143,8 +144,17 @@ def supply(corner):
     return float(spice.corners()[corner]["vdd"])
 
 
-def driver_cells():
-    return sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
+def driver_cells(files=(DRIVER,)):
+    """The leaf cells that the driver's SPICE instantiates, drawn in cells/."""
+    names = set()
+    for path in files:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                words = [w for w in words if "=" not in w]
+                names.add(words[-1])
+    return sorted(name for name in names if (ROOT / "cells" / f"{name}.sch").exists())
 
 
 def setup(corner, folder, files=None, cells=None):
@@ -156,7 +166,7 @@ def setup(corner, folder, files=None, cells=None):
     if missing:
         raise StateError(f"missing {', '.join(missing)}")
     header = spice.header_file(corner, folder)
-    netlist = spice.netlist_file(driver_cells() if cells is None else cells, folder)
+    netlist = spice.netlist_file(driver_cells(files) if cells is None else cells, folder)
     text = Path(netlist).read_text().lower()
     return Setup(Path(header), Path(netlist), files, supply(corner),
                  ".subckt sg13g2_inv_2 " not in text)
@@ -212,8 +222,8 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def stepped_sources(setup, states, hold):
-    """PWL sources that take the pins through the states in turn, hold seconds each."""
+def stepped_sources(setup, states, starts):
+    """PWL sources that take the pins through the states in turn, state i from starts[i]."""
     levels = [state.pins() for state in states]
     sources = {}
     for pin in levels[0]:
@@ -224,9 +234,25 @@ def stepped_sources(setup, states, hold):
         points = [(0.0, values[0])]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
-                points += [(index * hold - edge / 2, values[index - 1]), (index * hold + edge / 2, values[index])]
+                at = starts[index]
+                points += [(at - edge / 2, values[index - 1]), (at + edge / 2, values[index])]
         sources[pin] = pwl(points)
     return sources
+
+
+def schedule(labels, holds=None):
+    """Start of every state and the end of the last, each held HOLD_TIME unless holds says otherwise."""
+    holds = holds or {}
+    unknown = set(holds) - set(labels)
+    if unknown:
+        raise StateError(f"hold times for unknown states {sorted(unknown)}")
+    times = [0.0]
+    for label in labels:
+        hold = holds.get(label, HOLD_TIME)
+        if not hold >= HOLD_TIME:
+            raise StateError(f"{label}: hold {hold!r} s is shorter than {HOLD_TIME} s")
+        times.append(times[-1] + hold)
+    return times
 
 
 def alter_lines(setup, before, after):
@@ -245,14 +271,15 @@ def deck(title, lines, control):
     return "\n".join(text + list(control) + [".endc", ".end"]) + "\n"
 
 
-def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
-    """Settled pad levels of each state, from one transient that holds each state for HOLD_TIME.
+def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=None):
+    """Settled pad levels of each state, from one transient that holds the states in turn.
 
-    states maps a label (letters, digits and _) to a State. Returns, per label,
-    the pad voltages vp and vn and the supply currents drawn from vdd_seg, vdd
-    and vddtx (positive into the driver), read at the end of the state. A pad
-    that still moves by more than SETTLED between 70% of the hold and its end
-    fails.
+    states maps a label (letters, digits and _) to a State, and holds gives the
+    states that need longer than HOLD_TIME (a shunt state that moves vmid).
+    Returns, per label, the pad voltages vp and vn and the supply currents drawn
+    from vdd_seg, vdd and vddtx (positive into the driver), read at the end of
+    the state. A pad that still moves by more than SETTLED over the last 30% of
+    its hold fails.
     """
     if not states:
         raise StateError("no states to settle")
@@ -262,32 +289,33 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states"):
     setup_ = setup_ or setup(corner, folder)
     labels = list(states)
     sequence = [states[label] for label in labels]
-    lines = circuit(setup_, sequence[0], load, sources=stepped_sources(setup_, sequence, HOLD_TIME))
-    stop = len(sequence) * HOLD_TIME
+    times = schedule(labels, holds)
+    lines = circuit(setup_, sequence[0], load, sources=stepped_sources(setup_, sequence, times[:-1]))
     output = Path(folder) / f"{name}.txt"
     output.unlink(missing_ok=True)
     probes = ["v(txp)", "v(txn)"] + [f"i(v{supply})" for supply in SUPPLIES]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 {HOLD_STEP:.6g}",
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {times[-1]:.6g} 0 {HOLD_STEP:.6g}",
                f"wrdata {output.name} {' '.join(probes)}"]
     title = f"tx_driver static states, {corner}, {len(sequence)} states"
     spice.run(deck(title, lines, control), folder, name)
-    return read_states(wave.load(output), labels)
+    return read_states(wave.load(output), labels, times)
 
 
-def read_states(data, labels, hold=None):
-    """Levels at the end of each hold window of a stepped transient."""
-    hold = hold or HOLD_TIME
+def read_states(data, labels, times):
+    """Levels at the end of each state of a stepped transient, state i held from times[i] to times[i + 1]."""
     time = data["time"]
-    if time[-1] < len(labels) * hold * (1 - 1e-6):
+    if len(times) != len(labels) + 1:
+        raise StateError(f"{len(times)} state times for {len(labels)} states")
+    if time[-1] < times[-1] * (1 - 1e-6):
         raise StateError(f"run ended at {time[-1]:.4g} s, before the last state")
+    values = {"vp": data["v(txp)"], "vn": data["v(txn)"]}
+    values.update({f"i_{supply}": -data[f"i(v{supply})"] for supply in SUPPLIES})
     result = {}
     for index, label in enumerate(labels):
-        end = (index + 1) * hold - PIN_EDGE
-        values = {"vp": data["v(txp)"], "vn": data["v(txn)"]}
-        values.update({f"i_{supply}": -data[f"i(v{supply})"] for supply in SUPPLIES})
+        start, end = times[index], times[index + 1] - PIN_EDGE
         levels = {key: float(wave.sample(time, value, [end])[0]) for key, value in values.items()}
         for key in ("vp", "vn"):
-            earlier = float(wave.sample(time, values[key], [index * hold + 0.7 * (end - index * hold)])[0])
+            earlier = float(wave.sample(time, values[key], [start + 0.7 * (end - start)])[0])
             if abs(levels[key] - earlier) > SETTLED:
                 raise StateError(f"{label}: {key} moved {abs(levels[key] - earlier) * 1e3:.2f} mV "
                                  "late in its hold, not settled")

@@ -213,18 +213,19 @@ def test_classes_of_a_known_stream():
         supply.classify(stream, np.arange(1, 8))
 
 
-def synthetic_supply(stream, base, extra, vdd=1.2, delay=30e-12):
-    """dm at the driver, and a vddtx current of base plus a pulse of charge extra on each transition."""
+def synthetic_supply(stream, base, extra, vdd=1.2, delay=850e-12):
+    """dm at the driver, pads that follow it after delay, and a vddtx current of base plus a
+    40 ps triangle of charge extra centred on each pad crossing."""
     time = np.arange(0, (len(stream) + 1) * UI, 1e-12)
     dm = np.interp(time, *supply_edges(stream, vdd))
+    pad_time, pad_value = supply_edges(stream, 0.6)
+    pad = np.interp(time, pad_time + delay, pad_value - 0.3)
     current = np.full(time.size, base)
     for index in range(1, len(stream)):
         if stream[index] != stream[index - 1]:
-            # 40 ps triangle from delay after the bit's dm crossing
-            start = index * UI + delay
-            shape = np.clip(1 - np.abs(time - start - 20e-12) / 20e-12, 0, None)
-            current += extra / 20e-12 * shape
-    return {"time": time, "v(dm)": dm, "i(vvddtx)": -current}
+            centre = index * UI + delay
+            current += extra / 20e-12 * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
+    return {"time": time, "v(dm)": dm, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2, "i(vvddtx)": -current}
 
 
 def supply_edges(stream, vdd):
@@ -278,18 +279,33 @@ def test_ripple_refuses_short_or_incomplete_runs():
         supply.ripple(np.full(160, -3e-12), classes)
 
 
-def test_supply_windows_need_dm_edges():
-    time = np.linspace(0, 20 * UI, 2001)
+def test_supply_windows_follow_the_pads():
+    stream = supply.pattern()
+    data = synthetic_supply(stream, 7e-3, 0.5e-12, delay=700e-12)
+    starts, delay = supply.windows(data, 1.2, 4, 10)
+    assert delay == pytest.approx(700e-12, abs=1e-12)
+    assert starts[0] == pytest.approx(4 * UI + 700e-12 - supply.LEAD, abs=1e-12)
+
+
+def test_supply_windows_need_dm_edges_and_a_late_pad():
+    stream = supply.pattern()
+    data = synthetic_supply(stream, 7e-3, 0.5e-12)
+    flat = dict(data, **{"v(dm)": np.zeros_like(data["time"])})
     with pytest.raises(supply.SupplyError):
-        supply.windows(time, np.zeros_like(time), 1.2, 2, 10)
+        supply.windows(flat, 1.2, 2, 10)
+    early = synthetic_supply(stream, 7e-3, 0.5e-12, delay=-300e-12)
+    with pytest.raises(supply.SupplyError):
+        supply.windows(early, 1.2, 2, 10)
 
 
 def test_supply_bench_on_the_standin():
-    # the stand-in draws 6.0 mA on transition bits and 7.5 mA on others, plus 60 uA of divider,
-    # and the pad capacitance adds a little to the first bit after each change of level
+    # The stand-in draws 6.0 mA on transition bits and 7.5 mA on others, plus 60 uA of divider,
+    # with no delay. A window opens LEAD ahead of its bit, and the pad capacitance adds a little
+    # to the first bit after each change of level.
     result = supply.run("tt", folder("supply"), files=[STANDIN], cells=[])
     assert result["bits"] == prbs.period(7)
-    assert result["transition_after_steady_pc"] == pytest.approx(6.06e-3 * UI * 1e12, rel=0.03)
+    after_steady = (6.06e-3 * (UI - supply.LEAD) + 7.56e-3 * supply.LEAD) * 1e12
+    assert result["transition_after_steady_pc"] == pytest.approx(after_steady, rel=0.03)
     assert result["steady_after_steady_pc"] == pytest.approx(7.56e-3 * UI * 1e12, rel=0.03)
     assert 8 < result["ripple_pct"] < 13
 

@@ -150,13 +150,29 @@ def stepped(levels, hold=drivestate.HOLD_TIME, late=None):
 
 
 def test_read_states_of_a_known_record():
-    found = drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"])
+    times = [0, 2e-9, 4e-9, 6e-9]
+    found = drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"], times)
     assert [found[k]["vp"] for k in "abc"] == pytest.approx([0.9, 0.3, 0.75])
     assert found["b"]["i_vddtx"] == pytest.approx(0.01)
 
 
 def test_read_states_refuses_unsettled_or_short_records():
+    times = [0, 2e-9, 4e-9, 6e-9]
     with pytest.raises(StateError):
-        drivestate.read_states(stepped([0.9, 0.3, 0.75], late=(1, 2e-3)), ["a", "b", "c"])
+        drivestate.read_states(stepped([0.9, 0.3, 0.75], late=(1, 3e-3)), ["a", "b", "c"], times)
     with pytest.raises(StateError):
-        drivestate.read_states(stepped([0.9, 0.3]), ["a", "b", "c"])
+        drivestate.read_states(stepped([0.9, 0.3]), ["a", "b", "c"], times)
+    with pytest.raises(StateError):
+        drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"], times[:-1])
+    with pytest.raises(StateError):
+        drivestate.schedule(["a", "b"], {"b": 1e-9})
+    assert drivestate.schedule(["a", "b"], {"b": 5e-9}) == pytest.approx([0, 2e-9, 7e-9])
+
+
+def test_driver_cells_are_the_ones_it_instantiates(tmp_path):
+    cells = drivestate.driver_cells()
+    assert "tx_outstage" in cells and "tx_segdata" in cells
+    assert "tx_clkbuf" not in cells and "tx_ser8" not in cells
+    deck = tmp_path / "driver.spice"
+    deck.write_text(".subckt tx_driver a b\nxone a b\n+ vdd vss tx_outstage\nxkit a b vdd vss sg13g2_inv_2\n.ends\n")
+    assert drivestate.driver_cells([deck]) == ["tx_outstage"]
