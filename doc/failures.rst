@@ -127,3 +127,21 @@ Eye sampled at the edge of a flat top
 On an eye with a flat top the best phase was taken at the first of the tied phases, at the edge of
 the plateau. The middle of the tied phases is now taken.
 
+
+Operating points of tx_driver too slow for the block benches
+------------------------------------------------------------
+
+Every operating point of tx_driver went through gmin stepping, because the first Newton step met a
+singular matrix at the inner nodes of segments that were off. That cost 400 to 600 iterations, about
+9 s a state, and would have made the de-emphasis bench take 15 minutes a corner. sst_tx/drivestate.py
+now holds the states in turn in one transient from a single operating point, which costs about a
+third as much, and reads each level at the end of its hold.
+
+Static levels read before vmid settled
+--------------------------------------
+
+The first transient of the de-emphasis states read non-transition levels that still drifted by up to
+3.6 mV at the end of a 2 ns hold. vmid had to move to a new balance through the few shunt legs of the
+shallow settings, against its MIM decoupling. The bench now holds the first non-transition state of
+every setting for 12 ns, and every read checks that the pads moved less than 2 mV over the last 30%
+of the hold.
