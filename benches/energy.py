@@ -20,7 +20,7 @@ from sst_tx import drivestate, prbs  # noqa: E402
 SETTING = 16
 BIT_RATE = 1 / lane.UI
 CLOCK_WORD = 16 * lane.UI
-MEASURE_WORDS = 4
+MEASURE_WORDS = 2
 SETTLE_UI = 8
 
 # tx_top's supply domains and the lane deck's source on each

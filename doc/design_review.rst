@@ -42,8 +42,9 @@ signoff/pending.
      - an untrimmed transmission gate at vdd/2 moves the shunt leg to 0.79x at slow and 1.3x at fast,
        so setting 16 misses 0.5 dB at fast
      - each shunt leg has its own rppd and the gate is at most 20% of it
-     - cells/tx_outstage.sch; tests/test_driver.py prints the shunt-leg to drive-leg resistance at
-       each corner and checks setting 16 at tt. The deemph bench at every corner is not built yet.
+     - cells/tx_outstage.sch; benches/deemph.py at every corner and at -40 and 105 C, on the codes
+       nearest 50 ohm that it finds itself, prints every setting's error and the s8 shunt-leg to
+       drive-leg DC resistance (deemph.s8_shunt_to_drive)
    * - 4
      - Post-cursor stream is the next bit
      - serious
@@ -68,8 +69,10 @@ signoff/pending.
      - pad and inner-node charge adds 15 to 17% to transition bits and a 15 ps crowbar another 13%
      - the decode table balances DC current of non-transition bits against switching charge; the
        pre-driver breaks before it makes with at most 5 ps overlap; pre-drivers on vdd
-     - rtl/deemph_table.mem and tests/test_driver.py (overlap). The supply bench and the planted
-       early pull-up fault are not built yet.
+     - rtl/deemph_table.mem and tests/test_driver.py (overlap). benches/supply.py at every corner
+       and temperature prints the ripple and the vddtx charge of transition and non-transition bits.
+       tests/faults/early_pullup_s15.patch feeds s15's txp pull-up from the early segment output and
+       must fail the ripple row
    * - 7
      - Device count over 150
      - moderate
@@ -104,3 +107,24 @@ signoff/pending.
      - command benches run their own simulations in parallel worker folders; faults aim at short
        benches
      - the README records CI's wall time for each landing
+   * - 13
+     - Shunt gates nearly off at ss, 1.14 V, -40 C
+     - serious
+     - s8 shunt leg 1.39 times its drive leg in the first lane, setting 16 at -5.71 dB
+     - gates not widened; the cold case is left to a boosted gate drive or a shunt trim
+     - benches/deemph.py and benches/rloss.py at -40 and 105 C at every corner. deemph prints
+       s8_shunt_to_drive, rloss the differential impedance of the drive and shunt states
+   * - 14
+     - Widening the shunt gates breaks the ripple row
+     - serious
+     - gates sized for ss at -40 C add 1.6 to 2.2 pF to the inner nodes, and a transition after a
+       transition draws 0.6 to 0.8 pC more than one after a non-transition bit
+     - gates sized at ss and 105 C
+     - benches/supply.py prints the vddtx charge of the four bit classes at every corner and
+       temperature
+   * - 20
+     - Output-stage power disagrees with the balance
+     - minor
+     - 8.4 mW at setting 16 means 2.6 pC on transition bits against 3.0 pC on the others
+     - the charge of each bit class is measured
+     - benches/supply.py at setting 16
