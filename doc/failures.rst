@@ -145,3 +145,14 @@ The first transient of the de-emphasis states read non-transition levels that st
 shallow settings, against its MIM decoupling. The bench now holds the first non-transition state of
 every setting for 12 ns, and every read checks that the pads moved less than 2 mV over the last 30%
 of the hold.
+
+Supply ripple over 10% on the driver with static enables
+--------------------------------------------------------
+
+The supply bench at tt gives 12.7% at -40 C and 11.5% at 105 C (schematic, setting 16, 127 bits of
+PRBS7). A transition after a non-transition bit draws 2.49 pC from vddtx and a non-transition bit
+after another one 2.85 pC, about 7% either side of the 2.67 pC mean. The decode table balances the
+two kinds of bit for a switching charge of 0.16, which was measured on the first driver, and the
+switching charge of the new driver has not been measured. Moving the bit windows against the pad
+crossing does not bring the figure under 10% at -40 C (10.6% at the best phase). No fix has been
+made yet.
