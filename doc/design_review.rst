@@ -71,8 +71,8 @@ signoff/pending.
        pre-driver breaks before it makes with at most 5 ps overlap; pre-drivers on vdd
      - rtl/deemph_table.mem and tests/test_driver.py (overlap). benches/supply.py at every corner
        and temperature prints the ripple and the vddtx charge of transition and non-transition bits.
-       tests/faults/early_pullup_s15.patch feeds s15's txp pull-up from the early segment output and
-       must fail the ripple row
+       The planted early pull-up is not in place, because the clean design misses the ripple row at
+       tt (12.7% at -40 C) and s15's txp pull-up taken from the early segment output gave 10.7%
    * - 7
      - Device count over 150
      - moderate
