@@ -28,7 +28,7 @@ TARGET_OHM = 50.0
 # stepped transient of static states
 DATA_EDGE = 40e-12
 PIN_EDGE = 100e-12
-HOLD_TIME = 2e-9
+HOLD_TIME = 3e-9
 HOLD_STEP = 200e-12
 SETTLED = 2e-3
 
