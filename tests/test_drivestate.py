@@ -135,7 +135,10 @@ def test_candidates_around_the_interpolated_code():
     assert drivestate.candidates(table, target=10.0) == []
 
 
-def stepped(levels, hold=drivestate.HOLD_TIME, late=None):
+HOLD = drivestate.HOLD_TIME
+
+
+def stepped(levels, hold=HOLD, late=None):
     """A stepped record holding each level for hold, with an optional late drift in one state."""
     time = np.arange(0, len(levels) * hold + 1e-12, 10e-12)
     vp = np.repeat(levels, int(round(hold / 10e-12)))
@@ -150,14 +153,14 @@ def stepped(levels, hold=drivestate.HOLD_TIME, late=None):
 
 
 def test_read_states_of_a_known_record():
-    times = [0, 2e-9, 4e-9, 6e-9]
+    times = [0, HOLD, 2 * HOLD, 3 * HOLD]
     found = drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"], times)
     assert [found[k]["vp"] for k in "abc"] == pytest.approx([0.9, 0.3, 0.75])
     assert found["b"]["i_vddtx"] == pytest.approx(0.01)
 
 
 def test_read_states_refuses_unsettled_or_short_records():
-    times = [0, 2e-9, 4e-9, 6e-9]
+    times = [0, HOLD, 2 * HOLD, 3 * HOLD]
     with pytest.raises(StateError):
         drivestate.read_states(stepped([0.9, 0.3, 0.75], late=(1, 3e-3)), ["a", "b", "c"], times)
     with pytest.raises(StateError):
@@ -166,7 +169,7 @@ def test_read_states_refuses_unsettled_or_short_records():
         drivestate.read_states(stepped([0.9, 0.3, 0.75]), ["a", "b", "c"], times[:-1])
     with pytest.raises(StateError):
         drivestate.schedule(["a", "b"], {"b": 1e-9})
-    assert drivestate.schedule(["a", "b"], {"b": 5e-9}) == pytest.approx([0, 2e-9, 7e-9])
+    assert drivestate.schedule(["a", "b"], {"b": 5 * HOLD}) == pytest.approx([0, HOLD, 6 * HOLD])
 
 
 def test_driver_cells_are_the_ones_it_instantiates(tmp_path):
