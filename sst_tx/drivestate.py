@@ -32,6 +32,7 @@ HOLD_TIME = 3e-9
 HOLD_STEP = 200e-12
 SETTLED = 2e-3
 
+
 # coarse codes of the search, and the codes tried either side of the interpolated one
 COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 FINE_SPREAD = 2
@@ -87,6 +88,12 @@ def drive_states(setting, pu, pd):
     """The four data states of a setting: transition high and low, non-transition high and low."""
     return {"transition_high": State(1, 0, setting, pu, pd), "transition_low": State(0, 1, setting, pu, pd),
             "steady_high": State(1, 1, setting, pu, pd), "steady_low": State(0, 0, setting, pu, pd)}
+
+
+# Every stepped run starts from this state, because the operating point of some code pairs fails
+# to converge at the slow corner at -40 C while this one converges there.
+START_LABEL = "start"
+START = State(1, 1, 0, 0, 0)
 
 
 @dataclass(frozen=True)
@@ -287,8 +294,10 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=
         if not label.replace("_", "").isalnum():
             raise StateError(f"state label {label!r} is not a plain name")
     setup_ = setup_ or setup(corner, folder)
-    labels = list(states)
-    sequence = [states[label] for label in labels]
+    if START_LABEL in states:
+        raise StateError(f"{START_LABEL} is the bench's own first state")
+    labels = [START_LABEL] + list(states)
+    sequence = [START] + [states[label] for label in states]
     times = schedule(labels, holds)
     lines = circuit(setup_, sequence[0], load, sources=stepped_sources(setup_, sequence, times[:-1]))
     output = Path(folder) / f"{name}.txt"
@@ -298,7 +307,9 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=
                f"wrdata {output.name} {' '.join(probes)}"]
     title = f"tx_driver static states, {corner}, {len(sequence)} states"
     spice.run(deck(title, lines, control), folder, name)
-    return read_states(wave.load(output), labels, times)
+    levels = read_states(wave.load(output), labels, times)
+    del levels[START_LABEL]
+    return levels
 
 
 def read_states(data, labels, times):
