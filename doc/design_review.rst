@@ -113,7 +113,9 @@ signoff/pending.
      - s8 shunt leg 1.39 times its drive leg in the first lane, setting 16 at -5.71 dB
      - gates not widened; the cold case is left to a boosted gate drive or a shunt trim
      - benches/deemph.py and benches/rloss.py at -40 and 105 C at every corner. deemph prints
-       s8_shunt_to_drive, rloss the differential impedance of the drive and shunt states
+       s8_shunt_to_drive, rloss the differential impedance of the drive and shunt states. At slow
+       and -40 C the deemph bench (schematic) still gives a shunt leg 1.35 times its drive leg and
+       setting 16 at -5.41 dB, so neither cold-case fix is in place yet
    * - 14
      - Widening the shunt gates breaks the ripple row
      - serious

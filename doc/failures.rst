@@ -156,3 +156,12 @@ two kinds of bit for a switching charge of 0.16, which was measured on the first
 switching charge of the new driver has not been measured. Moving the bit windows against the pad
 crossing does not bring the figure under 10% at -40 C (10.6% at the best phase). No fix has been
 made yet.
+
+De-emphasis short at the slow corner at -40 C
+---------------------------------------------
+
+The deemph bench at slow and -40 C (schematic, codes 43 and 27 found nearest 50 ohm) gives setting
+16 at -5.66 and -5.41 dB for the two polarities, against -6.02 dB nominal. The s8 shunt leg is
+1.35 times its drive leg there, because the shunt gates near vdd/2 get little gate drive in the
+cold. This is the case of the design review's shunt-gate finding, and neither of its fixes (a
+boosted gate drive or a shunt trim) is built yet.
