@@ -78,11 +78,11 @@ def run(corner, folder):
     data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
     probes = [f"i(v{source})" for source in DOMAINS.values()]
     text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
-                     blocks, vdd, drive, data, None, stop, probes, "energy.txt")
+                     blocks, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
     for source in DOMAINS.values():
         if f"\nv{source} {source} " not in text:
             raise EnergyError(f"the lane deck has no source v{source} of its own")
-    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop)
+    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop + lane.UI)
     currents = {name: waves[f"i(v{source})"] for name, source in DOMAINS.items()}
     powers = mean_power(waves["time"], currents, vdd, start, stop)
     result = {"pj_per_bit": pj_per_bit(powers)}
