@@ -20,7 +20,7 @@ from sst_tx import drivestate, prbs  # noqa: E402
 SETTING = 16
 BIT_RATE = 1 / lane.UI
 CLOCK_WORD = 16 * lane.UI
-MEASURE_WORDS = 4
+MEASURE_WORDS = 2
 SETTLE_UI = 8
 
 # tx_top's supply domains and the lane deck's source on each
@@ -66,9 +66,8 @@ def run(corner, folder):
     blocks = lane.design(folder)
     setup = drivestate.setup(corner, folder / "codes")
     codes = drivestate.find_codes(corner, folder / "codes", setup_=setup)
-    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0))
-    drive = lane.drive(SETTING)
-    drive.pu, drive.pd = codes["pu"], codes["pd"]
+    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0, codes["pu"], codes["pd"]))
+    drive = lane.drive(SETTING, codes["pu"], codes["pd"])
 
     # the measured window holds whole clk_word periods once the first word has reached the pads
     start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI
@@ -79,11 +78,11 @@ def run(corner, folder):
     data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
     probes = [f"i(v{source})" for source in DOMAINS.values()]
     text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
-                     blocks, vdd, drive, data, None, stop, probes, "energy.txt")
+                     blocks, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
     for source in DOMAINS.values():
         if f"\nv{source} {source} " not in text:
             raise EnergyError(f"the lane deck has no source v{source} of its own")
-    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop)
+    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop + lane.UI)
     currents = {name: waves[f"i(v{source})"] for name, source in DOMAINS.items()}
     powers = mean_power(waves["time"], currents, vdd, start, stop)
     result = {"pj_per_bit": pj_per_bit(powers)}

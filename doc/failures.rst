@@ -267,3 +267,40 @@ Pad step cut before the channel's reflections
 The model's pad step ended three UI after dm, only about 0.45 ns after the pads moved, so the
 reflection that returns from the far end 0.6 ns later was left out and the model's eye read 6%
 high at tt. The step now runs until the next dm edge.
+Operating points of tx_driver too slow for the block benches
+------------------------------------------------------------
+
+Every operating point of tx_driver went through gmin stepping, because the first Newton step met a
+singular matrix at the inner nodes of segments that were off. That cost 400 to 600 iterations, about
+9 s a state, and would have made the de-emphasis bench take 15 minutes a corner. sst_tx/drivestate.py
+now holds the states in turn in one transient from a single operating point, which costs about a
+third as much, and reads each level at the end of its hold.
+
+Static levels read before vmid settled
+--------------------------------------
+
+The first transient of the de-emphasis states read non-transition levels that still drifted by up to
+3.6 mV at the end of a 2 ns hold. vmid had to move to a new balance through the few shunt legs of the
+shallow settings, against its MIM decoupling. The bench now holds the first non-transition state of
+every setting for 12 ns, and every read checks that the pads moved less than 2 mV over the last 30%
+of the hold.
+
+Supply ripple over 10% on the driver with static enables
+--------------------------------------------------------
+
+The supply bench at tt gives 12.7% at -40 C and 11.5% at 105 C (schematic, setting 16, 127 bits of
+PRBS7). A transition after a non-transition bit draws 2.49 pC from vddtx and a non-transition bit
+after another one 2.85 pC, about 7% either side of the 2.67 pC mean. The decode table balances the
+two kinds of bit for a switching charge of 0.16, which was measured on the first driver, and the
+switching charge of the new driver has not been measured. Moving the bit windows against the pad
+crossing does not bring the figure under 10% at -40 C (10.6% at the best phase). No fix has been
+made yet.
+
+De-emphasis short at the slow corner at -40 C
+---------------------------------------------
+
+The deemph bench at slow and -40 C (schematic, codes 43 and 27 found nearest 50 ohm) gives setting
+16 at -5.66 and -5.41 dB for the two polarities, against -6.02 dB nominal. The s8 shunt leg is
+1.35 times its drive leg there, because the shunt gates near vdd/2 get little gate drive in the
+cold. This is the case of the design review's shunt-gate finding, and neither of its fixes (a
+boosted gate drive or a shunt trim) is built yet.
