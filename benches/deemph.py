@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """De-emphasis of every setting from the settled pad levels of tx_driver."""
 
-import argparse
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -131,21 +128,16 @@ def run(corner, folder, files=None, cells=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/deemph/CORNER)")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "deemph" / args.corner)
+    corner, folder = drivestate.bench_arguments("deemph", __doc__, argv)
     try:
-        result, per_setting = run(args.corner, folder)
-    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        result, per_setting = run(corner, folder)
+    except drivestate.BENCH_ERRORS as error:
         print(f"deemph: {error}", file=sys.stderr)
         return 1
     for k, values in per_setting.items():
         print(f"setting {k:2d}: nominal {deemph.nominal_db(k):6.2f} dB, high {values['high']:6.2f} dB, "
               f"low {values['low']:6.2f} dB", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    drivestate.print_figures(result)
     return 0
 
 

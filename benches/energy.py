@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain."""
 
-import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -93,18 +90,13 @@ def run(corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/energy/CORNER)")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "energy" / args.corner)
+    corner, folder = drivestate.bench_arguments("energy", __doc__, argv)
     try:
-        result = run(args.corner, folder)
-    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        result = run(corner, folder)
+    except drivestate.BENCH_ERRORS as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    drivestate.print_figures(result)
     return 0
 
 

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Differential return loss at the pads of tx_driver at setting 16, drive and shunt states."""
 
-import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -120,19 +117,14 @@ def run(corner, folder, files=None, cells=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/rloss/CORNER)")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rloss" / args.corner)
+    corner, folder = drivestate.bench_arguments("rloss", __doc__, argv)
     try:
-        result, worst = run(args.corner, folder)
-    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        result, worst = run(corner, folder)
+    except drivestate.BENCH_ERRORS as error:
         print(f"rloss: {error}", file=sys.stderr)
         return 1
     print(f"worst state: {worst}", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    drivestate.print_figures(result)
     return 0
 
 

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Output-stage supply charge per bit of tx_driver at setting 16 under PRBS7."""
 
-import argparse
-import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -191,18 +188,13 @@ def run(corner, folder, files=None, cells=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/supply/CORNER)")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / args.corner)
+    corner, folder = drivestate.bench_arguments("supply", __doc__, argv)
     try:
-        result = run(args.corner, folder)
-    except (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        result = run(corner, folder)
+    except drivestate.BENCH_ERRORS as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    drivestate.print_figures(result)
     return 0
 
 

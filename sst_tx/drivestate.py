@@ -1,7 +1,9 @@
 """tx_driver held in static states: decks, settled pad levels, pad impedance and code search."""
 
+import argparse
 import os
 import re
+import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -459,3 +461,23 @@ def pad_impedance(corner, folder, pu, pd, load=HOLD, setup_=None):
 
 def with_codes(state, pu, pd):
     return replace(state, pu=pu, pd=pd)
+
+
+# block bench command line
+
+BENCH_ERRORS = (RuntimeError, ValueError, OSError, KeyError, subprocess.TimeoutExpired)
+
+
+def bench_arguments(name, description, argv=None):
+    """Corner and run folder of a block bench, from its command line or from signoff."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
+    return args.corner, folder
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
