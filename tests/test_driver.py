@@ -492,6 +492,21 @@ def point_name(corner, temp):
     return corner if temp is None else f"{corner} at {temp} C"
 
 
+def outstage_net(device, terminal):
+    """The net on one terminal of a tx_outstage device, as its netlist names it.
+
+    The inner nodes of the drawn legs carry no label, so xschem numbers them.
+    """
+    path = spice.NETLIST_DIR / "tx_outstage.spice"
+    if not path.exists():
+        raise MeasureError(f"no netlist {path}: run make netlists")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == device.lower():
+            return fields[1 + terminal].lower()
+    raise MeasureError(f"no device {device} in {path}")
+
+
 def shunt_leg(corner, temp=None):
     """s8 of txp: drive leg at the mission drop, shunt leg and its gate on a non-transition bit.
 
@@ -506,7 +521,7 @@ def shunt_leg(corner, temp=None):
     if drive_current < 1e-5:
         raise MeasureError("no current in the drive leg")
     gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]",
-             "vgate": "v(xdrv.xout.p8_h)"}
+             "vgate": f"v(xdrv.xout.{outstage_net('XMp8sn', 0)})"}
     shunt = dc_point(corner, 16, 1, gates.items(), temp=temp)
     shunt_current = abs(shunt["isn"]) + abs(shunt["isp"])
     if shunt_current < 1e-5:
