@@ -19,11 +19,13 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # The kit's rppd and rhigh print these on every run where a leg carries more than the
-# model's vmax. They are kept apart by their exact text so that any other warning shows.
+# model's vmax, each behind the OSDI instance that raised it. They are kept apart by
+# their exact text so that any other warning shows.
 KNOWN_WARNINGS = (
     "WARNING: V(i1,c) voltage is greater than specified by vmax",
     "WARNING: V(i2,c) voltage is greater than specified by vmax",
 )
+OSDI_PREFIX = re.compile(r"^OSDI\(debug\) \S+: ")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -112,7 +114,7 @@ def warnings(log_text):
     known = 0
     others = []
     for line in log_text.splitlines():
-        if line.strip() in KNOWN_WARNINGS:
+        if OSDI_PREFIX.sub("", line.strip()) in KNOWN_WARNINGS:
             known += 1
         elif "warning" in line.lower():
             others.append(line.strip())

@@ -1,8 +1,8 @@
 from sst_tx import spice
 
 LOG = """Circuit: * lane
-WARNING: V(i1,c) voltage is greater than specified by vmax
-WARNING: V(i2,c) voltage is greater than specified by vmax
+OSDI(debug) n.xdrv.xout.xrp8h.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+OSDI(debug) n.xdrv.xout.xrp8h.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax
 WARNING: V(i1,c) voltage is greater than specified by vmax
 Warning: gmin stepping failed
 WARNING: Ip1 current density is greater than specified by jmax
@@ -16,6 +16,12 @@ def test_known_resistor_warnings_are_counted_apart():
     assert known == 4
     assert others == ["Warning: gmin stepping failed",
                       "WARNING: Ip1 current density is greater than specified by jmax"]
+
+
+def test_another_osdi_warning_is_not_known():
+    known, others = spice.warnings("OSDI(debug) n.x1.xm1: WARNING: Ip1 current density is greater than specified by jmax\n")
+    assert known == 0
+    assert others == ["OSDI(debug) n.x1.xm1: WARNING: Ip1 current density is greater than specified by jmax"]
 
 
 def test_a_changed_text_is_not_known():
