@@ -304,3 +304,51 @@ The deemph bench at slow and -40 C (schematic, codes 43 and 27 found nearest 50 
 1.35 times its drive leg there, because the shunt gates near vdd/2 get little gate drive in the
 cold. This is the case of the design review's shunt-gate finding, and neither of its fixes (a
 boosted gate drive or a shunt trim) is built yet.
+
+Supply ripple row: decode-table attempts
+----------------------------------------
+
+All runs are benches/supply.py on the schematic at tt, setting 16, 127 bits of PRBS7, with the
+codes that the bench finds. On the current driver the row reads 15.1% at -40 C (codes 21 and 14),
+with class charges of 2.66, 2.41, 2.77 and 2.84 pC (transition after transition, transition after
+non-transition, non-transition after transition, non-transition after non-transition). The class
+means alone would give 9.6%. The rest comes from polarity. A non-transition 1 draws 2.92 pC and a
+non-transition 0 only 2.62 to 2.75 pC, because the s4 split-up half and the s2a and s2b split-down
+halves are not equal in conductance. The static states at -40 C show it directly: 7.37 mA from
+vddtx and +285 mV at the pads for a non-transition 1, 6.95 mA and -310 mV for a non-transition 0,
+against 6.04 mA on transition bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - ripple at -40 C
+     - ripple at 105 C
+     - class charges at -40 C (pC)
+   * - table as is (s8 shunt, s4 split-up, s2a and s2b split-down)
+     - 15.1%
+     - see below
+     - 2.66, 2.41, 2.77, 2.84
+   * - s8 and s4 shunt, s2a split-up, s2b split-down (split fraction 1/8)
+     - 10.95%
+     - 11.43%
+     - 2.55, 2.28, 2.35, 2.32
+
+The second row draws the same DC current on every bit to within 3% (5.88 mA on non-transition
+bits), and its pads sit at +/-290 mV on either polarity, which is -6.31 dB against the 599.5 mV of
+a transition bit in the static states at -40 C. benches/deemph.py was not run on it. At 105 C its
+class charges were 2.57, 2.26, 2.38 and 2.35 pC (codes 29 and 33).
+
+We also measured q again on the current driver, through the rule's own run at setting 0 (tt,
+27 C, codes 25 and 20). Transition bits drew 2.87 pC and non-transition bits 2.33 pC, so q is
+0.23 instead of 0.16. With that q the rule picks the same row for every setting, so the table
+stays as it is.
+
+What is left does not depend on the row. A transition after a transition draws about 0.27 pC more
+than one after a non-transition bit, because its pads swing from the full level and not from the
+de-emphasized one. Any bit followed by a transition also draws 0.1 to 0.2 pC less than one
+followed by a non-transition bit. The vddtx current dips 50 to 100 ps before the next pad crossing,
+ahead of the next window, so that dip is charged to the earlier bit. We did not trace the dip to a
+device. Only a timing change in the segment logic or the pre-drivers that moves it within 50 ps of
+the crossing can remove this part, and none was tried. The row stays missed and the table is
+unchanged.
