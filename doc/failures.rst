@@ -327,7 +327,7 @@ against 6.04 mA on transition bits.
      - class charges at -40 C (pC)
    * - table as is (s8 shunt, s4 split-up, s2a and s2b split-down)
      - 15.1%
-     - see below
+     - 14.7%
      - 2.66, 2.41, 2.77, 2.84
    * - s8 and s4 shunt, s2a split-up, s2b split-down (split fraction 1/8)
      - 10.95%
@@ -336,8 +336,9 @@ against 6.04 mA on transition bits.
 
 The second row draws the same DC current on every bit to within 3% (5.88 mA on non-transition
 bits), and its pads sit at +/-290 mV on either polarity, which is -6.31 dB against the 599.5 mV of
-a transition bit in the static states at -40 C. benches/deemph.py was not run on it. At 105 C its
-class charges were 2.57, 2.26, 2.38 and 2.35 pC (codes 29 and 33).
+a transition bit in the static states at -40 C. benches/deemph.py was not run on it. At 105 C
+(codes 29 and 33) the class charges were 2.69, 2.42, 2.82 and 2.88 pC with the table as is, and
+2.57, 2.26, 2.38 and 2.35 pC with the second row.
 
 We also measured q again on the current driver, through the rule's own run at setting 0 (tt,
 27 C, codes 25 and 20). Transition bits drew 2.87 pC and non-transition bits 2.33 pC, so q is
