@@ -108,8 +108,9 @@ def run(corner, folder, files=None, cells=None):
 
     drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE)},
                               S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
+    # The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
     shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT)},
-                              S8_SHUNT_LOAD, setup, "s8_shunt")["shunt"]
+                              S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
     ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vdd)
 
     result.update({
