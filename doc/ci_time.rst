@@ -1,8 +1,9 @@
 CI wall time
 ============
 
-Wall time of `.ci/run` on a clean clone with an empty HOME, on the 8-core machine. The lane bench at
-the three corners runs in parallel under signoff and is the longest step.
+Wall time of `.ci/run` on a clean clone with an empty HOME, on the 8-core machine. signoff runs its
+benches eight at a time, and the three lanes (about 1,100 to 1,300 CPU s each) are its longest
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -17,3 +18,14 @@ the three corners runs in parallel under signoff and is the longest step.
      - 1840 s
      - 2534 s
      - SIGNOFF OPEN, 5 of 29 rows met
+   * - calibration, logic, model and block benches (schematic), clean clone before landing
+     - 1022 s (380 passed, 4 failed, 3 listed misses, 6 workers)
+     - 2434 s
+     - about 3,550 s
+     - SIGNOFF FAIL, 17 of 29 rows met
+
+In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
+the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
+whole in the same clone, where it failed on rows not yet listed as open and on a fault patch that
+no longer applied. Both were mended, and the pending list was set from that run. The whole figure
+is the sum of the two steps and the set-up, over the 45 minutes aimed at.

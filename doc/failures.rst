@@ -353,3 +353,38 @@ ahead of the next window, so that dip is charged to the earlier bit. We did not 
 device. Only a timing change in the segment logic or the pre-drivers that moves it within 50 ps of
 the crossing can remove this part, and none was tried. The row stays missed and the table is
 unchanged.
+
+Shunt state of the deemph bench not settled in the cold
+-------------------------------------------------------
+
+At slow and -40 C the deemph bench stopped on its s8 shunt state, whose pad still moved 3 mV late
+in its 3 ns hold. With only s8 shunting, vmid charges through the weak cold gate. That state is now
+held as long as the settings' first shunt states (12 ns).
+
+Shunt node of the driver test lost in the redraw
+------------------------------------------------
+
+The shunt-to-drive check probed the shunt node of s8 by its old name, which the hand-drawn output
+stage no longer carries, and ngspice refused the vector at every corner. The test now takes the
+node from the drain of the s8 shunt NMOS in tx_outstage's netlist.
+
+Known resistor warnings shown
+-----------------------------
+
+The runner kept the kit's vmax warnings apart by their bare text, but ngspice prints them behind the
+OSDI instance that raised them, so every one of them was shown. The instance prefix is now taken off
+before the text is compared.
+
+Model fault patch out of date
+-----------------------------
+
+The planted s15 fault was cut against an earlier tx_driver.spice, and its hunk no longer applied
+after the segment logic's comments moved. It was cut again against the present file.
+
+Model optimistic at the slow corner
+-----------------------------------
+
+At slow the model's eye on the lane's own 140 bits was 444 mVppd against 337 mVppd on the
+transistors, 31.6% over the 20% limit, while tt and fast agree within 6%. The model takes one pad
+step (the mean of both edges) and the settled levels of the setting, so any data-dependent timing or
+edge of the driver itself is outside it. The cause at slow has not been traced yet. It stays open.

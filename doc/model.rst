@@ -141,6 +141,45 @@ probability against sampling phase at the chosen setting, both from a run of the
 tt. doc/eye_tt.png is the lane's eye from a run of benches/lane.py at tt with the same transistor
 figures.
 
+Every corner
+------------
+
+A whole signoff run on a clean clone of the landing ran the model and lane benches at all three
+corners, on the schematic with zqcal's codes at each corner. The model's figures are estimates
+with the same stated jitter and noise, and each lane compared 140 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting, phase
+     - Model at 1e-12
+     - Lane eye
+     - Model against lane, same bits
+     - Lane CPU
+   * - tt
+     - 10, 0.44 UI
+     - 378 mVppd, 0.767 UI
+     - 512 mVppd, 0.864 UI
+     - 4.5%
+     - 1175 s
+   * - slow
+     - 11, 0.44 UI
+     - 344 mVppd, 0.750 UI
+     - 337 mVppd, 0.774 UI
+     - 31.6%, over the 20% limit (model 444 mVppd)
+     - 1100 s
+   * - fast
+     - 9, 0.5 UI
+     - 412 mVppd, 0.761 UI
+     - 594 mVppd, 0.865 UI
+     - 5.7%
+     - 1263 s
+
+The model is optimistic at slow, where it takes one pad step for both edges and every bit and so
+leaves out any data-dependent timing of the driver. The cause has not been traced, and the
+agreement row stands in signoff/pending.
+
 Planted fault
 -------------
 

@@ -2,77 +2,102 @@
 
 sst_tx is a 2.5 Gb/s NRZ source-series-terminated transmitter in IHP SG13G2 1.2 V CMOS. It sits in
 the retimer chip of a four-lane optical module and drives the laser-driver input over the module's
-flex and package. An 8-bit word at 312.5 MHz from the RTL is serialised by three stages of half-rate
-transistor multiplexers on clocks divided from the 1.25 GHz bench clock. The driver is segmented SST
-with one post-cursor de-emphasis tap. On bits that carry no transition, part of each pad's
+flex and package. A 16-bit word at 156.25 MHz is split by the RTL into 8-bit words at 312.5 MHz,
+which three stages of half-rate transistor multiplexers serialise on clocks divided from the
+1.25 GHz bench clock. The driver is segmented SST with one post-cursor de-emphasis tap. On bits that carry no transition, part of each pad's
 conductance is turned into P-to-N shunts to a mid-rail node or into split pull-up and pull-down pairs,
 so the output impedance stays at 50 ohm and the charge drawn from the output-stage supply is nearly
 the same on every bit (the shunt technique of the Protocol-Agile SST Transmitter, ISSCC 2010, section
-on equalization).
+on equalization). ZQ calibration trims the pull-up and pull-down codes against two external 600 ohm
+resistors through a replica of one segment and two clocked comparators, and the logic (PRBS
+generator and checker, calibration controller, bring-up sequencer and registers) is SystemVerilog on
+the 156.25 MHz clock.
 
 ```
- ser[7:0] @312.5 Mb/s        ckin_p/ckin_n 1.25 GHz, por_n
-      |                               |
-      |                       +-------v-------+
-      |                       | tx_clkbuf     |--> ck, ckb, rst_n
-      |                       | tx_div2 x3    |--> ck2, clk_ser (ck4), clk_word
-      |                       +-------+-------+
- +----v----------------------------------v-------------------+
- | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 -> 2:1 @ck  => dm, dp (dm 1 UI late)
- | tx_driver: tx_segctl x6, tx_predrv_trim/fixed x12,        |
- |            tx_outstage (12 segments, shunt legs, vmid)    |---> txp, txn
- +------------------------------------------------------------+
+ data[15:0] @156.25 MHz                         ckin_p/ckin_n 1.25 GHz, por_n
+      |                                                  |
+ +----v------------ tx_digital (RTL) ----------+  +------v--------+
+ | prbs_gen prbs_chk regs seq zqcal ser16to8   |<-| tx_clkbuf     |--> ck, ckb, rst_n
+ | deemph_decode (21 static segment enables)   |  | tx_div2 x3    |--> ck2, clk_ser, clk_word
+ +----+-------------+---------------+----------+  +------+--------+
+      | ser[7:0]    | enables        | codes, rep_*, comp_clk  ^ comp_out
+ +----v-------------v----------------v----------------------+-------------+
+ | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 -> 2:1 @ck => dm, dp (dp one UI late)    |
+ | tx_driver: tx_segdata (data functions once), tx_segctl x5, tx_segdrv, |
+ |            tx_seglate x2, tx_predrv_trim/fixed x12,                   |
+ |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
+ | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd
+ +-----------------------------------------------------------------------+
  txp/txn -> 200 fF -> coupled RLGC channel (+2 aggressors) -> 200 fF -> 100 ohm (bench)
 ```
 
 ## Results
 
 Every figure below comes from the schematic (transistors with the kit's junction areas and
-estimated wire loads, simulated in ngspice 45) unless it says otherwise. Nothing is extracted from a
-layout yet, and no model of the transmitter exists yet. A short transient run proves no low error
-rate, so every error count is given with the number of bits compared.
+estimated wire loads, simulated in ngspice 45) unless it says model. Nothing is extracted from a
+layout yet. Unless a row names another run, the figures come from one whole `signoff run
+signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
+and the setting and aggressor phase from the model. A short transient run proves no low error rate,
+so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
+estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 
-| figure | tt | slow | fast | source and run |
-|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | schematic, `benches/lane.py` (lane bench), setting 8 |
-| eye height at the far-end pad (limit 200 mVppd) | 519.7 mVppd | 395.5 mVppd | 654.3 mVppd | schematic, same runs |
-| eye width at the far-end pad (limit 0.6 UI) | 0.855 UI | 0.800 UI | 0.881 UI | schematic, same runs |
-| pad swing into the channel, setting 0 | 1274 mVppd | 1088 mVppd | 1449 mVppd | schematic, the lane's timing run |
-| pad edge, 20 to 80% | 73.4 ps | 110.1 ps | 49.2 ps | schematic, the lane's timing run |
-| pad edge into a 100 ohm equivalent load | 69 to 72 ps | not run | not run | schematic, tests/test_driver.py |
-| pull-up / pull-down impedance at codes 25 / 20 | 50.1 / 50.2 ohm | 61.0 / 63.5 ohm | 41.0 / 42.7 ohm | schematic, tests/test_driver.py, uncalibrated |
-| de-emphasis of setting 16 (nominal -6.02 dB) | -6.15 dB | not run | not run | schematic, tests/test_driver.py, codes 25 / 20 |
-| pull-up, pull-down and shunt overlap of s8 | 0 ps | 0 ps | 2.4 ps | schematic, tests/test_driver.py |
-| s8 shunt-leg to drive-leg resistance | 0.977 | 0.925 | 1.072 | schematic, tests/test_driver.py, codes 25 / 20 |
-| ck2, clk_ser, clk_word phase after two releases of por_n | equal within 4 ps | equal within 5 ps | equal within 3 ps | schematic, tests/test_clocks.py |
-| dp against dm of the previous UI at 25, 50, 75% | 0 mismatches | 0 mismatches | 0 mismatches | schematic, tests/test_serializer.py |
-| tightest select margin of the 2:1 stage (rule 0.5 UI) | 0.75 UI | 0.645 UI | 0.82 UI | schematic, tests/test_serializer.py |
-| power of clocks / serializer | 1.00 / 0.42 mW | 0.87 / 0.37 mW | 1.13 / 0.47 mW | schematic, tests/test_serializer.py and test_clocks.py runs |
-| power of the driver from vdd / vddtx, setting 16 | 9.9 / 8.4 mW | not run | not run | schematic, driver bench run at tt |
-| channel SDD21 at 1.25 GHz | -6.00 dB | | | channel model, ngspice .ac, tests/test_channel.py |
-| far-end crosstalk of each aggressor at 1.25 GHz | -26.0 dB | | | channel model, same run |
-| victim far end under a 1010 aggressor | 36.0 mV | | | channel model, ngspice transient, tests/test_channel.py |
+| figure | tt | slow | fast | limit | source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
+| eye height at the far-end pad | 512.2 mVppd | 337.0 mVppd | 594.3 mVppd | 200 (stretch 300) | schematic, lane bench |
+| eye width at the far-end pad | 0.864 UI | 0.774 UI | 0.865 UI | 0.6 UI | schematic, lane bench |
+| setting and aggressor phase chosen by the model | 10, 0.44 UI | 11, 0.44 UI | 9, 0.5 UI | | model, lane and model benches |
+| model eye height and width at 1e-12 | 378 mVppd, 0.767 UI | 344 mVppd, 0.750 UI | 412 mVppd, 0.761 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
+| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
+| model eye against transistors, same bits | 4.5% | 31.6% (missed) | 5.7% | 20% | model and schematic, lane bench |
+| lane CPU with block runs and model | 1175 s | 1100 s | 1263 s | budget 900 s | lane bench |
+| pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
+| the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
+| codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
+| impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
+| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 18.8 / 20.8 dB | 16.7 / 19.6 dB | 20.4 / 21.4 dB | 10 dB | schematic, rloss bench |
+| de-emphasis error, -40 / 105 C | 0.45 / 0.30 dB | 0.61 (missed) / 0.32 dB | 1.16 / 0.90 dB (missed) | 0.5 dB | schematic, deemph bench |
+| largest step between settings, -40 / 105 C | 0.76 / 0.53 dB | 0.67 / 0.58 dB | 1.06 (missed) / 0.82 dB | 1.0 dB | schematic, deemph bench |
+| deepest setting, -40 / 105 C | 5.75 / 5.95 dB | 5.41 (missed) / 5.70 dB | 5.81 / 5.95 dB | at least 5.5 dB | schematic, deemph bench |
+| supply ripple at setting 16, -40 / 105 C | 15.1 / 14.7% | 22.1 / 18.8% | 13.3 / 13.6% | 10% (missed) | schematic, supply bench, 127 bits |
+| energy per bit at setting 16 | 6.75 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel |
+| logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
+| unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
+| s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py |
+| pad edge, 20 to 80% | 66.4 to 66.7 ps | 97.8 to 98.2 ps | 47.5 to 47.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py (listed misses at slow and fast) |
+| channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
-The channel is linear and has no corners. The power figures are block runs at tt, not the supply
-bench, so the energy row stays open. They add up to about 7.9 pJ/bit (an estimate from block runs at
-setting 16). The vdd side of the driver is well over its 3 mW share of the budget, because each
-tx_segctl draws about 0.7 mA. The slow-corner pad edge of 110 ps is outside the 60 to 80 ps that the
-aggressors were planned for, and the aggressors of the lane copy each corner's own edge.
+The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.42 mW,
+driver logic and pre-drivers 7.52 mW, output stage 7.94 mW. make driver-power splits the driver's
+vdd side further (tt, setting 16, 127 bits of PRBS7): segment logic 1.26 mW against an allocation of
+0.5 mW, pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
+the energy figure holds no replica current (the replica is off in mission mode).
 
-The lane runs at de-emphasis setting 8 (-2.5 dB nominal), chosen by the sweep in
-doc/deemph_sweep_tt.md (`make deemph-sweep`, schematic, tt, settings 0 to 16 in seven steps, 64 bits
-each) as the setting with the largest error-free eye height, 554 mVppd. The aggressors carry PRBS9
-and PRBS11 with the driver's measured swing and edge, and their edges are placed half a UI after the
-victim's at the pad, a stated phase, since the model that finds the worst phase is not built yet. The impedance codes are fixed at pull-up 25 and pull-down 20 until calibration exists.
+The deemph bench stopped at slow and -40 C in the signoff run, because its s8 shunt state had not
+settled within its hold. The hold is now as long as vmid needs, and the figures at that point come
+from `signoff sim signoff/sst_tx.toml deemph --corner slow --at temp=-40` after the change. The cold
+shunt gates are the cause of the misses there, with the s8 shunt leg 1.34 times its drive leg
+(doc/design_review.rst, row 13).
+At fast the shunt legs and the untrimmed small segments are stronger than their drive legs, so every
+setting is about 12% deeper than nominal.
+
+The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
+charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
+2.84 pC). The decode table balances a switching charge measured on the first driver, and the one
+other buildable row with less split current gave 11.0% and 11.4% at tt (doc/failures.rst). The model
+reads 31.6% optimistic at slow, where the transistor eye on the same bits is 337 mVppd against the
+model's 444 mVppd. The model takes one step response for both edges and every bit, so any
+data-dependent timing of the driver itself is outside it. The cause at slow has not been traced.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11
-and the `signoff` tool. signoff is the project's sign-off: `signoff run signoff/sst_tx.toml` runs the
-benches at every corner and holds each figure to the specification, and only a last line of
-SIGNOFF PASS is signed off. Items not yet met are listed in signoff/pending.
+The project needs ngspice 45 (with d_cosim and Icarus's ivlng library), xschem, Icarus Verilog,
+Verilator and Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 and the
+`signoff` tool. signoff is the project's sign-off: `signoff run signoff/sst_tx.toml` runs the benches
+at every corner and holds each figure to the specification, and only a last line of SIGNOFF PASS is
+signed off. Items not yet met are listed in signoff/pending.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -81,18 +106,26 @@ make lane     # Python environment, netlists, then the transistor lane at tt
 make test     # Python environment, netlists, then every test
 ```
 
-`make lane` prints the errors, the bits compared, the eye height and width at the far-end pad, and
-writes doc/eye_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
+`make lane` calibrates on the corner's replica, trains the model, runs the transistor lane at the
+model's setting and aggressor phase, prints the errors, the bits compared, the eye height and width
+at the far-end pad and the model's agreement, and writes doc/eye_tt.png, doc/training_tt.png and
+doc/bathtub_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
 from its xschem source, runs `make test`, prints signoff/pending and runs signoff on every
 configuration in signoff/.
 
-Other targets:
+Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 
 | target | what it does |
 |---|---|
 | `make netlists` | netlists every cells/*.sch into build/netlist |
-| `make schematics` | regenerates the driver schematics and spice/tx_driver.spice from cells/gen |
-| `make deemph-sweep` | lane at several de-emphasis settings in parallel, table in doc/deemph_sweep_tt.md |
+| `make model` | model bench at tt with the training trace and the bathtub |
+| `make zcal`, `make deemph`, `make rloss`, `make supply`, `make energy` | one block bench at `CORNER` |
+| `make driver-power` | power of the segment logic, pre-driver data chains and shunt-gate chains at tt |
+| `make zcal-drift` | codes found at -40 and 25 C, impedance at 105 C (doc/calibration.rst) |
+| `make replica-tables` | rewrites tests/cases/replica_*.txt from the replica's block runs |
+| `make rtl-bench`, `make reset-test` | the logic bench and the reset test in Icarus |
+| `make lint`, `make synth` | Verilator lint and Yosys synthesis of tx_digital on the kit's cells |
+| `make deemph-sweep`, `make lane-sweep` | the lane at several settings (tt, or every corner), tables in doc/ |
 
 ## Design
 
@@ -103,35 +136,56 @@ Other targets:
 | tx_mux2 | cells/tx_mux2.sch | half-rate 2:1 with retiming latches and transmission-gate select | 36 |
 | tx_serbuf | cells/tx_serbuf.sch | dm and dp line driver for 60 fF | 6 |
 | tx_ser8 | spice/tx_ser8.spice | 8:4, 4:2 and 2:1 stages, dp mux on the previous half-rate bits | 300 |
-| tx_segctl | cells/tx_segctl.sch | full-rate segment logic, early and late outputs | 224 |
+| tx_segdata | cells/tx_segdata.sch | the data functions of dm and dp (data, rise, fall, trans), once for all segments | 64 |
+| tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, shared lines picked by static enables | 124 |
+| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives | 34 |
+| tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
 | tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of a trimmed segment, NAND and NOR per finger | 88 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
 | tx_outstage | cells/tx_outstage.sch | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling | 142 |
-| tx_driver | spice/tx_driver.spice | 6 tx_segctl, 12 pre-drivers, tx_outstage | 2182 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2683 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1580 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2081 |
+| tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
+| tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
+| tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
+| tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 180 |
+| tx_digital | rtl/*.sv | logic on clk_word (ser16to8's register on clk_ser) | 1432 cells |
 
-Leaf cells are xschem schematics in cells/, and the blocks above them are SPICE in spice/. The
-driver's four schematics and spice/tx_driver.spice are written by the generators in cells/gen
-(`make schematics`), and say so. The other leaves are drawn by hand. Every designed resistor and
-capacitor is the kit's (rppd, rhigh, cap_cmim). Wire loads are plain capacitors marked as
-estimates. The kit's device models compute junction areas from width and finger count.
+Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
+each size beside its device. The blocks above them are SPICE in spice/. Every designed resistor and
+capacitor is the kit's (rppd, rhigh, cap_cmim). Wire loads are plain capacitors marked as estimates.
+The kit's device models compute junction areas from width and finger count. tx_top has separate
+supplies for the clocks (vdd_ck), the serializer (vdd_ser), the driver logic and pre-drivers (vdd)
+and the output stage (vddtx), so the driver's switching current stays off the clock edges and the
+energy bench can split power by block. tx_cal is a block of its own beside tx_top, and neither the
+lane nor the energy bench contains it.
+
+The segment modes are decoded in the RTL (rtl/deemph_decode.sv) from rtl/deemph_table.mem, which
+the Python side reads through sst_tx/deemph.py. Setting k makes k/32 of the pad's conductance neutral
+on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. Each segment gets static
+enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
+doc/registers.rst the register map.
+
+| enables of a segment | transition bit | non-transition bit |
+|---|---|---|
+| drive | drives dm | drives dm |
+| drive, shunt | drives dm | pull-up and pull-down off, shunt to vmid on |
+| drive, up | drives dm | pull-up on (txn: pull-down on) |
+| drive, down | drives dm | pull-down on (txn: pull-up on) |
+| shunt alone | shunt to vmid on | shunt to vmid on (a segment parked for reduced swing) |
+| none | off | off |
+
+Calibration is described in doc/calibration.rst. zqcal searches the replica's codes on the
+comparator's decisions, with the codes of both input polarities averaged to cancel the offset, and
+copies both codes to the driver on one clk_word edge after both steps have passed. The model
+(sst_tx/txmodel.py) is described in doc/model.rst. It takes its parameters from block runs at the
+corner it runs, picks the de-emphasis setting and the worst aggressor phase, and gives the eye and
+error rate at 1e-12 as estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 
 The channel in channel/ is the project's own model of the module flex and package, not a standard's
 channel. It is a coupled RLGC ladder for the victim and two aggressor pairs, with a sqrt(f) skin
 branch and a dielectric branch in each section and a lossless line for the delay, fitted by
 channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
-
-The de-emphasis decode table is rtl/deemph_table.mem, which the lane reads through sst_tx/deemph.py
-and which the RTL will read with $readmemb. Setting k makes k/32 of the pad's conductance neutral on
-non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB.
-
-| mode code | segment mode |
-|---|---|
-| 0 | off |
-| 1 | drive |
-| 2 | shunt to vmid on non-transition bits |
-| 3 | split-up on non-transition bits |
-| 4 | split-down on non-transition bits |
 
 ## Verification
 
@@ -140,11 +194,24 @@ non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB.
 | tests/test_channel.py | loss and crosstalk of the channel at 1.25 GHz, the loss split, pulse against the inverse FFT of S21, 36 mV from a 1010 aggressor |
 | tests/test_clocks.py | ck2, ck4 and clk_word phases against ck after each release of por_n |
 | tests/test_serializer.py | dp(n) = dm(n-1) at 25, 50 and 75% of every UI, bit order of tx_ser8 |
-| tests/test_driver.py | break-before-make overlap, pad edge, setting 16 de-emphasis, shunt-to-drive resistance |
+| tests/test_driver.py | segment logic against the enable rules, break-before-make overlap, pad edge, setting 16, shunt-to-drive resistance over temperature |
+| tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw |
 | tests/test_outstage.py | at most 150 devices in tx_outstage |
-| tests/test_deemph.py | decode table and its refusals |
+| tests/test_deemph.py | decode table, segment enables and their refusals |
+| tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
+| tests/test_rtl.py | logic bench, reset test, Verilator lint and Yosys synthesis |
+| tests/test_txmodel.py | the model on pulses with known answers, 36 mV from a 1010 aggressor |
+| tests/test_drivestate.py, test_blockbenches.py | the static driver states and the deemph, rloss, supply and energy measurements |
 | tests/test_lane_deck.py | the lane deck on behavioural stand-ins from tests/cases |
+| tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
+Two faults are planted by signoff in a copy of the project. tests/faults/s15_data_swapped.patch
+swaps s15's data lines and must fail the model's eye height. tests/faults/zqcal_early_pullup_copy.patch
+copies the pull-up code to the driver before the pull-down step has passed and must fail the logic
+bench. The fault against the ripple row (a pull-up turned on early) is not built, because the clean
+design already misses that row.
+
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
-failures met on the way, with their causes and fixes, are in doc/failures.rst.
+failures met on the way, with their causes and fixes, are in doc/failures.rst. CI's wall time is in
+doc/ci_time.rst.
