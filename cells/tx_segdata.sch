@@ -210,9 +210,9 @@ N 1020 430 1020 470 {lab=data_b}
 N 980 400 980 500 {lab=mt}
 C {lab_pin.sym} 980 450 0 0 {name=l81 lab=mt}
 C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=data_b}
-T {rise = dm and not dp, 2-stack PMOS} 1160 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rise = dm and not dp, stacked PMOS 7 um so both edges keep time with data} 1160 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=7.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=7.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mrise_nb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 30 1220 40 {lab=rise_m}
@@ -230,11 +230,11 @@ C {lab_pin.sym} 1220 200 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1320 230 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1320 170 0 1 {name=l94 lab=rise}
-T {rise_b, 2-stack NMOS} 1160 310 0 0 0.15 0.15 {}
+T {rise_b, stacked NMOS 3 um so both edges keep time with data_b} 1160 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mrise_b_pa l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=Mrise_b_pb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mrise_b_na l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=Mrise_b_nb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mrise_b_na l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=Mrise_b_nb l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 430 1220 470 {lab=rise_b}
 N 1320 430 1320 450 {lab=rise_b}
 N 1220 450 1320 450 {lab=rise_b}
@@ -251,9 +251,9 @@ C {lab_pin.sym} 1220 500 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1220 570 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 1320 450 0 1 {name=l105 lab=rise_b}
-T {fall = dp and not dm} 1460 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fall = dp and not dm, stack sized as rise} 1460 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfall_pa l=0.13u w=7.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=Mfall_pb l=0.13u w=7.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mfall_na l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mfall_nb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 30 1520 40 {lab=fall_m}
@@ -271,11 +271,11 @@ C {lab_pin.sym} 1520 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 1620 230 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1620 170 0 1 {name=l117 lab=fall}
-T {fall_b} 1460 310 0 0 0.15 0.15 {}
+T {fall_b, stack sized as rise_b} 1460 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mfall_b_pa l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Mfall_b_pb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mfall_b_na l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=Mfall_b_nb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mfall_b_na l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=Mfall_b_nb l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 430 1520 470 {lab=fall_b}
 N 1620 430 1620 450 {lab=fall_b}
 N 1520 450 1620 450 {lab=fall_b}
