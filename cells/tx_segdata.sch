@@ -292,11 +292,11 @@ C {lab_pin.sym} 1520 500 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1520 570 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l128 lab=fall_b}
-T {trans = dm xor dp, 2-stacks} 1760 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 90 0 0 {name=Mtrans_pb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trans = dm xor dp, 4 um PMOS stacks so the shunt turns off ahead of the legs} 1760 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 90 0 0 {name=Mtrans_pb2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mtrans_na1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 270 0 0 {name=Mtrans_nb1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mtrans_na2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -331,15 +331,15 @@ C {lab_pin.sym} 1820 270 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1920 200 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1920 300 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1920 270 0 1 {name=l149 lab=vss}
-T {trans_b = dm xnor dp} 1760 340 0 0 0.15 0.15 {}
+T {trans_b = dm xnor dp, 2 um NMOS stacks for the same turn-off edge} 1760 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 520 0 0 {name=Mtrans_b_pb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=Mtrans_b_na1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mtrans_b_nb1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mtrans_b_na2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=Mtrans_b_nb2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=Mtrans_b_na1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mtrans_b_nb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mtrans_b_na2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=Mtrans_b_nb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 460 1920 460 {lab=trans_b_m}
 N 1820 460 1820 490 {lab=trans_b_m}
 N 1920 460 1920 490 {lab=trans_b_m}
