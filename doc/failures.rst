@@ -354,6 +354,52 @@ device. Only a timing change in the segment logic or the pre-drivers that moves 
 the crossing can remove this part, and none was tried. The row stays missed and the table is
 unchanged.
 
+Supply ripple row: segment timing attempt
+-----------------------------------------
+
+We traced the dip with a 10 ns run of the supply bench's own deck at tt and -40 C (codes 21 and 14),
+saving the pull-up current of every segment and the shared lines. It comes from tx_segdata. rise and
+fall are NOR gates and rise_b and fall_b NAND gates, and their stacks were 3.2 um PMOS and 1.4 um
+NMOS. The edge of each line that goes through its stack crossed 272 to 299 ps after dm against 205
+to 216 ps for data, and took 205 to 290 ps from 10 to 90%. The other edge came with data. s8, s2a,
+s2b and s4 take these lines, so their pull-ups turned on 49 to 87 ps after the pad crossing. On a
+transition after a transition the txp pull-ups of s8, s2a and s2b turned off 131 to 136 ps ahead of
+the crossing, s15 64 ps ahead, and the txn pull-ups turned on only 25 to 39 ps ahead. That gap is
+the dip, and most of it lies before the bit's window opens.
+
+The stacks are now 7 um (PMOS of rise and fall) and 3 um (NMOS of rise_b and fall_b). With that step
+alone the s8 pull-down turned on while its shunt was still on (see the next entry), so the trans and
+trans_b stacks were widened as well (4 um PMOS, 2 um NMOS). Every line now crosses 239 to 259 ps
+after dm against 222 to 235 ps for data. The segments on the shared lines turn on within 5 ps of the
+pad crossing, and on a transition after a transition their txp pull-ups turn off 91 to 98 ps ahead
+of it instead of 131 to 136 ps. The rest of that lead is the break-before-make of the pre-drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - ripple at tt, -40 C
+     - ripple at slow, -40 C
+     - class charges at tt, -40 C (pC)
+   * - before (as in the decode-table attempts)
+     - 15.1%
+     - 22.1%
+     - 2.66, 2.41, 2.77, 2.84
+   * - rise, fall, rise_b and fall_b stacks widened
+     - 10.76%
+     - not run
+     - 2.77, 2.54, 2.68, 2.83
+   * - trans and trans_b stacks widened too (kept)
+     - 9.72%
+     - 14.07%
+     - 2.77, 2.60, 2.65, 2.79
+
+All rows are `signoff sim signoff/sst_tx.toml supply` on the schematic, setting 16, 127 bits of
+PRBS7, with the codes the bench found (21 and 14 at tt, 43 and 27 at slow). The class charges are in
+the order of the decode-table attempts. At slow and -40 C they are 2.55, 2.41, 2.32 and 2.57 pC (not
+recorded before the change). The row is met at tt and -40 C and missed at slow and -40 C. The other
+corners and 105 C have not been run on this driver, so the row stays missed.
+
 Shunt state of the deemph bench not settled in the cold
 -------------------------------------------------------
 
@@ -388,3 +434,46 @@ At slow the model's eye on the lane's own 140 bits was 444 mVppd against 337 mVp
 transistors, 31.6% over the 20% limit, while tt and fast agree within 6%. The model takes one pad
 step (the mean of both edges) and the settled levels of the setting, so any data-dependent timing or
 edge of the driver itself is outside it. The cause at slow has not been traced yet. It stays open.
+
+Shunt of s8 on while its pull-down turned on
+--------------------------------------------
+
+After the rise, fall, rise_b and fall_b stacks were widened, tests/test_driver.py gave 15.4, 14.8
+and 16.4 ps of s8 overlap at tt, slow and fast, each time between the pull-down and the shunt at the
+start of a transition after a non-transition bit. The legs now turned on with the other lines, about
+50 ps sooner than before, but the shunt still turned off on the slow stacked edges of trans (rising)
+and trans_b (falling). Their stacks were widened to 4 um PMOS and 2 um NMOS, and the overlap is 0, 0
+and 2.8 ps (setting 16, schematic).
+
+Shared lines short of full swing at the slow corner
+---------------------------------------------------
+
+At slow (ss, 1.14 V, 105 C) a 10 ns run of the supply deck, with the tt codes because the lines do
+not depend on them, showed that the stacked edges of rise and rise_b never finished within a bit. An
+isolated pulse of rise reached 0.89 V and one of rise_b fell only to 0.20 V, so the segments on
+these lines switched at times that depended on the bits before. This is data-dependent timing of the
+driver itself, which the model does not carry. With the wider stacks every line reaches its rail in
+each bit at slow. The edges that go through one device of a parallel pair are still slow there:
+rise_b rises in 270 to 470 ps from 10 to 90%, and trans falls in 201 to 671 ps (run with the first
+step only). They turn on the split and shunt halves after a transition, and we have not measured
+what they do to the eye.
+
+Segment logic power over its allocation
+---------------------------------------
+
+make driver-power (tt, setting 16, 127 bits of PRBS7) gave 1.256 mW for the segment logic before the
+stacks were widened and POWERFIG mW after, against 0.5 mW allocated to the six segment cells. A
+40-bit run of the same deck with one supply per instance split the 1.246 mW of that run into
+tx_segdata 0.559 mW, the s8 cell 0.219 mW, s4 0.104 mW, s2a and s2b 0.072 mW each, s15 0.055 mW with
+0.072 mW in its tx_seglate, and s1 0.055 mW with 0.040 mW in its tx_seglate. The wider stacks raise
+tx_segdata to 0.624 mW in the same run (first step only).
+
+Most of this is fixed by the load and not by the gates. Every line and route toggles 0.504 times a
+bit on PRBS7, so the wire-load estimates of tx_driver alone (eight 10 fF shared lines, 8 fF routes
+and 15 fF for sh and shb) take 0.29 mW at setting 16, computed from those toggles at 1.2 V and 2.5
+Gb/s. The tx_seglate of s15 does nothing but drive the four s15 pre-driver inputs and their routes,
+and it takes 0.072 mW. Within 0.5 mW, everything but the wires would have to fit in 0.21 mW, less
+than a quarter of the 0.97 mW it took before the change. Sizing can't reach that, and no sizing
+change for power was made. The allocation needs fewer routed nets (s15 only drives, so its pu and
+pdb carry the same request, as do its pd and pub), shorter routes from a floorplan, or smaller pre-
+driver inputs. None of these was tried.

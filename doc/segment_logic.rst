@@ -35,6 +35,13 @@ with its complement gate so that both phases leave one gate after the rails.
 For example, a split-up segment at setting 16 (s4) pulls up on every bit except a transition to 0,
 so its pull-up request is fall_b and its pull-down request is fall.
 
+The lines must cross with data on both edges, or the segments on them switch away from the pad
+crossing. The NOR and NAND gates therefore have wide stacks: 7 um PMOS in rise and fall, 3 um NMOS
+in rise_b and fall_b, and 4 um PMOS and 2 um NMOS in trans and trans_b. At tt and -40 C every line
+crosses 239 to 259 ps after dm and data 222 to 235 ps after it. With 3.2 um and 1.4 um stacks, s8
+and the split segments turned on up to 87 ps after the crossing and off up to 136 ps ahead of it,
+and the vddtx current dipped ahead of the crossing, in the window of the bit before.
+
 Segment cells
 -------------
 
