@@ -52,7 +52,7 @@ N 220 270 320 270 {lab=dm1}
 N 220 330 320 330 {lab=dm3}
 N 320 330 320 350 {lab=dm3}
 N 320 350 380 350 {lab=dm3}
-T {rails, about 16 um of gate each} 380 460 0 0 0.15 0.15 {}
+T {rails, 22 to 31 um of gate each} 380 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
