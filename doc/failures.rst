@@ -454,19 +454,27 @@ isolated pulse of rise reached 0.89 V and one of rise_b fell only to 0.20 V, so 
 these lines switched at times that depended on the bits before. This is data-dependent timing of the
 driver itself, which the model does not carry. With the wider stacks every line reaches its rail in
 each bit at slow. The edges that go through one device of a parallel pair are still slow there:
-rise_b rises in 270 to 470 ps from 10 to 90%, and trans falls in 201 to 671 ps (run with the first
-step only). They turn on the split and shunt halves after a transition, and we have not measured
-what they do to the eye.
+rise_b rises in 273 to 470 ps from 10 to 90% and fall_b in 198 to 400 ps, against 90 to 118 ps for
+data and data_b. They come on a non-transition bit after a transition, where they turn the split and
+shunt halves back on.
+
+The lane at slow (`signoff sim signoff/sst_tx.toml lane --corner slow`, schematic, setting 11,
+aggressors at 0.44 UI) gave 0 errors in 140 bits, an eye of 467.8 mVppd and 0.839 UI, and a model
+eye of 445.8 mVppd, 4.7% from the transistors, at 652 CPU s. Before the change it gave 337.0 mVppd,
+0.774 UI and 31.6% at 1100 CPU s, so the slow lines were behind the model's optimism at slow (Model
+optimistic at the slow corner). The lane at tt and fast has not been run on this driver.
 
 Segment logic power over its allocation
 ---------------------------------------
 
 make driver-power (tt, setting 16, 127 bits of PRBS7) gave 1.256 mW for the segment logic before the
-stacks were widened and POWERFIG mW after, against 0.5 mW allocated to the six segment cells. A
-40-bit run of the same deck with one supply per instance split the 1.246 mW of that run into
-tx_segdata 0.559 mW, the s8 cell 0.219 mW, s4 0.104 mW, s2a and s2b 0.072 mW each, s15 0.055 mW with
-0.072 mW in its tx_seglate, and s1 0.055 mW with 0.040 mW in its tx_seglate. The wider stacks raise
-tx_segdata to 0.624 mW in the same run (first step only).
+stacks were widened and 1.341 mW after, against 0.5 mW allocated to the six segment cells. The same
+run gives 3.307 mW for the pre-driver data chains and 2.656 mW for the shunt-gate chains (3.27 and
+3.24 mW before), so the vdd side of the driver draws 0.47 mW less in all. A 40-bit run of the same
+deck, changed by hand to give each instance its own zero-volt ammeter, split the 1.246 mW of that
+run into tx_segdata 0.559 mW, the s8 cell 0.219 mW, s4 0.104 mW, s2a and s2b 0.072 mW each, s15
+0.055 mW with 0.072 mW in its tx_seglate, and s1 0.055 mW with 0.040 mW in its tx_seglate. The wider
+stacks raise tx_segdata to 0.624 mW in the same run (first step only).
 
 Most of this is fixed by the load and not by the gates. Every line and route toggles 0.504 times a
 bit on PRBS7, so the wire-load estimates of tx_driver alone (eight 10 fF shared lines, 8 fF routes
@@ -475,5 +483,5 @@ Gb/s. The tx_seglate of s15 does nothing but drive the four s15 pre-driver input
 and it takes 0.072 mW. Within 0.5 mW, everything but the wires would have to fit in 0.21 mW, less
 than a quarter of the 0.97 mW it took before the change. Sizing can't reach that, and no sizing
 change for power was made. The allocation needs fewer routed nets (s15 only drives, so its pu and
-pdb carry the same request, as do its pd and pub), shorter routes from a floorplan, or smaller pre-
-driver inputs. None of these was tried.
+pdb carry the same request, as do its pd and pub), shorter routes from a floorplan, or smaller
+pre-driver inputs. None of these was tried.

@@ -69,20 +69,25 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.26 mW
+     - 1.34 mW
      - benches/driver_power.py, 127 bits of PRBS7
    * - pre-driver data chains, shunt-gate chains
-     - 3.27 mW, 3.24 mW
+     - 3.31 mW, 2.66 mW
      - same run
    * - devices of tx_driver and tx_top
      - 1580 and 2081
      - counted from the netlists by the same bench
    * - s8 overlap of pull-up, pull-down and shunt
-     - 0 ps at tt, slow and fast
+     - 0 ps at tt and slow, 2.8 ps at fast
      - tests/test_driver.py, setting 16
+   * - supply ripple at setting 16, -40 C
+     - 9.72% at tt, 14.07% at slow
+     - benches/supply.py, 127 bits of PRBS7
    * - pad edge, 20 to 80%
-     - 66.4 to 66.7 ps at tt, 97.8 to 98.2 ps at slow, 47.5 to 47.6 ps at fast
+     - 66.0 to 66.7 ps at tt, 96.9 to 97.4 ps at slow, 47.7 to 47.9 ps at fast
      - tests/test_driver.py, setting 0, 18 bits
 
 The power is over the 0.5 mW allocation. Most of it goes into the loads the logic must drive: the
-pre-driver inputs and their routes, the shared lines and the rails behind them.
+pre-driver inputs and their routes, the shared lines and the rails behind them. The wire-load
+estimates alone take 0.29 mW at setting 16 (Design failures, Segment logic power over its
+allocation).
