@@ -25,7 +25,7 @@ build/netlist/%.spice: cells/%.sch | venv
 	$(PY) -m sst_tx.netlist $<
 
 test: netlists
-	$(PY) -m pytest -q -n 6 --dist loadfile tests
+	$(PY) -m pytest -q -n auto --dist loadgroup tests
 
 lane: netlists
 	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png --training-plot doc/training_tt.png \

@@ -578,6 +578,7 @@ def calibrate(corner, folder, design, timing, runs=3):
     stop = boundaries[-1] + 2 * UI
     target = timing.edge
     ramp = timing.edge / 0.6
+    tried = []
     for run in range(runs):
         points = {side: nrz(timing.common + sign * pattern * CALIBRATION_SWING / 4, boundaries, ramp)
                   for side, sign in (("p", 1), ("n", -1))}
@@ -610,15 +611,37 @@ def calibrate(corner, folder, design, timing, runs=3):
             raise LaneError("calibration source does not reach the pad")
         _, high, low, edge = word_pattern(time, pad, float(rising[0]))
         source = 0.6 * ramp
-        slowing = max(edge ** 2 - source ** 2, 0.0)
-        ramp = np.sqrt(max(target ** 2 - slowing, (0.3 * target) ** 2)) / 0.6
         if abs(edge - target) < 0.01 * target:
             break
+        tried.append((ramp, edge))
+        ramp = next_ramp(tried, target)
     else:
         raise LaneError(f"aggressor edge {edge:.3g} s at the pad after {runs} runs, not {target:.3g} s")
     timing.source_swing = CALIBRATION_SWING * timing.swing / (high - low)
     timing.source_ramp = source / 0.6
     return timing
+
+
+def next_ramp(tried, target):
+    """Source ramp (0 to 100%) for the next calibration run, from the (ramp, 20-80% pad
+    edge) pairs tried so far.
+
+    The quadrature guess creeps near the pad's own slowing and stalls where the pad edge
+    comes out faster than the source's, so later runs take the secant of the last two and a
+    stalled guess is scaled by the edge error instead.
+    """
+    if not tried or target <= 0 or any(r <= 0 or e <= 0 for r, e in tried):
+        raise LaneError(f"no usable calibration runs for a {target:.3g} s edge: {tried}")
+    ramp, edge = tried[-1]
+    slowing = edge ** 2 - (0.6 * ramp) ** 2
+    if slowing > 0:
+        ramp = np.sqrt(max(target ** 2 - slowing, 0.0)) / 0.6
+    else:
+        ramp *= target / edge
+    if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
+        (ramp0, edge0), (ramp1, edge1) = tried[-2:]
+        ramp = ramp1 + (target - edge1) * (ramp1 - ramp0) / (edge1 - edge0)
+    return float(min(max(ramp, 0.3 * target / 0.6), 2 * target / 0.6))
 
 
 def word_pattern(time, pad, first):

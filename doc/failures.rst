@@ -388,3 +388,23 @@ At slow the model's eye on the lane's own 140 bits was 444 mVppd against 337 mVp
 transistors, 31.6% over the 20% limit, while tt and fast agree within 6%. The model takes one pad
 step (the mean of both edges) and the settled levels of the setting, so any data-dependent timing or
 edge of the driver itself is outside it. The cause at slow has not been traced yet. It stays open.
+
+Model fault stopped the model bench
+-----------------------------------
+
+With s15's data inputs swapped, s15 pulls against the other five segments and the pads swing only
+about 2/32 of their level. In the faults run the model bench at slow stopped on its step run,
+because the glitch of the late s15 edge still rang by more than 2% of that small swing ahead of the
+next edge, so no eye was printed and the fault was not counted as caught. The step run's check is
+kept, because a step that has not settled would scale the whole model wrong. The s15 fault stays as
+a listed miss, and a second fault with s8's data inputs swapped moves the same row (half the swing
+is lost, and the model's eye at slow falls to 194.9 mVppd against 200).
+
+Aggressor calibration stalled on a fast pad edge
+------------------------------------------------
+
+With the s8 fault at fast the victim's pad edge was 43.9 ps, and the calibration source came out at
+43.4 ps on the pad for a 43.9 ps source edge, faster than the source. The quadrature update then saw
+no slowing and gave back the same ramp on every run, so the model bench stopped after its three
+runs. A pad edge that comes out faster than the source now scales the ramp by the edge error, and
+from the second run on the ramp is taken from the secant of the last two runs.

@@ -135,6 +135,45 @@ def far_end(sent, latency, fraction, origin, sign=1):
     return {"time": time, "v(far_p)": 0.6 + sign * value / 2, "v(far_n)": 0.6 - sign * value / 2}
 
 
+def calibrate_on(pad_edge, target, runs=4):
+    """The calibration loop of the lane against a pad whose edge is pad_edge(ramp)."""
+    tried = []
+    ramp = target / 0.6
+    for _ in range(runs):
+        edge = pad_edge(ramp)
+        if abs(edge - target) < 0.01 * target:
+            return ramp, edge
+        tried.append((ramp, edge))
+        ramp = lane.next_ramp(tried, target)
+    raise AssertionError(f"no convergence: {tried}")
+
+
+def test_ramp_converges_with_slowing_in_quadrature():
+    # 30 ps of pad slowing against a 47.5 ps target needs a 36.8 ps source edge
+    ramp, edge = calibrate_on(lambda r: np.hypot(30e-12, 0.6 * r), 47.5e-12)
+    assert abs(0.6 * ramp - np.sqrt(47.5e-12 ** 2 - 30e-12 ** 2)) < 1e-12
+
+
+def test_ramp_converges_where_the_pad_is_faster_than_the_source():
+    # the pad edge at 0.99 of the source's, where the quadrature guess stalls
+    ramp, edge = calibrate_on(lambda r: 0.99 * 0.6 * r, 43.9e-12)
+    assert abs(0.6 * ramp - 43.9e-12 / 0.99) < 0.5e-12
+
+
+def test_ramp_near_the_pads_own_slowing():
+    # the edge barely moves with the source: 42 ps of slowing against a 43.9 ps target
+    ramp, edge = calibrate_on(lambda r: np.hypot(42e-12, 0.6 * r), 43.9e-12, runs=6)
+    assert abs(edge - 43.9e-12) < 0.01 * 43.9e-12
+    assert ramp >= 0.3 * 43.9e-12 / 0.6
+
+
+def test_next_ramp_refuses_empty_or_negative_runs():
+    with pytest.raises(lane.LaneError):
+        lane.next_ramp([], 40e-12)
+    with pytest.raises(lane.LaneError):
+        lane.next_ramp([(60e-12, -40e-12)], 40e-12)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lane_analysis_known_answer(sign):
     sent = prbs.prbs(7, 400)
