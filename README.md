@@ -206,11 +206,17 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
-Two faults are planted by signoff in a copy of the project. tests/faults/s15_data_swapped.patch
-swaps s15's data lines and must fail the model's eye height. tests/faults/zqcal_early_pullup_copy.patch
-copies the pull-up code to the driver before the pull-down step has passed and must fail the logic
-bench. The fault against the ripple row (a pull-up turned on early) is not built, because the clean
-design already misses that row.
+Four faults are planted by signoff in a copy of the project, each a patch in tests/faults.
+
+| fault | slip | row it must fail |
+|---|---|---|
+| s8_data_swapped | s8's data and data_b swapped on its instance line in tx_driver | model eye height (194.9 mVppd at slow in a model-bench run with the patch, against 200) |
+| pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in zcal-bench runs with the patch) |
+| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
+| s15_data_swapped | s15's data and data_b swapped | model eye height; a listed miss, because at slow the model bench stops on an unsettled step run instead of printing the closed eye (doc/failures.rst) |
+
+The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
+already misses that row.
 
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
 failures met on the way, with their causes and fixes, are in doc/failures.rst. CI's wall time is in
