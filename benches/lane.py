@@ -47,6 +47,10 @@ FRONT_UI = 24
 STEP_AT = 300e-12
 STEP_UI = 6
 
+# The delay run at the lane's own setting ends DELAY_UI after dm rises, about 0.5 ns after
+# the pads cross at the slow corner.
+DELAY_UI = 4
+
 # Used when the model is not asked for a phase: aggressor edges half a UI after the victim's
 AGGRESSOR_PHASE = 0.5
 AGGRESSOR_PHASES = tuple(np.arange(16) / 16)
@@ -159,6 +163,10 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def spent(label, cpu):
+    print(f"cpu: {label} {cpu:.1f} s", file=sys.stderr)
+
+
 def pwl(points):
     pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
     lines = []
@@ -232,9 +240,13 @@ def register(data):
 
 
 def control(stop, probes, output):
+    # Gmin stepping took three times as long as source stepping to tx_top's operating point
+    # (40 to 60 s a run), so it is left out. Where source stepping fails, as at the slow
+    # corner, ngspice goes on to its transient op. Either way the serializer's latches start
+    # in their own state, which the stale bits ahead of the first word flush.
     return [
         "",
-        ".option klu",
+        ".option klu gminsteps=0 noopiter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -281,6 +293,7 @@ def simulate(text, folder, name, output, stop):
     spice.run(text, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    spent(name, cpu)
     data = wave.load(Path(folder) / output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise LaneError(f"{name} ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
@@ -446,8 +459,9 @@ def driver_levels(corner, folder, design, settings, pu, pd):
     rows.unlink(missing_ok=True)
 
     # The shunt and split states send tx_driver's .op into gmin stepping, at 10 to 25 s a
-    # point, with KLU worse still. Source stepping finds the same point in about 9 s.
-    control = [".option gminsteps=0", ".control", "set num_threads=1"]
+    # point, with KLU worse still. Source stepping finds the same point in about 9 s, and
+    # noopiter skips the plain Newton run that fails ahead of it in every state.
+    control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1"]
     previous = states[0][1]
     for label, state in states:
         control += drivestate.alter_lines(setup, previous, state)
@@ -459,6 +473,7 @@ def driver_levels(corner, folder, design, settings, pu, pd):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "levels")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent("levels", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
     found = {}
     if rows.exists():
         for line in rows.read_text().splitlines():
@@ -475,25 +490,59 @@ def driver_levels(corner, folder, design, settings, pu, pd):
     return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def step_run(corner, folder, design, pu, pd, setting=0):
+def step_deck(corner, folder, design, pu, pd, setting, stop, output):
     """tx_driver driving the channel while dm and dp rise, and later fall, one UI apart."""
-    folder = Path(folder)
     setup = driver_setup(corner, folder, design)
     vdd = setup.vdd
     fall = STEP_AT + STEP_UI * UI
-    stop = fall + STEP_UI * UI
     sources = []
     for delay in (0.0, UI):
         rise_at, fall_at = STEP_AT + delay, fall + delay
         sources.append(pwl([(0.0, 0.0), (rise_at - PIN_EDGE / 2, 0.0), (rise_at + PIN_EDGE / 2, vdd),
                             (fall_at - PIN_EDGE / 2, vdd), (fall_at + PIN_EDGE / 2, 0.0)]))
     state = drivestate.State(0, 0, setting, pu, pd)
-    lines = drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
-    text = drivestate.deck(f"tx_driver step into the channel, {corner}, setting {setting}", lines, [
-        "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP}",
-        "wrdata step.txt v(dm) v(txp) v(txn) v(far_p) v(far_n)"])
+    lines = [f"* tx_driver step into the channel, {corner}, setting {setting}"]
+    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
+
+    # Sparse and source stepping. Under KLU, gmin stepping takes about 20 s to tx_driver's
+    # operating point and source stepping fails; Sparse finds the same point in about 8 s,
+    # which outweighs its slower transient on a run this short.
+    lines += ["", ".option gminsteps=0 noopiter", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP}",
+              f"wrdata {output} v(dm) v(txp) v(txn) v(far_p) v(far_n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+def step_run(corner, folder, design, pu, pd, setting=0):
+    folder = Path(folder)
+    stop = STEP_AT + 2 * STEP_UI * UI
+    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "step.txt")
     waves, cpu = simulate(text, folder, "step", "step.txt", stop)
     return analyse_step(waves, vdd) + (cpu,)
+
+
+def delay_run(corner, folder, design, pu, pd, setting):
+    """The step run's rising edge alone: dm-to-pad delay at a setting."""
+    folder = Path(folder)
+    stop = STEP_AT + DELAY_UI * UI
+    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "delay.txt")
+    waves, cpu = simulate(text, folder, "delay", "delay.txt", stop)
+    return analyse_delay(waves, vdd), cpu
+
+
+def analyse_delay(waves, vdd):
+    """Delay from dm's rising crossing to the pads' first rising zero crossing, as in analyse_step."""
+    time = waves["time"]
+    pad = waves["v(txp)"] - waves["v(txn)"]
+    dm_rise = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
+    if dm_rise.size != 1:
+        raise LaneError(f"dm rises {dm_rise.size} times in the delay run")
+    if np.any(pad[time <= dm_rise[0]] >= 0):
+        raise LaneError("the pads are not low ahead of dm's rise in the delay run")
+    crossing = wave.crossings(time, pad, 0.0, +1)
+    if crossing.size < 1:
+        raise LaneError("the pads do not cross in the delay run")
+    return float(crossing[0] - dm_rise[0])
 
 
 def analyse_step(waves, vdd):
@@ -561,8 +610,8 @@ def retime(corner, folder, design, timing, drive):
     setting places the aggressors. Swing, edge and common mode stay those of setting 0."""
     if drive.setting == 0:
         return timing
-    _, _, delay, _, _, _, cpu = step_run(corner, Path(folder) / f"step{drive.setting}", design,
-                                         drive.pu, drive.pd, drive.setting)
+    delay, cpu = delay_run(corner, Path(folder) / f"delay{drive.setting}", design, drive.pu, drive.pd,
+                           drive.setting)
     first = timing.word_edge + timing.dm_latency + delay
     return replace(timing, latency=int(round((first - timing.word_edge) / UI)), pad_phase=(first / UI) % 1.0,
                    driver_delay=delay, cpu=timing.cpu + cpu)
@@ -667,13 +716,16 @@ def codes(corner, folder):
     if found["fail"]:
         raise LaneError(f"zqcal failed on the replica table of {corner} (pu {found['pu']}, pd {found['pd']})")
     found["cpu"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    spent("codes", found["cpu"])
     return found
 
 
 def channel_sweep(corner, folder, design):
     driven = channel_model.VICTIM_NEAR + channel_model.AGGRESSOR_NEAR[1] + channel_model.AGGRESSOR_NEAR[2]
+    before = cpu_seconds()
     frequency, s = channel_model.run_ac(folder, driven, SWEEP_POINTS, SWEEP_STOP, corner=corner,
                                         netlist=Path(design.channel).resolve())
+    spent("channel sweep", cpu_seconds() - before)
     return txmodel.channel_from_s(frequency, s, channel_model.VICTIM_NEAR, channel_model.VICTIM_FAR,
                                   (channel_model.AGGRESSOR_NEAR[1], channel_model.AGGRESSOR_NEAR[2]))
 
@@ -898,7 +950,9 @@ def main(argv=None):
               f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
               file=sys.stderr)
         model, levels_cpu = build_model(args.corner, folder / "model", blocks, timing, found["pu"], found["pd"])
+        before = cpu_seconds()
         choice = txmodel.train(model, AGGRESSOR_PHASES)
+        spent("training", cpu_seconds() - before)
         run = ModelRun(model, choice, found, 0.0)
         state_model(run)
         figures = model_figures(run)
