@@ -129,6 +129,35 @@ def test_step_analysis_refuses_bad_runs():
         lane.analyse_step(waves, VDD)
 
 
+def delay_waves(**options):
+    # the step run's record cut where the delay run stops
+    waves = step_waves(**options)
+    kept = waves["time"] <= lane.STEP_AT + lane.DELAY_UI * UI
+    return {name: values[kept] for name, values in waves.items()}
+
+
+@pytest.mark.parametrize("delay", [60e-12, 250e-12])
+def test_delay_analysis_known_answer(delay):
+    assert lane.analyse_delay(delay_waves(delay=delay), VDD) == pytest.approx(delay, abs=1e-12)
+    assert lane.analyse_delay(delay_waves(delay=delay), VDD) == pytest.approx(
+        lane.analyse_step(step_waves(delay=delay), VDD)[2], abs=1e-15)
+
+
+def test_delay_analysis_refuses_bad_runs():
+    with pytest.raises(lane.LaneError, match="not low"):
+        lane.analyse_delay(delay_waves(swing=-0.5), VDD)
+    with pytest.raises(lane.LaneError, match="do not cross"):
+        lane.analyse_delay(delay_waves(delay=2e-9), VDD)
+    waves = delay_waves()
+    waves["v(dm)"] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.LaneError, match="dm rises 0"):
+        lane.analyse_delay(waves, VDD)
+    waves = delay_waves()
+    del waves["v(txn)"]
+    with pytest.raises(KeyError):
+        lane.analyse_delay(waves, VDD)
+
+
 def far_end(sent, latency, fraction, origin, sign=1):
     time, value = nrz(sent, ui=UI, amplitude=0.15, transition=120e-12,
                       offset=origin + (latency + fraction) * UI)
