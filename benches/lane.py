@@ -240,13 +240,9 @@ def register(data):
 
 
 def control(stop, probes, output):
-    # Gmin stepping took three times as long as source stepping to tx_top's operating point
-    # (40 to 60 s a run), so it is left out. Where source stepping fails, as at the slow
-    # corner, ngspice goes on to its transient op. Either way the serializer's latches start
-    # in their own state, which the stale bits ahead of the first word flush.
     return [
         "",
-        ".option klu gminsteps=0 noopiter",
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
