@@ -388,3 +388,14 @@ At slow the model's eye on the lane's own 140 bits was 444 mVppd against 337 mVp
 transistors, 31.6% over the 20% limit, while tt and fast agree within 6%. The model takes one pad
 step (the mean of both edges) and the settled levels of the setting, so any data-dependent timing or
 edge of the driver itself is outside it. The cause at slow has not been traced yet. It stays open.
+
+Lane operating point lost without gmin stepping
+-----------------------------------------------
+
+To save CPU, the lane and front decks were run with ``.option gminsteps=0 noopiter``, because an
+``op`` of the tt lane deck took 43 CPU s under gmin stepping and 13 s under source stepping. In
+the lane deck's transient at tt, source stepping then failed and ngspice's transient op stopped on
+a timestep too small at ckin_p, so the lane gave no figures. An ``op`` of the same circuit had
+converged, so a DC test of an option is no proof for the transient's operating point. The lane and
+front decks keep KLU's gmin stepping. Only the driver's step and delay decks, which already ran
+source stepping under Sparse at every corner, go without it.
