@@ -397,5 +397,6 @@ To save CPU, the lane and front decks were run with ``.option gminsteps=0 noopit
 the lane deck's transient at tt, source stepping then failed and ngspice's transient op stopped on
 a timestep too small at ckin_p, so the lane gave no figures. An ``op`` of the same circuit had
 converged, so a DC test of an option is no proof for the transient's operating point. The lane and
-front decks keep KLU's gmin stepping. Only the driver's step and delay decks, which already ran
-source stepping under Sparse at every corner, go without it.
+front decks keep KLU's gmin stepping. Only the driver's step and delay decks go without it. Their
+operating point converged by source stepping under Sparse in a 4 ps transient at slow and fast
+(settings 0, 11 and 9) and in the lane bench at tt.
