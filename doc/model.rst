@@ -70,9 +70,10 @@ worst-case eye most, scores the setting by its statistical eye height there, and
 The lane
 --------
 
-The lane bench makes the same runs and the same choice, then a step run at the chosen setting,
-because the driver's delay from dm to the pads moves by about 100 ps between settings. That places
-the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
+The lane bench makes the same runs and the same choice, then a delay run at the chosen setting,
+because the driver's delay from dm to the pads moves by about 100 ps between settings. The delay
+run is the step run's deck stopped 4 UI after dm rises, long enough for the pads' first crossing.
+That places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
 on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
 on the same bits, and the model's error is their difference over the transistors' eye height.
