@@ -50,7 +50,7 @@ estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 | model eye height and width at 1e-12 | 378 mVppd, 0.767 UI | 344 mVppd, 0.750 UI | 412 mVppd, 0.761 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
 | crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
 | model eye against transistors, same bits | 4.5% | 31.6% (missed) | 5.7% | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 1175 s | 1100 s | 1263 s | budget 900 s | lane bench |
+| lane CPU with block runs and model | 758.7 s | 702.3 s | 861.8 s | budget 900 s | lane bench alone, `signoff sim signoff/sst_tx.toml lane --corner C`, the three corners at once |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
@@ -80,6 +80,12 @@ shunt gates are the cause of the misses there, with the s8 shunt leg 1.34 times 
 (doc/design_review.rst, row 13).
 At fast the shunt legs and the untrimmed small segments are stronger than their drive legs, so every
 setting is about 12% deeper than nominal.
+
+The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
+same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
+whole signoff run, where eight benches share the machine. Of the 758.7 s at tt, the tx_top transient takes 574.9 s, the
+front run 38.0 s, the pad levels 66.3 s, the model's training 26.1 s and the two driver runs 35.8 s.
+The lane's eye, errors and model figures came out the same as in the whole run at every corner.
 
 The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
 charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
