@@ -47,7 +47,7 @@ FRONT_UI = 24
 STEP_AT = 300e-12
 STEP_UI = 6
 
-# The delay run at the lane's own setting ends DELAY_UI after dm rises, about 0.5 ns after
+# The delay run at the lane's own setting ends DELAY_UI after dm rises, about 0.6 ns after
 # the pads cross at the slow corner.
 DELAY_UI = 4
 
