@@ -408,3 +408,15 @@ With the s8 fault at fast the victim's pad edge was 43.9 ps, and the calibration
 no slowing and gave back the same ramp on every run, so the model bench stopped after its three
 runs. A pad edge that comes out faster than the source now scales the ramp by the edge error, and
 from the second run on the ramp is taken from the secant of the last two runs.
+
+Lane operating point lost without gmin stepping
+-----------------------------------------------
+
+To save CPU, the lane and front decks were run with ``.option gminsteps=0 noopiter``, because an
+``op`` of the tt lane deck took 43 CPU s under gmin stepping and 13 s under source stepping. In
+the lane deck's transient at tt, source stepping then failed and ngspice's transient op stopped on
+a timestep too small at ckin_p, so the lane gave no figures. An ``op`` of the same circuit had
+converged, so a DC test of an option is no proof for the transient's operating point. The lane and
+front decks keep KLU's gmin stepping. Only the driver's step and delay decks go without it. Their
+operating point converged by source stepping under Sparse in a 4 ps transient at slow and fast
+(settings 0, 11 and 9) and in the lane bench at tt.
