@@ -555,14 +555,16 @@ def timing_run(corner, folder, design, vdd, drive):
     return calibrate(corner, folder, design, timing)
 
 
-def retime(corner, folder, design, timing, drive):
+def retime(corner, folder, design, timing, drive, step=None):
     """The timing at another setting. The driver's delay from dm to the pad moves with the
     setting (about 100 ps between settings 0 and 9 at tt), so a step run at the lane's own
-    setting places the aggressors. Swing, edge and common mode stay those of setting 0."""
+    setting places the aggressors. Swing, edge and common mode stay those of setting 0.
+    step is the model's own step run at that setting, when it made one."""
     if drive.setting == 0:
         return timing
-    _, _, delay, _, _, _, cpu = step_run(corner, Path(folder) / f"step{drive.setting}", design,
-                                         drive.pu, drive.pd, drive.setting)
+    if step is None:
+        step = step_run(corner, Path(folder) / f"step{drive.setting}", design, drive.pu, drive.pd, drive.setting)
+    _, _, delay, _, _, _, cpu = step
     first = timing.word_edge + timing.dm_latency + delay
     return replace(timing, latency=int(round((first - timing.word_edge) / UI)), pad_phase=(first / UI) % 1.0,
                    driver_delay=delay, cpu=timing.cpu + cpu)
@@ -685,6 +687,22 @@ def build_model(corner, folder, design, timing, pu, pd, settings=deemph.SETTINGS
     parameters = txmodel.Parameters(chan, timing.step_time, timing.step_value, levels, timing.swing,
                                     timing.dcd, UI, design.source)
     return txmodel.Model(parameters), cpu
+
+
+def setting_model(corner, folder, design, model, choice, pu, pd):
+    """The model again with the chosen setting's own pad step, and that setting's figures.
+
+    Training compares the settings on the setting-0 step and the taps of their levels. The
+    shunted and split segments switch on their own gates, later and for a shorter time than
+    the driving ones at slow, so at the chosen setting a step run of its own replaces the
+    taps. Returns the model, the choice and the step run (None at setting 0).
+    """
+    if choice.setting == 0:
+        return model, choice, None
+    step = step_run(corner, Path(folder) / f"step{choice.setting}", design, pu, pd, choice.setting)
+    parameters = replace(model.parameters, setting_steps={choice.setting: (step[0], step[1])})
+    own = txmodel.Model(parameters)
+    return own, txmodel.assess(own, choice.setting, AGGRESSOR_PHASES, choice.by_setting), step
 
 
 def model_figures(run):
@@ -899,6 +917,8 @@ def main(argv=None):
               file=sys.stderr)
         model, levels_cpu = build_model(args.corner, folder / "model", blocks, timing, found["pu"], found["pd"])
         choice = txmodel.train(model, AGGRESSOR_PHASES)
+        model, choice, own_step = setting_model(args.corner, folder / "timing", blocks, model, choice,
+                                                found["pu"], found["pd"])
         run = ModelRun(model, choice, found, 0.0)
         state_model(run)
         figures = model_figures(run)
@@ -910,7 +930,8 @@ def main(argv=None):
             setting = choice.setting if args.setting is None else args.setting
             phase = choice.aggressor_phase if args.aggressor_phase is None else args.aggressor_phase
             chosen = drive(setting, found["pu"], found["pd"])
-            timing = retime(args.corner, folder / "timing", blocks, timing, chosen)
+            timing = retime(args.corner, folder / "timing", blocks, timing, chosen,
+                            own_step if setting == choice.setting else None)
             lane = lane_run(args.corner, folder / "lane", blocks, chosen, timing, vdd, compare=args.bits,
                             aggressor_phase=phase, plot=args.plot, model=model)
             figures = {**{f"model_{key}": value for key, value in figures.items()}, **lane}

@@ -162,7 +162,9 @@ class Parameters:
     step_time and step_value are the differential pad step of setting 0 into the channel,
     levels the settled pad levels of each setting, and aggressor_swing the pad swing that
     the bench's aggressor sources copy, with the victim's own edge. dcd is the even UI's
-    width less the odd UI's.
+    width less the odd UI's. setting_steps maps a setting to its own pad step (time, value),
+    where one was run: dm and dp step one UI apart, so it holds the transition bit and the
+    post-cursor with the driver's own timing at that setting.
     """
     channel: Channel
     step_time: np.ndarray
@@ -172,6 +174,7 @@ class Parameters:
     dcd: float = 0.0
     ui: float = UI
     source: str = "block runs"
+    setting_steps: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if not self.levels:
@@ -185,6 +188,21 @@ class Parameters:
             raise ModelError(f"aggressor swing {self.aggressor_swing} is not a level")
         if not (np.isfinite(self.dcd) and abs(self.dcd) < self.ui / 4):
             raise ModelError(f"duty-cycle distortion {self.dcd} s is not under a quarter UI")
+        for setting, step in self.setting_steps.items():
+            if setting not in self.levels:
+                raise ModelError(f"own step of setting {setting}, which has no pad levels")
+            if self.levels[setting].steady <= 0:
+                raise ModelError(f"setting {setting}: own step with a non-transition level of "
+                                 f"{self.levels[setting].steady:.4g} V")
+            if len(step) != 2:
+                raise ModelError(f"setting {setting}: own step is not a (time, value) pair")
+            time, value = (np.asarray(item, dtype=float) for item in step)
+            try:
+                unit_step(time, value)
+            except ModelError as error:
+                raise ModelError(f"setting {setting}: {error}") from None
+            if value[-1] <= value[0]:
+                raise ModelError(f"setting {setting}: own step falls")
 
 
 @dataclass
@@ -219,28 +237,43 @@ class Model:
         self.aggressor_steps = [far_step(channel.frequency, transfer, time, unit, lead=ui,
                                          length=length, step=step)[1]
                                 for transfer in channel.aggressors]
+        self.setting_steps = {}
+        for setting, (own_time, own_value) in parameters.setting_steps.items():
+            own_time, own_unit = unit_step(own_time, own_value)
+            self.setting_steps[setting] = far_step(channel.frequency, channel.victim, own_time, own_unit,
+                                                   lead=ui, length=length, step=step)[1]
         self._cache = {}
 
     def _shifted(self, values, delay):
         return np.interp(self.time - delay, self.time, values, left=values[0], right=values[-1])
 
-    def pulse(self, width_change=0.0, start=0.0):
-        """Far-end response to a unit pad pulse from start to start + UI + width_change."""
-        return (self._shifted(self.victim_step, start)
-                - self._shifted(self.victim_step, start + self.ui + width_change))
+    def pulse(self, width_change=0.0, start=0.0, far=None):
+        """Far-end response to a unit pad pulse from start to start + UI + width_change, made
+        of the setting-0 step unless far gives another far-end step."""
+        far = self.victim_step if far is None else far
+        return self._shifted(far, start) - self._shifted(far, start + self.ui + width_change)
 
     def responses(self, setting):
         if setting in self._cache:
             return self._cache[setting]
         if setting not in self.parameters.levels:
             raise ModelError(f"no pad levels for setting {setting}")
-        c0, c1 = self.parameters.levels[setting].taps()
-        quarter = self.parameters.dcd / 4
-        even = self.pulse(self.parameters.dcd / 2, -quarter)
-        odd = self.pulse(-self.parameters.dcd / 2, quarter)
+        level = self.parameters.levels[setting]
+        c0, c1 = level.taps()
+        dcd = self.parameters.dcd
+        quarter = dcd / 4
+        if setting in self.setting_steps:
+            # The own step already holds both taps, so each bit is Vs times a pulse of it.
+            # Its post-cursor edge stays one UI after the bit's start whatever the dcd.
+            own = self.setting_steps[setting]
+            h_even = level.steady * self.pulse(dcd / 2, -quarter, own)
+            h_odd = level.steady * self.pulse(-dcd / 2, quarter, own)
+        else:
+            even = self.pulse(dcd / 2, -quarter)
+            odd = self.pulse(-dcd / 2, quarter)
+            h_even = c0 * even + c1 * self._shifted(odd, self.ui)
+            h_odd = c0 * odd + c1 * self._shifted(even, self.ui)
         ui = self.ui
-        h_even = c0 * even + c1 * self._shifted(odd, ui)
-        h_odd = c0 * odd + c1 * self._shifted(even, ui)
         half = self.parameters.aggressor_swing / 2
         crosstalk = tuple(half * (step - self._shifted(step, ui)) for step in self.aggressor_steps)
         for name, values in [("victim", h_even), ("victim", h_odd)] + [("aggressor", x) for x in crosstalk]:
@@ -565,18 +598,20 @@ def train(model, aggressor_phases=np.arange(16) / 16, search_step=4e-12, search_
     statistical eye at its worst phase.
     """
     by_setting = {}
-    phases_of = {}
     for setting in model.settings():
         phase, _ = worst_phase(model, setting, aggressor_phases)
-        phases_of[setting] = phase
         responses = model.responses(setting)
         grid = phase_grid(responses, step=search_step, margin=responses.ui / 4)
         by_setting[setting] = statistical_eye(responses, phase, grid, bin_size=search_bin).height
-    setting = best_setting(by_setting)
+    return assess(model, best_setting(by_setting), aggressor_phases, by_setting)
+
+
+def assess(model, setting, aggressor_phases=np.arange(16) / 16, by_setting=None):
+    """Every figure of one setting at its worst aggressor phase, as train gives for its choice."""
     phase, by_phase = worst_phase(model, setting, aggressor_phases)
     responses = model.responses(setting)
     worst = worst_case_eye(responses, phase)
     statistical = statistical_eye(responses, phase)
     closure = crosstalk_closure(responses, phase, statistical.phase)
     quiet = worst_case_eye(responses, phase, crosstalk=False)
-    return Choice(setting, phase, worst, statistical, closure, quiet, by_setting, by_phase)
+    return Choice(setting, phase, worst, statistical, closure, quiet, dict(by_setting or {}), by_phase)

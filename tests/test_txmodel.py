@@ -207,6 +207,112 @@ def test_waveform_levels_and_sign():
     assert middle(8) == pytest.approx(-0.3, abs=1e-3)
 
 
+# a setting's own pad step
+
+def own_step_of(levels, rise=10e-12, late=0.0):
+    """Pad step of a setting with its post-cursor edge late by late: Vs u(t) at the transition
+    level Vt for one UI, then at Vs."""
+    time, step = txmodel.ramp_step(rise, length=3e-9)
+    c0, c1 = levels.taps()
+    post = np.interp(time - UI - late, time, step, left=0.0, right=1.0)
+    return time, (c0 * step + c1 * post) / levels.steady
+
+
+def test_own_step_built_from_the_taps_gives_the_tap_responses():
+    levels = Levels(0.6, 0.3)
+    time, step = txmodel.ramp_step(10e-12, length=3e-9)
+    chan = txmodel.Channel(WIDE, single_pole(UI / 2), ())
+    taps = txmodel.Model(txmodel.Parameters(chan, time, step, {3: levels}, 0.0))
+    own = txmodel.Model(txmodel.Parameters(chan, time, step, {3: levels}, 0.0,
+                                           setting_steps={3: own_step_of(levels)}))
+    # the own step's time is from its zero crossing out of -Vs, a third of the way up the
+    # setting-0 edge for these levels, so it runs rise / 6 ahead of the tap model's
+    ahead = 10e-12 / 6
+    for own_values, tap_values in ((own.responses(3).even, taps.responses(3).even),
+                                   (own.responses(3).odd, taps.responses(3).odd)):
+        assert np.allclose(own_values, np.interp(own.time - ahead, taps.time, tap_values), atol=1e-5)
+        assert not np.allclose(own_values, tap_values, atol=1e-3)
+
+
+def test_own_step_with_a_late_post_cursor():
+    # on a flat channel a transition bit then holds Vt for 100 ps into the next UI, so a one
+    # after a one reads Vt early in its UI and the sign of the tap shows
+    levels = Levels(0.6, 0.3)
+    time, step = txmodel.ramp_step(10e-12, length=3e-9)
+    flat = txmodel.Channel(WIDE, np.ones_like(WIDE), ())
+    model = txmodel.Model(txmodel.Parameters(flat, time, step, {1: levels}, 0.0,
+                                             setting_steps={1: own_step_of(levels, late=100e-12)}))
+    bits = np.array([0, 0, 0, 1, 1, 1, 1, 0, 0])
+    wave_time, value = txmodel.waveform(model.responses(1), bits)
+    at = lambda n, fraction: np.interp((n + fraction) * UI, wave_time, value)  # noqa: E731
+    assert at(3, 0.5) == pytest.approx(0.6, abs=1e-3)
+    assert at(4, 0.1) == pytest.approx(0.6, abs=1e-3)
+    assert at(4, 0.5) == pytest.approx(0.3, abs=1e-3)
+    assert at(7, 0.1) == pytest.approx(-0.6, abs=1e-3)
+    assert at(8, 0.1) == pytest.approx(-0.6, abs=1e-3)
+    assert at(8, 0.5) == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_own_step_narrows_the_eye_it_delays():
+    # a single pole with the post-cursor 60 ps late: the late tap still pushes the next bit's
+    # crossing, so the worst-case eye is narrower than with the tap model, in either order
+    levels = Levels(0.55, 0.4)
+    time, step = txmodel.ramp_step(30e-12, length=3e-9)
+    chan = txmodel.Channel(WIDE, single_pole(UI / 3), ())
+    models = [txmodel.Model(txmodel.Parameters(chan, time, step, {2: levels}, 0.0, setting_steps=steps))
+              for steps in ({}, {2: own_step_of(levels, rise=30e-12, late=60e-12)})]
+    taps, late = (txmodel.worst_case_eye(model.responses(2), crosstalk=False) for model in models)
+    assert late.width < taps.width - 0.02
+    again = txmodel.worst_case_eye(models[1].responses(2), crosstalk=False)
+    assert again.width == late.width
+
+
+def test_own_step_leaves_the_crosstalk_on_the_setting_0_step():
+    levels = Levels(0.6, 0.3)
+    time, step = txmodel.ramp_step(40e-12, length=3e-9)
+    chan = txmodel.Channel(WIDE, np.ones_like(WIDE), (derivative_path(0.2),))
+    taps = txmodel.Model(txmodel.Parameters(chan, time, step, {4: levels}, 1.0))
+    own = txmodel.Model(txmodel.Parameters(chan, time, step, {4: levels}, 1.0,
+                                           setting_steps={4: own_step_of(levels, rise=40e-12, late=50e-12)}))
+    assert np.array_equal(own.responses(4).crosstalk[0], taps.responses(4).crosstalk[0])
+    assert not np.allclose(own.responses(4).even, taps.responses(4).even, atol=1e-3)
+
+
+def test_assess_gives_the_figures_of_train():
+    tau = UI / 3
+    levels = {setting: Levels(0.4 + 0.4 * ratio, 0.4 - 0.4 * ratio)
+              for setting, ratio in enumerate([0.0, 0.03, 0.05, 0.1, 0.2])}
+    model = model_of(single_pole(tau), levels, rise=30e-12)
+    choice = txmodel.train(model, aggressor_phases=[0.0])
+    again = txmodel.assess(model, choice.setting, [0.0], choice.by_setting)
+    assert again.statistical.height == choice.statistical.height
+    assert again.by_setting == choice.by_setting
+    other = txmodel.assess(model, 4, [0.0])
+    assert other.setting == 4 and other.statistical.height < choice.statistical.height
+
+
+def test_garbled_own_step_fails():
+    levels = Levels(0.6, 0.3)
+    time, step = txmodel.ramp_step(10e-12)
+    good = txmodel.Channel(WIDE, np.ones_like(WIDE), ())
+    own_time, own_value = own_step_of(levels)
+    with pytest.raises(ModelError, match="no pad levels"):
+        txmodel.Parameters(good, time, step, {0: levels}, 0.0, setting_steps={5: (own_time, own_value)})
+    with pytest.raises(ModelError, match="falls"):
+        txmodel.Parameters(good, time, step, {5: levels}, 0.0, setting_steps={5: (own_time, -own_value)})
+    with pytest.raises(ModelError, match="settled"):
+        txmodel.Parameters(good, time, step, {5: levels}, 0.0,
+                           setting_steps={5: (own_time, own_value + 0.1 * np.sin(own_time / 30e-12))})
+    with pytest.raises(ModelError, match="non-transition level"):
+        txmodel.Parameters(good, time, step, {5: Levels(0.05, -0.02)}, 0.0,
+                           setting_steps={5: (own_time, own_value)})
+    with pytest.raises(ModelError, match="pair"):
+        txmodel.Parameters(good, time, step, {5: levels}, 0.0, setting_steps={5: (own_time,)})
+    with pytest.raises(ModelError):
+        txmodel.Parameters(good, time, step, {5: levels}, 0.0,
+                           setting_steps={5: (own_time, np.full_like(own_value, np.nan))})
+
+
 # missing and garbled input
 
 def test_garbled_inputs_fail():
