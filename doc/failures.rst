@@ -384,7 +384,65 @@ after the segment logic's comments moved. It was cut again against the present f
 Model optimistic at the slow corner
 -----------------------------------
 
-At slow the model's eye on the lane's own 140 bits was 444 mVppd against 337 mVppd on the
-transistors, 31.6% over the 20% limit, while tt and fast agree within 6%. The model takes one pad
-step (the mean of both edges) and the settled levels of the setting, so any data-dependent timing or
-edge of the driver itself is outside it. The cause at slow has not been traced yet. It stays open.
+At slow the model's eye on the lane's own 140 bits was 443.5 mVppd against 337.0 mVppd on the
+transistors, 31.6% over the 20% limit, while tt and fast agreed within 6% (schematic,
+``signoff sim signoff/sst_tx.toml lane --corner slow``, setting 11, aggressors at 0.4375 UI). The
+model built every setting from the setting-0 pad step and the taps of the setting's settled levels,
+so it took the shunted segments to switch exactly with the driving ones.
+
+They do not. A transient of tx_driver alone into the channel at slow (setting 11, codes 52/52, the
+bench sources of sst_tx.drivestate, 64 bits of PRBS7 on dm with dp one UI behind) shows that s15's
+pull-up gate turns on 566 to 575 ps after dm, while the shunted s8 turns on at 703 to 706 ps and off
+again at 888 to 947 ps. Its pull-up is on for 183 to 242 ps of the 400 ps UI on each transition bit.
+The same run at tt (codes 26/21) gives 80 ps of lag and 287 to 330 ps of width. The cause is in the
+segment logic and is described in the next note. On that run's 50 compared bits the far-end eye is
+473.5 mVppd, and the tap model gives 553.8 mVppd (+16.9%). At tt the same comparison gives
+637.5 mVppd against 591.6 mVppd (-7.2%).
+
+The model now takes the chosen setting's own pad step, run into the channel with the same edges as
+the setting-0 step, in place of its taps. The narrow and late pulses of the shunted segments are
+then in the symbol response. Training still compares the settings on the setting-0 step, and the
+lane reuses the own step to place its aggressors. The attempts at the row so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model against transistors
+     - Run
+   * - tap model (before)
+     - 443.5 against 337.0 mVppd, 31.6%
+     - lane bench at slow, schematic
+   * - own step of setting 11, aggressor phase kept at 0.4375 UI
+     - 407.9 against 337.0 mVppd, 21.0%
+     - the same run's waveforms, model recomputed
+   * - as above, with the aggressors' own pad edge taken from the lane in place of the victim's step
+     - 411.8 against 337.0 mVppd, 22.2%
+     - the same run's waveforms, model recomputed
+   * - own step of setting 11 (the present model)
+     - 406.2 against 342.9 mVppd, 18.5%
+     - lane bench at slow, schematic, aggressors at 0.5 UI
+
+The aggressors' edge shape is not the cause, since taking their real edge changes the figure by
+1.2 points. On the driver-alone run the own step gives 509.2 mVppd against 473.5 mVppd (+7.5%), and
+even a least-squares symbol response fitted to that run's own pads gives 495.3 mVppd (+4.6%). What is
+left is nonlinear. In a run of transitions the shunted segments sit with pull-up, pull-down and shunt
+all off for about half of every UI, which no sum of symbol responses can follow. The row is met at
+slow with 1.5 points to spare, and the margin comes back only when the segment logic is fixed.
+
+Shunted segments switch late and briefly at slow
+------------------------------------------------
+
+A segment in shunt mode takes its pull-up from the shared rise line of tx_segdata and its pull-down
+from the fall line, through the pass-gate selector of tx_segctl. At slow the rise line rises about
+390 ps after dm through its two series PMOS, against 300 to 310 ps for the data line, and it falls
+273 to 276 ps after dp. The selector and the inverters behind it add about 310 ps to the rising edge
+and 210 ps to the falling one. The shunted segments therefore drive for about half a UI, about
+130 ps after the driving segments, and the transition level of every setting that shunts is short
+(driver-alone transient at slow described in the note above). This is what narrows the model's
+agreement at slow.
+
+Not fixed yet. The rising and falling delays of the rise and fall gates and of the selector path
+should be equal at ss, 105 C and 1.14 V, for example by making each function line an inverter driven
+from a NAND or NOR, and by sizing the selector's output inverters for equal edges. The shunted
+segments' gates should then land within about 20 ps of the driving segments' at every corner.

@@ -31,6 +31,9 @@ it with its next stage.
    * - step
      - tx_driver at setting 0 into the channel, dm and dp rising and later falling one UI apart
      - the differential pad step (mean of both edges), the pad swing, edge and common mode
+   * - own step
+     - the same run at the setting that training chose
+     - that setting's own pad step, which replaces its taps
    * - levels
      - one operating point of tx_driver into the channel for a transition bit and for a
        non-transition bit of every setting
@@ -50,7 +53,13 @@ setting::
 
    c0 = (Vt + Vs) / 2        c1 = (Vs - Vt) / 2
 
-so the symbol response is h(t) = c0 p(t) + c1 p(t - T). The serializer's even and odd UI differ
+so the symbol response is h(t) = c0 p(t) + c1 p(t - T). This takes every segment to switch with
+the setting-0 step. The shunted and split segments have gates of their own, and at slow they switch
+about 130 ps later than the driving segments and for only about half a UI. At the chosen setting we
+therefore use its own pad step, normalised to run from 0 to 1 with time from its zero crossing. That
+step already holds the transition bit and the post-cursor, so with its far-end response g_k(t) a bit
+sends h(t) = Vs (g_k(t) - g_k(t - T)). When the own step is exactly the taps' sum, the two forms give
+the same response. The serializer's even and odd UI differ
 by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
 the bench's sources, with the victim's own pad step and swing at their pads, and their symbol
 responses come from the crosstalk transfer functions in the same way.
@@ -66,13 +75,16 @@ noise and jitter figures, and no transient run can confirm them.
 
 Training takes, for every setting, the aggressor phase (in 1/16 UI steps) that closes its
 worst-case eye most, scores the setting by its statistical eye height there, and keeps the highest.
+The chosen setting then gets its own step run, and its worst aggressor phase and every figure are
+found again with the own step. A step run for every setting would cost about 50 CPU s each at slow,
+so the choice itself is made on the taps.
 
 The lane
 --------
 
-The lane bench makes the same runs and the same choice, then a step run at the chosen setting,
-because the driver's delay from dm to the pads moves by about 100 ps between settings. That places
-the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
+The lane bench makes the same runs and the same choice. The own step run of the chosen setting also
+gives the driver's delay from dm to the pads there, which moves by about 100 ps between settings, and
+that places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
 on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
 on the same bits, and the model's error is their difference over the transistors' eye height.
