@@ -265,6 +265,34 @@ def test_standin_lane_is_error_free(timing, standin_model):
     assert swing == pytest.approx(timing.swing, rel=0.03)
 
 
+def test_own_step_of_the_chosen_setting(timing, standin_model):
+    # the stand-in has no de-emphasis, so setting 8's own step gives setting 8's tap response
+    from sst_tx import txmodel
+    choice = txmodel.assess(standin_model, 8, [0.5])
+    model, again, step = lane.setting_model("tt", folder("own"), standin(), standin_model, choice, 25, 20)
+    assert set(model.parameters.setting_steps) == {8}
+    assert np.allclose(model.responses(8).even, standin_model.responses(8).even, atol=2e-3)
+    assert again.setting == 8 and again.statistical.height == pytest.approx(choice.statistical.height, rel=0.02)
+    assert step[2] == pytest.approx(lane.retime("tt", folder("retimed"), standin(), timing, lane.drive(8, 25, 20))
+                                    .driver_delay, abs=1e-12)
+
+
+def test_own_step_is_reused_and_skipped_at_setting_0(timing, standin_model, monkeypatch):
+    from sst_tx import txmodel
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("step run made")
+
+    monkeypatch.setattr(lane, "step_run", no_run)
+    choice = txmodel.assess(standin_model, 0, [0.5])
+    model, again, step = lane.setting_model("tt", folder("own0"), standin(), standin_model, choice, 25, 20)
+    assert model is standin_model and again is choice and step is None
+    fake = (None, None, 321e-12, None, None, None, 4.0)
+    moved = lane.retime("tt", folder("reused"), standin(), timing, lane.drive(8, 25, 20), fake)
+    assert moved.driver_delay == 321e-12
+    assert moved.cpu == timing.cpu + 4.0
+
+
 # The fault cases compare 32 bits only, to keep the test short; they prove that the
 # bench sees the fault, not any error rate.
 
