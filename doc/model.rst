@@ -188,9 +188,42 @@ with the same stated jitter and noise, and each lane compared 140 bits.
      - 5.7%
      - 1263 s
 
-The model is optimistic at slow, where it takes one pad step for both edges and every bit and so
-leaves out any data-dependent timing of the driver. The cause has not been traced, and the
-agreement row stands in signoff/pending.
+That run used the tap model at every setting. The model was optimistic at slow, because there the
+shunted segments switch later and for a shorter time than the driving ones (doc/failures.rst). With
+the own step of the chosen setting, one lane run a corner under signoff
+(``signoff sim signoff/sst_tx.toml lane --corner CORNER``, schematic, 140 bits each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting, phase
+     - Model at 1e-12
+     - Lane eye
+     - Model against lane, same bits
+     - Lane CPU
+   * - tt
+     - 10, 0.5 UI
+     - 379 mVppd, 0.739 UI
+     - 512.4 mVppd, 0.852 UI
+     - 6.4% (model 479.5 mVppd)
+     - 840 s
+   * - slow
+     - 11, 0.5 UI
+     - 292 mVppd, 0.704 UI
+     - 342.9 mVppd, 0.766 UI
+     - 18.5% (model 406.2 mVppd)
+     - 744 s
+   * - fast
+     - 9, 0.5625 UI
+     - 407 mVppd, 0.731 UI
+     - 600.6 mVppd, 0.859 UI
+     - 7.7% (model 554.4 mVppd)
+     - 908 s
+
+The own step lowers the model's eye at slow by about 50 mVppd at 1e-12. It is still optimistic
+there, because in a run of transitions the shunted segments sit with every gate off for about half of
+each UI, and no sum of symbol responses follows that. At tt and fast the model reads low.
 
 Planted fault
 -------------

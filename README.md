@@ -39,18 +39,20 @@ layout yet. Unless a row names another run, the figures come from one whole `sig
 signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
-estimates with 1.5 ps rms random jitter and 1 mV rms noise.
+estimates with 1.5 ps rms random jitter and 1 mV rms noise. The rows marked own-step runs come
+instead from `signoff sim signoff/sst_tx.toml lane --corner CORNER`, one run a corner, after the
+model began to take the chosen setting's own pad step.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
-| eye height at the far-end pad | 512.2 mVppd | 337.0 mVppd | 594.3 mVppd | 200 (stretch 300) | schematic, lane bench |
-| eye width at the far-end pad | 0.864 UI | 0.774 UI | 0.865 UI | 0.6 UI | schematic, lane bench |
-| setting and aggressor phase chosen by the model | 10, 0.44 UI | 11, 0.44 UI | 9, 0.5 UI | | model, lane and model benches |
-| model eye height and width at 1e-12 | 378 mVppd, 0.767 UI | 344 mVppd, 0.750 UI | 412 mVppd, 0.761 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
-| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
-| model eye against transistors, same bits | 4.5% | 31.6% (missed) | 5.7% | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 1175 s | 1100 s | 1263 s | budget 900 s | lane bench |
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench (own-step runs) |
+| eye height at the far-end pad | 512.4 mVppd | 342.9 mVppd | 600.6 mVppd | 200 (stretch 300) | schematic, lane bench (own-step runs) |
+| eye width at the far-end pad | 0.852 UI | 0.766 UI | 0.859 UI | 0.6 UI | schematic, lane bench (own-step runs) |
+| setting and aggressor phase chosen by the model | 10, 0.5 UI | 11, 0.5 UI | 9, 0.5625 UI | | model, lane bench (own-step runs) |
+| model eye height and width at 1e-12 | 379 mVppd, 0.739 UI | 292 mVppd, 0.704 UI | 407 mVppd, 0.731 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (own-step runs) |
+| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, lane bench (own-step runs) |
+| model eye against transistors, same bits | 6.4% | 18.5% | 7.7% | 20% | model and schematic, lane bench (own-step runs) |
+| lane CPU with block runs and model | 840 s | 744 s | 908 s | budget 900 s | lane bench (own-step runs) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
@@ -85,9 +87,11 @@ The supply ripple is missed at every corner. Transitions after a non-transition 
 charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
 2.84 pC). The decode table balances a switching charge measured on the first driver, and the one
 other buildable row with less split current gave 11.0% and 11.4% at tt (doc/failures.rst). The model
-reads 31.6% optimistic at slow, where the transistor eye on the same bits is 337 mVppd against the
-model's 444 mVppd. The model takes one step response for both edges and every bit, so any
-data-dependent timing of the driver itself is outside it. The cause at slow has not been traced.
+read 31.6% optimistic at slow while it built every setting from the setting-0 step. At slow the
+shunted segments switch about 130 ps after the driving ones and drive for only about half a UI, so
+the model now takes the chosen setting's own pad step and agrees within 18.5% there. The rest is
+nonlinear, and it goes only with a fix of the segment logic, which is not made yet
+(doc/failures.rst).
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
