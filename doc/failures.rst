@@ -390,14 +390,14 @@ transistors, 31.6% over the 20% limit, while tt and fast agreed within 6% (schem
 model built every setting from the setting-0 pad step and the taps of the setting's settled levels,
 so it took the shunted segments to switch exactly with the driving ones.
 
-They do not. A transient of tx_driver alone into the channel at slow (setting 11, codes 52/52, the
-bench sources of sst_tx.drivestate, 64 bits of PRBS7 on dm with dp one UI behind) shows that s15's
-pull-up gate turns on 566 to 575 ps after dm, while the shunted s8 turns on at 703 to 706 ps and off
-again at 888 to 947 ps. Its pull-up is on for 183 to 242 ps of the 400 ps UI on each transition bit.
-The same run at tt (codes 26/21) gives 80 ps of lag and 287 to 330 ps of width. The cause is in the
-segment logic and is described in the next note. On that run's 50 compared bits the far-end eye is
-473.5 mVppd, and the tap model gives 553.8 mVppd (+16.9%). At tt the same comparison gives
-637.5 mVppd against 591.6 mVppd (-7.2%).
+They do not. A transient of tx_driver alone into the channel at slow (schematic, setting 11, codes
+52/52, the bench sources of sst_tx.drivestate, 64 bits of PRBS7 on dm with dp one UI behind) shows
+that s15's pull-up request (c15_pu) rises 566 to 575 ps after dm, while that of the shunted s8
+(c8_pu) rises at 703 to 706 ps and falls again at 888 to 947 ps. It is high for 183 to 242 ps of
+the 400 ps UI on each transition bit. The same run at tt (codes 26/21) gives 80 ps of lag and 287
+to 330 ps of width. The cause is in the segment logic and is described in the next note. On that
+run's 50 compared bits the far-end eye is 473.5 mVppd, and the tap model gives 553.8 mVppd (+16.9%).
+At tt the same comparison gives 637.5 mVppd against 591.6 mVppd (-7.2%).
 
 The model now takes the chosen setting's own pad step, run into the channel with the same edges as
 the setting-0 step, in place of its taps. The narrow and late pulses of the shunted segments are
