@@ -31,6 +31,9 @@ it with its next stage.
    * - step
      - tx_driver at setting 0 into the channel, dm and dp rising and later falling one UI apart
      - the differential pad step (mean of both edges), the pad swing, edge and common mode
+   * - own step
+     - the same run at the setting that training chose
+     - that setting's own pad step, which replaces its taps
    * - levels
      - one operating point of tx_driver into the channel for a transition bit and for a
        non-transition bit of every setting
@@ -50,7 +53,13 @@ setting::
 
    c0 = (Vt + Vs) / 2        c1 = (Vs - Vt) / 2
 
-so the symbol response is h(t) = c0 p(t) + c1 p(t - T). The serializer's even and odd UI differ
+so the symbol response is h(t) = c0 p(t) + c1 p(t - T). This takes every segment to switch with
+the setting-0 step. The shunted and split segments have gates of their own, and at slow they switch
+about 130 ps later than the driving segments and for only about half a UI. At the chosen setting we
+therefore use its own pad step, normalised to run from 0 to 1 with time from its zero crossing. That
+step already holds the transition bit and the post-cursor, so with its far-end response g_k(t) a bit
+sends h(t) = Vs (g_k(t) - g_k(t - T)). When the own step is exactly the taps' sum, the two forms give
+the same response. The serializer's even and odd UI differ
 by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
 the bench's sources, with the victim's own pad step and swing at their pads, and their symbol
 responses come from the crosstalk transfer functions in the same way.
@@ -66,14 +75,16 @@ noise and jitter figures, and no transient run can confirm them.
 
 Training takes, for every setting, the aggressor phase (in 1/16 UI steps) that closes its
 worst-case eye most, scores the setting by its statistical eye height there, and keeps the highest.
+The chosen setting then gets its own step run, and its worst aggressor phase and every figure are
+found again with the own step. A step run for every setting would cost about 50 CPU s each at slow,
+so the choice itself is made on the taps.
 
 The lane
 --------
 
-The lane bench makes the same runs and the same choice, then a delay run at the chosen setting,
-because the driver's delay from dm to the pads moves by about 100 ps between settings. The delay
-run is the step run's deck stopped 4 UI after dm rises, long enough for the pads' first crossing.
-That places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
+The lane bench makes the same runs and the same choice. The own step run of the chosen setting also
+gives the driver's delay from dm to the pads there, which moves by about 100 ps between settings, and
+that places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
 on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
 on the same bits, and the model's error is their difference over the transistors' eye height.
@@ -177,9 +188,42 @@ with the same stated jitter and noise, and each lane compared 140 bits.
      - 5.7%
      - 1263 s
 
-The model is optimistic at slow, where it takes one pad step for both edges and every bit and so
-leaves out any data-dependent timing of the driver. The cause has not been traced, and the
-agreement row stands in signoff/pending.
+That run used the tap model at every setting. The model was optimistic at slow, because there the
+shunted segments switch later and for a shorter time than the driving ones (doc/failures.rst). With
+the own step of the chosen setting, one lane run a corner under signoff
+(``signoff sim signoff/sst_tx.toml lane --corner CORNER``, schematic, 140 bits each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting, phase
+     - Model at 1e-12
+     - Lane eye
+     - Model against lane, same bits
+     - Lane CPU
+   * - tt
+     - 10, 0.5 UI
+     - 379 mVppd, 0.739 UI
+     - 512.4 mVppd, 0.852 UI
+     - 6.4% (model 479.5 mVppd)
+     - 840 s
+   * - slow
+     - 11, 0.5 UI
+     - 292 mVppd, 0.704 UI
+     - 342.9 mVppd, 0.766 UI
+     - 18.5% (model 406.2 mVppd)
+     - 744 s
+   * - fast
+     - 9, 0.5625 UI
+     - 407 mVppd, 0.731 UI
+     - 600.6 mVppd, 0.859 UI
+     - 7.7% (model 554.4 mVppd)
+     - 908 s
+
+The own step lowers the model's eye at slow by about 50 mVppd at 1e-12. It is still optimistic
+there, because in a run of transitions the shunted segments sit with every gate off for about half of
+each UI, and no sum of symbol responses follows that. At tt and fast the model reads low.
 
 Planted fault
 -------------
