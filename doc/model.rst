@@ -89,64 +89,8 @@ on the bits sent, measures the aggressor phase it really got, and has the model 
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
 on the same bits, and the model's error is their difference over the transistors' eye height.
 
-Results at tt
--------------
-
-The figures below come from one run of the lane bench at tt under signoff
-(``signoff sim signoff/sst_tx.toml lane --corner tt``), on the schematic, with codes 26/21 from
-zqcal on the corner's replica table. The model's figures at 1e-12 are estimates with 1.5 ps rms
-random jitter and 1 mV rms noise. The lane compared 140 bits, which proves no low error rate. The
-slow and fast corners have not been run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 20 30
-
-   * - Figure
-     - Value
-     - Source
-   * - setting chosen by the model
-     - 9 (-3.01 dB at the pads)
-     - model
-   * - worst aggressor phase, after the victim's edges
-     - 0.5 UI
-     - model
-   * - eye height at 1e-12 (limit 200 mVppd)
-     - 385 mVppd
-     - model, estimate
-   * - eye width at 1e-12 (limit 0.6 UI)
-     - 0.757 UI
-     - model, estimate
-   * - worst-case eye height and width
-     - 388 mVppd, 0.781 UI
-     - model
-   * - crosstalk-only closure at the eye centre
-     - 199 mVppd
-     - model
-   * - duty-cycle distortion of dm (even UI less odd UI)
-     - 6.5 ps
-     - front run, schematic
-   * - errors in the lane
-     - 0 of 140 bits
-     - lane, schematic
-   * - eye height and width at the far-end pad
-     - 522 mVppd, 0.857 UI
-     - lane, schematic
-   * - model's eye for the same bits
-     - 507 mVppd, 0.886 UI
-     - model
-   * - model against transistors (limit 20%)
-     - 3.0%
-     - lane and model
-   * - aggressor phase measured on the pads
-     - 0.499 UI
-     - lane, schematic
-   * - CPU of the lane bench (budget 900 s)
-     - 1,272 s
-     - lane bench, one process
-
-The CPU budget is not met. About 280 s go to the block runs and the model, and the transient of
-tx_top runs at about 5.9 CPU s a UI.
+Plots
+-----
 
 doc/training_tt.png shows the model's eye height at each setting and doc/bathtub_tt.png its error
 probability against sampling phase at the chosen setting, both from a run of the model bench at
@@ -225,10 +169,14 @@ The own step lowers the model's eye at slow by about 50 mVppd at 1e-12. It is st
 there, because in a run of transitions the shunted segments sit with every gate off for about half of
 each UI, and no sum of symbol responses follows that. At tt and fast the model reads low.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/s15_data_swapped.patch swaps data and data_b on s15's segment logic, so the largest
-segment drives against the others. In a copy with the patch applied, the model bench at tt ran to
-the end and printed 18.5 mVppd and 0.523 UI at 1e-12 (pad swing 105 mVppd), so both model rows
-fail there. The slow and fast corners were not run with the fault.
+Two planted faults aim at the model's eye height. tests/faults/s8_data_swapped.patch swaps data and
+data_b on s8's segment logic, so s8 pulls against the others on every drive bit and half the pad
+swing is lost. In a copy with the patch, the model bench (tap model, before the own step) printed
+212.8 mVppd at tt, 194.9 mVppd at slow and 230.6 mVppd at fast, so the row fails at slow.
+tests/faults/s15_data_swapped.patch swaps the same pair on s15, which leaves about 2/32 of the swing.
+At tt the model bench prints 54.8 mVppd and 0.901 UI at setting 0, but at slow it stops on an
+unsettled step run, so signoff does not count that fault as caught and it is a listed miss.
+
