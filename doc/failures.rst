@@ -439,7 +439,8 @@ because the glitch of the late s15 edge still rang by more than 2% of that small
 next edge, so no eye was printed and the fault was not counted as caught. The step run's check is
 kept, because a step that has not settled would scale the whole model wrong. The s15 fault stays as
 a listed miss, and a second fault with s8's data inputs swapped moves the same row (half the swing
-is lost, and the model's eye at slow falls to 194.9 mVppd against 200).
+is lost, and the model's eye at slow falls to 194.9 mVppd against 200 with the tap model and to
+172.1 mVppd with the own step of the chosen setting).
 
 Aggressor calibration stalled on a fast pad edge
 ------------------------------------------------
