@@ -52,7 +52,7 @@ model began to take the chosen setting's own pad step.
 | model eye height and width at 1e-12 | 379 mVppd, 0.739 UI | 292 mVppd, 0.704 UI | 407 mVppd, 0.731 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (own-step runs) |
 | crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, lane bench (own-step runs) |
 | model eye against transistors, same bits | 6.4% | 18.5% | 7.7% | 20% | model and schematic, lane bench (own-step runs) |
-| lane CPU with block runs and model | 840 s | 744 s | 908 s | budget 900 s | lane bench (own-step runs) |
+| lane CPU with block runs and model | 758.7 s | 660.1 s | 802.9 s | budget 900 s | lane bench, `signoff sim` runs after the step and level runs were cut (tt before the own step, slow and fast with it) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
@@ -85,9 +85,10 @@ setting is about 12% deeper than nominal.
 
 The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
 same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
-whole signoff run, where eight benches share the machine. Of the 758.7 s at tt, the tx_top transient takes 574.9 s, the
-front run 38.0 s, the pad levels 66.3 s, the model's training 26.1 s and the two driver runs 35.8 s.
-The lane's eye, errors and model figures came out the same as in the whole run at every corner.
+whole signoff run, where eight benches share the machine. In the fast run of 802.9 s the tx_top
+transient takes 585.0 s, the pad levels 77.2 s, the front run 41.4 s, the two step runs 53.7 s and
+the model's training 25.9 s. The slow and fast runs gave the same eye, errors and model figures as
+the own-step runs above.
 
 The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
 charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
