@@ -175,9 +175,11 @@ and its item stands in signoff/pending.
      - the first lane took 1,600 to 2,000 CPU s a corner (9 to 11 s a UI)
      - no full-rate mode decode and shared data functions, KLU in the driver transients, block runs
        in place of the full timing run. Budget 900 CPU s a corner with block runs and model.
-     - The lane prints cpu_s. At tt it cost 1,272 CPU s for 140 bits, so the budget is not met.
-       About 280 s are block runs and the model, and the transient of tx_top runs at about 5.9 CPU s
-       a UI.
+     - The lane prints cpu_s and the CPU of each of its runs. With the step and level decks cut and a
+       delay run in place of the second full step, it took 758.7 CPU s at tt, 660.1 s at slow and
+       802.9 s at fast for 140 bits (``signoff sim`` lane runs, schematic), about 585 s of it the tx_top
+       transient. Inside a whole signoff run the same bench reads about a third higher, because
+       eight benches share the machine.
    * - 17
      - Recalibration steps the live driver
      - moderate
