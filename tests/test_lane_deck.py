@@ -129,10 +129,78 @@ def test_step_analysis_refuses_bad_runs():
         lane.analyse_step(waves, VDD)
 
 
+def delay_waves(**options):
+    # the step run's record cut where the delay run stops
+    waves = step_waves(**options)
+    kept = waves["time"] <= lane.STEP_AT + lane.DELAY_UI * UI
+    return {name: values[kept] for name, values in waves.items()}
+
+
+@pytest.mark.parametrize("delay", [60e-12, 250e-12])
+def test_delay_analysis_known_answer(delay):
+    assert lane.analyse_delay(delay_waves(delay=delay), VDD) == pytest.approx(delay, abs=1e-12)
+    assert lane.analyse_delay(delay_waves(delay=delay), VDD) == pytest.approx(
+        lane.analyse_step(step_waves(delay=delay), VDD)[2], abs=1e-15)
+
+
+def test_delay_analysis_refuses_bad_runs():
+    with pytest.raises(lane.LaneError, match="not low"):
+        lane.analyse_delay(delay_waves(swing=-0.5), VDD)
+    with pytest.raises(lane.LaneError, match="do not cross"):
+        lane.analyse_delay(delay_waves(delay=2e-9), VDD)
+    waves = delay_waves()
+    waves["v(dm)"] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.LaneError, match="dm rises 0"):
+        lane.analyse_delay(waves, VDD)
+    waves = delay_waves()
+    del waves["v(txn)"]
+    with pytest.raises(KeyError):
+        lane.analyse_delay(waves, VDD)
+
+
 def far_end(sent, latency, fraction, origin, sign=1):
     time, value = nrz(sent, ui=UI, amplitude=0.15, transition=120e-12,
                       offset=origin + (latency + fraction) * UI)
     return {"time": time, "v(far_p)": 0.6 + sign * value / 2, "v(far_n)": 0.6 - sign * value / 2}
+
+
+def calibrate_on(pad_edge, target, runs=4):
+    """The calibration loop of the lane against a pad whose edge is pad_edge(ramp)."""
+    tried = []
+    ramp = target / 0.6
+    for _ in range(runs):
+        edge = pad_edge(ramp)
+        if abs(edge - target) < 0.01 * target:
+            return ramp, edge
+        tried.append((ramp, edge))
+        ramp = lane.next_ramp(tried, target)
+    raise AssertionError(f"no convergence: {tried}")
+
+
+def test_ramp_converges_with_slowing_in_quadrature():
+    # 30 ps of pad slowing against a 47.5 ps target needs a 36.8 ps source edge
+    ramp, edge = calibrate_on(lambda r: np.hypot(30e-12, 0.6 * r), 47.5e-12)
+    assert abs(0.6 * ramp - np.sqrt(47.5e-12 ** 2 - 30e-12 ** 2)) < 1e-12
+
+
+def test_ramp_converges_where_the_pad_is_faster_than_the_source():
+    # the pad edge at 0.99 of the source's, where the quadrature guess stalls
+    ramp, edge = calibrate_on(lambda r: 0.99 * 0.6 * r, 43.9e-12)
+    assert abs(0.6 * ramp - 43.9e-12 / 0.99) < 0.5e-12
+
+
+def test_ramp_near_the_pads_own_slowing():
+    # the edge barely moves with the source: 42 ps of slowing against a 43.9 ps target
+    ramp, edge = calibrate_on(lambda r: np.hypot(42e-12, 0.6 * r), 43.9e-12, runs=6)
+    assert abs(edge - 43.9e-12) < 0.01 * 43.9e-12
+    assert ramp >= 0.3 * 43.9e-12 / 0.6
+
+
+def test_next_ramp_refuses_empty_or_negative_runs():
+    with pytest.raises(lane.LaneError):
+        lane.next_ramp([], 40e-12)
+    with pytest.raises(lane.LaneError):
+        lane.next_ramp([(60e-12, -40e-12)], 40e-12)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -263,6 +331,34 @@ def test_standin_lane_is_error_free(timing, standin_model):
     aggressor = (waves["v(agg1_p)"] - waves["v(agg1_n)"])[late]
     swing = np.percentile(aggressor, 95) - np.percentile(aggressor, 5)
     assert swing == pytest.approx(timing.swing, rel=0.03)
+
+
+def test_own_step_of_the_chosen_setting(timing, standin_model):
+    # the stand-in has no de-emphasis, so setting 8's own step gives setting 8's tap response
+    from sst_tx import txmodel
+    choice = txmodel.assess(standin_model, 8, [0.5])
+    model, again, step = lane.setting_model("tt", folder("own"), standin(), standin_model, choice, 25, 20)
+    assert set(model.parameters.setting_steps) == {8}
+    assert np.allclose(model.responses(8).even, standin_model.responses(8).even, atol=2e-3)
+    assert again.setting == 8 and again.statistical.height == pytest.approx(choice.statistical.height, rel=0.02)
+    assert step[2] == pytest.approx(lane.retime("tt", folder("retimed"), standin(), timing, lane.drive(8, 25, 20))
+                                    .driver_delay, abs=1e-12)
+
+
+def test_own_step_is_reused_and_skipped_at_setting_0(timing, standin_model, monkeypatch):
+    from sst_tx import txmodel
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("step run made")
+
+    monkeypatch.setattr(lane, "step_run", no_run)
+    choice = txmodel.assess(standin_model, 0, [0.5])
+    model, again, step = lane.setting_model("tt", folder("own0"), standin(), standin_model, choice, 25, 20)
+    assert model is standin_model and again is choice and step is None
+    fake = (None, None, 321e-12, None, None, None, 4.0)
+    moved = lane.retime("tt", folder("reused"), standin(), timing, lane.drive(8, 25, 20), fake)
+    assert moved.driver_delay == 321e-12
+    assert moved.cpu == timing.cpu + 4.0
 
 
 # The fault cases compare 32 bits only, to keep the test short; they prove that the

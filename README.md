@@ -39,18 +39,20 @@ layout yet. Unless a row names another run, the figures come from one whole `sig
 signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
-estimates with 1.5 ps rms random jitter and 1 mV rms noise.
+estimates with 1.5 ps rms random jitter and 1 mV rms noise. The rows marked own-step runs come
+instead from `signoff sim signoff/sst_tx.toml lane --corner CORNER`, one run a corner, after the
+model began to take the chosen setting's own pad step.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
-| eye height at the far-end pad | 512.2 mVppd | 337.0 mVppd | 594.3 mVppd | 200 (stretch 300) | schematic, lane bench |
-| eye width at the far-end pad | 0.864 UI | 0.774 UI | 0.865 UI | 0.6 UI | schematic, lane bench |
-| setting and aggressor phase chosen by the model | 10, 0.44 UI | 11, 0.44 UI | 9, 0.5 UI | | model, lane and model benches |
-| model eye height and width at 1e-12 | 378 mVppd, 0.767 UI | 344 mVppd, 0.750 UI | 412 mVppd, 0.761 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
-| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
-| model eye against transistors, same bits | 4.5% | 31.6% (missed) | 5.7% | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 1175 s | 1100 s | 1263 s | budget 900 s | lane bench |
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench (own-step runs) |
+| eye height at the far-end pad | 512.4 mVppd | 342.9 mVppd | 600.6 mVppd | 200 (stretch 300) | schematic, lane bench (own-step runs) |
+| eye width at the far-end pad | 0.852 UI | 0.766 UI | 0.859 UI | 0.6 UI | schematic, lane bench (own-step runs) |
+| setting and aggressor phase chosen by the model | 10, 0.5 UI | 11, 0.5 UI | 9, 0.5625 UI | | model, lane bench (own-step runs) |
+| model eye height and width at 1e-12 | 379 mVppd, 0.739 UI | 292 mVppd, 0.704 UI | 407 mVppd, 0.731 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (own-step runs) |
+| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, lane bench (own-step runs) |
+| model eye against transistors, same bits | 6.4% | 18.5% | 7.7% | 20% | model and schematic, lane bench (own-step runs) |
+| lane CPU with block runs and model | 758.7 s | 660.1 s | 802.9 s | budget 900 s | lane bench, `signoff sim` runs after the step and level runs were cut (tt before the own step, slow and fast with it) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
@@ -81,13 +83,22 @@ shunt gates are the cause of the misses there, with the s8 shunt leg 1.34 times 
 At fast the shunt legs and the untrimmed small segments are stronger than their drive legs, so every
 setting is about 12% deeper than nominal.
 
+The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
+same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
+whole signoff run, where eight benches share the machine. In the fast run of 802.9 s the tx_top
+transient takes 585.0 s, the pad levels 77.2 s, the front run 41.4 s, the two step runs 53.7 s and
+the model's training 25.9 s. The slow and fast runs gave the same eye, errors and model figures as
+the own-step runs above.
+
 The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
 charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
 2.84 pC). The decode table balances a switching charge measured on the first driver, and the one
 other buildable row with less split current gave 11.0% and 11.4% at tt (doc/failures.rst). The model
-reads 31.6% optimistic at slow, where the transistor eye on the same bits is 337 mVppd against the
-model's 444 mVppd. The model takes one step response for both edges and every bit, so any
-data-dependent timing of the driver itself is outside it. The cause at slow has not been traced.
+read 31.6% optimistic at slow while it built every setting from the setting-0 step. At slow the
+shunted segments switch about 130 ps after the driving ones and drive for only about half a UI, so
+the model now takes the chosen setting's own pad step and agrees within 18.5% there. The rest is
+nonlinear, and it goes only with a fix of the segment logic, which is not made yet
+(doc/failures.rst).
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
@@ -206,11 +217,17 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
-Two faults are planted by signoff in a copy of the project. tests/faults/s15_data_swapped.patch
-swaps s15's data lines and must fail the model's eye height. tests/faults/zqcal_early_pullup_copy.patch
-copies the pull-up code to the driver before the pull-down step has passed and must fail the logic
-bench. The fault against the ripple row (a pull-up turned on early) is not built, because the clean
-design already misses that row.
+Four faults are planted by signoff in a copy of the project, each a patch in tests/faults.
+
+| fault | slip | row it must fail |
+|---|---|---|
+| s8_data_swapped | s8's data and data_b swapped on its instance line in tx_driver | model eye height (172.1 mVppd at slow in a model-bench run with the patch, against 200) |
+| pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in zcal-bench runs with the patch) |
+| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
+| s15_data_swapped | s15's data and data_b swapped | model eye height; a listed miss, because at slow the model bench stops on an unsettled step run instead of printing the closed eye (doc/failures.rst) |
+
+The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
+already misses that row.
 
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
 failures met on the way, with their causes and fixes, are in doc/failures.rst. CI's wall time is in
