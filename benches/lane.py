@@ -43,9 +43,10 @@ FRONT_WORD = 0x17
 FRONT_UI = 24
 
 # driver step run: setting 0, dm rises at STEP_AT and falls STEP_UI later, and the pads
-# settle into the channel after each edge
+# settle into the channel after each edge. At slow a shunting setting reaches its
+# non-transition level only about 4 UI after dm, so 6 UI left the falling edge no settled start.
 STEP_AT = 300e-12
-STEP_UI = 6
+STEP_UI = 8
 
 # The delay run at the lane's own setting ends DELAY_UI after dm rises, about 0.6 ns after
 # the pads cross at the slow corner.

@@ -526,6 +526,9 @@ should be equal at ss, 105 C and 1.14 V, for example by making each function lin
 from a NAND or NOR, and by sizing the selector's output inverters for equal edges. The shunted
 segments' gates should then land within about 20 ps of the driving segments' at every corner.
 
+The gate part is now done by wider stacks in tx_segdata (Shared lines short of full swing at the
+slow corner). The selector path of tx_segctl is unchanged.
+
 Shunt of s8 on while its pull-down turned on
 --------------------------------------------
 
@@ -546,8 +549,10 @@ these lines switched at times that depended on the bits before. This is data-dep
 driver itself, which the model does not carry. With the wider stacks every line reaches its rail in
 each bit at slow. The edges that go through one device of a parallel pair are still slow there:
 rise_b rises in 273 to 470 ps from 10 to 90% and fall_b in 198 to 400 ps, against 90 to 118 ps for
-data and data_b. They come on a non-transition bit after a transition, where they turn the split and
-shunt halves back on.
+data and data_b. They come on a non-transition bit after a transition. In the same run at setting 16
+the pull-up request of s8 (c8_pu) now stays high for 352 to 438 ps of each transition bit, rising 50
+to 57 ps after that of s15 (c15_pu) and falling 29 to 33 ps ahead of it. Before the change it never
+crossed half the supply in that run.
 
 The lane at slow (`signoff sim signoff/sst_tx.toml lane --corner slow`, schematic, setting 11,
 aggressors at 0.44 UI) gave 0 errors in 140 bits, an eye of 467.8 mVppd and 0.839 UI, and a model
