@@ -554,11 +554,14 @@ the pull-up request of s8 (c8_pu) now stays high for 352 to 438 ps of each trans
 to 57 ps after that of s15 (c15_pu) and falling 29 to 33 ps ahead of it. Before the change it never
 crossed half the supply in that run.
 
-The lane at slow (`signoff sim signoff/sst_tx.toml lane --corner slow`, schematic, setting 11,
-aggressors at 0.44 UI) gave 0 errors in 140 bits, an eye of 467.8 mVppd and 0.839 UI, and a model
-eye of 445.8 mVppd, 4.7% from the transistors, at 652 CPU s. Before the change it gave 337.0 mVppd,
-0.774 UI and 31.6% at 1100 CPU s, so the slow lines were behind the model's optimism at slow (Model
-optimistic at the slow corner). The lane at tt and fast has not been run on this driver.
+The lane at slow (`signoff sim signoff/sst_tx.toml lane --corner slow`, schematic, own-step model,
+setting 11, aggressors at 0.5 UI, with the 8 UI step run of Own step of the lane not settled at
+slow) gave 0 errors in 140 bits, an eye of 470.2 mVppd and 0.832 UI, and a model eye of 463.4 mVppd
+on the same bits, 1.5% from the transistors, at 505 CPU s. The model's estimate at 1e-12 is 318
+mVppd and 0.739 UI (1.5 ps rms random jitter, 1 mV rms noise). The own-step runs before the change
+gave 342.9 mVppd, 0.766 UI and 18.5% at 660 CPU s, so the slow lines were most of the model's
+optimism at slow (Model optimistic at the slow corner). The lane at tt and fast has not been run on
+this driver.
 
 Segment logic power over its allocation
 ---------------------------------------
@@ -581,3 +584,14 @@ than a quarter of the 0.97 mW it took before the change. Sizing can't reach that
 change for power was made. The allocation needs fewer routed nets (s15 only drives, so its pu and
 pdb carry the same request, as do its pd and pub), shorter routes from a floorplan, or smaller
 pre-driver inputs. None of these was tried.
+
+Own step of the lane not settled at slow
+----------------------------------------
+
+After the tx_segdata lines were widened, the lane at slow stopped on the model's own step with
+"setting 11: step is not settled at its start and end". The step run held dm high for 6 UI. With the
+wider lines the transition bit of setting 11 lasts its whole UI, and at slow the pads reach the
+non-transition level only about 4 UI after dm (909 ps of delay to the crossing plus the transition
+bit). The first 0.4 UI of the falling edge, 2 UI ahead of dm's fall, then still moved by 4.3% of the
+swing, against 0.2% with the earlier lines (step run alone at slow, codes 52/52). The step run now
+holds dm for 8 UI, and the same start moves by 0.13%.
