@@ -595,3 +595,14 @@ non-transition level only about 4 UI after dm (909 ps of delay to the crossing p
 bit). The first 0.4 UI of the falling edge, 2 UI ahead of dm's fall, then still moved by 4.3% of the
 swing, against 0.2% with the earlier lines (step run alone at slow, codes 52/52). The step run now
 holds dm for 8 UI, and the same start moves by 0.13%.
+
+Planted s8 fault no longer closes the model's eye at slow
+---------------------------------------------------------
+
+With s8's data inputs swapped (tests/faults/s8_data_swapped.patch applied to the working copy and
+taken off again), the model bench at slow gives 206.3 mVppd and 0.721 UI at setting 5 on the widened
+lines (`signoff sim signoff/sst_tx.toml model --corner slow`, schematic, 152 CPU s), against 172.1
+mVppd before. The shunted segments now deliver their whole transition bit, so the healthy driver and
+the faulty one both have more eye at slow, and the fault no longer takes model_eye_height under its
+200 mVppd limit there. tt and fast have more eye still. The fault was not changed, and it needs a new
+aim. It was not rerun at the other corners.
