@@ -109,7 +109,7 @@ def deck(corner, folder, bits, shunt_vectors, waves):
               "cwdm dm 0 15f", "cwdp dp 0 15f"]
 
     # static enables and codes
-    for pin, level in deemph.enables(SETTING).items():
+    for pin, level in deemph.enables(SETTING, deemph.PU_CODE, deemph.PD_CODE).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
     for bit in range(6):
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (deemph.PU_CODE >> bit) & 1 else 0}")

@@ -144,7 +144,11 @@ def design(folder):
 
 def drive(setting, pu=deemph.PU_CODE, pd=deemph.PD_CODE):
     """Static pins of a de-emphasis setting at full swing, and the impedance codes."""
-    return Drive(setting, deemph.enables(setting), pu, pd)
+    try:
+        enables = deemph.enables(setting, pu, pd)
+    except ValueError as error:
+        raise LaneError(str(error)) from None
+    return Drive(setting, enables, pu, pd)
 
 
 def supply(corner):

@@ -24,7 +24,7 @@ BENCHES = {
 }
 TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast")}
 
-ENABLES_LINE = re.compile(r"^deemph: setting=(\d+) enables=([01]{21})$", re.M)
+ENABLES_LINE = re.compile(r"^deemph: pu=(\d+) pd=(\d+) setting=(\d+) enables=([01]{21})$", re.M)
 # Icarus only warns when $readmemb can't open or read its file
 READMEM_TROUBLE = re.compile(r"\$readmem[bh].*(unable|not enough|too many|error)", re.I)
 
@@ -45,18 +45,33 @@ def figures(text, names):
 
 
 def enable_mismatches(text):
-    """Settings whose full-swing enables from the RTL differ from sst_tx.deemph.enables."""
-    lines = ENABLES_LINE.findall(text)
-    seen = {int(setting): bits for setting, bits in lines}
-    if len(lines) != len(deemph.SETTINGS) or sorted(seen) != list(deemph.SETTINGS):
-        raise BenchError(f"expected one enables line for each of settings 0 to 16, got {len(lines)}")
+    """(pu, pd, setting) cases whose full-swing enables from the RTL differ from sst_tx.deemph.enables.
+
+    Every code pair printed must carry each of settings 0 to 16 equally often, and the
+    pairs together must reach every track of the table.
+    """
+    groups = {}
+    for pu, pd, setting, bits in ENABLES_LINE.findall(text):
+        groups.setdefault((int(pu), int(pd)), []).append((int(setting), bits))
+    if not groups:
+        raise BenchError("no enables lines")
+    for (pu, pd), lines in groups.items():
+        settings = sorted(setting for setting, _ in lines)
+        repeats = len(lines) // len(deemph.SETTINGS)
+        if settings != sorted(list(deemph.SETTINGS) * repeats) or not repeats:
+            raise BenchError(f"codes {pu}/{pd}: expected each of settings 0 to 16 equally often, "
+                             f"got {len(lines)} lines")
+    tracks = {deemph.track(pu, pd) for pu, pd in groups}
+    if tracks != set(deemph.TRACKS):
+        raise BenchError(f"enables printed for tracks {sorted(tracks)} only")
     wrong = []
-    for setting, bits in seen.items():
-        expected = deemph.enables(setting)
-        # the bench prints the vector MSB first, so port order runs from the right
-        printed = {pin: int(bit) for pin, bit in zip(deemph.ENABLE_PINS, reversed(bits))}
-        if printed != expected:
-            wrong.append(setting)
+    for (pu, pd), lines in sorted(groups.items()):
+        for setting, bits in lines:
+            expected = deemph.enables(setting, pu, pd)
+            # the bench prints the vector MSB first, so port order runs from the right
+            printed = {pin: int(bit) for pin, bit in zip(deemph.ENABLE_PINS, reversed(bits))}
+            if printed != expected:
+                wrong.append((pu, pd, setting))
     return wrong
 
 
@@ -98,8 +113,8 @@ def run(name, folder, rtl=ROOT / "rtl"):
     found = figures(log, bench["figures"])
     if name == "logic":
         wrong = enable_mismatches(log)
-        for setting in wrong:
-            print(f"FAIL: setting {setting}: RTL enables differ from sst_tx.deemph.enables")
+        for pu, pd, setting in wrong:
+            print(f"FAIL: codes {pu}/{pd} setting {setting}: RTL enables differ from sst_tx.deemph.enables")
         found["logic.failures"] += len(wrong)
     return log, found
 

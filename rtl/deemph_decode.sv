@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
-// Setting and swing to the static segment enables of tx_driver. Each setting's row of the
-// decode table gives a mode to every segment, and the swing field parks s1, s2b and s4 in
-// permanent shunt (shunt enable without drive). A second port tells regs whether a
-// candidate pair can be built, which is never the case when a parked segment is one the
-// setting's row uses for de-emphasis.
+// Setting, swing and the driver's calibrated codes to the static segment enables of tx_driver.
+// The shunt legs are not calibrated, so the codes pick a track (nominal, strong at fast, weak at
+// slow in the cold) and each setting takes its row from that track's block of the decode table.
+// The swing field parks s1, s2b and s4 in permanent shunt (shunt enable without drive). A second
+// port tells regs whether a candidate pair can be built, which is never the case when a parked
+// segment is one that the setting's row of any track uses for de-emphasis.
 module deemph_decode #(
     parameter TABLE = "rtl/deemph_table.mem"
 ) (
@@ -12,6 +13,8 @@ module deemph_decode #(
     input  logic        rst_n,
     input  logic [4:0]  setting,
     input  logic [2:0]  swing,
+    input  logic [5:0]  pu_code,
+    input  logic [5:0]  pd_code,
     input  logic [4:0]  check_setting,
     input  logic [2:0]  check_swing,
     output logic        check_ok,
@@ -20,8 +23,14 @@ module deemph_decode #(
 
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
   localparam int LAST_SETTING = 16;
+  localparam int BLOCK = LAST_SETTING + 1;
+  localparam logic [1:0] NOMINAL = 2'd0, STRONG = 2'd1, WEAK = 2'd2;
 
-  logic [17:0] rows[0:LAST_SETTING];
+  // track bounds, the same as in sst_tx/deemph.py
+  localparam logic [5:0] STRONG_PU_BELOW = 6'd18;
+  localparam logic [6:0] WEAK_SKEW = 7'd11;
+
+  logic [17:0] rows[0:3*BLOCK-1];
 
   initial $readmemb(TABLE, rows);
 
@@ -34,14 +43,35 @@ module deemph_decode #(
     for (int segment = 0; segment < 5; segment++) used[segment] = row[3*segment+:3] != DRIVE;
   endfunction
 
-  logic [17:0] check_row, row;
+  // track from the codes
+  logic [6:0] skew;
+  logic [1:0] track;
 
   always_comb begin
-    check_row = check_setting <= 5'(LAST_SETTING) ? rows[check_setting] : '0;
-    row = setting <= 5'(LAST_SETTING) ? rows[setting] : rows[0];
+    skew = {1'b0, pu_code} - {1'b0, pd_code};
+    if (pu_code < STRONG_PU_BELOW) track = STRONG;
+    else if (!skew[6] && skew >= WEAK_SKEW) track = WEAK;
+    else track = NOMINAL;
   end
 
-  assign check_ok = check_setting <= 5'(LAST_SETTING) && (parked(check_swing) & used(check_row)) == '0;
+  logic [5:0] base;
+  logic [17:0] check_row, row;
+  logic [4:0] check_used;
+
+  always_comb begin
+    base = track == STRONG ? 6'(BLOCK) : track == WEAK ? 6'(2 * BLOCK) : 6'd0;
+    row = setting <= 5'(LAST_SETTING) ? rows[base + {1'b0, setting}] : rows[base];
+    check_row = '0;
+    check_used = '0;
+    if (check_setting <= 5'(LAST_SETTING)) begin
+      for (int block = 0; block < 3; block++) begin
+        check_row = rows[6'(block * BLOCK) + {1'b0, check_setting}];
+        check_used = check_used | used(check_row);
+      end
+    end
+  end
+
+  assign check_ok = check_setting <= 5'(LAST_SETTING) && (parked(check_swing) & check_used) == '0;
 
   // enables in tx_driver port order
   logic [20:0] enables_next;

@@ -117,7 +117,7 @@ module tx_digital #(
   deemph_decode #(
       .TABLE(DEEMPH_TABLE)
   ) decode (
-      .clk(clk_word), .rst_n, .setting, .swing, .check_setting(reg_wdata[4:0]),
+      .clk(clk_word), .rst_n, .setting, .swing, .pu_code, .pd_code, .check_setting(reg_wdata[4:0]),
       .check_swing(reg_wdata[10:8]), .check_ok(deemph_ok), .enables
   );
 

@@ -2,25 +2,33 @@
 
 Setting k makes k/32 of each pad's conductance neutral on non-transition bits,
 by shunting segments to vmid or by pairing a split-up segment with a split-down
-segment of equal weight. With a neutral fraction x, of which s is in split
-pairs, a non-transition bit draws 1 - x^2 + 2s of the DC current of a full-swing
-bit from vddtx, while a transition bit draws 1 + q, where q is the charge that
-a full transition puts into the pads and inner nodes relative to the DC charge
-of one bit. The table therefore takes, for every setting, the buildable split
-fraction nearest (x^2 + q) / 2. Ties go to fewer split segments, then to making
-the earlier segments (in the order s8, s4, s2a, s2b, s1) neutral. The half of a
-split pair that holds the earlier segment is the split-up half. s15 always
+segment of equal weight. Only s2a and s2b are paired, because they are the same
+untrimmed cell, so a pair pulls both pads to the middle equally and both
+polarities get the same level. A pair across segments of different cells (s4
+against s2a and s2b) left the two polarities up to 1.1 dB apart at fast.
+
+The shunt legs are not calibrated, so a row's level moves with the corner and
+temperature while the drive legs stay at 50 ohm. The decode therefore reads a
+track from the calibrated codes and takes each setting's row from that track's
+block of the table. The nominal block makes exactly k/32 neutral. The strong
+block (shunt legs stronger than their drive legs, fast) uses one row less from
+setting 5 up, and the weak block (cold gates, slow at -40 C) one row more from
+setting 6 up, up to 17/32 neutral at setting 16.
+
+Within a neutral weight w the row follows one rule. With a neutral fraction
+x = w/32, of which s is in the s2a/s2b pair, a non-transition bit draws
+1 - x^2 + 2s of the DC current of a full-swing bit from vddtx, while a
+transition bit draws 1 + q, where q is the switching charge relative to the DC
+charge of one bit. The rule takes the split fraction nearest (x^2 + q) / 2.
+Ties go to fewer split segments, then to making the earlier segments (in the
+order s8, s4, s2a, s2b, s1) neutral. s2a is the split-up half. s15 always
 drives.
 
-q = 0.16 was taken from a transistor transient of tx_driver at the typical
-corner and setting 0 (all segments driving), integrating the vddtx current over
-each bit: transition bits that leave a settled level drew 2.81 pC and
-non-transition bits 2.41 pC. At setting 16 this rule gives s8 shunt, s4
-split-up, s2a and s2b split-down (x = 1/2, s = 1/4), for which the same
-transient gave 2.70 to 2.83 pC on transition bits and 2.65 to 2.95 pC on
-non-transition bits.
+q = 0.16 came from a transistor transient of tx_driver at the typical corner and
+setting 0. Measured again on the present driver it is 0.23, which picks the same
+rows.
 
-The table is rtl/deemph_table.mem, read by $readmemb in the RTL and by modes()
+The table is rtl/deemph_table.mem, read by $readmemb in the RTL and by load()
 here.
 """
 
@@ -37,7 +45,18 @@ WEIGHT = {"s15": 15, "s8": 8, "s4": 4, "s2a": 2, "s2b": 2, "s1": 1}
 OFF, DRIVE, SHUNT, SPLIT_UP, SPLIT_DOWN = range(5)
 MODE_NAMES = {OFF: "off", DRIVE: "drive", SHUNT: "shunt", SPLIT_UP: "split-up", SPLIT_DOWN: "split-down"}
 SETTINGS = range(17)
+WEIGHTS = range(18)
+PAIRED = ("s2a", "s2b")
 SWITCHING_CHARGE = 0.16
+
+# Track blocks in table order, and the codes that pick them (rtl/deemph_decode.sv holds the same
+# bounds). A pull-up code under STRONG_PU_BELOW is only reached at fast. A pull-up code at least
+# WEAK_SKEW above the pull-down code is only reached at slow in the cold, where the PMOS legs need
+# many more fingers than the NMOS legs.
+TRACKS = ("nominal", "strong", "weak")
+STRONG_PU_BELOW = 18
+WEAK_SKEW = 11
+CODES = range(64)
 
 # impedance codes until calibration exists, about 50 ohm per pad at tt
 PU_CODE = 25
@@ -58,23 +77,36 @@ class TableError(ValueError):
     pass
 
 
-def _check_row(setting, row):
+def weight(row):
+    return sum(WEIGHT[s] for s, m in row.items() if m != DRIVE)
+
+
+def _check_row(where, row):
     if row["s15"] != DRIVE:
-        raise TableError(f"setting {setting}: s15 can only drive here")
+        raise TableError(f"{where}: s15 can only drive here")
     for segment, mode in row.items():
         if mode not in (DRIVE, SHUNT, SPLIT_UP, SPLIT_DOWN):
-            raise TableError(f"setting {setting}: {segment} has mode {mode}")
+            raise TableError(f"{where}: {segment} has mode {mode}")
     up = sum(WEIGHT[s] for s, m in row.items() if m == SPLIT_UP)
     down = sum(WEIGHT[s] for s, m in row.items() if m == SPLIT_DOWN)
     if up != down:
-        raise TableError(f"setting {setting}: split-up weight {up} against split-down {down}")
-    neutral = sum(WEIGHT[s] for s, m in row.items() if m != DRIVE)
-    if neutral != setting:
-        raise TableError(f"setting {setting}: {neutral}/32 neutral instead of {setting}/32")
+        raise TableError(f"{where}: split-up weight {up} against split-down {down}")
+
+
+def _check_block(track, rows):
+    weights = [weight(row) for row in rows]
+    if track == "nominal" and weights != list(SETTINGS):
+        raise TableError(f"nominal block: neutral weights {weights}, expected 0 to 16")
+    if weights[0] != 0:
+        raise TableError(f"{track} block: setting 0 has {weights[0]}/32 neutral")
+    for setting in SETTINGS[1:]:
+        if not weights[setting - 1] <= weights[setting] <= weights[setting - 1] + 2:
+            raise TableError(f"{track} block: setting {setting} goes from {weights[setting - 1]}/32 "
+                             f"to {weights[setting]}/32 neutral")
 
 
 def load(path=TABLE):
-    """Every setting's modes from the table file, checked row by row."""
+    """Every track's rows, settings 0 to 16 each, from the table file, checked row by row."""
     path = Path(path)
     if not path.exists():
         raise TableError(f"{path}: no such table")
@@ -86,14 +118,20 @@ def load(path=TABLE):
         if not WORD.match(text):
             raise TableError(f"{path}:{number}: not six 3-bit fields: {text!r}")
         words.append(int(text.replace("_", ""), 2))
-    if len(words) != len(SETTINGS):
-        raise TableError(f"{path}: {len(words)} rows, expected {len(SETTINGS)}")
-    rows = []
-    for setting, word in enumerate(words):
-        row = {s: (word >> (3 * (5 - i))) & 7 for i, s in enumerate(SEGMENTS)}
-        _check_row(setting, row)
-        rows.append(row)
-    return rows
+    expected = len(TRACKS) * len(SETTINGS)
+    if len(words) != expected:
+        raise TableError(f"{path}: {len(words)} rows, expected {expected}")
+    blocks = {}
+    for index, track in enumerate(TRACKS):
+        rows = []
+        for setting in SETTINGS:
+            word_ = words[index * len(SETTINGS) + setting]
+            row = {s: (word_ >> (3 * (5 - i))) & 7 for i, s in enumerate(SEGMENTS)}
+            _check_row(f"{track} setting {setting}", row)
+            rows.append(row)
+        _check_block(track, rows)
+        blocks[track] = rows
+    return blocks
 
 
 def _setting(setting):
@@ -102,15 +140,31 @@ def _setting(setting):
     return setting
 
 
-def modes(setting, path=TABLE):
-    """Segment mode codes for one setting, keyed s15 ... s1."""
-    return dict(load(path)[_setting(setting)])
+def _code(name, code):
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise ValueError(f"{name} code {code!r} is not 0 to 63")
+    return code
 
 
-def enables(setting, path=TABLE):
-    """tx_driver's static enable levels for one setting at full swing."""
+def track(pu, pd):
+    """The table block that the calibrated codes pick."""
+    pu, pd = _code("pull-up", pu), _code("pull-down", pd)
+    if pu < STRONG_PU_BELOW:
+        return "strong"
+    if pu - pd >= WEAK_SKEW:
+        return "weak"
+    return "nominal"
+
+
+def modes(setting, pu, pd, path=TABLE):
+    """Segment mode codes for one setting at the given codes, keyed s15 ... s1."""
+    return dict(load(path)[track(pu, pd)][_setting(setting)])
+
+
+def enables(setting, pu, pd, path=TABLE):
+    """tx_driver's static enable levels for one setting at full swing and the given codes."""
     levels = dict.fromkeys(ENABLE_PINS, 0)
-    for segment, mode in modes(setting, path).items():
+    for segment, mode in modes(setting, pu, pd, path).items():
         if mode == OFF:
             continue
         levels[f"{segment}_drive"] = 1
@@ -126,53 +180,46 @@ def nominal_db(setting):
     return 20 * math.log10(1 - _setting(setting) / 32)
 
 
-def neutral_fraction(setting, path=TABLE):
-    row = modes(setting, path)
-    return sum(WEIGHT[s] for s, m in row.items() if m != DRIVE) / 32
-
-
-def split_fraction(setting, path=TABLE):
-    row = modes(setting, path)
+def split_fraction(row):
     return sum(WEIGHT[s] for s, m in row.items() if m in (SPLIT_UP, SPLIT_DOWN)) / 32
 
 
-def dc_current(setting, path=TABLE):
+def dc_current(row):
     """DC current of a non-transition bit relative to a full-swing bit."""
-    x = neutral_fraction(setting, path)
-    return 1 - x * x + 2 * split_fraction(setting, path)
+    x = weight(row) / 32
+    return 1 - x * x + 2 * split_fraction(row)
 
 
-def candidates(setting):
-    """Every buildable row for a setting, as mode dicts."""
-    k = _setting(setting)
+def candidates(neutral):
+    """Every row with the given neutral weight that pairs only s2a with s2b."""
+    if neutral not in WEIGHTS:
+        raise ValueError(f"neutral weight {neutral!r} can't be built (0 to 17)")
     free = SEGMENTS[1:]
     rows = []
     for states in itertools.product((DRIVE, SHUNT, SPLIT_UP, SPLIT_DOWN), repeat=len(free)):
         row = {"s15": DRIVE, **dict(zip(free, states))}
+        if any(row[s] in (SPLIT_UP, SPLIT_DOWN) for s in free if s not in PAIRED):
+            continue
+        if row["s2a"] == SPLIT_DOWN or weight(row) != neutral:
+            continue
         try:
-            _check_row(k, row)
+            _check_row("candidate", row)
         except TableError:
             continue
         rows.append(row)
     return rows
 
 
-def rule_choice(setting, q=SWITCHING_CHARGE):
-    """The row the table's rule picks for a setting."""
-    x = _setting(setting) / 32
-    target = (x * x + q) / 2
+def rule_choice(neutral, q=SWITCHING_CHARGE):
+    """The row the table's rule picks for a neutral weight."""
+    target = ((neutral / 32) ** 2 + q) / 2
 
     def key(row):
         split = [s for s in SEGMENTS if row[s] in (SPLIT_UP, SPLIT_DOWN)]
-        s = sum(WEIGHT[seg] for seg in split) / 32
-        order = tuple(0 if row[seg] != DRIVE else 1 for seg in SEGMENTS)
-        return (round(abs(s - target), 9), len(split), order)
+        order = tuple(0 if row[s] != DRIVE else 1 for s in SEGMENTS)
+        return (round(abs(split_fraction(row) - target), 9), len(split), order)
 
-    # the earlier segment of a pair goes split-up
-    rows = [row for row in candidates(setting)
-            if not any(row[s] == SPLIT_DOWN and all(row[t] != SPLIT_UP for t in SEGMENTS[:SEGMENTS.index(s)])
-                       for s in SEGMENTS)]
-    return min(rows, key=key)
+    return min(candidates(neutral), key=key)
 
 
 def word(row):

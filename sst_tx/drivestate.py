@@ -48,7 +48,7 @@ class StateError(RuntimeError):
 class State:
     """One static state of the driver's inputs.
 
-    The enables are those of the de-emphasis setting, unless high names the
+    The enables are those of the de-emphasis setting at the state's codes, unless high names the
     enable pins to set high instead (every other enable low).
     """
     dm: int
@@ -74,7 +74,7 @@ class State:
                 raise StateError(f"{name} code {code!r} is not 0 to 63")
         levels = {"dm": self.dm, "dp": self.dp, "drv_en": self.drv_en}
         if self.high is None:
-            levels.update(deemph.enables(self.setting))
+            levels.update(deemph.enables(self.setting, self.pu, self.pd))
         else:
             unknown = set(self.high) - set(deemph.ENABLE_PINS)
             if unknown:

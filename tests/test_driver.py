@@ -270,7 +270,7 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=No
     vdd = spice.corners()[corner]["vdd"]
     header = header_at(corner, folder, temp)
     cells = spice.netlist_file(CELLS, folder)
-    enables = deemph.enables(setting)
+    enables = deemph.enables(setting, PU_CODE, PD_CODE)
     lines = [f"tx_driver bench, {corner}, setting {setting}",
              f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
              f".include {ROOT / 'spice' / 'tx_driver.spice'}",

@@ -156,7 +156,7 @@ def test_lane_analysis_known_answer(sign):
 
 def test_drive_pins():
     pins = lane.drive(16, 0b101101, 0b000011).pins()
-    assert {pin: pins[pin] for pin in deemph.ENABLE_PINS} == deemph.enables(16)
+    assert {pin: pins[pin] for pin in deemph.ENABLE_PINS} == deemph.enables(16, 0b101101, 0b000011)
     assert [pins[f"pu{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]
     assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
     assert pins["drv_en"] == 1
@@ -164,7 +164,7 @@ def test_drive_pins():
     assert lane.TOP_PORTS[13:34] == list(deemph.ENABLE_PINS)
     assert lane.TOP_PORTS[-8:] == ["drv_en", "txp", "txn", "vdd_ck", "vdd_ser", "vdd", "vddtx", "vss"]
     with pytest.raises(lane.LaneError):
-        lane.Drive(0, dict(deemph.enables(0), s8_shunt=2), 0, 0).pins()
+        lane.Drive(0, dict(deemph.enables(0, 0, 0), s8_shunt=2), 0, 0).pins()
     with pytest.raises(lane.LaneError):
         lane.Drive(0, {"s15_drive": 1}, 0, 0).pins()
     with pytest.raises(lane.LaneError):

@@ -113,14 +113,15 @@ def test_figures():
             logic.figures(bad, ["logic.failures", "logic.cal_fail_cases"])
 
 
-def enables_lines(change=None):
+def enables_lines(change=None, codes=((8, 8), (22, 15), (42, 27))):
     lines = []
-    for setting in deemph.SETTINGS:
-        levels = deemph.enables(setting)
-        if change and change[0] == setting:
-            levels = change[1](dict(levels))
-        bits = "".join(str(levels[pin]) for pin in reversed(deemph.ENABLE_PINS))
-        lines.append(f"deemph: setting={setting} enables={bits}")
+    for pu, pd in codes:
+        for setting in deemph.SETTINGS:
+            levels = deemph.enables(setting, pu, pd)
+            if change and change[:2] == (pu, setting):
+                levels = change[2](dict(levels))
+            bits = "".join(str(levels[pin]) for pin in reversed(deemph.ENABLE_PINS))
+            lines.append(f"deemph: pu={pu} pd={pd} setting={setting} enables={bits}")
     return "\n".join(lines) + "\n"
 
 
@@ -133,8 +134,15 @@ def swap(first, second):
 
 def test_enables_against_python():
     assert logic.enable_mismatches(enables_lines()) == []
-    # setting 16 has s4 split-up and s2a split-down, so swapping those enables must show
-    assert logic.enable_mismatches(enables_lines((16, swap("s4_up", "s4_down")))) == [16]
-    assert logic.enable_mismatches(enables_lines((1, swap("s1_shunt", "s1_up")))) == [1]
+    # nominal setting 16 splits s2a up against s2b down, so swapping those enables must show
+    assert logic.enable_mismatches(enables_lines((22, 16, swap("s2a_up", "s2a_down")))) == [(22, 15, 16)]
+    assert logic.enable_mismatches(enables_lines((22, 1, swap("s1_shunt", "s1_up")))) == [(22, 15, 1)]
+    # strong setting 16 shunts s1 and weak setting 6 does too, which nominal setting 6 does not
+    assert logic.enable_mismatches(enables_lines((8, 16, swap("s1_shunt", "s1_up")))) == [(8, 8, 16)]
+    assert logic.enable_mismatches(enables_lines((42, 6, swap("s1_shunt", "s1_up")))) == [(42, 27, 6)]
     with pytest.raises(logic.BenchError):
         logic.enable_mismatches(enables_lines().replace("setting=7 ", "setting=77 "))
+    with pytest.raises(logic.BenchError):
+        logic.enable_mismatches(enables_lines(codes=((8, 8), (22, 15))))
+    with pytest.raises(logic.BenchError):
+        logic.enable_mismatches("")

@@ -4,7 +4,7 @@
 module tx_digital_tb;
 
   localparam logic [2:0] SETTLE = 3'd0, DRIVER_ON = 3'd5, ERROR = 3'd6;
-  localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, CODES = 4'h4, STATUS = 4'h6,
+  localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, OVERRIDE = 4'h3, CODES = 4'h4, STATUS = 4'h6,
                          ERROR_COUNT = 4'h7, UNMAPPED = 4'hc;
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
   localparam int NORMAL = 0, OPEN = 1, SHORT = 2;
@@ -79,27 +79,39 @@ module tx_digital_tb;
     por_n = 1'b1;
   endtask
 
-  // our own reading of the decode table and the swing field
-  logic [17:0] rows[0:16];
+  // our own reading of the decode table, its tracks and the swing field
+  logic [17:0] rows[0:50];
 
+  // block of the table for a code pair: strong, weak or nominal
+  function automatic integer track_block(input integer pu, input integer pd);
+    if (pu < 18) return 1;
+    if (pu - pd >= 11) return 2;
+    return 0;
+  endfunction
+
+  // Icarus 13 crashes on a return inside two nested loops, so the flag is kept instead.
   function automatic bit buildable(input integer setting, input logic [2:0] swing);
     logic [4:0] parked;
     if (setting > 16) return 1'b0;
     parked = {1'b0, swing[2], 1'b0, swing[1], swing[0]};
-    for (int segment = 0; segment < 5; segment++)
-      if (parked[4-segment] && rows[setting][14-3*segment -: 3] != DRIVE) return 1'b0;
-    return 1'b1;
+    buildable = 1'b1;
+    for (int block = 0; block < 3; block++)
+      for (int segment = 0; segment < 5; segment++)
+        if (parked[4-segment] && rows[17*block+setting][14-3*segment -: 3] != DRIVE) buildable = 1'b0;
   endfunction
 
-  function automatic logic [20:0] expected_enables(input integer setting, input logic [2:0] swing);
+  function automatic logic [20:0] expected_enables(input integer setting, input logic [2:0] swing,
+                                                   input integer pu, input integer pd);
     logic [4:0] parked;
     logic [2:0] mode;
+    logic [17:0] row;
     integer base;
     parked = {1'b0, swing[2], 1'b0, swing[1], swing[0]};
+    row = rows[17*track_block(pu, pd)+setting];
     expected_enables = '0;
-    expected_enables[0] = rows[setting][17:15] == DRIVE;
+    expected_enables[0] = row[17:15] == DRIVE;
     for (int segment = 0; segment < 5; segment++) begin
-      mode = rows[setting][14-3*segment -: 3];
+      mode = row[14-3*segment -: 3];
       base = 1 + 4 * segment;
       if (parked[4-segment]) expected_enables[base+1] = 1'b1;
       else if (mode != OFF) begin
@@ -110,6 +122,10 @@ module tx_digital_tb;
       end
     end
   endfunction
+
+  // pull-up and pull-down override codes
+  integer track_pu[10];
+  integer track_pd[10];
 
   string tables[3];
   string corners[3];
@@ -124,6 +140,8 @@ module tx_digital_tb;
     logic [15:0] word;
     string path;
 
+    track_pu = '{8, 13, 17, 18, 18, 22, 30, 42, 52, 63};
+    track_pd = '{8, 23, 0, 7, 8, 15, 34, 27, 52, 0};
     corners[0] = "tt";
     corners[1] = "slow";
     corners[2] = "fast";
@@ -264,12 +282,34 @@ module tx_digital_tb;
         check(status[8] == !ok, $sformatf("swing %0d setting %0d: refused flag %0d", swing, setting, status[8]));
         check(value == (ok ? word : previous),
               $sformatf("swing %0d setting %0d: register %h", swing, setting, value));
-        check(lane.enables == expected_enables(value[4:0], value[10:8]),
+        check(lane.enables == expected_enables(value[4:0], value[10:8], lane.pu_code, lane.pd_code),
               $sformatf("swing %0d setting %0d: enables %b", swing, setting, lane.enables));
-        if (ok && swing == 0) $display("deemph: setting=%0d enables=%b", setting, lane.enables);
+        if (ok && swing == 0)
+          $display("deemph: pu=%0d pd=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code, setting,
+                   lane.enables);
       end
     end
-    $display("case deemph pairs: %0d of 256 accepted", accepted);
+    $display("case deemph pairs: %0d of 256 accepted at pu %0d pd %0d", accepted, lane.pu_code,
+             lane.pd_code);
+
+    // every setting on override codes of each track, with pairs either side of both bounds
+    foreach (track_pu[index]) begin
+      lane.reg_write(OVERRIDE, 16'((track_pd[index] << 8) | track_pu[index]));
+      lane.reg_write(CONTROL, 16'h0020);
+      for (int setting = 0; setting <= 16; setting++) begin
+        lane.reg_write(DEEMPH, 16'(setting));
+        lane.cycles(2);
+        #0.5;
+        check(lane.pu_code == track_pu[index] && lane.pd_code == track_pd[index],
+              $sformatf("override %0d/%0d not applied", track_pu[index], track_pd[index]));
+        check(lane.enables == expected_enables(setting, 3'd0, lane.pu_code, lane.pd_code),
+              $sformatf("codes %0d/%0d setting %0d: enables %b", lane.pu_code, lane.pd_code, setting,
+                        lane.enables));
+        $display("deemph: pu=%0d pd=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code, setting,
+                 lane.enables);
+      end
+    end
+    lane.reg_write(CONTROL, 16'h0000);
     lane.reg_write(DEEMPH, 16'h0000);
     lane.reg_write(STATUS, 16'h0100);
     lane.reg_write(CODES, 16'h0101);
