@@ -105,9 +105,9 @@ def _check_block(track, rows):
                              f"to {weights[setting]}/32 neutral")
 
 
-def load(path=TABLE):
+def load(path=None):
     """Every track's rows, settings 0 to 16 each, from the table file, checked row by row."""
-    path = Path(path)
+    path = Path(path or TABLE)
     if not path.exists():
         raise TableError(f"{path}: no such table")
     words = []
@@ -156,12 +156,12 @@ def track(pu, pd):
     return "nominal"
 
 
-def modes(setting, pu, pd, path=TABLE):
+def modes(setting, pu, pd, path=None):
     """Segment mode codes for one setting at the given codes, keyed s15 ... s1."""
     return dict(load(path)[track(pu, pd)][_setting(setting)])
 
 
-def enables(setting, pu, pd, path=TABLE):
+def enables(setting, pu, pd, path=None):
     """tx_driver's static enable levels for one setting at full swing and the given codes."""
     levels = dict.fromkeys(ENABLE_PINS, 0)
     for segment, mode in modes(setting, pu, pd, path).items():

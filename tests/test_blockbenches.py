@@ -298,10 +298,15 @@ def test_supply_windows_need_dm_edges_and_a_late_pad():
         supply.windows(early, 1.2, 2, 10)
 
 
-def test_supply_bench_on_the_standin():
-    # The stand-in draws 6.0 mA on transition bits and 7.5 mA on others, plus 60 uA of divider,
-    # with no delay. A window opens LEAD ahead of its bit, and the pad capacitance adds a little
-    # to the first bit after each change of level.
+def test_supply_bench_on_the_standin(tmp_path, monkeypatch):
+    # The table's setting 16 draws the same DC current on every bit, so a copy with an s = 1/4 row
+    # (s4 split-up against s2a and s2b) makes the stand-in draw 6.0 mA on transition bits and 7.5 mA
+    # on others, plus 60 uA of divider, with no delay. A window opens LEAD ahead of its bit, and the
+    # pad capacitance adds a little to the first bit after each change of level.
+    rows = [table.word(row) for track in table.TRACKS for row in table.load()[track]]
+    rows[16] = "001_010_011_100_100_001"
+    monkeypatch.setattr(table, "TABLE", tmp_path / "table.mem")
+    table.TABLE.write_text("\n".join(rows) + "\n")
     result = supply.run("tt", folder("supply"), files=[STANDIN], cells=[])
     assert result["bits"] == prbs.period(7)
     after_steady = (6.06e-3 * (UI - supply.LEAD) + 7.56e-3 * supply.LEAD) * 1e12

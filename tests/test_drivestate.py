@@ -30,9 +30,10 @@ def test_setting_16_levels_of_the_standin():
     assert diff["transition_low"] == pytest.approx(-0.6, abs=2e-4)
     assert diff["steady_high"] == pytest.approx(0.3, abs=2e-4)
     assert diff["steady_low"] == pytest.approx(-0.3, abs=2e-4)
-    # DC current of a non-transition bit is 1.25 of a transition bit, plus 60 uA of divider
+    # DC current of a non-transition bit is 1 - x^2 + 2s = 1.0 of a transition bit at x = 1/2 and
+    # s = 1/8, plus 60 uA of divider. Without the s2a/s2b pair it would be 0.75.
     ratio = (levels["steady_high"]["i_vddtx"] - 60e-6) / (levels["transition_high"]["i_vddtx"] - 60e-6)
-    assert ratio == pytest.approx(1.25, abs=1e-3)
+    assert ratio == pytest.approx(1.0, abs=1e-3)
 
 
 def test_drv_en_low_turns_the_pads_off():
