@@ -46,10 +46,13 @@ and its item stands in signoff/pending.
      - serious
      - an untrimmed transmission gate at vdd/2 moves the shunt leg to 0.79x at slow and 1.3x at fast,
        so setting 16 misses 0.5 dB at fast
-     - each shunt leg has its own rppd and the gate is at most 20% of it
+     - each shunt leg has its own rppd and the gate is at most 20% of it. The decode reads the
+       calibrated codes and takes a strong track of the table at fast (one row less from setting 5
+       up) and a weak track at slow in the cold (row 13).
      - The deemph bench (benches/deemph.py) measures every setting from settled pad levels at every
        corner at -40 and 105 C, on codes it finds itself, and prints the s8 shunt-to-drive ratio.
        tests/test_driver.py prints the ratio at each corner. At fast and 105 C the ratio is 0.98.
+       With the strong track the bench gives an error of 0.24 dB at fast and -40 C (doc/failures.rst).
    * - 4
      - Post-cursor stream is the next bit
      - serious
@@ -102,7 +105,9 @@ and its item stands in signoff/pending.
      - s15 never shunts, so an all-shunt idle still drives 15/32 of the swing
      - no all-shunt idle. regs refuse every (swing, setting) pair the decode table can't build
      - The logic bench writes all 256 pairs of swing 0 to 7 and setting 0 to 31 and checks the
-       refused flag, the register and the enables after each write (65 pairs are accepted).
+       refused flag, the register and the enables after each write (43 pairs are accepted, since
+       a pair must be buildable on every track). It also checks the enables of every setting on
+       override codes of each track.
        tests/test_deemph.py checks the table and its refusals on the Python side.
    * - 10
      - Drift after a single calibration
@@ -137,14 +142,16 @@ and its item stands in signoff/pending.
        from the plan, s8 then drops out on non-transition bits and setting 16 reads about -4.9 dB
        with a 67 ohm pad. Simulated on the first lane, the s8 shunt leg was 1.39 times its drive
        leg and setting 16 read -5.71 dB.
-     - The gates are not widened (row 14). The cold case is to be covered at the gate drive (a
-       boosted NMOS gate within the thin-oxide rating) or by a shunt trim of its own. Neither is
-       built yet.
+     - The gates are not widened (row 14), and no boosted gate or shunt trim is built. The decode
+       reads the cold case from the calibrated codes, whose pull-up code sits at least 11 codes above
+       the pull-down code only at slow in the cold, and takes a weak track of the table that makes
+       one more 1/32 neutral from setting 6 up (17/32 at setting 16).
      - tests/test_driver.py runs the shunt-to-drive check at ss, 1.14 V, -40 C (1.394, gate
        132.5 ohm, a listed miss against 1.25) and at ff, 1.26 V, 105 C (0.984). The deemph, zcal,
        rloss and supply rows run at -40 and 105 C at every corner. At slow and -40 C the deemph
-       bench gives setting 16 at -5.41 dB and an error of 0.61 dB, so deemph_deepest and
-       deemph_error are missed and stand in signoff/pending. Return loss there is 16.7 dB.
+       bench gave setting 16 at -5.41 dB and an error of 0.61 dB with the single table. On the weak
+       track it gives -6.09 dB and 0.18 dB (codes 43 and 27, doc/failures.rst). Return loss there
+       is 16.7 dB.
    * - 14
      - Widening the shunt gates breaks the ripple row
      - serious

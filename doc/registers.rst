@@ -158,13 +158,16 @@ A write is refused when it asks for something the hardware can't build. A refuse
 nothing and sets STATUS.refused. The rules are:
 
 - DEEMPH with a setting above 16.
-- DEEMPH with a swing that parks a segment whose row of the decode table (rtl/deemph_table.mem) uses
-  it in shunt, split-up or split-down mode. A parked segment that the row only drives is fine.
+- DEEMPH with a swing that parks a segment which the setting's row of any track in the decode table
+  (rtl/deemph_table.mem) uses in shunt, split-up or split-down mode. A parked segment that every
+  track's row only drives is fine. The check covers all three tracks so that a recalibration, which
+  can move the codes to another track, never turns an accepted pair into one that can't be built.
 - Any write to CODES, REPLICA, ERROR_COUNT or an unmapped address.
 
-For example, setting 16 splits s4 up against s2a and s2b down, so it is accepted with swing 0 or 1
-and refused with any swing that parks s2b or s4. Setting 0 drives every segment, so every swing is
-accepted with it. Of the 256 pairs of swing 0 to 7 and setting 0 to 31, 65 are accepted. Note that a
+For example, setting 16 shunts s4 and splits s2a up against s2b down on the nominal track, and the
+weak track shunts s1 as well, so setting 16 is accepted only with swing 0. Setting 0 drives every
+segment, so every swing is accepted with it. Of the 256 pairs of swing 0 to 7 and setting 0 to 31,
+43 are accepted. Note that a
 parked segment also deepens the de-emphasis of the setting, because the setting's neutral share is
 taken from a smaller swing. The specification's rows are all taken at full swing.
 

@@ -32,7 +32,7 @@ with its complement gate so that both phases leave one gate after the rails.
      - dm xor dp
      - the shunt request
 
-For example, a split-up segment at setting 16 (s4) pulls up on every bit except a transition to 0,
+For example, a split-up segment at setting 16 (s2a) pulls up on every bit except a transition to 0,
 so its pull-up request is fall_b and its pull-down request is fall.
 
 Segment cells

@@ -162,8 +162,12 @@ lane nor the energy bench contains it.
 
 The segment modes are decoded in the RTL (rtl/deemph_decode.sv) from rtl/deemph_table.mem, which
 the Python side reads through sst_tx/deemph.py. Setting k makes k/32 of the pad's conductance neutral
-on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. Each segment gets static
-enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
+on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. The shunt legs are not
+calibrated, so the decode also reads the driver's calibrated codes and picks one of three tracks of
+the table. The nominal track makes exactly k/32 neutral, the strong track (pull-up code under 18,
+only reached at fast) one row less from setting 5 up, and the weak track (pull-up code at least 11
+above the pull-down code, only reached at slow in the cold) one row more from setting 6 up. Each
+segment gets static enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
 doc/registers.rst the register map.
 
 | enables of a segment | transition bit | non-transition bit |
