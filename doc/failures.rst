@@ -302,8 +302,111 @@ De-emphasis short at the slow corner at -40 C
 The deemph bench at slow and -40 C (schematic, codes 43 and 27 found nearest 50 ohm) gives setting
 16 at -5.66 and -5.41 dB for the two polarities, against -6.02 dB nominal. The s8 shunt leg is
 1.35 times its drive leg there, because the shunt gates near vdd/2 get little gate drive in the
-cold. This is the case of the design review's shunt-gate finding, and neither of its fixes (a
-boosted gate drive or a shunt trim) is built yet.
+cold. This is the case of the design review's shunt-gate finding. Neither of its fixes (a boosted
+gate drive or a shunt trim) is built. The decode's weak track of the next entry covers the case.
+
+De-emphasis off nominal at fast and at slow in the cold
+-------------------------------------------------------
+
+The shunt legs (a transmission gate near vdd/2 and their own rppd) are outside calibration, while
+the drive legs are trimmed to 50 ohm. At fast every setting read about 10% deeper than nominal and
+at slow and -40 C about 9% shallower. With the single decode table the deemph bench gave an error
+of 1.16 dB at fast and -40 C and 0.90 dB at fast and 105 C, a step of 1.06 dB at fast and -40 C,
+and setting 16 at 5.41 dB at slow and -40 C. Setting 16 also split s4 up against s2a and s2b
+down. s4 is trimmed and the s2 segments are not, so the two polarities of setting 16 parted: -6.96
+and -5.83 dB at fast and -40 C, -5.68 and -5.41 dB at slow and -40 C. These two figures come from
+a survey of the static levels of every buildable row, held in turn in one transient of
+sst_tx/drivestate.py on the schematic at the codes of the zcal bench. The survey script is not
+committed. The same survey showed that rows which split only s2a against s2b, or shunt, give the
+same level on both polarities to 0.02 dB, and that their deviation from nominal scales with the
+setting at each point, so a shift of one row corrects it.
+
+The fix is in the decode, and the output stage is unchanged. Split pairs are now only s2a against
+s2b, which changes setting 16 to s8 and s4 shunt with the s2 pair split. deemph_decode reads the
+driver's calibrated codes and picks a track of the table. Because the codes tell the corner and
+temperature apart, no extra replica is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - track
+     - picked when
+     - rows
+   * - strong
+     - pull-up code under 18 (only at fast)
+     - one row less from setting 5 up, 15/32 at setting 16
+   * - weak
+     - pull-up code at least 11 above the pull-down code (only at slow in the cold)
+     - one row more from setting 6 up, 17/32 at setting 16
+   * - nominal
+     - any other codes
+     - k/32 at setting k
+
+The zcal bench found 8/8 and 13/23 at fast, 22/15 and 30/34 at tt, and 42/27 and 52/52 at slow
+(-40 and 105 C), so every bound is at least four codes from the nearest of them.
+
+Attempt 1, kept: the tracked decode above. Runs are `signoff sim signoff/sst_tx.toml deemph
+--corner CORNER --at temp=T` on the schematic, one point a run, with the codes the bench finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - codes (pu/pd), track
+     - error
+     - step
+     - deepest
+     - shallowest
+     - CPU
+   * - tt, -40 C
+     - 21/14, nominal
+     - 0.28 dB
+     - 0.60 dB
+     - 6.30 dB
+     - 0.00 dB
+     - 458 s
+   * - tt, 105 C
+     - 29/33, nominal
+     - 0.30 dB
+     - 0.53 dB
+     - 6.31 dB
+     - 0.00 dB
+     - 409 s
+   * - slow, -40 C
+     - 43/27, weak
+     - 0.18 dB
+     - 0.59 dB
+     - 6.09 dB
+     - 0.00 dB
+     - 482 s
+   * - slow, 105 C
+     - 55/55, nominal
+     - 0.18 dB
+     - 0.58 dB
+     - 5.85 dB
+     - 0.00 dB
+     - 396 s
+   * - fast, -40 C
+     - 6/6, strong
+     - 0.24 dB
+     - 0.62 dB
+     - 6.12 dB
+     - 0.00 dB
+     - 439 s
+   * - fast, 105 C
+     - 11/21, strong
+     - 0.16 dB
+     - 0.59 dB
+     - 6.10 dB
+     - 0.00 dB
+     - 387 s
+
+The two polarities now agree within 0.01 dB at every setting of every point. The supply bench at
+tt and -40 C (schematic, setting 16, 127 bits of PRBS7, codes 21/14) gives 10.95% with the new
+setting-16 row, against 15.1% before, with class charges of 2.55, 2.28, 2.35 and 2.32 pC
+(transition after transition, transition after non-transition, non-transition after transition,
+non-transition after non-transition). At tt and 105 C (codes 29/33) it gives 11.43%. The ripple
+row is still missed.
 
 Supply ripple row: decode-table attempts
 ----------------------------------------

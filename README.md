@@ -56,9 +56,9 @@ estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
 | return loss at the pads, worse of drive and shunt states, -40 / 105 C | 18.8 / 20.8 dB | 16.7 / 19.6 dB | 20.4 / 21.4 dB | 10 dB | schematic, rloss bench |
-| de-emphasis error, -40 / 105 C | 0.45 / 0.30 dB | 0.61 (missed) / 0.32 dB | 1.16 / 0.90 dB (missed) | 0.5 dB | schematic, deemph bench |
-| largest step between settings, -40 / 105 C | 0.76 / 0.53 dB | 0.67 / 0.58 dB | 1.06 (missed) / 0.82 dB | 1.0 dB | schematic, deemph bench |
-| deepest setting, -40 / 105 C | 5.75 / 5.95 dB | 5.41 (missed) / 5.70 dB | 5.81 / 5.95 dB | at least 5.5 dB | schematic, deemph bench |
+| de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
+| largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
+| deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
 | supply ripple at setting 16, -40 / 105 C | 15.1 / 14.7% | 22.1 / 18.8% | 13.3 / 13.6% | 10% (missed) | schematic, supply bench, 127 bits |
 | energy per bit at setting 16 | 6.75 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
@@ -73,13 +73,11 @@ vdd side further (tt, setting 16, 127 bits of PRBS7): segment logic 1.26 mW agai
 0.5 mW, pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
-The deemph bench stopped at slow and -40 C in the signoff run, because its s8 shunt state had not
-settled within its hold. The hold is now as long as vmid needs, and the figures at that point come
-from `signoff sim signoff/sst_tx.toml deemph --corner slow --at temp=-40` after the change. The cold
-shunt gates are the cause of the misses there, with the s8 shunt leg 1.34 times its drive leg
-(doc/design_review.rst, row 13).
-At fast the shunt legs and the untrimmed small segments are stronger than their drive legs, so every
-setting is about 12% deeper than nominal.
+The de-emphasis figures come from `signoff sim signoff/sst_tx.toml deemph --corner CORNER --at
+temp=T`, one point a run, with the decode's tracks. The shunt legs are not calibrated. At fast they
+are stronger than their drive legs (s8 shunt leg 0.85 times its drive leg at -40 C) and at slow in
+the cold weaker (1.34 times), so the decode takes one row less at fast and one more at slow in the
+cold, picked from the calibrated codes (doc/failures.rst).
 
 The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
 charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
