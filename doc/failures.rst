@@ -401,12 +401,53 @@ Attempt 1, kept: the tracked decode above. Runs are `signoff sim signoff/sst_tx.
      - 0.00 dB
      - 387 s
 
-The two polarities now agree within 0.01 dB at every setting of every point. The supply bench at
-tt and -40 C (schematic, setting 16, 127 bits of PRBS7, codes 21/14) gives 10.95% with the new
-setting-16 row, against 15.1% before, with class charges of 2.55, 2.28, 2.35 and 2.32 pC
-(transition after transition, transition after non-transition, non-transition after transition,
-non-transition after non-transition). At tt and 105 C (codes 29/33) it gives 11.43%. The ripple
-row is still missed.
+The two polarities now agree within 0.01 dB at every setting of every point.
+
+The tracks move the supply ripple, which is still missed everywhere. The supply bench (schematic,
+setting 16, 127 bits of PRBS7, `signoff sim signoff/sst_tx.toml supply --corner CORNER --at temp=T`,
+codes as in the table above) gives the figures below. Class charges are transition after
+transition, transition after non-transition, non-transition after transition and non-transition
+after non-transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ripple, single table
+     - ripple, tracked decode
+     - class charges, tracked decode (pC)
+   * - tt, -40 C
+     - 15.1%
+     - 10.95%
+     - 2.55, 2.28, 2.35, 2.32
+   * - tt, 105 C
+     - 14.7%
+     - 11.43%
+     - 2.57, 2.26, 2.38, 2.35
+   * - slow, -40 C
+     - 22.1%
+     - 15.69%
+     - 1.83, 1.76, 2.06, 2.04
+   * - slow, 105 C
+     - 18.8%
+     - 15.21%
+     - 1.92, 1.83, 2.22, 2.15
+   * - fast, -40 C
+     - 13.3%
+     - 23.46%
+     - 2.73, 2.48, 1.91, 1.90
+   * - fast, 105 C
+     - 13.6%
+     - 23.65%
+     - 2.76, 2.48, 1.94, 1.94
+
+Fast is worse because the strong track's setting 16 is 15/32 neutral, and no buildable row of that
+weight has a split pair (the s2a/s2b pair with s8 and s4 is 16/32, with s8 and s1 13/32). With no
+split current its non-transition bits draw 0.78 of the DC current of a full-swing bit. Every 16/32
+row with a split pair misses deemph_error at fast and -40 C in the survey: the s2a/s2b row reads
+-6.65 dB on both polarities, s4 against s2a and s2b -6.96 and -5.83 dB, s8 against s4, s2a and s2b
+-6.43 and -5.26 dB. So at fast no row meets the de-emphasis error and balances the supply at
+setting 16, and the decode keeps the de-emphasis rows.
 
 Supply ripple row: decode-table attempts
 ----------------------------------------

@@ -59,7 +59,7 @@ estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 | de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
 | largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
 | deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 15.1 / 14.7% | 22.1 / 18.8% | 13.3 / 13.6% | 10% (missed) | schematic, supply bench, 127 bits |
+| supply ripple at setting 16, -40 / 105 C | 10.95 / 11.43% | 15.69 / 15.21% | 23.46 / 23.65% | 10% (missed) | schematic, supply bench, 127 bits |
 | energy per bit at setting 16 | 6.75 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
@@ -79,10 +79,11 @@ are stronger than their drive legs (s8 shunt leg 0.85 times its drive leg at -40
 the cold weaker (1.34 times), so the decode takes one row less at fast and one more at slow in the
 cold, picked from the calibrated codes (doc/failures.rst).
 
-The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
-charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
-2.84 pC). The decode table balances a switching charge measured on the first driver, and the one
-other buildable row with less split current gave 11.0% and 11.4% at tt (doc/failures.rst). The model
+The supply ripple is missed at every corner. At tt, transitions after a non-transition bit draw the
+least charge and transitions after a transition the most (at -40 C 2.28 against 2.55 pC). At fast
+the strong track's setting 16 has no split current, so its non-transition bits draw far less than
+transition bits (1.90 against 2.73 pC at -40 C), and no row of the table meets both the
+de-emphasis error and the balance there (doc/failures.rst). The model
 reads 31.6% optimistic at slow, where the transistor eye on the same bits is 337 mVppd against the
 model's 444 mVppd. The model takes one step response for both edges and every bit, so any
 data-dependent timing of the driver itself is outside it. The cause at slow has not been traced.
