@@ -31,6 +31,9 @@ it with its next stage.
    * - step
      - tx_driver at setting 0 into the channel, dm and dp rising and later falling one UI apart
      - the differential pad step (mean of both edges), the pad swing, edge and common mode
+   * - own step
+     - the same run at the setting that training chose
+     - that setting's own pad step, which replaces its taps
    * - levels
      - one operating point of tx_driver into the channel for a transition bit and for a
        non-transition bit of every setting
@@ -50,7 +53,13 @@ setting::
 
    c0 = (Vt + Vs) / 2        c1 = (Vs - Vt) / 2
 
-so the symbol response is h(t) = c0 p(t) + c1 p(t - T). The serializer's even and odd UI differ
+so the symbol response is h(t) = c0 p(t) + c1 p(t - T). This takes every segment to switch with
+the setting-0 step. The shunted and split segments have gates of their own, and at slow they switch
+about 130 ps later than the driving segments and for only about half a UI. At the chosen setting we
+therefore use its own pad step, normalised to run from 0 to 1 with time from its zero crossing. That
+step already holds the transition bit and the post-cursor, so with its far-end response g_k(t) a bit
+sends h(t) = Vs (g_k(t) - g_k(t - T)). When the own step is exactly the taps' sum, the two forms give
+the same response. The serializer's even and odd UI differ
 by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
 the bench's sources, with the victim's own pad step and swing at their pads, and their symbol
 responses come from the crosstalk transfer functions in the same way.
@@ -66,75 +75,22 @@ noise and jitter figures, and no transient run can confirm them.
 
 Training takes, for every setting, the aggressor phase (in 1/16 UI steps) that closes its
 worst-case eye most, scores the setting by its statistical eye height there, and keeps the highest.
+The chosen setting then gets its own step run, and its worst aggressor phase and every figure are
+found again with the own step. A step run for every setting would cost about 50 CPU s each at slow,
+so the choice itself is made on the taps.
 
 The lane
 --------
 
-The lane bench makes the same runs and the same choice, then a step run at the chosen setting,
-because the driver's delay from dm to the pads moves by about 100 ps between settings. That places
-the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
+The lane bench makes the same runs and the same choice. The own step run of the chosen setting also
+gives the driver's delay from dm to the pads there, which moves by about 100 ps between settings, and
+that places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
 on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way
 on the same bits, and the model's error is their difference over the transistors' eye height.
 
-Results at tt
--------------
-
-The figures below come from one run of the lane bench at tt under signoff
-(``signoff sim signoff/sst_tx.toml lane --corner tt``), on the schematic, with codes 26/21 from
-zqcal on the corner's replica table. The model's figures at 1e-12 are estimates with 1.5 ps rms
-random jitter and 1 mV rms noise. The lane compared 140 bits, which proves no low error rate. The
-slow and fast corners have not been run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 20 30
-
-   * - Figure
-     - Value
-     - Source
-   * - setting chosen by the model
-     - 9 (-3.01 dB at the pads)
-     - model
-   * - worst aggressor phase, after the victim's edges
-     - 0.5 UI
-     - model
-   * - eye height at 1e-12 (limit 200 mVppd)
-     - 385 mVppd
-     - model, estimate
-   * - eye width at 1e-12 (limit 0.6 UI)
-     - 0.757 UI
-     - model, estimate
-   * - worst-case eye height and width
-     - 388 mVppd, 0.781 UI
-     - model
-   * - crosstalk-only closure at the eye centre
-     - 199 mVppd
-     - model
-   * - duty-cycle distortion of dm (even UI less odd UI)
-     - 6.5 ps
-     - front run, schematic
-   * - errors in the lane
-     - 0 of 140 bits
-     - lane, schematic
-   * - eye height and width at the far-end pad
-     - 522 mVppd, 0.857 UI
-     - lane, schematic
-   * - model's eye for the same bits
-     - 507 mVppd, 0.886 UI
-     - model
-   * - model against transistors (limit 20%)
-     - 3.0%
-     - lane and model
-   * - aggressor phase measured on the pads
-     - 0.499 UI
-     - lane, schematic
-   * - CPU of the lane bench (budget 900 s)
-     - 1,272 s
-     - lane bench, one process
-
-The CPU budget is not met. About 280 s go to the block runs and the model, and the transient of
-tx_top runs at about 5.9 CPU s a UI.
+Plots
+-----
 
 doc/training_tt.png shows the model's eye height at each setting and doc/bathtub_tt.png its error
 probability against sampling phase at the chosen setting, both from a run of the model bench at
@@ -176,14 +132,52 @@ with the same stated jitter and noise, and each lane compared 140 bits.
      - 5.7%
      - 1263 s
 
-The model is optimistic at slow, where it takes one pad step for both edges and every bit and so
-leaves out any data-dependent timing of the driver. The cause has not been traced, and the
-agreement row stands in signoff/pending.
+That run used the tap model at every setting. The model was optimistic at slow, because there the
+shunted segments switch later and for a shorter time than the driving ones (doc/failures.rst). With
+the own step of the chosen setting, one lane run a corner under signoff
+(``signoff sim signoff/sst_tx.toml lane --corner CORNER``, schematic, 140 bits each) gave:
 
-Planted fault
--------------
+.. list-table::
+   :header-rows: 1
 
-tests/faults/s15_data_swapped.patch swaps data and data_b on s15's segment logic, so the largest
-segment drives against the others. In a copy with the patch applied, the model bench at tt ran to
-the end and printed 18.5 mVppd and 0.523 UI at 1e-12 (pad swing 105 mVppd), so both model rows
-fail there. The slow and fast corners were not run with the fault.
+   * - Corner
+     - Setting, phase
+     - Model at 1e-12
+     - Lane eye
+     - Model against lane, same bits
+     - Lane CPU
+   * - tt
+     - 10, 0.5 UI
+     - 379 mVppd, 0.739 UI
+     - 512.4 mVppd, 0.852 UI
+     - 6.4% (model 479.5 mVppd)
+     - 840 s
+   * - slow
+     - 11, 0.5 UI
+     - 292 mVppd, 0.704 UI
+     - 342.9 mVppd, 0.766 UI
+     - 18.5% (model 406.2 mVppd)
+     - 744 s
+   * - fast
+     - 9, 0.5625 UI
+     - 407 mVppd, 0.731 UI
+     - 600.6 mVppd, 0.859 UI
+     - 7.7% (model 554.4 mVppd)
+     - 908 s
+
+The own step lowers the model's eye at slow by about 50 mVppd at 1e-12. It is still optimistic
+there, because in a run of transitions the shunted segments sit with every gate off for about half of
+each UI, and no sum of symbol responses follows that. At tt and fast the model reads low.
+
+Planted faults
+--------------
+
+Two planted faults aim at the model's eye height. tests/faults/s8_data_swapped.patch swaps data and
+data_b on s8's segment logic, so s8 pulls against the others on every drive bit and half the pad
+swing is lost. In a copy with the patch, the model bench printed 172.1 mVppd at slow, so the row
+fails there. Before the own step, the tap model had given 212.8 mVppd at tt, 194.9 mVppd at slow and
+230.6 mVppd at fast with the same patch, and tt and fast were not run again.
+tests/faults/s15_data_swapped.patch swaps the same pair on s15, which leaves about 2/32 of the swing.
+At tt the model bench prints 54.8 mVppd and 0.901 UI at setting 0, but at slow it stops on an
+unsettled step run, so signoff does not count that fault as caught and it is a listed miss.
+
