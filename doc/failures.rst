@@ -449,6 +449,11 @@ row with a split pair misses deemph_error at fast and -40 C in the survey: the s
 -6.43 and -5.26 dB. So at fast no row meets the de-emphasis error and balances the supply at
 setting 16, and the decode keeps the de-emphasis rows.
 
+The energy bench at tt (schematic, 32 bits, codes 25/20) gives 7.32 pJ/bit against 6.75 pJ/bit with
+the single table, inside the 11 pJ/bit row. The driver logic and pre-drivers take 9.90 mW instead
+of 7.52 mW, because s4 now shunts at setting 16 and its shunt-gate chain switches on every
+transition. The output stage takes 7.02 mW instead of 7.94 mW.
+
 Supply ripple row: decode-table attempts
 ----------------------------------------
 

@@ -62,7 +62,7 @@ model began to take the chosen setting's own pad step.
 | largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
 | deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
 | supply ripple at setting 16, -40 / 105 C | 10.95 / 11.43% | 15.69 / 15.21% | 23.46 / 23.65% | 10% (missed) | schematic, supply bench, 127 bits |
-| energy per bit at setting 16 | 6.75 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel |
+| energy per bit at setting 16 | 7.32 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py |
@@ -70,9 +70,11 @@ model began to take the chosen setting's own pad step.
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.42 mW,
-driver logic and pre-drivers 7.52 mW, output stage 7.94 mW. make driver-power splits the driver's
-vdd side further (tt, setting 16, 127 bits of PRBS7): segment logic 1.26 mW against an allocation of
-0.5 mW, pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
+driver logic and pre-drivers 9.90 mW, output stage 7.02 mW. Setting 16 now shunts s4 as well as
+s8, so two shunt-gate chains switch on every transition, and the figure rose from 6.75 pJ/bit with
+the single table. make driver-power splits the driver's vdd side further (tt, setting 16, 127 bits
+of PRBS7, single table, not rerun): segment logic 1.26 mW against an allocation of 0.5 mW,
+pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
 The de-emphasis figures come from `signoff sim signoff/sst_tx.toml deemph --corner CORNER --at
