@@ -451,8 +451,9 @@ setting 16, and the decode keeps the de-emphasis rows.
 
 The energy bench at tt (schematic, 32 bits, codes 25/20) gives 7.32 pJ/bit against 6.75 pJ/bit with
 the single table, inside the 11 pJ/bit row. The driver logic and pre-drivers take 9.90 mW instead
-of 7.52 mW, because s4 now shunts at setting 16 and its shunt-gate chain switches on every
-transition. The output stage takes 7.02 mW instead of 7.94 mW.
+of 7.52 mW. We expect most of it is s4's shunt-gate chain, which now switches with the bit type
+as s8's does, but make driver-power was not rerun to split it. The output stage takes 7.02 mW
+instead of 7.94 mW.
 
 Supply ripple row: decode-table attempts
 ----------------------------------------
