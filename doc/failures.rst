@@ -309,8 +309,9 @@ De-emphasis off nominal at fast and at slow in the cold
 -------------------------------------------------------
 
 The shunt legs (a transmission gate near vdd/2 and their own rppd) are outside calibration, while
-the drive legs are trimmed to 50 ohm. At fast every setting read about 10% deeper than nominal and
-at slow and -40 C about 9% shallower. With the single decode table the deemph bench gave an error
+the drive legs are trimmed to 50 ohm. At fast the shunt legs are stronger than the drive legs they
+stand for and at slow and -40 C weaker, so the neutral share of every setting acted about 7% larger
+than k/32 at fast and 5% smaller at slow and -40 C. With the single decode table the deemph bench gave an error
 of 1.16 dB at fast and -40 C and 0.90 dB at fast and 105 C, a step of 1.06 dB at fast and -40 C,
 and setting 16 at 5.41 dB at slow and -40 C. Setting 16 also split s4 up against s2a and s2b
 down. s4 is trimmed and the s2 segments are not, so the two polarities of setting 16 parted: -6.96
