@@ -302,8 +302,159 @@ De-emphasis short at the slow corner at -40 C
 The deemph bench at slow and -40 C (schematic, codes 43 and 27 found nearest 50 ohm) gives setting
 16 at -5.66 and -5.41 dB for the two polarities, against -6.02 dB nominal. The s8 shunt leg is
 1.35 times its drive leg there, because the shunt gates near vdd/2 get little gate drive in the
-cold. This is the case of the design review's shunt-gate finding, and neither of its fixes (a
-boosted gate drive or a shunt trim) is built yet.
+cold. This is the case of the design review's shunt-gate finding. Neither of its fixes (a boosted
+gate drive or a shunt trim) is built. The decode's weak track of the next entry covers the case.
+
+De-emphasis off nominal at fast and at slow in the cold
+-------------------------------------------------------
+
+The shunt legs (a transmission gate near vdd/2 and their own rppd) are outside calibration, while
+the drive legs are trimmed to 50 ohm. At fast the shunt legs are stronger than the drive legs they
+stand for and at slow and -40 C weaker, so the neutral share of every setting acted about 7% larger
+than k/32 at fast and 5% smaller at slow and -40 C. With the single decode table the deemph bench gave an error
+of 1.16 dB at fast and -40 C and 0.90 dB at fast and 105 C, a step of 1.06 dB at fast and -40 C,
+and setting 16 at 5.41 dB at slow and -40 C. Setting 16 also split s4 up against s2a and s2b
+down. s4 is trimmed and the s2 segments are not, so the two polarities of setting 16 parted: -6.96
+and -5.83 dB at fast and -40 C, -5.68 and -5.41 dB at slow and -40 C. These two figures come from
+a survey of the static levels of every buildable row, held in turn in one transient of
+sst_tx/drivestate.py on the schematic at the codes of the zcal bench. The survey script is not
+committed. The same survey showed that rows which split only s2a against s2b, or shunt, give the
+same level on both polarities to 0.02 dB, and that their deviation from nominal scales with the
+setting at each point, so a shift of one row corrects it.
+
+The fix is in the decode, and the output stage is unchanged. Split pairs are now only s2a against
+s2b, which changes setting 16 to s8 and s4 shunt with the s2 pair split. deemph_decode reads the
+driver's calibrated codes and picks a track of the table. Because the codes tell the corner and
+temperature apart, no extra replica is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - track
+     - picked when
+     - rows
+   * - strong
+     - pull-up code under 18 (only at fast)
+     - one row less from setting 5 up, 15/32 at setting 16
+   * - weak
+     - pull-up code at least 11 above the pull-down code (only at slow in the cold)
+     - one row more from setting 6 up, 17/32 at setting 16
+   * - nominal
+     - any other codes
+     - k/32 at setting k
+
+The zcal bench found 8/8 and 13/23 at fast, 22/15 and 30/34 at tt, and 42/27 and 52/52 at slow
+(-40 and 105 C), so every bound is at least four codes from the nearest of them.
+
+Attempt 1, kept: the tracked decode above. Runs are `signoff sim signoff/sst_tx.toml deemph
+--corner CORNER --at temp=T` on the schematic, one point a run, with the codes the bench finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - codes (pu/pd), track
+     - error
+     - step
+     - deepest
+     - shallowest
+     - CPU
+   * - tt, -40 C
+     - 21/14, nominal
+     - 0.28 dB
+     - 0.60 dB
+     - 6.30 dB
+     - 0.00 dB
+     - 458 s
+   * - tt, 105 C
+     - 29/33, nominal
+     - 0.30 dB
+     - 0.53 dB
+     - 6.31 dB
+     - 0.00 dB
+     - 409 s
+   * - slow, -40 C
+     - 43/27, weak
+     - 0.18 dB
+     - 0.59 dB
+     - 6.09 dB
+     - 0.00 dB
+     - 482 s
+   * - slow, 105 C
+     - 55/55, nominal
+     - 0.18 dB
+     - 0.58 dB
+     - 5.85 dB
+     - 0.00 dB
+     - 396 s
+   * - fast, -40 C
+     - 6/6, strong
+     - 0.24 dB
+     - 0.62 dB
+     - 6.12 dB
+     - 0.00 dB
+     - 439 s
+   * - fast, 105 C
+     - 11/21, strong
+     - 0.16 dB
+     - 0.59 dB
+     - 6.10 dB
+     - 0.00 dB
+     - 387 s
+
+The two polarities now agree within 0.01 dB at every setting of every point.
+
+The tracks move the supply ripple, which is still missed everywhere. The supply bench (schematic,
+setting 16, 127 bits of PRBS7, `signoff sim signoff/sst_tx.toml supply --corner CORNER --at temp=T`,
+codes as in the table above) gives the figures below. Class charges are transition after
+transition, transition after non-transition, non-transition after transition and non-transition
+after non-transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ripple, single table
+     - ripple, tracked decode
+     - class charges, tracked decode (pC)
+   * - tt, -40 C
+     - 15.1%
+     - 10.95%
+     - 2.55, 2.28, 2.35, 2.32
+   * - tt, 105 C
+     - 14.7%
+     - 11.43%
+     - 2.57, 2.26, 2.38, 2.35
+   * - slow, -40 C
+     - 22.1%
+     - 15.69%
+     - 1.83, 1.76, 2.06, 2.04
+   * - slow, 105 C
+     - 18.8%
+     - 15.21%
+     - 1.92, 1.83, 2.22, 2.15
+   * - fast, -40 C
+     - 13.3%
+     - 23.46%
+     - 2.73, 2.48, 1.91, 1.90
+   * - fast, 105 C
+     - 13.6%
+     - 23.65%
+     - 2.76, 2.48, 1.94, 1.94
+
+Fast is worse because the strong track's setting 16 is 15/32 neutral, and no buildable row of that
+weight has a split pair (the s2a/s2b pair with s8 and s4 is 16/32, with s8 and s1 13/32). With no
+split current its non-transition bits draw 0.78 of the DC current of a full-swing bit. Every 16/32
+row with a split pair misses deemph_error at fast and -40 C in the survey: the s2a/s2b row reads
+-6.65 dB on both polarities, s4 against s2a and s2b -6.96 and -5.83 dB, s8 against s4, s2a and s2b
+-6.43 and -5.26 dB. So at fast no row meets the de-emphasis error and balances the supply at
+setting 16, and the decode keeps the de-emphasis rows.
+
+The energy bench at tt (schematic, 32 bits, codes 25/20) gives 7.32 pJ/bit against 6.75 pJ/bit with
+the single table, inside the 11 pJ/bit row. The driver logic and pre-drivers take 9.90 mW instead
+of 7.52 mW. We expect most of it is s4's shunt-gate chain, which now switches with the bit type
+as s8's does, but make driver-power was not rerun to split it. The output stage takes 7.02 mW
+instead of 7.94 mW.
 
 Supply ripple row: decode-table attempts
 ----------------------------------------

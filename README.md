@@ -58,11 +58,11 @@ model began to take the chosen setting's own pad step.
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
 | return loss at the pads, worse of drive and shunt states, -40 / 105 C | 18.8 / 20.8 dB | 16.7 / 19.6 dB | 20.4 / 21.4 dB | 10 dB | schematic, rloss bench |
-| de-emphasis error, -40 / 105 C | 0.45 / 0.30 dB | 0.61 (missed) / 0.32 dB | 1.16 / 0.90 dB (missed) | 0.5 dB | schematic, deemph bench |
-| largest step between settings, -40 / 105 C | 0.76 / 0.53 dB | 0.67 / 0.58 dB | 1.06 (missed) / 0.82 dB | 1.0 dB | schematic, deemph bench |
-| deepest setting, -40 / 105 C | 5.75 / 5.95 dB | 5.41 (missed) / 5.70 dB | 5.81 / 5.95 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 15.1 / 14.7% | 22.1 / 18.8% | 13.3 / 13.6% | 10% (missed) | schematic, supply bench, 127 bits |
-| energy per bit at setting 16 | 6.75 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel |
+| de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
+| largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
+| deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
+| supply ripple at setting 16, -40 / 105 C | 10.95 / 11.43% | 15.69 / 15.21% | 23.46 / 23.65% | 10% (missed) | schematic, supply bench, 127 bits |
+| energy per bit at setting 16 | 7.32 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py |
@@ -70,18 +70,17 @@ model began to take the chosen setting's own pad step.
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.42 mW,
-driver logic and pre-drivers 7.52 mW, output stage 7.94 mW. make driver-power splits the driver's
-vdd side further (tt, setting 16, 127 bits of PRBS7): segment logic 1.26 mW against an allocation of
-0.5 mW, pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
+driver logic and pre-drivers 9.90 mW, output stage 7.02 mW. Setting 16 now shunts s4 as well as
+s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the driver's vdd side further (tt, setting 16, 127 bits
+of PRBS7, single table, not rerun): segment logic 1.26 mW against an allocation of 0.5 mW,
+pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
-The deemph bench stopped at slow and -40 C in the signoff run, because its s8 shunt state had not
-settled within its hold. The hold is now as long as vmid needs, and the figures at that point come
-from `signoff sim signoff/sst_tx.toml deemph --corner slow --at temp=-40` after the change. The cold
-shunt gates are the cause of the misses there, with the s8 shunt leg 1.34 times its drive leg
-(doc/design_review.rst, row 13).
-At fast the shunt legs and the untrimmed small segments are stronger than their drive legs, so every
-setting is about 12% deeper than nominal.
+The de-emphasis figures come from `signoff sim signoff/sst_tx.toml deemph --corner CORNER --at
+temp=T`, one point a run, with the decode's tracks. The shunt legs are not calibrated. At fast they
+are stronger than their drive legs (s8 shunt leg 0.85 times its drive leg at -40 C) and at slow in
+the cold weaker (1.34 times), so the decode takes one row less at fast and one more at slow in the
+cold, picked from the calibrated codes (doc/failures.rst).
 
 The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
 same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
@@ -90,15 +89,15 @@ transient takes 585.0 s, the pad levels 77.2 s, the front run 41.4 s, the two st
 the model's training 25.9 s. The slow and fast runs gave the same eye, errors and model figures as
 the own-step runs above.
 
-The supply ripple is missed at every corner. Transitions after a non-transition bit draw the least
-charge and non-transition bits after a non-transition bit the most (at tt and -40 C 2.41 against
-2.84 pC). The decode table balances a switching charge measured on the first driver, and the one
-other buildable row with less split current gave 11.0% and 11.4% at tt (doc/failures.rst). The model
-read 31.6% optimistic at slow while it built every setting from the setting-0 step. At slow the
-shunted segments switch about 130 ps after the driving ones and drive for only about half a UI, so
-the model now takes the chosen setting's own pad step and agrees within 18.5% there. The rest is
-nonlinear, and it goes only with a fix of the segment logic, which is not made yet
-(doc/failures.rst).
+The supply ripple is missed at every corner. At tt, transitions after a non-transition bit draw the
+least charge and transitions after a transition the most (at -40 C 2.28 against 2.55 pC). At fast
+the strong track's setting 16 has no split current, so its non-transition bits draw far less than
+transition bits (1.90 against 2.73 pC at -40 C), and no row of the table meets both the
+de-emphasis error and the balance there (doc/failures.rst). The model read 31.6% optimistic at slow
+while it built every setting from the setting-0 step. At slow the shunted segments switch about
+130 ps after the driving ones and drive for only about half a UI, so the model now takes the chosen
+setting's own pad step and agrees within 18.5% there. The rest is nonlinear, and it goes only with a
+fix of the segment logic, which is not made yet (doc/failures.rst).
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
@@ -173,8 +172,12 @@ lane nor the energy bench contains it.
 
 The segment modes are decoded in the RTL (rtl/deemph_decode.sv) from rtl/deemph_table.mem, which
 the Python side reads through sst_tx/deemph.py. Setting k makes k/32 of the pad's conductance neutral
-on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. Each segment gets static
-enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
+on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. The shunt legs are not
+calibrated, so the decode also reads the driver's calibrated codes and picks one of three tracks of
+the table. The nominal track makes exactly k/32 neutral, the strong track (pull-up code under 18,
+only reached at fast) one row less from setting 5 up, and the weak track (pull-up code at least 11
+above the pull-down code, only reached at slow in the cold) one row more from setting 6 up. Each
+segment gets static enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
 doc/registers.rst the register map.
 
 | enables of a segment | transition bit | non-transition bit |
