@@ -634,10 +634,12 @@ With s15's data inputs swapped, s15 pulls against the other five segments and th
 about 2/32 of their level. In the faults run the model bench at slow stopped on its step run,
 because the glitch of the late s15 edge still rang by more than 2% of that small swing ahead of the
 next edge, so no eye was printed and the fault was not counted as caught. The step run's check is
-kept, because a step that has not settled would scale the whole model wrong. The s15 fault stays as
-a listed miss, and a second fault with s8's data inputs swapped moves the same row (half the swing
-is lost, and the model's eye at slow falls to 194.9 mVppd against 200 with the tap model and to
-172.1 mVppd with the own step of the chosen setting).
+kept, because a step that has not settled would scale the whole model wrong. A second fault with
+s8's data inputs swapped was added, which moved the row with the tap model (194.9 mVppd at slow
+against 200) and with the own step (172.1 mVppd). Once the shared segment lines were widened and the
+step run held dm for 8 UI, the s15 fault's step settled at every corner and the row failed there
+(35.0 mVppd at slow), while the s8 fault left 206.3 mVppd at slow. The s8 fault now stays as a
+listed miss.
 
 Aggressor calibration stalled on a fast pad edge
 ------------------------------------------------

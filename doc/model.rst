@@ -172,12 +172,10 @@ each UI, and no sum of symbol responses follows that. At tt and fast the model r
 Planted faults
 --------------
 
-Two planted faults aim at the model's eye height. tests/faults/s8_data_swapped.patch swaps data and
-data_b on s8's segment logic, so s8 pulls against the others on every drive bit and half the pad
-swing is lost. In a copy with the patch, the model bench printed 172.1 mVppd at slow, so the row
-fails there. Before the own step, the tap model had given 212.8 mVppd at tt, 194.9 mVppd at slow and
-230.6 mVppd at fast with the same patch, and tt and fast were not run again.
-tests/faults/s15_data_swapped.patch swaps the same pair on s15, which leaves about 2/32 of the swing.
-At tt the model bench prints 54.8 mVppd and 0.901 UI at setting 0, but at slow it stops on an
-unsettled step run, so signoff does not count that fault as caught and it is a listed miss.
-
+Two planted faults aim at the model's eye height. tests/faults/s15_data_swapped.patch swaps data and
+data_b on s15's segment logic, so s15 pulls against the other segments and about 2/32 of the swing
+is left. In a copy with the patch the model bench printed 55.7, 35.0 and 48.0 mVppd at 1e-12 at tt,
+slow and fast, so the row fails at every corner. tests/faults/s8_data_swapped.patch swaps the same
+pair on s8, which loses half the swing. With the widened segment lines the model still finds 218.1,
+206.3 and 237.4 mVppd, over the 200 mVppd limit, so that fault is not caught and stays a listed miss.
+The runs were `signoff sim signoff/sst_tx.toml model` in a patched copy, on the schematic.

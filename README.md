@@ -224,10 +224,10 @@ Four faults are planted by signoff in a copy of the project, each a patch in tes
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s8_data_swapped | s8's data and data_b swapped on its instance line in tx_driver | model eye height (172.1 mVppd at slow in a model-bench run with the patch, against 200) |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (55.7, 35.0 and 48.0 mVppd at tt, slow and fast in model-bench runs with the patch, against 200) |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in zcal-bench runs with the patch) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
-| s15_data_swapped | s15's data and data_b swapped | model eye height; a listed miss, because at slow the model bench stops on an unsettled step run instead of printing the closed eye (doc/failures.rst) |
+| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (218.1, 206.3 and 237.4 mVppd) |
 
 The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
 already misses that row.
