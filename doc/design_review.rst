@@ -79,11 +79,12 @@ and its item stands in signoff/pending.
      - the decode table balances DC current of non-transition bits against switching charge. The
        pre-driver breaks before it makes with at most 5 ps overlap. Pre-drivers on vdd.
      - The supply bench (benches/supply.py) prints the ripple and the vddtx charge of the four bit
-       classes at every corner and temperature. The row is missed at tt (12.7% at -40 C, 11.5% at
-       105 C, 127 bits), because the table balances a switching charge measured on the first
-       driver. The planted early pull-up is not built: the clean design already misses the row, and
-       a trial patch (s15's pull-up from the early output) gave 10.7%. Overlap is 0 ps at every
-       corner (tests/test_driver.py).
+       classes at every corner and temperature. The row is missed everywhere (15.3 to 26.8%, 127
+       bits, supply bench on the design as it lands). Widening the shared tx_segdata lines met it at
+       tt and -40 C on the fixed table (9.7%), and the tracked de-emphasis decode, which has less
+       split current at setting 16, undid that (doc/failures.rst). The planted early pull-up is not
+       built, because the clean design misses the row. Overlap is at most 2.8 ps (fast) against 5 ps
+       (tests/test_driver.py).
    * - 7
      - Device count over 150
      - moderate
@@ -172,9 +173,10 @@ and its item stands in signoff/pending.
        and dp once, and each segment cell passes the shared lines that its enables select through
        static transmission gates to two inverters. tx_driver has 1580 devices instead of 2182.
      - make driver-power (benches/driver_power.py, tt, setting 16, 127 bits of PRBS7): segment
-       logic 1.26 mW, still over the 0.5 mW allocation, pre-driver data chains 3.27 mW, shunt-gate
-       chains 3.24 mW. Most of the segment logic's power charges the pre-driver inputs and the
-       shared lines. tests/test_driver.py checks the segment logic against the enable rules in every
+       logic 1.34 mW with the widened shared lines (1.26 mW before), still over the 0.5 mW
+       allocation, pre-driver data chains 3.31 mW, shunt-gate chains 2.66 mW, on the fixed table.
+       The wire-load estimates alone take about 0.29 mW, so the allocation needs fewer routed nets
+       or smaller pre-driver inputs, not sizing. tests/test_driver.py checks the segment logic against the enable rules in every
        enable combination.
    * - 16
      - Lane CPU far over budget

@@ -759,3 +759,18 @@ mVppd before. The shunted segments now deliver their whole transition bit, so th
 the faulty one both have more eye at slow, and the fault no longer takes model_eye_height under its
 200 mVppd limit there. tt and fast have more eye still. The fault was not changed, and it needs a new
 aim. It was not rerun at the other corners.
+
+Ripple of the widened lines with the tracked decode
+---------------------------------------------------
+
+The widened tx_segdata lines gave 9.7% at tt and -40 C on the fixed table, and the tracked decode
+gave 10.95% there on the earlier lines. Together they give 15.3% (supply bench, schematic, 127 bits
+of PRBS7, codes found by the bench). The class charges at tt and -40 C are 2.76 and 2.59 pC for
+transitions after a transition and after a non-transition bit and 2.27 pC for a non-transition bit
+after a transition. The decode's setting 16 has only the s2a and s2b split pair, half the split
+current of the fixed table's row, and the widened lines move more charge on transitions, so the
+table's balance is off by about 20%. The other points read 15.9% at tt and 105 C, 23.5 and 20.9% at
+slow and 26.4 and 26.8% at fast. A row that balances both needs more split current on the
+non-transition bits without the polarity error of a split of s4 against s2a and s2b, which no row
+of the present segment weights gives. The de-emphasis rows are kept, and the ripple row stays
+missed with these figures.

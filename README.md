@@ -39,29 +39,32 @@ layout yet. Unless a row names another run, the figures come from one whole `sig
 signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
-estimates with 1.5 ps rms random jitter and 1 mV rms noise. The rows marked own-step runs come
-instead from `signoff sim signoff/sst_tx.toml lane --corner CORNER`, one run a corner, after the
-model began to take the chosen setting's own pad step.
+estimates with 1.5 ps rms random jitter and 1 mV rms noise. The rows marked merged runs come
+instead from `signoff sim signoff/sst_tx.toml lane --corner tt,slow,fast` and `signoff sim
+signoff/sst_tx.toml supply --corner tt,slow,fast --at temp=-40,105` on the design as it lands (the
+chosen setting's own step in the model, the widened tx_segdata lines and the tracked decode). The
+de-emphasis and energy rows come from runs with the tracked decode made before the tx_segdata lines
+were widened, which change no static level, and were not run again.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench (own-step runs) |
-| eye height at the far-end pad | 512.4 mVppd | 342.9 mVppd | 600.6 mVppd | 200 (stretch 300) | schematic, lane bench (own-step runs) |
-| eye width at the far-end pad | 0.852 UI | 0.766 UI | 0.859 UI | 0.6 UI | schematic, lane bench (own-step runs) |
-| setting and aggressor phase chosen by the model | 10, 0.5 UI | 11, 0.5 UI | 9, 0.5625 UI | | model, lane bench (own-step runs) |
-| model eye height and width at 1e-12 | 379 mVppd, 0.739 UI | 292 mVppd, 0.704 UI | 407 mVppd, 0.731 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (own-step runs) |
-| crosstalk-only closure | 198 mVppd | 181 mVppd | 212 mVppd | | model, lane bench (own-step runs) |
-| model eye against transistors, same bits | 6.4% | 18.5% | 7.7% | 20% | model and schematic, lane bench (own-step runs) |
-| lane CPU with block runs and model | 758.7 s | 660.1 s | 802.9 s | budget 900 s | lane bench, `signoff sim` runs after the step and level runs were cut (tt before the own step, slow and fast with it) |
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench (merged runs) |
+| eye height at the far-end pad | 532.6 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench (merged runs) |
+| eye width at the far-end pad | 0.858 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench (merged runs) |
+| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5 UI | 10, 0.5625 UI | | model, lane bench (merged runs) |
+| model eye height and width at 1e-12 | 388 mVppd, 0.739 UI | 318 mVppd, 0.739 UI | 430 mVppd, 0.734 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (merged runs) |
+| crosstalk-only closure | 197 mVppd | 180 mVppd | 212 mVppd | | model, lane bench (merged runs) |
+| model eye against transistors, same bits | 9.7% (model 480.9 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench (merged runs) |
+| lane CPU with block runs and model | 617.7 s | 557.9 s | 679.9 s | budget 900 s | lane bench (merged runs) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
-| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 18.8 / 20.8 dB | 16.7 / 19.6 dB | 20.4 / 21.4 dB | 10 dB | schematic, rloss bench |
+| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 21.6 / 21.9 dB | 17.4 / 21.3 dB | 21.1 / 21.4 dB | 10 dB | schematic, rloss bench (merged runs, `signoff sim ... rloss --corner tt,slow,fast --at temp=-40,105`) |
 | de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
 | largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
 | deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 10.95 / 11.43% | 15.69 / 15.21% | 23.46 / 23.65% | 10% (missed) | schematic, supply bench, 127 bits |
+| supply ripple at setting 16, -40 / 105 C | 15.3 / 15.9% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits (merged runs) |
 | energy per bit at setting 16 | 7.32 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
@@ -84,20 +87,21 @@ cold, picked from the calibrated codes (doc/failures.rst).
 
 The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
 same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
-whole signoff run, where eight benches share the machine. In the fast run of 802.9 s the tx_top
-transient takes 585.0 s, the pad levels 77.2 s, the front run 41.4 s, the two step runs 53.7 s and
-the model's training 25.9 s. The slow and fast runs gave the same eye, errors and model figures as
-the own-step runs above.
+whole signoff run, where eight benches share the machine. In the merged run at fast (679.9 s) about
+three quarters is the tx_top transient.
 
-The supply ripple is missed at every corner. At tt, transitions after a non-transition bit draw the
-least charge and transitions after a transition the most (at -40 C 2.28 against 2.55 pC). At fast
-the strong track's setting 16 has no split current, so its non-transition bits draw far less than
-transition bits (1.90 against 2.73 pC at -40 C), and no row of the table meets both the
-de-emphasis error and the balance there (doc/failures.rst). The model read 31.6% optimistic at slow
-while it built every setting from the setting-0 step. At slow the shunted segments switch about
-130 ps after the driving ones and drive for only about half a UI, so the model now takes the chosen
-setting's own pad step and agrees within 18.5% there. The rest is nonlinear, and it goes only with a
-fix of the segment logic, which is not made yet (doc/failures.rst).
+The supply ripple is missed at every corner and temperature, 15.3 to 26.8% in the merged runs. Two
+changes that each helped alone pull the other way. The widened tx_segdata lines make every shunted
+and split segment switch with the driving ones, which brought the ripple to 9.7% at tt and -40 C on
+the earlier table. The tracked decode, which meets the de-emphasis rows at every corner, takes s4
+into the shunt at setting 16 in place of a split pair, so non-transition bits now draw less charge
+than transitions (2.27 against 2.76 pC at tt and -40 C). At fast the strong track's setting 16 has
+no split current at all. The attempts are recorded in doc/failures.rst.
+
+The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
+slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
+fall lines of tx_segdata were slow. The model now takes the chosen setting's own pad step, and the
+lines were widened, so the slow corner agrees within 1.5% and its eye grew from 337 to 470 mVppd.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
 
