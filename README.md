@@ -74,9 +74,9 @@ were widened, which change no static level, and were not run again.
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.42 mW,
 driver logic and pre-drivers 9.90 mW, output stage 7.02 mW. Setting 16 now shunts s4 as well as
-s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the driver's vdd side further (tt, setting 16, 127 bits
-of PRBS7, single table, not rerun): segment logic 1.26 mW against an allocation of 0.5 mW,
-pre-driver data chains 3.27 mW and shunt-gate chains 3.24 mW. tx_cal is not in tx_top, so
+s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the driver's vdd side further (tt, setting 16, 127 bits of PRBS7, widened
+tx_segdata lines on the fixed table, not rerun with the tracked decode): segment logic 1.34 mW
+against an allocation of 0.5 mW, pre-driver data chains 3.31 mW and shunt-gate chains 2.66 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
 The de-emphasis figures come from `signoff sim signoff/sst_tx.toml deemph --corner CORNER --at
