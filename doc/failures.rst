@@ -450,6 +450,13 @@ row with a split pair misses deemph_error at fast and -40 C in the survey: the s
 -6.43 and -5.26 dB. So at fast no row meets the de-emphasis error and balances the supply at
 setting 16, and the decode keeps the de-emphasis rows.
 
+The lane bench (`signoff sim signoff/sst_tx.toml lane --corner CORNER`, schematic, 140 bits) was
+run again at every corner with the tracked decode. tt and slow stay on the nominal track, whose rows
+below setting 16 are unchanged, and gave the same figures as before (512.4 and 342.9 mVppd, model
+agreement 6.4% and 18.5%). At fast the model now picks setting 10, which on the strong track is the
+row that setting 9 had, and the eye (600.6 mVppd, 0.859 UI) and the model agreement (7.7%) are the
+same. The runs cost 549, 501 and 687 CPU s.
+
 The energy bench at tt (schematic, 32 bits, codes 25/20) gives 7.32 pJ/bit against 6.75 pJ/bit with
 the single table, inside the 11 pJ/bit row. The driver logic and pre-drivers take 9.90 mW instead
 of 7.52 mW. We expect most of it is s4's shunt-gate chain, which now switches with the bit type
