@@ -92,14 +92,16 @@ def run(corner, folder, files=None, cells=None):
     setup = drivestate.setup(corner, folder, files, cells)
     codes = drivestate.find_codes(corner, folder, setup_=setup)
     pu, pd = codes["pu"], codes["pd"]
-    # Each setting starts on a non-transition bit, held until vmid has settled on its shunt legs.
-    # The other non-transition bit leaves vmid where it is, and transition bits do not load it.
+    # Both non-transition bits of a setting are held until vmid has settled on its shunt legs.
+    # In the cold at slow the weak-track rows put vmid at a slightly different balance on the two
+    # polarities, and the weak gates move it slowly. Transition bits do not load vmid.
     states, holds = {}, {}
     for k in deemph.SETTINGS:
         four = drivestate.drive_states(k, pu, pd)
         for name in ("steady_high", "steady_low", "transition_high", "transition_low"):
             states[f"k{k}_{name}"] = four[name]
         holds[f"k{k}_steady_high"] = VMID_HOLD
+        holds[f"k{k}_steady_low"] = VMID_HOLD
     levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings", holds)
     per_setting = {}
     for k in deemph.SETTINGS:

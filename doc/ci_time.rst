@@ -23,6 +23,11 @@ runs.
      - 2434 s
      - about 3,550 s
      - SIGNOFF FAIL, 17 of 29 rows met
+   * - tracked decode, own-step model, widened segment lines (schematic), first clean clone before landing
+     - 283 s (419 passed, 3 listed misses, all cores, driver tests split by corner)
+     - 1684 s (spec 1351 s, faults 333 s)
+     - 2002 s
+     - SIGNOFF FAIL, 18 of 29 rows met (a deemph state at slow and -40 C not settled)
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run

@@ -781,3 +781,23 @@ slow and 26.4 and 26.8% at fast. A row that balances both needs more split curre
 non-transition bits without the polarity error of a split of s4 against s2a and s2b, which no row
 of the present segment weights gives. The de-emphasis rows are kept, and the ripple row stays
 missed with these figures.
+
+Non-transition state of the weak track not settled
+--------------------------------------------------
+
+In the clean-clone CI run before landing the tracked decode, the deemph bench at slow and -40 C
+stopped on setting 13's low non-transition state, whose txn pad still moved 2.10 mV over the last
+30% of its 3 ns hold, against the 2 mV the bench accepts. Only the first non-transition state of
+each setting was held for 12 ns, on the assumption that the other polarity leaves vmid where it is.
+On the weak track in the cold, vmid settles at a slightly different balance on the two polarities
+and moves slowly through the cold shunt gates. Both non-transition states of every setting are now
+held for 12 ns.
+
+Held-state deck stopped at its first time point
+-----------------------------------------------
+
+With both non-transition states held, the deemph bench at slow and -40 C then stopped on its
+s8-drive deck. Under KLU the operating point converged, but the first time point of the transient
+failed on a timestep too small at the dm input of tx_segdata. A held-state deck that stops this way
+now runs once more under Sparse, and the bench reports the rerun on its error output. Any other
+simulation error still stops the bench.

@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -275,8 +276,11 @@ def alter_lines(setup, before, after):
     return lines
 
 
-def deck(title, lines, control):
-    text = [f"* {title}"] + list(lines) + ["", ".option klu", ".control", "set num_threads=1"]
+def deck(title, lines, control, solver="klu"):
+    options = {"klu": ".option klu", "sparse": ".option sparse"}
+    if solver not in options:
+        raise StateError(f"unknown solver {solver!r}")
+    text = [f"* {title}"] + list(lines) + ["", options[solver], ".control", "set num_threads=1"]
     return "\n".join(text + list(control) + [".endc", ".end"]) + "\n"
 
 
@@ -308,7 +312,16 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {times[-1]:.6g} 0 {HOLD_STEP:.6g}",
                f"wrdata {output.name} {' '.join(probes)}"]
     title = f"tx_driver static states, {corner}, {len(sequence)} states"
-    spice.run(deck(title, lines, control), folder, name)
+
+    # KLU is faster, but at slow and -40 C its first time point can fail on a held state.
+    # Such a deck runs once more under Sparse, and the rerun is reported.
+    try:
+        spice.run(deck(title, lines, control), folder, name)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: KLU stopped on a timestep too small, run again under Sparse", file=sys.stderr)
+        spice.run(deck(title, lines, control, solver="sparse"), folder, name)
     levels = read_states(wave.load(output), labels, times)
     del levels[START_LABEL]
     return levels

@@ -180,3 +180,43 @@ def test_driver_cells_are_the_ones_it_instantiates(tmp_path):
     deck = tmp_path / "driver.spice"
     deck.write_text(".subckt tx_driver a b\nxone a b\n+ vdd vss tx_outstage\nxkit a b vdd vss sg13g2_inv_2\n.ends\n")
     assert drivestate.driver_cells([deck]) == ["tx_outstage"]
+
+
+def test_deck_solver_option():
+    assert ".option klu" in drivestate.deck("title", ["r1 a 0 1"], ["op"])
+    text = drivestate.deck("title", ["r1 a 0 1"], ["op"], solver="sparse")
+    assert ".option sparse" in text and ".option klu" not in text
+    with pytest.raises(StateError):
+        drivestate.deck("title", ["r1 a 0 1"], ["op"], solver="nosuch")
+
+
+def test_settle_reruns_a_timestep_failure_under_sparse(monkeypatch):
+    folder, setup = standin_setup("rerun")
+    real_run = spice.run
+    decks = []
+
+    def first_fails(text, run_folder, name="deck", timeout=3600):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; initial timepoint")
+        return real_run(text, run_folder, name, timeout)
+
+    monkeypatch.setattr(drivestate.spice, "run", first_fails)
+    levels = drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
+    assert len(decks) == 2
+    assert ".option klu" in decks[0] and ".option sparse" in decks[1]
+    assert drivestate.differential(levels["transition_high"]) == pytest.approx(0.6, abs=2e-4)
+
+
+def test_settle_does_not_rerun_other_failures(monkeypatch):
+    folder, setup = standin_setup("norerun")
+    calls = []
+
+    def fails(text, run_folder, name="deck", timeout=3600):
+        calls.append(name)
+        raise spice.SimulationError("measure vswing failed")
+
+    monkeypatch.setattr(drivestate.spice, "run", fails)
+    with pytest.raises(spice.SimulationError):
+        drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
+    assert len(calls) == 1
