@@ -28,9 +28,16 @@ runs.
      - 1684 s (spec 1351 s, faults 333 s)
      - 2002 s
      - SIGNOFF FAIL, 18 of 29 rows met (a deemph state at slow and -40 C not settled)
+   * - the same with both non-transition states held, second clean clone before landing
+     - 257 s (422 passed, 3 listed misses)
+     - 1640 s (spec 1297 s, faults 343 s)
+     - 1928 s
+     - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
 whole in the same clone, where it failed on rows not yet listed as open and on a fault patch that
 no longer applied. Both were mended, and the pending list was set from that run. The whole figure
-is the sum of the two steps and the set-up, over the 45 minutes aimed at.
+is the sum of the two steps and the set-up, over the 45 minutes aimed at. The third landing spreads
+the tests over every core, with the driver tests split by corner, and cuts the lane's step and level
+runs, which brings the whole of CI to 32 minutes.

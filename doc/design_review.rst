@@ -151,8 +151,8 @@ and its item stands in signoff/pending.
        132.5 ohm, a listed miss against 1.25) and at ff, 1.26 V, 105 C (0.984). The deemph, zcal,
        rloss and supply rows run at -40 and 105 C at every corner. At slow and -40 C the deemph
        bench gave setting 16 at -5.41 dB and an error of 0.61 dB with the single table. On the weak
-       track it gives -6.09 dB and 0.18 dB (codes 43 and 27, doc/failures.rst). Return loss there
-       is 16.7 dB.
+       track it gives -6.10 dB and 0.18 dB (codes 43 and 27, doc/failures.rst). Return loss there
+       is 17.4 dB.
    * - 14
      - Widening the shunt gates breaks the ripple row
      - serious
@@ -184,11 +184,10 @@ and its item stands in signoff/pending.
      - the first lane took 1,600 to 2,000 CPU s a corner (9 to 11 s a UI)
      - no full-rate mode decode and shared data functions, KLU in the driver transients, block runs
        in place of the full timing run. Budget 900 CPU s a corner with block runs and model.
-     - The lane prints cpu_s and the CPU of each of its runs. With the step and level decks cut and a
-       delay run in place of the second full step, it took 758.7 CPU s at tt, 660.1 s at slow and
-       802.9 s at fast for 140 bits (``signoff sim`` lane runs, schematic), about 585 s of it the tx_top
-       transient. Inside a whole signoff run the same bench reads about a third higher, because
-       eight benches share the machine.
+     - The lane prints cpu_s and the CPU of each of its runs. With the step and level decks cut, it
+       took 671, 582 and 727 CPU s at tt, slow and fast for 140 bits in the whole signoff run on a
+       clean clone (schematic), about three quarters of it the tx_top transient. Whole CI took
+       1928 s (doc/ci_time.rst).
    * - 17
      - Recalibration steps the live driver
      - moderate

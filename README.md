@@ -39,58 +39,54 @@ layout yet. Unless a row names another run, the figures come from one whole `sig
 signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
-estimates with 1.5 ps rms random jitter and 1 mV rms noise. The rows marked merged runs come
-instead from `signoff sim signoff/sst_tx.toml lane --corner tt,slow,fast` and `signoff sim
-signoff/sst_tx.toml supply --corner tt,slow,fast --at temp=-40,105` on the design as it lands (the
-chosen setting's own step in the model, the widened tx_segdata lines and the tracked decode). The
-de-emphasis and energy rows come from runs with the tracked decode made before the tx_segdata lines
-were widened, which change no static level, and were not run again.
+estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
+clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29 rows met.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench (merged runs) |
-| eye height at the far-end pad | 532.6 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench (merged runs) |
-| eye width at the far-end pad | 0.858 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench (merged runs) |
-| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5 UI | 10, 0.5625 UI | | model, lane bench (merged runs) |
-| model eye height and width at 1e-12 | 388 mVppd, 0.739 UI | 318 mVppd, 0.739 UI | 430 mVppd, 0.734 UI | 200 mVppd, 0.6 UI | model (estimate), lane bench (merged runs) |
-| crosstalk-only closure | 197 mVppd | 180 mVppd | 212 mVppd | | model, lane bench (merged runs) |
-| model eye against transistors, same bits | 9.7% (model 480.9 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench (merged runs) |
-| lane CPU with block runs and model | 617.7 s | 557.9 s | 679.9 s | budget 900 s | lane bench (merged runs) |
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
+| eye height at the far-end pad | 532.6 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench |
+| eye width at the far-end pad | 0.858 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench |
+| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5 UI | 10 (strong track), 0.5625 UI | | model, lane and model benches |
+| model eye height and width at 1e-12 | 388 mVppd, 0.739 UI | 318 mVppd, 0.739 UI | 430 mVppd, 0.734 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
+| crosstalk-only closure | 197 mVppd | 180 mVppd | 212 mVppd | | model, model bench |
+| model eye against transistors, same bits | 9.7% (model 480.9 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench |
+| lane CPU with block runs and model | 671 s | 582 s | 727 s | budget 900 s | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
-| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 21.6 / 21.9 dB | 17.4 / 21.3 dB | 21.1 / 21.4 dB | 10 dB | schematic, rloss bench (merged runs, `signoff sim ... rloss --corner tt,slow,fast --at temp=-40,105`) |
+| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 21.6 / 21.9 dB | 17.4 / 21.3 dB | 21.1 / 21.4 dB | 10 dB | schematic, rloss bench |
 | de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
-| largest step between settings, -40 / 105 C | 0.60 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
-| deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.09 / 5.85 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 15.3 / 15.9% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits (merged runs) |
-| energy per bit at setting 16 | 7.32 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
+| largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
+| deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.10 / 5.86 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
+| supply ripple at setting 16, -40 / 105 C | 15.3 / 15.9% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits |
+| energy per bit at setting 16 | 7.04 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py |
-| pad edge, 20 to 80% | 66.4 to 66.7 ps | 97.8 to 98.2 ps | 47.5 to 47.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py (listed misses at slow and fast) |
+| s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
+| pad edge, 20 to 80% | 66.0 to 66.7 ps | 96.9 to 97.4 ps | 47.7 to 47.9 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
-The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.42 mW,
-driver logic and pre-drivers 9.90 mW, output stage 7.02 mW. Setting 16 now shunts s4 as well as
-s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the driver's vdd side further (tt, setting 16, 127 bits of PRBS7, widened
-tx_segdata lines on the fixed table, not rerun with the tracked decode): segment logic 1.34 mW
-against an allocation of 0.5 mW, pre-driver data chains 3.31 mW and shunt-gate chains 2.66 mW. tx_cal is not in tx_top, so
+The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
+driver logic and pre-drivers 8.94 mW, output stage 7.26 mW. Setting 16 now shunts s4 as well as
+s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the
+driver's vdd side further (tt, setting 16, 127 bits of PRBS7, widened tx_segdata lines on the fixed
+table, not run again with the tracked decode): segment logic 1.34 mW against an allocation of
+0.5 mW, pre-driver data chains 3.31 mW and shunt-gate chains 2.66 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
-The de-emphasis figures come from `signoff sim signoff/sst_tx.toml deemph --corner CORNER --at
-temp=T`, one point a run, with the decode's tracks. The shunt legs are not calibrated. At fast they
+The de-emphasis figures come from the deemph bench on the decode's tracks, each point on the codes
+the bench finds itself. The shunt legs are not calibrated. At fast they
 are stronger than their drive legs (s8 shunt leg 0.85 times its drive leg at -40 C) and at slow in
 the cold weaker (1.34 times), so the decode takes one row less at fast and one more at slow in the
 cold, picked from the calibrated codes (doc/failures.rst).
 
-The lane's CPU figure moves with the machine's load. Before the step and level runs were cut, the
-same bench took 868.6 CPU s at tt in a `signoff sim` run of the lane alone, against 1175 s inside the
-whole signoff run, where eight benches share the machine. In the merged run at fast (679.9 s) about
-three quarters is the tx_top transient.
+The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
+whole run. Run alone with `signoff sim`, the same lane took 617.7, 557.9 and 679.9 CPU s at tt, slow
+and fast, about three quarters of it in the tx_top transient.
 
-The supply ripple is missed at every corner and temperature, 15.3 to 26.8% in the merged runs. Two
+The supply ripple is missed at every corner and temperature, 15.3 to 26.8%. Two
 changes that each helped alone pull the other way. The widened tx_segdata lines make every shunted
 and split segment switch with the driving ones, which brought the ripple to 9.7% at tt and -40 C on
 the earlier table. The tracked decode, which meets the de-emphasis rows at every corner, takes s4
