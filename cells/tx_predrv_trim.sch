@@ -44,18 +44,18 @@ C {iopin.sym} -40 -50 0 1 {name=p33 lab=vdd}
 C {iopin.sym} -40 250 0 1 {name=p34 lab=vss}
 
 T {pull-up finger gates} -120 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak, up1 falls late} 110 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtu1p l=0.13u w=2.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into tu2} 110 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtu1p l=0.13u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 5 into tu2, a quarter less input for the segment logic} 110 -10 0 0 0.15 0.15 {}
 N -120 50 -20 50 {lab=up}
 N -20 0 -20 100 {lab=up}
 N 20 -50 20 0 {lab=vdd}
 N 20 30 20 70 {}
 N 20 100 20 250 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=Mtu2n l=0.13u w=5.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 4 into seven NANDs, 109 fF} 560 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=9.05u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=Mtu2n l=0.13u w=4.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 5 into seven NANDs, 109 fF} 560 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=7.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak, up2 rises late} 560 -10 0 0 0.15 0.15 {}
 N 20 50 430 50 {}
 N 430 0 430 100 {}
@@ -352,19 +352,19 @@ C {lab_pin.sym} 420 4750 0 1 {name=l37 lab=pdb5}
 N 320 4800 320 4860 {lab=vss}
 C {lab_pin.sym} 320 4860 0 0 {name=l38 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=Mtd1n l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 4 into td2} 110 2690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=Mtd1n l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 5 into td2, a quarter less input for the segment logic} 110 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak, dn1 rises late} 110 2590 0 0 0.15 0.15 {}
 N -120 2650 -20 2650 {lab=dnb}
 N -20 2600 -20 2700 {lab=dnb}
 N 20 2450 20 2600 {lab=vdd}
 N 20 2630 20 2670 {}
 N 20 2700 20 2750 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=8.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=7.45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak, dn2 falls late} 560 2690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2600 0 0 {name=Mtd2p l=0.13u w=21.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into seven NORs, 206 fF} 560 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2600 0 0 {name=Mtd2p l=0.13u w=18.6u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 5 into seven NORs, 206 fF} 560 2590 0 0 0.15 0.15 {}
 N 20 2650 430 2650 {}
 N 430 2600 430 2700 {}
 N 470 2450 470 2600 {lab=vdd}
@@ -598,18 +598,18 @@ N 900 4850 1650 4850 {lab=vss}
 C {lab_pin.sym} 900 4850 0 0 {name=l66 lab=vss}
 
 T {shunt PMOS gate} -120 4920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5150 0 0 {name=Mts1n l=0.13u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5150 0 0 {name=Mts1n l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak, sx1 falls late} 110 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5050 0 0 {name=Mts1p l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into ts2} 110 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5050 0 0 {name=Mts1p l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 5 into ts2, a quarter less load on sh} 110 5040 0 0 0.15 0.15 {}
 N -120 5100 -20 5100 {lab=sh}
 N -20 5050 -20 5150 {lab=sh}
 N 20 5000 20 5050 {lab=vdd}
 N 20 5080 20 5120 {}
 N 20 5150 20 5200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 5150 0 0 {name=Mts2n l=0.13u w=11.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 4 into ts3, 230 fF} 560 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 5050 0 0 {name=Mts2p l=0.13u w=19.15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 5150 0 0 {name=Mts2n l=0.13u w=10.4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 5 into ts3, 230 fF} 560 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 5050 0 0 {name=Mts2p l=0.13u w=16.65u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak, sx2 rises late} 560 5040 0 0 0.15 0.15 {}
 N 20 5100 430 5100 {}
 N 430 5050 430 5150 {}
@@ -636,19 +636,19 @@ N -40 5200 1650 5200 {lab=vss}
 C {lab_pin.sym} -40 5200 0 0 {name=l68 lab=vss}
 
 T {shunt NMOS gate} -120 5270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=Mtt1n l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 4 into tt2} 110 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Mtt1p l=0.13u w=4.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=Mtt1n l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 5 into tt2, a quarter less load on shb} 110 5490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Mtt1p l=0.13u w=3.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak, tx1 rises late} 110 5390 0 0 0.15 0.15 {}
 N -120 5450 -20 5450 {lab=shb}
 N -20 5400 -20 5500 {lab=shb}
 N 20 5350 20 5400 {lab=vdd}
 N 20 5430 20 5470 {}
 N 20 5500 20 5550 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 5500 0 0 {name=Mtt2n l=0.13u w=9.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 5500 0 0 {name=Mtt2n l=0.13u w=8.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak, tx2 falls late} 560 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 5400 0 0 {name=Mtt2p l=0.13u w=23.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into tt3, 230 fF} 560 5390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 5400 0 0 {name=Mtt2p l=0.13u w=20.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 5 into tt3, 230 fF} 560 5390 0 0 0.15 0.15 {}
 N 20 5450 430 5450 {}
 N 430 5400 430 5500 {}
 N 470 5350 470 5400 {lab=vdd}

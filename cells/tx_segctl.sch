@@ -289,8 +289,8 @@ C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
 T {output muxes, one gate on in each row} 1560 -140 0 0 0.3 0.3 {}
 T {data gates 0.3/0.6 um, the off gate passes a static level at minimum size} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 70 1720 70 {lab=data}
 N 1620 130 1720 130 {lab=pu_node}
 N 1720 130 1720 160 {lab=pu_node}
@@ -299,8 +299,8 @@ C {lab_pin.sym} 1580 100 0 0 {name=l144 lab=sel_data}
 C {lab_pin.sym} 1680 100 0 0 {name=l145 lab=sel_data_b}
 C {lab_pin.sym} 1620 100 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l147 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mpu_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=Mpu_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mpu_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=Mpu_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 70 1920 70 {lab=rise}
 N 1820 130 1920 130 {lab=pu_node}
 N 1920 130 1920 160 {lab=pu_node}
@@ -309,8 +309,8 @@ C {lab_pin.sym} 1780 100 0 0 {name=l149 lab=sel_shunt}
 C {lab_pin.sym} 1880 100 0 0 {name=l150 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 100 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1920 100 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=Mpu_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mpu_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=Mpu_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mpu_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 70 2120 70 {lab=rise}
 N 2020 130 2120 130 {lab=pu_node}
 N 2120 130 2120 160 {lab=pu_node}
@@ -319,8 +319,8 @@ C {lab_pin.sym} 1980 100 0 0 {name=l154 lab=sel_down}
 C {lab_pin.sym} 2080 100 0 0 {name=l155 lab=sel_down_b}
 C {lab_pin.sym} 2020 100 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 2120 100 0 1 {name=l157 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Mpu_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=Mpu_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Mpu_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=Mpu_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 70 2320 70 {lab=fall_b}
 N 2220 130 2320 130 {lab=pu_node}
 N 2320 130 2320 160 {lab=pu_node}
@@ -329,8 +329,8 @@ C {lab_pin.sym} 2180 100 0 0 {name=l159 lab=sel_up}
 C {lab_pin.sym} 2280 100 0 0 {name=l160 lab=sel_up_b}
 C {lab_pin.sym} 2220 100 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 2320 100 0 1 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=Mpu_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=Mpu_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=Mpu_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=Mpu_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 70 2520 70 {lab=up_on}
 N 2420 130 2520 130 {lab=pu_node}
 N 2520 130 2520 160 {lab=pu_node}
@@ -346,8 +346,8 @@ N 2320 160 2520 160 {lab=pu_node}
 N 2520 160 2580 160 {lab=pu_node}
 T {small first stage keeps the shared lines light} 2540 260 0 0 0.15 0.15 {}
 T {drives the pre-driver and its route} 2760 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 110 0 0 {name=Mpu_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 210 0 0 {name=Mpu_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 110 0 0 {name=Mpu_p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 210 0 0 {name=Mpu_n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 140 2620 180 {lab=pu_mid}
 N 2580 110 2580 210 {lab=pu_node}
 C {lab_pin.sym} 2620 160 0 1 {name=l168 lab=pu_mid}
@@ -357,8 +357,8 @@ C {lab_pin.sym} 2620 240 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2620 210 0 1 {name=l172 lab=vss}
 T {pub} 1500 360 0 0 0.3 0.3 {}
 T {pub and pdb drive the larger dnb input of the pre-driver} 2540 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 370 1720 370 {lab=data_b}
 N 1620 430 1720 430 {lab=pub_node}
 N 1720 430 1720 460 {lab=pub_node}
@@ -367,8 +367,8 @@ C {lab_pin.sym} 1580 400 0 0 {name=l174 lab=sel_data}
 C {lab_pin.sym} 1680 400 0 0 {name=l175 lab=sel_data_b}
 C {lab_pin.sym} 1620 400 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 1720 400 0 1 {name=l177 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpub_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=Mpub_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpub_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=Mpub_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 370 1920 370 {lab=rise_b}
 N 1820 430 1920 430 {lab=pub_node}
 N 1920 430 1920 460 {lab=pub_node}
@@ -377,8 +377,8 @@ C {lab_pin.sym} 1780 400 0 0 {name=l179 lab=sel_shunt}
 C {lab_pin.sym} 1880 400 0 0 {name=l180 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 400 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1920 400 0 1 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mpub_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mpub_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mpub_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mpub_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 370 2120 370 {lab=rise_b}
 N 2020 430 2120 430 {lab=pub_node}
 N 2120 430 2120 460 {lab=pub_node}
@@ -387,8 +387,8 @@ C {lab_pin.sym} 1980 400 0 0 {name=l184 lab=sel_down}
 C {lab_pin.sym} 2080 400 0 0 {name=l185 lab=sel_down_b}
 C {lab_pin.sym} 2020 400 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l187 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Mpub_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=Mpub_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Mpub_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=Mpub_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 370 2320 370 {lab=fall}
 N 2220 430 2320 430 {lab=pub_node}
 N 2320 430 2320 460 {lab=pub_node}
@@ -397,8 +397,8 @@ C {lab_pin.sym} 2180 400 0 0 {name=l189 lab=sel_up}
 C {lab_pin.sym} 2280 400 0 0 {name=l190 lab=sel_up_b}
 C {lab_pin.sym} 2220 400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 2320 400 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=Mpub_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=Mpub_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=Mpub_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=Mpub_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 370 2520 370 {lab=up_on_b}
 N 2420 430 2520 430 {lab=pub_node}
 N 2520 430 2520 460 {lab=pub_node}
@@ -412,8 +412,8 @@ N 1920 460 2120 460 {lab=pub_node}
 N 2120 460 2320 460 {lab=pub_node}
 N 2320 460 2520 460 {lab=pub_node}
 N 2520 460 2580 460 {lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 440 2620 480 {lab=pub_mid}
 N 2580 410 2580 510 {lab=pub_node}
 C {lab_pin.sym} 2620 460 0 1 {name=l198 lab=pub_mid}
@@ -422,8 +422,8 @@ C {lab_pin.sym} 2620 410 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 2620 540 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 2620 510 0 1 {name=l202 lab=vss}
 T {pd} 1500 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=Mpd_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=Mpd_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=Mpd_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=Mpd_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 670 1720 670 {lab=data_b}
 N 1620 730 1720 730 {lab=pd_node}
 N 1720 730 1720 760 {lab=pd_node}
@@ -432,8 +432,8 @@ C {lab_pin.sym} 1580 700 0 0 {name=l204 lab=sel_data}
 C {lab_pin.sym} 1680 700 0 0 {name=l205 lab=sel_data_b}
 C {lab_pin.sym} 1620 700 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1720 700 0 1 {name=l207 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mpd_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mpd_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mpd_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mpd_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 670 1920 670 {lab=fall}
 N 1820 730 1920 730 {lab=pd_node}
 N 1920 730 1920 760 {lab=pd_node}
@@ -442,8 +442,8 @@ C {lab_pin.sym} 1780 700 0 0 {name=l209 lab=sel_shunt}
 C {lab_pin.sym} 1880 700 0 0 {name=l210 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 700 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1920 700 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=Mpd_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=Mpd_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=Mpd_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=Mpd_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 670 2120 670 {lab=rise_b}
 N 2020 730 2120 730 {lab=pd_node}
 N 2120 730 2120 760 {lab=pd_node}
@@ -452,8 +452,8 @@ C {lab_pin.sym} 1980 700 0 0 {name=l214 lab=sel_down}
 C {lab_pin.sym} 2080 700 0 0 {name=l215 lab=sel_down_b}
 C {lab_pin.sym} 2020 700 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 2120 700 0 1 {name=l217 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=Mpd_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=Mpd_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=Mpd_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=Mpd_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 670 2320 670 {lab=fall}
 N 2220 730 2320 730 {lab=pd_node}
 N 2320 730 2320 760 {lab=pd_node}
@@ -462,8 +462,8 @@ C {lab_pin.sym} 2180 700 0 0 {name=l219 lab=sel_up}
 C {lab_pin.sym} 2280 700 0 0 {name=l220 lab=sel_up_b}
 C {lab_pin.sym} 2220 700 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 2320 700 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=Mpd_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 700 0 0 {name=Mpd_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=Mpd_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 700 0 0 {name=Mpd_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 670 2520 670 {lab=down_on}
 N 2420 730 2520 730 {lab=pd_node}
 N 2520 730 2520 760 {lab=pd_node}
@@ -477,8 +477,8 @@ N 1920 760 2120 760 {lab=pd_node}
 N 2120 760 2320 760 {lab=pd_node}
 N 2320 760 2520 760 {lab=pd_node}
 N 2520 760 2580 760 {lab=pd_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 710 0 0 {name=Mpd_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 810 0 0 {name=Mpd_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 710 0 0 {name=Mpd_p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 810 0 0 {name=Mpd_n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 740 2620 780 {lab=pd_mid}
 N 2580 710 2580 810 {lab=pd_node}
 C {lab_pin.sym} 2620 760 0 1 {name=l228 lab=pd_mid}
@@ -487,8 +487,8 @@ C {lab_pin.sym} 2620 710 0 1 {name=l230 lab=vdd}
 C {lab_pin.sym} 2620 840 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2620 810 0 1 {name=l232 lab=vss}
 T {pdb} 1500 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mpdb_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=Mpdb_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mpdb_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=Mpdb_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 970 1720 970 {lab=data}
 N 1620 1030 1720 1030 {lab=pdb_node}
 N 1720 1030 1720 1060 {lab=pdb_node}
@@ -497,8 +497,8 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l234 lab=sel_data}
 C {lab_pin.sym} 1680 1000 0 0 {name=l235 lab=sel_data_b}
 C {lab_pin.sym} 1620 1000 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 1720 1000 0 1 {name=l237 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mpdb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=Mpdb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mpdb_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=Mpdb_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 970 1920 970 {lab=fall_b}
 N 1820 1030 1920 1030 {lab=pdb_node}
 N 1920 1030 1920 1060 {lab=pdb_node}
@@ -507,8 +507,8 @@ C {lab_pin.sym} 1780 1000 0 0 {name=l239 lab=sel_shunt}
 C {lab_pin.sym} 1880 1000 0 0 {name=l240 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 1000 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 1920 1000 0 1 {name=l242 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Mpdb_down_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mpdb_down_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Mpdb_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mpdb_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 970 2120 970 {lab=rise}
 N 2020 1030 2120 1030 {lab=pdb_node}
 N 2120 1030 2120 1060 {lab=pdb_node}
@@ -517,8 +517,8 @@ C {lab_pin.sym} 1980 1000 0 0 {name=l244 lab=sel_down}
 C {lab_pin.sym} 2080 1000 0 0 {name=l245 lab=sel_down_b}
 C {lab_pin.sym} 2020 1000 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 2120 1000 0 1 {name=l247 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mpdb_up_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mpdb_up_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mpdb_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mpdb_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 970 2320 970 {lab=fall_b}
 N 2220 1030 2320 1030 {lab=pdb_node}
 N 2320 1030 2320 1060 {lab=pdb_node}
@@ -527,8 +527,8 @@ C {lab_pin.sym} 2180 1000 0 0 {name=l249 lab=sel_up}
 C {lab_pin.sym} 2280 1000 0 0 {name=l250 lab=sel_up_b}
 C {lab_pin.sym} 2220 1000 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2320 1000 0 1 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=Mpdb_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1000 0 0 {name=Mpdb_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=Mpdb_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1000 0 0 {name=Mpdb_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 970 2520 970 {lab=down_on_b}
 N 2420 1030 2520 1030 {lab=pdb_node}
 N 2520 1030 2520 1060 {lab=pdb_node}
@@ -542,8 +542,8 @@ N 1920 1060 2120 1060 {lab=pdb_node}
 N 2120 1060 2320 1060 {lab=pdb_node}
 N 2320 1060 2520 1060 {lab=pdb_node}
 N 2520 1060 2580 1060 {lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1040 2620 1080 {lab=pdb_mid}
 N 2580 1010 2580 1110 {lab=pdb_node}
 C {lab_pin.sym} 2620 1060 0 1 {name=l258 lab=pdb_mid}
@@ -554,8 +554,8 @@ C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
 T {sh} 1500 1260 0 0 0.3 0.3 {}
 T {0.15 um NMOS delays the rising edge, so the shunt turns on after the leg has stopped driving} 2540 1460 0 0 0.15 0.15 {}
 T {two shunt inputs and the route to both pads} 2760 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1270 1720 1270 {lab=trans_b}
 N 1620 1330 1720 1330 {lab=sh_node}
 N 1720 1330 1720 1360 {lab=sh_node}
@@ -564,8 +564,8 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l264 lab=sel_shunt}
 C {lab_pin.sym} 1680 1300 0 0 {name=l265 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1300 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1720 1300 0 1 {name=l267 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=Msh_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1300 0 0 {name=Msh_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=Msh_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1300 0 0 {name=Msh_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 1270 1920 1270 {lab=shunt_on}
 N 1820 1330 1920 1330 {lab=sh_node}
 N 1920 1330 1920 1360 {lab=sh_node}
@@ -587,8 +587,8 @@ C {lab_pin.sym} 2620 1440 0 1 {name=l276 lab=vss}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
 T {shb} 1500 1560 0 0 0.3 0.3 {}
 T {0.3 um PMOS delays the falling edge, the turn-on of the shunt} 2540 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1570 1720 1570 {lab=trans}
 N 1620 1630 1720 1630 {lab=shb_node}
 N 1720 1630 1720 1660 {lab=shb_node}
@@ -597,8 +597,8 @@ C {lab_pin.sym} 1580 1600 0 0 {name=l279 lab=sel_shunt}
 C {lab_pin.sym} 1680 1600 0 0 {name=l280 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1600 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 1720 1600 0 1 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=Mshb_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mshb_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=Mshb_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mshb_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 1570 1920 1570 {lab=shunt_on_b}
 N 1820 1630 1920 1630 {lab=shb_node}
 N 1920 1630 1920 1660 {lab=shb_node}
@@ -643,8 +643,8 @@ C {lab_pin.sym} 2550 760 0 1 {name=l307 lab=pd_node}
 C {lab_pin.sym} 2550 1060 0 1 {name=l308 lab=pdb_node}
 C {lab_pin.sym} 2550 1360 0 1 {name=l309 lab=sh_node}
 C {lab_pin.sym} 2550 1660 0 1 {name=l310 lab=shb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 110 0 0 {name=Mpu_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 210 0 0 {name=Mpu_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 110 0 0 {name=Mpu_out_p l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 210 0 0 {name=Mpu_out_n l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 160 2780 160 {lab=pu_mid}
 N 2820 140 2820 180 {lab=pu}
 N 2780 110 2780 210 {lab=pu_mid}
@@ -653,8 +653,8 @@ C {lab_pin.sym} 2820 80 0 1 {name=l312 lab=vdd}
 C {lab_pin.sym} 2820 110 0 1 {name=l313 lab=vdd}
 C {lab_pin.sym} 2820 240 0 1 {name=l314 lab=vss}
 C {lab_pin.sym} 2820 210 0 1 {name=l315 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 460 2780 460 {lab=pub_mid}
 N 2820 440 2820 480 {lab=pub}
 N 2780 410 2780 510 {lab=pub_mid}
@@ -663,8 +663,8 @@ C {lab_pin.sym} 2820 380 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 2820 410 0 1 {name=l318 lab=vdd}
 C {lab_pin.sym} 2820 540 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 2820 510 0 1 {name=l320 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 710 0 0 {name=Mpd_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 810 0 0 {name=Mpd_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 710 0 0 {name=Mpd_out_p l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 810 0 0 {name=Mpd_out_n l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 760 2780 760 {lab=pd_mid}
 N 2820 740 2820 780 {lab=pd}
 N 2780 710 2780 810 {lab=pd_mid}
@@ -673,8 +673,8 @@ C {lab_pin.sym} 2820 680 0 1 {name=l322 lab=vdd}
 C {lab_pin.sym} 2820 710 0 1 {name=l323 lab=vdd}
 C {lab_pin.sym} 2820 840 0 1 {name=l324 lab=vss}
 C {lab_pin.sym} 2820 810 0 1 {name=l325 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1060 2780 1060 {lab=pdb_mid}
 N 2820 1040 2820 1080 {lab=pdb}
 N 2780 1010 2780 1110 {lab=pdb_mid}
@@ -683,8 +683,8 @@ C {lab_pin.sym} 2820 980 0 1 {name=l327 lab=vdd}
 C {lab_pin.sym} 2820 1010 0 1 {name=l328 lab=vdd}
 C {lab_pin.sym} 2820 1140 0 1 {name=l329 lab=vss}
 C {lab_pin.sym} 2820 1110 0 1 {name=l330 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1310 0 0 {name=Msh_out_p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1310 0 0 {name=Msh_out_p l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1410 0 0 {name=Msh_out_n l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1360 2780 1360 {lab=sh_mid}
 N 2820 1340 2820 1380 {lab=sh}
 N 2780 1310 2780 1410 {lab=sh_mid}
@@ -693,8 +693,8 @@ C {lab_pin.sym} 2820 1280 0 1 {name=l332 lab=vdd}
 C {lab_pin.sym} 2820 1310 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2820 1440 0 1 {name=l334 lab=vss}
 C {lab_pin.sym} 2820 1410 0 1 {name=l335 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1710 0 0 {name=Mshb_out_n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1610 0 0 {name=Mshb_out_p l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1710 0 0 {name=Mshb_out_n l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1660 2780 1660 {lab=shb_mid}
 N 2820 1640 2820 1680 {lab=shb}
 N 2780 1610 2780 1710 {lab=shb_mid}

@@ -49,8 +49,8 @@ C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
 T {data gates as in tx_segctl, so s15 keeps the timing of the other segments} 560 -140 0 0 0.3 0.3 {}
 T {pub} 500 60 0 0 0.3 0.3 {}
 T {pub and pdb drive the larger dnb input of the pre-driver} 960 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mpub_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 70 720 70 {lab=data_b}
 N 620 130 720 130 {lab=pub_node}
 N 720 130 720 160 {lab=pub_node}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l18 lab=drive_on}
 C {lab_pin.sym} 680 100 0 0 {name=l19 lab=drive_on_b}
 C {lab_pin.sym} 620 100 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l21 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=Mpub_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=Mpub_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 130 820 160 {lab=pub_node}
 C {lab_pin.sym} 780 100 0 0 {name=l22 lab=drive_on}
 C {lab_pin.sym} 820 70 0 1 {name=l23 lab=vdd}
@@ -67,8 +67,8 @@ C {lab_pin.sym} 820 100 0 1 {name=l24 lab=vdd}
 N 720 160 820 160 {lab=pub_node}
 N 820 160 980 160 {lab=pub_node}
 C {lab_pin.sym} 900 160 0 1 {name=l25 lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 210 0 0 {name=Mpub_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 210 0 0 {name=Mpub_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 140 1020 180 {lab=pub_mid}}
 N 980 110 980 210 {lab=pub_node}
 C {lab_pin.sym} 1020 160 0 1 {name=l26 lab=pub_mid}}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 1020 80 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1020 110 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 1020 240 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1020 210 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 110 0 0 {name=Mpub_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 210 0 0 {name=Mpub_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 110 0 0 {name=Mpub_out_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 210 0 0 {name=Mpub_out_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 160 1180 160 {lab=pub_mid}
 N 1220 140 1220 180 {lab=pub}
 N 1180 110 1180 210 {lab=pub_mid}
@@ -87,8 +87,8 @@ C {lab_pin.sym} 1220 110 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1220 240 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1220 210 0 1 {name=l85 lab=vss}
 T {pu} 500 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mpu_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=Mpu_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mpu_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=Mpu_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 370 720 370 {lab=data}
 N 620 430 720 430 {lab=pu_node}
 N 720 430 720 460 {lab=pu_node}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 580 400 0 0 {name=l32 lab=drive_on}
 C {lab_pin.sym} 680 400 0 0 {name=l33 lab=drive_on_b}
 C {lab_pin.sym} 620 400 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l35 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=Mpu_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=Mpu_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 460 820 490 {lab=pu_node}
 C {lab_pin.sym} 780 520 0 0 {name=l36 lab=drive_on_b}
 C {lab_pin.sym} 820 550 0 1 {name=l37 lab=vss}
@@ -105,8 +105,8 @@ C {lab_pin.sym} 820 520 0 1 {name=l38 lab=vss}
 N 720 460 820 460 {lab=pu_node}
 N 820 460 980 460 {lab=pu_node}
 C {lab_pin.sym} 900 460 0 1 {name=l39 lab=pu_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 410 0 0 {name=Mpu_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 510 0 0 {name=Mpu_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 410 0 0 {name=Mpu_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 510 0 0 {name=Mpu_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 440 1020 480 {lab=pu_mid}}
 N 980 410 980 510 {lab=pu_node}
 C {lab_pin.sym} 1020 460 0 1 {name=l40 lab=pu_mid}}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 1020 380 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1020 410 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1020 540 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 510 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 410 0 0 {name=Mpu_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 510 0 0 {name=Mpu_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 410 0 0 {name=Mpu_out_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 510 0 0 {name=Mpu_out_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 460 1180 460 {lab=pu_mid}
 N 1220 440 1220 480 {lab=pu}
 N 1180 410 1180 510 {lab=pu_mid}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 1220 410 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1220 540 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1220 510 0 1 {name=l90 lab=vss}
 T {pdb} 500 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=Mpdb_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=Mpdb_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=Mpdb_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=Mpdb_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 670 720 670 {lab=data}
 N 620 730 720 730 {lab=pdb_node}
 N 720 730 720 760 {lab=pdb_node}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 700 0 0 {name=l46 lab=drive_on}
 C {lab_pin.sym} 680 700 0 0 {name=l47 lab=drive_on_b}
 C {lab_pin.sym} 620 700 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 720 700 0 1 {name=l49 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=Mpdb_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=Mpdb_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 730 820 760 {lab=pdb_node}
 C {lab_pin.sym} 780 700 0 0 {name=l50 lab=drive_on}
 C {lab_pin.sym} 820 670 0 1 {name=l51 lab=vdd}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 820 700 0 1 {name=l52 lab=vdd}
 N 720 760 820 760 {lab=pdb_node}
 N 820 760 980 760 {lab=pdb_node}
 C {lab_pin.sym} 900 760 0 1 {name=l53 lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=Mpdb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=Mpdb_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 740 1020 780 {lab=pdb_mid}}
 N 980 710 980 810 {lab=pdb_node}
 C {lab_pin.sym} 1020 760 0 1 {name=l54 lab=pdb_mid}}
@@ -152,8 +152,8 @@ C {lab_pin.sym} 1020 680 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1020 710 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 1020 840 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 810 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 710 0 0 {name=Mpdb_out_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 810 0 0 {name=Mpdb_out_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 710 0 0 {name=Mpdb_out_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 810 0 0 {name=Mpdb_out_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 760 1180 760 {lab=pdb_mid}
 N 1220 740 1220 780 {lab=pdb}
 N 1180 710 1180 810 {lab=pdb_mid}
@@ -163,8 +163,8 @@ C {lab_pin.sym} 1220 710 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1220 840 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1220 810 0 1 {name=l95 lab=vss}
 T {pd} 500 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mpd_data_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=Mpd_data_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mpd_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=Mpd_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 970 720 970 {lab=data_b}
 N 620 1030 720 1030 {lab=pd_node}
 N 720 1030 720 1060 {lab=pd_node}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 580 1000 0 0 {name=l60 lab=drive_on}
 C {lab_pin.sym} 680 1000 0 0 {name=l61 lab=drive_on_b}
 C {lab_pin.sym} 620 1000 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 720 1000 0 1 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=Mpd_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=Mpd_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 1060 820 1090 {lab=pd_node}
 C {lab_pin.sym} 780 1120 0 0 {name=l64 lab=drive_on_b}
 C {lab_pin.sym} 820 1150 0 1 {name=l65 lab=vss}
@@ -181,8 +181,8 @@ C {lab_pin.sym} 820 1120 0 1 {name=l66 lab=vss}
 N 720 1060 820 1060 {lab=pd_node}
 N 820 1060 980 1060 {lab=pd_node}
 C {lab_pin.sym} 900 1060 0 1 {name=l67 lab=pd_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1010 0 0 {name=Mpd_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1110 0 0 {name=Mpd_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1010 0 0 {name=Mpd_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1110 0 0 {name=Mpd_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 1040 1020 1080 {lab=pd_mid}}
 N 980 1010 980 1110 {lab=pd_node}
 C {lab_pin.sym} 1020 1060 0 1 {name=l68 lab=pd_mid}}
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1020 980 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1020 1010 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 1020 1140 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 1110 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1010 0 0 {name=Mpd_out_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1110 0 0 {name=Mpd_out_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1010 0 0 {name=Mpd_out_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1110 0 0 {name=Mpd_out_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 1060 1180 1060 {lab=pd_mid}
 N 1220 1040 1220 1080 {lab=pd}
 N 1180 1010 1180 1110 {lab=pd_mid}
