@@ -6,7 +6,7 @@ S {}
 E {}
 T {tx_predrv_trim: pre-driver of a trimmed segment (s15, s8 and s4), sized for the s15 fingers and the s8 shunt gate} -120 -300 0 0 0.4 0.4 {}
 T {Each code bit gates its own finger, and the base fingers ub and db are always enabled.} -120 -250 0 0 0.25 0.25 {}
-T {Weak devices are 80% of their fanout-4 size and slow only the edge that turns a finger or shunt gate on, so the segment breaks before it makes.} -120 -220 0 0 0.25 0.25 {}
+T {Weak devices are 80% of the size their fanout calls for and slow only the edge that turns a finger or shunt gate on, so the segment breaks before it makes. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
 T {A unit in the last gate is its load (gate plus route) divided by 10 fF per um of NMOS drive.} -120 -190 0 0 0.25 0.25 {}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=up}
 C {ipin.sym} -120 2650 0 0 {name=p2 lab=dnb}

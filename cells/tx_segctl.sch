@@ -287,7 +287,7 @@ C {lab_pin.sym} 1120 1420 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1120 1550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
 T {output muxes, one gate on in each row} 1560 -140 0 0 0.3 0.3 {}
-T {data gates 0.3/0.6 um, the off gate passes a static level at minimum size} 1560 -90 0 0 0.15 0.15 {}
+T {data gates 0.15/0.3 um, so each loads a shared line with under 0.4 fF; the off gate passes a static level at the same size} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -344,8 +344,8 @@ N 1920 160 2120 160 {lab=pu_node}
 N 2120 160 2320 160 {lab=pu_node}
 N 2320 160 2520 160 {lab=pu_node}
 N 2520 160 2580 160 {lab=pu_node}
-T {small first stage keeps the shared lines light} 2540 260 0 0 0.15 0.15 {}
-T {drives the pre-driver and its route} 2760 260 0 0 0.15 0.15 {}
+T {0.6 um first stage, fanout 3 into the output inverter} 2540 260 0 0 0.15 0.15 {}
+T {1.9 um for the 5 fF pre-driver input and 8 fF route} 2760 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 110 0 0 {name=Mpu_p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 210 0 0 {name=Mpu_n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 140 2620 180 {lab=pu_mid}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 2620 110 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 2620 240 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2620 210 0 1 {name=l172 lab=vss}
 T {pub} 1500 360 0 0 0.3 0.3 {}
-T {pub and pdb drive the larger dnb input of the pre-driver} 2540 560 0 0 0.15 0.15 {}
+T {pub and pdb drive the larger dnb input (10 fF), 0.9 um then 2.6 um} 2540 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 370 1720 370 {lab=data_b}
@@ -553,7 +553,7 @@ C {lab_pin.sym} 2620 1140 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
 T {sh} 1500 1260 0 0 0.3 0.3 {}
 T {0.15 um NMOS delays the rising edge, so the shunt turns on after the leg has stopped driving} 2540 1460 0 0 0.15 0.15 {}
-T {two shunt inputs and the route to both pads} 2760 1490 0 0 0.15 0.15 {}
+T {5.1 um for two 11 fF shunt inputs and the 15 fF route to both pads} 2760 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1270 1720 1270 {lab=trans_b}

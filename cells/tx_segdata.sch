@@ -18,7 +18,7 @@ C {opin.sym} -500 360 0 0 {name=p10 lab=trans_b}
 C {iopin.sym} -600 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 440 0 0 {name=p12 lab=vss}
 T {dm rails} -20 -140 0 0 0.3 0.3 {}
-T {input, about 4 fF on the dm line} -60 160 0 0 0.15 0.15 {}
+T {input, about 3.5 fF on the dm line} -60 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mdm_in_p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mdm_in_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -52,7 +52,7 @@ N 220 270 320 270 {lab=dm1}
 N 220 330 320 330 {lab=dm3}
 N 320 330 320 350 {lab=dm3}
 N 320 350 380 350 {lab=dm3}
-T {rails, 22 to 31 um of gate each} 380 460 0 0 0.15 0.15 {}
+T {rails, 12 to 17 um of gate each} 380 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mmc_p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mmc_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
@@ -188,7 +188,7 @@ C {capa.sym} 700 1250 0 0 {name=Cw_pc m=1 value=2f}
 C {lab_pin.sym} 700 1220 0 0 {name=l69 lab=pc}
 C {lab_pin.sym} 700 1280 0 0 {name=l70 lab=vss}
 T {functions, each drives one shared line to the six segment cells} 980 -140 0 0 0.3 0.3 {}
-T {data = dm, up to twelve mux inputs} 960 -90 0 0 0.15 0.15 {}
+T {data = dm, 2.9 um for a 34 fF line (10 fF wire and twelve mux inputs)} 960 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mdata_p l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mdata_n l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l71 lab=vdd}
@@ -210,7 +210,7 @@ N 1020 430 1020 470 {lab=data_b}
 N 980 400 980 500 {lab=mt}
 C {lab_pin.sym} 980 450 0 0 {name=l81 lab=mt}
 C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=data_b}
-T {rise = dm and not dp, stacked PMOS 7 um so both edges keep time with data} 1160 -90 0 0 0.15 0.15 {}
+T {rise = dm and not dp, stacked PMOS 3.45 um so both edges keep time with data} 1160 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mrise_pa l=0.13u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 70 0 0 {name=Mrise_pb l=0.13u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mrise_na l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1220 200 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1320 230 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1320 170 0 1 {name=l94 lab=rise}
-T {rise_b, stacked NMOS 3 um so both edges keep time with data_b} 1160 310 0 0 0.15 0.15 {}
+T {rise_b, stacked NMOS 1.5 um so both edges keep time with data_b} 1160 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mrise_b_pa l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=Mrise_b_pb l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mrise_b_na l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1520 500 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1520 570 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l128 lab=fall_b}
-T {trans = dm xor dp, 4 um PMOS stacks so the shunt turns off ahead of the legs} 1760 -90 0 0 0.15 0.15 {}
+T {trans = dm xor dp, 2.4 um PMOS stacks so the shunt turns off ahead of the legs} 1760 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1820 270 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1920 200 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1920 300 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1920 270 0 1 {name=l149 lab=vss}
-T {trans_b = dm xnor dp, 2 um NMOS stacks for the same turn-off edge} 1760 340 0 0 0.15 0.15 {}
+T {trans_b = dm xnor dp, 1.2 um NMOS stacks for the same turn-off edge} 1760 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

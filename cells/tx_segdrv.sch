@@ -46,9 +46,9 @@ C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-T {data gates as in tx_segctl, so s15 keeps the timing of the other segments} 560 -140 0 0 0.3 0.3 {}
+T {data gates as in tx_segctl; the inverters drive only tx_seglate, so they are 0.45 and 0.9 um} 560 -140 0 0 0.3 0.3 {}
 T {pub} 500 60 0 0 0.3 0.3 {}
-T {pub and pdb drive the larger dnb input of the pre-driver} 960 260 0 0 0.15 0.15 {}
+T {each output drives one tx_seglate input and 2 fF} 960 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 70 720 70 {lab=data_b}
