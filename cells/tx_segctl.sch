@@ -287,7 +287,7 @@ C {lab_pin.sym} 1120 1420 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1120 1550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
 T {output muxes, one gate on in each row} 1560 -140 0 0 0.3 0.3 {}
-T {data gates 0.15/0.3 um, so each loads a shared line with under 0.4 fF; the off gate passes a static level at the same size} 1560 -90 0 0 0.15 0.15 {}
+T {data gates 0.15/0.3 um, so each loads a shared line with under 0.4 fF. The sh and shb gates stay 0.3/0.6 um, because narrower ones delay the shunt turn-on and the shunt of a one-bit run no longer reaches the shunt gate. The off gate passes a static level at the size of its row.} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -554,8 +554,8 @@ C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
 T {sh} 1500 1260 0 0 0.3 0.3 {}
 T {0.15 um NMOS delays the rising edge, so the shunt turns on after the leg has stopped driving} 2540 1460 0 0 0.15 0.15 {}
 T {5.1 um for two 11 fF shunt inputs and the 15 fF route to both pads} 2760 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1270 1720 1270 {lab=trans_b}
 N 1620 1330 1720 1330 {lab=sh_node}
 N 1720 1330 1720 1360 {lab=sh_node}
@@ -564,8 +564,8 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l264 lab=sel_shunt}
 C {lab_pin.sym} 1680 1300 0 0 {name=l265 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1300 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1720 1300 0 1 {name=l267 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=Msh_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1300 0 0 {name=Msh_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=Msh_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1300 0 0 {name=Msh_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 1270 1920 1270 {lab=shunt_on}
 N 1820 1330 1920 1330 {lab=sh_node}
 N 1920 1330 1920 1360 {lab=sh_node}
@@ -587,8 +587,8 @@ C {lab_pin.sym} 2620 1440 0 1 {name=l276 lab=vss}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
 T {shb} 1500 1560 0 0 0.3 0.3 {}
 T {0.3 um PMOS delays the falling edge, the turn-on of the shunt} 2540 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1570 1720 1570 {lab=trans}
 N 1620 1630 1720 1630 {lab=shb_node}
 N 1720 1630 1720 1660 {lab=shb_node}
@@ -597,8 +597,8 @@ C {lab_pin.sym} 1580 1600 0 0 {name=l279 lab=sel_shunt}
 C {lab_pin.sym} 1680 1600 0 0 {name=l280 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1600 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 1720 1600 0 1 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=Mshb_off_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mshb_off_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=Mshb_off_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mshb_off_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 1570 1920 1570 {lab=shunt_on_b}
 N 1820 1630 1920 1630 {lab=shb_node}
 N 1920 1630 1920 1660 {lab=shb_node}
