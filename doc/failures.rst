@@ -743,7 +743,41 @@ and it takes 0.072 mW. Within 0.5 mW, everything but the wires would have to fit
 than a quarter of the 0.97 mW it took before the change. Sizing can't reach that, and no sizing
 change for power was made. The allocation needs fewer routed nets (s15 only drives, so its pu and
 pdb carry the same request, as do its pd and pub), shorter routes from a floorplan, or smaller
-pre-driver inputs. None of these was tried.
+pre-driver inputs. None of these was tried at the time.
+
+With the tracked decode, setting 16 shunts s4 as well as s8, and make driver-power gave 1.449 mW for
+the segment logic, 3.113 mW for the pre-driver data chains, 4.255 mW for the shunt-gate chains and
+7.414 mW for the output stage. The logic was then sized to its loads from the pre-driver back
+(Segment logic, Segment cells). The tx_predrv_trim inputs are a quarter smaller, the output
+inverters are sized for the smaller pins, the transmission gates on the data, rise and fall lines
+are 0.15/0.3 um, and the line gates and rails of tx_segdata follow the lighter lines. make
+driver-power now gives SEGMENT_MW mW, PREDATA_MW mW, SHUNT_MW mW and STAGE_MW mW. A 24-bit run of the
+same deck with an ammeter for each instance put tx_segdata at SPLIT_DATA mW, s8 and s4 at SPLIT_8 mW
+each, s2a and s2b at SPLIT_2 mW each, s15 at SPLIT_15 mW with SPLIT_L15 mW in its tx_seglate and s1
+at SPLIT_1 mW with SPLIT_L1 mW in its tx_seglate.
+
+This is still more than twice the allocation. Of what is left, about 0.29 mW goes into the
+wire-load estimates and about 0.14 mW into the tx_predrv_trim inputs of s15, s8 and s4. The output
+inverters of s8 and s4 work at fanout 4 into 42 fF on sh and shb, so each of these two cells draws
+most of its power in its own outputs. The rest is spread thinly over the rails and line gates of
+tx_segdata and the mux nodes. Smaller pre-driver inputs cost pre-driver delay, about 10 ps a stage
+for each step of fanout, and the pre-drivers were held to about the same delay. Within the present
+structure, reaching 0.5 mW would take fewer routed nets or shorter routes from a floorplan, and
+smaller trimmed pre-drivers for s8 and s4, whose fingers are a half and a quarter of those of s15
+that tx_predrv_trim is sized for.
+
+Shunt of a one-bit run lost with narrower shunt gates
+-----------------------------------------------------
+
+In the first pass of the power sizing the sh and shb rows of tx_segctl took 0.15/0.3 um gates like
+the other rows, and the trans and trans_b stacks of tx_segdata were scaled down with the other
+lines. c8_sh then rose 328 to 344 ps after trans_b instead of about 306 ps and fell 20 ps sooner,
+so on a one-bit non-transition run its pulse shrank from 210 to 120 ps and no longer reached the
+shunt gate (p8_sp stayed at the supply). The run was the driver_power deck at tt with 24 bits of
+PRBS7 and the nodes probed. make driver-power read 3.122 mW for the shunt-gate chains instead of
+4.255 mW, which was lost function and not saved power. The sh and shb gates are back at 0.3/0.6 um
+and the trans stacks at 4 um PMOS and 2 um NMOS, and c8_sh and p8_sp cross within 10 ps of where
+they did before.
 
 Own step of the lane not settled at slow
 ----------------------------------------

@@ -36,11 +36,20 @@ For example, a split-up segment at setting 16 (s2a) pulls up on every bit except
 so its pull-up request is fall_b and its pull-down request is fall.
 
 The lines must cross with data on both edges, or the segments on them switch away from the pad
-crossing. The NOR and NAND gates therefore have wide stacks: 7 um PMOS in rise and fall, 3 um NMOS
-in rise_b and fall_b, and 4 um PMOS and 2 um NMOS in trans and trans_b. At tt and -40 C every line
-crosses 239 to 259 ps after dm and data 222 to 235 ps after it. With 3.2 um and 1.4 um stacks, s8
-and the split segments turned on up to 87 ps after the crossing and off up to 136 ps ahead of it,
-and the vddtx current dipped ahead of the crossing, in the window of the bit before.
+crossing. The NOR and NAND gates therefore have wide stacks for their load: 3.45 um PMOS in rise and
+fall, 1.5 um NMOS in rise_b and fall_b, and 4 um PMOS and 2 um NMOS in trans and trans_b. The rise
+and fall lines were first given 7 um and 3 um stacks against the heavier segment cells of that
+time. With 3.2 um and 1.4 um stacks on those loads, s8 and the split segments turned on up to 87 ps
+after the crossing and off up to 136 ps ahead of it, and the vddtx current dipped ahead of the
+crossing, in the window of the bit before.
+
+Every line is sized to what it drives. A shared line carries 10 fF of wire, one side of every
+transmission gate that can select it (up to fifteen, on or off) and the mux node behind each gate
+that is on. The data line, for example, comes to about 34 fF, so its inverter is 2.9/1.45 um, and
+the rails behind the line gates carry 16 to 20 um of gate each. In the driver_power deck at tt
+(24 bits of PRBS7, with the lines probed) data crosses 231 to 241 ps after dm and every other line
+238 to 274 ps after it. The same deck gave 226 to 239 ps and 240 to 268 ps before the lines and
+segment cells were resized.
 
 Segment cells
 -------------
@@ -53,9 +62,20 @@ Two inverters follow, a small one that keeps the shared lines light and one size
 pre-driver input and its route. The shunt rows delay their turn-on edge in the first inverter, so
 the shunt gate of a segment turns on only after its pull-up and pull-down are off.
 
-s15 only drives and has its own cell, tx_segdrv, with the same gates and inverters on its four
-rows. s15 and s1 then go through tx_seglate, one more inverter taken from the other phase, so half
-the conductance turns on one stage late and sets the pad edge.
+The gates are sized from the pre-driver back. tx_predrv_trim runs the first two stages of each
+input chain at fanout 5, so its inputs are 2.6 um (up), 4.9 um (dnb) and 5.45 um (sh and shb), a
+quarter less than at fanout 4. This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
+213 ps before (driver_power deck with the nodes probed). The output inverters of tx_segctl then work
+at about fanout 4 into the pin and its route: 1.9 um for pu and pd, 2.6 um for pub and pdb and
+5.1 um for sh and shb. The first inverters are 0.6 and 0.9 um. The transmission gates are
+0.15/0.3 um, except in the sh and shb rows, which stay 0.3/0.6 um (Design failures, Shunt of a
+one-bit run lost with narrower shunt gates).
+
+s15 only drives and has its own cell, tx_segdrv, with the same gates on its four rows. Its
+inverters drive only tx_seglate and are 0.45 and 0.9 um. s15 and s1 then go through tx_seglate, one
+more inverter taken from the other phase, so half the conductance turns on one stage late and sets
+the pad edge. Its inverters were narrowed with the tx_predrv_trim inputs to stay at fanout 6, since
+at their old widths the stagger shrank and the pad edge at fast fell from 47.7 to 44.4 ps.
 
 Results
 -------
@@ -69,25 +89,25 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.34 mW
-     - benches/driver_power.py, 127 bits of PRBS7
-   * - pre-driver data chains, shunt-gate chains
-     - 3.31 mW, 2.66 mW
+     - 1.116 mW (1.449 mW before the sizing for power)
+     - make driver-power, tt, 127 bits of PRBS7 after 8
+   * - pre-driver data chains, shunt-gate chains, output stage
+     - 3.023 mW, 4.174 mW, 7.293 mW (3.113, 4.255 and 7.414 mW before)
      - same run
    * - devices of tx_driver and tx_top
      - 1580 and 2081
      - counted from the netlists by the same bench
    * - s8 overlap of pull-up, pull-down and shunt
-     - 0 ps at tt and slow, 2.8 ps at fast
+     - 0 ps at tt, slow and fast
      - tests/test_driver.py, setting 16
    * - supply ripple at setting 16, -40 C
      - 9.72% at tt, 14.07% at slow
      - benches/supply.py, 127 bits of PRBS7
    * - pad edge, 20 to 80%
-     - 66.0 to 66.7 ps at tt, 96.9 to 97.4 ps at slow, 47.7 to 47.9 ps at fast
+     - 64.7 to 65.4 ps at tt, 94.3 to 94.6 ps at slow, 46.1 to 47.1 ps at fast
      - tests/test_driver.py, setting 0, 18 bits
 
-The power is over the 0.5 mW allocation. Most of it goes into the loads the logic must drive: the
-pre-driver inputs and their routes, the shared lines and the rails behind them. The wire-load
-estimates alone take 0.29 mW at setting 16 (Design failures, Segment logic power over its
-allocation).
+The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
+drive, which are the pre-driver inputs and their routes, the shared lines and the rails behind them.
+The wire-load estimates alone take 0.29 mW at setting 16 and the tx_predrv_trim inputs about
+0.16 mW (Design failures, Segment logic power over its allocation).

@@ -410,8 +410,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 96.9 to 97.4 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 47.7 to 47.9 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 94.3 to 94.6 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 46.1 to 47.1 ps, under 60 ps")),
 ]
 
 
