@@ -751,20 +751,21 @@ the segment logic, 3.113 mW for the pre-driver data chains, 4.255 mW for the shu
 (Segment logic, Segment cells). The tx_predrv_trim inputs are a quarter smaller, the output
 inverters are sized for the smaller pins, the transmission gates on the data, rise and fall lines
 are 0.15/0.3 um, and the line gates and rails of tx_segdata follow the lighter lines. make
-driver-power now gives SEGMENT_MW mW, PREDATA_MW mW, SHUNT_MW mW and STAGE_MW mW. A 24-bit run of the
-same deck with an ammeter for each instance put tx_segdata at SPLIT_DATA mW, s8 and s4 at SPLIT_8 mW
-each, s2a and s2b at SPLIT_2 mW each, s15 at SPLIT_15 mW with SPLIT_L15 mW in its tx_seglate and s1
-at SPLIT_1 mW with SPLIT_L1 mW in its tx_seglate.
+driver-power now gives 1.116, 3.023, 4.174 and 7.293 mW for the same four parts. A 24-bit run of
+the same deck with an ammeter for each instance put tx_segdata at 0.396 mW, s8 and s4 at 0.164 mW
+each, s2a and s2b at 0.051 mW each, s15 at 0.023 mW with 0.052 mW in its tx_seglate and s1 at
+0.037 mW with 0.032 mW in its tx_seglate, 0.970 mW in all. Before the sizing the same run gave
+1.253 mW, of which tx_segdata took 0.560 mW and s8 and s4 0.194 mW each.
 
 This is still more than twice the allocation. Of what is left, about 0.29 mW goes into the
-wire-load estimates and about 0.14 mW into the tx_predrv_trim inputs of s15, s8 and s4. The output
+wire-load estimates and about 0.16 mW into the tx_predrv_trim inputs of s15, s8 and s4. The output
 inverters of s8 and s4 work at fanout 4 into 42 fF on sh and shb, so each of these two cells draws
 most of its power in its own outputs. The rest is spread thinly over the rails and line gates of
 tx_segdata and the mux nodes. Smaller pre-driver inputs cost pre-driver delay, about 10 ps a stage
 for each step of fanout, and the pre-drivers were held to about the same delay. Within the present
 structure, reaching 0.5 mW would take fewer routed nets or shorter routes from a floorplan, and
-smaller trimmed pre-drivers for s8 and s4, whose fingers are a half and a quarter of those of s15
-that tx_predrv_trim is sized for.
+smaller trimmed pre-drivers for s8 and s4, whose fingers are about a half and a fifth of those of
+s15 that tx_predrv_trim is sized for.
 
 Shunt of a one-bit run lost with narrower shunt gates
 -----------------------------------------------------
@@ -778,6 +779,16 @@ PRBS7 and the nodes probed. make driver-power read 3.122 mW for the shunt-gate c
 4.255 mW, which was lost function and not saved power. The sh and shb gates are back at 0.3/0.6 um
 and the trans stacks at 4 um PMOS and 2 um NMOS, and c8_sh and p8_sp cross within 10 ps of where
 they did before.
+
+Pad edge faster after the pre-driver inputs shrank
+--------------------------------------------------
+
+With the smaller tx_predrv_trim inputs and the old tx_seglate, tests/test_driver.py gave a pad edge
+at setting 0 of 63.3 to 63.6 ps at tt and 44.4 to 44.9 ps at fast, against 66.0 to 66.7 and 47.7 to
+47.9 ps before. tx_seglate of s15 drove lighter pins and ran faster, so the late half of the
+conductance turned on sooner and the stagger that sets the edge shrank. Its inverters are now 13%
+narrower, which keeps them at fanout 6 as before, and the edge is 64.7 to 65.4 ps at tt, 94.3 to
+94.6 ps at slow and 46.1 to 47.1 ps at fast.
 
 Own step of the lane not settled at slow
 ----------------------------------------

@@ -65,15 +65,16 @@ clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
-| pad edge, 20 to 80% | 66.0 to 66.7 ps | 96.9 to 97.4 ps | 47.7 to 47.9 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| pad edge, 20 to 80% | 64.7 to 65.4 ps | 94.3 to 94.6 ps | 46.1 to 47.1 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
 driver logic and pre-drivers 8.94 mW, output stage 7.26 mW. Setting 16 now shunts s4 as well as
 s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the
-driver's vdd side further (tt, setting 16, 127 bits of PRBS7, widened tx_segdata lines on the fixed
-table, not run again with the tracked decode): segment logic 1.34 mW against an allocation of
-0.5 mW, pre-driver data chains 3.31 mW and shunt-gate chains 2.66 mW. tx_cal is not in tx_top, so
+driver's vdd side further (tt, setting 16, 127 bits of PRBS7, tracked decode, segment logic sized to
+its loads): segment logic 1.116 mW against an allocation of 0.5 mW (1.449 mW before the sizing),
+pre-driver data chains 3.023 mW, shunt-gate chains 4.174 mW and output stage 7.293 mW. The energy
+bench has not been run on the sized segment logic. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
 The de-emphasis figures come from the deemph bench on the decode's tracks, each point on the codes
