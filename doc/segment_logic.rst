@@ -101,7 +101,7 @@ All figures come from the schematic at tt unless they say otherwise.
      - 0 ps at tt, slow and fast
      - tests/test_driver.py, setting 16
    * - supply ripple at setting 16, -40 C
-     - 9.72% at tt, 14.07% at slow
+     - 15.7% at tt (15.3% before the sizing for power)
      - benches/supply.py, 127 bits of PRBS7
    * - pad edge, 20 to 80%
      - 64.7 to 65.4 ps at tt, 94.3 to 94.6 ps at slow, 46.1 to 47.1 ps at fast
