@@ -14,14 +14,15 @@ if str(ROOT) not in sys.path:
 
 from sst_tx import deemph, prbs, spice, wave  # noqa: E402
 
-CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_fixed",
-         "tx_outstage"]
+CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
+         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage"]
 UI = 400e-12
 DATA_EDGE = 40e-12
 SOURCE_OHMS = 100
 WARMUP_BITS = 8
 SETTING = 16
-PREDRIVERS = {"tx_predrv_trim": ("15", "8", "4"), "tx_predrv_fixed": ("2a", "2b", "1")}
+SHUNT_PREDRIVERS = {"tx_predrv_trim8": ("8",), "tx_predrv_trim4": ("4",), "tx_predrv_fixed": ("2a", "2b", "1")}
+UNSHUNTED_PREDRIVERS = ("tx_predrv_trim",)
 SUPPLIES = ("vdd_seg", "vdd", "vddtx")
 
 
@@ -77,6 +78,15 @@ def shunt_chain_pmos(devices):
     if not pmos:
         raise BenchError("no shunt-gate chain found in the pre-driver")
     return pmos
+
+
+def check_unshunted(devices, cell):
+    """A pre-driver counted as data only must have no shunt chain, or its power is misfiled."""
+    try:
+        pmos = shunt_chain_pmos(devices)
+    except BenchError:
+        return
+    raise BenchError(f"{cell} has a shunt-gate chain ({', '.join(pmos)}) that the bench would count as data")
 
 
 def pwl(bits, vdd, delay=0.0):
@@ -198,8 +208,12 @@ def main(argv=None):
     netlist_text = Path(netlist_path).read_text()
     cells = subcircuits(netlist_text)
 
+    for cell in UNSHUNTED_PREDRIVERS:
+        if cell not in cells:
+            raise BenchError(f"no subcircuit {cell} in {netlist_path}")
+        check_unshunted(cells[cell], cell)
     shunt_vectors = []
-    for cell, segments in PREDRIVERS.items():
+    for cell, segments in SHUNT_PREDRIVERS.items():
         if cell not in cells:
             raise BenchError(f"no subcircuit {cell} in {netlist_path}")
         pmos = shunt_chain_pmos(cells[cell])

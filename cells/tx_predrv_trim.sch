@@ -4,14 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tx_predrv_trim: pre-driver of a trimmed segment (s15, s8 and s4), sized for the s15 fingers and the s8 shunt gate} -120 -300 0 0 0.4 0.4 {}
+T {tx_predrv_trim: pre-driver of s15, sized for its fingers. s15 has no shunt gate, so there is no shunt chain} -120 -300 0 0 0.4 0.4 {}
 T {Each code bit gates its own finger, and the base fingers ub and db are always enabled.} -120 -250 0 0 0.25 0.25 {}
-T {Weak devices are 80% of the size their fanout calls for and slow only the edge that turns a finger or shunt gate on, so the segment breaks before it makes. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
+T {Weak devices are 80% of the size their fanout calls for and slow only the edge that turns a finger on, so the segment breaks before it makes. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
 T {A unit in the last gate is its load (gate plus route) divided by 10 fF per um of NMOS drive.} -120 -190 0 0 0.25 0.25 {}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=up}
 C {ipin.sym} -120 2650 0 0 {name=p2 lab=dnb}
-C {ipin.sym} -120 5100 0 0 {name=p3 lab=sh}
-C {ipin.sym} -120 5450 0 0 {name=p4 lab=shb}
 C {ipin.sym} 1290 350 0 0 {name=p5 lab=pu0}
 C {ipin.sym} 1290 700 0 0 {name=p6 lab=pu1}
 C {ipin.sym} 1290 1050 0 0 {name=p7 lab=pu2}
@@ -38,8 +36,6 @@ C {opin.sym} 1750 3700 0 0 {name=p27 lab=d2}
 C {opin.sym} 1750 4050 0 0 {name=p28 lab=d3}
 C {opin.sym} 1750 4400 0 0 {name=p29 lab=d4}
 C {opin.sym} 1750 4750 0 0 {name=p30 lab=d5}
-C {opin.sym} 1750 5450 0 0 {name=p31 lab=sn}
-C {opin.sym} 1750 5100 0 0 {name=p32 lab=sp}
 C {iopin.sym} -40 -50 0 1 {name=p33 lab=vdd}
 C {iopin.sym} -40 250 0 1 {name=p34 lab=vss}
 
@@ -596,79 +592,3 @@ N 900 4550 940 4550 {lab=vdd}
 C {lab_pin.sym} 900 4550 0 0 {name=l65 lab=vdd}
 N 900 4850 1650 4850 {lab=vss}
 C {lab_pin.sym} 900 4850 0 0 {name=l66 lab=vss}
-
-T {shunt PMOS gate} -120 4920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5150 0 0 {name=Mts1n l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, sx1 falls late} 110 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5050 0 0 {name=Mts1p l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 5 into ts2, a quarter less load on sh} 110 5040 0 0 0.15 0.15 {}
-N -120 5100 -20 5100 {lab=sh}
-N -20 5050 -20 5150 {lab=sh}
-N 20 5000 20 5050 {lab=vdd}
-N 20 5080 20 5120 {}
-N 20 5150 20 5200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 5150 0 0 {name=Mts2n l=0.13u w=10.4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 5 into ts3, 230 fF} 560 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 5050 0 0 {name=Mts2p l=0.13u w=16.65u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, sx2 rises late} 560 5040 0 0 0.15 0.15 {}
-N 20 5100 430 5100 {}
-N 430 5050 430 5150 {}
-N 470 5000 470 5050 {lab=vdd}
-N 470 5080 470 5120 {}
-N 470 5150 470 5200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 5150 0 0 {name=Mts3n l=0.13u w=41u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {s8 shunt gate 400 fF and 10 fF route, pulls sp low to open it} 1010 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 5050 0 0 {name=Mts3p l=0.13u w=102.5u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2.5 units, closes the PMOS shunt gate fast} 1010 5040 0 0 0.15 0.15 {}
-N 470 5100 880 5100 {}
-N 880 5050 880 5150 {}
-N 920 5000 920 5050 {lab=vdd}
-N 920 5080 920 5120 {lab=sp}
-N 920 5100 1750 5100 {lab=sp}
-N 920 5150 920 5200 {lab=vss}
-C {capa.sym} 1650 5160 0 0 {name=Csp value=10f m=1}
-T {wire-load estimate, route to the shunt PMOS} 1720 5150 0 0 0.15 0.15 {}
-N 1650 5100 1650 5130 {lab=sp}
-N 1650 5190 1650 5200 {lab=vss}
-N -40 5000 920 5000 {lab=vdd}
-C {lab_pin.sym} -40 5000 0 0 {name=l67 lab=vdd}
-N -40 5200 1650 5200 {lab=vss}
-C {lab_pin.sym} -40 5200 0 0 {name=l68 lab=vss}
-
-T {shunt NMOS gate} -120 5270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=Mtt1n l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 5 into tt2, a quarter less load on shb} 110 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Mtt1p l=0.13u w=3.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, tx1 rises late} 110 5390 0 0 0.15 0.15 {}
-N -120 5450 -20 5450 {lab=shb}
-N -20 5400 -20 5500 {lab=shb}
-N 20 5350 20 5400 {lab=vdd}
-N 20 5430 20 5470 {}
-N 20 5500 20 5550 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 5500 0 0 {name=Mtt2n l=0.13u w=8.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, tx2 falls late} 560 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 5400 0 0 {name=Mtt2p l=0.13u w=20.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 5 into tt3, 230 fF} 560 5390 0 0 0.15 0.15 {}
-N 20 5450 430 5450 {}
-N 430 5400 430 5500 {}
-N 470 5350 470 5400 {lab=vdd}
-N 470 5430 470 5470 {}
-N 470 5500 470 5550 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 5500 0 0 {name=Mtt3n l=0.13u w=61.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.5 units, closes the NMOS shunt gate fast} 1010 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 5400 0 0 {name=Mtt3p l=0.13u w=82u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2 units, pulls sn high to open the NMOS shunt gate} 1010 5390 0 0 0.15 0.15 {}
-N 470 5450 880 5450 {}
-N 880 5400 880 5500 {}
-N 920 5350 920 5400 {lab=vdd}
-N 920 5430 920 5470 {lab=sn}
-N 920 5450 1750 5450 {lab=sn}
-N 920 5500 920 5550 {lab=vss}
-C {capa.sym} 1650 5510 0 0 {name=Csn value=10f m=1}
-T {wire-load estimate, route to the shunt NMOS} 1720 5500 0 0 0.15 0.15 {}
-N 1650 5450 1650 5480 {lab=sn}
-N 1650 5540 1650 5550 {lab=vss}
-N -40 5350 920 5350 {lab=vdd}
-C {lab_pin.sym} -40 5350 0 0 {name=l69 lab=vdd}
-N -40 5550 1650 5550 {lab=vss}
-C {lab_pin.sym} -40 5550 0 0 {name=l70 lab=vss}

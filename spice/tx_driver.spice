@@ -26,29 +26,27 @@ xl1 c1e_pu c1e_pub c1e_pd c1e_pdb c1e_sh c1e_shb c1_pu c1_pub c1_pd c1_pdb c1_sh
 + tx_seglate
 
 * txp pre-drivers
-xp15 c15_pu c15_pdb c15_sh c15_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p15_ub p15_u0
-+ p15_u1 p15_u2 p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d2 p15_d3 p15_d4 p15_d5 p15_sn p15_sp
-+ vdd vss tx_predrv_trim
+xp15 c15_pu c15_pdb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p15_ub p15_u0 p15_u1 p15_u2
++ p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d2 p15_d3 p15_d4 p15_d5 vdd vss tx_predrv_trim
 xp8 c8_pu c8_pdb c8_sh c8_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p8_ub p8_u0 p8_u1
 + p8_u2 p8_u3 p8_u4 p8_u5 p8_db p8_d0 p8_d1 p8_d2 p8_d3 p8_d4 p8_d5 p8_sn p8_sp vdd vss
-+ tx_predrv_trim
++ tx_predrv_trim8
 xp4 c4_pu c4_pdb c4_sh c4_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p4_ub p4_u0 p4_u1
 + p4_u2 p4_u3 p4_u4 p4_u5 p4_db p4_d0 p4_d1 p4_d2 p4_d3 p4_d4 p4_d5 p4_sn p4_sp vdd vss
-+ tx_predrv_trim
++ tx_predrv_trim4
 xp2a c2a_pu c2a_pdb c2a_sh c2a_shb p2a_u p2a_d p2a_sn p2a_sp vdd vss tx_predrv_fixed
 xp2b c2b_pu c2b_pdb c2b_sh c2b_shb p2b_u p2b_d p2b_sn p2b_sp vdd vss tx_predrv_fixed
 xp1 c1_pu c1_pdb c1_sh c1_shb p1_u p1_d p1_sn p1_sp vdd vss tx_predrv_fixed
 
 * txn pre-drivers, the txp pull-down request drives the txn pull-up
-xn15 c15_pd c15_pub c15_sh c15_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 n15_ub n15_u0
-+ n15_u1 n15_u2 n15_u3 n15_u4 n15_u5 n15_db n15_d0 n15_d1 n15_d2 n15_d3 n15_d4 n15_d5 n15_sn n15_sp
-+ vdd vss tx_predrv_trim
+xn15 c15_pd c15_pub pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 n15_ub n15_u0 n15_u1 n15_u2
++ n15_u3 n15_u4 n15_u5 n15_db n15_d0 n15_d1 n15_d2 n15_d3 n15_d4 n15_d5 vdd vss tx_predrv_trim
 xn8 c8_pd c8_pub c8_sh c8_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 n8_ub n8_u0 n8_u1
 + n8_u2 n8_u3 n8_u4 n8_u5 n8_db n8_d0 n8_d1 n8_d2 n8_d3 n8_d4 n8_d5 n8_sn n8_sp vdd vss
-+ tx_predrv_trim
++ tx_predrv_trim8
 xn4 c4_pd c4_pub c4_sh c4_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 n4_ub n4_u0 n4_u1
 + n4_u2 n4_u3 n4_u4 n4_u5 n4_db n4_d0 n4_d1 n4_d2 n4_d3 n4_d4 n4_d5 n4_sn n4_sp vdd vss
-+ tx_predrv_trim
++ tx_predrv_trim4
 xn2a c2a_pd c2a_pub c2a_sh c2a_shb n2a_u n2a_d n2a_sn n2a_sp vdd vss tx_predrv_fixed
 xn2b c2b_pd c2b_pub c2b_sh c2b_shb n2b_u n2b_d n2b_sn n2b_sp vdd vss tx_predrv_fixed
 xn1 c1_pd c1_pub c1_sh c1_shb n1_u n1_d n1_sn n1_sp vdd vss tx_predrv_fixed
@@ -87,13 +85,12 @@ cw1e_sh c1e_sh vss 2f
 cw1e_shb c1e_shb vss 2f
 
 * The segment cells sit between the two pads' pre-drivers. pu and pdb run to
-* the txp side, pd and pub to the txn side, and sh and shb to both.
+* the txp side, pd and pub to the txn side, and sh and shb to both. s15 has no
+* shunt gate, so its sh and shb outputs of tx_seglate go nowhere and carry no route.
 cw15_pu c15_pu vss 8f
 cw15_pub c15_pub vss 8f
 cw15_pd c15_pd vss 8f
 cw15_pdb c15_pdb vss 8f
-cw15_sh c15_sh vss 15f
-cw15_shb c15_shb vss 15f
 cw8_pu c8_pu vss 8f
 cw8_pub c8_pub vss 8f
 cw8_pd c8_pd vss 8f

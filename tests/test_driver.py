@@ -12,8 +12,8 @@ from sst_tx import deemph, spice, wave
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
-CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_fixed",
-         "tx_outstage"]
+CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
+         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
 UI = 400e-12
@@ -745,3 +745,12 @@ def test_shunt_chain_is_traced_from_sh_and_shb():
     without = bench.subcircuits(CHAIN_NETLIST.replace(" sh ", " up ").replace(" shb ", " up "))
     with pytest.raises(bench.BenchError):
         bench.shunt_chain_pmos(without["cell"])
+
+
+def test_unshunted_predriver_must_have_no_chain():
+    bench = power_bench()
+    cells = bench.subcircuits(CHAIN_NETLIST)
+    with pytest.raises(bench.BenchError, match="XMs1p"):
+        bench.check_unshunted(cells["cell"], "cell")
+    without = bench.subcircuits(CHAIN_NETLIST.replace(" sh ", " up ").replace(" shb ", " up "))
+    bench.check_unshunted(without["cell"], "cell")
