@@ -219,9 +219,11 @@ and its item stands in signoff/pending.
        groups, and the reason for each size beside its device. tx_segctl and spice/tx_driver.spice
        are redesigned by hand (row 15).
      - tests/test_redraw.py netlists tx_clkbuf, tx_div2, tx_mux2, tx_serbuf, tx_predrv_trim,
-       tx_predrv_fixed and tx_outstage and compares devices, sizes and connections with their
-       netlists from before the redraw (tests/cases/netlist_before), matching internal nets by
-       structure. All seven match.
+       tx_predrv_trim8, tx_predrv_trim4, tx_predrv_fixed and tx_outstage and compares devices, sizes
+       and connections with their netlists from before the redraw (tests/cases/netlist_before),
+       matching internal nets by structure. All nine match. The references of tx_predrv_trim8 and
+       tx_predrv_trim4 are the tx_predrv_trim one with their own widths, and the tx_predrv_trim one
+       has lost the shunt chain.
    * - 20
      - Output-stage power disagrees with the balance
      - minor

@@ -767,6 +767,17 @@ structure, reaching 0.5 mW would take fewer routed nets or shorter routes from a
 smaller trimmed pre-drivers for s8 and s4, whose fingers are about a half and a fifth of those of
 s15 that tx_predrv_trim is sized for.
 
+s8 and s4 then got pre-drivers of their own, tx_predrv_trim8 and tx_predrv_trim4, scaled to their
+fingers and shunt gates, and the s15 pre-driver lost its shunt chain, which drove a node with no
+shunt gate behind it (Segment logic, Pre-drivers). make driver-power gives 1.072 mW for the segment
+logic, 2.275 mW for the pre-driver data chains, 3.549 mW for the shunt-gate chains and 7.266 mW
+for the output stage. The vdd side fell by 1.37 mW, but the segment logic only by 0.044 mW, because
+the smaller s8 and s4 inputs are a small part of what the logic drives. tx_segctl serves s8, s4 and
+the three fixed segments alike, so its output inverters were left at their widths. Sized for the
+s4 pins alone they would save about 15 uW (about 6 um of inverter width), which needs a segment
+cell of its own for s4 and a new check of the shunt timing. The allocation still needs fewer or
+shorter routed nets.
+
 Shunt of a one-bit run lost with narrower shunt gates
 -----------------------------------------------------
 

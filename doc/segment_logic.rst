@@ -62,12 +62,14 @@ Two inverters follow, a small one that keeps the shared lines light and one size
 pre-driver input and its route. The shunt rows delay their turn-on edge in the first inverter, so
 the shunt gate of a segment turns on only after its pull-up and pull-down are off.
 
-The gates are sized from the pre-driver back. tx_predrv_trim runs the first two stages of each
-input chain at fanout 5, so its inputs are 2.6 um (up), 4.9 um (dnb) and 5.45 um (sh and shb), a
-quarter less than at fanout 4. This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
+The gates are sized from the pre-driver back. tx_predrv_trim (s15) runs the first two stages of each
+input chain at fanout 5, so its inputs are 2.6 um (up) and 4.9 um (dnb), a quarter less than at
+fanout 4. The s8 pre-driver has 1.6 um (up), 2.9 um (dnb) and 5.45 um (sh and shb), and the s4
+pre-driver 0.97, 1.63 and 2.8 um (Pre-drivers below). This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
 213 ps before (driver_power deck with the nodes probed). The output inverters of tx_segctl then work
 at about fanout 4 into the pin and its route: 1.9 um for pu and pd, 2.6 um for pub and pdb and
-5.1 um for sh and shb. The first inverters are 0.6 and 0.9 um. The transmission gates are
+5.1 um for sh and shb. tx_segctl also serves s2a, s2b and s1, so the same inverters drive the
+smaller s8 and s4 pins at fanout 2.5 to 3.5. The first inverters are 0.6 and 0.9 um. The transmission gates are
 0.15/0.3 um, except in the sh and shb rows, which stay 0.3/0.6 um (Design failures, Shunt of a
 one-bit run lost with narrower shunt gates).
 
@@ -76,6 +78,27 @@ inverters drive only tx_seglate and are 0.45 and 0.9 um. s15 and s1 then go thro
 more inverter taken from the other phase, so half the conductance turns on one stage late and sets
 the pad edge. Its inverters were narrowed with the tx_predrv_trim inputs to stay at fanout 6, since
 at their old widths the stagger shrank and the pad edge at fast fell from 47.7 to 44.4 ps.
+
+Pre-drivers
+-----------
+
+Each trimmed segment has a pre-driver sized for its own fingers. The fingers of s8 are about half
+as wide as those of s15 and those of s4 about a quarter (legs of 107, 200 and 400 ohm), so
+tx_predrv_trim8 and tx_predrv_trim4 scale every stage of tx_predrv_trim to their loads. The last
+NAND or NOR of each finger takes one unit per 10 fF of gate and 4 fF route, and the stages ahead
+of it keep the fanout of the s15 chain. For example, the bit 5 pull-up NAND has 9.6 um NMOS in s15
+(44 fF gate), 5.4 um in s8 (23 fF) and 2.7 um in s4 (9.4 fF). s15 has no shunt gate in tx_outstage,
+so tx_predrv_trim has no shunt chain and no sh or shb input, and tx_seglate's s15 sh and shb
+outputs are left without a route. The s8 shunt chain drives the 400 fF s8 shunt gate as before,
+and the s4 chain is scaled to its 200 fF gate.
+
+The smaller cells are a little slower, because the route and the fixed junction edges of the
+narrow devices do not scale with the width. In the driver_power deck at tt (24 bits of PRBS7, with
+the nodes probed) the s8 pre-driver delay from request to base finger rose from 164 to 210 ps to
+176 to 217 ps, and the s4 one from 161 to 206 ps to 183 to 225 ps, against 191 to 235 ps for s15.
+The lighter s8 and s4 requests arrive earlier, so the pad edge moves by under 1 ps. The s4 shunt
+gate now turns on 1 to 12 ps ahead of the s8 one (4 to 7 ps before), and both still reach the rail
+on every shunt bit of the run, one-bit runs included.
 
 Results
 -------
@@ -89,13 +112,15 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.116 mW (1.449 mW before the sizing for power)
+     - 1.072 mW (1.116 mW with one pre-driver for s15, s8 and s4, 1.449 mW before the sizing for
+       power)
      - make driver-power, tt, 127 bits of PRBS7 after 8
    * - pre-driver data chains, shunt-gate chains, output stage
-     - 3.023 mW, 4.174 mW, 7.293 mW (3.113, 4.255 and 7.414 mW before)
+     - 2.275 mW, 3.549 mW, 7.266 mW (3.023, 4.174 and 7.293 mW with one pre-driver, 3.113, 4.255
+       and 7.414 mW before the sizing)
      - same run
    * - devices of tx_driver and tx_top
-     - 1580 and 2081
+     - 1556 and 2057
      - counted from the netlists by the same bench
    * - s8 overlap of pull-up, pull-down and shunt
      - 0 ps at tt, slow and fast
@@ -104,10 +129,11 @@ All figures come from the schematic at tt unless they say otherwise.
      - 15.7% at tt (15.3% before the sizing for power)
      - benches/supply.py, 127 bits of PRBS7
    * - pad edge, 20 to 80%
-     - 64.7 to 65.4 ps at tt, 94.3 to 94.6 ps at slow, 46.1 to 47.1 ps at fast
+     - 64.9 to 65.5 ps at tt, 95.2 to 95.5 ps at slow, 45.5 to 46.6 ps at fast
      - tests/test_driver.py, setting 0, 18 bits
 
 The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
 drive, which are the pre-driver inputs and their routes, the shared lines and the rails behind them.
-The wire-load estimates alone take 0.29 mW at setting 16 and the tx_predrv_trim inputs about
-0.16 mW (Design failures, Segment logic power over its allocation).
+The wire-load estimates alone take 0.29 mW at setting 16. The pre-driver inputs took about 0.16 mW
+with one pre-driver for s15, s8 and s4, and the smaller s8 and s4 inputs saved 0.044 mW of it
+(Design failures, Segment logic power over its allocation).

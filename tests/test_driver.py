@@ -410,8 +410,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 94.3 to 94.6 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 46.1 to 47.1 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 95.2 to 95.5 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 45.5 to 46.6 ps, under 60 ps")),
 ]
 
 
@@ -532,8 +532,8 @@ def shunt_leg(corner, temp=None):
     return {"drive": r_drive, "shunt": r_shunt, "gate": r_gate, "resistor": r_shunt - r_gate}
 
 
-COLD_SHUNT = pytest.mark.xfail(strict=True, reason="s8 shunt leg 1.394 times its drive leg at ss, 1.14 V, -40 C, "
-                               "gate 132.5 ohm or 70% of its resistors; the gates are not widened, and the "
+COLD_SHUNT = pytest.mark.xfail(strict=True, reason="s8 shunt leg 1.384 times its drive leg at ss, 1.14 V, -40 C, "
+                               "gate 130.3 ohm or 69% of its resistors; the gates are not widened, and the "
                                "de-emphasis, impedance, return-loss and ripple rows over temperature decide")
 
 

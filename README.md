@@ -24,7 +24,7 @@ the 156.25 MHz clock.
  +----v-------------v----------------v----------------------+-------------+
  | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 -> 2:1 @ck => dm, dp (dp one UI late)    |
  | tx_driver: tx_segdata (data functions once), tx_segctl x5, tx_segdrv, |
- |            tx_seglate x2, tx_predrv_trim/fixed x12,                   |
+ |            tx_seglate x2, tx_predrv_trim/trim8/trim4/fixed x12,       |
  |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
  | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd
  +-----------------------------------------------------------------------+
@@ -157,11 +157,13 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, shared lines picked by static enables | 124 |
 | tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives | 34 |
 | tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
-| tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of a trimmed segment, NAND and NOR per finger | 88 |
+| tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, NAND and NOR per finger, no shunt chain | 76 |
+| tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 88 |
+| tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 88 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
 | tx_outstage | cells/tx_outstage.sch | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling | 142 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1580 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2081 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1556 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2057 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
