@@ -126,7 +126,8 @@ All figures come from the schematic at tt unless they say otherwise.
      - 0 ps at tt, slow and fast
      - tests/test_driver.py, setting 16
    * - supply ripple at setting 16, -40 C
-     - 15.7% at tt (15.3% before the sizing for power)
+     - 15.6% at tt (15.7% with one pre-driver for s15, s8 and s4, 15.3% before the sizing for
+       power)
      - benches/supply.py, 127 bits of PRBS7
    * - pad edge, 20 to 80%
      - 64.9 to 65.5 ps at tt, 95.2 to 95.5 ps at slow, 45.5 to 46.6 ps at fast

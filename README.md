@@ -45,12 +45,12 @@ clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
-| eye height at the far-end pad | 531.8 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench |
-| eye width at the far-end pad | 0.856 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench |
+| eye height at the far-end pad | 530.2 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench |
+| eye width at the far-end pad | 0.851 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench |
 | setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5 UI | 10 (strong track), 0.5625 UI | | model, lane and model benches |
 | model eye height and width at 1e-12 | 388 mVppd, 0.739 UI | 318 mVppd, 0.739 UI | 430 mVppd, 0.734 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
 | crosstalk-only closure | 197 mVppd | 180 mVppd | 212 mVppd | | model, model bench |
-| model eye against transistors, same bits | 9.0% (model 484.0 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench |
+| model eye against transistors, same bits | 8.4% (model 485.6 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench |
 | lane CPU with block runs and model | 671 s | 582 s | 727 s | budget 900 s | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
@@ -60,14 +60,14 @@ clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29
 | de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
 | largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
 | deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.10 / 5.86 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 15.7 / 16.7% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits |
-| energy per bit at setting 16 | 7.04 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
+| supply ripple at setting 16, -40 / 105 C | 15.6 / 16.3% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits |
+| energy per bit at setting 16 | 6.24 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 
-After the segment logic was sized for power, the tt column of the lane, rloss, deemph and supply rows
-was run again one bench at a time with `signoff sim ... --corner tt`, and tests/test_driver.py at
-every corner gave the overlap and pad-edge rows. The lane then took 634.2 CPU s at tt. The slow and
-fast columns of the bench rows, the CPU row, the model bench and the energy bench are from the
-whole run before the sizing.
+After the segment logic was sized for power and the trimmed segments got pre-drivers of their own,
+the tt column of the lane, rloss, deemph, supply and energy rows was run again one bench at a time
+with `signoff sim ... --corner tt`, and tests/test_driver.py at every corner gave the overlap and
+pad-edge rows. The lane then took 645.1 CPU s at tt. The slow and fast columns of the bench rows,
+the CPU row and the model bench are from the whole run before the sizing.
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
@@ -75,12 +75,15 @@ whole run before the sizing.
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
-driver logic and pre-drivers 8.94 mW, output stage 7.26 mW. Setting 16 now shunts s4 as well as
-s8, and the figure rose from 6.75 pJ/bit with the single table. make driver-power splits the
+driver logic and pre-drivers 6.98 mW, output stage 7.24 mW (`signoff sim signoff/sst_tx.toml energy
+--corner tt`, 32 bits, after the pre-drivers were sized for each trimmed segment). Setting 16
+shunts s4 as well as s8, which raised the figure from 6.75 to 7.04 pJ/bit. The sizing of the segment logic for power and the
+smaller s8 and s4 pre-drivers then brought it to 6.24 pJ/bit (the bench was not run between the
+two steps). make driver-power splits the
 driver's vdd side further (tt, setting 16, 127 bits of PRBS7, tracked decode, segment logic sized to
-its loads): segment logic 1.116 mW against an allocation of 0.5 mW (1.449 mW before the sizing),
-pre-driver data chains 3.023 mW, shunt-gate chains 4.174 mW and output stage 7.293 mW. The energy
-bench has not been run on the sized segment logic. tx_cal is not in tx_top, so
+its loads, a pre-driver sized for each trimmed segment): segment logic 1.072 mW against an allocation
+of 0.5 mW (1.116 mW with one pre-driver for s15, s8 and s4, 1.449 mW before the sizing), pre-driver
+data chains 2.275 mW, shunt-gate chains 3.549 mW and output stage 7.266 mW. tx_cal is not in tx_top, so
 the energy figure holds no replica current (the replica is off in mission mode).
 
 The de-emphasis figures come from the deemph bench on the decode's tracks, each point on the codes
