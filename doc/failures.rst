@@ -769,7 +769,8 @@ s15 that tx_predrv_trim is sized for.
 
 s8 and s4 then got pre-drivers of their own, tx_predrv_trim8 and tx_predrv_trim4, scaled to their
 fingers and shunt gates, and the s15 pre-driver lost its shunt chain, which drove a node with no
-shunt gate behind it (Segment logic, Pre-drivers). make driver-power gives 1.072 mW for the segment
+shunt gate behind it (Segment logic, Pre-drivers). The s15 shunt request is static, so that chain
+never switched and its removal saves 24 devices and their leakage but no switching power. make driver-power gives 1.072 mW for the segment
 logic, 2.275 mW for the pre-driver data chains, 3.549 mW for the shunt-gate chains and 7.266 mW
 for the output stage. The vdd side fell by 1.37 mW, but the segment logic only by 0.044 mW, because
 the smaller s8 and s4 inputs are a small part of what the logic drives. tx_segctl serves s8, s4 and

@@ -89,7 +89,8 @@ NAND or NOR of each finger takes one unit per 10 fF of gate and 4 fF route, and 
 of it keep the fanout of the s15 chain. For example, the bit 5 pull-up NAND has 9.6 um NMOS in s15
 (44 fF gate), 5.4 um in s8 (23 fF) and 2.7 um in s4 (9.4 fF). s15 has no shunt gate in tx_outstage,
 so tx_predrv_trim has no shunt chain and no sh or shb input, and tx_seglate's s15 sh and shb
-outputs are left without a route. The s8 shunt chain drives the 400 fF s8 shunt gate as before,
+outputs are left without a route. That chain never switched, because the s15 shunt request is
+static, so its removal saves devices and leakage only. The s8 shunt chain drives the 400 fF s8 shunt gate as before,
 and the s4 chain is scaled to its 200 fF gate.
 
 The smaller cells are a little slower, because the route and the fixed junction edges of the
