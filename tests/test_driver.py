@@ -114,6 +114,33 @@ def deemphasis_db(levels):
     return 20 * math.log10(swing_n / swing_t)
 
 
+def shunt_runs(bits):
+    """Runs of non-transition bits after the pattern's first change, one-bit runs included."""
+    bits = list(bits)
+    change = next((i for i in range(1, len(bits)) if bits[i] != bits[i - 1]), None)
+    if change is None:
+        raise MeasureError("pattern has no edge")
+    runs, inside = 0, False
+    for index in range(change + 1, len(bits)):
+        steady = bits[index] == bits[index - 1]
+        runs += steady and not inside
+        inside = steady
+    return runs
+
+
+def gate_pulses(time, value, level, direction):
+    """Pulses of a gate net that pass level, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("bad gate record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise monotonically")
+    return int(wave.crossings(time, value, level, direction).size)
+
+
 def record(line):
     RUNS.mkdir(parents=True, exist_ok=True)
     with open(RESULTS, "a") as handle:
@@ -228,6 +255,35 @@ def test_deemphasis_refuses_patterns_without_both_kinds():
         deemphasis_db(bit_levels(time, value, bits, 1 * UI))
     with pytest.raises(MeasureError):
         bit_levels(time, value, [1] * 8, 0)
+
+
+def test_shunt_runs_count_one_bit_runs():
+    assert shunt_runs([0, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1]) == 3
+    assert shunt_runs([1, 0, 1, 0]) == 0
+    with pytest.raises(MeasureError):
+        shunt_runs([1, 1, 1])
+
+
+def test_gate_pulses_count_only_those_that_reach():
+    time = np.linspace(0, 10e-9, 10001)
+    heights = [1.2, 0.6, 1.2, 1.0, 1.2]
+    value = sum(h * np.clip(1 - np.abs(time - (1 + 2 * k) * 1e-9) / 0.5e-9, 0, 1) for k, h in enumerate(heights))
+    assert gate_pulses(time, value, 1.08, +1) == 3
+    assert gate_pulses(time, 1.2 - value, 0.12, -1) == 3
+    assert gate_pulses(time, value, 0.5, +1) == 5
+    assert gate_pulses(time, value, 1.08, -1) == 3
+
+
+def test_gate_pulses_refuse_bad_records():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        gate_pulses(time, np.full(11, np.nan), 0.6, +1)
+    with pytest.raises(MeasureError):
+        gate_pulses(time, np.zeros(10), 0.6, +1)
+    with pytest.raises(MeasureError):
+        gate_pulses(time[::-1], np.zeros(11), 0.6, +1)
+    with pytest.raises(MeasureError):
+        gate_pulses(time, np.zeros(11), 0.6, 0)
 
 
 # transient benches
@@ -393,6 +449,45 @@ def test_deemphasis_setting16_tt(setting16):
     record(f"deemphasis tt setting 16 {db:.2f} dB, non-transition levels "
            f"{np.mean(highs) * 1e3:.0f} / {np.mean(lows) * 1e3:.0f} mV")
     assert abs(db - deemph.nominal_db(16)) <= 0.5
+
+
+# one-bit runs of non-transition bits between transitions, and longer ones
+SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
+
+
+SHORT_RUN_CORNERS = [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn of s8 and s4 on 2 of 7 runs, "
+                                                                   "sp on 6 of 7")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn and sp of s8 and s4 on 2 of "
+                                                                     "7 runs")),
+    "fast",
+]
+
+
+@pytest.mark.parametrize("corner", SHORT_RUN_CORNERS)
+def test_shunt_gate_on_every_run(corner):
+    """Both gates of every shunting leg reach their rail on each non-transition run, setting 16.
+
+    A one-bit run gives the shunt chain a single UI, so a slow turn-on edge
+    leaves the leg half on (only its NMOS or only its PMOS), which the held
+    states of the de-emphasis bench never show.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    enables = deemph.enables(16, PU_CODE, PD_CODE)
+    shunting = [seg for seg in ("8", "4", "2a", "2b", "1") if enables[f"s{seg}_shunt"]]
+    gates = [f"v(xdrv.{pad}{seg}_{gate})" for pad in ("p", "n") for seg in shunting for gate in ("sn", "sp")]
+    data = transient(corner, 16, SHORT_RUNS, "short_runs", gates)
+    expected = shunt_runs(SHORT_RUNS)
+    counts = {}
+    for name in gates:
+        if name.endswith("sn)"):
+            counts[name] = gate_pulses(data["time"], data[name], 0.9 * vdd, +1)
+        else:
+            counts[name] = gate_pulses(data["time"], data[name], 0.1 * vdd, -1)
+    record(f"shunt gates {corner} setting 16, {expected} runs: " +
+           ", ".join(f"{name[7:-1]} {count}" for name, count in counts.items()))
+    assert shunting
+    assert all(count == expected for count in counts.values())
 
 
 @pytest.fixture(scope="module")
