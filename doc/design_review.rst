@@ -172,12 +172,14 @@ and its item stands in signoff/pending.
      - The RTL decodes the mode into 21 static enables. tx_segdata forms the data functions of dm
        and dp once, and each segment cell passes the shared lines that its enables select through
        static transmission gates to two inverters. tx_driver has 1580 devices instead of 2182.
-     - make driver-power (benches/driver_power.py, tt, setting 16, 127 bits of PRBS7): segment
-       logic 1.34 mW with the widened shared lines (1.26 mW before), still over the 0.5 mW
-       allocation, pre-driver data chains 3.31 mW, shunt-gate chains 2.66 mW, on the fixed table.
-       The wire-load estimates alone take about 0.29 mW, so the allocation needs fewer routed nets
-       or smaller pre-driver inputs, not sizing. tests/test_driver.py checks the segment logic against the enable rules in every
-       enable combination.
+     - make driver-power (benches/driver_power.py, tt, setting 16, 127 bits of PRBS7, tracked
+       decode): segment logic 1.072 mW against the 0.5 mW allocation, after the logic was sized to
+       its loads and s8 and s4 got pre-drivers of their own (1.449 mW before), pre-driver data
+       chains 2.275 mW, shunt-gate chains 3.549 mW. Four structures were tried and the best is in
+       the design (Design failures, Segment logic power over its allocation). The wire-load
+       estimates alone take about 0.29 mW. tests/test_driver.py holds the figure to 0.5 mW as a
+       listed miss and checks the segment logic against the enable rules in every enable
+       combination.
    * - 16
      - Lane CPU far over budget
      - serious

@@ -779,6 +779,21 @@ s4 pins alone they would save about 15 uW (about 6 um of inverter width), which 
 cell of its own for s4 and a new check of the shunt timing. The allocation still needs fewer or
 shorter routed nets.
 
+Two other structures were built on the design before the sizing (1.449 mW) and not kept. In the
+first, each segment cell formed its own complements, so tx_segdata drove four shared lines (data,
+rise, fall_b, trans_b) instead of eight and the pub, pd and shb rows of tx_segctl went away. make
+driver-power gave 1.091 mW for the segment logic, but the pad edge at slow rose to 98.2 to 108.9
+ps on the rising side (96.9 to 97.4 ps before), because txp and txn now took their requests
+through different paths, and the supply ripple at tt and -40 C rose from 15.28% to 16.82%. In the
+second, the request rows passed the chosen line straight onto the route, with no inverters in the
+segment cells, and tx_segdata got one inverter driver for each line. make driver-power gave
+1.303 mW, the route edges slowed to 133 to 201 ps (20 to 80%) against 53 to 55 ps with the
+buffers, and at slow an isolated 1 at setting 0 reached only 0.15 V of its 0.5 V differential
+level. A pass gate moves the charge of the route and the pre-driver pin onto the line driver and
+adds its diffusion to the line, so it saves little. Neither is in the design. Of the four
+structures tried, the one in the design gives the lowest figure, 1.072 mW against 0.5 mW, and the
+row for it in tests/test_driver.py is still open.
+
 Shunt of a one-bit run lost with narrower shunt gates
 -----------------------------------------------------
 

@@ -773,6 +773,19 @@ def power_bench():
     return module
 
 
+@pytest.mark.xfail(strict=True, reason="segment logic 1.072 mW at tt, over its 0.5 mW allocation")
+def test_segment_logic_power_tt(capsys):
+    """vdd_seg of tx_driver at tt, setting 16, 127 bits of PRBS7, within the 0.5 mW of the segment logic."""
+    bench = power_bench()
+    bench.main(["--corner", "tt", "--folder", str(RUNS / "power")])
+    printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if " = " in line)
+    if "segment_logic_mw" not in printed:
+        raise MeasureError("driver power bench printed no segment logic figure")
+    power = float(printed["segment_logic_mw"])
+    record(f"segment logic power tt setting 16 {power:.3f} mW")
+    assert power <= 0.5
+
+
 def test_average_of_a_ramp_and_a_short_window():
     bench = power_bench()
     time = np.linspace(0, 10e-9, 1001)
