@@ -456,8 +456,8 @@ SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
 
 
 SHORT_RUN_CORNERS = [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn of s8 and s4 on 2 of 7 runs, "
-                                                                   "sp on 6 of 7")),
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn and sp of s8 and s4 on 6 of "
+                                                                   "7 runs")),
     pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn and sp of s8 and s4 on 2 of "
                                                                      "7 runs")),
     "fast",
