@@ -792,6 +792,30 @@ PRBS7 and the nodes probed. make driver-power read 3.122 mW for the shunt-gate c
 and the trans stacks at 4 um PMOS and 2 um NMOS, and c8_sh and p8_sp cross within 10 ps of where
 they did before.
 
+Shunt of a one-bit run half on
+------------------------------
+
+The sh and shb rows of tx_segctl made their turn-on edge late with a skewed first inverter (0.15 um
+NMOS in sh, 0.3 um PMOS in shb), so the shunt request rose as a slow ramp. On a one-bit
+non-transition run the turn-off edge came before that ramp reached the rail, and the shunt gate was
+only half on or stayed off. tests/test_driver.py::test_shunt_gate_on_every_run (setting 16, five
+one-bit runs and two longer ones) counted the sn pulses that reach 90% of vdd on 2 of 7 runs at tt
+and the sp pulses that reach 10% on 6 of 7. A 0.6 um PMOS in the shb row gave 6 of 7 at tt but 45 ps
+of s8 overlap, because a stronger skewed edge also turns the shunt on sooner.
+
+Each row is now a NAND (sh) or NOR (shb) of its mux node and a copy delayed by two minimum
+inverters, with full-swing edges on both sides. The same test gives 6 of 7 on every shunt gate at
+tt and 7 of 7 at fast, with 0 ps of overlap at every corner. make driver-power (tt, 127 bits of
+PRBS7) reads 4.506 mW for the shunt-gate chains instead of 3.549 mW, because they now switch on the
+one-bit runs, and 1.130 mW for the segment logic instead of 1.072 mW. The slow corner stays at 2 of
+7, and this is not fixed. At slow the trans_b line itself only reaches 0.88 V of 1.14 V on a one-bit run
+and the sh mux node 0.82 V (SHORT_RUNS deck at slow with the nodes probed), so the pulse is lost
+ahead of the new gate. Scratch copies of the cells with the turn-on stacks of tx_segdata doubled
+(trans NMOS 2 um, trans_b PMOS 4 um) reached 5 to 6 of 7 at slow, but the same delay then gave
+42 ps of overlap at fast. With those stacks, delay inverters of 0.18 and 0.25 um length gave 16 and
+0 ps at fast and 3 to 4 and 2 of 7 at slow, so no delay met both corners. A fix needs a wider one-bit pulse at
+the shared line or a turn-on that tracks the drive path of the pre-driver.
+
 Pad edge faster after the pre-driver inputs shrank
 --------------------------------------------------
 

@@ -59,8 +59,20 @@ and decoded statically into one select per mux input. Each of the six requests (
 sh, shb) is a row of transmission gates on a common node, of which exactly one is on: one for each
 shared line the modes can use, and one that passes a static level when the segment does not drive.
 Two inverters follow, a small one that keeps the shared lines light and one sized for the
-pre-driver input and its route. The shunt rows delay their turn-on edge in the first inverter, so
-the shunt gate of a segment turns on only after its pull-up and pull-down are off.
+pre-driver input and its route.
+
+In the sh and shb rows the small gate is a NAND (sh) or NOR (shb) of the mux node and a copy of it
+delayed by two minimum inverters, instead of an inverter. Only the turn-on edge waits for the
+delayed copy, so the shunt turns on after its leg's pull-up and pull-down are off, and the
+turn-off edge passes at once. Both edges are full swing, so the shunt pulse is shorter than the
+non-transition run by the delay of the two inverters and keeps its edges. At tt that delay is about
+90 ps in the sh row and 120 ps in the shb row, most of it the slow edge of the mux node at the
+first inverter. Before, the first inverters of these rows were skewed (0.15 um NMOS against 1.2 um
+PMOS in sh, 0.3 um PMOS against 1.2 um NMOS in shb) and made the turn-on a slow ramp, which a
+one-bit run cut off before it reached the rail (Design failures, Shunt of a one-bit run half on).
+The delay sits in tx_segctl rather than in the shunt chains of the pre-drivers, because each
+segment cell feeds the pre-drivers of both pads, so one delay per row serves two chains, and its
+gates drive a 5.1 um inverter instead of the wider chain inputs.
 
 The gates are sized from the pre-driver back. tx_predrv_trim (s15) runs the first two stages of each
 input chain at fanout 5, so its inputs are 2.6 um (up) and 4.9 um (dnb), a quarter less than at
@@ -98,8 +110,8 @@ narrow devices do not scale with the width. In the driver_power deck at tt (24 b
 the nodes probed) the s8 pre-driver delay from request to base finger rose from 164 to 210 ps to
 176 to 217 ps, and the s4 one from 161 to 206 ps to 183 to 225 ps, against 191 to 235 ps for s15.
 The lighter s8 and s4 requests arrive earlier, so the pad edge moves by under 1 ps. The s4 shunt
-gate now turns on 1 to 12 ps ahead of the s8 one (4 to 7 ps before), and both still reach the rail
-on every shunt bit of the run, one-bit runs included.
+gate now turns on 1 to 12 ps ahead of the s8 one (4 to 7 ps before). That deck has few one-bit
+runs, so the shunt gates on one-bit runs are counted by their own test (Results).
 
 Results
 -------
@@ -113,19 +125,23 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.072 mW (1.116 mW with one pre-driver for s15, s8 and s4, 1.449 mW before the sizing for
-       power)
+     - 1.130 mW (1.072 mW with the skewed shunt rows, 1.116 mW with one pre-driver for s15, s8 and
+       s4, 1.449 mW before the sizing for power)
      - make driver-power, tt, 127 bits of PRBS7 after 8
    * - pre-driver data chains, shunt-gate chains, output stage
-     - 2.275 mW, 3.549 mW, 7.266 mW (3.023, 4.174 and 7.293 mW with one pre-driver, 3.113, 4.255
-       and 7.414 mW before the sizing)
+     - 2.191 mW, 4.506 mW, 7.275 mW (2.275, 3.549 and 7.266 mW with the skewed shunt rows, 3.023,
+       4.174 and 7.293 mW with one pre-driver, 3.113, 4.255 and 7.414 mW before the sizing)
      - same run
    * - devices of tx_driver and tx_top
-     - 1556 and 2057
+     - 1616 and 2117 (1556 and 2057 with the skewed shunt rows)
      - counted from the netlists by the same bench
    * - s8 overlap of pull-up, pull-down and shunt
      - 0 ps at tt, slow and fast
      - tests/test_driver.py, setting 16
+   * - shunt gates of s8 and s4 at full swing on a non-transition run, setting 16
+     - 6 of 7 at tt, 2 of 7 at slow, 7 of 7 at fast, on sn and sp of both pads (sn 2 and sp 6 of 7
+       at tt with the skewed shunt rows)
+     - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS, 22 bits
    * - supply ripple at setting 16, -40 C
      - 15.6% at tt (15.7% with one pre-driver for s15, s8 and s4, 15.3% before the sizing for
        power)
@@ -134,7 +150,9 @@ All figures come from the schematic at tt unless they say otherwise.
      - 64.9 to 65.5 ps at tt, 95.2 to 95.5 ps at slow, 45.5 to 46.6 ps at fast
      - tests/test_driver.py, setting 0, 18 bits
 
-The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
+The shunt rows with their delayed copies take 0.058 mW more than the skewed rows, and the
+shunt-gate chains 0.957 mW more, because the chains now switch on the one-bit runs that the skewed
+rows lost. The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
 drive, which are the pre-driver inputs and their routes, the shared lines and the rails behind them.
 The wire-load estimates alone take 0.29 mW at setting 16. The pre-driver inputs took about 0.16 mW
 with one pre-driver for s15, s8 and s4, and the smaller s8 and s4 inputs saved 0.044 mW of it
