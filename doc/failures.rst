@@ -807,7 +807,10 @@ Each row is now a NAND (sh) or NOR (shb) of its mux node and a copy delayed by t
 inverters, with full-swing edges on both sides. The same test gives 6 of 7 on every shunt gate at
 tt and 7 of 7 at fast, with 0 ps of overlap at every corner. make driver-power (tt, 127 bits of
 PRBS7) reads 4.506 mW for the shunt-gate chains instead of 3.549 mW, because they now switch on the
-one-bit runs, and 1.130 mW for the segment logic instead of 1.072 mW. The slow corner stays at 2 of
+one-bit runs, and 1.130 mW for the segment logic instead of 1.072 mW. s1 and s2a, which shunt at the
+calibrated codes of the outer corners, follow s8 and s4 through tx_seglate and tx_predrv_fixed. The
+same test with codes 42/27 at slow gives 2 of 7 on the s1 gates as on s8 and s4, and with codes 8/8
+at fast 7 of 7 on s8, s4, s2a and s1 (a copy of the test with those codes, not kept). The slow corner stays at 2 of
 7, and this is not fixed. At slow the trans_b line itself only reaches 0.88 V of 1.14 V on a one-bit run
 and the sh mux node 0.82 V (SHORT_RUNS deck at slow with the nodes probed), so the pulse is lost
 ahead of the new gate. Scratch copies of the cells with the turn-on stacks of tx_segdata doubled

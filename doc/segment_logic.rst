@@ -143,9 +143,9 @@ All figures come from the schematic at tt unless they say otherwise.
        at tt with the skewed shunt rows)
      - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS, 22 bits
    * - supply ripple at setting 16, -40 C
-     - 15.6% at tt (15.7% with one pre-driver for s15, s8 and s4, 15.3% before the sizing for
-       power)
-     - benches/supply.py, 127 bits of PRBS7
+     - 14.9% at tt (15.6% with the skewed shunt rows, 15.7% with one pre-driver for s15, s8 and
+       s4, 15.3% before the sizing for power)
+     - benches/supply.py, 127 bits of PRBS7 (signoff sim supply, tt)
    * - pad edge, 20 to 80%
      - 64.9 to 65.5 ps at tt, 95.2 to 95.5 ps at slow, 45.5 to 46.6 ps at fast
      - tests/test_driver.py, setting 0, 18 bits
