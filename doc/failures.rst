@@ -810,14 +810,18 @@ PRBS7) reads 4.506 mW for the shunt-gate chains instead of 3.549 mW, because the
 one-bit runs, and 1.130 mW for the segment logic instead of 1.072 mW. s1 and s2a, which shunt at the
 calibrated codes of the outer corners, follow s8 and s4 through tx_seglate and tx_predrv_fixed. The
 same test with codes 42/27 at slow gives 2 of 7 on the s1 gates as on s8 and s4, and with codes 8/8
-at fast 7 of 7 on s8, s4, s2a and s1 (a copy of the test with those codes, not kept). The slow corner stays at 2 of
-7, and this is not fixed. At slow the trans_b line itself only reaches 0.88 V of 1.14 V on a one-bit run
-and the sh mux node 0.82 V (SHORT_RUNS deck at slow with the nodes probed), so the pulse is lost
-ahead of the new gate. Scratch copies of the cells with the turn-on stacks of tx_segdata doubled
+at fast 7 of 7 on s8, s4, s2a and s1 (a copy of the test with those codes, not kept).
+
+The slow corner stays at 2 of 7, and this is not fixed. On a one-bit run at slow the trans_b line
+reaches only 0.99 V of 1.14 V, the sh mux node is above half swing for 268 ps, and its delayed copy
+rises 142 ps after it, so sh_mid falls only to 0.68 V and shb_mid rises only to 0.40 V (SHORT_RUNS
+deck at slow with the nodes probed). The pulse is short ahead of the new gate too. The same gates
+with both inputs on the mux node, so with no delay at all, still gave 2 of 7 at slow. Scratch copies of the cells with the turn-on stacks of tx_segdata doubled
 (trans NMOS 2 um, trans_b PMOS 4 um) reached 5 to 6 of 7 at slow, but the same delay then gave
 42 ps of overlap at fast. With those stacks, delay inverters of 0.18 and 0.25 um length gave 16 and
-0 ps at fast and 3 to 4 and 2 of 7 at slow, so no delay met both corners. A fix needs a wider one-bit pulse at
-the shared line or a turn-on that tracks the drive path of the pre-driver.
+0 ps at fast and 3 to 4 and 2 of 7 at slow, so no delay met both corners. A fix needs a wider
+one-bit pulse on the shared line and at the mux node, or a turn-on that tracks the drive path of the
+pre-driver.
 
 Pad edge faster after the pre-driver inputs shrank
 --------------------------------------------------
