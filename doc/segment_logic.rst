@@ -67,7 +67,7 @@ delayed copy, so the shunt turns on after its leg's pull-up and pull-down are of
 turn-off edge passes at once. Both edges are full swing, so the shunt pulse is shorter than the
 non-transition run by the delay of the two inverters and keeps its edges. At tt that delay is about
 90 ps in the sh row and 120 ps in the shb row, most of it the slow edge of the mux node at the
-first inverter. Before, the first inverters of these rows were skewed (0.15 um NMOS against 1.2 um
+first inverter (tests/test_driver.py SHORT_RUNS deck with the nodes probed). Before, the first inverters of these rows were skewed (0.15 um NMOS against 1.2 um
 PMOS in sh, 0.3 um PMOS against 1.2 um NMOS in shb) and made the turn-on a slow ramp, which a
 one-bit run cut off before it reached the rail (Design failures, Shunt of a one-bit run half on).
 The delay sits in tx_segctl rather than in the shunt chains of the pre-drivers, because each
