@@ -807,6 +807,37 @@ PRBS7 and the nodes probed. make driver-power read 3.122 mW for the shunt-gate c
 and the trans stacks at 4 um PMOS and 2 um NMOS, and c8_sh and p8_sp cross within 10 ps of where
 they did before.
 
+Shunt of a one-bit run half on
+------------------------------
+
+The sh and shb rows of tx_segctl made their turn-on edge late with a skewed first inverter (0.15 um
+NMOS in sh, 0.3 um PMOS in shb), so the shunt request rose as a slow ramp. On a one-bit
+non-transition run the turn-off edge came before that ramp reached the rail, and the shunt gate was
+only half on or stayed off. tests/test_driver.py::test_shunt_gate_on_every_run (setting 16, five
+one-bit runs and two longer ones) counted the sn pulses that reach 90% of vdd on 2 of 7 runs at tt
+and the sp pulses that reach 10% on 6 of 7. A 0.6 um PMOS in the shb row gave 6 of 7 at tt but 45 ps
+of s8 overlap, because a stronger skewed edge also turns the shunt on sooner.
+
+Each row is now a NAND (sh) or NOR (shb) of its mux node and a copy delayed by two minimum
+inverters, with full-swing edges on both sides. The same test gives 6 of 7 on every shunt gate at
+tt and 7 of 7 at fast, with 0 ps of overlap at every corner. make driver-power (tt, 127 bits of
+PRBS7) reads 4.506 mW for the shunt-gate chains instead of 3.549 mW, because they now switch on the
+one-bit runs, and 1.130 mW for the segment logic instead of 1.072 mW. s1 and s2a, which shunt at the
+calibrated codes of the outer corners, follow s8 and s4 through tx_seglate and tx_predrv_fixed. The
+same test with codes 42/27 at slow gives 2 of 7 on the s1 gates as on s8 and s4, and with codes 8/8
+at fast 7 of 7 on s8, s4, s2a and s1 (a copy of the test with those codes, not kept).
+
+The slow corner stays at 2 of 7, and this is not fixed. On a one-bit run at slow the trans_b line
+reaches only 0.99 V of 1.14 V, the sh mux node is above half swing for 268 ps, and its delayed copy
+rises 142 ps after it, so sh_mid falls only to 0.68 V and shb_mid rises only to 0.40 V (SHORT_RUNS
+deck at slow with the nodes probed). The pulse is short ahead of the new gate too. The same gates
+with both inputs on the mux node, so with no delay at all, still gave 2 of 7 at slow. Scratch copies of the cells with the turn-on stacks of tx_segdata doubled
+(trans NMOS 2 um, trans_b PMOS 4 um) reached 5 to 6 of 7 at slow, but the same delay then gave
+42 ps of overlap at fast. With those stacks, delay inverters of 0.18 and 0.25 um length gave 16 and
+0 ps at fast and 3 to 4 and 2 of 7 at slow, so no delay met both corners. A fix needs a wider
+one-bit pulse on the shared line and at the mux node, or a turn-on that tracks the drive path of the
+pre-driver.
+
 Pad edge faster after the pre-driver inputs shrank
 --------------------------------------------------
 
