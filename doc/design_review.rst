@@ -171,11 +171,12 @@ and its item stands in signoff/pending.
        of PRBS7, setting 16).
      - The RTL decodes the mode into 21 static enables. tx_segdata forms the data functions of dm
        and dp once, and each segment cell passes the shared lines that its enables select through
-       static transmission gates to two inverters. tx_driver has 1580 devices instead of 2182.
+       static transmission gates to two inverters. tx_driver has 1616 devices instead of 2182.
      - make driver-power (benches/driver_power.py, tt, setting 16, 127 bits of PRBS7, tracked
-       decode): segment logic 1.072 mW against the 0.5 mW allocation, after the logic was sized to
-       its loads and s8 and s4 got pre-drivers of their own (1.449 mW before), pre-driver data
-       chains 2.275 mW, shunt-gate chains 3.549 mW. Four structures were tried and the best is in
+       decode): segment logic 1.130 mW against the 0.5 mW allocation, after the logic was sized to
+       its loads, s8 and s4 got pre-drivers of their own and the shunt rows a delayed turn-on
+       (1.449 mW before), pre-driver data chains 2.191 mW, shunt-gate chains 4.506 mW. Four
+       structures were tried and the best is in
        the design (Design failures, Segment logic power over its allocation). The wire-load
        estimates alone take about 0.29 mW. tests/test_driver.py holds the figure to 0.5 mW as a
        listed miss and checks the segment logic against the enable rules in every enable

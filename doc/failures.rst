@@ -791,8 +791,10 @@ segment cells, and tx_segdata got one inverter driver for each line. make driver
 buffers, and at slow an isolated 1 at setting 0 reached only 0.15 V of its 0.5 V differential
 level. A pass gate moves the charge of the route and the pre-driver pin onto the line driver and
 adds its diffusion to the line, so it saves little. Neither is in the design. Of the four
-structures tried, the one in the design gives the lowest figure, 1.072 mW against 0.5 mW, and the
-row for it in tests/test_driver.py is still open.
+structures tried, the one in the design gave the lowest figure, 1.072 mW against 0.5 mW. The
+delayed shunt turn-on (Shunt of a one-bit run half on) then raised it to 1.130 mW, because the
+shunt rows now switch on one-bit runs at tt. tests/test_driver.py holds the figure to 0.5 mW as a
+listed miss.
 
 Shunt of a one-bit run lost with narrower shunt gates
 -----------------------------------------------------

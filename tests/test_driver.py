@@ -773,7 +773,7 @@ def power_bench():
     return module
 
 
-@pytest.mark.xfail(strict=True, reason="segment logic 1.072 mW at tt, over its 0.5 mW allocation")
+@pytest.mark.xfail(strict=True, reason="segment logic 1.130 mW at tt, over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
     """vdd_seg of tx_driver at tt, setting 16, 127 bits of PRBS7, within the 0.5 mW of the segment logic."""
     bench = power_bench()
