@@ -33,6 +33,11 @@ runs.
      - 1640 s (spec 1297 s, faults 343 s)
      - 1928 s
      - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
+   * - segment logic sized for power, a pre-driver for each trimmed segment, delayed shunt turn-on (schematic), clean clone
+     - 279 s (429 passed, 6 listed misses)
+     - spec 1190 s, faults 273 s
+     - 1773 s
+     - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run

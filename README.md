@@ -45,46 +45,47 @@ clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
-| eye height at the far-end pad | 530.2 mVppd | 470.2 mVppd | 612.4 mVppd | 200 (stretch 300) | schematic, lane bench |
-| eye width at the far-end pad | 0.851 UI | 0.832 UI | 0.860 UI | 0.6 UI | schematic, lane bench |
-| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5 UI | 10 (strong track), 0.5625 UI | | model, lane and model benches |
-| model eye height and width at 1e-12 | 388 mVppd, 0.739 UI | 318 mVppd, 0.739 UI | 430 mVppd, 0.734 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
-| crosstalk-only closure | 197 mVppd | 180 mVppd | 212 mVppd | | model, model bench |
-| model eye against transistors, same bits | 8.4% (model 485.6 mVppd) | 1.5% (model 463.4 mVppd) | 7.4% (model 567.2 mVppd) | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 671 s | 582 s | 727 s | budget 900 s | lane bench, inside the whole run |
+| eye height at the far-end pad | 531.8 mVppd | 475.6 mVppd | 609.5 mVppd | 200 (stretch 300) | schematic, lane bench |
+| eye width at the far-end pad | 0.856 UI | 0.820 UI | 0.855 UI | 0.6 UI | schematic, lane bench |
+| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5625 UI | 10 (strong track), 0.5625 UI | | model, lane and model benches |
+| model eye height and width at 1e-12 | 385 mVppd, 0.727 UI | 343 mVppd, 0.702 UI | 429 mVppd, 0.726 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
+| crosstalk-only closure | 197 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
+| model eye against transistors, same bits | 10.3% (model 477.2 mVppd) | 0.2% (model 474.7 mVppd) | 7.0% (model 566.5 mVppd) | 20% | model and schematic, lane bench |
+| lane CPU with block runs and model | 622 s | 584 s | 725 s | budget 900 s | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
-| impedance in 10 mismatch samples | 48.8 to 51.2 ohm | | | 45 to 55 | schematic, zcal bench, tt |
+| impedance in 10 mismatch samples | 48.8 to 51.1 ohm | | | 45 to 55 | schematic, zcal bench, tt |
 | return loss at the pads, worse of drive and shunt states, -40 / 105 C | 21.6 / 21.9 dB | 17.4 / 21.3 dB | 21.1 / 21.4 dB | 10 dB | schematic, rloss bench |
 | de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
 | largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
 | deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.10 / 5.86 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 15.6 / 16.3% | 23.5 / 20.9% | 26.4 / 26.8% | 10% (missed) | schematic, supply bench, 127 bits |
-| energy per bit at setting 16 | 6.24 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
-
-After the segment logic was sized for power and the trimmed segments got pre-drivers of their own,
-the tt column of the lane, rloss, deemph, supply and energy rows was run again one bench at a time
-with `signoff sim ... --corner tt`, and tests/test_driver.py at every corner gave the overlap and
-pad-edge rows. The lane then took 645.1 CPU s at tt. The slow and fast columns of the bench rows,
-the CPU row and the model bench are from the whole run before the sizing.
+| supply ripple at setting 16, -40 / 105 C | 14.9 / 15.9% | 27.0 / 26.1% | 24.6 / 24.9% | 10% (missed) | schematic, supply bench, 127 bits |
+| energy per bit at setting 16 | 6.62 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
-| pad edge, 20 to 80% | 64.7 to 65.4 ps | 94.3 to 94.6 ps | 46.1 to 47.1 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| shunt gates on for each non-transition run, setting 16 | 6 of 7 runs | 2 of 7 runs | 7 of 7 runs | every run | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
+| pad edge, 20 to 80% | 64.9 to 65.5 ps | 95.2 to 95.5 ps | 45.5 to 46.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| segment logic power at setting 16 | 1.130 mW | | | 0.5 mW allocated | schematic, make driver-power inside tests/test_driver.py, 127 bits (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
-driver logic and pre-drivers 6.98 mW, output stage 7.24 mW (`signoff sim signoff/sst_tx.toml energy
---corner tt`, 32 bits, after the pre-drivers were sized for each trimmed segment). Setting 16
-shunts s4 as well as s8, which raised the figure from 6.75 to 7.04 pJ/bit. The sizing of the segment logic for power and the
-smaller s8 and s4 pre-drivers then brought it to 6.24 pJ/bit (the bench was not run between the
-two steps). make driver-power splits the
-driver's vdd side further (tt, setting 16, 127 bits of PRBS7, tracked decode, segment logic sized to
-its loads, a pre-driver sized for each trimmed segment): segment logic 1.072 mW against an allocation
-of 0.5 mW (1.116 mW with one pre-driver for s15, s8 and s4, 1.449 mW before the sizing), pre-driver
-data chains 2.275 mW, shunt-gate chains 3.549 mW and output stage 7.266 mW. tx_cal is not in tx_top, so
-the energy figure holds no replica current (the replica is off in mission mode).
+driver logic and pre-drivers 7.92 mW, output stage 7.25 mW (`signoff sim signoff/sst_tx.toml energy
+--corner tt`, 32 bits, in the whole run). benches/driver_power.py splits the driver's share further
+(tt, setting 16, 127 bits of PRBS7): segment logic 1.130 mW against an allocation of 0.5 mW
+(tests/test_driver.py in the whole run), and pre-driver data chains 2.191 mW, shunt-gate chains
+4.506 mW and output stage 7.275 mW (`make driver-power` on the same circuit, run on its own). The segment logic was sized to its loads and s8 and s4 got pre-drivers of
+their own, which brought the energy from 7.04 to 6.24 pJ/bit at tt (energy bench, one bench at a
+time). The shunt rows then got a delayed turn-on, so the shunt of a one-bit run of non-transition
+bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give the 6.62 pJ/bit of
+the whole run. tx_cal is not in tx_top, so the energy figure holds no replica current (the replica
+is off in mission mode).
+
+At slow, a one-bit run of non-transition bits turns each shunt gate on in only 2 of 7 runs of the
+test pattern, because the one-bit pulse of the shared trans and trans_b lines is already too short
+when it reaches the segment cells. A longer run shunts fully at every corner. The attempts are
+in doc/failures.rst (Shunt of a one-bit run half on).
 
 The de-emphasis figures come from the deemph bench on the decode's tracks, each point on the codes
 the bench finds itself. The shunt legs are not calibrated. At fast they
@@ -93,10 +94,10 @@ the cold weaker (1.34 times), so the decode takes one row less at fast and one m
 cold, picked from the calibrated codes (doc/failures.rst).
 
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
-whole run. Run alone with `signoff sim`, the same lane took 617.7, 557.9 and 679.9 CPU s at tt, slow
-and fast, about three quarters of it in the tx_top transient.
+whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
+679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient.
 
-The supply ripple is missed at every corner and temperature, 15.7 to 26.8%. Two
+The supply ripple is missed at every corner and temperature, 14.9 to 27.0%. Two
 changes that each helped alone pull the other way. The widened tx_segdata lines make every shunted
 and split segment switch with the driving ones, which brought the ripple to 9.7% at tt and -40 C on
 the earlier table. The tracked decode, which meets the de-emphasis rows at every corner, takes s4
@@ -157,7 +158,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_serbuf | cells/tx_serbuf.sch | dm and dp line driver for 60 fF | 6 |
 | tx_ser8 | spice/tx_ser8.spice | 8:4, 4:2 and 2:1 stages, dp mux on the previous half-rate bits | 300 |
 | tx_segdata | cells/tx_segdata.sch | the data functions of dm and dp (data, rise, fall, trans), once for all segments | 64 |
-| tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, shared lines picked by static enables | 124 |
+| tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, shared lines picked by static enables | 136 |
 | tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives | 34 |
 | tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
 | tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, NAND and NOR per finger, no shunt chain | 76 |
@@ -165,8 +166,8 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 88 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
 | tx_outstage | cells/tx_outstage.sch | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling | 142 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1556 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2057 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1616 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2117 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
@@ -236,10 +237,10 @@ Four faults are planted by signoff in a copy of the project, each a patch in tes
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (55.7, 35.0 and 48.0 mVppd at tt, slow and fast in model-bench runs with the patch, against 200) |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (34.4, 33.6 and 35.7 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in zcal-bench runs with the patch) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
-| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (218.1, 206.3 and 237.4 mVppd) |
+| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (213.6, 204.5 and 233.8 mVppd in the whole run's fault check) |
 
 The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
 already misses that row.
