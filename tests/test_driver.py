@@ -456,9 +456,9 @@ SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
 
 
 SHORT_RUN_CORNERS = [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn and sp of s8 and s4 on 6 of "
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="one-bit runs: sn and sp of s8 and s4 on 6 of "
                                                                    "7 runs")),
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="one-bit runs: sn and sp of s8 and s4 on 2 of "
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="one-bit runs: sn and sp of s8 and s4 on 2 of "
                                                                      "7 runs")),
     "fast",
 ]
@@ -505,8 +505,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="slow pad edge 95.2 to 95.5 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, reason="fast pad edge 45.5 to 46.6 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 95.2 to 95.5 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 45.5 to 46.6 ps, under 60 ps")),
 ]
 
 
@@ -627,7 +627,7 @@ def shunt_leg(corner, temp=None):
     return {"drive": r_drive, "shunt": r_shunt, "gate": r_gate, "resistor": r_shunt - r_gate}
 
 
-COLD_SHUNT = pytest.mark.xfail(strict=True, reason="s8 shunt leg 1.384 times its drive leg at ss, 1.14 V, -40 C, "
+COLD_SHUNT = pytest.mark.xfail(strict=True, raises=AssertionError, reason="s8 shunt leg 1.384 times its drive leg at ss, 1.14 V, -40 C, "
                                "gate 130.3 ohm or 69% of its resistors; the gates are not widened, and the "
                                "de-emphasis, impedance, return-loss and ripple rows over temperature decide")
 
@@ -773,7 +773,7 @@ def power_bench():
     return module
 
 
-@pytest.mark.xfail(strict=True, reason="segment logic 1.130 mW at tt, over its 0.5 mW allocation")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.130 mW at tt, over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
     """vdd_seg of tx_driver at tt, setting 16, 127 bits of PRBS7, within the 0.5 mW of the segment logic."""
     bench = power_bench()
