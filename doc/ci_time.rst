@@ -38,6 +38,11 @@ runs.
      - spec 1190 s, faults 273 s
      - 1773 s
      - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
+   * - the same with the listed misses expecting a failed assertion, second clean clone
+     - 258 s (429 passed, 6 listed misses)
+     - spec 1024 s, faults 270 s
+     - 1580 s
+     - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run

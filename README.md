@@ -51,7 +51,7 @@ clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29
 | model eye height and width at 1e-12 | 385 mVppd, 0.727 UI | 343 mVppd, 0.702 UI | 429 mVppd, 0.726 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
 | crosstalk-only closure | 197 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
 | model eye against transistors, same bits | 10.3% (model 477.2 mVppd) | 0.2% (model 474.7 mVppd) | 7.0% (model 566.5 mVppd) | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 622 s | 584 s | 725 s | budget 900 s | lane bench, inside the whole run |
+| lane CPU with block runs and model | 531 s | 493 s | 615 s | budget 900 s | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
