@@ -2,13 +2,14 @@
 
 PYTHON_BASE ?= python3
 CORNER ?= tt
+TEMP ?=
 VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables zcal zcal-drift deemph rloss supply \
-        energy driver-power rtl-bench reset-test lint synth clean
+        outstage energy driver-power rtl-bench reset-test lint synth clean
 
 all: netlists
 
@@ -63,6 +64,10 @@ rloss: netlists
 
 supply: netlists
 	$(PY) benches/supply.py --corner $(CORNER)
+
+# tx_outstage alone, at the corner's temperature unless TEMP is given
+outstage: netlists
+	$(PY) benches/outstage.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 energy: netlists
 	$(PY) benches/energy.py --corner $(CORNER)
