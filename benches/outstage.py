@@ -243,11 +243,16 @@ def search(corner, folder, header, netlist, vdd):
 
 # Return loss
 
-def reflection(frequency, vdiff, stop=STOP):
+def sdd11(vdiff):
     """SDD11 from the differential pad voltage under a 1 V source behind the reference port.
 
     The port's own impedance is the reference, so SDD11 = 2 * vdiff - 1.
     """
+    return 2 * np.asarray(vdiff, dtype=complex) - 1
+
+
+def reflection(frequency, vdiff, stop=STOP):
+    """SDD11 over a sweep that rises to stop, every point finite."""
     frequency = np.asarray(frequency, dtype=float)
     vdiff = np.asarray(vdiff, dtype=complex)
     if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != vdiff.shape:
@@ -258,7 +263,7 @@ def reflection(frequency, vdiff, stop=STOP):
         raise OutstageError("frequency does not rise")
     if frequency[-1] < stop * (1 - 1e-9):
         raise OutstageError(f"sweep ends at {frequency[-1]:.4g} Hz, short of {stop:.4g} Hz")
-    return 2 * vdiff - 1
+    return sdd11(vdiff)
 
 
 def return_loss(frequency, vdiff, stop=STOP):
@@ -283,7 +288,7 @@ def worst_state(losses):
 
 def impedance(vdiff):
     """Differential impedance into the pads from one point of the port run."""
-    s11 = 2 * complex(vdiff) - 1
+    s11 = complex(sdd11(vdiff))
     if s11 == 1:
         raise OutstageError("open pads")
     return REFERENCE_OHM * (1 + s11) / (1 - s11)

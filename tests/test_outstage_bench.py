@@ -145,6 +145,16 @@ def test_gate_levels_of_known_codes():
     assert reverse["n15_u0"] == 0 and reverse["p4_d5"] == 1 and reverse["p15_ub"] == 1
 
 
+def test_alter_lines_move_only_the_changed_gates():
+    before = outstage.gate_levels("p", 0, 0)
+    after = outstage.gate_levels("p", 1, 0)
+    expected = [f"alter vg_p{segment}_u0 dc = 0" for segment in ("15", "8", "4")]
+    assert outstage.alter_lines(VDD, before, after) == expected
+    lines = outstage.alter_lines(VDD, after, outstage.gate_levels("n", 1, 0))
+    assert "alter vg_p15_ub dc = 1.2" in lines and "alter vg_n15_u0 dc = 0" in lines
+    assert not any("_sn " in line or "_sp " in line for line in lines)
+
+
 def test_gate_levels_refuse_bad_codes_and_pads():
     for code in (-1, 64, 2.0, True, None):
         with pytest.raises(outstage.OutstageError):
@@ -204,6 +214,13 @@ def test_return_loss_of_a_capacitive_load_is_worst_at_the_top():
     x = 2 * np.pi * outstage.STOP * 100e-15 * 100
     assert loss == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=1e-6)
     assert at == pytest.approx(outstage.STOP)
+
+
+def test_reflection_sign_of_known_loads():
+    s11 = outstage.reflection(FREQUENCY, port_voltage(FREQUENCY, 200.0))
+    assert s11 == pytest.approx(np.full(FREQUENCY.size, 1 / 3))
+    s11 = outstage.reflection(FREQUENCY, port_voltage(FREQUENCY, 50.0))
+    assert s11 == pytest.approx(np.full(FREQUENCY.size, -1 / 3))
 
 
 def test_impedance_keeps_the_reflection_sign():
