@@ -9,9 +9,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables zcal zcal-drift deemph rloss supply \
-        outstage energy driver-power rtl-bench reset-test lint synth clean
+        outstage layout energy driver-power rtl-bench reset-test lint synth clean
 
-all: netlists
+all: netlists layout
 
 venv: $(VENV)/.done
 
@@ -64,6 +64,20 @@ rloss: netlists
 
 supply: netlists
 	$(PY) benches/supply.py --corner $(CORNER)
+
+# tx_outstage drawn by Magic, then the resistor layers Magic leaves out and the layout plot
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/layout/tx_outstage.gds
+
+build/layout/tx_outstage.gds: layout/tx_outstage.tcl layout/finish.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_outstage.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q "^DRC errors:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/finish.py $@ build/layout/tx_outstage.resistors --plot doc/layout_tx_outstage.png
 
 # tx_outstage alone, at the corner's temperature unless TEMP is given
 outstage: netlists

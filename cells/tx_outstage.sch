@@ -197,10 +197,6 @@ T {series 59 ohm, 55% of the leg} 3420 80 0 0 0.15 0.15 {}
 N 3400 80 3400 110 {}
 N 3400 170 3400 200 {lab=txp}
 N 3400 200 3700 200 {lab=txp}
-C {capa.sym} 2520 140 0 0 {name=Cp15i value=10f m=1}
-T {wire-load estimate, inner node} 2580 180 0 0 0.15 0.15 {}
-N 2520 80 2520 110 {}
-N 2520 170 2520 210 {lab=vss}
 
 T {txp s8, 8/32 of the pad, 200 ohm leg, shunt or split} -100 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=Mp8ub l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -280,7 +276,7 @@ T {shunt NMOS, under 20% of the shunt leg at slow} 3160 1200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 1150 2 0 {name=Mp8sp l=0.13u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as wide as the NMOS, both half on at vmid} 2420 1200 0 0 0.15 0.15 {}
 N 2900 1030 2900 1090 {}
-N 2720 1090 3250 1090 {}
+N 2720 1090 3080 1090 {}
 N 2720 1090 2720 1120 {}
 N 3080 1090 3080 1120 {}
 N 2760 1150 2800 1150 {lab=p8_sp}
@@ -295,12 +291,6 @@ C {lab_pin.sym} 2620 1150 0 0 {name=l4 lab=vddtx}
 N 3080 1150 3250 1150 {lab=vss}
 N 3250 1150 3250 1180 {lab=vss}
 C {lab_pin.sym} 3250 1180 0 1 {name=l5 lab=vss}
-C {capa.sym} 3250 1120 0 0 {name=Cp8h value=5f m=1}
-T {wire-load estimate, shunt node} 3310 1100 0 0 0.15 0.15 {}
-C {capa.sym} 2520 840 0 0 {name=Cp8i value=10f m=1}
-T {wire-load estimate, inner node} 2580 880 0 0 0.15 0.15 {}
-N 2520 780 2520 810 {}
-N 2520 870 2520 910 {lab=vss}
 
 T {txp s4, 4/32 of the pad, 400 ohm leg, shunt or split} -100 1250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=Mp4ub l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -380,7 +370,7 @@ T {shunt NMOS, half the s8 gate} 3160 1900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 1850 2 0 {name=Mp4sp l=0.13u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 2420 1900 0 0 0.15 0.15 {}
 N 2900 1730 2900 1790 {}
-N 2720 1790 3250 1790 {}
+N 2720 1790 3080 1790 {}
 N 2720 1790 2720 1820 {}
 N 3080 1790 3080 1820 {}
 N 2760 1850 2800 1850 {lab=p4_sp}
@@ -395,12 +385,6 @@ C {lab_pin.sym} 2620 1850 0 0 {name=l9 lab=vddtx}
 N 3080 1850 3250 1850 {lab=vss}
 N 3250 1850 3250 1880 {lab=vss}
 C {lab_pin.sym} 3250 1880 0 1 {name=l10 lab=vss}
-C {capa.sym} 3250 1820 0 0 {name=Cp4h value=5f m=1}
-T {wire-load estimate, shunt node} 3310 1800 0 0 0.15 0.15 {}
-C {capa.sym} 2520 1540 0 0 {name=Cp4i value=10f m=1}
-T {wire-load estimate, inner node} 2580 1580 0 0 0.15 0.15 {}
-N 2520 1480 2520 1510 {}
-N 2520 1570 2520 1610 {lab=vss}
 
 T {txp s2a, 2/32 of the pad, 800 ohm leg, untrimmed} 1700 1950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2100 0 0 {name=Mp2au l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -430,7 +414,7 @@ T {shunt NMOS, under 20% of the shunt leg at slow} 3160 2600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 2550 2 0 {name=Mp2asp l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 2420 2600 0 0 0.15 0.15 {}
 N 2900 2430 2900 2490 {}
-N 2720 2490 3250 2490 {}
+N 2720 2490 3080 2490 {}
 N 2720 2490 2720 2520 {}
 N 3080 2490 3080 2520 {}
 N 2760 2550 2800 2550 {lab=p2a_sp}
@@ -445,12 +429,6 @@ C {lab_pin.sym} 2620 2550 0 0 {name=l14 lab=vddtx}
 N 3080 2550 3250 2550 {lab=vss}
 N 3250 2550 3250 2580 {lab=vss}
 C {lab_pin.sym} 3250 2580 0 1 {name=l15 lab=vss}
-C {capa.sym} 3250 2520 0 0 {name=Cp2ah value=5f m=1}
-T {wire-load estimate, shunt node} 3310 2500 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2240 0 0 {name=Cp2ai value=5f m=1}
-T {wire-load estimate, inner node} 2580 2280 0 0 0.15 0.15 {}
-N 2520 2180 2520 2210 {}
-N 2520 2270 2520 2310 {lab=vss}
 
 T {txp s2b, the second 2/32 leg} 1700 2650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=Mp2bu l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -480,7 +458,7 @@ T {shunt NMOS, as in s2a} 3160 3300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 3250 2 0 {name=Mp2bsp l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 2420 3300 0 0 0.15 0.15 {}
 N 2900 3130 2900 3190 {}
-N 2720 3190 3250 3190 {}
+N 2720 3190 3080 3190 {}
 N 2720 3190 2720 3220 {}
 N 3080 3190 3080 3220 {}
 N 2760 3250 2800 3250 {lab=p2b_sp}
@@ -495,12 +473,6 @@ C {lab_pin.sym} 2620 3250 0 0 {name=l19 lab=vddtx}
 N 3080 3250 3250 3250 {lab=vss}
 N 3250 3250 3250 3280 {lab=vss}
 C {lab_pin.sym} 3250 3280 0 1 {name=l20 lab=vss}
-C {capa.sym} 3250 3220 0 0 {name=Cp2bh value=5f m=1}
-T {wire-load estimate, shunt node} 3310 3200 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2940 0 0 {name=Cp2bi value=5f m=1}
-T {wire-load estimate, inner node} 2580 2980 0 0 0.15 0.15 {}
-N 2520 2880 2520 2910 {}
-N 2520 2970 2520 3010 {lab=vss}
 
 T {txp s1, 1/32 of the pad, 1600 ohm leg, untrimmed} 1700 3350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3500 0 0 {name=Mp1u l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -530,7 +502,7 @@ T {shunt NMOS, half the s2 gate} 3160 4000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 3950 2 0 {name=Mp1sp l=0.13u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 2420 4000 0 0 0.15 0.15 {}
 N 2900 3830 2900 3890 {}
-N 2720 3890 3250 3890 {}
+N 2720 3890 3080 3890 {}
 N 2720 3890 2720 3920 {}
 N 3080 3890 3080 3920 {}
 N 2760 3950 2800 3950 {lab=p1_sp}
@@ -545,20 +517,9 @@ C {lab_pin.sym} 2620 3950 0 0 {name=l24 lab=vddtx}
 N 3080 3950 3250 3950 {lab=vss}
 N 3250 3950 3250 3980 {lab=vss}
 C {lab_pin.sym} 3250 3980 0 1 {name=l25 lab=vss}
-C {capa.sym} 3250 3920 0 0 {name=Cp1h value=5f m=1}
-T {wire-load estimate, shunt node} 3310 3900 0 0 0.15 0.15 {}
-C {capa.sym} 2520 3640 0 0 {name=Cp1i value=5f m=1}
-T {wire-load estimate, inner node} 2580 3680 0 0 0.15 0.15 {}
-N 2520 3580 2520 3610 {}
-N 2520 3670 2520 3710 {lab=vss}
 
 N 3700 200 3700 3700 {lab=txp}
 N 3700 200 3850 200 {lab=txp}
-C {capa.sym} 3850 1000 0 0 {name=Cppad value=30f m=1}
-T {wire-load estimate, six resistors to the pad} 3920 1000 0 0 0.15 0.15 {}
-N 3700 970 3850 970 {lab=txp}
-N 3850 1030 3850 1060 {lab=vss}
-C {lab_pin.sym} 3850 1060 0 1 {name=l26 lab=vss}
 
 T {txn s15, the same legs as txp on the complementary gate nets} 4300 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=Mn15ub l=0.13u w=22.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -630,10 +591,6 @@ T {series 59 ohm, 55% of the leg} 7820 80 0 0 0.15 0.15 {}
 N 7800 80 7800 110 {}
 N 7800 170 7800 200 {lab=txn}
 N 7800 200 8100 200 {lab=txn}
-C {capa.sym} 6920 140 0 0 {name=Cn15i value=10f m=1}
-T {wire-load estimate, inner node} 6980 180 0 0 0.15 0.15 {}
-N 6920 80 6920 110 {}
-N 6920 170 6920 210 {lab=vss}
 
 T {txn s8} 4300 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 700 0 0 {name=Mn8ub l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -713,7 +670,7 @@ T {shunt NMOS, under 20% of the shunt leg at slow} 7560 1200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7140 1150 2 0 {name=Mn8sp l=0.13u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as wide as the NMOS, both half on at vmid} 6820 1200 0 0 0.15 0.15 {}
 N 7300 1030 7300 1090 {}
-N 7120 1090 7650 1090 {}
+N 7120 1090 7480 1090 {}
 N 7120 1090 7120 1120 {}
 N 7480 1090 7480 1120 {}
 N 7160 1150 7200 1150 {lab=n8_sp}
@@ -728,12 +685,6 @@ C {lab_pin.sym} 7020 1150 0 0 {name=l32 lab=vddtx}
 N 7480 1150 7650 1150 {lab=vss}
 N 7650 1150 7650 1180 {lab=vss}
 C {lab_pin.sym} 7650 1180 0 1 {name=l33 lab=vss}
-C {capa.sym} 7650 1120 0 0 {name=Cn8h value=5f m=1}
-T {wire-load estimate, shunt node} 7710 1100 0 0 0.15 0.15 {}
-C {capa.sym} 6920 840 0 0 {name=Cn8i value=10f m=1}
-T {wire-load estimate, inner node} 6980 880 0 0 0.15 0.15 {}
-N 6920 780 6920 810 {}
-N 6920 870 6920 910 {lab=vss}
 
 T {txn s4} 4300 1250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1400 0 0 {name=Mn4ub l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -813,7 +764,7 @@ T {shunt NMOS, half the s8 gate} 7560 1900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7140 1850 2 0 {name=Mn4sp l=0.13u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 6820 1900 0 0 0.15 0.15 {}
 N 7300 1730 7300 1790 {}
-N 7120 1790 7650 1790 {}
+N 7120 1790 7480 1790 {}
 N 7120 1790 7120 1820 {}
 N 7480 1790 7480 1820 {}
 N 7160 1850 7200 1850 {lab=n4_sp}
@@ -828,12 +779,6 @@ C {lab_pin.sym} 7020 1850 0 0 {name=l37 lab=vddtx}
 N 7480 1850 7650 1850 {lab=vss}
 N 7650 1850 7650 1880 {lab=vss}
 C {lab_pin.sym} 7650 1880 0 1 {name=l38 lab=vss}
-C {capa.sym} 7650 1820 0 0 {name=Cn4h value=5f m=1}
-T {wire-load estimate, shunt node} 7710 1800 0 0 0.15 0.15 {}
-C {capa.sym} 6920 1540 0 0 {name=Cn4i value=10f m=1}
-T {wire-load estimate, inner node} 6980 1580 0 0 0.15 0.15 {}
-N 6920 1480 6920 1510 {}
-N 6920 1570 6920 1610 {lab=vss}
 
 T {txn s2a} 6100 1950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 2100 0 0 {name=Mn2au l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -863,7 +808,7 @@ T {shunt NMOS, under 20% of the shunt leg at slow} 7560 2600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7140 2550 2 0 {name=Mn2asp l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 6820 2600 0 0 0.15 0.15 {}
 N 7300 2430 7300 2490 {}
-N 7120 2490 7650 2490 {}
+N 7120 2490 7480 2490 {}
 N 7120 2490 7120 2520 {}
 N 7480 2490 7480 2520 {}
 N 7160 2550 7200 2550 {lab=n2a_sp}
@@ -878,12 +823,6 @@ C {lab_pin.sym} 7020 2550 0 0 {name=l42 lab=vddtx}
 N 7480 2550 7650 2550 {lab=vss}
 N 7650 2550 7650 2580 {lab=vss}
 C {lab_pin.sym} 7650 2580 0 1 {name=l43 lab=vss}
-C {capa.sym} 7650 2520 0 0 {name=Cn2ah value=5f m=1}
-T {wire-load estimate, shunt node} 7710 2500 0 0 0.15 0.15 {}
-C {capa.sym} 6920 2240 0 0 {name=Cn2ai value=5f m=1}
-T {wire-load estimate, inner node} 6980 2280 0 0 0.15 0.15 {}
-N 6920 2180 6920 2210 {}
-N 6920 2270 6920 2310 {lab=vss}
 
 T {txn s2b} 6100 2650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 2800 0 0 {name=Mn2bu l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -913,7 +852,7 @@ T {shunt NMOS, as in s2a} 7560 3300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7140 3250 2 0 {name=Mn2bsp l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 6820 3300 0 0 0.15 0.15 {}
 N 7300 3130 7300 3190 {}
-N 7120 3190 7650 3190 {}
+N 7120 3190 7480 3190 {}
 N 7120 3190 7120 3220 {}
 N 7480 3190 7480 3220 {}
 N 7160 3250 7200 3250 {lab=n2b_sp}
@@ -928,12 +867,6 @@ C {lab_pin.sym} 7020 3250 0 0 {name=l47 lab=vddtx}
 N 7480 3250 7650 3250 {lab=vss}
 N 7650 3250 7650 3280 {lab=vss}
 C {lab_pin.sym} 7650 3280 0 1 {name=l48 lab=vss}
-C {capa.sym} 7650 3220 0 0 {name=Cn2bh value=5f m=1}
-T {wire-load estimate, shunt node} 7710 3200 0 0 0.15 0.15 {}
-C {capa.sym} 6920 2940 0 0 {name=Cn2bi value=5f m=1}
-T {wire-load estimate, inner node} 6980 2980 0 0 0.15 0.15 {}
-N 6920 2880 6920 2910 {}
-N 6920 2970 6920 3010 {lab=vss}
 
 T {txn s1} 6100 3350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 3500 0 0 {name=Mn1u l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -963,7 +896,7 @@ T {shunt NMOS, half the s2 gate} 7560 4000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7140 3950 2 0 {name=Mn1sp l=0.13u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal to its NMOS} 6820 4000 0 0 0.15 0.15 {}
 N 7300 3830 7300 3890 {}
-N 7120 3890 7650 3890 {}
+N 7120 3890 7480 3890 {}
 N 7120 3890 7120 3920 {}
 N 7480 3890 7480 3920 {}
 N 7160 3950 7200 3950 {lab=n1_sp}
@@ -978,41 +911,30 @@ C {lab_pin.sym} 7020 3950 0 0 {name=l52 lab=vddtx}
 N 7480 3950 7650 3950 {lab=vss}
 N 7650 3950 7650 3980 {lab=vss}
 C {lab_pin.sym} 7650 3980 0 1 {name=l53 lab=vss}
-C {capa.sym} 7650 3920 0 0 {name=Cn1h value=5f m=1}
-T {wire-load estimate, shunt node} 7710 3900 0 0 0.15 0.15 {}
-C {capa.sym} 6920 3640 0 0 {name=Cn1i value=5f m=1}
-T {wire-load estimate, inner node} 6980 3680 0 0 0.15 0.15 {}
-N 6920 3580 6920 3610 {}
-N 6920 3670 6920 3710 {lab=vss}
 
 N 8100 200 8100 3700 {lab=txn}
 N 8100 200 8250 200 {lab=txn}
-C {capa.sym} 8250 1000 0 0 {name=Cnpad value=30f m=1}
-T {wire-load estimate, six resistors to the pad} 8320 1000 0 0 0.15 0.15 {}
-N 8100 970 8250 970 {lab=txn}
-N 8250 1030 8250 1060 {lab=vss}
-C {lab_pin.sym} 8250 1060 0 1 {name=l54 lab=vss}
 
 T {vmid, shared by the shunt legs of both pads} -100 4250 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 4400 0 0 {name=Rmidt w=0.5e-6 l=6.656e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {20 kohm, holds vmid at vddtx/2 while no segment shunts} 20 4340 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 4560 0 0 {name=Rmidb w=0.5e-6 l=6.656e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {20 kohm, the lower half} 20 4600 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 4510 0 0 {name=Cmid1 model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
-T {MIM 2.28 pF} 620 4560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 4510 0 0 {name=Cmid2 model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
-T {the pair gives 4.1 pF at cap bcs} 920 4560 0 0 0.15 0.15 {}
-C {capa.sym} 1200 4510 0 0 {name=Cmidw value=20f m=1}
-T {wire-load estimate, vmid route between the pads} 1260 4540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 4510 0 0 {name=Cmid1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+T {four 27 um squares, 4.4 pF; the kit draws a MIM of at most 30 um} 620 4570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 4510 0 0 {name=Cmid2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 4510 0 0 {name=Cmid3 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 4510 0 0 {name=Cmid4 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 N 0 4340 0 4370 {lab=vddtx}
 C {lab_pin.sym} 0 4340 0 0 {name=l55 lab=vddtx}
 N 0 4430 0 4530 {lab=vmid}
-N 0 4480 1200 4480 {lab=vmid}
+N 0 4480 1500 4480 {lab=vmid}
 N -60 4480 0 4480 {lab=vmid}
 C {lab_pin.sym} -60 4480 0 0 {name=l56 lab=vmid}
 N 0 4590 0 4640 {lab=vss}
 N 600 4540 600 4640 {lab=vss}
 N 900 4540 900 4640 {lab=vss}
 N 1200 4540 1200 4640 {lab=vss}
-N 0 4640 1200 4640 {lab=vss}
-C {lab_pin.sym} 1200 4640 0 1 {name=l57 lab=vss}
+N 1500 4540 1500 4640 {lab=vss}
+N 0 4640 1500 4640 {lab=vss}
+C {lab_pin.sym} 1500 4640 0 1 {name=l57 lab=vss}
