@@ -25,7 +25,7 @@ netlists: venv $(NETLISTS)
 build/netlist/%.spice: cells/%.sch | venv
 	$(PY) -m sst_tx.netlist $<
 
-test: netlists
+test: netlists layout
 	$(PY) -m pytest -q -n auto --dist loadgroup tests
 
 lane: netlists
@@ -77,7 +77,8 @@ build/layout/tx_outstage.gds: layout/tx_outstage.tcl layout/finish.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_outstage.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	grep -q "^DRC errors:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/finish.py $@ build/layout/tx_outstage.resistors --plot doc/layout_tx_outstage.png
+	$(PYTHON_EXE) layout/finish.py $@ build/layout/tx_outstage.resistors --plot doc/layout_tx_outstage.png \
+	  --zoom doc/layout_tx_outstage_s8.png --window 60 -24 130 16.5
 
 # tx_outstage alone, at the corner's temperature unless TEMP is given
 outstage: netlists

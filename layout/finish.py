@@ -74,34 +74,30 @@ def add_layers(layout, cell, boxes):
         cell.shapes(index).insert(region)
 
 
-def plot(layout, cell, path, width_px=1600):
-    view = db.Layout()
-    view.dbu = layout.dbu
-    bbox = cell.bbox()
-    scale = width_px / bbox.width()
-    height_px = max(int(bbox.height() * scale), 1)
+def plot(layout, cell, path, window=None, width_px=1600):
+    """PNG of the cell, or of window (x1, y1, x2, y2 in um), with the main layers filled."""
     from klayout import lay
 
-    lv = lay.LayoutView()
-    lv.set_config("background-color", "#ffffff")
-    lv.set_config("grid-visible", "false")
-    lv.set_config("text-visible", "false")
-    index = lv.create_layout(True)
-    target = lv.cellview(index).layout()
-    target.assign(layout)
-    lv.select_cell(target.cell(cell.name).cell_index(), index)
+    bbox = cell.dbbox()
+    x1, y1, x2, y2 = window or (bbox.left, bbox.bottom, bbox.right, bbox.top)
+    height_px = max(int(width_px * (y2 - y1) / (x2 - x1)), 120)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell(cell.name).cell_index(), index)
     for (number, datatype), colour in PLOT_LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{number}/{datatype}@1"
         props.fill_color = int(colour[1:], 16)
         props.frame_color = int(colour[1:], 16)
         props.dither_pattern = 0
-        props.transparent = False
-        lv.insert_layer(lv.end_layers(), props)
-    lv.max_hier()
-    lv.zoom_box(db.DBox(bbox.left * layout.dbu, bbox.bottom * layout.dbu,
-                        bbox.right * layout.dbu, bbox.top * layout.dbu))
-    lv.save_image(str(path), width_px, max(height_px, 120))
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_box(db.DBox(x1, y1, x2, y2))
+    view.save_image(str(path), width_px, height_px)
 
 
 def main(argv=None):
@@ -109,7 +105,9 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("resistors")
     parser.add_argument("--cell", default="tx_outstage")
-    parser.add_argument("--plot")
+    parser.add_argument("--plot", help="PNG of the whole cell")
+    parser.add_argument("--zoom", help="PNG of the window given by --window")
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
     args = parser.parse_args(argv)
     try:
         boxes = read_resistors(args.resistors)
@@ -122,6 +120,10 @@ def main(argv=None):
         layout.write(args.gds)
         if args.plot:
             plot(layout, cell, args.plot)
+        if args.zoom:
+            if not args.window:
+                raise FinishError("--zoom needs --window")
+            plot(layout, cell, args.zoom, args.window, width_px=1200)
     except (FinishError, OSError, RuntimeError) as error:
         print(f"finish: {error}", file=sys.stderr)
         return 1

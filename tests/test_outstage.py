@@ -1,11 +1,19 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from sst_tx.spice import NETLIST_DIR
+from sst_tx.spice import NETLIST_DIR, ROOT
 
 LIMIT = 150
 NETLIST = NETLIST_DIR / "tx_outstage.spice"
+LAYOUT = ROOT / "build" / "layout" / "tx_outstage.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "tx_outstage.spice"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE = {"rppd": 3, "rhigh": 3, "cap_cmim": 2}
+# signoff ties each floating resistor-body node to ground through this
+TIE_OHM = 1e12
 
 
 def device_count(path):
@@ -28,6 +36,49 @@ def device_count(path):
                 raise ValueError(f"{path}: unexpected instance {line}")
             count += 1
     return count
+
+
+def extracted_count(path):
+    """Devices in Magic's flat extraction of tx_outstage, a multi-finger transistor counted once.
+
+    Fingers are the transistors of one model and length that share gate, body and the pair of
+    diffusion nets. Resistors and MIM capacitors count one each. Wiring capacitors and the ties of
+    floating nodes are not devices.
+    """
+    lines = path.read_text().splitlines()
+    if not any(line.startswith(".subckt tx_outstage ") for line in lines):
+        raise ValueError(f"{path}: no tx_outstage subcircuit")
+    if not any(line.split()[:1] == [".ends"] for line in lines):
+        raise ValueError(f"{path}: subcircuit not closed")
+    transistors = set()
+    passives = 0
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0][0] in "Cc":
+            continue
+        if words[0][0] in "Rr":
+            if len(words) != 4 or float(words[3]) < TIE_OHM:
+                raise ValueError(f"{path}: resistor that is not a tie: {line}")
+            continue
+        if words[0][0] not in "Xx":
+            raise ValueError(f"{path}: unexpected element: {line}")
+        nodes = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        model = nodes[-1]
+        if model in MOS:
+            if len(nodes) != 5 or "l" not in params:
+                raise ValueError(f"{path}: garbled transistor: {line}")
+            drain, gate, source, body = nodes[:4]
+            transistors.add((model, params["l"], gate, body, frozenset((drain, source))))
+        elif model in PASSIVE:
+            if len(nodes) != PASSIVE[model] + 1:
+                raise ValueError(f"{path}: garbled {model}: {line}")
+            passives += 1
+        else:
+            raise ValueError(f"{path}: unexpected instance {line}")
+    return len(transistors) + passives
 
 
 def test_outstage_is_within_the_device_limit():
@@ -65,3 +116,49 @@ def test_garbled_netlists_fail(tmp_path):
         device_count(path)
     with pytest.raises(FileNotFoundError):
         device_count(tmp_path / "missing.spice")
+
+
+def test_extracted_outstage_is_within_the_device_limit():
+    if not LAYOUT.exists():
+        pytest.fail(f"{LAYOUT} missing: run make layout")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed")
+    subprocess.run(["signoff", "extract", "signoff/tx_outstage.toml", "tx_outstage"], cwd=ROOT, check=True,
+                   capture_output=True, timeout=600)
+    count = extracted_count(EXTRACTED)
+    assert count <= LIMIT, count
+    assert count == device_count(NETLIST), (count, device_count(NETLIST))
+
+
+def test_extracted_count_of_a_known_netlist(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text(".subckt tx_outstage a b g h vddtx vss\n"
+                    "X0 a g b vss sg13_lv_nmos w=5u l=0.13u\n"
+                    "X1 b g a vss sg13_lv_nmos w=5u l=0.13u\n"
+                    "X2 a g b vss sg13_lv_nmos ad=1p w=5u l=0.13u\n"
+                    "X3 a h b vss sg13_lv_nmos w=5u l=0.13u\n"
+                    "X4 a g b vss sg13_lv_nmos w=5u l=0.4u\n"
+                    "X5 a g b vddtx sg13_lv_pmos w=5u l=0.13u\n"
+                    "X6 a b vss rppd l=1u w=2u\n"
+                    "X7 a b vss rppd l=1u w=2u\n"
+                    "X8 a vss cap_cmim l=27u w=27u\n"
+                    "Cw1 a b 1.2e-16\n"
+                    "Rfloat0 n1 0 1e15\n"
+                    ".ends\n")
+    # fingers X0-X2 are one device; another gate, another length and a PMOS are three more
+    assert extracted_count(path) == 7
+
+
+def test_extracted_count_fails_on_garbled_netlists(tmp_path):
+    path = tmp_path / "flat.spice"
+    body = ".subckt tx_outstage a b vss\n{}.ends\n"
+    for bad in ("X0 a b vss somecell\n", "X0 a b sg13_lv_nmos w=1u l=0.13u\n", "R1 a b 100\n",
+                "M1 a b vss vss sg13_lv_nmos\n", "X1 a b rppd l=1u w=1u\n"):
+        path.write_text(body.format(bad))
+        with pytest.raises(ValueError):
+            extracted_count(path)
+    path.write_text(".subckt tx_outstage a b vss\nX6 a b vss rppd l=1u w=2u\n")
+    with pytest.raises(ValueError):
+        extracted_count(path)
+    with pytest.raises(FileNotFoundError):
+        extracted_count(tmp_path / "missing.spice")
