@@ -906,3 +906,26 @@ s8-drive deck. Under KLU the operating point converged, but the first time point
 failed on a timestep too small at the dm input of tx_segdata. A held-state deck that stops this way
 now runs once more under Sparse, and the bench reports the rerun on its error output. Any other
 simulation error still stops the bench.
+
+MIM decoupling wider than TopMetal1 may be drawn
+------------------------------------------------
+
+The schematic had two 39 um MIM squares on vmid. Their TopMetal1 plates tripped the 30 um width
+limit for metal without slots (Slt.c), and the kit's own MIM generator stops at 30 um for that
+reason. vmid now has four 27 um squares, 4.4 pF in all, two on each side of the block's axis.
+
+Resistors lost in the GDS that LVS reads
+----------------------------------------
+
+In the first LVS run no rppd or rhigh was found in the layout. Magic writes no EXTBlock over them,
+which is a known gap, but on this layout its pSD rule (the resistor poly grown by 0.18 um) also came
+out empty, although it works on a resistor drawn alone. Without both layers Magic reads the body
+back as plain poly. layout/finish.py now adds EXTBlock and pSD over every resistor, and nSD over
+the rhigh divider, from the resistor boxes that the layout script lists.
+
+Supply labels on stray metal and a floating MIM plate
+-----------------------------------------------------
+
+The second LVS run had the vddtx and vss labels on short pieces of metal1 that stopped short of
+their rails, and the second MIM of each side had its bottom plate on no net. The labels now sit on
+the rails, and a metal5 bridge joins the two bottom plates of each side.
