@@ -148,7 +148,7 @@ set railA {13.45 14.45}
 set railE {-3.35 -2.45}
 set railJ {-15.2 -14.45}
 set railM {-23.1 -22.2}
-set padbus {-7.6 -5.6}
+set padbus {-8.5 -5.6}
 
 # segments: name, pull-up base {w fingers}, pull-up binary w, pull-down base {w fingers},
 # pull-down binary {w l}, series rppd {w l}, shunt rppd {w l}, shunt fingers of 5 um.
@@ -198,6 +198,16 @@ proc slice {pad xs segment} {
     set yb [resistor rppd $rx $yRes $w $l]
     stack 1 4 [expr {$rx + 0.1}] [expr {$yb - 0.38}] [expr {$rx + $w - 0.1}] [expr {$yb - 0.18}]
     set rend [expr {$rx + $w}]
+
+    # the pad current leaves each slice on TopMetal2, 0.011 ohm/sq against metal4's 0.088
+    set tx [expr {$xs + 2.0}]
+    lassign $padbus pb1 pb2
+    R m4 $rx $pb1 [expr {max($tx + 2.9, $rx + $w)}] $pb2
+    R m5 $tx $pb1 [expr {$tx + 2.9}] $pb2
+    R via4 [expr {$tx + 0.4}] [expr {$pb1 + 0.4}] [expr {$tx + 2.5}] [expr {$pb2 - 0.4}]
+    R m6 $tx $pb1 [expr {$tx + 2.9}] $pb2
+    R via5 [expr {$tx + 0.6}] [expr {$pb1 + 0.6}] [expr {$tx + 2.3}] [expr {$pb2 - 0.6}]
+    R via6 [expr {$tx + 0.5}] [expr {$pb1 + 0.5}] [expr {$tx + 2.4}] [expr {$pb1 + 2.4}]
     if {$rh ne ""} {
         set hx [expr {$rend + 1.0}]
         lassign $rh w l
@@ -252,6 +262,13 @@ proc rails {x1 x2} {
     R nsd [expr {$x1 + 0.3}] -22.95 $x2 -22.35
     R nsc [expr {$x1 + 0.37}] -22.88 $x2 -22.42
     R m1 [expr {$x1 + 0.3}] [lindex $railM 0] $x2 [lindex $railM 1]
+
+    # metal2 over each rail doubles what it carries to the straps at the ends of the half
+    foreach rail [list $railA $railE $railJ $railM] {
+        lassign $rail y1 y2
+        R m2 [expr {$x1 + 0.3}] $y1 $x2 $y2
+        R via1 [expr {$x1 + 0.4}] [expr {$y1 + 0.2}] $x2 [expr {$y2 - 0.2}]
+    }
 }
 
 # vddtx strap between the top and bottom rails
@@ -267,19 +284,13 @@ proc vddtx_strap {x} {
 proc half {pad padport side} {
     global segments padbus railA railE railJ yRes axis
 
-    # pad landing, metal4 bus up to TopMetal2
+    # pad landing on TopMetal2, where the pad bus of the slices ends
     lassign $padbus pb1 pb2
-    R m4 1.0 $pb1 11.0 $pb2
-    R m5 1.0 -11.6 11.0 -1.6
-    R via4 1.3 [expr {$pb1 + 0.3}] 10.7 [expr {$pb2 - 0.3}]
-    R m6 1.0 -11.6 11.0 -1.6
-    R via5 1.6 -11.0 10.4 -2.2
-    R via6 2.0 -10.6 10.0 -2.6
     pin $padport m7 1.0 -11.6 11.0 -1.6
 
     set x 14.0
     foreach segment $segments { set x [slice $pad $x $segment] }
-    R m4 11.0 $pb1 $x $pb2
+    R m7 11.0 $pb1 [expr {$x - 1.0}] $pb2
     set c0 [expr {$x + 1.0}]
     set mx1 [expr {$c0 + 6.6}]
     if {!$::mirror} { set axis [expr {$mx1 + 28.8 + 27.9}] }
