@@ -65,20 +65,24 @@ rloss: netlists
 supply: netlists
 	$(PY) benches/supply.py --corner $(CORNER)
 
-# tx_outstage drawn by Magic, then the resistor layers Magic leaves out and the layout plot
+# tx_outstage drawn by Magic, then the resistor layers Magic leaves out, the layout plot and the
+# extraction that the benches simulate
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: build/layout/tx_outstage.gds
 
-build/layout/tx_outstage.gds: layout/tx_outstage.tcl layout/finish.py
+build/layout/tx_outstage.gds: layout/tx_outstage.tcl layout/finish.py layout/extract.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_outstage.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	grep -q "^DRC errors:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/finish.py $@ build/layout/tx_outstage.resistors --plot doc/layout_tx_outstage.png \
 	  --zoom doc/layout_tx_outstage_s8.png --window 60 -24 130 16.5
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
+	  || { tail -20 build/layout/extract.log; exit 1; }
+	grep -q "^exttospice finished" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 
 # tx_outstage alone, at the corner's temperature unless TEMP is given
 outstage: netlists

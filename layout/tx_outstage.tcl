@@ -281,12 +281,12 @@ proc vddtx_strap {x} {
 }
 
 # one half: pad landing, six slices, and its half of the vmid network
-proc half {pad padport side} {
+proc half {pad side} {
     global segments padbus railA railE railJ yRes axis
 
     # pad landing on TopMetal2, where the pad bus of the slices ends
     lassign $padbus pb1 pb2
-    pin $padport m7 1.0 -11.6 11.0 -1.6
+    R m7 1.0 -11.6 11.0 -1.6
 
     set x 14.0
     foreach segment $segments { set x [slice $pad $x $segment] }
@@ -330,9 +330,15 @@ proc half {pad padport side} {
 }
 
 load tx_outstage -force
-half p txp top
+half p top
 set mirror 1
-half n txn bottom
+half n bottom
+
+# pads and supplies last, so the ports come in the schematic's order
+set mirror 0
+pin txp m7 1.0 -11.6 11.0 -1.6
+set mirror 1
+pin txn m7 1.0 -11.6 11.0 -1.6
 set mirror 0
 pin vddtx m1 12.0 [lindex $railA 0] 13.0 [lindex $railA 1]
 pin vss m1 12.0 [lindex $railE 0] 13.0 [lindex $railE 1]

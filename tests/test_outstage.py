@@ -10,6 +10,7 @@ LIMIT = 150
 NETLIST = NETLIST_DIR / "tx_outstage.spice"
 LAYOUT = ROOT / "build" / "layout" / "tx_outstage.gds"
 EXTRACTED = ROOT / "build" / "extracted" / "tx_outstage.spice"
+MERGED = ROOT / "build" / "layout" / "tx_outstage.spice"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE = {"rppd": 3, "rhigh": 3, "cap_cmim": 2}
 # signoff ties each floating resistor-body node to ground through this
@@ -50,9 +51,15 @@ def extracted_count(path):
         raise ValueError(f"{path}: no tx_outstage subcircuit")
     if not any(line.split()[:1] == [".ends"] for line in lines):
         raise ValueError(f"{path}: subcircuit not closed")
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
     transistors = set()
     passives = 0
-    for line in lines:
+    for line in joined:
         words = line.split()
         if not words or words[0].startswith(("*", ".")):
             continue
@@ -130,6 +137,12 @@ def test_extracted_outstage_is_within_the_device_limit():
     assert count == device_count(NETLIST), (count, device_count(NETLIST))
 
 
+def test_merged_extraction_keeps_every_device():
+    if not MERGED.exists():
+        pytest.fail(f"{MERGED} missing: run make layout")
+    assert extracted_count(MERGED) == device_count(NETLIST)
+
+
 def test_extracted_count_of_a_known_netlist(tmp_path):
     path = tmp_path / "flat.spice"
     path.write_text(".subckt tx_outstage a b g h vddtx vss\n"
@@ -141,7 +154,7 @@ def test_extracted_count_of_a_known_netlist(tmp_path):
                     "X5 a g b vddtx sg13_lv_pmos w=5u l=0.13u\n"
                     "X6 a b vss rppd l=1u w=2u\n"
                     "X7 a b vss rppd l=1u w=2u\n"
-                    "X8 a vss cap_cmim l=27u w=27u\n"
+                    "X8 a vss cap_cmim\n+ l=27u w=27u\n"
                     "Cw1 a b 1.2e-16\n"
                     "Rfloat0 n1 0 1e15\n"
                     ".ends\n")
