@@ -929,3 +929,14 @@ Supply labels on stray metal and a floating MIM plate
 The second LVS run had the vddtx and vss labels on short pieces of metal1 that stopped short of
 their rails, and the second MIM of each side had its bottom plate on no net. The labels now sit on
 the rails, and a metal5 bridge joins the two bottom plates of each side.
+
+Lane too slow on the unmerged extraction
+----------------------------------------
+
+Magic extracts every finger as an instance of its own, so tx_outstage's 116 transistors became 1318
+instances. With that netlist the slow lane took 877.9 CPU s (648.6 s in the tx_top transient)
+against 493 s on the schematic, at the edge of the 900 s budget of a corner, and the other corners
+are slower. The benches now simulate Magic's extraction with parallel fingers of one size merged into
+one instance with m (layout/extract.tcl, `ext2spice merge conservative`), which ngspice evaluates
+once. signoff holds that netlist to the schematic and to Magic's own capacitance. The figures of the
+unmerged run at slow were 0 errors in 140 bits, 453.7 mVppd, 0.8245 UI and 2.98% model agreement.
