@@ -175,3 +175,64 @@ def test_extracted_count_fails_on_garbled_netlists(tmp_path):
         extracted_count(path)
     with pytest.raises(FileNotFoundError):
         extracted_count(tmp_path / "missing.spice")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def net_capacitance(path):
+    """Total wiring capacitance of each net, in F, from the C elements of an extracted netlist."""
+    total = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}: garbled capacitor: {line}")
+        value = spice_number(words[3])
+        if value < 0:
+            raise ValueError(f"{path}: negative capacitor: {line}")
+        for net in words[1:3]:
+            total[net] = total.get(net, 0.0) + value
+    if not total:
+        raise ValueError(f"{path}: no capacitor")
+    return total
+
+
+def asymmetry(total, first, second):
+    """Relative difference of two nets' capacitance, against the larger."""
+    a, b = total[first], total[second]
+    return abs(a - b) / max(a, b)
+
+
+def test_pads_and_segments_are_symmetric():
+    if not MERGED.exists():
+        pytest.fail(f"{MERGED} missing: run make layout")
+    total = net_capacitance(MERGED)
+    pairs = [("txp", "txn")] + [(port, "n" + port[1:]) for port in total if re.match(r"^p\d+[ab]?_\w+$", port)]
+    assert len(pairs) == 59, len(pairs)
+    worst = max(pairs, key=lambda pair: asymmetry(total, *pair))
+    assert asymmetry(total, *worst) < 0.01, (worst, total[worst[0]], total[worst[1]])
+
+
+def test_asymmetry_of_known_nets(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("C1 txp vss 30f\nC2 txn vss 20e-15\nC3 txp txn 10f\nC4 a b 1f\n")
+    total = net_capacitance(path)
+    assert total["txp"] == pytest.approx(40e-15)
+    assert total["txn"] == pytest.approx(30e-15)
+    assert asymmetry(total, "txp", "txn") == pytest.approx(0.25)
+    assert asymmetry(total, "txn", "txp") == pytest.approx(0.25)
+    path.write_text("C1 txp vss\n")
+    with pytest.raises(ValueError):
+        net_capacitance(path)
+    path.write_text("X1 a b vss rppd l=1u w=1u\n")
+    with pytest.raises(ValueError):
+        net_capacitance(path)
