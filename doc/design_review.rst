@@ -89,9 +89,10 @@ and its item stands in signoff/pending.
      - Device count over 150
      - moderate
      - six trimmed segments a pad give about 180 devices
-     - s2a, s2b and s1 untrimmed, 142 devices for both pads
-     - tests/test_outstage.py counts the devices of tx_outstage's netlist. The extracted count waits
-       for the layout.
+     - s2a, s2b and s1 untrimmed, 142 devices for both pads (144 as drawn, with vmid on four MIM
+       squares)
+     - tests/test_outstage.py counts the devices of tx_outstage's netlist and of Magic's extraction
+       of the drawn block, a multi-finger transistor once: 144 in both (doc/layout.rst).
    * - 8
      - Trim window nearly closed
      - moderate
