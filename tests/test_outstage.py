@@ -21,8 +21,8 @@ def device_count(path):
     """Kit devices in one subcircuit netlist.
 
     Transistors, resistors and MIM capacitors are X instances of the kit's
-    subcircuits. Plain C elements are wire-load estimates, which the drawn
-    layout replaces with its own extraction, so they are not counted.
+    subcircuits. Plain C elements are wiring, not devices, so they are not
+    counted.
     """
     lines = path.read_text().splitlines()
     if not any(line.startswith(".subckt tx_outstage ") for line in lines):
