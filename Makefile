@@ -28,13 +28,13 @@ build/netlist/%.spice: cells/%.sch | venv
 test: netlists layout
 	$(PY) -m pytest -q -n auto --dist loadgroup tests
 
-lane: netlists
-	$(PY) benches/lane.py --corner tt --plot doc/eye_tt.png --training-plot doc/training_tt.png \
+lane: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/lane.py --corner tt --plot doc/eye_tt.png --training-plot doc/training_tt.png \
 	  --bathtub-plot doc/bathtub_tt.png
 
 # model bench at tt with its plots
-model: netlists
-	$(PY) benches/lane.py --model-only --corner tt --training-plot doc/training_tt.png --bathtub-plot doc/bathtub_tt.png
+model: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/lane.py --model-only --corner tt --training-plot doc/training_tt.png --bathtub-plot doc/bathtub_tt.png
 
 deemph-sweep: netlists
 	$(PY) benches/deemph_sweep.py --corner tt --workers 2 --table doc/deemph_sweep_tt.md
@@ -48,22 +48,22 @@ lane-sweep: netlists
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
 
-zcal: netlists
-	$(PY) benches/zcal.py --corner $(CORNER)
+zcal: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/zcal.py --corner $(CORNER)
 
 # codes found at -40 and 25 C, impedance at 105 C with the same codes
 zcal-drift: netlists
 	for temp in -40 25; do $(PY) benches/zcal.py --corner tt --temp $$temp --zout-temp 105 \
 	  --folder build/zcal/drift_$$temp || exit 1; done
 
-deemph: netlists
-	$(PY) benches/deemph.py --corner $(CORNER)
+deemph: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/deemph.py --corner $(CORNER)
 
-rloss: netlists
-	$(PY) benches/rloss.py --corner $(CORNER)
+rloss: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/rloss.py --corner $(CORNER)
 
-supply: netlists
-	$(PY) benches/supply.py --corner $(CORNER)
+supply: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/supply.py --corner $(CORNER)
 
 # tx_outstage drawn by Magic, then the resistor layers Magic leaves out, the layout plot and the
 # extraction that the benches simulate
@@ -71,25 +71,26 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/tx_outstage.gds
+layout: build/layout/tx_outstage.spice
 
-build/layout/tx_outstage.gds: layout/tx_outstage.tcl layout/finish.py layout/extract.tcl
+build/layout/tx_outstage.spice: layout/tx_outstage.tcl layout/finish.py layout/extract.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_outstage.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	grep -q "^DRC errors:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/finish.py $@ build/layout/tx_outstage.resistors --plot doc/layout_tx_outstage.png \
+	$(PYTHON_EXE) layout/finish.py build/layout/tx_outstage.gds build/layout/tx_outstage.resistors \
+	  --plot doc/layout_tx_outstage.png \
 	  --zoom doc/layout_tx_outstage_s8.png --window 60 -24 130 16.5
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
 	  || { tail -20 build/layout/extract.log; exit 1; }
 	grep -q "^exttospice finished" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 
 # tx_outstage alone, at the corner's temperature unless TEMP is given
-outstage: netlists
-	$(PY) benches/outstage.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+outstage: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/outstage.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
-energy: netlists
-	$(PY) benches/energy.py --corner $(CORNER)
+energy: netlists layout
+	SST_TX_DRAWN=1 $(PY) benches/energy.py --corner $(CORNER)
 
 RTL := $(addprefix rtl/,zqcal.sv seq.sv regs.sv deemph_decode.sv prbs_gen.sv prbs_chk.sv ser16to8.sv tx_digital.sv)
 

@@ -27,6 +27,13 @@ KNOWN_WARNINGS = (
 )
 OSDI_PREFIX = re.compile(r"^OSDI\(debug\) \S+: ")
 
+# Blocks drawn in layout/. `make layout` extracts them, and SST_TX_DRAWN=1 makes a bench run
+# outside signoff simulate the extraction in place of the schematic, as signoff does.
+DRAWN = {"tx_outstage": BUILD / "layout" / "tx_outstage.spice"}
+# A resistor body in the extraction is a node joined to the rest by capacitance only; the
+# configurations in signoff/ give the same option.
+DRAWN_OPTIONS = ".option rshunt=1e12"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -39,6 +46,27 @@ def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     return {corner["name"]: corner for corner in table["corner"]}
+
+
+def use_drawn():
+    """True when SST_TX_DRAWN asks for the extraction of the drawn blocks."""
+    value = os.environ.get("SST_TX_DRAWN", "")
+    if value not in ("", "0", "1"):
+        raise SimulationError(f"SST_TX_DRAWN must be 0 or 1, not {value!r}")
+    return value == "1"
+
+
+def cell_netlist(cell):
+    """The netlist of one leaf cell: its schematic, or the extraction of a drawn block."""
+    if cell in DRAWN and use_drawn():
+        path = DRAWN[cell]
+        if not path.exists():
+            raise SimulationError(f"no extraction of {cell}: run make layout")
+        return path
+    path = NETLIST_DIR / f"{cell}.spice"
+    if not path.exists():
+        raise SimulationError(f"no netlist for {cell}: run make netlists")
+    return path
 
 
 def header(corner_name):
@@ -60,6 +88,8 @@ def header(corner_name):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    if use_drawn():
+        lines.append(DRAWN_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
@@ -97,12 +127,7 @@ def netlist_file(cells, folder):
     """The leaf cells' netlists: signoff's own under signoff, else build/netlist."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"])
-    parts = []
-    for cell in cells:
-        path = NETLIST_DIR / f"{cell}.spice"
-        if not path.exists():
-            raise SimulationError(f"no netlist for {cell}: run make netlists")
-        parts.append(path.read_text())
+    parts = [cell_netlist(cell).read_text() for cell in cells]
     path = Path(folder) / "cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))

@@ -1,3 +1,5 @@
+import pytest
+
 from sst_tx import spice
 
 LOG = """Circuit: * lane
@@ -32,3 +34,30 @@ def test_a_changed_text_is_not_known():
 
 def test_empty_log_has_no_warnings():
     assert spice.warnings("") == (0, [])
+
+
+def test_schematic_unless_drawn_is_asked(monkeypatch):
+    monkeypatch.delenv("SST_TX_DRAWN", raising=False)
+    assert spice.cell_netlist("tx_outstage") == spice.NETLIST_DIR / "tx_outstage.spice"
+    assert "rshunt" not in spice.header("tt")
+    monkeypatch.setenv("SST_TX_DRAWN", "0")
+    assert spice.cell_netlist("tx_outstage") == spice.NETLIST_DIR / "tx_outstage.spice"
+
+
+def test_drawn_block_takes_its_extraction(monkeypatch, tmp_path):
+    extraction = tmp_path / "tx_outstage.spice"
+    extraction.write_text(".subckt tx_outstage a b\n.ends\n")
+    monkeypatch.setitem(spice.DRAWN, "tx_outstage", extraction)
+    monkeypatch.setenv("SST_TX_DRAWN", "1")
+    assert spice.cell_netlist("tx_outstage") == extraction
+    assert spice.cell_netlist("tx_clkbuf") == spice.NETLIST_DIR / "tx_clkbuf.spice"
+    assert spice.DRAWN_OPTIONS in spice.header("slow")
+    extraction.unlink()
+    with pytest.raises(spice.SimulationError):
+        spice.cell_netlist("tx_outstage")
+
+
+def test_garbled_drawn_switch_fails(monkeypatch):
+    monkeypatch.setenv("SST_TX_DRAWN", "yes")
+    with pytest.raises(spice.SimulationError):
+        spice.cell_netlist("tx_outstage")

@@ -33,9 +33,10 @@ the 156.25 MHz clock.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with the kit's junction areas and
-estimated wire loads, simulated in ngspice 45) unless it says model. Nothing is extracted from a
-layout yet. Unless a row names another run, the figures come from one whole `signoff run
+Every figure below comes from transistors simulated in ngspice 45 unless it says model. The output
+stage (tx_outstage) is drawn, and every bench that holds it simulates its extraction from the layout
+(capacitance only, marked extracted). Every other block is a schematic with the kit's junction
+areas and estimated wire loads. Unless a row names another run, the figures come from one whole `signoff run
 signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on each corner's replica
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
@@ -114,9 +115,10 @@ CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each lan
 
 ## Getting started
 
-The project needs ngspice 45 (with d_cosim and Icarus's ivlng library), xschem, Icarus Verilog,
-Verilator and Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 and the
-`signoff` tool. signoff is the project's sign-off: `signoff run signoff/sst_tx.toml` runs the benches
+The project needs ngspice 45 (with d_cosim and Icarus's ivlng library), xschem, Magic, Icarus
+Verilog, Verilator and Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, a
+Python with KLayout's module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the `signoff`
+tool. signoff is the project's sign-off: `signoff run signoff/sst_tx.toml` runs the benches
 at every corner and holds each figure to the specification, and only a last line of SIGNOFF PASS is
 signed off. Items not yet met are listed in signoff/pending.
 
@@ -124,14 +126,14 @@ Two commands do the whole set-up on a fresh machine:
 
 ```
 make lane     # Python environment, netlists, then the transistor lane at tt
-make test     # Python environment, netlists, then every test
+make test     # Python environment, netlists, the drawn output stage, then every test
 ```
 
 `make lane` calibrates on the corner's replica, trains the model, runs the transistor lane at the
 model's setting and aggressor phase, prints the errors, the bits compared, the eye height and width
 at the far-end pad and the model's agreement, and writes doc/eye_tt.png, doc/training_tt.png and
 doc/bathtub_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
-from its xschem source, runs `make test`, prints signoff/pending and runs signoff on every
+from its xschem source and the output stage from its layout script, runs `make test`, prints signoff/pending and runs signoff on every
 configuration in signoff/.
 
 Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
@@ -139,6 +141,8 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | target | what it does |
 |---|---|
 | `make netlists` | netlists every cells/*.sch into build/netlist |
+| `make layout` | draws tx_outstage in Magic, adds the resistor layers Magic leaves out, extracts it and plots doc/layout_tx_outstage*.png |
+| `make outstage` | return loss of tx_outstage alone at the codes its own search finds, at `CORNER` (and `TEMP`) |
 | `make model` | model bench at tt with the training trace and the bathtub |
 | `make zcal`, `make deemph`, `make rloss`, `make supply`, `make energy` | one block bench at `CORNER` |
 | `make driver-power` | power of the segment logic, pre-driver data chains and shunt-gate chains at tt |
@@ -165,7 +169,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 88 |
 | tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 88 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
-| tx_outstage | cells/tx_outstage.sch | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling | 142 |
+| tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
 | tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1616 |
 | tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2117 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
@@ -176,7 +180,8 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 
 Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
 each size beside its device. The blocks above them are SPICE in spice/. Every designed resistor and
-capacitor is the kit's (rppd, rhigh, cap_cmim). Wire loads are plain capacitors marked as estimates.
+capacitor is the kit's (rppd, rhigh, cap_cmim). Wire loads are plain capacitors marked as estimates,
+except in tx_outstage, which is drawn (doc/layout.rst) and simulated from Magic's extraction.
 The kit's device models compute junction areas from width and finger count. tx_top has separate
 supplies for the clocks (vdd_ck), the serializer (vdd_ser), the driver logic and pre-drivers (vdd)
 and the output stage (vddtx), so the driver's switching current stays off the clock edges and the
@@ -223,7 +228,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_serializer.py | dp(n) = dm(n-1) at 25, 50 and 75% of every UI, bit order of tx_ser8 |
 | tests/test_driver.py | segment logic against the enable rules, break-before-make overlap, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw |
-| tests/test_outstage.py | at most 150 devices in tx_outstage |
+| tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
 | tests/test_deemph.py | decode table, segment enables and their refusals |
 | tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
 | tests/test_rtl.py | logic bench, reset test, Verilator lint and Yosys synthesis |
