@@ -505,8 +505,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 95.2 to 95.5 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 45.5 to 46.6 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 93.7 to 93.9 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 44.5 to 45.8 ps, under 60 ps")),
 ]
 
 
