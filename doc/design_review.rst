@@ -79,8 +79,8 @@ and its item stands in signoff/pending.
      - the decode table balances DC current of non-transition bits against switching charge. The
        pre-driver breaks before it makes with at most 5 ps overlap. Pre-drivers on vdd.
      - The supply bench (benches/supply.py) prints the ripple and the vddtx charge of the four bit
-       classes at every corner and temperature. The row is missed everywhere (15.3 to 26.8%, 127
-       bits, supply bench on the design as it lands). Widening the shared tx_segdata lines met it at
+       classes at every corner and temperature. The row is missed everywhere (21.6 to 34.6% with
+       the extracted output stage, 127 bits, supply bench in the whole run). Widening the shared tx_segdata lines met it at
        tt and -40 C on the fixed table (9.7%), and the tracked de-emphasis decode, which has less
        split current at setting 16, undid that (doc/failures.rst). The planted early pull-up is not
        built, because the clean design misses the row. Overlap is at most 2.8 ps (fast) against 5 ps

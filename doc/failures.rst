@@ -940,3 +940,15 @@ are slower. The benches now simulate Magic's extraction with parallel fingers of
 one instance with m (layout/extract.tcl, `ext2spice merge conservative`), which ngspice evaluates
 once. signoff holds that netlist to the schematic and to Magic's own capacitance. The figures of the
 unmerged run at slow were 0 errors in 140 bits, 453.7 mVppd, 0.8245 UI and 2.98% model agreement.
+
+Supply ripple worse on the extracted output stage
+-------------------------------------------------
+
+With the output stage extracted, the ripple row, already missed on the schematic, went from 14.9 to
+27.0% to 21.6 to 34.6% (supply bench, 127 bits, whole run). The shunt nodes carry 19 to 88 fF
+against the 5 fF estimated, most of it the shunt rows' drain strips beside their vmid source
+strips, and the trimmed segments' inner nodes 25 to 35 fF against 10 fF. That charge moves through
+vddtx on transitions and is not balanced by the static decode table (3.03 against 2.27 pC for a
+transition after a transition and a non-transition bit after a transition, tt and -40 C). It is
+not fixed. A shunt row with its drains between two rows of vmid strips on a second metal level, or
+a decode table retuned on the extracted block, would be the next attempts.

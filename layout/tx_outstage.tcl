@@ -1,8 +1,6 @@
 # tx_outstage layout: both pads' output stages, drawn for Magic in batch mode
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tx_outstage.tcl
-# Coordinates are in um on the 5 nm grid. The txp half is drawn left of the axis and the txn half is its
-# mirror image, so both pads see the same wiring. A segment is a vertical slice: vddtx rail, pull-up rows,
-# gate channel, pull-down rows, vss rail, series and shunt resistors, shunt gate rows and the vmid bus.
+# Coordinates are in um on the 5 nm grid. The txn half is the mirror image of the txp half.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -152,7 +150,8 @@ set padbus {-8.5 -5.6}
 
 # segments: name, pull-up base {w fingers}, pull-up binary w, pull-down base {w fingers},
 # pull-down binary {w l}, series rppd {w l}, shunt rppd {w l}, shunt fingers of 5 um.
-# Widths are the schematic's per finger; the s15 base finger is 2.81 um because 2.8125 is off grid.
+# Widths are the schematic's per finger and resistor lengths the schematic's on the 5 nm grid; the s15
+# base finger is 2.81 um because 2.8125 is off grid.
 set segments {
     {15 {2.81 8} 0.86  {2.25 4} {0.66 0.4}  {7.5 1.425} {}          0}
     {8  {3.0 4}  0.44  {2.4 2}  {0.355 0.4} {4.0 1.425} {4.0 0.725} 50}

@@ -41,46 +41,77 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29 rows met.
+clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29 rows met for
+signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | schematic, lane bench |
-| eye height at the far-end pad | 531.8 mVppd | 475.6 mVppd | 609.5 mVppd | 200 (stretch 300) | schematic, lane bench |
-| eye width at the far-end pad | 0.856 UI | 0.820 UI | 0.855 UI | 0.6 UI | schematic, lane bench |
-| setting and aggressor phase chosen by the model | 9, 0.5 UI | 11, 0.5625 UI | 10 (strong track), 0.5625 UI | | model, lane and model benches |
-| model eye height and width at 1e-12 | 385 mVppd, 0.727 UI | 343 mVppd, 0.702 UI | 429 mVppd, 0.726 UI | 200 mVppd, 0.6 UI | model (estimate), model bench |
-| crosstalk-only closure | 197 mVppd | 181 mVppd | 212 mVppd | | model, model bench |
-| model eye against transistors, same bits | 10.3% (model 477.2 mVppd) | 0.2% (model 474.7 mVppd) | 7.0% (model 566.5 mVppd) | 20% | model and schematic, lane bench |
-| lane CPU with block runs and model | 531 s | 493 s | 615 s | budget 900 s | lane bench, inside the whole run |
-| pull-up / pull-down impedance after calibration, -40 C | 49.6 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | schematic, zcal bench (zqcal RTL in the loop) |
-| the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.6 / 49.0 ohm | 45 to 55 | schematic, zcal bench |
-| codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | schematic, zcal bench |
-| impedance in 10 mismatch samples | 48.8 to 51.1 ohm | | | 45 to 55 | schematic, zcal bench, tt |
-| return loss at the pads, worse of drive and shunt states, -40 / 105 C | 21.6 / 21.9 dB | 17.4 / 21.3 dB | 21.1 / 21.4 dB | 10 dB | schematic, rloss bench |
-| de-emphasis error, -40 / 105 C | 0.28 / 0.30 dB | 0.18 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | schematic, deemph bench |
-| largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | schematic, deemph bench |
-| deepest setting, -40 / 105 C | 6.30 / 6.31 dB | 6.10 / 5.86 dB | 6.12 / 6.10 dB | at least 5.5 dB | schematic, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 14.9 / 15.9% | 27.0 / 26.1% | 24.6 / 24.9% | 10% (missed) | schematic, supply bench, 127 bits |
-| energy per bit at setting 16 | 6.62 pJ/bit | | | 11 pJ/bit | schematic, energy bench, tx_top into the channel, 32 bits |
+| PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
+| eye height at the far-end pad | 522.0 mVppd | 447.4 mVppd | 599.8 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.849 UI | 0.820 UI | 0.857 UI | 0.6 UI | extracted output stage, lane bench |
+| setting and aggressor phase chosen by the model | 10, 0.5 UI | 11, 0.5 UI | 10 (strong track), 0.5 UI | | model, lane and model benches |
+| model eye height and width at 1e-12 | 402 mVppd, 0.727 UI | 333 mVppd, 0.702 UI | 421 mVppd, 0.725 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| crosstalk-only closure | 191 mVppd | 176 mVppd | 205 mVppd | | model, model bench |
+| model eye against transistors, same bits | 5.6% (model 493.0 mVppd) | 3.8% (model 464.5 mVppd) | 6.3% (model 562.0 mVppd) | 20% | model and extracted output stage, lane bench |
+| lane CPU with block runs and model | 658 s | 611 s | 767 s | budget 900 s | lane bench, inside the whole run |
+| pull-up / pull-down impedance after calibration, -40 C | 49.7 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
+| the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
+| codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | zcal bench |
+| impedance in 10 mismatch samples | 48.6 to 51.3 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt |
+| return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 20.9 / 21.1 dB | 17.3 / 21.0 dB | 20.2 / 20.5 dB | 10 dB | extracted output stage, rloss bench |
+| return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
+| de-emphasis error, -40 / 105 C | 0.29 / 0.30 dB | 0.19 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | extracted output stage, deemph bench |
+| largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | extracted output stage, deemph bench |
+| deepest setting, -40 / 105 C | 6.31 / 6.32 dB | 6.10 / 5.86 dB | 6.13 / 6.10 dB | at least 5.5 dB | extracted output stage, deemph bench |
+| supply ripple at setting 16, -40 / 105 C | 21.6 / 22.5% | 34.6 / 33.3% | 31.0 / 31.2% | 10% (missed) | extracted output stage, supply bench, 127 bits |
+| energy per bit at setting 16 | 7.05 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
+| tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
+| tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
 | shunt gates on for each non-transition run, setting 16 | 6 of 7 runs | 2 of 7 runs | 7 of 7 runs | every run | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
-| pad edge, 20 to 80% | 64.9 to 65.5 ps | 95.2 to 95.5 ps | 45.5 to 46.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| pad edge, 20 to 80% | 63.4 to 64.1 ps | 93.7 to 93.9 ps | 44.5 to 45.8 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.130 mW | | | 0.5 mW allocated | schematic, make driver-power inside tests/test_driver.py, 127 bits (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
+The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
+schematics, where tx_outstage has no wire-load estimates any more. Its layout is described in
+doc/layout.rst.
+
+Extraction moved the lane's figures as follows, against the schematic figures of the previous
+landing (whole run on a clean clone, with estimated wire loads in tx_outstage):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| eye height, schematic to extracted | 531.8 to 522.0 mVppd | 475.6 to 447.4 mVppd | 609.5 to 599.8 mVppd |
+| eye width | 0.856 to 0.849 UI | 0.820 to 0.820 UI | 0.855 to 0.857 UI |
+| model agreement | 10.3 to 5.6% | 0.2 to 3.8% | 7.0 to 6.3% |
+| model eye at 1e-12 | 385 to 402 mVppd | 343 to 333 mVppd | 429 to 421 mVppd |
+| supply ripple, worse temperature | 15.9 to 22.5% | 27.0 to 34.6% | 24.9 to 31.2% |
+| energy per bit | 6.62 to 7.05 pJ/bit | | |
+| lane CPU | 531 to 658 s | 493 to 611 s | 615 to 767 s |
+
+The pad itself carries 33.1 fF of wiring against the 30 fF that was estimated, so the pad node
+moved little. The inner nodes of the trimmed segments carry 25 to 35 fF against 10 fF estimated,
+those of the small segments 6 to 10 fF against 5 fF, and the shunt nodes 19 to 88 fF against 5 fF,
+most of it the shunt rows' drain strips beside their vmid source strips (77 of the 88 fF of s8's).
+Each finger gate gained up to 19 fF of track, which the schematic did not estimate. The shunted and split segments therefore switch a
+little later than the driving ones, which costs eye height mostly at slow (5.9%), and every bit
+moves more charge through vddtx on its inner and shunt nodes, which the static decode table does
+not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW against 7.92 mW
+and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
+
 The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
-driver logic and pre-drivers 7.92 mW, output stage 7.25 mW (`signoff sim signoff/sst_tx.toml energy
---corner tt`, 32 bits, in the whole run). benches/driver_power.py splits the driver's share further
+driver logic and pre-drivers 8.68 mW, output stage 7.55 mW (`signoff sim signoff/sst_tx.toml energy
+--corner tt`, 32 bits, extracted output stage, in the whole run). benches/driver_power.py splits the driver's share further
 (tt, setting 16, 127 bits of PRBS7): segment logic 1.130 mW against an allocation of 0.5 mW
 (tests/test_driver.py in the whole run), and pre-driver data chains 2.191 mW, shunt-gate chains
-4.506 mW and output stage 7.275 mW (`make driver-power` on the same circuit, run on its own). The segment logic was sized to its loads and s8 and s4 got pre-drivers of
+4.506 mW and output stage 7.275 mW (`make driver-power` on the schematic, run on its own). The segment logic was sized to its loads and s8 and s4 got pre-drivers of
 their own, which brought the energy from 7.04 to 6.24 pJ/bit at tt (energy bench, one bench at a
 time). The shunt rows then got a delayed turn-on, so the shunt of a one-bit run of non-transition
-bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give the 6.62 pJ/bit of
-the whole run. tx_cal is not in tx_top, so the energy figure holds no replica current (the replica
+bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give 6.62 pJ/bit in the
+previous landing's whole run on the schematic. The extracted output stage brings it to 7.05 pJ/bit. tx_cal is not in tx_top, so the energy figure holds no replica current (the replica
 is off in mission mode).
 
 At slow, a one-bit run of non-transition bits turns each shunt gate on in only 2 of 7 runs of the
@@ -98,12 +129,14 @@ The lane's CPU figure moves with the machine's load, because eight benches share
 whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
 679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient.
 
-The supply ripple is missed at every corner and temperature, 14.9 to 27.0%. Two
+The supply ripple is missed at every corner and temperature, 21.6 to 34.6% with the extracted
+output stage (14.9 to 27.0% on the schematic of the previous landing). Two
 changes that each helped alone pull the other way. The widened tx_segdata lines make every shunted
 and split segment switch with the driving ones, which brought the ripple to 9.7% at tt and -40 C on
 the earlier table. The tracked decode, which meets the de-emphasis rows at every corner, takes s4
 into the shunt at setting 16 in place of a split pair, so non-transition bits now draw less charge
-than transitions (2.27 against 2.76 pC at tt and -40 C). At fast the strong track's setting 16 has
+than transitions (2.27 against 2.76 pC at tt and -40 C on the schematic, 2.27 against 3.03 pC with
+the extracted output stage). At fast the strong track's setting 16 has
 no split current at all. The attempts are recorded in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
@@ -238,14 +271,15 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
-Four faults are planted by signoff in a copy of the project, each a patch in tests/faults.
+Five faults are planted by signoff in a copy of the project, each a patch in tests/faults.
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (34.4, 33.6 and 35.7 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
-| pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in zcal-bench runs with the patch) |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (15.7, 19.6 and 33.5 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
+| pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
-| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (213.6, 204.5 and 233.8 mVppd in the whole run's fault check) |
+| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (223.5, 200.9 and 231.0 mVppd in the whole run's fault check) |
+| resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
 The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
 already misses that row.
