@@ -950,5 +950,5 @@ against the 5 fF estimated, most of it the shunt rows' drain strips beside their
 strips, and the trimmed segments' inner nodes 25 to 35 fF against 10 fF. That charge moves through
 vddtx on transitions and is not balanced by the static decode table (3.03 against 2.27 pC for a
 transition after a transition and a non-transition bit after a transition, tt and -40 C). It is
-not fixed. A shunt row with its drains between two rows of vmid strips on a second metal level, or
+not fixed. Shunt rows drawn with more room between their drain and source strips, or
 a decode table retuned on the extracted block, would be the next attempts.
