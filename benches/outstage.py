@@ -339,31 +339,10 @@ def losses(corner, folder, header, netlist, vdd, pu, pd):
 
 # Run
 
-def header_at(corner, folder, temp):
-    """The run's model header, at another temperature where temp is given."""
-    header = spice.header_file(corner, folder)
-    if temp is None:
-        return Path(header)
-    lines = Path(header).read_text().splitlines()
-    if sum(line.lower().startswith(".temp ") for line in lines) != 1:
-        raise OutstageError(f"{header} does not hold exactly one .temp line")
-    lines = [f".temp {temp:g}" if line.lower().startswith(".temp ") else line for line in lines]
-    path = Path(folder) / f"header_{temp:g}C.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def header_temp(header):
-    for line in Path(header).read_text().splitlines():
-        if line.lower().startswith(".temp "):
-            return line.split()[1]
-    raise OutstageError(f"{header} holds no .temp line")
-
-
 def run(corner, folder, temp=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = header_at(corner, folder, temp)
+    header = spice.header_at(corner, folder, temp)
     netlist = spice.netlist_file([CELL], folder)
     ports = subckt_ports(netlist)
     if ports != PORTS:
@@ -385,7 +364,7 @@ def main(argv=None):
         folder = spice.BUILD / "outstage" / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}C")
     try:
         result, worst, header = run(args.corner, folder, args.temp)
-        temp = header_temp(header)
+        temp = spice.header_temp(header)
     except drivestate.BENCH_ERRORS as error:
         print(f"outstage: {error}", file=sys.stderr)
         return 1

@@ -347,27 +347,6 @@ def run_offset(corner, folder, header, netlist, vdd, retries):
     return {side: zcal.offsets(*thresholds[side]) for side in thresholds}
 
 
-def header_at(corner, folder, temp):
-    """The run's model header, at another temperature where temp is given."""
-    header = spice.header_file(corner, folder)
-    if temp is None:
-        return header
-    lines = Path(header).read_text().splitlines()
-    if sum(line.lower().startswith(".temp ") for line in lines) != 1:
-        raise BenchError(f"{header} does not hold exactly one .temp line")
-    lines = [f".temp {temp:g}" if line.lower().startswith(".temp ") else line for line in lines]
-    path = Path(folder) / f"header_{temp:g}C.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def read_temp(header):
-    for line in Path(header).read_text().splitlines():
-        if line.lower().startswith(".temp "):
-            return line.split()[1]
-    raise BenchError(f"{header} holds no .temp line")
-
-
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -388,9 +367,9 @@ def main(argv=None):
     vdd = supply(args.corner)
 
     try:
-        header = header_at(args.corner, folder, args.temp)
+        header = spice.header_at(args.corner, folder, args.temp)
         zout_temp = args.temp if args.zout_temp is None else args.zout_temp
-        zout_header = header_at(args.corner, folder, zout_temp)
+        zout_header = spice.header_at(args.corner, folder, zout_temp)
         netlist = spice.netlist_file(CAL_CELLS + tuple(drivestate.driver_cells()), folder)
 
         retries = []
@@ -415,7 +394,7 @@ def main(argv=None):
     source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
     temps = ""
     if args.temp is not None or args.zout_temp is not None:
-        temps = f", calibrated at {read_temp(header)} C, impedance at {read_temp(zout_header)} C"
+        temps = f", calibrated at {spice.header_temp(header)} C, impedance at {spice.header_temp(zout_header)} C"
     print(f"zcal {args.corner}{temps}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
           f"impedance on tx_driver with the pads held at 50 ohm to vdd/2")
     for retry in retries:

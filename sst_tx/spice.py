@@ -123,6 +123,28 @@ def header_file(corner_name, folder):
     return path
 
 
+def header_at(corner_name, folder, temp=None):
+    """The run's header, or a copy of it at another temperature where temp is given."""
+    header = header_file(corner_name, folder)
+    if temp is None:
+        return Path(header)
+    lines = Path(header).read_text().splitlines()
+    if sum(line.lower().startswith(".temp ") for line in lines) != 1:
+        raise SimulationError(f"{header} does not hold exactly one .temp line")
+    lines = [f".temp {temp:g}" if line.lower().startswith(".temp ") else line for line in lines]
+    path = Path(folder) / f"header_{temp:g}C.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def header_temp(header):
+    """The temperature that a header's .temp line sets, as written."""
+    for line in Path(header).read_text().splitlines():
+        if line.lower().startswith(".temp "):
+            return line.split()[1]
+    raise SimulationError(f"{header} holds no .temp line")
+
+
 def netlist_file(cells, folder):
     """The leaf cells' netlists: signoff's own under signoff, else build/netlist."""
     if os.environ.get("SIGNOFF_NETLIST"):

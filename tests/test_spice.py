@@ -61,3 +61,17 @@ def test_garbled_drawn_switch_fails(monkeypatch):
     monkeypatch.setenv("SST_TX_DRAWN", "yes")
     with pytest.raises(spice.SimulationError):
         spice.cell_netlist("tx_outstage")
+
+
+def test_header_at_another_temperature(tmp_path, monkeypatch):
+    header = tmp_path / "given.spice"
+    header.write_text("* corner tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert spice.header_at("tt", tmp_path, None) == header
+    moved = spice.header_at("tt", tmp_path, -40)
+    assert ".temp -40\n" in moved.read_text() and ".temp 25" not in moved.read_text()
+    assert ".lib models mos_tt" in moved.read_text()
+    assert spice.header_temp(moved) == "-40"
+    header.write_text("* corner tt\n.param vdd=1.2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.header_at("tt", tmp_path, 105)

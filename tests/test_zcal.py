@@ -300,20 +300,6 @@ def test_replica_copies_the_s8_leg():
     assert ours["XRpu"][1] == "rppd" and ours["XMpu0"][1] == "sg13_lv_pmos"
 
 
-def test_header_at_another_temperature(tmp_path, monkeypatch):
-    header = tmp_path / "given.spice"
-    header.write_text("* corner tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    assert bench.header_at("tt", tmp_path, None) == header
-    moved = bench.header_at("tt", tmp_path, -40)
-    assert ".temp -40\n" in moved.read_text() and ".temp 25" not in moved.read_text()
-    assert ".lib models mos_tt" in moved.read_text()
-    assert bench.read_temp(moved) == "-40"
-    header.write_text("* corner tt\n.param vdd=1.2\n")
-    with pytest.raises(bench.BenchError):
-        bench.header_at("tt", tmp_path, 105)
-
-
 def test_solver_reruns(monkeypatch, tmp_path):
     seen = []
 
