@@ -43,6 +43,12 @@ runs.
      - spec 1024 s, faults 270 s
      - 1580 s
      - SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed)
+   * - drawn and extracted output stage, first clean clone
+     - 261 s (458 passed, 6 listed misses)
+     - sst_tx spec 1325 s, faults 334 s; tx_outstage under a minute
+     - 1984 s
+     - sst_tx SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed);
+       tx_outstage SIGNOFF PASS
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
