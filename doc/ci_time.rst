@@ -49,6 +49,11 @@ runs.
      - 1984 s
      - sst_tx SIGNOFF OPEN, 22 of 29 rows met, 3 of 4 faults caught (s8_data_swapped listed);
        tx_outstage SIGNOFF PASS
+   * - the same after moving the header code into sst_tx/spice.py, second clean clone
+     - 269 s (458 passed, 6 listed misses)
+     - sst_tx spec 1306 s, faults 372 s; tx_outstage under a minute
+     - 2009 s
+     - as the first run, with the same figures; lane CPU 680, 607 and 811 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
