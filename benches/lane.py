@@ -143,7 +143,12 @@ def design(folder):
     cells = leaf_cells()
     if not cells and not os.environ.get("SIGNOFF_NETLIST"):
         raise LaneError("no leaf schematics in cells/")
-    source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
+    if os.environ.get("SIGNOFF_NETLIST"):
+        source = "signoff netlist"
+    elif spice.use_drawn():
+        source = "schematic, extracted output stage"
+    else:
+        source = "schematic"
     return Design(list(BLOCKS), CHANNEL, spice.netlist_file(cells, folder), source)
 
 

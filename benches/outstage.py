@@ -368,7 +368,7 @@ def main(argv=None):
     except drivestate.BENCH_ERRORS as error:
         print(f"outstage: {error}", file=sys.stderr)
         return 1
-    source = os.environ.get("SIGNOFF_NETLIST") or "build/netlist"
+    source = os.environ.get("SIGNOFF_NETLIST") or spice.cell_netlist(CELL)
     print(f"outstage {args.corner} at {temp} C, {CELL} from {source}, worst state {worst}")
     drivestate.print_figures(result)
     return 0

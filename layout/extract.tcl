@@ -13,6 +13,7 @@ extract do aliases
 extract all
 ext2spice hierarchy off
 ext2spice subcircuit top on
+ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice -o tx_outstage.spice
