@@ -952,3 +952,11 @@ vddtx on transitions and is not balanced by the static decode table (3.03 agains
 transition after a transition and a non-transition bit after a transition, tt and -40 C). It is
 not fixed. Shunt rows drawn with more room between their drain and source strips, or
 a decode table retuned on the extracted block, would be the next attempts.
+
+Extraction unreadable outside signoff
+-------------------------------------
+
+`make outstage` with the extraction stopped on its first deck, because Magic wrote the extraction
+in its SPICE3 format, where a capacitor on a floating node ends in a bare "**FLOATING" that
+ngspice reads as a parameter. signoff reads the same file and was not affected. layout/extract.tcl
+now asks for Magic's ngspice format, which writes the note behind "$".
