@@ -94,8 +94,9 @@ Plots
 
 doc/training_tt.png shows the model's eye height at each setting and doc/bathtub_tt.png its error
 probability against sampling phase at the chosen setting, both from a run of the model bench at
-tt. doc/eye_tt.png is the lane's eye from a run of benches/lane.py at tt with the same transistor
-figures.
+tt. doc/eye_tt.png is the lane's eye from `make lane` at tt, on the schematics with the output
+stage extracted from its layout (140 bits compared, the same figures as the lane bench in the whole
+run).
 
 Every corner
 ------------
