@@ -54,6 +54,11 @@ runs.
      - sst_tx spec 1306 s, faults 372 s; tx_outstage under a minute
      - 2009 s
      - as the first run, with the same figures; lane CPU 680, 607 and 811 s
+   * - the extraction in Magic's ngspice format and the plots from make lane, third clean clone
+     - 289 s (458 passed, 6 listed misses)
+     - sst_tx spec 1224 s, faults 348 s; tx_outstage under a minute
+     - 1930 s
+     - as the first run, with the same figures; lane CPU 590, 546 and 702 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
