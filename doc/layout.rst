@@ -8,7 +8,7 @@ extraction is committed.
 
 .. image:: layout_tx_outstage.png
 
-The block is 560 by 40 um. The txp half is drawn left of the axis and the txn half is its mirror
+The block is 560 by 37.7 um (21082 um2). The txp half is drawn left of the axis and the txn half is its mirror
 image, so the two pads see the same wiring and the shunt legs of both pads reach vmid over the same
 length. Each half holds its pad landing on TopMetal2 at the outer end, then the six segments s15,
 s8, s4, s2a, s2b and s1 as vertical slices, largest next to the pad, then its rhigh leg of the vmid
