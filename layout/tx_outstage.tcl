@@ -121,7 +121,7 @@ proc drain_bus {x1 x2 yb s} {
     R m2 $x1 [expr {$yb - $s * 0.07}] $x2 [expr {$yb + $s * 0.35}]
 }
 
-# rppd or rhigh with its current running in y; the top end is at ytop
+# rppd or rhigh with its current running in y; its top end is at y
 proc resistor {kind x y w l} {
     set body [expr {$kind eq "rppd" ? "pres" : "xres"}]
     set yb [expr {$y - $l}]
