@@ -262,6 +262,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_driver.py | segment logic against the enable rules, break-before-make overlap, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
+| tests/test_layout_finish.py | the resistor layers that layout/finish.py adds, on a small GDS, and its refusal of bad resistor lists |
 | tests/test_outstage_bench.py | the outstage bench's code search, return loss, worst state and gate levels on known answers, and its refusal of bad records |
 | tests/test_deemph.py | decode table, segment enables and their refusals |
 | tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
