@@ -59,6 +59,11 @@ runs.
      - sst_tx spec 1224 s, faults 348 s; tx_outstage under a minute
      - 1930 s
      - as the first run, with the same figures; lane CPU 590, 546 and 702 s
+   * - the tests of layout/finish.py added, fourth clean clone
+     - 312 s (460 passed, 6 listed misses)
+     - sst_tx spec 1422 s, faults 388 s; tx_outstage under a minute
+     - 2198 s
+     - as the first run, with the same figures; lane CPU 715, 684 and 824 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run

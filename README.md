@@ -53,7 +53,7 @@ signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 | model eye height and width at 1e-12 | 402 mVppd, 0.727 UI | 333 mVppd, 0.702 UI | 421 mVppd, 0.725 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 191 mVppd | 176 mVppd | 205 mVppd | | model, model bench |
 | model eye against transistors, same bits | 5.6% (model 493.0 mVppd) | 3.8% (model 464.5 mVppd) | 6.3% (model 562.0 mVppd) | 20% | model and extracted output stage, lane bench |
-| lane CPU with block runs and model | 590 s | 546 s | 702 s | budget 900 s | lane bench, inside the whole run |
+| lane CPU with block runs and model | 715 s | 684 s | 824 s | budget 900 s | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.7 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | zcal bench |
@@ -90,7 +90,7 @@ landing (whole run on a clean clone, with estimated wire loads in tx_outstage):
 | model eye at 1e-12 | 385 to 402 mVppd | 343 to 333 mVppd | 429 to 421 mVppd |
 | supply ripple, worse temperature | 15.9 to 22.5% | 27.0 to 34.6% | 24.9 to 31.2% |
 | energy per bit | 6.62 to 7.05 pJ/bit | | |
-| lane CPU | 531 to 590 s | 493 to 546 s | 615 to 702 s |
+| lane CPU | 531 to 715 s | 493 to 684 s | 615 to 824 s |
 
 The pad itself carries 33.1 fF of wiring against the 30 fF that was estimated, so the pad node
 moved little. The inner nodes of the trimmed segments carry 25 to 35 fF against 10 fF estimated,
