@@ -1,11 +1,13 @@
 `timescale 1ns/1ps
 
-// Setting, swing and the driver's calibrated codes to the static segment enables of tx_driver.
+// Setting, swing and the driver's codes to the static segment enables of tx_driver.
 // The shunt legs are not calibrated, so the codes pick a track (nominal, strong at fast, weak at
 // slow in the cold) and each setting takes its row from that track's block of the decode table.
 // The swing field parks s1, s2b and s4 in permanent shunt (shunt enable without drive). A second
 // port tells regs whether a candidate pair can be built, which is never the case when a parked
-// segment is one that the setting's row of any track uses for de-emphasis.
+// segment is one that the setting's row of any track uses for de-emphasis. The codes come in
+// ahead of tx_digital's code register, so the enables and the codes they were decoded from reach
+// the driver on the same clk_word edge.
 module deemph_decode #(
     parameter TABLE = "rtl/deemph_table.mem"
 ) (
@@ -13,8 +15,8 @@ module deemph_decode #(
     input  logic        rst_n,
     input  logic [4:0]  setting,
     input  logic [2:0]  swing,
-    input  logic [5:0]  pu_code,
-    input  logic [5:0]  pd_code,
+    input  logic [5:0]  pu_next,
+    input  logic [5:0]  pd_next,
     input  logic [4:0]  check_setting,
     input  logic [2:0]  check_swing,
     output logic        check_ok,
@@ -48,8 +50,8 @@ module deemph_decode #(
   logic [1:0] track;
 
   always_comb begin
-    skew = {1'b0, pu_code} - {1'b0, pd_code};
-    if (pu_code < STRONG_PU_BELOW) track = STRONG;
+    skew = {1'b0, pu_next} - {1'b0, pd_next};
+    if (pu_next < STRONG_PU_BELOW) track = STRONG;
     else if (!skew[6] && skew >= WEAK_SKEW) track = WEAK;
     else track = NOMINAL;
   end

@@ -2,11 +2,13 @@
 
 // PRBS7, PRBS15 and PRBS31 or a fixed word, 16 bits a clock, bit 0 first. The register
 // steps as sst_tx.prbs does (the tap XOR is shifted into stage 1 and is the output bit),
-// and it restarts from all ones whenever the pattern changes.
+// and it restarts from all ones whenever the pattern changes. invert flips the sent bits of
+// PRBS15 and PRBS31 only, which gives the ITU-T O.150 polarity of those two.
 module prbs_gen (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  pattern,
+    input  logic        invert,
     input  logic [15:0] fixed_word,
     output logic [15:0] word
 );
@@ -16,7 +18,9 @@ module prbs_gen (
   logic [30:0] state, state_next;
   logic [15:0] word_next;
   logic [1:0] last_pattern;
-  logic feedback;
+  logic feedback, flip;
+
+  assign flip = invert && (pattern == PRBS15 || pattern == PRBS31);
 
   always_comb begin
     state_next = pattern == last_pattern ? state : '1;
@@ -31,7 +35,7 @@ module prbs_gen (
           default: feedback = 1'b0;
         endcase
         state_next = {state_next[29:0], feedback};
-        word_next[i] = feedback;
+        word_next[i] = feedback ^ flip;
       end
     end
   end

@@ -65,21 +65,23 @@ module tx_digital #(
   assign rst_n = reset_pipe[1];
 
   // registers
-  logic recal, error_clear, pattern_en, override_en, deemph_ok;
+  logic recal, error_clear, pattern_en, prbs_invert, override_en, deemph_ok;
   logic [1:0] pattern;
   logic [4:0] setting;
   logic [2:0] swing;
   logic [15:0] fixed_word, error_count;
   logic [5:0] override_pu, override_pd;
   logic cal_start, cal_abort, cal_pu_busy, cal_pd_busy, cal_done, cal_fail, timeout, chk_locked;
+  logic chk_dropped;
   logic [5:0] cal_pu_code, cal_pd_code;
   logic [2:0] seq_state;
 
   regs registers (
       .clk(clk_word), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .deemph_ok,
       .cal_done, .cal_fail, .cal_busy(cal_pu_busy || cal_pd_busy), .timeout, .drv_en, .chk_locked,
-      .seq_state, .pu_code, .pd_code, .rep_pu_code, .rep_pd_code, .error_count, .recal, .error_clear,
-      .pattern_en, .pattern, .override_en, .setting, .swing, .fixed_word, .override_pu, .override_pd
+      .chk_dropped, .seq_state, .pu_code, .pd_code, .rep_pu_code, .rep_pd_code, .error_count, .recal,
+      .error_clear, .pattern_en, .pattern, .prbs_invert, .override_en, .setting, .swing, .fixed_word,
+      .override_pu, .override_pd
   );
 
   // bring-up and calibration
@@ -101,13 +103,19 @@ module tx_digital #(
       .fail(cal_fail)
   );
 
+  // driver codes, decoded into enables before the register
+  logic [5:0] pu_next, pd_next;
+
+  assign pu_next = override_en ? override_pu : cal_pu_code;
+  assign pd_next = override_en ? override_pd : cal_pd_code;
+
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       pu_code <= 6'd32;
       pd_code <= 6'd32;
     end else begin
-      pu_code <= override_en ? override_pu : cal_pu_code;
-      pd_code <= override_en ? override_pd : cal_pd_code;
+      pu_code <= pu_next;
+      pd_code <= pd_next;
     end
   end
 
@@ -117,7 +125,7 @@ module tx_digital #(
   deemph_decode #(
       .TABLE(DEEMPH_TABLE)
   ) decode (
-      .clk(clk_word), .rst_n, .setting, .swing, .pu_code, .pd_code, .check_setting(reg_wdata[4:0]),
+      .clk(clk_word), .rst_n, .setting, .swing, .pu_next, .pd_next, .check_setting(reg_wdata[4:0]),
       .check_swing(reg_wdata[10:8]), .check_ok(deemph_ok), .enables
   );
 
@@ -129,7 +137,7 @@ module tx_digital #(
   logic [15:0] prbs_word, tx_word;
 
   prbs_gen generator (
-      .clk(clk_word), .rst_n, .pattern, .fixed_word, .word(prbs_word)
+      .clk(clk_word), .rst_n, .pattern, .invert(prbs_invert), .fixed_word, .word(prbs_word)
   );
 
   always_ff @(posedge clk_word or negedge rst_n) begin
@@ -142,8 +150,8 @@ module tx_digital #(
   );
 
   prbs_chk error_checker (
-      .clk(clk_word), .rst_n, .pattern, .fixed_word, .data(chk_data), .clear(error_clear),
-      .locked(chk_locked), .error_count
+      .clk(clk_word), .rst_n, .pattern, .invert(prbs_invert), .fixed_word, .data(chk_data),
+      .clear(error_clear), .locked(chk_locked), .dropped(chk_dropped), .error_count
   );
 
 endmodule

@@ -131,6 +131,92 @@ module tx_digital_tb;
   string corners[3];
   integer offsets[3];
 
+  // checker and decode cases
+  localparam logic [3:0] FIXED_WORD = 4'h2;
+  localparam int LOCK_LOST = 6;
+  localparam int INVERT = 6;
+  localparam int CHECK_WORDS = 200;
+
+  function automatic logic [15:0] control_word(input integer mode, input integer invert);
+    control_word = 16'(2 | ((mode > 3 ? 3 : mode) << 2) | (invert << INVERT));
+  endfunction
+
+  function automatic string mode_name(input integer mode, input integer invert, input logic [15:0] fixed);
+    case (mode)
+      0: mode_name = "PRBS7";
+      1: mode_name = "PRBS15";
+      2: mode_name = "PRBS31";
+      default: mode_name = $sformatf("FIXED %h", fixed);
+    endcase
+    if (invert && mode < 3) mode_name = {mode_name, " inverted"};
+  endfunction
+
+  // Words locked out of CHECK_WORDS, sampled after each clk_word edge
+  task automatic count_locked(output integer locked_words);
+    locked_words = 0;
+    for (int count = 0; count < CHECK_WORDS; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (lane.dut.chk_locked) locked_words = locked_words + 1;
+    end
+  endtask
+
+  // Edge-by-edge watch of the driver. After every clk_word edge the enables must be the row of the
+  // codes that the driver has at that edge.
+  bit watching = 1'b0;
+  integer code_changes = 0, bound_crossings = 0;
+  logic [5:0] watched_pu, watched_pd;
+
+  always @(posedge clk_word) begin
+    if (watching) begin
+      #0.5;
+      check(lane.enables === expected_enables(lane.dut.setting, lane.dut.swing, lane.pu_code, lane.pd_code),
+            $sformatf("codes %0d/%0d setting %0d: enables %b are not the row of the codes", lane.pu_code,
+                      lane.pd_code, lane.dut.setting, lane.enables));
+      if (lane.pu_code != watched_pu || lane.pd_code != watched_pd) begin
+        code_changes = code_changes + 1;
+        if (track_block(lane.pu_code, lane.pd_code) != track_block(watched_pu, watched_pd))
+          bound_crossings = bound_crossings + 1;
+        watched_pu = lane.pu_code;
+        watched_pd = lane.pd_code;
+      end
+    end
+  end
+
+  task automatic watch_begin();
+    watched_pu = lane.pu_code;
+    watched_pd = lane.pd_code;
+    code_changes = 0;
+    bound_crossings = 0;
+    watching = 1'b1;
+  endtask
+
+  // recalibration on another corner's replica table, until the sequencer is back in driver on
+  task automatic recalibrate(input integer corner, output bit reached);
+    bit left;
+    lane.replica.load_table(tables[corner]);
+    lane.reg_write(CONTROL, 16'h0003);
+    left = 1'b0;
+    reached = 1'b0;
+    for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (lane.dut.seq_state != DRIVER_ON) left = 1'b1;
+      reached = left && lane.dut.seq_state == DRIVER_ON;
+    end
+  endtask
+
+  // override codes, or back to the calibrated ones with enable low
+  task automatic override_step(input integer pu, input integer pd, input bit enable);
+    if (enable) begin
+      lane.reg_write(OVERRIDE, 16'((pd << 8) | pu));
+      lane.reg_write(CONTROL, 16'h0022);
+    end else begin
+      lane.reg_write(CONTROL, 16'h0002);
+    end
+    lane.cycles(4);
+  endtask
+
   initial begin : bench
     bit reached, changed_once, ok;
     logic [15:0] value, previous, status;
@@ -324,40 +410,202 @@ module tx_digital_tb;
     lane.reg_read(STATUS, status);
     check(!status[8], "refused flag not cleared");
 
-    // a dead loopback must not lock the checker
-    lane.reg_write(CONTROL, 16'h0006);
-    lane.loopback_dead = 1'b1;
-    lane.reg_write(CONTROL, 16'h0002);
-    reached = 1'b0;
-    for (int count = 0; count < 200; count++) begin
-      lane.cycles(1);
-      if (lane.dut.chk_locked) reached = 1'b1;
-    end
-    lane.loopback_dead = 1'b0;
-    $display("case dead loopback: %0s", reached ? "locked" : "no lock");
-    check(!reached, "checker locked on a dead loopback");
+    // Codes and enables on one clk_word edge. At setting 6 every track has a row of its own, so an
+    // enable that lags its codes by one edge shows on every bound crossed.
+    begin : one_edge
+      integer corner_order[3];
+      integer step_pu[8];
+      integer step_pd[8];
+      logic [1:0] old_track;
+      string corner;
 
-    // errors injected into the checker through the serializer loopback, counted exactly
-    for (pattern = 0; pattern < 3; pattern++) begin
-      word = 16'(2 | (pattern << 2));
-      lane.reg_write(CONTROL, word);
-      reached = 1'b0;
-      for (int count = 0; count < 200 && !reached; count++) begin
-        lane.cycles(1);
-        reached = lane.dut.chk_locked;
+      lane.replica.offset_uv = 0;
+      lane.reg_write(CONTROL, 16'h0002);
+      lane.reg_write(DEEMPH, 16'd6);
+      lane.cycles(4);
+
+      // recalibrations tt, fast and tt again, across the strong bound and back
+      corner_order = '{0, 2, 0};
+      foreach (corner_order[index]) begin
+        corner = corners[corner_order[index]];
+        old_track = 2'(track_block(lane.pu_code, lane.pd_code));
+        watch_begin();
+        recalibrate(corner_order[index], reached);
+        watching = 1'b0;
+        $display("case recalibration to %0s at setting 6: pu %0d pd %0d, %0d code changes, %0d across a bound",
+                 corner, lane.pu_code, lane.pd_code, code_changes, bound_crossings);
+        check(reached && lane.dut.cal_done, {"recalibration to ", corner, ": no driver on"});
+        check(track_block(lane.pu_code, lane.pd_code) == (corner_order[index] == 2 ? 1 : 0),
+              $sformatf("recalibration to %0s: codes %0d/%0d on the wrong track", corner, lane.pu_code,
+                        lane.pd_code));
+        if (index > 0)
+          check(code_changes == 1 && bound_crossings == 1
+                && old_track != track_block(lane.pu_code, lane.pd_code),
+                $sformatf("recalibration to %0s: %0d code changes, %0d across a bound", corner, code_changes,
+                          bound_crossings));
       end
-      lane.reg_write(CONTROL, word | 16'h0010);
-      lane.cycles(20);
-      injected = 5 + 7 * pattern;
-      for (int count = 0; count < injected; count++) begin
-        lane.inject_error((count * 5 + pattern) % 16);
-        lane.cycles(4);
+
+      // Overrides from the tt codes 26/21: weak and back, then both sides of the strong bound and
+      // the weak bound at one LSB. A pair of -1 turns the override off.
+      step_pu = '{42, -1, 18, 17, 18, 18, 17, -1};
+      step_pd = '{27, -1, 8, 8, 8, 7, 7, -1};
+      foreach (step_pu[index]) begin
+        old_pu = lane.pu_code;
+        old_pd = lane.pd_code;
+        watch_begin();
+        override_step(step_pu[index], step_pd[index], step_pu[index] >= 0);
+        watching = 1'b0;
+        $display("case override %0d/%0d to %0d/%0d at setting 6: %0d code changes, %0d across a bound", old_pu,
+                 old_pd, lane.pu_code, lane.pd_code, code_changes, bound_crossings);
+        check(step_pu[index] < 0 || (lane.pu_code == step_pu[index] && lane.pd_code == step_pd[index]),
+              $sformatf("override %0d/%0d not applied", step_pu[index], step_pd[index]));
+        check(code_changes == 1 && bound_crossings == (track_block(old_pu, old_pd)
+                                                       != track_block(lane.pu_code, lane.pd_code)),
+              $sformatf("override to %0d/%0d: %0d code changes", lane.pu_code, lane.pd_code, code_changes));
       end
-      lane.cycles(10);
+      lane.reg_write(DEEMPH, 16'h0000);
+    end
+
+    // A dead loopback never locks the checker, in any pattern or polarity. FIXED also runs with
+    // 0x0000, which a dead line matches bit for bit.
+    begin : checker_cases
+      integer locked_words, level, lost_seen, regained, slip_modes[3], slip_inverts[3];
+      integer switch_modes[10], switch_inverts[10];
+      logic [15:0] fixed;
+      string name;
+
+      lane.loopback_dead = 1'b1;
+      for (int invert = 0; invert < 2; invert++) begin
+        for (int mode = 0; mode < 5; mode++) begin
+          fixed = mode == 4 ? 16'h0000 : 16'h00ff;
+          lane.reg_write(FIXED_WORD, fixed);
+          lane.reg_write(CONTROL, control_word(mode, invert));
+          lane.reg_write(CONTROL, control_word(mode, invert) | 16'h0010);
+          count_locked(locked_words);
+          lane.reg_read(ERROR_COUNT, value);
+          $display("case dead loopback %0s: %0d of %0d words locked, %0d errors", mode_name(mode, invert, fixed),
+                   locked_words, CHECK_WORDS, value);
+          check(locked_words == 0 && value == 0, $sformatf("dead loopback %0s: checker locked",
+                                                           mode_name(mode, invert, fixed)));
+        end
+      end
+      lane.loopback_dead = 1'b0;
+
+      // driver held off in the error state, the loopback through the idle pads
+      lane.through_driver = 1'b1;
+      lane.replica.pd_reference = OPEN;
+      power_on();
+      lane.wait_state(ERROR, BRING_UP_LIMIT, reached);
+      lane.reg_read(CONTROL, value);
+      check(reached && !lane.drv_en, "driver held off: no error state");
+      check(value == 16'h0002, $sformatf("CONTROL %h after reset", value));
+      for (level = 0; level < 2; level++) begin
+        lane.idle_level = 1'(level);
+        for (int invert = 0; invert < 2; invert++) begin
+          for (int mode = 0; mode < 5; mode++) begin
+            fixed = mode == 4 ? {16{1'(level)}} : 16'h00ff;
+            lane.reg_write(FIXED_WORD, fixed);
+            lane.reg_write(CONTROL, control_word(mode, invert));
+            lane.reg_write(CONTROL, control_word(mode, invert) | 16'h0010);
+            count_locked(locked_words);
+            lane.reg_read(ERROR_COUNT, value);
+            name = $sformatf("driver held off, idle level %0d, %0s", level, mode_name(mode, invert, fixed));
+            $display("case %0s: %0d of %0d words locked, %0d errors", name, locked_words, CHECK_WORDS, value);
+            check(locked_words == 0 && value == 0, {name, ": checker locked"});
+          end
+        end
+      end
+      lane.replica.pd_reference = NORMAL;
+      lane.reg_write(FIXED_WORD, 16'h00ff);
+      lane.reg_write(CONTROL, 16'h0013);
+      lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      count_locked(locked_words);
+      lane.reg_read(STATUS, status);
+      $display("case driver on after the error state: %0d of %0d words locked, status %h", locked_words,
+               CHECK_WORDS, status);
+      check(reached && lane.dut.chk_locked && !status[LOCK_LOST], "no lock through the driver once it is on");
+
+      // pattern and polarity switches with correct data: lock regained, no error, no loss flagged
+      switch_modes = '{1, 1, 2, 2, 3, 0, 3, 2, 0, 0};
+      switch_inverts = '{0, 1, 1, 0, 0, 0, 0, 1, 1, 0};
+      lane.reg_write(CONTROL, 16'h0012);
+      lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+      ok = 1'b1;
+      foreach (switch_modes[index]) begin
+        lane.reg_write(CONTROL, control_word(switch_modes[index], switch_inverts[index]));
+        lane.cycles(100);
+        #0.5;
+        if (!lane.dut.chk_locked) begin
+          ok = 1'b0;
+          $display("FAIL: no lock after the switch to %0s",
+                   mode_name(switch_modes[index], switch_inverts[index], 16'h00ff));
+        end
+      end
       lane.reg_read(ERROR_COUNT, value);
-      $display("case checker pattern %0d: %0d injected, %0d counted", pattern, injected, value);
-      check(reached && lane.dut.chk_locked, $sformatf("checker pattern %0d: no lock", pattern));
-      check(value == injected, $sformatf("checker pattern %0d: count %0d of %0d", pattern, value, injected));
+      lane.reg_read(STATUS, status);
+      $display("case pattern switches: %0d switches, %0d errors, lock-lost flag %0d", $size(switch_modes), value,
+               status[LOCK_LOST]);
+      check(ok && value == 0 && !status[LOCK_LOST], "pattern switch counted errors or lost the lock");
+
+      // one-bit slip in the loopback and back: lock lost and regained, flag held until cleared
+      slip_modes = '{0, 1, 2};
+      slip_inverts = '{0, 1, 0};
+      foreach (slip_modes[index]) begin
+        name = mode_name(slip_modes[index], slip_inverts[index], 16'h00ff);
+        lane.reg_write(CONTROL, control_word(slip_modes[index], slip_inverts[index]));
+        lane.cycles(100);
+        for (int slip = 1; slip >= 0; slip--) begin
+          lane.reg_write(CONTROL, control_word(slip_modes[index], slip_inverts[index]) | 16'h0010);
+          lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+          lane.reg_read(STATUS, status);
+          check(lane.dut.chk_locked && !status[LOCK_LOST], "bit slip: no clean lock before the slip");
+          lane.slip = slip;
+          lost_seen = 0;
+          regained = 0;
+          for (int count = 0; count < CHECK_WORDS; count++) begin
+            @(posedge clk_word);
+            #0.5;
+            if (!lane.dut.chk_locked) lost_seen = 1;
+            else if (lost_seen) regained = 1;
+          end
+          lane.reg_read(STATUS, status);
+          lane.reg_read(ERROR_COUNT, value);
+          $display("case bit slip %0s to %0d: lost %0d, regained %0d, %0d errors, lock-lost flag %0d", name,
+                   slip, lost_seen, regained, value, status[LOCK_LOST]);
+          check(lost_seen && regained && status[5] && status[LOCK_LOST] && value > 0,
+                {"bit slip ", name, ": lock loss not flagged"});
+          lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+          lane.reg_read(STATUS, status);
+          check(status[5] && !status[LOCK_LOST], "lock-lost flag not cleared");
+        end
+      end
+
+      // errors injected through the loopback, counted exactly in both polarities
+      for (int invert = 0; invert < 2; invert++) begin
+        for (pattern = 0; pattern < 4; pattern++) begin
+          word = control_word(pattern, invert);
+          name = mode_name(pattern, invert, 16'h00ff);
+          lane.reg_write(CONTROL, word);
+          reached = 1'b0;
+          for (int count = 0; count < CHECK_WORDS && !reached; count++) begin
+            @(posedge clk_word);
+            #0.5 reached = lane.dut.chk_locked;
+          end
+          lane.reg_write(CONTROL, word | 16'h0010);
+          lane.cycles(20);
+          injected = 5 + 7 * pattern;
+          for (int count = 0; count < injected; count++) begin
+            lane.inject_error((count * 5 + pattern) % 16);
+            lane.cycles(4);
+          end
+          lane.cycles(10);
+          lane.reg_read(ERROR_COUNT, value);
+          $display("case checker %0s: %0d injected, %0d counted", name, injected, value);
+          check(reached && lane.dut.chk_locked, {"checker ", name, ": no lock"});
+          check(value == injected, $sformatf("checker %0s: count %0d of %0d", name, value, injected));
+        end
+      end
+      lane.through_driver = 1'b0;
     end
 
     // Word order. Byte n of the stream is n, so a swapped or split pair shows at once.
@@ -403,6 +651,41 @@ module tx_digital_tb;
     for (index = 0; index < 4 && ok; index++)
       if (lane.byte_log[first+index] != expected_bytes[index]) ok = 1'b0;
     check(ok, "PRBS7 bit order after reset");
+
+    // First 128 bits of PRBS15 and PRBS31 in both polarities, after a switch from a fixed word.
+    // The expected values come from x^15+x^14+1 and x^31+x^28+1 stepped one bit at a time from all
+    // ones, stream bit 0 in bit 0.
+    begin : first_bits
+      logic [127:0] expected[4];
+      logic [127:0] received;
+      expected[0] = 128'h40ff0154_03300440_0f001400_30004000;
+      expected[1] = 128'hbf00feab_fccffbbf_f0ffebff_cfffbfff;
+      expected[2] = 128'h0fff0000_1c700000_3f000000_70000000;
+      expected[3] = 128'hf000ffff_e38fffff_c0ffffff_8fffffff;
+      lane.reg_write(FIXED_WORD, 16'h3c3c);
+      for (pattern = 1; pattern < 3; pattern++) begin
+        for (int invert = 0; invert < 2; invert++) begin
+          lane.reg_write(CONTROL, 16'h000e);
+          lane.cycles(10);
+          lane.bytes_logged = 0;
+          lane.logging = 1'b1;
+          lane.reg_write(CONTROL, control_word(pattern, invert));
+          lane.cycles(30);
+          lane.logging = 1'b0;
+          lane.reg_read(CONTROL, value);
+          first = -1;
+          for (index = 0; index < lane.bytes_logged && first < 0; index++)
+            if (lane.byte_log[index] != 8'h3c) first = index;
+          ok = first >= 0 && first + 16 <= lane.bytes_logged;
+          received = '0;
+          for (index = 0; index < 16 && ok; index++) received[8*index+:8] = lane.byte_log[first+index];
+          $display("case first bits %0s: %h", mode_name(pattern, invert, 16'h0000), received);
+          check(ok && received == expected[2*(pattern-1)+invert],
+                $sformatf("first bits %0s: %h", mode_name(pattern, invert, 16'h0000), received));
+          check(value == control_word(pattern, invert), $sformatf("CONTROL read back %h", value));
+        end
+      end
+    end
 
     $display("logic.failures = %0d", failures);
     $display("logic.cal_fail_cases = %0d", cal_fail_cases);

@@ -61,8 +61,21 @@ module tx_harness #(
     end
   end
 
+  // Loopback controls. With through_driver set the loopback follows the pads, which idle while
+  // drv_en is low, so the receiver slices a constant (idle_level). slip delays the stream by that
+  // many bits, 0 to 15.
+  bit through_driver = 1'b0;
+  bit idle_level = 1'b0;
+  integer slip = 0;
+  logic [15:0] stream_word, last_word = '0;
+  logic [31:0] slipped;
+
   always @(negedge clk_word) begin
-    chk_data <= loopback_dead ? '0 : {newer_byte, older_byte} ^ inject;
+    stream_word = {newer_byte, older_byte};
+    slipped = {stream_word, last_word} >> (16 - slip);
+    last_word <= stream_word;
+    if (through_driver && !drv_en) chk_data <= {16{idle_level}};
+    else chk_data <= loopback_dead ? '0 : slipped[15:0] ^ inject;
     inject <= '0;
   end
 
