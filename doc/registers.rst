@@ -23,7 +23,7 @@ Register map
      - CONTROL
      - read/write
      - 0x0002
-     - recalibration request, data source, pattern, error-count clear, code override
+     - recalibration request, data source, pattern, error-count clear, code override, PRBS polarity
    * - 0x1
      - DEEMPH
      - read/write
@@ -51,9 +51,9 @@ Register map
      - replica codes, the trial codes during a search and the results after it
    * - 0x6
      - STATUS
-     - read, write 1 to clear bit 8
+     - read, write 1 to clear bits 6 and 8
      - 0x0000
-     - calibration and sequencer status, refused-write flag
+     - calibration, sequencer and checker status, lock-lost and refused-write flags
    * - 0x7
      - ERROR_COUNT
      - read only
@@ -91,6 +91,9 @@ Fields
    * - CONTROL
      - 5
      - ``override``: 1 drives ``pu_code`` and ``pd_code`` from OVERRIDE instead of the calibration.
+   * - CONTROL
+     - 6
+     - ``prbs_invert``: 1 inverts PRBS15 and PRBS31 in both generator and checker. Reset 0.
    * - DEEMPH
      - 4:0
      - ``setting``, 0 to 16. Setting k makes k/32 of each pad's conductance neutral on
@@ -121,9 +124,11 @@ Fields
      - ``cal_busy``: a run is in progress.
    * - STATUS
      - 5
-     - ``chk_locked``: the checker is locked to the pattern on ``chk_data``. It locks after four
-       error-free words, never on an all-zero input, and drops the lock on a word with eight or more
-       errors.
+     - ``chk_locked``: the checker is locked to the pattern on ``chk_data`` (Error checker below).
+   * - STATUS
+     - 6
+     - ``lock_lost``: the checker lost its lock on errors since the flag was last cleared. Write 1
+       to clear it.
    * - STATUS
      - 8
      - ``refused``: a write was refused since the flag was last cleared. Write 1 to clear it.
@@ -171,13 +176,68 @@ segment, so every swing is accepted with it. Of the 256 pairs of swing 0 to 7 an
 parked segment also deepens the de-emphasis of the setting, because the setting's neutral share is
 taken from a smaller swing. The specification's rows are all taken at full swing.
 
+Error checker
+-------------
+
+prbs_chk checks ``chk_data`` against the pattern that CONTROL selects, and the same rule holds for
+every pattern. While seeking, a PRBS checker loads its register from the received bits and compares
+each bit with the prediction from the bits before it, and the FIXED_WORD checker compares each word
+with FIXED_WORD. Four clean words in a row lock it. Once locked, a PRBS checker runs its register on
+its own, so each received bit error counts once in ERROR_COUNT, and a word with eight or more errors
+drops the lock. Errors are counted only while locked.
+
+Some inputs can't be checked, so they never count as clean:
+
+- An all-zero history in a PRBS pattern, because the register would predict zeros forever.
+- A FIXED_WORD of 0x0000 or 0xFFFF, because a stuck line would match it.
+
+A dead loopback or an idle driver therefore never locks the checker in any pattern or polarity.
+
+A change of pattern or of PRBS polarity drops the lock without counting errors, and the checker
+locks again after four clean words of the new pattern, so the words still in flight from the old
+pattern are never counted. This drop does not set STATUS.lock_lost. A drop on errors does, and the
+flag stays set until a write of 1 to STATUS bit 6 clears it, even after the checker has locked
+again. For example, a one-bit slip in the loopback drops the lock and regains it in the logic bench,
+with 9 to 27 errors counted, and leaves STATUS.lock_lost set. If a drop and a clear fall on the same
+clk_word edge, the flag stays set.
+
+The generator restarts from all ones on every change of pattern and sends bit 0 of each word first.
+With ``prbs_invert`` at 0 it sends every pattern as its register steps it, with the tap XOR shifted
+into stage 1 and sent as the output bit. With ``prbs_invert`` at 1 the sent bits of PRBS15
+(x^15 + x^14 + 1) and PRBS31 (x^31 + x^28 + 1) are inverted, which is the polarity that ITU-T O.150
+specifies for those two patterns and that test equipment set to them expects. PRBS7 and FIXED_WORD
+are never inverted. The checker applies the same inversion before it checks. The first bytes after
+a restart are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Pattern
+     - ``prbs_invert``
+     - First eight bytes (first bit in bit 0)
+   * - PRBS15
+     - 0
+     - 00 40 00 30 00 14 00 0F
+   * - PRBS15
+     - 1
+     - FF BF FF CF FF EB FF F0
+   * - PRBS31
+     - 0
+     - 00 00 00 70 00 00 00 3F
+   * - PRBS31
+     - 1
+     - FF FF FF 8F FF FF FF C0
+
 Sequencer
 ---------
 
 After ``por_n`` is released and synchronised to clk_word, the sequencer waits 1024 clk_word cycles
 for the references to settle, then starts zqcal. zqcal runs the pull-up step and then the pull-down
 step on the replica's own codes. When both pass, the driver codes are copied on one clk_word edge,
-the replica is switched off, and 16 cycles later ``drv_en`` goes high. A normal run takes 1025
+the replica is switched off, and 16 cycles later ``drv_en`` goes high. The segment enables are
+decoded from the codes on their way into the code register, so the codes and their track's row reach
+the driver on the same edge, after a recalibration and an override alike. A normal run takes 1025
 clk_word cycles (6.6 us) in the Icarus runs of sst_tx.zqsearch on the three replica tables.
 
 .. list-table::
