@@ -286,6 +286,7 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
                f"tran 20p {stop:.6g} 0 {MAX_STEP:.3g}",
                "wrdata offset.txt v(zq_pu) v(xcal.tap_hi) v(zq_pd) v(xcal.tap_lo) "
                "v(xcal.xcomp.q_hi) v(xcal.xcomp.q_lo)",
+               "wrdata timing.txt v(comp_clk) v(xcal.xcomp.q_hi) v(xcal.xcomp.q_lo)",
                ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -321,14 +322,28 @@ def decisions(path, vdd, count):
             for side, (differences, outs, errors) in result.items()}
 
 
+def decision_delays(path, vdd):
+    """Decision times in seconds of both comparators, from comp_clk to their latch outputs."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise BenchError(f"{path}: expected three vectors")
+    try:
+        return {side: zcal.decision_times(data[:, 0], data[:, 1], data[:, column], vdd)
+                for side, column in (("hi", 3), ("lo", 5))}
+    except zcal.MeasureError as error:
+        raise BenchError(f"{path}: {error}") from error
+
+
 def run_offset(corner, folder, header, netlist, vdd, retries):
     """Offset and swap residual of both comparators, in mV.
 
     The staircases are set against the nominal taps, so the fine pass is moved
-    by the tap's distance from nominal that the coarse pass saw.
+    by the tap's distance from nominal that the coarse pass saw. The longest
+    decision time of each comparator over both passes comes back as well.
     """
     folder = Path(folder)
     centers = {"hi": (0.0, 0.0), "lo": (0.0, 0.0)}
+    delays = {"hi": [], "lo": []}
     for name, span in (("coarse", COARSE_MV), ("fine", FINE_MV)):
         levels = {side: (stairs(centers[side][0], span, STAIR), stairs(centers[side][1], span, STAIR))
                   for side in centers}
@@ -337,6 +352,8 @@ def run_offset(corner, folder, header, netlist, vdd, retries):
         simulate(offset_deck(corner, header, netlist, vdd, levels["hi"], levels["lo"]), run, "offset",
                  OFFSET_SOLVERS, retries)
         found = decisions(run / "offset.txt", vdd, 2 * STAIR)
+        for side, times in decision_delays(run / "timing.txt", vdd).items():
+            delays[side] += times
         thresholds = {}
         for side in ("hi", "lo"):
             differences, outs, tap_error = found[side]
@@ -344,7 +361,8 @@ def run_offset(corner, folder, header, netlist, vdd, retries):
             swapped = zcal.threshold(differences[STAIR:], [1 - out for out in outs[STAIR:]])
             thresholds[side] = (straight, swapped)
             centers[side] = (straight + tap_error, swapped + tap_error)
-    return {side: zcal.offsets(*thresholds[side]) for side in thresholds}
+    return {side: zcal.offsets(*thresholds[side]) for side in thresholds}, {
+        side: max(times) for side, times in delays.items()}
 
 
 def cpu_seconds():
@@ -376,7 +394,7 @@ def main(argv=None):
         loop = run_loop(args.corner, folder / "loop", header, netlist, vdd, args.rtl, retries)
         pu, pd = loop["pu"], loop["pd"]
         legs = run_legs(args.corner, folder / "legs", header, netlist, vdd, pu, pd)
-        offset = run_offset(args.corner, folder / "offset", header, netlist, vdd, retries)
+        offset, decision = run_offset(args.corner, folder / "offset", header, netlist, vdd, retries)
         driver = drivestate.setup(args.corner, folder / "impedance")
         driver.header = Path(zout_header)
         impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd, setup_=driver)
@@ -409,6 +427,7 @@ def main(argv=None):
         "pd_spare_low": zcal.spare(pd)[0], "pd_spare_high": zcal.spare(pd)[1],
         "comp_offset_hi_mv": offset["hi"][0], "comp_residual_hi_mv": offset["hi"][1],
         "comp_offset_lo_mv": offset["lo"][0], "comp_residual_lo_mv": offset["lo"][1],
+        "comp_decision_hi_ns": 1e9 * decision["hi"], "comp_decision_lo_ns": 1e9 * decision["lo"],
         "lsb_pu_pct": lsb_pu, "lsb_pd_pct": lsb_pd,
         "pin_pu_v": legs["pu0"][0], "pin_pd_v": legs["pd0"][0],
         "leg_pu_v": vdd - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 CODES = range(64)
 TARGET_OHM = 50.0
 
@@ -126,3 +128,53 @@ def worst(impedances, side, target=TARGET_OHM):
             raise MeasureError(f"impedance {value} ohm is not positive")
     name = max(names, key=lambda n: (abs(impedances[n] - target), n == names[0]))
     return name.split("_")[0], impedances[name]
+
+
+def _crossings(time, values, level, rising):
+    """Times where values cross level upward (rising) or downward, by linear interpolation."""
+    above = values >= level
+    if rising:
+        found = [index for index in range(len(values) - 1) if not above[index] and above[index + 1]]
+    else:
+        found = [index for index in range(len(values) - 1) if above[index] and not above[index + 1]]
+    return [time[index] + (level - values[index]) * (time[index + 1] - time[index])
+            / (values[index + 1] - values[index]) for index in found]
+
+
+def decision_times(time, clock, output, vdd):
+    """Delays in seconds from each rise of the comparator clock to the output's settling.
+
+    A delay runs from the clock's rising crossing of vdd/2 to the output's last
+    crossing of vdd/2 before the clock falls, so a latch that glitches through
+    vdd/2 near balance and recovers counts until it recovers. A decision that
+    never takes the output through vdd/2 gives no delay. An output that moves
+    while the clock is low, or a run in which no decision moves it, raises
+    MeasureError.
+    """
+    if not len(time) == len(clock) == len(output):
+        raise MeasureError(f"{len(time)} times against {len(clock)} clock and {len(output)} output samples")
+    if len(time) < 2:
+        raise MeasureError("fewer than two samples")
+    _finite([vdd], "vdd")
+    time, clock, output = (np.asarray(values, dtype=float) for values in (time, clock, output))
+    if not all(np.all(np.isfinite(values)) for values in (time, clock, output)):
+        raise MeasureError("the waveforms hold a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    level = vdd / 2
+    rises = _crossings(time, clock, level, True)
+    falls = _crossings(time, clock, level, False)
+    if not rises:
+        raise MeasureError("the clock never rises")
+    changes = sorted(_crossings(time, output, level, True) + _crossings(time, output, level, False))
+
+    delays = {}
+    for change in changes:
+        rise = max((edge for edge in rises if edge <= change), default=None)
+        fall = max((edge for edge in falls if edge <= change), default=None)
+        if rise is None or (fall is not None and fall > rise):
+            raise MeasureError(f"the output changed at {change * 1e9:.3f} ns while the clock was low")
+        delays[rise] = change - rise
+    if not delays:
+        raise MeasureError("no decision changed the output")
+    return list(delays.values())
