@@ -146,3 +146,48 @@ def test_enables_against_python():
         logic.enable_mismatches(enables_lines(codes=((8, 8), (22, 15))))
     with pytest.raises(logic.BenchError):
         logic.enable_mismatches("")
+
+
+def first_bits(order, tap, count, invert=0):
+    """The first count bits of x^order + x^tap + 1 from all ones as an integer, bit 0 first."""
+    stages = [1] * order
+    value = 0
+    for index in range(count):
+        bit = stages[order - 1] ^ stages[tap - 1]
+        stages = [bit] + stages[:-1]
+        value |= (bit ^ invert) << index
+    return value
+
+
+def test_bench_first_bits_from_the_polynomials():
+    from sst_tx.prbs import prbs
+
+    # the same stepping gives sst_tx.prbs for PRBS7
+    assert first_bits(7, 6, 64) == sum(int(bit) << index for index, bit in enumerate(prbs(7, 64)))
+    text = (ROOT / "rtl" / "tb" / "tx_digital_tb.sv").read_text()
+    found = {int(index): int(value.replace("_", ""), 16)
+             for index, value in re.findall(r"expected\[(\d)\] = 128'h([0-9a-f_]+);", text)}
+    expected = {2 * row + invert: first_bits(order, tap, 128, invert)
+                for row, (order, tap) in enumerate(((15, 14), (31, 28))) for invert in (0, 1)}
+    assert found == expected
+
+
+# planted checker and decode faults, each with a failure line of its own in the logic bench
+CHECKER_FAULTS = {
+    "decode_registered_codes": r"^FAIL: codes 42/27 setting 6: enables [01]{21} are not the row of the codes$",
+    "chk_fixed_constant_word": r"^FAIL: dead loopback FIXED 0000: checker locked$",
+    "lock_lost_never_set": r"^FAIL: bit slip PRBS7: lock loss not flagged$",
+    "gen_invert_ignored": r"^FAIL: first bits PRBS15 inverted: ",
+}
+
+
+def test_logic_bench_catches_checker_and_decode_faults(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    for name in CHECKER_FAULTS:
+        run = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+                             capture_output=True, text=True, cwd=tmp_path)
+        assert run.returncode == 0, run.stdout + run.stderr
+    log, found = logic.run("logic", tmp_path / "run", rtl)
+    missed = [name for name, line in CHECKER_FAULTS.items() if not re.search(line, log, re.M)]
+    assert missed == []
+    assert found["logic.failures"] >= len(CHECKER_FAULTS)
