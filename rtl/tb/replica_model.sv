@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 
 // Replica legs, reference pins and clocked comparator, from a replica table
-module replica_model (
+module replica_model #(
+    parameter int SKIPPED = 1,  // zqcal's SETTLE
+    parameter int VOTED = 3     // zqcal's COMPARES
+) (
     input  logic       rep_en,
     input  logic       rep_step,
     input  logic       comp_swap,
@@ -81,9 +84,18 @@ module replica_model (
     return 64000;
   endfunction
 
-  // pin voltages
-  integer pin_uv, tap_uv, reference;
+  // Pin voltages and the comparator's input after the swap switches. A comparison clocked less
+  // than decision_ns after the input last changed sees the input from before that change, and
+  // comp_out follows each comparison by decision_ns. That is the longest decision time of tx_comp
+  // in the zcal bench's offset run at slow (2.17 ns, lower comparator), rounded up.
+  realtime decision_ns = 2.2;
+  realtime changed_ns = -1.0e9;
+  integer pin_uv, tap_uv, reference, next_uv;
+  integer input_uv = 0;
+  integer settled_uv = 0;
 
+  // The change time is kept in the block that changes the input. In a block of its own it could
+  // run after a comparison clocked on the same edge, which would then see the new input.
   always @* begin
     tap_uv = rep_step ? tap_lo_uv : tap_hi_uv;
     reference = rep_step ? pd_reference : pu_reference;
@@ -93,17 +105,56 @@ module replica_model (
       pin_uv = rep_step ? 0 : vdd_uv;
     else
       pin_uv = rep_step ? pd_pin_uv[rep_pd_code] : pu_pin_uv[rep_pu_code];
+    next_uv = comp_swap ? tap_uv - pin_uv : pin_uv - tap_uv;
+    if (next_uv !== input_uv) begin
+      if ($realtime - changed_ns >= decision_ns) settled_uv = input_uv;
+      input_uv = next_uv;
+      changed_ns = $realtime;
+    end
   end
+
+  // Votes. Comparisons are counted from the first comp_clk edge of a run in frames of SKIPPED
+  // skipped and VOTED voted ones, as zqcal takes them. A comparison clocked within decision_ns
+  // of an input change in a voted place is counted in stale_votes. With upsets set, one
+  // comparison of every vote is inverted, at a place drawn from a fixed-seed generator.
+  bit upsets = 1'b0;
+  integer stale_votes = 0;
+  integer compare_index = 0;
+  integer upset_slot = 0;
+  logic [31:0] upset_state = 32'd12345;
+
+  always @(negedge rep_en) compare_index = 0;
 
   // comparator decides on the rising edge, and its latch holds while comp_clk is low
   initial comp_out = 1'b0;
 
-  always @(posedge comp_clk) begin
+  // The input is read 10 ps after the edge, once a code change clocked on that same edge has
+  // reached it, so the race between the two is always decided the same way.
+  always @(posedge comp_clk) begin : compare
+    realtime edge_ns;
+    integer seen_uv, slot;
+    bit stale, decision;
     if (!loaded) begin
       $display("replica_model: comp_clk before a table was loaded");
       $fatal(1);
     end
-    comp_out <= #2 (comp_swap ? tap_uv - pin_uv : pin_uv - tap_uv) + offset_uv > 0;
+    edge_ns = $realtime;
+    #0.01;
+
+    stale = edge_ns - changed_ns < decision_ns;
+    seen_uv = stale ? settled_uv : input_uv;
+    decision = seen_uv + offset_uv > 0;
+
+    slot = compare_index % (SKIPPED + VOTED);
+    if (slot == 0) begin
+      upset_state = upset_state * 32'd1103515245 + 32'd12345;
+      upset_slot = SKIPPED + int'(upset_state[30:16] % VOTED);
+    end
+    if (stale && slot >= SKIPPED) stale_votes = stale_votes + 1;
+    if (upsets && slot == upset_slot) decision = !decision;
+    compare_index = compare_index + 1;
+
+    comp_out <= #(decision_ns - 0.01) decision;
   end
 
 endmodule

@@ -59,6 +59,10 @@ module tx_digital_tb;
   tx_harness #(.CAL_TIMEOUT(8192)) lane (.clk_word, .clk_ser, .por_n);
   tx_harness #(.CAL_TIMEOUT(200)) short_timeout (.clk_word, .clk_ser, .por_n);
 
+  // An ordinary step of 16 decisions (512 cycles) passes within 768 cycles, and a step that
+  // starts its tracking from the far end of the code range does not.
+  tx_harness #(.CAL_TIMEOUT(768)) late_timeout (.clk_word, .clk_ser, .por_n);
+
   // checks
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -130,6 +134,28 @@ module tx_digital_tb;
   string tables[3];
   string corners[3];
   integer offsets[3];
+
+  // calibration failures
+  localparam logic [2:0] CAL_PU = 3'd2, CAL_PD = 3'd3;
+  localparam logic [3:0] REPLICA = 4'h5;
+
+  // A reference fault sends every decision of its step the same way, so the step ends on its
+  // first tracking decision after the six of the SAR. A decision takes SETTLE + COMPARES = 4
+  // comp_clk periods of 8 clk_word cycles, so the step lasts 7 x 32 = 224 cycles, and we allow
+  // one decision more.
+  localparam int FAULT_STEP_LIMIT = 8 * 32;
+
+  // cycles the lane spends in one calibration step, and the state it goes to next
+  task automatic step_length(input logic [2:0] step, output integer length, output logic [2:0] after);
+    length = 0;
+    after = step;
+    for (int count = 0; count < BRING_UP_LIMIT && after == step; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (lane.dut.seq_state == step) length = length + 1;
+      else if (length > 0) after = lane.dut.seq_state;
+    end
+  endtask
 
   // checker and decode cases
   localparam logic [3:0] FIXED_WORD = 4'h2;
@@ -245,12 +271,15 @@ module tx_digital_tb;
     $readmemb("rtl/deemph_table.mem", rows);
     lane.replica.load_table(tables[0]);
     short_timeout.replica.load_table(tables[0]);
+    late_timeout.replica.load_table(tables[0]);
 
-    // bring-up on each corner's table, offsets of both signs
+    // Bring-up on each corner's table, offsets of both signs. It runs again with one comparison
+    // of every vote inverted, and the majority must find the same codes.
     foreach (tables[index]) begin
       foreach (offsets[offset]) begin
         lane.replica.load_table(tables[index]);
         lane.replica.offset_uv = offsets[offset];
+        lane.replica.upsets = 1'b0;
         power_on();
         lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
         lane.reg_read(STATUS, status);
@@ -266,8 +295,22 @@ module tx_digital_tb;
               $sformatf("bring-up %s %0d uV: status %h", corners[index], offsets[offset], status));
         lane.reg_read(CODES, value);
         check(value == {2'd0, lane.pd_code, 2'd0, lane.pu_code}, "code read-back");
+
+        old_pu = lane.pu_code;
+        old_pd = lane.pd_code;
+        lane.replica.upsets = 1'b1;
+        power_on();
+        lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+        lane.replica.upsets = 1'b0;
+        $display("case vote upsets %s offset %0d uV: pu %0d pd %0d", corners[index], offsets[offset],
+                 lane.pu_code, lane.pd_code);
+        check(reached && lane.pu_code == old_pu && lane.pd_code == old_pd,
+              $sformatf("vote upsets %s %0d uV: codes %0d/%0d, not %0d/%0d", corners[index], offsets[offset],
+                        lane.pu_code, lane.pd_code, old_pu, old_pd));
       end
     end
+    $display("case settling: %0d comparisons voted before the input settled", lane.replica.stale_votes);
+    check(lane.replica.stale_votes == 0, "bring-up: comparisons voted before the input settled");
 
     // the time-out of the short instance ran during the last bring-up
     short_timeout.wait_state(ERROR, BRING_UP_LIMIT, reached);
@@ -279,22 +322,107 @@ module tx_digital_tb;
           "time-out copied codes");
     if (ok) cal_fail_cases = cal_fail_cases + 1;
 
-    // reference open and shorted on each pin
+    // Time-out in the pull-down step of a bring-up. The pull-down reference reads shorted until
+    // the SAR has reached code 62, so the tracking starts from the top of the range.
+    begin : pull_down_timeout
+      logic [2:0] last_state;
+      late_timeout.replica.pd_reference = SHORT;
+      power_on();
+      reached = 1'b0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        reached = late_timeout.dut.seq_state == CAL_PD && late_timeout.rep_pd_code == 6'd62;
+      end
+      late_timeout.replica.pd_reference = NORMAL;
+      ok = reached;
+      last_state = late_timeout.dut.seq_state;
+      reached = 1'b0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        if (late_timeout.drv_en) ok = 1'b0;
+        reached = late_timeout.dut.seq_state == ERROR;
+        if (!reached) last_state = late_timeout.dut.seq_state;
+      end
+      late_timeout.reg_read(STATUS, status);
+      $display("case pull-down timeout: state %0d after %0d, status %h, pu %0d pd %0d", late_timeout.dut.seq_state,
+               last_state, status, late_timeout.pu_code, late_timeout.pd_code);
+      ok = ok && reached && last_state == CAL_PD && status[1] && status[2] && !status[0] && !late_timeout.drv_en;
+      check(ok, "pull-down time-out not flagged");
+      check(late_timeout.pu_code == RESET_CODE && late_timeout.pd_code == RESET_CODE,
+            "pull-down time-out copied codes");
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+    end
+
+    // Time-out in a recalibration, the pull-up reference shorted until code 62. The driver must
+    // stay on with its codes throughout.
+    begin : recalibration_timeout
+      logic [2:0] last_state;
+      power_on();
+      late_timeout.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      check(reached, "recalibration time-out: no driver on");
+      old_pu = late_timeout.pu_code;
+      old_pd = late_timeout.pd_code;
+      late_timeout.replica.pu_reference = SHORT;
+      late_timeout.reg_write(CONTROL, 16'h0003);
+      ok = 1'b1;
+      reached = 1'b0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        reached = late_timeout.dut.seq_state == CAL_PU && late_timeout.rep_pu_code == 6'd62;
+      end
+      late_timeout.replica.pu_reference = NORMAL;
+      if (!reached) ok = 1'b0;
+      last_state = late_timeout.dut.seq_state;
+      reached = 1'b0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        if (!late_timeout.drv_en || late_timeout.pu_code != old_pu || late_timeout.pd_code != old_pd) ok = 1'b0;
+        reached = late_timeout.dut.seq_state == DRIVER_ON;
+        if (!reached) last_state = late_timeout.dut.seq_state;
+      end
+      late_timeout.reg_read(STATUS, status);
+      $display("case recalibration timeout: state %0d after %0d, status %h, pu %0d pd %0d",
+               late_timeout.dut.seq_state, last_state, status, late_timeout.pu_code, late_timeout.pd_code);
+      ok = ok && reached && last_state == CAL_PU && status[1] && status[2] && !status[0] && status[3];
+      check(ok, "recalibration time-out not flagged or driver disturbed");
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+    end
+
+    // Reference open and shorted on each pin. The step must fail on the end of the code range
+    // that the fault drives it to, within its own search and without the time-out.
     lane.replica.load_table(tables[0]);
     lane.replica.offset_uv = 0;
     for (int fault = OPEN; fault <= SHORT; fault++) begin
       for (int pull_down = 0; pull_down < 2; pull_down++) begin
+        integer length, end_code;
+        logic [2:0] after;
+        logic [5:0] replica_code;
         lane.replica.pu_reference = pull_down ? NORMAL : fault;
         lane.replica.pd_reference = pull_down ? fault : NORMAL;
         power_on();
+        step_length(pull_down ? CAL_PD : CAL_PU, length, after);
         lane.wait_state(ERROR, BRING_UP_LIMIT, reached);
         lane.reg_read(STATUS, status);
-        $display("case reference %0s %0s: state %0d status %h", pull_down ? "pd" : "pu",
-                 fault == OPEN ? "open" : "short", lane.dut.seq_state, status);
-        ok = reached && status[1] && !status[0] && !lane.drv_en;
-        check(ok, "reference fault not flagged");
+        lane.reg_read(REPLICA, value);
+        replica_code = pull_down ? value[13:8] : value[5:0];
+        end_code = fault == OPEN ? 0 : 63;
+        $display("case reference %0s %0s: state %0d status %h, %0d cycles in the step, replica code %0d",
+                 pull_down ? "pd" : "pu", fault == OPEN ? "open" : "short", lane.dut.seq_state, status, length,
+                 replica_code);
+        check(reached && status[1] && !status[0] && !lane.drv_en, "reference fault not flagged");
+        check(!status[2], "reference fault ended by the time-out");
+        check(length > 0 && length <= FAULT_STEP_LIMIT,
+              $sformatf("reference fault: %0d cycles in the step, limit %0d", length, FAULT_STEP_LIMIT));
+        check(replica_code == end_code, $sformatf("reference fault: replica code %0d, not %0d", replica_code,
+                                                   end_code));
         check(lane.pu_code == RESET_CODE && lane.pd_code == RESET_CODE, "reference fault copied codes");
-        if (ok) cal_fail_cases = cal_fail_cases + 1;
+        if (reached && status[1] && !status[0] && !status[2] && !lane.drv_en && length > 0
+            && length <= FAULT_STEP_LIMIT && replica_code == end_code)
+          cal_fail_cases = cal_fail_cases + 1;
       end
     end
     lane.replica.pu_reference = NORMAL;
@@ -334,22 +462,35 @@ module tx_digital_tb;
           && near_balance(lane.pd_code, lane.replica.balance_mlsb(1'b1)), "recalibration off balance");
     check(lane.dut.chk_locked && value == 0, "data disturbed by the recalibration");
 
-    // a failed recalibration leaves the driver running on its codes
-    lane.replica.pd_reference = OPEN;
-    lane.reg_write(CONTROL, 16'h0003);
-    ok = 1'b1;
-    reached = 1'b0;
-    for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
-      @(posedge clk_word);
-      #0.5;
-      if (!lane.drv_en || lane.pu_code != old_pu || lane.pd_code != old_pd) ok = 1'b0;
-      reached = lane.dut.seq_state == DRIVER_ON && lane.dut.cal_fail;
+    // A failed recalibration leaves the driver running on its codes. The open pull-down reference
+    // must end the step at code 0 within its own search.
+    begin : failed_recalibration
+      integer length;
+      lane.replica.pd_reference = OPEN;
+      lane.reg_write(CONTROL, 16'h0003);
+      ok = 1'b1;
+      reached = 1'b0;
+      length = 0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        if (!lane.drv_en || lane.pu_code != old_pu || lane.pd_code != old_pd) ok = 1'b0;
+        if (lane.dut.seq_state == CAL_PD) length = length + 1;
+        reached = lane.dut.seq_state == DRIVER_ON && lane.dut.cal_fail;
+      end
+      lane.reg_read(STATUS, status);
+      lane.reg_read(REPLICA, value);
+      $display("case failed recalibration: status %h, %0d cycles in the pull-down step, replica code %0d", status,
+               length, value[13:8]);
+      check(reached && ok && status[1], "failed recalibration not flagged or driver disturbed");
+      check(!status[2], "failed recalibration ended by the time-out");
+      check(length > 0 && length <= FAULT_STEP_LIMIT,
+            $sformatf("failed recalibration: %0d cycles in the step, limit %0d", length, FAULT_STEP_LIMIT));
+      check(value[13:8] == 0, $sformatf("failed recalibration: replica code %0d, not 0", value[13:8]));
+      if (reached && ok && status[1] && !status[2] && length > 0 && length <= FAULT_STEP_LIMIT && value[13:8] == 0)
+        cal_fail_cases = cal_fail_cases + 1;
+      lane.replica.pd_reference = NORMAL;
     end
-    lane.reg_read(STATUS, status);
-    $display("case failed recalibration: status %h", status);
-    check(reached && ok && status[1], "failed recalibration not flagged or driver disturbed");
-    if (reached && ok && status[1]) cal_fail_cases = cal_fail_cases + 1;
-    lane.replica.pd_reference = NORMAL;
 
     // every (swing, setting) pair, refused writes flagged and without effect
     accepted = 0;
@@ -686,6 +827,10 @@ module tx_digital_tb;
         end
       end
     end
+
+    // no comparison taken before its input settled was voted in any instance
+    check(lane.replica.stale_votes == 0 && short_timeout.replica.stale_votes == 0
+          && late_timeout.replica.stale_votes == 0, "comparisons voted before the input settled");
 
     $display("logic.failures = %0d", failures);
     $display("logic.cal_fail_cases = %0d", cal_fail_cases);

@@ -1,0 +1,50 @@
+"""The replica model's settling, stale-vote count and vote upsets, in Icarus."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SOURCES = [ROOT / "rtl" / "tb" / "replica_model.sv", CASES / "replica_model_tb.sv"]
+
+
+def run(tmp_path, table):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus is not installed")
+    image = tmp_path / "replica_model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return subprocess.run(["vvp", "-n", str(image), f"+table={table}"], capture_output=True, text=True)
+
+
+def test_settling_and_upsets(tmp_path):
+    result = run(tmp_path, CASES / "replica_tt.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = dict(re.findall(r"^([a-z0-9 .]+): (\S+)$", result.stdout, re.M))
+
+    # a comparison on the edge of a code change, or 1 ns after it, still sees the old code
+    assert (lines["settled low"], lines["same edge"], lines["settled high"]) == ("0", "0", "1")
+    assert lines["after 1.0 ns"] == "1"
+    assert lines["after 3.0 ns"] == "1"
+    assert (lines["output at 2.1 ns"], lines["output at 2.3 ns"]) == ("1", "0")
+
+    # those two comparisons were in voted places, and nothing in the upset run was stale
+    assert lines["stale votes"] == "2"
+    assert lines["stale votes after the run"] == "2"
+
+    # one comparison of every vote inverted, never the skipped one, not always in one place
+    frames = [lines[f"frame {index}"] for index in range(8)]
+    for places in frames:
+        assert places[0] == "1" and places[1:].count("0") == 1, frames
+    assert len({places.index("0") for places in frames}) > 1
+
+
+def test_missing_table_fails(tmp_path):
+    result = run(tmp_path, tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "can't open the table" in result.stdout
