@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables zcal zcal-drift deemph rloss supply \
-        outstage layout energy driver-power rtl-bench reset-test lint synth clean
+        outstage layout energy driver-power rtl-bench reset-test lint synth flow clean
 
 all: netlists layout
 
@@ -113,6 +113,10 @@ build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
 
 driver-power: netlists
 	$(PY) benches/driver_power.py --corner tt
+
+# tx_digital through the ORFS flow, then routed slack at slow and fast (build/flow)
+flow: venv
+	$(PY) benches/flow.py
 
 clean:
 	rm -rf build
