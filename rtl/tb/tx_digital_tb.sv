@@ -60,8 +60,12 @@ module tx_digital_tb;
   tx_harness #(.CAL_TIMEOUT(200)) short_timeout (.clk_word, .clk_ser, .por_n);
 
   // An ordinary step of 16 decisions (512 cycles) passes within 768 cycles, and a step that
-  // starts its tracking from the far end of the code range does not.
-  tx_harness #(.CAL_TIMEOUT(768)) late_timeout (.clk_word, .clk_ser, .por_n);
+  // starts its tracking from the far end of the code range does not. The instance is held in
+  // reset outside its own cases to keep the bench fast.
+  bit late_enable = 1'b0;
+  logic late_por_n;
+  assign late_por_n = por_n && late_enable;
+  tx_harness #(.CAL_TIMEOUT(768)) late_timeout (.clk_word, .clk_ser, .por_n(late_por_n));
 
   // checks
   task automatic check(input bit ok, input string what);
@@ -327,6 +331,7 @@ module tx_digital_tb;
     begin : pull_down_timeout
       logic [2:0] last_state;
       late_timeout.replica.pd_reference = SHORT;
+      late_enable = 1'b1;
       power_on();
       reached = 1'b0;
       for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
@@ -390,6 +395,7 @@ module tx_digital_tb;
       ok = ok && reached && last_state == CAL_PU && status[1] && status[2] && !status[0] && status[3];
       check(ok, "recalibration time-out not flagged or driver disturbed");
       if (ok) cal_fail_cases = cal_fail_cases + 1;
+      late_enable = 1'b0;
     end
 
     // Reference open and shorted on each pin. The step must fail on the end of the code range
