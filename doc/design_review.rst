@@ -5,8 +5,9 @@ The plan of sst_tx was reviewed before design work by reviewers who had no part 
 concrete cases through it by hand and reported only faults they could show with a failing case. The
 plan was fixed for each finding. A second round read the first lane as netlists and benches,
 simulated three of its cases at one corner, and read the revised plan against the specification.
-Rows 12 to 22 come from that round. This table keeps the result, with the part of the project that
-covers each finding. Every figure below comes from the schematic. A row that is still missed says so,
+Rows 12 to 22 come from that round. A third round ran the logic bench on three mutations of zqcal
+and on cases of prbs_chk, and took tx_digital through a trial floorplan. Rows 23 to 31 come from
+that round. This table keeps the result, with the part of the project that covers each finding. Every figure below comes from the schematic. A row that is still missed says so,
 and its item stands in signoff/pending.
 
 .. list-table::
@@ -251,3 +252,99 @@ and its item stands in signoff/pending.
      - the known resistor warnings are kept apart by their exact text, and every other warning is
        printed with its deck's name
      - tests/test_spice.py
+   * - 23
+     - End-of-range failure never checked
+     - serious
+     - with zqcal's end-of-range detection forced to 0 the logic bench still passed (failures 0,
+       cal_fail_cases 6), because every open or shorted reference and the failed recalibration then
+       ended by the sequencer's time-out (STATUS 0x6026 where 0x6022 was due) and the bench read the
+       fail bit only
+     - each reference fault and the failed recalibration must set fail without time-out, leave the
+       replica code at 0 (open) or 63 (shorted), and end within 256 clk_word cycles. A fault sends
+       every decision one way, so the step ends on the first tracking decision after six SAR
+       decisions of 32 cycles each (224 cycles measured).
+     - the logic bench (benches/logic.py logic) and the fault zqcal_end_of_range_ignored, which
+       gave 15 failures in a run of the bench on a patched copy
+   * - 24
+     - Comparator settling never checked
+     - serious
+     - the replica model answered at once, so the bench passed with zqcal's settling wait at 0
+     - the replica model gives a comparison clocked within 2.2 ns of an input change the old
+       decision and counts every such comparison that falls in a vote. 2.2 ns is tx_comp's decision
+       time at slow (1.84 ns NMOS-input, 2.17 ns PMOS-input, zcal bench at slow on the schematic).
+       The bench requires no stale vote. Without the wait the codes do not move on a noiseless
+       model, because the vote of three hides one stale comparison.
+     - the logic bench (585 stale votes and moved codes in the upset bring-ups with the wait at 0),
+       tests/test_replica_model.py, tests/test_decision_time.py, and the fault
+       zqcal_no_settle_wait (8 failures in a hand run)
+   * - 25
+     - Majority vote never exercised
+     - serious
+     - the model comparator was noiseless, so the bench passed with the vote replaced by the last
+       decision
+     - every bring-up runs again with one comparison of each vote inverted, at a place drawn from a
+       fixed-seed generator, and must find exactly the same codes
+     - the logic bench (9 upset bring-ups) and the fault zqcal_last_decision (9 failures in a hand
+       run)
+   * - 26
+     - prbs_chk locks where it can't check
+     - serious
+     - FIXED locked at once on a dead loopback (200 of 200 words locked, 1592 errors in the logic
+       bench) and counted errors on a switch of pattern with correct data (15 over ten switches); a
+       bit slip that dropped and regained the lock left only its errors behind
+     - one lock rule for every pattern, four clean words to lock and a word of eight or more errors
+       to drop it. A zero history and a constant fixed word (0x0000, 0xFFFF) never count as clean.
+       A switch of pattern or polarity drops the lock without counting. STATUS.lock_lost is sticky
+       and cleared by writing 1.
+     - logic bench cases for a dead loopback in every pattern and polarity, the driver held off at
+       either idle level, ten switches of pattern and polarity, and a one-bit slip in three
+       patterns; tests/test_rtl.py plants the faults chk_fixed_constant_word and
+       lock_lost_never_set in a copy and expects their own failure lines
+   * - 27
+     - Codes and enables one word apart
+     - moderate
+     - at setting 6 an override from 26/21 to 42/27 (nominal to weak track) changed the codes at
+       word 1 and the enables at word 2, because the decode read the registered codes and
+       registered again
+     - deemph_decode reads the codes ahead of tx_digital's code register, so codes and enables
+       change on one clk_word edge
+     - the logic bench watches every edge on override steps across the weak and strong bounds in
+       both directions and on recalibrations from tt to fast and back; tests/test_rtl.py plants
+       decode_registered_codes and expects its failure line
+   * - 28
+     - Time-out tested in one place only
+     - moderate
+     - the time-out fired in the bench only in the pull-up step of a bring-up (CAL_TIMEOUT = 200)
+     - a third harness instance with CAL_TIMEOUT = 768 (a normal step takes 512 cycles) times out in
+       the pull-down step of a bring-up and in a recalibration, and the bench checks STATUS, the
+       state before the time-out, drv_en and both codes on every cycle. No fault was found in the
+       RTL. The cases fail on the planted fault zqcal_early_pullup_copy.
+     - the logic bench
+   * - 29
+     - Reset recovery into clk_ser
+     - moderate
+     - rst_n from clk_word, with 274 loads, reached the negative-edge word_start flop in half a
+       clk_ser period, and a trial floorplan had all 17 violating endpoints on that path (-1.25 ns
+       after repair)
+     - ser16to8's clk_ser flops leave reset through a two-flop synchroniser of their own on clk_ser
+     - the flow bench (benches/flow.py), rows flow_setup_slow to flow_hold_fast; the logic bench's
+       word-order and bit-order cases
+   * - 30
+     - The bench's blind spots could come back unseen
+     - moderate
+     - the three mutations of rows 23 to 25 passed the bench, and nothing would show a later change
+       of the bench that lost those checks again
+     - the mutations are kept as patches in tests/faults and run by signoff as faults against the
+       logic_failures row
+     - signoff/sst_tx.toml, faults zqcal_end_of_range_ignored, zqcal_no_settle_wait and
+       zqcal_last_decision
+   * - 31
+     - PRBS15 and PRBS31 in the wrong polarity for test equipment
+     - moderate
+     - prbs_gen sent both patterns non-inverted, while test equipment set to the ITU-T O.150
+       patterns expects them inverted
+     - CONTROL.prbs_invert (bit 6) inverts PRBS15 and PRBS31 in the generator and the checker;
+       PRBS7 and FIXED are never inverted
+     - the logic bench checks the first 128 bits of both patterns in both polarities and counts
+       injected errors exactly in each; tests/test_rtl.py derives the expected bits from the
+       polynomials and plants gen_invert_ignored

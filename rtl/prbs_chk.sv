@@ -29,6 +29,8 @@ module prbs_chk (
   logic [2:0] clean_words, mode, last_mode;
   logic flip, restart, predicted, seeded, clean;
   logic [16:0] count_sum;
+  logic [4:0] counted_errors;
+  logic count_word;
 
   // polarity as prbs_gen sends it
   assign flip = invert && (pattern == PRBS15 || pattern == PRBS31);
@@ -53,8 +55,6 @@ module prbs_chk (
     error_total = '0;
     for (int i = 0; i < 16; i++) error_total = error_total + 5'(errors[i]);
 
-    count_sum = {1'b0, error_count} + 17'(error_total);
-
     // An all-zero register predicts zeros forever, and a stuck line matches a constant fixed
     // word, so neither may ever lock the checker.
     case (pattern)
@@ -75,7 +75,6 @@ module prbs_chk (
       clean_words <= '0;
       locked <= 1'b0;
       last_mode <= {1'b0, PRBS7};
-      error_count <= '0;
     end else begin
       state <= state_next;
       last_mode <= mode;
@@ -87,11 +86,25 @@ module prbs_chk (
         clean_words <= clean ? clean_words + 3'd1 : '0;
         locked <= clean && clean_words == LOCK_WORDS - 3'd1;
       end
+    end
+  end
+
+  // The count runs one word behind the compare, because the compare, its popcount and the
+  // 16-bit adder in series did not fit one clk_word period at the slow corner.
+  assign count_sum = {1'b0, error_count} + 17'(counted_errors);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counted_errors <= '0;
+      count_word <= 1'b0;
+      error_count <= '0;
+    end else begin
+      counted_errors <= error_total;
+      count_word <= locked && !restart;
 
       // saturating count of errors seen while locked
       if (clear) error_count <= '0;
-      else if (locked && !restart)
-        error_count <= count_sum[16] ? '1 : count_sum[15:0];
+      else if (count_word) error_count <= count_sum[16] ? '1 : count_sum[15:0];
     end
   end
 
