@@ -960,3 +960,34 @@ Extraction unreadable outside signoff
 in its SPICE3 format, where a capacitor on a floating node ends in a bare "**FLOATING" that
 ngspice reads as a parameter. signoff reads the same file and was not affected. layout/extract.tcl
 now asks for Magic's ngspice format, which writes the note behind "$".
+
+Error count of prbs_chk too slow at the slow corner
+---------------------------------------------------
+
+The checker compared a word, summed its 16 error bits and added the sum to the saturating 16-bit
+ERROR_COUNT in one clk_word cycle. In the first flow runs this path missed setup at the slow corner
+by 1.42 ns with 2.5 ns port budgets, by 0.17 to 0.32 ns from a register after placement, and by
+7 ps routed with 1.28 ns budgets. The sum is now registered and added one word later, so the adder
+is no longer in series with the compare.
+
+Global routing congestion at 40% utilisation
+--------------------------------------------
+
+With CORE_UTILIZATION 40 and PLACE_DENSITY 0.6 the repair after global routing stopped on GRT-0116
+(congestion), though the routing usage was only 12.6%. The flow now places tx_digital at 30% and
+0.5.
+
+Replica model deciding on the new code
+--------------------------------------
+
+The first replica model with a decision time kept the time of the last code change in a block of
+its own, so a comparison clocked on the edge that changed the code could still see the new code,
+depending on the order Icarus ran the two blocks in. The change time is now kept in the block that
+computes the pin voltage, and the comparison reads its input 10 ps after the clock edge.
+
+Latch glitch in the decision-time measurement
+---------------------------------------------
+
+Near the balance at slow, the NMOS-input comparator's latch output crossed vdd/2 and came back
+within about 1 ns (512.07 ns in the zcal run), and the first decision-time measurement refused the
+run. The decision time is now taken at the last vdd/2 crossing while comp_clk is high.

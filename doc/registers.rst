@@ -184,7 +184,8 @@ every pattern. While seeking, a PRBS checker loads its register from the receive
 each bit with the prediction from the bits before it, and the FIXED_WORD checker compares each word
 with FIXED_WORD. Four clean words in a row lock it. Once locked, a PRBS checker runs its register on
 its own, so each received bit error counts once in ERROR_COUNT, and a word with eight or more errors
-drops the lock. Errors are counted only while locked.
+drops the lock. Errors are counted only while locked, and a word's errors reach ERROR_COUNT one
+clk_word cycle after the word is compared.
 
 Some inputs can't be checked, so they never count as clean:
 
@@ -288,7 +289,12 @@ within one LSB of the balance.
 
 The logic bench runs the calibration in Icarus on the replica tables in tests/cases, which are
 schematic runs of tx_replica and tx_zqref, with a comparator offset of 0, +8 and -8 mV in the
-replica model. It found the same codes at all three offsets:
+replica model. Its replica model answers a comparison clocked within 2.2 ns of a code change with
+the old code's decision (tx_comp's decision time at slow is 2.17 ns in the zcal bench), and counts
+every such comparison that falls inside a vote, which the bench requires to be none. Every bring-up
+is run a second time with one comparison of each vote inverted, and it must find the same codes. An
+open or shorted reference must end its step at code 0 or 63 within 256 clk_word cycles, with the
+fail flag set and the time-out flag clear. The bench found the same codes at all three offsets:
 
 .. list-table::
    :header-rows: 1
