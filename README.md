@@ -65,8 +65,10 @@ signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 | deepest setting, -40 / 105 C | 6.31 / 6.32 dB | 6.10 / 5.86 dB | 6.13 / 6.10 dB | at least 5.5 dB | extracted output stage, deemph bench |
 | supply ripple at setting 16, -40 / 105 C | 21.6 / 22.5% | 34.6 / 33.3% | 31.0 / 31.2% | 10% (missed) | extracted output stage, supply bench, 127 bits |
 | energy per bit at setting 16 | 7.05 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits |
-| logic bench failures, calibration-fail cases | 0, 6 | | | 0, at least 1 | RTL in Icarus, logic bench |
+| logic bench failures, calibration-fail cases | 0, 8 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.317 / 0.237 ns | 1.013 / 0.072 ns | at least 0 | OpenROAD flow, flow bench (`signoff sim signoff/sst_tx.toml flow`) |
+| tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
 | s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
@@ -183,6 +185,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | `make replica-tables` | rewrites tests/cases/replica_*.txt from the replica's block runs |
 | `make rtl-bench`, `make reset-test` | the logic bench and the reset test in Icarus |
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of tx_digital on the kit's cells |
+| `make flow` | tx_digital through the kit's OpenROAD flow, then routed slack at slow and fast (benches/flow.py) |
 | `make deemph-sweep`, `make lane-sweep` | the lane at several settings (tt, or every corner), tables in doc/ |
 
 ## Design
@@ -209,7 +212,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
 | tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 180 |
-| tx_digital | rtl/*.sv | logic on clk_word (ser16to8's register on clk_ser) | 1432 cells |
+| tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 1920 cells |
 
 Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
 each size beside its device. The blocks above them are SPICE in spice/. Every designed resistor and
@@ -247,6 +250,25 @@ copies both codes to the driver on one clk_word edge after both steps have passe
 corner it runs, picks the de-emphasis setting and the worst aggressor phase, and gives the eye and
 error rate at 1e-12 as estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 
+tx_digital goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`)
+with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: clk_word at
+156.25 MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at
+1.08 V and 125 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then
+times the routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics.
+In the `signoff sim signoff/sst_tx.toml flow` run of this landing's RTL, synthesis gave 1920 cells,
+30,686 um2 and 285 flip-flops, the routed block is 34,450 um2 at 34% utilisation, and the flow took
+513 s on 2 cores. The setup slack is 0.317 ns at slow and 1.013 ns at fast, the hold slack 0.237 ns
+and 0.072 ns, and the router left no violation. ser16to8's clk_ser flops leave reset through their
+own synchroniser on clk_ser, and prbs_chk adds each word's errors to its count one word after the
+compare, which took the slow corner's setup slack from -7 ps to 0.317 ns.
+
+The logic bench (rtl/tb/tx_digital_tb.sv) closes the calibration loop around a replica model that
+decides on the old code for 2.2 ns after each change (tx_comp's decision time at slow) and repeats
+every bring-up with one comparison of each vote inverted. It checks that a reference fault ends at
+the end of the code range within the search's own length, times out the pull-up and pull-down steps
+and a recalibration, and exercises the checker on dead loopbacks, switches of pattern, bit slips and
+both PRBS polarities. doc/registers.rst has the register map and the checker's lock rule.
+
 The channel in channel/ is the project's own model of the module flex and package, not a standard's
 channel. It is a coupled RLGC ladder for the victim and two aggressor pairs, with a sqrt(f) skin
 branch and a dielectric branch in each section and a lossless line for the delay, fitted by
@@ -266,20 +288,26 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_outstage_bench.py | the outstage bench's code search, return loss, worst state and gate levels on known answers, and its refusal of bad records |
 | tests/test_deemph.py | decode table, segment enables and their refusals |
 | tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
-| tests/test_rtl.py | logic bench, reset test, Verilator lint and Yosys synthesis |
+| tests/test_rtl.py | logic bench, reset test, Verilator lint, Yosys synthesis, PRBS15 and PRBS31 first bits from their polynomials, four planted checker and decode faults each caught by its own bench line |
+| tests/test_replica_model.py | the logic bench's replica model: decisions on the old code within its decision time, stale votes counted, one upset in every vote |
+| tests/test_decision_time.py | the zcal bench's comparator decision time on waveforms with known delays |
+| tests/test_flow.py | the flow bench's reading of its slack reports and the router's violation count |
 | tests/test_txmodel.py | the model on pulses with known answers, 36 mV from a 1010 aggressor |
 | tests/test_drivestate.py, test_blockbenches.py | the static driver states and the deemph, rloss, supply and energy measurements |
 | tests/test_lane_deck.py | the lane deck on behavioural stand-ins from tests/cases |
 | tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
-Five faults are planted by signoff in a copy of the project, each a patch in tests/faults.
+Eight faults are planted by signoff in a copy of the project, each a patch in tests/faults.
 
 | fault | slip | row it must fail |
 |---|---|---|
 | s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (15.7, 19.6 and 33.5 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
+| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in a run of the bench on a patched copy) |
+| zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in a run on a patched copy) |
+| zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in a run on a patched copy) |
 | s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (223.5, 200.9 and 231.0 mVppd in the whole run's fault check) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
