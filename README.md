@@ -151,7 +151,8 @@ CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each lan
 ## Getting started
 
 The project needs ngspice 45 (with d_cosim and Icarus's ivlng library), xschem, Magic, Icarus
-Verilog, Verilator and Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, a
+Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (by default
+/opt/orfs/flow), the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, a
 Python with KLayout's module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the `signoff`
 tool. signoff is the project's sign-off: `signoff run signoff/sst_tx.toml` runs the benches
 at every corner and holds each figure to the specification, and only a last line of SIGNOFF PASS is
