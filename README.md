@@ -41,7 +41,7 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 22 of 29 rows met for
+clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 27 of 29 rows met for
 signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 
 | figure | tt | slow | fast | limit | source and run |
@@ -53,7 +53,7 @@ signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 | model eye height and width at 1e-12 | 402 mVppd, 0.727 UI | 333 mVppd, 0.702 UI | 421 mVppd, 0.725 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 191 mVppd | 176 mVppd | 205 mVppd | | model, model bench |
 | model eye against transistors, same bits | 5.6% (model 493.0 mVppd) | 3.8% (model 464.5 mVppd) | 6.3% (model 562.0 mVppd) | 20% | model and extracted output stage, lane bench |
-| lane CPU with block runs and model | 715 s | 684 s | 824 s | budget 900 s | lane bench, inside the whole run |
+| lane CPU with block runs and model | 1110 s | 1050 s | 1325 s | budget 900 s (missed on this machine) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.7 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | zcal bench |
@@ -67,7 +67,7 @@ signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 | energy per bit at setting 16 | 7.05 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits |
 | logic bench failures, calibration-fail cases | 0, 8 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.317 / 0.237 ns | 1.013 / 0.072 ns | at least 0 | OpenROAD flow, flow bench (`signoff sim signoff/sst_tx.toml flow`) |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.317 / 0.237 ns | 1.013 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -129,7 +129,10 @@ cold, picked from the calibrated codes (doc/failures.rst).
 
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
 whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
-679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient.
+679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient. The same lane
+decks took 715, 684 and 824 CPU s in the previous landing's whole run and 1110, 1050 and 1325 CPU s
+in this landing's, with the same figures, so this machine runs them about 1.55 times slower, and
+the lane misses its 900 s budget here.
 
 The supply ripple is missed at every corner and temperature, 21.6 to 34.6% with the extracted
 output stage (14.9 to 27.0% on the schematic of the previous landing). Two
@@ -252,16 +255,16 @@ corner it runs, picks the de-emphasis setting and the worst aggressor phase, and
 error rate at 1e-12 as estimates with 1.5 ps rms random jitter and 1 mV rms noise.
 
 tx_digital goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`)
-with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: clk_word at
-156.25 MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at
-1.08 V and 125 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then
-times the routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics.
-In the `signoff sim signoff/sst_tx.toml flow` run of this landing's RTL, synthesis gave 1920 cells,
-30,686 um2 and 285 flip-flops, the routed block is 34,450 um2 at 34% utilisation, and the flow took
-513 s on 2 cores. The setup slack is 0.317 ns at slow and 1.013 ns at fast, the hold slack 0.237 ns
-and 0.072 ns, and the router left no violation. ser16to8's clk_ser flops leave reset through their
-own synchroniser on clk_ser, and prbs_chk adds each word's errors to its count one word after the
-compare, which took the slow corner's setup slack from -7 ps to 0.317 ns.
+with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: clk_word at 156.25
+MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at 1.08 V and 125
+C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then times the
+routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics. In the
+whole run of this landing, synthesis gave 1920 cells, 30,686 um2 and 285 flip-flops, the routed
+block is 34,450 um2 at 34% utilisation, and the flow took 455 s on 2 cores. The setup slack is 0.317
+ns at slow and 1.013 ns at fast, the hold slack 0.237 ns and 0.072 ns, and the router left no
+violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
+prbs_chk adds each word's errors to its count one word after the compare, which took the slow
+corner's setup slack from -7 ps to 0.317 ns.
 
 The logic bench (rtl/tb/tx_digital_tb.sv) closes the calibration loop around a replica model that
 decides on the old code for 2.2 ns after each change (tx_comp's decision time at slow) and repeats
@@ -305,10 +308,10 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 |---|---|---|
 | s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (15.7, 19.6 and 33.5 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
-| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures |
-| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in a run of the bench on a patched copy) |
-| zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in a run on a patched copy) |
-| zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in a run on a patched copy) |
+| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (6 in the whole run's fault check) |
+| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in the whole run's fault check) |
+| zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in the whole run's fault check) |
+| zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in the whole run's fault check) |
 | s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (223.5, 200.9 and 231.0 mVppd in the whole run's fault check) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
