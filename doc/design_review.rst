@@ -326,7 +326,12 @@ and its item stands in signoff/pending.
      - rst_n from clk_word, with 274 loads, reached the negative-edge word_start flop in half a
        clk_ser period, and a trial floorplan had all 17 violating endpoints on that path (-1.25 ns
        after repair)
-     - ser16to8's clk_ser flops leave reset through a two-flop synchroniser of their own on clk_ser
+     - ser16to8's clk_ser flops leave reset through a two-flop synchroniser of their own on clk_ser.
+       Note that the project's flow did not reproduce the failing case: on the RTL before the fix the
+       path met recovery by 0.484 ns at slow after routing, because the flow's resizer split the
+       rst_n net. After the fix rst_n meets recovery into the synchroniser by 1.55 to 1.94 ns and the
+       synchroniser reaches word_start with 0.909 ns to spare (flow runs at the placement and clock
+       tree stages).
      - the flow bench (benches/flow.py), rows flow_setup_slow to flow_hold_fast; the logic bench's
        word-order and bit-order cases
    * - 30
