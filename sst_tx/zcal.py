@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from sst_tx import wave
+
 CODES = range(64)
 TARGET_OHM = 50.0
 
@@ -130,17 +132,6 @@ def worst(impedances, side, target=TARGET_OHM):
     return name.split("_")[0], impedances[name]
 
 
-def _crossings(time, values, level, rising):
-    """Times where values cross level upward (rising) or downward, by linear interpolation."""
-    above = values >= level
-    if rising:
-        found = [index for index in range(len(values) - 1) if not above[index] and above[index + 1]]
-    else:
-        found = [index for index in range(len(values) - 1) if above[index] and not above[index + 1]]
-    return [time[index] + (level - values[index]) * (time[index + 1] - time[index])
-            / (values[index + 1] - values[index]) for index in found]
-
-
 def decision_times(time, clock, output, vdd):
     """Delays in seconds from each rise of the comparator clock to the output's settling.
 
@@ -162,11 +153,11 @@ def decision_times(time, clock, output, vdd):
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
     level = vdd / 2
-    rises = _crossings(time, clock, level, True)
-    falls = _crossings(time, clock, level, False)
+    rises = list(wave.crossings(time, clock, level, +1))
+    falls = list(wave.crossings(time, clock, level, -1))
     if not rises:
         raise MeasureError("the clock never rises")
-    changes = sorted(_crossings(time, output, level, True) + _crossings(time, output, level, False))
+    changes = sorted(wave.crossings(time, output, level))
 
     delays = {}
     for change in changes:
