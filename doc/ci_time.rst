@@ -64,12 +64,17 @@ runs.
      - sst_tx spec 1422 s, faults 388 s; tx_outstage under a minute
      - 2198 s
      - as the first run, with the same figures; lane CPU 715, 684 and 824 s
-   * - logic repairs, the three zqcal faults and the OpenROAD flow of tx_digital, clean clone
+   * - logic repairs, the three zqcal faults and the OpenROAD flow of tx_digital, first clean clone
      - 533 s (503 passed, 6 listed misses)
      - sst_tx spec 2199 s, faults 924 s; tx_outstage about a minute
      - 3764 s
      - SIGNOFF OPEN, 27 of 29 rows met, 6 of 7 faults caught (s8_data_swapped listed); lane CPU 1110, 1050
        and 1325 s; SIGNOFF PASS for tx_outstage
+   * - the same with the decision-time measurement on sst_tx.wave's crossings, second clean clone
+     - 497 s (503 passed, 6 listed misses)
+     - sst_tx spec 2181 s, faults 1096 s; tx_outstage about a minute
+     - 3876 s
+     - as the first run, with the same figures; lane CPU 1010, 895 and 1144 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -79,12 +84,13 @@ is the sum of the two steps and the set-up, over the 45 minutes aimed at. The th
 the tests over every core, with the driver tests split by corner, and cuts the lane's step and level
 runs, which brings the whole of CI to 32 minutes.
 
-The run of the logic repairs missed the 45 minutes aimed at. The lane decks are the same as in the
-landing before, and they gave the same figures, but took 1110, 1050 and 1325 CPU s against 715,
-684 and 824, so this machine ran them about 1.55 times slower. `make test` grew from 312 to 533 s
-and the spec phase from 1422 to 2199 s, in about that proportion. What this landing added to the
-spec phase is small beside that: the flow bench took 455 s on 2 cores and ended before the energy
-bench, which ends the phase. The fault phase grew more, from 388 to 924 s. Its three new logic
-faults took about a minute each at its start, and its longest runs are still the model reruns of
-s8_data_swapped and s15_data_swapped (up to 9 minutes each), which this landing did not change. Why
-those slowed more than the rest was not found out.
+The two runs of the logic repairs missed the 45 minutes aimed at. The lane decks are the same as in
+the landing before, and they gave the same figures, but took 1110, 1050 and 1325 CPU s in the first
+run and 1010, 895 and 1144 in the second, against 715, 684 and 824, so this machine ran them 1.3 to
+1.6 times slower. `make test` grew from 312 to 497 and 533 s and the spec phase from 1422 to 2181 and
+2199 s, in about that proportion. What this landing added to the spec phase is small beside that:
+the flow bench took 455 and 553 s on 2 cores and ended before the energy bench, which ends the
+phase. The fault phase grew more, from 388 to 924 and 1096 s. Its three new logic faults took about
+a minute each at its start, and its longest runs are still the model reruns of s8_data_swapped and
+s15_data_swapped (up to 9 minutes each), which this landing did not change. Why those slowed more
+than the rest was not found out.

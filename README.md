@@ -53,7 +53,7 @@ signoff/sst_tx.toml and SIGNOFF PASS for signoff/tx_outstage.toml.
 | model eye height and width at 1e-12 | 402 mVppd, 0.727 UI | 333 mVppd, 0.702 UI | 421 mVppd, 0.725 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 191 mVppd | 176 mVppd | 205 mVppd | | model, model bench |
 | model eye against transistors, same bits | 5.6% (model 493.0 mVppd) | 3.8% (model 464.5 mVppd) | 6.3% (model 562.0 mVppd) | 20% | model and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1110 s | 1050 s | 1325 s | budget 900 s (missed on this machine) | lane bench, inside the whole run |
+| lane CPU with block runs and model | 1010 s | 895 s | 1144 s | budget 900 s (missed on this machine at tt and fast) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.7 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | zcal bench |
@@ -130,9 +130,9 @@ cold, picked from the calibrated codes (doc/failures.rst).
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
 whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
 679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient. The same lane
-decks took 715, 684 and 824 CPU s in the previous landing's whole run and 1110, 1050 and 1325 CPU s
-in this landing's, with the same figures, so this machine runs them about 1.55 times slower, and
-the lane misses its 900 s budget here.
+decks took 715, 684 and 824 CPU s in the previous landing's whole run and 1010, 895 and 1144 CPU s
+in this landing's, with the same figures, so this machine runs them about 1.4 times slower, and
+the lane misses its 900 s budget here at tt and fast.
 
 The supply ripple is missed at every corner and temperature, 21.6 to 34.6% with the extracted
 output stage (14.9 to 27.0% on the schematic of the previous landing). Two
@@ -260,7 +260,7 @@ MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (sl
 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then times the
 routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics. In the
 whole run of this landing, synthesis gave 1920 cells, 30,686 um2 and 285 flip-flops, the routed
-block is 34,450 um2 at 34% utilisation, and the flow took 455 s on 2 cores. The setup slack is 0.317
+block is 34,450 um2 at 34% utilisation, and the flow took 553 s on 2 cores. The setup slack is 0.317
 ns at slow and 1.013 ns at fast, the hold slack 0.237 ns and 0.072 ns, and the router left no
 violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
 prbs_chk adds each word's errors to its count one word after the compare, which took the slow
