@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import ami, amiparams, bits, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
+from sst_tx import ami, amiparams, bits, calibration, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
 from sst_tx import channel as channel_model  # noqa: E402
 
 UI = 400e-12
@@ -739,16 +739,11 @@ class ModelRun:
 
 
 def codes(corner, folder):
-    """Impedance codes that zqcal finds in Icarus on a replica table made at the corner."""
-    from sst_tx import replica, zqsearch
-    folder = Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = replica.table(corner, folder / "replica")
-    found = zqsearch.find_codes(table, folder / "zqsearch")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if found["fail"]:
-        raise LaneError(f"zqcal failed on the replica table of {corner} (pu {found['pu']}, pd {found['pd']})")
-    found["cpu"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    """Impedance codes and shunt track that zqcal finds in Icarus on a replica table made at the corner."""
+    try:
+        found = calibration.codes(corner, folder)
+    except calibration.CalibrationError as error:
+        raise LaneError(str(error)) from error
     spent("codes", found["cpu"])
     return found
 
