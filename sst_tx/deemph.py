@@ -156,15 +156,23 @@ def track(pu, pd):
     return "nominal"
 
 
-def modes(setting, pu, pd, path=None):
-    """Segment mode codes for one setting at the given codes, keyed s15 ... s1."""
-    return dict(load(path)[track(pu, pd)][_setting(setting)])
+def _track(name, pu, pd):
+    if name is None:
+        return track(pu, pd)
+    if name not in TRACKS:
+        raise ValueError(f"no track {name!r}; the tracks are {', '.join(TRACKS)}")
+    return name
 
 
-def enables(setting, pu, pd, path=None):
-    """tx_driver's static enable levels for one setting at full swing and the given codes."""
+def modes(setting, pu, pd, path=None, track=None):
+    """Segment mode codes for one setting, keyed s15 ... s1, on the given track or the codes' one."""
+    return dict(load(path)[_track(track, pu, pd)][_setting(setting)])
+
+
+def enables(setting, pu, pd, path=None, track=None):
+    """tx_driver's static enable levels for one setting at full swing, on the given track or the codes' one."""
     levels = dict.fromkeys(ENABLE_PINS, 0)
-    for segment, mode in modes(setting, pu, pd, path).items():
+    for segment, mode in modes(setting, pu, pd, path, track).items():
         if mode == OFF:
             continue
         levels[f"{segment}_drive"] = 1

@@ -49,8 +49,8 @@ class StateError(RuntimeError):
 class State:
     """One static state of the driver's inputs.
 
-    The enables are those of the de-emphasis setting at the state's codes, unless high names the
-    enable pins to set high instead (every other enable low).
+    The enables are those of the de-emphasis setting on the state's track (the codes' track when
+    None), unless high names the enable pins to set high instead (every other enable low).
     """
     dm: int
     dp: int
@@ -59,6 +59,7 @@ class State:
     pd: int = deemph.PD_CODE
     drv_en: int = 1
     high: tuple = None
+    track: str = None
 
     @property
     def transition(self):
@@ -75,7 +76,7 @@ class State:
                 raise StateError(f"{name} code {code!r} is not 0 to 63")
         levels = {"dm": self.dm, "dp": self.dp, "drv_en": self.drv_en}
         if self.high is None:
-            levels.update(deemph.enables(self.setting, self.pu, self.pd))
+            levels.update(deemph.enables(self.setting, self.pu, self.pd, track=self.track))
         else:
             unknown = set(self.high) - set(deemph.ENABLE_PINS)
             if unknown:

@@ -200,3 +200,13 @@ def test_neutral_levels_cover_the_tracks_range():
             deemph.neutral_db(neutral)
     with pytest.raises(ValueError, match="no track"):
         deemph.nominal_db(16, "sideways")
+
+
+def test_enables_take_a_given_track_over_the_codes():
+    codes_track = deemph.track(deemph.PU_CODE, deemph.PD_CODE)
+    other = next(name for name in deemph.TRACKS if name != codes_track)
+    given = deemph.enables(16, deemph.PU_CODE, deemph.PD_CODE, track=other)
+    assert given == deemph.enables(16, deemph.PU_CODE, deemph.PD_CODE, track=other)
+    assert given != deemph.enables(16, deemph.PU_CODE, deemph.PD_CODE)
+    with pytest.raises(ValueError):
+        deemph.enables(16, deemph.PU_CODE, deemph.PD_CODE, track="nokit")
