@@ -2,6 +2,7 @@
 """sst_tx zcal: the ZQ loop closed on tx_cal with the zqcal RTL, then each pad's impedance."""
 
 import argparse
+import math
 import os
 import resource
 import shutil
@@ -15,16 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import drivestate, spice, zcal  # noqa: E402
+from sst_tx import deemph, drivestate, spice, trackcheck, zcal  # noqa: E402
 
 CAL_CELLS = ("tx_replica", "tx_zqref", "tx_comp")
 CAL = ROOT / "spice" / "tx_cal.spice"
 RTL = ROOT / "rtl" / "zqcal.sv"
 WRAPPER = ROOT / "benches" / "zcal_top.sv"
 
-CAL_PORTS = (["rep_en", "rep_step", "comp_swap"] + [f"rep_pu{i}" for i in range(6)]
+CAL_PORTS = (["rep_en", "rep_step", "rep_shunt", "rep_bound", "comp_swap"] + [f"rep_pu{i}" for i in range(6)]
              + [f"rep_pd{i}" for i in range(6)] + ["comp_clk", "comp_out", "zq_pu", "zq_pd", "vdd", "vddtx", "vss"])
-STATIC_PINS = ["rep_en", "rep_step", "comp_swap"] + [f"rep_pu{i}" for i in range(6)] + [f"rep_pd{i}" for i in range(6)]
+STATIC_PINS = (["rep_en", "rep_step", "rep_shunt", "rep_bound", "comp_swap"] + [f"rep_pu{i}" for i in range(6)]
+               + [f"rep_pd{i}" for i in range(6)])
 
 # The reference resistors are external precision parts on the bench, modelled as
 # plain resistors with no temperature coefficient.
@@ -163,10 +165,10 @@ def loop_deck(corner, header, netlist, vdd, vvp):
     lines += [
         f'.model zq_rtl d_cosim simulation="ivlng" sim_args=["{vvp.resolve()}"]',
     ]
-    analog = ["comp_clk", "rep_en", "rep_step", "comp_swap"]
+    analog = ["comp_clk", "rep_en", "rep_step", "comp_swap", "rep_shunt", "rep_bound"]
     analog += [f"rep_pu{bit}" for bit in range(5, -1, -1)] + [f"rep_pd{bit}" for bit in range(5, -1, -1)]
     readback = [f"pu{bit}" for bit in range(5, -1, -1)] + [f"pd{bit}" for bit in range(5, -1, -1)]
-    readback += ["done", "fail", "finished"]
+    readback += ["track1", "track0", "done", "fail", "finished"]
     outputs = [f"{name}_d" for name in analog + readback]
     lines += [
         f".model zq_in adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=10p fall_delay=10p",
@@ -209,15 +211,23 @@ def run_loop(corner, folder, header, netlist, vdd, rtl, retries):
     bits = {name: int(value > vdd / 2) for name, value in zip(readback, rows["levels"])}
     pu = sum(bits[f"pu{bit}"] << bit for bit in range(6))
     pd = sum(bits[f"pd{bit}"] << bit for bit in range(6))
+    track = 2 * bits["track1"] + bits["track0"]
     if not bits["finished"]:
         raise BenchError(f"zqcal neither finished nor failed within {LOOP_LIMIT * 1e6:.0f} us")
-    return {"pu": pu, "pd": pd, "done": bits["done"], "fail": bits["fail"], "loop_us": end * 1e6}
+    if track >= len(deemph.TRACKS):
+        raise BenchError(f"zqcal ended on track {track}, which does not exist")
+    return {"pu": pu, "pd": pd, "track": deemph.TRACKS[track], "done": bits["done"], "fail": bits["fail"],
+            "loop_us": end * 1e6}
 
 
 # Replica legs at the codes found
 
 def run_legs(corner, folder, header, netlist, vdd, pu, pd):
-    """Pin voltages of both copies at the codes found and one code above."""
+    """Pin voltages of both copies at the codes found and one code above, and the shunt step.
+
+    The shunt rows (sh0 against the weak bound, sh1 against the strong one) hold both pins, the
+    bound on tap_hi and the current through the shunt copy's gate.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"sst_tx zcal replica legs, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
@@ -237,13 +247,43 @@ def run_legs(corner, folder, header, netlist, vdd, pu, pd):
             points.append(tag)
         for pin in code_levels(name, 0):
             control.append(f"alter vs_{pin} dc = 0")
+
+    # shunt step on both codes found
+    control.append("alter vs_rep_step dc = 0")
+    control.append(f"alter vs_rep_shunt dc = {vdd:.6g}")
+    for name, code in (("pu", pu), ("pd", pd)):
+        for pin, level in code_levels(name, code).items():
+            control.append(f"alter vs_{pin} dc = {vdd * level:.6g}")
+    for bound in (0, 1):
+        control.append(f"alter vs_rep_bound dc = {vdd * bound:.6g}")
+        control.append("op")
+        control.append("let i_gate = abs(@n.xcal.xrep.xmsn.nsg13_lv_nmos[ids])"
+                       " + abs(@n.xcal.xrep.xmsp.nsg13_lv_pmos[ids])")
+        control.append(f'echo "sh{bound} $&v(zq_pu) $&v(zq_pd) $&v(xcal.tap_hi) $&i_gate" >> legs.txt')
     control += [".endc", ".end"]
     spice.run("\n".join(lines + control) + "\n", folder, "legs")
-    rows = read_rows(folder / "legs.txt", 3)
-    missing = [tag for tag in points if tag not in rows]
+    rows = read_rows(folder / "legs.txt", None)
+    missing = [tag for tag in points if tag not in rows or len(rows[tag]) != 3]
+    missing += [tag for tag in ("sh0", "sh1") if tag not in rows or len(rows[tag]) != 4]
     if missing:
         raise BenchError(f"no leg voltages for {missing}")
     return rows
+
+
+def bridge_ratio(pin_pu, shunt_pu, shunt_pd, gate_amp, vdd, r_ref=R_REF):
+    """Shunt copy over the calibrated pull-up copy, in the replica's own reading.
+
+    pin_pu is zq_pu in the pull-up step at the code found (copy against r_ref alone), shunt_pu
+    and shunt_pd the pins in the shunt step and gate_amp the current through the shunt copy.
+    """
+    values = (pin_pu, shunt_pu, shunt_pd, gate_amp, vdd)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"bridge values {values} are not all numbers")
+    if not 0 < pin_pu < vdd or not 0 < shunt_pd < shunt_pu < vdd or gate_amp <= 0:
+        raise BenchError(f"bridge pins {pin_pu:.4g}, {shunt_pu:.4g}, {shunt_pd:.4g} V and "
+                         f"{gate_amp:.4g} A are out of order")
+    drive = (vdd - pin_pu) * r_ref / pin_pu
+    return (shunt_pu - shunt_pd) / gate_amp / drive
 
 
 # Comparator offset
@@ -398,6 +438,8 @@ def main(argv=None):
         driver = drivestate.setup(args.corner, folder / "impedance")
         driver.header = Path(zout_header)
         impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd, setup_=driver)
+        s8_ratio = trackcheck.s8_ratio(args.corner, folder / "impedance", driver, pu, pd)
+        replica_ratio = bridge_ratio(legs["pu0"][0], legs["sh0"][0], legs["sh0"][1], legs["sh0"][3], vdd)
 
         pad_pu, zout_pu = zcal.worst(impedance, "pu")
         pad_pd, zout_pd = zcal.worst(impedance, "pd")
@@ -405,7 +447,8 @@ def main(argv=None):
         pd_pins = {pd: legs["pd0"][0], pd + 1: legs["pd1"][0]}
         lsb_pu = zcal.lsb_pct(pu_pins, pu, vdd, R_REF, "pu") if pu < 63 else float("nan")
         lsb_pd = zcal.lsb_pct(pd_pins, pd, vdd, R_REF, "pd") if pd < 63 else float("nan")
-    except (BenchError, spice.SimulationError, zcal.MeasureError, drivestate.StateError) as error:
+    except (BenchError, spice.SimulationError, zcal.MeasureError, drivestate.StateError,
+            trackcheck.CheckError) as error:
         print(f"zcal: {error}", file=sys.stderr)
         return 1
 
@@ -415,6 +458,8 @@ def main(argv=None):
         temps = f", calibrated at {spice.header_temp(header)} C, impedance at {spice.header_temp(zout_header)} C"
     print(f"zcal {args.corner}{temps}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
           f"impedance on tx_driver with the pads held at 50 ohm to vdd/2")
+    print(f"shunt step: {loop['track']} track, zq_pu {legs['sh0'][0]:.4f} V against bounds "
+          f"{legs['sh0'][2]:.4f} V (weak) and {legs['sh1'][2]:.4f} V (strong)")
     for retry in retries:
         print(f"{retry}, run again")
     figures = {
@@ -423,6 +468,9 @@ def main(argv=None):
         "zout_pd_txp_ohm": impedance["txp_pd"], "zout_pd_txn_ohm": impedance["txn_pd"],
         "worst_pu_is_txn": int(pad_pu == "txn"), "worst_pd_is_txn": int(pad_pd == "txn"),
         "pu_code": pu, "pd_code": pd, "done": loop["done"], "fail": loop["fail"],
+        "track": deemph.TRACKS.index(loop["track"]), "shunt_to_drive": s8_ratio,
+        "replica_shunt_to_drive": replica_ratio, "shunt_pin_v": legs["sh0"][0],
+        "bound_weak_v": legs["sh0"][2], "bound_strong_v": legs["sh1"][2],
         "pu_spare_low": zcal.spare(pu)[0], "pu_spare_high": zcal.spare(pu)[1],
         "pd_spare_low": zcal.spare(pd)[0], "pd_spare_high": zcal.spare(pd)[1],
         "comp_offset_hi_mv": offset["hi"][0], "comp_residual_hi_mv": offset["hi"][1],

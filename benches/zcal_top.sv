@@ -15,10 +15,13 @@ module zcal_top #(
     output logic       rep_en,
     output logic       rep_step,
     output logic       comp_swap,
+    output logic       rep_shunt,
+    output logic       rep_bound,
     output logic [5:0] rep_pu_code,
     output logic [5:0] rep_pd_code,
     output logic [5:0] pu_code,
     output logic [5:0] pd_code,
+    output logic [1:0] track,
     output logic       done,
     output logic       fail,
     output logic       finished
@@ -28,7 +31,7 @@ module zcal_top #(
   logic rst_n = 1'b0;
   logic start = 1'b0;
   logic abort = 1'b0;
-  logic pu_busy, pd_busy;
+  logic pu_busy, pd_busy, shunt_busy;
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ZQ replica: one s8 pull-up copy and one s8 pull-down copy on their own codes} -1200 -300 0 0 0.3 0.3 {}
+T {ZQ replica: one s8 pull-up copy and one s8 pull-down copy on their own codes, and one copy of the s8 shunt leg} -1200 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 0 0 0 {name=p1 lab=rep_en}
 C {ipin.sym} -1200 40 0 0 {name=p2 lab=rep_step}
+C {ipin.sym} -1200 560 0 0 {name=p20 lab=rep_shunt}
 C {ipin.sym} -1200 80 0 0 {name=p3 lab=rep_pu0}
 C {ipin.sym} -1200 120 0 0 {name=p4 lab=rep_pu1}
 C {ipin.sym} -1200 160 0 0 {name=p5 lab=rep_pu2}
@@ -58,8 +59,8 @@ C {lab_pin.sym} 320 210 0 1 {name=ls13 lab=vss}
 N 280 0 280 100 {lab=rep_en}
 N 240 50 280 50 {lab=rep_en}
 C {lab_pin.sym} 240 50 0 0 {name=ls14 lab=rep_en}
-C {lab_pin.sym} 380 0 0 0 {name=ls15 lab=stepb}
-C {lab_pin.sym} 280 180 0 0 {name=ls16 lab=stepb}
+C {lab_pin.sym} 380 0 0 0 {name=ls15 lab=pu_sel}
+C {lab_pin.sym} 280 180 0 0 {name=ls16 lab=pu_sel}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPpuon l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=ls17 lab=vdd}
@@ -93,8 +94,8 @@ C {lab_pin.sym} 1020 210 0 1 {name=ls29 lab=vss}
 N 980 0 980 100 {lab=rep_en}
 N 940 50 980 50 {lab=rep_en}
 C {lab_pin.sym} 940 50 0 0 {name=ls30 lab=rep_en}
-C {lab_pin.sym} 1080 0 0 0 {name=ls31 lab=rep_step}
-C {lab_pin.sym} 980 180 0 0 {name=ls32 lab=rep_step}
+C {lab_pin.sym} 1080 0 0 0 {name=ls31 lab=pd_sel}
+C {lab_pin.sym} 980 180 0 0 {name=ls32 lab=pd_sel}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPpdon l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=ls33 lab=vdd}
@@ -536,3 +537,142 @@ N 3820 570 3820 630 {lab=pd_i}
 C {capa.sym} 3820 660 0 0 {name=Cpdi m=1 value=10f}
 T {wire-load estimate} 3840 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3820 690 0 1 {name=lr34 lab=vss}
+
+T {step select, static, so minimum size: both copies are on in the shunt step} -40 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=MPshinv l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=lx1 lab=vdd}
+C {lab_pin.sym} 20 1540 0 1 {name=lx2 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MNshinv l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=lx3 lab=vss}
+C {lab_pin.sym} 20 1640 0 1 {name=lx4 lab=vss}
+N -20 1540 -20 1640 {lab=rep_shunt}
+N -60 1590 -20 1590 {lab=rep_shunt}
+C {lab_pin.sym} -60 1590 0 0 {name=lx5 lab=rep_shunt}
+N 20 1570 20 1610 {lab=shuntb}
+N 20 1590 80 1590 {lab=shuntb}
+C {lab_pin.sym} 80 1590 0 1 {name=lx6 lab=shuntb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1540 0 0 {name=MPpusela l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1540 0 0 {name=MPpuselb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 1510 420 1510 {lab=vdd}
+C {lab_pin.sym} 320 1510 0 0 {name=lx7 lab=vdd}
+C {lab_pin.sym} 320 1540 0 1 {name=lx8 lab=vdd}
+C {lab_pin.sym} 420 1540 0 1 {name=lx9 lab=vdd}
+N 320 1570 420 1570 {lab=pu_sel}
+N 320 1570 320 1610 {lab=pu_sel}
+N 420 1570 480 1570 {lab=pu_sel}
+C {lab_pin.sym} 480 1570 0 1 {name=lx10 lab=pu_sel}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1640 0 0 {name=MNpusela l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1720 0 0 {name=MNpuselb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1640 0 1 {name=lx11 lab=vss}
+C {lab_pin.sym} 320 1720 0 1 {name=lx12 lab=vss}
+N 320 1670 320 1690 {lab=pusel_s}
+C {lab_pin.sym} 320 1750 0 1 {name=lx13 lab=vss}
+N 280 1540 280 1640 {lab=rep_step}
+N 240 1590 280 1590 {lab=rep_step}
+C {lab_pin.sym} 240 1590 0 0 {name=lx14 lab=rep_step}
+C {lab_pin.sym} 380 1540 0 0 {name=lx15 lab=shuntb}
+C {lab_pin.sym} 280 1720 0 0 {name=lx16 lab=shuntb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1540 0 0 {name=MPpdsela l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1540 0 0 {name=MPpdselb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 720 1510 820 1510 {lab=vdd}
+C {lab_pin.sym} 720 1510 0 0 {name=lx17 lab=vdd}
+C {lab_pin.sym} 720 1540 0 1 {name=lx18 lab=vdd}
+C {lab_pin.sym} 820 1540 0 1 {name=lx19 lab=vdd}
+N 720 1570 820 1570 {lab=pd_sel}
+N 720 1570 720 1610 {lab=pd_sel}
+N 820 1570 880 1570 {lab=pd_sel}
+C {lab_pin.sym} 880 1570 0 1 {name=lx20 lab=pd_sel}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1640 0 0 {name=MNpdsela l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1720 0 0 {name=MNpdselb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1640 0 1 {name=lx21 lab=vss}
+C {lab_pin.sym} 720 1720 0 1 {name=lx22 lab=vss}
+N 720 1670 720 1690 {lab=pdsel_s}
+C {lab_pin.sym} 720 1750 0 1 {name=lx23 lab=vss}
+N 680 1540 680 1640 {lab=stepb}
+N 640 1590 680 1590 {lab=stepb}
+C {lab_pin.sym} 640 1590 0 0 {name=lx24 lab=stepb}
+C {lab_pin.sym} 780 1540 0 0 {name=lx25 lab=shuntb}
+C {lab_pin.sym} 680 1720 0 0 {name=lx26 lab=shuntb}
+
+T {shunt gate drive on vdd, vdd and vss on the gates as the pre-driver gives them in mission} 1100 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1540 0 0 {name=MPshena l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1540 0 0 {name=MPshenb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 1510 1320 1510 {lab=vdd}
+C {lab_pin.sym} 1220 1510 0 0 {name=lx27 lab=vdd}
+C {lab_pin.sym} 1220 1540 0 1 {name=lx28 lab=vdd}
+C {lab_pin.sym} 1320 1540 0 1 {name=lx29 lab=vdd}
+N 1220 1570 1320 1570 {lab=sh_onb_i}
+N 1220 1570 1220 1610 {lab=sh_onb_i}
+N 1320 1570 1380 1570 {lab=sh_onb_i}
+C {lab_pin.sym} 1380 1570 0 1 {name=lx30 lab=sh_onb_i}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1640 0 0 {name=MNshena l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1720 0 0 {name=MNshenb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1640 0 1 {name=lx31 lab=vss}
+C {lab_pin.sym} 1220 1720 0 1 {name=lx32 lab=vss}
+N 1220 1670 1220 1690 {lab=shen_s}
+C {lab_pin.sym} 1220 1750 0 1 {name=lx33 lab=vss}
+N 1180 1540 1180 1640 {lab=rep_en}
+N 1140 1590 1180 1590 {lab=rep_en}
+C {lab_pin.sym} 1140 1590 0 0 {name=lx34 lab=rep_en}
+C {lab_pin.sym} 1280 1540 0 0 {name=lx35 lab=rep_shunt}
+C {lab_pin.sym} 1180 1720 0 0 {name=lx36 lab=rep_shunt}
+T {each inverter charges one 400 fF gate in about 1 ns, static} 1600 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1540 0 0 {name=MPshon l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1510 0 1 {name=lx37 lab=vdd}
+C {lab_pin.sym} 1720 1540 0 1 {name=lx38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1640 0 0 {name=MNshon l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1670 0 1 {name=lx39 lab=vss}
+C {lab_pin.sym} 1720 1640 0 1 {name=lx40 lab=vss}
+N 1680 1540 1680 1640 {lab=sh_onb_i}
+N 1640 1590 1680 1590 {lab=sh_onb_i}
+C {lab_pin.sym} 1640 1590 0 0 {name=lx41 lab=sh_onb_i}
+N 1720 1570 1720 1610 {lab=sh_on}
+N 1720 1590 1780 1590 {lab=sh_on}
+C {lab_pin.sym} 1780 1590 0 1 {name=lx42 lab=sh_on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1540 0 0 {name=MPshoff l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1510 0 1 {name=lx43 lab=vdd}
+C {lab_pin.sym} 2020 1540 0 1 {name=lx44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1640 0 0 {name=MNshoff l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1670 0 1 {name=lx45 lab=vss}
+C {lab_pin.sym} 2020 1640 0 1 {name=lx46 lab=vss}
+N 1980 1540 1980 1640 {lab=sh_on}
+N 1940 1590 1980 1590 {lab=sh_on}
+C {lab_pin.sym} 1940 1590 0 0 {name=lx47 lab=sh_on}
+N 2020 1570 2020 1610 {lab=sh_onb}
+N 2020 1590 2080 1590 {lab=sh_onb}
+C {lab_pin.sym} 2080 1590 0 1 {name=lx48 lab=sh_onb}
+
+T {shunt copy: the s8 transmission gate of tx_outstage between the two pins, with the s8 series and shunt rppd} 2960 820 0 0 0.3 0.3 {}
+T {split in two equal halves, so that with both copies calibrated the gate sits at vdd/2 as it does on vmid} 2960 860 0 0 0.3 0.3 {}
+N 3720 930 3720 960 {lab=zq_pu}
+C {lab_pin.sym} 3720 930 0 0 {name=lx49 lab=zq_pu}
+C {sg13g2_pr/rppd.sym} 3720 990 2 0 {name=Rsha w=4e-6 l=1.0754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half of Rp8 and Rp8h, same width and same two contacts, 87 ohm} 3740 970 0 0 0.15 0.15 {}
+N 3720 1020 3720 1060 {lab=sh_a}
+N 3420 1060 3920 1060 {lab=sh_a}
+N 3420 1060 3420 1090 {lab=sh_a}
+N 3620 1060 3620 1090 {lab=sh_a}
+C {capa.sym} 3920 1090 0 0 {name=Csha m=1 value=10f}
+T {wire-load estimate} 3940 1080 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3920 1120 0 1 {name=lx50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1120 0 0 {name=Msn l=0.13u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as Mp8sn, gate on vdd} 3640 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=Msp l=0.13u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as Mp8sp, body on vddtx, gate on vss} 3200 1190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3580 1120 0 0 {name=lx51 lab=sh_on}
+C {lab_pin.sym} 3620 1120 0 1 {name=lx52 lab=vss}
+C {lab_pin.sym} 3380 1120 0 0 {name=lx53 lab=sh_onb}
+C {lab_pin.sym} 3420 1120 0 1 {name=lx54 lab=vddtx}
+N 3420 1150 3420 1180 {lab=sh_b}
+N 3620 1150 3620 1180 {lab=sh_b}
+N 3420 1180 3920 1180 {lab=sh_b}
+N 3720 1180 3720 1220 {lab=sh_b}
+C {capa.sym} 3920 1210 0 0 {name=Cshb m=1 value=10f}
+T {wire-load estimate} 3940 1200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3920 1240 0 1 {name=lx55 lab=vss}
+C {sg13g2_pr/rppd.sym} 3720 1250 0 0 {name=Rshb w=4e-6 l=1.0754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {other half} 3740 1240 0 0 0.15 0.15 {}
+N 3720 1280 3720 1320 {lab=zq_pd}
+C {lab_pin.sym} 3720 1320 0 0 {name=lx56 lab=zq_pd}
+C {lab_pin.sym} 3520 1060 0 1 {name=lx900 lab=sh_a}
+C {lab_pin.sym} 3520 1180 0 1 {name=lx901 lab=sh_b}

@@ -6,9 +6,11 @@ from zq_pu to vss and one from zq_pd to vdd. A replica of one s8 leg drives each
 comparator compares the pin with a tap of vdd, and zqcal in the RTL searches the replica's own codes
 until the pin sits at the tap. 600 ohm is three times the 200 ohm of s8, so at balance the pull-up
 copy holds zq_pu at 3/4 vdd and the pull-down copy holds zq_pd at vdd/4. Each copy then drops vdd/4
-with its full gate drive, as a driving leg does on a transition bit. zqcal copies both codes to the
-driver on one clk_word edge after both steps have passed, so a recalibration while data runs never
-walks the live driver through trial codes.
+with its full gate drive, as a driving leg does on a transition bit. A third step compares a copy of
+the s8 shunt leg with the two calibrated copies and picks the shunt track of the decode table.
+zqcal copies both codes and the track to the driver on one clk_word edge after all three steps have
+passed, so a recalibration while data runs never walks the live driver through trial codes, and the
+codes never run on the old track's row.
 
 Blocks
 ------
@@ -26,12 +28,15 @@ Blocks
        and binary fingers and the same 4 um rppd, on vddtx. The finger gates come from vdd, a NAND a
        bit for the pull-up and an inverted code bit and a NOR a bit for the pull-down, as in the
        pre-driver. rep_step low turns the pull-up copy on, rep_step high the pull-down copy, and
-       rep_en low turns both off.
+       rep_en low turns both off. It also holds one copy of the s8 shunt leg between the two pins
+       (below), which rep_shunt turns on together with both drive copies.
    * - tx_zqref
      - cells/tx_zqref.sch
      - four equal rhigh units of 2.5 kohm (4 um by 7.1 um) from vdd to vss, 120 uA. The taps at
        3/4 and 1/4 vdd see 1.9 kohm and carry 2 pF of MIM each, so the comparators' kickback
-       settles within the low half of comp_clk.
+       settles within the low half of comp_clk. Two more 10 kohm rhigh dividers make the weak and
+       the strong bound of the shunt step. In the shunt step, transmission gates put one of them
+       on tap_hi in place of the 3/4 tap, as rep_bound selects.
    * - tx_comp
      - cells/tx_comp.sch
      - an NMOS-input StrongARM for the 3/4 vdd step and a PMOS-input StrongARM for the 1/4 vdd
@@ -56,7 +61,13 @@ tx_cal ports, in order:
      - replica on; low in mission
    * - rep_step
      - in
-     - 0 for the pull-up step, 1 for the pull-down step
+     - 0 for the pull-up step and the shunt step, 1 for the pull-down step
+   * - rep_shunt
+     - in
+     - 1 for the shunt step: both drive copies and the shunt copy on, a bound on tap_hi
+   * - rep_bound
+     - in
+     - in the shunt step, 0 puts the weak bound on tap_hi and 1 the strong bound
    * - comp_swap
      - in
      - swaps the comparator inputs, which inverts the decision and the sign of the offset
@@ -83,22 +94,207 @@ zqcal runs the pull-up step and then the pull-down step. In each step it runs a 
 approximation on the replica code and then walks one code at a time until the decision flips, once
 with comp_swap low and once with it high, and keeps the centre of the two flip points. The offset of
 the comparator moves the two flip points by equal amounts in opposite directions, so the centre
-does not depend on it. A search that runs into either end of the code range raises fail.
+does not depend on it. A search that runs into either end of the code range raises fail. The shunt step follows (below),
+and only when it has passed are the codes and the track copied.
 
 At balance the pin moves by 0.19 vdd for a 100% change of the leg. One code is 0.6 to 1.7% of the
 leg depending on the corner, that is 1.2 to 3.3 mV at the pin, against which the comparator offset
 is cancelled by the swap rather than held small by size. The comparator inputs are still 4 um2 so
 that a large offset does not use up the spare codes at the slow corner.
 
+Shunt track step
+----------------
+
+The shunt legs have no trim. Their transmission gate sits near vdd/2, so it has only about vdd/2 of
+gate drive, and the cold makes it weak while it makes the drive legs strong. Temperature therefore
+moves the codes and the shunt legs' need in opposite directions, and the codes can't tell which row
+of the decode table a setting needs. The decode table has three tracks instead (nominal, strong with
+one row less, weak with one row more), and the shunt step measures which one the corner needs.
+
+The step runs after the pull-down step, on the codes that the two searches found. Both drive copies
+stay on, and the shunt copy is switched in between zq_pu and zq_pd. Each pin is then held by its
+calibrated copy against its own 600 ohm reference, which looks like 3/4 vdd (zq_pu) or vdd/4 (zq_pd)
+behind 150 ohm, and the shunt copy carries current from one to the other. Because both copies are
+calibrated to the same 200 ohm, the bridge is symmetric, and the middle of the shunt copy sits at
+vdd/2 whatever its resistance. With the shunt leg r times its drive leg, zq_pu sits at
+
+    3/4 vdd - 3/8 vdd / (1.5 + r)
+
+which is 0.6 vdd at r = 1 and moves by about 7 mV for a change of 0.1 in r at 1.2 V.
+
+The shunt copy is the s8 transmission gate of tx_outstage (250 um NMOS and PMOS, 50 fingers each,
+bodies on vss and vddtx) between two equal rppd halves. Together the halves have the width, the
+length and the four contacts of the s8 series and shunt rppd, so the copy is the whole shunt leg
+from pad to vmid. Splitting the resistor puts the gate in the middle of the bridge, at vdd/2, as it
+is against vmid. (In mission the txp gate sits just above vmid and the txn gate just below, so the
+copy sits at their average.) Its gates are driven to vdd and vss by inverters on vdd, as the
+pre-driver drives them, and the copy is off, with its gates the other way round, in every other
+step. In the zcal bench at tt it carries 1.14 mA, and the two pins sit at 0.715 and 0.492 V, 3 mV
+above a pair centred on vdd/2. A shunt leg carries about 0.75 mA on a non-transition bit of setting
+16 (by hand), so the copy's gate drops about 1.5 times as much as in mission, while each drive copy
+drops 0.4 vdd, near the 3/8 vdd of a driving leg on such a bit.
+
+We chose the bridge over two other circuits, by hand and without simulating them. A stack of the
+pull-up copy, the shunt copy and the pull-down copy between the rails puts the gate about 0.1 vdd
+below vdd/2, where its NMOS gets 0.1 vdd more gate drive than in mission, and at ss, 1.14 V and
+-40 C, where that NMOS is close to its threshold, this would hide much of the weakness that the step
+has to find. A shunt copy against its own
+vdd/2 node needs a buffer that sinks over 1 mA at vdd/2, which is a block of its own with its own
+offset. The bridge takes vdd/2 from the symmetry of the two copies that the first two steps have
+just calibrated, and its only new parts are the copy and two taps.
+
+The NMOS comparator compares zq_pu with a bound on tap_hi, first the weak bound and then the strong
+bound, each with comp_swap low and then high. A bound counts as crossed only when the decisions of
+both polarities agree, so a pin within the comparator's offset of a bound leaves the track nominal.
+zq_pu above the weak bound picks the weak track, below the strong bound the strong track, and
+anything else the nominal one. A pin above the weak bound and below the strong bound at once, or a
+pin that splits the polarities at both bounds, can't come from a working comparator and taps, and it
+fails the step. Swapped bound taps and a comparator stuck high both end that way in the logic bench.
+The step takes four decisions, 128 clk_word cycles, and seq gives it a time-out of its own of 1024
+cycles.
+
+The bounds are fractions of vdd made by rhigh dividers of 10 kohm in tx_zqref, 0.612 vdd (weak) and
+0.599 vdd (strong). They were placed from the track check below. The weak bound sits about halfway
+between the highest nominal point and the lowest weak point. The strong bound sits halfway between
+tt at -40 C, 1.26 V (strong) and tt at -40 C (nominal), which the check could still separate.
+
+Track check
+-----------
+
+``make track-check`` (sst_tx/trackcheck.py) runs every corner at -40 and 105 C, tt at 25 C, and tt
+at -40 C and 1.26 V and at 105 C and 1.14 V. At each point it runs the replica table at that
+temperature and supply, the zqcal search on it in Icarus, and tx_driver held in the four data states
+of setting 16 on each of the three tracks at the codes found, on the deemph bench's loads and hold
+times. The track that setting 16 needs is the one whose worse polarity is nearest -6.02 dB. The check
+fails a point where the step picks another track or where even the nearest track is more than
+0.5 dB off. It also prints the s8 shunt-to-drive ratio on tx_driver.
+
+Results from the schematic (tx_driver with the schematic of tx_outstage, tx_replica and tx_zqref,
+estimated wire loads), by one run of ``make track-check`` with the bounds above. Levels are setting
+16 in dB, high and low polarity. zq_pu is at the codes found, in mV, against the weak and the strong
+bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 9 20 11 11 11 7 7
+
+   * - Point
+     - Codes pu / pd
+     - s8 shunt / drive
+     - zq_pu, weak, strong (mV)
+     - Nominal
+     - Strong
+     - Weak
+     - Needed
+     - Picked
+   * - tt, -40 C
+     - 23 / 15
+     - 1.033
+     - 721.0, 734.1, 719.0
+     - -6.24 / -6.24
+     - -5.66 / -5.66
+     - -6.86 / -6.86
+     - nominal
+     - nominal
+   * - tt, 25 C
+     - 26 / 21
+     - 0.980
+     - 714.8, 734.1, 719.0
+     - -6.30 / -6.30
+     - -5.75 / -5.75
+     - -6.92 / -6.92
+     - strong
+     - strong
+   * - tt, 105 C
+     - 30 / 33
+     - 0.955
+     - 713.6, 734.1, 719.0
+     - -6.30 / -6.30
+     - -5.78 / -5.78
+     - -6.90 / -6.90
+     - strong
+     - strong
+   * - slow, -40 C
+     - 42 / 27
+     - 1.331
+     - 708.7, 697.6, 683.3
+     - -5.60 / -5.60
+     - -5.01 / -5.01
+     - -6.11 / -6.11
+     - weak
+     - weak
+   * - slow, 105 C
+     - 52 / 52
+     - 1.122
+     - 688.3, 697.6, 683.3
+     - -5.91 / -5.91
+     - -5.43 / -5.43
+     - -6.44 / -6.44
+     - nominal
+     - nominal
+   * - fast, -40 C
+     - 8 / 8
+     - 0.875
+     - 742.5, 770.5, 754.6
+     - -6.65 / -6.65
+     - -6.02 / -6.02
+     - -7.34 / -7.34
+     - strong
+     - strong
+   * - fast, 105 C
+     - 13 / 22
+     - 0.851
+     - 740.1, 770.5, 754.6
+     - -6.62 / -6.62
+     - -6.04 / -6.04
+     - -7.29 / -7.29
+     - strong
+     - strong
+   * - tt, -40 C, 1.26 V
+     - 19 / 12
+     - 0.983
+     - 752.7, 770.8, 755.0
+     - -6.35 / -6.35
+     - -5.76 / -5.76
+     - -6.97 / -6.97
+     - strong
+     - strong
+   * - tt, 105 C, 1.14 V
+     - 33 / 38
+     - 0.969
+     - 676.2, 697.4, 683.1
+     - -6.26 / -6.26
+     - -5.74 / -5.74
+     - -6.85 / -6.85
+     - nominal
+     - strong
+
+The step picks the needed track at eight of the nine points, and the check fails at tt, 105 C and
+1.14 V. There the nominal track is 0.24 dB from -6.02 dB and the strong track 0.28 dB, so the
+strong row that the step picks costs 0.04 dB and still meets the 0.5 dB limit. No placement of the
+bound removes this miss. At the five tt points the two tracks are within 0.07 dB of equally good,
+and the replica's reading does not order them the way the driver needs. As zq_pu over vdd they read
+0.5932 (105 C, 1.14 V, needs nominal), 0.5947 (105 C, strong), 0.5957 (25 C, strong), 0.5974
+(-40 C, 1.26 V, strong) and 0.6008 (-40 C, nominal), so no bound that is a fixed fraction of vdd
+separates them. The s8 ratio on tx_driver does not order them either (0.969, 0.955, 0.980, 0.983
+and 1.033). The s8 copy sees only s8's shunt leg, while setting 16 also shunts s4 and drives with
+the untrimmed s1 and s2 segments, whose share of the level can change with supply and temperature.
+Which of them moves the level at these points has not been measured. A first placement of the
+strong bound at 0.591 vdd, from a hand estimate, picked nominal at tt at 105 C and at tt at -40 C
+and 1.26 V instead, which cost 0.04 and 0.07 dB.
+
 Replica tables
 --------------
 
-``make replica-tables`` runs sst_tx/replica.py at tt, slow and fast and writes
-tests/cases/replica_tt.txt, replica_slow.txt and replica_fast.txt. Each is one operating point of
-tx_replica and tx_zqref per code and step, with the reference resistors on the pins. The first
-comment line names the generator, the corner and the source. The first data line holds the supply
-and the two taps, and each of the next 64 lines holds a code and the zq_pu and zq_pd voltages at it,
-all in microvolts. The logic bench and the code search read them as the replica's model. For
+``make replica-tables`` runs sst_tx/replica.py at tt, slow and fast and at slow at -40 C, and writes
+tests/cases/replica_tt.txt, replica_slow.txt, replica_fast.txt and replica_cold.txt. Each is one
+operating point of tx_replica and tx_zqref per code and step, with the reference resistors on the
+pins. The first comment line names the generator, the corner, the temperature, the supply and the
+source. The first data line holds the supply and the two taps, and each of the next 64 lines holds a
+code and the zq_pu and zq_pd voltages at it. Then come the shunt step's rows. ``shunt W S`` gives the
+weak and the strong bound, and each ``shunt PU PD V`` line gives zq_pu in the shunt step with the
+pull-up copy on code PU and the pull-down copy on code PD, for the 7 by 7 codes around the two
+balances. All values are in microvolts. The logic bench and the code search read them as the replica's model. For
 example, at tt the pull-up pin crosses the 900000 uV tap between codes 25 and 26.
 
 The zcal bench
@@ -112,6 +308,14 @@ staircase on both comparators with the replica off (offset and what the swap lea
 two static states of tx_driver at the codes found with each pad held through 50 ohm at vdd/2, which
 puts the pads at 3/4 and 1/4 vdd. It prints the worse pad's impedance as zout_pu_ohm and
 zout_pd_ohm.
+
+The loop runs the shunt step as well, and the bench prints the track that zqcal found as track
+(0 nominal, 1 strong, 2 weak). Two more operating points at the codes found hold the shunt step
+against each bound. From them it prints zq_pu (shunt_pin_v), the two bounds (bound_weak_v and
+bound_strong_v) and the replica's own shunt-to-drive ratio (replica_shunt_to_drive), the shunt copy's
+resistance from its gate current over the pull-up copy's resistance in the pull-up step. It also
+prints shunt_to_drive, the ratio of the s8 shunt leg to its drive leg on tx_driver at the codes
+found, from the same two held-pad states as the deemph bench.
 
 Two choices keep a run at 150 to 200 CPU s on a shared machine. The bench runs zqcal with one
 comparison a decision instead of the product's majority of three, because a transient has no noise
@@ -212,6 +416,50 @@ a solver rerun (tt at -40 C, slow at 105 C, fast at 105 C after a time reversal 
 and mismatch sample 5), and each passed on the second setting. The CPU times were taken while other
 runs shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs were
 enlarged.
+
+The shunt step in the closed loop, from the schematic, by benches/zcal.py with the bounds above
+(replica's reading is replica_shunt_to_drive):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 22 14 16
+
+   * - Corner
+     - Temp (C)
+     - Codes pu / pd
+     - Track
+     - zq_pu, weak, strong (mV)
+     - s8 shunt / drive
+     - Replica's reading
+   * - tt
+     - 25
+     - 26 / 21
+     - strong
+     - 714.8, 734.1, 719.0
+     - 0.980
+     - 0.983
+   * - slow
+     - -40
+     - 42 / 27
+     - weak
+     - 708.7, 697.6, 683.3
+     - 1.331
+     - 1.507
+   * - fast
+     - -40
+     - 8 / 8
+     - strong
+     - 742.5, 770.5, 754.6
+     - 0.875
+     - 0.877
+
+Every run ended with done and without fail, on the same codes and track as the Icarus search on the
+replica table, and each loop took 3.73 us. The replica reads the shunt leg weaker than tx_driver's s8
+at slow and -40 C, most likely because its gate drops about twice as much as on a non-transition bit
+(this has not been checked on its own). The reading only has to order the points, which it does
+there.
+The runs took 243, 255 and 295 CPU s while other runs shared the machine. The impedance rows above and
+the mismatch rows below were run before the shunt step existed.
 
 Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models):
 

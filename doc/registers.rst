@@ -38,12 +38,12 @@ Register map
      - OVERRIDE
      - read/write
      - 0x2020
-     - driver codes used while CONTROL.override is set
+     - driver codes and shunt track used while CONTROL.override is set
    * - 0x4
      - CODES
      - read only
      - 0x2020
-     - driver codes in use
+     - driver codes and shunt track in use
    * - 0x5
      - REPLICA
      - read only
@@ -90,7 +90,8 @@ Fields
      - ``error_clear``: writing 1 clears ERROR_COUNT. Reads 0.
    * - CONTROL
      - 5
-     - ``override``: 1 drives ``pu_code`` and ``pd_code`` from OVERRIDE instead of the calibration.
+     - ``override``: 1 drives ``pu_code``, ``pd_code`` and the shunt track from OVERRIDE instead of
+       the calibration.
    * - CONTROL
      - 6
      - ``prbs_invert``: 1 inverts PRBS15 and PRBS31 in both generator and checker. Reset 0.
@@ -104,15 +105,19 @@ Fields
    * - OVERRIDE, CODES
      - 5:0, 13:8
      - pull-up code, pull-down code
+   * - OVERRIDE, CODES
+     - 15:14
+     - shunt track: 0 nominal, 1 strong, 2 weak. 3 is decoded as nominal.
    * - REPLICA
      - 5:0, 13:8
      - ``rep_pu_code``, ``rep_pd_code``
    * - STATUS
      - 0
-     - ``cal_done``: the last run passed both steps and the codes were copied.
+     - ``cal_done``: the last run passed all three steps and the codes and the track were copied.
    * - STATUS
      - 1
-     - ``cal_fail``: the last run hit either end of the code range or was aborted by the time-out.
+     - ``cal_fail``: the last run hit either end of the code range, failed the shunt step or was
+       aborted by a time-out.
    * - STATUS
      - 2
      - ``timeout``: the last run was aborted by the sequencer's time-out.
@@ -235,11 +240,13 @@ Sequencer
 
 After ``por_n`` is released and synchronised to clk_word, the sequencer waits 1024 clk_word cycles
 for the references to settle, then starts zqcal. zqcal runs the pull-up step and then the pull-down
-step on the replica's own codes. When both pass, the driver codes are copied on one clk_word edge,
-the replica is switched off, and 16 cycles later ``drv_en`` goes high. The segment enables are
-decoded from the codes on their way into the code register, so the codes and their track's row reach
-the driver on the same edge, after a recalibration and an override alike. A normal run takes 1025
-clk_word cycles (6.6 us) in the Icarus runs of sst_tx.zqsearch on the three replica tables.
+step on the replica's own codes, and then the shunt step, which picks the shunt track. When all three
+pass, the driver codes and the track are copied on one clk_word edge, the replica is switched off,
+and 16 cycles later ``drv_en`` goes high. The segment enables and the balance code are decoded from
+the track on its way into the register that holds it beside the codes, so the codes and their
+track's row reach the driver on the same edge, after a recalibration and an override alike. A normal
+run takes 1153 clk_word cycles (7.4 us) in the Icarus runs of sst_tx.zqsearch on the four replica
+tables, of which the shunt step takes 128.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +267,9 @@ clk_word cycles (6.6 us) in the Icarus runs of sst_tx.zqsearch on the three repl
    * - 3
      - zq pull-down
      - pull-down step, time-out after 8192 cycles
+   * - 7
+     - shunt track
+     - shunt step, time-out after 1024 cycles
    * - 4
      - replica off
      - waits 16 cycles with the replica off
@@ -270,10 +280,11 @@ clk_word cycles (6.6 us) in the Icarus runs of sst_tx.zqsearch on the three repl
      - error
      - ``drv_en`` low, waits for CONTROL.recal
 
-A failure during bring-up (either end of the code range, or a time-out that aborts zqcal) ends in the
-error state with the driver off and the codes at their reset value of 32. A recalibration requested
-in driver on keeps ``drv_en`` high throughout. If it fails, the sequencer returns to driver on with
-the codes it had, and STATUS shows the failure. The sequencer never resets the dividers, because
+A failure during bring-up (either end of the code range, a failed shunt step, or a time-out that
+aborts zqcal) ends in the error state with the driver off, the codes at their reset value of 32 and
+the nominal track. A recalibration requested in driver on keeps ``drv_en`` high throughout. If it
+fails, the sequencer returns to driver on with the codes and the track it had, and STATUS shows the
+failure. The sequencer never resets the dividers, because
 clk_word comes from them. A missing ckin stops every clock of the logic, so the logic can't report
 it.
 
@@ -285,7 +296,9 @@ period after a code change (parameter SETTLE) and then takes the majority of thr
 (parameter COMPARES). A step searches once with each comp_swap polarity. Each search is a 6-bit
 successive approximation followed by one-LSB steps until the decision flips, and the flip points of
 the two polarities are averaged. The comparator offset cancels in the average, so the code lands
-within one LSB of the balance.
+within one LSB of the balance. The shunt step then takes four decisions on the NMOS comparator, the
+weak and the strong bound with each comp_swap polarity, and a bound counts only where both
+polarities agree (see Shunt track step in ZQ calibration).
 
 The logic bench runs the calibration in Icarus on the replica tables in tests/cases, which are
 schematic runs of tx_replica and tx_zqref, with a comparator offset of 0, +8 and -8 mV in the
@@ -294,7 +307,14 @@ the old code's decision (tx_comp's decision time at slow is 2.17 ns in the zcal 
 every such comparison that falls inside a vote, which the bench requires to be none. Every bring-up
 is run a second time with one comparison of each vote inverted, and it must find the same codes. An
 open or shorted reference must end its step at code 0 or 63 within 256 clk_word cycles, with the
-fail flag set and the time-out flag clear. The bench found the same codes at all three offsets:
+fail flag set and the time-out flag clear. Swapped bound taps and a comparator stuck high in the
+shunt step must fail that step within 160 cycles, in a bring-up and in a recalibration, and a
+shunt time-out shorter than the step must end it with the time-out flag set. At setting 6, where each
+track has a row of its own, recalibrations from the slow table to the fast one and back, and to slow
+at -40 C and back, must each change the codes, the track, the enables and the balance code on one
+clk_word edge. The tables give the nominal track at slow, the strong one at tt and fast and the weak
+one at slow and -40 C. The bench found the
+same codes at all three offsets:
 
 .. list-table::
    :header-rows: 1

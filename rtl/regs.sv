@@ -24,6 +24,7 @@ module regs (
     input  logic [2:0]  seq_state,
     input  logic [5:0]  pu_code,
     input  logic [5:0]  pd_code,
+    input  logic [1:0]  track_code,
     input  logic [5:0]  rep_pu_code,
     input  logic [5:0]  rep_pd_code,
     input  logic [15:0] error_count,
@@ -38,7 +39,8 @@ module regs (
     output logic [2:0]  swing,
     output logic [15:0] fixed_word,
     output logic [5:0]  override_pu,
-    output logic [5:0]  override_pd
+    output logic [5:0]  override_pd,
+    output logic [1:0]  override_track
 );
 
   localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, FIXED_WORD = 4'h2, OVERRIDE = 4'h3,
@@ -67,6 +69,7 @@ module regs (
       fixed_word <= 16'h00ff;
       override_pu <= 6'd32;
       override_pd <= 6'd32;
+      override_track <= '0;
       refused <= 1'b0;
       lock_lost <= 1'b0;
     end else begin
@@ -93,6 +96,7 @@ module regs (
           OVERRIDE: begin
             override_pu <= reg_wdata[5:0];
             override_pd <= reg_wdata[13:8];
+            override_track <= reg_wdata[15:14];
           end
           STATUS: begin
             if (reg_wdata[6]) lock_lost <= 1'b0;
@@ -112,8 +116,8 @@ module regs (
       CONTROL:     reg_rdata = {9'd0, prbs_invert, override_en, 1'b0, pattern, pattern_en, 1'b0};
       DEEMPH:      reg_rdata = {5'd0, swing, 3'd0, setting};
       FIXED_WORD:  reg_rdata = fixed_word;
-      OVERRIDE:    reg_rdata = {2'd0, override_pd, 2'd0, override_pu};
-      CODES:       reg_rdata = {2'd0, pd_code, 2'd0, pu_code};
+      OVERRIDE:    reg_rdata = {override_track, override_pd, 2'd0, override_pu};
+      CODES:       reg_rdata = {track_code, pd_code, 2'd0, pu_code};
       REPLICA:     reg_rdata = {2'd0, rep_pd_code, 2'd0, rep_pu_code};
       STATUS:      reg_rdata = {1'b0, seq_state, 3'd0, refused, 1'b0, lock_lost, chk_locked, cal_busy,
                                 drv_en, timeout, cal_fail, cal_done};

@@ -1,19 +1,22 @@
 `timescale 1ns/1ps
 
-// Bring-up sequencer: settle after reset, the zq pull-up and pull-down steps, replica off,
-// then driver on. Each calibration step has a time-out by cycle count that aborts zqcal.
+// Bring-up sequencer: settle after reset, the zq pull-up and pull-down steps, the shunt track
+// step, replica off, then driver on. Each calibration step has a time-out by cycle count that
+// aborts zqcal.
 // A failure during bring-up ends in the error state with the driver off, while a failed
-// recalibration leaves the driver running on the codes it had. The dividers are never
+// recalibration leaves the driver running on the codes and track it had. The dividers are never
 // reset from here, because clk_word comes from them.
 module seq #(
     parameter int SETTLE_CYCLES = 1024,
     parameter int CAL_TIMEOUT = 8192,
+    parameter int SHUNT_TIMEOUT = 1024,
     parameter int REPLICA_OFF_CYCLES = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       recal,
     input  logic       cal_pd_busy,
+    input  logic       cal_shunt_busy,
     input  logic       cal_done,
     input  logic       cal_fail,
     output logic       cal_start,
@@ -24,11 +27,13 @@ module seq #(
 );
 
   localparam logic [2:0] SETTLE = 3'd0, CAL_START = 3'd1, CAL_PU = 3'd2, CAL_PD = 3'd3,
-                         REPLICA_OFF = 3'd4, DRIVER_ON = 3'd5, ERROR = 3'd6;
-  localparam int LONGEST = SETTLE_CYCLES > CAL_TIMEOUT ? SETTLE_CYCLES : CAL_TIMEOUT;
+                         REPLICA_OFF = 3'd4, DRIVER_ON = 3'd5, ERROR = 3'd6, CAL_SHUNT = 3'd7;
+  localparam int LONGEST_STEP = CAL_TIMEOUT > SHUNT_TIMEOUT ? CAL_TIMEOUT : SHUNT_TIMEOUT;
+  localparam int LONGEST = SETTLE_CYCLES > LONGEST_STEP ? SETTLE_CYCLES : LONGEST_STEP;
   localparam int TIMER_BITS = $clog2(LONGEST + 1);
   localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST = TIMER_BITS'(CAL_TIMEOUT - 1);
+  localparam logic [TIMER_BITS-1:0] SHUNT_TIMEOUT_LAST = TIMER_BITS'(SHUNT_TIMEOUT - 1);
   localparam logic [TIMER_BITS-1:0] REPLICA_OFF_LAST = TIMER_BITS'(REPLICA_OFF_CYCLES - 1);
 
   logic [2:0] state_next;
@@ -36,7 +41,8 @@ module seq #(
   logic live, live_next, expired;
 
   assign cal_start = state == CAL_START;
-  assign expired = (state == CAL_PU || state == CAL_PD) && timer == TIMEOUT_LAST;
+  assign expired = ((state == CAL_PU || state == CAL_PD) && timer == TIMEOUT_LAST)
+                   || (state == CAL_SHUNT && timer == SHUNT_TIMEOUT_LAST);
   assign cal_abort = expired && !cal_done && !cal_fail;
 
   always_comb begin
@@ -46,7 +52,9 @@ module seq #(
       CAL_START:   state_next = CAL_PU;
       CAL_PU:      if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
                    else if (cal_pd_busy) state_next = CAL_PD;
-      CAL_PD:      if (cal_done) state_next = REPLICA_OFF;
+      CAL_PD:      if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
+                   else if (cal_shunt_busy) state_next = CAL_SHUNT;
+      CAL_SHUNT:   if (cal_done) state_next = REPLICA_OFF;
                    else if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
       REPLICA_OFF: if (timer == REPLICA_OFF_LAST) state_next = DRIVER_ON;
       DRIVER_ON:   if (recal) state_next = CAL_START;

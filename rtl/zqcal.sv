@@ -4,7 +4,10 @@
 // 6-bit successive approximation on the replica's own code and then walks one LSB at a time
 // until the comparator decision flips, once with each comp_swap polarity. The centre of the
 // two flip points is kept, which cancels the comparator offset and lands within one LSB of
-// the balance. The driver codes take both results on one edge, and only after both steps passed.
+// the balance. A third step holds both codes, puts the shunt copy between the pins and
+// compares zq_pu with the weak and then the strong bound, each in both polarities, to pick the
+// shunt track. The driver codes and the track take the results on one edge, and only after all
+// three steps passed.
 module zqcal #(
     parameter int COMPARES = 3,  // comparisons per decision, majority vote
     parameter int SETTLE = 1     // comp_clk periods skipped after each change
@@ -18,17 +21,22 @@ module zqcal #(
     output logic       rep_en,
     output logic       rep_step,
     output logic       comp_swap,
+    output logic       rep_shunt,
+    output logic       rep_bound,
     output logic [5:0] rep_pu_code,
     output logic [5:0] rep_pd_code,
     output logic [5:0] pu_code,
     output logic [5:0] pd_code,
     output logic       pu_busy,
     output logic       pd_busy,
+    output logic       shunt_busy,
+    output logic [1:0] track,
     output logic       done,
     output logic       fail
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
+  localparam logic [1:0] NOMINAL = 2'd0, STRONG = 2'd1, WEAK = 2'd2;
   localparam int WAIT_BITS = $clog2(SETTLE + 2);
   localparam int COUNT_BITS = $clog2(COMPARES + 1);
   localparam logic [WAIT_BITS-1:0] WAIT_START = WAIT_BITS'(SETTLE);
@@ -67,6 +75,9 @@ module zqcal #(
   logic [5:0] first_flip, first_flip_next;
   logic [5:0] rep_pu_next, rep_pd_next, pu_next, pd_next;
   logic done_next, fail_next, comp_clk_next;
+  logic shunt, shunt_next, bound, bound_next;
+  logic first_above, first_above_next, weak_above, weak_above_next, weak_split, weak_split_next;
+  logic [1:0] track_next;
 
   // search step
   logic tick, sample, decided, raise, decision;
@@ -74,6 +85,8 @@ module zqcal #(
   logic [5:0] code, kept, code_next;
   logic [5:0] flip, result;
   logic flip_found, end_hit;
+  logic above, strong_below, strong_split, shunt_fail;
+  logic [1:0] found_track;
 
   always_comb begin
     tick = busy && phase == 3'd7;
@@ -92,6 +105,16 @@ module zqcal #(
     flip_found = tracking && !first_move && decision != last_raise;
     end_hit = tracking && !flip_found && (decision ? code == 6'd63 : code == 6'd0);
     result = 6'((7'(first_flip) + 7'(flip)) >> 1);
+
+    // Shunt step: above means zq_pu above the bound tap. A bound is passed only where both
+    // polarities agree, so a pin within the offset of a bound leaves the track nominal. Passing
+    // both bounds at once, or polarities that disagree at both, means a comparator or tap that
+    // does not follow its input, and fails the step.
+    above = !decision;
+    strong_below = !first_above && !above;
+    strong_split = first_above != above;
+    shunt_fail = (weak_above && strong_below) || (weak_split && strong_split);
+    found_track = weak_above ? WEAK : strong_below ? STRONG : NOMINAL;
 
     if (!tracking)
       code_next = bit_index == 3'd0 ? kept : kept | (6'd1 << (bit_index - 3'd1));
@@ -113,6 +136,12 @@ module zqcal #(
     rep_pd_next = rep_pd_code;
     pu_next = pu_code;
     pd_next = pd_code;
+    track_next = track;
+    shunt_next = shunt;
+    bound_next = bound;
+    first_above_next = first_above;
+    weak_above_next = weak_above;
+    weak_split_next = weak_split;
     done_next = done;
     fail_next = fail;
 
@@ -129,6 +158,8 @@ module zqcal #(
       compare_count_next = '0;
       votes_next = '0;
       rep_pu_next = MID_CODE;
+      shunt_next = 1'b0;
+      bound_next = 1'b0;
       done_next = 1'b0;
       fail_next = 1'b0;
     end else if (tick && wait_count != '0) begin
@@ -141,7 +172,26 @@ module zqcal #(
       compare_count_next = '0;
       votes_next = '0;
 
-      if (end_hit) begin
+      if (shunt) begin
+        if (!swap) begin
+          first_above_next = above;
+          swap_next = 1'b1;
+        end else if (!bound) begin
+          weak_above_next = first_above && above;
+          weak_split_next = first_above != above;
+          bound_next = 1'b1;
+          swap_next = 1'b0;
+        end else if (shunt_fail) begin
+          busy_next = 1'b0;
+          fail_next = 1'b1;
+        end else begin
+          pu_next = rep_pu_code;
+          pd_next = rep_pd_code;
+          track_next = found_track;
+          busy_next = 1'b0;
+          done_next = 1'b1;
+        end
+      end else if (end_hit) begin
         busy_next = 1'b0;
         fail_next = 1'b1;
       end else if (flip_found && !swap) begin
@@ -160,11 +210,12 @@ module zqcal #(
         tracking_next = 1'b0;
         bit_index_next = 3'd5;
       end else if (flip_found) begin
+        // both codes found, on to the shunt step on the NMOS comparator
         rep_pd_next = result;
-        pu_next = rep_pu_code;
-        pd_next = result;
-        busy_next = 1'b0;
-        done_next = 1'b1;
+        shunt_next = 1'b1;
+        bound_next = 1'b0;
+        step_next = 1'b0;
+        swap_next = 1'b0;
       end else begin
         if (!tracking && bit_index == 3'd0) begin
           tracking_next = 1'b1;
@@ -202,6 +253,12 @@ module zqcal #(
       rep_pd_code <= MID_CODE;
       pu_code <= MID_CODE;
       pd_code <= MID_CODE;
+      track <= NOMINAL;
+      shunt <= 1'b0;
+      bound <= 1'b0;
+      first_above <= 1'b0;
+      weak_above <= 1'b0;
+      weak_split <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
       comp_clk <= 1'b0;
@@ -222,6 +279,12 @@ module zqcal #(
       rep_pd_code <= rep_pd_next;
       pu_code <= pu_next;
       pd_code <= pd_next;
+      track <= track_next;
+      shunt <= shunt_next;
+      bound <= bound_next;
+      first_above <= first_above_next;
+      weak_above <= weak_above_next;
+      weak_split <= weak_split_next;
       done <= done_next;
       fail <= fail_next;
       comp_clk <= comp_clk_next;
@@ -231,7 +294,10 @@ module zqcal #(
   assign rep_en = busy;
   assign rep_step = step;
   assign comp_swap = swap;
-  assign pu_busy = busy && !step;
+  assign rep_shunt = busy && shunt;
+  assign rep_bound = busy && shunt && bound;
+  assign pu_busy = busy && !step && !shunt;
   assign pd_busy = busy && step;
+  assign shunt_busy = busy && shunt;
 
 endmodule

@@ -1,10 +1,13 @@
 * tx_cal: ZQ replica, reference taps and comparators
-.subckt tx_cal rep_en rep_step comp_swap rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5
-+ rep_pd0 rep_pd1 rep_pd2 rep_pd3 rep_pd4 rep_pd5 comp_clk comp_out zq_pu zq_pd vdd vddtx vss
+.subckt tx_cal rep_en rep_step rep_shunt rep_bound comp_swap rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4
++ rep_pu5 rep_pd0 rep_pd1 rep_pd2 rep_pd3 rep_pd4 rep_pd5 comp_clk comp_out zq_pu zq_pd vdd vddtx vss
 
-xrep rep_en rep_step rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 rep_pd0 rep_pd1 rep_pd2
+xrep rep_en rep_step rep_shunt rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 rep_pd0 rep_pd1 rep_pd2
 + rep_pd3 rep_pd4 rep_pd5 zq_pu zq_pd vdd vddtx vss tx_replica
-xref tap_hi tap_lo vdd vss tx_zqref
+xref tap_hi tap_lo rep_shunt rep_bound vdd vss tx_zqref
+
+* The shunt step compares zq_pu on the NMOS comparator, so rep_step stays low through it and
+* tx_zqref puts the bound taps on tap_hi.
 xcomp zq_pu tap_hi zq_pd tap_lo comp_clk comp_swap rep_step comp_out vdd vss tx_comp
 
 * wire-load estimates: the pin routes to the comparator switches, and the taps

@@ -10,20 +10,22 @@ class CalibrationError(RuntimeError):
     pass
 
 
-def codes(corner, folder):
+def codes(corner, folder, temp=None):
     """Replica table at the corner, then the zqcal search on it in Icarus.
 
-    Returns the pull-up and pull-down codes, the shunt track the driver's decode takes with them,
-    the fail flag and the CPU seconds of both runs. A failed search raises.
+    Returns the pull-up and pull-down codes, the shunt track that zqcal's shunt step picked and
+    that the driver's decode takes with them, the fail flag and the CPU seconds of both runs. temp,
+    where given, replaces the corner's temperature. A failed search raises.
     """
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = replica.table(corner, folder / "replica")
+    table = replica.table(corner, folder / "replica", temp=temp)
     found = zqsearch.find_codes(table, folder / "zqsearch")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if found["fail"]:
         raise CalibrationError(f"zqcal failed on the replica table of {corner} "
                                f"(pu {found['pu']}, pd {found['pd']})")
-    found.setdefault("track", deemph.track(found["pu"], found["pd"]))
+    if found.get("track") not in deemph.TRACKS:
+        raise CalibrationError(f"the search on {corner} returned no shunt track")
     found["cpu"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return found

@@ -1,4 +1,4 @@
-"""Replica tables: the ZQ pins of tx_replica at every code, with the tx_zqref taps."""
+"""Replica tables: the ZQ pins of tx_replica at every code and in the shunt step, with the taps."""
 
 import argparse
 import os
@@ -23,6 +23,12 @@ PIN_OHM = 1000
 ROWS = "replica_rows.txt"
 ROW = re.compile(r"^row (pu|pd) (\d+) (\S+) (\S+) (\S+)\s*$")
 
+# The shunt step runs on the codes that the two searches found, which land within a code or two
+# of the balance, so the table holds the step's pin over a window of code pairs around it.
+WINDOW = 3
+SHUNT_ROWS = "replica_shunt_rows.txt"
+SHUNT_ROW = re.compile(r"^shunt (\d+) (\d+) ([01]) (\S+) (\S+) (\S+)\s*$")
+
 
 class TableError(RuntimeError):
     pass
@@ -36,6 +42,9 @@ class Table:
     pu_uv: list
     pd_uv: list
     comments: list
+    tap_weak_uv: int = None
+    tap_strong_uv: int = None
+    shunt_uv: dict = None
 
 
 def supply(corner):
@@ -44,27 +53,38 @@ def supply(corner):
     return float(spice.corners()[corner]["vdd"])
 
 
-def deck(corner, folder, vdd):
-    header = spice.header_file(corner, folder)
-    netlist = spice.netlist_file(CELLS, folder)
-    pins = ([f"rep_pu{bit}" for bit in range(BITS)] + [f"rep_pd{bit}" for bit in range(BITS)])
+PINS = [f"rep_pu{bit}" for bit in range(BITS)] + [f"rep_pd{bit}" for bit in range(BITS)]
+
+
+def circuit(corner, folder, title, vdd, temp=None):
+    header = spice.header_at(corner, folder, temp).resolve()
+    netlist = Path(spice.netlist_file(CELLS, folder)).resolve()
     lines = [
-        f"sst_tx replica table, {corner}",
+        title,
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         f"vddtx vddtx 0 {vdd}",
         "vss vss 0 0",
-        "xrep rep_en rep_step " + " ".join(pins) + " zq_pu zq_pd vdd vddtx vss tx_replica",
-        "xref tap_hi tap_lo vdd vss tx_zqref",
+        "xrep rep_en rep_step rep_shunt " + " ".join(PINS) + " zq_pu zq_pd vdd vddtx vss tx_replica",
+        "xref tap_hi tap_lo rep_shunt rep_bound vdd vss tx_zqref",
         f"rrefpu zq_pu vss {R_REF}",
         f"rrefpd zq_pd vdd {R_REF}",
     ]
 
     # code and step pins
-    for pin in ["rep_en", "rep_step"] + pins:
+    for pin in ["rep_en", "rep_step", "rep_shunt", "rep_bound"] + PINS:
         lines.append(f"v{pin} {pin}_s 0 0")
         lines.append(f"r{pin} {pin}_s {pin} {PIN_OHM}")
+    return lines
+
+
+def code_lines(name, code, vdd):
+    return [f"alter vrep_{name}{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(BITS)]
+
+
+def deck(corner, folder, vdd, temp=None):
+    lines = circuit(corner, folder, f"sst_tx replica table, {corner}", vdd, temp)
 
     # One operating point a code and step. The rows go to their own file, because
     # ngspice's notes on stderr can split a line of the log.
@@ -82,6 +102,70 @@ def deck(corner, folder, vdd):
             control.append(f"alter vrep_{name}{bit} dc = 0")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def shunt_deck(corner, folder, vdd, pu_center, pd_center, temp=None):
+    """The shunt step's pin and tap at each code pair of the window, against both bounds."""
+    lines = circuit(corner, folder, f"sst_tx replica shunt rows, {corner}", vdd, temp)
+    control = [".control", "set num_threads=1", f"alter vrep_en dc = {vdd}", f"alter vrep_shunt dc = {vdd}",
+               f'echo "# {corner}" > {SHUNT_ROWS}']
+    for pu in window(pu_center):
+        control += code_lines("pu", pu, vdd)
+        for pd in window(pd_center):
+            control += code_lines("pd", pd, vdd)
+            for bound in (0, 1):
+                control.append(f"alter vrep_bound dc = {vdd * bound}")
+                control.append("op")
+                control.append(f'echo "shunt {pu} {pd} {bound} $&v(zq_pu) $&v(zq_pd) $&v(tap_hi)" >> {SHUNT_ROWS}')
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def window(center):
+    low = min(max(center - WINDOW, 0), CODES - 1 - 2 * WINDOW)
+    return range(low, low + 2 * WINDOW + 1)
+
+
+def balance_code(pins, tap):
+    """The code whose pin is nearest the tap, the lower one on a tie."""
+    return min(range(len(pins)), key=lambda code: (abs(pins[code] - tap), code))
+
+
+def parse_shunt(text, vdd, pu_codes, pd_codes):
+    """Pin of the shunt step at every code pair of the window, and the two bound taps, in volts.
+
+    Every pair must be there against both bounds, and each bound's tap must read the same in
+    every row within 1 mV, because the codes do not move it.
+    """
+    rows, taps = {}, {0: [], 1: []}
+    for line in text.splitlines():
+        match = SHUNT_ROW.match(line.strip())
+        if not match:
+            continue
+        pu, pd, bound = (int(value) for value in match.groups()[:3])
+        try:
+            pin, _, tap = (float(value) for value in match.groups()[3:])
+        except ValueError as error:
+            raise TableError(f"unreadable shunt row: {line.strip()}") from error
+        if (pu, pd, bound) in rows:
+            raise TableError(f"shunt row {pu}/{pd} against bound {bound} appears twice")
+        if not 0.0 <= pin <= vdd * 1.001 or not 0.0 <= tap <= vdd * 1.001:
+            raise TableError(f"shunt row {pu}/{pd}: voltage outside the supply of {vdd} V")
+        rows[(pu, pd, bound)] = pin
+        taps[bound].append(tap)
+    expected = {(pu, pd, bound) for pu in pu_codes for pd in pd_codes for bound in (0, 1)}
+    if set(rows) != expected:
+        missing = sorted(expected - set(rows))
+        raise TableError(f"shunt rows missing or out of the window: {missing[:4] or sorted(set(rows) - expected)[:4]}")
+    for bound, values in taps.items():
+        if max(values) - min(values) > 1e-3:
+            raise TableError(f"bound {bound} tap moves by {1e3 * (max(values) - min(values)):.2f} mV with the codes")
+    weak, strong = (sum(taps[bound]) / len(taps[bound]) for bound in (0, 1))
+    for (pu, pd, bound), pin in rows.items():
+        other = rows[(pu, pd, 1 - bound)]
+        if abs(pin - other) > 1e-3:
+            raise TableError(f"shunt row {pu}/{pd}: the pin moves with the bound select")
+    return weak, strong, {(pu, pd): rows[(pu, pd, 0)] for pu in pu_codes for pd in pd_codes}
 
 
 def parse(text, vdd):
@@ -123,6 +207,10 @@ def write(table, path):
     lines.append(f"{table.vdd_uv} {table.tap_hi_uv} {table.tap_lo_uv}")
     for code in range(CODES):
         lines.append(f"{code} {table.pu_uv[code]} {table.pd_uv[code]}")
+    if table.shunt_uv is not None:
+        lines.append(f"shunt {table.tap_weak_uv} {table.tap_strong_uv}")
+        for (pu, pd), uv in sorted(table.shunt_uv.items()):
+            lines.append(f"shunt {pu} {pd} {uv}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -130,16 +218,26 @@ def write(table, path):
 
 
 def read(path):
-    """A replica table as written by write(); anything else raises TableError."""
-    comments, values = [], []
+    """A replica table as written by write(); anything else raises TableError.
+
+    After the code lines come `shunt TAP_WEAK_UV TAP_STRONG_UV` and the window's
+    `shunt PU PD ZQ_PU_UV` rows, on a square window of consecutive codes.
+    """
+    comments, values, shunt = [], [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if line.startswith("#"):
             comments.append(line[1:].strip())
             continue
         if not line.strip():
             continue
+        words = line.split()
+        target = values
+        if words[0] == "shunt":
+            target, words = shunt, words[1:]
+        elif shunt:
+            raise TableError(f"{path}:{number}: a code line after the shunt rows: {line!r}")
         try:
-            values.append([int(field) for field in line.split()])
+            target.append([int(field) for field in words])
         except ValueError as error:
             raise TableError(f"{path}:{number}: not decimal integers: {line!r}") from error
     if not comments:
@@ -151,25 +249,60 @@ def read(path):
         if len(row) != 3 or row[0] != expected:
             raise TableError(f"{path}: line for code {expected} reads {row}")
     vdd, high, low = values[0]
-    return Table(vdd, high, low, [row[1] for row in rows], [row[2] for row in rows], comments)
+    if not shunt:
+        raise TableError(f"{path}: no shunt step rows")
+    if len(shunt[0]) != 2:
+        raise TableError(f"{path}: the shunt tap line needs TAP_WEAK_UV TAP_STRONG_UV")
+    weak, strong = shunt[0]
+    if not 0 < strong < weak < vdd:
+        raise TableError(f"{path}: shunt taps out of order: {shunt[0]}")
+    pins = {}
+    for row in shunt[1:]:
+        if len(row) != 3 or (row[0], row[1]) in pins or not 0 <= row[2] <= vdd:
+            raise TableError(f"{path}: bad shunt row {row}")
+        pins[(row[0], row[1])] = row[2]
+    pus = sorted({pu for pu, _ in pins})
+    pds = sorted({pd for _, pd in pins})
+    square = {(pu, pd) for pu in pus for pd in pds}
+    if (not pins or set(pins) != square or pus != list(range(pus[0], pus[-1] + 1))
+            or pds != list(range(pds[0], pds[-1] + 1))):
+        raise TableError(f"{path}: the shunt rows are not a window of consecutive codes")
+    return Table(vdd, high, low, [row[1] for row in rows], [row[2] for row in rows], comments,
+                 weak, strong, pins)
 
 
-def table(corner, folder, path=None):
-    """Run the replica legs at every code at a corner and write the replica table."""
+def table(corner, folder, path=None, temp=None, vdd=None):
+    """Run the replica legs at every code at a corner and write the replica table.
+
+    temp and vdd, where given, replace the corner's temperature and supply.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = supply(corner)
-    spice.run(deck(corner, folder, vdd), folder, "replica")
+    vdd = supply(corner) if vdd is None else float(vdd)
+    spice.run(deck(corner, folder, vdd, temp), folder, "replica")
     rows = folder / ROWS
     if not rows.exists():
         raise TableError(f"{rows} was not written")
     result = parse(rows.read_text(errors="replace"), vdd)
+    pu_center = balance_code(result.pu_uv, result.tap_hi_uv)
+    pd_center = balance_code(result.pd_uv, result.tap_lo_uv)
+    spice.run(shunt_deck(corner, folder, vdd, pu_center, pd_center, temp), folder, "replica_shunt")
+    rows = folder / SHUNT_ROWS
+    if not rows.exists():
+        raise TableError(f"{rows} was not written")
+    weak, strong, pins = parse_shunt(rows.read_text(errors="replace"), vdd, window(pu_center), window(pd_center))
+    result.tap_weak_uv, result.tap_strong_uv = round(weak * 1e6), round(strong * 1e6)
+    result.shunt_uv = {pair: round(pin * 1e6) for pair, pin in pins.items()}
     source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
-    temp = os.environ.get("SIGNOFF_TEMP", spice.corners()[corner]["temp"])
+    if temp is None:
+        temp = os.environ.get("SIGNOFF_TEMP", spice.corners()[corner]["temp"])
     result.comments = [
-        f"written by sst_tx/replica.py, corner {corner}, {temp} C, {source} of tx_replica and tx_zqref",
+        f"written by sst_tx/replica.py, corner {corner}, {float(temp):g} C, {vdd:g} V, {source} of tx_replica"
+        " and tx_zqref",
         f"zq_pu: pull-up copy against {R_REF:.0f} ohm to vss; zq_pd: pull-down copy against"
         f" {R_REF:.0f} ohm to vdd; microvolts",
+        "shunt step: both copies on their codes and the shunt copy between the pins; the weak and strong"
+        " bound taps, then zq_pu at each code pair",
     ]
     return write(result, path or folder / f"replica_{corner}.txt")
 
@@ -179,10 +312,11 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default build/replica/CORNER)")
     parser.add_argument("--out", help="table path (default in the run folder)")
+    parser.add_argument("--temp", type=float, help="temperature (default the corner's)")
     args = parser.parse_args(argv)
     folder = Path(args.folder or spice.BUILD / "replica" / args.corner)
     try:
-        path = table(args.corner, folder, args.out)
+        path = table(args.corner, folder, args.out, temp=args.temp)
     except (TableError, spice.SimulationError) as error:
         print(f"replica: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Driver codes from the zqcal RTL, run in Icarus against a replica table."""
+"""Driver codes and shunt track from the zqcal RTL, run in Icarus against a replica table."""
 
 import argparse
 import re
@@ -6,12 +6,16 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from sst_tx import deemph
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "zqcal.sv", ROOT / "rtl" / "tb" / "replica_model.sv",
            ROOT / "rtl" / "tb" / "zqsearch_tb.sv"]
 CODES = range(64)
+TRACKS = deemph.TRACKS
 
-RESULT = re.compile(r"^zqsearch: pu=(\d+) pd=(\d+) fail=([01]) cycles=(\d+)$", re.M)
+RESULT = re.compile(r"^zqsearch: pu=(\d+) pd=(\d+) track=(\d+) fail=([01]) cycles=(\d+)$", re.M)
+OUTSIDE = re.compile(r"^zqsearch: shunt step outside the window (\d+) times$", re.M)
 DETAIL = re.compile(r"^zqsearch: rep_pu=(\d+) rep_pd=(\d+) balance_pu_mlsb=(-?\d+) "
                     r"balance_pd_mlsb=(-?\d+) offset_uv=(-?\d+)$", re.M)
 
@@ -25,23 +29,30 @@ class SearchError(RuntimeError):
 
 
 def read_table(path):
-    """The table as (vdd_uv, tap_hi_uv, tap_lo_uv, pu_uv list, pd_uv list), checked.
+    """The table as (vdd_uv, tap_hi_uv, tap_lo_uv, pu_uv list, pd_uv list, shunt), checked.
 
-    After the comment lines come `VDD_UV TAP_HI_UV TAP_LO_UV` and then
-    `CODE PU_PIN_UV PD_PIN_UV` for codes 0 to 63, all in microvolts.
+    After the comment lines come `VDD_UV TAP_HI_UV TAP_LO_UV`, then
+    `CODE PU_PIN_UV PD_PIN_UV` for codes 0 to 63, then `shunt TAP_WEAK_UV
+    TAP_STRONG_UV` and `shunt PU PD ZQ_PU_UV` for a window of code pairs, all in
+    microvolts. shunt is (tap_weak_uv, tap_strong_uv, {(pu, pd): zq_pu_uv}).
     """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such replica table")
-    rows = []
+    rows, shunt_rows = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         fields = text.split()
-        if not all(re.fullmatch(r"-?\d+", field) for field in fields):
+        target = rows
+        if fields[0] == "shunt":
+            target, fields = shunt_rows, fields[1:]
+        elif shunt_rows:
+            raise TableError(f"{path}:{number}: a code line after the shunt rows: {text!r}")
+        if not fields or not all(re.fullmatch(r"-?\d+", field) for field in fields):
             raise TableError(f"{path}:{number}: not decimal integers: {text!r}")
-        rows.append((number, [int(field) for field in fields]))
+        target.append((number, [int(field) for field in fields]))
     if not rows:
         raise TableError(f"{path}: empty replica table")
 
@@ -63,7 +74,24 @@ def read_table(path):
             raise TableError(f"{path}:{number}: pin voltage outside 0 to vdd")
         pu.append(fields[1])
         pd.append(fields[2])
-    return vdd, tap_hi, tap_lo, pu, pd
+
+    if not shunt_rows:
+        raise TableError(f"{path}: no shunt step rows")
+    number, taps = shunt_rows[0]
+    if len(taps) != 2 or not tap_lo < taps[1] < taps[0] < vdd:
+        raise TableError(f"{path}:{number}: the shunt tap line needs TAP_WEAK_UV > TAP_STRONG_UV inside the taps")
+    pins = {}
+    for number, fields in shunt_rows[1:]:
+        if len(fields) != 3 or not all(code in CODES for code in fields[:2]):
+            raise TableError(f"{path}:{number}: expected `shunt PU PD ZQ_PU_UV`")
+        if tuple(fields[:2]) in pins:
+            raise TableError(f"{path}:{number}: code pair {fields[0]}/{fields[1]} twice")
+        if not 0 <= fields[2] <= vdd:
+            raise TableError(f"{path}:{number}: pin voltage outside 0 to vdd")
+        pins[tuple(fields[:2])] = fields[2]
+    if not pins:
+        raise TableError(f"{path}: no shunt step pins")
+    return vdd, tap_hi, tap_lo, pu, pd, (taps[0], taps[1], pins)
 
 
 def build(folder):
@@ -81,23 +109,38 @@ def build(folder):
     return image
 
 
-def find_codes(table_path, folder, offset_mv=0.0):
-    """Run one calibration (pull-up step, then pull-down step) on the table."""
+# faults of the replica model's shunt step, as rtl/tb/replica_model.sv numbers them
+SHUNT_FAULTS = {"none": 0, "open": 1, "swapped": 2, "stuck": 3}
+
+
+def find_codes(table_path, folder, offset_mv=0.0, shunt_fault="none"):
+    """Run one calibration (pull-up step, pull-down step, shunt step) on the table.
+
+    shunt_fault plants a fault of the replica model in the shunt step, for tests of the step.
+    """
+    if shunt_fault not in SHUNT_FAULTS:
+        raise ValueError(f"no shunt fault {shunt_fault!r}; the faults are {', '.join(SHUNT_FAULTS)}")
     table_path = Path(table_path).resolve()
     read_table(table_path)
+    folder = Path(folder).resolve()
     image = build(folder)
     offset_uv = round(float(offset_mv) * 1000)
-    run = subprocess.run(["vvp", "-n", str(image), f"+table={table_path}", f"+offset_uv={offset_uv}"],
+    run = subprocess.run(["vvp", "-n", str(image), f"+table={table_path}", f"+offset_uv={offset_uv}",
+                          f"+shunt_fault={SHUNT_FAULTS[shunt_fault]}"],
                          capture_output=True, text=True, cwd=folder)
     output = run.stdout + run.stderr
     (Path(folder) / "zqsearch.log").write_text(output)
-    result, detail = RESULT.search(output), DETAIL.search(output)
-    if run.returncode != 0 or result is None or detail is None:
+    result, detail, outside = RESULT.search(output), DETAIL.search(output), OUTSIDE.search(output)
+    if run.returncode != 0 or result is None or detail is None or outside is None:
         raise SearchError(f"the search did not finish (exit {run.returncode}):\n{output}")
+    if int(outside.group(1)):
+        raise SearchError(f"the shunt step ran on codes outside the table's window:\n{output}")
 
-    pu, pd, fail, cycles = (int(value) for value in result.groups())
+    pu, pd, track, fail, cycles = (int(value) for value in result.groups())
+    if track >= len(TRACKS):
+        raise SearchError(f"the search ended on track {track}, which does not exist")
     rep_pu, rep_pd, balance_pu, balance_pd, offset_uv = (int(value) for value in detail.groups())
-    return {"pu": pu, "pd": pd, "fail": fail, "offset_mv": offset_uv / 1000, "cycles": cycles,
+    return {"pu": pu, "pd": pd, "track": TRACKS[track], "fail": fail, "offset_mv": offset_uv / 1000, "cycles": cycles,
             "rep_pu": rep_pu, "rep_pd": rep_pd,
             "balance_pu": balance_pu / 1000, "balance_pd": balance_pd / 1000}
 

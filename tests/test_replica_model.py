@@ -1,4 +1,4 @@
-"""The replica model's settling, stale-vote count and vote upsets, in Icarus."""
+"""The replica model's settling, stale-vote count, vote upsets and shunt step, in Icarus."""
 
 import re
 import shutil
@@ -12,14 +12,14 @@ CASES = ROOT / "tests" / "cases"
 SOURCES = [ROOT / "rtl" / "tb" / "replica_model.sv", CASES / "replica_model_tb.sv"]
 
 
-def run(tmp_path, table):
+def run(tmp_path, table, *extra):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus is not installed")
     image = tmp_path / "replica_model.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    return subprocess.run(["vvp", "-n", str(image), f"+table={table}"], capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(image), f"+table={table}", *extra], capture_output=True, text=True)
 
 
 def test_settling_and_upsets(tmp_path):
@@ -42,6 +42,42 @@ def test_settling_and_upsets(tmp_path):
     for places in frames:
         assert places[0] == "1" and places[1:].count("0") == 1, frames
     assert len({places.index("0") for places in frames}) > 1
+
+
+def test_shunt_step(tmp_path):
+    result = run(tmp_path, CASES / "replica_tt.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = dict(re.findall(r"^([a-z .]+): (\S+)$", result.stdout, re.M))
+
+    # at tt the pin sits below both bounds, and the swap inverts each decision
+    assert (lines["weak straight"], lines["weak swapped"]) == ("0", "1")
+    assert (lines["strong straight"], lines["strong swapped"]) == ("0", "1")
+    assert lines["expected track"] == "1"
+    # 30 mV of offset lifts the pin over the strong bound in one polarity only, so nominal
+    assert lines["strong with offset"] == "1"
+    assert lines["expected track with offset"] == "0"
+    # an open copy leaves zq_pu where the pull-up step had it, above the weak bound
+    assert lines["open copy"] == "1"
+    assert lines["stuck swapped"] == "1"
+
+
+def test_shunt_step_outside_the_window_is_counted(tmp_path):
+    result = run(tmp_path, CASES / "replica_tt.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = dict(re.findall(r"^([a-z .]+): (\S+)$", result.stdout, re.M))
+    assert lines["outside before"] == "0"
+    assert int(lines["outside after"]) >= 1
+    # code 60 reads as the window's highest pull-up code, which is still below the weak bound
+    assert lines["outside swapped"] == "1"
+
+
+def test_table_without_shunt_rows_fails(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("".join(line for line in (CASES / "replica_tt.txt").read_text().splitlines(keepends=True)
+                             if not line.startswith("shunt")))
+    result = run(tmp_path, table)
+    assert result.returncode != 0
+    assert "no shunt step rows" in result.stdout
 
 
 def test_missing_table_fails(tmp_path):

@@ -229,9 +229,14 @@ def test_rows_refuse_a_missing_or_doubled_code():
         replica.parse(rows_text(pu, [1.5] * 64), 1.2)
 
 
+def shunt_pins(low=20, high=22, base=690000):
+    return {(pu, pd): base + 1000 * (pu - low) - 800 * (pd - low) for pu in range(low, high + 1)
+            for pd in range(low, high + 1)}
+
+
 def test_table_round_trip(tmp_path):
     table = replica.Table(1140000, 855000, 285000, list(range(700000, 700064)), list(range(400000, 399936, -1)),
-                          ["written by a test"])
+                          ["written by a test"], 700000, 680000, shunt_pins())
     path = replica.write(table, tmp_path / "replica.txt")
     again = replica.read(path)
     assert again == table
@@ -239,26 +244,37 @@ def test_table_round_trip(tmp_path):
     assert lines[0] == "# written by a test"
     assert lines[1] == "1140000 855000 285000"
     assert lines[2 + 63] == "63 700063 399937"
+    assert lines[2 + 64] == "shunt 700000 680000"
+    assert lines[2 + 65] == "shunt 20 20 690000"
 
 
 def test_garbled_tables_fail(tmp_path):
-    table = replica.Table(1200000, 900000, 300000, [800000] * 64, [400000] * 64, ["test"])
+    table = replica.Table(1200000, 900000, 300000, [800000] * 64, [400000] * 64, ["test"], 730000, 710000,
+                          shunt_pins())
     text = replica.write(table, tmp_path / "good.txt").read_text()
-    for name, bad in (("nocomment", "\n".join(text.splitlines()[1:])),
-                      ("short", "\n".join(text.splitlines()[:-1])),
+    lines = text.splitlines()
+    for name, bad in (("nocomment", "\n".join(lines[1:])),
+                      ("short", "\n".join(lines[:65] + lines[66:])),
                       ("float", text.replace("800000", "800000.5", 1)),
-                      ("order", text.replace("\n5 ", "\n6 ", 1))):
+                      ("order", text.replace("\n5 ", "\n6 ", 1)),
+                      ("noshunt", "\n".join(lines[:66])),
+                      ("swapped", text.replace("shunt 730000 710000", "shunt 710000 730000")),
+                      ("hole", "\n".join(lines[:-1])),
+                      ("twice", text + lines[-1] + "\n"),
+                      ("late", text + "5 800000 400000\n"),
+                      ("shuntfloat", text.replace("shunt 20 20 690000", "shunt 20 20 690000.5"))):
         path = tmp_path / f"{name}.txt"
         path.write_text(bad + "\n")
         with pytest.raises(replica.TableError):
             replica.read(path)
 
 
-@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("slow", 1.14), ("fast", 1.26)])
-def test_committed_tables(corner, vdd):
-    table = replica.read(CASES / f"replica_{corner}.txt")
+@pytest.mark.parametrize("name, corner, temp, vdd", [("tt", "tt", 25, 1.2), ("slow", "slow", 105, 1.14),
+                                                   ("fast", "fast", -40, 1.26), ("cold", "slow", -40, 1.14)])
+def test_committed_tables(name, corner, temp, vdd):
+    table = replica.read(CASES / f"replica_{name}.txt")
     assert table.comments[0].startswith("written by sst_tx/replica.py")
-    assert f"corner {corner}" in table.comments[0]
+    assert f"corner {corner}, {temp} C" in table.comments[0]
     assert table.vdd_uv == round(vdd * 1e6)
     assert abs(table.tap_hi_uv - 0.75 * table.vdd_uv) < 2000
     assert abs(table.tap_lo_uv - 0.25 * table.vdd_uv) < 2000
@@ -268,6 +284,67 @@ def test_committed_tables(corner, vdd):
     assert all(b < a for a, b in zip(table.pd_uv, table.pd_uv[1:]))
     assert table.pu_uv[0] < table.tap_hi_uv < table.pu_uv[63]
     assert table.pd_uv[63] < table.tap_lo_uv < table.pd_uv[0]
+
+    # The shunt rows hold the balance codes, and zq_pu in the shunt step rises with the pull-up code
+    # and falls with the pull-down code.
+    pu = replica.balance_code(table.pu_uv, table.tap_hi_uv)
+    pd = replica.balance_code(table.pd_uv, table.tap_lo_uv)
+    assert (pu, pd) in table.shunt_uv
+    assert table.shunt_uv[(pu + 1, pd)] > table.shunt_uv[(pu, pd)] > table.shunt_uv[(pu, pd + 1)]
+    assert table.tap_lo_uv < table.tap_strong_uv < table.tap_weak_uv < table.tap_hi_uv
+
+
+def test_balance_code_is_the_nearest_in_either_direction():
+    rising = [100, 200, 300, 400]
+    assert replica.balance_code(rising, 290) == 2
+    assert replica.balance_code(rising, 240) == 1
+    assert replica.balance_code(rising, 250) == 1
+    falling = [400, 300, 200, 100]
+    assert replica.balance_code(falling, 290) == 1
+    assert replica.balance_code(falling, 110) == 3
+
+
+def test_shunt_window_stays_inside_the_codes():
+    assert list(replica.window(30)) == list(range(27, 34))
+    assert list(replica.window(1)) == list(range(0, 7))
+    assert list(replica.window(63)) == list(range(57, 64))
+
+
+def shunt_text(pus, pds, weak=0.73, strong=0.71, skip=None, pin=lambda pu, pd: 0.7 + 0.001 * pu):
+    lines = ["# 1.2 V"]
+    for pu in pus:
+        for pd in pds:
+            for bound in (0, 1):
+                if (pu, pd, bound) != skip:
+                    lines.append(f"shunt {pu} {pd} {bound} {pin(pu, pd)} {1.2 - pin(pu, pd)} "
+                                 f"{strong if bound else weak}")
+    return "\n".join(lines) + "\n"
+
+
+def test_shunt_rows_of_a_known_bridge():
+    weak, strong, pins = replica.parse_shunt(shunt_text(range(3), range(2)), 1.2, range(3), range(2))
+    assert (weak, strong) == (pytest.approx(0.73), pytest.approx(0.71))
+    assert pins[(2, 1)] == pytest.approx(0.702)
+    assert len(pins) == 6
+
+
+@pytest.mark.parametrize("damage", ["missing", "doubled", "tap_moves", "pin_moves", "outside", "garbled"])
+def test_shunt_rows_refuse_bad_runs(damage):
+    text = shunt_text(range(3), range(2))
+    if damage == "missing":
+        text = shunt_text(range(3), range(2), skip=(1, 1, 0))
+    elif damage == "doubled":
+        text += "shunt 0 0 0 0.7 0.5 0.73\n"
+    elif damage == "tap_moves":
+        text = text.replace("shunt 2 1 0 0.702 0.498 0.73", "shunt 2 1 0 0.702 0.498 0.735")
+    elif damage == "pin_moves":
+        text = text.replace("shunt 2 1 1 0.702 0.498 0.71", "shunt 2 1 1 0.712 0.498 0.71")
+    elif damage == "outside":
+        text = text.replace("shunt 2 1 0 0.702", "shunt 2 1 0 1.5")
+    else:
+        text = text.replace("shunt 2 1 0 0.702", "shunt 2 1 0 abc")
+    with pytest.raises(replica.TableError):
+        replica.parse_shunt(text, 1.2, range(3), range(2))
 
 
 # the replica is the s8 leg of the output stage
@@ -331,3 +408,40 @@ def test_solver_reruns(monkeypatch, tmp_path):
     with pytest.raises(bench.spice.SimulationError):
         bench.simulate("* t\n.option solver\n.end\n", tmp_path, "loop", bench.LOOP_SOLVERS, retries)
     assert len(retries) == len(bench.LOOP_SOLVERS) - 1
+
+
+def test_replica_copies_the_s8_shunt_leg():
+    netlists = ROOT / "build" / "netlist"
+    outstage = devices((netlists / "tx_outstage.spice").read_text(), r"XMp8s[np]|XRp8h?")
+    copy = devices((netlists / "tx_replica.spice").read_text(), r"XMs[np]|XRsh[ab]|XRpu")
+    for theirs, mine in (("XMp8sn", "XMsn"), ("XMp8sp", "XMsp")):
+        assert outstage[theirs][1] == copy[mine][1]
+        for key in ("w", "l", "ng", "m"):
+            assert outstage[theirs][2][key] == copy[mine][2][key], (theirs, key)
+        # the same body: vss under the NMOS, vddtx under the PMOS
+        assert outstage[theirs][0][-1] == copy[mine][0][-1]
+
+    # two equal halves with the width, the contacts and the summed length of Rp8 and Rp8h
+    def length(device):
+        return float(device[2]["l"].replace("e-6", ""))
+    halves = [copy["XRsha"], copy["XRshb"]]
+    assert halves[0][2] == halves[1][2]
+    assert halves[0][2]["w"] == outstage["XRp8"][2]["w"] == outstage["XRp8h"][2]["w"]
+    assert 2 * length(halves[0]) == pytest.approx(length(outstage["XRp8"]) + length(outstage["XRp8h"]), abs=2e-4)
+
+
+def test_bridge_ratio_of_known_legs():
+    vdd = 1.2
+    # pull-up copy of 200 ohm against 600: zq_pu at 0.9 V
+    # shunt copy of 300 ohm carrying 1 mA between pins at 0.75 and 0.45 V
+    assert bench.bridge_ratio(0.9, 0.75, 0.45, 1e-3, vdd) == pytest.approx(1.5)
+    assert bench.bridge_ratio(0.9, 0.75, 0.55, 1e-3, vdd) == pytest.approx(1.0)
+    # a stronger pull-up copy at the same shunt reading gives a larger ratio
+    assert bench.bridge_ratio(1.0, 0.75, 0.55, 1e-3, vdd) > 1.0
+
+
+@pytest.mark.parametrize("values", [(0.9, 0.45, 0.75, 1e-3), (0.9, 0.75, 0.45, 0.0), (1.3, 0.75, 0.45, 1e-3),
+                                    (0.9, float("nan"), 0.45, 1e-3)])
+def test_bridge_ratio_refuses_bad_pins(values):
+    with pytest.raises(bench.BenchError):
+        bench.bridge_ratio(*values, 1.2)

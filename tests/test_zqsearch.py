@@ -5,13 +5,39 @@ from sst_tx import zqsearch
 VDD = 1_200_000
 
 
-def write_table(path, pu_balance, pd_balance, lsb=0.02, comment="# test table, tt, written by the test\n"):
-    """A replica table whose legs reach 200 ohm (a quarter of vdd across them) at the balance codes."""
+WEAK_RATIO = 1.2
+STRONG_RATIO = 0.85
+
+
+def bridge_pin(pull_up, pull_down, shunt, vdd=VDD):
+    """zq_pu in the shunt step: both copies against their 600 ohm references, the shunt copy between."""
+    # nodal equations of the two pins, solved by Cramer's rule
+    a11, a12, b1 = 1 / pull_up + 1 / 600 + 1 / shunt, -1 / shunt, vdd / pull_up
+    a21, a22, b2 = -1 / shunt, 1 / shunt + 1 / 600 + 1 / pull_down, vdd / 600
+    return (b1 * a22 - a12 * b2) / (a11 * a22 - a12 * a21)
+
+
+def write_table(path, pu_balance, pd_balance, lsb=0.02, ratio=1.0, comment="# test table, tt, written by the test\n",
+                window=3):
+    """A replica table whose legs reach 200 ohm (a quarter of vdd across them) at the balance codes.
+
+    The shunt copy is ratio times 200 ohm, and the bound taps sit where the bridge puts zq_pu
+    at WEAK_RATIO and STRONG_RATIO with both legs at 200 ohm.
+    """
+    def leg(balance, code):
+        return 200.0 * (1 + lsb) ** (balance - code)
+
     lines = [comment, f"{VDD} {VDD * 3 // 4} {VDD // 4}\n"]
     for code in range(64):
-        pull_up = 200.0 * (1 + lsb) ** (pu_balance - code)
-        pull_down = 200.0 * (1 + lsb) ** (pd_balance - code)
+        pull_up, pull_down = leg(pu_balance, code), leg(pd_balance, code)
         lines.append(f"{code} {round(VDD * 600 / (600 + pull_up))} {round(VDD * pull_down / (600 + pull_down))}\n")
+    weak, strong = (round(bridge_pin(200, 200, 200 * ratio)) for ratio in (WEAK_RATIO, STRONG_RATIO))
+    lines.append(f"shunt {weak} {strong}\n")
+    centers = [min(max(round(balance), window), 63 - window) for balance in (pu_balance, pd_balance)]
+    for pu in range(centers[0] - window, centers[0] + window + 1):
+        for pd in range(centers[1] - window, centers[1] + window + 1):
+            pin = bridge_pin(leg(pu_balance, pu), leg(pd_balance, pd), 200 * ratio)
+            lines.append(f"shunt {pu} {pd} {round(pin)}\n")
     path.write_text("".join(lines))
     return path
 
@@ -27,6 +53,54 @@ def test_codes_near_balance(tmp_path, pu_balance, pd_balance, offset_mv):
     assert abs(codes["balance_pd"] - pd_balance) < 0.02
     assert abs(codes["pu"] - pu_balance) <= 1
     assert abs(codes["pd"] - pd_balance) <= 1
+    assert codes["track"] == "nominal"
+
+
+# The bridge moves zq_pu by about 7 mV for a tenth of the ratio, and a code either way moves it
+# by about 1 mV, so the ratios below sit clear of both bounds.
+@pytest.mark.parametrize("ratio, track", [(1.0, "nominal"), (1.45, "weak"), (0.65, "strong"),
+                                          (1.1, "nominal"), (0.95, "nominal")])
+@pytest.mark.parametrize("offset_mv", [0.0, 3.0, -3.0])
+def test_track_of_a_known_shunt_leg(tmp_path, ratio, track, offset_mv):
+    table = write_table(tmp_path / "table.txt", 30.3, 25.6, ratio=ratio)
+    codes = zqsearch.find_codes(table, tmp_path / "run", offset_mv)
+    assert codes["fail"] == 0
+    assert codes["track"] == track
+
+
+def test_pin_within_the_offset_of_a_bound_stays_nominal(tmp_path):
+    # Just above the weak bound, one polarity sees the pin below it once 8 mV of offset is added.
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0, ratio=WEAK_RATIO + 0.02)
+    assert zqsearch.find_codes(table, tmp_path / "clean")["track"] == "weak"
+    assert zqsearch.find_codes(table, tmp_path / "offset", 8.0)["track"] == "nominal"
+    assert zqsearch.find_codes(table, tmp_path / "offset_low", -8.0)["track"] == "nominal"
+
+
+def test_swapped_bounds_are_refused(tmp_path):
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0)
+    text = table.read_text().splitlines(keepends=True)
+    weak, strong = text[66].split()[1:]
+    text[66] = f"shunt {strong} {weak}\n"
+    table.write_text("".join(text))
+    with pytest.raises(zqsearch.TableError):
+        zqsearch.find_codes(table, tmp_path / "run")
+
+
+@pytest.mark.parametrize("fault", ["swapped", "stuck"])
+def test_a_broken_shunt_step_fails(tmp_path, fault):
+    # the replica model swaps the bound taps or holds the comparator high through the step
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0)
+    codes = zqsearch.find_codes(table, tmp_path / "run", shunt_fault=fault)
+    assert codes["fail"] == 1
+
+
+def test_codes_outside_the_shunt_window_raise(tmp_path):
+    # the window is centred two codes off the balance and one code wide, so the codes found miss it
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0, window=0)
+    text = table.read_text().replace("shunt 30 30 ", "shunt 33 33 ")
+    table.write_text(text)
+    with pytest.raises(zqsearch.SearchError):
+        zqsearch.find_codes(table, tmp_path / "run")
 
 
 def test_offset_of_either_sign_cancels(tmp_path):
@@ -49,7 +123,8 @@ def test_missing_table(tmp_path):
         zqsearch.find_codes(tmp_path / "none.txt", tmp_path / "run")
 
 
-@pytest.mark.parametrize("damage", ["drop_code", "word", "levels", "order", "swap_taps"])
+@pytest.mark.parametrize("damage", ["drop_code", "word", "levels", "order", "swap_taps", "no_shunt",
+                                    "shunt_word", "shunt_twice", "shunt_first"])
 def test_garbled_table(tmp_path, damage):
     table = write_table(tmp_path / "table.txt", 30.0, 30.0)
     lines = table.read_text().splitlines(keepends=True)
@@ -61,6 +136,14 @@ def test_garbled_table(tmp_path, damage):
         lines[1] = f"{VDD} {VDD * 3 // 4}\n"
     elif damage == "order":
         lines[10], lines[11] = lines[11], lines[10]
+    elif damage == "no_shunt":
+        lines = lines[:66]
+    elif damage == "shunt_word":
+        lines[70] = "shunt 28 28 0.7 V\n"
+    elif damage == "shunt_twice":
+        lines.append(lines[70])
+    elif damage == "shunt_first":
+        lines.insert(2, lines.pop(70))
     else:
         lines[1] = f"{VDD} {VDD // 4} {VDD * 3 // 4}\n"
     table.write_text("".join(lines))
@@ -75,3 +158,21 @@ def test_unfinished_run_raises(tmp_path, monkeypatch):
     table = write_table(tmp_path / "table.txt", 30.0, 30.0)
     with pytest.raises(zqsearch.SearchError):
         zqsearch.find_codes(table, tmp_path / "run")
+
+
+def test_calibration_returns_the_track_the_step_found(tmp_path, monkeypatch):
+    from sst_tx import calibration, replica
+
+    table = write_table(tmp_path / "table.txt", 30.3, 25.6, ratio=1.45)
+    monkeypatch.setattr(replica, "table", lambda corner, folder, temp=None: table)
+    found = calibration.codes("tt", tmp_path / "run")
+    assert (found["track"], found["fail"]) == ("weak", 0)
+
+    # a search without a track, or a failed one, must not pass
+    monkeypatch.setattr(zqsearch, "find_codes", lambda *args, **kwargs: {"pu": 26, "pd": 21, "fail": 0})
+    with pytest.raises(calibration.CalibrationError):
+        calibration.codes("tt", tmp_path / "run")
+    monkeypatch.setattr(zqsearch, "find_codes", lambda *args, **kwargs: {"pu": 0, "pd": 21, "fail": 1,
+                                                                      "track": "nominal"})
+    with pytest.raises(calibration.CalibrationError):
+        calibration.codes("tt", tmp_path / "run")

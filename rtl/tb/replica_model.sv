@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Replica legs, reference pins and clocked comparator, from a replica table
+// Replica legs, shunt copy, reference pins and clocked comparator, from a replica table
 module replica_model #(
     parameter int SKIPPED = 1,  // zqcal's SETTLE
     parameter int VOTED = 3     // zqcal's COMPARES
@@ -8,6 +8,8 @@ module replica_model #(
     input  logic       rep_en,
     input  logic       rep_step,
     input  logic       comp_swap,
+    input  logic       rep_shunt,
+    input  logic       rep_bound,
     input  logic [5:0] rep_pu_code,
     input  logic [5:0] rep_pd_code,
     input  logic       comp_clk,
@@ -25,13 +27,28 @@ module replica_model #(
   integer pd_pin_uv[0:63];
   bit loaded = 1'b0;
 
+  // Shunt step: zq_pu over the table's window of code pairs, and the two bound taps. A shunt
+  // fault is an open shunt copy (zq_pu as in the pull-up step), bound taps swapped, or a
+  // comparator stuck high through the step.
+  localparam int SWAPPED = 2, STUCK = 3;
+  integer tap_weak_uv, tap_strong_uv;
+  integer shunt_pin_uv[0:63][0:63];
+  bit shunt_known[0:63][0:63];
+  integer shunt_fault = NORMAL;
+  bit have_shunt_taps;
+
+  // Codes outside the window are counted, and the nearest pair of the window stands in for them,
+  // so a search that went wrong still ends and shows in the count.
+  integer outside_window = 0;
+  integer window_pu_low, window_pu_high, window_pd_low, window_pd_high;
+
   task automatic table_error(input string path, input string why);
     $display("replica_model: %s: %s", path, why);
     $fatal(1);
   endtask
 
   task automatic load_table(input string path);
-    integer file, count, code, pu_uv, pd_uv, fields;
+    integer file, count, code, pu_uv, pd_uv, fields, pd_code_read;
     bit have_levels;
     string line, extra;
 
@@ -40,9 +57,36 @@ module replica_model #(
 
     count = 0;
     have_levels = 1'b0;
+    have_shunt_taps = 1'b0;
+    window_pu_low = 64;
+    window_pu_high = -1;
+    window_pd_low = 64;
+    window_pd_high = -1;
+    for (integer pu = 0; pu < 64; pu++)
+      for (integer pd = 0; pd < 64; pd++) shunt_known[pu][pd] = 1'b0;
     while ($fgets(line, file) != 0) begin
       if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
       extra = "";
+      if (line.substr(0, 5) == "shunt ") begin
+        if (count != 64) table_error(path, {"shunt line before the 64 code lines: ", line});
+        if (!have_shunt_taps) begin
+          fields = $sscanf(line, "shunt %d %d %s", tap_weak_uv, tap_strong_uv, extra);
+          if (fields != 2) table_error(path, {"bad shunt tap line: ", line});
+          have_shunt_taps = 1'b1;
+        end else begin
+          fields = $sscanf(line, "shunt %d %d %d %s", code, pd_code_read, pu_uv, extra);
+          if (fields != 3 || code < 0 || code > 63 || pd_code_read < 0 || pd_code_read > 63)
+            table_error(path, {"bad shunt line: ", line});
+          if (shunt_known[code][pd_code_read]) table_error(path, {"shunt pair twice: ", line});
+          shunt_pin_uv[code][pd_code_read] = pu_uv;
+          shunt_known[code][pd_code_read] = 1'b1;
+          if (code < window_pu_low) window_pu_low = code;
+          if (code > window_pu_high) window_pu_high = code;
+          if (pd_code_read < window_pd_low) window_pd_low = pd_code_read;
+          if (pd_code_read > window_pd_high) window_pd_high = pd_code_read;
+        end
+        continue;
+      end
       if (!have_levels) begin
         fields = $sscanf(line, "%d %d %d %s", vdd_uv, tap_hi_uv, tap_lo_uv, extra);
         if (fields != 3) table_error(path, {"bad level line: ", line});
@@ -60,8 +104,14 @@ module replica_model #(
 
     if (!have_levels) table_error(path, "no level line");
     if (count != 64) table_error(path, "not 64 code lines");
+    if (!have_shunt_taps || window_pu_high < 0) table_error(path, "no shunt step rows");
+    for (integer pu = window_pu_low; pu <= window_pu_high; pu++)
+      for (integer pd = window_pd_low; pd <= window_pd_high; pd++)
+        if (!shunt_known[pu][pd]) table_error(path, "the shunt rows are not a full window");
     if (vdd_uv <= 0 || tap_lo_uv <= 0 || tap_hi_uv <= tap_lo_uv || tap_hi_uv >= vdd_uv)
       table_error(path, "levels out of order");
+    if (tap_strong_uv <= tap_lo_uv || tap_weak_uv <= tap_strong_uv || tap_weak_uv >= vdd_uv)
+      table_error(path, "shunt taps out of order");
     loaded = 1'b1;
   endtask
 
@@ -84,13 +134,29 @@ module replica_model #(
     return 64000;
   endfunction
 
+  // The track that zqcal's shunt step must pick on codes pu and pd with the present offset: a bound
+  // is passed only where the decisions of both comp_swap polarities agree.
+  function automatic integer expected_track(input integer pu, input integer pd);
+    integer pin;
+    bit weak_straight, weak_swapped, strong_straight, strong_swapped;
+    if (!shunt_known[pu][pd]) return -1;
+    pin = shunt_pin_uv[pu][pd];
+    weak_straight = pin - tap_weak_uv + offset_uv > 0;
+    weak_swapped = !(tap_weak_uv - pin + offset_uv > 0);
+    strong_straight = pin - tap_strong_uv + offset_uv > 0;
+    strong_swapped = !(tap_strong_uv - pin + offset_uv > 0);
+    if (weak_straight && weak_swapped) return 2;
+    if (!strong_straight && !strong_swapped) return 1;
+    return 0;
+  endfunction
+
   // Pin voltages and the comparator's input after the swap switches. A comparison clocked less
   // than decision_ns after the input last changed sees the input from before that change, and
   // comp_out follows each comparison by decision_ns. That is the longest decision time of tx_comp
   // in the zcal bench's offset run at slow (2.17 ns, lower comparator), rounded up.
   realtime decision_ns = 2.2;
   realtime changed_ns = -1.0e9;
-  integer pin_uv, tap_uv, reference, next_uv;
+  integer pin_uv, tap_uv, reference, next_uv, window_pu, window_pd;
   integer input_uv = 0;
   integer settled_uv = 0;
 
@@ -99,7 +165,21 @@ module replica_model #(
   always @* begin
     tap_uv = rep_step ? tap_lo_uv : tap_hi_uv;
     reference = rep_step ? pd_reference : pu_reference;
-    if (!rep_en || reference == SHORT)
+    if (rep_en && rep_shunt && !rep_step) begin
+      tap_uv = (rep_bound ^ (shunt_fault == SWAPPED)) ? tap_strong_uv : tap_weak_uv;
+      if (shunt_fault == OPEN)
+        pin_uv = pu_pin_uv[rep_pu_code];
+      else if (shunt_known[rep_pu_code][rep_pd_code])
+        pin_uv = shunt_pin_uv[rep_pu_code][rep_pd_code];
+      else begin
+        outside_window = outside_window + 1;
+        window_pu = rep_pu_code < window_pu_low ? window_pu_low : rep_pu_code > window_pu_high ? window_pu_high
+                    : rep_pu_code;
+        window_pd = rep_pd_code < window_pd_low ? window_pd_low : rep_pd_code > window_pd_high ? window_pd_high
+                    : rep_pd_code;
+        pin_uv = shunt_pin_uv[window_pu][window_pd];
+      end
+    end else if (!rep_en || reference == SHORT)
       pin_uv = rep_step ? vdd_uv : 0;
     else if (reference == OPEN)
       pin_uv = rep_step ? 0 : vdd_uv;
@@ -152,6 +232,7 @@ module replica_model #(
     end
     if (stale && slot >= SKIPPED) stale_votes = stale_votes + 1;
     if (upsets && slot == upset_slot) decision = !decision;
+    if (shunt_fault == STUCK && rep_shunt) decision = 1'b1;
     compare_index = compare_index + 1;
 
     comp_out <= #(decision_ns - 0.01) decision;

@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
 
-// Settling, stale votes and vote upsets of replica_model on the tt table
+// Settling, stale votes, vote upsets and the shunt step of replica_model on the tt table
 module replica_model_tb;
 
   logic rep_en = 1'b0, rep_step = 1'b0, comp_swap = 1'b0, comp_clk = 1'b0;
+  logic rep_shunt = 1'b0, rep_bound = 1'b0;
   logic [5:0] rep_pu_code = 6'd0, rep_pd_code = 6'd32;
   logic comp_out;
   string table_path;
 
   replica_model replica (
-      .rep_en, .rep_step, .comp_swap, .rep_pu_code, .rep_pd_code, .comp_clk, .comp_out
+      .rep_en, .rep_step, .comp_swap, .rep_shunt, .rep_bound, .rep_pu_code, .rep_pd_code, .comp_clk,
+      .comp_out
   );
 
   // one comparison, clocked gap_ns after the pull-up code is set
@@ -20,6 +22,18 @@ module replica_model_tb;
     #20;
     comp_clk = 1'b0;
     #20;
+  endtask
+
+  // one settled comparison in the shunt step against the given bound and swap
+  task automatic shunt_compare(input logic bound, input logic swap, input string name);
+    rep_bound = bound;
+    comp_swap = swap;
+    #40;
+    comp_clk = 1'b1;
+    #20;
+    comp_clk = 1'b0;
+    #20;
+    $display("%s: %0d", name, comp_out);
   endtask
 
   initial begin
@@ -71,6 +85,32 @@ module replica_model_tb;
       $display("frame %0d: %s", frame, places);
     end
     $display("stale votes after the run: %0d", replica.stale_votes);
+    replica.upsets = 1'b0;
+
+    // shunt step on the tt balance codes, whose pin sits below both bounds
+    rep_pu_code = 6'd26;
+    rep_pd_code = 6'd21;
+    rep_shunt = 1'b1;
+    $display("expected track: %0d", replica.expected_track(26, 21));
+    shunt_compare(1'b0, 1'b0, "weak straight");
+    shunt_compare(1'b0, 1'b1, "weak swapped");
+    shunt_compare(1'b1, 1'b0, "strong straight");
+    shunt_compare(1'b1, 1'b1, "strong swapped");
+    replica.offset_uv = 30000;
+    shunt_compare(1'b1, 1'b0, "strong with offset");
+    $display("expected track with offset: %0d", replica.expected_track(26, 21));
+    replica.offset_uv = 0;
+    replica.shunt_fault = 1;
+    shunt_compare(1'b0, 1'b0, "open copy");
+    replica.shunt_fault = 3;
+    shunt_compare(1'b0, 1'b1, "stuck swapped");
+    replica.shunt_fault = 0;
+
+    // codes outside the table's window are counted and read as the window's nearest pair
+    $display("outside before: %0d", replica.outside_window);
+    rep_pu_code = 6'd60;
+    shunt_compare(1'b0, 1'b1, "outside swapped");
+    $display("outside after: %0d", replica.outside_window);
     $finish;
   end
 

@@ -1,0 +1,176 @@
+"""Shunt track check: the track that the shunt step picks against the one that setting 16 needs."""
+
+import argparse
+import dataclasses
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from sst_tx import deemph, drivestate, replica, spice, zqsearch
+from sst_tx.drivestate import Load, State
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_DB = deemph.nominal_db(16)
+LIMIT_DB = 0.5
+
+# every corner at both temperature ends, tt at 25 C, and the three points where the codes once took
+# the wrong row
+POINTS = (
+    ("tt", -40, None), ("tt", 25, None), ("tt", 105, None), ("slow", -40, None), ("slow", 105, None),
+    ("fast", -40, None), ("fast", 105, None), ("tt", -40, 1.26), ("tt", 105, 1.14),
+)
+
+# both non-transition bits are held until vmid settles on its shunt legs, as in the deemph bench
+VMID_HOLD = 12e-9
+S8_DRIVE_LOAD = Load("hold", 200.0, 0.5)
+S8_SHUNT_LOAD = Load("hold", 200.0, 1.0, 0.0)
+STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def point_name(corner, temp, vdd):
+    name = f"{corner} {temp:g} C"
+    return name if vdd is None else f"{name} {vdd:g} V"
+
+
+def setting_db(levels):
+    """Setting 16's level of each polarity in dB, from its four differential levels in volts."""
+    missing = [name for name in STATES if name not in levels]
+    if missing:
+        raise CheckError(f"no level for {', '.join(missing)}")
+    result = {}
+    for sign, polarity in ((1, "high"), (-1, "low")):
+        transition, steady = sign * levels[f"transition_{polarity}"], sign * levels[f"steady_{polarity}"]
+        if not (math.isfinite(transition) and math.isfinite(steady)) or transition <= 0 or steady <= 0:
+            raise CheckError(f"{polarity} levels {transition:.4g} and {steady:.4g} V do not have the data's sign")
+        result[polarity] = 20 * math.log10(steady / transition)
+    return result
+
+
+def error_db(levels):
+    """Distance of a track's worse polarity from the nominal -6.02 dB."""
+    return max(abs(value - TARGET_DB) for value in levels.values())
+
+
+def needed_track(per_track):
+    """The track whose setting 16 is nearest nominal, with its error and the next track's error.
+
+    per_track maps every track to its {"high": dB, "low": dB}.
+    """
+    missing = [track for track in deemph.TRACKS if track not in per_track]
+    if missing:
+        raise CheckError(f"no levels for tracks {missing}")
+    errors = {track: error_db(per_track[track]) for track in deemph.TRACKS}
+    ranked = sorted(errors, key=lambda track: (errors[track], deemph.TRACKS.index(track)))
+    return ranked[0], errors[ranked[0]], errors[ranked[1]]
+
+
+def shunt_ratio(drive, shunt, vdd):
+    """s8's shunt leg over its drive leg from the held-pad levels, as the deemph bench takes them."""
+    drive_current = (drive["vp"] - vdd / 2) / S8_DRIVE_LOAD.ohms
+    shunt_current = (vdd - shunt["vp"]) / S8_SHUNT_LOAD.ohms
+    if drive_current <= 0 or shunt_current <= 0:
+        raise CheckError("s8 carries no current in its drive or shunt state")
+    return ((shunt["vp"] - shunt["vn"]) / 2 / shunt_current) / ((vdd - drive["vp"]) / drive_current)
+
+
+def s8_ratio(corner, folder, setup, pu, pd):
+    """s8's shunt-to-drive ratio on tx_driver at the codes, from two held-pad states."""
+    drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=("s8_drive",))},
+                              S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
+    shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=("s8_shunt",))},
+                              S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
+    return shunt_ratio(drive, shunt, setup.vdd)
+
+
+def check_point(corner, temp, vdd, folder):
+    """Replica table, zqcal search and the settled setting-16 level of every track at one point."""
+    folder = Path(folder)
+    vdd = float(spice.corners()[corner]["vdd"]) if vdd is None else vdd
+    table = replica.table(corner, folder / "replica", temp=temp, vdd=vdd)
+    found = zqsearch.find_codes(table, folder / "zqsearch")
+    if found["fail"]:
+        raise CheckError(f"zqcal failed (pu {found['pu']}, pd {found['pd']})")
+    pu, pd = found["pu"], found["pd"]
+
+    setup = drivestate.setup(corner, folder / "driver")
+    setup.header = spice.header_at(corner, folder / "driver", temp)
+    setup.vdd = vdd
+    states, holds = {}, {}
+    for track in deemph.TRACKS:
+        for name, state in drivestate.drive_states(16, pu, pd).items():
+            label = f"{track}_{name}"
+            states[label] = dataclasses.replace(state, track=track)
+            if name.startswith("steady"):
+                holds[label] = VMID_HOLD
+    levels = drivestate.settle(corner, folder / "driver", states, drivestate.DIFF, setup, "setting16", holds)
+    per_track = {track: setting_db({name: drivestate.differential(levels[f"{track}_{name}"]) for name in STATES})
+                 for track in deemph.TRACKS}
+    needed, needed_error, next_error = needed_track(per_track)
+
+    ratio = s8_ratio(corner, folder / "driver", setup, pu, pd)
+    read = replica.read(table)
+    pin = read.shunt_uv.get((found["rep_pu"], found["rep_pd"]))
+    return {"point": point_name(corner, temp, None if vdd == float(spice.corners()[corner]["vdd"]) else vdd),
+            "pu": pu, "pd": pd, "picked": found.get("track"), "needed": needed,
+            "needed_error_db": needed_error, "next_error_db": next_error,
+            "levels": {track: per_track[track] for track in deemph.TRACKS},
+            "ratio": ratio,
+            "pin_mv": None if pin is None else pin / 1000,
+            "weak_mv": read.tap_weak_uv / 1000, "strong_mv": read.tap_strong_uv / 1000, "vdd": vdd}
+
+
+def run(folder, jobs=2, points=POINTS):
+    folder = Path(folder)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(check_point, corner, temp, vdd,
+                               folder / point_name(corner, temp, vdd).replace(" ", "_"))
+                   for corner, temp, vdd in points]
+        return [future.result() for future in futures]
+
+
+def report(results):
+    lines = ["| point | codes | s8 shunt/drive | pin, weak, strong (mV) | nominal | strong | weak | needed | picked |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    failures = []
+    for r in results:
+        cells = []
+        for track in deemph.TRACKS:
+            values = r["levels"][track]
+            cells.append(f"{values['high']:.2f}/{values['low']:.2f}")
+        pin = "-" if r["pin_mv"] is None else f"{r['pin_mv']:.1f}"
+        lines.append(f"| {r['point']} | {r['pu']}/{r['pd']} | {r['ratio']:.3f} | {pin}, {r['weak_mv']:.1f}, "
+                     f"{r['strong_mv']:.1f} | " + " | ".join(cells) + f" | {r['needed']} | {r['picked']} |")
+        if r["needed_error_db"] > LIMIT_DB:
+            failures.append(f"{r['point']}: the nearest track is {r['needed_error_db']:.2f} dB from nominal")
+        if r["picked"] != r["needed"]:
+            failures.append(f"{r['point']}: the step picked {r['picked']}, setting 16 needs {r['needed']}")
+    return "\n".join(lines), failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=str(spice.BUILD / "trackcheck"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.folder, args.jobs)
+    except (CheckError, replica.TableError, zqsearch.SearchError, spice.SimulationError,
+            drivestate.StateError) as error:
+        print(f"trackcheck: {error}", file=sys.stderr)
+        return 1
+    table, failures = report(results)
+    print(table)
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    print(f"trackcheck.points = {len(results)}")
+    print(f"trackcheck.failures = {len(failures)}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

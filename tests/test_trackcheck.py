@@ -1,0 +1,91 @@
+"""The shunt track check's measurements and decision, on known answers."""
+
+import math
+
+import pytest
+
+from sst_tx import deemph, trackcheck
+
+
+def levels_of(db_high, db_low, transition=0.3):
+    """Four differential levels whose setting-16 levels are the given dB."""
+    return {"transition_high": transition, "transition_low": -transition,
+            "steady_high": transition * 10 ** (db_high / 20), "steady_low": -transition * 10 ** (db_low / 20)}
+
+
+def test_setting_level_of_known_levels():
+    result = trackcheck.setting_db(levels_of(-6.02, -5.5))
+    assert result["high"] == pytest.approx(-6.02)
+    assert result["low"] == pytest.approx(-5.5)
+    # half the swing on a non-transition bit is -6.02 dB, not -3 dB
+    assert trackcheck.setting_db({"transition_high": 0.4, "transition_low": -0.4, "steady_high": 0.2,
+                                  "steady_low": -0.2})["high"] == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("levels", [
+    {"transition_high": 0.3, "transition_low": -0.3, "steady_high": 0.15},
+    {"transition_high": 0.3, "transition_low": -0.3, "steady_high": -0.15, "steady_low": -0.15},
+    {"transition_high": 0.3, "transition_low": 0.3, "steady_high": 0.15, "steady_low": -0.15},
+    {"transition_high": float("nan"), "transition_low": -0.3, "steady_high": 0.15, "steady_low": -0.15},
+])
+def test_setting_level_refuses_missing_or_wrong_levels(levels):
+    with pytest.raises(trackcheck.CheckError):
+        trackcheck.setting_db(levels)
+
+
+def test_error_is_the_worse_polarity_in_either_order():
+    assert trackcheck.error_db({"high": -6.02, "low": -5.42}) == pytest.approx(0.6, abs=1e-3)
+    assert trackcheck.error_db({"high": -5.42, "low": -6.02}) == pytest.approx(0.6, abs=1e-3)
+    assert trackcheck.error_db({"high": -6.72, "low": -6.02}) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_needed_track_is_the_nearest_in_any_order():
+    per_track = {"nominal": {"high": -5.56, "low": -5.60}, "strong": {"high": -4.91, "low": -4.95},
+                 "weak": {"high": -6.08, "low": -6.10}}
+    expected = ("weak", pytest.approx(0.08, abs=1e-3), pytest.approx(0.46, abs=1e-3))
+    assert trackcheck.needed_track(per_track) == expected
+    reordered = {track: per_track[track] for track in ("weak", "strong", "nominal")}
+    assert trackcheck.needed_track(reordered) == expected
+
+    strong = {"nominal": {"high": -6.42, "low": -6.40}, "strong": {"high": -5.99, "low": -6.00},
+              "weak": {"high": -7.01, "low": -7.0}}
+    assert trackcheck.needed_track(strong)[0] == "strong"
+
+
+def test_needed_track_refuses_a_missing_track():
+    with pytest.raises(trackcheck.CheckError):
+        trackcheck.needed_track({"nominal": {"high": -6.0, "low": -6.0}, "weak": {"high": -6.5, "low": -6.5}})
+
+
+def test_shunt_ratio_of_known_legs():
+    vdd = 1.2
+    # drive leg 200 ohm into 200 ohm at vdd/2: the pad sits halfway between vdd and vdd/2
+    drive = {"vp": 0.9}
+    # shunt legs of 300 ohm each, txp held at vdd and txn at vss through 200 ohm: 1.2 V over 1000 ohm
+    shunt = {"vp": 1.2 - 200 * 1.2e-3, "vn": 200 * 1.2e-3}
+    assert trackcheck.shunt_ratio(drive, shunt, vdd) == pytest.approx(1.5)
+    # a swapped pad pair gives no current in the right direction
+    with pytest.raises(trackcheck.CheckError):
+        trackcheck.shunt_ratio({"vp": 0.5}, shunt, vdd)
+
+
+def result(point, picked, needed, error=0.2):
+    levels = {track: {"high": -6.0, "low": -6.0} for track in deemph.TRACKS}
+    return {"point": point, "pu": 26, "pd": 21, "picked": picked, "needed": needed, "needed_error_db": error,
+            "next_error_db": 0.4, "levels": levels, "ratio": 1.0, "pin_mv": 700.0, "weak_mv": 710.0,
+            "strong_mv": 690.0, "vdd": 1.2}
+
+
+def test_report_flags_a_wrong_pick_and_a_level_out_of_limit():
+    table, failures = trackcheck.report([result("tt -40 C", "nominal", "nominal")])
+    assert failures == [] and "| tt -40 C | 26/21 |" in table
+    _, failures = trackcheck.report([result("tt -40 C", "strong", "nominal")])
+    assert failures == ["tt -40 C: the step picked strong, setting 16 needs nominal"]
+    _, failures = trackcheck.report([result("slow -40 C", "weak", "weak", error=0.51)])
+    assert len(failures) == 1 and "0.51 dB" in failures[0]
+    _, failures = trackcheck.report([result("fast 105 C", None, "nominal")])
+    assert len(failures) == 1
+
+
+def test_target_is_setting_16():
+    assert trackcheck.TARGET_DB == pytest.approx(20 * math.log10(0.5))
