@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tx_predrv_fixed: pre-driver of an untrimmed segment (s2a, s2b and s1), sized for the s2 gates} -120 -300 0 0 0.4 0.4 {}
-T {Weak devices are 80% of their fanout-4 size and slow only the edge that turns a finger or shunt gate on, so the segment breaks before it makes.} -120 -250 0 0 0.25 0.25 {}
+T {Turn-on devices of the data chains are sized so that a finger turns on close to the time the opposite finger turns off. The shunt chains turn on fast and off slowly, because a shunt that overlaps its own leg only drives vmid.} -120 -250 0 0 0.25 0.25 {}
 T {A unit in the last gate is its load (gate plus route) divided by 10 fF per um of NMOS drive.} -120 -220 0 0 0.25 0.25 {}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=up}
 C {ipin.sym} -120 550 0 0 {name=p2 lab=dnb}
@@ -19,8 +19,8 @@ C {iopin.sym} -40 -50 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -40 250 0 1 {name=p10 lab=vss}
 
 T {pull-up finger gate} -120 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, up1 falls late} 110 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {100% of its fanout size, up1 falls in step with dn1 rising} 110 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtu1p l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fanout 4 into tu2} 110 -10 0 0 0.15 0.15 {}
 N -120 50 -20 50 {lab=up}
@@ -30,17 +30,17 @@ N 20 30 20 70 {}
 N 20 100 20 250 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=Mtu2n l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 4 into the NAND, 24 fF} 560 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=1.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, up2 rises late} 560 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {90% of its fanout size, the pull-up turns on as the pull-down turns off} 560 -10 0 0 0.15 0.15 {}
 N 20 50 430 50 {}
 N 430 0 430 100 {}
 N 470 -50 470 0 {lab=vdd}
 N 470 30 470 70 {}
 N 470 100 470 250 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mun0 l=0.13u w=6.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {s2 pull-up gate 29 fF and 4 fF route, 2 units for the 2-stack} 1010 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mun1 l=0.13u w=6.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lower half of the stack, gate tied on} 1010 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mun0 l=0.13u w=8.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {s2 pull-up gate 29 fF and 4 fF route, 2 units for the 2-stack, 27% wider for the turn-on edge} 1010 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mun1 l=0.13u w=8.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower half of the stack, gate tied on, 27% wider for the turn-on edge} 1010 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mup0 l=0.13u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units, the finger turns off first} 1010 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=Mup1 l=0.13u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -76,10 +76,10 @@ N -20 500 -20 600 {lab=dnb}
 N 20 350 20 500 {lab=vdd}
 N 20 530 20 570 {}
 N 20 600 20 650 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=Mtd2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, dn2 falls late} 560 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 500 0 0 {name=Mtd2p l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into the NOR, 12 fF} 560 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=Mtd2n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64% of its fanout size, the pull-down turns on as the pull-up turns off} 560 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 500 0 0 {name=Mtd2p l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 5 into the NOR, so the pull-down chain keeps pace with the slower pull-up chain} 560 490 0 0 0.15 0.15 {}
 N 20 550 430 550 {}
 N 430 500 430 600 {}
 N 470 350 470 500 {lab=vdd}
@@ -117,10 +117,10 @@ N -40 650 1650 650 {lab=vss}
 C {lab_pin.sym} -40 650 0 0 {name=l4 lab=vss}
 
 T {shunt PMOS gate} -120 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=Mts1n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, sx1 falls late} 110 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mts1p l=0.13u w=1.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 4 into ts2} 110 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=Mts1n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong, sx1 falls at once, so the shunt turns on with the leg's turn-off} 110 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mts1p l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weaker, a late shunt turn-off only overlaps the next drive into vmid} 110 840 0 0 0.15 0.15 {}
 N -120 900 -20 900 {lab=sh}
 N -20 850 -20 950 {lab=sh}
 N 20 800 20 850 {lab=vdd}
@@ -155,10 +155,10 @@ N -40 1000 1650 1000 {lab=vss}
 C {lab_pin.sym} -40 1000 0 0 {name=l6 lab=vss}
 
 T {shunt NMOS gate} -120 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mtt1n l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 4 into tt2} 110 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mtt1p l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, tx1 rises late} 110 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mtt1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weaker, a late shunt turn-off only overlaps the next drive into vmid} 110 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mtt1p l=0.13u w=2.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong, tx1 rises at once, so the shunt turns on with the leg's turn-off} 110 1190 0 0 0.15 0.15 {}
 N -120 1250 -20 1250 {lab=shb}
 N -20 1200 -20 1300 {lab=shb}
 N 20 1150 20 1200 {lab=vdd}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {tx_predrv_trim: pre-driver of s15, sized for its fingers. s15 has no shunt gate, so there is no shunt chain} -120 -300 0 0 0.4 0.4 {}
 T {Each code bit gates its own finger, and the base fingers ub and db are always enabled.} -120 -250 0 0 0.25 0.25 {}
-T {Weak devices are 80% of the size their fanout calls for and slow only the edge that turns a finger on, so the segment breaks before it makes. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
+T {Turn-on devices of the data chains are sized so that a finger turns on close to the time the opposite finger turns off. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
 T {A unit in the last gate is its load (gate plus route) divided by 10 fF per um of NMOS drive.} -120 -190 0 0 0.25 0.25 {}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=up}
 C {ipin.sym} -120 2650 0 0 {name=p2 lab=dnb}
@@ -40,8 +40,8 @@ C {iopin.sym} -40 -50 0 1 {name=p33 lab=vdd}
 C {iopin.sym} -40 250 0 1 {name=p34 lab=vss}
 
 T {pull-up finger gates} -120 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, up1 falls late} 110 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {107% of its fanout size, up1 falls in step with dn1 rising} 110 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtu1p l=0.13u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fanout 5 into tu2, a quarter less input for the segment logic} 110 -10 0 0 0.15 0.15 {}
 N -120 50 -20 50 {lab=up}
@@ -51,8 +51,8 @@ N 20 30 20 70 {}
 N 20 100 20 250 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=Mtu2n l=0.13u w=4.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 5 into seven NANDs, 109 fF} 560 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=7.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, up2 rises late} 560 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=8.85u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {90% of its fanout size, the pull-up turns on as the pull-down turns off} 560 -10 0 0 0.15 0.15 {}
 N 20 50 430 50 {}
 N 430 0 430 100 {}
 N 470 -50 470 0 {lab=vdd}
@@ -62,10 +62,10 @@ N -40 -50 1370 -50 {lab=vdd}
 N -40 250 470 250 {lab=vss}
 N 760 50 760 2150 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mubn0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {s15 base gate 36 fF and 4 fF route, 2 units for the 2-stack} 1010 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mubn1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lower half of the stack, gate tied on} 1010 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mubn0 l=0.13u w=8.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {s15 base gate 36 fF and 4 fF route, 2 units for the 2-stack, 3% wider for the turn-on edge} 1010 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mubn1 l=0.13u w=8.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower half of the stack, gate tied on, 3% wider for the turn-on edge} 1010 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mubp0 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units, the base turns off first} 1010 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=Mubp1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -153,10 +153,10 @@ C {lab_pin.sym} 900 650 0 0 {name=l7 lab=vdd}
 N 900 950 1650 950 {lab=vss}
 C {lab_pin.sym} 900 950 0 0 {name=l8 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1150 0 0 {name=Mu2n0 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2 gate 5.5 fF and 4 fF route} 1010 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mu2n1 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu2} 1010 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1150 0 0 {name=Mu2n0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 gate 5.5 fF and 4 fF route, 5% wider for the turn-on edge} 1010 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mu2n1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu2, 5% wider for the turn-on edge} 1010 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1050 0 0 {name=Mu2p0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1050 0 0 {name=Mu2p1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -184,10 +184,10 @@ C {lab_pin.sym} 900 1000 0 0 {name=l10 lab=vdd}
 N 900 1300 1650 1300 {lab=vss}
 C {lab_pin.sym} 900 1300 0 0 {name=l11 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mu3n0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3 gate 11 fF and 4 fF route} 1010 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=Mu3n1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu3} 1010 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mu3n0 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 gate 11 fF and 4 fF route, 3% wider for the turn-on edge} 1010 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=Mu3n1 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu3, 3% wider for the turn-on edge} 1010 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=Mu3p0 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=Mu3p1 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -215,10 +215,10 @@ C {lab_pin.sym} 900 1350 0 0 {name=l13 lab=vdd}
 N 900 1650 1650 1650 {lab=vss}
 C {lab_pin.sym} 900 1650 0 0 {name=l14 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=Mu4n0 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 4 gate 22 fF and 4 fF route} 1010 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1950 0 0 {name=Mu4n1 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu4} 1010 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=Mu4n0 l=0.13u w=5.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4 gate 22 fF and 4 fF route, 4% wider for the turn-on edge} 1010 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1950 0 0 {name=Mu4n1 l=0.13u w=5.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu4, 4% wider for the turn-on edge} 1010 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1750 0 0 {name=Mu4p0 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1750 0 0 {name=Mu4p1 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -246,10 +246,10 @@ C {lab_pin.sym} 900 1700 0 0 {name=l16 lab=vdd}
 N 900 2000 1650 2000 {lab=vss}
 C {lab_pin.sym} 900 2000 0 0 {name=l17 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=Mu5n0 l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 5 gate 44 fF and 4 fF route, the largest bit} 1010 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=Mu5n1 l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu5} 1010 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=Mu5n0 l=0.13u w=9.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5 gate 44 fF and 4 fF route, the largest bit, 4% wider for the turn-on edge} 1010 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=Mu5n1 l=0.13u w=9.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu5, 4% wider for the turn-on edge} 1010 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=Mu5p0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 2090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2100 0 0 {name=Mu5p1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -348,17 +348,17 @@ C {lab_pin.sym} 420 4750 0 1 {name=l37 lab=pdb5}
 N 320 4800 320 4860 {lab=vss}
 C {lab_pin.sym} 320 4860 0 0 {name=l38 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=Mtd1n l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 5 into td2, a quarter less input for the segment logic} 110 2690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, dn1 rises late} 110 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=Mtd1n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 6 into td2, so the pull-down chain keeps pace with the slower pull-up chain} 110 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=2.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fanout 6 into td2, so the pull-down chain keeps pace with the slower pull-up chain} 110 2590 0 0 0.15 0.15 {}
 N -120 2650 -20 2650 {lab=dnb}
 N -20 2600 -20 2700 {lab=dnb}
 N 20 2450 20 2600 {lab=vdd}
 N 20 2630 20 2670 {}
 N 20 2700 20 2750 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=7.45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, dn2 falls late} 560 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {86% of its fanout size, the pull-down turns on as the pull-up turns off} 560 2690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 2600 0 0 {name=Mtd2p l=0.13u w=18.6u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fanout 5 into seven NORs, 206 fF} 560 2590 0 0 0.15 0.15 {}
 N 20 2650 430 2650 {}
@@ -372,10 +372,10 @@ N -40 2750 470 2750 {lab=vss}
 C {lab_pin.sym} -40 2750 0 0 {name=l40 lab=vss}
 N 760 2650 760 4750 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=Mdbp0 l=0.13u w=7.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {s15 base gate 14 fF and 4 fF route, 4 units for the PMOS 2-stack} 1010 2590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=Mdbp1 l=0.13u w=7.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {upper half of the stack, gate tied on} 1010 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=Mdbp0 l=0.13u w=7.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {s15 base gate 14 fF and 4 fF route, 4 units for the PMOS 2-stack, -3% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=Mdbp1 l=0.13u w=7.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {upper half of the stack, gate tied on, -3% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 2490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=Mdbn0 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units, the base turns off first} 1010 2690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2700 0 0 {name=Mdbn1 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -401,10 +401,10 @@ N 1650 2740 1650 2750 {lab=vss}
 N 900 2750 1650 2750 {lab=vss}
 C {lab_pin.sym} 900 2750 0 0 {name=l42 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2950 0 0 {name=Md0p0 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 0 gate 3.0 fF and 4 fF route, 4 units} 1010 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2850 0 0 {name=Md0p1 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb0} 1010 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2950 0 0 {name=Md0p0 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 gate 3.0 fF and 4 fF route, 4 units, -4% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2850 0 0 {name=Md0p1 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb0, -4% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 2840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3050 0 0 {name=Md0n0 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units, off edge first} 1010 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3050 0 0 {name=Md0n1 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -433,10 +433,10 @@ C {lab_pin.sym} 900 2800 0 0 {name=l45 lab=vdd}
 N 900 3100 1650 3100 {lab=vss}
 C {lab_pin.sym} 900 3100 0 0 {name=l46 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=Md1p0 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 1 gate 6.1 fF and 4 fF route} 1010 3290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=Md1p1 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb1} 1010 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=Md1p0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 gate 6.1 fF and 4 fF route, -2% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 3290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=Md1p1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb1, -2% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 3190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3400 0 0 {name=Md1n0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 3390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3400 0 0 {name=Md1n1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -465,10 +465,10 @@ C {lab_pin.sym} 900 3150 0 0 {name=l49 lab=vdd}
 N 900 3450 1650 3450 {lab=vss}
 C {lab_pin.sym} 900 3450 0 0 {name=l50 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=Md2p0 l=0.13u w=6.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 2 gate 12 fF and 4 fF route} 1010 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3550 0 0 {name=Md2p1 l=0.13u w=6.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb2} 1010 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=Md2p0 l=0.13u w=6.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 gate 12 fF and 4 fF route, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3550 0 0 {name=Md2p1 l=0.13u w=6.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb2, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3750 0 0 {name=Md2n0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 3740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3750 0 0 {name=Md2n1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -497,10 +497,10 @@ C {lab_pin.sym} 900 3500 0 0 {name=l53 lab=vdd}
 N 900 3800 1650 3800 {lab=vss}
 C {lab_pin.sym} 900 3800 0 0 {name=l54 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=Md3p0 l=0.13u w=11.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 3 gate 24 fF and 4 fF route} 1010 3990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=Md3p1 l=0.13u w=11.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb3} 1010 3890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=Md3p0 l=0.13u w=11.1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3 gate 24 fF and 4 fF route, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=Md3p1 l=0.13u w=11.1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb3, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 3890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4100 0 0 {name=Md3n0 l=0.13u w=4.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4100 0 0 {name=Md3n1 l=0.13u w=4.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -529,10 +529,10 @@ C {lab_pin.sym} 900 3850 0 0 {name=l57 lab=vdd}
 N 900 4150 1650 4150 {lab=vss}
 C {lab_pin.sym} 900 4150 0 0 {name=l58 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4350 0 0 {name=Md4p0 l=0.13u w=21.05u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 4 gate 49 fF and 4 fF route} 1010 4340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4250 0 0 {name=Md4p1 l=0.13u w=21.05u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb4} 1010 4240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4350 0 0 {name=Md4p0 l=0.13u w=20.7u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 gate 49 fF and 4 fF route, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 4340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4250 0 0 {name=Md4p1 l=0.13u w=20.7u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb4, -3% wider for the turn-on edge, -2% wider for the turn-on edge} 1010 4240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4450 0 0 {name=Md4n0 l=0.13u w=7.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4450 0 0 {name=Md4n1 l=0.13u w=7.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -561,10 +561,10 @@ C {lab_pin.sym} 900 4200 0 0 {name=l61 lab=vdd}
 N 900 4500 1650 4500 {lab=vss}
 C {lab_pin.sym} 900 4500 0 0 {name=l62 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4700 0 0 {name=Md5p0 l=0.13u w=40.45u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 5 gate 97 fF and 4 fF route, 10 fingers} 1010 4690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4600 0 0 {name=Md5p1 l=0.13u w=40.45u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb5} 1010 4590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4700 0 0 {name=Md5p0 l=0.13u w=39.85u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5 gate 97 fF and 4 fF route, 10 fingers, -3% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 4690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4600 0 0 {name=Md5p1 l=0.13u w=39.85u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb5, -3% wider for the turn-on edge, -1% wider for the turn-on edge} 1010 4590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4800 0 0 {name=Md5n0 l=0.13u w=15.15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4800 0 0 {name=Md5n1 l=0.13u w=15.15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

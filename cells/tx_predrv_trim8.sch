@@ -6,7 +6,7 @@ S {}
 E {}
 T {tx_predrv_trim8: pre-driver of s8, sized for its fingers (about half of s15) and its shunt gate} -120 -300 0 0 0.4 0.4 {}
 T {Each code bit gates its own finger, and the base fingers ub and db are always enabled.} -120 -250 0 0 0.25 0.25 {}
-T {Weak devices are 80% of the size their fanout calls for and slow only the edge that turns a finger or shunt gate on, so the segment breaks before it makes. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
+T {Turn-on devices of the data chains are sized so that a finger turns on close to the time the opposite finger turns off. The shunt chains turn on fast and off slowly, because a shunt that overlaps its own leg only drives vmid. The first two stages run at fanout 5 to keep the inputs small.} -120 -220 0 0 0.25 0.25 {}
 T {A unit in the last gate is its load (gate plus route) divided by 10 fF per um of NMOS drive.} -120 -190 0 0 0.25 0.25 {}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=up}
 C {ipin.sym} -120 2650 0 0 {name=p2 lab=dnb}
@@ -44,8 +44,8 @@ C {iopin.sym} -40 -50 0 1 {name=p33 lab=vdd}
 C {iopin.sym} -40 250 0 1 {name=p34 lab=vss}
 
 T {pull-up finger gates} -120 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, up1 falls late} 110 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mtu1n l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {96% of its fanout size, up1 falls in step with dn1 rising} 110 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtu1p l=0.13u w=1.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fanout 5 into tu2, as in the s15 pre-driver} 110 -10 0 0 0.15 0.15 {}
 N -120 50 -20 50 {lab=up}
@@ -55,8 +55,8 @@ N 20 30 20 70 {}
 N 20 100 20 250 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=Mtu2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 5 into seven NANDs, 67 fF} 560 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=4.85u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, up2 rises late} 560 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=Mtu2p l=0.13u w=5.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {87% of its fanout size, the pull-up turns on as the pull-down turns off} 560 -10 0 0 0.15 0.15 {}
 N 20 50 430 50 {}
 N 430 0 430 100 {}
 N 470 -50 470 0 {lab=vdd}
@@ -66,10 +66,10 @@ N -40 -50 1370 -50 {lab=vdd}
 N -40 250 470 250 {lab=vss}
 N 760 50 760 2150 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mubn0 l=0.13u w=4.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {s8 base gate 19 fF and 4 fF route, 2 units for the 2-stack} 1010 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mubn1 l=0.13u w=4.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lower half of the stack, gate tied on} 1010 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mubn0 l=0.13u w=4.95u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {s8 base gate 19 fF and 4 fF route, 2 units for the 2-stack, 6% wider for the turn-on edge} 1010 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mubn1 l=0.13u w=4.95u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower half of the stack, gate tied on, 6% wider for the turn-on edge} 1010 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mubp0 l=0.13u w=5.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units, the base turns off first} 1010 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=Mubp1 l=0.13u w=5.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -95,10 +95,10 @@ N 1650 140 1650 250 {lab=vss}
 N 900 250 1650 250 {lab=vss}
 C {lab_pin.sym} 900 250 0 0 {name=l2 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mu0n0 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 0 gate 0.7 fF, the 4 fF route dominates} 1010 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 550 0 0 {name=Mu0n1 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu0} 1010 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mu0n0 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 gate 0.7 fF, the 4 fF route dominates, 11% wider for the turn-on edge} 1010 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 550 0 0 {name=Mu0n1 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu0, 11% wider for the turn-on edge} 1010 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=Mu0p0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units, off edge first} 1010 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 350 0 0 {name=Mu0p1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,10 +126,10 @@ C {lab_pin.sym} 900 300 0 0 {name=l4 lab=vdd}
 N 900 600 1650 600 {lab=vss}
 C {lab_pin.sym} 900 600 0 0 {name=l5 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=Mu1n0 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1 gate 1.4 fF and 4 fF route} 1010 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mu1n1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu1} 1010 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=Mu1n0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 gate 1.4 fF and 4 fF route, 9% wider for the turn-on edge} 1010 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mu1n1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu1, 9% wider for the turn-on edge} 1010 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=Mu1p0 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 700 0 0 {name=Mu1p1 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -157,10 +157,10 @@ C {lab_pin.sym} 900 650 0 0 {name=l7 lab=vdd}
 N 900 950 1650 950 {lab=vss}
 C {lab_pin.sym} 900 950 0 0 {name=l8 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1150 0 0 {name=Mu2n0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2 gate 2.9 fF and 4 fF route} 1010 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mu2n1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu2} 1010 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1150 0 0 {name=Mu2n0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 gate 2.9 fF and 4 fF route, 7% wider for the turn-on edge} 1010 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mu2n1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu2, 7% wider for the turn-on edge} 1010 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1050 0 0 {name=Mu2p0 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1050 0 0 {name=Mu2p1 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -188,10 +188,10 @@ C {lab_pin.sym} 900 1000 0 0 {name=l10 lab=vdd}
 N 900 1300 1650 1300 {lab=vss}
 C {lab_pin.sym} 900 1300 0 0 {name=l11 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mu3n0 l=0.13u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3 gate 5.7 fF and 4 fF route} 1010 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=Mu3n1 l=0.13u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu3} 1010 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mu3n0 l=0.13u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 gate 5.7 fF and 4 fF route, 5% wider for the turn-on edge} 1010 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=Mu3n1 l=0.13u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu3, 5% wider for the turn-on edge} 1010 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=Mu3p0 l=0.13u w=2.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=Mu3p1 l=0.13u w=2.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -219,10 +219,10 @@ C {lab_pin.sym} 900 1350 0 0 {name=l13 lab=vdd}
 N 900 1650 1650 1650 {lab=vss}
 C {lab_pin.sym} 900 1650 0 0 {name=l14 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=Mu4n0 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 4 gate 11 fF and 4 fF route} 1010 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1950 0 0 {name=Mu4n1 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu4} 1010 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=Mu4n0 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4 gate 11 fF and 4 fF route, 6% wider for the turn-on edge} 1010 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1950 0 0 {name=Mu4n1 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu4, 6% wider for the turn-on edge} 1010 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1750 0 0 {name=Mu4p0 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1750 0 0 {name=Mu4p1 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -250,10 +250,10 @@ C {lab_pin.sym} 900 1700 0 0 {name=l16 lab=vdd}
 N 900 2000 1650 2000 {lab=vss}
 C {lab_pin.sym} 900 2000 0 0 {name=l17 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=Mu5n0 l=0.13u w=5.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 5 gate 23 fF and 4 fF route, the largest bit} 1010 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=Mu5n1 l=0.13u w=5.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gated by pu5} 1010 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=Mu5n0 l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5 gate 23 fF and 4 fF route, the largest bit, 6% wider for the turn-on edge} 1010 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=Mu5n1 l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by pu5, 6% wider for the turn-on edge} 1010 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=Mu5p0 l=0.13u w=6.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2.5 units} 1010 2090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2100 0 0 {name=Mu5p1 l=0.13u w=6.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -354,15 +354,15 @@ C {lab_pin.sym} 320 4860 0 0 {name=l38 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=Mtd1n l=0.13u w=1.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 5 into td2, as in the s15 pre-driver} 110 2690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=1.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, dn1 rises late} 110 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mtd1p l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {101% of its fanout size, dn1 rises in step with up1 falling} 110 2590 0 0 0.15 0.15 {}
 N -120 2650 -20 2650 {lab=dnb}
 N -20 2600 -20 2700 {lab=dnb}
 N 20 2450 20 2600 {lab=vdd}
 N 20 2630 20 2670 {}
 N 20 2700 20 2750 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, dn2 falls late} 560 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2700 0 0 {name=Mtd2n l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {87% of its fanout size, the pull-down turns on as the pull-up turns off} 560 2690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 2600 0 0 {name=Mtd2p l=0.13u w=11.05u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fanout 5 into seven NORs, 122 fF} 560 2590 0 0 0.15 0.15 {}
 N 20 2650 430 2650 {}
@@ -376,10 +376,10 @@ N -40 2750 470 2750 {lab=vss}
 C {lab_pin.sym} -40 2750 0 0 {name=l40 lab=vss}
 N 760 2650 760 4750 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=Mdbp0 l=0.13u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {s8 base gate 7.5 fF and 4 fF route, 4 units for the PMOS 2-stack} 1010 2590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=Mdbp1 l=0.13u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {upper half of the stack, gate tied on} 1010 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=Mdbp0 l=0.13u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {s8 base gate 7.5 fF and 4 fF route, 4 units for the PMOS 2-stack, 7% wider for the turn-on edge} 1010 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=Mdbp1 l=0.13u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {upper half of the stack, gate tied on, 7% wider for the turn-on edge} 1010 2490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=Mdbn0 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units, the base turns off first} 1010 2690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2700 0 0 {name=Mdbn1 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -405,10 +405,10 @@ N 1650 2740 1650 2750 {lab=vss}
 N 900 2750 1650 2750 {lab=vss}
 C {lab_pin.sym} 900 2750 0 0 {name=l42 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2950 0 0 {name=Md0p0 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 0 gate 1.6 fF and 4 fF route, 4 units} 1010 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2850 0 0 {name=Md0p1 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb0} 1010 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2950 0 0 {name=Md0p0 l=0.13u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 gate 1.6 fF and 4 fF route, 4 units, 4% wider for the turn-on edge} 1010 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2850 0 0 {name=Md0p1 l=0.13u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb0, 4% wider for the turn-on edge} 1010 2840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3050 0 0 {name=Md0n0 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units, off edge first} 1010 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3050 0 0 {name=Md0n1 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -437,10 +437,10 @@ C {lab_pin.sym} 900 2800 0 0 {name=l45 lab=vdd}
 N 900 3100 1650 3100 {lab=vss}
 C {lab_pin.sym} 900 3100 0 0 {name=l46 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=Md1p0 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 1 gate 3.3 fF and 4 fF route} 1010 3290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=Md1p1 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb1} 1010 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=Md1p0 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 gate 3.3 fF and 4 fF route, 7% wider for the turn-on edge} 1010 3290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=Md1p1 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb1, 7% wider for the turn-on edge} 1010 3190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3400 0 0 {name=Md1n0 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 3390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3400 0 0 {name=Md1n1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -469,10 +469,10 @@ C {lab_pin.sym} 900 3150 0 0 {name=l49 lab=vdd}
 N 900 3450 1650 3450 {lab=vss}
 C {lab_pin.sym} 900 3450 0 0 {name=l50 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=Md2p0 l=0.13u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 2 gate 6.5 fF and 4 fF route} 1010 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3550 0 0 {name=Md2p1 l=0.13u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb2} 1010 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=Md2p0 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 gate 6.5 fF and 4 fF route, 7% wider for the turn-on edge} 1010 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3550 0 0 {name=Md2p1 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb2, 7% wider for the turn-on edge} 1010 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3750 0 0 {name=Md2n0 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 3740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3750 0 0 {name=Md2n1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -501,10 +501,10 @@ C {lab_pin.sym} 900 3500 0 0 {name=l53 lab=vdd}
 N 900 3800 1650 3800 {lab=vss}
 C {lab_pin.sym} 900 3800 0 0 {name=l54 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=Md3p0 l=0.13u w=6.85u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 3 gate 13 fF and 4 fF route} 1010 3990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=Md3p1 l=0.13u w=6.85u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb3} 1010 3890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=Md3p0 l=0.13u w=7.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3 gate 13 fF and 4 fF route, 6% wider for the turn-on edge} 1010 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=Md3p1 l=0.13u w=7.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb3, 6% wider for the turn-on edge} 1010 3890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4100 0 0 {name=Md3n0 l=0.13u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4100 0 0 {name=Md3n1 l=0.13u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -533,10 +533,10 @@ C {lab_pin.sym} 900 3850 0 0 {name=l57 lab=vdd}
 N 900 4150 1650 4150 {lab=vss}
 C {lab_pin.sym} 900 4150 0 0 {name=l58 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4350 0 0 {name=Md4p0 l=0.13u w=12.05u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 4 gate 26 fF and 4 fF route} 1010 4340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4250 0 0 {name=Md4p1 l=0.13u w=12.05u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb4} 1010 4240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4350 0 0 {name=Md4p0 l=0.13u w=12.75u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 gate 26 fF and 4 fF route, 6% wider for the turn-on edge} 1010 4340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4250 0 0 {name=Md4p1 l=0.13u w=12.75u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb4, 6% wider for the turn-on edge} 1010 4240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4450 0 0 {name=Md4n0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4450 0 0 {name=Md4n1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -565,10 +565,10 @@ C {lab_pin.sym} 900 4200 0 0 {name=l61 lab=vdd}
 N 900 4500 1650 4500 {lab=vss}
 C {lab_pin.sym} 900 4500 0 0 {name=l62 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4700 0 0 {name=Md5p0 l=0.13u w=22.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 5 gate 52 fF and 4 fF route, 6 fingers} 1010 4690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4600 0 0 {name=Md5p1 l=0.13u w=22.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gated by pdb5} 1010 4590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4700 0 0 {name=Md5p0 l=0.13u w=23.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5 gate 52 fF and 4 fF route, 6 fingers, 6% wider for the turn-on edge} 1010 4690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4600 0 0 {name=Md5p1 l=0.13u w=23.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gated by pdb5, 6% wider for the turn-on edge} 1010 4590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4800 0 0 {name=Md5n0 l=0.13u w=8.45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.5 units} 1010 4790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4800 0 0 {name=Md5n1 l=0.13u w=8.45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -598,10 +598,10 @@ N 900 4850 1650 4850 {lab=vss}
 C {lab_pin.sym} 900 4850 0 0 {name=l66 lab=vss}
 
 T {shunt PMOS gate} -120 4920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5150 0 0 {name=Mts1n l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, sx1 falls late} 110 5140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5050 0 0 {name=Mts1p l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 5 into ts2, a quarter less load on sh} 110 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5150 0 0 {name=Mts1n l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong, sx1 falls at once, so the shunt turns on with the leg's turn-off} 110 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5050 0 0 {name=Mts1p l=0.13u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weaker, a late shunt turn-off only overlaps the next drive into vmid} 110 5040 0 0 0.15 0.15 {}
 N -120 5100 -20 5100 {lab=sh}
 N -20 5050 -20 5150 {lab=sh}
 N 20 5000 20 5050 {lab=vdd}
@@ -636,10 +636,10 @@ N -40 5200 1650 5200 {lab=vss}
 C {lab_pin.sym} -40 5200 0 0 {name=l68 lab=vss}
 
 T {shunt NMOS gate} -120 5270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=Mtt1n l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 5 into tt2, a quarter less load on shb} 110 5490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Mtt1p l=0.13u w=3.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, tx1 rises late} 110 5390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=Mtt1n l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weaker, a late shunt turn-off only overlaps the next drive into vmid} 110 5490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Mtt1p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong, tx1 rises at once, so the shunt turns on with the leg's turn-off} 110 5390 0 0 0.15 0.15 {}
 N -120 5450 -20 5450 {lab=shb}
 N -20 5400 -20 5500 {lab=shb}
 N 20 5350 20 5400 {lab=vdd}

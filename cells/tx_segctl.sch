@@ -575,49 +575,15 @@ C {lab_pin.sym} 1820 1300 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 1920 1300 0 1 {name=l272 lab=vdd}
 N 1720 1360 1920 1360 {lab=sh_node}
 N 1920 1360 2580 1360 {lab=sh_node}
-T {sh_node delayed by two minimum inverters} 2000 1130 0 0 0.15 0.15 {}
-T {0.3/0.15 um, the lightest load on sh_node and about 90 ps of turn-on delay at tt} 2000 1340 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=Msh_d1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1290 0 0 {name=Msh_d1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 1200 2080 1290 {lab=sh_node}
-N 2080 1290 2080 1360 {lab=sh_node}
-N 2120 1230 2120 1260 {lab=sh_dly_b}
-C {lab_pin.sym} 2120 1170 0 1 {name=l590 lab=vdd}
-C {lab_pin.sym} 2120 1200 0 1 {name=l591 lab=vdd}
-C {lab_pin.sym} 2120 1290 0 1 {name=l592 lab=vss}
-C {lab_pin.sym} 2120 1320 0 1 {name=l593 lab=vss}
-N 2120 1245 2280 1245 {lab=sh_dly_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1200 0 0 {name=Msh_d2p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1290 0 0 {name=Msh_d2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2280 1200 2280 1290 {lab=sh_dly_b}
-N 2320 1230 2320 1260 {lab=sh_dly}
-C {lab_pin.sym} 2320 1170 0 1 {name=l594 lab=vdd}
-C {lab_pin.sym} 2320 1200 0 1 {name=l595 lab=vdd}
-C {lab_pin.sym} 2320 1290 0 1 {name=l596 lab=vss}
-C {lab_pin.sym} 2320 1320 0 1 {name=l597 lab=vss}
-N 2320 1245 2680 1245 {lab=sh_dly}
-T {NAND of sh_node and its delayed copy, so sh_mid falls late and rises at once} 2540 1530 0 0 0.15 0.15 {}
-T {1.2 um PMOS for the turn-off edge as before, 0.6 um PMOS only holds sh_mid during the delay} 2540 1545 0 0 0.12 0.12 {}
-T {1.2 um NMOS stack, so the delayed turn-on edge is as sharp as the turn-off edge} 2540 1557 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1310 0 0 {name=Msh_pa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1310 0 0 {name=Msh_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1410 0 0 {name=Msh_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1480 0 0 {name=Msh_nb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1340 2620 1380 {lab=sh_mid}
-N 2720 1340 2720 1360 {lab=sh_mid}
 N 2580 1310 2580 1410 {lab=sh_node}
-N 2620 1440 2620 1450 {lab=sh_stack}
-N 2680 1245 2680 1310 {lab=sh_dly}
-N 2560 1245 2560 1480 {lab=sh_dly}
-N 2560 1480 2580 1480 {lab=sh_dly}
+C {lab_pin.sym} 2620 1440 0 1 {name=l276 lab=vss}
 C {lab_pin.sym} 2620 1360 0 1 {name=l273 lab=sh_mid}
 C {lab_pin.sym} 2620 1280 0 1 {name=l274 lab=vdd}
 C {lab_pin.sym} 2620 1310 0 1 {name=l275 lab=vdd}
-C {lab_pin.sym} 2720 1280 0 1 {name=l598 lab=vdd}
-C {lab_pin.sym} 2720 1310 0 1 {name=l599 lab=vdd}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 2620 1480 0 1 {name=l600 lab=vss}
-C {lab_pin.sym} 2620 1510 0 1 {name=l276 lab=vss}
 T {shb} 1500 1560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -641,37 +607,10 @@ C {lab_pin.sym} 1820 1600 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 1920 1600 0 1 {name=l287 lab=vdd}
 N 1720 1660 1920 1660 {lab=shb_node}
 N 1920 1660 2580 1660 {lab=shb_node}
-T {shb_node delayed by two minimum inverters} 2000 1850 0 0 0.15 0.15 {}
-T {0.3/0.15 um, the lightest load on shb_node and about 120 ps of turn-on delay at tt} 2000 1875 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1720 0 0 {name=Mshb_d1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1810 0 0 {name=Mshb_d1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 1660 2080 1720 {lab=shb_node}
-N 2080 1720 2080 1810 {lab=shb_node}
-N 2120 1750 2120 1780 {lab=shb_dly_b}
-C {lab_pin.sym} 2120 1690 0 1 {name=l601 lab=vdd}
-C {lab_pin.sym} 2120 1720 0 1 {name=l602 lab=vdd}
-C {lab_pin.sym} 2120 1810 0 1 {name=l603 lab=vss}
-C {lab_pin.sym} 2120 1840 0 1 {name=l604 lab=vss}
-N 2120 1765 2280 1765 {lab=shb_dly_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1720 0 0 {name=Mshb_d2p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1810 0 0 {name=Mshb_d2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2280 1720 2280 1810 {lab=shb_dly_b}
-N 2320 1750 2320 1780 {lab=shb_dly}
-C {lab_pin.sym} 2320 1690 0 1 {name=l605 lab=vdd}
-C {lab_pin.sym} 2320 1720 0 1 {name=l606 lab=vdd}
-C {lab_pin.sym} 2320 1810 0 1 {name=l607 lab=vss}
-C {lab_pin.sym} 2320 1840 0 1 {name=l608 lab=vss}
-N 2320 1780 2580 1780 {lab=shb_dly}
-T {NOR of shb_node and its delayed copy, so shb_mid rises late and falls at once} 2540 1860 0 0 0.15 0.15 {}
-T {1.2 um NMOS for the turn-off edge as before, 0.6 um NMOS only holds shb_mid during the delay} 2540 1875 0 0 0.12 0.12 {}
-T {2.4 um PMOS stack, so the delayed turn-on edge is as sharp as the turn-off edge} 2540 1887 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1610 0 0 {name=Mshb_pa l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1680 0 0 {name=Mshb_pb l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1780 0 0 {name=Mshb_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1780 0 0 {name=Mshb_na l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2580 1610 2580 1660 {lab=shb_node}
-N 2620 1640 2620 1650 {lab=shb_stack}
-N 2580 1680 2580 1780 {lab=shb_dly}
+N 2620 1640 2620 1710 {lab=shb_mid}
 N 2620 1710 2620 1750 {lab=shb_mid}
 N 2620 1730 2720 1730 {lab=shb_mid}
 N 2720 1730 2720 1750 {lab=shb_mid}
@@ -680,9 +619,6 @@ N 2780 1710 2780 1730 {lab=shb_mid}
 C {lab_pin.sym} 2680 1780 0 0 {name=l288 lab=shb_node}
 C {lab_pin.sym} 2620 1580 0 1 {name=l289 lab=vdd}
 C {lab_pin.sym} 2620 1610 0 1 {name=l290 lab=vdd}
-C {lab_pin.sym} 2620 1680 0 1 {name=l609 lab=vdd}
-C {lab_pin.sym} 2620 1780 0 1 {name=l292 lab=vss}
-C {lab_pin.sym} 2620 1810 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 2720 1780 0 1 {name=l610 lab=vss}
 C {lab_pin.sym} 2720 1810 0 1 {name=l611 lab=vss}
 T {wire-load estimates, mux nodes} 2960 -90 0 0 0.15 0.15 {}
@@ -769,3 +705,7 @@ C {lab_pin.sym} 2820 1580 0 1 {name=l337 lab=vdd}
 C {lab_pin.sym} 2820 1610 0 1 {name=l338 lab=vdd}
 C {lab_pin.sym} 2820 1740 0 1 {name=l339 lab=vss}
 C {lab_pin.sym} 2820 1710 0 1 {name=l340 lab=vss}
+T {inverter of sh_node, so the shunt turns on with the turn-off of its leg or ahead of it, which only drives vmid} 2540 1530 0 0 0.15 0.15 {}
+T {1.2/1.2 um, the NMOS turns the shunt on as fast as the data rows turn the leg off} 2540 1545 0 0 0.12 0.12 {}
+T {inverter of shb_node, turn-on at once as in the sh row} 2540 1860 0 0 0.15 0.15 {}
+T {2.4/1.2 um, the PMOS turns the shunt on} 2540 1875 0 0 0.12 0.12 {}

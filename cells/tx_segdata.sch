@@ -292,15 +292,15 @@ C {lab_pin.sym} 1520 500 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1520 570 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l128 lab=fall_b}
-T {trans = dm xor dp, 4 um PMOS stacks so the shunt turns off ahead of the legs and a one-bit shunt keeps its width} 1760 -90 0 0 0.15 0.15 {}
+T {trans = dm xor dp, 4 um PMOS stacks so the shunt turns off ahead of the legs, 2 um NMOS stacks so the shunt turns on at once and a one-bit run reaches full swing at slow} 1760 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mtrans_pa1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Mtrans_pb1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 90 0 0 {name=Mtrans_pa2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 90 0 0 {name=Mtrans_pb2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mtrans_na1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 270 0 0 {name=Mtrans_nb1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mtrans_na2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=Mtrans_nb2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mtrans_na1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 270 0 0 {name=Mtrans_nb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mtrans_na2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=Mtrans_nb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 30 1920 30 {lab=trans_m}
 N 1820 30 1820 60 {lab=trans_m}
 N 1920 30 1920 60 {lab=trans_m}
@@ -331,11 +331,11 @@ C {lab_pin.sym} 1820 270 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1920 200 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1920 300 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1920 270 0 1 {name=l149 lab=vss}
-T {trans_b = dm xnor dp, 2 um NMOS stacks for the same turn-off edge} 1760 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 520 0 0 {name=Mtrans_b_pb2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trans_b = dm xnor dp, 2 um NMOS stacks for the same turn-off edge, 4 um PMOS stacks for the same turn-on edge as trans} 1760 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 430 0 0 {name=Mtrans_b_pa1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 430 0 0 {name=Mtrans_b_pb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=Mtrans_b_pa2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 520 0 0 {name=Mtrans_b_pb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=Mtrans_b_na1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mtrans_b_nb1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mtrans_b_na2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

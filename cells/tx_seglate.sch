@@ -19,9 +19,9 @@ C {opin.sym} -500 400 0 0 {name=p11 lab=sh_late}
 C {opin.sym} -500 440 0 0 {name=p12 lab=shb_late}
 C {iopin.sym} -600 480 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 520 0 0 {name=p14 lab=vss}
-T {each output is the complement of the other phase, and drives the pre-driver and its route. The inverters work at fanout 6 into the smaller tx_predrv_trim inputs, as they did into the larger ones, to keep the stagger that sets the pad edge} -20 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpu_late_p l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mpu_late_n l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {each output is the complement of the other phase, and drives the pre-driver and its route. The data inverters are 0.55/0.3 um (pu, pd) and 0.7/0.35 um (pub, pdb), a fifth narrower than at fanout 6, because the faster turn-on stages of the pre-drivers shortened the pad edge to 55 ps at tt and the longer stagger brings it back. The shunt inverters keep their size} -20 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpu_late_p l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mpu_late_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 30 20 70 {lab=pu_late}
 N -20 0 -20 100 {lab=pub}
 C {lab_pin.sym} -20 50 0 0 {name=l1 lab=pub}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mpub_late_p l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mpub_late_n l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mpub_late_p l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mpub_late_n l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 30 320 70 {lab=pub_late}
 N 280 0 280 100 {lab=pu}
 C {lab_pin.sym} 280 50 0 0 {name=l7 lab=pu}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 320 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mpd_late_p l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mpd_late_n l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mpd_late_p l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mpd_late_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 330 20 370 {lab=pd_late}
 N -20 300 -20 400 {lab=pdb}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=pdb}
@@ -50,8 +50,8 @@ C {lab_pin.sym} 20 270 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=Mpdb_late_p l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=Mpdb_late_n l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=Mpdb_late_p l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=Mpdb_late_n l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 330 320 370 {lab=pdb_late}
 N 280 300 280 400 {lab=pd}
 C {lab_pin.sym} 280 350 0 0 {name=l19 lab=pd}

@@ -37,7 +37,10 @@ so its pull-up request is fall_b and its pull-down request is fall.
 
 The lines must cross with data on both edges, or the segments on them switch away from the pad
 crossing. The NOR and NAND gates therefore have wide stacks for their load: 3.45 um PMOS in rise and
-fall, 1.5 um NMOS in rise_b and fall_b, and 4 um PMOS and 2 um NMOS in trans and trans_b. The rise
+fall, 1.5 um NMOS in rise_b and fall_b, and 4 um PMOS and 2 um NMOS stacks in both trans and trans_b.
+The trans NMOS and trans_b PMOS stacks, which turn the shunt on, were 1 and 2 um until the shunt rows
+lost their delay, and were doubled so that a one-bit run reaches full swing on the shunt gates at
+slow. The rise
 and fall lines were first given 7 um and 3 um stacks against the heavier segment cells of that
 time. With 3.2 um and 1.4 um stacks on those loads, s8 and the split segments turned on up to 87 ps
 after the crossing and off up to 136 ps ahead of it, and the vddtx current dipped ahead of the
@@ -61,23 +64,22 @@ shared line the modes can use, and one that passes a static level when the segme
 Two inverters follow, a small one that keeps the shared lines light and one sized for the
 pre-driver input and its route.
 
-In the sh and shb rows the small gate is a NAND (sh) or NOR (shb) of the mux node and a copy of it
-delayed by two minimum inverters, instead of an inverter. Only the turn-on edge waits for the
-delayed copy, so the shunt turns on after its leg's pull-up and pull-down are off, and the
-turn-off edge passes at once. Both edges are full swing, so the shunt pulse is shorter than the
-non-transition run by the delay of the two inverters and keeps its edges. At tt that delay is about
-90 ps in the sh row and 120 ps in the shb row, most of it the slow edge of the mux node at the
-first inverter (tests/test_driver.py SHORT_RUNS deck with the nodes probed). Before, the first inverters of these rows were skewed (0.15 um NMOS against 1.2 um
-PMOS in sh, 0.3 um PMOS against 1.2 um NMOS in shb) and made the turn-on a slow ramp, which a
-one-bit run cut off before it reached the rail (Design failures, Shunt of a one-bit run half on).
-The delay sits in tx_segctl rather than in the shunt chains of the pre-drivers, because each
-segment cell feeds the pre-drivers of both pads, so one delay per row serves two chains, and its
-gates drive a 5.1 um inverter instead of the wider chain inputs.
+In the sh and shb rows the small gate is a plain inverter of the mux node, 1.2/1.2 um in sh and
+2.4/1.2 um in shb, so the device that turns the shunt on is as wide as the one that turns it off or
+wider. A shunt that overlaps its own leg's pull-up or pull-down only drives the decoupled vmid, so
+the row does not wait for the leg to turn off, and the shunt of a one-bit run keeps its whole UI.
+The rows used to NAND (sh) or NOR (shb) the mux node with a copy delayed by two minimum inverters,
+which kept the shunt off until its leg was off. At tt that delay was about 90 and 120 ps and at slow
+twice that, so the shunt of s8, s4, s2a and s1 started 113 to 162 ps after its leg stopped at fast and
+never conducted on some one-bit runs at tt and slow (Design failures, Shunt turn-on late behind the
+delayed copy). Before that, the first inverters of these rows were skewed and made the turn-on a slow
+ramp (Design failures, Shunt of a one-bit run half on).
 
 The gates are sized from the pre-driver back. tx_predrv_trim (s15) runs the first two stages of each
-input chain at fanout 5, so its inputs are 2.6 um (up) and 4.9 um (dnb), a quarter less than at
-fanout 4. The s8 pre-driver has 1.6 um (up), 2.9 um (dnb) and 5.45 um (sh and shb), and the s4
-pre-driver 0.97, 1.63 and 2.8 um (Pre-drivers below). This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
+input chain at about fanout 5, so its inputs are 2.8 um (up) and 4.4 um (dnb), about a quarter less
+than at fanout 4. The s8 pre-driver has 1.7 um (up), 3.4 um (dnb), 5.45 um (sh) and 6.45 um (shb), and
+the s4 pre-driver 1.04, 1.88, 2.8 and 3.3 um (Pre-drivers below). These inputs grew by up to 16% with
+the break-before-make sizing, and the segment cells were not resized for it. This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
 213 ps before (driver_power deck with the nodes probed). The output inverters of tx_segctl then work
 at about fanout 4 into the pin and its route: 1.9 um for pu and pd, 2.6 um for pub and pdb and
 5.1 um for sh and shb. tx_segctl also serves s2a, s2b and s1, so the same inverters drive the
@@ -88,8 +90,12 @@ one-bit run lost with narrower shunt gates).
 s15 only drives and has its own cell, tx_segdrv, with the same gates on its four rows. Its
 inverters drive only tx_seglate and are 0.45 and 0.9 um. s15 and s1 then go through tx_seglate, one
 more inverter taken from the other phase, so half the conductance turns on one stage late and sets
-the pad edge. Its inverters were narrowed with the tx_predrv_trim inputs to stay at fanout 6, since
-at their old widths the stagger shrank and the pad edge at fast fell from 47.7 to 44.4 ps.
+the pad edge. Its data inverters are 0.55/0.3 um (pu, pd) and 0.7/0.35 um (pub, pdb), a fifth
+narrower than at fanout 6. The break-before-make sizing of the pre-drivers turns every finger on
+sooner, which shortened the pad edge at tt to 55 ps, and the longer stagger brings it back into its
+window. The stagger is steep in these widths: a tenth narrower gave 58 ps at tt and 40% narrower
+97 ps (setting 0 deck of tests/test_driver.py). The slower request edges also make s15 and s1 turn on
+later against their turn-off, which the s15 pre-driver takes up (Pre-drivers below).
 
 Pre-drivers
 -----------
@@ -104,6 +110,22 @@ so tx_predrv_trim has no shunt chain and no sh or shb input, and tx_seglate's s1
 outputs are left without a route. That chain never switched, because the s15 shunt request is
 static, so its removal saves devices and leakage only. The s8 shunt chain drives the 400 fF s8 shunt gate as before,
 and the s4 chain is scaled to its 200 fF gate.
+
+Break-before-make is set in the pre-drivers. Every device that turns a finger on, the first-stage
+NMOS and second-stage PMOS of the pull-up chain, the first-stage PMOS and second-stage NMOS of the
+pull-down chain, and the series stacks of the last NAND and NOR, is sized so that the finger turns on
+close to the time the opposite finger turns off at each corner. These devices were 80% of their fanout
+size before, which left both fingers of every leg off for 48 to 108 ps at each crossing at slow. The
+sizes are tuned per cell, and the notes beside each device give its share of the fanout size. For
+example, s15's first pull-up stage has a 1.0 um NMOS (107% of its fanout size) against 0.75 um before,
+and its worst dead time at slow fell from 55.9 to 23.7 ps, with 8.0 ps of overlap at fast against none
+before. The other legs spread by 25 to 35 ps between fast and slow, more than the 20 ps between the two
+limits, so no sizing of this structure meets both, and s1, whose requests pass tx_seglate, is worst
+(Design failures, Dead time from the weak turn-on devices of the pre-drivers). The stages are sensitive
+to load. Doubling that NMOS instead loaded the tx_seglate inverter ahead of it, slowed the pull-up's
+turn-off by 50 ps and gave 59 ps of overlap at tt. The shunt chains are the other way round: their
+first stage is strong on the turn-on edge and weak on the turn-off edge, so the shunt starts with or
+ahead of its leg's turn-off and a late turn-off only overlaps the next drive.
 
 The smaller cells are a little slower, because the route and the fixed junction edges of the
 narrow devices do not scale with the width. In the driver_power deck at tt (24 bits of PRBS7, with
@@ -125,34 +147,46 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.130 mW (1.072 mW with the skewed shunt rows, 1.116 mW with one pre-driver for s15, s8 and
-       s4, 1.449 mW before the sizing for power)
+     - 1.138 mW (1.133 mW before the break-before-make sizing with tx_balance in the deck, 1.130 mW
+       before tx_balance, 1.072 mW with the skewed shunt rows, 1.449 mW before the sizing for power)
      - make driver-power, tt, 127 bits of PRBS7 after 8
    * - pre-driver data chains, shunt-gate chains, output stage
-     - 2.191 mW, 4.506 mW, 7.275 mW (2.275, 3.549 and 7.266 mW with the skewed shunt rows, 3.023,
-       4.174 and 7.293 mW with one pre-driver, 3.113, 4.255 and 7.414 mW before the sizing)
+     - 2.308 mW, 4.599 mW, 7.809 mW (2.260, 4.298 and 7.196 mW before the break-before-make sizing
+       with tx_balance in the deck, 2.191, 4.506 and 7.275 mW before tx_balance)
      - same run
    * - devices of tx_driver and tx_top
-     - 1616 and 2117 (1556 and 2057 with the skewed shunt rows)
+     - 1612 and 2113 (1660 and 2161 before, with the delayed shunt rows and tx_balance)
      - counted from the netlists by the same bench
-   * - s8 overlap of pull-up, pull-down and shunt
-     - 0 ps at tt, slow and fast
-     - tests/test_driver.py, setting 16
+   * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
+     - 23.2 ps at tt, 0 ps at slow, 26.8 ps at fast, s1 worst (15.3, 0 and 18.4 ps before the
+       break-before-make sizing, s1 worst)
+     - tests/test_driver.py::test_break_before_make, SHORT_RUNS_HELD, 28 bits
+   * - worst dead time, same legs
+     - 57.2 ps at tt, 115.5 ps at slow, 39.0 ps at fast, s1 worst, and s15 at 6.9, 23.7 and 1.3 ps
+       (57.3, 107.5 and 40.2 ps before, s15 at 31.4, 55.9 and 18.1 ps)
+     - tests/test_driver.py::test_dead_time, same run
+   * - latest shunt turn-on after its leg stops, s8, s4, s2a and s1
+     - -63.7 ps at tt, -75.1 ps at slow, -46.9 ps at fast, so every shunt starts ahead of its leg's
+       turn-off (never on for some one-bit runs at tt and slow and up to 162.5 ps late at fast before)
+     - tests/test_driver.py::test_shunt_turn_on, same run
    * - shunt gates of s8 and s4 at full swing on a non-transition run, setting 16
-     - 6 of 7 at tt, 2 of 7 at slow, 7 of 7 at fast, on sn and sp of both pads (sn 2 and sp 6 of 7
-       at tt with the skewed shunt rows)
-     - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS, 22 bits
+     - 8 of 8 at tt, slow and fast, on sn and sp of both pads (6 and 4 of 7 at tt, 2 of 7 at slow
+       and 7 of 7 at fast before, with the last run outside the record at slow)
+     - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS_HELD, 28 bits
    * - supply ripple at setting 16, -40 C
      - 14.9% at tt (15.6% with the skewed shunt rows, 15.7% with one pre-driver for s15, s8 and
        s4, 15.3% before the sizing for power)
      - benches/supply.py, 127 bits of PRBS7 (signoff sim supply, tt)
    * - pad edge, 20 to 80%
-     - 64.9 to 65.5 ps at tt, 95.2 to 95.5 ps at slow, 45.5 to 46.6 ps at fast
+     - 65.5 to 67.0 ps at tt, 92.2 to 93.6 ps at slow, 47.8 to 49.2 ps at fast (63.4 to 64.1, 93.7 to 93.9
+       and 44.5 to 45.8 ps before)
      - tests/test_driver.py, setting 0, 18 bits
 
-The shunt rows with their delayed copies take 0.058 mW more than the skewed rows, and the
-shunt-gate chains 0.957 mW more, because the chains now switch on the one-bit runs that the skewed
-rows lost. The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
+The output stage draws 0.61 mW more at tt. On each non-transition bit after a transition the leg
+and its shunt now both conduct for 60 to 130 ps, and in that time vddtx drives vmid, which the other
+pad's shunt returns to vss. That share was not measured apart. The shunt-gate chains take 0.30 mW more,
+because they now reach full swing on every one-bit run. The delayed shunt rows, when they were
+added, took 0.058 mW more than the skewed rows and the shunt-gate chains 0.957 mW more. The power is still over the 0.5 mW allocation. Most of it goes into the loads the logic must
 drive, which are the pre-driver inputs and their routes, the shared lines and the rails behind them.
 The wire-load estimates alone take 0.29 mW at setting 16. The pre-driver inputs took about 0.16 mW
 with one pre-driver for s15, s8 and s4, and the smaller s8 and s4 inputs saved 0.044 mW of it

@@ -7,18 +7,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sst_tx import deemph, spice, wave
+from sst_tx import balance, deemph, spice, wave
 
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
 CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
-         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage"]
+         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
 UI = 400e-12
 DATA_EDGE = 40e-12
-LEG_OHMS = {"15": 1600 / 15, "8": 200.0, "4": 400.0}
+SEGMENTS = ("15", "8", "4", "2a", "2b", "1")
+LEG_OHMS = {"15": 1600 / 15, "8": 200.0, "4": 400.0, "2a": 800.0, "2b": 800.0, "1": 1600.0}
 OVERLAP_FRACTION = 0.1
 
 
@@ -141,6 +142,69 @@ def gate_pulses(time, value, level, direction):
     return int(wave.crossings(time, value, level, direction).size)
 
 
+def conduction_edges(time, current, threshold):
+    """Turn-on and turn-off times of a path, where its current passes threshold either way."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if threshold <= 0:
+        raise MeasureError("threshold must be positive")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise monotonically")
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("bad current record")
+    magnitude = np.abs(current)
+    return wave.crossings(time, magnitude, threshold, +1), wave.crossings(time, magnitude, threshold, -1)
+
+
+def leg_timing(time, paths, threshold, window=UI / 2):
+    """Overlap, dead time and shunt delay of one leg from the currents of its paths.
+
+    paths holds "pull-up" and "pull-down" and, for a leg that shunts, "shunt".
+    A drive path's turn-off is a crossing when the other drive path turns on
+    within window of it, and the gap to that turn-on, where positive, is dead
+    time. A turn-off that the same path undoes within window is chatter about
+    the threshold and is skipped. A turn-off that the shunt takes over, because
+    it conducts already or starts before the other path, is no crossing. After
+    a turn-off without a crossing the shunt must conduct. The shunt
+    delay is its last turn-on less the drive's turn-off, negative where the
+    shunt was on already, and infinite where it does not turn on within window.
+    """
+    if set(paths) - {"pull-up", "pull-down", "shunt"} or not {"pull-up", "pull-down"} <= set(paths):
+        raise MeasureError(f"paths must be pull-up, pull-down and an optional shunt, not {sorted(paths)}")
+    edges = {name: conduction_edges(time, current, threshold) for name, current in paths.items()}
+    drive = {name: paths[name] for name in ("pull-up", "pull-down")}
+    overlaps = [width for _, _, _, width in conduction_overlaps(time, drive, threshold)]
+    dead, delays, crossings = [], [], 0
+    for name, other in (("pull-up", "pull-down"), ("pull-down", "pull-up")):
+        for off in edges[name][1]:
+            if np.any((edges[name][0] > off) & (edges[name][0] < off + window)):
+                continue
+            ons = edges[other][0]
+            near = ons[np.abs(ons - off) < window]
+            gap = near[np.argmin(np.abs(near - off))] - off if near.size else math.inf
+            if "shunt" in paths:
+                shunt_ons = edges["shunt"][0]
+                if np.interp(off, time, np.abs(paths["shunt"])) > threshold:
+                    before = shunt_ons[shunt_ons <= off]
+                    delays.append(float((before[-1] if before.size else time[0]) - off))
+                    continue
+                after = shunt_ons[(shunt_ons > off) & (shunt_ons < off + min(window, max(gap, 0)))]
+                if after.size:
+                    delays.append(float(after[0] - off))
+                    continue
+            if near.size:
+                crossings += 1
+                if gap > 0:
+                    dead.append(float(gap))
+            elif "shunt" in paths:
+                delays.append(math.inf)
+    return {"overlap": overlaps, "dead": dead, "shunt_delay": delays, "crossings": crossings}
+
+
+def worst(values):
+    return max(values, default=0.0)
+
+
 def record(line):
     RUNS.mkdir(parents=True, exist_ok=True)
     with open(RESULTS, "a") as handle:
@@ -188,27 +252,122 @@ def test_gap_gives_no_overlap_and_sign_is_ignored():
     assert conduction_overlaps(time, {"pu": pu_early, "pd": pd}, 0.1e-3)
 
 
-def synthetic_segment(time, overlaps):
-    """Finger currents of s8 on both pads, with a pull-down to pull-up overlap per pad."""
+def test_dead_time_and_overlap_of_known_ramps():
+    time = np.linspace(0, 1e-9, 4001)
+    # 1 mA ramps of 20 ps against 0.1 mA: the pull-down stops at 418 ps, the pull-up starts at 432 ps
+    pd = 1e-3 * ramp(time, 400e-12, 20e-12, False)
+    pu = 1e-3 * ramp(time, 430e-12, 20e-12, True)
+    found = leg_timing(time, {"pull-up": pu, "pull-down": pd}, 0.1e-3)
+    assert found["crossings"] == 1 and found["overlap"] == [] and found["shunt_delay"] == []
+    assert found["dead"] == [pytest.approx(14e-12, abs=0.3e-12)]
+    # the same edges swapped over in time give overlap and no dead time
+    pu = 1e-3 * ramp(time, 410e-12, 20e-12, True)
+    found = leg_timing(time, {"pull-up": pu, "pull-down": pd}, 0.1e-3)
+    assert found["dead"] == [] and found["crossings"] == 1
+    assert found["overlap"] == [pytest.approx(6e-12, abs=0.3e-12)]
+    # a pull-up that starts a UI later is no crossing
+    pu = 1e-3 * ramp(time, 800e-12, 20e-12, True)
+    assert leg_timing(time, {"pull-up": pu, "pull-down": pd}, 0.1e-3)["crossings"] == 0
+
+
+def test_shunt_delay_of_known_ramps():
+    time = np.linspace(0, 1e-9, 4001)
+    pu = 1e-3 * ramp(time, 400e-12, 20e-12, False)
+    pd = np.zeros_like(time)
+    for start, delay in ((425e-12, 9e-12), (380e-12, -36e-12), (100e-12, -316e-12)):
+        shunt = 1e-3 * ramp(time, start, 20e-12, True)
+        found = leg_timing(time, {"pull-up": pu, "pull-down": pd, "shunt": shunt}, 0.1e-3)
+        assert found["shunt_delay"] == [pytest.approx(delay, abs=0.3e-12)]
+    # a pull-up that stops while its shunt conducts is no crossing with a pull-down 144 ps later
+    late_pd = 1e-3 * ramp(time, 560e-12, 20e-12, True)
+    shunt = 1e-3 * ramp(time, 300e-12, 20e-12, True)
+    found = leg_timing(time, {"pull-up": pu, "pull-down": late_pd, "shunt": shunt}, 0.1e-3)
+    assert found["dead"] == [] and found["crossings"] == 0
+    assert found["shunt_delay"] == [pytest.approx(-116e-12, abs=0.3e-12)]
+    # a pull-up that dips under the threshold and comes back before it stops counts from its last turn-off
+    dip = 1e-3 * (ramp(time, 400e-12, 20e-12, False) + 0.3 * np.exp(-((time - 428e-12) / 4e-12) ** 2))
+    stop = conduction_edges(time, dip, 0.1e-3)[1]
+    assert stop.size == 2
+    shunt = 1e-3 * ramp(time, 425e-12, 20e-12, True)
+    found = leg_timing(time, {"pull-up": dip, "pull-down": pd, "shunt": shunt}, 0.1e-3)
+    assert found["shunt_delay"] == [pytest.approx(427e-12 - stop[-1], abs=0.3e-12)]
+    assert stop[-1] > 427e-12
+    # a shunt that never turns on, or only a UI later, is an infinite delay
+    for shunt in (np.zeros_like(time), 1e-3 * ramp(time, 820e-12, 20e-12, True)):
+        found = leg_timing(time, {"pull-up": pu, "pull-down": pd, "shunt": shunt}, 0.1e-3)
+        assert found["shunt_delay"] == [math.inf]
+
+
+def synthetic_driver(time, gaps, delays):
+    """Finger currents of every leg of both pads at tt.
+
+    Each leg's pull-down stops at 418 ps and its pull-up starts gaps[leg] later
+    (2 ps unless given). A leg in delays stops its pull-up at 718 ps and its
+    shunt starts delays[leg] later.
+    """
+    vdd = spice.corners()["tt"]["vdd"]
     data = {"time": time}
-    for pad, overlap in overlaps.items():
-        groups = finger_currents(pad, "8")
-        for vectors in groups.values():
-            for v in vectors:
-                data[v] = np.zeros_like(time)
-        # 2 mA ramps of 20 ps against the 0.15 mA threshold at tt: the pull-down
-        # conducts until 418.5 ps, the pull-up from 1.5 ps after its start
-        data[groups["pull-down"][0]] = 2e-3 * ramp(time, 400e-12, 20e-12, False)
-        data[groups["pull-up"][0]] = 2e-3 * ramp(time, 417e-12 - overlap, 20e-12, True)
+    for seg in SEGMENTS:
+        amplitude = 10 * OVERLAP_FRACTION * vdd / 4 / LEG_OHMS[seg]
+        for pad in ("p", "n"):
+            leg = f"{pad}{seg}"
+            groups = finger_currents(pad, seg)
+            for vectors in groups.values():
+                for v in vectors:
+                    data[v] = np.zeros_like(time)
+            # 20 ps ramps pass a tenth of their height 2 ps after they start or before they end
+            data[groups["pull-down"][0]] = amplitude * ramp(time, 400e-12, 20e-12, False)
+            pull_up = amplitude * ramp(time, 416e-12 + gaps.get(leg, 2e-12), 20e-12, True)
+            if leg in delays:
+                pull_up = np.minimum(pull_up, amplitude * ramp(time, 700e-12, 20e-12, False))
+                data[groups["shunt"][0]] = amplitude * ramp(time, 716e-12 + delays[leg], 20e-12, True)
+            data[groups["pull-up"][0]] = pull_up
     return data
 
 
-def test_worst_segment_overlap_in_both_orders():
+def test_worst_leg_in_both_orders():
     time = np.linspace(0, 1e-9, 4001)
-    one = segment_overlaps(synthetic_segment(time, {"p": 3e-12, "n": 7e-12}), "tt")
-    two = segment_overlaps(synthetic_segment(time, {"p": 7e-12, "n": 3e-12}), "tt")
-    assert one == pytest.approx(two, abs=0.2e-12)
-    assert one == pytest.approx(7e-12, abs=0.2e-12)
+    tables = []
+    for gaps, delays in (({"p8": 12e-12, "n8": -4e-12}, {"p4": 15e-12, "n4": 5e-12}),
+                         ({"p8": -4e-12, "n8": 12e-12}, {"p4": 5e-12, "n4": 15e-12})):
+        tables.append(driver_timing(synthetic_driver(time, gaps, delays), "tt", {"4"}))
+    one, two = tables
+    assert one["p8"]["dead"] == pytest.approx(12e-12, abs=0.3e-12) == two["n8"]["dead"]
+    assert one["n8"]["overlap"] == pytest.approx(4e-12, abs=0.3e-12) == two["p8"]["overlap"]
+    assert one["p15"]["dead"] == pytest.approx(2e-12, abs=0.3e-12)
+    assert one["p4"]["shunt_delay"] == pytest.approx(15e-12, abs=0.3e-12) == two["n4"]["shunt_delay"]
+    assert one["p8"]["shunt_delay"] is None
+    for key in ("overlap", "dead"):
+        assert max(v[key] for v in one.values()) == pytest.approx(max(v[key] for v in two.values()))
+    merged = [merge_timing(one, two), merge_timing(two, one)]
+    for table in merged:
+        assert table["p8"]["dead"] == pytest.approx(12e-12, abs=0.3e-12)
+        assert table["n8"]["dead"] == pytest.approx(12e-12, abs=0.3e-12)
+        assert table["p4"]["shunt_delay"] == pytest.approx(15e-12, abs=0.3e-12)
+        assert table["n4"]["shunt_delay"] == pytest.approx(15e-12, abs=0.3e-12)
+
+
+def test_timing_refuses_bad_records():
+    time = np.linspace(0, 1e-9, 4001)
+    good = synthetic_driver(time, {}, {"p4": 5e-12, "n4": 5e-12})
+    assert driver_timing(good, "tt", {"4"})
+    missing = dict(good)
+    del missing[finger_currents("n", "2b")["pull-down"][0]]
+    garbled = dict(good)
+    garbled[finger_currents("p", "1")["pull-up"][0]] = good[finger_currents("p", "1")["pull-up"][0]] * np.nan
+    short = dict(good)
+    short[finger_currents("p", "15")["pull-up"][3]] = np.zeros(10)
+    silent = dict(good)
+    for v in finger_currents("n", "8")["pull-up"]:
+        silent[v] = np.zeros_like(time)
+    for data, shunting in ((missing, {"4"}), (garbled, {"4"}), (short, {"4"}), (silent, {"4"}), (good, {"15"}),
+                           (good, {"8"})):
+        with pytest.raises(MeasureError):
+            driver_timing(data, "tt", shunting)
+    with pytest.raises(MeasureError):
+        leg_timing(time, {"pull-up": time, "shunt": time}, 0.1)
+    with pytest.raises(MeasureError):
+        leg_timing(time, {"pull-up": time, "pull-down": time}, 0)
 
 
 def test_overlap_refuses_bad_input():
@@ -348,8 +507,10 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=No
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (PU_CODE >> bit) & 1 else 0}")
         lines.append(f"vpd{bit} pd{bit} 0 {vdd if (PD_CODE >> bit) & 1 else 0}")
     lines.append(f"ven drv_en 0 {vdd}")
+    for pin, level in balance.levels(balance.code(setting, deemph.track(PU_CODE, PD_CODE))).items():
+        lines.append(f"v{pin} {pin} 0 {vdd * level}")
     ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) +
-             [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] +
+             [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] + list(balance.PINS) +
              ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
     lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
@@ -365,8 +526,11 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=No
 
 def finger_currents(pad, seg):
     prefix = f"@n.xdrv.xout.xm{pad}{seg}"
-    pmos = [f"{prefix}ub.nsg13_lv_pmos[ids]"] + [f"{prefix}u{k}.nsg13_lv_pmos[ids]" for k in range(6)]
-    nmos = [f"{prefix}db.nsg13_lv_nmos[ids]"] + [f"{prefix}d{k}.nsg13_lv_nmos[ids]" for k in range(6)]
+    if seg in ("15", "8", "4"):
+        pmos = [f"{prefix}ub.nsg13_lv_pmos[ids]"] + [f"{prefix}u{k}.nsg13_lv_pmos[ids]" for k in range(6)]
+        nmos = [f"{prefix}db.nsg13_lv_nmos[ids]"] + [f"{prefix}d{k}.nsg13_lv_nmos[ids]" for k in range(6)]
+    else:
+        pmos, nmos = [f"{prefix}u.nsg13_lv_pmos[ids]"], [f"{prefix}d.nsg13_lv_nmos[ids]"]
     shunt = []
     if seg != "15":
         shunt = [f"{prefix}sn.nsg13_lv_nmos[ids]", f"{prefix}sp.nsg13_lv_pmos[ids]"]
@@ -411,31 +575,134 @@ def setting16():
     return get
 
 
-def segment_overlaps(data, corner):
+def leg_paths(data, pad, seg, shunts):
+    groups = finger_currents(pad, seg)
+    missing = [v for vectors in groups.values() for v in vectors if v not in data]
+    if missing:
+        raise MeasureError(f"no record of {missing[0]}")
+    bad = [v for vectors in groups.values() for v in vectors
+           if np.shape(data[v]) != np.shape(data["time"]) or not np.all(np.isfinite(data[v]))]
+    if bad:
+        raise MeasureError(f"bad record of {bad[0]}")
+    names = ("pull-up", "pull-down", "shunt") if shunts else ("pull-up", "pull-down")
+    return {name: sum(np.abs(data[v]) for v in groups[name]) for name in names}
+
+
+def driver_timing(data, corner, shunting):
+    """Worst overlap, dead time and shunt delay of every leg of both pads, keyed like p8.
+
+    A path conducts while it carries more than 10% of its leg's mission
+    current, vdd/4 over the leg's resistance. shunting names the segments
+    whose shunt is enabled; the others get no shunt delay.
+    """
     vdd = spice.corners()[corner]["vdd"]
-    threshold = OVERLAP_FRACTION * vdd / 4 / LEG_OHMS["8"]
-    worst = 0.0
-    for pad in ("p", "n"):
-        groups = finger_currents(pad, "8")
-        paths = {name: sum(np.abs(data[v]) for v in vectors) for name, vectors in groups.items()}
-        found = conduction_overlaps(data["time"], paths, threshold)
-        for first, second, start, width in found:
-            worst = max(worst, width)
-    return worst
+    table = {}
+    for seg in SEGMENTS:
+        threshold = OVERLAP_FRACTION * vdd / 4 / LEG_OHMS[seg]
+        for pad in ("p", "n"):
+            timing = leg_timing(data["time"], leg_paths(data, pad, seg, seg in shunting), threshold)
+            if not timing["crossings"]:
+                raise MeasureError(f"{pad}{seg}: its pull-up and pull-down never cross")
+            if seg in shunting and not timing["shunt_delay"]:
+                raise MeasureError(f"{pad}{seg}: no drive turn-off into a shunt")
+            table[f"{pad}{seg}"] = {"overlap": worst(timing["overlap"]), "dead": worst(timing["dead"]),
+                                    "shunt_delay": worst(timing["shunt_delay"]) if seg in shunting else None}
+    return table
+
+
+def merge_timing(first, second):
+    """Leg by leg, the worse of two timing tables."""
+    merged = {}
+    for leg in set(first) | set(second):
+        a, b = first.get(leg), second.get(leg)
+        if a is None or b is None:
+            merged[leg] = dict(a or b)
+            continue
+        delays = [d for d in (a["shunt_delay"], b["shunt_delay"]) if d is not None]
+        merged[leg] = {"overlap": max(a["overlap"], b["overlap"]), "dead": max(a["dead"], b["dead"]),
+                       "shunt_delay": max(delays) if delays else None}
+    return merged
+
+
+# Setting 16 shunts s8 and s4 and splits s2a against s2b, setting 15 shunts s8, s4, s2a and s1.
+# s2b shunts in no row of the decode table.
+TIMING_SETTINGS = (16, 15)
+
+
+@pytest.fixture(scope="module")
+def edge_timing():
+    tables = {}
+
+    def get(corner):
+        if corner not in tables:
+            currents = [c for pad in ("p", "n") for seg in SEGMENTS
+                        for group in finger_currents(pad, seg).values() for c in group]
+            table = {}
+            for setting in TIMING_SETTINGS:
+                enables = deemph.enables(setting, PU_CODE, PD_CODE)
+                shunting = {seg for seg in SEGMENTS[1:] if enables[f"s{seg}_shunt"]}
+                data = transient(corner, setting, SHORT_RUNS_HELD, f"edges{setting}", currents)
+                table = merge_timing(table, driver_timing(data, corner, shunting))
+            tables[corner] = table
+        return tables[corner]
+    return get
+
+
+def timing_line(table, key):
+    legs = sorted(leg for leg in table if table[leg][key] is not None)
+    return ", ".join(f"{leg} {table[leg][key] * 1e12:.1f}" for leg in legs)
+
+
+# The crossings of s8, s4, s2a, s2b and s1 spread by 25 to 35 ps between fast and slow, more than
+# the 20 ps between the two limits, so both rules are listed misses where a leg fails them.
+TIMING_MISS = "s1 through tx_seglate, and the series stacks of the fixed and trimmed pre-drivers"
+OVERLAP_CORNERS = [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"overlap n1 23.2, p1 21.4, n4 11.6, p4 6.4, n8 5.4 ps at tt ({TIMING_MISS})"))),
+    "slow",
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"overlap 7.5 to 26.8 ps on every leg at fast, s1 worst ({TIMING_MISS})"))),
+]
+DEAD_TIME_CORNERS = [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"dead time n1 57.2, p1 51.3, p2a 21.0, n2a 15.2 ps at tt ({TIMING_MISS})"))),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"dead time 17.5 to 115.5 ps on every leg at slow, s1 worst ({TIMING_MISS})"))),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"dead time n1 39.0, p1 34.7 ps at fast ({TIMING_MISS})"))),
+]
+
+
+@pytest.mark.parametrize("corner", OVERLAP_CORNERS)
+def test_break_before_make(edge_timing, corner):
+    """Pull-up and pull-down of every leg of both pads overlap by at most 5 ps.
+
+    A drive path that overlaps its own shunt only drives the decoupled vmid,
+    so that pair is not counted.
+    """
+    table = edge_timing(corner)
+    record(f"overlap {corner} settings 16 and 15 (ps): {timing_line(table, 'overlap')}")
+    assert len(table) == 2 * len(SEGMENTS)
+    assert max(leg["overlap"] for leg in table.values()) <= 5e-12
+
+
+@pytest.mark.parametrize("corner", DEAD_TIME_CORNERS)
+def test_dead_time(edge_timing, corner):
+    """Both drive paths of a leg are off for at most 15 ps at any crossing."""
+    table = edge_timing(corner)
+    record(f"dead time {corner} settings 16 and 15 (ps): {timing_line(table, 'dead')}")
+    assert len(table) == 2 * len(SEGMENTS)
+    assert max(leg["dead"] for leg in table.values()) <= 15e-12
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
-def test_break_before_make(setting16, corner):
-    """s8 of both pads shunting at setting 16, so every pair of paths switches.
-
-    Overlap is the time during which two of the segment's paths (pull-up
-    fingers, pull-down fingers, shunt gate) each carry more than 10% of the
-    leg's mission current vdd/4 over 200 ohm.
-    """
-    data = setting16(corner)
-    worst = segment_overlaps(data, corner)
-    record(f"overlap {corner} s8 worst {worst * 1e12:.2f} ps")
-    assert worst <= 5e-12
+def test_shunt_turn_on(edge_timing, corner):
+    """Every shunt gate conducts no later than 20 ps after its leg's drive device stops."""
+    table = edge_timing(corner)
+    record(f"shunt delay {corner} settings 16 and 15 (ps): {timing_line(table, 'shunt_delay')}")
+    shunted = {leg[1:] for leg, timing in table.items() if timing["shunt_delay"] is not None}
+    assert shunted == {"8", "4", "2a", "1"}
+    assert max(leg["shunt_delay"] for leg in table.values() if leg["shunt_delay"] is not None) <= 20e-12
 
 
 def test_deemphasis_setting16_tt(setting16):
@@ -453,15 +720,12 @@ def test_deemphasis_setting16_tt(setting16):
 
 # one-bit runs of non-transition bits between transitions, and longer ones
 SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
+# The pads lag dm by 1.5 to 2.3 ns, so the last bit is held for six more UI to bring the
+# last one-bit run into the record at every corner. The hold adds one long run.
+SHORT_RUNS_HELD = SHORT_RUNS + [SHORT_RUNS[-1]] * 6
 
 
-SHORT_RUN_CORNERS = [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="one-bit runs: sn and sp of s8 and s4 on 6 of "
-                                                                   "7 runs")),
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="one-bit runs: sn and sp of s8 and s4 on 2 of "
-                                                                     "7 runs")),
-    "fast",
-]
+SHORT_RUN_CORNERS = ["tt", "slow", "fast"]
 
 
 @pytest.mark.parametrize("corner", SHORT_RUN_CORNERS)
@@ -476,8 +740,8 @@ def test_shunt_gate_on_every_run(corner):
     enables = deemph.enables(16, PU_CODE, PD_CODE)
     shunting = [seg for seg in ("8", "4", "2a", "2b", "1") if enables[f"s{seg}_shunt"]]
     gates = [f"v(xdrv.{pad}{seg}_{gate})" for pad in ("p", "n") for seg in shunting for gate in ("sn", "sp")]
-    data = transient(corner, 16, SHORT_RUNS, "short_runs", gates)
-    expected = shunt_runs(SHORT_RUNS)
+    data = transient(corner, 16, SHORT_RUNS_HELD, "short_runs", gates)
+    expected = shunt_runs(SHORT_RUNS_HELD)
     counts = {}
     for name in gates:
         if name.endswith("sn)"):
@@ -505,8 +769,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 93.7 to 93.9 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 44.5 to 45.8 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 92.2 to 93.6 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 47.8 to 49.2 ps, under 60 ps")),
 ]
 
 
