@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
-"""De-emphasis of every setting from the settled pad levels of tx_driver."""
+"""De-emphasis of every setting from the settled pad levels of tx_driver and from isolated non-transition bits."""
 
 import math
+import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import deemph, drivestate  # noqa: E402
+from sst_tx import calibration, deemph, drivestate, spice, wave  # noqa: E402
 from sst_tx.drivestate import Load, State  # noqa: E402
 
 STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
+POLARITIES = ("high", "low")
 
 # vmid's decoupling settles through the shunt legs, slowest at setting 1 (about 4 ns with s1 alone shunting)
 VMID_HOLD = 12e-9
@@ -22,6 +27,25 @@ S8_DRIVE = ("s8_drive",)
 S8_SHUNT = ("s8_shunt",)
 S8_DRIVE_LOAD = Load("hold", 200.0, 0.5)
 S8_SHUNT_LOAD = Load("hold", 200.0, 1.0, 0.0)
+
+# isolated non-transition bits: 0011 repeated, so every other bit is a one-bit run of either polarity
+UI = 400e-12
+ISOLATED_PERIOD = (0, 0, 1, 1)
+ISOLATED_SETTINGS = tuple(deemph.SETTINGS[1:])
+ISOLATED_START = 1e-9
+ISOLATED_LEAD = 4
+ISOLATED_TAIL = 4
+ISOLATED_MAX_STEP = 20e-12
+# The run starts at setting 0, whose operating point needs no gmin stepping. Each setting then holds
+# BLOCK bits. The enables reach the pads more than a UI ahead of data sent with them (tt), so they
+# change CHANGE UI into the block and the pairs that start SKIP UI into it are read, one of each
+# polarity. In 20-bit blocks at tt (settings 7, 14 and 15) the pairs 1 UI after the change read
+# within 1.6 mV of those up to 15 UI later.
+BLOCK = 8
+CHANGE = 3
+SKIP = 4
+# a pad crossing must fall within this of its bit's edge, after the first crossing's delay
+CROSSING_SLACK = 0.4
 
 
 class DeemphError(ValueError):
@@ -62,11 +86,10 @@ def figures(per_setting):
     missing = [k for k in settings if k not in per_setting]
     if missing:
         raise DeemphError(f"no de-emphasis for settings {missing}")
-    polarities = ("high", "low")
-    error = max(abs(per_setting[k][p] - deemph.nominal_db(k)) for k in settings for p in polarities)
-    step = max(abs(per_setting[k + 1][p] - per_setting[k][p]) for k in settings[:-1] for p in polarities)
-    deepest = min(-per_setting[settings[-1]][p] for p in polarities)
-    shallowest = max((-per_setting[settings[0]][p] for p in polarities), key=abs)
+    error = max(abs(per_setting[k][p] - deemph.nominal_db(k)) for k in settings for p in POLARITIES)
+    step = max(abs(per_setting[k + 1][p] - per_setting[k][p]) for k in settings[:-1] for p in POLARITIES)
+    deepest = min(-per_setting[settings[-1]][p] for p in POLARITIES)
+    shallowest = max((-per_setting[settings[0]][p] for p in POLARITIES), key=abs)
     return {"error_db": error, "step_db": step, "deepest_db": deepest, "shallowest_db": shallowest}
 
 
@@ -87,11 +110,201 @@ def shunt_ratio(drive, shunt, vdd):
     return r_shunt / r_drive, r_drive, r_shunt
 
 
-def run(corner, folder, files=None, cells=None):
+# isolated non-transition bits
+
+def isolated_stream(count):
+    """The bits sent for count settings: a lead-in, BLOCK bits a setting and a tail."""
+    total = ISOLATED_LEAD + BLOCK * count + ISOLATED_TAIL
+    return np.array([ISOLATED_PERIOD[index % len(ISOLATED_PERIOD)] for index in range(total)])
+
+
+def block_start(index):
+    return ISOLATED_LEAD + BLOCK * index
+
+
+def edge_time(bit):
+    """Time of the source edge that starts a bit of the stream."""
+    return ISOLATED_START + bit * UI
+
+
+def isolated_pairs(time, pad, stream):
+    """Mid-UI pad levels of every transition bit and the bit after it, from a differential record.
+
+    The first pad crossing gives the delay from the sources. Every later crossing must
+    fall within CROSSING_SLACK UI of a transition bit of the stream, in that bit's
+    direction, and every transition bit whose crossing the record should hold must have
+    one. Returns {bit index: (sign, transition level, next bit's level)}, the levels
+    signed by the data, for every transition bit whose pair ends inside the record.
+    """
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    stream = np.asarray(stream)
+    if time.ndim != 1 or time.shape != pad.shape or time.size < 2:
+        raise DeemphError("time and pad voltage must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(pad))):
+        raise DeemphError("pad record holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise DeemphError("pad record's time does not rise")
+    transitions = [n for n in range(1, stream.size) if stream[n] != stream[n - 1]]
+    if len(transitions) < 2:
+        raise DeemphError("the stream has fewer than two transitions")
+    found = wave.crossings(time, pad, 0.0)
+    if found.size == 0:
+        raise DeemphError("the pads never cross")
+    delay = found[0] - edge_time(transitions[0])
+    if not 0 < delay < 4 * UI:
+        raise DeemphError(f"first pad crossing {delay * 1e12:.1f} ps after its source edge")
+    crossing = {}
+    for at in found:
+        position = (at - delay - ISOLATED_START) / UI
+        bit = int(round(position))
+        if abs(position - bit) > CROSSING_SLACK or bit not in transitions or bit in crossing:
+            raise DeemphError(f"pad crossing at {at * 1e9:.4f} ns is no transition of the stream")
+        rising = np.interp(at + UI / 4, time, pad) > 0
+        if rising != bool(stream[bit]):
+            raise DeemphError(f"pad crossing at {at * 1e9:.4f} ns goes against the data")
+        crossing[bit] = at
+    expected = [n for n in transitions if edge_time(n) + delay + UI / 2 < time[-1]]
+    missing = [n for n in expected if n not in crossing]
+    if missing:
+        raise DeemphError(f"no pad crossing for transition bits {missing}")
+    pairs = {}
+    for bit, at in crossing.items():
+        if at + 2 * UI > time[-1] or bit + 1 >= stream.size:
+            continue
+        sign = 1 if stream[bit] else -1
+        levels = wave.sample(time, pad, [at + UI / 2, at + 1.5 * UI])
+        pairs[bit] = (sign, sign * float(levels[0]), sign * float(levels[1]))
+    return pairs
+
+
+def isolated_levels(pairs, stream, settings):
+    """Mean transition and isolated non-transition levels of each setting's block, both polarities.
+
+    pairs as isolated_pairs gives them. Only pairs of a transition bit, an isolated
+    non-transition bit and a transition after it, from SKIP into a block to its end, are
+    read. Returns {setting: {"high": (transition, isolated), "low": (...)}}, positive
+    volts. A block without a pair of each polarity or a level against the data fails.
+    """
+    stream = np.asarray(stream)
+    result = {}
+    for index, setting in enumerate(settings):
+        start = block_start(index)
+        chosen = {"high": [], "low": []}
+        for bit in range(start + SKIP, start + BLOCK - 1):
+            if bit not in pairs:
+                continue
+            if not (stream[bit] != stream[bit - 1] and stream[bit + 1] == stream[bit]
+                    and stream[bit + 2] != stream[bit + 1]):
+                continue
+            sign, transition, isolated = pairs[bit]
+            if transition <= 0 or isolated <= 0:
+                raise DeemphError(f"setting {setting}: bit {bit} reads {transition:.4g} and {isolated:.4g} V "
+                                  "against the data")
+            chosen["high" if sign > 0 else "low"].append((transition, isolated))
+        levels = {}
+        for polarity, found in chosen.items():
+            if not found:
+                raise DeemphError(f"setting {setting}: no isolated {polarity} bit in its block")
+            levels[polarity] = tuple(float(v) for v in np.mean(found, axis=0))
+        result[setting] = levels
+    return result
+
+
+def isolated_db(levels):
+    """{setting: {"high": dB, "low": dB}} of isolated levels, each polarity on its own transition level."""
+    result = {}
+    for setting, polarities in levels.items():
+        result[setting] = {}
+        for polarity in POLARITIES:
+            if polarity not in polarities:
+                raise DeemphError(f"setting {setting}: no {polarity} isolated level")
+            transition, isolated = polarities[polarity]
+            if not (transition > 0 and isolated > 0):
+                raise DeemphError(f"setting {setting}: {polarity} levels {transition!r}, {isolated!r} V")
+            result[setting][polarity] = 20 * math.log10(isolated / transition)
+    return result
+
+
+def isolated_figures(per_setting):
+    """The largest distance of an isolated bit's de-emphasis from nominal, its setting and its dB.
+
+    Ties go to the lower setting, then to the high polarity.
+    """
+    if not per_setting:
+        raise DeemphError("no isolated bits measured")
+    worst = None
+    for setting in sorted(per_setting):
+        for polarity in POLARITIES:
+            value = per_setting[setting][polarity]
+            error = abs(value - deemph.nominal_db(setting))
+            if worst is None or error > worst[0]:
+                worst = (error, setting, value)
+    return {"isolated_error_db": worst[0], "isolated_setting": worst[1], "isolated_db": worst[2]}
+
+
+def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS, load=drivestate.DIFF,
+                 name="isolated"):
+    """One transient of 0011 data through the settings in turn, and each setting's isolated levels.
+
+    dm and dp come from PWL sources through the bench's source resistors and kit inverters, dp one UI
+    after dm, and the enables step at each block. Returns (levels, CPU seconds) with
+    levels as isolated_levels gives them.
+    """
     folder = Path(folder)
+    settings = list(settings)
+    if not settings:
+        raise DeemphError("no settings for the isolated bits")
+    stream = isolated_stream(len(settings))
+    late = np.concatenate(([stream[0]], stream[:-1]))
+    states = [State(int(stream[0]), int(late[0]), setting, pu, pd, track=track) for setting in [0] + settings]
+    changes = [0.0] + [edge_time(block_start(index) + CHANGE) for index in range(len(settings))]
+    sources = drivestate.stepped_sources(setup, states, changes)
+    for pin in ("dm", "dp"):
+        sources.pop(pin, None)
+    lines = drivestate.circuit(setup, states[0], load, dm_source=bit_source(stream, setup.vdd),
+                               dp_source=bit_source(late, setup.vdd), sources=sources)
+    stop = edge_time(stream.size)
+    output = folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.6g} 0 {ISOLATED_MAX_STEP:.6g}",
+               f"wrdata {output.name} v(txp) v(txn)"]
+    text = drivestate.deck(f"tx_driver isolated non-transition bits, {corner}, {len(settings)} settings",
+                           lines, control)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(text, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = wave.load(output)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise DeemphError(f"run ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
+    pairs = isolated_pairs(data["time"], data["v(txp)"] - data["v(txn)"], stream)
+    levels = isolated_levels(pairs, stream, settings)
+    return levels, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def bit_source(stream, vdd):
+    points = [(0.0, vdd * stream[0])]
+    for index in range(1, len(stream)):
+        if stream[index] != stream[index - 1]:
+            at = edge_time(index)
+            points += [(at - drivestate.DATA_EDGE / 2, vdd * stream[index - 1]),
+                       (at + drivestate.DATA_EDGE / 2, vdd * stream[index])]
+    return drivestate.pwl(points)
+
+
+# the bench
+
+def run(corner, folder, files=None, cells=None, codes=None):
+    """The bench at a corner on zqcal's codes and track, or on the codes given (pu, pd, track)."""
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup = drivestate.setup(corner, folder, files, cells)
-    codes = drivestate.find_codes(corner, folder, setup_=setup)
-    pu, pd = codes["pu"], codes["pd"]
+    found = codes or calibration.codes(corner, folder)
+    pu, pd = int(found["pu"]), int(found["pd"])
+    track = found.get("track") or deemph.track(pu, pd)
+    if track not in deemph.TRACKS:
+        raise DeemphError(f"no track {track!r}")
+
     # Both non-transition bits of a setting are held until vmid has settled on its shunt legs.
     # In the cold at slow the weak-track rows put vmid at a slightly different balance on the two
     # polarities, and the weak gates move it slowly. Transition bits do not load vmid.
@@ -99,7 +312,7 @@ def run(corner, folder, files=None, cells=None):
     for k in deemph.SETTINGS:
         four = drivestate.drive_states(k, pu, pd)
         for name in ("steady_high", "steady_low", "transition_high", "transition_low"):
-            states[f"k{k}_{name}"] = four[name]
+            states[f"k{k}_{name}"] = replace(four[name], track=track)
         holds[f"k{k}_steady_high"] = VMID_HOLD
         holds[f"k{k}_steady_low"] = VMID_HOLD
     levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings", holds)
@@ -107,15 +320,27 @@ def run(corner, folder, files=None, cells=None):
     for k in deemph.SETTINGS:
         per_setting[k] = setting_db({name: drivestate.differential(levels[f"k{k}_{name}"]) for name in STATES})
     result = figures(per_setting)
+    settled_error = result["error_db"]
 
-    drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE)},
+    isolated, cpu = isolated_run(corner, folder, setup, pu, pd, track)
+    print(f"deemph: isolated bits of {len(isolated)} settings in {cpu:.1f} CPU s", file=sys.stderr)
+    per_isolated = isolated_db(isolated)
+    worst = isolated_figures(per_isolated)
+    result["error_db"] = max(settled_error, worst["isolated_error_db"])
+
+    drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track)},
                               S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
     # The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
-    shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT)},
+    shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)},
                               S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
     ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vdd)
+    impedance = drivestate.pad_impedance(corner, folder, pu, pd, setup_=setup)
 
     result.update({
+        "settled_error_db": settled_error,
+        "isolated_error_db": worst["isolated_error_db"],
+        "isolated_db": worst["isolated_db"],
+        "isolated_setting": worst["isolated_setting"],
         "setting16_high_db": per_setting[16]["high"],
         "setting16_low_db": per_setting[16]["low"],
         "swing_transition_mv": (levels["k0_transition_high"]["vp"] - levels["k0_transition_high"]["vn"]) * 1e3,
@@ -124,22 +349,28 @@ def run(corner, folder, files=None, cells=None):
         "s8_shunt_ohm": r_shunt,
         "pu_code": pu,
         "pd_code": pd,
-        "pu_ohm": codes["pu_ohm"],
-        "pd_ohm": codes["pd_ohm"],
+        "track": deemph.TRACKS.index(track),
+        "pu_ohm": (impedance["txp_pu"] + impedance["txn_pu"]) / 2,
+        "pd_ohm": (impedance["txp_pd"] + impedance["txn_pd"]) / 2,
     })
-    return result, per_setting
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result, per_setting, per_isolated
 
 
 def main(argv=None):
     corner, folder = drivestate.bench_arguments("deemph", __doc__, argv)
     try:
-        result, per_setting = run(corner, folder)
+        result, per_setting, per_isolated = run(corner, folder)
     except drivestate.BENCH_ERRORS as error:
         print(f"deemph: {error}", file=sys.stderr)
         return 1
     for k, values in per_setting.items():
-        print(f"setting {k:2d}: nominal {deemph.nominal_db(k):6.2f} dB, high {values['high']:6.2f} dB, "
-              f"low {values['low']:6.2f} dB", file=sys.stderr)
+        line = (f"setting {k:2d}: nominal {deemph.nominal_db(k):6.2f} dB, settled high {values['high']:6.2f} dB, "
+                f"low {values['low']:6.2f} dB")
+        if k in per_isolated:
+            line += f", isolated high {per_isolated[k]['high']:6.2f} dB, low {per_isolated[k]['low']:6.2f} dB"
+        print(line, file=sys.stderr)
     drivestate.print_figures(result)
     return 0
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Differential return loss at the pads of tx_driver at setting 16, drive and shunt states."""
+"""Differential return loss at the pads of tx_driver at setting 16, drive and shunt states, on zqcal's codes."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import drivestate, spice, wave  # noqa: E402
+from sst_tx import calibration, deemph, drivestate, spice, wave  # noqa: E402
 from sst_tx.drivestate import Load, State  # noqa: E402
 
 SETTING = 16
@@ -72,8 +73,8 @@ def impedance(vdiff):
     return REFERENCE_OHM * (1 + s11) / (1 - s11)
 
 
-def ac_waves(corner, folder, setup, pu, pd):
-    states = {name: State(dm, dp, SETTING, pu, pd) for name, (dm, dp) in STATES.items()}
+def ac_waves(corner, folder, setup, pu, pd, track=None):
+    states = {name: State(dm, dp, SETTING, pu, pd, track=track) for name, (dm, dp) in STATES.items()}
     names = list(states)
     control = ["set wr_singlescale", "set wr_vecnames"]
     previous = states[names[0]]
@@ -97,11 +98,17 @@ def ac_waves(corner, folder, setup, pu, pd):
     return result
 
 
-def run(corner, folder, files=None, cells=None):
+def run(corner, folder, files=None, cells=None, codes=None):
+    """The bench at a corner on zqcal's codes and track, or on the codes given (pu, pd, track)."""
     folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup = drivestate.setup(corner, folder, files, cells)
-    codes = drivestate.find_codes(corner, folder, setup_=setup)
-    waves = ac_waves(corner, folder, setup, codes["pu"], codes["pd"])
+    codes = codes or calibration.codes(corner, folder)
+    pu, pd = int(codes["pu"]), int(codes["pd"])
+    track = codes.get("track") or deemph.track(pu, pd)
+    if track not in deemph.TRACKS:
+        raise ReturnLossError(f"no track {track!r}")
+    waves = ac_waves(corner, folder, setup, pu, pd, track)
     result = {}
     losses = {}
     for name, (frequency, vdiff) in waves.items():
@@ -111,8 +118,11 @@ def run(corner, folder, files=None, cells=None):
     worst = worst_state(losses)
     result["return_loss_db"] = losses[worst][0]
     result["worst_frequency_ghz"] = losses[worst][1] / 1e9
-    result["pu_code"] = codes["pu"]
-    result["pd_code"] = codes["pd"]
+    result["pu_code"] = pu
+    result["pd_code"] = pd
+    result["track"] = deemph.TRACKS.index(track)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return result, worst
 
 

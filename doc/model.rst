@@ -35,9 +35,11 @@ it with its next stage.
      - the same run at the setting that training chose
      - that setting's own pad step, which replaces its taps
    * - levels
-     - one operating point of tx_driver into the channel for a transition bit and for a
-       non-transition bit of every setting
-     - the settled pad levels of each setting
+     - one operating point of tx_driver into the channel for a transition bit, then one transient
+       of 0011 data into 100 Ω that steps through settings 1 to 16 (the deemph bench's isolated-bit
+       run)
+     - the transition level, and for each setting the level of an isolated non-transition bit at
+       mid-UI over the transition bit before it, both polarities averaged
    * - channel
      - .ac of channel/channel.spice with every port terminated, 100 MHz steps to 40 GHz
      - SDD21 and SDD11 of the victim, and each aggressor's far-end crosstalk
@@ -53,12 +55,17 @@ setting::
 
    c0 = (Vt + Vs) / 2        c1 = (Vs - Vt) / 2
 
-so the symbol response is h(t) = c0 p(t) + c1 p(t - T). This takes every segment to switch with
-the setting-0 step. The shunted and split segments have gates of their own, and at slow they switch
-about 130 ps later than the driving segments and for only about half a UI. At the chosen setting we
+so the symbol response is h(t) = c0 p(t) + c1 p(t - T). Vs is the level of an isolated
+non-transition bit at mid-UI, not the settled level of a held state. A shunt gate that turns on late
+leaves a one-bit run only half shunted, so the held state reads deeper than the bit that follows a
+transition. In the deemph bench at slow and -40 °C, for example, setting 16 read -3.8 dB at mid-UI
+against -6.1 dB held. This takes every segment to switch with the setting-0 step. The shunted and
+split segments have gates of their own, and at slow they switch about 130 ps later than the driving
+segments and for only about half a UI. At the chosen setting we
 therefore use its own pad step, normalised to run from 0 to 1 with time from its zero crossing. That
-step already holds the transition bit and the post-cursor, so with its far-end response g_k(t) a bit
-sends h(t) = Vs (g_k(t) - g_k(t - T)). When the own step is exactly the taps' sum, the two forms give
+step already holds the transition bit, the post-cursor and the first UI of a non-transition run, so
+with its far-end response g_k(t) a bit sends h(t) = Vk (g_k(t) - g_k(t - T)), where Vk is half the
+own step's settled swing and not Vs. When the own step is exactly the taps' sum, the two forms give
 the same response. The serializer's even and odd UI differ
 by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
 the bench's sources, with the victim's own pad step and swing at their pads, and their symbol

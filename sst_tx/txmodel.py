@@ -77,8 +77,8 @@ def channel_from_s(frequency, s, victim_near, victim_far, aggressor_near):
 
 # Responses on the time grid
 
-def unit_step(time, value):
-    """A measured step normalised to 0 before and 1 after, with time from its 50% crossing."""
+def step_ends(time, value):
+    """Settled levels before and after a measured step, checked to 2% of its swing."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 16:
@@ -95,6 +95,15 @@ def unit_step(time, value):
         raise ModelError("step has no swing")
     if np.ptp(head) > 0.02 * abs(swing) or np.ptp(tail) > 0.02 * abs(swing):
         raise ModelError("step is not settled at its start and end")
+    return low, high
+
+
+def unit_step(time, value):
+    """A measured step normalised to 0 before and 1 after, with time from its 50% crossing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    low, high = step_ends(time, value)
+    swing = high - low
     unit = (value - low) / swing
     above = np.nonzero(unit >= 0.5)[0]
     first = int(above[0])
@@ -139,7 +148,12 @@ def far_step(frequency, transfer, step_time, step_value, lead=UI, length=24 * UI
 
 @dataclass
 class Levels:
-    """Settled differential pad levels of one setting for a positive bit."""
+    """Differential pad levels of one setting for a positive bit.
+
+    transition is the settled level of a transition bit. steady is the level the taps give every
+    non-transition bit. The lane takes it from an isolated non-transition bit at mid-UI, which
+    is where a late shunt gate shows.
+    """
     transition: float
     steady: float
 
@@ -160,11 +174,12 @@ class Parameters:
     """Everything the model takes from the block runs of one corner.
 
     step_time and step_value are the differential pad step of setting 0 into the channel,
-    levels the settled pad levels of each setting, and aggressor_swing the pad swing that
+    levels the pad levels of each setting, and aggressor_swing the pad swing that
     the bench's aggressor sources copy, with the victim's own edge. dcd is the even UI's
     width less the odd UI's. setting_steps maps a setting to its own pad step (time, value),
     where one was run: dm and dp step one UI apart, so it holds the transition bit and the
-    post-cursor with the driver's own timing at that setting.
+    post-cursor with the driver's own timing at that setting, and its own settled levels
+    scale it.
     """
     channel: Channel
     step_time: np.ndarray
@@ -238,7 +253,10 @@ class Model:
                                          length=length, step=step)[1]
                                 for transfer in channel.aggressors]
         self.setting_steps = {}
+        self.setting_scales = {}
         for setting, (own_time, own_value) in parameters.setting_steps.items():
+            low, high = step_ends(own_time, own_value)
+            self.setting_scales[setting] = (high - low) / 2
             own_time, own_unit = unit_step(own_time, own_value)
             self.setting_steps[setting] = far_step(channel.frequency, channel.victim, own_time, own_unit,
                                                    lead=ui, length=length, step=step)[1]
@@ -263,11 +281,14 @@ class Model:
         dcd = self.parameters.dcd
         quarter = dcd / 4
         if setting in self.setting_steps:
-            # The own step already holds both taps, so each bit is Vs times a pulse of it.
-            # Its post-cursor edge stays one UI after the bit's start whatever the dcd.
+            # The own step already holds both taps and the first UI of a non-transition run, so
+            # each bit is a pulse of it scaled by its own settled half swing, not by the taps'
+            # non-transition level. Its post-cursor edge stays one UI after the bit's start
+            # whatever the dcd.
             own = self.setting_steps[setting]
-            h_even = level.steady * self.pulse(dcd / 2, -quarter, own)
-            h_odd = level.steady * self.pulse(-dcd / 2, quarter, own)
+            scale = self.setting_scales[setting]
+            h_even = scale * self.pulse(dcd / 2, -quarter, own)
+            h_odd = scale * self.pulse(-dcd / 2, quarter, own)
         else:
             even = self.pulse(dcd / 2, -quarter)
             odd = self.pulse(-dcd / 2, quarter)

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from sst_tx import deemph as table, prbs, spice
+from sst_tx import balance, deemph as table, prbs, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import deemph  # noqa: E402
@@ -113,13 +113,166 @@ def test_shunt_ratio_known_levels():
         deemph.shunt_ratio({"vp": 0.5, "vn": 0.3}, shunt, vdd)
 
 
+STANDIN_CODES = {"pu": 25, "pd": 20, "track": "nominal"}
+
+
 def test_deemph_bench_on_the_standin():
-    result, per_setting = deemph.run("tt", folder("deemph"), files=[STANDIN], cells=[])
+    result, per_setting, isolated = deemph.run("tt", folder("deemph"), files=[STANDIN], cells=[],
+                                               codes=STANDIN_CODES)
     assert result["error_db"] == pytest.approx(0, abs=0.005)
     assert result["deepest_db"] == pytest.approx(6.0206, abs=0.005)
     assert result["step_db"] == pytest.approx(table.nominal_db(15) - table.nominal_db(16), abs=1e-3)
     assert result["s8_shunt_to_drive"] == pytest.approx(1.0, abs=0.01)
-    assert (result["pu_code"], result["pd_code"]) == (25, 20)
+    assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 0)
+    # the stand-in switches at once, so an isolated bit reads its setting's own level
+    assert set(isolated) == set(deemph.ISOLATED_SETTINGS)
+    assert result["isolated_error_db"] == pytest.approx(0, abs=0.005)
+    assert isolated[16]["low"] == pytest.approx(table.nominal_db(16), abs=0.005)
+    assert result["pu_ohm"] == pytest.approx(50, abs=0.05)
+    assert result["pd_ohm"] == pytest.approx(50, abs=0.05)
+
+
+def test_deemph_bench_takes_zqcals_codes_and_a_half_shunted_bit_fails(monkeypatch):
+    asked = []
+
+    def codes(corner, where):
+        asked.append(corner)
+        return {"pu": 25, "pd": 20, "track": "weak", "cpu": 1.0}
+
+    def half_shunted(corner, where, setup, pu, pd, track=None, settings=deemph.ISOLATED_SETTINGS, **kwargs):
+        assert (pu, pd, track) == (25, 20, "weak")
+        levels = {k: {p: (0.6, 0.6 * 10 ** (table.nominal_db(k) / 20)) for p in deemph.POLARITIES}
+                  for k in settings}
+        # setting 16 with s8 and s4 open: 80 ohm pads at -4.2 dB, on the low polarity only
+        levels[16]["low"] = (0.6, 0.6 * 10 ** (-4.2 / 20))
+        return levels, 0.0
+
+    monkeypatch.setattr(deemph.calibration, "codes", codes)
+    monkeypatch.setattr(deemph, "isolated_run", half_shunted)
+    result, _, isolated = deemph.run("tt", folder("deemph_weak"), files=[STANDIN], cells=[])
+    assert asked == ["tt"]
+    assert result["track"] == 2
+    assert result["isolated_setting"] == 16
+    assert result["isolated_db"] == pytest.approx(-4.2, abs=1e-9)
+    assert result["isolated_error_db"] == pytest.approx(-4.2 - table.nominal_db(16), abs=1e-9)
+    # the stand-in's settled levels follow the weak rows, which sit up to a row deeper than nominal
+    weak = max(abs(table.nominal_db(k, "weak") - table.nominal_db(k)) for k in table.SETTINGS)
+    assert result["settled_error_db"] == pytest.approx(weak, abs=0.005)
+    assert result["error_db"] == result["isolated_error_db"] > result["settled_error_db"]
+
+
+# isolated non-transition bits
+
+def isolated_record(stream, level_of, delay=700e-12, edge=40e-12, step=1e-12, end=None):
+    """Differential pad of a stream: each bit at level_of(bit index, transition) signed by the data,
+    reached by a linear edge centred delay after its source edge."""
+    times, values = [0.0], []
+    previous = None
+    for index, bit in enumerate(stream):
+        transition = index > 0 and bit != stream[index - 1]
+        value = (1 if bit else -1) * level_of(index, transition)
+        if previous is None:
+            values.append(value)
+        else:
+            at = deemph.edge_time(index) + delay
+            times += [at - edge / 2, at + edge / 2]
+            values += [previous, value]
+        previous = value
+    end = end or deemph.edge_time(len(stream))
+    times.append(end)
+    values.append(previous)
+    time = np.arange(0.0, end, step)
+    return time, np.interp(time, times, values)
+
+
+def block_levels(settings, high, low, transition=0.6):
+    """level_of for isolated_record: the non-transition level of each setting's block from high and low."""
+    def level_of(index, is_transition):
+        if is_transition:
+            return transition
+        block = (index - deemph.ISOLATED_LEAD) // deemph.BLOCK
+        block = min(max(block, 0), len(settings) - 1)
+        stream = deemph.isolated_stream(len(settings))
+        return (high if stream[index] else low)[settings[block]]
+    return level_of
+
+
+def test_isolated_levels_of_a_known_record():
+    settings = [4, 16]
+    stream = deemph.isolated_stream(len(settings))
+    high = {4: 0.45, 16: 0.3}
+    low = {4: 0.48, 16: 0.36}
+    time, pad = isolated_record(stream, block_levels(settings, high, low))
+    levels = deemph.isolated_levels(deemph.isolated_pairs(time, pad, stream), stream, settings)
+    assert levels[16]["high"] == pytest.approx((0.6, 0.3), abs=1e-9)
+    assert levels[16]["low"] == pytest.approx((0.6, 0.36), abs=1e-9)
+    assert levels[4]["high"] == pytest.approx((0.6, 0.45), abs=1e-9)
+    found = deemph.isolated_db(levels)
+    assert found[16]["high"] == pytest.approx(-6.0206, abs=1e-4)
+    assert found[16]["low"] == pytest.approx(20 * math.log10(0.6), abs=1e-9)
+
+
+def test_isolated_pairs_follow_the_pads_delay():
+    settings = [16]
+    stream = deemph.isolated_stream(1)
+    for delay in (300e-12, 1100e-12):
+        time, pad = isolated_record(stream, block_levels(settings, {16: 0.3}, {16: 0.3}), delay=delay)
+        pairs = deemph.isolated_pairs(time, pad, stream)
+        assert all(pairs[bit][2] == pytest.approx(0.3, abs=1e-9) for bit in pairs)
+
+
+def test_isolated_bits_refuse_swapped_missing_or_garbled_records():
+    settings = [8, 16]
+    stream = deemph.isolated_stream(len(settings))
+    good = block_levels(settings, {8: 0.45, 16: 0.3}, {8: 0.45, 16: 0.3})
+    time, pad = isolated_record(stream, good)
+    # pads the wrong way round
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, -pad, stream)
+    # a bit that never crosses
+    stuck = pad.copy()
+    middle = deemph.edge_time(10) + 700e-12
+    stuck[(time > middle - 0.6 * deemph.UI) & (time < middle + 1.6 * deemph.UI)] = 0.3
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, stuck, stream)
+    # a glitch through zero in a non-transition bit
+    glitch = pad.copy()
+    glitch[(time > middle + 1.4 * deemph.UI) & (time < middle + 1.45 * deemph.UI)] *= -1
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, glitch, stream)
+    bad = pad.copy()
+    bad[100] = np.nan
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, bad, stream)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time[::-1], pad, stream)
+    # a record that ends inside the last block leaves it without its bits
+    short = time < deemph.edge_time(deemph.block_start(1) + 3)
+    pairs = deemph.isolated_pairs(time[short], pad[short], stream)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_levels(pairs, stream, settings)
+    # a level against the data
+    pairs = deemph.isolated_pairs(time, pad, stream)
+    bit = deemph.block_start(0) + deemph.SKIP
+    pairs[bit] = (pairs[bit][0], pairs[bit][1], -0.3)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_levels(pairs, stream, settings)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_db({16: {"high": (0.6, 0.3)}})
+
+
+def test_isolated_worst_setting_in_both_orders():
+    nominal = {k: {p: table.nominal_db(k) for p in deemph.POLARITIES} for k in deemph.ISOLATED_SETTINGS}
+    for worse, better in ((16, 12), (12, 16)):
+        values = {k: dict(v) for k, v in nominal.items()}
+        values[worse]["low"] = table.nominal_db(worse) + 1.2
+        values[better]["high"] = table.nominal_db(better) + 0.7
+        found = deemph.isolated_figures(values)
+        assert found["isolated_setting"] == worse
+        assert found["isolated_error_db"] == pytest.approx(1.2, abs=1e-9)
+        assert found["isolated_db"] == pytest.approx(table.nominal_db(worse) + 1.2, abs=1e-9)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_figures({})
 
 
 # return loss
@@ -170,10 +323,20 @@ def test_return_loss_refuses_short_or_garbled_sweeps():
 
 
 def test_rloss_bench_on_the_standin():
-    result, worst = rloss.run("tt", folder("rloss"), files=[STANDIN], cells=[])
+    result, worst = rloss.run("tt", folder("rloss"), files=[STANDIN], cells=[], codes=STANDIN_CODES)
     x = 2 * np.pi * rloss.STOP * 100e-15 * 100
     assert result["return_loss_db"] == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=1e-3)
     assert result["shunt_high_zdiff_ohm"] == pytest.approx(100, abs=0.01)
+    assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 0)
+
+
+def test_rloss_bench_takes_zqcals_codes(monkeypatch):
+    monkeypatch.setattr(rloss.calibration, "codes", lambda corner, where: {"pu": 25, "pd": 20, "track": "strong"})
+    result, _ = rloss.run("tt", folder("rloss_strong"), files=[STANDIN], cells=[])
+    assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 1)
+    monkeypatch.setattr(rloss.calibration, "codes", lambda corner, where: {"pu": 25, "pd": 20, "track": "nokit"})
+    with pytest.raises(rloss.ReturnLossError):
+        rloss.run("tt", folder("rloss_unknown"), files=[STANDIN], cells=[])
 
 
 # supply charge
@@ -307,12 +470,17 @@ def test_supply_bench_on_the_standin(tmp_path, monkeypatch):
     rows[16] = "001_010_011_100_100_001"
     monkeypatch.setattr(table, "TABLE", tmp_path / "table.mem")
     table.TABLE.write_text("\n".join(rows) + "\n")
-    result = supply.run("tt", folder("supply"), files=[STANDIN], cells=[])
+    # the stand-in has no replica, so the codes are its own 50 ohm pair
+    result = supply.run("tt", folder("supply"), files=[STANDIN], cells=[],
+                        codes={"pu": 25, "pd": 20, "track": "nominal"})
     assert result["bits"] == prbs.period(7)
     after_steady = (6.06e-3 * (UI - supply.LEAD) + 7.56e-3 * supply.LEAD) * 1e12
     assert result["transition_after_steady_pc"] == pytest.approx(after_steady, rel=0.03)
     assert result["steady_after_steady_pc"] == pytest.approx(7.56e-3 * UI * 1e12, rel=0.03)
     assert 8 < result["ripple_pct"] < 13
+    assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 0)
+    assert result["balance_code"] == balance.code(16, "nominal") and result["balance_from_table"] == 1
+    assert result["worst_bit_history"] in (0, 1, 10, 11, 100, 101, 110, 111)
 
 
 # energy

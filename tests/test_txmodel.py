@@ -228,12 +228,12 @@ def test_waveform_levels_and_sign():
 # a setting's own pad step
 
 def own_step_of(levels, rise=10e-12, late=0.0):
-    """Pad step of a setting with its post-cursor edge late by late: Vs u(t) at the transition
-    level Vt for one UI, then at Vs."""
+    """Differential pad step of a setting with its post-cursor edge late by late: from -Vs to
+    the transition level Vt for one UI, then to Vs."""
     time, step = txmodel.ramp_step(rise, length=3e-9)
     c0, c1 = levels.taps()
     post = np.interp(time - UI - late, time, step, left=0.0, right=1.0)
-    return time, (c0 * step + c1 * post) / levels.steady
+    return time, 2 * (c0 * step + c1 * post) - levels.steady
 
 
 def test_own_step_built_from_the_taps_gives_the_tap_responses():
@@ -250,6 +250,27 @@ def test_own_step_built_from_the_taps_gives_the_tap_responses():
                                    (own.responses(3).odd, taps.responses(3).odd)):
         assert np.allclose(own_values, np.interp(own.time - ahead, taps.time, tap_values), atol=1e-5)
         assert not np.allclose(own_values, tap_values, atol=1e-3)
+
+
+def test_own_step_is_scaled_by_its_own_swing():
+    # The taps take an isolated bit's level (0.4 V) but the own step runs between settled
+    # levels of 0.3 V, so the own-step responses stay those of 0.3 V whatever the taps say.
+    settled = Levels(0.6, 0.3)
+    time, step = txmodel.ramp_step(10e-12, length=3e-9)
+    chan = txmodel.Channel(WIDE, single_pole(UI / 2), ())
+    own = own_step_of(settled)
+    reference = txmodel.Model(txmodel.Parameters(chan, time, step, {3: settled}, 0.0, setting_steps={3: own}))
+    isolated = txmodel.Model(txmodel.Parameters(chan, time, step, {3: Levels(0.6, 0.4)}, 0.0,
+                                                setting_steps={3: own}))
+    assert isolated.setting_scales[3] == pytest.approx(0.3, rel=1e-9)
+    assert np.allclose(isolated.responses(3).even, reference.responses(3).even, atol=1e-12)
+    # a step of twice the swing doubles the responses
+    double = txmodel.Model(txmodel.Parameters(chan, time, step, {3: settled}, 0.0,
+                                              setting_steps={3: (own[0], 2 * own[1])}))
+    assert np.allclose(double.responses(3).even, 2 * reference.responses(3).even, atol=1e-9)
+    # the taps of the same setting without its own step follow the isolated level
+    taps = txmodel.Model(txmodel.Parameters(chan, time, step, {3: Levels(0.6, 0.4)}, 0.0))
+    assert taps.responses(3).even.max() != pytest.approx(reference.responses(3).even.max(), rel=1e-3)
 
 
 def test_own_step_with_a_late_post_cursor():
