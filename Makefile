@@ -8,8 +8,8 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables zcal zcal-drift deemph rloss supply \
-        outstage layout energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis clean
+.PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables track-check zcal zcal-drift deemph rloss supply \
+        balance-table outstage layout energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis clean
 
 all: netlists layout
 
@@ -47,6 +47,11 @@ lane-sweep: netlists
 # replica tables that the logic bench and the code search read
 replica-tables: netlists
 	for corner in tt slow fast; do $(PY) -m sst_tx.replica --corner $$corner --out tests/cases/replica_$$corner.txt || exit 1; done
+	$(PY) -m sst_tx.replica --corner slow --temp -40 --folder build/replica/cold --out tests/cases/replica_cold.txt
+
+# the shunt step's track against the settled setting-16 level of each track, at both temperature ends
+track-check: netlists
+	$(PY) -m sst_tx.trackcheck --folder build/trackcheck
 
 zcal: netlists layout
 	SST_TX_DRAWN=1 $(PY) benches/zcal.py --corner $(CORNER)
@@ -64,6 +69,10 @@ rloss: netlists layout
 
 supply: netlists layout
 	SST_TX_DRAWN=1 $(PY) benches/supply.py --corner $(CORNER)
+
+# balance table from supply-bench runs at codes 0 and 15 at the ripple row's seven points
+balance-table: netlists layout
+	$(PY) benches/balance_table.py --workers 2
 
 # tx_outstage drawn by Magic, then the resistor layers Magic leaves out, the layout plot and the
 # extraction that the benches simulate
@@ -106,7 +115,7 @@ lint:
 
 synth: build/synth/tx_digital.v
 
-build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/synth.tcl
+build/synth/tx_digital.v: $(RTL) rtl/deemph_table.mem rtl/balance_table.mem rtl/synth.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 	grep -E "cells$$" build/synth/tx_digital.stat

@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import deemph, prbs, spice, wave  # noqa: E402
+from sst_tx import balance, deemph, prbs, spice, wave  # noqa: E402
 
 CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
-         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage"]
+         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 UI = 400e-12
 DATA_EDGE = 40e-12
 SOURCE_OHMS = 100
@@ -125,9 +125,11 @@ def deck(corner, folder, bits, shunt_vectors, waves):
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (deemph.PU_CODE >> bit) & 1 else 0}")
         lines.append(f"vpd{bit} pd{bit} 0 {vdd if (deemph.PD_CODE >> bit) & 1 else 0}")
     lines.append(f"ven drv_en 0 {vdd}")
+    for pin, level in balance.levels(balance.code(SETTING, deemph.track(deemph.PU_CODE, deemph.PD_CODE))).items():
+        lines.append(f"v{pin} {pin} 0 {vdd * level}")
 
     ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) + [f"pu{b}" for b in range(6)] +
-             [f"pd{b}" for b in range(6)] + ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
+             [f"pd{b}" for b in range(6)] + list(balance.PINS) + ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
 
     # pads, 200 fF each, into 50 ohm per pad to a centre tap at vdd/2

@@ -85,7 +85,7 @@ def run(corner, folder):
     result = {"pj_per_bit": pj_per_bit(powers)}
     result.update({f"{name}_mw": value * 1e3 for name, value in powers.items()})
     result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
-                   "cpu_s": timing.cpu + cpu})
+                   "balance_code": int(drive.bal), "cpu_s": timing.cpu + cpu})
     return result
 
 

@@ -16,8 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import ami, amiparams, bits, calibration, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
+from sst_tx import ami, amiparams, balance, bits, calibration, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
 from sst_tx import channel as channel_model  # noqa: E402
+
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+import deemph as deemph_bench  # noqa: E402
 
 UI = 400e-12
 CLOCK = 2 * UI
@@ -73,7 +77,7 @@ CHANNEL = ROOT / "channel" / "channel.spice"
 
 SUPPLIES = ("vdd_ck", "vdd_ser", "vdd", "vddtx")
 TOP_PORTS = (["ckin_p", "ckin_n", "por_n"] + [f"ser{i}" for i in range(8)] + ["clk_ser", "clk_word"]
-             + list(deemph.ENABLE_PINS)
+             + list(deemph.ENABLE_PINS) + list(balance.PINS)
              + [f"pu{i}" for i in range(6)] + [f"pd{i}" for i in range(6)]
              + ["drv_en", "txp", "txn"] + list(SUPPLIES) + ["vss"])
 
@@ -96,6 +100,7 @@ class Drive:
     enables: dict
     pu: int
     pd: int
+    bal: int = None
 
     def pins(self):
         levels = {"drv_en": 1}
@@ -110,6 +115,11 @@ class Drive:
                 raise LaneError(f"{name} code {code} is not 0 to 63")
             for i in range(6):
                 levels[f"{name}{i}"] = (int(code) >> i) & 1
+        try:
+            code = balance.code(self.setting, deemph.track(self.pu, self.pd)) if self.bal is None else self.bal
+            levels.update(balance.levels(code))
+        except ValueError as error:
+            raise LaneError(str(error)) from None
         return levels
 
 
@@ -152,13 +162,15 @@ def design(folder):
     return Design(list(BLOCKS), CHANNEL, spice.netlist_file(cells, folder), source)
 
 
-def drive(setting, pu=deemph.PU_CODE, pd=deemph.PD_CODE):
-    """Static pins of a de-emphasis setting at full swing, and the impedance codes."""
+def drive(setting, pu=deemph.PU_CODE, pd=deemph.PD_CODE, track=None):
+    """Static pins of a de-emphasis setting at full swing, the impedance codes and the balance code,
+    on the given track or the codes' one."""
     try:
-        enables = deemph.enables(setting, pu, pd)
+        enables = deemph.enables(setting, pu, pd, track=track)
+        code = balance.code(setting, track or deemph.track(pu, pd))
     except ValueError as error:
         raise LaneError(str(error)) from None
-    return Drive(setting, enables, pu, pd)
+    return Drive(setting, enables, pu, pd, code)
 
 
 def supply(corner):
@@ -448,55 +460,60 @@ def driver_setup(corner, folder, design):
     return drivestate.setup(corner, folder, files=[defining(design.files, "tx_driver")], cells=cells)
 
 
-def driver_levels(corner, folder, design, settings, pu, pd):
-    """Settled differential pad levels of every setting into the channel: {setting: Levels}.
+def driver_levels(corner, folder, design, settings, pu, pd, track=None):
+    """Differential pad levels of every setting for the model: {setting: Levels}, and the CPU seconds.
 
-    One operating point a state: a transition bit at setting 0, then a non-transition bit
-    at each other setting. Every setting drives all its segments on a transition bit at
-    full swing, so one transition level serves them all, and txn takes txp's pull-down as
-    its pull-up, so a negative bit's differential level is the same as a positive one's.
+    The transition level is one operating point of a transition bit at setting 0 into the
+    channel. Every setting drives all its segments on a transition bit at full swing, so
+    that level serves them all, and txn takes txp's pull-down as its pull-up, so a negative
+    bit's differential level is the same as a positive one's. The non-transition level of
+    every other setting is that of an isolated non-transition bit at mid-UI, as a fraction of
+    the transition bit before it, from the deemph bench's transient of 0011 data into
+    100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
+    late in a one-bit run.
     """
     folder = Path(folder)
     setup = driver_setup(corner, folder, design)
-    steady = [setting for setting in settings if setting != 0]
-    states = [("transition", drivestate.State(1, 0, 0, pu, pd))]
-    states += [(f"steady{setting}", drivestate.State(1, 1, setting, pu, pd)) for setting in steady]
     rows = folder / "levels_rows.txt"
     rows.unlink(missing_ok=True)
+    state = drivestate.State(1, 0, 0, pu, pd, track=track)
 
-    # The shunt and split states send tx_driver's .op into gmin stepping, at 10 to 25 s a
-    # point, with KLU worse still. Source stepping finds the same point in about 9 s, and
-    # noopiter skips the plain Newton run that fails ahead of it in every state.
-    control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1"]
-    previous = states[0][1]
-    for label, state in states:
-        control += drivestate.alter_lines(setup, previous, state)
-        control += ["op", f'echo "level {label} $&v(txp) $&v(txn)" >> {rows.name}']
-        previous = state
+    # Source stepping, as in the step run, and noopiter skips the plain Newton run that fails
+    # ahead of it.
+    control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1", "op",
+               f'echo "level transition $&v(txp) $&v(txn)" >> {rows.name}']
     lines = [f"* tx_driver pad levels into the channel, {corner}"]
-    lines += drivestate.circuit(setup, states[0][1], ChannelLoad(design.channel))
+    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel))
     text = "\n".join(lines + control + [".endc", ".end"]) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "levels")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent("levels", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
-    found = {}
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    spent("levels", cpu)
+    transition = None
     if rows.exists():
         for line in rows.read_text().splitlines():
             fields = line.split()
-            if len(fields) == 4 and fields[0] == "level":
-                found[fields[1]] = float(fields[2]) - float(fields[3])
-    missing = [label for label, _ in states if label not in found]
-    if missing:
-        raise LaneError(f"no pad levels for {', '.join(missing)} in {rows}")
-    result = {}
-    for setting in settings:
-        level = found["transition"] if setting == 0 else found[f"steady{setting}"]
-        result[setting] = txmodel.Levels(found["transition"], level)
-    return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            if len(fields) == 4 and fields[:2] == ["level", "transition"]:
+                transition = float(fields[2]) - float(fields[3])
+    if transition is None:
+        raise LaneError(f"no transition level in {rows}")
+
+    shaped = [setting for setting in settings if setting != 0]
+    ratios = {0: 1.0}
+    if shaped:
+        isolated, more = deemph_bench.isolated_run(corner, folder, setup, pu, pd, track, shaped)
+        spent("isolated bits", more)
+        cpu += more
+        for setting, polarities in isolated.items():
+            transitions = sum(polarities[p][0] for p in deemph_bench.POLARITIES)
+            ratios[setting] = sum(polarities[p][1] for p in deemph_bench.POLARITIES) / transitions
+        print("levels: isolated non-transition bits " + ", ".join(
+            f"{setting} {20 * np.log10(ratios[setting]):.2f} dB" for setting in shaped), file=sys.stderr)
+    return {setting: txmodel.Levels(transition, transition * ratios[setting]) for setting in settings}, cpu
 
 
-def step_deck(corner, folder, design, pu, pd, setting, stop, output):
+def step_deck(corner, folder, design, pu, pd, setting, stop, output, track=None):
     """tx_driver driving the channel while dm and dp rise, and later fall, one UI apart."""
     setup = driver_setup(corner, folder, design)
     vdd = setup.vdd
@@ -506,7 +523,7 @@ def step_deck(corner, folder, design, pu, pd, setting, stop, output):
         rise_at, fall_at = STEP_AT + delay, fall + delay
         sources.append(pwl([(0.0, 0.0), (rise_at - PIN_EDGE / 2, 0.0), (rise_at + PIN_EDGE / 2, vdd),
                             (fall_at - PIN_EDGE / 2, vdd), (fall_at + PIN_EDGE / 2, 0.0)]))
-    state = drivestate.State(0, 0, setting, pu, pd)
+    state = drivestate.State(0, 0, setting, pu, pd, track=track)
     lines = [f"* tx_driver step into the channel, {corner}, setting {setting}"]
     lines += drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
 
@@ -519,10 +536,10 @@ def step_deck(corner, folder, design, pu, pd, setting, stop, output):
     return "\n".join(lines) + "\n", vdd
 
 
-def step_run(corner, folder, design, pu, pd, setting=0):
+def step_run(corner, folder, design, pu, pd, setting=0, track=None):
     folder = Path(folder)
     stop = STEP_AT + 2 * STEP_UI * UI
-    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "step.txt")
+    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "step.txt", track)
     waves, cpu = simulate(text, folder, "step", "step.txt", stop)
     return analyse_step(waves, vdd) + (cpu,)
 
@@ -758,16 +775,16 @@ def channel_sweep(corner, folder, design):
                                   (channel_model.AGGRESSOR_NEAR[1], channel_model.AGGRESSOR_NEAR[2]))
 
 
-def build_model(corner, folder, design, timing, pu, pd, settings=deemph.SETTINGS):
+def build_model(corner, folder, design, timing, pu, pd, settings=deemph.SETTINGS, track=None):
     folder = Path(folder)
     chan = channel_sweep(corner, folder / "channel", design)
-    levels, cpu = driver_levels(corner, folder / "levels", design, list(settings), pu, pd)
+    levels, cpu = driver_levels(corner, folder / "levels", design, list(settings), pu, pd, track)
     parameters = txmodel.Parameters(chan, timing.step_time, timing.step_value, levels, timing.swing,
                                     timing.dcd, UI, design.source)
     return txmodel.Model(parameters), cpu
 
 
-def setting_model(corner, folder, design, model, choice, pu, pd):
+def setting_model(corner, folder, design, model, choice, pu, pd, track=None):
     """The model again with the chosen setting's own pad step, and that setting's figures.
 
     Training compares the settings on the setting-0 step and the taps of their levels. The
@@ -777,7 +794,7 @@ def setting_model(corner, folder, design, model, choice, pu, pd):
     """
     if choice.setting == 0:
         return model, choice, None
-    step = step_run(corner, Path(folder) / f"step{choice.setting}", design, pu, pd, choice.setting)
+    step = step_run(corner, Path(folder) / f"step{choice.setting}", design, pu, pd, choice.setting, track)
     parameters = replace(model.parameters, setting_steps={choice.setting: (step[0], step[1])})
     own = txmodel.Model(parameters)
     return own, txmodel.assess(own, choice.setting, AGGRESSOR_PHASES, choice.by_setting), step
@@ -800,6 +817,7 @@ def model_figures(run):
         "noise_mv": txmodel.NOISE * 1e3,
         "pu_code": run.codes["pu"],
         "pd_code": run.codes["pd"],
+        "track": deemph.TRACKS.index(run.codes.get("track") or deemph.track(run.codes["pu"], run.codes["pd"])),
     }
 
 
@@ -1068,12 +1086,13 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
           f"{timing.dm_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
           f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
           file=sys.stderr)
-    model, _ = build_model(corner, folder / "model", blocks, timing, found["pu"], found["pd"])
+    model, _ = build_model(corner, folder / "model", blocks, timing, found["pu"], found["pd"],
+                           track=found.get("track"))
     before = cpu_seconds()
     choice = txmodel.train(model, AGGRESSOR_PHASES)
     spent("training", cpu_seconds() - before)
     model, choice, own_step = setting_model(corner, folder / "timing", blocks, model, choice,
-                                            found["pu"], found["pd"])
+                                            found["pu"], found["pd"], found.get("track"))
     return ModelBench(folder, vdd, blocks, timing, own_step, ModelRun(model, choice, found, 0.0))
 
 

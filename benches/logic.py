@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import deemph  # noqa: E402
+from sst_tx import balance, deemph  # noqa: E402
 
 RTL = ["zqcal", "seq", "regs", "deemph_decode", "prbs_gen", "prbs_chk", "ser16to8", "tx_digital"]
 BENCHES = {
@@ -22,9 +22,11 @@ BENCHES = {
     "reset": {"sources": ["reset_tb"],
               "figures": ["reset.unknown_outputs", "reset.outputs_checked"]},
 }
-TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast")}
+# the corners' tables, and slow at -40 C for a recalibration onto the weak track
+TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast", "cold")}
 
-ENABLES_LINE = re.compile(r"^deemph: pu=(\d+) pd=(\d+) setting=(\d+) enables=([01]{21})$", re.M)
+ENABLES_LINE = re.compile(r"^deemph: pu=(\d+) pd=(\d+) track=(\d+) setting=(\d+) enables=([01]{21})$", re.M)
+BALANCE_LINE = re.compile(r"^balance: track=(\d+) setting=(\d+) code=([01]{4})$", re.M)
 # Icarus only warns when $readmemb can't open or read its file
 READMEM_TROUBLE = re.compile(r"\$readmem[bh].*(unable|not enough|too many|error)", re.I)
 
@@ -47,31 +49,58 @@ def figures(text, names):
 def enable_mismatches(text):
     """(pu, pd, setting) cases whose full-swing enables from the RTL differ from sst_tx.deemph.enables.
 
-    Every code pair printed must carry each of settings 0 to 16 equally often, and the
-    pairs together must reach every track of the table.
+    Each line carries the driver's codes and the shunt track it had with them. Every code pair
+    printed must carry each of settings 0 to 16 equally often, and the pairs together must reach
+    every track of the table.
     """
     groups = {}
-    for pu, pd, setting, bits in ENABLES_LINE.findall(text):
-        groups.setdefault((int(pu), int(pd)), []).append((int(setting), bits))
+    for pu, pd, track, setting, bits in ENABLES_LINE.findall(text):
+        if int(track) >= len(deemph.TRACKS):
+            raise BenchError(f"codes {pu}/{pd}: track {track} does not exist")
+        groups.setdefault((int(pu), int(pd), deemph.TRACKS[int(track)]), []).append((int(setting), bits))
     if not groups:
         raise BenchError("no enables lines")
-    for (pu, pd), lines in groups.items():
+    for (pu, pd, track), lines in groups.items():
         settings = sorted(setting for setting, _ in lines)
         repeats = len(lines) // len(deemph.SETTINGS)
         if settings != sorted(list(deemph.SETTINGS) * repeats) or not repeats:
-            raise BenchError(f"codes {pu}/{pd}: expected each of settings 0 to 16 equally often, "
-                             f"got {len(lines)} lines")
-    tracks = {deemph.track(pu, pd) for pu, pd in groups}
+            raise BenchError(f"codes {pu}/{pd} on the {track} track: expected each of settings 0 to 16 "
+                             f"equally often, got {len(lines)} lines")
+    tracks = {track for _, _, track in groups}
     if tracks != set(deemph.TRACKS):
         raise BenchError(f"enables printed for tracks {sorted(tracks)} only")
     wrong = []
-    for (pu, pd), lines in sorted(groups.items()):
+    for (pu, pd, track), lines in sorted(groups.items()):
         for setting, bits in lines:
-            expected = deemph.enables(setting, pu, pd)
+            expected = deemph.enables(setting, pu, pd, track=track)
             # the bench prints the vector MSB first, so port order runs from the right
             printed = {pin: int(bit) for pin, bit in zip(deemph.ENABLE_PINS, reversed(bits))}
             if printed != expected:
                 wrong.append((pu, pd, setting))
+    return wrong
+
+
+def balance_mismatches(text, path=None):
+    """(track, setting) cases whose balance code from the RTL differs from the balance table.
+
+    Every track must be printed, each with every one of settings 0 to 16.
+    """
+    table = balance.load(path)
+    printed = {}
+    for track, setting, bits in BALANCE_LINE.findall(text):
+        track, setting = int(track), int(setting)
+        if track >= len(deemph.TRACKS) or setting not in deemph.SETTINGS:
+            raise BenchError(f"balance line of track {track} setting {setting} is outside the table")
+        printed.setdefault(track, {}).setdefault(setting, set()).add(int(bits, 2))
+    if sorted(printed) != list(range(len(deemph.TRACKS))):
+        raise BenchError(f"balance codes printed for tracks {sorted(printed)}, expected all three")
+    wrong = []
+    for track, settings in sorted(printed.items()):
+        if sorted(settings) != list(deemph.SETTINGS):
+            raise BenchError(f"track {track}: balance codes of settings {sorted(settings)} only")
+        for setting, codes in sorted(settings.items()):
+            if codes != {table[deemph.TRACKS[track]][setting]}:
+                wrong.append((track, setting))
     return wrong
 
 
@@ -115,6 +144,10 @@ def run(name, folder, rtl=ROOT / "rtl"):
         wrong = enable_mismatches(log)
         for pu, pd, setting in wrong:
             print(f"FAIL: codes {pu}/{pd} setting {setting}: RTL enables differ from sst_tx.deemph.enables")
+        found["logic.failures"] += len(wrong)
+        wrong = balance_mismatches(log, Path(rtl) / "balance_table.mem")
+        for track, setting in wrong:
+            print(f"FAIL: track {track} setting {setting}: RTL balance code differs from the balance table")
         found["logic.failures"] += len(wrong)
     return log, found
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Output-stage supply charge per bit of tx_driver at setting 16 under PRBS7."""
 
+import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -11,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import bits as bitcheck, drivestate, prbs, spice, wave  # noqa: E402
+from sst_tx import balance, bits as bitcheck, calibration, deemph, drivestate, prbs, spice, wave  # noqa: E402
 from sst_tx.drivestate import State  # noqa: E402
 
 SETTING = 16
@@ -27,6 +29,8 @@ MAX_STEP = 25e-12
 LEAD = 50e-12
 CLASSES = ("transition_after_transition", "transition_after_steady",
            "steady_after_transition", "steady_after_steady")
+CHARGES = "charges.txt"
+FIGURES = "figures.txt"
 
 
 class SupplyError(ValueError):
@@ -112,6 +116,27 @@ def ripple(charges, classes, minimum=COMPARE_BITS):
     return result
 
 
+def worst_bit(charges, stream, indices):
+    """The bit furthest from the mean charge: its stream index, its charge and its history.
+
+    The history is bits n-2, n-1 and n written as binary digits of a decimal integer
+    (0, 1, 10, 11, 100 ... 111). A tie goes to the earlier bit.
+    """
+    charges = np.asarray(charges, dtype=float)
+    indices = np.asarray(indices)
+    stream = np.asarray(stream)
+    if charges.size == 0 or charges.shape != indices.shape:
+        raise SupplyError("charges and bit indices must be equal, non-empty arrays")
+    if not np.all(np.isfinite(charges)):
+        raise SupplyError("a bit charge is not finite")
+    if indices.min() < 2 or indices.max() >= stream.size:
+        raise SupplyError("a bit's history lies outside the stream")
+    worst = int(np.argmax(np.abs(charges - charges.mean())))
+    index = int(indices[worst])
+    history = int("".join(str(int(b)) for b in stream[index - 2:index + 1]))
+    return index, float(charges[worst]), history
+
+
 def windows(data, vdd, first, count):
     """Start of every bit window, LEAD ahead of the pad crossing that the bit's dm edge makes.
 
@@ -142,16 +167,52 @@ def windows(data, vdd, first, count):
 def measure(data, stream, vdd, first=SETTLE_BITS, count=COMPARE_BITS):
     starts, delay = windows(data, vdd, first, count)
     charges = bit_charges(data["time"], -data["i(vvddtx)"], starts)
-    classes = classify(stream, np.arange(first, first + count))
+    indices = np.arange(first, first + count)
+    classes = classify(stream, indices)
     result = ripple(charges, classes, minimum=min(count, COMPARE_BITS))
     result["delay"] = delay
+    result["charges"] = charges
+    result["indices"] = indices
+    result["worst_index"], result["worst"], result["worst_history"] = worst_bit(charges, stream, indices)
     return result
 
 
-def transient(corner, folder, setup, pu, pd, stream):
+def write_charges(path, indices, stream, charges):
+    """Each bit's stream index, its bit and the charge it drew in pC, one bit a line."""
+    lines = ["# bit index, bit, charge from vddtx (pC)"]
+    lines += [f"{int(i)} {int(stream[i])} {q * 1e12:.6f}" for i, q in zip(indices, charges)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_charges(path):
+    """Bit indices, bits and charges in C from a file of write_charges."""
+    path = Path(path)
+    if not path.exists():
+        raise SupplyError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            index, bit, charge = int(words[0]), int(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise SupplyError(f"{path}:{number}: not an index, a bit and a charge: {line!r}") from None
+        if len(words) != 3 or bit not in (0, 1) or not np.isfinite(charge):
+            raise SupplyError(f"{path}:{number}: not an index, a bit and a charge: {line!r}")
+        rows.append((index, bit, charge * 1e-12))
+    if not rows:
+        raise SupplyError(f"{path}: no bits")
+    indices, bits, charges = (np.array(column) for column in zip(*rows))
+    if np.any(np.diff(indices) != 1):
+        raise SupplyError(f"{path}: bit indices do not run in steps of one")
+    return indices, bits, charges
+
+
+def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None):
     folder = Path(folder)
     late = np.concatenate(([stream[0]], stream[:-1]))
-    state = State(int(stream[0]), int(late[0]), SETTING, pu, pd)
+    state = State(int(stream[0]), int(late[0]), SETTING, pu, pd, track=track, bal=bal)
     lines = drivestate.circuit(setup, state, drivestate.DIFF,
                                dm_source=source(stream, setup.vdd), dp_source=source(late, setup.vdd))
     stop = (len(stream) + 0.5) * UI
@@ -170,31 +231,60 @@ def transient(corner, folder, setup, pu, pd, stream):
     return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def run(corner, folder, files=None, cells=None):
+def run(corner, folder, files=None, cells=None, bal=None, codes=None):
+    """The bench at a corner on zqcal's codes and track; bal replaces the balance table's code."""
     folder = Path(folder)
     setup = drivestate.setup(corner, folder, files, cells)
-    codes = drivestate.find_codes(corner, folder, setup_=setup)
+    codes = codes or calibration.codes(corner, folder)
+    track = codes["track"]
+    code = balance.code(SETTING, track) if bal is None else bal
     stream = pattern()
-    data, cpu = transient(corner, folder, setup, codes["pu"], codes["pd"], stream)
+    data, cpu = transient(corner, folder, setup, codes["pu"], codes["pd"], stream, track, code)
     found = measure(data, stream, setup.vdd)
+    write_charges(folder / CHARGES, found["indices"], stream, found["charges"])
     result = {"ripple_pct": found["ripple_pct"], "bits": COMPARE_BITS, "mean_pc": found["mean"] * 1e12,
               "dm_to_pad_ps": found["delay"] * 1e12}
     for name in CLASSES:
         result[f"{name}_pc"] = found[name] * 1e12
-    result["pu_code"] = codes["pu"]
-    result["pd_code"] = codes["pd"]
-    result["cpu_s"] = cpu
+    result["worst_bit_index"] = int(found["worst_index"])
+    result["worst_bit_pc"] = found["worst"] * 1e12
+    result["worst_bit_history"] = int(found["worst_history"])
+    result["balance_code"] = int(code)
+    result["balance_from_table"] = int(bal is None)
+    result["pu_code"] = int(codes["pu"])
+    result["pd_code"] = int(codes["pd"])
+    result["track"] = deemph.TRACKS.index(track)
+    result["cpu_s"] = cpu + codes.get("cpu", 0.0)
     return result
 
 
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/supply/CORNER)")
+    parser.add_argument("--temp", type=float, help="temperature outside signoff (default the corner's)")
+    parser.add_argument("--bal", type=int, help="balance code in place of the table's")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / args.corner)
+    return args, folder
+
+
 def main(argv=None):
-    corner, folder = drivestate.bench_arguments("supply", __doc__, argv)
+    args, folder = arguments(argv)
+    corner = args.corner
     try:
-        result = run(corner, folder)
+        if args.temp is not None:
+            if os.environ.get("SIGNOFF_HEADER"):
+                raise ValueError("--temp is for runs outside signoff, which sets its own header")
+            # The replica and the driver decks take their header from here, as under signoff.
+            os.environ["SIGNOFF_HEADER"] = str(spice.header_at(corner, folder, args.temp).resolve())
+        result = run(corner, folder, bal=args.bal)
     except drivestate.BENCH_ERRORS as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
     drivestate.print_figures(result)
+    lines = [f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}" for name, value in result.items()]
+    (folder / FIGURES).write_text("\n".join(lines) + "\n")
     return 0
 
 

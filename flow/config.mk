@@ -12,9 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(foreach module,$(RTL_MODULES),$(RTL_DIR)/$(module).sv)
 export SDC_FILE = $(FLOW_DIR)/tx_digital.sdc
 
-# Yosys runs from $FLOW_HOME, so the decode table goes in by absolute path. The braces
+# Yosys runs from $FLOW_HOME, so the decode and balance tables go in by absolute path. The braces
 # keep the quotes, which slang needs to read the value as a string.
-export VERILOG_TOP_PARAMS = DEEMPH_TABLE {"$(RTL_DIR)/deemph_table.mem"}
+export VERILOG_TOP_PARAMS = DEEMPH_TABLE {"$(RTL_DIR)/deemph_table.mem"} \
+                            BALANCE_TABLE {"$(RTL_DIR)/balance_table.mem"}
 
 # corners
 export CORNERS = slow fast

@@ -1,26 +1,28 @@
 `timescale 1ns/1ps
 
-// Setting, swing and the driver's codes to the static segment enables of tx_driver.
-// The shunt legs are not calibrated, so the codes pick a track (nominal, strong at fast, weak at
-// slow in the cold) and each setting takes its row from that track's block of the decode table.
+// Setting, swing and the shunt track to the static segment enables of tx_driver.
+// The shunt legs are not calibrated, so zqcal's shunt step picks a track (nominal, strong at fast,
+// weak at slow in the cold) and each setting takes its row from that track's block of the table.
 // The swing field parks s1, s2b and s4 in permanent shunt (shunt enable without drive). A second
 // port tells regs whether a candidate pair can be built, which is never the case when a parked
-// segment is one that the setting's row of any track uses for de-emphasis. The codes come in
-// ahead of tx_digital's code register, so the enables and the codes they were decoded from reach
-// the driver on the same clk_word edge.
+// segment is one that the setting's row of any track uses for de-emphasis. The track comes in
+// ahead of the tx_digital register that holds it beside the codes, so the enables and the codes
+// they belong to reach the driver on the same clk_word edge. The balance code of tx_balance is looked up by the same
+// track and setting from its own table and registered on that edge too.
 module deemph_decode #(
-    parameter TABLE = "rtl/deemph_table.mem"
+    parameter TABLE = "rtl/deemph_table.mem",
+    parameter BALANCE = "rtl/balance_table.mem"
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [4:0]  setting,
     input  logic [2:0]  swing,
-    input  logic [5:0]  pu_next,
-    input  logic [5:0]  pd_next,
+    input  logic [1:0]  track_next,
     input  logic [4:0]  check_setting,
     input  logic [2:0]  check_swing,
     output logic        check_ok,
-    output logic [20:0] enables
+    output logic [20:0] enables,
+    output logic [3:0]  bal_code
 );
 
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
@@ -28,13 +30,12 @@ module deemph_decode #(
   localparam int BLOCK = LAST_SETTING + 1;
   localparam logic [1:0] NOMINAL = 2'd0, STRONG = 2'd1, WEAK = 2'd2;
 
-  // track bounds, the same as in sst_tx/deemph.py
-  localparam logic [5:0] STRONG_PU_BELOW = 6'd18;
-  localparam logic [6:0] WEAK_SKEW = 7'd11;
-
   logic [17:0] rows[0:3*BLOCK-1];
 
+  logic [3:0] balance[0:3*BLOCK-1];
+
   initial $readmemb(TABLE, rows);
+  initial $readmemb(BALANCE, balance);
 
   // segments s8, s4, s2a, s2b, s1 as bits 4 to 0
   function automatic logic [4:0] parked(input logic [2:0] field);
@@ -45,16 +46,10 @@ module deemph_decode #(
     for (int segment = 0; segment < 5; segment++) used[segment] = row[3*segment+:3] != DRIVE;
   endfunction
 
-  // track from the codes
-  logic [6:0] skew;
+  // track of the shunt step, the unused fourth code read as nominal
   logic [1:0] track;
 
-  always_comb begin
-    skew = {1'b0, pu_next} - {1'b0, pd_next};
-    if (pu_next < STRONG_PU_BELOW) track = STRONG;
-    else if (!skew[6] && skew >= WEAK_SKEW) track = WEAK;
-    else track = NOMINAL;
-  end
+  assign track = track_next == STRONG || track_next == WEAK ? track_next : NOMINAL;
 
   logic [5:0] base;
   logic [17:0] check_row, row;
@@ -97,9 +92,19 @@ module deemph_decode #(
     end
   end
 
+  // balance code of the same track and setting
+  logic [3:0] bal_next;
+
+  assign bal_next = setting <= 5'(LAST_SETTING) ? balance[base + {1'b0, setting}] : balance[base];
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) enables <= '0;
-    else enables <= enables_next;
+    if (!rst_n) begin
+      enables <= '0;
+      bal_code <= '0;
+    end else begin
+      enables <= enables_next;
+      bal_code <= bal_next;
+    end
   end
 
 endmodule

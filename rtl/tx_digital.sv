@@ -6,9 +6,11 @@
 module tx_digital #(
     parameter int SETTLE_CYCLES = 1024,
     parameter int CAL_TIMEOUT = 8192,
+    parameter int SHUNT_TIMEOUT = 1024,
     parameter int COMPARES = 3,
     parameter int COMP_SETTLE = 1,
-    parameter DEEMPH_TABLE = "rtl/deemph_table.mem"
+    parameter DEEMPH_TABLE = "rtl/deemph_table.mem",
+    parameter BALANCE_TABLE = "rtl/balance_table.mem"
 ) (
     input  logic        clk_word,
     input  logic        clk_ser,
@@ -42,12 +44,15 @@ module tx_digital #(
     output logic        s1_shunt,
     output logic        s1_up,
     output logic        s1_down,
+    output logic [3:0]  bal_code,
     output logic [5:0]  pu_code,
     output logic [5:0]  pd_code,
     output logic        drv_en,
     output logic        rep_en,
     output logic        rep_step,
     output logic        comp_swap,
+    output logic        rep_shunt,
+    output logic        rep_bound,
     output logic        comp_clk,
     output logic [5:0]  rep_pu_code,
     output logic [5:0]  rep_pd_code
@@ -71,26 +76,29 @@ module tx_digital #(
   logic [2:0] swing;
   logic [15:0] fixed_word, error_count;
   logic [5:0] override_pu, override_pd;
-  logic cal_start, cal_abort, cal_pu_busy, cal_pd_busy, cal_done, cal_fail, timeout, chk_locked;
-  logic chk_dropped;
+  logic [1:0] override_track;
+  logic cal_start, cal_abort, cal_pu_busy, cal_pd_busy, cal_shunt_busy, cal_done, cal_fail, timeout;
+  logic chk_locked, chk_dropped;
   logic [5:0] cal_pu_code, cal_pd_code;
+  logic [1:0] cal_track, track_code;
   logic [2:0] seq_state;
 
   regs registers (
       .clk(clk_word), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .deemph_ok,
-      .cal_done, .cal_fail, .cal_busy(cal_pu_busy || cal_pd_busy), .timeout, .drv_en, .chk_locked,
-      .chk_dropped, .seq_state, .pu_code, .pd_code, .rep_pu_code, .rep_pd_code, .error_count, .recal,
-      .error_clear, .pattern_en, .pattern, .prbs_invert, .override_en, .setting, .swing, .fixed_word,
-      .override_pu, .override_pd
+      .cal_done, .cal_fail, .cal_busy(cal_pu_busy || cal_pd_busy || cal_shunt_busy), .timeout, .drv_en,
+      .chk_locked, .chk_dropped, .seq_state, .pu_code, .pd_code, .track_code, .rep_pu_code, .rep_pd_code,
+      .error_count, .recal, .error_clear, .pattern_en, .pattern, .prbs_invert, .override_en, .setting,
+      .swing, .fixed_word, .override_pu, .override_pd, .override_track
   );
 
   // bring-up and calibration
   seq #(
       .SETTLE_CYCLES(SETTLE_CYCLES),
-      .CAL_TIMEOUT(CAL_TIMEOUT)
+      .CAL_TIMEOUT(CAL_TIMEOUT),
+      .SHUNT_TIMEOUT(SHUNT_TIMEOUT)
   ) sequencer (
-      .clk(clk_word), .rst_n, .recal, .cal_pd_busy, .cal_done, .cal_fail, .cal_start, .cal_abort,
-      .drv_en, .timeout, .state(seq_state)
+      .clk(clk_word), .rst_n, .recal, .cal_pd_busy, .cal_shunt_busy, .cal_done, .cal_fail, .cal_start,
+      .cal_abort, .drv_en, .timeout, .state(seq_state)
   );
 
   zqcal #(
@@ -98,24 +106,28 @@ module tx_digital #(
       .SETTLE(COMP_SETTLE)
   ) calibration (
       .clk(clk_word), .rst_n, .start(cal_start), .abort(cal_abort), .comp_out, .comp_clk, .rep_en,
-      .rep_step, .comp_swap, .rep_pu_code, .rep_pd_code, .pu_code(cal_pu_code),
-      .pd_code(cal_pd_code), .pu_busy(cal_pu_busy), .pd_busy(cal_pd_busy), .done(cal_done),
-      .fail(cal_fail)
+      .rep_step, .comp_swap, .rep_shunt, .rep_bound, .rep_pu_code, .rep_pd_code, .pu_code(cal_pu_code),
+      .pd_code(cal_pd_code), .pu_busy(cal_pu_busy), .pd_busy(cal_pd_busy), .shunt_busy(cal_shunt_busy),
+      .track(cal_track), .done(cal_done), .fail(cal_fail)
   );
 
-  // driver codes, decoded into enables before the register
+  // driver codes and shunt track, decoded into enables before the register
   logic [5:0] pu_next, pd_next;
+  logic [1:0] track_next;
 
   assign pu_next = override_en ? override_pu : cal_pu_code;
   assign pd_next = override_en ? override_pd : cal_pd_code;
+  assign track_next = override_en ? override_track : cal_track;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       pu_code <= 6'd32;
       pd_code <= 6'd32;
+      track_code <= '0;
     end else begin
       pu_code <= pu_next;
       pd_code <= pd_next;
+      track_code <= track_next;
     end
   end
 
@@ -123,10 +135,11 @@ module tx_digital #(
   logic [20:0] enables;
 
   deemph_decode #(
-      .TABLE(DEEMPH_TABLE)
+      .TABLE(DEEMPH_TABLE),
+      .BALANCE(BALANCE_TABLE)
   ) decode (
-      .clk(clk_word), .rst_n, .setting, .swing, .pu_next, .pd_next, .check_setting(reg_wdata[4:0]),
-      .check_swing(reg_wdata[10:8]), .check_ok(deemph_ok), .enables
+      .clk(clk_word), .rst_n, .setting, .swing, .track_next, .check_setting(reg_wdata[4:0]),
+      .check_swing(reg_wdata[10:8]), .check_ok(deemph_ok), .enables, .bal_code
   );
 
   assign {s1_down, s1_up, s1_shunt, s1_drive, s2b_down, s2b_up, s2b_shunt, s2b_drive,

@@ -1,7 +1,8 @@
 * tx_driver: segment logic, pre-drivers and output stage of both pads
 .subckt tx_driver dm dp drv_en s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up
 + s4_down s2a_drive s2a_shunt s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt
-+ s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 txp txn vdd_seg vdd vddtx vss
++ s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg
++ vdd vddtx vss
 
 * data functions, once for all segments
 xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd_seg vss tx_segdata
@@ -60,6 +61,9 @@ xout p15_ub p15_u0 p15_u1 p15_u2 p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d
 + n8_u1 n8_u2 n8_u3 n8_u4 n8_u5 n8_db n8_d0 n8_d1 n8_d2 n8_d3 n8_d4 n8_d5 n8_sn n8_sp n4_ub n4_u0
 + n4_u1 n4_u2 n4_u3 n4_u4 n4_u5 n4_db n4_d0 n4_d1 n4_d2 n4_d3 n4_d4 n4_d5 n4_sn n4_sp n2a_u n2a_d
 + n2a_sn n2a_sp n2b_u n2b_d n2b_sn n2b_sp n1_u n1_d n1_sn n1_sp txp txn vddtx vss tx_outstage
+
+* supply balance on non-transition bits, from the same trans_b line as the segments
+xbal trans_b bal0 bal1 bal2 bal3 vdd vddtx vss tx_balance
 
 * wire-load estimates
 * shared lines run along the six segment cells, about 50 um
@@ -121,4 +125,7 @@ cw1_pd c1_pd vss 8f
 cw1_pdb c1_pdb vss 8f
 cw1_sh c1_sh vss 15f
 cw1_shb c1_shb vss 15f
+
+* tx_balance sits by the output stage, about 25 um from the end of the shared lines
+cw_trans_b_bal trans_b vss 5f
 .ends tx_driver

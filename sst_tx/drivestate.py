@@ -8,13 +8,13 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from sst_tx import deemph, spice, wave
+from sst_tx import balance, deemph, spice, wave
 
 ROOT = spice.ROOT
 DRIVER = ROOT / "spice" / "tx_driver.spice"
 
 CODE_PINS = tuple(f"pu{i}" for i in range(6)) + tuple(f"pd{i}" for i in range(6))
-PORTS = (("dm", "dp", "drv_en") + deemph.ENABLE_PINS + CODE_PINS
+PORTS = (("dm", "dp", "drv_en") + deemph.ENABLE_PINS + CODE_PINS + balance.PINS
          + ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss"))
 CODES = range(64)
 SUPPLIES = ("vdd_seg", "vdd", "vddtx")
@@ -51,6 +51,7 @@ class State:
 
     The enables are those of the de-emphasis setting on the state's track (the codes' track when
     None), unless high names the enable pins to set high instead (every other enable low).
+    bal is the tx_balance code, the balance table's code for the setting and track when None.
     """
     dm: int
     dp: int
@@ -60,6 +61,7 @@ class State:
     drv_en: int = 1
     high: tuple = None
     track: str = None
+    bal: int = None
 
     @property
     def transition(self):
@@ -85,6 +87,13 @@ class State:
         for i in range(6):
             levels[f"pu{i}"] = (self.pu >> i) & 1
             levels[f"pd{i}"] = (self.pd >> i) & 1
+        code = self.bal
+        if code is None:
+            code = balance.code(self.setting, self.track or deemph.track(self.pu, self.pd))
+        try:
+            levels.update(balance.levels(code))
+        except ValueError as error:
+            raise StateError(str(error)) from None
         return levels
 
 
@@ -219,7 +228,7 @@ def circuit(setup, state, load, dm_source=None, dp_source=None, sources=None):
 
     # static pins
     lines.append("")
-    for pin in ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS:
+    for pin in ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS + balance.PINS:
         value = sources.get(pin) or f"dc {setup.vdd * levels[pin]:.6g}"
         lines += [f"vs_{pin} {pin}_src 0 {value}", f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
 

@@ -6,7 +6,7 @@ import numpy as np
 
 import pytest
 
-from sst_tx import deemph, drivestate, spice
+from sst_tx import balance, deemph, drivestate, spice
 from sst_tx.drivestate import State, StateError
 
 STANDIN = spice.ROOT / "tests" / "cases" / "standin_driver.spice"
@@ -124,8 +124,21 @@ def test_garbled_driver_fails(tmp_path):
 def test_enables_reach_every_port():
     assert drivestate.PORTS[:3] == ("dm", "dp", "drv_en")
     assert drivestate.PORTS[3:24] == deemph.ENABLE_PINS
+    assert drivestate.PORTS[36:40] == ("bal0", "bal1", "bal2", "bal3")
     assert drivestate.PORTS[-6:] == ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss")
-    assert len(drivestate.PORTS) == 42
+    assert len(drivestate.PORTS) == 46
+
+
+def test_balance_pins_of_a_state():
+    assert {pin: level for pin, level in State(1, 1, 16, 25, 20, bal=0b1010).pins().items()
+            if pin.startswith("bal")} == {"bal0": 0, "bal1": 1, "bal2": 0, "bal3": 1}
+    table = balance.load()
+    for track in deemph.TRACKS:
+        levels = State(1, 1, 16, 25, 20, track=track).pins()
+        assert sum(levels[f"bal{i}"] << i for i in range(4)) == table[track][16]
+    for code in (16, -1, True, 2.0):
+        with pytest.raises(StateError):
+            State(1, 1, 16, 25, 20, bal=code).pins()
 
 
 def test_candidates_around_the_interpolated_code():
@@ -175,7 +188,7 @@ def test_read_states_refuses_unsettled_or_short_records():
 
 def test_driver_cells_are_the_ones_it_instantiates(tmp_path):
     cells = drivestate.driver_cells()
-    assert "tx_outstage" in cells and "tx_segdata" in cells
+    assert "tx_outstage" in cells and "tx_segdata" in cells and "tx_balance" in cells
     assert "tx_clkbuf" not in cells and "tx_ser8" not in cells
     deck = tmp_path / "driver.spice"
     deck.write_text(".subckt tx_driver a b\nxone a b\n+ vdd vss tx_outstage\nxkit a b vdd vss sg13g2_inv_2\n.ends\n")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sst_tx import deemph, prbs, wave
+from sst_tx import balance, deemph, prbs, wave
 from tests.cases.signals import nrz
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,6 +228,9 @@ def test_drive_pins():
     assert [pins[f"pu{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]
     assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
     assert pins["drv_en"] == 1
+    code = balance.code(16, deemph.track(0b101101, 0b000011))
+    assert [pins[f"bal{i}"] for i in range(4)] == [(code >> i) & 1 for i in range(4)]
+    assert lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, 0b1001).pins()["bal3"] == 1
     assert set(pins) <= set(lane.TOP_PORTS)
     assert lane.TOP_PORTS[13:34] == list(deemph.ENABLE_PINS)
     assert lane.TOP_PORTS[-8:] == ["drv_en", "txp", "txn", "vdd_ck", "vdd_ser", "vdd", "vddtx", "vss"]
@@ -237,6 +240,8 @@ def test_drive_pins():
         lane.Drive(0, {"s15_drive": 1}, 0, 0).pins()
     with pytest.raises(lane.LaneError):
         lane.drive(0, 64, 0).pins()
+    with pytest.raises(lane.LaneError):
+        lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, 16).pins()
 
 
 def test_deck_has_a_source_for_each_domain():
@@ -308,6 +313,23 @@ def test_standin_model_levels(standin_model):
         assert level.transition == pytest.approx(PAD_SWING / 2, rel=0.01)
         assert level.steady == pytest.approx(PAD_SWING / 2, rel=0.01)
     assert standin_model.parameters.aggressor_swing == pytest.approx(PAD_SWING, rel=0.01)
+
+
+def test_model_levels_take_the_isolated_bits(monkeypatch):
+    # the non-transition level is the transition level times the isolated bits' ratio, both
+    # polarities averaged: (0.3 + 0.36) / (0.6 + 0.6) = 0.55
+    asked = []
+
+    def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
+        asked.append((pu, pd, track, list(settings)))
+        return {8: {"high": (0.6, 0.3), "low": (0.6, 0.36)}}, 0.0
+
+    monkeypatch.setattr(lane.deemph_bench, "isolated_run", isolated_run)
+    levels, _ = lane.driver_levels("tt", folder("isolated_levels"), standin(), [0, 8], 25, 20, "weak")
+    assert asked == [(25, 20, "weak", [8])]
+    assert levels[0].steady == levels[0].transition == pytest.approx(PAD_SWING / 2, rel=0.01)
+    assert levels[8].steady == pytest.approx(0.55 * levels[8].transition, rel=1e-9)
+    assert levels[8].transition == levels[0].transition
 
 
 def test_standin_lane_is_error_free(timing, standin_model):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 
-from sst_tx import deemph  # noqa: E402
+from sst_tx import balance, deemph  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / f"{module}.sv" for module in logic.RTL]
 
@@ -61,7 +61,7 @@ def test_synthesis_on_kit_cells(tmp_path):
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     found = logic.figures(run.stdout, ["reset.unknown_outputs", "reset.outputs_checked"])
-    assert found == {"reset.unknown_outputs": 0, "reset.outputs_checked": 80}
+    assert found == {"reset.unknown_outputs": 0, "reset.outputs_checked": 86}
 
 
 def test_reset_test_sees_an_unreset_flop(tmp_path):
@@ -78,7 +78,7 @@ def test_reset_test_sees_an_unreset_flop(tmp_path):
 def test_reset_test_checks_every_output():
     ports = re.findall(r"^\s+output logic\s+(?:\[\d+:0\]\s+)?(\w+)", (ROOT / "rtl" / "tx_digital.sv").read_text(), re.M)
     checked = re.findall(r'output_port\("(\w+)"', (ROOT / "rtl" / "tb" / "reset_tb.sv").read_text())
-    assert len(ports) == 32
+    assert len(ports) == 35
     assert sorted(set(checked)) == sorted(ports)
 
 
@@ -103,6 +103,44 @@ def test_unread_decode_table_fails(tmp_path):
         logic.run("reset", tmp_path / "run", rtl)
 
 
+def test_unread_balance_table_fails(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    (rtl / "balance_table.mem").unlink()
+    with pytest.raises(logic.BenchError):
+        logic.run("reset", tmp_path / "run", rtl)
+
+
+def balance_lines(table, change=None):
+    lines = []
+    for track, name in enumerate(deemph.TRACKS):
+        for setting in deemph.SETTINGS:
+            code = table[name][setting]
+            if change == (track, setting):
+                code ^= 0b1000
+            lines.append(f"balance: track={track} setting={setting} code={code:04b}")
+    return "\n".join(lines) + "\n"
+
+
+def test_balance_codes_against_the_table(tmp_path):
+    path = tmp_path / "balance.mem"
+    blocks = {name: [(3 * track + setting) % 16 for setting in deemph.SETTINGS]
+              for track, name in enumerate(deemph.TRACKS)}
+    path.write_text(balance.text(blocks, ["test table"]))
+    assert logic.balance_mismatches(balance_lines(blocks), path) == []
+    assert logic.balance_mismatches(balance_lines(blocks, (1, 16)), path) == [(1, 16)]
+    assert logic.balance_mismatches(balance_lines(blocks, (2, 0)), path) == [(2, 0)]
+    # the same code printed twice for a case, once wrong, is a mismatch
+    twice = balance_lines(blocks) + balance_lines(blocks, (0, 5)).splitlines()[5] + "\n"
+    assert logic.balance_mismatches(twice, path) == [(0, 5)]
+    for bad in ("", balance_lines(blocks).replace("track=2 ", "track=1 "),
+                balance_lines(blocks).replace("setting=16 ", "setting=17 ")):
+        with pytest.raises(logic.BenchError):
+            logic.balance_mismatches(bad, path)
+    path.write_text("0101\n")
+    with pytest.raises(balance.TableError):
+        logic.balance_mismatches(balance_lines(blocks), path)
+
+
 def test_figures():
     text = "case x\nlogic.failures = 0\nlogic.cal_fail_cases = 6\n"
     assert logic.figures(text, ["logic.failures", "logic.cal_fail_cases"]) == {
@@ -113,15 +151,21 @@ def test_figures():
             logic.figures(bad, ["logic.failures", "logic.cal_fail_cases"])
 
 
-def enables_lines(change=None, codes=((8, 8), (22, 15), (42, 27))):
+def enables_lines(change=None, codes=((8, 8), (22, 15), (42, 27)), tracks=None, printed=None):
+    """Bench lines of the codes on their tracks (the codes' own where tracks is None).
+
+    printed, where given, is the track number the lines claim instead of the one they were made on.
+    """
     lines = []
-    for pu, pd in codes:
+    for index, (pu, pd) in enumerate(codes):
+        track = deemph.track(pu, pd) if tracks is None else tracks[index]
         for setting in deemph.SETTINGS:
-            levels = deemph.enables(setting, pu, pd)
+            levels = deemph.enables(setting, pu, pd, track=track)
             if change and change[:2] == (pu, setting):
                 levels = change[2](dict(levels))
             bits = "".join(str(levels[pin]) for pin in reversed(deemph.ENABLE_PINS))
-            lines.append(f"deemph: pu={pu} pd={pd} setting={setting} enables={bits}")
+            number = deemph.TRACKS.index(track) if printed is None else printed
+            lines.append(f"deemph: pu={pu} pd={pd} track={number} setting={setting} enables={bits}")
     return "\n".join(lines) + "\n"
 
 
@@ -146,6 +190,17 @@ def test_enables_against_python():
         logic.enable_mismatches(enables_lines(codes=((8, 8), (22, 15))))
     with pytest.raises(logic.BenchError):
         logic.enable_mismatches("")
+    with pytest.raises(logic.BenchError):
+        logic.enable_mismatches(enables_lines(printed=3))
+
+
+def test_enables_follow_the_printed_track():
+    # the shunt step, not the codes, picks the track: tt codes on each track of the table
+    tracks = ("strong", "weak", "nominal")
+    assert logic.enable_mismatches(enables_lines(codes=((26, 21),) * 3, tracks=tracks)) == []
+    # the weak rows of setting 16 claimed as nominal differ from the nominal rows
+    wrong = enables_lines(codes=((26, 21),), tracks=("weak",), printed=0) + enables_lines(codes=((8, 8), (42, 27)))
+    assert (26, 21, 16) in logic.enable_mismatches(wrong)
 
 
 def first_bits(order, tap, count, invert=0):

@@ -15,7 +15,8 @@ module reset_tb;
   logic s2a_drive, s2a_shunt, s2a_up, s2a_down, s2b_drive, s2b_shunt, s2b_up, s2b_down;
   logic s1_drive, s1_shunt, s1_up, s1_down;
   logic [5:0] pu_code, pd_code, rep_pu_code, rep_pd_code;
-  logic drv_en, rep_en, rep_step, comp_swap, comp_clk;
+  logic [3:0] bal_code;
+  logic drv_en, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, comp_clk;
 
   tx_digital dut (.*);
 
@@ -56,12 +57,15 @@ module reset_tb;
     output_port("s1_shunt", 16'(s1_shunt), 1);
     output_port("s1_up", 16'(s1_up), 1);
     output_port("s1_down", 16'(s1_down), 1);
+    output_port("bal_code", 16'(bal_code), 4);
     output_port("pu_code", 16'(pu_code), 6);
     output_port("pd_code", 16'(pd_code), 6);
     output_port("drv_en", 16'(drv_en), 1);
     output_port("rep_en", 16'(rep_en), 1);
     output_port("rep_step", 16'(rep_step), 1);
     output_port("comp_swap", 16'(comp_swap), 1);
+    output_port("rep_shunt", 16'(rep_shunt), 1);
+    output_port("rep_bound", 16'(rep_bound), 1);
     output_port("comp_clk", 16'(comp_clk), 1);
     output_port("rep_pu_code", 16'(rep_pu_code), 6);
     output_port("rep_pd_code", 16'(rep_pd_code), 6);

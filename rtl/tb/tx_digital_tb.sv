@@ -3,11 +3,12 @@
 // Self-checking bench of tx_digital closed around the replica model
 module tx_digital_tb;
 
-  localparam logic [2:0] SETTLE = 3'd0, DRIVER_ON = 3'd5, ERROR = 3'd6;
+  localparam logic [2:0] SETTLE = 3'd0, DRIVER_ON = 3'd5, ERROR = 3'd6, CAL_SHUNT = 3'd7;
   localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, OVERRIDE = 4'h3, CODES = 4'h4, STATUS = 4'h6,
                          ERROR_COUNT = 4'h7, UNMAPPED = 4'hc;
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
   localparam int NORMAL = 0, OPEN = 1, SHORT = 2;
+  localparam int SWAPPED = 2, STUCK = 3;
   localparam int RESET_CODE = 32;
   localparam int BRING_UP_LIMIT = 20000;
   localparam longint CK_LIMIT = 64'd20_000_000;
@@ -67,6 +68,12 @@ module tx_digital_tb;
   assign late_por_n = por_n && late_enable;
   tx_harness #(.CAL_TIMEOUT(768)) late_timeout (.clk_word, .clk_ser, .por_n(late_por_n));
 
+  // The shunt step takes four decisions (128 cycles), so a shunt time-out of 96 cycles ends it.
+  bit shunt_enable = 1'b0;
+  logic shunt_por_n;
+  assign shunt_por_n = por_n && shunt_enable;
+  tx_harness #(.SHUNT_TIMEOUT(96)) shunt_timeout (.clk_word, .clk_ser, .por_n(shunt_por_n));
+
   // checks
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -89,8 +96,10 @@ module tx_digital_tb;
 
   // our own reading of the decode table, its tracks and the swing field
   logic [17:0] rows[0:50];
+  logic [3:0] balance_rows[0:50];
 
-  // block of the table for a code pair: strong, weak or nominal
+  // The track that the codes took before the shunt step existed. The bench writes it as the
+  // override track of an override pair, so the pairs still reach every block of the table.
   function automatic integer track_block(input integer pu, input integer pd);
     if (pu < 18) return 1;
     if (pu - pd >= 11) return 2;
@@ -109,13 +118,13 @@ module tx_digital_tb;
   endfunction
 
   function automatic logic [20:0] expected_enables(input integer setting, input logic [2:0] swing,
-                                                   input integer pu, input integer pd);
+                                                   input integer track);
     logic [4:0] parked;
     logic [2:0] mode;
     logic [17:0] row;
     integer base;
     parked = {1'b0, swing[2], 1'b0, swing[1], swing[0]};
-    row = rows[17*track_block(pu, pd)+setting];
+    row = rows[17*track+setting];
     expected_enables = '0;
     expected_enables[0] = row[17:15] == DRIVE;
     for (int segment = 0; segment < 5; segment++) begin
@@ -131,12 +140,22 @@ module tx_digital_tb;
     end
   endfunction
 
+  function automatic logic [3:0] expected_balance(input integer setting, input integer track);
+    expected_balance = balance_rows[17*track+setting];
+  endfunction
+
+  // override codes with the track of their codes
+  function automatic logic [15:0] override_word(input integer pu, input integer pd);
+    override_word = 16'((track_block(pu, pd) << 14) | (pd << 8) | pu);
+  endfunction
+
   // pull-up and pull-down override codes
   integer track_pu[10];
   integer track_pd[10];
 
   string tables[3];
   string corners[3];
+  string cold_table;
   integer offsets[3];
 
   // calibration failures
@@ -148,6 +167,7 @@ module tx_digital_tb;
   // comp_clk periods of 8 clk_word cycles, so the step lasts 7 x 32 = 224 cycles, and we allow
   // one decision more.
   localparam int FAULT_STEP_LIMIT = 8 * 32;
+  localparam int SHUNT_STEP_LIMIT = 5 * 32;
 
   // cycles the lane spends in one calibration step, and the state it goes to next
   task automatic step_length(input logic [2:0] step, output integer length, output logic [2:0] after);
@@ -192,23 +212,28 @@ module tx_digital_tb;
   endtask
 
   // Edge-by-edge watch of the driver. After every clk_word edge the enables must be the row of the
-  // codes that the driver has at that edge.
+  // track that the driver has with its codes at that edge. A change of codes or track counts once
+  // per edge, and a track change once more as a bound crossed.
   bit watching = 1'b0;
   integer code_changes = 0, bound_crossings = 0;
   logic [5:0] watched_pu, watched_pd;
+  logic [1:0] watched_track;
 
   always @(posedge clk_word) begin
     if (watching) begin
       #0.5;
-      check(lane.enables === expected_enables(lane.dut.setting, lane.dut.swing, lane.pu_code, lane.pd_code),
+      check(lane.enables === expected_enables(lane.dut.setting, lane.dut.swing, lane.dut.track_code),
             $sformatf("codes %0d/%0d setting %0d: enables %b are not the row of the codes", lane.pu_code,
                       lane.pd_code, lane.dut.setting, lane.enables));
-      if (lane.pu_code != watched_pu || lane.pd_code != watched_pd) begin
+      check(lane.bal_code === expected_balance(lane.dut.setting, lane.dut.track_code),
+            $sformatf("codes %0d/%0d setting %0d: balance code %b is not the table's", lane.pu_code,
+                      lane.pd_code, lane.dut.setting, lane.bal_code));
+      if (lane.pu_code != watched_pu || lane.pd_code != watched_pd || lane.dut.track_code != watched_track) begin
         code_changes = code_changes + 1;
-        if (track_block(lane.pu_code, lane.pd_code) != track_block(watched_pu, watched_pd))
-          bound_crossings = bound_crossings + 1;
+        if (lane.dut.track_code != watched_track) bound_crossings = bound_crossings + 1;
         watched_pu = lane.pu_code;
         watched_pd = lane.pd_code;
+        watched_track = lane.dut.track_code;
       end
     end
   end
@@ -216,6 +241,7 @@ module tx_digital_tb;
   task automatic watch_begin();
     watched_pu = lane.pu_code;
     watched_pd = lane.pd_code;
+    watched_track = lane.dut.track_code;
     code_changes = 0;
     bound_crossings = 0;
     watching = 1'b1;
@@ -224,7 +250,8 @@ module tx_digital_tb;
   // recalibration on another corner's replica table, until the sequencer is back in driver on
   task automatic recalibrate(input integer corner, output bit reached);
     bit left;
-    lane.replica.load_table(tables[corner]);
+    if (corner < 3) lane.replica.load_table(tables[corner]);
+    else lane.replica.load_table(cold_table);
     lane.reg_write(CONTROL, 16'h0003);
     left = 1'b0;
     reached = 1'b0;
@@ -239,7 +266,7 @@ module tx_digital_tb;
   // override codes, or back to the calibrated ones with enable low
   task automatic override_step(input integer pu, input integer pd, input bit enable);
     if (enable) begin
-      lane.reg_write(OVERRIDE, 16'((pd << 8) | pu));
+      lane.reg_write(OVERRIDE, override_word(pu, pd));
       lane.reg_write(CONTROL, 16'h0022);
     end else begin
       lane.reg_write(CONTROL, 16'h0002);
@@ -251,6 +278,7 @@ module tx_digital_tb;
     bit reached, changed_once, ok;
     logic [15:0] value, previous, status;
     logic [5:0] old_pu, old_pd;
+    logic [1:0] old_track;
     integer accepted, injected, pattern, index, first, offset;
     logic [7:0] expected_bytes[4];
     logic [15:0] word;
@@ -272,10 +300,16 @@ module tx_digital_tb;
       end
       tables[index] = path;
     end
+    if (!$value$plusargs("table_cold=%s", cold_table)) begin
+      $display("tx_digital_tb: no +table_cold=PATH");
+      $fatal(1);
+    end
     $readmemb("rtl/deemph_table.mem", rows);
+    $readmemb("rtl/balance_table.mem", balance_rows);
     lane.replica.load_table(tables[0]);
     short_timeout.replica.load_table(tables[0]);
     late_timeout.replica.load_table(tables[0]);
+    shunt_timeout.replica.load_table(tables[0]);
 
     // Bring-up on each corner's table, offsets of both signs. It runs again with one comparison
     // of every vote inverted, and the majority must find the same codes.
@@ -287,9 +321,9 @@ module tx_digital_tb;
         power_on();
         lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
         lane.reg_read(STATUS, status);
-        $display("case bring_up %s offset %0d uV: pu %0d pd %0d balance %0d %0d mLSB", corners[index],
-                 offsets[offset], lane.pu_code, lane.pd_code, lane.replica.balance_mlsb(1'b0),
-                 lane.replica.balance_mlsb(1'b1));
+        $display("case bring_up %s offset %0d uV: pu %0d pd %0d track %0d balance %0d %0d mLSB", corners[index],
+                 offsets[offset], lane.pu_code, lane.pd_code, lane.dut.track_code,
+                 lane.replica.balance_mlsb(1'b0), lane.replica.balance_mlsb(1'b1));
         check(reached, $sformatf("bring-up %s %0d uV: no driver on", corners[index], offsets[offset]));
         check(near_balance(lane.pu_code, lane.replica.balance_mlsb(1'b0)),
               $sformatf("bring-up %s %0d uV: pu_code off balance", corners[index], offsets[offset]));
@@ -297,24 +331,32 @@ module tx_digital_tb;
               $sformatf("bring-up %s %0d uV: pd_code off balance", corners[index], offsets[offset]));
         check(lane.drv_en && !lane.rep_en && status[0] && !status[1] && !status[2],
               $sformatf("bring-up %s %0d uV: status %h", corners[index], offsets[offset], status));
+        check(lane.dut.track_code == lane.replica.expected_track(lane.pu_code, lane.pd_code),
+              $sformatf("bring-up %s %0d uV: track %0d, the table gives %0d", corners[index], offsets[offset],
+                        lane.dut.track_code, lane.replica.expected_track(lane.pu_code, lane.pd_code)));
         lane.reg_read(CODES, value);
-        check(value == {2'd0, lane.pd_code, 2'd0, lane.pu_code}, "code read-back");
+        check(value == {lane.dut.track_code, lane.pd_code, 2'd0, lane.pu_code}, "code read-back");
 
         old_pu = lane.pu_code;
         old_pd = lane.pd_code;
+        old_track = lane.dut.track_code;
         lane.replica.upsets = 1'b1;
         power_on();
         lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
         lane.replica.upsets = 1'b0;
         $display("case vote upsets %s offset %0d uV: pu %0d pd %0d", corners[index], offsets[offset],
                  lane.pu_code, lane.pd_code);
-        check(reached && lane.pu_code == old_pu && lane.pd_code == old_pd,
-              $sformatf("vote upsets %s %0d uV: codes %0d/%0d, not %0d/%0d", corners[index], offsets[offset],
-                        lane.pu_code, lane.pd_code, old_pu, old_pd));
+        check(reached && lane.pu_code == old_pu && lane.pd_code == old_pd && lane.dut.track_code == old_track,
+              $sformatf("vote upsets %s %0d uV: codes %0d/%0d track %0d, not %0d/%0d track %0d", corners[index],
+                        offsets[offset], lane.pu_code, lane.pd_code, lane.dut.track_code, old_pu, old_pd,
+                        old_track));
       end
     end
     $display("case settling: %0d comparisons voted before the input settled", lane.replica.stale_votes);
     check(lane.replica.stale_votes == 0, "bring-up: comparisons voted before the input settled");
+    $display("case shunt window: the shunt step ran %0d times on codes outside the table's window",
+             lane.replica.outside_window);
+    check(lane.replica.outside_window == 0, "bring-up: shunt step on codes outside the table's window");
 
     // the time-out of the short instance ran during the last bring-up
     short_timeout.wait_state(ERROR, BRING_UP_LIMIT, reached);
@@ -453,7 +495,8 @@ module tx_digital_tb;
       #0.5;
       if (!lane.drv_en) ok = 1'b0;
       if (lane.pu_code != old_pu || lane.pd_code != old_pd) begin
-        if (changed_once || lane.pu_code == old_pu || lane.pd_code == old_pd || !lane.dut.cal_done)
+        if (changed_once || lane.pu_code == old_pu || lane.pd_code == old_pd || !lane.dut.cal_done
+            || lane.dut.track_code != lane.dut.cal_track)
           ok = 1'b0;
         changed_once = 1'b1;
         old_pu = lane.pu_code;
@@ -473,6 +516,7 @@ module tx_digital_tb;
     begin : failed_recalibration
       integer length;
       lane.replica.pd_reference = OPEN;
+      old_track = lane.dut.track_code;
       lane.reg_write(CONTROL, 16'h0003);
       ok = 1'b1;
       reached = 1'b0;
@@ -480,7 +524,8 @@ module tx_digital_tb;
       for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
         @(posedge clk_word);
         #0.5;
-        if (!lane.drv_en || lane.pu_code != old_pu || lane.pd_code != old_pd) ok = 1'b0;
+        if (!lane.drv_en || lane.pu_code != old_pu || lane.pd_code != old_pd || lane.dut.track_code != old_track)
+          ok = 1'b0;
         if (lane.dut.seq_state == CAL_PD) length = length + 1;
         reached = lane.dut.seq_state == DRIVER_ON && lane.dut.cal_fail;
       end
@@ -496,6 +541,70 @@ module tx_digital_tb;
       if (reached && ok && status[1] && !status[2] && length > 0 && length <= FAULT_STEP_LIMIT && value[13:8] == 0)
         cal_fail_cases = cal_fail_cases + 1;
       lane.replica.pd_reference = NORMAL;
+    end
+
+    // Shunt step faults: the bound taps swapped, and the comparator stuck high through the step.
+    // Either must fail the step within its four decisions and without the time-out. A bring-up
+    // then ends in the error state on the reset codes and track, and a recalibration leaves the
+    // driver on its codes and track.
+    for (int fault = SWAPPED; fault <= STUCK; fault++) begin
+      for (int during_data = 0; during_data < 2; during_data++) begin : shunt_fault
+        integer length;
+        string name;
+        name = $sformatf("%0s in a %0s", fault == SWAPPED ? "bound taps swapped" : "comparator stuck",
+                         during_data ? "recalibration" : "bring-up");
+        lane.replica.shunt_fault = NORMAL;
+        if (during_data) begin
+          power_on();
+          lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+          check(reached, {name, ": no driver on"});
+        end
+        old_pu = during_data ? lane.pu_code : 6'(RESET_CODE);
+        old_pd = during_data ? lane.pd_code : 6'(RESET_CODE);
+        old_track = during_data ? lane.dut.track_code : 2'd0;
+        lane.replica.shunt_fault = fault;
+        if (during_data) lane.reg_write(CONTROL, 16'h0003);
+        else power_on();
+        ok = 1'b1;
+        reached = 1'b0;
+        length = 0;
+        for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+          @(posedge clk_word);
+          #0.5;
+          if (lane.drv_en != during_data || lane.pu_code != old_pu || lane.pd_code != old_pd
+              || lane.dut.track_code != old_track)
+            ok = 1'b0;
+          if (lane.dut.seq_state == CAL_SHUNT) length = length + 1;
+          reached = lane.dut.seq_state == (during_data ? DRIVER_ON : ERROR) && lane.dut.cal_fail;
+        end
+        lane.reg_read(STATUS, status);
+        $display("case shunt step %0s: state %0d status %h, %0d cycles in the step, track %0d", name,
+                 lane.dut.seq_state, status, length, lane.dut.track_code);
+        ok = ok && reached && status[1] && !status[2] && !status[0] && length > 0 && length <= SHUNT_STEP_LIMIT;
+        check(ok, {"shunt step ", name, ": failure not flagged, ended by the time-out or driver disturbed"});
+        if (ok) cal_fail_cases = cal_fail_cases + 1;
+      end
+    end
+    lane.replica.shunt_fault = NORMAL;
+
+    // Time-out in the shunt step of a bring-up. The step is otherwise good, so only its own
+    // time-out can end it, and the codes found by the first two steps must not reach the driver.
+    begin : shunt_step_timeout
+      logic [2:0] last_state;
+      shunt_enable = 1'b1;
+      power_on();
+      shunt_timeout.wait_state(ERROR, BRING_UP_LIMIT, reached);
+      shunt_timeout.reg_read(STATUS, status);
+      $display("case shunt timeout: state %0d status %h, pu %0d pd %0d track %0d", shunt_timeout.dut.seq_state,
+               status, shunt_timeout.pu_code, shunt_timeout.pd_code, shunt_timeout.dut.track_code);
+      ok = reached && status[1] && status[2] && !status[0] && !shunt_timeout.drv_en
+           && shunt_timeout.pu_code == RESET_CODE && shunt_timeout.pd_code == RESET_CODE
+           && shunt_timeout.dut.track_code == 0;
+      check(ok, "shunt step time-out not flagged or codes copied");
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+      shunt_enable = 1'b0;
+      lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      check(reached, "shunt step time-out: the lane did not come back to driver on");
     end
 
     // every (swing, setting) pair, refused writes flagged and without effect
@@ -515,11 +624,11 @@ module tx_digital_tb;
         check(status[8] == !ok, $sformatf("swing %0d setting %0d: refused flag %0d", swing, setting, status[8]));
         check(value == (ok ? word : previous),
               $sformatf("swing %0d setting %0d: register %h", swing, setting, value));
-        check(lane.enables == expected_enables(value[4:0], value[10:8], lane.pu_code, lane.pd_code),
+        check(lane.enables == expected_enables(value[4:0], value[10:8], lane.dut.track_code),
               $sformatf("swing %0d setting %0d: enables %b", swing, setting, lane.enables));
         if (ok && swing == 0)
-          $display("deemph: pu=%0d pd=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code, setting,
-                   lane.enables);
+          $display("deemph: pu=%0d pd=%0d track=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code,
+                   lane.dut.track_code, setting, lane.enables);
       end
     end
     $display("case deemph pairs: %0d of 256 accepted at pu %0d pd %0d", accepted, lane.pu_code,
@@ -527,19 +636,24 @@ module tx_digital_tb;
 
     // every setting on override codes of each track, with pairs either side of both bounds
     foreach (track_pu[index]) begin
-      lane.reg_write(OVERRIDE, 16'((track_pd[index] << 8) | track_pu[index]));
+      lane.reg_write(OVERRIDE, override_word(track_pu[index], track_pd[index]));
       lane.reg_write(CONTROL, 16'h0020);
       for (int setting = 0; setting <= 16; setting++) begin
         lane.reg_write(DEEMPH, 16'(setting));
         lane.cycles(2);
         #0.5;
-        check(lane.pu_code == track_pu[index] && lane.pd_code == track_pd[index],
+        check(lane.pu_code == track_pu[index] && lane.pd_code == track_pd[index]
+              && lane.dut.track_code == track_block(track_pu[index], track_pd[index]),
               $sformatf("override %0d/%0d not applied", track_pu[index], track_pd[index]));
-        check(lane.enables == expected_enables(setting, 3'd0, lane.pu_code, lane.pd_code),
+        check(lane.enables == expected_enables(setting, 3'd0, lane.dut.track_code),
               $sformatf("codes %0d/%0d setting %0d: enables %b", lane.pu_code, lane.pd_code, setting,
                         lane.enables));
-        $display("deemph: pu=%0d pd=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code, setting,
-                 lane.enables);
+        check(lane.bal_code === expected_balance(setting, lane.dut.track_code),
+              $sformatf("codes %0d/%0d setting %0d: balance code %b", lane.pu_code, lane.pd_code, setting,
+                        lane.bal_code));
+        $display("deemph: pu=%0d pd=%0d track=%0d setting=%0d enables=%b", lane.pu_code, lane.pd_code,
+                 lane.dut.track_code, setting, lane.enables);
+        $display("balance: track=%0d setting=%0d code=%b", lane.dut.decode.track, setting, lane.bal_code);
       end
     end
     lane.reg_write(CONTROL, 16'h0000);
@@ -548,7 +662,8 @@ module tx_digital_tb;
     lane.reg_write(CODES, 16'h0101);
     lane.reg_read(STATUS, status);
     lane.reg_read(CODES, value);
-    check(status[8] && value == {2'd0, lane.pd_code, 2'd0, lane.pu_code}, "read-only write not refused");
+    check(status[8] && value == {lane.dut.track_code, lane.pd_code, 2'd0, lane.pu_code},
+          "read-only write not refused");
     lane.reg_write(STATUS, 16'h0100);
     lane.reg_write(UNMAPPED, 16'hffff);
     lane.reg_read(STATUS, status);
@@ -557,10 +672,10 @@ module tx_digital_tb;
     lane.reg_read(STATUS, status);
     check(!status[8], "refused flag not cleared");
 
-    // Codes and enables on one clk_word edge. At setting 6 every track has a row of its own, so an
-    // enable that lags its codes by one edge shows on every bound crossed.
+    // Codes, track and enables on one clk_word edge. At setting 6 every track has a row of its own,
+    // so an enable that lags its codes by one edge shows on every bound crossed.
     begin : one_edge
-      integer corner_order[3];
+      integer corner_order[5];
       integer step_pu[8];
       integer step_pd[8];
       logic [1:0] old_track;
@@ -571,34 +686,38 @@ module tx_digital_tb;
       lane.reg_write(DEEMPH, 16'd6);
       lane.cycles(4);
 
-      // recalibrations tt, fast and tt again, across the strong bound and back
-      corner_order = '{0, 2, 0};
+      // Recalibrations slow, fast, slow, slow at -40 C and slow again, across the strong bound and
+      // back and across the weak bound and back. tt sits next to the strong bound, so slow at 105 C
+      // stands for the nominal track. The shunt step alone moves the track.
+      corner_order = '{1, 2, 1, 3, 1};
       foreach (corner_order[index]) begin
-        corner = corners[corner_order[index]];
-        old_track = 2'(track_block(lane.pu_code, lane.pd_code));
+        if (corner_order[index] < 3) corner = corners[corner_order[index]];
+        else corner = "slow at -40 C";
+        old_track = lane.dut.track_code;
         watch_begin();
         recalibrate(corner_order[index], reached);
         watching = 1'b0;
-        $display("case recalibration to %0s at setting 6: pu %0d pd %0d, %0d code changes, %0d across a bound",
-                 corner, lane.pu_code, lane.pd_code, code_changes, bound_crossings);
+        $display("case recalibration to %0s at setting 6: pu %0d pd %0d track %0d, %0d code changes, %0d across %s",
+                 corner, lane.pu_code, lane.pd_code, lane.dut.track_code, code_changes, bound_crossings, "a bound");
         check(reached && lane.dut.cal_done, {"recalibration to ", corner, ": no driver on"});
-        check(track_block(lane.pu_code, lane.pd_code) == (corner_order[index] == 2 ? 1 : 0),
-              $sformatf("recalibration to %0s: codes %0d/%0d on the wrong track", corner, lane.pu_code,
-                        lane.pd_code));
+        check(lane.dut.track_code == (corner_order[index] == 2 ? 1 : corner_order[index] == 3 ? 2 : 0)
+              && lane.dut.track_code == lane.replica.expected_track(lane.pu_code, lane.pd_code),
+              $sformatf("recalibration to %0s: codes %0d/%0d on the wrong track %0d", corner, lane.pu_code,
+                        lane.pd_code, lane.dut.track_code));
         if (index > 0)
-          check(code_changes == 1 && bound_crossings == 1
-                && old_track != track_block(lane.pu_code, lane.pd_code),
+          check(code_changes == 1 && bound_crossings == 1 && old_track != lane.dut.track_code,
                 $sformatf("recalibration to %0s: %0d code changes, %0d across a bound", corner, code_changes,
                           bound_crossings));
       end
 
-      // Overrides from the tt codes 26/21: weak and back, then both sides of the strong bound and
-      // the weak bound at one LSB. A pair of -1 turns the override off.
+      // Overrides from the slow codes: weak and back, then both sides of the strong bound and the
+      // weak bound at one LSB, as the codes once picked them. A pair of -1 turns the override off.
       step_pu = '{42, -1, 18, 17, 18, 18, 17, -1};
       step_pd = '{27, -1, 8, 8, 8, 7, 7, -1};
       foreach (step_pu[index]) begin
         old_pu = lane.pu_code;
         old_pd = lane.pd_code;
+        old_track = lane.dut.track_code;
         watch_begin();
         override_step(step_pu[index], step_pd[index], step_pu[index] >= 0);
         watching = 1'b0;
@@ -606,8 +725,7 @@ module tx_digital_tb;
                  old_pd, lane.pu_code, lane.pd_code, code_changes, bound_crossings);
         check(step_pu[index] < 0 || (lane.pu_code == step_pu[index] && lane.pd_code == step_pd[index]),
               $sformatf("override %0d/%0d not applied", step_pu[index], step_pd[index]));
-        check(code_changes == 1 && bound_crossings == (track_block(old_pu, old_pd)
-                                                       != track_block(lane.pu_code, lane.pd_code)),
+        check(code_changes == 1 && bound_crossings == (old_track != lane.dut.track_code),
               $sformatf("override to %0d/%0d: %0d code changes", lane.pu_code, lane.pd_code, code_changes));
       end
       lane.reg_write(DEEMPH, 16'h0000);

@@ -2,7 +2,8 @@
 
 // tx_digital with its replica model, a loopback from ser to the checker and register access
 module tx_harness #(
-    parameter int CAL_TIMEOUT = 8192
+    parameter int CAL_TIMEOUT = 8192,
+    parameter int SHUNT_TIMEOUT = 1024
 ) (
     input logic clk_word,
     input logic clk_ser,
@@ -21,11 +22,13 @@ module tx_harness #(
   logic [15:0] reg_rdata;
   logic [7:0] ser;
   logic [20:0] enables;
+  logic [3:0] bal_code;
   logic [5:0] pu_code, pd_code, rep_pu_code, rep_pd_code;
-  logic drv_en, rep_en, rep_step, comp_swap, comp_clk;
+  logic drv_en, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, comp_clk;
 
   tx_digital #(
-      .CAL_TIMEOUT(CAL_TIMEOUT)
+      .CAL_TIMEOUT(CAL_TIMEOUT),
+      .SHUNT_TIMEOUT(SHUNT_TIMEOUT)
   ) dut (
       .clk_word, .clk_ser, .por_n, .data_in, .chk_data, .reg_addr, .reg_wdata, .reg_we, .comp_out,
       .reg_rdata, .ser,
@@ -35,12 +38,13 @@ module tx_harness #(
       .s2a_drive(enables[9]), .s2a_shunt(enables[10]), .s2a_up(enables[11]), .s2a_down(enables[12]),
       .s2b_drive(enables[13]), .s2b_shunt(enables[14]), .s2b_up(enables[15]), .s2b_down(enables[16]),
       .s1_drive(enables[17]), .s1_shunt(enables[18]), .s1_up(enables[19]), .s1_down(enables[20]),
-      .pu_code, .pd_code, .drv_en, .rep_en, .rep_step, .comp_swap, .comp_clk, .rep_pu_code,
-      .rep_pd_code
+      .bal_code, .pu_code, .pd_code, .drv_en, .rep_en, .rep_step, .comp_swap, .rep_shunt, .rep_bound,
+      .comp_clk, .rep_pu_code, .rep_pd_code
   );
 
   replica_model replica (
-      .rep_en, .rep_step, .comp_swap, .rep_pu_code, .rep_pd_code, .comp_clk, .comp_out
+      .rep_en, .rep_step, .comp_swap, .rep_shunt, .rep_bound, .rep_pu_code, .rep_pd_code, .comp_clk,
+      .comp_out
   );
 
   // Loopback. Bytes are taken mid-period on clk_ser, and each clk_word fall hands the two

@@ -199,6 +199,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | `make driver-power` | power of the segment logic, pre-driver data chains and shunt-gate chains at tt |
 | `make zcal-drift` | codes found at -40 and 25 C, impedance at 105 C (doc/calibration.rst) |
 | `make replica-tables` | rewrites tests/cases/replica_*.txt from the replica's block runs |
+| `make balance-table` | rewrites rtl/balance_table.mem from supply-bench runs at balance codes 0 and 15 at the ripple row's seven points |
 | `make rtl-bench`, `make reset-test` | the logic bench and the reset test in Icarus |
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of tx_digital on the kit's cells |
 | `make flow` | tx_digital through the kit's OpenROAD flow, then routed slack at slow and fast (benches/flow.py) |
@@ -225,8 +226,9 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 88 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage | 1616 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2117 |
+| tx_balance | cells/tx_balance.sch | off-pad vddtx bleed on non-transition bits, four binary rppd legs and their gates on vdd | 54 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1612 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2113 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
@@ -261,6 +263,17 @@ doc/registers.rst the register map.
 | drive, down | drives dm | pull-down on (txn: pull-up on) |
 | shunt alone | shunt to vmid on | shunt to vmid on (a segment parked for reduced swing) |
 | none | off | off |
+
+A transition bit also charges the pads, the inner nodes and the shunt nodes from vddtx, so it draws
+more than a non-transition bit of the same DC current. tx_balance makes that up with a bleed from
+vddtx to vss that runs on non-transition bits. It is four binary legs of rppd with an NMOS switch,
+about 0.25 mA a step at tt, gated by the static code bal_code[3:0] and timed from tx_segdata's
+trans_b so that it switches in the window of the bit it balances. It touches neither pad. The code
+comes from rtl/balance_table.mem, which deemph_decode indexes by the same track and setting as the
+decode table and registers on the same clk_word edge. `make balance-table` writes the table from
+supply-bench runs at codes 0 and 15 at every corner and at -40 and 105 C. Setting 16 of each track
+takes the code with the lowest worst ripple over that track's points, and the other settings follow
+the rule written in the table's header.
 
 Calibration is described in doc/calibration.rst. zqcal searches the replica's codes on the
 comparator's decisions, with the codes of both input polarities averaged to cancel the offset, and
