@@ -7,7 +7,8 @@ plan was fixed for each finding. A second round read the first lane as netlists 
 simulated three of its cases at one corner, and read the revised plan against the specification.
 Rows 12 to 22 come from that round. A third round ran the logic bench on three mutations of zqcal
 and on cases of prbs_chk, and took tx_digital through a trial floorplan. Rows 23 to 31 come from
-that round. This table keeps the result, with the part of the project that covers each finding. Every figure below comes from the schematic. A row that is still missed says so,
+that round. A fourth round measured the supply charge of the extracted output stage, the edges of
+every leg and the codes the block benches ran on. Rows 32 to 36 come from that round. This table keeps the result, with the part of the project that covers each finding. Every figure below comes from the schematic unless its row says otherwise. A row that is still missed says so,
 and its item stands in signoff/pending.
 
 .. list-table::
@@ -354,3 +355,64 @@ and its item stands in signoff/pending.
      - the logic bench checks the first 128 bits of both patterns in both polarities and counts
        injected errors exactly in each; tests/test_rtl.py derives the expected bits from the
        polynomials and plants gen_invert_ignored
+   * - 32
+     - No source for the transition's switching charge
+     - serious
+     - supply bench at tt and -40 C on the extracted output stage: bit classes of 3.03, 2.82, 2.27
+       and 2.19 pC (transition after transition, transition after non-transition, non-transition
+       after transition, non-transition after non-transition), ripple 21.6%. Setting 16's row
+       already balances the DC current, so about 0.66 pC of switching charge a transition is left,
+       which split pairs in 4/32 steps can't match, and the strong track has no split pair at all
+       (0.78 of a transition's DC current)
+     - tx_balance, an off-pad bleed from vddtx to vss on non-transition bits in steps of about
+       0.1 pC, its code from a balance table by setting and track, decoded with the enables on one
+       clk_word edge
+     - the supply bench at every corner and at -40 and 105 C prints the ripple, the four classes, the
+       balance code and the worst bit with its history. The row is still missed at slow (see
+       signoff/pending)
+   * - 33
+     - Dead time at every crossing
+     - serious
+     - both pull-ups of a pair were off for about 40 ps before each crossing, vddtx fell from 6 mA to
+       0.5 to 1 mA, the common mode dipped 50 mV, and part of the transition's charge landed in the
+       bit before
+     - overlap of a leg's pull-up and pull-down at most 5 ps at fast, dead time at most 15 ps at slow.
+       The pre-drivers' turn-on devices were resized, which brought s15 to 6.9 ps of dead time at tt,
+       but the other legs still spread by 25 to 35 ps between fast and slow
+     - tests/test_driver.py measures overlap, dead time and shunt delay on every leg of both pads at
+       every corner. Both rules are listed misses (7.5 to 26.8 ps of overlap at fast, 17.5 to
+       115.5 ps of dead time at slow, schematic output stage)
+   * - 34
+     - Shunt track picked from the drive codes
+     - serious
+     - cold makes the drive legs strong and the shunt gates weak, so temperature moves the codes and
+       the need in opposite directions. tt at -40 C sat 4 codes from the strong bound and tt
+       mismatch samples reached a skew of 8 codes, so a point between the corners could take the
+       wrong row (0.53 dB off)
+     - a third zqcal step on a copy of s8's shunt leg in tx_replica, bridged between the two
+       calibrated drive copies, compares zq_pu with a weak and a strong bound of tx_zqref and picks
+       the track, which reaches the decode and the balance table with the codes
+     - `make track-check` at every corner at -40 and 105 C and at tt -40 C 1.26 V, tt 105 C 1.14 V
+       and fast 105 C (schematic): 8 of 9 points take the track setting 16 needs. tt at 105 C and
+       1.14 V takes strong, 0.04 dB worse than nominal and inside the limit (doc/calibration.rst)
+   * - 35
+     - One-bit non-transition runs half shunted
+     - serious
+     - at slow only 2 of the 6 one-bit runs in the test's record turned the shunt gates fully on; with
+       s8 and s4 open the pad sits at 80 ohm, and the settled-state benches and the model's step
+       never see it
+     - the shunt rows of tx_segctl are plain inverters and the trans turn-on stacks are doubled, so a
+       shunt gate turns on ahead of its leg's turn-off at every corner. The deemph bench reads an
+       isolated non-transition bit at mid-UI, folds it into deemph_error, and the model takes that
+       level
+     - tests/test_driver.py: one-bit shunt test 8 of 8 runs at every corner, shunt turn-on 47 to
+       75 ps ahead of the leg's turn-off at worst. The isolated bit misses at slow and -40 C (setting
+       16 at -4.60 dB, extracted output stage), because the txn half of a shunted leg leaves drive late (doc/failures.rst)
+   * - 36
+     - Block benches not on calibrated codes
+     - moderate
+     - deemph, rloss and supply searched their own nearest-50 ohm codes (21/14 at tt, -40 C) where
+       zqcal finds 22/15, so their rows were not taken after calibration
+     - the three benches take the codes and the shunt track that zqcal finds on the corner's replica,
+       through sst_tx/calibration.py, as the lane does
+     - the benches print the codes and the track they use

@@ -957,7 +957,7 @@ Extraction unreadable outside signoff
 -------------------------------------
 
 `make outstage` with the extraction stopped on its first deck, because Magic wrote the extraction
-in its SPICE3 format, where a capacitor on a floating node ends in a bare "**FLOATING" that
+in its SPICE3 format, where a capacitor on a floating node ends in a bare ``**FLOATING`` that
 ngspice reads as a parameter. signoff reads the same file and was not affected. layout/extract.tcl
 now asks for Magic's ngspice format, which writes the note behind "$".
 
@@ -1003,3 +1003,565 @@ than the model's. The lane bench now gives AMI_GetWave two quiet UI after the bi
 end to the model's length. The two paths then agree within 0.3 mV, and the rest is the end of the
 impulse record that AMI_Init is given. The compared bits end eight UI before the record does, so the
 eye itself was not affected.
+
+Shunt turn-on late behind the delayed copy
+------------------------------------------
+
+The new per-leg measurement in tests/test_driver.py (drain currents of every finger, a path
+conducting above 10% of its leg's mission current vdd/4 over the leg resistance, settings 16 and 15,
+SHORT_RUNS) was first run on the driver as it stood, with the schematic output stage. The shunt of
+s8, s4, s2a and s1 started 113 to 162 ps after its leg's drive device stopped at fast, and at tt
+and slow it never conducted on some one-bit runs (an infinite delay). The sh and shb rows of
+tx_segctl held the turn-on back by two minimum inverters (about 90 and 120 ps at tt, twice that at
+slow), on top of a shunt chain whose first stage was skewed weak for the turn-on.
+
+The rule only asks that the shunt start no later than 20 ps after its leg stops, and a shunt that
+overlaps its own leg drives vmid only. The rows are now plain inverters (1.2/1.2 um in sh,
+2.4/1.2 um in shb), the turn-on stacks of trans (NMOS) and trans_b (PMOS) in tx_segdata are doubled
+to 2 and 4 um, and the first stage of every shunt chain is strong for the turn-on (ts1 NMOS and tt1
+PMOS doubled or 1.5 times, their other device weakened so that the input stays near its old size).
+The shunt now starts ahead of its leg's turn-off at every corner, the latest by 63.7 ps at tt, 75.1 ps
+at slow and 46.9 ps at fast, and every shunt gate of s8 and s4 reaches its rail on all 8 runs at
+all three corners (test_shunt_gate_on_every_run, setting 16). It overlaps the
+leg by up to about 300 ps at slow after a pull-down, because the pull-down of a shunted leg stops on
+the slow rising edge of fall_b or rise_b (single PMOS of the NAND). That overlap is allowed and costs
+vddtx charge on each non-transition bit after a transition, which the balance table must carry.
+
+Short-run record ended before the last one-bit run
+---------------------------------------------------
+
+test_shunt_gate_on_every_run simulated exactly the 22 bits of SHORT_RUNS. The pads lag dm by about
+1.5 ns at fast and 2.2 ns at slow, so at slow the last one-bit run (bit 20) was never in the record,
+and the test could give at most 6 of 7 there whatever the circuit did. The earlier "2 of 7 at slow"
+was 2 of the 6 runs in the record. The deck now holds the last bit for six more UI
+(SHORT_RUNS_HELD), which adds one long run, so the test expects 8 pulses on each gate.
+
+Dead time from the weak turn-on devices of the pre-drivers
+-----------------------------------------------------------
+
+On the driver as it stood (schematic output stage, settings 16 and 15, SHORT_RUNS, codes 25/20) every
+leg had both its pull-up and pull-down off at each crossing for longer than the 15 ps allowed at
+slow, and s1 overlapped at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst overlap (ps)
+     - worst dead time (ps)
+   * - tt
+     - 15.3 (n1), 11.0 (p1), 0 elsewhere
+     - s15 31.4, s8 25.9, s4 22.4, s2a 33.7, s2b 25.7, s1 57.3
+   * - slow
+     - 0
+     - s15 55.9, s8 65.9, s4 61.9, s2a 75.2, s2b 49.1, s1 107.5
+   * - fast
+     - 18.4 (n1), 16.4 (p1), 3.5 (p2a), 3.2 (n2b)
+     - s15 18.1, s8 14.3, s4 11.5, s2a 22.1, s2b 13.6, s1 40.2
+
+The pre-drivers sized every device that turns a finger on at 80% of its fanout size, and the last
+NAND and NOR turn the finger on through their series stacks. The pull-up turned on 52 to 56 ps after
+the pull-down turned off at slow in s15 and the pull-down 18 ps after the pull-up, because the
+pull-up chain was the slower one on average (its stage-1 NMOS of 0.75 um, stage delays of 99, 87 and
+49 ps at tt against 82, 62 and 48 ps for the pull-down chain turning off).
+
+Break-before-make is now set by a turn-on sizing per cell (the pre-driver notes give the
+percentages). The step that moved s15 from 30/8 ps to -1/0 ps at tt (rising/falling crossing) was
+tu1n 0.75 to 0.95 um, tu2p 7.9 to 8.7 um, the NAND stacks 5% wider, td1 narrowed by 15% and then its
+PMOS widened by 10%, td2n 5% wider. A first step with tu1n doubled, tu2p 1.3 times and the NAND stacks
+1.2 times overshot to 59 ps of overlap at tt, because the larger tu1n loaded the seglate inverter and
+slowed the pull-up's turn-off by 50 ps. These stages are that sensitive to load.
+
+With the sizing kept (schematic output stage, tests/test_driver.py, SHORT_RUNS_HELD, settings 16 and
+15), and with tx_seglate narrowed for the pad edge as described under Pad edge shortened by the
+break-before-make sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst overlap (ps)
+     - worst dead time (ps)
+   * - tt
+     - n1 23.2, p1 21.4, n4 11.6, p4 6.4, n8 5.4, under 5 elsewhere
+     - n1 57.2, p1 51.3, p2a 21.0, n2a 15.2, s15 6.9, under 12 elsewhere
+   * - slow
+     - 0
+     - s1 115.5, s2a 59.9, s2b 32.0, s8 28.6, s4 23.6, s15 23.7
+   * - fast
+     - s1 26.8, s4 14.8, s2b 12.8, s8 12.5, s2a 11.8, s15 8.0
+     - n1 39.0, p1 34.7, s2a 12.6, under 5 elsewhere
+
+Dead time at slow is cut by 20 to 62% on every leg but s1, which gets worse, and the overlap moves to
+the fast corner instead, which the rule holds to 5 ps.
+
+Not met on any leg. The crossings of s8, s4, s2a, s2b and s1 spread by 25 to 35 ps between fast and slow
+(for example s2a's rising crossing at -4.6 ps at fast and 26.8 ps at slow), more than the 20 ps
+between the two limits, so no shift of the turn-on sizing can meet both. The fixed pre-driver's pull-up
+turns on through a series NMOS stack and its pull-down turns off through a single NMOS, and the
+stack loses more speed at ss, 1.14 V and 105 C. For s8 and s4 in shunt mode the crossings also
+depend on the shared lines: the pull-down stops on the slow single-PMOS edge of fall_b and the pull-up
+starts on the series-PMOS edge of rise. Widening the rise_b and fall_b PMOS to 1.2 um cut the shunt
+overlap but raised the rising crossing of s8 at slow from 42 to 108 ps, and widening the rise and fall
+stacks by 30% instead gave 19 ps of overlap at slow, so neither is in the design. s1 is worst: in
+shunt mode its rising crossing is 28 ps at fast and 91 ps at slow and its falling one -31 and -6.5 ps,
+because its requests come through tx_seglate from the rise_b and fall rows. Widening the pu and pd
+inverters of tx_seglate by 40% and narrowing its pub and pdb inverters by a quarter moved s1's two
+crossings by about 47 ps each way and s15's with them, far more than expected, and was not kept. A fix needs turn-on and turn-off paths of the same kind in each pre-driver (the same stack on
+both edges, or the finger gates driven by inverters with the code gating ahead of them), and
+requests for s1 that do not pass the cross-coupled tx_seglate.
+
+All figures are from the schematic output stage, runs in a scratch copy of the tests/test_driver.py
+decks (SHORT_RUNS_HELD, settings 16 and 15, 1 ngspice thread).
+
+Pad edge shortened by the break-before-make sizing
+---------------------------------------------------
+
+With the turn-on sizing in the pre-drivers, the pad edge at setting 0 (tests/test_driver.py, schematic
+output stage) fell from 63.4 to 64.1 ps to 54.8 to 55.8 ps at tt, out of its 60 to 80 ps window, and
+to 79.0 to 79.6 ps at slow and 39.8 to 40.8 ps at fast, because every finger now turns on faster and
+the one-inverter stagger of s15 and s1 no longer spans the edge. The data inverters of tx_seglate were
+then narrowed to lengthen the stagger (scratch runs of the setting 0 deck at tt): a tenth narrower gave
+57.8 to 58.5 ps, a fifth narrower 67.8 to 69.2 ps, and 40% narrower 96.3 to 97.8 ps. The slower request
+edges from tx_seglate also lengthen the turn-on of the s15 and s1 pre-drivers more than their turn-off.
+With a fifth narrower, s15's worst crossing went from 6.6 ps of overlap to 3.8 ps of dead time at fast
+and from 13.2 to 33.1 ps of dead time at slow, and s1's dead time in drive mode at slow from about 50 to
+65.3 ps (setting 16 runs).
+The narrower tx_seglate was kept, because the pad edge at tt is a row the driver must keep, and the
+s15 pre-driver then took one more turn-on step (tu1n 1.0 um, tu2p 8.85 um, td1p 2.95 um, td2n 8.0 um,
+the NAND and NOR stacks 1.5% wider). That gave 8.0 ps of overlap at fast and 23.7 ps of dead time at
+slow for s15, and a step twice that size gave 13.9 and 12.4 ps, so s15's fast-to-slow spread grew
+from 20 to about 30 ps with the slower request edges. The pad edge is then 65.5 to 67.0 ps at tt,
+92.2 to 93.6 ps at slow and 47.8 to 49.2 ps at fast (tests/test_driver.py::test_edge), against 63.4
+to 64.1, 93.7 to 93.9 and 44.5 to 45.8 ps before.
+
+Isolated-bit de-emphasis at slow and -40 C
+------------------------------------------
+
+`signoff sim signoff/sst_tx.toml deemph --corner slow --at temp=-40` (schematic, codes 42/27 found by
+zqcal, track 2, 959 CPU s) on the driver with the changes above reads setting 16 at -4.60 dB on
+isolated non-transition bits against -6.02 dB nominal, an error of 1.42 dB (row deemph_error missed,
+at most 0.5 dB). The settled levels give -6.12 dB (error 0.19 dB), and the step, deepest and
+shallowest rows are met (0.59, 6.12 and -0.0004 dB). The same bench run outside signoff on the cells as
+they were before (benches/deemph.py with the slow header at -40 C, schematic, codes 42/27, 1008 CPU s)
+read -1.99 dB on isolated bits, an error of 4.03 dB, and 0.19 dB settled. The shunt that no longer
+waits for its leg closes most of that gap. The rest was not traced. The cold shunt gates (130 ohm at ss,
+1.14 V and -40 C, the listed miss of test_shunt_to_drive_ratio) are one candidate.
+
+Strong bound from a hand estimate took the wrong row at two tt points
+---------------------------------------------------------------------
+
+The shunt step compares zq_pu of the replica bridge (both calibrated s8 copies against their 600 ohm
+references, the s8 shunt-leg copy between the pins) with a weak and a strong bound. The strong bound
+was first placed at 0.591 vdd from a hand model of setting 16's level against the s8 shunt-to-drive
+ratio. All figures are from the schematic of tx_driver, tx_replica and tx_zqref (estimated wire
+loads), run by ``python -m sst_tx.trackcheck`` (folder /tmp/zq/tc1).
+
+- tt, 105 C: zq_pu 713.6 mV against a strong bound of 709.0 mV, picked nominal. Setting 16 was
+  -6.30 dB nominal and -5.78 dB strong, so strong was nearer (0.24 against 0.28 dB off).
+- tt, -40 C, 1.26 V: zq_pu 752.7 mV against 744.4 mV, picked nominal. Setting 16 was -6.35 dB
+  nominal and -5.76 dB strong (0.26 against 0.33 dB off).
+
+Cause: the hand model put nominal at -6.02 dB for a ratio of 1. On transistors a ratio of 1 gives
+-6.24 to -6.35 dB on the nominal track, so the strong bound belongs higher. Fix: the strong bound
+moved to 0.599 vdd (rhigh lengths 11.36 and 17.04 um).
+
+tt at 105 C and 1.14 V still takes the strong row
+-------------------------------------------------
+
+With the strong bound at 0.599 vdd (schematic, ``make track-check``, folder build/trackcheck) eight of
+the nine points pick the needed track. tt, 105 C, 1.14 V reads zq_pu 676.2 mV against a strong bound of
+683.1 mV and picks strong, while setting 16 is -6.26 dB nominal and -5.74 dB strong (0.24 against
+0.28 dB off), so the pick costs 0.04 dB and stays inside the 0.5 dB limit.
+
+Cause: as zq_pu over vdd the tt points read 0.5932 (105 C, 1.14 V, needs nominal), 0.5947
+(105 C, strong), 0.5957 (25 C, strong), 0.5974
+(-40 C, 1.26 V, strong) and 0.6008 (-40 C, nominal), so no bound that is a fixed fraction of vdd
+separates them. The s8 ratio on tx_driver does not order them either (0.969, 0.955, 0.980, 0.983,
+1.033). The two tracks are within 0.07 dB of equally good at all five points. No fix:
+a bound with a supply-dependent offset would fit these four points with 1 to 2 mV of margin, which
+the comparator's offset (up to 6 mV in the tt mismatch samples, taken to the nominal side by the
+step's rule) would not keep. Which segment besides s8 moves the level at these points (s4's shunt
+leg, the untrimmed s1 and s2) has not been measured.
+
+Isolated non-transition bits carry far less de-emphasis than the held states
+-----------------------------------------------------------------------------
+
+The deemph bench now also reads the pad level of a one-bit run of non-transition bits at mid-UI.
+It runs one transient of 0011 data that steps through settings 1 to 16, eight bits a setting,
+into 100 ohm and the pad capacitance. dm and dp are PWL sources behind the bench's 50 ohm and kit
+inverters, with dp one UI late. Each reading is taken 1.5 UI after the pad crossing of the
+transition bit before it and divided by that transition bit's own level at its mid-UI, for both
+polarities. The worst distance from nominal is folded into error_db.
+
+Two runs of ``signoff sim signoff/sst_tx.toml deemph --corner slow --at temp=-40`` in the working
+tree, both with the extracted output stage and schematics for every other block, on codes 42/27
+from zqcal on the corner's replica (weak track). Run A started at 13:15 UTC. Run B started at
+13:43 UTC, after the segment-cell netlists (tx_predrv_*, tx_segctl, tx_segdata) had been
+regenerated at 13:33 with changes to the shunt timing. Both give settled_error_db 0.19 dB and
+setting 16 at -6.12 dB held.
+
+=======  =======  ======  ===================  ===================
+setting  nominal  held    isolated, run A      isolated, run B
+=======  =======  ======  ===================  ===================
+1        -0.28    -0.24   +0.10 / +0.13        -0.07 / -0.04
+4        -1.16    -1.11   -0.78 / -0.73        -0.80 / -0.74
+8        -2.50    -2.67   -0.74 / -0.71        -1.52 / -1.49
+12       -4.08    -4.20   -1.41 / -1.40        -3.01 / -2.97
+15       -5.49    -5.60   -2.03 / -2.02        -4.70 / -4.63
+16       -6.02    -6.12   -1.49 / -1.46        -3.84 / -3.85
+=======  =======  ======  ===================  ===================
+
+(isolated high / low in dB). isolated_error_db is 4.56 dB in run A and 2.18 dB in run B, both at
+setting 16, so deemph_error misses its 0.5 dB in both.
+
+Cause, from the pad record of run A at setting 16: the transition bit reaches 544 mV at its mid-UI
+and 569 mV at its end. The non-transition bit after it is still at 562 mV 0.125 UI in, 460 mV at
+mid-UI and 336 mV at 0.75 UI, against 285 mV held. The neutral segments leave drive and reach the
+shunt or split state over most of the UI, so a one-bit run is de-emphasised only near its end. The
+first pad crossing comes 1.11 ns after the dm source edge. In run B the settings that split s2a
+against s2b (4, 5, 8, 12, 16) are the furthest from nominal, and those that shunt s2a come closer.
+
+At tt (schematic, outside signoff, codes 26/21) a prototype of the same transient on the tree of
+about 13:05 read setting 16 at -4.34 / -3.98 dB, and a run with 20-bit blocks at about 13:31 read
+setting 7 at -0.97 dB (nominal -2.14), 14 at -2.50 dB (nominal -5.00) and 15 at -2.39 dB
+(nominal -5.49). On the tree of 13:40 the same prototype read setting 16 at -6.25 / -6.22 dB and
+setting 8 at -2.58 / -2.58 dB, so at tt the new shunt timing brings the isolated bit to nominal.
+
+This is the half-shunted one-bit run of design review row 24, now seen by the de-emphasis row.
+No fix was made in the benches; the fix belongs to the shunt and split timing in the segment
+cells, and the measurement was not weakened.
+
+The lane's model now takes the isolated levels in its taps. The model bench at tt
+(``signoff sim signoff/sst_tx.toml model --corner tt`` in a clean copy of the committed tree with
+only the bench and model changes, extracted output stage, codes 26/21) moved from setting 10 to 13,
+from 401.5 to 383.4 mVppd at 1e-12 and from 0.7257 to 0.6893 UI. Its isolated levels at tt on that
+tree were far from nominal for the settings that shunt s2a (7: -0.94 dB, 11: -1.65 dB,
+14: -2.33 dB, 15: -1.87 dB).
+
+Supply ripple row: tx_balance timing
+------------------------------------
+
+Every figure below is from the extracted output stage (``SST_TX_DRAWN=1``) at tt and -40 C,
+setting 16, on the codes and track that zqcal finds on the corner's replica (23/15, nominal).
+Full runs are ``benches/supply.py --corner tt --temp -40 --bal CODE`` (127 bits of PRBS7, about
+365 CPU s each). Short runs are the same deck cut to 8.8 ns (20 bits) at code 15, with the gate of
+leg 3 saved, about 82 CPU s each. Class charges are transition after transition, transition after
+non-transition, non-transition after transition and non-transition after non-transition.
+
+With the bleed off (code 0) the bench reads 23.38%, with class charges of 3.056, 2.851, 2.234 and
+2.265 pC. The first cell switched each leg from an inverter on trans_b and a NOR2 with the code bit.
+At code 15 the ripple was 24.02%. The bleed added its full 1.53 pC to a non-transition bit inside a
+run, but only 0.88 pC to the last bit of a run and 0.51 pC to a one-bit run. The legs turned off
+about 165 ps before the window of the next transition bit opened and turned on about 15 ps after
+the window of a run's first bit. trans_b itself rises about 300 ps and falls about 370 ps ahead of
+those windows, and the NOR's series PMOS made the turn-on about 110 ps slower than the turn-off.
+
+The second cell held the legs on after trans_b fell, through four inverters of L = 0.3 um and a NOR2
+of trans_b and that copy (about 230 ps of hold). A one-bit transition between non-transition bits
+then left the hold NOR high for only 150 to 210 ps, which the slow leg NORs never passed, so the
+legs stayed on through most transition bits (1.24 pC of the 1.53 pC at code 15 on a transition
+between two non-transition bits). The runs at codes 0 and 15 predicted at best 20.9% (code 10). The
+bench runs of this cell were stopped after tt at -40 and 25 C.
+
+The third cell (kept) is an inverter on trans_b, a hold of two inverters, a NAND2 of the two (held)
+and, in each leg, a NAND2 with the code bit and an inverter on the switch. Its lag behind trans_b is
+set by sizing. The short runs gave these lags (gate of leg 3 at vdd/2, after trans_b at vdd/2). The
+ripple is predicted from the code-0 run, with each bit getting the unit current times its overlap
+with the bleed, 0.102 pC a code over a whole window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - turn-on lag
+     - turn-off lag
+     - on, against the window
+     - off, against the window
+     - predicted ripple (code)
+   * - chain 3 x L 0.33 um, hold 2 x L 0.35 um, small gates
+     - 499 ps
+     - 726 ps
+     - +201 ps
+     - +354 ps
+     - not computed
+   * - chain L 0.22 um, hold L 0.25 um, stronger gates (A)
+     - 422 ps
+     - 665 ps
+     - +124 ps
+     - +294 ps
+     - not computed
+   * - chain L 0.26 um, hold L 0.30 um (B)
+     - 459 ps
+     - 739 ps
+     - +161 ps
+     - +368 ps
+     - not computed
+   * - one inverter, hold 2 x minimum (C)
+     - 322 ps
+     - 411 ps
+     - +35 ps
+     - +43 ps
+     - 8.53% (9)
+   * - three minimum inverters, hold L 0.15 um (D)
+     - 339 ps
+     - 474 ps
+     - +53 ps
+     - +106 ps
+     - 8.87% (10)
+   * - C with gates skewed for turn-on (E)
+     - 244 ps
+     - 552 ps
+     - -42 ps
+     - +184 ps
+     - 10.58% (10)
+   * - E with stronger turn-off (G)
+     - 256 ps
+     - 516 ps
+     - -42 ps
+     - +145 ps
+     - 8.99% (9)
+   * - between C and E (H, kept)
+     - 285 ps
+     - 465 ps
+     - -13 ps
+     - +94 ps
+     - 7.14% (9)
+
+The same prediction with the legs switching exactly at the window edges gives 8.92% (code 7), and
+with the turn-off 80 ps into the next bit 7.02% (code 9). A turn-off inside the next transition bit
+helps, because a transition after a non-transition bit draws about 0.2 pC less than one after a
+transition, and the bleed's tail makes up part of it.
+
+The segment-logic cells changed under the runs (tx_segdata's trans_b got 4 um PMOS stacks), and
+the short run of H on the new cells put trans_b's rise 55 ps earlier and its fall 22 ps later, so
+the legs turned on 97 ps ahead of the window and off 120 ps into the next bit. H was retuned on the
+new cells (short runs, tt and -40 C, code 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - turn-on lag
+     - turn-off lag
+     - on, against the window
+     - off, against the window
+   * - H on the new cells (H2)
+     - 240 ps
+     - 467 ps
+     - -97 ps
+     - +120 ps
+   * - three inverters, gates with equal edges (K)
+     - 352 ps
+     - 467 ps
+     - +2 ps
+     - +120 ps
+   * - K with the hold's second inverter 0.9/0.45 um (K2, kept)
+     - 355 ps
+     - 429 ps
+     - +2 ps
+     - +80 ps
+   * - K with both hold inverters wider (K3)
+     - 349 ps
+     - 434 ps
+     - -3 ps
+     - +85 ps
+
+The generator's runs of H on the old cells gave 6.38% at code 8 at tt and -40 C (21.52% at code 0),
+with 1.53 pC a code-15 bleed inside a run, 0.33 to 0.37 pC in a transition after a non-transition
+bit and 0.02 pC in a transition after a transition. Those runs were stopped when the cells changed,
+and the table was made again on K2 from one netlist snapshot for all points.
+
+The generator's runs of K2 (one snapshot of the cells taken at the start) gave, from codes 0 and
+15 by superposition, 7.83% at code 6 at tt and -40 C (nominal track, codes 23/15), but 12.32% at
+best (code 9) at tt and 25 C and 12.72% (code 10) at tt and 105 C. The new shunt-track step of
+zqcal picks the strong track there (codes 26/21 and 30/33). On the strong track the first
+non-transition bit of a run draws 3.09 pC at code 6 against 2.47 pC for the bits after it, so no
+single code serves both, and the bits followed by a transition draw about 0.2 pC less than those
+followed by a non-transition bit at every point.
+
+A late turn-on takes bleed off the first bit of a run only, and a longer tail adds to a transition
+after a non-transition bit. Predicted from the same runs (each bit gets the unit current times its
+overlap with the bleed), with the best code in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - turn-on, turn-off against K2
+     - tt, -40 C
+     - tt, 25 C
+     - tt, 105 C
+   * - as K2
+     - 7.83% (6)
+     - 12.32% (9)
+     - 12.72% (10)
+   * - on 100 ps later
+     - 7.46% (7)
+     - 8.16% (11)
+     - 7.81% (11)
+   * - on 200 ps later
+     - 7.27% (9)
+     - 5.51% (15)
+     - 6.68% (15)
+   * - on 120 ps later, off 40 ps later
+     - 5.95% (8)
+     - 6.31% (12)
+     - 6.55% (13)
+   * - on 148 ps later, off 85 ps later (M)
+     - 3.92% (9)
+     - 7.41% (14)
+     - 10.1% (15)
+
+The kept cell (Q) has five inverters on trans_b, an inverter (held), an arming delay of two
+inverters of L = 0.15 um and a NAND2 of held and its delayed copy (armed), so the legs turn on
+once the run has lasted the arming delay and turn off with held. Its short run at tt and -40 C gave
+a turn-on 480 ps after trans_b rises (125 ps into the window) and a turn-off 460 ps after it falls
+(111 ps into the next bit). Two other arming cells gave +82 and +69 ps (no hold, N) and +85 and
++173 ps (a slower turn-off, P).
+
+The code-0 runs do not depend on the gates of tx_balance (every leg is off and the first inverter on
+trans_b is the same), so the table of Q reuses the code-0 runs of K2 at tt (-40, 25 and 105 C) and
+runs everything else on the same snapshot of the cells, with Q in place of K2. The printed figures
+of those three code-0 runs were not kept and were written again from their charge files and zqsearch
+logs.
+
+Table and row with Q (``make balance-table``'s generator, benches/balance_table.py, on the snapshot of
+the cells taken at the start of the K2 runs with Q in place of K2; extracted output stage; ripple
+from the code-0 and code-15 runs by superposition, which holds because the legs are copies of one
+unit on an ideal supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - codes, track
+     - code 0
+     - table code
+     - ripple at the table code
+     - best code alone
+   * - tt, -40 C
+     - 23/15, nominal
+     - 20.34%
+     - 12
+     - 8.26%
+     - 6.28% (8)
+   * - tt, 25 C
+     - 26/21, strong
+     - 29.75%
+     - 14
+     - 5.95%
+     - 5.35% (12)
+   * - tt, 105 C
+     - 30/33, strong
+     - 30.20%
+     - 14
+     - 5.96%
+     - 5.96% (14)
+   * - slow, -40 C
+     - 42/27, weak
+     - 27.34%
+     - 9
+     - 11.63%
+     - 11.63% (9)
+   * - slow, 105 C
+     - 52/52, nominal
+     - 29.90%
+     - 12
+     - 10.30%
+     - 10.30% (12)
+   * - fast, -40 C
+     - 8/8, strong
+     - 29.62%
+     - 14
+     - 5.97%
+     - 3.73% (12)
+   * - fast, 105 C
+     - 13/22, strong
+     - 31.20%
+     - 14
+     - 5.78%
+     - not printed
+
+The row is missed at slow. At slow and 105 C (code 12) a transition followed by a transition draws
+2.87 pC and one followed by a non-transition bit 3.32 pC, and a transition after a non-transition
+bit followed by a transition 2.80 pC, against a mean of 3.08 pC. At slow and -40 C the same pairs
+are 2.84 against 3.10 pC and 2.66 pC against 2.91 pC. The bleed runs on the bit it is keyed to and
+can't tell what follows, so this spread of about 0.45 pC stays. At tt and -40 C it is 0.20 pC. It
+is the charge that a bit followed by a transition hands to the next window around the crossing,
+the case of the dead-time rule, so it should shrink once the segment cells meet the 15 ps dead time
+at slow. No fix was made in tx_balance.
+
+``signoff sim signoff/sst_tx.toml supply --corner tt --at temp=-40`` on the tree at 14:48 UTC,
+whose tx_predrv_trim and tx_seglate had changed again after the snapshot, gave 10.84% (code 12,
+codes 23/15, nominal, 397 CPU s) with class charges 3.254, 3.195, 3.486 and 3.616 pC, so code 12 is
+now too much on the non-transition bits, and the table must be written again on the final cells.
+``signoff sim signoff/sst_tx.toml supply --corner tt`` (both of the row's temperatures, same tree)
+gave 10.84% at -40 C again and 6.26% at 105 C (code 14, codes 30/33, strong track, 382 CPU s),
+with class charges 3.312, 3.372, 3.382 and 3.260 pC at 105 C.
+
+The planted fault (tests/faults/ripple_bleed_on_trans.patch, tx_balance on trans in place of
+trans_b) was applied to a scratch copy of the tree and its supply bench run at tt and -40 C on the
+table's snapshot of the cells (``benches/supply.py --corner tt --temp -40``, extracted output stage,
+table code 12): 36.30% against 8.26% for the clean design on the same cells, class charges 4.469,
+3.705, 2.911 and 2.390 pC, 386 CPU s. It is not listed as a [[fault]], because the clean design
+still misses the row at slow.
+
+Isolated-bit de-emphasis against dead time in tx_segdata
+--------------------------------------------------------
+
+At slow and -40 C (schematic, codes 42/27, weak track, setting 16, a 0011 transient of tx_driver
+from the deemph bench's sources) the txp half of s8 leaves drive 74 ps after the boundary of a
+one-bit non-transition run at the pad, but the txn half leaves it 204 ps after, near mid-UI. c8_pub
+rises 143 ps after c8_pu falls, because in shunt mode pub comes from rise_b, whose rising edge goes
+through one 0.7 um PMOS of a NAND, while rise falls through a 0.5 um NMOS of a NOR. The isolated bit
+read 315 mV at mid-UI against 565 mV on the transition bit before it (-5.07 dB), and the pad reached
+its held level of 277 mV only 0.75 UI in.
+
+Scratch copies of tx_segdata's netlist were run on the same deck and on the edge tests of
+tests/test_driver.py (settings 16 and 15, slow at 105 C and fast at -40 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tx_segdata
+     - isolated bit, slow -40 C
+     - worst dead time, slow
+     - worst overlap, fast
+   * - as in the design (rise_b and fall_b PMOS 0.7 um, rise and fall PMOS stacks 3.45 um)
+     - -5.07 dB
+     - 115.5 ps (s1), 28.6 ps (s8)
+     - 26.8 ps
+   * - rise_b and fall_b PMOS 1.4 um
+     - -5.79 dB
+     - 140.3 ps (s2a), 126.2 ps (s8)
+     - 14.8 ps
+   * - as above, rise_b and fall_b NMOS stacks 3 um
+     - -5.83 dB
+     - 104.8 ps, and 65.0 ps of overlap at slow
+     - 56.9 ps
+   * - rise_b and fall_b PMOS 1.4 um, rise and fall PMOS stacks 5.2 um
+     - -5.47 dB
+     - 90.3 ps
+     - 15.7 ps
+   * - rise_b and fall_b PMOS 1.4 um, rise and fall PMOS stacks 6.9 um
+     - -5.17 dB
+     - 73.7 ps, and 21.5 ps of overlap at slow
+     - 18.2 ps
+   * - rise_b and fall_b PMOS 1.8 um, rise and fall PMOS stacks 6.0 um
+     - -5.40 dB
+     - 112.8 ps, and the s2a shunt 21.8 ps late
+     - 15.0 ps
+   * - rise_b and fall_b PMOS 2.0 um, rise and fall PMOS stacks 6.9 um
+     - -5.37 dB
+     - 120.3 ps, and the s2a shunt 50.6 ps late
+     - 16.9 ps
+
+A faster rising edge of rise_b and fall_b fixes the one-bit run, because it turns the txn pull-down
+(and, on the other polarity, the txp pull-down) off with the other half of the leg. The same edge
+also turns a leg off at every crossing of a transition after a transition, while the leg on the
+other side still turns on through the series PMOS of rise or fall, so the dead time at slow grows
+four times. Faster rise and fall stacks then give overlap on some crossings before they close the
+dead time on others. No sizing of the four lines served both rules, and the design keeps the first
+row. The fix needs the turn-off and turn-on of a leg to come through paths of the same kind, for
+example each request and its complement formed from one gate through matched inverters, so that
+one edge can be moved without the other.

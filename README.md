@@ -247,11 +247,12 @@ lane nor the energy bench contains it.
 
 The segment modes are decoded in the RTL (rtl/deemph_decode.sv) from rtl/deemph_table.mem, which
 the Python side reads through sst_tx/deemph.py. Setting k makes k/32 of the pad's conductance neutral
-on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. The shunt legs are not
-calibrated, so the decode also reads the driver's calibrated codes and picks one of three tracks of
-the table. The nominal track makes exactly k/32 neutral, the strong track (pull-up code under 18,
-only reached at fast) one row less from setting 5 up, and the weak track (pull-up code at least 11
-above the pull-down code, only reached at slow in the cold) one row more from setting 6 up. Each
+on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. The shunt legs' gates sit
+near vdd/2 and are not trimmed, so the decode takes one of three tracks of the table. The nominal
+track makes exactly k/32 neutral, the strong track (shunt legs strong against the drive legs, as at
+fast and at tt except at -40 C and 1.2 V) one row less from setting 5 up, and the weak track (shunt legs weak, at
+slow in the cold) one row more from setting 6 up. The track comes from a third calibration step on a
+copy of s8's shunt leg in tx_replica, never from the drive codes. Each
 segment gets static enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
 doc/registers.rst the register map.
 
@@ -277,7 +278,9 @@ the rule written in the table's header.
 
 Calibration is described in doc/calibration.rst. zqcal searches the replica's codes on the
 comparator's decisions, with the codes of both input polarities averaged to cancel the offset, and
-copies both codes to the driver on one clk_word edge after both steps have passed. The model
+then compares a copy of s8's shunt leg, bridged between the two calibrated drive copies, with a weak
+and a strong bound to pick the shunt track. It copies both codes and the track to the driver on one
+clk_word edge after all three steps have passed. The model
 (sst_tx/txmodel.py) is described in doc/model.rst. It takes its parameters from block runs at the
 corner it runs, picks the de-emphasis setting and the worst aggressor phase, and gives the eye and
 error rate at 1e-12 as estimates with 1.5 ps rms random jitter and 1 mV rms noise.
