@@ -45,6 +45,8 @@ MAX_STEP = 5e-9
 # Steps longer than half of clk_word let the analog time pass RTL events, and the
 # solver then fails on a step too small.
 LOOP_STEP = 3.2e-9
+# A loop that meets a time reversal with every solver runs once more on quarter steps.
+FINE_LOOP_STEP = LOOP_STEP / 4
 
 # comparator offset: a coarse staircase and then a fine one around its threshold
 COARSE_MV = 24.0
@@ -158,7 +160,7 @@ def compile_rtl(folder, rtl):
     return vvp
 
 
-def loop_deck(corner, header, netlist, vdd, vvp):
+def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
     lines = [f"sst_tx zcal loop, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
 
     # clk_word, reset and start come from the Verilog wrapper
@@ -184,7 +186,7 @@ def loop_deck(corner, header, netlist, vdd, vvp):
     names = [f"{name}_o" for name in readback]
     control = [".option solver", ".control", "set num_threads=1",
                f"stop when v(finished_o) > {vdd / 2:.4g}",
-               f"tran 20p {LOOP_LIMIT:.4g} 0 {LOOP_STEP:.3g}",
+               f"tran 20p {LOOP_LIMIT:.4g} 0 {step:.3g}",
                "let last = length(time) - 1",
                "let end_time = time[last]",
                'echo "loop $&end_time" > loop.txt']
@@ -201,7 +203,14 @@ def run_loop(corner, folder, header, netlist, vdd, rtl, retries):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = compile_rtl(folder, rtl)
     text, readback = loop_deck(corner, header, netlist, vdd, vvp)
-    simulate(text, folder, "loop", LOOP_SOLVERS, retries)
+    try:
+        simulate(text, folder, "loop", LOOP_SOLVERS, retries)
+    except spice.SimulationError as error:
+        if "time reversal" not in str(error).lower():
+            raise
+        retries.append(f"loop stopped on time reversal with every solver, run again on {FINE_LOOP_STEP:.3g} s steps")
+        text, readback = loop_deck(corner, header, netlist, vdd, vvp, FINE_LOOP_STEP)
+        simulate(text, folder, "loop", LOOP_SOLVERS[-1:], retries)
     rows = read_rows(folder / "loop.txt", None)
     if "loop" not in rows or len(rows["loop"]) != 1:
         raise BenchError("the loop deck wrote no end time")

@@ -82,6 +82,13 @@ runs.
      - SIGNOFF OPEN, 28 of 29 rows met (ami_agreement met at every corner, supply ripple open), 6 of 7
        faults caught (s8_data_swapped listed); lane CPU 1135, 1043 and 1302 s; SIGNOFF PASS for
        tx_outstage
+   * - tx_balance, the shunt-track step, edge measurement and benches on calibrated codes, clean clone
+     - 647 s (672 passed, 9 listed misses)
+     - sst_tx spec 3042 s; the fault phase was still running when this landing stopped
+     - not finished when this landing stopped
+     - ERROR: the zcal bench stopped at slow and 105 C on a time reversal of the co-simulation (now
+       rerun on shorter steps), deemph_error and supply_ripple open, 25 of 29 items passed; lane CPU
+       1573, 1372 and 1742 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -120,3 +127,12 @@ so the phase is bound by the total work and not by one long bench. The deemph, r
 benches each search their own codes near 50 ohm before they measure. In the deemph run at tt and
 -40 C the search took 212 of its 745 s, so taking zqcal's codes instead, as the lane does, would
 cut about a quarter of those runs.
+
+The spec phase of the tx_balance landing took 3042 s against 2353 s before, which puts the whole of
+CI well over the 45 minutes aimed at. The deemph bench now also runs a transient of isolated
+non-transition bits through settings 1 to 16 (about 300 CPU s a point) and took 910 to 1100 CPU s
+a point at six points, although its own code search is gone. The model and lane benches take the
+same isolated levels (about 240 to 280 CPU s more a corner, lanes 1372 to 1742 CPU s), the supply
+bench runs a replica table and the zqcal search before its transient (380 to 410 CPU s a point),
+and the zcal bench's loop runs the third calibration step. rloss fell to 86 to 157 CPU s a point
+without its search. No bench was cut to make the time.

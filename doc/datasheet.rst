@@ -10,7 +10,7 @@ and s1, 32 units in all), and one post-cursor tap sets the de-emphasis. On a bit
 transition, part of each pad's conductance is made neutral, either as a P-to-N shunt to the
 mid-rail node vmid or as a split pull-up and pull-down pair, so the output impedance stays at
 50 ohm. The aim of the shunt is that the output stage draws nearly the same charge on every bit,
-which the supply ripple row does not yet meet (Rows not met). ZQ calibration trims the pull-up and
+which the supply ripple row meets only on the strong track (Rows not met). ZQ calibration trims the pull-up and
 pull-down codes against two external 600 ohm resistors.
 
 The IP is delivered as three blocks. tx_top holds the clocks, the serializer and the driver
@@ -78,6 +78,11 @@ tx_top's ports, in the order of its subcircuit line:
      - in
      - vdd, static
      - the 21 segment enables from tx_digital (De-emphasis)
+   * - bal0 to bal3
+     - in
+     - vdd, static
+     - tx_balance code from tx_digital's balance table, bal0 the least significant bit. Each step
+       adds about 0.25 mA at tt to the vddtx bleed on non-transition bits.
    * - pu0 to pu5, pd0 to pd5
      - in
      - vdd, static
@@ -125,6 +130,10 @@ tx_cal is placed beside tx_top. Its ports are:
      - in
      - replica on, step select (0 pull-up, 1 pull-down), comparator input swap and comparator clock,
        all from tx_digital
+   * - rep_shunt, rep_bound
+     - in
+     - shunt step on (the s8 shunt-leg copy bridged between the two drive copies) and the bound on
+       tap_hi (0 weak, 1 strong), from tx_digital
    * - rep_pu0 to rep_pu5, rep_pd0 to rep_pd5
      - in
      - the replica's own codes from tx_digital, rep_pu0 and rep_pd0 the least significant bits
@@ -185,11 +194,15 @@ is on clk_ser.
      - out
      - tx_top pu0 to pu5, pd0 to pd5
      - driver codes, which change on the same clk_word edge as the enables
+   * - bal_code[3:0]
+     - out
+     - tx_top bal0 to bal3
+     - balance code, from the setting and the shunt track on the same edge as the enables
    * - drv_en
      - out
      - tx_top drv_en
      - high once calibration has passed
-   * - rep_en, rep_step, comp_swap, comp_clk
+   * - rep_en, rep_step, rep_shunt, rep_bound, comp_swap, comp_clk
      - out
      - tx_cal, same names
      - replica and comparator control during calibration
@@ -203,8 +216,8 @@ is on clk_ser.
      - comparator decision
 
 The parameters of tx_digital keep their defaults in the product: SETTLE_CYCLES 1024, CAL_TIMEOUT
-8192, COMPARES 3 and COMP_SETTLE 1. DEEMPH_TABLE names rtl/deemph_table.mem, which is read when the
-design is elaborated.
+8192, SHUNT_TIMEOUT 1024, COMPARES 3 and COMP_SETTLE 1. DEEMPH_TABLE names rtl/deemph_table.mem and BALANCE_TABLE
+rtl/balance_table.mem, which are read when the design is elaborated.
 
 Registers
 ---------
@@ -244,12 +257,13 @@ checker's lock rule and the sequencer states are given in full in *tx_digital re
      - OVERRIDE
      - read/write
      - 0x2020
-     - 5:0 pull-up code, 13:8 pull-down code, used while CONTROL.override is 1
+     - 5:0 pull-up code, 13:8 pull-down code, 15:14 shunt track (0 nominal, 1 strong, 2 weak),
+       used while CONTROL.override is 1
    * - 0x4
      - CODES
      - read only
      - 0x2020
-     - 5:0 pull-up code, 13:8 pull-down code in use
+     - 5:0 pull-up code, 13:8 pull-down code, 15:14 shunt track in use
    * - 0x5
      - REPLICA
      - read only
@@ -349,13 +363,12 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 9f788d4 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
-codes from zqcal on each corner's replica and the setting and aggressor phase from the model, and
-ended SIGNOFF OPEN with 28 of 29 rows met (supply ripple open). The circuits were the same as in
-the run of commit e2ab0df before it, and the figures of the lane, zcal, rloss, deemph, supply,
-energy, logic, reset and flow benches came out the same.
-``signoff run signoff/tx_outstage.toml`` in the same run ended SIGNOFF PASS. Each bench is named as
-signoff names it.
+clone of commit 9c905ee with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
+the model. Its zcal bench stopped at slow and 105 C on a time reversal of the co-simulation, which
+the bench now meets with a rerun on shorter steps (*Design failures*), so that point is missing
+below. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
+is named as signoff names it.
 
 .. list-table::
    :header-rows: 1
@@ -376,63 +389,63 @@ signoff names it.
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 522.0 mVppd
-     - 447.4 mVppd
-     - 599.8 mVppd
+     - 514.3 mVppd
+     - 476.8 mVppd
+     - 569.2 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
-     - 0.849 UI
-     - 0.820 UI
-     - 0.857 UI
+     - 0.856 UI
+     - 0.843 UI
+     - 0.871 UI
      - at least 0.6 UI
      - extracted
      - lane bench
-   * - de-emphasis setting and aggressor phase of the lane
-     - 10, 0.5 UI
-     - 11, 0.5 UI
-     - 10 (strong track), 0.5 UI
+   * - de-emphasis setting, aggressor phase and shunt track of the lane
+     - 11, 0.5 UI, strong
+     - 13, 0.5 UI, nominal
+     - 11, 0.4375 UI, strong
      -
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 401.5 mVppd, 0.726 UI
-     - 332.4 mVppd, 0.700 UI
-     - 420.3 mVppd, 0.724 UI
+     - 390.7 mVppd, 0.757 UI
+     - 359.5 mVppd, 0.729 UI
+     - 426.8 mVppd, 0.772 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
    * - crosstalk-only closure
-     - 191 mVppd
+     - 192 mVppd
      - 176 mVppd
-     - 205 mVppd
+     - 207 mVppd
      -
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 5.6% (model 493.0 mVppd)
-     - 3.8% (model 464.5 mVppd)
-     - 6.3% (model 562.0 mVppd)
+     - 0.1% (model 513.8 mVppd)
+     - 3.1% (model 462.1 mVppd)
+     - 1.3% (model 576.4 mVppd)
      - within 20%
      - model and extracted
      - lane bench
    * - pull-up / pull-down impedance after calibration, -40 C
-     - 49.7 / 49.5 ohm
+     - 49.2 / 49.5 ohm
      - 50.3 / 50.1 ohm
      - 48.4 / 48.7 ohm
      - 45 to 55 ohm
      - extracted
      - zcal bench, zqcal RTL in the loop
    * - the same at 105 C
-     - 49.7 / 49.8 ohm
-     - 50.7 / 50.7 ohm
+     - 49.7 / 50.1 ohm
+     - not in the run (see above)
      - 48.7 / 49.0 ohm
      - 45 to 55 ohm
      - extracted
      - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 48.6 to 51.3 ohm
+     - 48.8 to 50.7 ohm
      -
      -
      - 45 to 55 ohm
@@ -440,9 +453,9 @@ signoff names it.
      - zcal bench
    * - differential return loss up to 1.25 GHz at the pads of tx_driver, worse of drive and shunt
        states, -40 / 105 C
-     - 20.9 / 21.1 dB
-     - 17.3 / 21.0 dB
-     - 20.2 / 20.5 dB
+     - 21.3 / 21.2 dB
+     - 17.2 / 20.6 dB
+     - 20.8 / 20.7 dB
      - at least 10 dB
      - extracted
      - rloss bench
@@ -453,60 +466,82 @@ signoff names it.
      - at least 10 dB
      - extracted
      - outstage bench (signoff/tx_outstage.toml)
-   * - largest de-emphasis error from nominal, -40 / 105 C
-     - 0.29 / 0.30 dB
+   * - largest de-emphasis error from nominal, settled states and isolated non-transition bits,
+       -40 / 105 C
+     - 0.25 / 0.65 dB
+     - 1.42 / 0.95 dB
+     - 0.27 / 0.32 dB
+     - at most 0.5 dB (not met at tt 105 C and at slow)
+     - extracted
+     - deemph bench
+   * - the same, settled states alone
+     - 0.23 / 0.30 dB
+     - 0.19 / 0.14 dB
      - 0.19 / 0.18 dB
-     - 0.24 / 0.16 dB
-     - at most 0.5 dB
+     -
      - extracted
      - deemph bench
    * - largest step between adjacent settings, -40 / 105 C
-     - 0.59 / 0.53 dB
-     - 0.59 / 0.58 dB
-     - 0.62 / 0.59 dB
+     - 0.58 / 0.53 dB
+     - 0.59 / 0.57 dB
+     - 0.60 / 0.58 dB
      - at most 1.0 dB
      - extracted
      - deemph bench
    * - de-emphasis of setting 16, -40 / 105 C
-     - 6.31 / 6.32 dB
-     - 6.10 / 5.86 dB
-     - 6.13 / 6.10 dB
+     - 6.25 / 5.78 dB
+     - 6.12 / 5.91 dB
+     - 6.03 / 6.05 dB
      - at least 5.5 dB
      - extracted
      - deemph bench
-   * - supply ripple at setting 16, -40 / 105 C
-     - 21.6 / 22.5%
-     - 34.6 / 33.3%
-     - 31.0 / 31.2%
-     - at most 10% (not met)
+   * - supply ripple at setting 16 with tx_balance, -40 / 105 C
+     - 10.84 / 6.26%
+     - 15.22 / 12.81%
+     - 6.53 / 5.71%
+     - at most 10% (not met at tt -40 C and at slow)
      - extracted
-     - supply bench, 127 bits
+     - supply bench, 127 bits of PRBS7, balance codes 12 / 14, 10 / 12, 14 / 14
    * - energy per bit at setting 16
-     - 7.05 pJ/bit
+     - 8.06 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
      - extracted
-     - energy bench, tx_top into the channel, 32 bits
+     - energy bench, tx_top into the channel, 32 bits, tx_balance at code 12
    * - pad edge, 20 to 80%, setting 0
-     - 63.4 to 64.1 ps
-     - 93.7 to 93.9 ps
-     - 44.5 to 45.8 ps
+     - 65.5 to 67.0 ps
+     - 92.2 to 93.6 ps
+     - 47.8 to 49.2 ps
      - none (design target 60 to 80 ps, missed at slow and fast)
      - schematic
      - tests/test_driver.py in the whole run
-   * - s8 overlap of pull-up, pull-down and shunt
+   * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
+     - 23.2 ps
      - 0 ps
-     - 0 ps
-     - 0 ps
-     - none (design target 5 ps)
+     - 26.8 ps
+     - none (design target 5 ps, missed at tt and fast)
+     - schematic
+     - tests/test_driver.py in the whole run
+   * - worst dead time, every leg of both pads
+     - 57.2 ps
+     - 115.5 ps
+     - 39.0 ps
+     - none (design target 15 ps, missed)
+     - schematic
+     - tests/test_driver.py in the whole run
+   * - latest shunt turn-on after its leg's drive turns off
+     - -63.7 ps
+     - -75.1 ps
+     - -46.9 ps
+     - none (design target 20 ps)
      - schematic
      - tests/test_driver.py in the whole run
    * - shunt gates fully on for each non-transition run, setting 16
-     - 6 of 7 runs
-     - 2 of 7 runs
-     - 7 of 7 runs
-     - none (design target every run, missed at tt and slow)
+     - 8 of 8 runs
+     - 8 of 8 runs
+     - 8 of 8 runs
+     - none (design target every run)
      - schematic
      - tests/test_driver.py in the whole run
 
@@ -568,12 +603,27 @@ starts zqcal, which runs the pull-up step and then the pull-down step. Each step
 successive approximation on the replica's own code and then walks one code at a time until the
 decision flips, once with comp_swap low and once with it high. We keep the centre of the two flip
 points, which cancels the comparator offset. Each decision skips one comp_clk period after a code
-change and takes the majority of three comparisons. When both steps have passed, both codes reach
-the driver on one clk_word edge, the replica is switched off, and drv_en goes high 16 cycles later.
+change and takes the majority of three comparisons. When all three steps have passed (the shunt step is
+below), both codes and the shunt track reach the driver on one clk_word edge, the replica is
+switched off, and drv_en goes high 16 cycles later.
 A search that reaches either end of the code range, or a step that runs into the 8192-cycle
 time-out, sets STATUS.cal_fail, and during bring-up the sequencer then stops in its error state
 with the driver off. An open or shorted reference ends its step at code 0 or 63 within 256
 clk_word cycles in the logic bench.
+
+A third step then picks the shunt track of the decode table. The shunt legs' transmission gates
+sit near vdd/2 and are not trimmed, and in the cold they are weak while the drive legs are strong,
+so the track can't be read from the drive codes. In the shunt step both calibrated drive copies
+stay on and a copy of the s8 shunt leg is bridged between zq_pu and zq_pd, which puts its middle at
+vdd/2 as in mission. The NMOS-input comparator then compares zq_pu with a weak bound at 0.612 vdd
+and a strong bound at 0.599 vdd, each in both comp_swap polarities, and a bound counts only where
+both polarities agree. The step fails if both bounds are crossed at once or if the polarities
+disagree at both, and it has its own 1024-cycle time-out. The codes and the track reach the driver
+on one clk_word edge, and the segment enables and the balance code decoded from them change on the
+same edge. On the schematic the step picks the track that setting 16 needs at 8 of 9 points (every
+corner at -40 and 105 C, and tt at -40 C and 1.26 V, tt at 105 C and 1.14 V and fast at 105 C).
+At tt, 105 C and 1.14 V it picks strong, 0.04 dB worse than nominal and inside the limit
+(``make track-check``, *ZQ calibration*).
 
 Writing CONTROL.recal while the driver is on runs the calibration again with drv_en held high, so
 the live driver never sees trial codes. The same write in the error state retries the bring-up. A
@@ -1091,7 +1141,8 @@ corner, and the rest of its error is the model's own.
 
 The model is linear, so it holds nothing of the driver's history. In a run of transitions the
 shunted segments of the transistor driver sit with every gate off for part of each UI, and at slow a
-one-bit run of non-transition bits does not turn the shunt gates fully on (Rows not met). The
+one-bit run of non-transition bits reaches its level late, which the model takes from the isolated
+bit's level at mid-UI (Rows not met). The
 model takes no jitter parameter. The serializer's duty-cycle distortion enters through the
 stimulus in the lane bench only.
 
@@ -1160,25 +1211,28 @@ Rows not met
 
 The following items of the sign-off are open:
 
-- Supply ripple at setting 16 is missed at every corner and temperature with the extracted output
-  stage, from 21.6% at tt and -40 C up to 34.6% at slow and -40 C, against the 10% of the sst_tx
-  specification (14.9 to 27.0% on the schematic before the extraction). The best figure was 9.7% at
-  tt and -40 C with the widened tx_segdata lines on the earlier fixed decode table, which misses the
-  de-emphasis error at fast. The tracked decode, which meets every de-emphasis row, takes s4 into the
-  shunt at setting 16 in place of a split pair, so non-transition bits draw less charge than
-  transitions, and the extracted inner and shunt nodes move more charge on every transition. The
-  attempts are recorded in *Design failures* (Supply ripple row: decode-table attempts, Supply
-  ripple row: segment timing attempt, Supply ripple worse on the extracted output stage).
+- The de-emphasis error, now read on an isolated non-transition bit at mid-UI as well as on the
+  settled states, is missed at slow and -40 C (1.42 dB, setting 16 at -4.60 dB), at slow and 105 C
+  (0.95 dB) and at tt and 105 C (0.65 dB), extracted output stage. The settled states alone give at
+  most 0.30 dB. In shunt mode the txn half of a leg leaves drive on the slow rising edge of rise_b
+  or fall_b, up to about 200 ps after the bit's boundary, and every sizing of tx_segdata tried that
+  fixes it gives 50 to 140 ps of dead time at slow (*Design failures*, Isolated-bit de-emphasis
+  against dead time in tx_segdata).
+- Supply ripple at setting 16 with tx_balance is met on the strong track (tt at 105 C, fast) at 5.7
+  to 6.5% and missed at tt and -40 C (10.84%) and at slow (15.22% at -40 C, 12.81% at 105 C),
+  against the 10% of the sst_tx specification. At slow a transition followed by a transition draws
+  about 0.45 pC less than one followed by a non-transition bit, which a bleed keyed on the bit
+  itself can't follow (*Design failures*, Supply ripple row: tx_balance timing).
 - The planted fault s8_data_swapped, which swaps s8's data inputs, is a listed miss. With s8 pulling
   against the other segments the model's eye at 1e-12 stays over the 200 mVppd limit with the
-  extracted output stage (223.2 mVppd at tt, 200.5 at slow, 230.6 at fast), so the fault is not
-  caught. The fault s15_data_swapped moves the same row and is caught.
-- The planted circuit fault of the ripple row (a pull-up turned on 15 ps early) is not built,
-  because the clean design already misses that row at every point, so no fault can move it from
-  pass to fail.
+  extracted output stage (223.2 mVppd at tt, 200.5 at slow, 230.6 at fast in the run of the
+  IBIS-AMI landing), so the fault is not caught. The fault s15_data_swapped moves the same row and
+  is caught.
+- The planted fault of the ripple row (tx_balance fed from trans in place of trans_b) is written
+  but not listed, because the clean design still misses that row at tt and -40 C and at slow.
 
-Four design targets of tests/test_driver.py are listed misses, not rows of the sst_tx
-specification: the pad edge at slow and fast, the shunt gates on one-bit runs at tt and slow (both
-in Electrical characteristics), the segment logic power against its 0.5 mW allocation (Energy), and
-the s8 shunt leg against its drive leg at ss, 1.14 V and -40 C, which exceeds 1.25 times and is
-covered by the de-emphasis track of the decode.
+Five design targets of tests/test_driver.py are listed misses, not rows of the sst_tx
+specification: the pad edge at slow and fast, the overlap of a leg's pull-up and pull-down at tt
+and fast, the dead time at every corner (Electrical characteristics), the segment logic power
+against its 0.5 mW allocation (Energy), and the s8 shunt leg against its drive leg at ss, 1.14 V
+and -40 C, which exceeds 1.25 times and is covered by the weak track that the shunt step picks.

@@ -1565,3 +1565,18 @@ dead time on others. No sizing of the four lines served both rules, and the desi
 row. The fix needs the turn-off and turn-on of a leg to come through paths of the same kind, for
 example each request and its complement formed from one gate through matched inverters, so that
 one edge can be moved without the other.
+
+Loop of the zcal bench stopped by a time reversal at slow and 105 C
+-------------------------------------------------------------------
+
+In the clean-clone CI run of this landing the zcal bench at slow and 105 C gave no impedance. Its
+loop deck (zqcal in Icarus through d_cosim, on tx_cal with the shunt-step copy and the bound
+switches of tx_zqref) stopped at 0.63 us with four time reversals reported by the Icarus shim, at
+92.8, 195.2, 246.4 and 297.6 ns, each about 1 ns back and each on a comp_clk edge, with all three
+solver settings that the bench tries. ngspice rejected a step in which the comparator regenerated
+after Icarus had already run to its end. The other five points and the ten tt mismatch samples
+finished. A loop that meets a time reversal with every solver now runs once more with the maximum
+step cut from 3.2 ns to 0.8 ns. At slow and 105 C that run went past the first comparisons and
+zqcal finished at 3.73 us with codes 52/52 on the nominal track, as in the Icarus search on the
+replica table (`signoff sim signoff/sst_tx.toml zcal --corner slow --at temp=105`, extracted output
+stage).

@@ -135,6 +135,28 @@ The lighter s8 and s4 requests arrive earlier, so the pad edge moves by under 1 
 gate now turns on 1 to 12 ps ahead of the s8 one (4 to 7 ps before). That deck has few one-bit
 runs, so the shunt gates on one-bit runs are counted by their own test (Results).
 
+Supply balance
+--------------
+
+A transition bit draws more from vddtx than a non-transition bit of the same DC current, because it
+also charges the pads, the inner nodes and the shunt nodes. tx_balance, which sits by the output
+stage inside tx_driver, makes the difference up with a bleed from vddtx to vss on non-transition
+bits. It takes trans_b from tx_segdata, the line that switches the shunts, so the bleed follows the
+segments' own timing. trans_b runs about 350 ps ahead of the pad at tt, so tx_balance delays it
+through five inverters and an arming NAND of the held line and a copy two inverters later. The legs
+then turn on about 125 ps into the first bit of a non-transition run, where the segments are still
+settling into their neutral state, and off about 110 ps into the next transition bit (tt, -40 C).
+A transition after a non-transition bit draws about 0.2 pC less than one after a transition, and the
+bleed's tail makes up part of that. Each of the four binary legs is 2^n units of a 1 um by 16.9 um
+rppd and a 2 um NMOS switch, about 0.25 mA a unit at tt. The code comes from rtl/balance_table.mem
+by setting and shunt track.
+
+One-bit runs of non-transition bits show a limit of the line timing. In shunt mode the txp half of a
+leg leaves drive on the falling edge of rise or fall and the txn half on the rising edge of rise_b
+or fall_b, which goes through one PMOS of a NAND. At slow and -40 C that edge comes about 140 ps
+later, so the txn half leaves drive near mid-UI and the deemph bench reads setting 16 at -4.60 dB
+on an isolated bit (Design failures, Isolated-bit de-emphasis against dead time in tx_segdata).
+
 Results
 -------
 

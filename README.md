@@ -41,42 +41,48 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of this landing with an empty HOME, which ended SIGNOFF OPEN with 28 of 29 rows met for
-signoff/sst_tx.toml (supply ripple open) and SIGNOFF PASS for signoff/tx_outstage.toml.
+clone of this landing with an empty HOME. Its signoff of signoff/sst_tx.toml stopped on an error of
+the zcal bench at slow and 105 C (a time reversal of the Icarus co-simulation), which the bench now
+meets with a rerun on shorter steps (doc/failures.rst). Every other row and point of that run is in
+the table below.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 522.0 mVppd | 447.4 mVppd | 599.8 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.849 UI | 0.820 UI | 0.857 UI | 0.6 UI | extracted output stage, lane bench |
-| setting and aggressor phase chosen by the model | 10, 0.5 UI | 11, 0.5 UI | 10 (strong track), 0.5 UI | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 401.5 mVppd, 0.726 UI | 332.4 mVppd, 0.700 UI | 420.3 mVppd, 0.724 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
-| crosstalk-only closure | 191 mVppd | 176 mVppd | 205 mVppd | | model, model bench |
-| model eye against transistors, same bits | 5.6% (model 493.0 mVppd) | 3.8% (model 464.5 mVppd) | 6.3% (model 562.0 mVppd) | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 409.0 / 401.5 mVppd | 344.1 / 332.4 mVppd | 430.4 / 420.3 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 7.5% (AMI 482.6 mVppd) | 2.5% (AMI 458.5 mVppd) | 6.2% (AMI 562.9 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1135 s | 1043 s | 1302 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run |
-| pull-up / pull-down impedance after calibration, -40 C | 49.7 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
-| the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
-| codes found, -40 C and 105 C (pu/pd) | 22/15, 30/34 | 42/27, 52/52 | 8/8, 13/23 | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 48.6 to 51.3 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt |
-| return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 20.9 / 21.1 dB | 17.3 / 21.0 dB | 20.2 / 20.5 dB | 10 dB | extracted output stage, rloss bench |
+| eye height at the far-end pad | 514.3 mVppd | 476.8 mVppd | 569.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.856 UI | 0.843 UI | 0.871 UI | 0.6 UI | extracted output stage, lane bench |
+| setting and aggressor phase chosen by the model, shunt track | 11, 0.5 UI, strong | 13, 0.5 UI, nominal | 11, 0.4375 UI, strong | | model, lane and model benches |
+| model eye height and width at 1e-12, worse of even and odd bits | 390.7 mVppd, 0.757 UI | 359.5 mVppd, 0.729 UI | 426.8 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| crosstalk-only closure | 192 mVppd | 176 mVppd | 207 mVppd | | model, model bench |
+| model eye against transistors, same bits | 0.1% (model 513.8 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 496.0 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 1573 s | 1372 s | 1742 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run |
+| pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
+| the same at 105 C | 49.7 / 50.1 ohm | stopped (see above) | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
+| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, not run to its end at 105 C | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
+| impedance in 10 mismatch samples | 48.8 to 50.7 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
+| return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error, -40 / 105 C | 0.29 / 0.30 dB | 0.19 / 0.18 dB | 0.24 / 0.16 dB | 0.5 dB | extracted output stage, deemph bench |
-| largest step between settings, -40 / 105 C | 0.59 / 0.53 dB | 0.59 / 0.58 dB | 0.62 / 0.59 dB | 1.0 dB | extracted output stage, deemph bench |
-| deepest setting, -40 / 105 C | 6.31 / 6.32 dB | 6.10 / 5.86 dB | 6.13 / 6.10 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C | 21.6 / 22.5% | 34.6 / 33.3% | 31.0 / 31.2% | 10% (missed) | extracted output stage, supply bench, 127 bits |
-| energy per bit at setting 16 | 7.05 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits |
-| logic bench failures, calibration-fail cases | 0, 8 | | | 0, at least 1 | RTL in Icarus, logic bench |
-| unknown outputs after reset, outputs checked | 0, 80 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.317 / 0.237 ns | 1.013 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.25 / 0.65 dB | 1.42 / 0.95 dB | 0.27 / 0.32 dB | 0.5 dB (missed at tt 105 C and at slow) | extracted output stage, deemph bench |
+| de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
+| largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.57 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
+| deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 10.84 / 6.26% | 15.22 / 12.81% | 6.53 / 5.71% | 10% (missed at tt -40 C and at slow) | extracted output stage, supply bench, 127 bits of PRBS7 |
+| balance code at setting 16, -40 / 105 C | 12 / 14 | 10 / 12 | 14 / 14 | | balance table, supply bench |
+| energy per bit at setting 16, tx_balance on | 8.06 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits, codes 25/20, balance code 12 |
+| logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
+| unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| s8 overlap of pull-up, pull-down and shunt | 0 ps | 0 ps | 0 ps | 5 ps | schematic, tests/test_driver.py in the whole run |
-| shunt gates on for each non-transition run, setting 16 | 6 of 7 runs | 2 of 7 runs | 7 of 7 runs | every run | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
-| pad edge, 20 to 80% | 63.4 to 64.1 ps | 93.7 to 93.9 ps | 44.5 to 45.8 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
-| segment logic power at setting 16 | 1.130 mW | | | 0.5 mW allocated | schematic, make driver-power inside tests/test_driver.py, 127 bits (listed miss) |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 23.2 ps | 0 ps | 26.8 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and fast) |
+| worst dead time, every leg of both pads | 57.2 ps | 115.5 ps | 39.0 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
+| latest shunt turn-on after its leg's drive turns off | -63.7 ps | -75.1 ps | -46.9 ps | 20 ps | schematic, tests/test_driver.py in the whole run |
+| shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
+| pad edge, 20 to 80% | 65.5 to 67.0 ps | 92.2 to 93.6 ps | 47.8 to 49.2 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, make driver-power inside tests/test_driver.py in the whole run, 127 bits (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
@@ -118,16 +124,17 @@ bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give 
 previous landing's whole run on the schematic. The extracted output stage brings it to 7.05 pJ/bit. tx_cal is not in tx_top, so the energy figure holds no replica current (the replica
 is off in mission mode).
 
-At slow, a one-bit run of non-transition bits turns each shunt gate on in only 2 of 7 runs of the
-test pattern, because the one-bit pulse of the shared trans and trans_b lines is already too short
-when it reaches the segment cells. A longer run shunts fully at every corner. The attempts are
-in doc/failures.rst (Shunt of a one-bit run half on).
+A shunt gate now turns on ahead of its leg's drive device turning off, so every one-bit run of
+non-transition bits turns the shunt gates fully on at every corner. A one-bit run still carries less
+de-emphasis at mid-UI than its settled state at slow and at tt and 105 C, because the txn half of a
+shunted leg leaves drive on the slow rising edge of rise_b or fall_b. The deemph bench reads that
+bit and misses deemph_error there (doc/failures.rst, Isolated-bit de-emphasis against dead time in
+tx_segdata).
 
-The de-emphasis figures come from the deemph bench on the decode's tracks, each point on the codes
-the bench finds itself. The shunt legs are not calibrated. At fast they
-are stronger than their drive legs (s8 shunt leg 0.85 times its drive leg at -40 C) and at slow in
-the cold weaker (1.34 times), so the decode takes one row less at fast and one more at slow in the
-cold, picked from the calibrated codes (doc/failures.rst).
+The deemph, rloss and supply benches take the codes and the shunt track that zqcal finds on the
+corner's replica, as the lane does. The de-emphasis error is the worse of the settled states and of
+an isolated non-transition bit read at mid-UI in a transient that steps through settings 1 to 16,
+and the model takes the isolated levels too.
 
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
 whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
@@ -136,15 +143,12 @@ decks took 715, 684 and 824 CPU s in the previous landing's whole run and 1010, 
 in this landing's, with the same figures, so this machine runs them about 1.4 times slower, and
 the lane misses its 900 s budget here at tt and fast.
 
-The supply ripple is missed at every corner and temperature, 21.6 to 34.6% with the extracted
-output stage (14.9 to 27.0% on the schematic of the previous landing). Two
-changes that each helped alone pull the other way. The widened tx_segdata lines make every shunted
-and split segment switch with the driving ones, which brought the ripple to 9.7% at tt and -40 C on
-the earlier table. The tracked decode, which meets the de-emphasis rows at every corner, takes s4
-into the shunt at setting 16 in place of a split pair, so non-transition bits now draw less charge
-than transitions (2.27 against 2.76 pC at tt and -40 C on the schematic, 2.27 against 3.03 pC with
-the extracted output stage). At fast the strong track's setting 16 has
-no split current at all. The attempts are recorded in doc/failures.rst.
+tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to 5.7 to 15.2% at
+the table's codes. It meets the row on the strong track (tt at 105 C, fast at both temperatures) and
+misses it at tt and -40 C (10.84%) and at slow (15.22% at -40 C, 12.81% at 105 C). At slow a
+transition followed by a transition draws about 0.45 pC less than one followed by a non-transition
+bit, because the shunt of the next bit turns on during the transition and the dead time is over its
+15 ps, and a bleed keyed on the bit itself can't follow that. The attempts are in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
 slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
@@ -346,8 +350,11 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 | s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (223.2, 200.5 and 230.6 mVppd in the whole run's fault check) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
-The fault against the ripple row (a pull-up turned on early) is not built, because the clean design
-already misses that row.
+The fault against the ripple row, tests/faults/ripple_bleed_on_trans.patch (tx_balance fed from
+trans in place of trans_b), is written but not listed as a fault of signoff/sst_tx.toml, because the
+clean design still misses that row at tt and -40 C and at slow. Applied to a copy of the tree on the
+cells of an earlier balance table, it read 36.30% at tt and -40 C against 8.26% without it (supply
+bench outside signoff, extracted output stage).
 
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
 failures met on the way, with their causes and fixes, are in doc/failures.rst. CI's wall time is in
