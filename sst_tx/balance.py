@@ -28,16 +28,7 @@ class TableError(ValueError):
 def load(path=None):
     """Every track's codes, settings 0 to 16 each, in deemph.TRACKS order."""
     path = Path(path or TABLE)
-    if not path.exists():
-        raise TableError(f"{path}: no such table")
-    words = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("//")[0].strip()
-        if not text:
-            continue
-        if not WORD.match(text):
-            raise TableError(f"{path}:{number}: not a 4-bit code: {text!r}")
-        words.append(int(text, 2))
+    words = deemph.memory_words(path, WORD, "a 4-bit code", TableError)
     settings = len(deemph.SETTINGS)
     expected = len(deemph.TRACKS) * settings
     if len(words) != expected:

@@ -105,19 +105,31 @@ def _check_block(track, rows):
                              f"to {weights[setting]}/32 neutral")
 
 
-def load(path=None):
-    """Every track's rows, settings 0 to 16 each, from the table file, checked row by row."""
-    path = Path(path or TABLE)
+def memory_words(path, pattern, what, error=None):
+    """The binary words of a $readmemb file, // comments and blank lines left out.
+
+    Every other line must match pattern (underscores allowed as in Verilog), else error is
+    raised naming the line and what the word should be.
+    """
+    error = error or TableError
+    path = Path(path)
     if not path.exists():
-        raise TableError(f"{path}: no such table")
+        raise error(f"{path}: no such table")
     words = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.split("//")[0].strip()
         if not text:
             continue
-        if not WORD.match(text):
-            raise TableError(f"{path}:{number}: not six 3-bit fields: {text!r}")
+        if not pattern.match(text):
+            raise error(f"{path}:{number}: not {what}: {text!r}")
         words.append(int(text.replace("_", ""), 2))
+    return words
+
+
+def load(path=None):
+    """Every track's rows, settings 0 to 16 each, from the table file, checked row by row."""
+    path = Path(path or TABLE)
+    words = memory_words(path, WORD, "six 3-bit fields")
     expected = len(TRACKS) * len(SETTINGS)
     if len(words) != expected:
         raise TableError(f"{path}: {len(words)} rows, expected {expected}")
