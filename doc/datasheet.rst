@@ -366,8 +366,8 @@ Unless a row names another run, a figure comes from the whole run, which is ``.c
 clone of commit 9c905ee with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
 the model. Its zcal bench stopped at slow and 105 C on a time reversal of the co-simulation, which
-the bench now meets with a rerun on shorter steps (*Design failures*), so that point is missing
-below. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
+the bench now meets with a rerun on shorter steps (*Design failures*). That point comes from the
+zcal bench run alone after the fix. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
 is named as signoff names it.
 
 .. list-table::
@@ -439,7 +439,7 @@ is named as signoff names it.
      - zcal bench, zqcal RTL in the loop
    * - the same at 105 C
      - 49.7 / 50.1 ohm
-     - not in the run (see above)
+     - 50.7 / 50.7 ohm (zcal bench run alone after the fix)
      - 48.7 / 49.0 ohm
      - 45 to 55 ohm
      - extracted

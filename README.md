@@ -43,8 +43,9 @@ so every error count is given with the number of bits compared, and the model's 
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
 clone of this landing with an empty HOME. Its signoff of signoff/sst_tx.toml stopped on an error of
 the zcal bench at slow and 105 C (a time reversal of the Icarus co-simulation), which the bench now
-meets with a rerun on shorter steps (doc/failures.rst). Every other row and point of that run is in
-the table below.
+meets with a rerun on shorter steps (doc/failures.rst). That point comes from
+`signoff sim signoff/sst_tx.toml zcal --corner slow --at temp=105` run alone after the fix, and
+every other row and point from the whole run.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -59,8 +60,8 @@ the table below.
 | IBIS-AMI eye against transistors, same bits | 3.6% (AMI 496.0 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
 | lane CPU with block runs and model | 1573 s | 1372 s | 1742 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
-| the same at 105 C | 49.7 / 50.1 ohm | stopped (see above) | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
-| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, not run to its end at 105 C | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
+| the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm (rerun alone, see above) | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
+| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal (rerun alone) | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 50.7 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
