@@ -631,7 +631,7 @@ failed recalibration leaves the codes as they were. With CONTROL.override set th
 codes from OVERRIDE.
 
 The codes found at each point are below. The codes and impedances come from the zcal bench in the
-whole run (extracted). The spare codes and the LSB come from single zcal bench runs on the
+whole run (extracted), slow at 105 C from the same bench run alone after its fix. The spare codes and the LSB come from single zcal bench runs on the
 schematic, which found the same codes (*ZQ calibration*, Results), and the 25 C row comes only from
 those runs. The design keeps at least four spare codes at each end of the 64-code range.
 
@@ -647,8 +647,8 @@ those runs. The design keeps at least four spare codes at each end of the 64-cod
      - LSB pu / pd (% of the leg)
    * - tt
      - -40
-     - 22 / 15
-     - 49.7 / 49.5
+     - 23 / 15
+     - 49.2 / 49.5
      - 22, 41 / 15, 48
      - 1.05 / 1.34
    * - tt
@@ -659,8 +659,8 @@ those runs. The design keeps at least four spare codes at each end of the 64-cod
      - 0.97 / 1.05
    * - tt
      - 105
-     - 30 / 34
-     - 49.7 / 49.8
+     - 30 / 33
+     - 49.7 / 50.1
      - 30, 33 / 34, 29
      - 0.88 / 0.74
    * - slow
