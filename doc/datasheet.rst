@@ -1226,8 +1226,10 @@ The following items of the sign-off are open:
 - The planted fault s8_data_swapped, which swaps s8's data inputs, is a listed miss. With s8 pulling
   against the other segments the model's eye at 1e-12 stays over the 200 mVppd limit with the
   extracted output stage (223.2 mVppd at tt, 200.5 at slow, 230.6 at fast in the run of the
-  IBIS-AMI landing), so the fault is not caught. The fault s15_data_swapped moves the same row and
-  is caught.
+  IBIS-AMI landing), so the fault is not caught.
+- The planted fault s15_data_swapped is no longer caught. With s15 pulling against the other
+  segments the pads cross where the data has no transition, and the model bench's isolated-bit
+  reading stops on that record, so model_eye_height gives no value in place of a failed one.
 - The planted fault of the ripple row (tx_balance fed from trans in place of trans_b) is written
   but not listed, because the clean design still misses that row at tt and -40 C and at slow.
 

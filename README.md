@@ -342,7 +342,7 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (15.6, 19.5 and 33.3 mVppd at tt, slow and fast in the whole run's fault check, against 200) |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height; a listed miss in this landing's fault check, because the model bench's isolated-bit reading stops on the faulty pads (crossings where the data has none), so the row gives no value in place of a failed one (15.6, 19.5 and 33.3 mVppd, caught, in the landing before) |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (6 in the whole run's fault check) |
 | zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in the whole run's fault check) |
