@@ -84,11 +84,13 @@ runs.
        tx_outstage
    * - tx_balance, the shunt-track step, edge measurement and benches on calibrated codes, clean clone
      - 647 s (672 passed, 9 listed misses)
-     - sst_tx spec 3042 s; the fault phase was still running when this landing stopped
-     - not finished when this landing stopped
-     - ERROR: the zcal bench stopped at slow and 105 C on a time reversal of the co-simulation (now
-       rerun on shorter steps), deemph_error and supply_ripple open, 25 of 29 items passed; lane CPU
-       1573, 1372 and 1742 s
+     - sst_tx spec 3042 s, faults 1906 s; tx_outstage about a minute
+     - 5713 s
+     - SIGNOFF FAIL, exit 1: the zcal bench stopped at slow and 105 C on a time reversal of the
+       co-simulation (now rerun on shorter steps), deemph_error and supply_ripple open, 25 of 29 items
+       passed; 4 of 7 faults caught (pd_code_reversed lost to the same zcal error, s15_data_swapped
+       stopped by the isolated-bit reading, s8_data_swapped listed); lane CPU 1573, 1372 and 1742 s;
+       SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -128,8 +130,8 @@ benches each search their own codes near 50 ohm before they measure. In the deem
 -40 C the search took 212 of its 745 s, so taking zqcal's codes instead, as the lane does, would
 cut about a quarter of those runs.
 
-The spec phase of the tx_balance landing took 3042 s against 2353 s before, which puts the whole of
-CI well over the 45 minutes aimed at. The deemph bench now also runs a transient of isolated
+The spec phase of the tx_balance landing took 3042 s against 2353 s before, and the whole of CI
+95.2 minutes, well over the 45 minutes aimed at. The deemph bench now also runs a transient of isolated
 non-transition bits through settings 1 to 16 (about 300 CPU s a point) and took 910 to 1100 CPU s
 a point at six points, although its own code search is gone. The model and lane benches take the
 same isolated levels (about 240 to 280 CPU s more a corner, lanes 1372 to 1742 CPU s), the supply
