@@ -1580,3 +1580,14 @@ step cut from 3.2 ns to 0.8 ns. At slow and 105 C that run went past the first c
 zqcal finished at 3.73 us with codes 52/52 on the nominal track, as in the Icarus search on the
 replica table (`signoff sim signoff/sst_tx.toml zcal --corner slow --at temp=105`, extracted output
 stage).
+
+Planted s15 fault stopped the model bench instead of failing its row
+--------------------------------------------------------------------
+
+In the fault check of the same clean-clone run, the model bench with s15's data inputs swapped
+stopped at every corner with "pad crossing ... is no transition of the stream". The pads swing only
+65 to 142 mVppd and glitch where the data has no transition, and the isolated-bit reading that the
+model now takes from the deemph bench refuses such a record. model_eye_height then gave no value in
+place of a failed one, so signoff did not count the fault as caught. It is listed as a miss. The
+model needs a reading of the isolated level that gives a value on a driver whose pads do not follow
+the bits. No fix was made in this landing.
