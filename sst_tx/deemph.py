@@ -49,10 +49,11 @@ WEIGHTS = range(18)
 PAIRED = ("s2a", "s2b")
 SWITCHING_CHARGE = 0.16
 
-# Track blocks in table order, and the codes that pick them (rtl/deemph_decode.sv holds the same
-# bounds). A pull-up code under STRONG_PU_BELOW is only reached at fast. A pull-up code at least
-# WEAK_SKEW above the pull-down code is only reached at slow in the cold, where the PMOS legs need
-# many more fingers than the NMOS legs.
+# Track blocks in table order. The driver takes its track from zqcal's shunt step. The code bounds
+# below are the earlier rule from the drive codes, which the RTL no longer holds. It is kept only
+# for benches run on fixed codes outside calibration (energy, tests/test_driver.py), where a state
+# with no track of its own takes it: a pull-up code under STRONG_PU_BELOW (only at fast) picks
+# strong, one at least WEAK_SKEW above the pull-down code (only at slow in the cold) weak.
 TRACKS = ("nominal", "strong", "weak")
 STRONG_PU_BELOW = 18
 WEAK_SKEW = 11
@@ -159,7 +160,7 @@ def _code(name, code):
 
 
 def track(pu, pd):
-    """The table block that the calibrated codes pick."""
+    """The table block that the earlier rule picks from the codes, for runs on fixed codes."""
     pu, pd = _code("pull-up", pu), _code("pull-down", pd)
     if pu < STRONG_PU_BELOW:
         return "strong"
