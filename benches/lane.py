@@ -185,8 +185,21 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# CPU seconds of each block run of this process, by label, for the bench's cpu figures
+SPENT = {}
+
+
 def spent(label, cpu):
     print(f"cpu: {label} {cpu:.1f} s", file=sys.stderr)
+    key = re.sub(r"\d+$", "", label).replace(" ", "_")
+    SPENT[key] = SPENT.get(key, 0.0) + cpu
+
+
+def spent_figures(lane_label=None):
+    """cpu_LABEL_s of every block run so far, and cpu_blocks_s of all but the lane's own transient."""
+    figures = {f"cpu_{label}_s": value for label, value in SPENT.items()}
+    figures["cpu_blocks_s"] = sum(value for label, value in SPENT.items() if label != lane_label)
+    return figures
 
 
 def pwl(points):
@@ -305,13 +318,13 @@ def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, outp
     return "\n".join(lines + control(stop, probes, output)) + "\n"
 
 
-def simulate(text, folder, name, output, stop):
+def simulate(text, folder, name, output, stop, label=None):
     """Run a deck and load its waveform, which must reach the stop time."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    spent(name, cpu)
+    spent(label or name, cpu)
     data = wave.load(Path(folder) / output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise LaneError(f"{name} ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
@@ -540,7 +553,7 @@ def step_run(corner, folder, design, pu, pd, setting=0, track=None):
     folder = Path(folder)
     stop = STEP_AT + 2 * STEP_UI * UI
     text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "step.txt", track)
-    waves, cpu = simulate(text, folder, "step", "step.txt", stop)
+    waves, cpu = simulate(text, folder, "step", "step.txt", stop, label="step" if setting == 0 else "own step")
     return analyse_step(waves, vdd) + (cpu,)
 
 
@@ -1074,6 +1087,7 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
     """Codes, the front run, the block runs and the trained model at a corner."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    SPENT.clear()
     vdd = supply(corner)
     blocks = design(folder)
     if fixed_codes:
@@ -1142,6 +1156,7 @@ def main(argv=None):
     except (RuntimeError, ValueError, OSError, KeyError, ImportError, subprocess.TimeoutExpired) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    figures.update(spent_figures(None if args.model_only else "lane"))
     figures["cpu_s"] = cpu_seconds()
     report(figures)
     return 0

@@ -468,3 +468,19 @@ def test_ami_post_delay_moves_the_far_end(tmp_path, standin_model):
     assert moved > 0.05 * np.max(np.abs(on_time))
     shifted = ami_lane(tmp_path / "c", transition, 16).far_end(standin_model, bits)
     assert np.array_equal(shifted, on_time)
+
+
+def test_block_cpu_figures_sum_by_label(monkeypatch):
+    monkeypatch.setattr(lane, "SPENT", {})
+    lane.spent("calibration0", 1.5)
+    lane.spent("calibration1", 2.5)
+    lane.spent("own step", 7.0)
+    lane.spent("lane", 100.0)
+    figures = lane.spent_figures("lane")
+    assert figures["cpu_calibration_s"] == pytest.approx(4.0)
+    assert figures["cpu_own_step_s"] == pytest.approx(7.0)
+    assert figures["cpu_lane_s"] == pytest.approx(100.0)
+    assert figures["cpu_blocks_s"] == pytest.approx(11.0)
+
+    # the model bench has no lane transient, so every run counts as a block run
+    assert lane.spent_figures(None)["cpu_blocks_s"] == pytest.approx(111.0)
