@@ -1,18 +1,40 @@
 import pytest
 
 
+def driver_group(item):
+    """xdist group of a test of test_driver.py, by corner and by the runs it reads.
+
+    The transient fixtures and the DC figures are cached in the worker, so the
+    tests that read one run or one corner's operating points share a group.
+    Every group has run folders of its own.
+    """
+    params = getattr(item, "callspec", None)
+    params = params.params if params else {}
+    corner = params.get("corner")
+    fixtures = set(item.fixturenames)
+    if "held_runs" in fixtures:
+        return f"test_driver_{corner}_held"
+    if "setting16" in fixtures:
+        return "test_driver_tt_setting16"
+    if "setting0" in fixtures:
+        return f"test_driver_{corner}_setting0"
+    if corner is not None:
+        temp = params.get("temp")
+        return f"test_driver_{corner}_dc" if temp is None else f"test_driver_{corner}_{temp}_dc"
+    if item.originalname == "test_segment_logic_power_tt":
+        return "test_driver_power"
+    return "test_driver"
+
+
 def pytest_collection_modifyitems(items):
     # Tests of one module share run folders and module fixtures, so each module goes to
-    # one xdist worker. The driver tests are split by corner instead, because they are
-    # the longest and each corner has folders of its own.
+    # one xdist worker. The driver tests and the serializer runs are split further,
+    # because they are the longest and each group has folders of its own.
     for item in items:
         module = item.module.__name__.rsplit(".", 1)[-1]
         group = module
         if module == "test_driver":
-            params = getattr(item, "callspec", None)
-            corner = params.params.get("corner") if params else None
-            if corner is None and {"setting16", "setting0"} & set(item.fixturenames):
-                corner = "tt"
-            if corner is not None:
-                group = f"{module}_{corner}"
+            group = driver_group(item)
+        elif module == "test_serializer" and "run" in item.fixturenames:
+            group = f"{module}_{item.callspec.params['run']}"
         item.add_marker(pytest.mark.xdist_group(group))

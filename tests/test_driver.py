@@ -629,20 +629,45 @@ def merge_timing(first, second):
 TIMING_SETTINGS = (16, 15)
 
 
+def shunting_segments(setting):
+    enables = deemph.enables(setting, PU_CODE, PD_CODE)
+    return [seg for seg in SEGMENTS[1:] if enables[f"s{seg}_shunt"]]
+
+
+def shunt_gate_nets(setting):
+    return [f"v(xdrv.{pad}{seg}_{gate})" for pad in ("p", "n") for seg in shunting_segments(setting)
+            for gate in ("sn", "sp")]
+
+
 @pytest.fixture(scope="module")
-def edge_timing():
+def held_runs():
+    """SHORT_RUNS_HELD at a corner and setting, with every finger current and the shunt gates.
+
+    The timing tests and the shunt gate test read the same setting 16 run, so
+    it is simulated once with the vectors of both.
+    """
+    runs = {}
+
+    def get(corner, setting):
+        if (corner, setting) not in runs:
+            currents = [c for pad in ("p", "n") for seg in SEGMENTS
+                        for group in finger_currents(pad, seg).values() for c in group]
+            runs[corner, setting] = transient(corner, setting, SHORT_RUNS_HELD, f"edges{setting}",
+                                              currents + shunt_gate_nets(setting))
+        return runs[corner, setting]
+    return get
+
+
+@pytest.fixture(scope="module")
+def edge_timing(held_runs):
     tables = {}
 
     def get(corner):
         if corner not in tables:
-            currents = [c for pad in ("p", "n") for seg in SEGMENTS
-                        for group in finger_currents(pad, seg).values() for c in group]
             table = {}
             for setting in TIMING_SETTINGS:
-                enables = deemph.enables(setting, PU_CODE, PD_CODE)
-                shunting = {seg for seg in SEGMENTS[1:] if enables[f"s{seg}_shunt"]}
-                data = transient(corner, setting, SHORT_RUNS_HELD, f"edges{setting}", currents)
-                table = merge_timing(table, driver_timing(data, corner, shunting))
+                data = held_runs(corner, setting)
+                table = merge_timing(table, driver_timing(data, corner, set(shunting_segments(setting))))
             tables[corner] = table
         return tables[corner]
     return get
@@ -729,7 +754,7 @@ SHORT_RUN_CORNERS = ["tt", "slow", "fast"]
 
 
 @pytest.mark.parametrize("corner", SHORT_RUN_CORNERS)
-def test_shunt_gate_on_every_run(corner):
+def test_shunt_gate_on_every_run(held_runs, corner):
     """Both gates of every shunting leg reach their rail on each non-transition run, setting 16.
 
     A one-bit run gives the shunt chain a single UI, so a slow turn-on edge
@@ -737,10 +762,9 @@ def test_shunt_gate_on_every_run(corner):
     states of the de-emphasis bench never show.
     """
     vdd = spice.corners()[corner]["vdd"]
-    enables = deemph.enables(16, PU_CODE, PD_CODE)
-    shunting = [seg for seg in ("8", "4", "2a", "2b", "1") if enables[f"s{seg}_shunt"]]
-    gates = [f"v(xdrv.{pad}{seg}_{gate})" for pad in ("p", "n") for seg in shunting for gate in ("sn", "sp")]
-    data = transient(corner, 16, SHORT_RUNS_HELD, "short_runs", gates)
+    shunting = shunting_segments(16)
+    gates = shunt_gate_nets(16)
+    data = held_runs(corner, 16)
     expected = shunt_runs(SHORT_RUNS_HELD)
     counts = {}
     for name in gates:
@@ -797,26 +821,177 @@ def test_edge(setting0, corner):
 
 # DC benches
 
-def dc_point(corner, setting, level, extra=(), temp=None, load_ohms=100):
+DC_PROBES = {"vp": "v(txp)", "vn": "v(txn)", "vmid": "v(xdrv.xout.vmid)"}
+S8_UP_FINGERS = ("ub", "u0", "u1", "u2", "u3", "u4", "u5")
+DC_FIGURES = {}
+
+
+def s8_probes():
+    """Finger currents, shunt currents and shunt gate net of the s8 leg of txp."""
+    probes = {f"i{k}": f"@n.xdrv.xout.xmp8{k}.nsg13_lv_pmos[ids]" for k in S8_UP_FINGERS}
+    probes.update({"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]",
+                   "vgate": f"v(xdrv.xout.{outstage_net('XMp8sn', 0)})"})
+    return probes
+
+
+def alter_lines(first, second):
+    """The alter commands that take the circuit of deck first to that of deck second.
+
+    Only the value of a voltage source or a resistor may differ, and the title
+    line is skipped. Any other difference raises, so a point never runs on a
+    circuit that its own deck would not hold.
+    """
+    old, new = first.splitlines(), second.splitlines()
+    if len(old) != len(new):
+        raise MeasureError(f"decks of {len(old)} and {len(new)} lines")
+    alters = []
+    for a, b in zip(old[1:], new[1:]):
+        if a == b:
+            continue
+        fa, fb = a.split(), b.split()
+        if len(fa) != 4 or len(fb) != 4 or fa[:3] != fb[:3] or fa[0][0].lower() not in "vr":
+            raise MeasureError(f"decks differ beyond a source or load value: {a!r} and {b!r}")
+        try:
+            float(fb[3])
+        except ValueError:
+            raise MeasureError(f"no value in {b!r}") from None
+        alters.append(f"alter {fb[0]} {'dc' if fb[0][0].lower() == 'v' else 'resistance'} = {fb[3]}")
+    return alters
+
+
+def dc_key(corner, setting, level, temp, load_ohms):
     state = "".join(map(str, level)) if isinstance(level, tuple) else level
-    folder = RUNS / f"dc_{corner}_{temp}_{setting}_{state}_{load_ohms}"
-    folder.mkdir(parents=True, exist_ok=True)
-    names = {"vp": "v(txp)", "vn": "v(txn)", "vmid": "v(xdrv.xout.vmid)"}
-    names.update(dict(extra))
-    analysis = ["op"] + [f"let {k} = {v}" for k, v in names.items()] + [f"print {k}" for k in names]
-    deck = driver_deck(corner, folder, setting, level, analysis, load="diff", temp=temp, load_ohms=load_ohms)
-    figures = spice.run(deck, folder, "op")
-    missing = [k for k in names if k not in figures]
-    if missing:
-        raise MeasureError(f"{folder}: no figure for {missing}")
+    return corner, temp, setting, state, load_ohms
+
+
+def dc_points(corner, points, temp=None):
+    """Operating points of the driver into a differential load, each with every DC probe.
+
+    points holds (setting, level, load_ohms). The points no earlier call has
+    run go into one deck, which solves the first and then alters the sources
+    that differ from each point's own deck before solving again. The plots are
+    cleared ahead of every op, so a point that does not converge can't print
+    the figures of the point before it.
+    """
+    keys = [dc_key(corner, setting, level, temp, ohms) for setting, level, ohms in points]
+    new = {key: point for key, point in zip(keys, points) if key not in DC_FIGURES}
+    if new:
+        folder = RUNS / ("dc_" + "_".join(map(str, next(iter(new)))))
+        folder.mkdir(parents=True, exist_ok=True)
+        probes = {**DC_PROBES, **s8_probes()}
+        decks = [driver_deck(corner, folder, setting, level, [], load="diff", temp=temp, load_ohms=ohms)
+                 for setting, level, ohms in new.values()]
+        # Each point prints to a file of its own, because the warnings of the next op go to
+        # stderr and can land inside a buffered print line of the log.
+        analysis = []
+        for index, deck in enumerate(decks):
+            (folder / f"point{index}.txt").unlink(missing_ok=True)
+            if index:
+                analysis += alter_lines(decks[index - 1], deck)
+            analysis += ["destroy all", "op"] + [f"let p{index}_{k} = {v}" for k, v in probes.items()]
+            analysis.append(f"print {' '.join(f'p{index}_{k}' for k in probes)} > point{index}.txt")
+        setting, level, ohms = next(iter(new.values()))
+        deck = driver_deck(corner, folder, setting, level, analysis, load="diff", temp=temp, load_ohms=ohms)
+        spice.run(deck, folder, "op")
+        for index, key in enumerate(new):
+            DC_FIGURES[key] = point_figures(folder / f"point{index}.txt", f"p{index}_", probes)
+    return [DC_FIGURES[key] for key in keys]
+
+
+def point_figures(path, prefix, probes):
+    """The figures of one DC point from its print file, every probe once."""
+    if not path.exists():
+        raise MeasureError(f"no figures in {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = spice.FIGURE.match(line)
+        if not match or not match.group(1).startswith(prefix):
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        figures[match.group(1)[len(prefix):]] = float(match.group(2))
+    missing = [k for k in probes if k not in figures]
+    if missing or len(figures) != len(probes):
+        raise MeasureError(f"{path}: figures {sorted(figures)} against probes {sorted(probes)}")
     return figures
+
+
+def dc_point(corner, setting, level, temp=None, load_ohms=100):
+    return dc_points(corner, [(setting, level, load_ohms)], temp)[0]
+
+
+def test_alter_lines_move_only_the_changed_sources(tmp_path):
+    first = "bench, setting 0\nvdm sdm 0 1.2\nvs8_shunt s8_shunt 0 0.0\ncpadp txp 0 200f\nrdiff txp txn 100\n"
+    second = "bench, setting 16\nvdm sdm 0 0\nvs8_shunt s8_shunt 0 1.2\ncpadp txp 0 200f\nrdiff txp txn 200\n"
+    assert alter_lines(first, second) == ["alter vdm dc = 0", "alter vs8_shunt dc = 1.2",
+                                          "alter rdiff resistance = 200"]
+    assert alter_lines(second, first) == ["alter vdm dc = 1.2", "alter vs8_shunt dc = 0.0",
+                                          "alter rdiff resistance = 100"]
+    # the alters take the deck of one point to that of another
+    decks = [driver_deck("tt", tmp_path, setting, level, [], load="diff", load_ohms=ohms)
+             for setting, level, ohms in ((0, 1, 100), (16, (1, 0), 200))]
+    lines = decks[0].splitlines()
+    for alter in alter_lines(*decks):
+        name, value = alter.split()[1], alter.split()[-1]
+        index = next(i for i, line in enumerate(lines) if line.split()[:1] == [name])
+        lines[index] = " ".join(lines[index].split()[:3] + [value])
+    assert lines[1:] == decks[1].splitlines()[1:]
+    assert any(line.startswith("alter vs8_shunt ") for line in alter_lines(*decks))
+
+
+def test_alter_lines_refuse_other_changes():
+    first = "bench\nvdm sdm 0 1.2\ncpadp txp 0 200f\nrdiff txp txn 100\n"
+    for second in ("bench\nvdm sdx 0 1.2\ncpadp txp 0 200f\nrdiff txp txn 100\n",
+                   "bench\nvdm sdm 0 1.2\ncpadp txp 0 300f\nrdiff txp txn 100\n",
+                   "bench\nvdm sdm 0 pwl(0 0 1n 1.2)\ncpadp txp 0 200f\nrdiff txp txn 100\n",
+                   "bench\nvdm sdm 0 high\ncpadp txp 0 200f\nrdiff txp txn 100\n",
+                   "bench\nvdm sdm 0 1.2\ncpadp txp 0 200f\n"):
+        with pytest.raises(MeasureError):
+            alter_lines(first, second)
+
+
+def test_dc_points_need_every_figure_of_every_point(tmp_path, monkeypatch):
+    monkeypatch.setitem(globals(), "RUNS", tmp_path)
+    monkeypatch.setitem(globals(), "DC_FIGURES", {})
+    probes = {**DC_PROBES, **s8_probes()}
+    decks = []
+    files = {0: {k: 1.0 for k in probes}, 1: {k: 2.0 for k in probes if k != "vn"}}
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        for index in range(deck.count("\nop\n")):
+            lines = [f"p{index}_{k} = {v:.10e}" for k, v in files[index].items()]
+            (folder / f"point{index}.txt").write_text("\n".join(lines) + "\n")
+        return {}
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(MeasureError):
+        dc_points("tt", [(0, 1, 100), (0, 0, 100)])
+    # a point run before is taken again and only the new one goes into a deck
+    monkeypatch.setitem(globals(), "DC_FIGURES", {})
+    first = dc_point("tt", 0, 1)
+    again, other = dc_points("tt", [(0, 1, 100), (0, 0, 100)])
+    assert first == again and first["vp"] == 1.0 and other["vp"] == 1.0
+    assert len(decks) == 3 and decks[-1].count("\nop\n") == 1
+
+
+def test_point_figures_refuse_missing_garbled_or_foreign_lines(tmp_path):
+    probes = {"vp": "v(txp)", "vn": "v(txn)"}
+    path = tmp_path / "point1.txt"
+    with pytest.raises(MeasureError):
+        point_figures(path, "p1_", probes)
+    path.write_text("p1_vp = 9.0e-01\np1_vn = 3.0e-01\n")
+    assert point_figures(path, "p1_", probes) == {"vp": 0.9, "vn": 0.3}
+    for text in ("p1_vp = 9.0e-01\n", "p1_vp = 9.0e-01\np1_vn = 3Warning: singular matrix\n",
+                 "p1_vp = 9.0e-01\np0_vn = 3.0e-01\n", ""):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            point_figures(path, "p1_", probes)
 
 
 def pad_impedance(corner):
     vdd = spice.corners()[corner]["vdd"]
     result = {}
-    for level in (1, 0):
-        f = dc_point(corner, 0, level)
+    for level, f in zip((1, 0), dc_points(corner, [(0, 1, 100), (0, 0, 100)])):
         current = (f["vp"] - f["vn"]) / 100
         if abs(current) < 1e-4:
             raise MeasureError("no current into the load")
@@ -874,14 +1049,10 @@ def shunt_leg(corner, temp=None):
     transmission gate between the shunt resistor and vmid.
     """
     vdd = spice.corners()[corner]["vdd"]
-    ups = {f"i{k}": f"@n.xdrv.xout.xmp8{k}.nsg13_lv_pmos[ids]" for k in ("ub", "u0", "u1", "u2", "u3", "u4", "u5")}
-    drive = dc_point(corner, 0, 1, ups.items(), temp=temp)
-    drive_current = sum(abs(drive[k]) for k in ups)
+    drive, shunt = dc_points(corner, [(0, 1, 100), (16, 1, 100)], temp)
+    drive_current = sum(abs(drive[f"i{k}"]) for k in S8_UP_FINGERS)
     if drive_current < 1e-5:
         raise MeasureError("no current in the drive leg")
-    gates = {"isn": "@n.xdrv.xout.xmp8sn.nsg13_lv_nmos[ids]", "isp": "@n.xdrv.xout.xmp8sp.nsg13_lv_pmos[ids]",
-             "vgate": f"v(xdrv.xout.{outstage_net('XMp8sn', 0)})"}
-    shunt = dc_point(corner, 16, 1, gates.items(), temp=temp)
     shunt_current = abs(shunt["isn"]) + abs(shunt["isp"])
     if shunt_current < 1e-5:
         raise MeasureError("no current in the shunt leg")
@@ -929,6 +1100,9 @@ def test_shunt_state_over_temperature(corner, temp):
     non-transition swing between dm = dp = 1 and dm = dp = 0, all into 100 ohm
     differential, so both polarities of the split pairs are in.
     """
+    dc_points(corner, [(16, (1, 0), 100), (16, (0, 1), 100), (16, 1, 100), (16, 0, 100), (16, (1, 0), 200),
+                       (16, 1, 200)], temp)
+
     def level(state):
         f = dc_point(corner, 16, state, temp=temp)
         return f["vp"] - f["vn"]
@@ -1037,16 +1211,24 @@ def power_bench():
     return module
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.130 mW at tt, over its 0.5 mW allocation")
+# The 40 bits after the warm-up hold 20 transitions, the density of the whole PRBS7 period
+# (64 of 127), and read within 1% of it. make driver-power runs the whole period.
+POWER_BITS = 40
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.129 mW at tt on 40 bits of PRBS7 "
+                   "(1.138 mW on the whole period), over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
-    """vdd_seg of tx_driver at tt, setting 16, 127 bits of PRBS7, within the 0.5 mW of the segment logic."""
+    """vdd_seg of tx_driver at tt, setting 16, 40 bits of PRBS7, within the 0.5 mW of the segment logic."""
     bench = power_bench()
-    bench.main(["--corner", "tt", "--folder", str(RUNS / "power")])
+    bench.main(["--corner", "tt", "--bits", str(POWER_BITS), "--folder", str(RUNS / "power")])
     printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if " = " in line)
     if "segment_logic_mw" not in printed:
         raise MeasureError("driver power bench printed no segment logic figure")
+    if printed.get("bits") != str(POWER_BITS):
+        raise MeasureError(f"driver power bench measured {printed.get('bits')} bits, not {POWER_BITS}")
     power = float(printed["segment_logic_mw"])
-    record(f"segment logic power tt setting 16 {power:.3f} mW")
+    record(f"segment logic power tt setting 16, {POWER_BITS} bits of PRBS7, {power:.3f} mW")
     assert power <= 0.5
 
 
