@@ -37,14 +37,18 @@ ZQ_PAD_CAP = 200e-15
 PIN_OHM = 1000
 PIN_EDGE = 100e-12
 
+# clk_word and the reset made in zcal_top, passed to it as parameters
+HALF_PERIOD = 3.2e-9
+RESET_CYCLES = 4
+
 # comp_clk is clk_word (6.4 ns) divided by 8 in zqcal
-COMP_PERIOD = 8 * 6.4e-9
+COMP_PERIOD = 8 * 2 * HALF_PERIOD
 LOOP_LIMIT = 40e-6
 MAX_STEP = 5e-9
 
-# Steps longer than half of clk_word let the analog time pass RTL events, and the
-# solver then fails on a step too small.
-LOOP_STEP = 3.2e-9
+# Half of clk_word. The comp_clk edges set the steps, so a longer maximum step (6.4 to
+# 25.6 ns) took as many Newton iterations or more in the loop at tt.
+LOOP_STEP = HALF_PERIOD
 # A loop that meets a time reversal with every solver runs once more on quarter steps.
 FINE_LOOP_STEP = LOOP_STEP / 4
 
@@ -153,11 +157,34 @@ def compile_rtl(folder, rtl):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
     vvp = Path(folder) / "zcal_top.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "zcal_top", str(WRAPPER), str(rtl)],
-                            capture_output=True, text=True)
+    parameters = [f"-Pzcal_top.HALF_PERIOD_NS={HALF_PERIOD * 1e9:.6g}", f"-Pzcal_top.RESET_CYCLES={RESET_CYCLES}"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "zcal_top", *parameters, str(WRAPPER),
+                             str(rtl)], capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
     return vvp
+
+
+def rtl_edges(stop):
+    """Times up to stop at which zcal_top's outputs can change.
+
+    The registers take their reset values on the first rising edge of clk_word. zqcal starts
+    on the rising edge after start, and from then on its outputs change only together with
+    comp_clk, which toggles every four clk_word periods.
+    """
+    first = (2 * RESET_CYCLES + 5) * HALF_PERIOD
+    if not (isinstance(stop, (int, float)) and math.isfinite(stop) and stop >= first):
+        raise BenchError(f"the loop must run past the first comp_clk edge at {first:.4g} s, not to {stop!r}")
+    count = int((stop - first) // (COMP_PERIOD / 2)) + 1
+    return [HALF_PERIOD] + [first + index * COMP_PERIOD / 2 for index in range(count)]
+
+
+def edge_source(times):
+    """A source on a node of its own with a corner at each of times, so that a time step ends there."""
+    if not times or any(not b > a for a, b in zip([0.0] + list(times), times)):
+        raise BenchError("edge times must be positive and rising")
+    points = ["0 0"] + [f"{time:.10g} {(index + 1) % 2}" for index, time in enumerate(times)]
+    return [f"vrtl_edge rtl_edge 0 pwl({' '.join(points)})", "rrtl_edge rtl_edge 0 1meg"]
 
 
 def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
@@ -181,6 +208,11 @@ def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
     ]
     lines += [f"r{name} {name}_o {name} {PIN_OHM}" for name in analog]
     lines += [f"r{name} {name}_o 0 1meg" for name in readback]
+
+    # d_cosim sees an RTL output only once a step has passed it, and then delays the output
+    # or cuts the step short and takes it again. Without a breakpoint on each output the loop
+    # at slow and 105 C stopped on a step too small at a comp_clk edge with every solver.
+    lines += edge_source(rtl_edges(LOOP_LIMIT))
 
     # run until the RTL is done or failed, and read the driver codes it copied
     names = [f"{name}_o" for name in readback]
@@ -305,10 +337,13 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
     """Both comparators on staircases of pin voltage, swap low and then high, replica off.
 
     levels_* hold (swap 0 steps, swap 1 steps) of pin minus nominal tap in mV.
-    Each step holds for one comp_clk period and changes in the middle of the low half.
+    Each step holds for one comp_clk period and changes a quarter period after a rising
+    comp_clk edge, while the latches hold their decisions.
     """
     count = len(levels_pu[0]) + len(levels_pu[1])
-    stop = (count + 1) * COMP_PERIOD
+
+    # end where comp_clk starts to fall after the last decision
+    stop = count * COMP_PERIOD + COMP_PERIOD / 2
     nominal_hi, nominal_lo = 0.75 * vdd, 0.25 * vdd
 
     def staircase(nominal, steps):

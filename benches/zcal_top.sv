@@ -35,7 +35,8 @@ module zcal_top #(
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
-  // reset, then one start pulse, changing on falling edges
+  // Reset, then one start pulse, changing on falling edges. The bench puts its breakpoints
+  // on the comp_clk edges that follow from this sequence (rtl_edges in benches/zcal.py).
   initial begin
     repeat (RESET_CYCLES) @(negedge clk);
     rst_n = 1'b1;

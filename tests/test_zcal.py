@@ -2,6 +2,8 @@
 
 import random
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -179,6 +181,24 @@ def test_decisions_refuse_a_short_or_garbled_run(tmp_path):
         bench.decisions(path, 1.2, 40)
     data = np.loadtxt(path)
     np.savetxt(path, data[:, :8])
+    with pytest.raises(bench.BenchError):
+        bench.decisions(path, 1.2, 32)
+
+
+def test_offset_run_ends_as_the_last_decision_is_held(tmp_path):
+    text = bench.offset_deck("tt", "header.spice", "netlist.spice", 1.2, ([0.0] * 4, [0.0] * 4),
+                             ([0.0] * 4, [0.0] * 4))
+    stop = float(re.search(r"^tran 20p (\S+) ", text, re.M).group(1))
+    assert stop == pytest.approx(8.5 * bench.COMP_PERIOD, rel=1e-6)
+
+    # every decision, the last one too, is read from a run that stops there
+    path = tmp_path / "offset.txt"
+    synthetic_offset(path, 1.2, 2.2, 32)
+    data = np.loadtxt(path)
+    np.savetxt(path, data[data[:, 0] <= 32.5 * bench.COMP_PERIOD])
+    found = bench.decisions(path, 1.2, 32)
+    assert [len(found[side][0]) for side in ("hi", "lo")] == [32, 32]
+    np.savetxt(path, data[data[:, 0] <= 32.2 * bench.COMP_PERIOD])
     with pytest.raises(bench.BenchError):
         bench.decisions(path, 1.2, 32)
 
@@ -445,3 +465,97 @@ def test_bridge_ratio_of_known_legs():
 def test_bridge_ratio_refuses_bad_pins(values):
     with pytest.raises(bench.BenchError):
         bench.bridge_ratio(*values, 1.2)
+
+
+# breakpoints of the loop on the RTL's edges
+
+def test_rtl_edges_of_the_wrapper():
+    edges = bench.rtl_edges(200e-9)
+    assert edges == pytest.approx([3.2e-9, 41.6e-9, 67.2e-9, 92.8e-9, 118.4e-9, 144.0e-9, 169.6e-9, 195.2e-9],
+                                  abs=1e-15)
+    assert len(bench.rtl_edges(bench.LOOP_LIMIT)) == 1 + int((bench.LOOP_LIMIT - 41.6e-9) // 25.6e-9) + 1
+    assert bench.rtl_edges(41.6e-9) == pytest.approx([3.2e-9, 41.6e-9], abs=1e-15)
+    for stop in (41.5e-9, float("nan"), "40u", None):
+        with pytest.raises(bench.BenchError):
+            bench.rtl_edges(stop)
+
+
+def pwl_corners(line):
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return values[0::2], values[1::2]
+
+
+def test_edge_source_has_a_corner_on_every_edge():
+    lines = bench.edge_source([3.2e-9, 41.6e-9, 67.2e-9])
+    assert lines[0].startswith("vrtl_edge rtl_edge 0 pwl(") and lines[1] == "rrtl_edge rtl_edge 0 1meg"
+    times, levels = pwl_corners(lines[0])
+    assert times == pytest.approx([0.0, 3.2e-9, 41.6e-9, 67.2e-9], abs=1e-18)
+    assert levels == [0, 1, 0, 1]
+    for times in ([], [41.6e-9, 3.2e-9], [3.2e-9, 3.2e-9], [0.0, 3.2e-9], [-1e-9]):
+        with pytest.raises(bench.BenchError):
+            bench.edge_source(times)
+
+
+def test_loop_deck_breaks_on_every_edge(tmp_path):
+    text, _ = bench.loop_deck("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2,
+                              tmp_path / "zcal_top.vvp")
+    lines = text.splitlines()
+    source = [line for line in lines if line.startswith("vrtl_edge ")]
+    assert len(source) == 1
+    times, _ = pwl_corners(source[0])
+    assert times[1:] == pytest.approx(bench.rtl_edges(bench.LOOP_LIMIT), abs=1e-15)
+    assert times[-1] > bench.LOOP_LIMIT - 25.6e-9
+
+
+TESTBENCH = """`timescale 1ns/1ps
+module tb;
+  logic comp_out = 1'b0;
+  wire comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, done, fail, finished;
+  wire [5:0] rep_pu_code, rep_pd_code, pu_code, pd_code;
+  wire [1:0] track;
+  zcal_top #(.HALF_PERIOD_NS({half}), .RESET_CYCLES({reset})) dut (.*);
+
+  // a comparator with its balance between codes 25 and 26 (pull-up) and 20 and 21 (pull-down)
+  always @(posedge comp_clk)
+    comp_out <= #1 rep_step ? ((rep_pd_code < 6'd21) ^ comp_swap) : ((rep_pu_code < 6'd26) ^ comp_swap ^ 1'b1);
+
+  always @(comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, rep_pu_code, rep_pd_code, pu_code,
+           pd_code, track, done, fail, finished)
+    if ($realtime > 0) $display("change %0.3f", $realtime);
+
+  initial begin
+    wait (finished);
+    $display("end pu %0d pd %0d done %0d", pu_code, pd_code, done);
+    $finish;
+  end
+  initial begin
+    #{limit};
+    $display("no end");
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_every_rtl_output_changes_on_an_edge(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus is not installed")
+    bench.compile_rtl(tmp_path, bench.RTL)
+    source = tmp_path / "tb.sv"
+    source.write_text(TESTBENCH.replace("{half}", f"{bench.HALF_PERIOD * 1e9:g}")
+                      .replace("{reset}", str(bench.RESET_CYCLES)).replace("{limit}", f"{bench.LOOP_LIMIT * 1e9:g}"))
+    image = tmp_path / "tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-o", str(image), str(source), str(bench.WRAPPER),
+                            str(bench.RTL)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "end pu 26 pd 21 done 1" in result.stdout, result.stdout[-500:]
+
+    changes = sorted({float(value) * 1e-9 for value in re.findall(r"^change (\S+)$", result.stdout, re.M)})
+    edges = bench.rtl_edges(bench.LOOP_LIMIT)
+    assert len(changes) > 100
+    assert changes[0] == pytest.approx(edges[0], abs=1e-12)
+    assert changes[1] == pytest.approx(edges[1], abs=1e-12)
+    stray = [time for time in changes if min(abs(time - edge) for edge in edges) > 1e-12]
+    assert not stray, f"outputs change off the breakpoints at {stray[:5]}"
