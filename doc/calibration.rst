@@ -411,9 +411,12 @@ Every run ended with done and without fail. At the codes found each pin sat with
 tap, about one LSB. In 32 of the 34 steps it sat on the side of the stronger leg (zq_pu above
 tap_hi, zq_pd below tap_lo), by 0.1 to 2.6 mV, so the centre that zqcal keeps mostly rounds toward
 the stronger code. The two others were 0.1 and 0.3 mV on the weak side. The comparators without
-mismatch had less than 0.001 mV of offset and 0.05 to 0.59 mV left after the swap. Four runs needed
-a solver rerun (tt at -40 C, slow at 105 C, fast at 105 C after a time reversal in the Icarus shim,
-and mismatch sample 5), and each passed on the second setting. The CPU times were taken while other
+mismatch had less than 0.001 mV of offset and 0.05 to 0.59 mV left after the swap. In those runs
+four loops needed a solver rerun (tt at -40 C, slow at 105 C, fast at 105 C after a time reversal in
+the Icarus shim, and mismatch sample 5), and each passed on the second setting. The loop deck now
+has a breakpoint on every comp_clk edge, and the runs at slow (both temperatures and ten mismatch
+samples) needed no rerun (*Design failures*, Loop of the zcal bench stopped by a time reversal at
+slow and 105 C). The CPU times were taken while other
 runs shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs were
 enlarged.
 

@@ -1581,6 +1581,19 @@ zqcal finished at 3.73 us with codes 52/52 on the nominal track, as in the Icaru
 replica table (`signoff sim signoff/sst_tx.toml zcal --corner slow --at temp=105`, extracted output
 stage).
 
+The same point later stopped at 1.60 us on a time step too small with every solver, and took three
+failed runs and a fourth on 0.8 ns steps before it finished. The cause is the same: d_cosim sees an
+RTL output only once a step has passed it, and then delays the output or cuts the step short and
+takes it again, which at slow and 105 C met a comparator regenerating on the same edge. The loop
+deck now holds a breakpoint source (vrtl_edge, on a node of its own) with a corner at the reset edge
+and at every comp_clk edge, the only times at which zqcal's outputs can change, so a step always ends
+there. The loop at slow and 105 C then finished in one run with no retries, about 10% fewer Newton
+iterations at every other point, and the same codes, track and impedance at every point and mismatch
+sample (`signoff sim signoff/sst_tx.toml zcal --corner slow`, 12 runs, schematic with the extracted
+output stage). Raising ngspice's trtol back to 7 in the XSPICE deck (set xtrtol=7) cut the loop's
+iterations by 45% but moved pd_code at fast and 105 C from 23 to 22 and at one mismatch sample from
+22 to 21, so it was not kept.
+
 Planted s15 fault stopped the model bench instead of failing its row
 --------------------------------------------------------------------
 
