@@ -17,10 +17,19 @@ from sst_tx import calibration, deemph, drivestate, spice, wave  # noqa: E402
 from sst_tx.drivestate import Load, State  # noqa: E402
 
 STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
+STEADY = ("steady_high", "steady_low")
+TRANSITIONS = ("transition_high", "transition_low")
 POLARITIES = ("high", "low")
 
-# vmid's decoupling settles through the shunt legs, slowest at setting 1 (about 4 ns with s1 alone shunting)
+# vmid's decoupling settles through the shunt legs. A setting's first non-transition state takes
+# the charge of the legs that start or stop shunting (up to 30 mV on vmid at slow and -40 C), which
+# decays in 1 to 4 ns where s2a or a larger segment shunts. With s1 alone shunting it takes 20 to
+# 45 ns there, so both states of such a row are held VMID_HOLD and are still not fully settled.
 VMID_HOLD = 12e-9
+# The second polarity keeps the same shunt legs and the balance of vmid, so only the pads' swing
+# moves it. In runs of this bench on the extracted output stage (tt, slow and fast at -40 C, 105 C
+# and their own temperature) those states came within 0.05 mV of their 12 ns level by 6.5 ns.
+SECOND_HOLD = 7e-9
 
 # s8 alone, held so that each leg drops vdd/4 with the 200 ohm leg at its target
 S8_DRIVE = ("s8_drive",)
@@ -33,14 +42,18 @@ UI = 400e-12
 ISOLATED_PERIOD = (0, 0, 1, 1)
 ISOLATED_SETTINGS = tuple(deemph.SETTINGS[1:])
 ISOLATED_START = 1e-9
-ISOLATED_LEAD = 4
 ISOLATED_TAIL = 4
 ISOLATED_MAX_STEP = 20e-12
-# The run starts at setting 0, whose operating point needs no gmin stepping. Each setting then holds
-# BLOCK bits. The enables reach the pads more than a UI ahead of data sent with them (tt), so they
-# change CHANGE UI into the block and the pairs that start SKIP UI into it are read, one of each
-# polarity. In 20-bit blocks at tt (settings 7, 14 and 15) the pairs 1 UI after the change read
-# within 1.6 mV of those up to 15 UI later.
+# The run starts at setting 0 on steady data, an operating point that converges at every corner.
+# Each setting then holds BLOCK bits. The enables reach the pads more than a UI ahead of data sent
+# with them (tt), so they change CHANGE UI into the block and the pairs that start SKIP UI into it
+# are read, one of each polarity. In 20-bit blocks at tt (settings 7, 14 and 15) the pairs 1 UI
+# after the change read within 1.6 mV of those up to 15 UI later.
+# A pair read so soon after a change still depends on the bits around the change. Shorter blocks
+# moved the low level of setting 15 at slow (105 C) by 0.07 dB (6 bits, which read the high pair
+# first in every other block) and by 0.12 dB (7 bits), so the blocks keep 8 bits. The bits of the
+# first block ahead of its change serve as the lead-in.
+ISOLATED_LEAD = 0
 BLOCK = 8
 CHANGE = 3
 SKIP = 4
@@ -93,6 +106,53 @@ def figures(per_setting):
     return {"error_db": error, "step_db": step, "deepest_db": deepest, "shallowest_db": shallowest}
 
 
+def steady_holds(setting, pu, pd, track):
+    """Hold times of a setting's non-transition states, high polarity first.
+
+    A row that shunts nothing leaves vmid on its divider, so both states take the shortest hold.
+    """
+    row = deemph.modes(setting, pu, pd, track=track)
+    shunt = sum(deemph.WEIGHT[segment] for segment, mode in row.items() if mode == deemph.SHUNT)
+    if shunt == 0:
+        return drivestate.HOLD_TIME, drivestate.HOLD_TIME
+    if shunt <= deemph.WEIGHT["s1"]:
+        return VMID_HOLD, VMID_HOLD
+    return VMID_HOLD, SECOND_HOLD
+
+
+def settled_states(pu, pd, track):
+    """The held states of the bench and their hold times, in the order they are held.
+
+    Each setting's two non-transition states follow one another, so that only the setting change
+    moves vmid far. Every segment drives on a transition bit at every setting, so the transition
+    states are held at setting 0 only and serve every setting. In runs that held them at every
+    setting, settings 1 to 16 matched setting 0 within 0.05 mV on each pad and 0.1% on vddtx
+    (tt, slow and fast at -40 C, 105 C and their own temperature). The isolated bits still read
+    a transition level at every setting.
+    """
+    states, holds = {}, {}
+    for k in deemph.SETTINGS:
+        four = drivestate.drive_states(k, pu, pd)
+        for name, hold in zip(STEADY, steady_holds(k, pu, pd, track)):
+            states[f"k{k}_{name}"] = replace(four[name], track=track)
+            holds[f"k{k}_{name}"] = hold
+        if k == 0:
+            for name in TRANSITIONS:
+                states[f"k0_{name}"] = replace(four[name], track=track)
+    return states, holds
+
+
+def setting_levels(levels, setting):
+    """The four differential levels of a setting, its transition levels from setting 0."""
+    found = {}
+    for name in STATES:
+        label = f"k0_{name}" if name in TRANSITIONS else f"k{setting}_{name}"
+        if label not in levels:
+            raise DeemphError(f"no settled level for {label}")
+        found[name] = drivestate.differential(levels[label])
+    return found
+
+
 def shunt_ratio(drive, shunt, vdd):
     """s8's shunt-leg resistance over its drive-leg resistance, from held-pad levels.
 
@@ -113,7 +173,7 @@ def shunt_ratio(drive, shunt, vdd):
 # isolated non-transition bits
 
 def isolated_stream(count):
-    """The bits sent for count settings: a lead-in, BLOCK bits a setting and a tail."""
+    """The bits sent for count settings: ISOLATED_LEAD bits of lead-in, BLOCK bits a setting and a tail."""
     total = ISOLATED_LEAD + BLOCK * count + ISOLATED_TAIL
     return np.array([ISOLATED_PERIOD[index % len(ISOLATED_PERIOD)] for index in range(total)])
 
@@ -305,20 +365,9 @@ def run(corner, folder, files=None, cells=None, codes=None):
     if track not in deemph.TRACKS:
         raise DeemphError(f"no track {track!r}")
 
-    # Both non-transition bits of a setting are held until vmid has settled on its shunt legs.
-    # In the cold at slow the weak-track rows put vmid at a slightly different balance on the two
-    # polarities, and the weak gates move it slowly. Transition bits do not load vmid.
-    states, holds = {}, {}
-    for k in deemph.SETTINGS:
-        four = drivestate.drive_states(k, pu, pd)
-        for name in ("steady_high", "steady_low", "transition_high", "transition_low"):
-            states[f"k{k}_{name}"] = replace(four[name], track=track)
-        holds[f"k{k}_steady_high"] = VMID_HOLD
-        holds[f"k{k}_steady_low"] = VMID_HOLD
+    states, holds = settled_states(pu, pd, track)
     levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings", holds)
-    per_setting = {}
-    for k in deemph.SETTINGS:
-        per_setting[k] = setting_db({name: drivestate.differential(levels[f"k{k}_{name}"]) for name in STATES})
+    per_setting = {k: setting_db(setting_levels(levels, k)) for k in deemph.SETTINGS}
     result = figures(per_setting)
     settled_error = result["error_db"]
 

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from sst_tx import balance, deemph as table, prbs, spice
+from sst_tx import balance, deemph as table, drivestate, prbs, spice
+from sst_tx.drivestate import State
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import deemph  # noqa: E402
@@ -97,6 +98,57 @@ def test_figures_need_every_setting():
     del settings[7]
     with pytest.raises(deemph.DeemphError):
         deemph.figures(settings)
+
+
+def test_steady_holds_follow_the_shunt_legs():
+    short, first, second = drivestate.HOLD_TIME, deemph.VMID_HOLD, deemph.SECOND_HOLD
+    assert short < second < first
+    # setting 0 drives every segment, and nominal setting 4 only splits s2a and s2b
+    assert deemph.steady_holds(0, 25, 20, "nominal") == (short, short)
+    assert deemph.steady_holds(4, 25, 20, "nominal") == (short, short)
+    # s1 alone shunts at nominal settings 1 and 5, and at weak setting 5
+    assert deemph.steady_holds(1, 25, 20, "nominal") == (first, first)
+    assert deemph.steady_holds(5, 25, 20, "nominal") == (first, first)
+    assert deemph.steady_holds(5, 42, 27, "weak") == (first, first)
+    assert deemph.steady_holds(2, 25, 20, "nominal") == (first, second)
+    assert deemph.steady_holds(16, 25, 20, "nominal") == (first, second)
+    # strong setting 5 repeats setting 4's split row
+    assert deemph.steady_holds(5, 8, 8, "strong") == (short, short)
+    with pytest.raises(ValueError):
+        deemph.steady_holds(17, 25, 20, "nominal")
+
+
+def test_settled_states_hold_transitions_at_setting_0_only():
+    states, holds = deemph.settled_states(25, 20, "weak")
+    labels = list(states)
+    assert labels[:4] == ["k0_steady_high", "k0_steady_low", "k0_transition_high", "k0_transition_low"]
+    assert len(labels) == 2 * len(table.SETTINGS) + 2
+    for k in table.SETTINGS[1:]:
+        position = labels.index(f"k{k}_steady_high")
+        assert labels[position + 1] == f"k{k}_steady_low"
+        assert f"k{k}_transition_high" not in states
+        assert states[f"k{k}_steady_high"] == State(1, 1, k, 25, 20, track="weak")
+        assert states[f"k{k}_steady_low"] == State(0, 0, k, 25, 20, track="weak")
+        assert (holds[f"k{k}_steady_high"], holds[f"k{k}_steady_low"]) == deemph.steady_holds(k, 25, 20, "weak")
+    assert states["k0_transition_high"] == State(1, 0, 0, 25, 20, track="weak")
+    assert states["k0_transition_low"] == State(0, 1, 0, 25, 20, track="weak")
+    assert set(holds) == {label for label in labels if "steady" in label}
+
+
+def test_setting_levels_take_setting_0_transitions():
+    found = {"k0_transition_high": {"vp": 0.9, "vn": 0.3}, "k0_transition_low": {"vp": 0.3, "vn": 0.9},
+             "k0_steady_high": {"vp": 0.8, "vn": 0.4}, "k0_steady_low": {"vp": 0.4, "vn": 0.8},
+             "k7_steady_high": {"vp": 0.75, "vn": 0.45}, "k7_steady_low": {"vp": 0.46, "vn": 0.74}}
+    levels = deemph.setting_levels(found, 7)
+    assert levels == pytest.approx({"transition_high": 0.6, "transition_low": -0.6,
+                                    "steady_high": 0.3, "steady_low": -0.28})
+    assert deemph.setting_db(levels)["low"] == pytest.approx(20 * math.log10(0.28 / 0.6), abs=1e-12)
+    assert deemph.setting_levels(found, 0)["steady_high"] == pytest.approx(0.4)
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_levels(found, 8)
+    del found["k0_transition_low"]
+    with pytest.raises(deemph.DeemphError):
+        deemph.setting_levels(found, 7)
 
 
 def test_shunt_ratio_known_levels():
