@@ -173,9 +173,11 @@ All figures come from the schematic at tt unless they say otherwise.
        before tx_balance, 1.072 mW with the skewed shunt rows, 1.449 mW before the sizing for power)
      - make driver-power, tt, 127 bits of PRBS7 after 8
    * - pre-driver data chains, shunt-gate chains, output stage
-     - 2.308 mW, 4.599 mW, 7.809 mW (2.260, 4.298 and 7.196 mW before the break-before-make sizing
-       with tx_balance in the deck, 2.191, 4.506 and 7.275 mW before tx_balance)
-     - same run
+     - 2.463 mW, 4.599 mW, 9.557 mW (make driver-power run on its own, doc/sweeps.rst; the row gave
+       2.308, 4.599 and 7.809 mW before, from a run whose log is not kept, and 2.260, 4.298 and
+       7.196 mW before the break-before-make sizing with tx_balance in the deck, 2.191, 4.506 and
+       7.275 mW before tx_balance)
+     - same target
    * - devices of tx_driver and tx_top
      - 1612 and 2113 (1660 and 2161 before, with the delayed shunt rows and tx_balance)
      - counted from the netlists by the same bench

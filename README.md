@@ -83,7 +83,7 @@ every other row and point from the whole run.
 | latest shunt turn-on after its leg's drive turns off | -63.7 ps | -75.1 ps | -46.9 ps | 20 ps | schematic, tests/test_driver.py in the whole run |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
 | pad edge, 20 to 80% | 65.5 to 67.0 ps | 92.2 to 93.6 ps | 47.8 to 49.2 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
-| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, make driver-power inside tests/test_driver.py in the whole run, 127 bits (listed miss) |
+| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits (doc/sweeps.rst); 1.129 mW on 40 bits in tests/test_driver.py (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
