@@ -896,7 +896,10 @@ stopped on setting 13's low non-transition state, whose txn pad still moved 2.10
 each setting was held for 12 ns, on the assumption that the other polarity leaves vmid where it is.
 On the weak track in the cold, vmid settles at a slightly different balance on the two polarities
 and moves slowly through the cold shunt gates. Both non-transition states of every setting are now
-held for 12 ns.
+held for 12 ns. Later runs at seven points (tt, slow and fast at -40 C, 105 C and their own
+temperature) showed every second state within 0.05 mV of its 12 ns level by 6.5 ns, except on rows
+where s1 alone shunts, so the second state of the other shunting rows now holds 7 ns and those rows
+keep 12 ns for both.
 
 Held-state deck stopped at its first time point
 -----------------------------------------------
