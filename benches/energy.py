@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain."""
+"""Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain, on zqcal's codes."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from sst_tx import drivestate, prbs  # noqa: E402
+from sst_tx import deemph, drivestate, prbs  # noqa: E402
 
 SETTING = 16
 BIT_RATE = 1 / lane.UI
@@ -61,10 +61,11 @@ def run(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = lane.supply(corner)
     blocks = lane.design(folder)
-    setup = drivestate.setup(corner, folder / "codes")
-    codes = drivestate.find_codes(corner, folder / "codes", setup_=setup)
-    timing = lane.timing_run(corner, folder / "timing", blocks, vdd, lane.drive(0, codes["pu"], codes["pd"]))
-    drive = lane.drive(SETTING, codes["pu"], codes["pd"])
+    codes = lane.codes(corner, folder / "codes")
+    track = codes["track"]
+    timing = lane.timing_run(corner, folder / "timing", blocks, vdd,
+                             lane.drive(0, codes["pu"], codes["pd"], track))
+    drive = lane.drive(SETTING, codes["pu"], codes["pd"], track)
 
     # the measured window holds whole clk_word periods once the first word has reached the pads
     start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI
@@ -85,7 +86,8 @@ def run(corner, folder):
     result = {"pj_per_bit": pj_per_bit(powers)}
     result.update({f"{name}_mw": value * 1e3 for name, value in powers.items()})
     result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
-                   "balance_code": int(drive.bal), "cpu_s": timing.cpu + cpu})
+                   "track": deemph.TRACKS.index(track), "balance_code": int(drive.bal),
+                   "cpu_s": codes["cpu"] + timing.cpu + cpu})
     return result
 
 
