@@ -91,6 +91,14 @@ runs.
        passed; 4 of 7 faults caught (pd_code_reversed lost to the same zcal error, s15_data_swapped
        stopped by the isolated-bit reading, s8_data_swapped listed); lane CPU 1573, 1372 and 1742 s;
        SIGNOFF PASS for tx_outstage
+   * - shorter held states, zcal breakpoints, driver tests on shared runs, the tests beside the
+       sign-off, clean clone of 368484b
+     - 732 s (685 passed, 9 listed misses, four workers, beside the sign-off)
+     - sst_tx spec 2049 s, faults 1211 s; tx_outstage 31 s
+     - 3335 s (CPU: user 18,555 s, system 194 s)
+     - SIGNOFF OPEN, 27 of 29 rows met (deemph_error and supply_ripple open), 5 of 7 faults caught
+       (s15_data_swapped and s8_data_swapped listed); lane CPU 1076, 906 and 1145 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -138,3 +146,116 @@ same isolated levels (about 240 to 280 CPU s more a corner, lanes 1372 to 1742 C
 bench runs a replica table and the zqcal search before its transient (380 to 410 CPU s a point),
 and the zcal bench's loop runs the third calibration step. rloss fell to 86 to 157 CPU s a point
 without its search. No bench was cut to make the time.
+
+Cutting the run back
+--------------------
+
+The clean-clone run of commit 368484b (`time bash .ci/run` with an empty HOME) took 3335 s, or
+55.6 minutes, against 95.2 minutes before and the 45 minutes aimed at. Its CPU time was 18,749 s
+(user and system), against about 30,300 s. The set-up took 43 s. `make test` now starts together
+with signoff's run of sst_tx and takes four workers, because its longest groups left most workers
+idle at its end. It finished after 732 s, well inside the spec phase. The spec phase took 2049 s,
+the fault phase 1211 s and tx_outstage 31 s. No row, point, mismatch sample, bench or fault was
+dropped, and every row met before is still met.
+
+The five longest runs of the spec phase, as wall and CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall
+     - CPU
+   * - lane, fast
+     - 1344 s
+     - 1145 s
+   * - lane, tt
+     - 1292 s
+     - 1076 s
+   * - lane, slow
+     - 1115 s
+     - 906 s
+   * - model, fast
+     - 704 s
+     - 506 s
+   * - model, tt
+     - 610 s
+     - 423 s
+
+The deemph runs took 506 to 594 CPU s a point, against 910 to 1100 before. The bench holds the two
+transition states at setting 0 only, because every segment drives on a transition bit at every
+setting (settings 1 to 16 matched setting 0 within 0.045 mV on each pad at seven points). The
+non-transition states hold 3 ns on rows that shunt nothing, 12 ns on rows where s1 alone shunts, and
+12 ns and then 7 ns on the other rows (*Design failures*, Non-transition state of the weak track not
+settled). That halves the work of the settled run. Against the bench before, run at the same seven
+points with the same codes, the pads moved by at most 0.082 mV (slow at -40 C, setting 5), the
+settled de-emphasis by at most 0.0026 dB and error_db by at most 0.00015 dB.
+
+The isolated-bit run lost its four lead-in bits, 2.5% of its work, and still takes 215 to 364 CPU s,
+far from the 100 CPU s aimed at. It needs an 8-bit block for each of settings 1 to 16. Shorter
+blocks were tried at slow and 105 C: 6 bits saved 23% but moved setting 15's low isolated bit by
+0.071 dB, and 7 bits by 0.117 dB, against the 0.05 dB allowed, because a pair read so soon after a
+setting change still depends on the bits around the change. A maximum step of 40 or 50 ps took 6%
+more work and moved a setting by up to 0.097 dB at slow and -40 C, trtol=14 saved 4% for 0.013 dB
+and was not taken, and Gear integration took 40% more work. The same run is the largest block run
+of the lane and model benches, which now print cpu_LABEL_s for every block run and cpu_lane_s for
+the lane's transient. Their block runs took 382 to 494 CPU s a corner in this run, so they miss the
+300 CPU s aimed at by the isolated run's share.
+
+The zcal loop has a breakpoint on every comp_clk edge (*Design failures*, Loop of the zcal bench
+stopped by a time reversal at slow and 105 C), which removed the three failed runs at slow and
+105 C and about 10% of the Newton iterations everywhere else. The zcal runs took 136 to 186 CPU s.
+The driver tests share one held run between the timing and shunt-gate tests, solve the DC points of
+a test in one deck, and run the segment-logic power test on 40 bits (doc/sweeps.rst holds the whole
+period from `make driver-power`). Their longest group fell from 402 to about 158 s. rloss is left
+as it is, because four operating points with gmin stepping take 49 of its 53 s.
+
+The fault phase is now the longest part after the spec phase. signoff plants all seven faults at
+once but runs the points of one fault two at a time, so s15_data_swapped and s8_data_swapped ran the
+model bench at tt and slow and then at fast (738 and 782 s wall there), and pd_code_reversed ran
+zcal at six points in three pairs. The model bench at fast after one at tt or slow sets the phase at
+about 1200 s. The spec phase ends with the energy and flow benches, which signoff starts last, in
+the order of the specification's rows (398 and 319 s in this run).
+
+These figures moved by more than the tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+     - reason
+   * - zcal loop_us, tt mismatch sample 4
+     - 3.72905 us
+     - 3.83146 us
+     - the RTL's outputs now land on breakpoints, and one decision near balance flipped during
+       tracking; the codes (27/22) and the track are the same
+   * - zcal solver_retries, slow at 105 C
+     - 3
+     - 0
+     - the loop no longer stops at a comp_clk edge
+   * - supply currents of a held state, one sample at its end
+     - up to 4.8% apart
+     -
+     - trapezoidal integration rings on the supply currents from step to step (about 0.16 mA on
+       vddtx), so a new time grid moves a single sample; averaged over time they agree within
+       0.10%, and no figure of the benches reads them
+   * - segment logic power, tests/test_driver.py
+     - 1.138 mW (127 bits)
+     - 1.129 mW (40 bits)
+     - the test averages over 40 bits of the same density of transitions
+   * - energy per bit, tt, setting 16
+     - 8.06 pJ/bit (codes 25/20, nominal track, balance code 12)
+     - 8.94 pJ/bit (codes 26/21, strong track, balance code 14)
+     - the energy bench takes zqcal's codes and track, as the chip does, in place of its own code
+       search; `signoff sim signoff/sst_tx.toml energy --corner tt` after the clean-clone run
+
+Every other figure of the spec table equals that of the run before (lane eyes 514.3, 476.8 and
+569.2 mVppd, model eyes at 1e-12 390.7, 359.5 and 426.8 mVppd, impedance 48.43 to 50.69 ohm,
+return loss 17.25 to 21.26 dB, deemph error 1.4178 dB, ripple 15.22%).
+
+Two changes would bring the run nearer 45 minutes, and neither was made. The block runs of the
+model bench after the code search (front, step, channel sweep, levels and the isolated bits, in two
+halves) are independent of one another and could run at once, and the zcal loop could run beside
+its offset run. Both would shorten the fault phase, whose machine is mostly idle.

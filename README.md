@@ -41,11 +41,10 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of this landing with an empty HOME. Its signoff of signoff/sst_tx.toml stopped on an error of
-the zcal bench at slow and 105 C (a time reversal of the Icarus co-simulation), which the bench now
-meets with a rerun on shorter steps (doc/failures.rst). That point comes from
-`signoff sim signoff/sst_tx.toml zcal --corner slow --at temp=105` run alone after the fix, and
-every other row and point from the whole run.
+clone of commit 368484b with an empty HOME (doc/ci_time.rst), which gave the same figures as the
+landing before at every row and point. The energy row comes from
+`signoff sim signoff/sst_tx.toml energy --corner tt` after that run, once the energy bench took
+zqcal's codes and track.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -58,10 +57,10 @@ every other row and point from the whole run.
 | model eye against transistors, same bits | 0.1% (model 513.8 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
 | IBIS-AMI eye against transistors, same bits | 3.6% (AMI 496.0 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1573 s | 1372 s | 1742 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run |
+| lane CPU with block runs and model | 1076 s | 906 s | 1145 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run (block runs 422, 382 and 494 s) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
-| the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm (rerun alone, see above) | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
-| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal (rerun alone) | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
+| the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
+| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 50.7 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
@@ -165,7 +164,11 @@ pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye 
 the model's on the same bits. The lane bench also writes its eye diagram into its run folder, and
 doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
-CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing.
+CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
+clean-clone run took 55.6 minutes and 18,749 CPU s, over the 45 minutes aimed at. The spec phase
+took 34 minutes and the fault phase 20, which is bound by the model bench at fast after a first
+corner. Long design sweeps that are not part of CI are make targets, and their figures are in
+doc/sweeps.rst.
 
 ## Getting started
 
@@ -189,8 +192,9 @@ make test     # Python environment, netlists, the drawn output stage, then every
 model's setting and aggressor phase, prints the errors, the bits compared, the eye height and width
 at the far-end pad and the model's agreement, and writes doc/eye_tt.png, doc/training_tt.png and
 doc/bathtub_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
-from its xschem source and the output stage from its layout script, runs `make test`, prints signoff/pending and runs signoff on every
-configuration in signoff/.
+from its xschem source and the output stage from its layout script, prints signoff/pending, runs
+`make test` on four workers beside signoff's run of signoff/sst_tx.toml, and then runs signoff on
+the other configurations in signoff/. It prints the wall time of each phase.
 
 Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 
