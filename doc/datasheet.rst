@@ -363,11 +363,10 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 9c905ee with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 368484b with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
-the model. Its zcal bench stopped at slow and 105 C on a time reversal of the co-simulation, which
-the bench now meets with a rerun on shorter steps (*Design failures*). That point comes from the
-zcal bench run alone after the fix. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
+the model, and gave the same figures as the run of the landing before. The energy row comes from
+the energy bench run alone after that, once it took zqcal's codes. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
 is named as signoff names it.
 
 .. list-table::
@@ -439,7 +438,7 @@ is named as signoff names it.
      - zcal bench, zqcal RTL in the loop
    * - the same at 105 C
      - 49.7 / 50.1 ohm
-     - 50.7 / 50.7 ohm (zcal bench run alone after the fix)
+     - 50.7 / 50.7 ohm
      - 48.7 / 49.0 ohm
      - 45 to 55 ohm
      - extracted
@@ -503,12 +502,13 @@ is named as signoff names it.
      - extracted
      - supply bench, 127 bits of PRBS7, balance codes 12 / 14, 10 / 12, 14 / 14
    * - energy per bit at setting 16
-     - 8.06 pJ/bit
+     - 8.94 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
      - extracted
-     - energy bench, tx_top into the channel, 32 bits, tx_balance at code 12
+     - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
+       tx_balance at code 14 (`signoff sim signoff/sst_tx.toml energy --corner tt`)
    * - pad edge, 20 to 80%, setting 0
      - 65.5 to 67.0 ps
      - 92.2 to 93.6 ps
@@ -631,7 +631,7 @@ failed recalibration leaves the codes as they were. With CONTROL.override set th
 codes from OVERRIDE.
 
 The codes found at each point are below. The codes and impedances come from the zcal bench in the
-whole run (extracted), slow at 105 C from the same bench run alone after its fix. The spare codes and the LSB come from single zcal bench runs on the
+whole run (extracted). The spare codes and the LSB come from single zcal bench runs on the
 schematic, which found the same codes (*ZQ calibration*, Results), and the 25 C row comes only from
 those runs. The design keeps at least four spare codes at each end of the 64-code range.
 
@@ -860,7 +860,9 @@ Energy
 ------
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
-16. The energy bench in the whole run (32 bits, extracted) splits it as follows:
+16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
+bench (`signoff sim signoff/sst_tx.toml energy --corner tt`, 32 bits, extracted) splits it as
+follows:
 
 .. list-table::
    :header-rows: 1
@@ -876,15 +878,19 @@ The energy row of Electrical characteristics holds tx_top's four supply domains 
      - 0.41 mW
    * - segment logic and pre-drivers
      - vdd
-     - 8.68 mW
+     - 11.05 mW
    * - output stage
      - vddtx
-     - 7.55 mW
+     - 9.91 mW
 
-The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7. The
-segment logic draws 1.130 mW (make driver-power inside tests/test_driver.py in the whole run),
-against the 0.5 mW allocated to it. ``make driver-power``, run on its own, gives 2.191 mW for the
-pre-driver data chains, 4.506 mW for the shunt-gate chains and 7.275 mW for the output stage. These
+The bench searched its own codes before and found 25/20, whose rule gives the nominal track. There
+the energy was 8.06 pJ/bit, with 8.65 mW on vdd and 10.10 mW on vddtx (the whole run of commit
+368484b). With codes 26/21 on the strong track, vdd draws 2.4 mW more at setting 16.
+
+The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7 on the
+fixed codes. ``make driver-power`` (doc/sweeps.rst) gives 1.138 mW for the segment logic, against
+the 0.5 mW allocated to it, 2.463 mW for the pre-driver data chains, 4.599 mW for the shunt-gate
+chains and 9.557 mW for the output stage. These
 come from the schematic and a longer pattern, so they do not add up exactly to the energy bench's
 figures. The extracted output stage raised the energy from the 6.62 pJ/bit of the previous
 landing's whole run on the schematic.

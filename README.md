@@ -70,7 +70,7 @@ zqcal's codes and track.
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
 | supply ripple at setting 16, -40 / 105 C, with tx_balance | 10.84 / 6.26% | 15.22 / 12.81% | 6.53 / 5.71% | 10% (missed at tt -40 C and at slow) | extracted output stage, supply bench, 127 bits of PRBS7 |
 | balance code at setting 16, -40 / 105 C | 12 / 14 | 10 / 12 | 14 / 14 | | balance table, supply bench |
-| energy per bit at setting 16, tx_balance on | 8.06 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench, tx_top into the channel, 32 bits, codes 25/20, balance code 12 |
+| energy per bit at setting 16, tx_balance on | 8.94 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14, run alone after the whole run (8.06 pJ/bit on its own code search, 25/20 nominal, in the whole run) |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
@@ -112,12 +112,13 @@ moves more charge through vddtx on its inner and shunt nodes, which the static d
 not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW against 7.92 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
-The energy bench splits tx_top's power by supply domain at tt: clocks 0.98 mW, serializer 0.41 mW,
-driver logic and pre-drivers 8.68 mW, output stage 7.55 mW (`signoff sim signoff/sst_tx.toml energy
---corner tt`, 32 bits, extracted output stage, in the whole run). benches/driver_power.py splits the driver's share further
-(tt, setting 16, 127 bits of PRBS7): segment logic 1.130 mW against an allocation of 0.5 mW
-(tests/test_driver.py in the whole run), and pre-driver data chains 2.191 mW, shunt-gate chains
-4.506 mW and output stage 7.275 mW (`make driver-power` on the schematic, run on its own). The segment logic was sized to its loads and s8 and s4 got pre-drivers of
+The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
+track: clocks 0.98 mW, serializer 0.41 mW, driver logic and pre-drivers 11.05 mW, output stage
+9.91 mW (`signoff sim signoff/sst_tx.toml energy --corner tt`, 32 bits, extracted output stage).
+benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
+bits of PRBS7, `make driver-power` on the schematic, doc/sweeps.rst): segment logic 1.138 mW against
+an allocation of 0.5 mW, pre-driver data chains 2.463 mW, shunt-gate chains 4.599 mW and output
+stage 9.557 mW. The segment logic was sized to its loads and s8 and s4 got pre-drivers of
 their own, which brought the energy from 7.04 to 6.24 pJ/bit at tt (energy bench, one bench at a
 time). The shunt rows then got a delayed turn-on, so the shunt of a one-bit run of non-transition
 bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give 6.62 pJ/bit in the
