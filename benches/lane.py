@@ -101,6 +101,7 @@ class Drive:
     pu: int
     pd: int
     bal: int = None
+    track: str = None
 
     def pins(self):
         levels = {"drv_en": 1}
@@ -170,7 +171,7 @@ def drive(setting, pu=deemph.PU_CODE, pd=deemph.PD_CODE, track=None):
         code = balance.code(setting, track or deemph.track(pu, pd))
     except ValueError as error:
         raise LaneError(str(error)) from None
-    return Drive(setting, enables, pu, pd, code)
+    return Drive(setting, enables, pu, pd, code, track)
 
 
 def supply(corner):
@@ -557,11 +558,11 @@ def step_run(corner, folder, design, pu, pd, setting=0, track=None):
     return analyse_step(waves, vdd) + (cpu,)
 
 
-def delay_run(corner, folder, design, pu, pd, setting):
+def delay_run(corner, folder, design, pu, pd, setting, track=None):
     """The step run's rising edge alone: dm-to-pad delay at a setting."""
     folder = Path(folder)
     stop = STEP_AT + DELAY_UI * UI
-    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "delay.txt")
+    text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "delay.txt", track)
     waves, cpu = simulate(text, folder, "delay", "delay.txt", stop)
     return analyse_delay(waves, vdd), cpu
 
@@ -632,7 +633,7 @@ def timing_run(corner, folder, design, vdd, drive):
     folder.mkdir(parents=True, exist_ok=True)
     word_edge, dm_latency, dcd, front_cpu = front_run(corner, folder / "front", design, vdd, drive)
     step_time, step_value, delay, swing, edge, common, step_cpu = step_run(
-        corner, folder / "step", design, drive.pu, drive.pd)
+        corner, folder / "step", design, drive.pu, drive.pd, track=drive.track)
     first = word_edge + dm_latency + delay
     timing = Timing(word_edge, int(round((first - word_edge) / UI)), (first / UI) % 1.0, swing, edge,
                     common, front_cpu + step_cpu, dm_latency=dm_latency, driver_delay=delay, dcd=dcd,
@@ -649,7 +650,7 @@ def retime(corner, folder, design, timing, drive, step=None):
         return timing
     if step is None:
         delay, cpu = delay_run(corner, Path(folder) / f"delay{drive.setting}", design, drive.pu, drive.pd,
-                               drive.setting)
+                               drive.setting, drive.track)
     else:
         _, _, delay, _, _, _, cpu = step
     first = timing.word_edge + timing.dm_latency + delay
@@ -1095,7 +1096,7 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
         print(f"{name}: fixed codes {deemph.PU_CODE}/{deemph.PD_CODE}", file=sys.stderr)
     else:
         found = codes(corner, folder / "codes")
-    timing = timing_run(corner, folder / "timing", blocks, vdd, drive(0, found["pu"], found["pd"]))
+    timing = timing_run(corner, folder / "timing", blocks, vdd, drive(0, found["pu"], found["pd"], found.get("track")))
     print(f"{name}: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit at dm after "
           f"{timing.dm_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
           f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
@@ -1143,7 +1144,7 @@ def main(argv=None):
             choice = run.choice
             setting = choice.setting if args.setting is None else args.setting
             phase = choice.aggressor_phase if args.aggressor_phase is None else args.aggressor_phase
-            chosen = drive(setting, run.codes["pu"], run.codes["pd"])
+            chosen = drive(setting, run.codes["pu"], run.codes["pd"], run.codes.get("track"))
             timing = retime(args.corner, bench.folder / "timing", bench.blocks, bench.timing, chosen,
                             bench.own_step if setting == choice.setting else None)
             transmitter = ami_model(args.corner, bench.folder / "ami", run, bench.blocks, setting)

@@ -1607,3 +1607,15 @@ model now takes from the deemph bench refuses such a record. model_eye_height th
 place of a failed one, so signoff did not count the fault as caught. It is listed as a miss. The
 model needs a reading of the isolated level that gives a value on a driver whose pads do not follow
 the bits. No fix was made in this landing.
+
+Lane at tt on the codes' track instead of zqcal's
+-------------------------------------------------
+
+The lane bench drove tx_top with the enables and balance code of the track that the codes' own rule
+gives, while the model took the track that zqcal's shunt step picked. At slow and fast the two agree
+(nominal and strong), but at tt zqcal picks the strong track on codes 26/21 and the rule gives the
+nominal one, so the transistor lane at tt ran another de-emphasis row than the model it was compared
+with. The lane's drive, the setting-0 step and front runs, and the delay run now take zqcal's track.
+At tt the lane then gave 514.8 mVppd and 0.862 UI (514.3 and 0.856 before), the model's agreement
+0.45% (0.09%) and the AMI model's 3.94% (3.56%), with the model's eye at 1e-12 unchanged at
+390.7 mVppd (lane bench run alone, extracted output stage).
