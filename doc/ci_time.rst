@@ -99,6 +99,13 @@ runs.
      - SIGNOFF OPEN, 27 of 29 rows met (deemph_error and supply_ripple open), 5 of 7 faults caught
        (s15_data_swapped and s8_data_swapped listed); lane CPU 1076, 906 and 1145 s; SIGNOFF PASS for
        tx_outstage
+   * - the same with the energy bench and the lane on zqcal's codes and track, clean clone of
+       5f38dc3
+     - 647 s (685 passed, 9 listed misses, four workers, beside the sign-off)
+     - sst_tx spec 2026 s, faults 1136 s; tx_outstage 31 s
+     - 3246 s (CPU: user 18,467 s, system 194 s)
+     - as the run before, with the energy and lane figures at tt below; lane CPU 977, 885 and 1118 s;
+       SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -152,13 +159,15 @@ Cutting the run back
 
 The clean-clone run of commit 368484b (`time bash .ci/run` with an empty HOME) took 3335 s, or
 55.6 minutes, against 95.2 minutes before and the 45 minutes aimed at. Its CPU time was 18,749 s
-(user and system), against about 30,300 s. The set-up took 43 s. `make test` now starts together
-with signoff's run of sst_tx and takes four workers, because its longest groups left most workers
-idle at its end. It finished after 732 s, well inside the spec phase. The spec phase took 2049 s,
-the fault phase 1211 s and tx_outstage 31 s. No row, point, mismatch sample, bench or fault was
-dropped, and every row met before is still met.
+(user and system), against about 30,300 s. The run of commit 5f38dc3, which adds the energy bench
+and the lane on zqcal's codes and track, took 3246 s (54.1 minutes) and 18,661 s of CPU. In that run
+the set-up took 52 s. `make test` now starts together with signoff's run of sst_tx and takes four
+workers, because its longest groups left most workers idle at its end. It finished after 647 s,
+well inside the spec phase. The spec phase took 2026 s, the fault phase 1136 s and tx_outstage
+31 s. No row, point, mismatch sample, bench or fault was dropped, and every row met before is still
+met.
 
-The five longest runs of the spec phase, as wall and CPU seconds:
+The five longest runs of the spec phase of the second run, as wall and CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -167,22 +176,22 @@ The five longest runs of the spec phase, as wall and CPU seconds:
      - wall
      - CPU
    * - lane, fast
-     - 1344 s
-     - 1145 s
+     - 1330 s
+     - 1118 s
    * - lane, tt
-     - 1292 s
-     - 1076 s
+     - 1169 s
+     - 977 s
    * - lane, slow
-     - 1115 s
-     - 906 s
+     - 1073 s
+     - 885 s
    * - model, fast
-     - 704 s
-     - 506 s
-   * - model, tt
-     - 610 s
-     - 423 s
+     - 680 s
+     - 473 s
+   * - deemph, tt at -40 C
+     - 668 s
+     - 663 s
 
-The deemph runs took 506 to 594 CPU s a point, against 910 to 1100 before. The bench holds the two
+The deemph runs took 506 to 594 CPU s a point in the first run, against 910 to 1100 before. The bench holds the two
 transition states at setting 0 only, because every segment drives on a transition bit at every
 setting (settings 1 to 16 matched setting 0 within 0.045 mV on each pad at seven points). The
 non-transition states hold 3 ns on rows that shunt nothing, 12 ns on rows where s1 alone shunts, and
@@ -199,8 +208,8 @@ setting change still depends on the bits around the change. A maximum step of 40
 more work and moved a setting by up to 0.097 dB at slow and -40 C, trtol=14 saved 4% for 0.013 dB
 and was not taken, and Gear integration took 40% more work. The same run is the largest block run
 of the lane and model benches, which now print cpu_LABEL_s for every block run and cpu_lane_s for
-the lane's transient. Their block runs took 382 to 494 CPU s a corner in this run, so they miss the
-300 CPU s aimed at by the isolated run's share.
+the lane's transient. Their block runs took 367 to 466 CPU s a corner in the second run, so they
+miss the 300 CPU s aimed at by the isolated run's share.
 
 The zcal loop has a breakpoint on every comp_clk edge (*Design failures*, Loop of the zcal bench
 stopped by a time reversal at slow and 105 C), which removed the three failed runs at slow and
@@ -212,10 +221,11 @@ as it is, because four operating points with gmin stepping take 49 of its 53 s.
 
 The fault phase is now the longest part after the spec phase. signoff plants all seven faults at
 once but runs the points of one fault two at a time, so s15_data_swapped and s8_data_swapped ran the
-model bench at tt and slow and then at fast (738 and 782 s wall there), and pd_code_reversed ran
-zcal at six points in three pairs. The model bench at fast after one at tt or slow sets the phase at
-about 1200 s. The spec phase ends with the energy and flow benches, which signoff starts last, in
-the order of the specification's rows (398 and 319 s in this run).
+model bench at tt and slow and then at fast (738 and 782 s wall there in the first run), and
+pd_code_reversed ran zcal at six points in three pairs. The model bench at fast after one at tt or
+slow sets the phase at 1136 to 1211 s. The spec phase ends with the energy and flow benches, which
+signoff starts last, in the order of the specification's rows. Energy took 398 s on its own code
+search in the first run and 315 s on zqcal's codes in the second, the flow 319 and 338 s.
 
 These figures moved by more than the tolerances:
 
@@ -249,11 +259,16 @@ These figures moved by more than the tolerances:
      - 8.06 pJ/bit (codes 25/20, nominal track, balance code 12)
      - 8.94 pJ/bit (codes 26/21, strong track, balance code 14)
      - the energy bench takes zqcal's codes and track, as the chip does, in place of its own code
-       search; `signoff sim signoff/sst_tx.toml energy --corner tt` after the clean-clone run
+       search (second run)
+   * - lane at tt: eye height, eye width, model and AMI agreement
+     - 514.3 mVppd, 0.856 UI, 0.09%, 3.56%
+     - 514.8 mVppd, 0.862 UI, 0.45%, 3.94%
+     - the lane runs on zqcal's strong track at tt, as the model does (*Design failures*, Lane at tt
+       on the codes' track instead of zqcal's); second run
 
-Every other figure of the spec table equals that of the run before (lane eyes 514.3, 476.8 and
-569.2 mVppd, model eyes at 1e-12 390.7, 359.5 and 426.8 mVppd, impedance 48.43 to 50.69 ohm,
-return loss 17.25 to 21.26 dB, deemph error 1.4178 dB, ripple 15.22%).
+Every other figure of the spec table in both runs equals that of the run before (lane eyes 476.8
+and 569.2 mVppd at slow and fast, model eyes at 1e-12 390.7, 359.5 and 426.8 mVppd, impedance 48.43
+to 50.69 ohm, return loss 17.25 to 21.26 dB, deemph error 1.4178 dB, ripple 15.22%).
 
 Two changes would bring the run nearer 45 minutes, and neither was made. The block runs of the
 model bench after the code search (front, step, channel sweep, levels and the isolated bits, in two

@@ -363,10 +363,9 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 368484b with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 5f38dc3 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
-the model, and gave the same figures as the run of the landing before. The energy row comes from
-the energy bench run alone after that, once it took zqcal's codes. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
+the model. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
 is named as signoff names it.
 
 .. list-table::
@@ -388,14 +387,14 @@ is named as signoff names it.
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 514.3 mVppd
+     - 514.8 mVppd
      - 476.8 mVppd
      - 569.2 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
-     - 0.856 UI
+     - 0.862 UI
      - 0.843 UI
      - 0.871 UI
      - at least 0.6 UI
@@ -423,7 +422,7 @@ is named as signoff names it.
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 0.1% (model 513.8 mVppd)
+     - 0.4% (model 512.5 mVppd)
      - 3.1% (model 462.1 mVppd)
      - 1.3% (model 576.4 mVppd)
      - within 20%
@@ -508,7 +507,7 @@ is named as signoff names it.
      - at most 11 pJ/bit at tt
      - extracted
      - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
-       tx_balance at code 14 (`signoff sim signoff/sst_tx.toml energy --corner tt`)
+       tx_balance at code 14
    * - pad edge, 20 to 80%, setting 0
      - 65.5 to 67.0 ps
      - 92.2 to 93.6 ps
@@ -861,8 +860,7 @@ Energy
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench (`signoff sim signoff/sst_tx.toml energy --corner tt`, 32 bits, extracted) splits it as
-follows:
+bench in the whole run (32 bits, extracted) splits it as follows:
 
 .. list-table::
    :header-rows: 1
@@ -1123,26 +1121,26 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI eye, same bits
      - AMI against transistors
    * - tt
-     - 10
-     - 522.0 mVppd
-     - 493.0 mVppd
-     - 482.6 mVppd
-     - 7.5%
-   * - slow
      - 11
-     - 447.4 mVppd
-     - 464.5 mVppd
-     - 458.5 mVppd
-     - 2.5%
+     - 514.8 mVppd
+     - 512.5 mVppd
+     - 494.6 mVppd
+     - 3.9%
+   * - slow
+     - 13
+     - 476.8 mVppd
+     - 462.1 mVppd
+     - 456.5 mVppd
+     - 4.2%
    * - fast
-     - 10
-     - 599.8 mVppd
-     - 562.0 mVppd
-     - 562.9 mVppd
-     - 6.2%
+     - 11
+     - 569.2 mVppd
+     - 576.4 mVppd
+     - 555.5 mVppd
+     - 2.4%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
-AMI model built from that corner's own taps. The AMI eye sits within 2.1% of the model's at every
+AMI model built from that corner's own taps. The AMI eye sits within 3.6% of the model's at every
 corner, and the rest of its error is the model's own.
 
 The model is linear, so it holds nothing of the driver's history. In a run of transitions the

@@ -41,23 +41,20 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 368484b with an empty HOME (doc/ci_time.rst), which gave the same figures as the
-landing before at every row and point. The energy row comes from
-`signoff sim signoff/sst_tx.toml energy --corner tt` after that run, once the energy bench took
-zqcal's codes and track.
+clone of commit 5f38dc3 with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 514.3 mVppd | 476.8 mVppd | 569.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.856 UI | 0.843 UI | 0.871 UI | 0.6 UI | extracted output stage, lane bench |
+| eye height at the far-end pad | 514.8 mVppd | 476.8 mVppd | 569.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.862 UI | 0.843 UI | 0.871 UI | 0.6 UI | extracted output stage, lane bench |
 | setting and aggressor phase chosen by the model, shunt track | 11, 0.5 UI, strong | 13, 0.5 UI, nominal | 11, 0.4375 UI, strong | | model, lane and model benches |
 | model eye height and width at 1e-12, worse of even and odd bits | 390.7 mVppd, 0.757 UI | 359.5 mVppd, 0.729 UI | 426.8 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 192 mVppd | 176 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.1% (model 513.8 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye against transistors, same bits | 0.4% (model 512.5 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 496.0 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1076 s | 906 s | 1145 s | budget 900 s (missed on this machine at every corner) | lane bench, inside the whole run (block runs 422, 382 and 494 s) |
+| IBIS-AMI eye against transistors, same bits | 3.9% (AMI 494.6 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 977 s | 885 s | 1118 s | budget 900 s (met at slow only on this machine) | lane bench, inside the whole run (block runs 398, 367 and 466 s) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
@@ -70,7 +67,7 @@ zqcal's codes and track.
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
 | supply ripple at setting 16, -40 / 105 C, with tx_balance | 10.84 / 6.26% | 15.22 / 12.81% | 6.53 / 5.71% | 10% (missed at tt -40 C and at slow) | extracted output stage, supply bench, 127 bits of PRBS7 |
 | balance code at setting 16, -40 / 105 C | 12 / 14 | 10 / 12 | 14 / 14 | | balance table, supply bench |
-| energy per bit at setting 16, tx_balance on | 8.94 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14, run alone after the whole run (8.06 pJ/bit on its own code search, 25/20 nominal, in the whole run) |
+| energy per bit at setting 16, tx_balance on | 8.94 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14 (8.06 pJ/bit on the bench's own code search, 25/20, before) |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
@@ -114,7 +111,7 @@ and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
 track: clocks 0.98 mW, serializer 0.41 mW, driver logic and pre-drivers 11.05 mW, output stage
-9.91 mW (`signoff sim signoff/sst_tx.toml energy --corner tt`, 32 bits, extracted output stage).
+9.91 mW (energy bench in the whole run, 32 bits, extracted output stage).
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic, doc/sweeps.rst): segment logic 1.138 mW against
 an allocation of 0.5 mW, pre-driver data chains 2.463 mW, shunt-gate chains 4.599 mW and output
@@ -166,8 +163,8 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run took 55.6 minutes and 18,749 CPU s, over the 45 minutes aimed at. The spec phase
-took 34 minutes and the fault phase 20, which is bound by the model bench at fast after a first
+clean-clone run took 54.1 minutes and 18,661 CPU s, over the 45 minutes aimed at. The spec phase
+took 34 minutes and the fault phase 19, which is bound by the model bench at fast after a first
 corner. Long design sweeps that are not part of CI are make targets, and their figures are in
 doc/sweeps.rst.
 
