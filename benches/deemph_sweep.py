@@ -22,7 +22,7 @@ def one(corner, setting, folder, timing, vdd, compare, codes, phase):
     start = time.monotonic()
     try:
         blocks = lane.design(folder)
-        chosen = lane.drive(setting, codes["pu"], codes["pd"])
+        chosen = lane.drive(setting, codes["pu"], codes["pd"], codes.get("track"))
         moved = lane.retime(corner, folder, blocks, timing, chosen)
         figures = lane.lane_run(corner, folder, blocks, chosen, moved, vdd, compare=compare,
                                 aggressor_phase=phase)
@@ -95,8 +95,9 @@ def main(argv=None):
         blocks = lane.design(folder)
         codes = lane.codes(args.corner, folder / "codes")
         timing = lane.timing_run(args.corner, folder / "timing", blocks, vdd,
-                                 lane.drive(0, codes["pu"], codes["pd"]))
-        model, _ = lane.build_model(args.corner, folder / "model", blocks, timing, codes["pu"], codes["pd"])
+                                 lane.drive(0, codes["pu"], codes["pd"], codes.get("track")))
+        model, _ = lane.build_model(args.corner, folder / "model", blocks, timing, codes["pu"], codes["pd"],
+                                    track=codes.get("track"))
         choice = lane.txmodel.train(model, lane.AGGRESSOR_PHASES)
     except Exception as error:  # noqa: BLE001
         print(f"deemph_sweep: block runs or model failed: {error}", file=sys.stderr)
