@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import calibration, deemph, drivestate, spice, wave  # noqa: E402
+from sst_tx import calibration, deemph, drivestate, parallel, spice, wave  # noqa: E402
 from sst_tx.drivestate import Load, State  # noqa: E402
 
 STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
@@ -54,6 +54,8 @@ ISOLATED_MAX_STEP = 20e-12
 # first in every other block) and by 0.12 dB (7 bits), so the blocks keep 8 bits. The bits of the
 # first block ahead of its change serve as the lead-in.
 ISOLATED_LEAD = 0
+# The settings are read in two transients side by side, each from setting 0.
+ISOLATED_PARTS = 2
 BLOCK = 8
 CHANGE = 3
 SKIP = 4
@@ -342,6 +344,50 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
     return levels, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def isolated_parts(settings, count=ISOLATED_PARTS):
+    """The settings in count runs of consecutive settings, the first runs one longer where they don't divide."""
+    settings = list(settings)
+    if count < 1:
+        raise DeemphError(f"{count} isolated runs, fewer than 1")
+    if not settings:
+        return []
+    count = min(count, len(settings))
+    size, more = divmod(len(settings), count)
+    parts, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < more else 0)
+        parts.append(settings[start:end])
+        start = end
+    return parts
+
+
+def isolated_tasks(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS, load=drivestate.DIFF):
+    """The isolated-bit runs of the settings as parallel tasks, one run folder each."""
+    parts = isolated_parts(settings)
+    if not parts:
+        raise DeemphError("no settings for the isolated bits")
+    return {f"isolated {part[0]}-{part[-1]}": (isolated_run, (corner, Path(folder) / f"isolated_{part[0]}_{part[-1]}",
+                                                              setup, pu, pd, track, part), {"load": load})
+            for part in parts}
+
+
+def isolated_of(runs, tasks):
+    """Every setting's isolated levels and the CPU seconds of the runs, from parallel.run's results."""
+    levels, cpu = {}, 0.0
+    for label in tasks:
+        (part, spent), _ = runs[label]
+        levels.update(part)
+        cpu += spent
+    return levels, cpu
+
+
+def isolated_levels_of(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS,
+                       load=drivestate.DIFF):
+    """isolated_run over the settings in ISOLATED_PARTS runs side by side: (levels, CPU seconds)."""
+    tasks = isolated_tasks(corner, folder, setup, pu, pd, track, settings, load)
+    return isolated_of(parallel.run(tasks), tasks)
+
+
 def bit_source(stream, vdd):
     points = [(0.0, vdd * stream[0])]
     for index in range(1, len(stream)):
@@ -365,25 +411,38 @@ def run(corner, folder, files=None, cells=None, codes=None):
     if track not in deemph.TRACKS:
         raise DeemphError(f"no track {track!r}")
 
+    # every run at once, each in a folder of its own
     states, holds = settled_states(pu, pd, track)
-    levels = drivestate.settle(corner, folder, states, drivestate.DIFF, setup, "settings", holds)
+    isolated = isolated_tasks(corner, folder, setup, pu, pd, track)
+    drive_state = {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track)}
+    shunt_state = {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)}
+    tasks = {
+        "settled": (drivestate.settle, (corner, folder, states, drivestate.DIFF, setup, "settings", holds), {}),
+        **isolated,
+        "s8 drive": (drivestate.settle, (corner, folder / "s8_drive", drive_state, S8_DRIVE_LOAD, setup, "s8_drive"),
+                     {}),
+        # The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
+        "s8 shunt": (drivestate.settle, (corner, folder / "s8_shunt", shunt_state, S8_SHUNT_LOAD, setup, "s8_shunt",
+                                         {"shunt": VMID_HOLD}), {}),
+        "impedance": (drivestate.pad_impedance, (corner, folder / "impedance", pu, pd), {"setup_": setup}),
+    }
+    runs = parallel.run(tasks)
+
+    levels = runs["settled"][0]
     per_setting = {k: setting_db(setting_levels(levels, k)) for k in deemph.SETTINGS}
     result = figures(per_setting)
     settled_error = result["error_db"]
 
-    isolated, cpu = isolated_run(corner, folder, setup, pu, pd, track)
+    isolated, cpu = isolated_of(runs, isolated)
     print(f"deemph: isolated bits of {len(isolated)} settings in {cpu:.1f} CPU s", file=sys.stderr)
     per_isolated = isolated_db(isolated)
     worst = isolated_figures(per_isolated)
     result["error_db"] = max(settled_error, worst["isolated_error_db"])
 
-    drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track)},
-                              S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
-    # The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
-    shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)},
-                              S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
+    drive = runs["s8 drive"][0]["drive"]
+    shunt = runs["s8 shunt"][0]["shunt"]
     ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vdd)
-    impedance = drivestate.pad_impedance(corner, folder, pu, pd, setup_=setup)
+    impedance = runs["impedance"][0]
 
     result.update({
         "settled_error_db": settled_error,

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import ami, amiparams, balance, bits, calibration, deemph, drivestate, eye, prbs, spice, txmodel, wave  # noqa: E402
+from sst_tx import ami, amiparams, balance, bits, calibration, deemph, drivestate, eye, parallel, prbs, spice, txmodel, wave  # noqa: E402
 from sst_tx import channel as channel_model  # noqa: E402
 
 if str(ROOT / "benches") not in sys.path:
@@ -194,6 +194,29 @@ def spent(label, cpu):
     print(f"cpu: {label} {cpu:.1f} s", file=sys.stderr)
     key = re.sub(r"\d+$", "", label).replace(" ", "_")
     SPENT[key] = SPENT.get(key, 0.0) + cpu
+
+
+def _spending(function, args, kwargs):
+    saved = dict(SPENT)
+    SPENT.clear()
+    try:
+        return function(*args, **kwargs), dict(SPENT)
+    finally:
+        SPENT.clear()
+        SPENT.update(saved)
+
+
+def block_runs(tasks):
+    """{label: (function, args, kwargs)} side by side, as parallel.run runs them: {label: result}.
+    The CPU seconds that each task's runs give spent() are added to this process's."""
+    runs = parallel.run({label: (_spending, (function, args, kwargs), {})
+                         for label, (function, args, kwargs) in tasks.items()})
+    results = {}
+    for label, ((result, used), _) in runs.items():
+        for key, value in used.items():
+            SPENT[key] = SPENT.get(key, 0.0) + value
+        results[label] = result
+    return results
 
 
 def spent_figures(lane_label=None):
@@ -482,12 +505,27 @@ def driver_levels(corner, folder, design, settings, pu, pd, track=None):
     that level serves them all, and txn takes txp's pull-down as its pull-up, so a negative
     bit's differential level is the same as a positive one's. The non-transition level of
     every other setting is that of an isolated non-transition bit at mid-UI, as a fraction of
-    the transition bit before it, from the deemph bench's transient of 0011 data into
+    the transition bit before it, from the deemph bench's transients of 0011 data into
     100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
     late in a one-bit run.
     """
+    return levels_of(block_runs(levels_tasks(corner, folder, design, settings, pu, pd, track)), settings)
+
+
+def levels_tasks(corner, folder, design, settings, pu, pd, track=None):
+    """The transition level's operating point and the isolated-bit runs, as block_runs tasks."""
     folder = Path(folder)
     setup = driver_setup(corner, folder, design)
+    tasks = {"levels": (transition_level, (corner, folder, setup, pu, pd, track, design.channel), {})}
+    shaped = [setting for setting in settings if setting != 0]
+    if shaped:
+        tasks.update(deemph_bench.isolated_tasks(corner, folder, setup, pu, pd, track, shaped))
+    return tasks
+
+
+def transition_level(corner, folder, setup, pu, pd, track, channel):
+    """Differential pad level of a transition bit at setting 0 into the channel, and its CPU seconds."""
+    folder = Path(folder)
     rows = folder / "levels_rows.txt"
     rows.unlink(missing_ok=True)
     state = drivestate.State(1, 0, 0, pu, pd, track=track)
@@ -497,29 +535,39 @@ def driver_levels(corner, folder, design, settings, pu, pd, track=None):
     control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1", "op",
                f'echo "level transition $&v(txp) $&v(txn)" >> {rows.name}']
     lines = [f"* tx_driver pad levels into the channel, {corner}"]
-    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel))
+    lines += drivestate.circuit(setup, state, ChannelLoad(channel))
     text = "\n".join(lines + control + [".endc", ".end"]) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "levels")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     spent("levels", cpu)
-    transition = None
     if rows.exists():
         for line in rows.read_text().splitlines():
             fields = line.split()
             if len(fields) == 4 and fields[:2] == ["level", "transition"]:
-                transition = float(fields[2]) - float(fields[3])
-    if transition is None:
-        raise LaneError(f"no transition level in {rows}")
+                return float(fields[2]) - float(fields[3]), cpu
+    raise LaneError(f"no transition level in {rows}")
 
+
+def levels_of(runs, settings):
+    """{setting: Levels} and the CPU seconds, from the results of levels_tasks."""
+    transition, cpu = runs["levels"]
+    isolated, more = {}, 0.0
+    for label, result in runs.items():
+        if label.startswith("isolated "):
+            isolated.update(result[0])
+            more += result[1]
     shaped = [setting for setting in settings if setting != 0]
     ratios = {0: 1.0}
     if shaped:
-        isolated, more = deemph_bench.isolated_run(corner, folder, setup, pu, pd, track, shaped)
+        missing = sorted(set(shaped) - set(isolated))
+        if missing:
+            raise LaneError(f"no isolated bits of settings {missing}")
         spent("isolated bits", more)
         cpu += more
-        for setting, polarities in isolated.items():
+        for setting in shaped:
+            polarities = isolated[setting]
             transitions = sum(polarities[p][0] for p in deemph_bench.POLARITIES)
             ratios[setting] = sum(polarities[p][1] for p in deemph_bench.POLARITIES) / transitions
         print("levels: isolated non-transition bits " + ", ".join(
@@ -631,9 +679,20 @@ def timing_run(corner, folder, design, vdd, drive):
     that copies them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    word_edge, dm_latency, dcd, front_cpu = front_run(corner, folder / "front", design, vdd, drive)
-    step_time, step_value, delay, swing, edge, common, step_cpu = step_run(
-        corner, folder / "step", design, drive.pu, drive.pd, track=drive.track)
+    return timing_of(corner, folder, design, block_runs(timing_tasks(corner, folder, design, vdd, drive)))
+
+
+def timing_tasks(corner, folder, design, vdd, drive):
+    """The front and step runs of timing_run, as block_runs tasks."""
+    folder = Path(folder)
+    return {"front": (front_run, (corner, folder / "front", design, vdd, drive), {}),
+            "step": (step_run, (corner, folder / "step", design, drive.pu, drive.pd), {"track": drive.track})}
+
+
+def timing_of(corner, folder, design, runs):
+    """The timing from the front and step runs, with the aggressor source calibrated."""
+    word_edge, dm_latency, dcd, front_cpu = runs["front"]
+    step_time, step_value, delay, swing, edge, common, step_cpu = runs["step"]
     first = word_edge + dm_latency + delay
     timing = Timing(word_edge, int(round((first - word_edge) / UI)), (first / UI) % 1.0, swing, edge,
                     common, front_cpu + step_cpu, dm_latency=dm_latency, driver_delay=delay, dcd=dcd,
@@ -790,11 +849,22 @@ def channel_sweep(corner, folder, design):
 
 
 def build_model(corner, folder, design, timing, pu, pd, settings=deemph.SETTINGS, track=None):
+    runs = block_runs(model_tasks(corner, folder, design, pu, pd, settings, track))
+    return model_of(timing, design, runs, settings)
+
+
+def model_tasks(corner, folder, design, pu, pd, settings=deemph.SETTINGS, track=None):
+    """The channel sweep and the driver's level runs, as block_runs tasks."""
     folder = Path(folder)
-    chan = channel_sweep(corner, folder / "channel", design)
-    levels, cpu = driver_levels(corner, folder / "levels", design, list(settings), pu, pd, track)
-    parameters = txmodel.Parameters(chan, timing.step_time, timing.step_value, levels, timing.swing,
-                                    timing.dcd, UI, design.source)
+    return {"channel sweep": (channel_sweep, (corner, folder / "channel", design), {}),
+            **levels_tasks(corner, folder / "levels", design, list(settings), pu, pd, track)}
+
+
+def model_of(timing, design, runs, settings=deemph.SETTINGS):
+    """The model from the timing and the results of model_tasks, and the level runs' CPU seconds."""
+    levels, cpu = levels_of(runs, list(settings))
+    parameters = txmodel.Parameters(runs["channel sweep"], timing.step_time, timing.step_value, levels,
+                                    timing.swing, timing.dcd, UI, design.source)
     return txmodel.Model(parameters), cpu
 
 
@@ -1096,13 +1166,19 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
         print(f"{name}: fixed codes {deemph.PU_CODE}/{deemph.PD_CODE}", file=sys.stderr)
     else:
         found = codes(corner, folder / "codes")
-    timing = timing_run(corner, folder / "timing", blocks, vdd, drive(0, found["pu"], found["pd"], found.get("track")))
+
+    # the front, step, channel and level runs side by side
+    zero = drive(0, found["pu"], found["pd"], found.get("track"))
+    (folder / "timing").mkdir(parents=True, exist_ok=True)
+    runs = block_runs({**timing_tasks(corner, folder / "timing", blocks, vdd, zero),
+                       **model_tasks(corner, folder / "model", blocks, found["pu"], found["pd"],
+                                     track=found.get("track"))})
+    timing = timing_of(corner, folder / "timing", blocks, runs)
     print(f"{name}: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit at dm after "
           f"{timing.dm_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
           f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
           file=sys.stderr)
-    model, _ = build_model(corner, folder / "model", blocks, timing, found["pu"], found["pd"],
-                           track=found.get("track"))
+    model, _ = model_of(timing, blocks, runs)
     before = cpu_seconds()
     choice = txmodel.train(model, AGGRESSOR_PHASES)
     spent("training", cpu_seconds() - before)

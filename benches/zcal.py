@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import deemph, drivestate, spice, trackcheck, zcal  # noqa: E402
+from sst_tx import deemph, drivestate, parallel, spice, trackcheck, zcal  # noqa: E402
 
 CAL_CELLS = ("tx_replica", "tx_zqref", "tx_comp")
 CAL = ROOT / "spice" / "tx_cal.spice"
@@ -449,6 +449,12 @@ def run_offset(corner, folder, header, netlist, vdd, retries):
         side: max(times) for side, times in delays.items()}
 
 
+def with_retries(function, *args):
+    """function(*args, retries) and the retries it listed."""
+    retries = []
+    return function(*args, retries), retries
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -474,15 +480,28 @@ def main(argv=None):
         zout_header = spice.header_at(args.corner, folder, zout_temp)
         netlist = spice.netlist_file(CAL_CELLS + tuple(drivestate.driver_cells()), folder)
 
-        retries = []
-        loop = run_loop(args.corner, folder / "loop", header, netlist, vdd, args.rtl, retries)
+        # the loop beside the comparators' offset runs
+        first = parallel.run({
+            "loop": (with_retries, (run_loop, args.corner, folder / "loop", header, netlist, vdd, args.rtl), {}),
+            "offset": (with_retries, (run_offset, args.corner, folder / "offset", header, netlist, vdd), {}),
+        })
+        loop, retries = first["loop"][0]
+        (offset, decision), more = first["offset"][0]
+        retries += more
         pu, pd = loop["pu"], loop["pd"]
-        legs = run_legs(args.corner, folder / "legs", header, netlist, vdd, pu, pd)
-        offset, decision = run_offset(args.corner, folder / "offset", header, netlist, vdd, retries)
+
+        # then every reading at the codes found
         driver = drivestate.setup(args.corner, folder / "impedance")
         driver.header = Path(zout_header)
-        impedance = drivestate.pad_impedance(args.corner, folder / "impedance", pu, pd, setup_=driver)
-        s8_ratio = trackcheck.s8_ratio(args.corner, folder / "impedance", driver, pu, pd)
+        readings = parallel.run({
+            "legs": (run_legs, (args.corner, folder / "legs", header, netlist, vdd, pu, pd), {}),
+            "impedance": (drivestate.pad_impedance, (args.corner, folder / "impedance", pu, pd), {"setup_": driver}),
+            "s8 drive": (trackcheck.s8_drive, (args.corner, folder / "s8_drive", driver, pu, pd), {}),
+            "s8 shunt": (trackcheck.s8_shunt, (args.corner, folder / "s8_shunt", driver, pu, pd), {}),
+        })
+        legs = readings["legs"][0]
+        impedance = readings["impedance"][0]
+        s8_ratio = trackcheck.shunt_ratio(readings["s8 drive"][0], readings["s8 shunt"][0], driver.vdd)
         replica_ratio = bridge_ratio(legs["pu0"][0], legs["sh0"][0], legs["sh0"][1], legs["sh0"][3], vdd)
 
         pad_pu, zout_pu = zcal.worst(impedance, "pu")

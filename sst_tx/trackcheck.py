@@ -80,11 +80,19 @@ def shunt_ratio(drive, shunt, vdd):
 
 def s8_ratio(corner, folder, setup, pu, pd):
     """s8's shunt-to-drive ratio on tx_driver at the codes, from two held-pad states."""
-    drive = drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=("s8_drive",))},
-                              S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
-    shunt = drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=("s8_shunt",))},
-                              S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
-    return shunt_ratio(drive, shunt, setup.vdd)
+    return shunt_ratio(s8_drive(corner, folder, setup, pu, pd), s8_shunt(corner, folder, setup, pu, pd), setup.vdd)
+
+
+def s8_drive(corner, folder, setup, pu, pd):
+    """Held-pad levels of s8's drive state."""
+    return drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=("s8_drive",))},
+                             S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
+
+
+def s8_shunt(corner, folder, setup, pu, pd):
+    """Held-pad levels of s8's shunt state."""
+    return drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=("s8_shunt",))},
+                             S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
 
 
 def check_point(corner, temp, vdd, folder):

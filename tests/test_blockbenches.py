@@ -3,6 +3,7 @@
 import math
 import shutil
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -196,7 +197,8 @@ def test_deemph_bench_takes_zqcals_codes_and_a_half_shunted_bit_fails(monkeypatc
         levels = {k: {p: (0.6, 0.6 * 10 ** (table.nominal_db(k) / 20)) for p in deemph.POLARITIES}
                   for k in settings}
         # setting 16 with s8 and s4 open: 80 ohm pads at -4.2 dB, on the low polarity only
-        levels[16]["low"] = (0.6, 0.6 * 10 ** (-4.2 / 20))
+        if 16 in levels:
+            levels[16]["low"] = (0.6, 0.6 * 10 ** (-4.2 / 20))
         return levels, 0.0
 
     monkeypatch.setattr(deemph.calibration, "codes", codes)
@@ -325,6 +327,31 @@ def test_isolated_worst_setting_in_both_orders():
         assert found["isolated_db"] == pytest.approx(table.nominal_db(worse) + 1.2, abs=1e-9)
     with pytest.raises(deemph.DeemphError):
         deemph.isolated_figures({})
+
+
+def test_isolated_parts_split_in_order():
+    assert deemph.isolated_parts(range(1, 17), 2) == [list(range(1, 9)), list(range(9, 17))]
+    assert deemph.isolated_parts([1, 2, 3, 4, 5], 2) == [[1, 2, 3], [4, 5]]
+    assert deemph.isolated_parts([7, 3], 4) == [[7], [3]]
+    assert deemph.isolated_parts([], 2) == []
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_parts([1, 2], 0)
+
+
+def test_isolated_runs_cover_every_setting_once(monkeypatch):
+    monkeypatch.setenv("SST_TX_WORKERS", "1")
+    asked = []
+
+    def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
+        asked.append((Path(where).name, list(settings)))
+        return {k: {p: (0.6, 0.3 + 0.01 * k) for p in deemph.POLARITIES} for k in settings}, 10.0 + settings[-1]
+
+    monkeypatch.setattr(deemph, "isolated_run", isolated_run)
+    levels, cpu = deemph.isolated_levels_of("tt", folder("isolated_parts"), None, 25, 20, "weak")
+    assert asked == [("isolated_1_8", list(range(1, 9))), ("isolated_9_16", list(range(9, 17)))]
+    assert sorted(levels) == list(deemph.ISOLATED_SETTINGS)
+    assert levels[12]["high"] == (0.6, pytest.approx(0.42))
+    assert cpu == pytest.approx(18.0 + 26.0)
 
 
 # return loss

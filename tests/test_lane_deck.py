@@ -317,7 +317,9 @@ def test_standin_model_levels(standin_model):
 
 def test_model_levels_take_the_isolated_bits(monkeypatch):
     # the non-transition level is the transition level times the isolated bits' ratio, both
-    # polarities averaged: (0.3 + 0.36) / (0.6 + 0.6) = 0.55
+    # polarities averaged: (0.3 + 0.36) / (0.6 + 0.6) = 0.55; one worker, so that the stand-in
+    # records what it was asked in this process
+    monkeypatch.setenv("SST_TX_WORKERS", "1")
     asked = []
 
     def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
