@@ -215,6 +215,10 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | `make ami-params` | rewrites ami/sst_tx_taps.txt from the model bench at `CORNER` |
 | `make ibis` | rewrites ami/sst_tx.ibs from tx_driver's block runs at tt, slow and fast |
 
+The model, lane, energy, deemph and zcal benches run their independent block runs side by side, one
+forked worker and one single-threaded ngspice each, on every core. `SST_TX_WORKERS=N` caps the
+workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the bench's own process.
+
 ## Design
 
 | block | file | what it is | devices |
