@@ -54,8 +54,8 @@ ISOLATED_MAX_STEP = 20e-12
 # first in every other block) and by 0.12 dB (7 bits), so the blocks keep 8 bits. The bits of the
 # first block ahead of its change serve as the lead-in.
 ISOLATED_LEAD = 0
-# The settings are read in two transients side by side, each from setting 0.
-ISOLATED_PARTS = 2
+# The settings are read in four transients side by side, each from setting 0.
+ISOLATED_PARTS = 4
 BLOCK = 8
 CHANGE = 3
 SKIP = 4

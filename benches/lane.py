@@ -868,6 +868,14 @@ def model_of(timing, design, runs, settings=deemph.SETTINGS):
     return txmodel.Model(parameters), cpu
 
 
+def train(model):
+    """txmodel.train, with the settings scored side by side."""
+    scores = parallel.run({setting: (txmodel.setting_score, (model, setting, AGGRESSOR_PHASES), {})
+                           for setting in model.settings()})
+    by_setting = {setting: score for setting, (score, _) in scores.items()}
+    return txmodel.assess(model, txmodel.best_setting(by_setting), AGGRESSOR_PHASES, by_setting)
+
+
 def setting_model(corner, folder, design, model, choice, pu, pd, track=None):
     """The model again with the chosen setting's own pad step, and that setting's figures.
 
@@ -1180,7 +1188,7 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
           file=sys.stderr)
     model, _ = model_of(timing, blocks, runs)
     before = cpu_seconds()
-    choice = txmodel.train(model, AGGRESSOR_PHASES)
+    choice = train(model)
     spent("training", cpu_seconds() - before)
     model, choice, own_step = setting_model(corner, folder / "timing", blocks, model, choice,
                                             found["pu"], found["pd"], found.get("track"))

@@ -325,6 +325,14 @@ stops on a time step too small while a comparator regenerates, or Icarus reports
 the bench runs the same deck again with the other integration method and then with a tighter charge
 tolerance, and prints the count as solver_retries.
 
+The loop and the comparators' offset staircases are independent, so they run side by side, each in
+a forked worker with its own folder. The leg points, the pad impedance and the two s8 states at the
+codes found then run side by side as well. The figures are those of the runs in turn: the twelve
+points at tt (two temperatures and ten mismatch samples, `signoff sim signoff/sst_tx.toml zcal
+--corner tt`, schematic) gave the same worst pad impedances, codes, tracks, offset of the NMOS
+comparator, s8 shunt-to-drive ratios and loop times as the clean-clone run of commit 5f38dc3, which
+were the figures compared.
+
 Every deck of a run instantiates tx_cal first and alone, so that a mismatch sample draws the same
 devices in the loop, the leg points and the offset staircases. In mismatch samples 3 and 4 the taps
 of the loop and of the leg points agreed within 0.1 mV, while they sat up to 7 mV from nominal.

@@ -627,13 +627,17 @@ def train(model, aggressor_phases=np.arange(16) / 16, search_step=4e-12, search_
     and scored by a statistical eye on a coarser grid. The chosen setting then gets the full
     statistical eye at its worst phase.
     """
-    by_setting = {}
-    for setting in model.settings():
-        phase, _ = worst_phase(model, setting, aggressor_phases)
-        responses = model.responses(setting)
-        grid = phase_grid(responses, step=search_step, margin=responses.ui / 4)
-        by_setting[setting] = statistical_eye(responses, phase, grid, bin_size=search_bin).height
+    by_setting = {setting: setting_score(model, setting, aggressor_phases, search_step, search_bin)
+                  for setting in model.settings()}
     return assess(model, best_setting(by_setting), aggressor_phases, by_setting)
+
+
+def setting_score(model, setting, aggressor_phases=np.arange(16) / 16, search_step=4e-12, search_bin=0.25e-3):
+    """Training score of one setting: the statistical eye height at its worst aggressor phase, coarse grid."""
+    phase, _ = worst_phase(model, setting, aggressor_phases)
+    responses = model.responses(setting)
+    grid = phase_grid(responses, step=search_step, margin=responses.ui / 4)
+    return statistical_eye(responses, phase, grid, bin_size=search_bin).height
 
 
 def assess(model, setting, aggressor_phases=np.arange(16) / 16, by_setting=None):

@@ -348,10 +348,11 @@ def test_isolated_runs_cover_every_setting_once(monkeypatch):
 
     monkeypatch.setattr(deemph, "isolated_run", isolated_run)
     levels, cpu = deemph.isolated_levels_of("tt", folder("isolated_parts"), None, 25, 20, "weak")
-    assert asked == [("isolated_1_8", list(range(1, 9))), ("isolated_9_16", list(range(9, 17)))]
+    assert asked == [("isolated_1_4", [1, 2, 3, 4]), ("isolated_5_8", [5, 6, 7, 8]),
+                     ("isolated_9_12", [9, 10, 11, 12]), ("isolated_13_16", [13, 14, 15, 16])]
     assert sorted(levels) == list(deemph.ISOLATED_SETTINGS)
     assert levels[12]["high"] == (0.6, pytest.approx(0.42))
-    assert cpu == pytest.approx(18.0 + 26.0)
+    assert cpu == pytest.approx(14.0 + 18.0 + 22.0 + 26.0)
 
 
 # return loss

@@ -315,6 +315,15 @@ def test_standin_model_levels(standin_model):
     assert standin_model.parameters.aggressor_swing == pytest.approx(PAD_SWING, rel=0.01)
 
 
+def test_training_side_by_side_gives_the_models_own_choice(standin_model):
+    ours = lane.train(standin_model)
+    own = lane.txmodel.train(standin_model, lane.AGGRESSOR_PHASES)
+    assert (ours.setting, ours.aggressor_phase) == (own.setting, own.aggressor_phase)
+    assert ours.by_setting == pytest.approx(own.by_setting, rel=1e-12)
+    assert set(ours.by_setting) == {0, 8}
+    assert ours.statistical.height == pytest.approx(own.statistical.height, rel=1e-12)
+
+
 def test_model_levels_take_the_isolated_bits(monkeypatch):
     # the non-transition level is the transition level times the isolated bits' ratio, both
     # polarities averaged: (0.3 + 0.36) / (0.6 + 0.6) = 0.55; one worker, so that the stand-in
