@@ -106,6 +106,19 @@ runs.
      - 3246 s (CPU: user 18,467 s, system 194 s)
      - as the run before, with the energy and lane figures at tt below; lane CPU 977, 885 and 1118 s;
        SIGNOFF PASS for tx_outstage
+   * - block runs side by side, isolated bits in two runs, clean clone of 495ea5c
+     - 959 s (699 passed, 9 listed misses, four workers, beside the sign-off)
+     - sst_tx spec 2095 s, faults 698 s; tx_outstage 33 s
+     - 2868 s (CPU: user 18,760 s, system 210 s)
+     - as the run before; lane CPU 1041, 905 and 1095 s; SIGNOFF PASS for tx_outstage
+   * - isolated bits in four runs, training side by side, the tests at the lowest priority, clean
+       clone of 0bfb5b2
+     - 2478 s (700 passed, 9 listed misses, four workers at nice 19, beside the sign-off)
+     - sst_tx spec 1949 s, faults 558 s; tx_outstage 35 s
+     - 2587 s (CPU: user 19,088 s, system 230 s)
+     - SIGNOFF OPEN, 27 of 29 rows met (deemph_error and supply_ripple open), 5 of 7 faults caught
+       (s15_data_swapped and s8_data_swapped listed); lane CPU 1072, 942 and 1194 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -274,3 +287,109 @@ Two changes would bring the run nearer 45 minutes, and neither was made. The blo
 model bench after the code search (front, step, channel sweep, levels and the isolated bits, in two
 halves) are independent of one another and could run at once, and the zcal loop could run beside
 its offset run. Both would shorten the fault phase, whose machine is mostly idle.
+
+Block runs side by side
+-----------------------
+
+The benches now run their independent block runs at once, each in a forked worker with a run
+folder of its own and one single-threaded ngspice (sst_tx/parallel.py). The model and lane benches
+run the front, step, channel sweep and level runs together with the isolated bits, which are read
+in four transients of four settings each, and score the seventeen settings of the training side by
+side. The deemph bench runs its settled states, the four isolated-bit transients, the two s8 states
+and the pad impedance at once. The zcal bench runs the loop beside the comparators' offset
+staircases, and then the leg points, the pad impedance and the two s8 states. The energy bench's
+front and step runs go together. A worker's CPU seconds are those of its own process and its
+children, so every cpu_LABEL_s keeps its meaning. `SST_TX_WORKERS` caps the workers of a group,
+and 1 runs the blocks in turn in the bench's own process.
+
+`make test` runs at nice 19 beside the sign-off. It then takes the cores that the benches leave idle,
+at the end of the spec phase and in the fault phase, instead of slowing the benches. It took 2478 s
+in place of 647 to 959 s and still ended before signoff's run of sst_tx.
+
+The clean-clone run of commit 0bfb5b2 (`time bash .ci/run` with an empty HOME) took 2587 s, or 43.1
+minutes, within the 45 minutes aimed at. The set-up took 45 s, the spec phase 1949 s, the fault
+phase 558 s and tx_outstage 35 s. The CPU time was 19,318 s (user 19,088 s, system 230 s). No row,
+point, mismatch sample, bench or fault was dropped, and every row met before is still met. A first
+clean clone with the isolated bits in two runs, the training in turn and the tests at normal
+priority (commit 495ea5c) took 2868 s, with a spec phase of 2095 s and a fault phase of 698 s.
+
+The five longest runs of the spec phase of commit 0bfb5b2, as wall and CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall
+     - CPU
+   * - lane, fast
+     - 1487 s
+     - 1194 s
+   * - lane, tt
+     - 1420 s
+     - 1072 s
+   * - lane, slow
+     - 1270 s
+     - 942 s
+   * - model, fast
+     - 512 s
+     - 590 s
+   * - deemph, slow at -40 C
+     - 430 s
+     - 538 s
+
+The lanes are now the longest runs by far, because their transient through tx_top (469 to 603 CPU s)
+is one ngspice run. The model benches took 450 to 512 s against 582 to 675 s before, and the deemph
+benches 234 to 430 s against 598 to 668 s. Their CPU time grew, because each of the four isolated-bit
+transients starts from its own operating point and has its own tail (250.6 against 235.9 CPU s at tt
+on an idle machine, 304.1 against 236.6 s in the model bench of the whole run). The spec phase ends with the flow, which
+signoff starts last. In the fault phase pd_code_reversed's zcal runs and s8_data_swapped's model runs
+at tt and then at fast end about 20 s apart.
+
+These figures moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+     - reason
+   * - deemph error_db, slow at -40 C (isolated setting 16)
+     - 1.4178 dB (setting 16 at -4.6028 dB)
+     - 1.4191 dB (-4.6015 dB)
+     - a run of four settings starts from setting 0, so the first setting of each run follows
+       steady setting-0 data instead of the setting before it
+   * - deemph error_db, slow at 105 C (isolated setting 9)
+     - 0.95 dB (setting 9 at -1.92 dB)
+     - 0.9597 dB (-1.91 dB)
+     - the same; setting 9 starts the third run
+   * - isolated level of setting 9 at tt, model bench
+     - -2.42 dB
+     - -2.43 dB
+     - the same
+
+All of them are within the 0.05 dB allowed for the isolated bits. Every settled figure, and every
+figure of the spec table other than deemph_error, equals that of the run of commit 5f38dc3 at the
+precision that the README gives (lane eyes 514.8, 476.8 and 569.2 mVppd, model eyes at 1e-12 390.7, 359.5 and 426.8 mVppd,
+impedance 48.43 to 50.69 ohm, return loss 17.25 to 21.26 dB, ripple 15.22%, energy 8.94 pJ/bit).
+The twelve zcal points at tt in `signoff sim` (two temperatures and ten mismatch samples) gave the
+same codes, tracks, impedances and loop times as that run, and the model bench at tt the same eye
+and training.
+
+Three changes that cut CPU time were tried and not kept:
+
+- ``.option noopiter`` on the replica decks halved their time (20.8 against 10.2 CPU s for the code
+  rows at fast), but gmin stepping alone then found another operating point at some codes. At tt
+  the rows moved by up to 10.3 mV (pull-down code 39) and a shunt row by 6.3 mV, and the table stopped
+  on its own check (shunt row 26/18, the pin moves with the bound select). Source stepping moved the
+  rows by up to 0.15 mV, 118 of 128 rows by more than 2 uV, so the replica decks keep their options.
+- Source stepping (``.option gminsteps=0 noopiter``) on every tx_driver deck under KLU took s8's
+  drive state at tt and -40 C from 42.5 to 11.7 CPU s, with the pads within 10 nV. At slow and -40 C
+  it failed on every deck of the deemph bench, ngspice fell back on its transient operating point,
+  and the bench took 620 CPU s against 476 s.
+- KLU on the zcal loop deck took 46.8 CPU s against 44.3 s, with the same codes.
+
+Each zcal point spends about a third of its CPU time on the two s8 states (66 of 174 CPU s at tt and
+-40 C on an idle machine), most of it in their operating points under gmin stepping. A deck that
+held both states behind one operating point would save one of them at every zcal and deemph point,
+and was not built.

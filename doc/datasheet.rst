@@ -363,7 +363,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 5f38dc3 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 0bfb5b2 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
 the model. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
 is named as signoff names it.
@@ -467,7 +467,7 @@ is named as signoff names it.
    * - largest de-emphasis error from nominal, settled states and isolated non-transition bits,
        -40 / 105 C
      - 0.25 / 0.65 dB
-     - 1.42 / 0.95 dB
+     - 1.42 / 0.96 dB
      - 0.27 / 0.32 dB
      - at most 0.5 dB (not met at tt 105 C and at slow)
      - extracted
@@ -1217,7 +1217,7 @@ The following items of the sign-off are open:
 
 - The de-emphasis error, now read on an isolated non-transition bit at mid-UI as well as on the
   settled states, is missed at slow and -40 C (1.42 dB, setting 16 at -4.60 dB), at slow and 105 C
-  (0.95 dB) and at tt and 105 C (0.65 dB), extracted output stage. The settled states alone give at
+  (0.96 dB) and at tt and 105 C (0.65 dB), extracted output stage. The settled states alone give at
   most 0.30 dB. In shunt mode the txn half of a leg leaves drive on the slow rising edge of rise_b
   or fall_b, up to about 200 ps after the bit's boundary, and every sizing of tx_segdata tried that
   fixes it gives 50 to 140 ps of dead time at slow (*Design failures*, Isolated-bit de-emphasis

@@ -41,7 +41,7 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 5f38dc3 with an empty HOME (doc/ci_time.rst).
+clone of commit 0bfb5b2 with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -54,14 +54,14 @@ clone of commit 5f38dc3 with an empty HOME (doc/ci_time.rst).
 | model eye against transistors, same bits | 0.4% (model 512.5 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
 | IBIS-AMI eye against transistors, same bits | 3.9% (AMI 494.6 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 977 s | 885 s | 1118 s | budget 900 s (met at slow only on this machine) | lane bench, inside the whole run (block runs 398, 367 and 466 s) |
+| lane CPU with block runs and model | 1072 s | 942 s | 1194 s | budget 900 s (missed on this machine) | lane bench, inside the whole run (block runs 481, 463 and 578 s, side by side) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
 | impedance in 10 mismatch samples | 48.8 to 50.7 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.25 / 0.65 dB | 1.42 / 0.95 dB | 0.27 / 0.32 dB | 0.5 dB (missed at tt 105 C and at slow) | extracted output stage, deemph bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.25 / 0.65 dB | 1.42 / 0.96 dB | 0.27 / 0.32 dB | 0.5 dB (missed at tt 105 C and at slow) | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.57 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
@@ -163,10 +163,11 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run took 54.1 minutes and 18,661 CPU s, over the 45 minutes aimed at. The spec phase
-took 34 minutes and the fault phase 19, which is bound by the model bench at fast after a first
-corner. Long design sweeps that are not part of CI are make targets, and their figures are in
-doc/sweeps.rst.
+clean-clone run took 43.1 minutes and 19,318 CPU s, within the 45 minutes aimed at. The spec phase
+took 32.5 minutes and the fault phase 9.3. The benches run their independent block runs side by
+side, and the tests run at the lowest priority beside the sign-off. The lanes, whose transient
+through tx_top is one ngspice run, are the longest benches. Long design sweeps that are not part of
+CI are make targets, and their figures are in doc/sweeps.rst.
 
 ## Getting started
 
@@ -191,8 +192,8 @@ model's setting and aggressor phase, prints the errors, the bits compared, the e
 at the far-end pad and the model's agreement, and writes doc/eye_tt.png, doc/training_tt.png and
 doc/bathtub_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
 from its xschem source and the output stage from its layout script, prints signoff/pending, runs
-`make test` on four workers beside signoff's run of signoff/sst_tx.toml, and then runs signoff on
-the other configurations in signoff/. It prints the wall time of each phase.
+`make test` on four workers at the lowest priority beside signoff's run of signoff/sst_tx.toml, and
+then runs signoff on the other configurations in signoff/. It prints the wall time of each phase.
 
 Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 
