@@ -381,13 +381,6 @@ def isolated_of(runs, tasks):
     return levels, cpu
 
 
-def isolated_levels_of(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS,
-                       load=drivestate.DIFF):
-    """isolated_run over the settings in ISOLATED_PARTS runs side by side: (levels, CPU seconds)."""
-    tasks = isolated_tasks(corner, folder, setup, pu, pd, track, settings, load)
-    return isolated_of(parallel.run(tasks), tasks)
-
-
 def bit_source(stream, vdd):
     points = [(0.0, vdd * stream[0])]
     for index in range(1, len(stream)):

@@ -347,7 +347,8 @@ def test_isolated_runs_cover_every_setting_once(monkeypatch):
         return {k: {p: (0.6, 0.3 + 0.01 * k) for p in deemph.POLARITIES} for k in settings}, 10.0 + settings[-1]
 
     monkeypatch.setattr(deemph, "isolated_run", isolated_run)
-    levels, cpu = deemph.isolated_levels_of("tt", folder("isolated_parts"), None, 25, 20, "weak")
+    tasks = deemph.isolated_tasks("tt", folder("isolated_parts"), None, 25, 20, "weak")
+    levels, cpu = deemph.isolated_of(deemph.parallel.run(tasks), tasks)
     assert asked == [("isolated_1_4", [1, 2, 3, 4]), ("isolated_5_8", [5, 6, 7, 8]),
                      ("isolated_9_12", [9, 10, 11, 12]), ("isolated_13_16", [13, 14, 15, 16])]
     assert sorted(levels) == list(deemph.ISOLATED_SETTINGS)
