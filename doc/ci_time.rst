@@ -119,6 +119,12 @@ runs.
      - SIGNOFF OPEN, 27 of 29 rows met (deemph_error and supply_ripple open), 5 of 7 faults caught
        (s15_data_swapped and s8_data_swapped listed); lane CPU 1072, 942 and 1194 s; SIGNOFF PASS for
        tx_outstage
+   * - the same with an unused wrapper of the isolated-bit runs dropped, clean clone of 485bc50
+     - 2485 s (700 passed, 9 listed misses, four workers at nice 19, beside the sign-off)
+     - sst_tx spec 2027 s, faults 541 s; tx_outstage 45 s
+     - 2659 s (CPU: user 19,518 s, system 233 s)
+     - as the run before, with the same figures; lane CPU 1170, 1015 and 1262 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -307,7 +313,10 @@ at the end of the spec phase and in the fault phase, instead of slowing the benc
 in place of 647 to 959 s and still ended before signoff's run of sst_tx.
 
 The clean-clone run of commit 0bfb5b2 (`time bash .ci/run` with an empty HOME) took 2587 s, or 43.1
-minutes, within the 45 minutes aimed at. The set-up took 45 s, the spec phase 1949 s, the fault
+minutes, within the 45 minutes aimed at. The landing's own run, of commit 485bc50, which only drops
+an unused function, took 2659 s (44.3 minutes, CPU 19,751 s), with the same figures. Its spec phase
+took 2027 s and its fault phase 541 s, its lanes 1422 to 1622 s of wall time, so the margin to the
+45 minutes is under a minute on a busier day of this machine. The phases of the run of 0bfb5b2 follow. The set-up took 45 s, the spec phase 1949 s, the fault
 phase 558 s and tx_outstage 35 s. The CPU time was 19,318 s (user 19,088 s, system 230 s). No row,
 point, mismatch sample, bench or fault was dropped, and every row met before is still met. A first
 clean clone with the isolated bits in two runs, the training in turn and the tests at normal

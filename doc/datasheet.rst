@@ -363,7 +363,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 0bfb5b2 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 485bc50 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
 the model. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
 is named as signoff names it.

@@ -41,7 +41,7 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 0bfb5b2 with an empty HOME (doc/ci_time.rst).
+clone of commit 485bc50 with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ clone of commit 0bfb5b2 with an empty HOME (doc/ci_time.rst).
 | model eye against transistors, same bits | 0.4% (model 512.5 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
 | IBIS-AMI eye against transistors, same bits | 3.9% (AMI 494.6 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1072 s | 942 s | 1194 s | budget 900 s (missed on this machine) | lane bench, inside the whole run (block runs 481, 463 and 578 s, side by side) |
+| lane CPU with block runs and model | 1170 s | 1015 s | 1262 s | budget 900 s (missed on this machine) | lane bench, inside the whole run (block runs 479, 448 and 571 s, side by side) |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
@@ -163,8 +163,8 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run took 43.1 minutes and 19,318 CPU s, within the 45 minutes aimed at. The spec phase
-took 32.5 minutes and the fault phase 9.3. The benches run their independent block runs side by
+clean-clone run took 44.3 minutes and 19,751 CPU s, within the 45 minutes aimed at (43.1 minutes in
+the run before on the same benches). The spec phase took 33.8 minutes and the fault phase 9.0. The benches run their independent block runs side by
 side, and the tests run at the lowest priority beside the sign-off. The lanes, whose transient
 through tx_top is one ngspice run, are the longest benches. Long design sweeps that are not part of
 CI are make targets, and their figures are in doc/sweeps.rst.
