@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import calibration, deemph, drivestate, parallel, spice, wave  # noqa: E402
+from sst_tx import calibration, deemph, drivestate, lines as segment_lines, parallel, spice, wave  # noqa: E402
 from sst_tx.drivestate import Load, State  # noqa: E402
 
 STATES = ("transition_high", "transition_low", "steady_high", "steady_low")
@@ -59,8 +59,9 @@ ISOLATED_PARTS = 4
 BLOCK = 8
 CHANGE = 3
 SKIP = 4
-# a pad crossing must fall within this of its bit's edge, after the first crossing's delay
-CROSSING_SLACK = 0.4
+# the pads' delay behind the bits sent: correlation lags on a coarse grid, then finer around the best
+LAG_GRID = 2e-12
+LAG_FINE = 0.05e-12
 
 
 class DeemphError(ValueError):
@@ -189,15 +190,20 @@ def edge_time(bit):
     return ISOLATED_START + bit * UI
 
 
-def isolated_pairs(time, pad, stream):
-    """Mid-UI pad levels of every transition bit and the bit after it, from a differential record.
+def _integral(time, value):
+    """Running integral of a piecewise-linear record, as a function of the end time."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    slope = np.diff(value) / np.diff(time)
 
-    The first pad crossing gives the delay from the sources. Every later crossing must
-    fall within CROSSING_SLACK UI of a transition bit of the stream, in that bit's
-    direction, and every transition bit whose crossing the record should hold must have
-    one. Returns {bit index: (sign, transition level, next bit's level)}, the levels
-    signed by the data, for every transition bit whose pair ends inside the record.
-    """
+    def at(points):
+        points = np.clip(points, time[0], time[-1])
+        index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+        step = points - time[index]
+        return cumulative[index] + step * (value[index] + slope[index] * step / 2)
+    return at
+
+
+def _record(time, pad, stream):
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
     stream = np.asarray(stream)
@@ -207,35 +213,61 @@ def isolated_pairs(time, pad, stream):
         raise DeemphError("pad record holds a non-finite value")
     if np.any(np.diff(time) <= 0):
         raise DeemphError("pad record's time does not rise")
+    if stream.ndim != 1 or not np.all((stream == 0) | (stream == 1)):
+        raise DeemphError("the stream is not a sequence of bits")
     transitions = [n for n in range(1, stream.size) if stream[n] != stream[n - 1]]
     if len(transitions) < 2:
         raise DeemphError("the stream has fewer than two transitions")
-    found = wave.crossings(time, pad, 0.0)
-    if found.size == 0:
-        raise DeemphError("the pads never cross")
-    delay = found[0] - edge_time(transitions[0])
-    if not 0 < delay < 4 * UI:
-        raise DeemphError(f"first pad crossing {delay * 1e12:.1f} ps after its source edge")
-    crossing = {}
-    for at in found:
-        position = (at - delay - ISOLATED_START) / UI
-        bit = int(round(position))
-        if abs(position - bit) > CROSSING_SLACK or bit not in transitions or bit in crossing:
-            raise DeemphError(f"pad crossing at {at * 1e9:.4f} ns is no transition of the stream")
-        rising = np.interp(at + UI / 4, time, pad) > 0
-        if rising != bool(stream[bit]):
-            raise DeemphError(f"pad crossing at {at * 1e9:.4f} ns goes against the data")
-        crossing[bit] = at
-    expected = [n for n in transitions if edge_time(n) + delay + UI / 2 < time[-1]]
-    missing = [n for n in expected if n not in crossing]
-    if missing:
-        raise DeemphError(f"no pad crossing for transition bits {missing}")
+    return time, pad, stream, transitions
+
+
+def pad_delay(time, pad, stream):
+    """Lag from 0 to 4 UI at which the differential pad record best matches the NRZ of the bits sent.
+
+    The correlation of the record with the ideal NRZ (bit n over edge_time(n) to
+    edge_time(n + 1), the first and last bits held) is taken on a LAG_GRID grid
+    of lags and refined to LAG_FINE around its largest value. Each NRZ step
+    enters as the record's integral from it, so the record needs no resampling.
+    """
+    time, pad, stream, transitions = _record(time, pad, stream)
+    integral = _integral(time, pad)
+    steps = np.array([2.0 if stream[n] else -2.0 for n in transitions])
+    edges = np.array([edge_time(n) for n in transitions])
+    scale = float(np.sum(np.abs(np.diff(time) * (pad[1:] + pad[:-1]) / 2)))
+
+    # up to a constant, which the lag does not move
+    def correlation(lags):
+        return -(steps * integral(edges + lags[:, None])).sum(axis=1)
+
+    lags = np.arange(0.0, 4 * UI + LAG_GRID / 2, LAG_GRID)
+    values = correlation(lags)
+    if not np.all(np.isfinite(values)):
+        raise DeemphError("the correlation of the pads with the bits sent is not finite")
+    if not values.max() - values.min() > 1e-9 * scale:
+        raise DeemphError("the pads' correlation with the bits sent has no peak")
+    best = lags[int(np.argmax(values))]
+    fine = np.arange(max(best - LAG_GRID, 0.0), min(best + LAG_GRID, 4 * UI) + LAG_FINE / 2, LAG_FINE)
+    return float(fine[int(np.argmax(correlation(fine)))])
+
+
+def isolated_pairs(time, pad, stream):
+    """Mid-UI pad levels of every transition bit and the bit after it, timed from the bits sent.
+
+    The pads' delay comes from pad_delay, and each transition bit is read at
+    edge_time(bit) + delay + UI / 2, the bit after it one UI later. The pads need
+    not follow the data, so a faulty driver still gives its levels. Returns
+    {bit index: (sign, transition level, next bit's level)}, the levels signed by
+    the data, for every transition bit whose pair ends inside the record.
+    """
+    time, pad, stream, transitions = _record(time, pad, stream)
+    delay = pad_delay(time, pad, stream)
     pairs = {}
-    for bit, at in crossing.items():
-        if at + 2 * UI > time[-1] or bit + 1 >= stream.size:
+    for bit in transitions:
+        at = edge_time(bit) + delay + UI / 2
+        if at + 1.5 * UI > time[-1] or bit + 1 >= stream.size:
             continue
         sign = 1 if stream[bit] else -1
-        levels = wave.sample(time, pad, [at + UI / 2, at + 1.5 * UI])
+        levels = wave.sample(time, pad, [at, at + UI])
         pairs[bit] = (sign, sign * float(levels[0]), sign * float(levels[1]))
     return pairs
 
@@ -245,8 +277,9 @@ def isolated_levels(pairs, stream, settings):
 
     pairs as isolated_pairs gives them. Only pairs of a transition bit, an isolated
     non-transition bit and a transition after it, from SKIP into a block to its end, are
-    read. Returns {setting: {"high": (transition, isolated), "low": (...)}}, positive
-    volts. A block without a pair of each polarity or a level against the data fails.
+    read. Returns {setting: {"high": (transition, isolated), "low": (...)}} in volts,
+    signed by the data, so a level against the data is negative. A block without a pair
+    of each polarity fails.
     """
     stream = np.asarray(stream)
     result = {}
@@ -260,9 +293,6 @@ def isolated_levels(pairs, stream, settings):
                     and stream[bit + 2] != stream[bit + 1]):
                 continue
             sign, transition, isolated = pairs[bit]
-            if transition <= 0 or isolated <= 0:
-                raise DeemphError(f"setting {setting}: bit {bit} reads {transition:.4g} and {isolated:.4g} V "
-                                  "against the data")
             chosen["high" if sign > 0 else "low"].append((transition, isolated))
         levels = {}
         for polarity, found in chosen.items():
@@ -309,23 +339,21 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
                  name="isolated"):
     """One transient of 0011 data through the settings in turn, and each setting's isolated levels.
 
-    dm and dp come from PWL sources through the bench's source resistors and kit inverters, dp one UI
-    after dm, and the enables step at each block. Returns (levels, CPU seconds) with
-    levels as isolated_levels gives them.
+    Every segment line comes from a PWL of the bits sent through the bench's line drivers, and
+    the enables step at each block. Returns (levels, CPU seconds) with levels as
+    isolated_levels gives them.
     """
     folder = Path(folder)
     settings = list(settings)
     if not settings:
         raise DeemphError("no settings for the isolated bits")
     stream = isolated_stream(len(settings))
-    late = np.concatenate(([stream[0]], stream[:-1]))
-    states = [State(int(stream[0]), int(late[0]), setting, pu, pd, track=track) for setting in [0] + settings]
+    states = [State(int(stream[0]), int(stream[0]), setting, pu, pd, track=track) for setting in [0] + settings]
     changes = [0.0] + [edge_time(block_start(index) + CHANGE) for index in range(len(settings))]
     sources = drivestate.stepped_sources(setup, states, changes)
-    for pin in ("dm", "dp"):
-        sources.pop(pin, None)
-    lines = drivestate.circuit(setup, states[0], load, dm_source=bit_source(stream, setup.vdd),
-                               dp_source=bit_source(late, setup.vdd), sources=sources)
+    sources.update(segment_lines.bit_sources([int(bit) for bit in stream], setup.vdd, UI, drivestate.DATA_EDGE,
+                                             start=ISOLATED_START))
+    lines = drivestate.circuit(setup, states[0], load, sources=sources)
     stop = edge_time(stream.size)
     output = folder / f"{name}.txt"
     output.unlink(missing_ok=True)
@@ -339,8 +367,17 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
     data = wave.load(output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise DeemphError(f"run ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
-    pairs = isolated_pairs(data["time"], data["v(txp)"] - data["v(txn)"], stream)
+    pad = data["v(txp)"] - data["v(txn)"]
+    pairs = isolated_pairs(data["time"], pad, stream)
     levels = isolated_levels(pairs, stream, settings)
+
+    # the first pad crossing goes to the log beside the correlation's delay, as a check on it
+    delay = pad_delay(data["time"], pad, stream)
+    first = wave.crossings(data["time"], pad, 0.0)
+    lead = next(n for n in range(1, stream.size) if stream[n] != stream[n - 1])
+    crossing = f"{(first[0] - edge_time(lead)) * 1e12:.1f} ps" if first.size else "none"
+    print(f"deemph {folder.name}: pads {delay * 1e12:.1f} ps behind the bits sent, first crossing {crossing}",
+          file=sys.stderr)
     return levels, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -379,16 +416,6 @@ def isolated_of(runs, tasks):
         levels.update(part)
         cpu += spent
     return levels, cpu
-
-
-def bit_source(stream, vdd):
-    points = [(0.0, vdd * stream[0])]
-    for index in range(1, len(stream)):
-        if stream[index] != stream[index - 1]:
-            at = edge_time(index)
-            points += [(at - drivestate.DATA_EDGE / 2, vdd * stream[index - 1]),
-                       (at + drivestate.DATA_EDGE / 2, vdd * stream[index])]
-    return drivestate.pwl(points)
 
 
 # the bench

@@ -12,13 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import balance, deemph, prbs, spice, wave  # noqa: E402
+from sst_tx import balance, deemph, drivestate, lines as segment_lines, prbs, spice, wave  # noqa: E402
 
-CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
+CELLS = ["tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
          "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 UI = 400e-12
 DATA_EDGE = 40e-12
-SOURCE_OHMS = 100
 WARMUP_BITS = 8
 SETTING = 16
 SHUNT_PREDRIVERS = {"tx_predrv_trim8": ("8",), "tx_predrv_trim4": ("4",), "tx_predrv_fixed": ("2a", "2b", "1")}
@@ -89,21 +88,10 @@ def check_unshunted(devices, cell):
     raise BenchError(f"{cell} has a shunt-gate chain ({', '.join(pmos)}) that the bench would count as data")
 
 
-def pwl(bits, vdd, delay=0.0):
-    points = [(0.0, vdd * bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            edge = index * UI + delay
-            points.append((edge - DATA_EDGE / 2, vdd * bits[index - 1]))
-            points.append((edge + DATA_EDGE / 2, vdd * bits[index]))
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-
-
 def deck(corner, folder, bits, shunt_vectors, waves):
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
     cells = spice.netlist_file(CELLS, folder)
-    late = [bits[0]] + list(bits[:-1])
     lines = [f"tx_driver power, {corner}, setting {SETTING}, PRBS7",
              f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
              f".include {ROOT / 'spice' / 'tx_driver.spice'}"]
@@ -111,12 +99,9 @@ def deck(corner, folder, bits, shunt_vectors, waves):
     # one source for each supply of the driver, one for the bench's own drivers
     lines += ["vseg vdd_seg 0 {vdd}", "vpre vdd 0 {vdd}", "vtx vddtx 0 {vdd}", "vbench vbench 0 {vdd}"]
 
-    # dm and dp through a source resistance and two kit inverters, dp one UI late
-    lines += [f"vsdm sdm_src 0 pwl({pwl(bits, vdd)})", f"vsdp sdp_src 0 pwl({pwl(late, vdd)})",
-              f"rsdm sdm_src sdm {SOURCE_OHMS}", f"rsdp sdp_src sdp {SOURCE_OHMS}",
-              "xdm1 sdm1 sdm vbench 0 sg13g2_inv_2", "xdm2 dm sdm1 vbench 0 sg13g2_inv_8",
-              "xdp1 sdp1 sdp vbench 0 sg13g2_inv_2", "xdp2 dp sdp1 vbench 0 sg13g2_inv_8",
-              "cwdm dm 0 15f", "cwdp dp 0 15f"]
+    # segment lines of the bits sent, each through the bench's line driver
+    sources = segment_lines.bit_sources(bits, vdd, UI, DATA_EDGE)
+    lines += segment_lines.drivers(sources, supply="vbench", ground="0", wire=drivestate.LINE_WIRE)
 
     # static enables and codes
     for pin, level in deemph.enables(SETTING, deemph.PU_CODE, deemph.PD_CODE).items():
@@ -128,8 +113,7 @@ def deck(corner, folder, bits, shunt_vectors, waves):
     for pin, level in balance.levels(balance.code(SETTING, deemph.track(deemph.PU_CODE, deemph.PD_CODE))).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
 
-    ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) + [f"pu{b}" for b in range(6)] +
-             [f"pd{b}" for b in range(6)] + list(balance.PINS) + ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
+    ports = ["0" if port == "vss" else port for port in drivestate.PORTS]
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
 
     # pads, 200 fF each, into 50 ohm per pad to a centre tap at vdd/2
@@ -234,6 +218,8 @@ def main(argv=None):
     driver, top = device_counts()
 
     print(f"corner = {args.corner}, setting {SETTING}, PRBS7, {args.bits} bits measured after {WARMUP_BITS}")
+    print("segment logic: tx_segctl, tx_segdrv and tx_seglate on vdd_seg, without the serializer's line decode, "
+          "which now forms the segment lines")
     print(f"bits = {args.bits}")
     for name, value in result.items():
         print(f"{name} = {value:.3f}")

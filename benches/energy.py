@@ -23,6 +23,9 @@ SETTLE_UI = 8
 # tx_top's supply domains and the lane deck's source on each
 DOMAINS = {"clocks": "vdd_ck", "serializer": "vdd_ser", "driver_logic": "vdd", "output_stage": "vddtx"}
 
+# printed rows: tx_ser8's line decode and line multiplexers run on vdd_ser with the serializer
+ROWS = {"serializer": "serializer_line_decode_mux"}
+
 
 class EnergyError(ValueError):
     pass
@@ -56,11 +59,23 @@ def pj_per_bit(powers, bit_rate=BIT_RATE):
     return sum(powers.values()) / bit_rate * 1e12
 
 
+def line_supply(files):
+    """tx_top's net on tx_ser8's vdd_line."""
+    ports, _ = lane.subckt_body(lane.defining(files, "tx_ser8"), "tx_ser8")
+    _, body = lane.subckt_body(lane.defining(files, "tx_top"), "tx_top")
+    instances = [nets for nets in (lane.instance_of(line, "tx_ser8") for line in body) if nets is not None]
+    if "vdd_line" not in ports or len(instances) != 1 or len(instances[0]) != len(ports):
+        raise EnergyError("tx_top must hold one tx_ser8 instance with a vdd_line port")
+    return dict(zip(ports, instances[0]))["vdd_line"]
+
+
 def run(corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = lane.supply(corner)
     blocks = lane.design(folder)
+    if line_supply(blocks.files) != DOMAINS["serializer"]:
+        raise EnergyError(f"tx_ser8's line decode and multiplexers are not on {DOMAINS['serializer']}")
     codes = lane.codes(corner, folder / "codes")
     track = codes["track"]
     timing = lane.timing_run(corner, folder / "timing", blocks, vdd,
@@ -84,7 +99,7 @@ def run(corner, folder):
     currents = {name: waves[f"i(v{source})"] for name, source in DOMAINS.items()}
     powers = mean_power(waves["time"], currents, vdd, start, stop)
     result = {"pj_per_bit": pj_per_bit(powers)}
-    result.update({f"{name}_mw": value * 1e3 for name, value in powers.items()})
+    result.update({f"{ROWS.get(name, name)}_mw": value * 1e3 for name, value in powers.items()})
     result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
                    "track": deemph.TRACKS.index(track), "balance_code": int(drive.bal),
                    "cpu_s": codes["cpu"] + timing.cpu + cpu})

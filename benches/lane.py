@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
 
 from sst_tx import ami, amiparams, balance, bits, calibration, deemph, drivestate, eye, parallel, prbs, spice, txmodel, wave  # noqa: E402
 from sst_tx import channel as channel_model  # noqa: E402
+from sst_tx import lines as segment_lines  # noqa: E402
 
 if str(ROOT / "benches") not in sys.path:
     sys.path.insert(0, str(ROOT / "benches"))
@@ -46,14 +47,15 @@ CALIBRATION_SWING = 1.0
 FRONT_WORD = 0x17
 FRONT_UI = 24
 
-# driver step run: setting 0, dm rises at STEP_AT and falls STEP_UI later, and the pads
-# settle into the channel after each edge. At slow a shunting setting reaches its
-# non-transition level only about 4 UI after dm, so 6 UI left the falling edge no settled start.
+# driver step run: zeros, STEP_UI ones from STEP_AT, then zeros on every segment line, and
+# the pads settle into the channel after each edge. At slow a shunting setting reaches its
+# non-transition level only about 4 UI after the data line, so 6 UI left the falling edge no
+# settled start.
 STEP_AT = 300e-12
 STEP_UI = 8
 
-# The delay run at the lane's own setting ends DELAY_UI after dm rises, about 0.6 ns after
-# the pads cross at the slow corner.
+# The delay run at the lane's own setting ends DELAY_UI after the data line rises, about
+# 0.6 ns after the pads cross at the slow corner.
 DELAY_UI = 4
 
 # Used when the model is not asked for a phase: aggressor edges half a UI after the victim's
@@ -135,7 +137,7 @@ class Timing:
     cpu: float
     source_swing: float = 0.0
     source_ramp: float = 0.0
-    dm_latency: float = 0.0
+    line_latency: float = 0.0
     driver_delay: float = 0.0
     dcd: float = 0.0
     step_time: np.ndarray = field(default=None, repr=False)
@@ -389,11 +391,29 @@ def instance_of(line, name):
     return fields[1:names[0]] if names else None
 
 
-def front_lines(files):
-    """tx_top's elements with the driver left out and its dm and dp inputs in its place.
+# nets of the two-terminal and MOS elements; an X line takes every field up to its subcircuit.
+# A B source reads the nets of its expression without loading them.
+TERMINALS = {"b": 2, "c": 2, "r": 2, "l": 2, "m": 4}
 
-    The driver's input stage is every element of tx_driver that touches dm or dp; it is
-    placed with its other nets renamed, so that the serializer sees its real load.
+
+def element_nets(line):
+    """Nets of an element line, or None for a kind the lane does not place."""
+    fields = line.split()
+    kind = fields[0][0].lower()
+    if kind == "x":
+        ends = [index for index, token in enumerate(fields) if "=" in token or token.lower() == "params:"]
+        return fields[1:(ends[0] if ends else len(fields)) - 1]
+    if kind in TERMINALS:
+        return fields[1:1 + TERMINALS[kind]]
+    return None
+
+
+def front_lines(files):
+    """tx_top's elements with the driver left out and the driver's input stage on the segment lines.
+
+    The input stage is every element of tx_driver that touches a segment line (the segment
+    cells, tx_balance and the line wires). It is placed with its other nets renamed, so the
+    serializer's line multiplexers see their real load.
     """
     top_ports, body = subckt_body(defining(files, "tx_top"), "tx_top")
     driver_ports, driver_body = subckt_body(defining(files, "tx_driver"), "tx_driver")
@@ -404,23 +424,29 @@ def front_lines(files):
     instances = [instance_of(line, "tx_driver") for line in body if instance_of(line, "tx_driver") is not None]
     if len(instances) != 1 or len(instances[0]) != len(driver_ports):
         raise LaneError("tx_top must hold one tx_driver instance on all its ports")
+    absent = [name for name in segment_lines.LINES if name not in driver_ports]
+    if absent:
+        raise LaneError(f"tx_driver has no ports {', '.join(absent)}")
     mapping = dict(zip(driver_ports, instances[0]))
-    inputs = {mapping["dm"], mapping["dp"]}
+    inputs = {mapping[name] for name in segment_lines.LINES}
     for line in driver_body:
         fields = line.split()
-        kind = fields[0][0].lower()
-        if kind not in "xc" or not inputs & {mapping.get(net) for net in fields[1:]}:
+        nets = element_nets(line)
+        if nets is None:
+            if inputs & {mapping.get(token) for token in fields[1:]}:
+                raise LaneError(f"tx_driver element {fields[0]} on a segment line is of a kind the lane does not place")
             continue
-        count = 2 if kind == "c" else len(fields) - 2
-        renamed = [mapping.get(net, f"drvload_{net}") for net in fields[1:1 + count]]
-        placed.append(" ".join([f"{fields[0]}_load"] + renamed + fields[1 + count:]))
+        if not inputs & {mapping.get(net) for net in nets}:
+            continue
+        renamed = [mapping.get(net, f"drvload_{net}") for net in nets]
+        placed.append(" ".join([f"{fields[0]}_load"] + renamed + fields[1 + len(nets):]))
     return placed
 
 
 def front_run(corner, folder, design, vdd, drive):
     """Clocks and serializer of tx_top on the lane's own bench sources, with one word held
-    on the register: the register clock's phase, the first bit's delay to dm, and dm's even
-    and odd UI."""
+    on the register: the register clock's phase, the first bit's delay to the data line, and
+    the data line's even and odd UI."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header_file(corner, folder)
@@ -428,16 +454,16 @@ def front_run(corner, folder, design, vdd, drive):
     stop = RELEASE + 2 * WORD + FRONT_UI * UI
     lines = [f"* sst_tx front run, {corner}"] + includes(header, design) + bench_sources(vdd, drive)
     lines += register(data) + [""] + front_lines(design.files)
-    text = "\n".join(lines + control(stop, ["v(ck_reg_a)", "v(dm)", "v(dp)"], "front.txt")) + "\n"
+    text = "\n".join(lines + control(stop, ["v(ck_reg_a)", "v(data)"], "front.txt")) + "\n"
     waves, cpu = simulate(text, folder, "front", "front.txt", stop)
     return analyse_front(waves, vdd) + (cpu,)
 
 
 def analyse_front(waves, vdd):
-    """(word edge, first bit at dm after it, duty-cycle distortion) of a front run.
+    """(word edge, first bit at the data line after it, duty-cycle distortion) of a front run.
 
-    The register holds FRONT_WORD from its first clock edge after reset, so dm is low
-    before the first bit, and after it the runs follow the word. dcd is the even UI's
+    The register holds FRONT_WORD from its first clock edge after reset, so the data line
+    is low before the first bit, and after it the runs follow the word. dcd is the even UI's
     width less the odd UI's, with bit 0 of a word even.
     """
     time = waves["time"]
@@ -450,12 +476,12 @@ def analyse_front(waves, vdd):
         raise LaneError(f"clk_ser period {periods.min():.4g} to {periods.max():.4g} s, not {WORD:.4g} s")
     word_edge = float(edges[0])
 
-    dm = waves["v(dm)"]
-    rising = wave.crossings(time, dm, vdd / 2, +1)
+    data = waves["v(data)"]
+    rising = wave.crossings(time, data, vdd / 2, +1)
     rising = [at for at in rising[rising > word_edge]
-              if np.all(dm[(time >= at - 5 * UI) & (time < at - UI / 2)] < vdd / 2)]
+              if np.all(data[(time >= at - 5 * UI) & (time < at - UI / 2)] < vdd / 2)]
     if not rising:
-        raise LaneError("no data at dm after reset")
+        raise LaneError("no bits on the data line after reset")
     first = float(rising[-1])
 
     # every crossing against the word's pattern
@@ -463,14 +489,14 @@ def analyse_front(waves, vdd):
     pattern = [(FRONT_WORD >> (i % 8)) & 1 for i in range(available)]
     expected = [i for i in range(1, len(pattern)) if pattern[i] != pattern[i - 1]]
     if len(expected) < 8:
-        raise LaneError(f"{len(expected)} dm edges after the first bit, fewer than 8")
-    crossings = wave.crossings(time, dm, vdd / 2)
+        raise LaneError(f"{len(expected)} data line edges after the first bit, fewer than 8")
+    crossings = wave.crossings(time, data, vdd / 2)
     offsets = {0: [], 1: []}
     for index in expected:
         nominal = first + index * UI
         near = crossings[np.abs(crossings - nominal) < UI / 3]
         if near.size != 1:
-            raise LaneError(f"dm has {near.size} edges near bit {index} of word 0x{FRONT_WORD:02X}")
+            raise LaneError(f"the data line has {near.size} edges near bit {index} of word 0x{FRONT_WORD:02X}")
         offsets[index % 2].append(near[0] - nominal)
     even, odd = float(np.mean(offsets[0])), float(np.mean(offsets[1]))
     return word_edge, first - word_edge, 2 * (odd - even)
@@ -575,26 +601,30 @@ def levels_of(runs, settings):
     return {setting: txmodel.Levels(transition, transition * ratios[setting]) for setting in settings}, cpu
 
 
+def step_bits(stop):
+    """The step run's bits, one zero ahead of STEP_AT, STEP_UI ones and zeros to the stop time,
+    and the time bit 0 starts."""
+    start = STEP_AT - UI
+    count = int(np.ceil((stop - start) / UI))
+    return [0] + [1] * STEP_UI + [0] * max(count - 1 - STEP_UI, 1), start
+
+
 def step_deck(corner, folder, design, pu, pd, setting, stop, output, track=None):
-    """tx_driver driving the channel while dm and dp rise, and later fall, one UI apart."""
+    """tx_driver driving the channel while the segment lines carry one run of STEP_UI ones."""
     setup = driver_setup(corner, folder, design)
     vdd = setup.vdd
-    fall = STEP_AT + STEP_UI * UI
-    sources = []
-    for delay in (0.0, UI):
-        rise_at, fall_at = STEP_AT + delay, fall + delay
-        sources.append(pwl([(0.0, 0.0), (rise_at - PIN_EDGE / 2, 0.0), (rise_at + PIN_EDGE / 2, vdd),
-                            (fall_at - PIN_EDGE / 2, vdd), (fall_at + PIN_EDGE / 2, 0.0)]))
+    stream, start = step_bits(stop)
+    sources = segment_lines.bit_sources(stream, vdd, UI, drivestate.DATA_EDGE, start)
     state = drivestate.State(0, 0, setting, pu, pd, track=track)
     lines = [f"* tx_driver step into the channel, {corner}, setting {setting}"]
-    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel), *sources)
+    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel), sources)
 
     # Sparse and source stepping. Under KLU, gmin stepping takes about 20 s to tx_driver's
     # operating point and source stepping fails; Sparse finds the same point in about 8 s,
     # which outweighs its slower transient on a run this short.
     lines += ["", ".option gminsteps=0 noopiter", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP}",
-              f"wrdata {output} v(dm) v(txp) v(txn) v(far_p) v(far_n)", ".endc", ".end"]
+              f"wrdata {output} v(data) v(txp) v(txn) v(far_p) v(far_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n", vdd
 
 
@@ -607,7 +637,7 @@ def step_run(corner, folder, design, pu, pd, setting=0, track=None):
 
 
 def delay_run(corner, folder, design, pu, pd, setting, track=None):
-    """The step run's rising edge alone: dm-to-pad delay at a setting."""
+    """The step run's rising edge alone: the delay from the data line to the pads at a setting."""
     folder = Path(folder)
     stop = STEP_AT + DELAY_UI * UI
     text, vdd = step_deck(corner, folder, design, pu, pd, setting, stop, "delay.txt", track)
@@ -616,65 +646,66 @@ def delay_run(corner, folder, design, pu, pd, setting, track=None):
 
 
 def analyse_delay(waves, vdd):
-    """Delay from dm's rising crossing to the pads' first rising zero crossing, as in analyse_step."""
+    """Delay from the data line's rising crossing to the pads' first rising zero crossing, as in analyse_step."""
     time = waves["time"]
     pad = waves["v(txp)"] - waves["v(txn)"]
-    dm_rise = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
-    if dm_rise.size != 1:
-        raise LaneError(f"dm rises {dm_rise.size} times in the delay run")
-    if np.any(pad[time <= dm_rise[0]] >= 0):
-        raise LaneError("the pads are not low ahead of dm's rise in the delay run")
+    data_rise = wave.crossings(time, waves["v(data)"], vdd / 2, +1)
+    if data_rise.size != 1:
+        raise LaneError(f"the data line rises {data_rise.size} times in the delay run")
+    if np.any(pad[time <= data_rise[0]] >= 0):
+        raise LaneError("the pads are not low ahead of the data line's rise in the delay run")
     crossing = wave.crossings(time, pad, 0.0, +1)
     if crossing.size < 1:
         raise LaneError("the pads do not cross in the delay run")
-    return float(crossing[0] - dm_rise[0])
+    return float(crossing[0] - data_rise[0])
 
 
 def analyse_step(waves, vdd):
-    """(pad step time and value, dm-to-pad delay, swing, 20-80% edge, common mode) of a step run.
+    """(pad step time and value, data-to-pad delay, swing, 20-80% edge, common mode) of a step run.
 
     The step is the mean of the rising edge and the inverted falling edge, each on its own
-    time from its dm crossing, so that a slow pull-up or pull-down shows in the model.
+    time from its data line crossing, so that a slow pull-up or pull-down shows in the model.
     """
     time = waves["time"]
     pad = waves["v(txp)"] - waves["v(txn)"]
-    dm_rise = wave.crossings(time, waves["v(dm)"], vdd / 2, +1)
-    dm_fall = wave.crossings(time, waves["v(dm)"], vdd / 2, -1)
-    if dm_rise.size != 1 or dm_fall.size != 1 or dm_fall[0] < dm_rise[0] + 4 * UI:
-        raise LaneError(f"dm rises {dm_rise.size} and falls {dm_fall.size} times in the step run")
-    half = (dm_fall[0] - dm_rise[0]) / 2
-    before = pad[time <= dm_rise[0] - UI / 4]
+    data_rise = wave.crossings(time, waves["v(data)"], vdd / 2, +1)
+    data_fall = wave.crossings(time, waves["v(data)"], vdd / 2, -1)
+    if data_rise.size != 1 or data_fall.size != 1 or data_fall[0] < data_rise[0] + 4 * UI:
+        raise LaneError(f"the data line rises {data_rise.size} and falls {data_fall.size} times in the step run")
+    half = (data_fall[0] - data_rise[0]) / 2
+    before = pad[time <= data_rise[0] - UI / 4]
     if before.size == 0:
         raise LaneError("no pad record ahead of the step")
     low = float(before.mean())
-    high = float(pad[(time >= dm_fall[0] - UI) & (time <= dm_fall[0] - UI / 4)].mean())
+    high = float(pad[(time >= data_fall[0] - UI) & (time <= data_fall[0] - UI / 4)].mean())
     end = float(pad[time >= time[-1] - UI].mean())
     if high - low <= 0 or high - end <= 0:
         raise LaneError("pad swing of the step run is not positive")
-    for level, at in ((high, dm_fall[0] - UI / 4), (end, time[-1])):
+    for level, at in ((high, data_fall[0] - UI / 4), (end, time[-1])):
         settled = pad[(time >= at - 1.5 * UI) & (time <= at)]
         if np.ptp(settled) > 0.02 * (high - low):
             raise LaneError("pads not settled ahead of an edge of the step run")
 
-    # Each edge from 2 UI ahead of its dm crossing until the other dm edge. The pads answer
-    # dm some 0.7 ns late, so this keeps the channel's reflections and leaves out the other edge.
-    offset = np.arange(-2 * UI, min(2 * half, time[-1] - dm_fall[0]), 1e-12)
-    rising = (np.interp(dm_rise[0] + offset, time, pad) - low) / (high - low)
-    falling = (high - np.interp(dm_fall[0] + offset, time, pad)) / (high - end)
+    # Each edge from 2 UI ahead of its data line crossing until the other edge. The pads answer
+    # the line about 0.5 ns late at tt, so this keeps the channel's reflections and leaves out the
+    # other edge.
+    offset = np.arange(-2 * UI, min(2 * half, time[-1] - data_fall[0]), 1e-12)
+    rising = (np.interp(data_rise[0] + offset, time, pad) - low) / (high - low)
+    falling = (high - np.interp(data_fall[0] + offset, time, pad)) / (high - end)
     step_value = (high - low) * (rising + falling) / 2 + low
     crossing = wave.crossings(time, pad, 0.0, +1)
     if crossing.size < 1:
         raise LaneError("the pads do not cross in the step run")
-    edge = wave.edge_time(time, pad, low, high, dm_rise[0])
+    edge = wave.edge_time(time, pad, low, high, data_rise[0])
     common = float(((waves["v(txp)"] + waves["v(txn)"]) / 2)[time >= time[-1] - UI].mean())
-    return offset, step_value, float(crossing[0] - dm_rise[0]), high - low, edge, common
+    return offset, step_value, float(crossing[0] - data_rise[0]), high - low, edge, common
 
 
 # Timing and aggressor sources from block runs
 
 def timing_run(corner, folder, design, vdd, drive):
     """Everything the lane deck needs before it is written, from short block runs: the
-    register clock's phase and the first bit's delay to dm (front run), the driver's
+    register clock's phase and the first bit's delay to the data line (front run), the driver's
     delay, swing, edge and common mode at the pad (step run), and the aggressor source
     that copies them."""
     folder = Path(folder)
@@ -691,17 +722,17 @@ def timing_tasks(corner, folder, design, vdd, drive):
 
 def timing_of(corner, folder, design, runs):
     """The timing from the front and step runs, with the aggressor source calibrated."""
-    word_edge, dm_latency, dcd, front_cpu = runs["front"]
+    word_edge, line_latency, dcd, front_cpu = runs["front"]
     step_time, step_value, delay, swing, edge, common, step_cpu = runs["step"]
-    first = word_edge + dm_latency + delay
+    first = word_edge + line_latency + delay
     timing = Timing(word_edge, int(round((first - word_edge) / UI)), (first / UI) % 1.0, swing, edge,
-                    common, front_cpu + step_cpu, dm_latency=dm_latency, driver_delay=delay, dcd=dcd,
+                    common, front_cpu + step_cpu, line_latency=line_latency, driver_delay=delay, dcd=dcd,
                     step_time=step_time, step_value=step_value)
     return calibrate(corner, folder, design, timing)
 
 
 def retime(corner, folder, design, timing, drive, step=None):
-    """The timing at another setting. The driver's delay from dm to the pad moves with the
+    """The timing at another setting. The driver's delay from the data line to the pad moves with the
     setting (about 100 ps between settings 0 and 9 at tt), so a step run at the lane's own
     setting places the aggressors. Swing, edge and common mode stay those of setting 0.
     step is the model's own step run at that setting, when it made one."""
@@ -712,7 +743,7 @@ def retime(corner, folder, design, timing, drive, step=None):
                                drive.setting, drive.track)
     else:
         _, _, delay, _, _, _, cpu = step
-    first = timing.word_edge + timing.dm_latency + delay
+    first = timing.word_edge + timing.line_latency + delay
     return replace(timing, latency=int(round((first - timing.word_edge) / UI)), pad_phase=(first / UI) % 1.0,
                    driver_delay=delay, cpu=timing.cpu + cpu)
 
@@ -1182,8 +1213,8 @@ def model_bench(corner, folder, name="model", fixed_codes=False):
                        **model_tasks(corner, folder / "model", blocks, found["pu"], found["pd"],
                                      track=found.get("track"))})
     timing = timing_of(corner, folder / "timing", blocks, runs)
-    print(f"{name}: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit at dm after "
-          f"{timing.dm_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
+    print(f"{name}: clk_ser at {timing.word_edge * 1e9:.3f} ns, first bit on the data line after "
+          f"{timing.line_latency / UI:.2f} UI and at the pad after {timing.latency} UI, dcd "
           f"{timing.dcd * 1e12:.1f} ps, pad {timing.swing * 1e3:.0f} mVppd, {timing.edge * 1e12:.1f} ps",
           file=sys.stderr)
     model, _ = model_of(timing, blocks, runs)
@@ -1231,7 +1262,9 @@ def main(argv=None):
             chosen = drive(setting, run.codes["pu"], run.codes["pd"], run.codes.get("track"))
             timing = retime(args.corner, bench.folder / "timing", bench.blocks, bench.timing, chosen,
                             bench.own_step if setting == choice.setting else None)
+            before = cpu_seconds()
             transmitter = ami_model(args.corner, bench.folder / "ami", run, bench.blocks, setting)
+            spent("ami model", cpu_seconds() - before)
             lane = lane_run(args.corner, bench.folder / "lane", bench.blocks, chosen, timing, bench.vdd,
                             compare=args.bits, aggressor_phase=phase,
                             plot=args.plot or bench.folder / "eye.png", model=run.model, ami=transmitter)

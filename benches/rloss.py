@@ -24,6 +24,7 @@ REFERENCE_OHM = 100.0
 PORT = Load("hold", REFERENCE_OHM / 2, 0.5, ac=True)
 
 # transition bits drive every enabled segment; non-transition bits of setting 16 shunt s8
+# (bit, previous bit), held on the segment lines
 STATES = {"drive_high": (1, 0), "drive_low": (0, 1), "shunt_high": (1, 1), "shunt_low": (0, 0)}
 
 
@@ -74,7 +75,7 @@ def impedance(vdiff):
 
 
 def ac_waves(corner, folder, setup, pu, pd, track=None):
-    states = {name: State(dm, dp, SETTING, pu, pd, track=track) for name, (dm, dp) in STATES.items()}
+    states = {name: State(bit, previous, SETTING, pu, pd, track=track) for name, (bit, previous) in STATES.items()}
     names = list(states)
     control = ["set wr_singlescale", "set wr_vecnames"]
     previous = states[names[0]]

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sst_tx import balance, bits as bitcheck, calibration, deemph, drivestate, prbs, spice, wave  # noqa: E402
+from sst_tx import (balance, bits as bitcheck, calibration, deemph, drivestate, lines as segment_lines,  # noqa: E402
+                    prbs, spice, wave)
 from sst_tx.drivestate import State  # noqa: E402
 
 SETTING = 16
@@ -41,19 +42,6 @@ def pattern():
     """The bits sent: a settling lead-in, one whole PRBS7 period, and TAIL_BITS that carry the last windows
     through the driver's delay."""
     return prbs.prbs(PATTERN[0], SETTLE_BITS + COMPARE_BITS + TAIL_BITS, PATTERN[1])
-
-
-def source(stream, vdd, delay=0.0):
-    """PWL text of a bit stream, bit n from n * UI + delay, with DATA_EDGE edges."""
-    points = [(0.0, vdd * stream[0])]
-    for index in range(1, len(stream)):
-        if stream[index] != stream[index - 1]:
-            at = index * UI + delay
-            points.append((at - DATA_EDGE / 2, vdd * stream[index - 1]))
-            points.append((at + DATA_EDGE / 2, vdd * stream[index]))
-    pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
-    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-    return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 def bit_charges(time, current, starts):
@@ -138,28 +126,28 @@ def worst_bit(charges, stream, indices):
 
 
 def windows(data, vdd, first, count):
-    """Start of every bit window, LEAD ahead of the pad crossing that the bit's dm edge makes.
+    """Start of every bit window, LEAD ahead of the pad crossing that the bit's data edge makes.
 
-    The driver's delay from dm to the pads is taken from the first dm edge and
-    the first pad crossing, and the phase from the mean of every dm
+    The driver's delay from the data line to the pads is taken from the first data
+    edge and the first pad crossing, and the phase from the mean of every data
     crossing, so bits without an edge share it. Each window then holds the
     whole of the output stage's switching for its own edge.
     """
     time = np.asarray(data["time"], dtype=float)
-    dm = np.asarray(data["v(dm)"], dtype=float)
+    line = np.asarray(data["v(data)"], dtype=float)
     pad = np.asarray(data["v(txp)"], dtype=float) - np.asarray(data["v(txn)"], dtype=float)
-    edges = wave.crossings(time, dm, vdd / 2)
+    edges = wave.crossings(time, line, vdd / 2)
     if edges.size < 8:
-        raise SupplyError(f"{edges.size} dm edges, fewer than 8")
+        raise SupplyError(f"{edges.size} data edges, fewer than 8")
     crossings = wave.crossings(time, pad, 0.0)
     if np.any(crossings < edges[0] - UI / 2):
-        raise SupplyError("the pads cross before the first dm edge")
+        raise SupplyError("the pads cross before the first data edge")
     if crossings.size == 0:
         raise SupplyError("the pads never cross")
     delay = crossings[0] - edges[0]
     if not -UI / 2 < delay < 4 * UI:
-        raise SupplyError(f"dm to pad delay of {delay:.4g} s is out of range")
-    phase = bitcheck.crossing_phase(time, dm - vdd / 2, UI, 0.0, time[0], time[-1])
+        raise SupplyError(f"data to pad delay of {delay:.4g} s is out of range")
+    phase = bitcheck.crossing_phase(time, line - vdd / 2, UI, 0.0, time[0], time[-1])
     phase = phase - 1 if phase >= 0.5 else phase
     return (np.arange(first, first + count) + phase) * UI + delay - LEAD, delay
 
@@ -211,16 +199,15 @@ def read_charges(path):
 
 def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None):
     folder = Path(folder)
-    late = np.concatenate(([stream[0]], stream[:-1]))
-    state = State(int(stream[0]), int(late[0]), SETTING, pu, pd, track=track, bal=bal)
-    lines = drivestate.circuit(setup, state, drivestate.DIFF,
-                               dm_source=source(stream, setup.vdd), dp_source=source(late, setup.vdd))
+    state = State(int(stream[0]), int(stream[0]), SETTING, pu, pd, track=track, bal=bal)
+    sources = segment_lines.bit_sources([int(bit) for bit in stream], setup.vdd, UI, DATA_EDGE)
+    lines = drivestate.circuit(setup, state, drivestate.DIFF, sources=sources)
     stop = (len(stream) + 0.5) * UI
     output = folder / "supply.txt"
     output.unlink(missing_ok=True)
     control = ["set wr_singlescale", "set wr_vecnames",
                f"tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
-               f"wrdata {output.name} v(dm) v(txp) v(txn) i(vvddtx) i(vvdd) i(vvdd_seg)"]
+               f"wrdata {output.name} v(data) v(txp) v(txn) i(vvddtx) i(vvdd) i(vvdd_seg)"]
     text = drivestate.deck(f"tx_driver supply charge, {corner}, setting {SETTING}", lines, control)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "supply")
@@ -243,7 +230,7 @@ def run(corner, folder, files=None, cells=None, bal=None, codes=None):
     found = measure(data, stream, setup.vdd)
     write_charges(folder / CHARGES, found["indices"], stream, found["charges"])
     result = {"ripple_pct": found["ripple_pct"], "bits": COMPARE_BITS, "mean_pc": found["mean"] * 1e12,
-              "dm_to_pad_ps": found["delay"] * 1e12}
+              "data_to_pad_ps": found["delay"] * 1e12}
     for name in CLASSES:
         result[f"{name}_pc"] = found[name] * 1e12
     result["worst_bit_index"] = int(found["worst_index"])

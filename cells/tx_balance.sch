@@ -129,6 +129,11 @@ N 2320 30 2320 70 {lab=armed}
 N 2280 0 2280 100 {lab=armed_b}
 C {lab_pin.sym} 2280 50 0 0 {name=l65 lab=armed_b}
 C {lab_pin.sym} 2320 50 0 1 {name=l66 lab=armed}
+N 2320 50 2440 50 {lab=armed}
+C {capa.sym} 2440 110 0 0 {name=Cw_armed m=1 value=5f}
+N 2440 50 2440 80 {lab=armed}
+C {lab_pin.sym} 2440 140 0 1 {name=l66a lab=vss}
+T {wire-load estimate: the input chain sits at the end of the segment cells, about 25 um from the legs by the output stage, so the route hangs on armed and not on the shared trans_b line} 2400 170 0 0 0.15 0.15 {}
 T {armed rises once held and its delayed copy are both high and falls with held. 3/1.5 um drives the four leg gates (about 27 um, 35 fF)} 1880 -100 0 0 0.15 0.15 {}
 T {leg 0, 1 unit, about 0.25 mA at tt} -20 360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Mleg0_gate_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

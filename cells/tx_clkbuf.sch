@@ -15,8 +15,8 @@ C {opin.sym} 1760 1600 0 0 {name=p6 lab=rst_n}
 C {iopin.sym} -520 -300 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -520 -260 0 0 {name=p8 lab=vss}
 N -120 0 -20 0 {lab=ckin_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP_p1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN_p1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP_p1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN_p1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 -60 -20 60 {lab=ckin_p}
 N 20 -30 20 30 {lab=p1}
 N 20 -60 40 -60 {lab=vdd}
@@ -27,12 +27,12 @@ N 20 60 40 60 {lab=vss}
 N 40 60 40 90 {lab=vss}
 N 40 90 20 90 {lab=vss}
 C {lab_pin.sym} 40 90 0 1 {name=l2 lab=vss}
-T {input stage, 8 fF on} -60 -150 0 0 0.15 0.15 {}
-T {the 50 ohm source} -60 -135 0 0 0.15 0.15 {}
+T {input stage, about 30 fF on the 50 ohm} -60 -165 0 0 0.15 0.15 {}
+T {source, FO4 into the driver} -60 -150 0 0 0.15 0.15 {}
 N 20 0 620 0 {lab=p1}
 N -120 400 -20 400 {lab=ckin_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=MP_n1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MN_n1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=MP_n1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MN_n1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 340 -20 460 {lab=ckin_n}
 N 20 370 20 430 {lab=n1}
 N 20 340 40 340 {lab=vdd}
@@ -45,8 +45,8 @@ N 40 490 20 490 {lab=vss}
 C {lab_pin.sym} 40 490 0 1 {name=l4 lab=vss}
 T {the same as the ckin_p input} -60 510 0 0 0.15 0.15 {}
 N 20 400 620 400 {lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=MP_p1x l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MN_p1x l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=MP_p1x l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MN_p1x l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 140 180 260 {lab=p1}
 N 220 170 220 230 {lab=n1}
 N 220 140 240 140 {lab=vdd}
@@ -61,8 +61,8 @@ N 140 0 140 200 {lab=p1}
 N 140 200 180 200 {lab=p1}
 N 220 200 260 200 {lab=n1}
 N 260 200 260 400 {lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 140 0 0 {name=MP_n1x l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MN_n1x l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 140 0 0 {name=MP_n1x l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MN_n1x l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 140 380 260 {lab=n1}
 N 420 170 420 230 {lab=p1}
 N 420 140 440 140 {lab=vdd}
@@ -89,8 +89,8 @@ N 540 400 540 430 {lab=n1}
 C {lab_pin.sym} 540 490 0 1 {name=l10 lab=vss}
 T {wire-load} 500 510 0 0 0.15 0.15 {}
 T {estimate} 500 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -60 0 0 {name=MP_p2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 60 0 0 {name=MN_p2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -60 0 0 {name=MP_p2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 60 0 0 {name=MN_p2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 -60 620 60 {lab=p1}
 N 660 -30 660 30 {lab=ck}
 N 660 -60 680 -60 {lab=vdd}
@@ -101,10 +101,12 @@ N 660 60 680 60 {lab=vss}
 N 680 60 680 90 {lab=vss}
 N 680 90 660 90 {lab=vss}
 C {lab_pin.sym} 680 90 0 1 {name=l12 lab=vss}
-T {about 90 fF of clock net at FO3} 580 -150 0 0 0.15 0.15 {}
+T {about 320 fF of clock net at FO3: fifteen} 580 -195 0 0 0.15 0.15 {}
+T {multiplexers, tx_div2 and route,} 580 -180 0 0 0.15 0.15 {}
+T {for a 20-80% edge under 70 ps at slow} 580 -165 0 0 0.15 0.15 {}
 N 660 0 1200 0 {lab=ck}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 340 0 0 {name=MP_n2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 460 0 0 {name=MN_n2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 340 0 0 {name=MP_n2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 460 0 0 {name=MN_n2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 340 620 460 {lab=n1}
 N 660 370 660 430 {lab=ckb}
 N 660 340 680 340 {lab=vdd}
@@ -127,8 +129,8 @@ N 740 400 740 430 {lab=ckb}
 C {lab_pin.sym} 740 490 0 1 {name=l16 lab=vss}
 T {wire-load} 700 510 0 0 0.15 0.15 {}
 T {estimate} 700 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 140 0 0 {name=MP_p2x l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=MN_p2x l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 140 0 0 {name=MP_p2x l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=MN_p2x l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 140 820 260 {lab=ck}
 N 860 170 860 230 {lab=ckb}
 N 860 140 880 140 {lab=vdd}
@@ -143,8 +145,8 @@ N 780 0 780 200 {lab=ck}
 N 780 200 820 200 {lab=ck}
 N 860 200 900 200 {lab=ckb}
 N 900 200 900 400 {lab=ckb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=MP_n2x l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN_n2x l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=MP_n2x l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN_n2x l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 140 1020 260 {lab=ckb}
 N 1060 170 1060 230 {lab=ck}
 N 1060 140 1080 140 {lab=vdd}

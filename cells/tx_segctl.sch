@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {full-rate logic of one segment, gates selected by its static enables} -700 -240 0 0 0.4 0.4 {}
+T {segment logic of s8 to s1, retimed lines picked by static enables} -700 -240 0 0 0.4 0.4 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=data}
 C {ipin.sym} -700 40 0 0 {name=p2 lab=data_b}
 C {ipin.sym} -700 80 0 0 {name=p3 lab=rise}
@@ -286,45 +286,161 @@ C {lab_pin.sym} 1120 1390 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1120 1420 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1120 1550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1120 1520 0 1 {name=l142 lab=vss}
+T {line inverters} 1240 -140 0 0 0.3 0.3 {}
+T {P 1.0 / N 0.8 um for the shb row, 3.6 um of gate. The wider NMOS gives the falling output the rising one's delay (within 3 ps at every corner), so complementary requests cross together} 1220 -110 0 0 0.15 0.15 {}
+T {behind its select, about fanout 2.4} 1220 -95 0 0 0.15 0.15 {}
+T {each loads its line with 3.0 fF at tt, at settings 1 and 16 alike} 1220 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=Mdata_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 100 0 0 {name=Mdata_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 30 1360 70 {lab=data_sel}
+N 1320 0 1320 100 {lab=data_b}
+C {lab_pin.sym} 1320 50 0 0 {name=l341 lab=data_b}
+C {lab_pin.sym} 1360 -30 0 1 {name=l342 lab=vdd}
+C {lab_pin.sym} 1360 0 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} 1360 130 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 1360 100 0 1 {name=l345 lab=vss}
+N 1360 50 1420 50 {lab=data_sel}
+N 1420 50 1480 50 {lab=data_sel}
+C {capa.sym} 1420 80 0 0 {name=Cw_data_sel m=1 value=1f}
+C {lab_pin.sym} 1420 110 0 0 {name=l346 lab=vss}
+C {lab_pin.sym} 1480 50 0 1 {name=l347 lab=data_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=Mdata_b_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 300 0 0 {name=Mdata_b_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 230 1360 270 {lab=data_b_sel}
+N 1320 200 1320 300 {lab=data}
+C {lab_pin.sym} 1320 250 0 0 {name=l348 lab=data}
+C {lab_pin.sym} 1360 170 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 1360 200 0 1 {name=l350 lab=vdd}
+C {lab_pin.sym} 1360 330 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 1360 300 0 1 {name=l352 lab=vss}
+N 1360 250 1420 250 {lab=data_b_sel}
+N 1420 250 1480 250 {lab=data_b_sel}
+C {capa.sym} 1420 280 0 0 {name=Cw_data_b_sel m=1 value=1f}
+C {lab_pin.sym} 1420 310 0 0 {name=l353 lab=vss}
+C {lab_pin.sym} 1480 250 0 1 {name=l354 lab=data_b_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 400 0 0 {name=Mrise_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 500 0 0 {name=Mrise_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 430 1360 470 {lab=rise_sel}
+N 1320 400 1320 500 {lab=rise_b}
+C {lab_pin.sym} 1320 450 0 0 {name=l355 lab=rise_b}
+C {lab_pin.sym} 1360 370 0 1 {name=l356 lab=vdd}
+C {lab_pin.sym} 1360 400 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} 1360 530 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 1360 500 0 1 {name=l359 lab=vss}
+N 1360 450 1420 450 {lab=rise_sel}
+N 1420 450 1480 450 {lab=rise_sel}
+C {capa.sym} 1420 480 0 0 {name=Cw_rise_sel m=1 value=1f}
+C {lab_pin.sym} 1420 510 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 1480 450 0 1 {name=l361 lab=rise_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 600 0 0 {name=Mrise_b_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 700 0 0 {name=Mrise_b_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 630 1360 670 {lab=rise_b_sel}
+N 1320 600 1320 700 {lab=rise}
+C {lab_pin.sym} 1320 650 0 0 {name=l362 lab=rise}
+C {lab_pin.sym} 1360 570 0 1 {name=l363 lab=vdd}
+C {lab_pin.sym} 1360 600 0 1 {name=l364 lab=vdd}
+C {lab_pin.sym} 1360 730 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 1360 700 0 1 {name=l366 lab=vss}
+N 1360 650 1420 650 {lab=rise_b_sel}
+N 1420 650 1480 650 {lab=rise_b_sel}
+C {capa.sym} 1420 680 0 0 {name=Cw_rise_b_sel m=1 value=1f}
+C {lab_pin.sym} 1420 710 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 1480 650 0 1 {name=l368 lab=rise_b_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 800 0 0 {name=Mfall_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 900 0 0 {name=Mfall_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 830 1360 870 {lab=fall_sel}
+N 1320 800 1320 900 {lab=fall_b}
+C {lab_pin.sym} 1320 850 0 0 {name=l369 lab=fall_b}
+C {lab_pin.sym} 1360 770 0 1 {name=l370 lab=vdd}
+C {lab_pin.sym} 1360 800 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 1360 930 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 1360 900 0 1 {name=l373 lab=vss}
+N 1360 850 1420 850 {lab=fall_sel}
+N 1420 850 1480 850 {lab=fall_sel}
+C {capa.sym} 1420 880 0 0 {name=Cw_fall_sel m=1 value=1f}
+C {lab_pin.sym} 1420 910 0 0 {name=l374 lab=vss}
+C {lab_pin.sym} 1480 850 0 1 {name=l375 lab=fall_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1000 0 0 {name=Mfall_b_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1100 0 0 {name=Mfall_b_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 1030 1360 1070 {lab=fall_b_sel}
+N 1320 1000 1320 1100 {lab=fall}
+C {lab_pin.sym} 1320 1050 0 0 {name=l376 lab=fall}
+C {lab_pin.sym} 1360 970 0 1 {name=l377 lab=vdd}
+C {lab_pin.sym} 1360 1000 0 1 {name=l378 lab=vdd}
+C {lab_pin.sym} 1360 1130 0 1 {name=l379 lab=vss}
+C {lab_pin.sym} 1360 1100 0 1 {name=l380 lab=vss}
+N 1360 1050 1420 1050 {lab=fall_b_sel}
+N 1420 1050 1480 1050 {lab=fall_b_sel}
+C {capa.sym} 1420 1080 0 0 {name=Cw_fall_b_sel m=1 value=1f}
+C {lab_pin.sym} 1420 1110 0 0 {name=l381 lab=vss}
+C {lab_pin.sym} 1480 1050 0 1 {name=l382 lab=fall_b_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1220 0 0 {name=Mtrans_b_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1320 0 0 {name=Mtrans_b_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 1250 1360 1290 {lab=trans_b_sel}
+N 1320 1220 1320 1320 {lab=trans}
+C {lab_pin.sym} 1320 1270 0 0 {name=l383 lab=trans}
+C {lab_pin.sym} 1360 1190 0 1 {name=l384 lab=vdd}
+C {lab_pin.sym} 1360 1220 0 1 {name=l385 lab=vdd}
+C {lab_pin.sym} 1360 1350 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 1360 1320 0 1 {name=l387 lab=vss}
+N 1360 1270 1420 1270 {lab=trans_b_sel}
+N 1420 1270 1620 1270 {lab=trans_b_sel}
+C {capa.sym} 1420 1300 0 0 {name=Cw_trans_b_sel m=1 value=1f}
+C {lab_pin.sym} 1420 1330 0 0 {name=l388 lab=vss}
+C {lab_pin.sym} 1480 1270 0 1 {name=l389 lab=trans_b_sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1520 0 0 {name=Mtrans_sel_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1620 0 0 {name=Mtrans_sel_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 1550 1360 1590 {lab=trans_sel}
+N 1320 1520 1320 1620 {lab=trans_b}
+C {lab_pin.sym} 1320 1570 0 0 {name=l390 lab=trans_b}
+C {lab_pin.sym} 1360 1490 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 1360 1520 0 1 {name=l392 lab=vdd}
+C {lab_pin.sym} 1360 1650 0 1 {name=l393 lab=vss}
+C {lab_pin.sym} 1360 1620 0 1 {name=l394 lab=vss}
+N 1360 1570 1420 1570 {lab=trans_sel}
+N 1420 1570 1620 1570 {lab=trans_sel}
+C {capa.sym} 1420 1600 0 0 {name=Cw_trans_sel m=1 value=1f}
+C {lab_pin.sym} 1420 1630 0 0 {name=l395 lab=vss}
+C {lab_pin.sym} 1480 1570 0 1 {name=l396 lab=trans_sel}
 T {output muxes, one gate on in each row} 1560 -140 0 0 0.3 0.3 {}
-T {data gates 0.15/0.3 um, so each loads a shared line with under 0.4 fF. The sh and shb gates stay 0.3/0.6 um, because narrower ones delay the shunt turn-on and the shunt of a one-bit run no longer reaches the shunt gate. The off gate passes a static level at the size of its row.} 1560 -90 0 0 0.15 0.15 {}
+T {data gates 0.15/0.3 um, so each loads its line inverter with under 0.4 fF. The sh and shb gates stay 0.3/0.6 um, because narrower ones delay the shunt turn-on and the shunt of a one-bit run no longer reaches the shunt gate. The off gate passes a static level at the size of its row.} 1560 -90 0 0 0.15 0.15 {}
 T {pu} 1500 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Mpu_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Mpu_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 70 1720 70 {lab=data}
+N 1620 70 1720 70 {lab=data_sel}
 N 1620 130 1720 130 {lab=pu_node}
 N 1720 130 1720 160 {lab=pu_node}
-C {lab_pin.sym} 1620 70 0 0 {name=l143 lab=data}
+C {lab_pin.sym} 1620 70 0 0 {name=l143 lab=data_sel}
 C {lab_pin.sym} 1580 100 0 0 {name=l144 lab=sel_data}
 C {lab_pin.sym} 1680 100 0 0 {name=l145 lab=sel_data_b}
 C {lab_pin.sym} 1620 100 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l147 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mpu_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=Mpu_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 70 1920 70 {lab=rise}
+N 1820 70 1920 70 {lab=rise_sel}
 N 1820 130 1920 130 {lab=pu_node}
 N 1920 130 1920 160 {lab=pu_node}
-C {lab_pin.sym} 1820 70 0 0 {name=l148 lab=rise}
+C {lab_pin.sym} 1820 70 0 0 {name=l148 lab=rise_sel}
 C {lab_pin.sym} 1780 100 0 0 {name=l149 lab=sel_shunt}
 C {lab_pin.sym} 1880 100 0 0 {name=l150 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 100 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1920 100 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=Mpu_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mpu_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2020 70 2120 70 {lab=rise}
+N 2020 70 2120 70 {lab=rise_sel}
 N 2020 130 2120 130 {lab=pu_node}
 N 2120 130 2120 160 {lab=pu_node}
-C {lab_pin.sym} 2020 70 0 0 {name=l153 lab=rise}
+C {lab_pin.sym} 2020 70 0 0 {name=l153 lab=rise_sel}
 C {lab_pin.sym} 1980 100 0 0 {name=l154 lab=sel_down}
 C {lab_pin.sym} 2080 100 0 0 {name=l155 lab=sel_down_b}
 C {lab_pin.sym} 2020 100 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 2120 100 0 1 {name=l157 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Mpu_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=Mpu_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2220 70 2320 70 {lab=fall_b}
+N 2220 70 2320 70 {lab=fall_b_sel}
 N 2220 130 2320 130 {lab=pu_node}
 N 2320 130 2320 160 {lab=pu_node}
-C {lab_pin.sym} 2220 70 0 0 {name=l158 lab=fall_b}
+C {lab_pin.sym} 2220 70 0 0 {name=l158 lab=fall_b_sel}
 C {lab_pin.sym} 2180 100 0 0 {name=l159 lab=sel_up}
 C {lab_pin.sym} 2280 100 0 0 {name=l160 lab=sel_up_b}
 C {lab_pin.sym} 2220 100 0 1 {name=l161 lab=vss}
@@ -359,40 +475,40 @@ T {pub} 1500 360 0 0 0.3 0.3 {}
 T {pub and pdb drive the larger dnb input (10 fF), 0.9 um then 2.6 um} 2540 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 370 1720 370 {lab=data_b}
+N 1620 370 1720 370 {lab=data_b_sel}
 N 1620 430 1720 430 {lab=pub_node}
 N 1720 430 1720 460 {lab=pub_node}
-C {lab_pin.sym} 1620 370 0 0 {name=l173 lab=data_b}
+C {lab_pin.sym} 1620 370 0 0 {name=l173 lab=data_b_sel}
 C {lab_pin.sym} 1580 400 0 0 {name=l174 lab=sel_data}
 C {lab_pin.sym} 1680 400 0 0 {name=l175 lab=sel_data_b}
 C {lab_pin.sym} 1620 400 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 1720 400 0 1 {name=l177 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpub_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=Mpub_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 370 1920 370 {lab=rise_b}
+N 1820 370 1920 370 {lab=rise_b_sel}
 N 1820 430 1920 430 {lab=pub_node}
 N 1920 430 1920 460 {lab=pub_node}
-C {lab_pin.sym} 1820 370 0 0 {name=l178 lab=rise_b}
+C {lab_pin.sym} 1820 370 0 0 {name=l178 lab=rise_b_sel}
 C {lab_pin.sym} 1780 400 0 0 {name=l179 lab=sel_shunt}
 C {lab_pin.sym} 1880 400 0 0 {name=l180 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 400 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1920 400 0 1 {name=l182 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mpub_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mpub_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2020 370 2120 370 {lab=rise_b}
+N 2020 370 2120 370 {lab=rise_b_sel}
 N 2020 430 2120 430 {lab=pub_node}
 N 2120 430 2120 460 {lab=pub_node}
-C {lab_pin.sym} 2020 370 0 0 {name=l183 lab=rise_b}
+C {lab_pin.sym} 2020 370 0 0 {name=l183 lab=rise_b_sel}
 C {lab_pin.sym} 1980 400 0 0 {name=l184 lab=sel_down}
 C {lab_pin.sym} 2080 400 0 0 {name=l185 lab=sel_down_b}
 C {lab_pin.sym} 2020 400 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l187 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Mpub_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=Mpub_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2220 370 2320 370 {lab=fall}
+N 2220 370 2320 370 {lab=fall_sel}
 N 2220 430 2320 430 {lab=pub_node}
 N 2320 430 2320 460 {lab=pub_node}
-C {lab_pin.sym} 2220 370 0 0 {name=l188 lab=fall}
+C {lab_pin.sym} 2220 370 0 0 {name=l188 lab=fall_sel}
 C {lab_pin.sym} 2180 400 0 0 {name=l189 lab=sel_up}
 C {lab_pin.sym} 2280 400 0 0 {name=l190 lab=sel_up_b}
 C {lab_pin.sym} 2220 400 0 1 {name=l191 lab=vss}
@@ -424,40 +540,40 @@ C {lab_pin.sym} 2620 510 0 1 {name=l202 lab=vss}
 T {pd} 1500 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=Mpd_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=Mpd_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 670 1720 670 {lab=data_b}
+N 1620 670 1720 670 {lab=data_b_sel}
 N 1620 730 1720 730 {lab=pd_node}
 N 1720 730 1720 760 {lab=pd_node}
-C {lab_pin.sym} 1620 670 0 0 {name=l203 lab=data_b}
+C {lab_pin.sym} 1620 670 0 0 {name=l203 lab=data_b_sel}
 C {lab_pin.sym} 1580 700 0 0 {name=l204 lab=sel_data}
 C {lab_pin.sym} 1680 700 0 0 {name=l205 lab=sel_data_b}
 C {lab_pin.sym} 1620 700 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1720 700 0 1 {name=l207 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mpd_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mpd_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 670 1920 670 {lab=fall}
+N 1820 670 1920 670 {lab=fall_sel}
 N 1820 730 1920 730 {lab=pd_node}
 N 1920 730 1920 760 {lab=pd_node}
-C {lab_pin.sym} 1820 670 0 0 {name=l208 lab=fall}
+C {lab_pin.sym} 1820 670 0 0 {name=l208 lab=fall_sel}
 C {lab_pin.sym} 1780 700 0 0 {name=l209 lab=sel_shunt}
 C {lab_pin.sym} 1880 700 0 0 {name=l210 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 700 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1920 700 0 1 {name=l212 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=Mpd_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=Mpd_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2020 670 2120 670 {lab=rise_b}
+N 2020 670 2120 670 {lab=rise_b_sel}
 N 2020 730 2120 730 {lab=pd_node}
 N 2120 730 2120 760 {lab=pd_node}
-C {lab_pin.sym} 2020 670 0 0 {name=l213 lab=rise_b}
+C {lab_pin.sym} 2020 670 0 0 {name=l213 lab=rise_b_sel}
 C {lab_pin.sym} 1980 700 0 0 {name=l214 lab=sel_down}
 C {lab_pin.sym} 2080 700 0 0 {name=l215 lab=sel_down_b}
 C {lab_pin.sym} 2020 700 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 2120 700 0 1 {name=l217 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=Mpd_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=Mpd_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2220 670 2320 670 {lab=fall}
+N 2220 670 2320 670 {lab=fall_sel}
 N 2220 730 2320 730 {lab=pd_node}
 N 2320 730 2320 760 {lab=pd_node}
-C {lab_pin.sym} 2220 670 0 0 {name=l218 lab=fall}
+C {lab_pin.sym} 2220 670 0 0 {name=l218 lab=fall_sel}
 C {lab_pin.sym} 2180 700 0 0 {name=l219 lab=sel_up}
 C {lab_pin.sym} 2280 700 0 0 {name=l220 lab=sel_up_b}
 C {lab_pin.sym} 2220 700 0 1 {name=l221 lab=vss}
@@ -489,40 +605,40 @@ C {lab_pin.sym} 2620 810 0 1 {name=l232 lab=vss}
 T {pdb} 1500 960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mpdb_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=Mpdb_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 970 1720 970 {lab=data}
+N 1620 970 1720 970 {lab=data_sel}
 N 1620 1030 1720 1030 {lab=pdb_node}
 N 1720 1030 1720 1060 {lab=pdb_node}
-C {lab_pin.sym} 1620 970 0 0 {name=l233 lab=data}
+C {lab_pin.sym} 1620 970 0 0 {name=l233 lab=data_sel}
 C {lab_pin.sym} 1580 1000 0 0 {name=l234 lab=sel_data}
 C {lab_pin.sym} 1680 1000 0 0 {name=l235 lab=sel_data_b}
 C {lab_pin.sym} 1620 1000 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 1720 1000 0 1 {name=l237 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mpdb_shunt_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=Mpdb_shunt_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 970 1920 970 {lab=fall_b}
+N 1820 970 1920 970 {lab=fall_b_sel}
 N 1820 1030 1920 1030 {lab=pdb_node}
 N 1920 1030 1920 1060 {lab=pdb_node}
-C {lab_pin.sym} 1820 970 0 0 {name=l238 lab=fall_b}
+C {lab_pin.sym} 1820 970 0 0 {name=l238 lab=fall_b_sel}
 C {lab_pin.sym} 1780 1000 0 0 {name=l239 lab=sel_shunt}
 C {lab_pin.sym} 1880 1000 0 0 {name=l240 lab=sel_shunt_b}
 C {lab_pin.sym} 1820 1000 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 1920 1000 0 1 {name=l242 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Mpdb_down_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mpdb_down_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2020 970 2120 970 {lab=rise}
+N 2020 970 2120 970 {lab=rise_sel}
 N 2020 1030 2120 1030 {lab=pdb_node}
 N 2120 1030 2120 1060 {lab=pdb_node}
-C {lab_pin.sym} 2020 970 0 0 {name=l243 lab=rise}
+C {lab_pin.sym} 2020 970 0 0 {name=l243 lab=rise_sel}
 C {lab_pin.sym} 1980 1000 0 0 {name=l244 lab=sel_down}
 C {lab_pin.sym} 2080 1000 0 0 {name=l245 lab=sel_down_b}
 C {lab_pin.sym} 2020 1000 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 2120 1000 0 1 {name=l247 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mpdb_up_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mpdb_up_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2220 970 2320 970 {lab=fall_b}
+N 2220 970 2320 970 {lab=fall_b_sel}
 N 2220 1030 2320 1030 {lab=pdb_node}
 N 2320 1030 2320 1060 {lab=pdb_node}
-C {lab_pin.sym} 2220 970 0 0 {name=l248 lab=fall_b}
+C {lab_pin.sym} 2220 970 0 0 {name=l248 lab=fall_b_sel}
 C {lab_pin.sym} 2180 1000 0 0 {name=l249 lab=sel_up}
 C {lab_pin.sym} 2280 1000 0 0 {name=l250 lab=sel_up_b}
 C {lab_pin.sym} 2220 1000 0 1 {name=l251 lab=vss}
@@ -551,14 +667,13 @@ C {lab_pin.sym} 2620 980 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 2620 1010 0 1 {name=l260 lab=vdd}
 C {lab_pin.sym} 2620 1140 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 2620 1110 0 1 {name=l262 lab=vss}
-T {sh} 1500 1260 0 0 0.3 0.3 {}
+T {sh} 1500 1220 0 0 0.3 0.3 {}
 T {5.1 um for two 11 fF shunt inputs and the 15 fF route to both pads} 2760 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Msh_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1300 0 0 {name=Msh_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 1270 1720 1270 {lab=trans_b}
+N 1620 1270 1720 1270 {lab=trans_b_sel}
 N 1620 1330 1720 1330 {lab=sh_node}
 N 1720 1330 1720 1360 {lab=sh_node}
-C {lab_pin.sym} 1620 1270 0 0 {name=l263 lab=trans_b}
 C {lab_pin.sym} 1580 1300 0 0 {name=l264 lab=sel_shunt}
 C {lab_pin.sym} 1680 1300 0 0 {name=l265 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1300 0 1 {name=l266 lab=vss}
@@ -584,13 +699,12 @@ C {lab_pin.sym} 2620 1360 0 1 {name=l273 lab=sh_mid}
 C {lab_pin.sym} 2620 1280 0 1 {name=l274 lab=vdd}
 C {lab_pin.sym} 2620 1310 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 2620 1410 0 1 {name=l277 lab=vss}
-T {shb} 1500 1560 0 0 0.3 0.3 {}
+T {shb} 1500 1520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=Mshb_shunt_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mshb_shunt_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 1570 1720 1570 {lab=trans}
+N 1620 1570 1720 1570 {lab=trans_sel}
 N 1620 1630 1720 1630 {lab=shb_node}
 N 1720 1630 1720 1660 {lab=shb_node}
-C {lab_pin.sym} 1620 1570 0 0 {name=l278 lab=trans}
 C {lab_pin.sym} 1580 1600 0 0 {name=l279 lab=sel_shunt}
 C {lab_pin.sym} 1680 1600 0 0 {name=l280 lab=sel_shunt_b}
 C {lab_pin.sym} 1620 1600 0 1 {name=l281 lab=vss}

@@ -416,3 +416,72 @@ and its item stands in signoff/pending.
      - the three benches take the codes and the shunt track that zqcal finds on the corner's replica,
        through sst_tx/calibration.py, as the lane does
      - the benches print the codes and the track they use
+
+Fifth round: the tx_balance landing and the retimed segment lines
+-----------------------------------------------------------------
+
+A fifth round ran the tx_balance landing on a clean clone, read its failure notes, netlists and
+benches, and read the plan's change to retimed segment lines against the specification. Its rows
+carry the numbers 31 to 42 of the plan's own review. The rows below are those that the retimed lines
+cover. Rows 33 and 34 (the supply balance by bit class), 37 to 40 (bring-up at comparator offset,
+the logic bench's slips, the AMI model) are not covered yet, and row 42 (CI time) is covered by
+doc/ci_time.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - The full-rate segment decode can't meet its own edge rules
+     - serious
+     - about ten stages of NOR, NAND, XOR, transmission gates, tx_seglate and a NAND or NOR per finger
+       after the last multiplexer; in shunt mode the txn half of s8 left drive 143 ps after the txp
+       half at slow and -40 C, so an isolated non-transition bit read -4.60 dB at setting 16
+       (deemph_error 1.42 dB)
+     - the line functions are formed at half rate in tx_linedec and each line and complement is
+       retimed by its own tx_mux2 on ck; tx_segdata is gone. The pre-drivers are not yet changed
+     - tests/test_serializer.py compares every line with the function of the bits sent over a PRBS7
+       period; tests/test_driver.py measures line skew at settings 1, 8 and 16 and overlap, dead
+       time and shunt delay on every leg at every corner; deemph_error with isolated bits at every
+       corner and temperature
+   * - 32
+     - Previous odd bit from a single-edge flop
+     - serious
+     - the 4:2 outputs change on both ck2 edges, so a flop on one edge holds the odd bit of the word
+       before through a pair, and one transition in eight decodes as a non-transition
+     - xmux_prev_odd and xmux_prev_even, tx_mux2 on ck2 built as the old post-cursor mux, give the
+       odd and even streams one 2 UI slot late on the same ck2 edges
+     - tests/test_serializer.py, the line-function test over a whole PRBS7 period; the
+       lane bench at every corner
+   * - 35
+     - Line loads change with the setting
+     - moderate
+     - the data line carried ten selected tx_segctl rows at setting 1 (62 fF) and four at setting 16
+       (34 fF), rise and trans_b one each
+     - every segment cell takes each line through one 1.0/0.8 um inverter of its own, and tx_segdrv
+       carries the same inverter on the six lines s15 does not use, so every line sees six
+       inverters at every setting
+     - tests/test_driver.py::test_line_skew at settings 1, 8 and 16 at every corner
+   * - 36
+     - The lane's CPU budget can't hold on the retimed driver
+     - moderate
+     - the change adds 35 to 45% of tx_top's devices, about 1700 to 2200 CPU s a corner at the old rate
+     - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
+       within 45 minutes
+     - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
+       this landing's clean-clone run
+   * - 41
+     - The planted s15 fault stops the model bench
+     - serious
+     - with s15's data inputs swapped the pads swing 65 to 142 mVppd and cross where the data has
+       none, the isolated-bit reading refused the record and model_eye_height gave no value
+     - the isolated-bit reading times its samples from the bits sent (the lag of best match between
+       the pad record and the stream), so a driver that does not follow them gives a level
+     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner
+      

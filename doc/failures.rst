@@ -1606,7 +1606,18 @@ stopped at every corner with "pad crossing ... is no transition of the stream". 
 model now takes from the deemph bench refuses such a record. model_eye_height then gave no value in
 place of a failed one, so signoff did not count the fault as caught. It is listed as a miss. The
 model needs a reading of the isolated level that gives a value on a driver whose pads do not follow
-the bits. No fix was made in this landing.
+the bits. No fix was made in that landing.
+
+The reading now times its samples from the bits sent. The driver's delay is the lag, between 0 and
+4 UI, at which the pad record best matches the NRZ waveform of the stream (a 2 ps grid of lags,
+refined to 0.05 ps, each integral taken exactly between the record's own time points). Every
+transition bit is then read at its source edge plus that delay plus half a UI, and the bit after it
+one UI later, whatever the pads do. On the clean driver at tt the lag agrees with the mean of every
+transition's own crossing within 0.6 ps in all eight runs of the deemph bench (the first crossing
+alone is a setting-0 edge and comes up to 19 ps later than the deep settings' crossings). With s15's
+data inputs swapped (settings 13 to 16, tt) the reading gives transition levels of 0.10 to 0.24 V and
+isolated levels of about 0.07 V at a lag of 84.6 ps, and no error, so the model bench can run to its
+eye.
 
 Lane at tt on the codes' track instead of zqcal's
 -------------------------------------------------

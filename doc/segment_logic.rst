@@ -1,58 +1,73 @@
 Segment logic
 =============
 
-The segment logic turns dm and dp into the gate requests of the twelve pre-drivers. The mode of each
-segment is static, so the RTL decodes it into 21 enables and the full-rate path holds no decoder. We
-form the data functions of dm and dp once, in tx_segdata, and run them as shared lines along the six
-segment cells. Each segment cell picks the lines its enables select with static transmission gates
-and buffers them to its pre-drivers.
+The segment logic turns the serialised bits into the gate requests of the twelve pre-drivers. The
+mode of each segment is static, so the RTL decodes it into 21 enables and the full-rate path holds no
+decoder. The line functions (data, rise, fall and trans, each with its complement) are formed at half
+rate in tx_ser8 and each is retimed by its own final tx_mux2 on ck, so every line leaves the same ck
+edge through the same cell. Each segment cell takes every line through one inverter of its own and
+picks the lines its enables select with static transmission gates.
 
-Shared lines
-------------
+Retimed lines
+-------------
 
-tx_segdata splits dm and dp into aligned true and complement rails and drives eight lines, each
-with its complement gate so that both phases leave one gate after the rails.
+The 4:2 stage of tx_ser8 gives the even and odd half-rate streams e and o, which change on both edges
+of ck2 and hold for 2 UI. The line functions of an even bit need the odd bit before it, and those of
+an odd bit the even bit before it. Two more tx_mux2 on ck2 give the odd stream and the even stream
+one slot (2 UI) late, prev_odd and prev_even, on the same ck2 edges as e and o. They are built as the
+old post-cursor mux was: while ck2 is high the a latch holds the q or s bit of the ck2 period before,
+and while ck2 is low the retimed b latch holds the p or r bit of this period. A flop on one edge of
+ck2 would hold one bit for two slots, so at every eighth bit a transition would decode as a
+non-transition.
+
+tx_linedec forms the functions of both slots from the four streams:
 
 .. list-table::
    :header-rows: 1
 
    * - line
-     - function
+     - even slot (bit e, previous bit prev_odd)
+     - odd slot (bit o, previous bit e)
      - used for
    * - data, data_b
-     - dm
+     - e
+     - o
      - a segment that drives on every bit
    * - rise, rise_b
-     - dm and not dp (transition to 1)
+     - e and not prev_odd
+     - o and not e
      - pull-up of shunt and split-down segments, pull-down of split-down ones
    * - fall, fall_b
-     - dp and not dm (transition to 0)
+     - prev_odd and not e
+     - e and not o
      - pull-down of shunt and split-up segments, pull-up of split-up ones
    * - trans, trans_b
-     - dm xor dp
+     - e xor prev_odd
+     - o xor e
      - the shunt request
 
 For example, a split-up segment at setting 16 (s2a) pulls up on every bit except a transition to 0,
 so its pull-up request is fall_b and its pull-down request is fall.
 
-The lines must cross with data on both edges, or the segments on them switch away from the pad
-crossing. The NOR and NAND gates therefore have wide stacks for their load: 3.45 um PMOS in rise and
-fall, 1.5 um NMOS in rise_b and fall_b, and 4 um PMOS and 2 um NMOS stacks in both trans and trans_b.
-The trans NMOS and trans_b PMOS stacks, which turn the shunt on, were 1 and 2 um until the shunt rows
-lost their delay, and were doubled so that a one-bit run reaches full swing on the shunt gates at
-slow. The rise
-and fall lines were first given 7 um and 3 um stacks against the heavier segment cells of that
-time. With 3.2 um and 1.4 um stacks on those loads, s8 and the split segments turned on up to 87 ps
-after the crossing and off up to 136 ps ahead of it, and the vddtx current dipped ahead of the
-crossing, in the window of the bit before.
+Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
+and a complement line comes from a multiplexer of its own fed with the other function, never from an
+inverter after one. The eight lines and three class lines then change on the same ck edge through
+the same latch, transmission gate and output inverter. The decode has the whole 2 UI slot to settle,
+which leaves room for the later 3 Gb/s mode.
 
-Every line is sized to what it drives. A shared line carries 10 fF of wire, one side of every
-transmission gate that can select it (up to fifteen, on or off) and the mux node behind each gate
-that is on. The data line, for example, comes to about 34 fF, so its inverter is 2.9/1.45 um, and
-the rails behind the line gates carry 16 to 20 um of gate each. In the driver_power deck at tt
-(24 bits of PRBS7, with the lines probed) data crosses 231 to 241 ps after dm and every other line
-238 to 274 ps after it. The same deck gave 226 to 239 ps and 240 to 268 ps before the lines and
-segment cells were resized.
+The three class lines carry the class of a bit from the bit, the one before it and the one before
+that (prev_even for an even bit, prev_odd for an odd one): steady_trans (a non-transition bit after a
+transition), steady_steady (a non-transition bit after a non-transition bit) and trans_steady (a
+transition after a non-transition bit). Each has its own multiplexer and runs to the output stage
+with its route. tx_balance still keys on trans_b in this design, so nothing loads the class lines yet.
+
+Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter of its own, so a
+line carries six identical inverters and 15 fF of route at every setting. Before, the data line
+carried ten selected rows at setting 1 and four at setting 16. The wider NMOS gives the inverter's
+falling output the rising output's delay. s15 uses only data and data_b, and tx_segdrv carries the
+same inverter on the other six lines as a load, with nothing behind it but its route. tx_balance's
+input chain sits at the end of the segment cells, so its 5 fF route to the legs hangs on its own
+armed net and trans_b sees only its first inverter.
 
 Segment cells
 -------------

@@ -1,16 +1,14 @@
 * tx_driver: segment logic, pre-drivers and output stage of both pads
-.subckt tx_driver dm dp drv_en s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up
-+ s4_down s2a_drive s2a_shunt s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt
-+ s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg
-+ vdd vddtx vss
-
-* data functions, once for all segments
-xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd_seg vss tx_segdata
+.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b drv_en s15_drive s8_drive
++ s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt s2a_up s2a_down
++ s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0
++ pd1 pd2 pd3 pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg vdd vddtx vss
 
 * segment logic
 * s15 and s1 go through tx_seglate, one inverter behind the others, so half the
 * conductance turns on later, which sets the pad edge
-xc15 data data_b s15_drive drv_en c15e_pu c15e_pub c15e_pd c15e_pdb vdd_seg vss tx_segdrv
+xc15 data data_b rise rise_b fall fall_b trans trans_b s15_drive drv_en c15e_pu c15e_pub c15e_pd
++ c15e_pdb vdd_seg vss tx_segdrv
 xl15 c15e_pu c15e_pub c15e_pd c15e_pdb vss vdd_seg c15_pu c15_pub c15_pd c15_pdb c15_sh c15_shb
 + vdd_seg vss tx_seglate
 xc8 data data_b rise rise_b fall fall_b trans trans_b s8_drive s8_shunt s8_up s8_down drv_en
@@ -66,7 +64,7 @@ xout p15_ub p15_u0 p15_u1 p15_u2 p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d
 xbal trans_b bal0 bal1 bal2 bal3 vdd vddtx vss tx_balance
 
 * wire-load estimates
-* shared lines run along the six segment cells, about 50 um
+* the retimed lines run from tx_ser8 along the six segment cells, about 50 um
 cw_data data vss 10f
 cw_data_b data_b vss 10f
 cw_rise rise vss 10f
@@ -126,6 +124,6 @@ cw1_pdb c1_pdb vss 8f
 cw1_sh c1_sh vss 15f
 cw1_shb c1_shb vss 15f
 
-* tx_balance sits by the output stage, about 25 um from the end of the shared lines
-cw_trans_b_bal trans_b vss 5f
+* tx_balance's input chain sits at the end of the segment cells and carries its own route to
+* the legs, so trans_b sees only the first inverter's gate
 .ends tx_driver

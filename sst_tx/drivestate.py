@@ -8,21 +8,20 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from sst_tx import balance, deemph, spice, wave
+from sst_tx import balance, deemph, lines as segment_lines, spice, wave
 
 ROOT = spice.ROOT
 DRIVER = ROOT / "spice" / "tx_driver.spice"
 
 CODE_PINS = tuple(f"pu{i}" for i in range(6)) + tuple(f"pd{i}" for i in range(6))
-PORTS = (("dm", "dp", "drv_en") + deemph.ENABLE_PINS + CODE_PINS + balance.PINS
+PORTS = (segment_lines.LINES + ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS + balance.PINS
          + ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss"))
 CODES = range(64)
 SUPPLIES = ("vdd_seg", "vdd", "vddtx")
 
 # bench sources
-SOURCE_OHM = 50
 PIN_OHM = 1000
-DATA_WIRE = 15e-15
+LINE_WIRE = 5e-15
 PAD_CAP = 200e-15
 RECEIVER_OHM = 100
 HOLD_OHM = 50
@@ -47,7 +46,7 @@ class StateError(RuntimeError):
 
 @dataclass(frozen=True)
 class State:
-    """One static state of the driver's inputs.
+    """One static state of the driver's inputs, the bit dm after the bit dp.
 
     The enables are those of the de-emphasis setting on the state's track (the codes' track when
     None), unless high names the enable pins to set high instead (every other enable low).
@@ -68,7 +67,7 @@ class State:
         return self.dm != self.dp
 
     def pins(self):
-        """Logic level of every static pin, and of the dm and dp sources."""
+        """Logic level of every static pin and of every segment line."""
         for name in ("dm", "dp", "drv_en"):
             if getattr(self, name) not in (0, 1):
                 raise StateError(f"{name} = {getattr(self, name)!r} is not 0 or 1")
@@ -76,7 +75,11 @@ class State:
             code = getattr(self, name)
             if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
                 raise StateError(f"{name} code {code!r} is not 0 to 63")
-        levels = {"dm": self.dm, "dp": self.dp, "drv_en": self.drv_en}
+        try:
+            levels = segment_lines.levels(self.dm, self.dp)
+        except segment_lines.LineError as error:
+            raise StateError(str(error)) from None
+        levels["drv_en"] = self.drv_en
         if self.high is None:
             levels.update(deemph.enables(self.setting, self.pu, self.pd, track=self.track))
         else:
@@ -192,20 +195,15 @@ def setup(corner, folder, files=None, cells=None):
                  ".subckt sg13g2_inv_2 " not in text)
 
 
-def circuit(setup, state, load, dm_source=None, dp_source=None, sources=None):
+def circuit(setup, state, load, sources=None):
     """Deck lines of tx_driver in a state, with its sources and load, without analysis.
 
-    dm and dp each come from a source through SOURCE_OHM and two kit inverters.
+    Each segment line comes from a source through two kit inverters (sst_tx.lines).
     Every static pin is fed from its own source through PIN_OHM. sources maps a
-    pin to a source value that replaces its DC level (a PWL for a transient);
-    dm_source and dp_source are the same for the data pins.
+    pin or line to a source value that replaces its DC level (a PWL for a transient).
     """
     levels = state.pins()
     sources = dict(sources or {})
-    if dm_source:
-        sources["dm"] = dm_source
-    if dp_source:
-        sources["dp"] = dp_source
     unknown = set(sources) - set(levels)
     if unknown:
         raise StateError(f"no driver pins {sorted(unknown)}")
@@ -217,14 +215,9 @@ def circuit(setup, state, load, dm_source=None, dp_source=None, sources=None):
     # supplies, split so that each current can be read
     lines += [""] + [f"v{name} {name} 0 dc {setup.vdd:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
-    # data drivers
-    for name in ("dm", "dp"):
-        value = sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}"
-        lines += [f"v{name} {name}_src 0 {value}",
-                  f"r{name} {name}_src {name}_in {SOURCE_OHM}",
-                  f"x{name}1 {name}_b {name}_in vdd vss sg13g2_inv_2",
-                  f"x{name}2 {name} {name}_b vdd vss sg13g2_inv_8",
-                  f"cw{name} {name} vss {DATA_WIRE:.4g}"]
+    # line drivers
+    values = {name: sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}" for name in segment_lines.LINES}
+    lines += [""] + segment_lines.drivers(values, wire=LINE_WIRE)
 
     # static pins
     lines.append("")
@@ -247,7 +240,7 @@ def stepped_sources(setup, states, starts):
     levels = [state.pins() for state in states]
     sources = {}
     for pin in levels[0]:
-        edge = DATA_EDGE if pin in ("dm", "dp") else PIN_EDGE
+        edge = DATA_EDGE if pin in segment_lines.LINES else PIN_EDGE
         values = [setup.vdd * level[pin] for level in levels]
         if len(set(values)) == 1:
             continue
@@ -281,7 +274,7 @@ def alter_lines(setup, before, after):
     lines = []
     for pin, level in new.items():
         if old[pin] != level:
-            source = f"v{pin}" if pin in ("dm", "dp") else f"vs_{pin}"
+            source = f"vl_{pin}" if pin in segment_lines.LINES else f"vs_{pin}"
             lines.append(f"alter {source} dc = {setup.vdd * level:.6g}")
     return lines
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sst_tx import drivestate, spice, wave, zqsearch
+from sst_tx import drivestate, lines as segment_lines, spice, wave, zqsearch
 
 ROOT = spice.ROOT
 REPLICA_TABLES = ROOT / "tests" / "cases"
@@ -295,21 +295,36 @@ def vt_schedule():
     return [first, second, third, fourth], step, fourth + SPACING
 
 
-def nrz(edges, vdd, delay=0.0, edge=drivestate.DATA_EDGE):
-    """PWL of a data source that starts low and toggles at each edge."""
-    points = [(0.0, 0.0)]
-    level = 0.0
+def line_sources(edges, vdd, edge=drivestate.DATA_EDGE):
+    """PWL of every segment line for data that starts low and toggles at each edge.
+
+    Each edge starts a transition bit one UI long, and the bits after it repeat it up to the next edge.
+    """
+    if any(later - earlier <= UI for earlier, later in zip(edges, edges[1:])):
+        raise IbisError("V-t edges must be more than one UI apart")
+    spans = []
+    bit = 0
     for at in edges:
-        points += [(at + delay - edge / 2, level), (at + delay + edge / 2, vdd - level)]
-        level = vdd - level
-    return drivestate.pwl(points)
+        spans += [(at, 1 - bit, bit), (at + UI, 1 - bit, 1 - bit)]
+        bit = 1 - bit
+    start = segment_lines.levels(0, 0)
+    sources = {}
+    for name in segment_lines.LINES:
+        level = start[name]
+        points = [(0.0, vdd * level)]
+        for at, bit, previous in spans:
+            new = segment_lines.levels(bit, previous)[name]
+            if new != level:
+                points += [(at - edge / 2, vdd * level), (at + edge / 2, vdd * new)]
+                level = new
+        sources[name] = drivestate.pwl(points)
+    return sources
 
 
 def vt_run(corner, folder, codes):
-    """txp into R_FIXTURE while dm and dp take it up and down, first to 0 V and then to vdd.
+    """txp into R_FIXTURE while the segment lines take it up and down, first to 0 V and then to vdd.
 
-    dp follows dm one UI later, as the previous bit does. Returns the time and v(txp) records,
-    the source edge times and vdd.
+    Returns the time and v(txp) records, the source edge times and vdd.
     """
     folder = Path(folder)
     setup = corner_setup(corner, folder)
@@ -318,19 +333,19 @@ def vt_run(corner, folder, codes):
     fixture = drivestate.pwl([(0.0, 0.0), (step - drivestate.PIN_EDGE / 2, 0.0),
                               (step + drivestate.PIN_EDGE / 2, vdd)])
     state = drivestate.State(0, 0, 0, codes["pu"], codes["pd"])
-    lines = [f"* tx_driver edges into {R_FIXTURE:g} ohm, {corner}"]
-    lines += drivestate.circuit(setup, state, PadLoad("fixture", fixture), nrz(edges, vdd), nrz(edges, vdd, UI))
+    deck = [f"* tx_driver edges into {R_FIXTURE:g} ohm, {corner}"]
+    deck += drivestate.circuit(setup, state, PadLoad("fixture", fixture), sources=line_sources(edges, vdd))
     output = folder / "vt.txt"
     output.unlink(missing_ok=True)
     control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1", "set wr_singlescale",
-               "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", f"wrdata {output.name} v(txp) v(dm)"]
-    spice.run("\n".join(lines + [""] + control + [".endc", ".end"]) + "\n", folder, "vt")
+               "set wr_vecnames", f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", f"wrdata {output.name} v(txp) v(data)"]
+    spice.run("\n".join(deck + [""] + control + [".endc", ".end"]) + "\n", folder, "vt")
     data = wave.load(output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise IbisError(f"{corner}: the V-t run ended at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-    toggles = wave.crossings(data["time"], data["v(dm)"], vdd / 2)
+    toggles = wave.crossings(data["time"], data["v(data)"], vdd / 2)
     if toggles.size != len(edges):
-        raise IbisError(f"{corner}: dm crosses vdd/2 {toggles.size} times in the V-t run, not {len(edges)}")
+        raise IbisError(f"{corner}: data crosses vdd/2 {toggles.size} times in the V-t run, not {len(edges)}")
     return data["time"], data["v(txp)"], edges, vdd
 
 

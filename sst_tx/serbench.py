@@ -1,12 +1,13 @@
 """Testbenches of the clocks and the serializer, and the stream measurements made on them."""
 
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from sst_tx import spice, wave
+from sst_tx import lines as segment_lines, spice, wave
 
-CELLS = ["tx_clkbuf", "tx_div2", "tx_mux2", "tx_serbuf"]
+CELLS = ["tx_clkbuf", "tx_div2", "tx_mux2", "tx_linedec"]
 SER8 = spice.ROOT / "spice" / "tx_ser8.spice"
 
 PERIOD = 800e-12
@@ -14,8 +15,8 @@ UI = PERIOD / 2
 WORD = 8 * UI
 CLOCK_EDGE = 50e-12
 
-# Stated equivalents of what tx_top hangs on the clock and data nets
-LOADS = """* route from tx_clkbuf to the last stage, as in tx_top
+# Stated equivalents of what tx_top hangs on the clock nets
+CLOCK_LOADS = """* route from tx_clkbuf to the last stage, as in tx_top
 cw_ck ck vss 20f
 cw_ckb ckb vss 20f
 
@@ -25,30 +26,59 @@ cw_clk_ser clk_ser vss 30f
 cw_clk_tree clk_tree vss 40f
 xtree_word clk_word_tree clk_word vdd_reg vss sg13g2_buf_4
 cw_clk_word clk_word vss 30f
+"""
 
-* six tx_segctl input inverters (about 40 fF) and the 15 fF route of tx_top, rounded up
-cdm dm vss 60f
-cdp dp vss 60f
+# Each line carries 5 fF of route in tx_top, 10 fF along the segment cells in tx_driver and
+# one input inverter (P 1.0u, N 0.8u) in each of the six segment cells. The inverter takes
+# 3.7 fF at tt (3.5 at slow, 3.8 at fast) from its charge on a 30 ps input edge. trans_b also
+# drives tx_balance's first inverter, 0.9 fF.
+LINE_LOADS = """* tx_driver's lines, stated equivalents
+cl_data data vss 37f
+cl_data_b data_b vss 37f
+cl_rise rise vss 37f
+cl_rise_b rise_b vss 37f
+cl_fall fall vss 37f
+cl_fall_b fall_b vss 37f
+cl_trans trans vss 37f
+cl_trans_b trans_b vss 38f
+"""
+
+# class lines, route only as in tx_top
+CLASS_LOADS = """cl_steady_trans steady_trans vss 15f
+cl_steady_steady steady_steady vss 15f
+cl_trans_steady trans_steady vss 15f
 """
 
 PROBES = ["ckin_p", "ck", "ckb", "ck2", "ck2b", "clk_ser", "ck4b", "clk_word", "rst_n", "por_n",
-          "dm", "dp"]
+          *segment_lines.LINES, *segment_lines.CLASS_LINES]
 
-# tx_ser8's muxes with their clock, output UI in bench UIs and the nets of their
-# retimed inputs (a held over clock high, b over clock low)
+# tx_ser8's muxes with their clock, output UI in bench UIs and stage
 MUXES = {
-    "p": ("clk_ser", 4), "q": ("clk_ser", 4), "r": ("clk_ser", 4), "s": ("clk_ser", 4),
-    "even": ("ck2", 2), "odd": ("ck2", 2), "dm": ("ck", 1), "dp": ("ck", 1),
+    **{name: ("clk_ser", 4, "8:4") for name in ("p", "q", "r", "s")},
+    "even": ("ck2", 2, "4:2"), "odd": ("ck2", 2, "4:2"),
+    "prev_odd": ("ck2", 2, "previous slot"), "prev_even": ("ck2", 2, "previous slot"),
+    **{f"ret_{name}": ("ck", 1, "retime") for name in ("even", "odd", "prev_odd", "prev_even")},
+    **{f"ret_{name}": ("ck", 1, "stream retime") for name in ("even", "odd", "prev_odd", "prev_even")},
+    **{name: ("ck", 1, "line") for name in segment_lines.LINES + segment_lines.CLASS_LINES},
 }
+
+# b_retimed outputs that feed another mux; the others end on an nc_ net
+HELD = {"even": "q_held", "odd": "s_held"}
 
 
 def retimed_nets(mux):
-    held = "xser.odd_held" if mux == "dm" else f"xser.nc_{mux}"
-    return f"xser.xmux_{mux}.a_held", held
+    """The nets of a mux's retimed inputs, a held over clock high and b over clock low."""
+    if mux not in MUXES:
+        raise MeasurementError(f"no mux {mux!r} in tx_ser8")
+    return f"xser.xmux_{mux}.a_held", f"xser.{HELD.get(mux, 'nc_' + mux)}"
 
 
 class MeasurementError(ValueError):
     pass
+
+
+class LateInput(MeasurementError):
+    """A retimed input that moved while its mux selected it."""
 
 
 def por_source(vdd, edges, rise=100e-12):
@@ -103,28 +133,35 @@ def static_sources(vdd):
     return "\n".join(lines)
 
 
-def deck(corner, folder, por_edges, stop, words=None, step=10e-12):
-    """Clock buffer, divider chain and tx_ser8 on the bench clock, as wired in tx_top."""
+def deck(corner, folder, por_edges, stop, words=None, step=10e-12, load=LINE_LOADS, probes=(), cells=()):
+    """Clock buffer, divider chain and tx_ser8 on the bench clock, as wired in tx_top.
+
+    load is the deck text that loads the eight lines, the stated equivalents
+    of tx_driver unless given, and cells are the leaf cells it needs beyond
+    CELLS. probes are more vectors to write.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
-    cells = spice.netlist_file(CELLS, folder)
+    cells = spice.netlist_file(CELLS + [cell for cell in cells if cell not in CELLS], folder)
     data = register_sources(vdd, words, por_edges[-1]) if words else static_sources(vdd)
-    probes = PROBES
+    vectors = [f"v({name})" for name in PROBES]
     if words:
-        probes = probes + [f"ser{bit}" for bit in range(8)]
-        probes = probes + [net for mux in MUXES for net in retimed_nets(mux)]
-    vectors = " ".join(f"v({name})" for name in probes)
+        vectors += [f"v(ser{bit})" for bit in range(8)]
+        vectors += [f"v({net})" for mux in MUXES for net in retimed_nets(mux)]
+    vectors += list(probes)
+    lines = " ".join(segment_lines.LINES + segment_lines.CLASS_LINES)
     return f"""* tx_clkbuf, tx_div2 chain and tx_ser8 at {corner}
 .include {header}
 .include {cells}
 .include {SER8}
 .include {spice.STDCELLS}
 
-* supplies, split to measure clocks and serializer apart
+* supplies, split to measure clocks, serializer and line stages apart
 vdd_clk vdd_clk 0 {vdd}
 vdd_ser vdd_ser 0 {vdd}
+vdd_line vdd_line 0 {vdd}
 vdd_reg vdd_reg 0 {vdd}
 vss vss 0 0
 
@@ -144,9 +181,12 @@ xdiv1 ck ckb rst_n ck2 ck2b vdd_clk vss tx_div2
 xdiv2 ck2 ck2b rst_n clk_ser ck4b vdd_clk vss tx_div2
 xdiv3 clk_ser ck4b rst_n clk_word clk_wordb vdd_clk vss tx_div2
 
-xser ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck ckb ck2 ck2b clk_ser ck4b dm dp vdd_ser vss tx_ser8
+xser ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck ckb ck2 ck2b clk_ser ck4b {lines} vdd_ser vdd_line vss
++ tx_ser8
 
-{LOADS}
+{CLOCK_LOADS}
+{load}
+{CLASS_LOADS}
 * data
 {data}
 
@@ -155,18 +195,21 @@ xser ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck ckb ck2 ck2b clk_ser ck4b dm dp 
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {folder}/wave.txt {vectors} i(vdd_clk) i(vdd_ser)
+wrdata {folder}/wave.txt {" ".join(vectors)} i(vdd_clk) i(vdd_ser) i(vdd_line)
 .endc
 .end
 """
 
 
-def simulate(corner, folder, por_edges, stop, words=None):
-    """Run the bench and return its waveforms, with the supply level under 'vdd'."""
-    text = deck(corner, folder, por_edges, stop, words)
+def simulate(corner, folder, por_edges, stop, words=None, **options):
+    """Run the bench and return its waveforms, the supply level under 'vdd' and the CPU seconds under 'cpu_s'."""
+    text = deck(corner, folder, por_edges, stop, words, **options)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "bench")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = wave.load(Path(folder) / "wave.txt")
     waves["vdd"] = spice.corners()[corner]["vdd"]
+    waves["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return waves
 
 
@@ -290,7 +333,8 @@ def settle_leads(changes, opening, selecting):
         if opened.size == 0:
             raise MeasurementError(f"change at {change:.4e} s before any opening edge")
         if selected.size and selected[-1] > opened[-1]:
-            raise MeasurementError(f"change at {change:.4e} s while the input is selected")
+            raise LateInput(f"change at {change:.4e} s while the input is selected, "
+                            f"{(change - selected[-1]) * 1e12:.1f} ps after the select edge")
         leads.append(first_after(selecting, change) - change)
     if not leads:
         raise MeasurementError("no changes")
@@ -323,3 +367,82 @@ def restart_phases(ck_rise, release, signal_rises, period=PERIOD):
     phases = {name: (first_after(rises, reference) - reference) / period
               for name, rises in signal_rises.items()}
     return reference, phases
+
+
+def line_mismatches(found, expected):
+    """UIs where a line's levels differ from the levels it must carry.
+
+    found maps a line to a level array from ui_levels, expected maps it to one
+    level a UI on the same grid. Every sampled fraction must match. Returns
+    {line: [UI index, ...]} for every line, empty where the line is right.
+    """
+    if not expected:
+        raise MeasurementError("no lines to compare")
+    if set(found) != set(expected):
+        raise MeasurementError(f"lines {sorted(found)} read against {sorted(expected)} expected")
+    out = {}
+    for name, want in expected.items():
+        levels = np.asarray(found[name])
+        want = np.asarray(want)
+        if levels.ndim != 2 or want.ndim != 1 or levels.shape[0] != want.size or want.size == 0:
+            raise MeasurementError(f"{name}: {levels.shape} levels against {want.shape} expected")
+        if not (np.isin(levels, (0, 1)).all() and np.isin(want, (0, 1)).all()):
+            raise MeasurementError(f"{name}: levels other than 0 and 1")
+        out[name] = np.nonzero(np.any(levels != want[:, None], axis=1))[0].tolist()
+    return out
+
+
+def line_skew(crossings, starts, names=segment_lines.LINES, ui=UI, minimum=2, window=0.25):
+    """Spread of the lines' mid-rail crossings at each UI boundary.
+
+    crossings maps each of names to its (rising, falling) crossing times. Each
+    crossing belongs to the nearest of starts and must lie within window UI of
+    it, and a line crosses at most once a boundary. Every line must rise and
+    fall at least minimum times. Returns the worst spread between the earliest
+    and latest line at one boundary, among rising crossings, among falling ones
+    and among all, with the boundary and the two lines of each. Rising or
+    falling is None where no two lines cross that way at one boundary.
+    """
+    starts = np.sort(np.asarray(starts, dtype=float))
+    if starts.size < 2 or not np.all(np.isfinite(starts)):
+        raise MeasurementError("too few UI boundaries")
+    if set(crossings) != set(names):
+        raise MeasurementError(f"crossings of {sorted(crossings)}, not of {sorted(names)}")
+    at = {}
+    for name, pair in crossings.items():
+        if len(pair) != 2:
+            raise MeasurementError(f"{name}: need rising and falling crossings")
+        for direction, times in zip(("rising", "falling"), pair):
+            times = np.asarray(times, dtype=float)
+            if times.ndim != 1 or not np.all(np.isfinite(times)):
+                raise MeasurementError(f"{name}: bad {direction} crossings")
+            if times.size < minimum:
+                raise MeasurementError(f"{name}: {times.size} {direction} crossings, under {minimum}")
+            index = np.clip(np.searchsorted(starts, times), 1, starts.size - 1)
+            index = np.where(times - starts[index - 1] < starts[index] - times, index - 1, index)
+            offset = times - starts[index]
+            if np.any(np.abs(offset) > window * ui):
+                worst = np.argmax(np.abs(offset))
+                raise MeasurementError(f"{name}: {direction} crossing at {times[worst]:.4e} s is "
+                                       f"{offset[worst] / ui:+.2f} UI off the grid")
+            for boundary, time in zip(index.tolist(), times.tolist()):
+                row = at.setdefault(boundary, {})
+                if name in row:
+                    raise MeasurementError(f"{name} crosses twice at the boundary {starts[boundary]:.4e} s")
+                row[name] = (time, direction)
+    result = {}
+    for kind in ("rising", "falling", "all"):
+        best = None
+        for boundary, row in sorted(at.items()):
+            times = {name: time for name, (time, direction) in row.items() if kind in ("all", direction)}
+            if len(times) < 2:
+                continue
+            early, late = min(times, key=times.get), max(times, key=times.get)
+            spread = times[late] - times[early]
+            if best is None or spread > best["spread"]:
+                best = {"spread": spread, "boundary": float(starts[boundary]), "early": early, "late": late}
+        result[kind] = best
+    if result["all"] is None:
+        raise MeasurementError("no boundary where two lines cross")
+    result["boundaries"] = sum(len(row) >= 2 for row in at.values())
+    return result

@@ -168,7 +168,7 @@ def warnings(log_text):
     return known, others
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
+def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder and return its printed figures.
 
     Any ngspice error, a missing or failed measure, or a non-zero exit raises
@@ -183,7 +183,7 @@ def run(deck_text, folder, name="deck", timeout=3600):
     env["SPICE_USERINIT_DIR"] = str(spiceinit_dir())
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+                                stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.search(r"\berror\b|failed|not found|singular|timestep too small|aborted",

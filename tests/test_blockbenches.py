@@ -219,7 +219,8 @@ def test_deemph_bench_takes_zqcals_codes_and_a_half_shunted_bit_fails(monkeypatc
 
 def isolated_record(stream, level_of, delay=700e-12, edge=40e-12, step=1e-12, end=None):
     """Differential pad of a stream: each bit at level_of(bit index, transition) signed by the data,
-    reached by a linear edge centred delay after its source edge."""
+    reached by a linear edge that crosses zero delay after its source edge (centred there when the
+    sign holds)."""
     times, values = [0.0], []
     previous = None
     for index, bit in enumerate(stream):
@@ -229,7 +230,8 @@ def isolated_record(stream, level_of, delay=700e-12, edge=40e-12, step=1e-12, en
             values.append(value)
         else:
             at = deemph.edge_time(index) + delay
-            times += [at - edge / 2, at + edge / 2]
+            start = at - edge * previous / (previous - value) if previous * value < 0 else at - edge / 2
+            times += [start, start + edge]
             values += [previous, value]
         previous = value
     end = end or deemph.edge_time(len(stream))
@@ -266,49 +268,97 @@ def test_isolated_levels_of_a_known_record():
     assert found[16]["low"] == pytest.approx(20 * math.log10(0.6), abs=1e-9)
 
 
-def test_isolated_pairs_follow_the_pads_delay():
+def first_crossing_delay(time, pad, stream):
+    first = next(n for n in range(1, len(stream)) if stream[n] != stream[n - 1])
+    return deemph.wave.crossings(time, pad, 0.0)[0] - deemph.edge_time(first)
+
+
+def test_isolated_delay_from_the_bits_sent():
+    # de-emphasised pads (0.6 V transitions, 0.3 V isolated bits) under 1 UI and near 3 UI late
     settings = [16]
     stream = deemph.isolated_stream(1)
-    for delay in (300e-12, 1100e-12):
+    for delay in (300e-12, 1190e-12):
         time, pad = isolated_record(stream, block_levels(settings, {16: 0.3}, {16: 0.3}), delay=delay)
+        assert deemph.pad_delay(time, pad, stream) == pytest.approx(delay, abs=1e-12)
+        assert first_crossing_delay(time, pad, stream) == pytest.approx(delay, abs=1e-12)
         pairs = deemph.isolated_pairs(time, pad, stream)
-        assert all(pairs[bit][2] == pytest.approx(0.3, abs=1e-9) for bit in pairs)
+        assert pairs
+        assert all(pairs[bit][1:] == pytest.approx((0.6, 0.3), abs=1e-9) for bit in pairs)
+    # on a record of ngspice's kind, 20 ps apart between edges and 1 ps on them
+    time, pad = isolated_record(stream, block_levels(settings, {16: 0.3}, {16: 0.3}), delay=640e-12)
+    keep = (np.arange(time.size) % 20 == 0) | (np.abs(pad) < 0.58)
+    assert deemph.pad_delay(time[keep], pad[keep], stream) == pytest.approx(640e-12, abs=1e-12)
 
 
-def test_isolated_bits_refuse_swapped_missing_or_garbled_records():
+def test_isolated_pads_against_the_data_give_levels():
+    settings = [8, 16]
+    stream = deemph.isolated_stream(len(settings))
+
+    # s15 against the rest: 50 mV with the data on transition bits, 200 mV against it on the others,
+    # so the pads look like the data one UI early and cross where the data has no edge. The steady
+    # lead-in has no such crossing, which moves the best lag by 4 ps.
+    def against(index, transition):
+        return 0.05 if transition else -0.2
+    time, pad = isolated_record(stream, against)
+    assert deemph.pad_delay(time, pad, stream) == pytest.approx(700e-12 - deemph.UI, abs=5e-12)
+    levels = deemph.isolated_levels(deemph.isolated_pairs(time, pad, stream), stream, settings)
+    for setting in settings:
+        for polarity in deemph.POLARITIES:
+            assert levels[setting][polarity] == pytest.approx((0.2, 0.05), abs=1e-9)
+
+    # pads the wrong way round read as data 2 UI late
+    good = block_levels(settings, {8: 0.45, 16: 0.3}, {8: 0.45, 16: 0.3})
+    time, pad = isolated_record(stream, good)
+    assert deemph.pad_delay(time, -pad, stream) == pytest.approx(700e-12 + 2 * deemph.UI, abs=1e-12)
+    assert set(deemph.isolated_levels(deemph.isolated_pairs(time, -pad, stream), stream, settings)) == {8, 16}
+
+    # a transition bit that never crosses, and a glitch through zero late in the next transition bit
+    stuck = pad.copy()
+    start = deemph.edge_time(10) + 700e-12
+    stuck[(time > start - 0.6 * deemph.UI) & (time < start + 1.6 * deemph.UI)] = 0.3
+    stuck[(time > start + 2.8 * deemph.UI) & (time < start + 2.85 * deemph.UI)] *= -1
+    pairs = deemph.isolated_pairs(time, stuck, stream)
+    assert pairs[10][1:] == pytest.approx((0.3, 0.3), abs=1e-9)
+    assert pairs[12][1:] == pytest.approx((0.6, 0.3), abs=1e-9)
+
+    # a level against the data is kept with its sign, and only the dB refuses it
+    pairs = deemph.isolated_pairs(time, pad, stream)
+    bit = deemph.block_start(0) + deemph.SKIP
+    assert stream[bit] == 0
+    pairs[bit] = (pairs[bit][0], pairs[bit][1], -0.3)
+    found = deemph.isolated_levels(pairs, stream, settings)
+    assert found[8]["low"] == pytest.approx((0.6, -0.3), abs=1e-9)
+    assert found[8]["high"] == pytest.approx((0.6, 0.45), abs=1e-9)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_db(found)
+
+
+def test_isolated_bits_refuse_missing_or_garbled_records():
     settings = [8, 16]
     stream = deemph.isolated_stream(len(settings))
     good = block_levels(settings, {8: 0.45, 16: 0.3}, {8: 0.45, 16: 0.3})
     time, pad = isolated_record(stream, good)
-    # pads the wrong way round
-    with pytest.raises(deemph.DeemphError):
-        deemph.isolated_pairs(time, -pad, stream)
-    # a bit that never crosses
-    stuck = pad.copy()
-    middle = deemph.edge_time(10) + 700e-12
-    stuck[(time > middle - 0.6 * deemph.UI) & (time < middle + 1.6 * deemph.UI)] = 0.3
-    with pytest.raises(deemph.DeemphError):
-        deemph.isolated_pairs(time, stuck, stream)
-    # a glitch through zero in a non-transition bit
-    glitch = pad.copy()
-    glitch[(time > middle + 1.4 * deemph.UI) & (time < middle + 1.45 * deemph.UI)] *= -1
-    with pytest.raises(deemph.DeemphError):
-        deemph.isolated_pairs(time, glitch, stream)
     bad = pad.copy()
     bad[100] = np.nan
     with pytest.raises(deemph.DeemphError):
         deemph.isolated_pairs(time, bad, stream)
     with pytest.raises(deemph.DeemphError):
         deemph.isolated_pairs(time[::-1], pad, stream)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, pad[:-1], stream)
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time[:1], pad[:1], stream)
+    # dead pads have no correlation peak
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, np.zeros_like(pad), stream)
+    # a stream with one transition, or one that is not bits
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, pad, np.array([0] * 10 + [1] * 26))
+    with pytest.raises(deemph.DeemphError):
+        deemph.isolated_pairs(time, pad, 2 * stream)
     # a record that ends inside the last block leaves it without its bits
     short = time < deemph.edge_time(deemph.block_start(1) + 3)
     pairs = deemph.isolated_pairs(time[short], pad[short], stream)
-    with pytest.raises(deemph.DeemphError):
-        deemph.isolated_levels(pairs, stream, settings)
-    # a level against the data
-    pairs = deemph.isolated_pairs(time, pad, stream)
-    bit = deemph.block_start(0) + deemph.SKIP
-    pairs[bit] = (pairs[bit][0], pairs[bit][1], -0.3)
     with pytest.raises(deemph.DeemphError):
         deemph.isolated_levels(pairs, stream, settings)
     with pytest.raises(deemph.DeemphError):
@@ -458,10 +508,10 @@ def test_classes_of_a_known_stream():
 
 
 def synthetic_supply(stream, base, extra, vdd=1.2, delay=850e-12):
-    """dm at the driver, pads that follow it after delay, and a vddtx current of base plus a
+    """The data line at the driver, pads that follow it after delay, and a vddtx current of base plus a
     40 ps triangle of charge extra centred on each pad crossing."""
     time = np.arange(0, (len(stream) + 1) * UI, 1e-12)
-    dm = np.interp(time, *supply_edges(stream, vdd))
+    line = np.interp(time, *supply_edges(stream, vdd))
     pad_time, pad_value = supply_edges(stream, 0.6)
     pad = np.interp(time, pad_time + delay, pad_value - 0.3)
     current = np.full(time.size, base)
@@ -469,7 +519,7 @@ def synthetic_supply(stream, base, extra, vdd=1.2, delay=850e-12):
         if stream[index] != stream[index - 1]:
             centre = index * UI + delay
             current += extra / 20e-12 * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
-    return {"time": time, "v(dm)": dm, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2, "i(vvddtx)": -current}
+    return {"time": time, "v(data)": line, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2, "i(vvddtx)": -current}
 
 
 def supply_edges(stream, vdd):
@@ -531,10 +581,10 @@ def test_supply_windows_follow_the_pads():
     assert starts[0] == pytest.approx(4 * UI + 700e-12 - supply.LEAD, abs=1e-12)
 
 
-def test_supply_windows_need_dm_edges_and_a_late_pad():
+def test_supply_windows_need_data_edges_and_a_late_pad():
     stream = supply.pattern()
     data = synthetic_supply(stream, 7e-3, 0.5e-12)
-    flat = dict(data, **{"v(dm)": np.zeros_like(data["time"])})
+    flat = dict(data, **{"v(data)": np.zeros_like(data["time"])})
     with pytest.raises(supply.SupplyError):
         supply.windows(flat, 1.2, 2, 10)
     early = synthetic_supply(stream, 7e-3, 0.5e-12, delay=-300e-12)

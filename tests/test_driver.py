@@ -7,17 +7,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sst_tx import balance, deemph, spice, wave
+from sst_tx import balance, deemph, lines as segment_lines, serbench, spice, wave
 
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
-CELLS = ["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
-         "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage", "tx_balance"]
+CELLS = ["tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4",
+         "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
 UI = 400e-12
 DATA_EDGE = 40e-12
+LINE_WIRE = 5e-15
 SEGMENTS = ("15", "8", "4", "2a", "2b", "1")
 LEG_OHMS = {"15": 1600 / 15, "8": 200.0, "4": 400.0, "2a": 800.0, "2b": 800.0, "1": 1600.0}
 OVERLAP_FRACTION = 0.1
@@ -447,16 +448,6 @@ def test_gate_pulses_refuse_bad_records():
 
 # transient benches
 
-def _pwl(bits, vdd):
-    points = [(0.0, vdd * bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            edge = index * UI
-            points.append((edge - DATA_EDGE / 2, vdd * bits[index - 1]))
-            points.append((edge + DATA_EDGE / 2, vdd * bits[index]))
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-
-
 def header_at(corner, folder, temp=None):
     """The corner's header, or the same corner at another temperature."""
     if temp is None:
@@ -473,35 +464,10 @@ def header_at(corner, folder, temp=None):
     return path
 
 
-def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
-    """tx_driver with kit inverters on dm and dp and the pads' load.
-
-    data is a bit list for a transient, a single 0 or 1 for a DC point on a
-    non-transition bit, or a (dm, dp) pair. The channel load is 200 fF and
-    50 ohm per pad to a centre tap that the bench holds at vdd/2, which gives
-    the differential signal the 100 ohm receiver and keeps the pads at their
-    mission levels. load="diff" puts load_ohms between the pads instead.
-    """
-    vdd = spice.corners()[corner]["vdd"]
-    header = header_at(corner, folder, temp)
-    cells = spice.netlist_file(CELLS, folder)
-    enables = deemph.enables(setting, PU_CODE, PD_CODE)
-    lines = [f"tx_driver bench, {corner}, setting {setting}",
-             f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
-             f".include {ROOT / 'spice' / 'tx_driver.spice'}",
-             "vseg vdd_seg 0 {vdd}", "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
-    if isinstance(data, int):
-        lines += [f"vdm sdm 0 {vdd * data}", f"vdp sdp 0 {vdd * data}"]
-    elif isinstance(data, tuple):
-        lines += [f"vdm sdm 0 {vdd * data[0]}", f"vdp sdp 0 {vdd * data[1]}"]
-    else:
-        late = [data[0]] + list(data[:-1])
-        lines += [f"vdm sdm 0 pwl({_pwl(data, vdd)})", f"vdp sdp 0 pwl({_pwl(late, vdd)})"]
-    # dp is the same stream one UI late, both through two kit inverters
-    lines += ["xdm1 sdm1 sdm vdd 0 sg13g2_inv_2", "xdm2 dm sdm1 vdd 0 sg13g2_inv_8",
-              "xdp1 sdp1 sdp vdd 0 sg13g2_inv_2", "xdp2 dp sdp1 vdd 0 sg13g2_inv_8",
-              "cwdm dm 0 15f", "cwdp dp 0 15f"]
-    for pin, level in enables.items():
+def driver_lines(vdd, setting, ground, load="channel", load_ohms=100):
+    """tx_driver at a setting's static pins, on the fixed codes, with its pads loaded."""
+    lines = []
+    for pin, level in deemph.enables(setting, PU_CODE, PD_CODE).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
     for bit in range(6):
         lines.append(f"vpu{bit} pu{bit} 0 {vdd if (PU_CODE >> bit) & 1 else 0}")
@@ -509,15 +475,44 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=No
     lines.append(f"ven drv_en 0 {vdd}")
     for pin, level in balance.levels(balance.code(setting, deemph.track(PU_CODE, PD_CODE))).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
-    ports = (["dm", "dp", "drv_en"] + list(deemph.ENABLE_PINS) +
+    ports = (list(segment_lines.LINES) + ["drv_en"] + list(deemph.ENABLE_PINS) +
              [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] + list(balance.PINS) +
-             ["txp", "txn", "vdd_seg", "vdd", "vddtx", "0"])
+             ["txp", "txn", "vdd_seg", "vdd", "vddtx", ground])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
     lines += ["cpadp txp 0 200f", "cpadn txn 0 200f"]
     if load == "diff":
         lines.append(f"rdiff txp txn {load_ohms}")
     else:
         lines += ["vterm vterm 0 {vdd/2}", "rtp txp vterm 50", "rtn txn vterm 50"]
+    return lines
+
+
+def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
+    """tx_driver with its eight lines driven through kit inverters, and the pads' load.
+
+    data is a bit list for a transient, a single 0 or 1 for a DC point on a
+    non-transition bit, or a (dm, dp) pair, the bit dm after the bit dp. The
+    channel load is 200 fF and 50 ohm per pad to a centre tap that the bench
+    holds at vdd/2, which gives the differential signal the 100 ohm receiver
+    and keeps the pads at their mission levels. load="diff" puts load_ohms
+    between the pads instead.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    header = header_at(corner, folder, temp)
+    cells = spice.netlist_file(CELLS, folder)
+    lines = [f"tx_driver bench, {corner}, setting {setting}",
+             f".include {header}", f".include {spice.STDCELLS}", f".include {cells}",
+             f".include {ROOT / 'spice' / 'tx_driver.spice'}",
+             "vseg vdd_seg 0 {vdd}", "vdd vdd 0 {vdd}", "vddtx vddtx 0 {vdd}"]
+    if isinstance(data, (int, tuple)):
+        bit, previous = (data, data) if isinstance(data, int) else data
+        levels = segment_lines.levels(bit, previous)
+        sources = {name: f"{vdd * levels[name]:.6g}" for name in segment_lines.LINES}
+    else:
+        sources = segment_lines.bit_sources(list(data), vdd, UI, DATA_EDGE)
+    # 5 fF of route on each line, as tx_top has between tx_ser8 and tx_driver
+    lines += segment_lines.drivers(sources, "vdd", "0", wire=LINE_WIRE)
+    lines += driver_lines(vdd, setting, "0", load, load_ohms)
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += list(analysis)
     lines += [".endc", ".end"]
@@ -678,23 +673,24 @@ def timing_line(table, key):
     return ", ".join(f"{leg} {table[leg][key] * 1e12:.1f}" for leg in legs)
 
 
-# The crossings of s8, s4, s2a, s2b and s1 spread by 25 to 35 ps between fast and slow, more than
-# the 20 ps between the two limits, so both rules are listed misses where a leg fails them.
+# The crossings of s8, s4, s2a, s2b and s1 still spread by more than the 20 ps between the two
+# limits from fast to slow, so both rules are listed misses where a leg fails them.
 TIMING_MISS = "s1 through tx_seglate, and the series stacks of the fixed and trimmed pre-drivers"
 OVERLAP_CORNERS = [
     pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap n1 23.2, p1 21.4, n4 11.6, p4 6.4, n8 5.4 ps at tt ({TIMING_MISS})"))),
-    "slow",
+        f"overlap n4 26.7, p4 26.7, n8 20.1, p8 20.1, n1 10.8, p1 10.8 ps at tt ({TIMING_MISS})"))),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"overlap n4 19.7, p4 19.7, n8 12.9, p8 12.9 ps at slow ({TIMING_MISS})"))),
     pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap 7.5 to 26.8 ps on every leg at fast, s1 worst ({TIMING_MISS})"))),
+        f"overlap 5.9 to 26.2 ps on every leg at fast, s4 worst ({TIMING_MISS})"))),
 ]
 DEAD_TIME_CORNERS = [
     pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time n1 57.2, p1 51.3, p2a 21.0, n2a 15.2 ps at tt ({TIMING_MISS})"))),
+        f"dead time n1 37.8, p1 37.8 ps at tt ({TIMING_MISS})"))),
     pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time 17.5 to 115.5 ps on every leg at slow, s1 worst ({TIMING_MISS})"))),
+        f"dead time 20.8 to 71.7 ps on every leg at slow, s1 worst ({TIMING_MISS})"))),
     pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time n1 39.0, p1 34.7 ps at fast ({TIMING_MISS})"))),
+        f"dead time p1 23.6, n1 22.9 ps at fast ({TIMING_MISS})"))),
 ]
 
 
@@ -720,7 +716,15 @@ def test_dead_time(edge_timing, corner):
     assert max(leg["dead"] for leg in table.values()) <= 15e-12
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+SHUNT_CORNERS = [
+    "tt",
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"shunt delay p1 31.7, n1 31.5 ps at slow ({TIMING_MISS})"))),
+    "fast",
+]
+
+
+@pytest.mark.parametrize("corner", SHUNT_CORNERS)
 def test_shunt_turn_on(edge_timing, corner):
     """Every shunt gate conducts no later than 20 ps after its leg's drive device stops."""
     table = edge_timing(corner)
@@ -745,8 +749,8 @@ def test_deemphasis_setting16_tt(setting16):
 
 # one-bit runs of non-transition bits between transitions, and longer ones
 SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
-# The pads lag dm by 1.5 to 2.3 ns, so the last bit is held for six more UI to bring the
-# last one-bit run into the record at every corner. The hold adds one long run.
+# The pads lag the lines by 0.4 to 0.8 ns. The last bit is held for six more UI, which brings
+# the last one-bit run into the record at every corner and adds one long run.
 SHORT_RUNS_HELD = SHORT_RUNS + [SHORT_RUNS[-1]] * 6
 
 
@@ -793,8 +797,8 @@ def setting0():
 # the edges themselves, so one sizing can't hold all three corners in the window.
 EDGE_CORNERS = [
     "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 92.2 to 93.6 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 47.8 to 49.2 ps, under 60 ps")),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 89.3 to 89.8 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 45.4 ps, under 60 ps")),
 ]
 
 
@@ -817,6 +821,179 @@ def test_edge(setting0, corner):
            f"over {len(times)} edges, swing {(high - low) * 1e3:.0f} mVppd")
     assert len(times) == 3
     assert 60e-12 <= min(times) and max(times) <= 80e-12
+
+
+# line skew behind tx_ser8
+
+SKEW_SETTINGS = (1, 8, 16)
+# 0x49 sends 1 0 0 1 0 0 1 0 after the reset's zeros, so every line rises and falls twice
+# within six UI of word 0, at even and odd boundaries
+SKEW_WORDS = [0x49]
+SKEW_BITS = serbench.word_bits(SKEW_WORDS)[:6]
+SKEW_RELEASE = 1.25e-9
+SKEW_STOP = 12e-9
+SKEW_LIMIT = 5e-12
+# At tt, setting 16, a 10 ps step read the lines 15.9 ps apart, and 5, 2 and 1 ps steps all
+# read 7.8 ps, so this deck runs at 5 ps.
+SKEW_STEP = 5e-12
+
+
+def skew_load(vdd, setting):
+    """tx_driver on tx_ser8's lines at a setting, with tx_top's route on each line."""
+    lines = [f"* tx_driver at setting {setting}", f".include {ROOT / 'spice' / 'tx_driver.spice'}",
+             ".option klu", f"vseg vdd_seg 0 {vdd}", f"vdd vdd 0 {vdd}", f"vddtx vddtx 0 {vdd}"]
+    lines += [f"cw_{name} {name} vss {LINE_WIRE:.4g}" for name in segment_lines.LINES]
+    lines += driver_lines(vdd, setting, "vss")
+    return "\n".join(lines) + "\n"
+
+
+def skew_run(corner, setting):
+    vdd = spice.corners()[corner]["vdd"]
+    folder = RUNS / f"skew{setting}_{corner}"
+    return serbench.simulate(corner, folder, [SKEW_RELEASE], SKEW_STOP, words=SKEW_WORDS, step=SKEW_STEP,
+                             load=skew_load(vdd, setting), cells=CELLS)
+
+
+def line_crossings(waves):
+    """Rising and falling mid-rail crossings of every line once clk_ser runs, and the UI grid of data."""
+    time, vdd = waves["time"], waves["vdd"]
+    begin = wave.crossings(time, waves["v(clk_ser)"], vdd / 2, +1)[1]
+    ck_rise = wave.crossings(time, waves["v(ck)"], vdd / 2, +1)
+    ck_fall = wave.crossings(time, waves["v(ck)"], vdd / 2, -1)
+    crossings = {}
+    for name in segment_lines.LINES:
+        found = [wave.crossings(time, waves[f"v({name})"], vdd / 2, sign) for sign in (+1, -1)]
+        crossings[name] = tuple(times[times > begin] for times in found)
+    data = np.sort(np.concatenate(crossings["data"]))
+    starts, _ = serbench.ui_boundaries(ck_rise[ck_rise > begin], ck_fall[ck_fall > begin], data)
+    return crossings, starts
+
+
+def line_misses(waves, starts):
+    """UIs of word 0's first six bits in which a line misses its function, read at mid-rail."""
+    time, vdd = waves["time"], waves["vdd"]
+    begin = wave.crossings(time, waves["v(clk_ser)"], vdd / 2, +1)[1]
+    rises = wave.crossings(time, waves["v(data)"], vdd / 2, +1)
+    first = int(np.argmin(np.abs(starts - serbench.first_after(rises, begin))))
+    compared = starts[first:first + len(SKEW_BITS)]
+    expected = segment_lines.sequences(SKEW_BITS, previous=0, before=0)
+    found = {name: serbench.ui_levels(time, waves[f"v({name})"], compared, vdd, margin=0.0)[0]
+             for name in segment_lines.LINES}
+    missed = serbench.line_mismatches(found, {name: expected[name] for name in segment_lines.LINES})
+    return {name: ui for name, ui in missed.items() if ui}
+
+
+def test_line_skew_of_known_offsets():
+    starts = np.arange(12) * UI
+    offsets = {name: 1e-12 * index for index, name in enumerate(segment_lines.LINES)}
+    crossings = {name: (starts[[2, 6]] + 150e-12 + offset, starts[[4, 8]] + 150e-12 + offset)
+                 for name, offset in offsets.items()}
+    found = serbench.line_skew(crossings, starts + 150e-12)
+    for kind in ("rising", "falling", "all"):
+        assert found[kind]["spread"] == pytest.approx(7e-12, abs=1e-15)
+        assert (found[kind]["early"], found[kind]["late"]) == ("data", "trans_b")
+    assert found["boundaries"] == 4
+
+    # a complement falls where its line rises, and counts at that boundary
+    crossings = {"data": ([1.350e-9, 2.950e-9], [2.150e-9, 3.750e-9]),
+                 "data_b": ([2.153e-9, 3.753e-9], [1.354e-9, 2.952e-9])}
+    found = serbench.line_skew(crossings, np.arange(12) * UI + 150e-12, names=("data", "data_b"))
+    assert found["all"]["spread"] == pytest.approx(4e-12, abs=1e-15)
+    assert found["all"]["boundary"] == pytest.approx(1.350e-9)
+    assert found["rising"] is None and found["falling"] is None
+    # one line alone has no spread
+    with pytest.raises(serbench.MeasurementError):
+        serbench.line_skew({"data": crossings["data"]}, np.arange(12) * UI + 150e-12, names=("data",))
+
+
+def test_line_skew_picks_the_worst_boundary_in_both_orders():
+    starts = np.arange(12) * UI
+    for late, other in ((6e-12, 2e-12), (2e-12, 6e-12)):
+        crossings = {"rise": (starts[[2, 6]], starts[[3, 7]]),
+                     "fall": (starts[[2, 6]] + [late, other], starts[[3, 7]] + [other, 9e-12])}
+        found = serbench.line_skew(crossings, starts, names=("rise", "fall"))
+        assert found["rising"]["spread"] == pytest.approx(6e-12, abs=1e-15)
+        assert found["rising"]["boundary"] == pytest.approx(starts[2] if late > other else starts[6])
+        assert found["falling"]["spread"] == pytest.approx(9e-12, abs=1e-15)
+        assert found["all"]["spread"] == pytest.approx(9e-12, abs=1e-15)
+        assert (found["falling"]["early"], found["falling"]["late"]) == ("rise", "fall")
+        swapped = serbench.line_skew({"fall": crossings["fall"], "rise": crossings["rise"]}, starts,
+                                     names=("rise", "fall"))
+        assert swapped["falling"]["spread"] == found["falling"]["spread"]
+
+
+def test_line_skew_refuses_missing_or_garbled_lines():
+    starts = np.arange(12) * UI
+    names = ("trans", "trans_b")
+    good = {"trans": (starts[[2, 6]], starts[[3, 7]]), "trans_b": (starts[[3, 7]], starts[[2, 6]])}
+    assert serbench.line_skew(good, starts, names=names)["all"]["spread"] == 0
+    for bad in ({"trans": good["trans"], "trans_b": (starts[[3]], starts[[2, 6]])},
+                {"trans": good["trans"], "trans_b": (starts[[3, 7]], [])},
+                {"trans": good["trans"], "trans_b": (starts[[3, 7]], starts[[2, 6]] * np.nan)},
+                {"trans": good["trans"], "trans_b": (starts[[3, 7]], starts[[2, 6]] + 0.4 * UI)},
+                {"trans": good["trans"], "trans_b": (starts[[3, 7]] + [0, -UI], starts[[2, 6]])},
+                {"trans": good["trans"], "trans_b": (starts[[3, 7]],)},
+                {"trans": good["trans"]},
+                {}):
+        with pytest.raises(serbench.MeasurementError):
+            serbench.line_skew(bad, starts, names=names)
+    with pytest.raises(serbench.MeasurementError):
+        serbench.line_skew(good, starts[:1], names=names)
+
+    # each of the eight lines must be there
+    offsets = {name: (starts[[2, 6]], starts[[3, 7]]) for name in segment_lines.LINES}
+    assert serbench.line_skew(offsets, starts)["all"]["spread"] == 0
+    del offsets["fall_b"]
+    with pytest.raises(serbench.MeasurementError):
+        serbench.line_skew(offsets, starts)
+
+
+@pytest.fixture(scope="module")
+def skew_runs():
+    runs = {}
+
+    def get(corner, setting):
+        if (corner, setting) not in runs:
+            runs[corner, setting] = skew_run(corner, setting)
+        return runs[corner, setting]
+    return get
+
+
+# data and data_b cross 3 to 5 ps after the other lines, and falling lines lead rising ones
+SKEW_MISSES = {
+    ("tt", 1): "lines 7.6 ps apart at tt, setting 1 (rise_b to data), rising 6.1 ps, falling 4.6 ps",
+    ("tt", 8): "lines 7.7 ps apart at tt, setting 8 (rise to data_b), rising 6.0 ps, falling 4.6 ps",
+    ("tt", 16): "lines 7.8 ps apart at tt, setting 16 (rise to data_b), rising 6.1 ps, falling 4.6 ps",
+    ("fast", 1): "lines 6.6 ps apart at fast, setting 1 (rise_b to data), rising 4.3 ps, falling 3.5 ps",
+    ("fast", 8): "lines 6.6 ps apart at fast, setting 8 (rise_b to data), rising 4.3 ps, falling 3.5 ps",
+    ("fast", 16): "lines 6.6 ps apart at fast, setting 16 (rise_b to data), rising 4.3 ps, falling 3.6 ps",
+    **{("slow", setting): f"at slow, setting {setting}, rise, rise_b, fall_b, trans and trans_b miss 1 to 5 "
+                          "of the first six UIs of word 0, because the half-rate decode settles after the "
+                          "line multiplexers sample" for setting in SKEW_SETTINGS},
+}
+SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
+                  strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]
+                  if (corner, setting) in SKEW_MISSES else [])
+              for corner in ("tt", "slow", "fast") for setting in SKEW_SETTINGS]
+
+
+@pytest.mark.parametrize("corner,setting", SKEW_CASES)
+def test_line_skew(skew_runs, corner, setting):
+    """The eight lines cross within 5 ps of each other at every UI boundary, tx_ser8 into tx_driver."""
+    waves = skew_runs(corner, setting)
+    crossings, starts = line_crossings(waves)
+    missed = line_misses(waves, starts)
+    if missed:
+        record(f"line skew {corner} setting {setting}: lines miss their functions in UIs of word 0, "
+               + ", ".join(f"{name} {ui}" for name, ui in missed.items()) + f", {waves['cpu_s']:.0f} CPU s")
+    assert missed == {}
+    found = serbench.line_skew(crossings, starts)
+    assert found["rising"] and found["falling"]
+    text = ", ".join(f"{kind} {found[kind]['spread'] * 1e12:.1f} ps ({found[kind]['early']} to "
+                     f"{found[kind]['late']})" for kind in ("rising", "falling", "all"))
+    record(f"line skew {corner} setting {setting}: {text} over {found['boundaries']} boundaries, "
+           f"{waves['cpu_s']:.0f} CPU s")
+    assert found["all"]["spread"] <= SKEW_LIMIT
 
 
 # DC benches
@@ -1146,10 +1323,10 @@ LOGIC_CASES = [(1, 0, 0, 0, 1), (1, 1, 0, 0, 1), (1, 0, 1, 0, 1), (1, 0, 0, 1, 1
 def logic_deck(corner, folder, dm, dp):
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
-    cells = spice.netlist_file(["tx_segdata", "tx_segctl", "tx_segdrv", "tx_seglate"], folder)
+    cells = spice.netlist_file(["tx_segctl", "tx_segdrv", "tx_seglate"], folder)
     lines = [f"segment logic truth table, {corner}, dm {dm} dp {dp}", f".include {header}",
-             f".include {cells}", "vdd vdd 0 {vdd}", f"vdm dm 0 {vdd * dm}", f"vdp dp 0 {vdd * dp}",
-             "xdata dm dp data data_b rise rise_b fall fall_b trans trans_b vdd 0 tx_segdata"]
+             f".include {cells}", "vdd vdd 0 {vdd}"]
+    lines += [f"vl_{name} {name} 0 {vdd * level}" for name, level in segment_lines.levels(dm, dp).items()]
     names = {}
     for index, (drive, shunt, up, down, en) in enumerate(LOGIC_CASES):
         lines += [f"vcase{index}_{k} case{index}_{k} 0 {vdd * bit}"
@@ -1164,8 +1341,8 @@ def logic_deck(corner, folder, dm, dp):
             names[f"l{index}_{o}"] = f"v(l{index}_{o})"
     for index, en in enumerate((1, 0)):
         lines += [f"vs15d{index} s15d{index} 0 {vdd}", f"vs15e{index} s15e{index} 0 {vdd * en}",
-                  f"x15_{index} data data_b s15d{index} s15e{index} d{index}_pu d{index}_pub d{index}_pd "
-                  f"d{index}_pdb vdd 0 tx_segdrv"]
+                  f"x15_{index} data data_b rise rise_b fall fall_b trans trans_b s15d{index} s15e{index} "
+                  f"d{index}_pu d{index}_pub d{index}_pd d{index}_pdb vdd 0 tx_segdrv"]
         for o in ("pu", "pub", "pd", "pdb"):
             names[f"d{index}_{o}"] = f"v(d{index}_{o})"
     lines += [".control", "op"] + [f"let {k} = {v}" for k, v in names.items()]
@@ -1216,8 +1393,8 @@ def power_bench():
 POWER_BITS = 40
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.129 mW at tt on 40 bits of PRBS7 "
-                   "(1.138 mW on the whole period), over its 0.5 mW allocation")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 0.919 mW at tt on 40 bits of PRBS7, "
+                   "over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
     """vdd_seg of tx_driver at tt, setting 16, 40 bits of PRBS7, within the 0.5 mW of the segment logic."""
     bench = power_bench()

@@ -6,7 +6,7 @@ import numpy as np
 
 import pytest
 
-from sst_tx import balance, deemph, drivestate, spice
+from sst_tx import balance, deemph, drivestate, lines, spice
 from sst_tx.drivestate import State, StateError
 
 STANDIN = spice.ROOT / "tests" / "cases" / "standin_driver.spice"
@@ -122,11 +122,49 @@ def test_garbled_driver_fails(tmp_path):
 
 
 def test_enables_reach_every_port():
-    assert drivestate.PORTS[:3] == ("dm", "dp", "drv_en")
-    assert drivestate.PORTS[3:24] == deemph.ENABLE_PINS
-    assert drivestate.PORTS[36:40] == ("bal0", "bal1", "bal2", "bal3")
+    assert drivestate.PORTS[:9] == lines.LINES + ("drv_en",)
+    assert drivestate.PORTS[9:30] == deemph.ENABLE_PINS
+    assert drivestate.PORTS[42:46] == ("bal0", "bal1", "bal2", "bal3")
     assert drivestate.PORTS[-6:] == ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss")
-    assert len(drivestate.PORTS) == 46
+    assert len(drivestate.PORTS) == 52
+
+
+def test_ports_are_the_drivers_own():
+    text = drivestate.DRIVER.read_text().replace("\n+", " ")
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt tx_driver "))
+    assert tuple(header.split()[2:]) == drivestate.PORTS
+
+
+def test_a_state_holds_the_lines_of_its_bits():
+    # the bit dm after the bit dp
+    rising = State(1, 0, 16, 25, 20).pins()
+    assert {name: rising[name] for name in lines.LINES} == {
+        "data": 1, "data_b": 0, "rise": 1, "rise_b": 0, "fall": 0, "fall_b": 1, "trans": 1, "trans_b": 0}
+    falling = State(0, 1, 16, 25, 20).pins()
+    assert (falling["fall"], falling["rise"], falling["trans"], falling["data"]) == (1, 0, 1, 0)
+    steady = State(1, 1, 16, 25, 20).pins()
+    assert (steady["trans"], steady["trans_b"], steady["rise"], steady["fall"]) == (0, 1, 0, 0)
+    assert "dm" not in steady and "dp" not in steady
+    for bit in (True, 1.0, None):
+        with pytest.raises(StateError):
+            State(bit, 0).pins()
+
+
+def test_circuit_drives_every_line_from_its_own_source():
+    folder, setup = standin_setup("deck")
+    deck = drivestate.circuit(setup, State(0, 1, 16, 25, 20), drivestate.DIFF, sources={"rise": "pwl(0 0 1n 1.2)"})
+    text = "\n".join(deck)
+    for name in lines.LINES:
+        assert f"rl_{name} {name}_src {name}_in {lines.SOURCE_OHM}" in text
+    # a falling bit holds fall high, and the PWL replaces rise's DC level
+    assert f"vl_fall fall_src 0 dc {setup.vdd:.6g}" in deck
+    assert "vl_rise rise_src 0 pwl(0 0 1n 1.2)" in deck
+    assert "vl_data data_src 0 dc 0" in deck
+    assert ("xdrv " + " ".join(drivestate.PORTS) + " tx_driver") in deck
+    with pytest.raises(StateError):
+        drivestate.circuit(setup, State(0, 1), drivestate.DIFF, sources={"dm": "dc 0"})
+    assert drivestate.alter_lines(setup, State(1, 1), State(1, 0)) == [
+        "alter vl_rise dc = 1.2", "alter vl_rise_b dc = 0", "alter vl_trans dc = 1.2", "alter vl_trans_b dc = 0"]
 
 
 def test_balance_pins_of_a_state():
@@ -188,7 +226,8 @@ def test_read_states_refuses_unsettled_or_short_records():
 
 def test_driver_cells_are_the_ones_it_instantiates(tmp_path):
     cells = drivestate.driver_cells()
-    assert "tx_outstage" in cells and "tx_segdata" in cells and "tx_balance" in cells
+    assert "tx_outstage" in cells and "tx_segctl" in cells and "tx_balance" in cells
+    assert "tx_segdata" not in cells and "tx_linedec" not in cells
     assert "tx_clkbuf" not in cells and "tx_ser8" not in cells
     deck = tmp_path / "driver.spice"
     deck.write_text(".subckt tx_driver a b\nxone a b\n+ vdd vss tx_outstage\nxkit a b vdd vss sg13g2_inv_2\n.ends\n")
@@ -208,11 +247,11 @@ def test_settle_reruns_a_timestep_failure_under_sparse(monkeypatch):
     real_run = spice.run
     decks = []
 
-    def first_fails(text, run_folder, name="deck", timeout=3600):
+    def first_fails(text, run_folder, name="deck"):
         decks.append(text)
         if len(decks) == 1:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; initial timepoint")
-        return real_run(text, run_folder, name, timeout)
+        return real_run(text, run_folder, name)
 
     monkeypatch.setattr(drivestate.spice, "run", first_fails)
     levels = drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
@@ -225,7 +264,7 @@ def test_settle_does_not_rerun_other_failures(monkeypatch):
     folder, setup = standin_setup("norerun")
     calls = []
 
-    def fails(text, run_folder, name="deck", timeout=3600):
+    def fails(text, run_folder, name="deck"):
         calls.append(name)
         raise spice.SimulationError("measure vswing failed")
 

@@ -292,6 +292,28 @@ def test_vt_schedule_leaves_each_table_its_time():
     assert stop >= edges[-1] + ibis.TABLE_TIME
 
 
+def pwl_level(text, at):
+    """Level of a pwl(...) source text at the given times."""
+    words = re.fullmatch(r"pwl\((.*)\)", text.replace("\n+", " "), re.S).group(1).split()
+    values = [float(w[:-1]) * 1e-12 if w.endswith("p") else float(w) for w in words]
+    return np.interp(at, values[0::2], values[1::2])
+
+
+def test_vt_lines_take_one_transition_bit_at_each_edge():
+    edges = [1e-9, 3e-9, 5.5e-9]
+    sources = ibis.line_sources(edges, 1.2)
+    at = np.array([0.5, 1.2, 2.0, 3.2, 4.0, 5.7, 6.5]) * 1e-9
+    expected = {"data": [0, 1, 1, 0, 0, 1, 1], "trans": [0, 1, 0, 1, 0, 1, 0],
+                "rise": [0, 1, 0, 0, 0, 1, 0], "fall": [0, 0, 0, 1, 0, 0, 0]}
+    for name, levels in expected.items():
+        assert pwl_level(sources[name], at) == pytest.approx(1.2 * np.array(levels)), name
+        assert pwl_level(sources[f"{name}_b"], at) == pytest.approx(1.2 * (1 - np.array(levels))), name
+    # each line's edge is DATA_EDGE long and centred on the bit's boundary
+    assert pwl_level(sources["trans"], [1.4e-9 - 21e-12, 1.4e-9 + 21e-12]) == pytest.approx([1.2, 0.0])
+    with pytest.raises(IbisError, match="one UI apart"):
+        ibis.line_sources([1e-9, 1.3e-9], 1.2)
+
+
 def test_long_lines_fail():
     assert ibis.check_lines("x" * 80 + "\n")
     with pytest.raises(IbisError, match="line 2"):

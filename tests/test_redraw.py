@@ -402,9 +402,44 @@ def test_references_are_there():
         assert (CELLS / f"{path.stem}.sch").is_file(), f"{path.stem} has no schematic in cells/"
 
 
+# Devices resized by design after the redraw, with their new sizes. The comparison applies them to
+# the reference, so every other device and every connection still has to match. tx_clkbuf's
+# stages grew for the eleven line multiplexers on ck.
+RESIZED = {
+    "tx_clkbuf": {
+        "XMP_p1": "w=8u ng=2", "XMN_p1": "w=4u ng=2", "XMP_n1": "w=8u ng=2", "XMN_n1": "w=4u ng=2",
+        "XMP_p1x": "w=2u", "XMN_p1x": "w=1u", "XMP_n1x": "w=2u", "XMN_n1x": "w=1u",
+        "XMP_p2": "w=32u ng=8", "XMN_p2": "w=16u ng=8", "XMP_n2": "w=32u ng=8", "XMN_n2": "w=16u ng=8",
+        "XMP_p2x": "w=8u ng=2", "XMN_p2x": "w=4u ng=2", "XMP_n2x": "w=8u ng=2", "XMN_n2x": "w=4u ng=2",
+    },
+}
+
+
+def resized(reference, changes, folder):
+    """The reference netlist with the listed devices' parameters replaced."""
+    lines, found = [], set()
+    for line in Path(reference).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in changes:
+            found.add(fields[0])
+            for change in changes[fields[0]].split():
+                key = change.split("=")[0]
+                fields = [change if field.startswith(key + "=") else field for field in fields]
+            line = " ".join(fields)
+        lines.append(line)
+    missing = set(changes) - found
+    if missing:
+        raise NetlistError(f"resized devices not in {reference}: {sorted(missing)}")
+    path = Path(folder) / f"resized_{Path(reference).name}"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 @pytest.mark.parametrize("reference", REFERENCES, ids=[path.stem for path in REFERENCES])
 def test_cell_netlist_is_unchanged(reference, tmp_path):
     current = netlist(CELLS / f"{reference.stem}.sch", tmp_path)
+    if reference.stem in RESIZED:
+        reference = resized(reference, RESIZED[reference.stem], tmp_path)
     differences = compare_files(reference, current)
     assert not differences, f"{reference.stem} changed:\n" + "\n".join(differences)
 
@@ -484,6 +519,15 @@ def test_other_single_changes_fail(tmp_path, old, new):
     changed.write_text(text.replace(old, new, 1))
     assert compare_files(BASE, changed)
     assert compare_files(changed, BASE)
+
+
+def test_resize_changes_only_the_listed_devices(tmp_path):
+    path = resized(BASE, {"XM1": "w=9u"}, tmp_path)
+    changed = [line for line in path.read_text().splitlines() if "w=9u" in line]
+    assert len(changed) == 1 and changed[0].split()[0] == "XM1"
+    assert compare_files(BASE, path)
+    with pytest.raises(NetlistError):
+        resized(BASE, {"XMnone": "w=9u"}, tmp_path)
 
 
 def test_garbled_netlist_fails():

@@ -1,10 +1,11 @@
 * Behavioural stand-in for tx_top's clocks and serializer: a known-answer input of the lane bench
 * tests, never a design view. Serial order and latency follow tx_top: bit 0 of each word first, and
-* the word launched on clk_ser edge n leaves from edge n+2 on. dm is a CMOS level on vdd_ser behind
-* 100 ohm with 100 ps linear edges, and dp repeats dm, so only settings without de-emphasis mean
-* anything here. drop=1 sends bit 4 of every word in place of bit 5.
+* the word launched on clk_ser edge n leaves from edge n+2 on. data and data_b are CMOS levels on
+* vdd_ser behind 100 ohm with 100 ps linear edges. rise, fall and trans sit low and their complements
+* high, as on a stream without transitions, so only settings without de-emphasis mean anything
+* here. drop=1 sends bit 4 of every word in place of bit 5.
 .subckt standin_core ckin_p ckin_n por_n ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk_ser clk_word
-+ dm dp vdd_ck vdd_ser vss params: drop=0
++ data data_b rise rise_b fall fall_b trans trans_b vdd_ck vdd_ser vss params: drop=0
 
 * inputs
 bsel ser5_sel vss V = {drop} > 0.5 ? v(ser4, vss) : v(ser5, vss)
@@ -50,9 +51,16 @@ aor [s0 s1 s2 s3 s4 s5 s6 s7] dout standin_or
 * outputs
 adata [dout] [aout] standin_dac_data
 aclk [ck4 ck8] [aclk aword] standin_dac_clock
-bdm dm_src vss V = v(vdd_ser, vss) * v(aout)
-rdm dm_src dm 100
-rdp dm_src dp 100
+bdata data_src vss V = v(vdd_ser, vss) * v(aout)
+bdata_b data_b_src vss V = v(vdd_ser, vss) * (1 - v(aout))
+rdata data_src data 100
+rdata_b data_b_src data_b 100
+rrise vss rise 100
+rrise_b vdd_ser rise_b 100
+rfall vss fall 100
+rfall_b vdd_ser fall_b 100
+rtrans vss trans 100
+rtrans_b vdd_ser trans_b 100
 bclk clk_src vss V = v(vdd_ck, vss) * v(aclk)
 bword word_src vss V = v(vdd_ck, vss) * v(aword)
 rclk clk_src clk_ser 100

@@ -3,14 +3,14 @@
 * pull-downs, so code 25 pulls up and code 20 pulls down with exactly 50 ohm a pad. Shunts go to a
 * 10k/10k divider on vddtx. The segment logic follows tx_driver's enable semantics. The balance pins
 * are not used.
-.subckt tx_driver dm dp drv_en s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down
-+ s2a_drive s2a_shunt s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up
-+ s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg vdd vddtx
-+ vss
+.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b drv_en s15_drive s8_drive s8_shunt
++ s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt s2a_up s2a_down s2b_drive
++ s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3
++ pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg vdd vddtx vss
 
-* data and enable
-bm m vss v = u(v(dm, vss) - v(vddtx, vss) / 2)
-bt t vss v = abs(u(v(dm, vss) - v(vddtx, vss) / 2) - u(v(dp, vss) - v(vddtx, vss) / 2))
+* data, transition and enable
+bm m vss v = u(v(data, vss) - v(vddtx, vss) / 2)
+bt t vss v = u(v(trans, vss) - v(vddtx, vss) / 2)
 ben en vss v = u(v(drv_en, vss) - v(vddtx, vss) / 2)
 
 * code scales
@@ -42,7 +42,7 @@ bs1 s1 vss v = u(v(s1_shunt, vss) - 0.6)
 bu1 u1 vss v = u(v(s1_up, vss) - 0.6)
 bn1 n1 vss v = u(v(s1_down, vss) - 0.6)
 
-* a segment drives dm on transition bits with drive, and on other bits with drive and no neutral enable
+* a segment drives the data on transition bits with drive, and on other bits with drive and no neutral enable
 br15 r15 vss v = v(d15)
 br8 r8 vss v = v(d8) * (v(t) + (1 - v(t)) * (1 - v(s8) - v(u8) - v(n8)))
 br4 r4 vss v = v(d4) * (v(t) + (1 - v(t)) * (1 - v(s4) - v(u4) - v(n4)))

@@ -1,0 +1,107 @@
+"""The driver's segment lines and class lines as functions of the bits sent, and bench sources for them."""
+
+import numbers
+
+LINES = ("data", "data_b", "rise", "rise_b", "fall", "fall_b", "trans", "trans_b")
+CLASS_LINES = ("steady_trans", "steady_steady", "trans_steady")
+
+# bench line drivers: a source through SOURCE_OHM into two kit inverters, about as strong as
+# the output inverter of tx_mux2
+SOURCE_OHM = 50
+FIRST_CELL = "sg13g2_inv_1"
+LAST_CELL = "sg13g2_inv_2"
+
+
+class LineError(ValueError):
+    pass
+
+
+def _bit(name, value):
+    # numpy integers are taken, bools and floats are not
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value not in (0, 1):
+        raise LineError(f"{name} = {value!r} is not 0 or 1")
+    return int(value)
+
+
+def levels(bit, previous):
+    """Level of every segment line for a bit that follows previous."""
+    bit, previous = _bit("bit", bit), _bit("previous bit", previous)
+    rise = int(bit and not previous)
+    fall = int(previous and not bit)
+    trans = bit ^ previous
+    return {"data": bit, "data_b": 1 - bit, "rise": rise, "rise_b": 1 - rise,
+            "fall": fall, "fall_b": 1 - fall, "trans": trans, "trans_b": 1 - trans}
+
+
+def class_levels(bit, previous, before):
+    """Level of every class line for a bit after previous, which followed before."""
+    bit, previous, before = _bit("bit", bit), _bit("previous bit", previous), _bit("bit before", before)
+    now, then = bit ^ previous, previous ^ before
+    return {"steady_trans": int(not now and then), "steady_steady": int(not now and not then),
+            "trans_steady": int(now and not then)}
+
+
+def sequences(bits, previous=None, before=None):
+    """Every segment and class line, bit by bit, over a bit sequence.
+
+    previous and before are the two bits ahead of the sequence. They default to
+    the first bit, so the sequence starts after a steady run.
+    """
+    bits = [_bit("bit", b) for b in bits]
+    if not bits:
+        raise LineError("no bits")
+    previous = bits[0] if previous is None else previous
+    before = previous if before is None else before
+    history = [before, previous] + bits
+    out = {name: [] for name in LINES + CLASS_LINES}
+    for index in range(2, len(history)):
+        row = levels(history[index], history[index - 1])
+        row.update(class_levels(history[index], history[index - 1], history[index - 2]))
+        for name, level in row.items():
+            out[name].append(level)
+    return out
+
+
+def pwl(levels_, vdd, ui, edge, start=0.0):
+    """PWL text of a level list, one level a UI from start, with edges of the given 0-100% time."""
+    if not levels_:
+        raise LineError("no levels")
+    if not 0 < edge < ui:
+        raise LineError(f"edge {edge!r} s is not inside one UI of {ui!r} s")
+    points = [(0.0, vdd * levels_[0])]
+    for index in range(1, len(levels_)):
+        if levels_[index] != levels_[index - 1]:
+            at = start + index * ui
+            points += [(at - edge / 2, vdd * levels_[index - 1]), (at + edge / 2, vdd * levels_[index])]
+    pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=LINES):
+    """PWL of every named line for bits sent from start, bit n over [start + n ui, start + (n+1) ui)."""
+    found = sequences(bits, previous)
+    unknown = set(names) - set(found)
+    if unknown:
+        raise LineError(f"no lines {sorted(unknown)}")
+    return {name: pwl(found[name], vdd, ui, edge, start) for name in names}
+
+
+def drivers(values, supply="vdd", ground="vss", wire=None):
+    """Deck lines that drive each line from its source value through SOURCE_OHM and two kit inverters.
+
+    values maps a line to a source value (a DC level or a PWL). The two inverters
+    keep the line's polarity. wire adds a capacitor of that many farads on each line.
+    """
+    unknown = set(values) - set(LINES + CLASS_LINES)
+    if unknown:
+        raise LineError(f"no lines {sorted(unknown)}")
+    out = []
+    for name, value in values.items():
+        out += [f"vl_{name} {name}_src 0 {value}",
+                f"rl_{name} {name}_src {name}_in {SOURCE_OHM}",
+                f"xl_{name}1 {name}_mid {name}_in {supply} {ground} {FIRST_CELL}",
+                f"xl_{name}2 {name} {name}_mid {supply} {ground} {LAST_CELL}"]
+        if wire:
+            out.append(f"cwl_{name} {name} {ground} {wire:.4g}")
+    return out
