@@ -45,7 +45,8 @@ CALIBRATION_SWING = 1.0
 # The front run holds one word on the register, 1 1 1 0 1 0 0 0 from bit 0, whose edges
 # fall on even and odd UI boundaries alike and whose zero runs are at most three UI long.
 FRONT_WORD = 0x17
-FRONT_UI = 24
+# tx_ser8's stream flops add 2 UI of latency, so the record runs 28 UI past the word's launch.
+FRONT_UI = 28
 
 # driver step run: zeros, STEP_UI ones from STEP_AT, then zeros on every segment line, and
 # the pads settle into the channel after each edge. At slow a shunting setting reaches its

@@ -402,3 +402,16 @@ Each zcal point spends about a third of its CPU time on the two s8 states (66 of
 -40 C on an idle machine), most of it in their operating points under gmin stepping. A deck that
 held both states behind one operating point would save one of them at every zcal and deemph point,
 and was not built.
+
+Retimed segment lines
+---------------------
+The retimed lines add 672 devices to tx_top (2785 against 2113): eleven line multiplexers, four
+stream flops and two previous-slot multiplexers, each a tx_mux2 of 36 devices, the 112 of
+tx_linedec and one inverter per line in every segment cell, less tx_segdata, tx_serbuf and the
+two old 2:1 multiplexers. The lane bench at tt on a busy machine, before the stream flops, took
+724.8 CPU s in its transient (5.2 s a bit at 140 bits, within the 8 s of the budget) and 596.4 CPU s
+in its block runs (against 392.6 s before), of which the front run took 103.1 s, because its load now
+holds the six segment cells, and the isolated bits 353.2 s. The block runs are over their 300 s budget.
+A clean-clone run of commit 9f596e2 was started (`time bash .ci/run` with an empty HOME), and its
+model and lane benches stopped in the front run at every corner (Design failures, Front run too short
+for the stream flops' latency). Its end is not recorded here, so this landing has no CI time yet.

@@ -30,8 +30,10 @@ only.
     +----+-------------+---------------+----------+  +------+--------+
          | ser[7:0]    | enables        | codes, rep_*, comp_clk  ^ comp_out
     +----v-------------v----------------v----------------------+-------------+
-    | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 -> 2:1 @ck => dm, dp (dp one UI late)    |
-    | tx_driver: tx_segdata (data functions once), tx_segctl x5, tx_segdrv, |
+    | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 (+ previous slot) -> flops @ck ->       |
+    |          tx_linedec -> one 2:1 @ck per line => data, rise, fall,      |
+    |          trans and complements, three class lines                     |
+    | tx_driver: tx_segctl x5, tx_segdrv (one inverter per line each),      |
     |            tx_seglate x2, tx_predrv_trim/trim8/trim4/fixed x12,       |
     |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
     | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd

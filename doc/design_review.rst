@@ -229,7 +229,9 @@ and its item stands in signoff/pending.
        and connections with their netlists from before the redraw (tests/cases/netlist_before),
        matching internal nets by structure. All nine match. The references of tx_predrv_trim8 and
        tx_predrv_trim4 are the tx_predrv_trim one with their own widths, and the tx_predrv_trim one
-       has lost the shunt chain.
+       has lost the shunt chain. tx_serbuf and its reference went with the retimed lines, and the
+       comparison of tx_clkbuf applies the sixteen devices resized since for the line multiplexers
+       (listed in the test), so every other device and connection must still match.
    * - 20
      - Output-stage power disagrees with the balance
      - minor

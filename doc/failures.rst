@@ -1630,3 +1630,44 @@ with. The lane's drive, the setting-0 step and front runs, and the delay run now
 At tt the lane then gave 514.8 mVppd and 0.862 UI (514.3 and 0.856 before), the model's agreement
 0.45% (0.09%) and the AMI model's 3.94% (3.56%), with the model's eye at 1e-12 unchanged at
 390.7 mVppd (lane bench run alone, extracted output stage).
+
+Line decode late at slow behind the half-rate streams
+-----------------------------------------------------
+
+The first retimed lines took the decode straight from the 4:2 and previous-slot stages. In the
+serializer bench at slow (tests/test_serializer.py, 128 UIs of PRBS7, schematic) rise, rise_b, fall,
+fall_b, trans, trans_b and the three class lines took the wrong value on 14 to 44 UIs, while data
+and data_b matched. ck2 comes 188 ps after ck rises at slow and the streams 405 to 411 ps after it
+(200 to 212 ps at fast), and the decode's deepest paths (an inverter, an AOI22 and a NAND, each
+loaded by several gates) took 460 ps in a deck of the cell alone and about 550 ps in the bench, so the
+line multiplexers' a latches closed on the rising edge of ck before their inputs settled. Buffers of
+two inverters on each stream at the decode's input, in fifteen sizings, still left 26 to 38 wrong
+values, because the streams themselves arrive late. Four tx_mux2 on ck with one stream on both
+inputs now retime the streams on the rising edge of ck, and the decode starts 112 to 129 ps after
+it at slow. The eight segment lines then match on every UI at tt, slow and fast. The class lines,
+three levels deep, still miss 7 to 14 UIs at slow (steady_trans 10, steady_steady 14, trans_steady 7)
+and the line multiplexers' a inputs settle as late as 0.082 UI ahead of their select at slow, both
+listed misses. Forming the transitions ahead of the stream flops would take one level off the class
+lines.
+
+Line skew from the loads of trans_b and the data lines
+------------------------------------------------------
+
+The first line-skew runs (tests/test_driver.py, tx_ser8 into the whole tx_driver, settings 1, 8 and
+16) gave the same skew at every setting, as the line inverters intend, but 12.1 ps between the rising
+lines at tt and 15.9 ps in all, with trans_b always last. trans_b carried tx_balance's 5 fF route and
+its input inverter on top of the load of the other lines. tx_balance's input chain now sits at the
+end of the segment cells with its route on its own armed net. The data lines were then last by
+6.1 ps at tt, because s15's cell put a sixth inverter on data and data_b only. tx_segdrv now carries
+the same inverter on the other six lines as a load. The line inverters were also first 1.0/0.5 um,
+whose falling output came 18 to 25 ps after the rising one in a bench of six cells on one line; at
+1.0/0.8 um the two are within 3 ps at every corner.
+
+Front run too short for the stream flops' latency
+-------------------------------------------------
+
+The clean-clone run of commit 9f596e2 stopped the model and lane benches at every corner in their
+front run with "7 data line edges after the first bit, fewer than 8". The front run holds one word on
+the register and records 24 UI past it, and the stream flops of tx_ser8 added 2 UI to the latency
+from the register to the data line, so the last edge of the word fell outside the record. The front
+run now records 28 UI.

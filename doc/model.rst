@@ -25,11 +25,11 @@ it with its next stage.
        (sst_tx.zqsearch)
      - pull-up and pull-down codes for every other run
    * - front
-     - tx_top without its driver, with tx_driver's input stage on dm and dp, one word held on the
+     - tx_top without its driver, with tx_driver's input stage on the eight lines, one word held on the
        RTL register
-     - the register clock's phase, the first bit's delay to dm, the even and odd UI of dm
+     - the register clock's phase, the first bit's delay to the data line, the even and odd UI of data
    * - step
-     - tx_driver at setting 0 into the channel, dm and dp rising and later falling one UI apart
+     - tx_driver at setting 0 into the channel, its lines driven with eight ones after zeros and back
      - the differential pad step (mean of both edges), the pad swing, edge and common mode
    * - own step
      - the same run at the setting that training chose
@@ -67,7 +67,7 @@ step already holds the transition bit, the post-cursor and the first UI of a non
 with its far-end response g_k(t) a bit sends h(t) = Vk (g_k(t) - g_k(t - T)), where Vk is half the
 own step's settled swing and not Vs. When the own step is exactly the taps' sum, the two forms give
 the same response. The serializer's even and odd UI differ
-by the duty-cycle distortion of dm, and we keep one symbol response for each. The aggressors are
+by the duty-cycle distortion of the data line, and we keep one symbol response for each. The aggressors are
 the bench's sources, with the victim's own pad step and swing at their pads, and their symbol
 responses come from the crosstalk transfer functions in the same way.
 
@@ -93,7 +93,7 @@ The lane
 --------
 
 The lane bench makes the same runs and the same choice. The own step run of the chosen setting also
-gives the driver's delay from dm to the pads there, which moves by about 100 ps between settings, and
+gives the driver's delay from the data line to the pads there, which moves by about 100 ps between settings, and
 that places the aggressors at the model's phase. After the transistor run it aligns the pads and the far end
 on the bits sent, measures the aggressor phase it really got, and has the model build the far-end
 waveform for exactly the victim and aggressor bits of the run. Both eyes are measured the same way

@@ -49,6 +49,16 @@ tx_linedec forms the functions of both slots from the four streams:
 For example, a split-up segment at setting 16 (s2a) pulls up on every bit except a transition to 0,
 so its pull-up request is fall_b and its pull-down request is fall.
 
+The 4:2 and previous-slot stages deliver the streams 200 ps (fast) to 410 ps (slow) after ck rises,
+because ck2 itself comes 100 to 190 ps after ck through tx_div2. A line multiplexer samples its
+inputs on the next rising edge of ck, so the decode would have only about 300 ps at slow, and its
+deepest paths take 450 to 550 ps there. Four more tx_mux2 on ck, each with one stream on both inputs,
+are therefore flops on the rising edge of ck, and the decode starts from their outputs 110 to 130 ps
+after ck rises at slow. They invert, so the decode works on the complement of every bit. The
+transition functions don't change when both bits are complemented and rise and fall trade places, so
+tx_linedec's rise outputs feed the fall multiplexers and its data inverters the data_b multiplexer.
+The flops add one slot (2 UI) of latency.
+
 Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
 and a complement line comes from a multiplexer of its own fed with the other function, never from an
 inverter after one. The eight lines and three class lines then change on the same ck edge through
@@ -60,6 +70,9 @@ that (prev_even for an even bit, prev_odd for an odd one): steady_trans (a non-t
 transition), steady_steady (a non-transition bit after a non-transition bit) and trans_steady (a
 transition after a non-transition bit). Each has its own multiplexer and runs to the output stage
 with its route. tx_balance still keys on trans_b in this design, so nothing loads the class lines yet.
+Their three gate levels take about 550 ps after the stream flops at slow, so at slow they miss 7 to
+14 of the 128 UIs of a PRBS7 period (tests/test_serializer.py, a listed miss), while the eight
+segment lines match on every UI at every corner.
 
 Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter of its own, so a
 line carries six identical inverters and 15 fF of route at every setting. Before, the data line
@@ -76,8 +89,8 @@ tx_segctl serves s8, s4, s2a, s2b and s1. Its enables (drive, shunt, up, down) a
 and decoded statically into one select per mux input. Each of the six requests (pu, pub, pd, pdb,
 sh, shb) is a row of transmission gates on a common node, of which exactly one is on: one for each
 shared line the modes can use, and one that passes a static level when the segment does not drive.
-Two inverters follow, a small one that keeps the shared lines light and one sized for the
-pre-driver input and its route.
+Each line reaches the rows through the cell's own line inverter, and two inverters follow the row,
+a small one and one sized for the pre-driver input and its route.
 
 In the sh and shb rows the small gate is a plain inverter of the mux node, 1.2/1.2 um in sh and
 2.4/1.2 um in shb, so the device that turns the shunt on is as wide as the one that turns it off or
@@ -156,7 +169,7 @@ Supply balance
 A transition bit draws more from vddtx than a non-transition bit of the same DC current, because it
 also charges the pads, the inner nodes and the shunt nodes. tx_balance, which sits by the output
 stage inside tx_driver, makes the difference up with a bleed from vddtx to vss on non-transition
-bits. It takes trans_b from tx_segdata, the line that switches the shunts, so the bleed follows the
+bits. It takes the retimed trans_b line, the line that switches the shunts, so the bleed follows the
 segments' own timing. trans_b runs about 350 ps ahead of the pad at tt, so tx_balance delays it
 through five inverters and an arming NAND of the held line and a copy two inverters later. The legs
 then turn on about 125 ps into the first bit of a non-transition run, where the segments are still
@@ -166,11 +179,13 @@ bleed's tail makes up part of that. Each of the four binary legs is 2^n units of
 rppd and a 2 um NMOS switch, about 0.25 mA a unit at tt. The code comes from rtl/balance_table.mem
 by setting and shunt track.
 
-One-bit runs of non-transition bits show a limit of the line timing. In shunt mode the txp half of a
-leg leaves drive on the falling edge of rise or fall and the txn half on the rising edge of rise_b
-or fall_b, which goes through one PMOS of a NAND. At slow and -40 C that edge comes about 140 ps
-later, so the txn half leaves drive near mid-UI and the deemph bench reads setting 16 at -4.60 dB
-on an isolated bit (Design failures, Isolated-bit de-emphasis against dead time in tx_segdata).
+One-bit runs of non-transition bits showed a limit of the full-rate line timing. In shunt mode the
+txp half of a leg left drive on the falling edge of rise or fall and the txn half on the rising edge
+of rise_b or fall_b, which went through one PMOS of a NAND in tx_segdata. At slow and -40 C that edge
+came about 140 ps later, so the txn half left drive near mid-UI and the deemph bench read setting 16
+at -4.60 dB on an isolated bit (Design failures, Isolated-bit de-emphasis against dead time in
+tx_segdata). The retimed lines cross together, and the isolated bits now read within 0.34 dB of
+nominal at slow and -40 C (deemph bench at that point, extracted output stage).
 
 Results
 -------

@@ -10,7 +10,7 @@ Segment logic power
 
 `make driver-power` runs benches/driver_power.py at tt on the schematic. SST_TX_DRAWN is not set,
 so tx_outstage is simulated from its schematic as well. tx_driver holds setting 16 on the fixed
-codes and takes PRBS7 through the kit inverters on dm and dp, with 200 fF and 50 ohm on each pad.
+codes and takes PRBS7 through the kit inverters on the eight segment lines, with 200 fF and 50 ohm on each pad.
 The first 8 bits are a warm-up, and the power is averaged over the bits after them. The bench
 splits it by supply, and it takes the shunt-gate chains from the PMOS currents of their stages on
 vdd.

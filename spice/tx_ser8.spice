@@ -35,14 +35,15 @@ xmux_ret_prev_even prev_even prev_even ck ckb prev_even_c nc_ret_prev_even vdd_l
 * half-rate line functions, 2 UI to settle
 * The decode sees the complement of every bit. The transition functions don't change when both
 * bits are complemented, rise and fall trade places, and its data inverters give the true bits
-* back, so its rise outputs feed the fall multiplexers and its data outputs the data_b multiplexer.
+* back, so its rise outputs feed the fall multiplexers, its data outputs the data_b multiplexer
+* and its buffered copies of the inputs the data multiplexer.
 xdec even_c odd_c prev_odd_c prev_even_c data_b_ev data_b_od fall_ev fall_od fall_b_ev fall_b_od
 + rise_ev rise_od rise_b_ev rise_b_od trans_ev trans_od trans_b_ev trans_b_od steady_trans_ev
-+ steady_trans_od steady_steady_ev steady_steady_od trans_steady_ev trans_steady_od vdd_line vss
-+ tx_linedec
++ steady_trans_od steady_steady_ev steady_steady_od trans_steady_ev trans_steady_od data_ev data_od
++ vdd_line vss tx_linedec
 
 * line multiplexers, all on the same ck edge: even slot while ck is high, odd slot while it is low
-xmux_data even_c odd_c ck ckb data nc_data vdd_line vss tx_mux2
+xmux_data data_ev data_od ck ckb data nc_data vdd_line vss tx_mux2
 xmux_data_b data_b_ev data_b_od ck ckb data_b nc_data_b vdd_line vss tx_mux2
 xmux_rise rise_ev rise_od ck ckb rise nc_rise vdd_line vss tx_mux2
 xmux_rise_b rise_b_ev rise_b_od ck ckb rise_b nc_rise_b vdd_line vss tx_mux2
@@ -76,6 +77,8 @@ cw_prev_odd_c prev_odd_c vss 6f
 cw_prev_even_c prev_even_c vss 6f
 
 * decode outputs to their multiplexers
+cw_data_ev data_ev vss 3f
+cw_data_od data_od vss 3f
 cw_data_b_ev data_b_ev vss 3f
 cw_data_b_od data_b_od vss 3f
 cw_rise_ev rise_ev vss 3f

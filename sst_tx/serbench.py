@@ -57,7 +57,6 @@ MUXES = {
     **{name: ("clk_ser", 4, "8:4") for name in ("p", "q", "r", "s")},
     "even": ("ck2", 2, "4:2"), "odd": ("ck2", 2, "4:2"),
     "prev_odd": ("ck2", 2, "previous slot"), "prev_even": ("ck2", 2, "previous slot"),
-    **{f"ret_{name}": ("ck", 1, "retime") for name in ("even", "odd", "prev_odd", "prev_even")},
     **{f"ret_{name}": ("ck", 1, "stream retime") for name in ("even", "odd", "prev_odd", "prev_even")},
     **{name: ("ck", 1, "line") for name in segment_lines.LINES + segment_lines.CLASS_LINES},
 }

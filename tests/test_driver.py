@@ -831,7 +831,7 @@ SKEW_SETTINGS = (1, 8, 16)
 SKEW_WORDS = [0x49]
 SKEW_BITS = serbench.word_bits(SKEW_WORDS)[:6]
 SKEW_RELEASE = 1.25e-9
-SKEW_STOP = 12e-9
+SKEW_STOP = 12.8e-9
 SKEW_LIMIT = 5e-12
 # At tt, setting 16, a 10 ps step read the lines 15.9 ps apart, and 5, 2 and 1 ps steps all
 # read 7.8 ps, so this deck runs at 5 ps.

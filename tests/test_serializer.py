@@ -257,7 +257,7 @@ LINE_MISSES = {
 }
 GRID_MISSES = {}
 CLOCK_MISSES = {corner: f"clocks {power} mW at {corner}, over their 1.5 mW allocation"
-                for corner, power in (("tt", "2.201"), ("slow", "1.926"), ("fast", "2.512"))}
+                for corner, power in (("tt", "2.379"), ("slow", "2.079"), ("fast", "2.717"))}
 LINE_POWER_MISSES = {corner: f"line decode and line multiplexers {power} mW at {corner}, over 1.0 mW"
                      for corner, power in (("tt", "1.002"), ("fast", "1.121"))}
 

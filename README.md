@@ -22,8 +22,10 @@ the 156.25 MHz clock.
  +----+-------------+---------------+----------+  +------+--------+
       | ser[7:0]    | enables        | codes, rep_*, comp_clk  ^ comp_out
  +----v-------------v----------------v----------------------+-------------+
- | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 -> 2:1 @ck => dm, dp (dp one UI late)    |
- | tx_driver: tx_segdata (data functions once), tx_segctl x5, tx_segdrv, |
+ | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 (+ previous slot) -> flops @ck ->       |
+ |          tx_linedec -> one 2:1 @ck per line => data, rise, fall,      |
+ |          trans and complements, three class lines                     |
+ | tx_driver: tx_segctl x5, tx_segdrv (one inverter per line each),      |
  |            tx_seglate x2, tx_predrv_trim/trim8/trim4/fixed x12,       |
  |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
  | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd
@@ -123,11 +125,14 @@ previous landing's whole run on the schematic. The extracted output stage brings
 is off in mission mode).
 
 A shunt gate now turns on ahead of its leg's drive device turning off, so every one-bit run of
-non-transition bits turns the shunt gates fully on at every corner. A one-bit run still carries less
-de-emphasis at mid-UI than its settled state at slow and at tt and 105 C, because the txn half of a
-shunted leg leaves drive on the slow rising edge of rise_b or fall_b. The deemph bench reads that
-bit and misses deemph_error there (doc/failures.rst, Isolated-bit de-emphasis against dead time in
-tx_segdata).
+non-transition bits turns the shunt gates fully on at every corner. On the full-rate segment decode a
+one-bit run still carried less de-emphasis at mid-UI than its settled state at slow and at tt and
+105 C, because the txn half of a shunted leg left drive on the slow rising edge of rise_b or fall_b
+(doc/failures.rst, Isolated-bit de-emphasis against dead time in tx_segdata). The segment lines are
+now formed at half rate and retimed by one tx_mux2 each (doc/segment_logic.rst). Single deemph
+benches on them (`signoff sim`, extracted output stage) gave 0.34 dB at slow and -40 C and 0.36 dB at
+slow and 105 C against 1.42 and 0.96 dB. The results table above is still that of the whole run of
+commit 485bc50 on the full-rate decode, because no whole run on the retimed lines has finished yet.
 
 The deemph, rloss and supply benches take the codes and the shunt track that zqcal finds on the
 corner's replica, as the lane does. The de-emphasis error is the worse of the settled states and of
@@ -227,11 +232,10 @@ workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the ben
 | tx_clkbuf | cells/tx_clkbuf.sch | tapered clock inverters with cross-coupled outputs, por_n synchroniser on ck | 63 |
 | tx_div2 | cells/tx_div2.sch | static divide-by-two with asynchronous reset, three in a ripple chain | 46 |
 | tx_mux2 | cells/tx_mux2.sch | half-rate 2:1 with retiming latches and transmission-gate select | 36 |
-| tx_serbuf | cells/tx_serbuf.sch | dm and dp line driver for 60 fF | 6 |
-| tx_ser8 | spice/tx_ser8.spice | 8:4, 4:2 and 2:1 stages, dp mux on the previous half-rate bits | 300 |
-| tx_segdata | cells/tx_segdata.sch | the data functions of dm and dp (data, rise, fall, trans), once for all segments | 64 |
-| tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, shared lines picked by static enables | 136 |
-| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives | 34 |
+| tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and class lines from the four retimed streams | 112 |
+| tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 940 |
+| tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, one inverter per line, lines picked by static enables | 140 |
+| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters | 50 |
 | tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
 | tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, NAND and NOR per finger, no shunt chain | 76 |
 | tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 88 |
@@ -239,8 +243,8 @@ workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the ben
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
 | tx_balance | cells/tx_balance.sch | off-pad vddtx bleed on non-transition bits, four binary rppd legs and their gates on vdd | 54 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1612 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2113 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1644 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2785 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
@@ -270,18 +274,18 @@ doc/registers.rst the register map.
 
 | enables of a segment | transition bit | non-transition bit |
 |---|---|---|
-| drive | drives dm | drives dm |
-| drive, shunt | drives dm | pull-up and pull-down off, shunt to vmid on |
-| drive, up | drives dm | pull-up on (txn: pull-down on) |
-| drive, down | drives dm | pull-down on (txn: pull-up on) |
+| drive | drives the bit | drives the bit |
+| drive, shunt | drives the bit | pull-up and pull-down off, shunt to vmid on |
+| drive, up | drives the bit | pull-up on (txn: pull-down on) |
+| drive, down | drives the bit | pull-down on (txn: pull-up on) |
 | shunt alone | shunt to vmid on | shunt to vmid on (a segment parked for reduced swing) |
 | none | off | off |
 
 A transition bit also charges the pads, the inner nodes and the shunt nodes from vddtx, so it draws
 more than a non-transition bit of the same DC current. tx_balance makes that up with a bleed from
 vddtx to vss that runs on non-transition bits. It is four binary legs of rppd with an NMOS switch,
-about 0.25 mA a step at tt, gated by the static code bal_code[3:0] and timed from tx_segdata's
-trans_b so that it switches in the window of the bit it balances. It touches neither pad. The code
+about 0.25 mA a step at tt, gated by the static code bal_code[3:0] and timed from the retimed
+trans_b line so that it switches in the window of the bit it balances. It touches neither pad. The code
 comes from rtl/balance_table.mem, which deemph_decode indexes by the same track and setting as the
 decode table and registers on the same clk_word edge. `make balance-table` writes the table from
 supply-bench runs at codes 0 and 15 at every corner and at -40 and 105 C. Setting 16 of each track
@@ -327,9 +331,10 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 |---|---|
 | tests/test_channel.py | loss and crosstalk of the channel at 1.25 GHz, the loss split, pulse against the inverse FFT of S21, 36 mV from a 1010 aggressor |
 | tests/test_clocks.py | ck2, ck4 and clk_word phases against ck after each release of por_n |
-| tests/test_serializer.py | dp(n) = dm(n-1) at 25, 50 and 75% of every UI, bit order of tx_ser8 |
-| tests/test_driver.py | segment logic against the enable rules, break-before-make overlap, pad edge, setting 16, shunt-to-drive resistance over temperature |
-| tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw |
+| tests/test_serializer.py | every segment line and class line against the function of the bits sent at 25, 50 and 75% of every UI of a PRBS7 period, settle leads of every tx_mux2, bit order of tx_ser8, serializer, line and clock power |
+| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver at settings 1, 8 and 16, break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
+| tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw, with the devices of tx_clkbuf resized since then listed |
+| tests/test_lines.py | every segment line and class line of every bit history, line PWL edges and the bench line drivers |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
 | tests/test_layout_finish.py | the resistor layers that layout/finish.py adds, on a small GDS, and its refusal of bad resistor lists |
 | tests/test_outstage_bench.py | the outstage bench's code search, return loss, worst state and gate levels on known answers, and its refusal of bad records |
