@@ -405,8 +405,8 @@ and was not built.
 
 Retimed segment lines
 ---------------------
-The retimed lines add 672 devices to tx_top (2785 against 2113): eleven line multiplexers, four
-stream flops and two previous-slot multiplexers, each a tx_mux2 of 36 devices, the 112 of
+The retimed lines add 712 devices to tx_top (2825 against 2113): eleven line multiplexers, four
+stream flops and two previous-slot multiplexers, each a tx_mux2 of 36 devices, the 152 of
 tx_linedec and one inverter per line in every segment cell, less tx_segdata, tx_serbuf and the
 two old 2:1 multiplexers. The lane bench at tt on a busy machine, before the stream flops, took
 724.8 CPU s in its transient (5.2 s a bit at 140 bits, within the 8 s of the budget) and 596.4 CPU s

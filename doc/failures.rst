@@ -1644,11 +1644,12 @@ line multiplexers' a latches closed on the rising edge of ck before their inputs
 two inverters on each stream at the decode's input, in fifteen sizings, still left 26 to 38 wrong
 values, because the streams themselves arrive late. Four tx_mux2 on ck with one stream on both
 inputs now retime the streams on the rising edge of ck, and the decode starts 112 to 129 ps after
-it at slow. The eight segment lines then match on every UI at tt, slow and fast. The class lines,
-three levels deep, still miss 7 to 14 UIs at slow (steady_trans 10, steady_steady 14, trans_steady 7)
-and the line multiplexers' a inputs settle as late as 0.082 UI ahead of their select at slow, both
-listed misses. Forming the transitions ahead of the stream flops would take one level off the class
-lines.
+it at slow. The eight segment lines then matched on every UI at tt, slow and fast, but the class
+lines, three levels deep, still missed 7 to 14 UIs at slow. tx_linedec now buffers each stream with
+two inverters and forms each class line in one AOI33, and every line and class line matches on all
+128 UIs at every corner. The latest line-multiplexer input change at slow comes 303 ps after ck falls
+(390 ps with the old decode behind the flops), so it settles 0.259 UI ahead of its select, a listed
+miss against 0.5 UI.
 
 Line skew from the loads of trans_b and the data lines
 ------------------------------------------------------

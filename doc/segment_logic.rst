@@ -52,12 +52,17 @@ so its pull-up request is fall_b and its pull-down request is fall.
 The 4:2 and previous-slot stages deliver the streams 200 ps (fast) to 410 ps (slow) after ck rises,
 because ck2 itself comes 100 to 190 ps after ck through tx_div2. A line multiplexer samples its
 inputs on the next rising edge of ck, so the decode would have only about 300 ps at slow, and its
-deepest paths take 450 to 550 ps there. Four more tx_mux2 on ck, each with one stream on both inputs,
+deepest paths took 450 to 550 ps there. Four more tx_mux2 on ck, each with one stream on both inputs,
 are therefore flops on the rising edge of ck, and the decode starts from their outputs 110 to 130 ps
 after ck rises at slow. They invert, so the decode works on the complement of every bit. The
 transition functions don't change when both bits are complemented and rise and fall trade places, so
 tx_linedec's rise outputs feed the fall multiplexers and its data inverters the data_b multiplexer.
-The flops add one slot (2 UI) of latency.
+The flops add one slot (2 UI) of latency. tx_linedec buffers each stream with two inverters, the
+first giving the complement and the second the true copy, and every gate takes its inputs from the
+buffers, so a tx_mux2 output drives one inverter and its route. In the serializer bench every line
+and class line matches the bits sent on all 128 UIs of a PRBS7 period at tt, slow and fast, and the
+latest line-multiplexer input settles 0.259 UI ahead of its select at slow (a listed miss against
+0.5 UI) and 0.729 UI at tt.
 
 Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
 and a complement line comes from a multiplexer of its own fed with the other function, never from an
@@ -70,9 +75,8 @@ that (prev_even for an even bit, prev_odd for an odd one): steady_trans (a non-t
 transition), steady_steady (a non-transition bit after a non-transition bit) and trans_steady (a
 transition after a non-transition bit). Each has its own multiplexer and runs to the output stage
 with its route. tx_balance still keys on trans_b in this design, so nothing loads the class lines yet.
-Their three gate levels take about 550 ps after the stream flops at slow, so at slow they miss 7 to
-14 of the 128 UIs of a PRBS7 period (tests/test_serializer.py, a listed miss), while the eight
-segment lines match on every UI at every corner.
+Each class line is one AOI33 gate on the buffered streams, so it is no deeper than the segment
+lines.
 
 Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter of its own, so a
 line carries six identical inverters and 15 fF of route at every setting. Before, the data line

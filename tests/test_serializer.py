@@ -246,20 +246,18 @@ def corners(misses):
 
 # the half-rate decode settles after the line multiplexers' a latches close
 SETTLE_MISSES = {
-    "tt": "xmux_trans_steady's a input settles 0.416 UI ahead of its select at tt, under 0.5 UI",
-    "slow": "the line multiplexers' a inputs settle as late as 0.082 UI ahead of their select at slow "
-            "(xmux_fall_b), and xmux_steady_steady's changes 97.2 ps after its select edge",
+    "slow": "the line multiplexers' a inputs settle as late as 0.259 UI ahead of their select at slow "
+            "(xmux_trans_steady), under 0.5 UI",
 }
 LINE_MISSES = {
-    "slow": "the three class lines miss 7 to 14 of 128 UIs of PRBS7 at slow (steady_trans 10, "
-            "steady_steady 14, trans_steady 7), because their three gate levels take about 550 ps "
-            "after the stream flops; the eight segment lines match on every UI",
+    "slow": "every line matches on every UI of PRBS7 at slow, but the class lines' samples at 0.75 UI come "
+            "0.277 to 0.285 vdd from mid-rail, under 0.3, because their edges lead the data grid by 58 to 66 ps",
 }
 GRID_MISSES = {}
 CLOCK_MISSES = {corner: f"clocks {power} mW at {corner}, over their 1.5 mW allocation"
                 for corner, power in (("tt", "2.379"), ("slow", "2.079"), ("fast", "2.717"))}
 LINE_POWER_MISSES = {corner: f"line decode and line multiplexers {power} mW at {corner}, over 1.0 mW"
-                     for corner, power in (("tt", "1.002"), ("fast", "1.121"))}
+                     for corner, power in (("tt", "1.108"), ("fast", "1.243"))}
 
 
 def prbs_words():

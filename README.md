@@ -232,8 +232,8 @@ workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the ben
 | tx_clkbuf | cells/tx_clkbuf.sch | tapered clock inverters with cross-coupled outputs, por_n synchroniser on ck | 63 |
 | tx_div2 | cells/tx_div2.sch | static divide-by-two with asynchronous reset, three in a ripple chain | 46 |
 | tx_mux2 | cells/tx_mux2.sch | half-rate 2:1 with retiming latches and transmission-gate select | 36 |
-| tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and class lines from the four retimed streams | 112 |
-| tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 940 |
+| tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and class lines from the four retimed streams | 152 |
+| tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 980 |
 | tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, one inverter per line, lines picked by static enables | 140 |
 | tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters | 50 |
 | tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
@@ -244,7 +244,7 @@ workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the ben
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
 | tx_balance | cells/tx_balance.sch | off-pad vddtx bleed on non-transition bits, four binary rppd legs and their gates on vdd | 54 |
 | tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1644 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2785 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2825 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
