@@ -1671,4 +1671,6 @@ The clean-clone run of commit 9f596e2 stopped the model and lane benches at ever
 front run with "7 data line edges after the first bit, fewer than 8". The front run holds one word on
 the register and records 24 UI past it, and the stream flops of tx_ser8 added 2 UI to the latency
 from the register to the data line, so the last edge of the word fell outside the record. The front
-run now records 28 UI.
+run now records 28 UI, and the model bench at tt then ran through to its eye (372.9 mVppd and
+0.744 UI at 1e-12, setting 11, model estimate on block runs of the extracted output stage,
+`signoff sim signoff/sst_tx.toml model --corner tt`, 701 CPU s).
