@@ -855,26 +855,31 @@ def skew_run(corner, setting):
 
 
 def line_crossings(waves):
-    """Rising and falling mid-rail crossings of every line once clk_ser runs, and the UI grid of data."""
+    """Every line's mid-rail crossings, rising and falling, from word 0 on, the UI grid of data and word 0's UI.
+
+    The lines carry a pulse from the serializer's start-up state before the
+    reset's zeros, so word 0 is found on data as the first bits after four zeros.
+    """
     time, vdd = waves["time"], waves["vdd"]
     begin = wave.crossings(time, waves["v(clk_ser)"], vdd / 2, +1)[1]
     ck_rise = wave.crossings(time, waves["v(ck)"], vdd / 2, +1)
     ck_fall = wave.crossings(time, waves["v(ck)"], vdd / 2, -1)
+    data = wave.crossings(time, waves["v(data)"], vdd / 2)
+    starts, _ = serbench.ui_boundaries(ck_rise[ck_rise > begin], ck_fall[ck_fall > begin], data[data > begin])
+    starts = starts[starts + UI < time[-1]]
+    levels, _ = serbench.ui_levels(time, waves["v(data)"], starts, vdd, fractions=(0.5,), margin=0.0)
+    first = serbench.find_sequence(levels[:, 0], [0] * 4 + SKEW_BITS) + 4
     crossings = {}
     for name in segment_lines.LINES:
         found = [wave.crossings(time, waves[f"v({name})"], vdd / 2, sign) for sign in (+1, -1)]
-        crossings[name] = tuple(times[times > begin] for times in found)
-    data = np.sort(np.concatenate(crossings["data"]))
-    starts, _ = serbench.ui_boundaries(ck_rise[ck_rise > begin], ck_fall[ck_fall > begin], data)
-    return crossings, starts
+        crossings[name] = tuple(times[(times > starts[first] - UI / 2) & (times < starts[-1] + UI / 2)]
+                                for times in found)
+    return crossings, starts, first
 
 
-def line_misses(waves, starts):
+def line_misses(waves, starts, first):
     """UIs of word 0's first six bits in which a line misses its function, read at mid-rail."""
     time, vdd = waves["time"], waves["vdd"]
-    begin = wave.crossings(time, waves["v(clk_ser)"], vdd / 2, +1)[1]
-    rises = wave.crossings(time, waves["v(data)"], vdd / 2, +1)
-    first = int(np.argmin(np.abs(starts - serbench.first_after(rises, begin))))
     compared = starts[first:first + len(SKEW_BITS)]
     expected = segment_lines.sequences(SKEW_BITS, previous=0, before=0)
     found = {name: serbench.ui_levels(time, waves[f"v({name})"], compared, vdd, margin=0.0)[0]
@@ -959,17 +964,14 @@ def skew_runs():
     return get
 
 
-# data and data_b cross 3 to 5 ps after the other lines, and falling lines lead rising ones
+# falling lines lead rising ones, and trans_b crosses last
 SKEW_MISSES = {
-    ("tt", 1): "lines 7.6 ps apart at tt, setting 1 (rise_b to data), rising 6.1 ps, falling 4.6 ps",
-    ("tt", 8): "lines 7.7 ps apart at tt, setting 8 (rise to data_b), rising 6.0 ps, falling 4.6 ps",
-    ("tt", 16): "lines 7.8 ps apart at tt, setting 16 (rise to data_b), rising 6.1 ps, falling 4.6 ps",
-    ("fast", 1): "lines 6.6 ps apart at fast, setting 1 (rise_b to data), rising 4.3 ps, falling 3.5 ps",
-    ("fast", 8): "lines 6.6 ps apart at fast, setting 8 (rise_b to data), rising 4.3 ps, falling 3.5 ps",
-    ("fast", 16): "lines 6.6 ps apart at fast, setting 16 (rise_b to data), rising 4.3 ps, falling 3.6 ps",
-    **{("slow", setting): f"at slow, setting {setting}, rise, rise_b, fall_b, trans and trans_b miss 1 to 5 "
-                          "of the first six UIs of word 0, because the half-rate decode settles after the "
-                          "line multiplexers sample" for setting in SKEW_SETTINGS},
+    ("tt", 1): "lines 5.5 ps apart at tt, setting 1 (fall to trans_b), rising 2.1 ps, falling 1.2 ps",
+    ("tt", 8): "lines 5.5 ps apart at tt, setting 8 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
+    ("tt", 16): "lines 5.5 ps apart at tt, setting 16 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
+    ("slow", 1): "lines 11.3 ps apart at slow, setting 1 (fall to trans_b), rising 4.1 ps, falling 7.5 ps",
+    ("slow", 8): "lines 11.6 ps apart at slow, setting 8 (fall to trans_b), rising 4.5 ps, falling 6.8 ps",
+    ("slow", 16): "lines 11.8 ps apart at slow, setting 16 (fall to trans_b), rising 4.7 ps, falling 6.7 ps",
 }
 SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
                   strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]
@@ -981,8 +983,8 @@ SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pyt
 def test_line_skew(skew_runs, corner, setting):
     """The eight lines cross within 5 ps of each other at every UI boundary, tx_ser8 into tx_driver."""
     waves = skew_runs(corner, setting)
-    crossings, starts = line_crossings(waves)
-    missed = line_misses(waves, starts)
+    crossings, starts, first = line_crossings(waves)
+    missed = line_misses(waves, starts, first)
     if missed:
         record(f"line skew {corner} setting {setting}: lines miss their functions in UIs of word 0, "
                + ", ".join(f"{name} {ui}" for name, ui in missed.items()) + f", {waves['cpu_s']:.0f} CPU s")

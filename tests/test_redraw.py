@@ -407,10 +407,10 @@ def test_references_are_there():
 # stages grew for the eleven line multiplexers on ck.
 RESIZED = {
     "tx_clkbuf": {
-        "XMP_p1": "w=8u ng=2", "XMN_p1": "w=4u ng=2", "XMP_n1": "w=8u ng=2", "XMN_n1": "w=4u ng=2",
-        "XMP_p1x": "w=2u", "XMN_p1x": "w=1u", "XMP_n1x": "w=2u", "XMN_n1x": "w=1u",
-        "XMP_p2": "w=32u ng=8", "XMN_p2": "w=16u ng=8", "XMP_n2": "w=32u ng=8", "XMN_n2": "w=16u ng=8",
-        "XMP_p2x": "w=8u ng=2", "XMN_p2x": "w=4u ng=2", "XMP_n2x": "w=8u ng=2", "XMN_n2x": "w=4u ng=2",
+        "XMP_p1": "w=10u ng=2", "XMN_p1": "w=5u ng=2", "XMP_n1": "w=10u ng=2", "XMN_n1": "w=5u ng=2",
+        "XMP_p1x": "w=2.5u", "XMN_p1x": "w=1.25u", "XMP_n1x": "w=2.5u", "XMN_n1x": "w=1.25u",
+        "XMP_p2": "w=40u ng=10", "XMN_p2": "w=20u ng=10", "XMP_n2": "w=40u ng=10", "XMN_n2": "w=20u ng=10",
+        "XMP_p2x": "w=10u ng=2", "XMN_p2x": "w=5u ng=2", "XMP_n2x": "w=10u ng=2", "XMN_n2x": "w=5u ng=2",
     },
 }
 
