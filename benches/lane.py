@@ -532,8 +532,8 @@ def driver_levels(corner, folder, design, settings, pu, pd, track=None):
     that level serves them all, and txn takes txp's pull-down as its pull-up, so a negative
     bit's differential level is the same as a positive one's. The non-transition level of
     every other setting is that of an isolated non-transition bit at mid-UI, as a fraction of
-    the transition bit before it, from the deemph bench's transients of 0011 data into
-    100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
+    the transition bit before it, from the deemph bench's isolated-bit transients of its
+    MODEL_BLOCKS into 100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
     late in a one-bit run.
     """
     return levels_of(block_runs(levels_tasks(corner, folder, design, settings, pu, pd, track)), settings)
@@ -546,7 +546,8 @@ def levels_tasks(corner, folder, design, settings, pu, pd, track=None):
     tasks = {"levels": (transition_level, (corner, folder, setup, pu, pd, track, design.channel), {})}
     shaped = [setting for setting in settings if setting != 0]
     if shaped:
-        tasks.update(deemph_bench.isolated_tasks(corner, folder, setup, pu, pd, track, shaped))
+        tasks.update(deemph_bench.isolated_tasks(corner, folder, setup, pu, pd, track, shaped,
+                                                 blocks=deemph_bench.MODEL_BLOCKS))
     return tasks
 
 

@@ -36,8 +36,8 @@ it with its next stage.
      - that setting's own pad step, which replaces its taps
    * - levels
      - one operating point of tx_driver into the channel for a transition bit, then one transient
-       of 0011 data into 100 Ω that steps through settings 1 to 16 (the deemph bench's isolated-bit
-       run)
+       into 100 Ω that steps through settings 1 to 16 in 5-bit blocks of 1 0 0 1 1 (the deemph
+       bench's isolated-bit run on its model blocks)
      - the transition level, and for each setting the level of an isolated non-transition bit at
        mid-UI over the transition bit before it, both polarities averaged
    * - channel

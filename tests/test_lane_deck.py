@@ -393,6 +393,7 @@ def test_model_levels_take_the_isolated_bits(monkeypatch):
     asked = []
 
     def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
+        assert kwargs["blocks"] == lane.deemph_bench.MODEL_BLOCKS
         asked.append((pu, pd, track, list(settings)))
         return {8: {"high": (0.6, 0.3), "low": (0.6, 0.36)}}, 0.0
 
