@@ -825,37 +825,87 @@ def test_edge(setting0, corner):
 
 # line skew behind tx_ser8
 
+# Word k is sent at SKEW_SETTINGS[k], and the setting changes in bits 6 and 7 of the word
+# before, which the skew reading skips.
 SKEW_SETTINGS = (1, 8, 16)
-# 0x49 sends 1 0 0 1 0 0 1 0 after the reset's zeros, so every line rises and falls twice
-# within six UI of word 0, at even and odd boundaries
-SKEW_WORDS = [0x49]
+# 0x49 sends 1 0 0 1 0 0 1 0 after the reset's zeros, so every line rises and falls twice at
+# the seven boundaries of each word's first six UIs, at even and odd boundaries. In words 1
+# and 2 trans is high from the word before into bit 1, so its second rise is the boundary after bit 5.
+SKEW_WORDS = [0x49, 0x49, 0x49]
 SKEW_BITS = serbench.word_bits(SKEW_WORDS)[:6]
 SKEW_RELEASE = 1.25e-9
-SKEW_STOP = 12.8e-9
+SKEW_STOP = 12.8e-9 + (len(SKEW_WORDS) - 1) * serbench.WORD
 SKEW_LIMIT = 5e-12
 # At tt, setting 16, a 10 ps step read the lines 15.9 ps apart, and 5, 2 and 1 ps steps all
 # read 7.8 ps, so this deck runs at 5 ps.
 SKEW_STEP = 5e-12
+# Word 0's first UI starts 9.91 ns (fast) to 10.06 ns (slow) into the run. Each setting change
+# is centred 7 UI after a word's start, so it lies inside bits 6 and 7 at every corner.
+SKEW_WORD0 = 9.98e-9
+SKEW_CHANGES = [SKEW_WORD0 + (8 * word - 1) * UI for word in range(1, len(SKEW_SETTINGS))]
+PIN_EDGE = 100e-12
 
 
-def skew_load(vdd, setting):
-    """tx_driver on tx_ser8's lines at a setting, with tx_top's route on each line."""
-    lines = [f"* tx_driver at setting {setting}", f".include {ROOT / 'spice' / 'tx_driver.spice'}",
+def setting_pins(setting):
+    """Levels of the enables and tx_balance pins at a setting, as driver_lines sets them."""
+    pins = dict(deemph.enables(setting, PU_CODE, PD_CODE))
+    pins.update(balance.levels(balance.code(setting, deemph.track(PU_CODE, PD_CODE))))
+    return pins
+
+
+def stepped_pins(vdd, settings, changes, edge=PIN_EDGE):
+    """PWL of every enable and tx_balance pin, at settings[0] from t=0 and at settings[k] from changes[k-1].
+
+    Each change is a linear ramp of edge, centred on its time.
+    """
+    if len(changes) != len(settings) - 1:
+        raise MeasureError(f"{len(settings)} settings need {len(settings) - 1} changes, not {len(changes)}")
+    if any(later - earlier <= edge for earlier, later in zip([-edge / 2] + list(changes), changes)):
+        raise MeasureError("changes must be positive and further apart than one edge")
+    levels = [setting_pins(setting) for setting in settings]
+    sources = {}
+    for pin, level in levels[0].items():
+        points = [(0.0, level)]
+        for at, pins in zip(changes, levels[1:]):
+            points += [(at - edge / 2, points[-1][1]), (at + edge / 2, pins[pin])]
+        sources[pin] = "pwl(" + " ".join(f"{t:.5e} {vdd * v:.4g}" for t, v in points) + ")"
+    return sources
+
+
+def stepped_lines(vdd, settings, changes, ground):
+    """driver_lines at settings[0], with its enable and tx_balance sources stepping through settings."""
+    sources = stepped_pins(vdd, settings, changes)
+    lines = []
+    for line in driver_lines(vdd, settings[0], ground):
+        name = line.split()[0]
+        pin = name[1:]
+        if name.startswith("v") and pin in sources:
+            line = f"{name} {pin} 0 {sources.pop(pin)}"
+        lines.append(line)
+    if sources:
+        raise MeasureError(f"driver lines hold no source of {sorted(sources)}")
+    return lines
+
+
+def skew_load(vdd):
+    """tx_driver on tx_ser8's lines stepping through SKEW_SETTINGS, with tx_top's route on each line."""
+    lines = [f"* tx_driver at settings {', '.join(map(str, SKEW_SETTINGS))}",
+             f".include {ROOT / 'spice' / 'tx_driver.spice'}",
              ".option klu", f"vseg vdd_seg 0 {vdd}", f"vdd vdd 0 {vdd}", f"vddtx vddtx 0 {vdd}"]
     lines += [f"cw_{name} {name} vss {LINE_WIRE:.4g}" for name in segment_lines.LINES]
-    lines += driver_lines(vdd, setting, "vss")
+    lines += stepped_lines(vdd, SKEW_SETTINGS, SKEW_CHANGES, "vss")
     return "\n".join(lines) + "\n"
 
 
-def skew_run(corner, setting):
+def skew_run(corner):
     vdd = spice.corners()[corner]["vdd"]
-    folder = RUNS / f"skew{setting}_{corner}"
+    folder = RUNS / f"skew_{corner}"
     return serbench.simulate(corner, folder, [SKEW_RELEASE], SKEW_STOP, words=SKEW_WORDS, step=SKEW_STEP,
-                             load=skew_load(vdd, setting), cells=CELLS)
+                             load=skew_load(vdd), cells=CELLS)
 
 
-def line_crossings(waves):
-    """Every line's mid-rail crossings, rising and falling, from word 0 on, the UI grid of data and word 0's UI.
+def skew_grid(waves):
+    """The UI grid of data and the index of word 0's first UI on it.
 
     The lines carry a pulse from the serializer's start-up state before the
     reset's zeros, so word 0 is found on data as the first bits after four zeros.
@@ -866,26 +916,152 @@ def line_crossings(waves):
     ck_fall = wave.crossings(time, waves["v(ck)"], vdd / 2, -1)
     data = wave.crossings(time, waves["v(data)"], vdd / 2)
     starts, _ = serbench.ui_boundaries(ck_rise[ck_rise > begin], ck_fall[ck_fall > begin], data[data > begin])
-    starts = starts[starts + UI < time[-1]]
+    # a boundary half a UI inside the record holds every crossing that line_skew would take
+    starts = starts[starts + UI / 2 < time[-1]]
     levels, _ = serbench.ui_levels(time, waves["v(data)"], starts, vdd, fractions=(0.5,), margin=0.0)
     first = serbench.find_sequence(levels[:, 0], [0] * 4 + SKEW_BITS) + 4
+    return starts, first
+
+
+def word_index(starts, first, word, changes=SKEW_CHANGES, edge=PIN_EDGE):
+    """Index of a word's first UI, 8 UI a word after word 0's.
+
+    The word's six UIs and the boundary after them must lie inside the grid,
+    and the setting change ahead of it inside the two UIs before it, bits 6
+    and 7 of the word before.
+    """
+    index = first + 8 * word
+    if word < 0 or index + len(SKEW_BITS) >= len(starts):
+        raise MeasureError(f"word {word} is not inside the record")
+    if word:
+        at = changes[word - 1]
+        if not starts[index - 2] < at - edge / 2 < at + edge / 2 < starts[index]:
+            raise MeasureError(f"setting change at {at:.4e} s is outside bits 6 and 7 of word {word - 1}, "
+                               f"{starts[index - 2]:.4e} to {starts[index]:.4e} s")
+    return index
+
+
+def line_crossings(waves, starts, index):
+    """Every line's mid-rail crossings, rising and falling, at the seven boundaries of the six UIs from index."""
+    time, vdd = waves["time"], waves["vdd"]
+    begin, end = starts[index] - UI / 2, starts[index + len(SKEW_BITS)] + UI / 2
     crossings = {}
     for name in segment_lines.LINES:
         found = [wave.crossings(time, waves[f"v({name})"], vdd / 2, sign) for sign in (+1, -1)]
-        crossings[name] = tuple(times[(times > starts[first] - UI / 2) & (times < starts[-1] + UI / 2)]
-                                for times in found)
-    return crossings, starts, first
+        crossings[name] = tuple(times[(times > begin) & (times < end)] for times in found)
+    return crossings
 
 
-def line_misses(waves, starts, first):
-    """UIs of word 0's first six bits in which a line misses its function, read at mid-rail."""
+def line_misses(waves, starts, index, word):
+    """UIs of a word's first six bits in which a line misses its function, read at mid-rail."""
     time, vdd = waves["time"], waves["vdd"]
-    compared = starts[first:first + len(SKEW_BITS)]
-    expected = segment_lines.sequences(SKEW_BITS, previous=0, before=0)
+    compared = starts[index:index + len(SKEW_BITS)]
+    # the reset's zeros go ahead of word 0
+    stream = [0, 0] + serbench.word_bits(SKEW_WORDS)
+    start = 2 + 8 * word
+    expected = segment_lines.sequences(stream[start:start + len(SKEW_BITS)], previous=stream[start - 1],
+                                       before=stream[start - 2])
     found = {name: serbench.ui_levels(time, waves[f"v({name})"], compared, vdd, margin=0.0)[0]
              for name in segment_lines.LINES}
     missed = serbench.line_mismatches(found, {name: expected[name] for name in segment_lines.LINES})
     return {name: ui for name, ui in missed.items() if ui}
+
+
+def pwl_points(text):
+    numbers = [float(v) for v in text.removeprefix("pwl(").removesuffix(")").split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_stepped_pins_hold_each_setting_between_changes():
+    vdd = 1.2
+    settings, changes = (1, 8, 16), [3e-9, 6e-9]
+    sources = stepped_pins(vdd, settings, changes)
+    assert set(sources) == set(deemph.ENABLE_PINS) | set(balance.PINS)
+    moved = set()
+    for pin, text in sources.items():
+        times, values = pwl_points(text)
+        for at, setting in zip((1e-9, 4.5e-9, 9e-9), settings):
+            assert np.interp(at, times, values) == pytest.approx(vdd * setting_pins(setting)[pin])
+        # half way through each 100 ps edge
+        for at, before, after in zip(changes, settings, settings[1:]):
+            middle = vdd * (setting_pins(before)[pin] + setting_pins(after)[pin]) / 2
+            assert np.interp(at, times, values) == pytest.approx(middle)
+            assert np.interp(at - 50e-12, times, values) == pytest.approx(vdd * setting_pins(before)[pin])
+            assert np.interp(at + 50e-12, times, values) == pytest.approx(vdd * setting_pins(after)[pin])
+            if setting_pins(before)[pin] != setting_pins(after)[pin]:
+                moved.add(pin)
+    assert {"s1_shunt", "s4_shunt", "s8_shunt", "bal1", "bal2", "bal3"} <= moved
+
+    # the deck is driver_lines at the first setting, but for the stepped sources
+    fixed = driver_lines(vdd, 1, "vss")
+    stepped = stepped_lines(vdd, settings, changes, "vss")
+    assert len(stepped) == len(fixed)
+    changed = [(a, b) for a, b in zip(fixed, stepped) if a != b]
+    assert len(changed) == len(sources)
+    for a, b in changed:
+        name, pin, ground, value = b.split(" ", 3)
+        assert a.split()[:3] == [name, pin, ground] and value == sources[pin]
+
+
+def test_stepped_pins_refuse_bad_changes():
+    for changes in ([3e-9], [3e-9, 6e-9, 9e-9], [6e-9, 3e-9], [3e-9, 3.05e-9], [0.0, 3e-9]):
+        with pytest.raises(MeasureError):
+            stepped_pins(1.2, (1, 8, 16), changes)
+
+
+def synthetic_lines(offsets, skipped=20e-12, lead=6, edge=20e-12):
+    """Lines of SKEW_WORDS after lead zeros, one bit a UI from t=0, on a grid of those UIs.
+
+    A line crosses offsets[word][line] after the boundaries ahead of its
+    word's bits 0 to 6, and skipped after those ahead of bit 7 and in the lead.
+    """
+    vdd = 1.2
+    stream = [0] * lead + serbench.word_bits(SKEW_WORDS)
+    levels = segment_lines.sequences(stream, previous=0, before=0)
+    time = np.arange(0, (len(stream) + 1) * UI, 0.5e-12)
+    waves = {"time": time, "vdd": vdd}
+    for name in segment_lines.LINES:
+        level = levels[name]
+        points = [(0.0, level[0])]
+        for index in range(1, len(stream)):
+            if level[index] != level[index - 1]:
+                word, bit = divmod(index - lead, 8)
+                shift = offsets[word].get(name, 0.0) if word >= 0 and bit <= len(SKEW_BITS) else skipped
+                at = index * UI + shift
+                points += [(at - edge / 2, level[index - 1]), (at + edge / 2, level[index])]
+        points.append((time[-1], level[-1]))
+        waves[f"v({name})"] = vdd * np.interp(time, *zip(*points))
+    return waves, np.arange(len(stream)) * UI, lead
+
+
+def test_each_word_reads_its_own_boundaries():
+    offsets = {0: {"trans_b": 3e-12}, 1: {"trans_b": 7e-12, "data": -2e-12}, 2: {"fall": -4e-12}}
+    waves, starts, first = synthetic_lines(offsets)
+    changes = [(first + 8 * word - 1) * UI for word in (1, 2)]
+    spreads = []
+    for word in range(3):
+        index = word_index(starts, first, word, changes)
+        assert index == first + 8 * word
+        assert line_misses(waves, starts, index, word) == {}
+        found = serbench.line_skew(line_crossings(waves, starts, index), starts)
+        assert found["boundaries"] == 7
+        spreads.append(found["all"]["spread"])
+    assert spreads == pytest.approx([3e-12, 9e-12, 4e-12], abs=0.1e-12)
+
+    # a line that misses its function in word 1 is found there only
+    waves["v(data_b)"] = np.where(np.abs(waves["time"] - (first + 10.5) * UI) < UI / 2, 0.0, waves["v(data_b)"])
+    assert [line_misses(waves, starts, first + 8 * word, word) for word in range(3)] == [{}, {"data_b": [2]}, {}]
+
+
+def test_word_index_refuses_words_off_the_record_or_a_change_outside_bits_6_and_7():
+    _, starts, first = synthetic_lines({0: {}, 1: {}, 2: {}})
+    good = [(first + 8 * word - 1) * UI for word in (1, 2)]
+    for word, changes in ((3, good), (-1, good), (1, [good[0] - 1.5 * UI, good[1]]),
+                          (2, [good[0], good[1] + 0.9 * UI]), (2, [good[0], good[1] - 0.9 * UI])):
+        with pytest.raises(MeasureError):
+            word_index(starts, first, word, changes)
+    with pytest.raises(MeasureError):
+        word_index(starts[:first + 22], first, 2, good)
 
 
 def test_line_skew_of_known_offsets():
@@ -955,12 +1131,13 @@ def test_line_skew_refuses_missing_or_garbled_lines():
 
 @pytest.fixture(scope="module")
 def skew_runs():
+    """One run a corner, with SKEW_SETTINGS on its words in turn."""
     runs = {}
 
-    def get(corner, setting):
-        if (corner, setting) not in runs:
-            runs[corner, setting] = skew_run(corner, setting)
-        return runs[corner, setting]
+    def get(corner):
+        if corner not in runs:
+            runs[corner] = skew_run(corner)
+        return runs[corner]
     return get
 
 
@@ -970,8 +1147,8 @@ SKEW_MISSES = {
     ("tt", 8): "lines 5.5 ps apart at tt, setting 8 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
     ("tt", 16): "lines 5.5 ps apart at tt, setting 16 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
     ("slow", 1): "lines 11.3 ps apart at slow, setting 1 (fall to trans_b), rising 4.1 ps, falling 7.5 ps",
-    ("slow", 8): "lines 11.6 ps apart at slow, setting 8 (fall to trans_b), rising 4.5 ps, falling 6.8 ps",
-    ("slow", 16): "lines 11.8 ps apart at slow, setting 16 (fall to trans_b), rising 4.7 ps, falling 6.7 ps",
+    ("slow", 8): "lines 11.4 ps apart at slow, setting 8 (fall to trans_b), rising 4.4 ps, falling 6.8 ps",
+    ("slow", 16): "lines 11.6 ps apart at slow, setting 16 (fall to trans_b), rising 4.6 ps, falling 6.7 ps",
 }
 SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
                   strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]
@@ -981,19 +1158,25 @@ SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pyt
 
 @pytest.mark.parametrize("corner,setting", SKEW_CASES)
 def test_line_skew(skew_runs, corner, setting):
-    """The eight lines cross within 5 ps of each other at every UI boundary, tx_ser8 into tx_driver."""
-    waves = skew_runs(corner, setting)
-    crossings, starts, first = line_crossings(waves)
-    missed = line_misses(waves, starts, first)
+    """The eight lines cross within 5 ps of each other at the boundaries of a word's first six UIs.
+
+    tx_ser8 drives tx_driver, and one run a corner sends settings 1, 8 and 16
+    on words 0, 1 and 2.
+    """
+    waves = skew_runs(corner)
+    word = SKEW_SETTINGS.index(setting)
+    starts, first = skew_grid(waves)
+    index = word_index(starts, first, word)
+    missed = line_misses(waves, starts, index, word)
     if missed:
-        record(f"line skew {corner} setting {setting}: lines miss their functions in UIs of word 0, "
+        record(f"line skew {corner} setting {setting}: lines miss their functions in UIs of word {word}, "
                + ", ".join(f"{name} {ui}" for name, ui in missed.items()) + f", {waves['cpu_s']:.0f} CPU s")
     assert missed == {}
-    found = serbench.line_skew(crossings, starts)
+    found = serbench.line_skew(line_crossings(waves, starts, index), starts)
     assert found["rising"] and found["falling"]
     text = ", ".join(f"{kind} {found[kind]['spread'] * 1e12:.1f} ps ({found[kind]['early']} to "
                      f"{found[kind]['late']})" for kind in ("rising", "falling", "all"))
-    record(f"line skew {corner} setting {setting}: {text} over {found['boundaries']} boundaries, "
+    record(f"line skew {corner} setting {setting}: {text} over {found['boundaries']} boundaries of word {word}, "
            f"{waves['cpu_s']:.0f} CPU s")
     assert found["all"]["spread"] <= SKEW_LIMIT
 
