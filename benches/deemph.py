@@ -4,7 +4,7 @@
 import math
 import resource
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -37,40 +37,28 @@ S8_SHUNT = ("s8_shunt",)
 S8_DRIVE_LOAD = Load("hold", 200.0, 0.5)
 S8_SHUNT_LOAD = Load("hold", 200.0, 1.0, 0.0)
 
-# isolated non-transition bits
+# isolated non-transition bits: 0011 repeated, so every other bit is a one-bit run of either polarity
 UI = 400e-12
+ISOLATED_PERIOD = (0, 0, 1, 1)
 ISOLATED_SETTINGS = tuple(deemph.SETTINGS[1:])
 ISOLATED_START = 1e-9
 ISOLATED_TAIL = 4
 ISOLATED_MAX_STEP = 20e-12
+# The run starts at setting 0 on steady data, an operating point that converges at every corner.
+# Each setting then holds BLOCK bits. The enables reach the pads more than a UI ahead of data sent
+# with them (tt), so they change CHANGE UI into the block and the pairs that start SKIP UI into it
+# are read, one of each polarity. In 20-bit blocks at tt (settings 7, 14 and 15) the pairs 1 UI
+# after the change read within 1.6 mV of those up to 15 UI later.
+# A pair read so soon after a change still depends on the bits around the change. Shorter blocks
+# moved the low level of setting 15 at slow (105 C) by 0.07 dB (6 bits, which read the high pair
+# first in every other block) and by 0.12 dB (7 bits), so the blocks keep 8 bits. The bits of the
+# first block ahead of its change serve as the lead-in.
+ISOLATED_LEAD = 0
 # The settings are read in four transients side by side, each from setting 0.
 ISOLATED_PARTS = 4
-
-
-@dataclass(frozen=True)
-class Blocks:
-    """Bits sent at each setting: the period, the block length, the bit at which the enables
-    change and the first bit of a pair that is read, both counted from the block's start."""
-    period: tuple
-    size: int
-    change: int
-    skip: int
-
-
-# The run starts at setting 0 on steady data, an operating point that converges at every corner.
-# Each setting then holds one block. The enables reach the pads more than a UI ahead of data sent
-# with them (tt), so they change one UI ahead of the first pair read, and one falling and one
-# rising pair are read. In 20-bit blocks at tt (settings 7, 14 and 15) the pairs 1 UI after the
-# change read within 1.6 mV of those up to 15 UI later.
-# A pair read so soon after a change still depends on the bits around the change. The rows read
-# 8-bit blocks of 0011, in which every transition follows a one-bit run. Shorter blocks of 0011
-# moved the low level of setting 15 at slow (105 C) by 0.07 dB (6 bits, which read the high pair
-# first in every other block) and by 0.12 dB (7 bits).
-ROW_BLOCKS = Blocks(period=(0, 0, 1, 1), size=8, change=3, skip=4)
-# The model's levels come from 5-bit blocks of 1 0 0 1 1, whose falling transition follows three
-# ones. They read up to 0.08 dB deeper than ROW_BLOCKS at slow and 105 C, in 46% less CPU time.
-MODEL_BLOCKS = Blocks(period=(1, 0, 0, 1, 1), size=5, change=0, skip=1)
-
+BLOCK = 8
+CHANGE = 3
+SKIP = 4
 # the pads' delay behind the bits sent: correlation lags on a coarse grid, then finer around the best
 LAG_GRID = 2e-12
 LAG_FINE = 0.05e-12
@@ -187,14 +175,14 @@ def shunt_ratio(drive, shunt, vdd):
 
 # isolated non-transition bits
 
-def isolated_stream(count, blocks=ROW_BLOCKS):
-    """The bits sent for count settings: a block a setting and a tail."""
-    total = blocks.size * count + ISOLATED_TAIL
-    return np.array([blocks.period[index % len(blocks.period)] for index in range(total)])
+def isolated_stream(count):
+    """The bits sent for count settings: ISOLATED_LEAD bits of lead-in, BLOCK bits a setting and a tail."""
+    total = ISOLATED_LEAD + BLOCK * count + ISOLATED_TAIL
+    return np.array([ISOLATED_PERIOD[index % len(ISOLATED_PERIOD)] for index in range(total)])
 
 
-def block_start(index, blocks=ROW_BLOCKS):
-    return blocks.size * index
+def block_start(index):
+    return ISOLATED_LEAD + BLOCK * index
 
 
 def edge_time(bit):
@@ -284,23 +272,25 @@ def isolated_pairs(time, pad, stream):
     return pairs
 
 
-def isolated_levels(pairs, stream, settings, blocks=ROW_BLOCKS):
+def isolated_levels(pairs, stream, settings):
     """Mean transition and isolated non-transition levels of each setting's block, both polarities.
 
-    pairs as isolated_pairs gives them. Only pairs of a transition bit and the
-    non-transition bit after it, from blocks.skip into a block to its end, are read. Returns {setting: {"high": (transition, isolated), "low": (...)}} in volts,
+    pairs as isolated_pairs gives them. Only pairs of a transition bit, an isolated
+    non-transition bit and a transition after it, from SKIP into a block to its end, are
+    read. Returns {setting: {"high": (transition, isolated), "low": (...)}} in volts,
     signed by the data, so a level against the data is negative. A block without a pair
     of each polarity fails.
     """
     stream = np.asarray(stream)
     result = {}
     for index, setting in enumerate(settings):
-        start = block_start(index, blocks)
+        start = block_start(index)
         chosen = {"high": [], "low": []}
-        for bit in range(start + blocks.skip, start + blocks.size - 1):
+        for bit in range(start + SKIP, start + BLOCK - 1):
             if bit not in pairs:
                 continue
-            if not (stream[bit] != stream[bit - 1] and stream[bit + 1] == stream[bit]):
+            if not (stream[bit] != stream[bit - 1] and stream[bit + 1] == stream[bit]
+                    and stream[bit + 2] != stream[bit + 1]):
                 continue
             sign, transition, isolated = pairs[bit]
             chosen["high" if sign > 0 else "low"].append((transition, isolated))
@@ -346,8 +336,8 @@ def isolated_figures(per_setting):
 
 
 def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS, load=drivestate.DIFF,
-                 name="isolated", blocks=ROW_BLOCKS):
-    """One transient of the blocks through the settings in turn, and each setting's isolated levels.
+                 name="isolated"):
+    """One transient of 0011 data through the settings in turn, and each setting's isolated levels.
 
     Every segment line comes from a PWL of the bits sent through the bench's line drivers, and
     the enables step at each block. Returns (levels, CPU seconds) with levels as
@@ -357,9 +347,9 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
     settings = list(settings)
     if not settings:
         raise DeemphError("no settings for the isolated bits")
-    stream = isolated_stream(len(settings), blocks)
+    stream = isolated_stream(len(settings))
     states = [State(int(stream[0]), int(stream[0]), setting, pu, pd, track=track) for setting in [0] + settings]
-    changes = [0.0] + [edge_time(block_start(index, blocks) + blocks.change) for index in range(len(settings))]
+    changes = [0.0] + [edge_time(block_start(index) + CHANGE) for index in range(len(settings))]
     sources = drivestate.stepped_sources(setup, states, changes)
     sources.update(segment_lines.bit_sources([int(bit) for bit in stream], setup.vdd, UI, drivestate.DATA_EDGE,
                                              start=ISOLATED_START))
@@ -379,7 +369,7 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
         raise DeemphError(f"run ended at {data['time'][-1]:.4g} s before {stop:.4g} s")
     pad = data["v(txp)"] - data["v(txn)"]
     pairs = isolated_pairs(data["time"], pad, stream)
-    levels = isolated_levels(pairs, stream, settings, blocks)
+    levels = isolated_levels(pairs, stream, settings)
 
     # the first pad crossing goes to the log beside the correlation's delay, as a check on it
     delay = pad_delay(data["time"], pad, stream)
@@ -408,14 +398,13 @@ def isolated_parts(settings, count=ISOLATED_PARTS):
     return parts
 
 
-def isolated_tasks(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS, load=drivestate.DIFF,
-                   blocks=ROW_BLOCKS):
+def isolated_tasks(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SETTINGS, load=drivestate.DIFF):
     """The isolated-bit runs of the settings as parallel tasks, one run folder each."""
     parts = isolated_parts(settings)
     if not parts:
         raise DeemphError("no settings for the isolated bits")
     return {f"isolated {part[0]}-{part[-1]}": (isolated_run, (corner, Path(folder) / f"isolated_{part[0]}_{part[-1]}",
-                                                              setup, pu, pd, track, part), {"load": load, "blocks": blocks})
+                                                              setup, pu, pd, track, part), {"load": load})
             for part in parts}
 
 

@@ -89,6 +89,10 @@ class LaneError(RuntimeError):
     pass
 
 
+class SwingError(LaneError):
+    """The pads' settled levels of a step run do not follow the data line."""
+
+
 @dataclass
 class Design:
     files: list
@@ -532,8 +536,8 @@ def driver_levels(corner, folder, design, settings, pu, pd, track=None):
     that level serves them all, and txn takes txp's pull-down as its pull-up, so a negative
     bit's differential level is the same as a positive one's. The non-transition level of
     every other setting is that of an isolated non-transition bit at mid-UI, as a fraction of
-    the transition bit before it, from the deemph bench's isolated-bit transients of its
-    MODEL_BLOCKS into 100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
+    the transition bit before it, from the deemph bench's transients of 0011 data into
+    100 ohm, both polarities averaged. A settled state would miss a shunt gate that turns on
     late in a one-bit run.
     """
     return levels_of(block_runs(levels_tasks(corner, folder, design, settings, pu, pd, track)), settings)
@@ -546,8 +550,7 @@ def levels_tasks(corner, folder, design, settings, pu, pd, track=None):
     tasks = {"levels": (transition_level, (corner, folder, setup, pu, pd, track, design.channel), {})}
     shaped = [setting for setting in settings if setting != 0]
     if shaped:
-        tasks.update(deemph_bench.isolated_tasks(corner, folder, setup, pu, pd, track, shaped,
-                                                 blocks=deemph_bench.MODEL_BLOCKS))
+        tasks.update(deemph_bench.isolated_tasks(corner, folder, setup, pu, pd, track, shaped))
     return tasks
 
 
@@ -682,7 +685,7 @@ def analyse_step(waves, vdd):
     high = float(pad[(time >= data_fall[0] - UI) & (time <= data_fall[0] - UI / 4)].mean())
     end = float(pad[time >= time[-1] - UI].mean())
     if high - low <= 0 or high - end <= 0:
-        raise LaneError("pad swing of the step run is not positive")
+        raise SwingError("pad swing of the step run is not positive")
     for level, at in ((high, data_fall[0] - UI / 4), (end, time[-1])):
         settled = pad[(time >= at - 1.5 * UI) & (time <= at)]
         if np.ptp(settled) > 0.02 * (high - low):
@@ -915,11 +918,20 @@ def setting_model(corner, folder, design, model, choice, pu, pd, track=None):
     Training compares the settings on the setting-0 step and the taps of their levels. The
     shunted and split segments switch on their own gates, later and for a shorter time than
     the driving ones at slow, so at the chosen setting a step run of its own replaces the
-    taps. Returns the model, the choice and the step run (None at setting 0).
+    taps. Returns the model, the choice and the step run (None at setting 0, or where the
+    step's settled pads go against the data).
     """
     if choice.setting == 0:
         return model, choice, None
-    step = step_run(corner, Path(folder) / f"step{choice.setting}", design, pu, pd, choice.setting, track)
+
+    # A driver whose settled pads go against the data at this setting gives no step to take, so
+    # the taps of its isolated levels stand.
+    try:
+        step = step_run(corner, Path(folder) / f"step{choice.setting}", design, pu, pd, choice.setting, track)
+    except SwingError as error:
+        print(f"model: setting {choice.setting} keeps its taps, because its own step failed: {error}",
+              file=sys.stderr)
+        return model, choice, None
     parameters = replace(model.parameters, setting_steps={choice.setting: (step[0], step[1])})
     own = txmodel.Model(parameters)
     return own, txmodel.assess(own, choice.setting, AGGRESSOR_PHASES, choice.by_setting), step

@@ -869,8 +869,11 @@ taken off again), the model bench at slow gives 206.3 mVppd and 0.721 UI at sett
 lines (`signoff sim signoff/sst_tx.toml model --corner slow`, schematic, 152 CPU s), against 172.1
 mVppd before. The shunted segments now deliver their whole transition bit, so the healthy driver and
 the faulty one both have more eye at slow, and the fault no longer takes model_eye_height under its
-200 mVppd limit there. tt and fast have more eye still. The fault was not changed, and it needs a new
-aim. It was not rerun at the other corners.
+200 mVppd limit there. tt and fast have more eye still. It was not rerun at the other corners. The
+fault now aims at the driver test of the pads' impedance at tt (test_pad_impedance[tt] in
+tests/test_driver.py), where each pad's pull-up reads 134.7 ohm with s8 against the other
+segments, against the 45 to 55 ohm the test holds, and two DC points replace three model
+runs.
 
 Ripple of the widened lines with the tracked decode
 ---------------------------------------------------

@@ -36,8 +36,8 @@ it with its next stage.
      - that setting's own pad step, which replaces its taps
    * - levels
      - one operating point of tx_driver into the channel for a transition bit, then one transient
-       into 100 Ω that steps through settings 1 to 16 in 5-bit blocks of 1 0 0 1 1 (the deemph
-       bench's isolated-bit run on its model blocks)
+       of 0011 data into 100 Ω that steps through settings 1 to 16 (the deemph bench's isolated-bit
+       run)
      - the transition level, and for each setting the level of an isolated non-transition bit at
        mid-UI over the transition bit before it, both polarities averaged
    * - channel
@@ -191,10 +191,13 @@ each UI, and no sum of symbol responses follows that. At tt and fast the model r
 Planted faults
 --------------
 
-Two planted faults aim at the model's eye height. tests/faults/s15_data_swapped.patch swaps data and
+One planted fault aims at the model's eye height. tests/faults/s15_data_swapped.patch swaps data and
 data_b on s15's segment logic, so s15 pulls against the other segments and about 2/32 of the swing
 is left. In the fault check of the whole run (extracted output stage) the model bench printed
 15.6, 19.5 and 33.3 mVppd at 1e-12 at tt, slow and fast, so the row fails at every corner.
 tests/faults/s8_data_swapped.patch swaps the same pair on s8, which loses half the swing. With the
-widened segment lines the model still finds 223.2, 200.5 and 230.6 mVppd in the same check, over
-the 200 mVppd limit, so that fault is not caught and stays a listed miss.
+widened segment lines the model still found 223.2, 200.5 and 230.6 mVppd in the same check, over
+the 200 mVppd limit, so that fault now aims at the driver test of the pads' impedance at tt
+(tests/test_driver.py, test_pad_impedance[tt]). With s8 against the other segments each pad's
+pull-up there reads 134.7 ohm (schematic cells, extracted output stage, fixed codes), against
+the 45 to 55 ohm that the test holds.

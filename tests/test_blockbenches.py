@@ -241,14 +241,14 @@ def isolated_record(stream, level_of, delay=700e-12, edge=40e-12, step=1e-12, en
     return time, np.interp(time, times, values)
 
 
-def block_levels(settings, high, low, transition=0.6, blocks=deemph.ROW_BLOCKS):
+def block_levels(settings, high, low, transition=0.6):
     """level_of for isolated_record: the non-transition level of each setting's block from high and low."""
     def level_of(index, is_transition):
         if is_transition:
             return transition
-        block = index // blocks.size
+        block = (index - deemph.ISOLATED_LEAD) // deemph.BLOCK
         block = min(max(block, 0), len(settings) - 1)
-        stream = deemph.isolated_stream(len(settings), blocks)
+        stream = deemph.isolated_stream(len(settings))
         return (high if stream[index] else low)[settings[block]]
     return level_of
 
@@ -266,40 +266,6 @@ def test_isolated_levels_of_a_known_record():
     found = deemph.isolated_db(levels)
     assert found[16]["high"] == pytest.approx(-6.0206, abs=1e-4)
     assert found[16]["low"] == pytest.approx(20 * math.log10(0.6), abs=1e-9)
-
-
-def test_model_blocks_of_a_known_record():
-    blocks = deemph.MODEL_BLOCKS
-    settings = [4, 16]
-    stream = deemph.isolated_stream(len(settings), blocks)
-    assert stream[:10].tolist() == [1, 0, 0, 1, 1] * 2
-    high = {4: 0.45, 16: 0.3}
-    low = {4: 0.48, 16: 0.36}
-    time, pad = isolated_record(stream, block_levels(settings, high, low, blocks=blocks))
-    pairs = deemph.isolated_pairs(time, pad, stream)
-    levels = deemph.isolated_levels(pairs, stream, settings, blocks)
-    assert levels[16]["high"] == pytest.approx((0.6, 0.3), abs=1e-9)
-    assert levels[16]["low"] == pytest.approx((0.6, 0.36), abs=1e-9)
-    assert levels[4]["high"] == pytest.approx((0.6, 0.45), abs=1e-9)
-    assert levels[4]["low"] == pytest.approx((0.6, 0.48), abs=1e-9)
-    # the row's blocks on the same record find other bits
-    with pytest.raises(deemph.DeemphError):
-        deemph.isolated_levels(pairs, stream, settings, deemph.ROW_BLOCKS)
-
-
-def test_model_blocks_against_the_data_give_levels():
-    # s15's pads (50 mV with the data on transition bits, 200 mV against it on the others) match
-    # 1 0 0 1 1 blocks best at no lag, so each pair is read on the two bits before it: the falling
-    # pairs read (0.2, 0.2) and the rising ones (-0.05, 0.2), signed by the data
-    blocks = deemph.MODEL_BLOCKS
-    settings = [8, 16]
-    stream = deemph.isolated_stream(len(settings), blocks)
-    time, pad = isolated_record(stream, lambda index, transition: 0.05 if transition else -0.2)
-    assert deemph.pad_delay(time, pad, stream) == pytest.approx(0.0, abs=1e-12)
-    levels = deemph.isolated_levels(deemph.isolated_pairs(time, pad, stream), stream, settings, blocks)
-    for setting in settings:
-        assert levels[setting]["low"] == pytest.approx((0.2, 0.2), abs=1e-9)
-        assert levels[setting]["high"] == pytest.approx((-0.05, 0.2), abs=1e-9)
 
 
 def first_crossing_delay(time, pad, stream):
@@ -357,7 +323,7 @@ def test_isolated_pads_against_the_data_give_levels():
 
     # a level against the data is kept with its sign, and only the dB refuses it
     pairs = deemph.isolated_pairs(time, pad, stream)
-    bit = deemph.block_start(0) + deemph.ROW_BLOCKS.skip
+    bit = deemph.block_start(0) + deemph.SKIP
     assert stream[bit] == 0
     pairs[bit] = (pairs[bit][0], pairs[bit][1], -0.3)
     found = deemph.isolated_levels(pairs, stream, settings)
@@ -427,7 +393,6 @@ def test_isolated_runs_cover_every_setting_once(monkeypatch):
     asked = []
 
     def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
-        assert kwargs["blocks"] == deemph.ROW_BLOCKS
         asked.append((Path(where).name, list(settings)))
         return {k: {p: (0.6, 0.3 + 0.01 * k) for p in deemph.POLARITIES} for k in settings}, 10.0 + settings[-1]
 

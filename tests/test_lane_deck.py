@@ -121,7 +121,7 @@ def test_step_is_the_mean_of_both_edges():
 def test_step_analysis_refuses_bad_runs():
     with pytest.raises(lane.LaneError, match="settled"):
         lane.analyse_step(step_waves(settle=False), VDD)
-    with pytest.raises(lane.LaneError):
+    with pytest.raises(lane.SwingError):
         lane.analyse_step(step_waves(swing=-0.5), VDD)
     waves = step_waves()
     waves["v(data)"] = np.zeros_like(waves["time"])
@@ -393,7 +393,6 @@ def test_model_levels_take_the_isolated_bits(monkeypatch):
     asked = []
 
     def isolated_run(corner, where, setup, pu, pd, track=None, settings=(), **kwargs):
-        assert kwargs["blocks"] == lane.deemph_bench.MODEL_BLOCKS
         asked.append((pu, pd, track, list(settings)))
         return {8: {"high": (0.6, 0.3), "low": (0.6, 0.36)}}, 0.0
 
@@ -473,6 +472,29 @@ def test_own_step_is_reused_and_skipped_at_setting_0(timing, standin_model, monk
     moved = lane.retime("tt", folder("reused"), standin(), timing, lane.drive(8, 25, 20), fake)
     assert moved.driver_delay == 321e-12
     assert moved.cpu == timing.cpu + 4.0
+
+
+def test_own_step_against_the_data_keeps_the_taps(standin_model, monkeypatch):
+    from sst_tx import txmodel
+    asked = []
+
+    def inverted(corner, folder, design, pu, pd, setting=0, track=None):
+        asked.append(setting)
+        return lane.analyse_step(step_waves(swing=-0.5), VDD)
+
+    monkeypatch.setattr(lane, "step_run", inverted)
+    choice = txmodel.assess(standin_model, 8, [0.5])
+    model, again, step = lane.setting_model("tt", folder("own_inverted"), standin(), standin_model, choice, 25, 20)
+    assert asked == [8]
+    assert model is standin_model and again is choice and step is None
+
+    # any other failure of the own step still stops the bench
+    def unsettled(corner, folder, design, pu, pd, setting=0, track=None):
+        return lane.analyse_step(step_waves(settle=False), VDD)
+
+    monkeypatch.setattr(lane, "step_run", unsettled)
+    with pytest.raises(lane.LaneError, match="settled"):
+        lane.setting_model("tt", folder("own_unsettled"), standin(), standin_model, choice, 25, 20)
 
 
 # The fault cases compare 32 bits only, to keep the test short; they prove that the
