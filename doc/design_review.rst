@@ -449,9 +449,10 @@ doc/ci_time.rst.
      - the line functions are formed at half rate in tx_linedec and each line and complement is
        retimed by its own tx_mux2 on ck; tx_segdata is gone. The pre-drivers are not yet changed
      - tests/test_serializer.py compares every line with the function of the bits sent over a PRBS7
-       period; tests/test_driver.py measures line skew at settings 1, 8 and 16 and overlap, dead
-       time and shunt delay on every leg at every corner; deemph_error with isolated bits at every
-       corner and temperature
+       period (all 128 UIs match at every corner); tests/test_driver.py measures line skew at
+       settings 1, 8 and 16 and overlap, dead time and shunt delay on every leg at every corner;
+       deemph_error with isolated bits at every corner and temperature (0.23 to 0.45 dB against
+       0.5 dB in single deemph bench runs, extracted output stage)
    * - 32
      - Previous odd bit from a single-edge flop
      - serious
@@ -460,7 +461,7 @@ doc/ci_time.rst.
      - xmux_prev_odd and xmux_prev_even, tx_mux2 on ck2 built as the old post-cursor mux, give the
        odd and even streams one 2 UI slot late on the same ck2 edges
      - tests/test_serializer.py, the line-function test over a whole PRBS7 period; the
-       lane bench at every corner
+       lane bench at every corner (0 errors in 140 bits at slow in a single run)
    * - 35
      - Line loads change with the setting
      - moderate
@@ -469,7 +470,9 @@ doc/ci_time.rst.
      - every segment cell takes each line through one 1.0/0.8 um inverter of its own, and tx_segdrv
        carries the same inverter on the six lines s15 does not use, so every line sees six
        inverters at every setting
-     - tests/test_driver.py::test_line_skew at settings 1, 8 and 16 at every corner
+     - tests/test_driver.py::test_line_skew at settings 1, 8 and 16 at every corner: the skew
+       moves by at most 0.3 ps between settings (5.5 ps at tt, 11.3 to 11.6 ps at slow, 4.6 ps at
+       fast)
    * - 36
      - The lane's CPU budget can't hold on the retimed driver
      - moderate
@@ -484,6 +487,8 @@ doc/ci_time.rst.
      - with s15's data inputs swapped the pads swing 65 to 142 mVppd and cross where the data has
        none, the isolated-bit reading refused the record and model_eye_height gave no value
      - the isolated-bit reading times its samples from the bits sent (the lag of best match between
-       the pad record and the stream), so a driver that does not follow them gives a level
-     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner
+       the pad record and the stream), so a driver that does not follow them gives a level; a
+       chosen setting whose own step goes against the data keeps the taps of its levels
+     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner (39.25,
+       80.85 and 30.28 mVppd at tt, slow and fast in model bench runs with the patch applied)
       

@@ -1677,3 +1677,48 @@ from the register to the data line, so the last edge of the word fell outside th
 run now records 28 UI, and the model bench at tt then ran through to its eye (372.9 mVppd and
 0.744 UI at 1e-12, setting 11, model estimate on block runs of the extracted output stage,
 `signoff sim signoff/sst_tx.toml model --corner tt`, 701 CPU s).
+
+Line-skew test read the serializer's start-up pulse
+----------------------------------------------------
+
+In the landing's own CI run of commit 779909b, test_line_skew stopped at slow with "fall: falling
+crossing at 7.2571e-09 s is -1.01 UI off the grid" and passed at fast, where it was listed as a miss.
+The lines carry a pulse from the serializer's start-up state before the reset's zeros reach them,
+and the test took every crossing after the second clk_ser edge, so at slow that pulse came into the
+reading. The test now finds word 0 on the data line as the first bits after four zeros and reads
+the lines from there. At fast the eight lines then cross within 4.6 ps at every setting, which meets
+the 5 ps rule, and the listed misses at fast were removed.
+
+tx_clkbuf's resized reference out of step with its schematic
+------------------------------------------------------------
+
+The same run failed test_cell_netlist_is_unchanged[tx_clkbuf]. The test applies tx_clkbuf's listed
+resizes to the netlist from before the redraw, and the list still held 8/4 and 32/16 um for the
+input and output inverters, sizes tried before the schematic was set to 10/5 and 40/20 um (and
+2.5/1.25 and 10/5 um for the cross-coupled pairs). The list now holds the schematic's sizes.
+
+Planted s15 fault stopped the model bench at its own step
+----------------------------------------------------------
+
+With the isolated-bit reading timed from the bits sent, the model bench with s15's data inputs
+swapped ran to its training at every corner, but at slow and fast it stopped again, on "pad swing
+of the step run is not positive". s15 against the other segments leaves a few percent of the swing,
+and at the deep settings that training picked (5 at slow, 8 at fast) the settled pads go against
+the data, so the own step of that setting has no step to take. The bench now keeps that setting's
+taps, made from its isolated levels, and prints that it did so. Every other failure of the own step
+still stops the bench. The fault then gave 39.25, 80.85 and 30.28 mVppd at 1e-12 at tt, slow and fast
+(`signoff sim signoff/sst_tx.toml model --corner X` in copies of the tree with the patch applied,
+model estimate on block runs of the extracted output stage), under the 200 mVppd of the row.
+
+Isolated bits in 5-bit blocks for the model
+-------------------------------------------
+
+To cut the CPU time of the model's levels, the isolated bits were read in blocks of 1 0 0 1 1
+(5 bits a setting against 8), whose falling transition follows three ones instead of two. At slow
+and 105 C the deemph bench's isolated bits took 192 CPU s against 357 s, but read up to 0.08 dB
+deeper (setting 6, -1.57 against -1.49 dB), more than the 0.05 dB allowed for such a change. With
+s15's data inputs swapped, the four runs at tt matched the bits sent at lags of 0 to 205 ps, and the
+levels came apart. At tt the model then found its eye open across the whole phase sweep, and at fast
+a block had no isolated high bit. On 8-bit blocks the lags of the faulty driver spread as widely
+(94 to 481 ps at tt), but every block keeps both its pairs and the model runs to an eye. The model
+takes the rows' 8-bit blocks again.

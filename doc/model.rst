@@ -87,7 +87,9 @@ Training takes, for every setting, the aggressor phase (in 1/16 UI steps) that c
 worst-case eye most, scores the setting by its statistical eye height there, and keeps the highest.
 The chosen setting then gets its own step run, and its worst aggressor phase and every figure are
 found again with the own step. A step run for every setting would cost about 50 CPU s each at slow,
-so the choice itself is made on the taps.
+so the choice itself is made on the taps. Where the own step's settled pads go against the data
+(a driver that does not follow its lines), there is no step to take, and the chosen setting keeps
+its taps.
 
 The lane
 --------
@@ -193,8 +195,12 @@ Planted faults
 
 One planted fault aims at the model's eye height. tests/faults/s15_data_swapped.patch swaps data and
 data_b on s15's segment logic, so s15 pulls against the other segments and about 2/32 of the swing
-is left. In the fault check of the whole run (extracted output stage) the model bench printed
-15.6, 19.5 and 33.3 mVppd at 1e-12 at tt, slow and fast, so the row fails at every corner.
+is left. On the full-rate decode the model bench printed 15.6, 19.5 and 33.3 mVppd at 1e-12 at tt,
+slow and fast in the fault check of a whole run. On the retimed lines the isolated bits of the
+faulty driver give levels, and at slow and fast training picks a deep setting (5 and 8) whose own
+step has its settled pads against the data. That setting then keeps the taps of its isolated levels,
+and the bench gives 39.25, 80.85 and 30.28 mVppd (model bench in copies of the tree with the patch
+applied, extracted output stage), so the row fails at every corner.
 tests/faults/s8_data_swapped.patch swaps the same pair on s8, which loses half the swing. With the
 widened segment lines the model still found 223.2, 200.5 and 230.6 mVppd in the same check, over
 the 200 mVppd limit, so that fault now aims at the driver test of the pads' impedance at tt

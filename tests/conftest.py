@@ -26,15 +26,31 @@ def driver_group(item):
     return "test_driver"
 
 
+# modules with the longest transistor runs, started first so that no long group is left for the end
+FIRST = ("test_serializer", "test_driver", "test_clocks", "test_lane_deck", "test_rtl")
+
+
+def module_name(item):
+    return item.module.__name__.rsplit(".", 1)[-1]
+
+
 def pytest_collection_modifyitems(items):
     # Tests of one module share run folders and module fixtures, so each module goes to
     # one xdist worker. The driver tests and the serializer runs are split further,
     # because they are the longest and each group has folders of its own.
     for item in items:
-        module = item.module.__name__.rsplit(".", 1)[-1]
+        module = module_name(item)
         group = module
         if module == "test_driver":
             group = driver_group(item)
         elif module == "test_serializer" and "run" in item.fixturenames:
             group = f"{module}_{item.callspec.params['run']}"
+        elif module == "test_serializer" and "prbs_run" in item.fixturenames:
+            group = f"{module}_prbs_{item.callspec.params['prbs_run']}"
         item.add_marker(pytest.mark.xdist_group(group))
+
+    # xdist hands out the groups in the order of their first test
+    def rank(item):
+        module = module_name(item)
+        return FIRST.index(module) if module in FIRST else len(FIRST)
+    items[:] = sorted(items, key=rank)
