@@ -125,6 +125,25 @@ runs.
      - 2659 s (CPU: user 19,518 s, system 233 s)
      - as the run before, with the same figures; lane CPU 1170, 1015 and 1262 s; SIGNOFF PASS for
        tx_outstage
+   * - retimed segment lines, the landing's CI run of 779909b
+     - 3482 s (720 passed, 7 failed, 22 listed misses, four workers at nice 19, beside the sign-off)
+     - sst_tx about 2,840 s; tx_outstage 36 s
+     - 3571 s
+     - exit 1 on `make test` (line skew at slow and fast, tx_clkbuf's resized reference); SIGNOFF PASS
+       for tx_outstage
+   * - one line-skew run a corner, s8_data_swapped on the impedance test, clean clone of e5bf93b
+     - 3298 s (729 passed, 25 listed misses, four workers at nice 19, beside the sign-off)
+     - sst_tx spec 2233 s, faults 559 s; tx_outstage 40 s
+     - 3383 s (CPU: user 22,912 s, system 234 s)
+     - SIGNOFF FAIL on the pending list alone (supply_ripple met at every point), 29 of 29 rows met,
+       7 of 7 faults caught; lane CPU 1380, 1288 and 1447 s; SIGNOFF PASS for tx_outstage
+   * - supply_ripple off the pending list, the longest test modules first on eight workers, clean
+       clone of 9c1d455
+     - 2896 s (729 passed, 25 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 2164 s, faults 566 s; tx_outstage 40 s
+     - 2977 s (CPU: user 22,352 s, system 218 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1321, 1254 and 1413 s; SIGNOFF
+       PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -414,4 +433,44 @@ in its block runs (against 392.6 s before), of which the front run took 103.1 s,
 holds the six segment cells, and the isolated bits 353.2 s. The block runs are over their 300 s budget.
 A clean-clone run of commit 9f596e2 was started (`time bash .ci/run` with an empty HOME), and its
 model and lane benches stopped in the front run at every corner (Design failures, Front run too short
-for the stream flops' latency). Its end is not recorded here, so this landing has no CI time yet.
+for the stream flops' latency).
+
+The CI run of commit 779909b took 3571 s (59.5 minutes) and failed in `make test`, on the line-skew
+test at slow and fast and on tx_clkbuf's resized reference (Design failures). Its tests took 3482 s
+on four workers beside the sign-off and ended 631 s after it. The nine line-skew runs, one per
+corner and setting, took 215 to 275 CPU s each, about 2,200 CPU s in all, and the three PRBS7 runs
+of the serializer test 335 to 390 s, all in one xdist group. Three changes cut the work:
+
+- The line-skew test makes one transient a corner and steps the setting between words (bits 6 and
+  7 of each word, which the reading skips). Its three runs took 344, 345 and 473 CPU s on a busy
+  machine, and every skew figure moved by at most 0.2 ps.
+- s8_data_swapped, which the model's eye did not catch, now aims at the pads' impedance test at tt,
+  two DC points in place of three model runs in the fault phase.
+- The model's isolated bits were tried in 5-bit blocks, and went back to the rows' 8-bit blocks
+  (Design failures, Isolated bits in 5-bit blocks for the model).
+
+The clean-clone run of commit e5bf93b took 3383 s (56.4 minutes) and 23,146 s of CPU (user 22,912 s,
+system 234 s). The set-up took 45 s, the spec phase 2233 s, the fault phase 559 s and tx_outstage
+40 s. `make test` passed (729 passed, 25 listed misses) in 3298 s and ended 505 s after the
+sign-off, because the three PRBS7 runs of the serializer test shared one xdist group and the last
+of them started about 49 minutes into the run. The sign-off of sst_tx failed on its pending list
+alone: supply_ripple was met at every point (5.83 to 8.93%) and its pending row had to go. In the
+spec phase the three lanes held their slots for 1755 to 1846 s (1288 to 1447 CPU s), and the
+energy bench, which signoff starts only when a lane ends, took the last 422 s. The three model
+benches took 575 to 646 CPU s, against the 300 s of the plan's budget for the block runs and model.
+
+The tests now hand out the modules of the longest transistor runs first, the PRBS7 runs are a
+group a corner, and `make test` runs on eight workers at the lowest priority. The clean-clone run of
+commit 9c1d455 took 2977 s (49.6 minutes) and 22,570 s of CPU, and signed off: every row met at every
+point and every listed fault caught. The set-up took 41 s, the spec phase 2164 s, the fault phase
+566 s and tx_outstage 40 s. `make test` took 2896 s and ended 164 s after the sign-off, on the driver
+power test (116 s), which started last. That test now goes ahead of the other driver groups.
+
+The run is 4.6 minutes over the 45 aimed at, and the work itself sets that. At 22,570 CPU s the
+eight cores need 47 minutes even if none is ever idle. The spec phase ends about 7 minutes after the
+lanes, because signoff starts the energy bench only when a lane frees its slot. What is left to cut
+is in the benches' block runs: the model and lane benches take 560 to 646 CPU s of block runs a
+corner against the plan's 300 s, of which the isolated bits are 324 to 332 s and the front run about
+118 s, and each zcal and deemph point spends about a third of its time on the two s8 states. The
+5-bit blocks that would have cut the isolated bits by almost half were tried and dropped (Design
+failures).

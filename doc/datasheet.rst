@@ -10,8 +10,8 @@ and s1, 32 units in all), and one post-cursor tap sets the de-emphasis. On a bit
 transition, part of each pad's conductance is made neutral, either as a P-to-N shunt to the
 mid-rail node vmid or as a split pull-up and pull-down pair, so the output impedance stays at
 50 ohm. The aim of the shunt is that the output stage draws nearly the same charge on every bit,
-which the supply ripple row meets only on the strong track (Rows not met). ZQ calibration trims the pull-up and
-pull-down codes against two external 600 ohm resistors.
+which the supply ripple row holds within 10% at every corner and temperature. ZQ calibration trims
+the pull-up and pull-down codes against two external 600 ohm resistors.
 
 The IP is delivered as three blocks. tx_top holds the clocks, the serializer and the driver
 (spice/tx_top.spice, 2117 devices), tx_cal holds the calibration replica, reference taps and
@@ -365,10 +365,9 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 485bc50 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 9c1d455 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
-the model. The de-emphasis error (with isolated bits) and the supply ripple rows are open. Each bench
-is named as signoff names it.
+the model. Every row of the sst_tx specification is met. Each bench is named as signoff names it.
 
 .. list-table::
    :header-rows: 1
@@ -389,30 +388,30 @@ is named as signoff names it.
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 514.8 mVppd
-     - 476.8 mVppd
-     - 569.2 mVppd
+     - 495.8 mVppd
+     - 428.0 mVppd
+     - 549.7 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
-     - 0.862 UI
-     - 0.843 UI
-     - 0.871 UI
+     - 0.860 UI
+     - 0.849 UI
+     - 0.856 UI
      - at least 0.6 UI
      - extracted
      - lane bench
    * - de-emphasis setting, aggressor phase and shunt track of the lane
-     - 11, 0.5 UI, strong
-     - 13, 0.5 UI, nominal
      - 11, 0.4375 UI, strong
+     - 12, 0.4375 UI, nominal
+     - 10, 0.5 UI, strong
      -
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 390.7 mVppd, 0.757 UI
-     - 359.5 mVppd, 0.729 UI
-     - 426.8 mVppd, 0.772 UI
+     - 372.9 mVppd, 0.744 UI
+     - 322.4 mVppd, 0.747 UI
+     - 437.0 mVppd, 0.762 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
@@ -424,9 +423,9 @@ is named as signoff names it.
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 0.4% (model 512.5 mVppd)
-     - 3.1% (model 462.1 mVppd)
-     - 1.3% (model 576.4 mVppd)
+     - 2.6% (model 483.1 mVppd)
+     - 3.0% (model 415.2 mVppd)
+     - 1.5% (model 541.3 mVppd)
      - within 20%
      - model and extracted
      - lane bench
@@ -445,7 +444,7 @@ is named as signoff names it.
      - extracted
      - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 48.8 to 50.7 ohm
+     - 48.8 to 50.8 ohm
      -
      -
      - 45 to 55 ohm
@@ -468,10 +467,10 @@ is named as signoff names it.
      - outstage bench (signoff/tx_outstage.toml)
    * - largest de-emphasis error from nominal, settled states and isolated non-transition bits,
        -40 / 105 C
-     - 0.25 / 0.65 dB
-     - 1.42 / 0.96 dB
+     - 0.23 / 0.45 dB
+     - 0.31 / 0.32 dB
      - 0.27 / 0.32 dB
-     - at most 0.5 dB (not met at tt 105 C and at slow)
+     - at most 0.5 dB
      - extracted
      - deemph bench
    * - the same, settled states alone
@@ -483,7 +482,7 @@ is named as signoff names it.
      - deemph bench
    * - largest step between adjacent settings, -40 / 105 C
      - 0.58 / 0.53 dB
-     - 0.59 / 0.57 dB
+     - 0.59 / 0.56 dB
      - 0.60 / 0.58 dB
      - at most 1.0 dB
      - extracted
@@ -496,14 +495,14 @@ is named as signoff names it.
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 10.84 / 6.26%
-     - 15.22 / 12.81%
-     - 6.53 / 5.71%
-     - at most 10% (not met at tt -40 C and at slow)
+     - 8.93 / 8.51%
+     - 5.83 / 6.99%
+     - 6.46 / 7.40%
+     - at most 10%
      - extracted
      - supply bench, 127 bits of PRBS7, balance codes 12 / 14, 10 / 12, 14 / 14
    * - energy per bit at setting 16
-     - 8.94 pJ/bit
+     - 9.61 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
@@ -511,31 +510,31 @@ is named as signoff names it.
      - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
        tx_balance at code 14
    * - pad edge, 20 to 80%, setting 0
-     - 65.5 to 67.0 ps
-     - 92.2 to 93.6 ps
-     - 47.8 to 49.2 ps
+     - 63.1 ps
+     - 89.3 to 89.8 ps
+     - 45.4 ps
      - none (design target 60 to 80 ps, missed at slow and fast)
      - schematic
      - tests/test_driver.py in the whole run
    * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
-     - 23.2 ps
-     - 0 ps
-     - 26.8 ps
-     - none (design target 5 ps, missed at tt and fast)
+     - 26.7 ps
+     - 19.7 ps
+     - 26.2 ps
+     - none (design target 5 ps, missed)
      - schematic
      - tests/test_driver.py in the whole run
    * - worst dead time, every leg of both pads
-     - 57.2 ps
-     - 115.5 ps
-     - 39.0 ps
+     - 37.8 ps
+     - 71.7 ps
+     - 23.6 ps
      - none (design target 15 ps, missed)
      - schematic
      - tests/test_driver.py in the whole run
    * - latest shunt turn-on after its leg's drive turns off
-     - -63.7 ps
-     - -75.1 ps
-     - -46.9 ps
-     - none (design target 20 ps)
+     - 11.1 ps
+     - 31.7 ps
+     - 11.6 ps
+     - none (design target 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py in the whole run
    * - shunt gates fully on for each non-transition run, setting 16
@@ -543,6 +542,13 @@ is named as signoff names it.
      - 8 of 8 runs
      - 8 of 8 runs
      - none (design target every run)
+     - schematic
+     - tests/test_driver.py in the whole run
+   * - line skew of the eight lines, tx_ser8 into tx_driver, settings 1, 8 and 16
+     - 5.5 ps
+     - 11.3 to 11.6 ps
+     - 4.6 ps
+     - none (design target 5 ps, missed at tt and slow)
      - schematic
      - tests/test_driver.py in the whole run
 
@@ -872,16 +878,21 @@ bench in the whole run (32 bits, extracted) splits it as follows:
      - Power at tt
    * - clocks
      - vdd_ck
-     - 0.98 mW
-   * - serializer
+     - 2.36 mW
+   * - serializer, line decode and line multiplexers
      - vdd_ser
-     - 0.41 mW
+     - 1.33 mW
    * - segment logic and pre-drivers
      - vdd
-     - 11.05 mW
+     - 10.93 mW
    * - output stage
      - vddtx
-     - 9.91 mW
+     - 9.40 mW
+
+tx_clkbuf now drives fifteen multiplexers on ck, the eleven line multiplexers and the four stream
+flops among them, so the clocks take more than twice the 0.98 mW of the full-rate decode, and the
+serializer with its decode 1.33 mW against 0.41 mW. The whole comes to 9.61 pJ/bit against the
+8.94 pJ/bit of the full-rate decode.
 
 The bench searched its own codes before and found 25/20, whose rule gives the nominal track. There
 the energy was 8.06 pJ/bit, with 8.65 mW on vdd and 10.10 mW on vddtx (the whole run of commit
@@ -1124,31 +1135,31 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI against transistors
    * - tt
      - 11
-     - 514.8 mVppd
-     - 512.5 mVppd
-     - 494.6 mVppd
-     - 3.9%
+     - 495.8 mVppd
+     - 483.1 mVppd
+     - 478.5 mVppd
+     - 3.5%
    * - slow
-     - 13
-     - 476.8 mVppd
-     - 462.1 mVppd
-     - 456.5 mVppd
-     - 4.2%
+     - 12
+     - 428.0 mVppd
+     - 415.2 mVppd
+     - 427.7 mVppd
+     - 0.1%
    * - fast
-     - 11
-     - 569.2 mVppd
-     - 576.4 mVppd
-     - 555.5 mVppd
-     - 2.4%
+     - 10
+     - 549.7 mVppd
+     - 541.3 mVppd
+     - 520.1 mVppd
+     - 5.4%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
-AMI model built from that corner's own taps. The AMI eye sits within 3.6% of the model's at every
+AMI model built from that corner's own taps. The AMI eye sits within 3.9% of the model's at every
 corner, and the rest of its error is the model's own.
 
 The model is linear, so it holds nothing of the driver's history. In a run of transitions the
 shunted segments of the transistor driver sit with every gate off for part of each UI, and at slow a
 one-bit run of non-transition bits reaches its level late, which the model takes from the isolated
-bit's level at mid-UI (Rows not met). The
+bit's level at mid-UI. The
 model takes no jitter parameter. The serializer's duty-cycle distortion enters through the
 stimulus in the lane bench only.
 
@@ -1159,12 +1170,12 @@ The channel's loss and crosstalk are plotted in The channel, above.
 
 .. image:: eye_tt.png
 
-The lane's eye at tt and setting 10 at the far-end pad, from ``make lane`` (schematic with the
-extracted output stage, 140 bits compared, the same figures as the lane bench of the whole run).
+The lane's eye at tt and setting 11 at the far-end pad, from the lane bench of the whole run
+(extracted output stage, 140 bits compared).
 
 .. image:: eye_slow.png
 
-The lane's eye at slow and setting 11, from the lane bench of the whole run (140 bits compared).
+The lane's eye at slow and setting 12, from the lane bench of the whole run (140 bits compared).
 
 .. image:: eye_fast.png
 
@@ -1173,12 +1184,13 @@ The lane's eye at fast and setting 10, from the lane bench of the whole run (140
 .. image:: training_tt.png
 
 The model's eye height at 1e-12 for every setting at the worst aggressor phase of each, from the
-model's training in ``make lane`` at tt (schematic with the extracted output stage). It is an
-estimate with 1.5 ps rms random jitter and 1 mV rms noise, and the model picks setting 10.
+model's training in ``make model`` at tt (model bench on block runs of the extracted output stage,
+the same figures as the model bench of the whole run). It is an estimate with 1.5 ps rms random
+jitter and 1 mV rms noise, and the model picks setting 11.
 
 .. image:: bathtub_tt.png
 
-The model's error probability against sampling phase at setting 10 with the aggressors 0.5 UI
+The model's error probability against sampling phase at setting 11 with the aggressors 0.4375 UI
 late, from the same run and with the same estimate.
 
 .. image:: layout_tx_outstage.png
@@ -1215,32 +1227,24 @@ What was not simulated
 Rows not met
 ------------
 
-The following items of the sign-off are open:
+Every row of the sst_tx specification is met in the whole run, and every listed fault is caught.
+One item stays open:
 
-- The de-emphasis error, now read on an isolated non-transition bit at mid-UI as well as on the
-  settled states, is missed at slow and -40 C (1.42 dB, setting 16 at -4.60 dB), at slow and 105 C
-  (0.96 dB) and at tt and 105 C (0.65 dB), extracted output stage. The settled states alone give at
-  most 0.30 dB. In shunt mode the txn half of a leg leaves drive on the slow rising edge of rise_b
-  or fall_b, up to about 200 ps after the bit's boundary, and every sizing of tx_segdata tried that
-  fixes it gives 50 to 140 ps of dead time at slow (*Design failures*, Isolated-bit de-emphasis
-  against dead time in tx_segdata).
-- Supply ripple at setting 16 with tx_balance is met on the strong track (tt at 105 C, fast) at 5.7
-  to 6.5% and missed at tt and -40 C (10.84%) and at slow (15.22% at -40 C, 12.81% at 105 C),
-  against the 10% of the sst_tx specification. At slow a transition followed by a transition draws
-  about 0.45 pC less than one followed by a non-transition bit, which a bleed keyed on the bit
-  itself can't follow (*Design failures*, Supply ripple row: tx_balance timing).
-- The planted fault s8_data_swapped, which swaps s8's data inputs, is a listed miss. With s8 pulling
-  against the other segments the model's eye at 1e-12 stays over the 200 mVppd limit with the
-  extracted output stage (223.2 mVppd at tt, 200.5 at slow, 230.6 at fast in the run of the
-  IBIS-AMI landing), so the fault is not caught.
-- The planted fault s15_data_swapped is no longer caught. With s15 pulling against the other
-  segments the pads cross where the data has no transition, and the model bench's isolated-bit
-  reading stops on that record, so model_eye_height gives no value in place of a failed one.
 - The planted fault of the ripple row (tx_balance fed from trans in place of trans_b) is written
-  but not listed, because the clean design still misses that row at tt and -40 C and at slow.
+  but not listed. The ripple row is met at every point on the retimed lines (5.83 to 8.93%), but
+  tx_balance still keys on trans_b alone and is to be rebuilt on the class lines, which changes the
+  line the slip swaps. The patch was not run against this design.
 
-Five design targets of tests/test_driver.py are listed misses, not rows of the sst_tx
-specification: the pad edge at slow and fast, the overlap of a leg's pull-up and pull-down at tt
-and fast, the dead time at every corner (Electrical characteristics), the segment logic power
-against its 0.5 mW allocation (Energy), and the s8 shunt leg against its drive leg at ss, 1.14 V
-and -40 C, which exceeds 1.25 times and is covered by the weak track that the shunt step picks.
+The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
+take 560 to 646 CPU s a corner against 300 s, and the clean-clone run of CI took 49.6 minutes
+against the 45 aimed at (doc/ci_time.rst).
+
+Design targets of the tests are listed misses, not rows of the sst_tx specification. In
+tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and
+pull-down and the dead time at every corner, the shunt turn-on at slow, the line skew at tt and
+slow (Electrical characteristics), the segment logic power against its 0.5 mW allocation (Energy),
+and the s8 shunt leg against its drive leg at ss, 1.14 V and -40 C, which exceeds 1.25 times and is
+covered by the weak track that the shunt step picks. In tests/test_serializer.py they are the
+line-multiplexer input settling at slow (0.259 UI against 0.5), the class lines' sample margin at
+slow (0.277 vdd against 0.3), the clock power (2.08 to 2.72 mW against 1.5) and the line decode and
+multiplexer power at tt and fast (1.11 and 1.24 mW against 1.0).

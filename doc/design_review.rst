@@ -452,7 +452,7 @@ doc/ci_time.rst.
        period (all 128 UIs match at every corner); tests/test_driver.py measures line skew at
        settings 1, 8 and 16 and overlap, dead time and shunt delay on every leg at every corner;
        deemph_error with isolated bits at every corner and temperature (0.23 to 0.45 dB against
-       0.5 dB in single deemph bench runs, extracted output stage)
+       0.5 dB in the clean-clone run of commit 9c1d455, extracted output stage)
    * - 32
      - Previous odd bit from a single-edge flop
      - serious
@@ -461,7 +461,8 @@ doc/ci_time.rst.
      - xmux_prev_odd and xmux_prev_even, tx_mux2 on ck2 built as the old post-cursor mux, give the
        odd and even streams one 2 UI slot late on the same ck2 edges
      - tests/test_serializer.py, the line-function test over a whole PRBS7 period; the
-       lane bench at every corner (0 errors in 140 bits at slow in a single run)
+       lane bench at every corner (0 errors in 140 bits at tt, slow and fast in the clean-clone run
+       of commit 9c1d455)
    * - 35
      - Line loads change with the setting
      - moderate
@@ -480,7 +481,8 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       this landing's clean-clone run
+       this landing's clean-clone run: the transient takes 4.9 to 5.6 CPU s a bit (met), the block
+       runs and model 560 to 646 CPU s (missed), and CI 49.6 minutes (missed)
    * - 41
      - The planted s15 fault stops the model bench
      - serious

@@ -205,5 +205,5 @@ tests/faults/s8_data_swapped.patch swaps the same pair on s8, which loses half t
 widened segment lines the model still found 223.2, 200.5 and 230.6 mVppd in the same check, over
 the 200 mVppd limit, so that fault now aims at the driver test of the pads' impedance at tt
 (tests/test_driver.py, test_pad_impedance[tt]). With s8 against the other segments each pad's
-pull-up there reads 134.7 ohm (schematic cells, extracted output stage, fixed codes), against
+pull-up there reads 134.7 ohm (schematic, fixed codes), against
 the 45 to 55 ohm that the test holds.

@@ -88,8 +88,8 @@ armed net and trans_b sees only its first inverter.
 
 With tx_ser8 driving the whole tx_driver, the eight lines cross within 5.5 ps of each other at tt,
 11.3 to 11.6 ps at slow and 4.6 ps at fast, at settings 1, 8 and 16 alike (tests/test_driver.py,
-one transient a corner with the setting stepped between words, schematic cells with the extracted
-output stage). The rising lines spread by 2.1 to 2.2 ps at tt and 4.1 to 4.6 ps at slow, the falling
+one transient a corner with the setting stepped between words, schematic, in the clean-clone run
+of commit 9c1d455). The rising lines spread by 2.1 to 2.2 ps at tt and 4.1 to 4.6 ps at slow, the falling
 ones by 1.2 and 6.7 to 7.5 ps, and the widest spread is always from fall to trans_b, which crosses
 last. The 5 ps rule is met at fast and missed at tt and slow, where the test lists its figure.
 

@@ -49,8 +49,10 @@ def pytest_collection_modifyitems(items):
             group = f"{module}_prbs_{item.callspec.params['prbs_run']}"
         item.add_marker(pytest.mark.xdist_group(group))
 
-    # xdist hands out the groups in the order of their first test
+    # xdist hands out the groups in the order of their first test; the driver power run is
+    # one long test in a group of its own, so it goes ahead of the other driver groups
     def rank(item):
         module = module_name(item)
-        return FIRST.index(module) if module in FIRST else len(FIRST)
+        first = item.originalname == "test_segment_logic_power_tt"
+        return (FIRST.index(module) if module in FIRST else len(FIRST), not first)
     items[:] = sorted(items, key=rank)

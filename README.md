@@ -43,45 +43,46 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 485bc50 with an empty HOME (doc/ci_time.rst).
+clone of commit 9c1d455 with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 514.8 mVppd | 476.8 mVppd | 569.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.862 UI | 0.843 UI | 0.871 UI | 0.6 UI | extracted output stage, lane bench |
-| setting and aggressor phase chosen by the model, shunt track | 11, 0.5 UI, strong | 13, 0.5 UI, nominal | 11, 0.4375 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 390.7 mVppd, 0.757 UI | 359.5 mVppd, 0.729 UI | 426.8 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| eye height at the far-end pad | 495.8 mVppd | 428.0 mVppd | 549.7 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.860 UI | 0.849 UI | 0.856 UI | 0.6 UI | extracted output stage, lane bench |
+| setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 12, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
+| model eye height and width at 1e-12, worse of even and odd bits | 372.9 mVppd, 0.744 UI | 322.4 mVppd, 0.747 UI | 437.0 mVppd, 0.762 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 192 mVppd | 176 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.4% (model 512.5 mVppd) | 3.1% (model 462.1 mVppd) | 1.3% (model 576.4 mVppd) | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 395.7 / 390.7 mVppd | 364.7 / 359.5 mVppd | 427.0 / 426.8 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.9% (AMI 494.6 mVppd) | 4.2% (AMI 456.5 mVppd) | 2.4% (AMI 555.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1170 s | 1015 s | 1262 s | budget 900 s (missed on this machine) | lane bench, inside the whole run (block runs 479, 448 and 571 s, side by side) |
+| model eye against transistors, same bits | 2.6% (model 483.1 mVppd) | 3.0% (model 415.2 mVppd) | 1.5% (model 541.3 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 372.9 / 375.5 mVppd | 322.4 / 325.8 mVppd | 437.0 / 439.6 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 478.5 mVppd) | 0.1% (AMI 427.7 mVppd) | 5.4% (AMI 520.1 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 1321 s | 1254 s | 1413 s | transient at most 8 s a bit (met: 5.1, 4.9 and 5.6 s); block runs and model at most 300 s (missed: 598, 560 and 624 s) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 48.8 to 50.7 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
+| impedance in 10 mismatch samples | 48.8 to 50.8 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.25 / 0.65 dB | 1.42 / 0.96 dB | 0.27 / 0.32 dB | 0.5 dB (missed at tt 105 C and at slow) | extracted output stage, deemph bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.45 dB | 0.31 / 0.32 dB | 0.27 / 0.32 dB | 0.5 dB | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
-| largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.57 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
+| largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 10.84 / 6.26% | 15.22 / 12.81% | 6.53 / 5.71% | 10% (missed at tt -40 C and at slow) | extracted output stage, supply bench, 127 bits of PRBS7 |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 8.93 / 8.51% | 5.83 / 6.99% | 6.46 / 7.40% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
 | balance code at setting 16, -40 / 105 C | 12 / 14 | 10 / 12 | 14 / 14 | | balance table, supply bench |
-| energy per bit at setting 16, tx_balance on | 8.94 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14 (8.06 pJ/bit on the bench's own code search, 25/20, before) |
+| energy per bit at setting 16, tx_balance on | 9.61 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 23.2 ps | 0 ps | 26.8 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and fast) |
-| worst dead time, every leg of both pads | 57.2 ps | 115.5 ps | 39.0 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
-| latest shunt turn-on after its leg's drive turns off | -63.7 ps | -75.1 ps | -46.9 ps | 20 ps | schematic, tests/test_driver.py in the whole run |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 26.7 ps | 19.7 ps | 26.2 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
+| worst dead time, every leg of both pads | 37.8 ps | 71.7 ps | 23.6 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
+| latest shunt turn-on after its leg's drive turns off | 11.1 ps | 31.7 ps | 11.6 ps | 20 ps | schematic, tests/test_driver.py in the whole run (listed miss at slow, s1) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
-| pad edge, 20 to 80% | 65.5 to 67.0 ps | 92.2 to 93.6 ps | 47.8 to 49.2 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
-| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits (doc/sweeps.rst); 1.129 mW on 40 bits in tests/test_driver.py (listed miss) |
+| line skew of the eight lines, tx_ser8 into tx_driver, settings 1, 8 and 16 | 5.5 ps | 11.3 to 11.6 ps | 4.6 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
+| pad edge, 20 to 80% | 63.1 ps | 89.3 to 89.8 ps | 45.4 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
+| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the full-rate decode (doc/sweeps.rst); 0.919 mW on 40 bits on the retimed lines in tests/test_driver.py (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
@@ -112,8 +113,10 @@ not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
-track: clocks 0.98 mW, serializer 0.41 mW, driver logic and pre-drivers 11.05 mW, output stage
-9.91 mW (energy bench in the whole run, 32 bits, extracted output stage).
+track: clocks 2.36 mW, serializer with the line decode and line multiplexers 1.33 mW, driver logic
+and pre-drivers 10.93 mW, output stage 9.40 mW (energy bench in the whole run, 32 bits, extracted
+output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
+than twice their earlier 0.98 mW.
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic, doc/sweeps.rst): segment logic 1.138 mW against
 an allocation of 0.5 mW, pre-driver data chains 2.463 mW, shunt-gate chains 4.599 mW and output
@@ -129,10 +132,9 @@ non-transition bits turns the shunt gates fully on at every corner. On the full-
 one-bit run still carried less de-emphasis at mid-UI than its settled state at slow and at tt and
 105 C, because the txn half of a shunted leg left drive on the slow rising edge of rise_b or fall_b
 (doc/failures.rst, Isolated-bit de-emphasis against dead time in tx_segdata). The segment lines are
-now formed at half rate and retimed by one tx_mux2 each (doc/segment_logic.rst). Single deemph
-benches on them (`signoff sim`, extracted output stage) gave 0.34 dB at slow and -40 C and 0.36 dB at
-slow and 105 C against 1.42 and 0.96 dB. The results table above is still that of the whole run of
-commit 485bc50 on the full-rate decode, because no whole run on the retimed lines has finished yet.
+now formed at half rate and retimed by one tx_mux2 each (doc/segment_logic.rst). In the whole run the
+isolated bits read 0.31 dB from nominal at slow and -40 C and 0.32 dB at slow and 105 C, against 1.42
+and 0.96 dB on the full-rate decode, and the largest error, 0.45 dB, is at tt and 105 C.
 
 The deemph, rloss and supply benches take the codes and the shunt track that zqcal finds on the
 corner's replica, as the lane does. The de-emphasis error is the worse of the settled states and of
@@ -140,18 +142,17 @@ an isolated non-transition bit read at mid-UI in a transient that steps through 
 and the model takes the isolated levels too.
 
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
-whole run. Run alone with `signoff sim` before the sizing for power, the lane took 617.7, 557.9 and
-679.9 CPU s at tt, slow and fast, about three quarters of it in the tx_top transient. The same lane
-decks took 715, 684 and 824 CPU s in the previous landing's whole run and 1010, 895 and 1144 CPU s
-in this landing's, with the same figures, so this machine runs them about 1.4 times slower, and
-the lane misses its 900 s budget here at tt and fast.
+whole run. On the retimed lines tx_top holds 2825 devices against 2113. In the whole run the lane's
+transient through tx_top took 715, 688 and 781 CPU s at tt, slow and fast (5.1, 4.9 and 5.6 s a bit
+at 140 bits, within the 8 s of the plan's budget), and its block runs and model 598, 560 and 624 s,
+about twice the 300 s of that budget. The isolated-bit runs are the largest of them.
 
-tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to 5.7 to 15.2% at
-the table's codes. It meets the row on the strong track (tt at 105 C, fast at both temperatures) and
-misses it at tt and -40 C (10.84%) and at slow (15.22% at -40 C, 12.81% at 105 C). At slow a
-transition followed by a transition draws about 0.45 pC less than one followed by a non-transition
-bit, because the shunt of the next bit turns on during the transition and the dead time is over its
-15 ps, and a bleed keyed on the bit itself can't follow that. The attempts are in doc/failures.rst.
+tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to the table's codes.
+On the full-rate decode it missed the row at tt and -40 C (10.84%) and at slow (15.22% at -40 C,
+12.81% at 105 C), because at slow a transition followed by a transition drew about 0.45 pC less
+than one followed by a non-transition bit. On the retimed lines, with the same table, the row is met
+at every point, 5.83 to 8.93%, the largest at tt and -40 C. tx_balance still keys on trans_b alone.
+The attempts are in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
 slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
@@ -163,16 +164,16 @@ calibration, the de-emphasis table, energy and the channel) is doc/datasheet.rst
 `make ami` builds an IBIS-AMI transmitter model: a C++ library with the de-emphasis taps of
 ami/sst_tx_taps.txt, the parameter file ami/sst_tx.ami and the buffer's I-V and V-t tables in
 ami/sst_tx.ibs. The lane bench builds the model again from its own corner's taps and runs it in
-pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 2.1% of
+pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 3.9% of
 the model's on the same bits. The lane bench also writes its eye diagram into its run folder, and
-doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
+doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run took 44.3 minutes and 19,751 CPU s, within the 45 minutes aimed at (43.1 minutes in
-the run before on the same benches). The spec phase took 33.8 minutes and the fault phase 9.0. The benches run their independent block runs side by
-side, and the tests run at the lowest priority beside the sign-off. The lanes, whose transient
-through tx_top is one ngspice run, are the longest benches. Long design sweeps that are not part of
-CI are make targets, and their figures are in doc/sweeps.rst.
+clean-clone run, of commit 9c1d455, took 49.6 minutes and 22,570 CPU s, over the 45 minutes aimed
+at. The spec phase took 36.1 minutes and the fault phase 9.4. The benches run their independent
+block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
+whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
+are not part of CI are make targets, and their figures are in doc/sweeps.rst.
 
 ## Getting started
 
@@ -332,7 +333,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_channel.py | loss and crosstalk of the channel at 1.25 GHz, the loss split, pulse against the inverse FFT of S21, 36 mV from a 1010 aggressor |
 | tests/test_clocks.py | ck2, ck4 and clk_word phases against ck after each release of por_n |
 | tests/test_serializer.py | every segment line and class line against the function of the bits sent at 25, 50 and 75% of every UI of a PRBS7 period, settle leads of every tx_mux2, bit order of tx_ser8, serializer, line and clock power |
-| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver at settings 1, 8 and 16, break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
+| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw, with the devices of tx_clkbuf resized since then listed |
 | tests/test_lines.py | every segment line and class line of every bit history, line PWL edges and the bench line drivers |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
@@ -354,13 +355,13 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height; a listed miss in this landing's fault check, because the model bench's isolated-bit reading stops on the faulty pads (crossings where the data has none), so the row gives no value in place of a failed one (15.6, 19.5 and 33.3 mVppd, caught, in the landing before) |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (39.25, 80.85 and 30.28 mVppd at tt, slow and fast, model bench in copies of the tree with the patch applied); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (6 in the whole run's fault check) |
 | zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in the whole run's fault check) |
 | zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in the whole run's fault check) |
 | zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in the whole run's fault check) |
-| s8_data_swapped | s8's data and data_b swapped on its instance line | model eye height; a listed miss, because on the widened segment lines the model's eye stays over the limit (223.2, 200.5 and 230.6 mVppd in the whole run's fault check) |
+| s8_data_swapped | s8's data and data_b swapped on its instance line | the pads' impedance test at tt, test_pad_impedance[tt] of tests/test_driver.py (pull-up 134.7 ohm against 45 to 55); the model's eye stayed over its limit with this slip |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
 The fault against the ripple row, tests/faults/ripple_bleed_on_trans.patch (tx_balance fed from
