@@ -144,6 +144,11 @@ runs.
      - 2977 s (CPU: user 22,352 s, system 218 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1321, 1254 and 1413 s; SIGNOFF
        PASS for tx_outstage
+   * - the driver power test ahead of the other driver groups, clean clone of 400e0ec
+     - 2836 s (729 passed, 25 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 2103 s, faults 586 s; tx_outstage 38 s
+     - 2916 s (CPU: user 21,896 s, system 222 s)
+     - SIGNOFF PASS, as the run before, with the same figures; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -464,7 +469,11 @@ group a corner, and `make test` runs on eight workers at the lowest priority. Th
 commit 9c1d455 took 2977 s (49.6 minutes) and 22,570 s of CPU, and signed off: every row met at every
 point and every listed fault caught. The set-up took 41 s, the spec phase 2164 s, the fault phase
 566 s and tx_outstage 40 s. `make test` took 2896 s and ended 164 s after the sign-off, on the driver
-power test (116 s), which started last. That test now goes ahead of the other driver groups.
+power test (116 s), which started last. That test now goes ahead of the other driver groups. The
+clean-clone run of commit 400e0ec, with that order, took 2916 s (48.6 minutes) and 22,118 s of CPU,
+and signed off with the same figures. `make test` still ended 146 s after the sign-off: at the
+lowest priority its workers get almost no CPU while the benches run, so the three PRBS7 runs, handed
+out first, still ended in the last two minutes.
 
 The run is 4.6 minutes over the 45 aimed at, and the work itself sets that. At 22,570 CPU s the
 eight cores need 47 minutes even if none is ever idle. The spec phase ends about 7 minutes after the

@@ -1236,7 +1236,7 @@ One item stays open:
   line the slip swaps. The patch was not run against this design.
 
 The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
-take 560 to 646 CPU s a corner against 300 s, and the clean-clone run of CI took 49.6 minutes
+take 560 to 646 CPU s a corner against 300 s, and the last clean-clone run of CI took 48.6 minutes
 against the 45 aimed at (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In

@@ -482,7 +482,7 @@ doc/ci_time.rst.
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
        this landing's clean-clone run: the transient takes 4.9 to 5.6 CPU s a bit (met), the block
-       runs and model 560 to 646 CPU s (missed), and CI 49.6 minutes (missed)
+       runs and model 560 to 646 CPU s (missed), and CI 48.6 minutes (missed)
    * - 41
      - The planted s15 fault stops the model bench
      - serious

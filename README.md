@@ -169,8 +169,8 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run, of commit 9c1d455, took 49.6 minutes and 22,570 CPU s, over the 45 minutes aimed
-at. The spec phase took 36.1 minutes and the fault phase 9.4. The benches run their independent
+clean-clone run, of commit 400e0ec, took 48.6 minutes and 22,118 CPU s, over the 45 minutes aimed
+at. The spec phase took 35.1 minutes and the fault phase 9.8. The benches run their independent
 block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
 whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
 are not part of CI are make targets, and their figures are in doc/sweeps.rst.
