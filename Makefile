@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables track-check zcal zcal-drift deemph rloss supply \
-        balance-table outstage layout energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis clean
+        balance-table outstage layout extract energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis clean
 
 all: netlists layout
 
@@ -25,7 +25,7 @@ netlists: venv $(NETLISTS)
 build/netlist/%.spice: cells/%.sch | venv
 	$(PY) -m sst_tx.netlist $<
 
-test: netlists layout ami
+test: netlists layout extract ami
 	$(PY) -m pytest -q -n auto --dist loadgroup tests
 
 lane: netlists layout
@@ -93,6 +93,13 @@ build/layout/tx_outstage.spice: layout/tx_outstage.tcl layout/finish.py layout/e
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
 	  || { tail -20 build/layout/extract.log; exit 1; }
 	grep -q "^exttospice finished" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
+
+# the drawn output stage as signoff extracts and simulates it, for the device-count test
+extract: build/extracted/tx_outstage.spice
+
+build/extracted/tx_outstage.spice: build/layout/tx_outstage.spice
+	signoff extract signoff/tx_outstage.toml tx_outstage
+	@test -f $@ || { echo "extract: signoff wrote no $@" >&2; exit 1; }
 
 # tx_outstage alone, at the corner's temperature unless TEMP is given
 outstage: netlists layout

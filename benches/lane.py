@@ -421,7 +421,7 @@ def front_lines(files):
     serializer's line multiplexers see their real load.
     """
     top_ports, body = subckt_body(defining(files, "tx_top"), "tx_top")
-    driver_ports, driver_body = subckt_body(defining(files, "tx_driver"), "tx_driver")
+    driver_ports, _ = subckt_body(defining(files, "tx_driver"), "tx_driver")
     missing = set(top_ports) - set(TOP_PORTS)
     if missing:
         raise LaneError(f"tx_top has ports the lane does not drive: {sorted(missing)}")
@@ -429,11 +429,21 @@ def front_lines(files):
     instances = [instance_of(line, "tx_driver") for line in body if instance_of(line, "tx_driver") is not None]
     if len(instances) != 1 or len(instances[0]) != len(driver_ports):
         raise LaneError("tx_top must hold one tx_driver instance on all its ports")
+    return placed + input_stage(files, dict(zip(driver_ports, instances[0])))
+
+
+def input_stage(files, mapping):
+    """Every element of tx_driver that touches a segment line, on the nets that mapping gives
+    tx_driver's ports, with its other nets renamed drvload_*."""
+    driver_ports, driver_body = subckt_body(defining(files, "tx_driver"), "tx_driver")
     absent = [name for name in segment_lines.LINES if name not in driver_ports]
     if absent:
         raise LaneError(f"tx_driver has no ports {', '.join(absent)}")
-    mapping = dict(zip(driver_ports, instances[0]))
+    unmapped = [name for name in driver_ports if name not in mapping]
+    if unmapped:
+        raise LaneError(f"no nets for tx_driver's ports {', '.join(unmapped)}")
     inputs = {mapping[name] for name in segment_lines.LINES}
+    placed = []
     for line in driver_body:
         fields = line.split()
         nets = element_nets(line)

@@ -1722,3 +1722,28 @@ levels came apart. At tt the model then found its eye open across the whole phas
 a block had no isolated high bit. On 8-bit blocks the lags of the faulty driver spread as widely
 (94 to 481 ps at tt), but every block keeps both its pairs and the model runs to an eye. The model
 takes the rows' 8-bit blocks again.
+
+Extraction starved beside the sign-off
+--------------------------------------
+
+The landed CI run of 485c1c2 failed one test, test_extracted_outstage_is_within_the_device_limit,
+after 3178 s. The test ran `signoff extract` on tx_outstage itself, with a 600 s time-out, and at
+nice 19 beside eight busy benches Magic got almost no CPU, so the extraction (about 10 s alone) was
+still running when the time-out came. `make extract` now writes build/extracted/tx_outstage.spice
+from the drawn layout, .ci/run calls it in the set-up phase at normal priority, `make test` depends
+on it, and the test counts that file and fails when it is missing or older than the layout. The
+other tests that held a subprocess to a number of seconds (the AMI model's build, klayout in the
+layout tests, Icarus in the PRBS test) lost those time-outs too, since each could starve the same
+way.
+
+Isolated bits in two transients instead of four
+-----------------------------------------------
+
+To save the operating point, lead-in and tail of two transients a bench (about 22 CPU s each),
+the isolated bits were read in two transients of eight settings, each from setting 0, against four
+of four. On the deemph bench at slow (`signoff sim signoff/sst_tx.toml deemph --corner slow`,
+schematic with the extracted output stage) fourteen settings read within 0.03 dB of the four-part
+run, but setting 13's low bit moved by 0.34 dB (-4.41 against -4.75 dB at -40 C), because it now
+follows setting 12 and not the change from setting 0. Setting 9, still first after setting 0, keeps
+its uneven reading (-2.82 and -2.95 dB). That is more than the 0.05 dB allowed for a change made to
+save CPU time, so the bench keeps four transients.

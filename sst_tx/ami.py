@@ -20,7 +20,7 @@ def build(parameters, folder):
     folder = Path(folder).resolve()
     command = ["make", "-s", "-C", str(ROOT), "ami", f"AMI_PARAMS={Path(parameters).resolve()}",
                f"AMI_DIR={folder}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise AmiError(f"make ami failed: {(result.stderr or result.stdout).strip()[-600:]}")
     library = folder / LIBRARY

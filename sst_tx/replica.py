@@ -61,6 +61,11 @@ def circuit(corner, folder, title, vdd, temp=None):
     netlist = Path(spice.netlist_file(CELLS, folder)).resolve()
     lines = [
         title,
+        # Every op here follows a code change. The plain Newton pass from the last solution ran out
+        # of its 100 iterations on all 128 rows of a table run (tt, 105 C) and gmin stepping found
+        # each point, so that pass is skipped: the rows read within 1 uV and the run costs 9.5
+        # CPU s against 21.4.
+        ".option noopiter",
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",

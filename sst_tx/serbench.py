@@ -189,6 +189,8 @@ xser ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck ckb ck2 ck2b clk_ser ck4b {lines
 * data
 {data}
 
+* KLU: 329 CPU s against 362 with the default solver for the PRBS7 run at tt
+.option klu
 .tran {step:.3g} {stop:.5e}
 .control
 set wr_singlescale

@@ -46,7 +46,8 @@ def pytest_collection_modifyitems(items):
         elif module == "test_serializer" and "run" in item.fixturenames:
             group = f"{module}_{item.callspec.params['run']}"
         elif module == "test_serializer" and "prbs_run" in item.fixturenames:
-            group = f"{module}_prbs_{item.callspec.params['prbs_run']}"
+            # the same run as the fixture run, so the same group
+            group = f"{module}_{item.callspec.params['prbs_run']}"
         item.add_marker(pytest.mark.xdist_group(group))
 
     # xdist hands out the groups in the order of their first test; the driver power run is

@@ -19,7 +19,7 @@ pytestmark = pytest.mark.xdist_group("ami")
 
 def make_ami(parameters, folder):
     return subprocess.run(["make", "-s", "-C", str(ROOT), "ami", f"AMI_PARAMS={parameters}", f"AMI_DIR={folder}"],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def synthetic_rows(delay=0.0):

@@ -2,12 +2,16 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sst_tx import balance, deemph, lines as segment_lines, serbench, spice, wave
+
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import lane  # noqa: E402
 
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
@@ -888,12 +892,24 @@ def stepped_lines(vdd, settings, changes, ground):
 
 
 def skew_load(vdd):
-    """tx_driver on tx_ser8's lines stepping through SKEW_SETTINGS, with tx_top's route on each line."""
-    lines = [f"* tx_driver at settings {', '.join(map(str, SKEW_SETTINGS))}",
-             f".include {ROOT / 'spice' / 'tx_driver.spice'}",
+    """tx_driver's input stage on tx_ser8's lines, stepping through SKEW_SETTINGS, with tx_top's
+    route on each line.
+
+    The lines drive only the elements of tx_driver that touch them: each segment control's line
+    inverters, tx_balance and the driver's own line wires, placed as the lane's front run places
+    them. The pre-drivers and the output stage sit behind those inverters and do not load the
+    lines, so they are left out, which takes about a third off the run.
+    """
+    driver = ROOT / "spice" / "tx_driver.spice"
+    ports, _ = lane.subckt_body(driver, "tx_driver")
+    lines = [f"* tx_driver's input stage at settings {', '.join(map(str, SKEW_SETTINGS))}",
              ".option klu", f"vseg vdd_seg 0 {vdd}", f"vdd vdd 0 {vdd}", f"vddtx vddtx 0 {vdd}"]
     lines += [f"cw_{name} {name} vss {LINE_WIRE:.4g}" for name in segment_lines.LINES]
-    lines += stepped_lines(vdd, SKEW_SETTINGS, SKEW_CHANGES, "vss")
+    # the enable, code and tx_balance sources of the whole driver's bench, without the driver
+    # and its pads
+    lines += [line for line in stepped_lines(vdd, SKEW_SETTINGS, SKEW_CHANGES, "vss")
+              if line.split()[0].lower().startswith("v") and line.split()[0].lower() != "vterm"]
+    lines += lane.input_stage([driver], {port: port for port in ports})
     return "\n".join(lines) + "\n"
 
 
@@ -1147,8 +1163,8 @@ SKEW_MISSES = {
     ("tt", 8): "lines 5.5 ps apart at tt, setting 8 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
     ("tt", 16): "lines 5.5 ps apart at tt, setting 16 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
     ("slow", 1): "lines 11.3 ps apart at slow, setting 1 (fall to trans_b), rising 4.1 ps, falling 7.5 ps",
-    ("slow", 8): "lines 11.4 ps apart at slow, setting 8 (fall to trans_b), rising 4.4 ps, falling 6.8 ps",
-    ("slow", 16): "lines 11.6 ps apart at slow, setting 16 (fall to trans_b), rising 4.6 ps, falling 6.7 ps",
+    ("slow", 8): "lines 11.4 ps apart at slow, setting 8 (fall to trans_b), rising 4.3 ps, falling 6.8 ps",
+    ("slow", 16): "lines 11.6 ps apart at slow, setting 16 (fall to trans_b), rising 4.5 ps, falling 6.7 ps",
 }
 SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
                   strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]
@@ -1160,7 +1176,7 @@ SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pyt
 def test_line_skew(skew_runs, corner, setting):
     """The eight lines cross within 5 ps of each other at the boundaries of a word's first six UIs.
 
-    tx_ser8 drives tx_driver, and one run a corner sends settings 1, 8 and 16
+    tx_ser8 drives tx_driver's input stage, and one run a corner sends settings 1, 8 and 16
     on words 0, 1 and 2.
     """
     waves = skew_runs(corner)

@@ -20,8 +20,7 @@ def klayout_python():
 
 
 def run_finish(*args):
-    return subprocess.run([klayout_python(), str(FINISH), *map(str, args)], capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run([klayout_python(), str(FINISH), *map(str, args)], capture_output=True, text=True)
 
 
 def make_gds(path):
@@ -34,7 +33,7 @@ def make_gds(path):
         cell.shapes(layout.layer(128, 0)).insert(db.DBox(5, 0, 5.5, 6.655))
         layout.write({str(path)!r})
     """)
-    subprocess.run([klayout_python(), "-c", script], check=True, timeout=120)
+    subprocess.run([klayout_python(), "-c", script], check=True)
 
 
 def layer_boxes(path, layer):
@@ -48,8 +47,7 @@ def layer_boxes(path, layer):
             b = box.bbox()
             print(b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu)
     """)
-    out = subprocess.run([klayout_python(), "-c", script], check=True, capture_output=True, text=True,
-                         timeout=120).stdout
+    out = subprocess.run([klayout_python(), "-c", script], check=True, capture_output=True, text=True).stdout
     return [tuple(round(float(v), 3) for v in line.split()) for line in out.splitlines()]
 
 

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -126,12 +124,13 @@ def test_garbled_netlists_fail(tmp_path):
 
 
 def test_extracted_outstage_is_within_the_device_limit():
+    # make extract writes it from the drawn layout, ahead of the tests (make test depends on it)
     if not LAYOUT.exists():
         pytest.fail(f"{LAYOUT} missing: run make layout")
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
-    subprocess.run(["signoff", "extract", "signoff/tx_outstage.toml", "tx_outstage"], cwd=ROOT, check=True,
-                   capture_output=True, timeout=600)
+    if not EXTRACTED.exists():
+        pytest.fail(f"{EXTRACTED} missing: run make extract")
+    if EXTRACTED.stat().st_mtime < LAYOUT.stat().st_mtime:
+        pytest.fail(f"{EXTRACTED} is older than {LAYOUT}: run make extract")
     count = extracted_count(EXTRACTED)
     assert count <= LIMIT, count
     assert count == device_count(NETLIST), (count, device_count(NETLIST))

@@ -136,7 +136,7 @@ def test_prbs_gen_sends_what_the_python_patterns_give(tmp_path):
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(root / "rtl" / "prbs_gen.sv"),
                             str(root / "tests" / "cases" / "prbs_gen_tb.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     sent = {}
     for line in run.stdout.splitlines():

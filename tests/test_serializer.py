@@ -7,12 +7,13 @@ from sst_tx.serbench import UI, MeasurementError
 # 0x12 and 0xED hold isolated ones and zeros in even and odd UIs; 0xB4 is a third word
 WORDS = [0x12, 0xED, 0xB4]
 RELEASE = 1.25e-9
-STOP = 20e-9
 
-# 16 words of PRBS7, a whole period and one bit more. The reset's zeros ahead of word 0 are the
-# two bits of history the class lines need.
+# 16 words of PRBS7 after them, a whole period and one bit more. The reset's zeros ahead of word 0
+# are the two bits of history the class lines need.
 PRBS_BITS = 128
-PRBS_STOP = 61.5e-9
+# One run a corner sends WORDS and then the PRBS7 words: 61.5 ns held the PRBS7 words alone, and
+# the three words add 9.6 ns.
+STOP = 71.1e-9
 ALL_LINES = segment_lines.LINES + segment_lines.CLASS_LINES
 
 
@@ -230,12 +231,22 @@ def test_retimed_nets_name_every_mux_of_tx_ser8():
 
 # Transistor runs
 
+_RUNS = {}
+
+
+def stream_run(corner):
+    """WORDS and then the PRBS7 words at a corner, simulated once for every test that reads them."""
+    if corner not in _RUNS:
+        folder = spice.BUILD / "ser" / f"stream_{corner}"
+        waves = serbench.simulate(corner, folder, [RELEASE], STOP, words=WORDS + prbs_words())
+        print(f"{corner}: run of {STOP * 1e9:.1f} ns took {waves['cpu_s']:.1f} CPU s")
+        _RUNS[corner] = waves
+    return corner, _RUNS[corner]
+
+
 @pytest.fixture(scope="module", params=["tt", "slow", "fast"])
 def run(request):
-    corner = request.param
-    folder = spice.BUILD / "ser" / f"stream_{corner}"
-    waves = serbench.simulate(corner, folder, [RELEASE], STOP, words=WORDS)
-    return corner, waves
+    return stream_run(request.param)
 
 
 def corners(misses):
@@ -246,7 +257,7 @@ def corners(misses):
 
 # the half-rate decode settles after the line multiplexers' a latches close
 SETTLE_MISSES = {
-    "slow": "the line multiplexers' a inputs settle as late as 0.259 UI ahead of their select at slow "
+    "slow": "the line multiplexers' a inputs settle as late as 0.225 UI ahead of their select at slow "
             "(xmux_trans_steady), under 0.5 UI",
 }
 LINE_MISSES = {
@@ -255,9 +266,9 @@ LINE_MISSES = {
 }
 GRID_MISSES = {}
 CLOCK_MISSES = {corner: f"clocks {power} mW at {corner}, over their 1.5 mW allocation"
-                for corner, power in (("tt", "2.379"), ("slow", "2.079"), ("fast", "2.717"))}
+                for corner, power in (("tt", "2.378"), ("slow", "2.079"), ("fast", "2.717"))}
 LINE_POWER_MISSES = {corner: f"line decode and line multiplexers {power} mW at {corner}, over 1.0 mW"
-                     for corner, power in (("tt", "1.108"), ("fast", "1.243"))}
+                     for corner, power in (("tt", "1.120"), ("fast", "1.256"))}
 
 
 def prbs_words():
@@ -266,11 +277,7 @@ def prbs_words():
 
 @pytest.fixture(scope="module", params=["tt", "slow", "fast"])
 def prbs_run(request):
-    corner = request.param
-    folder = spice.BUILD / "ser" / f"prbs7_{corner}"
-    waves = serbench.simulate(corner, folder, [RELEASE], PRBS_STOP, words=prbs_words())
-    print(f"{corner}: PRBS7 run of {PRBS_STOP * 1e9:.1f} ns took {waves['cpu_s']:.1f} CPU s")
-    return corner, waves
+    return stream_run(request.param)
 
 
 def streams(waves):
@@ -297,7 +304,7 @@ def test_lines_carry_their_functions_over_prbs7(prbs_run):
     time = waves["time"]
     vdd = waves["vdd"]
     starts = streams(waves)["starts"]
-    bits = serbench.word_bits(prbs_words())
+    bits = serbench.word_bits(WORDS + prbs_words())
     data, _ = serbench.ui_levels(time, waves["v(data)"], starts, vdd, fractions=(0.5,))
     first = serbench.find_sequence(data[:, 0], bits)
 

@@ -207,6 +207,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 |---|---|
 | `make netlists` | netlists every cells/*.sch into build/netlist |
 | `make layout` | draws tx_outstage in Magic, adds the resistor layers Magic leaves out, extracts it and plots doc/layout_tx_outstage*.png |
+| `make extract` | `signoff extract` of the drawn tx_outstage into build/extracted, which tests/test_outstage.py counts |
 | `make outstage` | return loss of tx_outstage alone at the codes its own search finds, at `CORNER` (and `TEMP`) |
 | `make model` | model bench at tt with the training trace and the bathtub |
 | `make zcal`, `make deemph`, `make rloss`, `make supply`, `make energy` | one block bench at `CORNER` |
