@@ -149,6 +149,19 @@ runs.
      - sst_tx spec 2103 s, faults 586 s; tx_outstage 38 s
      - 2916 s (CPU: user 21,896 s, system 222 s)
      - SIGNOFF PASS, as the run before, with the same figures; SIGNOFF PASS for tx_outstage
+   * - the landing's CI run of 485c1c2
+     - 3097 s (728 passed, 1 failed, 25 listed misses, eight workers at nice 19, beside the sign-off)
+     - tx_outstage 32 s
+     - 3174 s
+     - exit 1 on `make test`: the extraction test's own `signoff extract` timed out after 600 s
+       (Design failures, Extraction starved beside the sign-off); SIGNOFF PASS for tx_outstage
+   * - run overheads cut (replica ops, KLU, the line-skew load, one serializer run a corner), the
+       extraction in the set-up, tx_outstage beside sst_tx, clean clone of 5dad061
+     - 2843 s (729 passed, 25 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 2194 s, faults 568 s; tx_outstage beside it (90 s of spec, 51 s of faults)
+     - 2895 s (CPU: user 21,991 s, system 240 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught, with the same figures as the run of
+       400e0ec; lane CPU 1332, 1254 and 1424 s; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -483,3 +496,46 @@ corner against the plan's 300 s, of which the isolated bits are 324 to 332 s and
 118 s, and each zcal and deemph point spends about a third of its time on the two s8 states. The
 5-bit blocks that would have cut the isolated bits by almost half were tried and dropped (Design
 failures).
+
+Run overheads
+-------------
+
+The landed CI run of 485c1c2 failed on its extraction test alone (Design failures, Extraction
+starved beside the sign-off). The extraction is now made in the set-up phase, and six overheads of
+the runs were cut, each checked against the run it replaces on a quiet machine:
+
+- The replica tables' operating points skip the plain Newton pass from the last solution, which ran
+  out of iterations on every row and left each point to gmin stepping anyway. A table run at tt and
+  105 C took 9.5 CPU s against 21.4, and its shunt rows 5.1 against 11.4, every row within 1 uV.
+  Every bench on zqcal's codes makes both, so the codes of a lane or model bench now take 23 to
+  25 CPU s against 33 to 42.
+- KLU on the comparators' offset staircases: 13.0 CPU s against 19.5 a staircase, every vector the
+  same to 4 nV.
+- KLU on the serializer bench: 329 against 362 CPU s for the PRBS7 run at tt, the same waveforms.
+- The line-skew test loads the lines with tx_driver's input stage (the elements on a segment line,
+  placed as the front run places them) instead of the whole driver: 248 to 266 CPU s a corner
+  against 337 to 351, with every skew figure the same or within 0.1 ps.
+- The serializer tests read one run a corner, the three words and then the PRBS7 words (71.1 ns),
+  in place of a 20 ns run and a 61.5 ns run: 337 and 379 CPU s at slow and fast.
+- tx_outstage's sign-off runs beside sst_tx's instead of after it.
+
+The isolated bits were also tried in two transients of eight settings and kept in four (Design
+failures, Isolated bits in two transients instead of four). Other overheads measured and left:
+the operating point of tx_top takes about 55 CPU s of each lane and energy run by gmin stepping,
+and a transient operating point after source stepping finds one in 19 s but leaves some internal
+nets of the segment controls at other levels (up to 1.2 V apart), so it was not taken; looser tolerances
+(reltol 2e-3, trtol 14) save 15 to 20% of an isolated-bit run but move its pad record by up to 14 mV
+at the edges, so they were not taken either.
+
+The clean-clone run of commit 5dad061 took 2895 s (48.3 minutes) and 22,231 s of CPU, and signed
+off with the same figures as before. The set-up took 52 s, the spec phase 2194 s and the fault phase
+568 s, and `make test` ended 80 s after the sign-off. The cuts did not show in the total: the same
+benches took more CPU than in the run of 400e0ec wherever they were not cut (zcal's mismatch samples
+153 to 202 CPU s against 117 to 147, the lane and model step runs 29 to 31 against 25 to 26 s),
+while a zcal point's decks took 148 CPU s run one at a time on a quiet machine. The machine's speed
+under a full load moves the whole by more than these cuts. At about 22,000 CPU s the eight cores
+need 46 minutes with none idle, so the 45 minutes are still missed, after four recorded attempts
+(the runs of e5bf93b, 9c1d455, 400e0ec and 5dad061). What is left is the work of the rows
+themselves: the isolated bits (about 4,500 CPU s over the deemph, model, lane and s15 runs), the
+zcal runs (about 3,300 CPU s at 22 points with the fault's reruns), the lanes' transients (about
+2,300 CPU s) and the tests' transistor runs (about 4,000 CPU s).

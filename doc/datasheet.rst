@@ -544,7 +544,7 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - none (design target every run)
      - schematic
      - tests/test_driver.py in the whole run
-   * - line skew of the eight lines, tx_ser8 into tx_driver, settings 1, 8 and 16
+   * - line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16
      - 5.5 ps
      - 11.3 to 11.6 ps
      - 4.6 ps
@@ -1236,8 +1236,8 @@ One item stays open:
   line the slip swaps. The patch was not run against this design.
 
 The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
-take 560 to 646 CPU s a corner against 300 s, and the last clean-clone run of CI took 48.6 minutes
-against the 45 aimed at (doc/ci_time.rst).
+take 528 to 602 CPU s a corner against 300 s, and the last clean-clone run of CI, of commit 5dad061,
+took 48.3 minutes against the 45 aimed at (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and
@@ -1245,6 +1245,7 @@ pull-down and the dead time at every corner, the shunt turn-on at slow, the line
 slow (Electrical characteristics), the segment logic power against its 0.5 mW allocation (Energy),
 and the s8 shunt leg against its drive leg at ss, 1.14 V and -40 C, which exceeds 1.25 times and is
 covered by the weak track that the shunt step picks. In tests/test_serializer.py they are the
-line-multiplexer input settling at slow (0.259 UI against 0.5), the class lines' sample margin at
-slow (0.277 vdd against 0.3), the clock power (2.08 to 2.72 mW against 1.5) and the line decode and
-multiplexer power at tt and fast (1.11 and 1.24 mW against 1.0).
+line-multiplexer input settling at slow (0.225 UI against 0.5), the class lines' sample margin at
+slow (0.278 vdd against 0.3), the clock power (2.08 to 2.72 mW against 1.5) and the line decode and
+multiplexer power at tt and fast (1.12 and 1.26 mW against 1.0), each from one serializer run a
+corner of three words and a PRBS7 period (schematic).

@@ -481,8 +481,9 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       this landing's clean-clone run: the transient takes 4.9 to 5.6 CPU s a bit (met), the block
-       runs and model 560 to 646 CPU s (missed), and CI 48.6 minutes (missed)
+       this landing's clean-clone runs: the transient takes 4.9 to 5.9 CPU s a bit (met), the block
+       runs and model 523 to 646 CPU s (missed), and CI 48.3 minutes in the run of commit 5dad061
+       (missed, after four recorded attempts)
    * - 41
      - The planted s15 fault stops the model bench
      - serious

@@ -80,7 +80,7 @@ clone of commit 9c1d455 with an empty HOME (doc/ci_time.rst).
 | worst dead time, every leg of both pads | 37.8 ps | 71.7 ps | 23.6 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
 | latest shunt turn-on after its leg's drive turns off | 11.1 ps | 31.7 ps | 11.6 ps | 20 ps | schematic, tests/test_driver.py in the whole run (listed miss at slow, s1) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
-| line skew of the eight lines, tx_ser8 into tx_driver, settings 1, 8 and 16 | 5.5 ps | 11.3 to 11.6 ps | 4.6 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
+| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 5.5 ps | 11.3 to 11.6 ps | 4.6 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
 | pad edge, 20 to 80% | 63.1 ps | 89.3 to 89.8 ps | 45.4 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the full-rate decode (doc/sweeps.rst); 0.919 mW on 40 bits on the retimed lines in tests/test_driver.py (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
@@ -169,8 +169,8 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run, of commit 400e0ec, took 48.6 minutes and 22,118 CPU s, over the 45 minutes aimed
-at. The spec phase took 35.1 minutes and the fault phase 9.8. The benches run their independent
+clean-clone run, of commit 5dad061, took 48.3 minutes and 22,231 CPU s, over the 45 minutes aimed
+at. The spec phase took 36.6 minutes and the fault phase 9.5. The benches run their independent
 block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
 whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
 are not part of CI are make targets, and their figures are in doc/sweeps.rst.
@@ -334,7 +334,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_channel.py | loss and crosstalk of the channel at 1.25 GHz, the loss split, pulse against the inverse FFT of S21, 36 mV from a 1010 aggressor |
 | tests/test_clocks.py | ck2, ck4 and clk_word phases against ck after each release of por_n |
 | tests/test_serializer.py | every segment line and class line against the function of the bits sent at 25, 50 and 75% of every UI of a PRBS7 period, settle leads of every tx_mux2, bit order of tx_ser8, serializer, line and clock power |
-| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
+| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver's input stage at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw, with the devices of tx_clkbuf resized since then listed |
 | tests/test_lines.py | every segment line and class line of every bit history, line PWL edges and the bench line drivers |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
