@@ -284,7 +284,7 @@ C {capa.sym} 1040 200 0 0 {name=Cw_sel m=1 value=1f}
 C {lab_pin.sym} 1040 230 0 1 {name=l49 lab=vss}
 T {wire-load estimate} 1050 240 0 0 0.15 0.15 {}
 N 1040 30 1100 30 {lab=sel}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -30 0 0 {name=MP_out l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -30 0 0 {name=MP_out l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 90 0 0 {name=MN_out l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 -30 1100 90 {lab=sel}
 N 1140 0 1140 60 {lab=y}
@@ -298,4 +298,5 @@ N 1160 120 1140 120 {lab=vss}
 C {lab_pin.sym} 1160 120 0 1 {name=l51 lab=vss}
 N 1140 30 1240 30 {lab=y}
 T {FO3 into the serializer buffer,} 1080 -110 0 0 0.15 0.15 {}
-T {P/N of 1.6 for equal edges at dm} 1080 -95 0 0 0.15 0.15 {}
+T {P/N of 1.68 so rising and falling} 1080 -95 0 0 0.15 0.15 {}
+T {lines cross mid-rail together} 1080 -80 0 0 0.15 0.15 {}

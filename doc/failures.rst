@@ -1747,3 +1747,18 @@ run, but setting 13's low bit moved by 0.34 dB (-4.41 against -4.75 dB at -40 C)
 follows setting 12 and not the change from setting 0. Setting 9, still first after setting 0, keeps
 its uneven reading (-2.82 and -2.95 dB). That is more than the 0.05 dB allowed for a change made to
 save CPU time, so the bench keeps four transients.
+
+Retimed lines' rising and falling edges apart
+---------------------------------------------
+
+The line-skew test read 5.5 ps at tt and 11.3 to 11.6 ps at slow, over the 5 ps rule, with the
+falling lines ahead of the rising ones at every boundary and fall and trans_b as the earliest and
+latest. Each line's final tx_mux2 drives it through an output inverter of P/N 1.6/1.0 um. A wider
+PMOS moved the rising lines ahead fast: at 2.3 um the lines were 21.5 ps apart at tt the other way
+round, and a narrower NMOS (0.7 um) made it 27.6 ps. At 1.75 um they were 4.6 to 5.0 ps apart at tt
+and 8.7 to 9.3 ps at slow, and at 1.68 um 2.1 to 2.2 ps at tt, 2.1 ps at fast and 5.8 to 6.4 ps at
+slow (tests/test_driver.py::test_line_skew in copies of the tree, schematic). tx_mux2's output PMOS
+is now 1.68 um. At slow what is left is the falling lines' own spread (up to 6.4 ps, data to
+fall_b), which the output inverter does not set, so slow stays a listed miss. Every tx_mux2 has the
+same output inverter, and the serializer tests then read the line decode and multiplexers at
+1.001 mW at slow (against 0.998), just over the 1.0 mW allocation, a new listed miss.

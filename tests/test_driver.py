@@ -1157,14 +1157,11 @@ def skew_runs():
     return get
 
 
-# falling lines lead rising ones, and trans_b crosses last
+# At slow the falling lines spread by up to 6.4 ps among themselves (data to fall_b).
 SKEW_MISSES = {
-    ("tt", 1): "lines 5.5 ps apart at tt, setting 1 (fall to trans_b), rising 2.1 ps, falling 1.2 ps",
-    ("tt", 8): "lines 5.5 ps apart at tt, setting 8 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
-    ("tt", 16): "lines 5.5 ps apart at tt, setting 16 (fall to trans_b), rising 2.2 ps, falling 1.2 ps",
-    ("slow", 1): "lines 11.3 ps apart at slow, setting 1 (fall to trans_b), rising 4.1 ps, falling 7.5 ps",
-    ("slow", 8): "lines 11.4 ps apart at slow, setting 8 (fall to trans_b), rising 4.3 ps, falling 6.8 ps",
-    ("slow", 16): "lines 11.6 ps apart at slow, setting 16 (fall to trans_b), rising 4.5 ps, falling 6.7 ps",
+    ("slow", 1): "lines 6.4 ps apart at slow, setting 1 (data to fall_b), rising 4.0 ps, falling 6.4 ps",
+    ("slow", 8): "lines 5.8 ps apart at slow, setting 8 (data to fall_b), rising 4.2 ps, falling 5.8 ps",
+    ("slow", 16): "lines 5.8 ps apart at slow, setting 16 (fall to trans_b), rising 4.4 ps, falling 5.7 ps",
 }
 SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
                   strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]

@@ -404,8 +404,10 @@ def test_references_are_there():
 
 # Devices resized by design after the redraw, with their new sizes. The comparison applies them to
 # the reference, so every other device and every connection still has to match. tx_clkbuf's
-# stages grew for the eleven line multiplexers on ck.
+# stages grew for the eleven line multiplexers on ck, and tx_mux2's output PMOS grew so that the
+# retimed lines' rising and falling edges cross mid-rail together.
 RESIZED = {
+    "tx_mux2": {"XMP_out": "w=1.68u"},
     "tx_clkbuf": {
         "XMP_p1": "w=10u ng=2", "XMN_p1": "w=5u ng=2", "XMP_n1": "w=10u ng=2", "XMN_n1": "w=5u ng=2",
         "XMP_p1x": "w=2.5u", "XMN_p1x": "w=1.25u", "XMP_n1x": "w=2.5u", "XMN_n1x": "w=1.25u",

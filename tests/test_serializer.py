@@ -257,18 +257,18 @@ def corners(misses):
 
 # the half-rate decode settles after the line multiplexers' a latches close
 SETTLE_MISSES = {
-    "slow": "the line multiplexers' a inputs settle as late as 0.225 UI ahead of their select at slow "
-            "(xmux_trans_steady), under 0.5 UI",
+    "slow": "the line multiplexers' a inputs settle as late as 0.238 UI ahead of their select at slow "
+            "(xmux_steady_trans), under 0.5 UI",
 }
 LINE_MISSES = {
-    "slow": "every line matches on every UI of PRBS7 at slow, but the class lines' samples at 0.75 UI come "
-            "0.277 to 0.285 vdd from mid-rail, under 0.3, because their edges lead the data grid by 58 to 66 ps",
+    "slow": "every line matches on every UI of PRBS7 at slow, but the worst sample of the lines at 0.25, "
+            "0.5 and 0.75 UI comes 0.283 vdd from mid-rail, under 0.3",
 }
 GRID_MISSES = {}
 CLOCK_MISSES = {corner: f"clocks {power} mW at {corner}, over their 1.5 mW allocation"
                 for corner, power in (("tt", "2.378"), ("slow", "2.079"), ("fast", "2.717"))}
 LINE_POWER_MISSES = {corner: f"line decode and line multiplexers {power} mW at {corner}, over 1.0 mW"
-                     for corner, power in (("tt", "1.120"), ("fast", "1.256"))}
+                     for corner, power in (("tt", "1.123"), ("slow", "1.001"), ("fast", "1.259"))}
 
 
 def prbs_words():
