@@ -162,6 +162,12 @@ runs.
      - 2895 s (CPU: user 21,991 s, system 240 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught, with the same figures as the run of
        400e0ec; lane CPU 1332, 1254 and 1424 s; SIGNOFF PASS for tx_outstage
+   * - tx_mux2's output PMOS at 1.68 um, clean clone of a90fbfd
+     - 2102 s (731 passed, 23 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1722 s, faults 354 s; tx_outstage beside it (66 s of spec, 61 s of faults)
+     - 2145 s (CPU: user 15,766 s, system 180 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1094, 1021 and 1189 s; SIGNOFF
+       PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -539,3 +545,15 @@ need 46 minutes with none idle, so the 45 minutes are still missed, after four r
 themselves: the isolated bits (about 4,500 CPU s over the deemph, model, lane and s15 runs), the
 zcal runs (about 3,300 CPU s at 22 points with the fault's reruns), the lanes' transients (about
 2,300 CPU s) and the tests' transistor runs (about 4,000 CPU s).
+
+The clean-clone run of commit a90fbfd, which resizes tx_mux2's output PMOS (Design failures,
+Retimed lines' rising and falling edges apart), took 2145 s (35.7 minutes) and 15,946 s of CPU
+(user 15,766 s, system 180 s), and signed off: every row met at every point and every listed fault
+caught. The set-up took 43 s, the spec phase 1722 s and the fault phase 354 s, and `make test`
+(731 passed, 23 listed misses) ended 25 s after the sign-off. That is within the 45 minutes, but
+most of the drop from the run of 5dad061 is the machine's and not the change's. Benches that the
+resize does not touch took 30 to 40% less CPU than in that run on the same decks: the supply bench
+136 to 154 CPU s a point against 215 to 252, the deemph bench 331 to 652 against 527 to 805, and
+rloss 35 to 50 against 36 to 58. The lanes' transients took 506 to 595 CPU s against 720 to 819.
+So on this machine the same CI takes between about 36 and 49 minutes with the load of the day, and
+the margin under 45 minutes holds only on the faster days. The runs recorded here are the figures.

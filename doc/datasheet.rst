@@ -365,7 +365,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 9c1d455 with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit a90fbfd with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
 the model. Every row of the sst_tx specification is met. Each bench is named as signoff names it.
 
@@ -388,16 +388,16 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 495.8 mVppd
-     - 428.0 mVppd
-     - 549.7 mVppd
+     - 495.2 mVppd
+     - 427.2 mVppd
+     - 549.6 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
      - 0.860 UI
-     - 0.849 UI
-     - 0.856 UI
+     - 0.850 UI
+     - 0.857 UI
      - at least 0.6 UI
      - extracted
      - lane bench
@@ -409,9 +409,9 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 372.9 mVppd, 0.744 UI
-     - 322.4 mVppd, 0.747 UI
-     - 437.0 mVppd, 0.762 UI
+     - 374.0 mVppd, 0.750 UI
+     - 324.0 mVppd, 0.755 UI
+     - 437.6 mVppd, 0.767 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
@@ -423,9 +423,9 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 2.6% (model 483.1 mVppd)
-     - 3.0% (model 415.2 mVppd)
-     - 1.5% (model 541.3 mVppd)
+     - 2.3% (model 483.7 mVppd)
+     - 3.0% (model 414.4 mVppd)
+     - 1.4% (model 541.8 mVppd)
      - within 20%
      - model and extracted
      - lane bench
@@ -545,10 +545,10 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - schematic
      - tests/test_driver.py in the whole run
    * - line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16
-     - 5.5 ps
-     - 11.3 to 11.6 ps
-     - 4.6 ps
-     - none (design target 5 ps, missed at tt and slow)
+     - 2.1 to 2.2 ps
+     - 5.8 to 6.4 ps
+     - 2.1 ps
+     - none (design target 5 ps, missed at slow)
      - schematic
      - tests/test_driver.py in the whole run
 
@@ -884,10 +884,10 @@ bench in the whole run (32 bits, extracted) splits it as follows:
      - 1.33 mW
    * - segment logic and pre-drivers
      - vdd
-     - 10.93 mW
+     - 10.94 mW
    * - output stage
      - vddtx
-     - 9.40 mW
+     - 9.41 mW
 
 tx_clkbuf now drives fifteen multiplexers on ck, the eleven line multiplexers and the four stream
 flops among them, so the clocks take more than twice the 0.98 mW of the full-rate decode, and the
@@ -1135,22 +1135,22 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI against transistors
    * - tt
      - 11
-     - 495.8 mVppd
-     - 483.1 mVppd
-     - 478.5 mVppd
-     - 3.5%
+     - 495.2 mVppd
+     - 483.7 mVppd
+     - 479.2 mVppd
+     - 3.2%
    * - slow
      - 12
-     - 428.0 mVppd
-     - 415.2 mVppd
-     - 427.7 mVppd
-     - 0.1%
+     - 427.2 mVppd
+     - 414.4 mVppd
+     - 426.2 mVppd
+     - 0.2%
    * - fast
      - 10
-     - 549.7 mVppd
-     - 541.3 mVppd
-     - 520.1 mVppd
-     - 5.4%
+     - 549.6 mVppd
+     - 541.8 mVppd
+     - 520.7 mVppd
+     - 5.2%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
 AMI model built from that corner's own taps. The AMI eye sits within 3.9% of the model's at every
@@ -1236,16 +1236,17 @@ One item stays open:
   line the slip swaps. The patch was not run against this design.
 
 The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
-take 528 to 602 CPU s a corner against 300 s, and the last clean-clone run of CI, of commit 5dad061,
-took 48.3 minutes against the 45 aimed at (doc/ci_time.rst).
+take 510 to 586 CPU s a corner against 300 s in the run of commit a90fbfd. That clean-clone run of CI
+took 35.7 minutes, within the 45 aimed at, and the one before it 48.3 minutes on much the same work,
+because the machine's speed under load varies by 30 to 40% (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and
-pull-down and the dead time at every corner, the shunt turn-on at slow, the line skew at tt and
+pull-down and the dead time at every corner, the shunt turn-on at slow, the line skew at
 slow (Electrical characteristics), the segment logic power against its 0.5 mW allocation (Energy),
 and the s8 shunt leg against its drive leg at ss, 1.14 V and -40 C, which exceeds 1.25 times and is
 covered by the weak track that the shunt step picks. In tests/test_serializer.py they are the
-line-multiplexer input settling at slow (0.225 UI against 0.5), the class lines' sample margin at
-slow (0.278 vdd against 0.3), the clock power (2.08 to 2.72 mW against 1.5) and the line decode and
-multiplexer power at tt and fast (1.12 and 1.26 mW against 1.0), each from one serializer run a
-corner of three words and a PRBS7 period (schematic).
+line-multiplexer input settling at slow (0.238 UI against 0.5), the lines' sample margin at slow
+(0.283 vdd against 0.3), the clock power (2.08 to 2.72 mW against 1.5) and the line decode and
+multiplexer power at tt, slow and fast (1.12, 1.001 and 1.26 mW against 1.0), each from one
+serializer run a corner of three words and a PRBS7 period (schematic).

@@ -472,8 +472,8 @@ doc/ci_time.rst.
        carries the same inverter on the six lines s15 does not use, so every line sees six
        inverters at every setting
      - tests/test_driver.py::test_line_skew at settings 1, 8 and 16 at every corner: the skew
-       moves by at most 0.3 ps between settings (5.5 ps at tt, 11.3 to 11.6 ps at slow, 4.6 ps at
-       fast)
+       moves by at most 0.6 ps between settings (2.1 to 2.2 ps at tt, 5.8 to 6.4 ps at slow, 2.1 ps
+       at fast, with tx_mux2's output PMOS at 1.68 um)
    * - 36
      - The lane's CPU budget can't hold on the retimed driver
      - moderate
@@ -481,9 +481,10 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       this landing's clean-clone runs: the transient takes 4.9 to 5.9 CPU s a bit (met), the block
-       runs and model 523 to 646 CPU s (missed), and CI 48.3 minutes in the run of commit 5dad061
-       (missed, after four recorded attempts)
+       this landing's clean-clone runs: the transient takes 3.6 to 5.9 CPU s a bit (met), the block
+       runs and model 510 to 646 CPU s (missed), and CI 35.7 minutes in the run of commit a90fbfd
+       (met) and 48.3 minutes in the run of 5dad061 on much the same work (missed), the machine's
+       speed under load moving by 30 to 40%
    * - 41
      - The planted s15 fault stops the model bench
      - serious
@@ -492,6 +493,7 @@ doc/ci_time.rst.
      - the isolated-bit reading times its samples from the bits sent (the lag of best match between
        the pad record and the stream), so a driver that does not follow them gives a level; a
        chosen setting whose own step goes against the data keeps the taps of its levels
-     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner (39.25,
-       80.85 and 30.28 mVppd at tt, slow and fast in model bench runs with the patch applied)
+     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner (39.51,
+       81.34 and 30.70 mVppd at tt, slow and fast in the fault check of the clean-clone run of
+       commit a90fbfd)
       

@@ -61,10 +61,10 @@ The flops add one slot (2 UI) of latency. tx_linedec buffers each stream with tw
 first giving the complement and the second the true copy, and every gate takes its inputs from the
 buffers, so a tx_mux2 output drives one inverter and its route. In the serializer bench every line
 and class line matches the bits sent on all 152 UIs of three words and a PRBS7 period at tt, slow
-and fast, and the latest line-multiplexer input settles 0.225 UI ahead of its select at slow (a
-listed miss against 0.5 UI) and 0.720 UI at tt (tests/test_serializer.py with its output shown,
-schematic, one run a corner, on the tree of commit 5dad061). When the three words had a 20 ns run of their own
-and the PRBS7 words another, the slow figure was 0.259 UI.
+and fast, and the latest line-multiplexer input settles 0.238 UI ahead of its select at slow (a
+listed miss against 0.5 UI) and 0.724 UI at tt (tests/test_serializer.py with its output shown,
+schematic, one run a corner). When the three words had a 20 ns run of their own and the PRBS7 words
+another, and tx_mux2's output PMOS was 1.6 um, the slow figure was 0.259 UI.
 
 Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
 and a complement line comes from a multiplexer of its own fed with the other function, never from an
@@ -89,14 +89,16 @@ input chain sits at the end of the segment cells, so its 5 fF route to the legs 
 armed net and trans_b sees only its first inverter.
 
 With tx_ser8 driving tx_driver's input stage (every element on a segment line, the rest of the
-driver being behind the segment cells' line inverters), the eight lines cross within 5.5 ps of each
-other at tt, 11.3 to 11.6 ps at slow and 4.6 ps at fast, at settings 1, 8 and 16 alike
-(tests/test_driver.py, one transient a corner with the setting stepped between words, schematic,
-in the clean-clone run of commit 5dad061). The rising lines spread by 2.1 to 2.2 ps at tt and 4.1
-to 4.5 ps at slow, the falling ones by 1.2 and 6.7 to 7.5 ps, and the widest spread is always from
-fall to trans_b, which crosses last. With the whole driver on the lines (the run of commit 9c1d455)
-every figure was the same or 0.1 ps wider. The 5 ps rule is met at fast and missed at tt and slow,
-where the test lists its figure.
+driver being behind the segment cells' line inverters), the eight lines cross within 2.1 to 2.2 ps
+of each other at tt, 5.8 to 6.4 ps at slow and 2.1 ps at fast, at settings 1, 8 and 16 alike
+(tests/test_driver.py, one transient a corner with the setting stepped between words, schematic, in
+the clean-clone run of commit a90fbfd). The rising lines spread by 2.0 to 2.1 ps at tt and 4.0 to 4.4 ps at slow, the falling ones by 1.1
+and 5.7 to 6.4 ps. Each line leaves its final tx_mux2 through an output inverter whose PMOS (1.68
+um against 1.0 um NMOS) is set so that the rising and the falling lines cross mid-rail together:
+at 1.6 um the falling lines led, and the lines were 5.5 ps apart at tt and 11.3 to 11.6 ps at slow
+(Design failures, Retimed lines' rising and falling edges apart). At slow what is left is the
+falling lines' own spread, from data to fall_b, so the 5 ps rule is met at tt and fast and missed at
+slow, where the test lists its figure.
 
 Segment cells
 -------------

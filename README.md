@@ -43,20 +43,20 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 9c1d455 with an empty HOME (doc/ci_time.rst).
+clone of commit a90fbfd with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 495.8 mVppd | 428.0 mVppd | 549.7 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.860 UI | 0.849 UI | 0.856 UI | 0.6 UI | extracted output stage, lane bench |
+| eye height at the far-end pad | 495.2 mVppd | 427.2 mVppd | 549.6 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.860 UI | 0.850 UI | 0.857 UI | 0.6 UI | extracted output stage, lane bench |
 | setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 12, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 372.9 mVppd, 0.744 UI | 322.4 mVppd, 0.747 UI | 437.0 mVppd, 0.762 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| model eye height and width at 1e-12, worse of even and odd bits | 374.0 mVppd, 0.750 UI | 324.0 mVppd, 0.755 UI | 437.6 mVppd, 0.767 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 192 mVppd | 176 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 2.6% (model 483.1 mVppd) | 3.0% (model 415.2 mVppd) | 1.5% (model 541.3 mVppd) | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 372.9 / 375.5 mVppd | 322.4 / 325.8 mVppd | 437.0 / 439.6 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 478.5 mVppd) | 0.1% (AMI 427.7 mVppd) | 5.4% (AMI 520.1 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1321 s | 1254 s | 1413 s | transient at most 8 s a bit (met: 5.1, 4.9 and 5.6 s); block runs and model at most 300 s (missed: 598, 560 and 624 s) | lane bench, inside the whole run |
+| model eye against transistors, same bits | 2.3% (model 483.7 mVppd) | 3.0% (model 414.4 mVppd) | 1.4% (model 541.8 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 374.6 / 374.0 mVppd | 325.1 / 324.0 mVppd | 437.6 / 438.6 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.2% (AMI 479.2 mVppd) | 0.2% (AMI 426.2 mVppd) | 5.2% (AMI 520.7 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 1094 s | 1021 s | 1189 s | transient at most 8 s a bit (met: 3.9, 3.6 and 4.2 s); block runs and model at most 300 s (missed: 545, 510 and 586 s) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
@@ -80,7 +80,7 @@ clone of commit 9c1d455 with an empty HOME (doc/ci_time.rst).
 | worst dead time, every leg of both pads | 37.8 ps | 71.7 ps | 23.6 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
 | latest shunt turn-on after its leg's drive turns off | 11.1 ps | 31.7 ps | 11.6 ps | 20 ps | schematic, tests/test_driver.py in the whole run (listed miss at slow, s1) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
-| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 5.5 ps | 11.3 to 11.6 ps | 4.6 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at tt and slow) |
+| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at slow) |
 | pad edge, 20 to 80% | 63.1 ps | 89.3 to 89.8 ps | 45.4 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the full-rate decode (doc/sweeps.rst); 0.919 mW on 40 bits on the retimed lines in tests/test_driver.py (listed miss) |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
@@ -114,7 +114,7 @@ and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
 track: clocks 2.36 mW, serializer with the line decode and line multiplexers 1.33 mW, driver logic
-and pre-drivers 10.93 mW, output stage 9.40 mW (energy bench in the whole run, 32 bits, extracted
+and pre-drivers 10.94 mW, output stage 9.41 mW (energy bench in the whole run, 32 bits, extracted
 output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
 than twice their earlier 0.98 mW.
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
@@ -143,9 +143,10 @@ and the model takes the isolated levels too.
 
 The lane's CPU figure moves with the machine's load, because eight benches share the machine in a
 whole run. On the retimed lines tx_top holds 2825 devices against 2113. In the whole run the lane's
-transient through tx_top took 715, 688 and 781 CPU s at tt, slow and fast (5.1, 4.9 and 5.6 s a bit
-at 140 bits, within the 8 s of the plan's budget), and its block runs and model 598, 560 and 624 s,
-about twice the 300 s of that budget. The isolated-bit runs are the largest of them.
+transient through tx_top took 543, 506 and 595 CPU s at tt, slow and fast (3.9, 3.6 and 4.2 s a bit
+at 140 bits, within the 8 s of the plan's budget), and its block runs and model 545, 510 and 586 s,
+about twice the 300 s of that budget. In the run of commit 5dad061 the same decks took 720 to 819
+and 528 to 597 CPU s. The isolated-bit runs are the largest of them.
 
 tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to the table's codes.
 On the full-rate decode it missed the row at tt and -40 C (10.84%) and at slow (15.22% at -40 C,
@@ -169,8 +170,10 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run, of commit 5dad061, took 48.3 minutes and 22,231 CPU s, over the 45 minutes aimed
-at. The spec phase took 36.6 minutes and the fault phase 9.5. The benches run their independent
+clean-clone run, of commit a90fbfd, took 35.7 minutes and 15,946 CPU s, within the 45 minutes aimed
+at. The spec phase took 28.7 minutes and the fault phase 5.9. The run before, of commit 5dad061,
+took 48.3 minutes on much the same work, because this machine runs the same decks 30 to 40% slower
+on some days. The benches run their independent
 block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
 whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
 are not part of CI are make targets, and their figures are in doc/sweeps.rst.
@@ -356,7 +359,7 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (39.25, 80.85 and 30.28 mVppd at tt, slow and fast, model bench in copies of the tree with the patch applied); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (39.51, 81.34 and 30.70 mVppd at tt, slow and fast in the fault check of the whole run); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (6 in the whole run's fault check) |
 | zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in the whole run's fault check) |
