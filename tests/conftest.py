@@ -45,9 +45,6 @@ def pytest_collection_modifyitems(items):
             group = driver_group(item)
         elif module == "test_serializer" and "run" in item.fixturenames:
             group = f"{module}_{item.callspec.params['run']}"
-        elif module == "test_serializer" and "prbs_run" in item.fixturenames:
-            # the same run as the fixture run, so the same group
-            group = f"{module}_{item.callspec.params['prbs_run']}"
         item.add_marker(pytest.mark.xdist_group(group))
 
     # xdist hands out the groups in the order of their first test; the driver power run is

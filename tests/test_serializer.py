@@ -275,11 +275,6 @@ def prbs_words():
     return prbs.words(prbs.prbs(7, PRBS_BITS), 8)
 
 
-@pytest.fixture(scope="module", params=["tt", "slow", "fast"])
-def prbs_run(request):
-    return stream_run(request.param)
-
-
 def streams(waves):
     """UI grid of data from the first clk_ser edge to one UI before the end of the run."""
     time = waves["time"]
@@ -298,9 +293,9 @@ def streams(waves):
     return dict(starts=starts[keep], on_rise=on_rise, delay=delay, clk_ser=clk_ser, duty=duty)
 
 
-@pytest.mark.parametrize("prbs_run", corners(LINE_MISSES), indirect=True)
-def test_lines_carry_their_functions_over_prbs7(prbs_run):
-    corner, waves = prbs_run
+@pytest.mark.parametrize("run", corners(LINE_MISSES), indirect=True)
+def test_lines_carry_their_functions_over_prbs7(run):
+    corner, waves = run
     time = waves["time"]
     vdd = waves["vdd"]
     starts = streams(waves)["starts"]
@@ -424,9 +419,9 @@ def supply_powers(waves):
             for name, source in (("clocks", "vdd_clk"), ("serializer", "vdd_ser"), ("line", "vdd_line"))}
 
 
-@pytest.mark.parametrize("prbs_run", corners(LINE_POWER_MISSES), indirect=True)
-def test_serializer_and_line_power(prbs_run):
-    corner, waves = prbs_run
+@pytest.mark.parametrize("run", corners(LINE_POWER_MISSES), indirect=True)
+def test_serializer_and_line_power(run):
+    corner, waves = run
     power = supply_powers(waves)
     print(f"{corner}: clocks {power['clocks'] * 1e3:.3f} mW, serializer {power['serializer'] * 1e3:.3f} mW, "
           f"line decode and line multiplexers {power['line'] * 1e3:.3f} mW")
@@ -434,9 +429,9 @@ def test_serializer_and_line_power(prbs_run):
     assert 0 < power["line"] < 1.0e-3
 
 
-@pytest.mark.parametrize("prbs_run", corners(CLOCK_MISSES), indirect=True)
-def test_clock_power(prbs_run):
-    corner, waves = prbs_run
+@pytest.mark.parametrize("run", corners(CLOCK_MISSES), indirect=True)
+def test_clock_power(run):
+    corner, waves = run
     clocks = supply_powers(waves)["clocks"]
     print(f"{corner}: clocks {clocks * 1e3:.3f} mW")
     assert 0 < clocks < 1.5e-3
