@@ -168,6 +168,12 @@ runs.
      - 2145 s (CPU: user 15,766 s, system 180 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1094, 1021 and 1189 s; SIGNOFF
        PASS for tx_outstage
+   * - the serializer tests on one run a corner, clean clone of ee33832
+     - 1914 s (731 passed, 23 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1420 s, faults 339 s; tx_outstage beside it (43 s of spec, 36 s of faults)
+     - 1950 s (CPU: user 13,651 s, system 145 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 890, 819 and 936 s; SIGNOFF
+       PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -557,3 +563,11 @@ resize does not touch took 30 to 40% less CPU than in that run on the same decks
 rloss 35 to 50 against 36 to 58. The lanes' transients took 506 to 595 CPU s against 720 to 819.
 So on this machine the same CI takes between about 36 and 49 minutes with the load of the day, and
 the margin under 45 minutes holds only on the faster days. The runs recorded here are the figures.
+
+The clean-clone run of commit ee33832, whose serializer tests share one run a corner, took 1950 s
+(32.5 minutes) and 13,796 s of CPU (user 13,651 s, system 145 s), and signed off with every row met
+at every point and every listed fault caught. The set-up took 36 s and the sign-off of sst_tx
+1760 s (spec 1420 s, faults 339 s). The lanes took 890, 819 and 936 CPU s at tt, slow and fast, of
+which the transient took 511, 468 and 537 s and the block runs 374, 346 and 393 s, still over their
+300 s. Single-thread pre-driver runs shared the machine during this run, so its wall time is, if
+anything, long.
