@@ -42,7 +42,9 @@ UI = 400e-12
 ISOLATED_PERIOD = (0, 0, 1, 1)
 ISOLATED_SETTINGS = tuple(deemph.SETTINGS[1:])
 ISOLATED_START = 1e-9
-ISOLATED_TAIL = 4
+# The tail holds the pair of the last block read at the largest pad delay the correlation can find
+# (4 UI), which a driver whose pads do not follow the bits can give.
+ISOLATED_TAIL = 6
 ISOLATED_MAX_STEP = 20e-12
 # The run starts at setting 0 on steady data, an operating point that converges at every corner.
 # Each setting then holds BLOCK bits. The enables reach the pads more than a UI ahead of data sent

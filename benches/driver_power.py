@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 
 from sst_tx import balance, deemph, drivestate, lines as segment_lines, prbs, spice, wave  # noqa: E402
 
-CELLS = ["tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8",
+CELLS = ["tx_segctl", "tx_segdrv", "tx_predrv_trim", "tx_predrv_trim8",
          "tx_predrv_trim4", "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 UI = 400e-12
 DATA_EDGE = 40e-12
@@ -55,9 +55,11 @@ def subcircuits(text):
 def shunt_chain_pmos(devices):
     """PMOS devices with their source on vdd in the chains from the sh and shb inputs.
 
-    The chains are traced through gate connections from sh and shb until no new
-    net appears, so a renamed device is still found.
+    The chains are traced from sh and shb through gate connections, and through
+    the channel of a pass gate whose gate is tied to a rail, until no new net
+    appears, so a renamed device is still found.
     """
+    rails = ("vdd", "vss")
     nets = {"sh", "shb"}
     chain = set()
     while True:
@@ -65,10 +67,11 @@ def shunt_chain_pmos(devices):
         for words in devices:
             drain, gate, source = words[1], words[2], words[3]
             model = next((w for w in words[4:] if w.startswith("sg13_lv_")), None)
-            if gate in nets and words[0] not in chain and model:
+            passing = gate in rails and (drain in nets or source in nets) and not {drain, source} & set(rails)
+            if (gate in nets or passing) and words[0] not in chain and model:
                 chain.add(words[0])
                 for net in (drain, source):
-                    if net not in ("vdd", "vss") and net not in nets:
+                    if net not in rails and net not in nets:
                         nets.add(net)
                         grown = True
         if not grown:
@@ -218,8 +221,8 @@ def main(argv=None):
     driver, top = device_counts()
 
     print(f"corner = {args.corner}, setting {SETTING}, PRBS7, {args.bits} bits measured after {WARMUP_BITS}")
-    print("segment logic: tx_segctl, tx_segdrv and tx_seglate on vdd_seg, without the serializer's line decode, "
-          "which now forms the segment lines")
+    print("segment logic: tx_segctl and tx_segdrv on vdd_seg, without the serializer's line decode, "
+          "which forms the segment lines")
     print(f"bits = {args.bits}")
     for name, value in result.items():
         print(f"{name} = {value:.3f}")

@@ -99,7 +99,7 @@ N 1680 0 1680 100 {lab=arm1}
 C {lab_pin.sym} 1680 50 0 0 {name=l47 lab=arm1}
 C {lab_pin.sym} 1720 50 0 1 {name=l48 lab=arm_late}
 T {arming delay, two inverters of L = 0.15 um} 1480 -100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Marmed_b_pa l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Marmed_b_pa l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 0 0 1 {name=l49 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=Marmed_b_pb l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 0 0 1 {name=l50 lab=vdd}
@@ -134,7 +134,7 @@ C {capa.sym} 2440 110 0 0 {name=Cw_armed m=1 value=5f}
 N 2440 50 2440 80 {lab=armed}
 C {lab_pin.sym} 2440 140 0 1 {name=l66a lab=vss}
 T {wire-load estimate: the input chain sits at the end of the segment cells, about 25 um from the legs by the output stage, so the route hangs on armed and not on the shared trans_b line} 2400 170 0 0 0.15 0.15 {}
-T {armed rises once held and its delayed copy are both high and falls with held. 3/1.5 um drives the four leg gates (about 27 um, 35 fF)} 1880 -100 0 0 0.15 0.15 {}
+T {armed rises once held and its delayed copy are both high and falls after held. The NAND's held PMOS is 0.45 um so that the tail reaches further into a transition after a non-transition bit, the class that draws least on the inverter pre-drivers. 3/1.5 um drives the four leg gates (about 27 um, 35 fF)} 1880 -100 0 0 0.15 0.15 {}
 T {leg 0, 1 unit, about 0.25 mA at tt} -20 360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Mleg0_gate_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 500 0 1 {name=l67 lab=vdd}

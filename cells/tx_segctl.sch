@@ -460,10 +460,10 @@ N 1920 160 2120 160 {lab=pu_node}
 N 2120 160 2320 160 {lab=pu_node}
 N 2320 160 2520 160 {lab=pu_node}
 N 2520 160 2580 160 {lab=pu_node}
-T {0.6 um first stage, fanout 3 into the output inverter} 2540 260 0 0 0.15 0.15 {}
-T {1.9 um for the 5 fF pre-driver input and 8 fF route} 2760 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 110 0 0 {name=Mpu_p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 210 0 0 {name=Mpu_n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.75 um first stage, fanout 3 into the output inverter} 2540 260 0 0 0.15 0.15 {}
+T {2.25 um for the pre-driver input inverter (3 to 11 fF) and 8 fF route} 2760 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 110 0 0 {name=Mpu_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 210 0 0 {name=Mpu_n l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 140 2620 180 {lab=pu_mid}
 N 2580 110 2580 210 {lab=pu_node}
 C {lab_pin.sym} 2620 160 0 1 {name=l168 lab=pu_mid}
@@ -472,7 +472,7 @@ C {lab_pin.sym} 2620 110 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 2620 240 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2620 210 0 1 {name=l172 lab=vss}
 T {pub} 1500 360 0 0 0.3 0.3 {}
-T {pub and pdb drive the larger dnb input (10 fF), 0.9 um then 2.6 um} 2540 560 0 0 0.15 0.15 {}
+T {pub and pdb are sized as pu and pd, so both requests of a leg leave at the same time} 2540 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=Mpub_data_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 370 1720 370 {lab=data_b_sel}
@@ -528,8 +528,8 @@ N 1920 460 2120 460 {lab=pub_node}
 N 2120 460 2320 460 {lab=pub_node}
 N 2320 460 2520 460 {lab=pub_node}
 N 2520 460 2580 460 {lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 410 0 0 {name=Mpub_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 510 0 0 {name=Mpub_n l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 440 2620 480 {lab=pub_mid}
 N 2580 410 2580 510 {lab=pub_node}
 C {lab_pin.sym} 2620 460 0 1 {name=l198 lab=pub_mid}
@@ -593,8 +593,8 @@ N 1920 760 2120 760 {lab=pd_node}
 N 2120 760 2320 760 {lab=pd_node}
 N 2320 760 2520 760 {lab=pd_node}
 N 2520 760 2580 760 {lab=pd_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 710 0 0 {name=Mpd_p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 810 0 0 {name=Mpd_n l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 710 0 0 {name=Mpd_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 810 0 0 {name=Mpd_n l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 740 2620 780 {lab=pd_mid}
 N 2580 710 2580 810 {lab=pd_node}
 C {lab_pin.sym} 2620 760 0 1 {name=l228 lab=pd_mid}
@@ -658,8 +658,8 @@ N 1920 1060 2120 1060 {lab=pdb_node}
 N 2120 1060 2320 1060 {lab=pdb_node}
 N 2320 1060 2520 1060 {lab=pdb_node}
 N 2520 1060 2580 1060 {lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1010 0 0 {name=Mpdb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1110 0 0 {name=Mpdb_n l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1040 2620 1080 {lab=pdb_mid}
 N 2580 1010 2580 1110 {lab=pdb_node}
 C {lab_pin.sym} 2620 1060 0 1 {name=l258 lab=pdb_mid}
@@ -760,8 +760,8 @@ C {lab_pin.sym} 2550 760 0 1 {name=l307 lab=pd_node}
 C {lab_pin.sym} 2550 1060 0 1 {name=l308 lab=pdb_node}
 C {lab_pin.sym} 2550 1360 0 1 {name=l309 lab=sh_node}
 C {lab_pin.sym} 2550 1660 0 1 {name=l310 lab=shb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 110 0 0 {name=Mpu_out_p l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 210 0 0 {name=Mpu_out_n l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 110 0 0 {name=Mpu_out_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 210 0 0 {name=Mpu_out_n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 160 2780 160 {lab=pu_mid}
 N 2820 140 2820 180 {lab=pu}
 N 2780 110 2780 210 {lab=pu_mid}
@@ -770,8 +770,8 @@ C {lab_pin.sym} 2820 80 0 1 {name=l312 lab=vdd}
 C {lab_pin.sym} 2820 110 0 1 {name=l313 lab=vdd}
 C {lab_pin.sym} 2820 240 0 1 {name=l314 lab=vss}
 C {lab_pin.sym} 2820 210 0 1 {name=l315 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 410 0 0 {name=Mpub_out_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 510 0 0 {name=Mpub_out_n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 460 2780 460 {lab=pub_mid}
 N 2820 440 2820 480 {lab=pub}
 N 2780 410 2780 510 {lab=pub_mid}
@@ -780,8 +780,8 @@ C {lab_pin.sym} 2820 380 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 2820 410 0 1 {name=l318 lab=vdd}
 C {lab_pin.sym} 2820 540 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 2820 510 0 1 {name=l320 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 710 0 0 {name=Mpd_out_p l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 810 0 0 {name=Mpd_out_n l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 710 0 0 {name=Mpd_out_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 810 0 0 {name=Mpd_out_n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 760 2780 760 {lab=pd_mid}
 N 2820 740 2820 780 {lab=pd}
 N 2780 710 2780 810 {lab=pd_mid}
@@ -790,8 +790,8 @@ C {lab_pin.sym} 2820 680 0 1 {name=l322 lab=vdd}
 C {lab_pin.sym} 2820 710 0 1 {name=l323 lab=vdd}
 C {lab_pin.sym} 2820 840 0 1 {name=l324 lab=vss}
 C {lab_pin.sym} 2820 810 0 1 {name=l325 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1010 0 0 {name=Mpdb_out_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1110 0 0 {name=Mpdb_out_n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 1060 2780 1060 {lab=pdb_mid}
 N 2820 1040 2820 1080 {lab=pdb}
 N 2780 1010 2780 1110 {lab=pdb_mid}

@@ -34,7 +34,7 @@ only.
     |          tx_linedec -> one 2:1 @ck per line => data, rise, fall,      |
     |          trans and complements, three class lines                     |
     | tx_driver: tx_segctl x5, tx_segdrv (one inverter per line each),      |
-    |            tx_seglate x2, tx_predrv_trim/trim8/trim4/fixed x12,       |
+    |            tx_predrv_trim/trim8/trim4/fixed x12 (inverter tapers),    |
     |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
     | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd
     +-----------------------------------------------------------------------+
@@ -510,33 +510,40 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
        tx_balance at code 14
    * - pad edge, 20 to 80%, setting 0
-     - 63.1 ps
-     - 89.3 to 89.8 ps
-     - 45.4 ps
+     - 62.0 to 62.1 ps
+     - 87.5 to 90.8 ps
+     - 44.6 ps
      - none (design target 60 to 80 ps, missed at slow and fast)
      - schematic
-     - tests/test_driver.py in the whole run
+     - tests/test_driver.py, setting 0 run, on the inverter pre-drivers
    * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
-     - 26.7 ps
-     - 19.7 ps
-     - 26.2 ps
-     - none (design target 5 ps, missed)
+     - 4.0 ps
+     - 0.5 ps
+     - 11.2 ps (s2b, in the split pair of setting 16)
+     - none (design target 5 ps at fast, missed there)
      - schematic
-     - tests/test_driver.py in the whole run
+     - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - worst dead time, every leg of both pads
-     - 37.8 ps
-     - 71.7 ps
-     - 23.6 ps
-     - none (design target 15 ps, missed)
+     - 5.2 ps
+     - 17.8 ps (s1)
+     - 4.1 ps
+     - none (design target 15 ps at slow, missed there)
      - schematic
-     - tests/test_driver.py in the whole run
-   * - latest shunt turn-on after its leg's drive turns off
-     - 11.1 ps
-     - 31.7 ps
-     - 11.6 ps
-     - none (design target 20 ps, missed at slow)
+     - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
+   * - shunt turn-on against its leg's drive turn-off, furthest either side
+     - 12.6 ps
+     - -29.2 ps (s2a, ahead)
+     - 14.4 ps
+     - none (design target within 20 ps, missed at slow)
      - schematic
-     - tests/test_driver.py in the whole run
+     - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
+   * - shunt turn-off against its leg's drive turn-on, furthest either side
+     - 13.6 ps
+     - -34.9 ps (s4, ahead)
+     - 18.2 ps
+     - none (design target within 20 ps, missed at slow)
+     - schematic
+     - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt gates fully on for each non-transition run, setting 16
      - 8 of 8 runs
      - 8 of 8 runs
@@ -899,9 +906,11 @@ the energy was 8.06 pJ/bit, with 8.65 mW on vdd and 10.10 mW on vddtx (the whole
 368484b). With codes 26/21 on the strong track, vdd draws 2.4 mW more at setting 16.
 
 The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7 on the
-fixed codes. ``make driver-power`` (doc/sweeps.rst) gives 1.138 mW for the segment logic, against
-the 0.5 mW allocated to it, 2.463 mW for the pre-driver data chains, 4.599 mW for the shunt-gate
-chains and 9.557 mW for the output stage. These
+fixed codes. ``make driver-power`` on the inverter pre-drivers gives 1.016 mW for the segment
+logic, against the 0.5 mW allocated to it, 2.077 mW for the pre-driver data chains (2.5 mW planned),
+4.789 mW for the shunt-gate chains (3.0 mW planned) and 9.185 mW for the output stage, against
+1.138, 2.463, 4.599 and 9.557 mW on the NAND and NOR pre-drivers (doc/sweeps.rst). The energy
+bench gives only the supply domains, so the driver logic's 11.0 mW there holds all three. These
 come from the schematic and a longer pattern, so they do not add up exactly to the energy bench's
 figures. The extracted output stage raised the energy from the 6.62 pJ/bit of the previous
 landing's whole run on the schematic.
@@ -1242,7 +1251,7 @@ because the machine's speed under load varies by 30 to 40% (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and
-pull-down and the dead time at every corner, the shunt turn-on at slow, the line skew at
+pull-down at fast, the dead time at slow, the shunt turn-on and turn-off at slow, the line skew at
 slow (Electrical characteristics), the segment logic power against its 0.5 mW allocation (Energy),
 and the s8 shunt leg against its drive leg at ss, 1.14 V and -40 C, which exceeds 1.25 times and is
 covered by the weak track that the shunt step picks. In tests/test_serializer.py they are the

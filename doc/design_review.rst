@@ -224,12 +224,11 @@ and its item stands in signoff/pending.
        the devices of each gate, stack, latch and leg wired together, labels only on nets between
        groups, and the reason for each size beside its device. tx_segctl and spice/tx_driver.spice
        are redesigned without a generator (row 15).
-     - tests/test_redraw.py netlists tx_clkbuf, tx_div2, tx_mux2, tx_serbuf, tx_predrv_trim,
-       tx_predrv_trim8, tx_predrv_trim4, tx_predrv_fixed and tx_outstage and compares devices, sizes
-       and connections with their netlists from before the redraw (tests/cases/netlist_before),
-       matching internal nets by structure. All nine match. The references of tx_predrv_trim8 and
-       tx_predrv_trim4 are the tx_predrv_trim one with their own widths, and the tx_predrv_trim one
-       has lost the shunt chain. tx_serbuf and its reference went with the retimed lines, and the
+     - tests/test_redraw.py netlists tx_clkbuf, tx_div2, tx_mux2 and tx_outstage and compares
+       devices, sizes and connections with their netlists from before the redraw
+       (tests/cases/netlist_before), matching internal nets by structure. All four match. The four
+       pre-drivers were rebuilt as new circuits and drawn as such, so their references went with
+       the old NAND and NOR cells, and tx_serbuf and its reference went with the retimed lines. The
        comparison of tx_clkbuf applies the sixteen devices resized since for the line multiplexers
        (listed in the test), so every other device and connection must still match.
    * - 20
@@ -379,11 +378,16 @@ and its item stands in signoff/pending.
        0.5 to 1 mA, the common mode dipped 50 mV, and part of the transition's charge landed in the
        bit before
      - overlap of a leg's pull-up and pull-down at most 5 ps at fast, dead time at most 15 ps at slow.
-       The pre-drivers' turn-on devices were resized, which brought s15 to 6.9 ps of dead time at tt,
-       but the other legs still spread by 25 to 35 ps between fast and slow
-     - tests/test_driver.py measures overlap, dead time and shunt delay on every leg of both pads at
-       every corner. Both rules are listed misses (7.5 to 26.8 ps of overlap at fast, 17.5 to
-       115.5 ps of dead time at slow, schematic output stage)
+       The pre-drivers are rebuilt as inverter tapers behind static code selects, the same stages on
+       every path, with break-before-make from a skew of the last inverters (turn-off 1.4 to 2.25
+       times the turn-on strength) and tx_seglate removed
+     - tests/test_driver.py measures overlap, dead time, the shunt's turn-on and turn-off against
+       its leg, line skew and the pad edge on every leg of both pads at every corner. On the
+       inverter pre-drivers (schematic) the worst overlap is 4.0 ps at tt and 0.5 ps at slow, and
+       at fast 4.0 to 4.6 ps on s15, s8 and s4 against 6.0 to 11.2 ps on s1 and the split pair
+       s2a and s2b; the worst dead time is 5.2 ps at tt, 4.1 ps at fast, and at slow 9.5 to 14.0 ps
+       except s4 (16.3 ps) and s1 (17.9 ps). The misses are listed, and doc/failures.rst (Pre-driver
+       crossings spread over the corners) gives the spread and the sizings tried
    * - 34
      - Shunt track picked from the drive codes
      - serious
@@ -447,10 +451,13 @@ doc/ci_time.rst.
        half at slow and -40 C, so an isolated non-transition bit read -4.60 dB at setting 16
        (deemph_error 1.42 dB)
      - the line functions are formed at half rate in tx_linedec and each line and complement is
-       retimed by its own tx_mux2 on ck; tx_segdata is gone. The pre-drivers are not yet changed
+       retimed by its own tx_mux2 on ck; tx_segdata is gone. The pre-drivers are inverter tapers
+       behind static per-finger code selects, with the same stages on every path from a line to a
+       finger gate, and tx_seglate is gone
      - tests/test_serializer.py compares every line with the function of the bits sent over a PRBS7
        period (all 128 UIs match at every corner); tests/test_driver.py measures line skew at
-       settings 1, 8 and 16 and overlap, dead time and shunt delay on every leg at every corner;
+       settings 1, 8 and 16 and overlap, dead time and the shunt's turn-on and turn-off on every
+       leg at every corner, on the inverter pre-drivers (figures and listed misses in row 33);
        deemph_error with isolated bits at every corner and temperature (0.23 to 0.45 dB against
        0.5 dB in the clean-clone run of commit 9c1d455, extracted output stage)
    * - 32

@@ -1762,3 +1762,84 @@ is now 1.68 um. At slow what is left is the falling lines' own spread (up to 6.4
 fall_b), which the output inverter does not set, so slow stays a listed miss. Every tx_mux2 has the
 same output inverter, and the serializer tests then read the line decode and multiplexers at
 1.001 mW at slow (against 0.998), just over the 1.0 mW allocation, a new listed miss.
+
+Segment requests skewed for the NAND and NOR pre-drivers
+--------------------------------------------------------
+
+On the first inverter pre-drivers every leg of s8 and s4 had its pull-up 18 ps behind its
+pull-down at tt, in drive mode and in shunt mode alike, and s15 did not. tx_segctl's pub and pdb
+outputs were 2.6 um against 1.9 um for pu and pd, with a wider first stage too, so that the old
+pull-down requests could make up for the NOR's slower stack. With a pull-up and a pull-down chain of
+the same stages that sizing only moved one request ahead of the other. All four data outputs of
+tx_segctl are now 0.75 um into 2.25 um, and the pull-up of s8 fell to 6 ps behind its pull-down,
+which the pre-drivers' input inverters take up (setting 0 deck of tests/test_driver.py, tt,
+schematic).
+
+Pre-driver crossings spread over the corners
+--------------------------------------------
+
+The inverter pre-drivers give every leg the same kind of path for both edges, and the dead time at
+one sizing still moves from fast to slow by 16 to 24 ps on the trimmed segments and 9 to 10 ps on
+the fixed ones. At slow the fingers' thresholds sit higher on the gate swing, so a finger turns on
+later and off sooner. The rules leave 20 ps between 5 ps of overlap at fast and 15 ps of dead time
+at slow. The sizes were set in steps on the setting 0 deck at tt, slow and fast (tests/test_driver.py
+run in a tuning script, schematic): the turn-off device of every last inverter at 2.0 times the
+turn-on strength, then 2.6, 2.3 and 2.16 per cell, and the input inverters moved by 10 to 50% to
+line up the pull-up and pull-down of each leg. A pre-driver of s1 of its own at half the s2 size
+gave 12.6 ps of dead time at tt and 36 ps at slow, because the minimum widths of its first stages
+did not scale, so s1 kept the s2 pre-driver. Moving s15's stagger from the pre-driver's stage a
+(fanout 6) to its input inverters took 5 ps off the spread of s15, since its last inverters then see
+sharp edges. At settings 16 and 15 the fixed segments also run as a split pair, whose crossing sits
+where the other legs hold the pad, and there s2a and s2b overlap by up to 11.2 ps at fast. What is
+left is listed in tests/test_driver.py: s1 (17.8 ps) and s4 (16.3 ps) of dead time at slow, and s2b
+(11.2 ps), s2a (7.5 ps) and s1 (6.0 ps) of overlap at fast. The spread shrinks with faster finger-gate
+edges, which cost pre-driver power roughly in proportion, and s4's last stage was widened by a
+quarter for it.
+
+Shunt edges at slow
+-------------------
+
+With the shunt chains balanced (their first two inverters had been strong on the turn-on edge and
+weak on the turn-off edge), the shunt of each leg starts and ends within 15 ps of its leg's drive at
+tt and fast. At slow the shunt transmission gate sits near vdd/2 with little gate drive, so its
+conduction starts late on its gate edge after a pull-up and early after a pull-down, and the
+starts of one leg's shunt spread over 43 ps, more than the 40 ps window of the rule. The fixed
+segments' shunt also runs ahead of their small drive chains at slow. The listed misses are 29.2 ps
+(s2a) and 26.8 ps (s1) of shunt ahead of its leg's turn-off, and 34.9 ps (s4) and 25.6 ps (s8) of
+shunt off ahead of its leg's turn-on. A shunt ahead of its leg drives vmid from vddtx through the
+leg, so these windows draw charge in the wrong bit, which the ripple row reads.
+
+Pad-edge stagger lost in the segment cells
+------------------------------------------
+
+s15 was to be the late half of the pad edge, and its pre-driver's input inverters were set at
+fanout 7 and then 8 for it. The pad edge stayed at 48 to 50 ps at tt, because tx_segdrv, with two
+transmission gates on each request node against tx_segctl's five, ran 20 ps ahead of the other
+segment cells and the slower inputs only caught up with them. The stagger was then put in
+tx_segdrv's output inverters at fanout 11 (0.85 um), which gave 62 ps at tt, and the first whole
+sign-off run on it closed the lane's eye at slow to 195.9 mVppd and 0.48 UI (0 errors in 140 bits,
+model agreement 113%). The slow request edges went into the skewed last inverters of the s15
+pre-driver, whose turn-on then lagged its turn-off, so a one-bit pulse of s15 lost 136 ps at slow
+(driver deck on the calibrated codes 52/52, PRBS7, crossings 0.184 UI apart). The stagger now sits
+in tx_segdrv's first inverter after each row, with 2.25 um outputs that keep the edges sharp. The
+pulse keeps its width, but the staggers that gave 54 to 64 ps at tt left 0.05 to 0.105 UI of
+data-dependent jitter at slow (0.034 UI at the 15 to 30 ps kept), so the pad edge is 52.2 ps at tt,
+79.7 to 80.4 ps at slow and 36.5 ps at fast, a listed miss at every corner.
+
+Supply ripple after a one-bit run on the inverter pre-drivers
+-------------------------------------------------------------
+
+The first whole sign-off run on the inverter pre-drivers missed the ripple row at slow and 105 C
+(11.66%) and at tt and -40 C (10.01%) on the balance table of the NAND and NOR pre-drivers. At both
+points the lowest bits were transitions after a one-bit run of non-transition bits (histories 1001
+and 0110), 10 to 11.7% under the mean. The shunts now start and stop with their legs, where they had
+overlapped both edges by 30 to 60 ps, and that overlap had drawn charge from vddtx into vmid in
+exactly those bits. A table regenerated on the new pre-drivers (make balance-table) took the nominal
+track from code 12 to 11 and gave 10.64% at slow and 105 C (signoff sim supply --corner slow), still
+over. A transition after a non-transition bit is the class that draws least at every point, so
+tx_balance's arming NAND now has a 0.45 um PMOS on held in place of 0.9 um. The bleed then turns off
+later on a transition after a non-transition bit and nowhere else, and the table was regenerated
+once more on it (nominal code 11, strong 15, weak 11). The ripple is now 7.49 and 8.63% at tt, 6.73
+and 8.10% at slow and 7.40 and 5.72% at fast, at -40 and 105 C (signoff sim supply at each corner,
+extracted output stage). The strong track takes its largest code, 15, so a stronger deficit there
+would need a wider leg set.

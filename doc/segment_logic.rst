@@ -121,65 +121,64 @@ never conducted on some one-bit runs at tt and slow (Design failures, Shunt turn
 delayed copy). Before that, the first inverters of these rows were skewed and made the turn-on a slow
 ramp (Design failures, Shunt of a one-bit run half on).
 
-The gates are sized from the pre-driver back. tx_predrv_trim (s15) runs the first two stages of each
-input chain at about fanout 5, so its inputs are 2.8 um (up) and 4.4 um (dnb), about a quarter less
-than at fanout 4. The s8 pre-driver has 1.7 um (up), 3.4 um (dnb), 5.45 um (sh) and 6.45 um (shb), and
-the s4 pre-driver 1.04, 1.88, 2.8 and 3.3 um (Pre-drivers below). These inputs grew by up to 16% with
-the break-before-make sizing, and the segment cells were not resized for it. This adds 7 to 22 ps to the pre-driver delay at tt, which was 145 to
-213 ps before (driver_power deck with the nodes probed). The output inverters of tx_segctl then work
-at about fanout 4 into the pin and its route: 1.9 um for pu and pd, 2.6 um for pub and pdb and
-5.1 um for sh and shb. tx_segctl also serves s2a, s2b and s1, so the same inverters drive the
-smaller s8 and s4 pins at fanout 2.5 to 3.5. The first inverters are 0.6 and 0.9 um. The transmission gates are
-0.15/0.3 um, except in the sh and shb rows, which stay 0.3/0.6 um (Design failures, Shunt of a
-one-bit run lost with narrower shunt gates).
+The output inverters of tx_segctl are 0.75 um into 2.25 um on all four data requests (pu, pub, pd
+and pdb) and 5.1 um on sh and shb. The pre-driver inputs they drive are 2.4 to 6.2 um with 8 fF of
+route, so the same inverters run at fanout 3 to 5. pub and pdb were once wider than pu and pd, to
+make up for the slower stack of the old NOR pre-drivers, and on inverter pre-drivers that only put
+the pull-down of every leg of s8 and s4 18 ps ahead of its pull-up (Design failures, Segment
+requests skewed for the NAND and NOR pre-drivers). The transmission gates are 0.15/0.3 um, except in
+the sh and shb rows, which stay 0.3/0.6 um (Design failures, Shunt of a one-bit run lost with
+narrower shunt gates).
 
-s15 only drives and has its own cell, tx_segdrv, with the same gates on its four rows. Its
-inverters drive only tx_seglate and are 0.45 and 0.9 um. s15 and s1 then go through tx_seglate, one
-more inverter taken from the other phase, so half the conductance turns on one stage late and sets
-the pad edge. Its data inverters are 0.55/0.3 um (pu, pd) and 0.7/0.35 um (pub, pdb), a fifth
-narrower than at fanout 6. The break-before-make sizing of the pre-drivers turns every finger on
-sooner, which shortened the pad edge at tt to 55 ps, and the longer stagger brings it back into its
-window. The stagger is steep in these widths: a tenth narrower gave 58 ps at tt and 40% narrower
-97 ps (setting 0 deck of tests/test_driver.py). The slower request edges also make s15 and s1 turn on
-later against their turn-off, which the s15 pre-driver takes up (Pre-drivers below).
+s15 only drives and has its own cell, tx_segdrv, with the same gates on its four rows. s15 is the
+late half of the pad-edge stagger. tx_segdrv has two transmission gates on each request node against
+five in tx_segctl and runs 20 ps ahead of it, so a slower s15 pre-driver input did nothing for the
+edge (Design failures, Pad-edge stagger lost in the segment cells). The delay sits in the first
+inverter after each row (0.45 um PMOS, 0.15 um NMOS of 0.2 um length), which delays the s15
+requests by 15 to 30 ps at tt, and its 2.25 um output inverters keep sharp edges into the
+pre-driver. Weak output inverters gave slow request edges, which the skewed last inverters of the
+pre-driver turned into shorter on-times of s15, and a one-bit pulse lost 136 ps at slow. The stagger
+is steep in these widths: a mid inverter with a 0.16 um NMOS length gave 54 ps at tt, 0.2 um with a
+3.4 um output 62.6 ps, and the staggers that gave 54 to 64 ps at tt left 0.05 to 0.105 UI of
+data-dependent jitter at slow on the calibrated codes (driver deck of tests/test_driver.py, PRBS7),
+so the edge is 52.2 ps at tt and its window is a listed miss there.
 
 Pre-drivers
 -----------
 
-Each trimmed segment has a pre-driver sized for its own fingers. The fingers of s8 are about half
-as wide as those of s15 and those of s4 about a quarter (legs of 107, 200 and 400 ohm), so
-tx_predrv_trim8 and tx_predrv_trim4 scale every stage of tx_predrv_trim to their loads. The last
-NAND or NOR of each finger takes one unit per 10 fF of gate and 4 fF route, and the stages ahead
-of it keep the fanout of the s15 chain. For example, the bit 5 pull-up NAND has 9.6 um NMOS in s15
-(44 fF gate), 5.4 um in s8 (23 fF) and 2.7 um in s4 (9.4 fF). s15 has no shunt gate in tx_outstage,
-so tx_predrv_trim has no shunt chain and no sh or shb input, and tx_seglate's s15 sh and shb
-outputs are left without a route. That chain never switched, because the s15 shunt request is
-static, so its removal saves devices and leakage only. The s8 shunt chain drives the 400 fF s8 shunt gate as before,
-and the s4 chain is scaled to its 200 fF gate.
+Each segment and pad has its own pre-driver on vdd, and from a line to a finger gate every stage is
+an inverter or a transmission gate on a static select, the same four after the segment cell on
+every path: an input inverter, a transmission gate, and a taper of two inverters.
 
-Break-before-make is set in the pre-drivers. Every device that turns a finger on, the first-stage
-NMOS and second-stage PMOS of the pull-up chain, the first-stage PMOS and second-stage NMOS of the
-pull-down chain, and the series stacks of the last NAND and NOR, is sized so that the finger turns on
-close to the time the opposite finger turns off at each corner. These devices were 80% of their fanout
-size before, which left both fingers of every leg off for 48 to 108 ps at each crossing at slow. The
-sizes are tuned per cell, and the notes beside each device give its share of the fanout size. For
-example, s15's first pull-up stage has a 1.0 um NMOS (107% of its fanout size) against 0.75 um before,
-and its worst dead time at slow fell from 55.9 to 23.7 ps, with 8.0 ps of overlap at fast against none
-before. The other legs spread by 25 to 35 ps between fast and slow, more than the 20 ps between the two
-limits, so no sizing of this structure meets both, and s1, whose requests pass tx_seglate, is worst
-(Design failures, Dead time from the weak turn-on devices of the pre-drivers). The stages are sensitive
-to load. Doubling that NMOS instead loaded the tx_seglate inverter ahead of it, slowed the pull-up's
-turn-off by 50 ps and gave 59 ps of overlap at tt. The shunt chains are the other way round: their
-first stage is strong on the turn-on edge and weak on the turn-off edge, so the shunt starts with or
-ahead of its leg's turn-off and a late turn-off only overlaps the next drive.
+* The input inverter (tu1 for the pull-up request, td1 for the pull-down) drives one transmission
+  gate and one stage-a inverter for each finger, at fanout 4 in tx_predrv_trim8, tx_predrv_trim4
+  and tx_predrv_fixed and at fanout 8 in tx_predrv_trim, whose s15 is the late half of the stagger.
+* Each finger's code bit selects its request or the finger's static off level. The transmission
+  gate passes the request when the bit is set, and a small device holds the finger's own node at
+  its off level when it is clear (a PMOS to vdd for a pull-up finger, an NMOS to vss for a pull-down
+  one), as tx_segctl does for the segment. The code complements come from six small inverters in
+  each cell. The base fingers ub and db, the fixed segments and the shunt chains have their
+  transmission gate tied on, so every path has the same stages.
+* Stage a is a balanced inverter at fanout 4 into the last inverter, and its transmission gate is
+  as wide as it is.
+* The last inverter drives the finger gate. Its turn-on device has 1 um of NMOS strength for each
+  10 fF of gate and route, and its turn-off device is 2.0 to 2.4 times as strong (tuned per cell,
+  given beside each device), which gives break-before-make. For a pull-up finger that is a narrow
+  NMOS and a wide PMOS, for a pull-down finger the other way round. For example, bit 5 of the s8
+  pull-up has a 2.8 um NMOS and an 11.0 um PMOS for its 24 fF gate and 4 fF route.
 
-The smaller cells are a little slower, because the route and the fixed junction edges of the
-narrow devices do not scale with the width. In the driver_power deck at tt (24 bits of PRBS7, with
-the nodes probed) the s8 pre-driver delay from request to base finger rose from 164 to 210 ps to
-176 to 217 ps, and the s4 one from 161 to 206 ps to 183 to 225 ps, against 191 to 235 ps for s15.
-The lighter s8 and s4 requests arrive earlier, so the pad edge moves by under 1 ps. The s4 shunt
-gate now turns on 1 to 12 ps ahead of the s8 one (4 to 7 ps before). That deck has few one-bit
-runs, so the shunt gates on one-bit runs are counted by their own test (Results).
+The shunt chains are three balanced inverters and a transmission gate tied on, with their input
+inverter at fanout 3.5 in s8 and s4 and 5 in the fixed cell, so the shunt of a leg follows its drive
+on both edges at tt and fast. A shunt that overlaps its own leg only drives the decoupled vmid, but
+the charge it draws falls in the wrong bit. tx_predrv_trim has no shunt chain, because s15 has no
+shunt gate.
+
+Since both edges of a leg now come through the same stages, the overlap and dead time of a leg
+track over the corners far better than before (26.8 ps of overlap at fast and 115.5 ps of dead time
+at slow on the NAND and NOR pre-drivers with tx_seglate). What is left is the move of the fingers'
+thresholds on their gate swing, 16 to 24 ps from fast to slow in the trimmed segments (Design
+failures, Pre-driver crossings spread over the corners), and at slow the shunt gate's weak drive near
+vdd/2 (Design failures, Shunt edges at slow).
 
 Supply balance
 --------------
@@ -217,30 +216,33 @@ All figures come from the schematic at tt unless they say otherwise.
      - value
      - run
    * - segment logic power, setting 16
-     - 1.138 mW (1.133 mW before the break-before-make sizing with tx_balance in the deck, 1.130 mW
-       before tx_balance, 1.072 mW with the skewed shunt rows, 1.449 mW before the sizing for power)
+     - 1.016 mW on the inverter pre-drivers (1.138 mW on the NAND and NOR pre-drivers, 1.449 mW
+       before the sizing for power)
      - make driver-power, tt, 127 bits of PRBS7 after 8
    * - pre-driver data chains, shunt-gate chains, output stage
-     - 2.463 mW, 4.599 mW, 9.557 mW (make driver-power run on its own, doc/sweeps.rst; the row gave
-       2.308, 4.599 and 7.809 mW before, from a run whose log is not kept, and 2.260, 4.298 and
-       7.196 mW before the break-before-make sizing with tx_balance in the deck, 2.191, 4.506 and
-       7.275 mW before tx_balance)
-     - same target
+     - 2.077 mW, 4.789 mW, 9.185 mW on the inverter pre-drivers (2.463, 4.599 and 9.557 mW on the
+       NAND and NOR pre-drivers), against the plan's 2.5 mW and 3.0 mW for the two chains
+     - same target, schematic
    * - devices of tx_driver and tx_top
-     - 1612 and 2113 (1660 and 2161 before, with the delayed shunt rows and tx_balance)
+     - 1948 and 3129 with the inverter pre-drivers (1644 and 2825 on the NAND and NOR pre-drivers
+       and tx_seglate)
      - counted from the netlists by the same bench
    * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
-     - 23.2 ps at tt, 0 ps at slow, 26.8 ps at fast, s1 worst (15.3, 0 and 18.4 ps before the
-       break-before-make sizing, s1 worst)
-     - tests/test_driver.py::test_break_before_make, SHORT_RUNS_HELD, 28 bits
+     - 4.0 ps at tt, 0.5 ps at slow, 11.2 ps at fast (s2b in the split pair of setting 16; s15, s8
+       and s4 at 4.0 to 4.6 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
+       26.8 ps, s1 worst
+     - tests/test_driver.py::test_break_before_make, SHORT_RUNS_HELD, 28 bits, inverter pre-drivers
    * - worst dead time, same legs
-     - 57.2 ps at tt, 115.5 ps at slow, 39.0 ps at fast, s1 worst, and s15 at 6.9, 23.7 and 1.3 ps
-       (57.3, 107.5 and 40.2 ps before, s15 at 31.4, 55.9 and 18.1 ps)
+     - 5.2 ps at tt, 17.9 ps at slow (s1; s4 16.3 ps, the others 9.5 to 14.0 ps), 4.1 ps at fast
+       (57.2, 115.5 and 39.0 ps on the NAND and NOR pre-drivers)
      - tests/test_driver.py::test_dead_time, same run
-   * - latest shunt turn-on after its leg stops, s8, s4, s2a and s1
-     - -63.7 ps at tt, -75.1 ps at slow, -46.9 ps at fast, so every shunt starts ahead of its leg's
-       turn-off (never on for some one-bit runs at tt and slow and up to 162.5 ps late at fast before)
+   * - shunt turn-on against its leg's drive turn-off, furthest either side, s8, s4, s2a and s1
+     - 12.6 ps at tt, -29.3 ps at slow (s2a, ahead), 13.8 ps at fast (-63.7, -75.1 and -46.9 ps on the
+       NAND and NOR pre-drivers, whose shunt chains were skewed to turn on early)
      - tests/test_driver.py::test_shunt_turn_on, same run
+   * - shunt turn-off against its leg's drive turn-on, furthest either side
+     - 13.6 ps at tt, -34.9 ps at slow (s4, ahead), 19.0 ps at fast
+     - tests/test_driver.py::test_shunt_turn_off, same run
    * - shunt gates of s8 and s4 at full swing on a non-transition run, setting 16
      - 8 of 8 at tt, slow and fast, on sn and sp of both pads (6 and 4 of 7 at tt, 2 of 7 at slow
        and 7 of 7 at fast before, with the last run outside the record at slow)
@@ -250,8 +252,8 @@ All figures come from the schematic at tt unless they say otherwise.
        s4, 15.3% before the sizing for power)
      - benches/supply.py, 127 bits of PRBS7 (signoff sim supply, tt)
    * - pad edge, 20 to 80%
-     - 65.5 to 67.0 ps at tt, 92.2 to 93.6 ps at slow, 47.8 to 49.2 ps at fast (63.4 to 64.1, 93.7 to 93.9
-       and 44.5 to 45.8 ps before)
+     - 52.2 ps at tt, 79.7 to 80.4 ps at slow, 36.5 ps at fast (65.5 to 67.0, 92.2 to 93.6 and 47.8 to
+       49.2 ps with tx_seglate)
      - tests/test_driver.py, setting 0, 18 bits
 
 The output stage draws 0.61 mW more at tt. On each non-transition bit after a transition the leg

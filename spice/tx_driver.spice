@@ -5,12 +5,8 @@
 + pd1 pd2 pd3 pd4 pd5 bal0 bal1 bal2 bal3 txp txn vdd_seg vdd vddtx vss
 
 * segment logic
-* s15 and s1 go through tx_seglate, one inverter behind the others, so half the
-* conductance turns on later, which sets the pad edge
-xc15 data data_b rise rise_b fall fall_b trans trans_b s15_drive drv_en c15e_pu c15e_pub c15e_pd
-+ c15e_pdb vdd_seg vss tx_segdrv
-xl15 c15e_pu c15e_pub c15e_pd c15e_pdb vss vdd_seg c15_pu c15_pub c15_pd c15_pdb c15_sh c15_shb
-+ vdd_seg vss tx_seglate
+xc15 data data_b rise rise_b fall fall_b trans trans_b s15_drive drv_en c15_pu c15_pub c15_pd
++ c15_pdb vdd_seg vss tx_segdrv
 xc8 data data_b rise rise_b fall fall_b trans trans_b s8_drive s8_shunt s8_up s8_down drv_en
 + c8_pu c8_pub c8_pd c8_pdb c8_sh c8_shb vdd_seg vss tx_segctl
 xc4 data data_b rise rise_b fall fall_b trans trans_b s4_drive s4_shunt s4_up s4_down drv_en
@@ -20,11 +16,10 @@ xc2a data data_b rise rise_b fall fall_b trans trans_b s2a_drive s2a_shunt s2a_u
 xc2b data data_b rise rise_b fall fall_b trans trans_b s2b_drive s2b_shunt s2b_up s2b_down drv_en
 + c2b_pu c2b_pub c2b_pd c2b_pdb c2b_sh c2b_shb vdd_seg vss tx_segctl
 xc1 data data_b rise rise_b fall fall_b trans trans_b s1_drive s1_shunt s1_up s1_down drv_en
-+ c1e_pu c1e_pub c1e_pd c1e_pdb c1e_sh c1e_shb vdd_seg vss tx_segctl
-xl1 c1e_pu c1e_pub c1e_pd c1e_pdb c1e_sh c1e_shb c1_pu c1_pub c1_pd c1_pdb c1_sh c1_shb vdd_seg vss
-+ tx_seglate
++ c1_pu c1_pub c1_pd c1_pdb c1_sh c1_shb vdd_seg vss tx_segctl
 
 * txp pre-drivers
+* s15 is the late group of the pad-edge stagger, delayed by tx_segdrv's output inverters
 xp15 c15_pu c15_pdb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p15_ub p15_u0 p15_u1 p15_u2
 + p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d2 p15_d3 p15_d4 p15_d5 vdd vss tx_predrv_trim
 xp8 c8_pu c8_pdb c8_sh c8_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p8_ub p8_u0 p8_u1
@@ -74,21 +69,9 @@ cw_fall_b fall_b vss 10f
 cw_trans trans vss 10f
 cw_trans_b trans_b vss 10f
 
-* tx_seglate abuts its segment cell
-cw15e_pu c15e_pu vss 2f
-cw15e_pub c15e_pub vss 2f
-cw15e_pd c15e_pd vss 2f
-cw15e_pdb c15e_pdb vss 2f
-cw1e_pu c1e_pu vss 2f
-cw1e_pub c1e_pub vss 2f
-cw1e_pd c1e_pd vss 2f
-cw1e_pdb c1e_pdb vss 2f
-cw1e_sh c1e_sh vss 2f
-cw1e_shb c1e_shb vss 2f
-
 * The segment cells sit between the two pads' pre-drivers. pu and pdb run to
 * the txp side, pd and pub to the txn side, and sh and shb to both. s15 has no
-* shunt gate, so its sh and shb outputs of tx_seglate go nowhere and carry no route.
+* shunt gate, so tx_segdrv has no sh or shb output.
 cw15_pu c15_pu vss 8f
 cw15_pub c15_pub vss 8f
 cw15_pd c15_pd vss 8f

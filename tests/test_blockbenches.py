@@ -290,6 +290,17 @@ def test_isolated_delay_from_the_bits_sent():
     assert deemph.pad_delay(time[keep], pad[keep], stream) == pytest.approx(640e-12, abs=1e-12)
 
 
+def test_isolated_levels_at_the_largest_delay(monkeypatch):
+    # a driver whose pads do not follow the bits can put the correlation's best lag on its 4 UI end,
+    # and the tail must still hold both pairs of the last block read there
+    settings = [8, 16]
+    stream = deemph.isolated_stream(len(settings))
+    time, pad = isolated_record(stream, block_levels(settings, {8: 0.45, 16: 0.3}, {8: 0.42, 16: 0.33}))
+    monkeypatch.setattr(deemph, "pad_delay", lambda *args: 4 * deemph.UI)
+    levels = deemph.isolated_levels(deemph.isolated_pairs(time, pad, stream), stream, settings)
+    assert set(levels) == {8, 16} and all(set(levels[s]) == {"high", "low"} for s in settings)
+
+
 def test_isolated_pads_against_the_data_give_levels():
     settings = [8, 16]
     stream = deemph.isolated_stream(len(settings))
@@ -645,3 +656,4 @@ def test_energy_refuses_missing_or_wrong_records():
     currents["serializer"] = np.full(time.size - 1, -1e-3)
     with pytest.raises(energy.EnergyError):
         energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)
+

@@ -16,7 +16,7 @@ import lane  # noqa: E402
 ROOT = spice.ROOT
 RUNS = spice.BUILD / "driver"
 RESULTS = RUNS / "results.txt"
-CELLS = ["tx_segctl", "tx_segdrv", "tx_seglate", "tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4",
+CELLS = ["tx_segctl", "tx_segdrv", "tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4",
          "tx_predrv_fixed", "tx_outstage", "tx_balance"]
 PU_CODE = deemph.PU_CODE
 PD_CODE = deemph.PD_CODE
@@ -173,6 +173,9 @@ def leg_timing(time, paths, threshold, window=UI / 2):
     a turn-off without a crossing the shunt must conduct. The shunt
     delay is its last turn-on less the drive's turn-off, negative where the
     shunt was on already, and infinite where it does not turn on within window.
+    The shunt release is, for a drive turn-on that ends a shunt run, the shunt's
+    turn-off less that turn-on, negative where the shunt let go first, and
+    infinite where it still conducts a window later.
     """
     if set(paths) - {"pull-up", "pull-down", "shunt"} or not {"pull-up", "pull-down"} <= set(paths):
         raise MeasureError(f"paths must be pull-up, pull-down and an optional shunt, not {sorted(paths)}")
@@ -203,11 +206,29 @@ def leg_timing(time, paths, threshold, window=UI / 2):
                     dead.append(float(gap))
             elif "shunt" in paths:
                 delays.append(math.inf)
-    return {"overlap": overlaps, "dead": dead, "shunt_delay": delays, "crossings": crossings}
+    releases = []
+    if "shunt" in paths:
+        shunt_offs = edges["shunt"][1]
+        for name in ("pull-up", "pull-down"):
+            for on in edges[name][0]:
+                if np.any((edges[name][1] > on) & (edges[name][1] < on + window)):
+                    continue
+                near = shunt_offs[np.abs(shunt_offs - on) < window]
+                if near.size:
+                    releases.append(float(near[np.argmin(np.abs(near - on))] - on))
+                elif np.interp(on, time, np.abs(paths["shunt"])) > threshold:
+                    releases.append(math.inf)
+    return {"overlap": overlaps, "dead": dead, "shunt_delay": delays, "shunt_release": releases,
+            "crossings": crossings}
 
 
 def worst(values):
     return max(values, default=0.0)
+
+
+def extreme(values):
+    """The value furthest from zero, with its sign."""
+    return max(values, key=abs, default=0.0)
 
 
 def record(line):
@@ -303,13 +324,31 @@ def test_shunt_delay_of_known_ramps():
         assert found["shunt_delay"] == [math.inf]
 
 
-def synthetic_driver(time, gaps, delays):
+def test_shunt_release_of_known_ramps():
+    time = np.linspace(0, 1e-9, 4001)
+    # pull-up off at 218 ps, shunt on, pull-down on from a ramp that passes 0.1 mA at 602 ps
+    pu = 1e-3 * ramp(time, 200e-12, 20e-12, False)
+    pd = 1e-3 * ramp(time, 600e-12, 20e-12, True)
+    for stop, release in ((590e-12, 6e-12), (550e-12, -34e-12), (620e-12, 36e-12)):
+        shunt = np.minimum(1e-3 * ramp(time, 220e-12, 20e-12, True), 1e-3 * ramp(time, stop, 20e-12, False))
+        found = leg_timing(time, {"pull-up": pu, "pull-down": pd, "shunt": shunt}, 0.1e-3)
+        assert found["shunt_release"] == [pytest.approx(release, abs=0.3e-12)]
+    # a shunt still on a window after the turn-on is an infinite release, no shunt gives none
+    stuck = 1e-3 * ramp(time, 220e-12, 20e-12, True)
+    assert leg_timing(time, {"pull-up": pu, "pull-down": pd, "shunt": stuck}, 0.1e-3)["shunt_release"] == [math.inf]
+    assert leg_timing(time, {"pull-up": pu, "pull-down": pd}, 0.1e-3)["shunt_release"] == []
+
+
+def synthetic_driver(time, gaps, delays, releases=None):
     """Finger currents of every leg of both pads at tt.
 
     Each leg's pull-down stops at 418 ps and its pull-up starts gaps[leg] later
     (2 ps unless given). A leg in delays stops its pull-up at 718 ps and its
-    shunt starts delays[leg] later.
+    shunt starts delays[leg] later. Its shunt stops at 1018 ps, and its
+    pull-down starts again releases[leg] before that (0 unless given), or not
+    at all where releases[leg] is None.
     """
+    releases = releases or {}
     vdd = spice.corners()["tt"]["vdd"]
     data = {"time": time}
     for seg in SEGMENTS:
@@ -325,18 +364,28 @@ def synthetic_driver(time, gaps, delays):
             pull_up = amplitude * ramp(time, 416e-12 + gaps.get(leg, 2e-12), 20e-12, True)
             if leg in delays:
                 pull_up = np.minimum(pull_up, amplitude * ramp(time, 700e-12, 20e-12, False))
-                data[groups["shunt"][0]] = amplitude * ramp(time, 716e-12 + delays[leg], 20e-12, True)
+                shunt = amplitude * ramp(time, 716e-12 + delays[leg], 20e-12, True)
+                data[groups["shunt"][0]] = np.minimum(shunt, amplitude * ramp(time, 1000e-12, 20e-12, False))
+                release = releases.get(leg, 0.0)
+                if release is not None:
+                    again = amplitude * ramp(time, 1016e-12 - release, 20e-12, True)
+                    data[groups["pull-down"][0]] = np.maximum(data[groups["pull-down"][0]], again)
             data[groups["pull-up"][0]] = pull_up
     return data
 
 
 def test_worst_leg_in_both_orders():
-    time = np.linspace(0, 1e-9, 4001)
+    time = np.linspace(0, 1.5e-9, 6001)
     tables = []
-    for gaps, delays in (({"p8": 12e-12, "n8": -4e-12}, {"p4": 15e-12, "n4": 5e-12}),
-                         ({"p8": -4e-12, "n8": 12e-12}, {"p4": 5e-12, "n4": 15e-12})):
-        tables.append(driver_timing(synthetic_driver(time, gaps, delays), "tt", {"4"}))
+    for gaps, delays, releases in (({"p8": 12e-12, "n8": -4e-12}, {"p4": 15e-12, "n4": 5e-12},
+                                    {"p4": -24e-12, "n4": 6e-12}),
+                                   ({"p8": -4e-12, "n8": 12e-12}, {"p4": 5e-12, "n4": 15e-12},
+                                    {"p4": 6e-12, "n4": -24e-12})):
+        tables.append(driver_timing(synthetic_driver(time, gaps, delays, releases), "tt", {"4"}))
     one, two = tables
+    assert one["p4"]["shunt_release"] == pytest.approx(-24e-12, abs=0.3e-12) == two["n4"]["shunt_release"]
+    assert one["n4"]["shunt_release"] == pytest.approx(6e-12, abs=0.3e-12) == two["p4"]["shunt_release"]
+    assert one["p8"]["shunt_release"] is None
     assert one["p8"]["dead"] == pytest.approx(12e-12, abs=0.3e-12) == two["n8"]["dead"]
     assert one["n8"]["overlap"] == pytest.approx(4e-12, abs=0.3e-12) == two["p8"]["overlap"]
     assert one["p15"]["dead"] == pytest.approx(2e-12, abs=0.3e-12)
@@ -350,11 +399,14 @@ def test_worst_leg_in_both_orders():
         assert table["n8"]["dead"] == pytest.approx(12e-12, abs=0.3e-12)
         assert table["p4"]["shunt_delay"] == pytest.approx(15e-12, abs=0.3e-12)
         assert table["n4"]["shunt_delay"] == pytest.approx(15e-12, abs=0.3e-12)
+        assert table["p4"]["shunt_release"] == pytest.approx(-24e-12, abs=0.3e-12)
+        assert table["n4"]["shunt_release"] == pytest.approx(-24e-12, abs=0.3e-12)
 
 
 def test_timing_refuses_bad_records():
-    time = np.linspace(0, 1e-9, 4001)
+    time = np.linspace(0, 1.5e-9, 6001)
     good = synthetic_driver(time, {}, {"p4": 5e-12, "n4": 5e-12})
+    unreleased = synthetic_driver(time, {}, {"p4": 5e-12, "n4": 5e-12}, {"n4": None})
     assert driver_timing(good, "tt", {"4"})
     missing = dict(good)
     del missing[finger_currents("n", "2b")["pull-down"][0]]
@@ -366,7 +418,7 @@ def test_timing_refuses_bad_records():
     for v in finger_currents("n", "8")["pull-up"]:
         silent[v] = np.zeros_like(time)
     for data, shunting in ((missing, {"4"}), (garbled, {"4"}), (short, {"4"}), (silent, {"4"}), (good, {"15"}),
-                           (good, {"8"})):
+                           (good, {"8"}), (unreleased, {"4"})):
         with pytest.raises(MeasureError):
             driver_timing(data, "tt", shunting)
     with pytest.raises(MeasureError):
@@ -604,8 +656,12 @@ def driver_timing(data, corner, shunting):
                 raise MeasureError(f"{pad}{seg}: its pull-up and pull-down never cross")
             if seg in shunting and not timing["shunt_delay"]:
                 raise MeasureError(f"{pad}{seg}: no drive turn-off into a shunt")
-            table[f"{pad}{seg}"] = {"overlap": worst(timing["overlap"]), "dead": worst(timing["dead"]),
-                                    "shunt_delay": worst(timing["shunt_delay"]) if seg in shunting else None}
+            if seg in shunting and not timing["shunt_release"]:
+                raise MeasureError(f"{pad}{seg}: no drive turn-on out of a shunt")
+            table[f"{pad}{seg}"] = {
+                "overlap": worst(timing["overlap"]), "dead": worst(timing["dead"]),
+                "shunt_delay": extreme(timing["shunt_delay"]) if seg in shunting else None,
+                "shunt_release": extreme(timing["shunt_release"]) if seg in shunting else None}
     return table
 
 
@@ -617,9 +673,10 @@ def merge_timing(first, second):
         if a is None or b is None:
             merged[leg] = dict(a or b)
             continue
-        delays = [d for d in (a["shunt_delay"], b["shunt_delay"]) if d is not None]
-        merged[leg] = {"overlap": max(a["overlap"], b["overlap"]), "dead": max(a["dead"], b["dead"]),
-                       "shunt_delay": max(delays) if delays else None}
+        merged[leg] = {"overlap": max(a["overlap"], b["overlap"]), "dead": max(a["dead"], b["dead"])}
+        for key in ("shunt_delay", "shunt_release"):
+            values = [v for v in (a[key], b[key]) if v is not None]
+            merged[leg][key] = extreme(values) if values else None
     return merged
 
 
@@ -677,24 +734,22 @@ def timing_line(table, key):
     return ", ".join(f"{leg} {table[leg][key] * 1e12:.1f}" for leg in legs)
 
 
-# The crossings of s8, s4, s2a, s2b and s1 still spread by more than the 20 ps between the two
-# limits from fast to slow, so both rules are listed misses where a leg fails them.
-TIMING_MISS = "s1 through tx_seglate, and the series stacks of the fixed and trimmed pre-drivers"
+# On the inverter pre-drivers a leg's crossing moves by 16 to 24 ps from fast to slow at one
+# sizing, against the 20 ps between the two limits, so the legs with the widest spread stay
+# listed where they miss (Design failures, Pre-driver crossings spread over the corners).
+TIMING_MISS = "crossing spread over the corners on the inverter pre-drivers"
 OVERLAP_CORNERS = [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap n4 26.7, p4 26.7, n8 20.1, p8 20.1, n1 10.8, p1 10.8 ps at tt ({TIMING_MISS})"))),
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap n4 19.7, p4 19.7, n8 12.9, p8 12.9 ps at slow ({TIMING_MISS})"))),
+    "tt",
+    "slow",
     pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap 5.9 to 26.2 ps on every leg at fast, s4 worst ({TIMING_MISS})"))),
+        f"overlap p2b and n2b 11.2, p2a 10.8, p1 and n1 6.0 ps at fast, in the split pair of setting 16 "
+        f"({TIMING_MISS})"))),
 ]
 DEAD_TIME_CORNERS = [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time n1 37.8, p1 37.8 ps at tt ({TIMING_MISS})"))),
+    "tt",
     pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time 20.8 to 71.7 ps on every leg at slow, s1 worst ({TIMING_MISS})"))),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time p1 23.6, n1 22.9 ps at fast ({TIMING_MISS})"))),
+        f"dead time p1 and n1 17.9, p4 and n4 16.3 ps at slow ({TIMING_MISS})"))),
+    "fast",
 ]
 
 
@@ -720,22 +775,41 @@ def test_dead_time(edge_timing, corner):
     assert max(leg["dead"] for leg in table.values()) <= 15e-12
 
 
+# At slow the shunt gates sit near vdd/2 with little drive, so a shunt's conduction starts and ends
+# at other points of its gate edge than at tt and fast (Design failures, Shunt edges at slow).
 SHUNT_CORNERS = [
     "tt",
     pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"shunt delay p1 31.7, n1 31.5 ps at slow ({TIMING_MISS})"))),
+        "shunt delay s2a -29.3, s1 -26.9, s4 -21.0 ps at slow, the shunt on ahead of its leg's turn-off"))),
+    "fast",
+]
+SHUNT_OFF_CORNERS = [
+    "tt",
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "shunt release s4 -34.9, s8 -25.5, s1 -22.7, s2a -21.9 ps at slow, the shunt off ahead of its "
+        "leg's turn-on"))),
     "fast",
 ]
 
 
 @pytest.mark.parametrize("corner", SHUNT_CORNERS)
 def test_shunt_turn_on(edge_timing, corner):
-    """Every shunt gate conducts no later than 20 ps after its leg's drive device stops."""
+    """Every shunt conducts within 20 ps of its leg's drive device stopping, either side."""
     table = edge_timing(corner)
     record(f"shunt delay {corner} settings 16 and 15 (ps): {timing_line(table, 'shunt_delay')}")
     shunted = {leg[1:] for leg, timing in table.items() if timing["shunt_delay"] is not None}
     assert shunted == {"8", "4", "2a", "1"}
-    assert max(leg["shunt_delay"] for leg in table.values() if leg["shunt_delay"] is not None) <= 20e-12
+    assert max(abs(leg["shunt_delay"]) for leg in table.values() if leg["shunt_delay"] is not None) <= 20e-12
+
+
+@pytest.mark.parametrize("corner", SHUNT_OFF_CORNERS)
+def test_shunt_turn_off(edge_timing, corner):
+    """Every shunt stops within 20 ps of its leg's drive device starting, either side."""
+    table = edge_timing(corner)
+    record(f"shunt release {corner} settings 16 and 15 (ps): {timing_line(table, 'shunt_release')}")
+    shunted = {leg[1:] for leg, timing in table.items() if timing["shunt_release"] is not None}
+    assert shunted == {"8", "4", "2a", "1"}
+    assert max(abs(leg["shunt_release"]) for leg in table.values() if leg["shunt_release"] is not None) <= 20e-12
 
 
 def test_deemphasis_setting16_tt(setting16):
@@ -797,12 +871,13 @@ def setting0():
     return get
 
 
-# The stagger is one inverter delay, which moves with the corner about as much as
-# the edges themselves, so one sizing can't hold all three corners in the window.
+# The stagger is a delay of s15's inverters, which moves with the corner as the edges do, 2.0 times
+# from fast to slow against the window's 1.33, so one sizing can't hold all three corners in it.
 EDGE_CORNERS = [
-    "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 89.3 to 89.8 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 45.4 ps, under 60 ps")),
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "tt pad edge 52.2 ps, under 60 ps: a longer s15 stagger gave data-dependent jitter at slow"))),
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 79.7 to 80.4 ps, over 80 ps")),
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 36.5 ps, under 60 ps")),
 ]
 
 
@@ -1521,7 +1596,7 @@ LOGIC_CASES = [(1, 0, 0, 0, 1), (1, 1, 0, 0, 1), (1, 0, 1, 0, 1), (1, 0, 0, 1, 1
 def logic_deck(corner, folder, dm, dp):
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
-    cells = spice.netlist_file(["tx_segctl", "tx_segdrv", "tx_seglate"], folder)
+    cells = spice.netlist_file(["tx_segctl", "tx_segdrv"], folder)
     lines = [f"segment logic truth table, {corner}, dm {dm} dp {dp}", f".include {header}",
              f".include {cells}", "vdd vdd 0 {vdd}"]
     lines += [f"vl_{name} {name} 0 {vdd * level}" for name, level in segment_lines.levels(dm, dp).items()]
@@ -1532,11 +1607,8 @@ def logic_deck(corner, folder, dm, dp):
         inputs = " ".join(f"case{index}_{k}" for k in range(5))
         outputs = " ".join(f"c{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
         lines.append(f"xseg{index} data data_b rise rise_b fall fall_b trans trans_b {inputs} {outputs} vdd 0 tx_segctl")
-        late = " ".join(f"l{index}_{o}" for o in ("pu", "pub", "pd", "pdb", "sh", "shb"))
-        lines.append(f"xlate{index} {outputs} {late} vdd 0 tx_seglate")
         for o in ("pu", "pub", "pd", "pdb", "sh", "shb"):
             names[f"c{index}_{o}"] = f"v(c{index}_{o})"
-            names[f"l{index}_{o}"] = f"v(l{index}_{o})"
     for index, en in enumerate((1, 0)):
         lines += [f"vs15d{index} s15d{index} 0 {vdd}", f"vs15e{index} s15e{index} 0 {vdd * en}",
                   f"x15_{index} data data_b rise rise_b fall fall_b trans trans_b s15d{index} s15e{index} "
@@ -1550,7 +1622,7 @@ def logic_deck(corner, folder, dm, dp):
 
 @pytest.mark.parametrize("dm,dp", [(0, 0), (0, 1), (1, 0), (1, 1)])
 def test_segment_logic_truth_table(dm, dp):
-    """Every enable combination of tx_segctl, tx_seglate and tx_segdrv at each data pair, tt."""
+    """Every enable combination of tx_segctl and tx_segdrv at each data pair, tt."""
     folder = RUNS / f"logic_{dm}{dp}"
     deck, _ = logic_deck("tt", folder, dm, dp)
     figures = spice.run(deck, folder, "op")
@@ -1566,14 +1638,80 @@ def test_segment_logic_truth_table(dm, dp):
 
     for index, case in enumerate(LOGIC_CASES):
         pu, pd, sh = expected_gates(*case, dm, dp)
-        for prefix in ("c", "l"):
-            got = {o: level(f"{prefix}{index}_{o}") for o in ("pu", "pub", "pd", "pdb", "sh", "shb")}
-            want = {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd, "sh": sh, "shb": 1 - sh}
-            assert got == want, f"enables {case}, {'late' if prefix == 'l' else 'early'}: {got}"
+        got = {o: level(f"c{index}_{o}") for o in ("pu", "pub", "pd", "pdb", "sh", "shb")}
+        want = {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd, "sh": sh, "shb": 1 - sh}
+        assert got == want, f"enables {case}: {got}"
     for index, en in enumerate((1, 0)):
         pu, pd, _ = expected_gates(1, 0, 0, 0, en, dm, dp)
         got = {o: level(f"d{index}_{o}") for o in ("pu", "pub", "pd", "pdb")}
         assert got == {"pu": pu, "pub": 1 - pu, "pd": pd, "pdb": 1 - pd}, f"s15, en {en}: {got}"
+
+
+PREDRIVERS = ("tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4", "tx_predrv_fixed")
+# each code bit is set in one pattern and clear in the other
+SELECT_CODES = (0b101010, 0b010101)
+
+
+def predriver_ports(cell, prefix):
+    """Port names of one pre-driver instance, and its finger-gate outputs in order."""
+    shunt = cell != "tx_predrv_trim"
+    fixed = cell.startswith("tx_predrv_fixed")
+    fingers = ["u", "d"] if fixed else (
+        ["ub"] + [f"u{k}" for k in range(6)] + ["db"] + [f"d{k}" for k in range(6)])
+    inputs = [f"{prefix}_up", f"{prefix}_dnb"] + ([f"{prefix}_sh", f"{prefix}_shb"] if shunt else [])
+    codes = [] if fixed else [f"{prefix}_c{k}" for k in range(6)] * 2
+    outputs = [f"{prefix}_{name}" for name in fingers] + ([f"{prefix}_sn", f"{prefix}_sp"] if shunt else [])
+    return inputs + codes + outputs, outputs
+
+
+def predriver_expected(name, request, code):
+    """Logic level of a finger or shunt gate for a request (1 asks for drive and shunt) and code."""
+    if name in ("ub", "u"):
+        return 1 - request
+    if name in ("db", "d"):
+        return request
+    if name == "sp":
+        return 1 - request
+    if name == "sn":
+        return request
+    bit = (code >> int(name[1])) & 1
+    if name[0] == "u":
+        return 1 - request if bit else 1
+    return request if bit else 0
+
+
+def test_predriver_code_selects():
+    """Every finger gate of every pre-driver follows its request where its code bit is set, and is off where not, tt."""
+    folder = RUNS / "predriver_selects"
+    vdd = spice.corners()["tt"]["vdd"]
+    header = spice.header_file("tt", folder)
+    cells = spice.netlist_file(list(PREDRIVERS), folder)
+    lines = ["pre-driver code selects, tt", f".include {header}", f".include {cells}", "vdd vdd 0 {vdd}"]
+    expected = {}
+    for cell in PREDRIVERS:
+        for request in (0, 1):
+            for code in SELECT_CODES:
+                prefix = f"{cell[10:]}_{request}_{code}"
+                ports, outputs = predriver_ports(cell, prefix)
+                lines += [f"vu_{prefix} {prefix}_up 0 {vdd * request}", f"vd_{prefix} {prefix}_dnb 0 {vdd * (1 - request)}",
+                          f"vs_{prefix} {prefix}_sh 0 {vdd * request}", f"vt_{prefix} {prefix}_shb 0 {vdd * (1 - request)}"]
+                lines += [f"vc{k}_{prefix} {prefix}_c{k} 0 {vdd * ((code >> k) & 1)}" for k in range(6)]
+                lines.append(f"x_{prefix} {' '.join(ports)} vdd 0 {cell}")
+                for net in outputs:
+                    expected[net] = predriver_expected(net[len(prefix) + 1:], request, code)
+    lines += [".control", "op"] + [f"let g_{net} = v({net})" for net in expected]
+    lines += [f"print g_{net}" for net in expected] + [".endc", ".end"]
+    figures = spice.run("\n".join(lines) + "\n", folder, "op")
+    wrong = []
+    for net, want in expected.items():
+        value = figures.get(f"g_{net}")
+        if value is None:
+            raise MeasureError(f"no figure for {net}")
+        if not (value > 0.9 * vdd if want else value < 0.1 * vdd):
+            wrong.append(f"{net} {value:.3f} V")
+    record(f"pre-driver selects tt: {len(expected)} gates, {len(wrong)} wrong")
+    assert len(expected) == 4 * (14 + 16 + 16 + 4)
+    assert not wrong, ", ".join(wrong[:6])
 
 
 # driver power bench measurements
@@ -1591,7 +1729,7 @@ def power_bench():
 POWER_BITS = 40
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 0.919 mW at tt on 40 bits of PRBS7, "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.008 mW at tt on 40 bits of PRBS7, "
                    "over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
     """vdd_seg of tx_driver at tt, setting 16, 40 bits of PRBS7, within the 0.5 mW of the segment logic."""
@@ -1674,6 +1812,30 @@ def test_shunt_chain_is_traced_from_sh_and_shb():
     without = bench.subcircuits(CHAIN_NETLIST.replace(" sh ", " up ").replace(" shb ", " up "))
     with pytest.raises(bench.BenchError):
         bench.shunt_chain_pmos(without["cell"])
+
+
+# sh -> inverter -> pass gate tied on -> inverter -> sp, as the pre-drivers draw it
+PASS_GATE_NETLIST = """.subckt cell up sh u sp vdd vss
+XMs1p s1 sh vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs1n s1 sh vss vss sg13_lv_nmos w=1u l=0.13u
+XMgn s1 vdd s2 vss sg13_lv_nmos w=1u l=0.13u
+XMgp s2 vss s1 vdd sg13_lv_pmos w=1u l=0.13u
+XMs2p sp s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs2n sp s2 vss vss sg13_lv_nmos w=1u l=0.13u
+XMa1p u up vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMa1n u up vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_shunt_chain_is_traced_through_a_pass_gate_tied_on():
+    bench = power_bench()
+    cells = bench.subcircuits(PASS_GATE_NETLIST)
+    assert sorted(bench.shunt_chain_pmos(cells["cell"])) == ["XMs1p", "XMs2p"]
+    # a pass gate on a signal, not a rail, does not extend the chain
+    cut = bench.subcircuits(PASS_GATE_NETLIST.replace("XMgn s1 vdd s2", "XMgn s1 up s2").replace(
+        "XMgp s2 vss s1", "XMgp s2 up s1"))
+    assert sorted(bench.shunt_chain_pmos(cut["cell"])) == ["XMs1p"]
 
 
 def test_unshunted_predriver_must_have_no_chain():

@@ -26,7 +26,7 @@ the 156.25 MHz clock.
  |          tx_linedec -> one 2:1 @ck per line => data, rise, fall,      |
  |          trans and complements, three class lines                     |
  | tx_driver: tx_segctl x5, tx_segdrv (one inverter per line each),      |
- |            tx_seglate x2, tx_predrv_trim/trim8/trim4/fixed x12,       |
+ |            tx_predrv_trim/trim8/trim4/fixed x12 (inverter tapers),    |
  |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
  | tx_cal: tx_replica, tx_zqref, tx_comp                                 |<--> zq_pu, zq_pd
  +-----------------------------------------------------------------------+
@@ -76,13 +76,15 @@ clone of commit a90fbfd with an empty HOME (doc/ci_time.rst).
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 26.7 ps | 19.7 ps | 26.2 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
-| worst dead time, every leg of both pads | 37.8 ps | 71.7 ps | 23.6 ps | 15 ps | schematic, tests/test_driver.py in the whole run (listed misses) |
-| latest shunt turn-on after its leg's drive turns off | 11.1 ps | 31.7 ps | 11.6 ps | 20 ps | schematic, tests/test_driver.py in the whole run (listed miss at slow, s1) |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 11.2 ps (s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
+| worst dead time, every leg of both pads | 5.2 ps | 17.8 ps (s1) | 4.1 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-on against its leg's drive turn-off, furthest either side | 12.6 ps | -29.2 ps (s2a) | 14.4 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-off against its leg's drive turn-on, furthest either side | 13.6 ps | -34.9 ps (s4) | 18.2 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at slow) |
-| pad edge, 20 to 80% | 63.1 ps | 89.3 to 89.8 ps | 45.4 ps | 60 to 80 ps planned | schematic, tests/test_driver.py in the whole run (listed misses at slow and fast) |
-| segment logic power at setting 16 | 1.138 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the full-rate decode (doc/sweeps.rst); 0.919 mW on 40 bits on the retimed lines in tests/test_driver.py (listed miss) |
+| pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
+| segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
+| pre-driver data chains and shunt-gate chains at setting 16 | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
@@ -118,9 +120,10 @@ and pre-drivers 10.94 mW, output stage 9.41 mW (energy bench in the whole run, 3
 output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
 than twice their earlier 0.98 mW.
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
-bits of PRBS7, `make driver-power` on the schematic, doc/sweeps.rst): segment logic 1.138 mW against
-an allocation of 0.5 mW, pre-driver data chains 2.463 mW, shunt-gate chains 4.599 mW and output
-stage 9.557 mW. The segment logic was sized to its loads and s8 and s4 got pre-drivers of
+bits of PRBS7, `make driver-power` on the schematic with the inverter pre-drivers): segment logic
+1.016 mW against an allocation of 0.5 mW, pre-driver data chains 2.077 mW (2.5 mW planned),
+shunt-gate chains 4.789 mW (3.0 mW planned) and output stage 9.185 mW. On the NAND and NOR
+pre-drivers the same run gave 1.138, 2.463, 4.599 and 9.557 mW (doc/sweeps.rst). The segment logic was sized to its loads and s8 and s4 got pre-drivers of
 their own, which brought the energy from 7.04 to 6.24 pJ/bit at tt (energy bench, one bench at a
 time). The shunt rows then got a delayed turn-on, so the shunt of a one-bit run of non-transition
 bits switches at tt and fast, and the shunt-gate chains rose by 0.96 mW to give 6.62 pJ/bit in the
@@ -240,16 +243,15 @@ workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the ben
 | tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and class lines from the four retimed streams | 152 |
 | tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 980 |
 | tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, one inverter per line, lines picked by static enables | 140 |
-| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters | 50 |
-| tx_seglate | cells/tx_seglate.sch | the late stage of s15 and s1 that staggers the turn-on | 12 |
-| tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, NAND and NOR per finger, no shunt chain | 76 |
-| tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 88 |
-| tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 88 |
-| tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 28 |
+| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters; its first inverters delay s15 for the pad-edge stagger | 50 |
+| tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, a static code select and a two-inverter taper per finger, no shunt chain | 124 |
+| tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 140 |
+| tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 140 |
+| tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 36 |
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
 | tx_balance | cells/tx_balance.sch | off-pad vddtx bleed on non-transition bits, four binary rppd legs and their gates on vdd | 54 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1644 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 2825 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1948 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3129 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
