@@ -174,6 +174,12 @@ runs.
      - 1950 s (CPU: user 13,651 s, system 145 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 890, 819 and 936 s; SIGNOFF
        PASS for tx_outstage
+   * - inverter pre-drivers, tx_seglate removed, balance table regenerated, clean clone of 74d0c6a
+     - 2157 s (736 passed, 21 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1655 s, faults 578 s; tx_outstage beside it (48 s of spec, 40 s of faults)
+     - 2272 s (CPU: user 17,106 s, system 182 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1058, 993 and 1154 s; SIGNOFF
+       PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -571,3 +577,12 @@ at every point and every listed fault caught. The set-up took 36 s and the sign-
 which the transient took 511, 468 and 537 s and the block runs 374, 346 and 393 s, still over their
 300 s. Single-thread pre-driver runs shared the machine during this run, so its wall time is, if
 anything, long.
+
+The clean-clone run of commit 74d0c6a, which rebuilds the pre-drivers as inverter tapers behind
+static code selects and drops tx_seglate (Segment logic, Pre-drivers), took 2272 s (37.9 minutes)
+and 17,288 s of CPU (user 17,106 s, system 182 s), and signed off with every row met at every
+point and every listed fault caught. The pre-drivers add 304 devices (tx_top 3129 against 2825),
+and the sign-off took 2235 s against 1760 s in the run of ee33832: spec 1655 s against 1420 s, and
+faults 578 s against 339 s, because the s15 fault's model runs now give a value at every corner and
+run to their end. The lanes took 1058, 993 and 1154 CPU s (transient 593, 562 and 655 s, block
+runs 461, 427 and 493 s against 300 s). `make test` took 2157 s and ended before the sign-off.

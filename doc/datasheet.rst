@@ -365,7 +365,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit a90fbfd with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
+clone of commit 74d0c6a with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
 codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
 the model. Every row of the sst_tx specification is met. Each bench is named as signoff names it.
 
@@ -388,44 +388,44 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 495.2 mVppd
-     - 427.2 mVppd
-     - 549.6 mVppd
+     - 505.3 mVppd
+     - 418.1 mVppd
+     - 554.8 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
      - 0.860 UI
-     - 0.850 UI
-     - 0.857 UI
+     - 0.804 UI
+     - 0.853 UI
      - at least 0.6 UI
      - extracted
      - lane bench
    * - de-emphasis setting, aggressor phase and shunt track of the lane
      - 11, 0.4375 UI, strong
-     - 12, 0.4375 UI, nominal
+     - 11, 0.4375 UI, nominal
      - 10, 0.5 UI, strong
      -
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 374.0 mVppd, 0.750 UI
-     - 324.0 mVppd, 0.755 UI
-     - 437.6 mVppd, 0.767 UI
+     - 410.7 mVppd, 0.774 UI
+     - 346.1 mVppd, 0.746 UI
+     - 448.9 mVppd, 0.772 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
    * - crosstalk-only closure
-     - 192 mVppd
-     - 176 mVppd
+     - 193 mVppd
+     - 178 mVppd
      - 207 mVppd
      -
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 2.3% (model 483.7 mVppd)
-     - 3.0% (model 414.4 mVppd)
-     - 1.4% (model 541.8 mVppd)
+     - 0.1% (model 505.8 mVppd)
+     - 4.6% (model 437.5 mVppd)
+     - 0.8% (model 550.1 mVppd)
      - within 20%
      - model and extracted
      - lane bench
@@ -444,7 +444,7 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - extracted
      - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 48.8 to 50.8 ohm
+     - 48.7 to 50.5 ohm
      -
      -
      - 45 to 55 ohm
@@ -495,14 +495,14 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 8.93 / 8.51%
-     - 5.83 / 6.99%
-     - 6.46 / 7.40%
+     - 7.49 / 8.63%
+     - 6.73 / 8.10%
+     - 7.40 / 5.72%
      - at most 10%
      - extracted
-     - supply bench, 127 bits of PRBS7, balance codes 12 / 14, 10 / 12, 14 / 14
+     - supply bench, 127 bits of PRBS7, balance codes 11 / 15, 11 / 11, 15 / 15
    * - energy per bit at setting 16
-     - 9.61 pJ/bit
+     - 9.68 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
@@ -519,28 +519,28 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
    * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
      - 4.0 ps
      - 0.5 ps
-     - 11.2 ps (s2b, in the split pair of setting 16)
+     - 10.9 ps (s2a and s2b, in the split pair of setting 16)
      - none (design target 5 ps at fast, missed there)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - worst dead time, every leg of both pads
      - 5.2 ps
-     - 17.8 ps (s1)
-     - 4.1 ps
+     - 17.9 ps (s1)
+     - 3.8 ps
      - none (design target 15 ps at slow, missed there)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt turn-on against its leg's drive turn-off, furthest either side
      - 12.6 ps
      - -29.2 ps (s2a, ahead)
-     - 14.4 ps
+     - 13.8 ps
      - none (design target within 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt turn-off against its leg's drive turn-on, furthest either side
      - 13.6 ps
      - -34.9 ps (s4, ahead)
-     - 18.2 ps
+     - 19.3 ps
      - none (design target within 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
@@ -898,7 +898,7 @@ bench in the whole run (32 bits, extracted) splits it as follows:
 
 tx_clkbuf now drives fifteen multiplexers on ck, the eleven line multiplexers and the four stream
 flops among them, so the clocks take more than twice the 0.98 mW of the full-rate decode, and the
-serializer with its decode 1.33 mW against 0.41 mW. The whole comes to 9.61 pJ/bit against the
+serializer with its decode 1.33 mW against 0.41 mW. The whole comes to 9.68 pJ/bit against the
 8.94 pJ/bit of the full-rate decode.
 
 The bench searched its own codes before and found 25/20, whose rule gives the nominal track. There
@@ -1144,25 +1144,25 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI against transistors
    * - tt
      - 11
-     - 495.2 mVppd
-     - 483.7 mVppd
-     - 479.2 mVppd
-     - 3.2%
+     - 505.3 mVppd
+     - 505.8 mVppd
+     - 487.4 mVppd
+     - 3.6%
    * - slow
-     - 12
-     - 427.2 mVppd
-     - 414.4 mVppd
-     - 426.2 mVppd
-     - 0.2%
+     - 11
+     - 418.1 mVppd
+     - 437.5 mVppd
+     - 436.4 mVppd
+     - 4.4%
    * - fast
      - 10
-     - 549.6 mVppd
-     - 541.8 mVppd
-     - 520.7 mVppd
-     - 5.2%
+     - 554.8 mVppd
+     - 550.1 mVppd
+     - 524.5 mVppd
+     - 5.4%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
-AMI model built from that corner's own taps. The AMI eye sits within 3.9% of the model's at every
+AMI model built from that corner's own taps. The AMI eye sits within 4.7% of the model's at every
 corner, and the rest of its error is the model's own.
 
 The model is linear, so it holds nothing of the driver's history. In a run of transitions the
@@ -1240,14 +1240,12 @@ Every row of the sst_tx specification is met in the whole run, and every listed 
 One item stays open:
 
 - The planted fault of the ripple row (tx_balance fed from trans in place of trans_b) is written
-  but not listed. The ripple row is met at every point on the retimed lines (5.83 to 8.93%), but
+  but not listed. The ripple row is met at every point on the inverter pre-drivers (5.72 to 8.63%), but
   tx_balance still keys on trans_b alone and is to be rebuilt on the class lines, which changes the
   line the slip swaps. The patch was not run against this design.
 
 The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
-take 510 to 586 CPU s a corner against 300 s in the run of commit a90fbfd. That clean-clone run of CI
-took 35.7 minutes, within the 45 aimed at, and the one before it 48.3 minutes on much the same work,
-because the machine's speed under load varies by 30 to 40% (doc/ci_time.rst).
+take 427 to 493 CPU s a corner against 300 s in the run of commit 74d0c6a (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and

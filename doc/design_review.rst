@@ -384,8 +384,8 @@ and its item stands in signoff/pending.
      - tests/test_driver.py measures overlap, dead time, the shunt's turn-on and turn-off against
        its leg, line skew and the pad edge on every leg of both pads at every corner. On the
        inverter pre-drivers (schematic) the worst overlap is 4.0 ps at tt and 0.5 ps at slow, and
-       at fast 4.0 to 4.6 ps on s15, s8 and s4 against 6.0 to 11.2 ps on s1 and the split pair
-       s2a and s2b; the worst dead time is 5.2 ps at tt, 4.1 ps at fast, and at slow 9.5 to 14.0 ps
+       at fast 4.0 to 4.6 ps on s15, s8 and s4 against 5.8 to 10.9 ps on s1 and the split pair
+       s2a and s2b; the worst dead time is 5.2 ps at tt, 3.8 ps at fast, and at slow 9.5 to 14.0 ps
        except s4 (16.3 ps) and s1 (17.9 ps). The misses are listed, and doc/failures.rst (Pre-driver
        crossings spread over the corners) gives the spread and the sizings tried
    * - 34
@@ -488,10 +488,10 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       this landing's clean-clone runs: the transient takes 3.6 to 5.9 CPU s a bit (met), the block
-       runs and model 510 to 646 CPU s (missed), and CI 35.7 minutes in the run of commit a90fbfd
-       (met) and 48.3 minutes in the run of 5dad061 on much the same work (missed), the machine's
-       speed under load moving by 30 to 40%
+       the clean-clone runs: the transient takes 4.0 to 4.7 CPU s a bit (met), the block runs and
+       model 427 to 493 CPU s (missed), and CI 37.9 minutes in the run of commit 74d0c6a with the
+       inverter pre-drivers (met), 32.5 minutes in the run of ee33832 and 48.3 minutes in the run of
+       5dad061 on much the same work, the machine's speed under load moving by 30 to 40%
    * - 41
      - The planted s15 fault stops the model bench
      - serious
@@ -500,7 +500,8 @@ doc/ci_time.rst.
      - the isolated-bit reading times its samples from the bits sent (the lag of best match between
        the pad record and the stream), so a driver that does not follow them gives a level; a
        chosen setting whose own step goes against the data keeps the taps of its levels
-     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner (39.51,
-       81.34 and 30.70 mVppd at tt, slow and fast in the fault check of the clean-clone run of
-       commit a90fbfd)
+     - the fault s15_data_swapped, run by signoff against model_eye_height at every corner (12.17,
+       27.13 and 36.10 mVppd at tt, slow and fast in the fault check of the clean-clone run of
+       commit 74d0c6a, on the inverter pre-drivers; the isolated-bit tail was lengthened for it,
+       because that driver's pads put the lag of best match on its 4 UI end)
       

@@ -1791,8 +1791,8 @@ did not scale, so s1 kept the s2 pre-driver. Moving s15's stagger from the pre-d
 (fanout 6) to its input inverters took 5 ps off the spread of s15, since its last inverters then see
 sharp edges. At settings 16 and 15 the fixed segments also run as a split pair, whose crossing sits
 where the other legs hold the pad, and there s2a and s2b overlap by up to 11.2 ps at fast. What is
-left is listed in tests/test_driver.py: s1 (17.8 ps) and s4 (16.3 ps) of dead time at slow, and s2b
-(11.2 ps), s2a (7.5 ps) and s1 (6.0 ps) of overlap at fast. The spread shrinks with faster finger-gate
+left is listed in tests/test_driver.py: s1 (17.9 ps) and s4 (16.3 ps) of dead time at slow, and s2a
+and s2b (10.5 to 10.9 ps) and s1 (5.9 ps) of overlap at fast (clean-clone run of commit 74d0c6a). The spread shrinks with faster finger-gate
 edges, which cost pre-driver power roughly in proportion, and s4's last stage was widened by a
 quarter for it.
 

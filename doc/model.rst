@@ -199,8 +199,11 @@ is left. On the full-rate decode the model bench printed 15.6, 19.5 and 33.3 mVp
 slow and fast in the fault check of a whole run. On the retimed lines the isolated bits of the
 faulty driver give levels, and at slow and fast training picks a deep setting (5 and 8) whose own
 step has its settled pads against the data. That setting then keeps the taps of its isolated levels,
-and the bench gives 39.51, 81.34 and 30.70 mVppd (fault check of the clean-clone run of commit
-a90fbfd, extracted output stage), so the row fails at every corner.
+and the bench gave 39.51, 81.34 and 30.70 mVppd (fault check of the clean-clone run of commit
+a90fbfd, extracted output stage). On the inverter pre-drivers the faulty pads put the lag of best
+match on the 4 UI end of its search at fast, and the pair of the last block fell outside the
+record, so the isolated runs now end two bits later. The bench then gives 12.17, 27.13 and
+36.10 mVppd (clean-clone run of commit 74d0c6a), so the row fails at every corner.
 tests/faults/s8_data_swapped.patch swaps the same pair on s8, which loses half the swing. With the
 widened segment lines the model still found 223.2, 200.5 and 230.6 mVppd in the same check, over
 the 200 mVppd limit, so that fault now aims at the driver test of the pads' impedance at tt

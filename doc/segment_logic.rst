@@ -228,21 +228,21 @@ All figures come from the schematic at tt unless they say otherwise.
        and tx_seglate)
      - counted from the netlists by the same bench
    * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
-     - 4.0 ps at tt, 0.5 ps at slow, 11.2 ps at fast (s2b in the split pair of setting 16; s15, s8
-       and s4 at 4.0 to 4.6 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
+     - 4.0 ps at tt, 0.5 ps at slow, 10.9 ps at fast (s2a and s2b in the split pair of setting 16;
+       s15, s8 and s4 at 4.0 to 4.6 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
        26.8 ps, s1 worst
      - tests/test_driver.py::test_break_before_make, SHORT_RUNS_HELD, 28 bits, inverter pre-drivers
    * - worst dead time, same legs
-     - 5.2 ps at tt, 17.9 ps at slow (s1; s4 16.3 ps, the others 9.5 to 14.0 ps), 4.1 ps at fast
+     - 5.2 ps at tt, 17.9 ps at slow (s1; s4 16.3 ps, the others 9.5 to 14.0 ps), 3.8 ps at fast
        (57.2, 115.5 and 39.0 ps on the NAND and NOR pre-drivers)
      - tests/test_driver.py::test_dead_time, same run
    * - shunt turn-on against its leg's drive turn-off, furthest either side, s8, s4, s2a and s1
      - 12.6 ps at tt, -29.3 ps at slow (s2a, ahead), 13.8 ps at fast (-63.7, -75.1 and -46.9 ps on the
        NAND and NOR pre-drivers, whose shunt chains were skewed to turn on early)
-     - tests/test_driver.py::test_shunt_turn_on, same run
+     - tests/test_driver.py::test_shunt_edges (shunt_delay), same run
    * - shunt turn-off against its leg's drive turn-on, furthest either side
-     - 13.6 ps at tt, -34.9 ps at slow (s4, ahead), 19.0 ps at fast
-     - tests/test_driver.py::test_shunt_turn_off, same run
+     - 13.6 ps at tt, -34.9 ps at slow (s4, ahead), 19.3 ps at fast
+     - tests/test_driver.py::test_shunt_edges (shunt_release), same run
    * - shunt gates of s8 and s4 at full swing on a non-transition run, setting 16
      - 8 of 8 at tt, slow and fast, on sn and sp of both pads (6 and 4 of 7 at tt, 2 of 7 at slow
        and 7 of 7 at fast before, with the last run outside the record at slow)

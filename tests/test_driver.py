@@ -742,7 +742,7 @@ OVERLAP_CORNERS = [
     "tt",
     "slow",
     pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap p2b and n2b 11.2, p2a 10.8, p1 and n1 6.0 ps at fast, in the split pair of setting 16 "
+        f"overlap p2a and n2b 10.9, p2b 10.5, p1 5.9, n1 5.8 ps at fast, in the split pair of setting 16 "
         f"({TIMING_MISS})"))),
 ]
 DEAD_TIME_CORNERS = [
@@ -777,39 +777,27 @@ def test_dead_time(edge_timing, corner):
 
 # At slow the shunt gates sit near vdd/2 with little drive, so a shunt's conduction starts and ends
 # at other points of its gate edge than at tt and fast (Design failures, Shunt edges at slow).
-SHUNT_CORNERS = [
-    "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "shunt delay s2a -29.3, s1 -26.9, s4 -21.0 ps at slow, the shunt on ahead of its leg's turn-off"))),
-    "fast",
-]
-SHUNT_OFF_CORNERS = [
-    "tt",
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "shunt release s4 -34.9, s8 -25.5, s1 -22.7, s2a -21.9 ps at slow, the shunt off ahead of its "
-        "leg's turn-on"))),
-    "fast",
+SHUNT_SLOW_MISS = {
+    "shunt_delay": "shunt delay s2a -29.3, s1 -26.9, s4 -21.0 ps at slow, the shunt on ahead of its leg's turn-off",
+    "shunt_release": ("shunt release s4 -34.9, s8 -25.5, s1 -22.7, s2a -21.9 ps at slow, the shunt off ahead of "
+                      "its leg's turn-on"),
+}
+SHUNT_EDGES = [
+    pytest.param(key, corner, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SHUNT_SLOW_MISS[key])
+                 if corner == "slow" else ())
+    for key in ("shunt_delay", "shunt_release") for corner in ("tt", "slow", "fast")
 ]
 
 
-@pytest.mark.parametrize("corner", SHUNT_CORNERS)
-def test_shunt_turn_on(edge_timing, corner):
-    """Every shunt conducts within 20 ps of its leg's drive device stopping, either side."""
+@pytest.mark.parametrize("key,corner", SHUNT_EDGES)
+def test_shunt_edges(edge_timing, key, corner):
+    """Every shunt starts within 20 ps of its leg's drive device stopping (shunt_delay) and stops
+    within 20 ps of its leg's drive device starting (shunt_release), either side."""
     table = edge_timing(corner)
-    record(f"shunt delay {corner} settings 16 and 15 (ps): {timing_line(table, 'shunt_delay')}")
-    shunted = {leg[1:] for leg, timing in table.items() if timing["shunt_delay"] is not None}
+    record(f"{key.replace('_', ' ')} {corner} settings 16 and 15 (ps): {timing_line(table, key)}")
+    shunted = {leg[1:] for leg, timing in table.items() if timing[key] is not None}
     assert shunted == {"8", "4", "2a", "1"}
-    assert max(abs(leg["shunt_delay"]) for leg in table.values() if leg["shunt_delay"] is not None) <= 20e-12
-
-
-@pytest.mark.parametrize("corner", SHUNT_OFF_CORNERS)
-def test_shunt_turn_off(edge_timing, corner):
-    """Every shunt stops within 20 ps of its leg's drive device starting, either side."""
-    table = edge_timing(corner)
-    record(f"shunt release {corner} settings 16 and 15 (ps): {timing_line(table, 'shunt_release')}")
-    shunted = {leg[1:] for leg, timing in table.items() if timing["shunt_release"] is not None}
-    assert shunted == {"8", "4", "2a", "1"}
-    assert max(abs(leg["shunt_release"]) for leg in table.values() if leg["shunt_release"] is not None) <= 20e-12
+    assert max(abs(leg[key]) for leg in table.values() if leg[key] is not None) <= 20e-12
 
 
 def test_deemphasis_setting16_tt(setting16):

@@ -43,43 +43,43 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit a90fbfd with an empty HOME (doc/ci_time.rst).
+clone of commit 74d0c6a with an empty HOME (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 495.2 mVppd | 427.2 mVppd | 549.6 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.860 UI | 0.850 UI | 0.857 UI | 0.6 UI | extracted output stage, lane bench |
-| setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 12, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 374.0 mVppd, 0.750 UI | 324.0 mVppd, 0.755 UI | 437.6 mVppd, 0.767 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
-| crosstalk-only closure | 192 mVppd | 176 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 2.3% (model 483.7 mVppd) | 3.0% (model 414.4 mVppd) | 1.4% (model 541.8 mVppd) | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 374.6 / 374.0 mVppd | 325.1 / 324.0 mVppd | 437.6 / 438.6 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.2% (AMI 479.2 mVppd) | 0.2% (AMI 426.2 mVppd) | 5.2% (AMI 520.7 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1094 s | 1021 s | 1189 s | transient at most 8 s a bit (met: 3.9, 3.6 and 4.2 s); block runs and model at most 300 s (missed: 545, 510 and 586 s) | lane bench, inside the whole run |
+| eye height at the far-end pad | 505.3 mVppd | 418.1 mVppd | 554.8 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.860 UI | 0.804 UI | 0.853 UI | 0.6 UI | extracted output stage, lane bench |
+| setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
+| model eye height and width at 1e-12, worse of even and odd bits | 410.7 mVppd, 0.774 UI | 346.1 mVppd, 0.746 UI | 448.9 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| crosstalk-only closure | 193 mVppd | 178 mVppd | 207 mVppd | | model, model bench |
+| model eye against transistors, same bits | 0.1% (model 505.8 mVppd) | 4.6% (model 437.5 mVppd) | 0.8% (model 550.1 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 410.8 / 410.7 mVppd | 346.8 / 346.1 mVppd | 448.9 / 449.3 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 487.4 mVppd) | 4.4% (AMI 436.4 mVppd) | 5.4% (AMI 524.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 1058 s | 993 s | 1154 s | transient at most 8 s a bit (met: 4.2, 4.0 and 4.7 s); block runs and model at most 300 s (missed: 461, 427 and 493 s) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 48.8 to 50.8 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
+| impedance in 10 mismatch samples | 48.7 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.45 dB | 0.31 / 0.32 dB | 0.27 / 0.32 dB | 0.5 dB | extracted output stage, deemph bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.47 dB | 0.29 / 0.29 dB | 0.29 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 8.93 / 8.51% | 5.83 / 6.99% | 6.46 / 7.40% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
-| balance code at setting 16, -40 / 105 C | 12 / 14 | 10 / 12 | 14 / 14 | | balance table, supply bench |
-| energy per bit at setting 16, tx_balance on | 9.61 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 14 |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 7.49 / 8.63% | 6.73 / 8.10% | 7.40 / 5.72% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
+| balance code at setting 16, -40 / 105 C | 11 / 15 | 11 / 11 | 15 / 15 | | balance table, supply bench |
+| energy per bit at setting 16, tx_balance on | 9.68 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 15 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 11.2 ps (s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
-| worst dead time, every leg of both pads | 5.2 ps | 17.8 ps (s1) | 4.1 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
-| shunt turn-on against its leg's drive turn-off, furthest either side | 12.6 ps | -29.2 ps (s2a) | 14.4 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
-| shunt turn-off against its leg's drive turn-on, furthest either side | 13.6 ps | -34.9 ps (s4) | 18.2 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 10.9 ps (s2a, s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
+| worst dead time, every leg of both pads | 5.2 ps | 17.9 ps (s1) | 3.8 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-on against its leg's drive turn-off, furthest either side | 12.6 ps | -29.3 ps (s2a) | 13.8 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-off against its leg's drive turn-on, furthest either side | 13.6 ps | -34.9 ps (s4) | 19.3 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at slow) |
 | pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
@@ -116,7 +116,7 @@ and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
 track: clocks 2.36 mW, serializer with the line decode and line multiplexers 1.33 mW, driver logic
-and pre-drivers 10.94 mW, output stage 9.41 mW (energy bench in the whole run, 32 bits, extracted
+and pre-drivers 11.04 mW, output stage 9.48 mW (energy bench in the whole run, 32 bits, extracted
 output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
 than twice their earlier 0.98 mW.
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
@@ -154,8 +154,11 @@ and 528 to 597 CPU s. The isolated-bit runs are the largest of them.
 tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to the table's codes.
 On the full-rate decode it missed the row at tt and -40 C (10.84%) and at slow (15.22% at -40 C,
 12.81% at 105 C), because at slow a transition followed by a transition drew about 0.45 pC less
-than one followed by a non-transition bit. On the retimed lines, with the same table, the row is met
-at every point, 5.83 to 8.93%, the largest at tt and -40 C. tx_balance still keys on trans_b alone.
+than one followed by a non-transition bit. On the retimed lines the row was met at every point
+(5.83 to 8.93%). On the inverter pre-drivers the shunts no longer overlap their legs, a transition
+after a one-bit run drew 10 to 12% under the mean, and with the table regenerated and tx_balance's
+bleed tail lengthened the row is met at every point, 5.72 to 8.63%, the largest at tt and 105 C.
+tx_balance still keys on trans_b alone.
 The attempts are in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
@@ -168,15 +171,16 @@ calibration, the de-emphasis table, energy and the channel) is doc/datasheet.rst
 `make ami` builds an IBIS-AMI transmitter model: a C++ library with the de-emphasis taps of
 ami/sst_tx_taps.txt, the parameter file ami/sst_tx.ami and the buffer's I-V and V-t tables in
 ami/sst_tx.ibs. The lane bench builds the model again from its own corner's taps and runs it in
-pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 3.9% of
+pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 4.7% of
 the model's on the same bits. The lane bench also writes its eye diagram into its run folder, and
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run, of commit a90fbfd, took 35.7 minutes and 15,946 CPU s, within the 45 minutes aimed
-at. The spec phase took 28.7 minutes and the fault phase 5.9. The run before, of commit 5dad061,
-took 48.3 minutes on much the same work, because this machine runs the same decks 30 to 40% slower
-on some days. The benches run their independent
+clean-clone run, of commit 74d0c6a with the inverter pre-drivers, took 37.9 minutes and 17,288 CPU
+s, within the 45 minutes aimed at. The spec phase took 27.6 minutes and the fault phase 9.6, and
+`make test` beside them 35.9 minutes. The pre-drivers added 304 devices to tx_top (3129 in all).
+The run of commit 5dad061 took 48.3 minutes on much the same work as the 35.7 minutes of a90fbfd,
+because this machine runs the same decks 30 to 40% slower on some days. The benches run their independent
 block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
 whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
 are not part of CI are make targets, and their figures are in doc/sweeps.rst.
@@ -339,7 +343,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_channel.py | loss and crosstalk of the channel at 1.25 GHz, the loss split, pulse against the inverse FFT of S21, 36 mV from a 1010 aggressor |
 | tests/test_clocks.py | ck2, ck4 and clk_word phases against ck after each release of por_n |
 | tests/test_serializer.py | every segment line and class line against the function of the bits sent at 25, 50 and 75% of every UI of a PRBS7 period, settle leads of every tx_mux2, bit order of tx_ser8, serializer, line and clock power |
-| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver's input stage at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), break-before-make overlap, dead time and shunt delay on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
+| tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver's input stage at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), the pre-drivers' code selects, break-before-make overlap, dead time and the shunt's turn-on and turn-off against its leg on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw, with the devices of tx_clkbuf resized since then listed |
 | tests/test_lines.py | every segment line and class line of every bit history, line PWL edges and the bench line drivers |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
