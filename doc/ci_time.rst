@@ -180,6 +180,12 @@ runs.
      - 2272 s (CPU: user 17,106 s, system 182 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1058, 993 and 1154 s; SIGNOFF
        PASS for tx_outstage
+   * - the docs of that run and one parametrised shunt-edge test, clean clone of 134cedb
+     - 2273 s (736 passed, 21 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1749 s, faults 591 s; tx_outstage beside it (65 s of spec, 42 s of faults)
+     - 2383 s (CPU: user 17,952 s, system 197 s)
+     - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1092, 1062 and 1233 s; SIGNOFF
+       PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -586,3 +592,9 @@ and the sign-off took 2235 s against 1760 s in the run of ee33832: spec 1655 s a
 faults 578 s against 339 s, because the s15 fault's model runs now give a value at every corner and
 run to their end. The lanes took 1058, 993 and 1154 CPU s (transient 593, 562 and 655 s, block
 runs 461, 427 and 493 s against 300 s). `make test` took 2157 s and ended before the sign-off.
+
+The clean-clone run of commit 134cedb, the same design with its docs and the shunt's two edge checks
+in one parametrised test, took 2383 s (39.7 minutes) and 18,149 s of CPU (user 17,952 s, system
+197 s), and signed off the same way (spec 1749 s, faults 591 s). The lanes took 1092, 1062 and
+1233 CPU s, 3 to 7% more than in the run of 74d0c6a on the same decks, which is the machine's load
+of the day.
