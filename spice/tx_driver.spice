@@ -19,7 +19,7 @@ xc1 data data_b rise rise_b fall fall_b trans trans_b s1_drive s1_shunt s1_up s1
 + c1_pu c1_pub c1_pd c1_pdb c1_sh c1_shb vdd_seg vss tx_segctl
 
 * txp pre-drivers
-* s15 is the late group of the pad-edge stagger, delayed by tx_segdrv's output inverters
+* s15 is the late group of the pad-edge stagger, delayed by the first inverter of each tx_segdrv request
 xp15 c15_pu c15_pdb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p15_ub p15_u0 p15_u1 p15_u2
 + p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d2 p15_d3 p15_d4 p15_d5 vdd vss tx_predrv_trim
 xp8 c8_pu c8_pdb c8_sh c8_shb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 p8_ub p8_u0 p8_u1
