@@ -279,11 +279,15 @@ def alter_lines(setup, before, after):
     return lines
 
 
-def deck(title, lines, control, solver="klu"):
-    options = {"klu": ".option klu", "sparse": ".option sparse"}
-    if solver not in options:
+def deck(title, lines, control, solver="klu", options=""):
+    """Deck text with the solver, and the family's own simulator options where given."""
+    solvers = {"klu": ".option klu", "sparse": ".option sparse"}
+    if solver not in solvers:
         raise StateError(f"unknown solver {solver!r}")
-    text = [f"* {title}"] + list(lines) + ["", options[solver], ".control", "set num_threads=1"]
+    text = [f"* {title}"] + list(lines) + ["", solvers[solver]]
+    if options:
+        text.append(f".option {options}")
+    text += [".control", "set num_threads=1"]
     return "\n".join(text + list(control) + [".endc", ".end"]) + "\n"
 
 
@@ -495,5 +499,7 @@ def bench_arguments(name, description, argv=None):
 
 
 def print_figures(result):
+    """A bench's figures, and last the count of ngspice runs it made."""
     for name, value in result.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"ngspice_runs = {spice.run_count()}")

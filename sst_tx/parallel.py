@@ -8,6 +8,8 @@ import sys
 import traceback
 from multiprocessing.connection import wait
 
+from sst_tx import spice
+
 
 class TaskError(RuntimeError):
     pass
@@ -19,9 +21,9 @@ def child_cpu():
 
 
 def _call(function, args, kwargs):
-    before = child_cpu()
+    before, runs = child_cpu(), spice.run_count()
     result = function(*args, **kwargs)
-    return result, child_cpu() - before
+    return result, child_cpu() - before, spice.run_count() - runs
 
 
 def _worker(connection, function, args, kwargs):
@@ -39,11 +41,19 @@ def _worker(connection, function, args, kwargs):
     connection.close()
 
 
+def cores():
+    """Cores this process may run on, which under taskset or a CI slot is fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def workers():
-    """Worker processes for a group of runs: SST_TX_WORKERS, else every core."""
+    """Worker processes for a group of runs: SST_TX_WORKERS, else every core the process may use."""
     value = os.environ.get("SST_TX_WORKERS", "")
     if value == "":
-        return os.cpu_count() or 1
+        return cores()
     if not value.isdigit() or int(value) < 1:
         raise TaskError(f"SST_TX_WORKERS must be a whole number of at least 1, not {value!r}")
     return int(value)
@@ -96,12 +106,15 @@ def run(tasks):
             process.join()
             if outcomes[label] is None:
                 outcomes[label] = ("failed", TaskError(f"{label}: worker ended with exit code {process.exitcode}"))
-    return _results(tasks, outcomes)
+    return _results(tasks, outcomes, forked=True)
 
 
-def _results(tasks, outcomes):
+def _results(tasks, outcomes, forked=False):
+    # a forked worker's ngspice runs are counted here, where the bench reports them
+    if forked:
+        spice.add_runs(sum(value[2] for kind, value in outcomes.values() if kind == "done"))
     for label in tasks:
         kind, value = outcomes[label]
         if kind == "failed":
             raise value
-    return {label: outcomes[label][1] for label in tasks}
+    return {label: outcomes[label][1][:2] for label in tasks}

@@ -41,6 +41,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+# ngspice runs started by this process, and by its parallel workers once they have ended
+RUNS = {"count": 0}
+
+
+def run_count():
+    return RUNS["count"]
+
+
+def add_runs(count):
+    RUNS["count"] += count
+
+
 def corners():
     """The locked corners, by name."""
     with open(LIMITS, "rb") as handle:
@@ -181,6 +193,7 @@ def run(deck_text, folder, name="deck"):
     log = folder / f"{name}.log"
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(spiceinit_dir())
+    add_runs(1)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)

@@ -1,3 +1,5 @@
+import resource
+
 import pytest
 
 
@@ -54,3 +56,52 @@ def pytest_collection_modifyitems(items):
         first = item.originalname == "test_segment_logic_power_tt"
         return (FIRST.index(module) if module in FIRST else len(FIRST), not first)
     items[:] = sorted(items, key=rank)
+
+
+# CPU seconds of each test module, for doc/ci_time.rst: every phase of a test records the CPU
+# of its worker and of the worker's finished simulator runs, and the controller adds them up
+CPU_KEY = "cpu_s_"
+MODULE_CPU = {}
+
+
+def worker_cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def _timed(item, when):
+    before = worker_cpu()
+    yield
+    item.user_properties.append((CPU_KEY + when, worker_cpu() - before))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_setup(item):
+    yield from _timed(item, "setup")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_call(item):
+    yield from _timed(item, "call")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_teardown(item):
+    yield from _timed(item, "teardown")
+
+
+def pytest_runtest_logreport(report):
+    module = report.nodeid.split("::", 1)[0]
+    for key, value in report.user_properties:
+        if key == CPU_KEY + report.when:
+            MODULE_CPU[module] = MODULE_CPU.get(module, 0.0) + value
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not MODULE_CPU:
+        return
+    terminalreporter.section("CPU by test module")
+    for module, seconds in sorted(MODULE_CPU.items(), key=lambda entry: -entry[1]):
+        terminalreporter.write_line(f"{seconds:9.1f} s  {module}")
+    terminalreporter.write_line(f"{sum(MODULE_CPU.values()):9.1f} s  all modules")

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from sst_tx import parallel
+from sst_tx import parallel, spice
 
 # a child that spends about 0.4 CPU s, and one that spends almost none
 BUSY = [sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"]
@@ -77,3 +77,26 @@ def test_local_functions_run_in_workers(monkeypatch):
     offset = 5
     results = parallel.run({label: (lambda x: x + offset, (label,), {}) for label in (1, 2, 3)})
     assert [results[label][0] for label in (1, 2, 3)] == [6, 7, 8]
+
+
+def test_workers_follow_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.delenv("SST_TX_WORKERS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert parallel.workers() == 2
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {3})
+    assert parallel.workers() == 1
+
+
+def two_runs(value):
+    spice.add_runs(2)
+    return value
+
+
+@pytest.mark.parametrize("workers", ["1", "3"])
+def test_workers_runs_are_counted_in_the_bench(workers, monkeypatch):
+    monkeypatch.setenv("SST_TX_WORKERS", workers)
+    before = spice.run_count()
+    results = parallel.run({label: (two_runs, (label,), {}) for label in "abc"})
+    assert [results[label][0] for label in "abc"] == list("abc")
+    assert spice.run_count() - before == 6
