@@ -815,9 +815,11 @@ def test_deemphasis_setting16_tt(setting16):
 
 # one-bit runs of non-transition bits between transitions, and longer ones
 SHORT_RUNS = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
-# The pads lag the lines by 0.4 to 0.8 ns. The last bit is held for six more UI, which brings
-# the last one-bit run into the record at every corner and adds one long run.
-SHORT_RUNS_HELD = SHORT_RUNS + [SHORT_RUNS[-1]] * 6
+# The pads lag the lines by 0.4 to 0.8 ns. The last bit is held for three more UI, which brings
+# the last one-bit run into the record at every corner and adds one long run. Records of six held
+# UI cut after two read the same figures at every corner, and cut after one they miss the long
+# run's shunt gate pulses.
+SHORT_RUNS_HELD = SHORT_RUNS + [SHORT_RUNS[-1]] * 3
 
 
 SHORT_RUN_CORNERS = ["tt", "slow", "fast"]
@@ -903,9 +905,10 @@ SKEW_BITS = serbench.word_bits(SKEW_WORDS)[:6]
 SKEW_RELEASE = 1.25e-9
 SKEW_STOP = 12.8e-9 + (len(SKEW_WORDS) - 1) * serbench.WORD
 SKEW_LIMIT = 5e-12
-# At tt, setting 16, a 10 ps step read the lines 15.9 ps apart, and 5, 2 and 1 ps steps all
-# read 7.8 ps, so this deck runs at 5 ps.
-SKEW_STEP = 5e-12
+# Against a 5 ps step, a 15 ps step moved no spread by more than 0.32 ps at tt, slow and fast,
+# and took 0.42 times the CPU. A 10 ps step moved them by up to 0.16 ps at 0.64 times the CPU,
+# a 20 ps step by up to 0.41 ps.
+SKEW_STEP = 15e-12
 # Word 0's first UI starts 9.91 ns (fast) to 10.06 ns (slow) into the run. Each setting change
 # is centred 7 UI after a word's start, so it lies inside bits 6 and 7 at every corner.
 SKEW_WORD0 = 9.98e-9
@@ -1224,7 +1227,7 @@ def skew_runs():
 SKEW_MISSES = {
     ("slow", 1): "lines 6.4 ps apart at slow, setting 1 (data to fall_b), rising 4.0 ps, falling 6.4 ps",
     ("slow", 8): "lines 5.8 ps apart at slow, setting 8 (data to fall_b), rising 4.2 ps, falling 5.8 ps",
-    ("slow", 16): "lines 5.8 ps apart at slow, setting 16 (fall to trans_b), rising 4.4 ps, falling 5.7 ps",
+    ("slow", 16): "lines 5.9 ps apart at slow, setting 16 (fall to trans_b), rising 4.4 ps, falling 5.7 ps",
 }
 SKEW_CASES = [pytest.param(corner, setting, id=f"{corner}-{setting}", marks=[pytest.mark.xfail(
                   strict=True, raises=AssertionError, reason=SKEW_MISSES[corner, setting])]
@@ -1426,10 +1429,53 @@ def test_point_figures_refuse_missing_garbled_or_foreign_lines(tmp_path):
             point_figures(path, "p1_", probes)
 
 
+# The DC tests of one corner and temperature run in one xdist group, so their points are
+# solved in one deck, in the order the first test asks for them, to parse the driver once.
+IMPEDANCE_POINTS = [(0, 1, 100), (0, 0, 100)]
+SHUNT_LEG_POINTS = [(0, 1, 100), (16, 1, 100)]
+SETTLED_POINTS = [(16, (1, 0), 100), (16, (0, 1), 100), (16, 1, 100), (16, 0, 100), (16, (1, 0), 200),
+                  (16, 1, 200)]
+
+
+def group_points(corner, temp=None):
+    """Every DC point that the tests at a corner and temperature read, the first test's first."""
+    groups = [IMPEDANCE_POINTS, SHUNT_LEG_POINTS] if temp is None else [SHUNT_LEG_POINTS, SETTLED_POINTS]
+    points = []
+    for point in (point for group in groups for point in group):
+        if point not in points:
+            points.append(point)
+    return dc_points(corner, points, temp)
+
+
+def test_group_points_solve_each_corner_and_temperature_in_one_deck(tmp_path, monkeypatch):
+    monkeypatch.setitem(globals(), "RUNS", tmp_path)
+    monkeypatch.setitem(globals(), "DC_FIGURES", {})
+    probes = {**DC_PROBES, **s8_probes()}
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        for index in range(deck.count("\nop\n")):
+            lines = [f"p{index}_{k} = {len(decks) * 100 + index:.10e}" for k in probes]
+            (folder / f"point{index}.txt").write_text("\n".join(lines) + "\n")
+        return {}
+    monkeypatch.setattr(spice, "run", fake_run)
+    for temp, count in ((None, 3), (-40, 7)):
+        group_points("slow", temp)
+        assert decks[-1].count("\nop\n") == count
+        # the first test's first point is the one the deck solves from its own sources
+        assert decks[-1].startswith("tx_driver bench, slow, setting 0\n")
+        assert dc_points("slow", SHUNT_LEG_POINTS, temp)[0]["vp"] == len(decks) * 100
+    dc_points("slow", IMPEDANCE_POINTS)
+    dc_points("slow", SETTLED_POINTS, -40)
+    assert len(decks) == 2
+
+
 def pad_impedance(corner):
     vdd = spice.corners()[corner]["vdd"]
     result = {}
-    for level, f in zip((1, 0), dc_points(corner, [(0, 1, 100), (0, 0, 100)])):
+    group_points(corner)
+    for level, f in zip((1, 0), dc_points(corner, IMPEDANCE_POINTS)):
         current = (f["vp"] - f["vn"]) / 100
         if abs(current) < 1e-4:
             raise MeasureError("no current into the load")
@@ -1487,7 +1533,8 @@ def shunt_leg(corner, temp=None):
     transmission gate between the shunt resistor and vmid.
     """
     vdd = spice.corners()[corner]["vdd"]
-    drive, shunt = dc_points(corner, [(0, 1, 100), (16, 1, 100)], temp)
+    group_points(corner, temp)
+    drive, shunt = dc_points(corner, SHUNT_LEG_POINTS, temp)
     drive_current = sum(abs(drive[f"i{k}"]) for k in S8_UP_FINGERS)
     if drive_current < 1e-5:
         raise MeasureError("no current in the drive leg")
@@ -1538,8 +1585,8 @@ def test_shunt_state_over_temperature(corner, temp):
     non-transition swing between dm = dp = 1 and dm = dp = 0, all into 100 ohm
     differential, so both polarities of the split pairs are in.
     """
-    dc_points(corner, [(16, (1, 0), 100), (16, (0, 1), 100), (16, 1, 100), (16, 0, 100), (16, (1, 0), 200),
-                       (16, 1, 200)], temp)
+    group_points(corner, temp)
+    dc_points(corner, SETTLED_POINTS, temp)
 
     def level(state):
         f = dc_point(corner, 16, state, temp=temp)
@@ -1581,7 +1628,8 @@ LOGIC_CASES = [(1, 0, 0, 0, 1), (1, 1, 0, 0, 1), (1, 0, 1, 0, 1), (1, 0, 0, 1, 1
                (0, 1, 0, 0, 1), (0, 0, 1, 0, 1), (0, 0, 0, 1, 1), (1, 1, 0, 0, 0), (0, 1, 0, 0, 0)]
 
 
-def logic_deck(corner, folder, dm, dp):
+def logic_deck(corner, folder, dm, dp, analysis=None):
+    """The truth-table deck at one data pair, with an op that prints every gate unless analysis is given."""
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
     cells = spice.netlist_file(["tx_segctl", "tx_segdrv"], folder)
@@ -1603,17 +1651,44 @@ def logic_deck(corner, folder, dm, dp):
                   f"d{index}_pu d{index}_pub d{index}_pd d{index}_pdb vdd 0 tx_segdrv"]
         for o in ("pu", "pub", "pd", "pdb"):
             names[f"d{index}_{o}"] = f"v(d{index}_{o})"
-    lines += [".control", "op"] + [f"let {k} = {v}" for k, v in names.items()]
-    lines += [f"print {k}" for k in names] + [".endc", ".end"]
+    if analysis is None:
+        analysis = ["op"] + [f"let {k} = {v}" for k, v in names.items()] + [f"print {k}" for k in names]
+    lines += [".control"] + list(analysis) + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-@pytest.mark.parametrize("dm,dp", [(0, 0), (0, 1), (1, 0), (1, 1)])
+LOGIC_PAIRS = [(0, 0), (0, 1), (1, 0), (1, 1)]
+LOGIC_FIGURES = {}
+
+
+def logic_figures(dm, dp):
+    """The gate levels at one data pair, from one deck that solves every pair in turn.
+
+    Each pair's deck differs from the one before only in the line sources, so
+    the deck alters them between ops, and each op prints to a file of its own.
+    """
+    if not LOGIC_FIGURES:
+        folder = RUNS / "logic"
+        folder.mkdir(parents=True, exist_ok=True)
+        decks = [logic_deck("tt", folder, *pair)[0] for pair in LOGIC_PAIRS]
+        names = logic_deck("tt", folder, *LOGIC_PAIRS[0])[1]
+        analysis = []
+        for index, deck in enumerate(decks):
+            (folder / f"point{index}.txt").unlink(missing_ok=True)
+            if index:
+                analysis += alter_lines(decks[index - 1], deck)
+            analysis += ["destroy all", "op"] + [f"let p{index}_{k} = {v}" for k, v in names.items()]
+            analysis.append(f"print {' '.join(f'p{index}_{k}' for k in names)} > point{index}.txt")
+        spice.run(logic_deck("tt", folder, *LOGIC_PAIRS[0], analysis)[0], folder, "op")
+        for index, pair in enumerate(LOGIC_PAIRS):
+            LOGIC_FIGURES[pair] = point_figures(folder / f"point{index}.txt", f"p{index}_", names)
+    return LOGIC_FIGURES[dm, dp]
+
+
+@pytest.mark.parametrize("dm,dp", LOGIC_PAIRS)
 def test_segment_logic_truth_table(dm, dp):
     """Every enable combination of tx_segctl and tx_segdrv at each data pair, tt."""
-    folder = RUNS / f"logic_{dm}{dp}"
-    deck, _ = logic_deck("tt", folder, dm, dp)
-    figures = spice.run(deck, folder, "op")
+    figures = logic_figures(dm, dp)
     vdd = spice.corners()["tt"]["vdd"]
 
     def level(name):
