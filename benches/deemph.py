@@ -25,17 +25,26 @@ POLARITIES = ("high", "low")
 # the charge of the legs that start or stop shunting (up to 30 mV on vmid at slow and -40 C), which
 # decays in 1 to 4 ns where s2a or a larger segment shunts. With s1 alone shunting it takes 20 to
 # 45 ns there, so both states of such a row are held VMID_HOLD and are still not fully settled.
-VMID_HOLD = 12e-9
 # The second polarity keeps the same shunt legs and the balance of vmid, so only the pads' swing
-# moves it. In runs of this bench on the extracted output stage (tt, slow and fast at -40 C, 105 C
-# and their own temperature) those states came within 0.05 mV of their 12 ns level by 6.5 ns.
-SECOND_HOLD = 7e-9
+# moves it. Holds of 9 and 5 ns with the pin edge below, in place of 12 and 7 ns with a 100 ps
+# edge, moved no setting's de-emphasis by more than 0.002 dB in runs on the extracted output
+# stage at tt, slow and fast at -40 C and 105 C.
+VMID_HOLD = 9e-9
+SECOND_HOLD = 5e-9
+# The enables and codes step with the segment lines' 40 ps edge, so that a change of state sets one
+# pair of breakpoints and not two.
+SETTLED_PIN_EDGE = 40e-12
+
+# Newton from the zero guess never reaches these operating points, so gmin stepping starts at once.
+HELD_OPTIONS = "noopiter"
 
 # s8 alone, held so that each leg drops vdd/4 with the 200 ohm leg at its target
 S8_DRIVE = ("s8_drive",)
 S8_SHUNT = ("s8_shunt",)
 S8_DRIVE_LOAD = Load("hold", 200.0, 0.5)
 S8_SHUNT_LOAD = Load("hold", 200.0, 1.0, 0.0)
+# The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
+S8_SHUNT_HOLD = 12e-9
 
 # isolated non-transition bits: 0011 repeated, so every other bit is a one-bit run of either polarity
 UI = 400e-12
@@ -173,6 +182,18 @@ def shunt_ratio(drive, shunt, vdd):
     # half the drop between the pads falls across each shunt leg
     r_shunt = (shunt["vp"] - shunt["vn"]) / 2 / shunt_current
     return r_shunt / r_drive, r_drive, r_shunt
+
+
+def s8_levels(corner, folder, setup, pu, pd, track):
+    """Held levels of s8's drive state and then its shunt state, from one run.
+
+    The hold levels step from the drive load's to the shunt load's with the state.
+    """
+    states = {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track),
+              "shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)}
+    levels = drivestate.settle(corner, folder, states, S8_DRIVE_LOAD, setup, "s8", {"shunt": S8_SHUNT_HOLD},
+                               loads={"shunt": S8_SHUNT_LOAD}, options=HELD_OPTIONS)
+    return levels["drive"], levels["shunt"]
 
 
 # isolated non-transition bits
@@ -436,17 +457,13 @@ def run(corner, folder, files=None, cells=None, codes=None):
     # every run at once, each in a folder of its own
     states, holds = settled_states(pu, pd, track)
     isolated = isolated_tasks(corner, folder, setup, pu, pd, track)
-    drive_state = {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track)}
-    shunt_state = {"shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)}
     tasks = {
-        "settled": (drivestate.settle, (corner, folder, states, drivestate.DIFF, setup, "settings", holds), {}),
+        "settled": (drivestate.settle, (corner, folder, states, drivestate.DIFF, setup, "settings", holds),
+                    {"options": HELD_OPTIONS, "pin_edge": SETTLED_PIN_EDGE}),
         **isolated,
-        "s8 drive": (drivestate.settle, (corner, folder / "s8_drive", drive_state, S8_DRIVE_LOAD, setup, "s8_drive"),
-                     {}),
-        # The shunt leg alone charges vmid through its weak gate, slowest at ss and -40 C.
-        "s8 shunt": (drivestate.settle, (corner, folder / "s8_shunt", shunt_state, S8_SHUNT_LOAD, setup, "s8_shunt",
-                                         {"shunt": VMID_HOLD}), {}),
-        "impedance": (drivestate.pad_impedance, (corner, folder / "impedance", pu, pd), {"setup_": setup}),
+        "s8": (s8_levels, (corner, folder / "s8", setup, pu, pd, track), {}),
+        "impedance": (drivestate.pad_impedance, (corner, folder / "impedance", pu, pd),
+                      {"setup_": setup, "options": HELD_OPTIONS}),
     }
     runs = parallel.run(tasks)
 
@@ -461,8 +478,7 @@ def run(corner, folder, files=None, cells=None, codes=None):
     worst = isolated_figures(per_isolated)
     result["error_db"] = max(settled_error, worst["isolated_error_db"])
 
-    drive = runs["s8 drive"][0]["drive"]
-    shunt = runs["s8 shunt"][0]["shunt"]
+    drive, shunt = runs["s8"][0]
     ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vdd)
     impedance = runs["impedance"][0]
 

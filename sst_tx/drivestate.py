@@ -131,16 +131,21 @@ class Load:
     def levels(self, vdd):
         return self.level * vdd, (self.level if self.level_n is None else self.level_n) * vdd
 
-    def lines(self, vdd):
+    def lines(self, vdd, hold_sources=None):
+        """Deck lines of the load. hold_sources, for a hold load, gives the txp and txn hold
+        sources in place of their DC levels (a PWL that steps them)."""
         lines = [f"cpadp txp 0 {self.pad_cap:.4g}", f"cpadn txn 0 {self.pad_cap:.4g}"]
         if self.ac and self.kind != "hold":
             raise StateError("an AC port needs the hold load")
+        if hold_sources is not None and self.kind != "hold":
+            raise StateError("only a hold load has hold sources to step")
         if self.kind == "diff":
             return lines + [f"rload txp txn {self.ohms:.6g}"]
         if self.kind == "hold":
             positive, negative = self.levels(vdd)
             ac_p, ac_n = (" ac 0.5", " ac 0.5 180") if self.ac else ("", "")
-            return lines + [f"vholdp holdp 0 dc {positive:.6g}{ac_p}", f"vholdn holdn 0 dc {negative:.6g}{ac_n}",
+            source_p, source_n = hold_sources or (f"dc {positive:.6g}", f"dc {negative:.6g}")
+            return lines + [f"vholdp holdp 0 {source_p}{ac_p}", f"vholdn holdn 0 {source_n}{ac_n}",
                             f"rholdp txp holdp {self.ohms:.6g}", f"rholdn txn holdn {self.ohms:.6g}"]
         if self.kind == "open":
             return lines
@@ -195,12 +200,13 @@ def setup(corner, folder, files=None, cells=None):
                  ".subckt sg13g2_inv_2 " not in text)
 
 
-def circuit(setup, state, load, sources=None):
+def circuit(setup, state, load, sources=None, hold_sources=None):
     """Deck lines of tx_driver in a state, with its sources and load, without analysis.
 
     Each segment line comes from a source through two kit inverters (sst_tx.lines).
     Every static pin is fed from its own source through PIN_OHM. sources maps a
-    pin or line to a source value that replaces its DC level (a PWL for a transient).
+    pin or line to a source value that replaces its DC level (a PWL for a transient),
+    and hold_sources goes to the load.
     """
     levels = state.pins()
     sources = dict(sources or {})
@@ -226,7 +232,7 @@ def circuit(setup, state, load, sources=None):
         lines += [f"vs_{pin} {pin}_src 0 {value}", f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
 
     lines += ["", "xdrv " + " ".join(PORTS) + " tx_driver", ""]
-    return lines + load.lines(setup.vdd)
+    return lines + load.lines(setup.vdd, hold_sources)
 
 
 def pwl(points):
@@ -235,12 +241,12 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def stepped_sources(setup, states, starts):
+def stepped_sources(setup, states, starts, pin_edge=PIN_EDGE):
     """PWL sources that take the pins through the states in turn, state i from starts[i]."""
     levels = [state.pins() for state in states]
     sources = {}
     for pin in levels[0]:
-        edge = DATA_EDGE if pin in segment_lines.LINES else PIN_EDGE
+        edge = DATA_EDGE if pin in segment_lines.LINES else pin_edge
         values = [setup.vdd * level[pin] for level in levels]
         if len(set(values)) == 1:
             continue
@@ -251,6 +257,32 @@ def stepped_sources(setup, states, starts):
                 points += [(at - edge / 2, values[index - 1]), (at + edge / 2, values[index])]
         sources[pin] = pwl(points)
     return sources
+
+
+def stepped_holds(setup, loads, starts):
+    """PWL hold sources of txp and txn that take a hold load through loads[i] from starts[i].
+
+    Every load must be the same hold load but for its levels. Returns None where the levels
+    never change.
+    """
+    first = loads[0]
+    for load in loads:
+        if load.kind != "hold" or first.kind != "hold":
+            raise StateError("hold levels can step only on a hold load")
+        if (load.ohms, load.pad_cap, load.ac) != (first.ohms, first.pad_cap, first.ac):
+            raise StateError(f"a {load.ohms:g} ohm hold load can't follow a {first.ohms:g} ohm one in one run")
+    levels = [load.levels(setup.vdd) for load in loads]
+    if len(set(levels)) == 1:
+        return None
+    sources = []
+    for pad in range(2):
+        points = [(0.0, levels[0][pad])]
+        for index in range(1, len(levels)):
+            if levels[index][pad] != levels[index - 1][pad]:
+                at = starts[index]
+                points += [(at - PIN_EDGE / 2, levels[index - 1][pad]), (at + PIN_EDGE / 2, levels[index][pad])]
+        sources.append(pwl(points))
+    return tuple(sources)
 
 
 def schedule(labels, holds=None):
@@ -291,11 +323,16 @@ def deck(title, lines, control, solver="klu", options=""):
     return "\n".join(text + list(control) + [".endc", ".end"]) + "\n"
 
 
-def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=None):
+def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=None, loads=None, options="",
+           pin_edge=PIN_EDGE):
     """Settled pad levels of each state, from one transient that holds the states in turn.
 
     states maps a label (letters, digits and _) to a State, and holds gives the
     states that need longer than HOLD_TIME (a shunt state that moves vmid).
+    loads gives the states held under other levels of the same hold load, and
+    the start state is held under the first state's load. options are the
+    family's simulator options, and pin_edge the edge of every pin but the
+    segment lines.
     Returns, per label, the pad voltages vp and vn and the supply currents drawn
     from vdd_seg, vdd and vddtx (positive into the driver), read at the end of
     the state. A pad that still moves by more than SETTLED over the last 30% of
@@ -312,7 +349,14 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=
     labels = [START_LABEL] + list(states)
     sequence = [START] + [states[label] for label in states]
     times = schedule(labels, holds)
-    lines = circuit(setup_, sequence[0], load, sources=stepped_sources(setup_, sequence, times[:-1]))
+    loads = dict(loads or {})
+    unknown = set(loads) - set(states)
+    if unknown:
+        raise StateError(f"loads for unknown states {sorted(unknown)}")
+    held = [loads.get(label, load) for label in labels[1:]]
+    hold_sources = stepped_holds(setup_, held[:1] + held, times[:-1]) if loads else None
+    lines = circuit(setup_, sequence[0], held[0], sources=stepped_sources(setup_, sequence, times[:-1], pin_edge),
+                    hold_sources=hold_sources)
     output = Path(folder) / f"{name}.txt"
     output.unlink(missing_ok=True)
     probes = ["v(txp)", "v(txn)"] + [f"i(v{supply})" for supply in SUPPLIES]
@@ -323,12 +367,12 @@ def settle(corner, folder, states, load=DIFF, setup_=None, name="states", holds=
     # KLU is faster, but at slow and -40 C its first time point can fail on a held state.
     # Such a deck runs once more under Sparse, and the rerun is reported.
     try:
-        spice.run(deck(title, lines, control), folder, name)
+        spice.run(deck(title, lines, control, options=options), folder, name)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"{name}: KLU stopped on a timestep too small, run again under Sparse", file=sys.stderr)
-        spice.run(deck(title, lines, control, solver="sparse"), folder, name)
+        spice.run(deck(title, lines, control, solver="sparse", options=options), folder, name)
     levels = read_states(wave.load(output), labels, times)
     del levels[START_LABEL]
     return levels
@@ -471,11 +515,11 @@ def find_codes(corner, folder, target=TARGET_OHM, load=HOLD, setup_=None):
     return found
 
 
-def pad_impedance(corner, folder, pu, pd, load=HOLD, setup_=None):
+def pad_impedance(corner, folder, pu, pd, load=HOLD, setup_=None, options=""):
     """Each pad's pull-up and pull-down impedance at the given codes, setting 0."""
     setup_ = setup_ or setup(corner, folder)
     levels = settle(corner, folder, {"high": State(1, 1, 0, pu, pd), "low": State(0, 0, 0, pu, pd)},
-                    load, setup_, "impedance")
+                    load, setup_, "impedance", options=options)
     return impedances(levels, setup_.vdd, load)
 
 

@@ -1,6 +1,7 @@
 """Measurements of the deemph, rloss and supply benches, on known signals and the driver stand-in."""
 
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -183,6 +184,13 @@ def test_deemph_bench_on_the_standin():
     assert isolated[16]["low"] == pytest.approx(table.nominal_db(16), abs=0.005)
     assert result["pu_ohm"] == pytest.approx(50, abs=0.05)
     assert result["pd_ohm"] == pytest.approx(50, abs=0.05)
+    # the settled run's enables step with the lines' edge, and s8's two states share one run
+    deck = (RUNS / "deemph" / "settings.sp").read_text()
+    assert ".option noopiter" in deck.splitlines()
+    shunt = next(line for line in deck.splitlines() if line.startswith("vs_s8_shunt "))
+    times = [float(value) for value in re.findall(r"([0-9.]+)p ", shunt)]
+    assert times[2] - times[1] == pytest.approx(deemph.SETTLED_PIN_EDGE * 1e12)
+    assert "pwl(" in (RUNS / "deemph" / "s8" / "s8.sp").read_text().split("vholdp holdp 0 ")[1].split()[0]
 
 
 def test_deemph_bench_takes_zqcals_codes_and_a_half_shunted_bit_fails(monkeypatch):
@@ -470,6 +478,7 @@ def test_rloss_bench_on_the_standin():
     assert result["return_loss_db"] == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=1e-3)
     assert result["shunt_high_zdiff_ohm"] == pytest.approx(100, abs=0.01)
     assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 0)
+    assert ".option noopiter" in (RUNS / "rloss" / "rloss.sp").read_text().splitlines()
 
 
 def test_rloss_bench_takes_zqcals_codes(monkeypatch):

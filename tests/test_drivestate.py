@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sst_tx import balance, deemph, drivestate, lines, spice
-from sst_tx.drivestate import State, StateError
+from sst_tx.drivestate import Load, State, StateError
 
 STANDIN = spice.ROOT / "tests" / "cases" / "standin_driver.spice"
 RUNS = spice.BUILD / "tests" / "drivestate"
@@ -58,6 +58,42 @@ def test_impedance_and_codes_of_the_standin():
     found = drivestate.find_codes("tt", folder, target=40.0, setup_=setup)
     # 50 * 57 / (c + 32) nearest 40 ohm is code 39 (40.14), and 50 * 52 / (c + 32) is code 33 (40.0)
     assert (found["pu"], found["pd"]) == (39, 33)
+
+
+def test_hold_levels_step_between_states():
+    # 50 ohm pads against 50 ohm holds: each pad sits halfway between its rail and its hold level
+    folder, setup = standin_setup("holds")
+    apart = Load("hold", 50, 0.75, 0.25)
+    states = {"mid": State(1, 1, 0, 25, 20), "apart": State(1, 1, 0, 25, 20), "low": State(0, 0, 0, 25, 20)}
+    levels = drivestate.settle("tt", folder, states, drivestate.HOLD, setup, "holds", loads={"apart": apart})
+    assert (levels["mid"]["vp"], levels["mid"]["vn"]) == pytest.approx((0.9, 0.3), abs=1e-4)
+    assert (levels["apart"]["vp"], levels["apart"]["vn"]) == pytest.approx((1.05, 0.15), abs=1e-4)
+    assert (levels["low"]["vp"], levels["low"]["vn"]) == pytest.approx((0.3, 0.9), abs=1e-4)
+    # the start state takes the first state's load, so a run that begins apart reads the same
+    first = {"apart": State(1, 1, 0, 25, 20), "mid": State(1, 1, 0, 25, 20)}
+    levels = drivestate.settle("tt", folder, first, drivestate.HOLD, setup, "holds_first", loads={"apart": apart})
+    assert (levels["apart"]["vp"], levels["apart"]["vn"]) == pytest.approx((1.05, 0.15), abs=1e-4)
+    assert (levels["mid"]["vp"], levels["mid"]["vn"]) == pytest.approx((0.9, 0.3), abs=1e-4)
+
+
+def test_stepped_holds_refuse_other_loads():
+    _, setup = standin_setup("holds_bad")
+    starts = [0.0, 3e-9]
+    assert drivestate.stepped_holds(setup, [drivestate.HOLD, Load("hold", 50, 0.5)], starts) is None
+    p, n = drivestate.stepped_holds(setup, [drivestate.HOLD, Load("hold", 50, 1.0, 0.0)], starts)
+    assert p == "pwl(0.000p 0.6 2950.000p 0.6 3050.000p 1.2)"
+    assert n == "pwl(0.000p 0.6 2950.000p 0.6 3050.000p 0)"
+    for other in (drivestate.DIFF, Load("hold", 200, 0.5), Load("hold", 50, 0.5, ac=True)):
+        with pytest.raises(StateError):
+            drivestate.stepped_holds(setup, [drivestate.HOLD, other], starts)
+    with pytest.raises(StateError):
+        drivestate.settle("tt", RUNS / "holds_bad", {"a": State(1, 1)}, drivestate.HOLD, setup,
+                          loads={"b": drivestate.HOLD})
+    with pytest.raises(StateError):
+        drivestate.settle("tt", RUNS / "holds_bad", {"a": State(1, 1), "b": State(0, 0)}, drivestate.DIFF, setup,
+                          loads={"b": drivestate.HOLD})
+    with pytest.raises(StateError):
+        drivestate.DIFF.lines(1.2, ("dc 0", "dc 0"))
 
 
 def test_nearest_code_in_both_orders_and_ties():
@@ -165,6 +201,18 @@ def test_circuit_drives_every_line_from_its_own_source():
         drivestate.circuit(setup, State(0, 1), drivestate.DIFF, sources={"dm": "dc 0"})
     assert drivestate.alter_lines(setup, State(1, 1), State(1, 0)) == [
         "alter vl_rise dc = 1.2", "alter vl_rise_b dc = 0", "alter vl_trans dc = 1.2", "alter vl_trans_b dc = 0"]
+
+
+def test_stepped_sources_take_the_pin_edge_given():
+    _, setup = standin_setup("edges")
+    states = [State(1, 1, 0, 25, 20), State(1, 1, 0, 26, 20)]
+    assert drivestate.stepped_sources(setup, states, [0.0, 3e-9]) == {
+        "pu0": "pwl(0.000p 1.2 2950.000p 1.2 3050.000p 0)", "pu1": "pwl(0.000p 0 2950.000p 0 3050.000p 1.2)"}
+    sources = drivestate.stepped_sources(setup, states, [0.0, 3e-9], pin_edge=40e-12)
+    assert sources["pu0"] == "pwl(0.000p 1.2 2980.000p 1.2 3020.000p 0)"
+    # the segment lines keep their own edge
+    lines_only = drivestate.stepped_sources(setup, [State(1, 1), State(0, 1)], [0.0, 3e-9], pin_edge=100e-12)
+    assert lines_only["data"] == "pwl(0.000p 1.2 2980.000p 1.2 3020.000p 0)"
 
 
 def test_balance_pins_of_a_state():
