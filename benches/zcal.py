@@ -67,6 +67,11 @@ RETRY_CAUSES = ("timestep too small", "time reversal")
 LOOP_SOLVERS = ("method=trap", "method=gear", "method=gear chgtol=1e-16")
 OFFSET_SOLVERS = ("method=gear", "method=trap", "method=gear chgtol=1e-16")
 
+# The tx_driver decks start from drivestate's start state, whose direct Newton solution
+# fails at every point, so their operating point goes straight to gmin stepping. It
+# starts from zero either way and gives the same levels, 100 Newton iterations sooner.
+DRIVER_OPTIONS = "noopiter"
+
 
 class BenchError(RuntimeError):
     pass
@@ -497,13 +502,13 @@ def main(argv=None):
         driver.header = Path(zout_header)
         readings = parallel.run({
             "legs": (run_legs, (args.corner, folder / "legs", header, netlist, vdd, pu, pd), {}),
-            "impedance": (drivestate.pad_impedance, (args.corner, folder / "impedance", pu, pd), {"setup_": driver}),
-            "s8 drive": (trackcheck.s8_drive, (args.corner, folder / "s8_drive", driver, pu, pd), {}),
-            "s8 shunt": (trackcheck.s8_shunt, (args.corner, folder / "s8_shunt", driver, pu, pd), {}),
+            "impedance": (drivestate.pad_impedance, (args.corner, folder / "impedance", pu, pd),
+                          {"setup_": driver, "options": DRIVER_OPTIONS}),
+            "s8": (trackcheck.s8_states, (args.corner, folder / "s8", driver, pu, pd), {"options": DRIVER_OPTIONS}),
         })
         legs = readings["legs"][0]
         impedance = readings["impedance"][0]
-        s8_ratio = trackcheck.shunt_ratio(readings["s8 drive"][0], readings["s8 shunt"][0], driver.vdd)
+        s8_ratio = trackcheck.shunt_ratio(*readings["s8"][0], driver.vdd)
         replica_ratio = bridge_ratio(legs["pu0"][0], legs["sh0"][0], legs["sh0"][1], legs["sh0"][3], vdd)
 
         pad_pu, zout_pu = zcal.worst(impedance, "pu")

@@ -79,20 +79,23 @@ def shunt_ratio(drive, shunt, vdd):
 
 
 def s8_ratio(corner, folder, setup, pu, pd):
-    """s8's shunt-to-drive ratio on tx_driver at the codes, from two held-pad states."""
-    return shunt_ratio(s8_drive(corner, folder, setup, pu, pd), s8_shunt(corner, folder, setup, pu, pd), setup.vdd)
+    """s8's shunt-to-drive ratio on tx_driver at the codes, from its two held-pad states."""
+    return shunt_ratio(*s8_states(corner, folder, setup, pu, pd), setup.vdd)
 
 
-def s8_drive(corner, folder, setup, pu, pd):
-    """Held-pad levels of s8's drive state."""
-    return drivestate.settle(corner, folder, {"drive": State(1, 1, 0, pu, pd, high=("s8_drive",))},
-                             S8_DRIVE_LOAD, setup, "s8_drive")["drive"]
+def s8_states(corner, folder, setup, pu, pd, name="s8_states", options=""):
+    """Held-pad levels of s8's drive state and then its shunt state, from one transient.
 
-
-def s8_shunt(corner, folder, setup, pu, pd):
-    """Held-pad levels of s8's shunt state."""
-    return drivestate.settle(corner, folder, {"shunt": State(1, 1, 0, pu, pd, high=("s8_shunt",))},
-                             S8_SHUNT_LOAD, setup, "s8_shunt", {"shunt": VMID_HOLD})["shunt"]
+    Both pads are held at S8_DRIVE_LOAD's levels through the start and drive states,
+    then step to S8_SHUNT_LOAD's as the shunt state begins. Returns the (drive, shunt)
+    levels. The drive state comes first, straight after the start state: a drive state after
+    the shunt state starts from its vmid and reads 0.07 mV off at tt and -40 C.
+    """
+    states = {"drive": State(1, 1, 0, pu, pd, high=("s8_drive",)),
+              "shunt": State(1, 1, 0, pu, pd, high=("s8_shunt",))}
+    levels = drivestate.settle(corner, folder, states, S8_DRIVE_LOAD, setup, name, {"shunt": VMID_HOLD},
+                               loads={"shunt": S8_SHUNT_LOAD}, options=options)
+    return levels["drive"], levels["shunt"]
 
 
 def check_point(corner, temp, vdd, folder):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from sst_tx import deemph, trackcheck
+from sst_tx import deemph, drivestate, trackcheck
 
 
 def levels_of(db_high, db_low, transition=0.3):
@@ -89,3 +89,57 @@ def test_report_flags_a_wrong_pick_and_a_level_out_of_limit():
 
 def test_target_is_setting_16():
     assert trackcheck.TARGET_DB == pytest.approx(20 * math.log10(0.5))
+
+
+def pwl_points(line):
+    """(time, volts) pairs of a PWL source line written by drivestate.pwl."""
+    words = line.split("pwl(")[1].rstrip(")").replace("\n+", " ").split()
+    values = [float(word[:-1]) * 1e-12 if word.endswith("p") else float(word) for word in words]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_s8_states_share_one_run(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_settle(corner, folder, states, load, setup, name, holds, loads, options):
+        calls.append((states, load, holds, loads, options))
+        return {"drive": {"vp": 0.9, "vn": 0.3}, "shunt": {"vp": 0.96, "vn": 0.24}}
+
+    monkeypatch.setattr(trackcheck.drivestate, "settle", fake_settle)
+    drive, shunt = trackcheck.s8_states("tt", tmp_path, None, 23, 15, options="noopiter")
+    assert drive == {"vp": 0.9, "vn": 0.3} and shunt == {"vp": 0.96, "vn": 0.24}
+    assert len(calls) == 1
+    states, load, holds, loads, options = calls[0]
+    assert options == "noopiter"
+
+    # drive first, from the start state, then the shunt state on its long hold
+    assert list(states) == ["drive", "shunt"]
+    assert states["drive"].high == ("s8_drive",) and states["shunt"].high == ("s8_shunt",)
+    assert (states["drive"].pu, states["drive"].pd) == (23, 15) == (states["shunt"].pu, states["shunt"].pd)
+    assert holds == {"shunt": trackcheck.VMID_HOLD}
+
+    # the holds move from the drive load's levels to the shunt load's with the shunt state
+    assert load == trackcheck.S8_DRIVE_LOAD and loads == {"shunt": trackcheck.S8_SHUNT_LOAD}
+
+
+def test_s8_deck_holds_both_states_and_the_options(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        raise trackcheck.spice.SimulationError("stopped here")
+
+    monkeypatch.setattr(drivestate.spice, "run", fake_run)
+    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
+    with pytest.raises(trackcheck.spice.SimulationError):
+        trackcheck.s8_states("tt", tmp_path, setup, 23, 15, options="noopiter")
+    assert len(decks) == 1
+    text = decks[0]
+    assert "\n.option noopiter\n" in text and "tran 10p 1.8e-08 0 2e-10" in text
+    hold = next(line for line in text.splitlines() if line.startswith("vholdp"))
+    assert pwl_points(hold)[-1] == (pytest.approx(6.05e-9), 1.2)
+
+    # s8_drive high through the drive state only, s8_shunt from the shunt state on
+    source = {line.split()[0]: line for line in text.replace("\n+ ", " ").splitlines() if line.startswith("vs_s8")}
+    assert pwl_points(source["vs_s8_shunt"])[-1] == (pytest.approx(6.05e-9), 1.2)
+    assert pwl_points(source["vs_s8_drive"])[-1] == (pytest.approx(6.05e-9), 0.0)

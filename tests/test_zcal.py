@@ -559,3 +559,21 @@ def test_every_rtl_output_changes_on_an_edge(tmp_path):
     assert changes[1] == pytest.approx(edges[1], abs=1e-12)
     stray = [time for time in changes if min(abs(time - edge) for edge in edges) > 1e-12]
     assert not stray, f"outputs change off the breakpoints at {stray[:5]}"
+
+
+def test_impedance_deck_takes_the_driver_options(tmp_path, monkeypatch):
+    from sst_tx import drivestate
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        raise drivestate.spice.SimulationError("stopped here")
+
+    monkeypatch.setattr(drivestate.spice, "run", fake_run)
+    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
+    for options in (bench.DRIVER_OPTIONS, ""):
+        with pytest.raises(drivestate.spice.SimulationError):
+            drivestate.pad_impedance("tt", tmp_path, 23, 15, setup_=setup, options=options)
+    assert bench.DRIVER_OPTIONS == "noopiter"
+    assert "\n.option klu\n.option noopiter\n.control\n" in decks[0]
+    assert "noopiter" not in decks[1]
