@@ -50,11 +50,17 @@ S8_SHUNT_HOLD = 12e-9
 UI = 400e-12
 ISOLATED_PERIOD = (0, 0, 1, 1)
 ISOLATED_SETTINGS = tuple(deemph.SETTINGS[1:])
-ISOLATED_START = 1e-9
+ISOLATED_START = 0.4e-9
 # The tail holds the pair of the last block read at the largest pad delay the correlation can find
 # (4 UI), which a driver whose pads do not follow the bits can give.
 ISOLATED_TAIL = 6
 ISOLATED_MAX_STEP = 20e-12
+# The line sources are B-sources with the PWL's waveform, which set no breakpoints, and reltol is
+# twice the default. Against PWL sources, the default reltol and a 1 ns start, every setting's
+# isolated level moved by at most 0.009 dB (tt, slow and fast at -40 C, 105 C and their own
+# temperature) for 0.7x the CPU.
+ISOLATED_OPTIONS = "reltol=2e-3"
+ISOLATED_BREAKPOINTS = False
 # The run starts at setting 0 on steady data, an operating point that converges at every corner.
 # Each setting then holds BLOCK bits. The enables reach the pads more than a UI ahead of data sent
 # with them (tt), so they change CHANGE UI into the block and the pairs that start SKIP UI into it
@@ -65,7 +71,9 @@ ISOLATED_MAX_STEP = 20e-12
 # first in every other block) and by 0.12 dB (7 bits), so the blocks keep 8 bits. The bits of the
 # first block ahead of its change serve as the lead-in.
 ISOLATED_LEAD = 0
-# The settings are read in four transients side by side, each from setting 0.
+# The settings are read in four transients side by side, each from setting 0. A setting's level
+# depends on the setting ahead of it while vmid settles: in one run of settings 9 to 16, setting 13
+# after 12 read 0.30 dB shallower (low polarity, slow at -40 C) than after setting 0.
 ISOLATED_PARTS = 4
 BLOCK = 8
 CHANGE = 3
@@ -362,8 +370,8 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
                  name="isolated"):
     """One transient of 0011 data through the settings in turn, and each setting's isolated levels.
 
-    Every segment line comes from a PWL of the bits sent through the bench's line drivers, and
-    the enables step at each block. Returns (levels, CPU seconds) with levels as
+    Every segment line comes from the PWL waveform of the bits sent through the bench's line
+    drivers, and the enables step at each block. Returns (levels, CPU seconds) with levels as
     isolated_levels gives them.
     """
     folder = Path(folder)
@@ -375,7 +383,7 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
     changes = [0.0] + [edge_time(block_start(index) + CHANGE) for index in range(len(settings))]
     sources = drivestate.stepped_sources(setup, states, changes)
     sources.update(segment_lines.bit_sources([int(bit) for bit in stream], setup.vdd, UI, drivestate.DATA_EDGE,
-                                             start=ISOLATED_START))
+                                             start=ISOLATED_START, breakpoints=ISOLATED_BREAKPOINTS))
     lines = drivestate.circuit(setup, states[0], load, sources=sources)
     stop = edge_time(stream.size)
     output = folder / f"{name}.txt"
@@ -383,7 +391,7 @@ def isolated_run(corner, folder, setup, pu, pd, track=None, settings=ISOLATED_SE
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.6g} 0 {ISOLATED_MAX_STEP:.6g}",
                f"wrdata {output.name} v(txp) v(txn)"]
     text = drivestate.deck(f"tx_driver isolated non-transition bits, {corner}, {len(settings)} settings",
-                           lines, control)
+                           lines, control, options=ISOLATED_OPTIONS)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

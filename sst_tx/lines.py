@@ -62,8 +62,8 @@ def sequences(bits, previous=None, before=None):
     return out
 
 
-def pwl(levels_, vdd, ui, edge, start=0.0):
-    """PWL text of a level list, one level a UI from start, with edges of the given 0-100% time."""
+def _corners(levels_, vdd, ui, edge, start):
+    """(time, volts) corners of a level list, one level a UI from start, edges of 0-100% time edge."""
     if not levels_:
         raise LineError("no levels")
     if not 0 < edge < ui:
@@ -73,32 +73,61 @@ def pwl(levels_, vdd, ui, edge, start=0.0):
         if levels_[index] != levels_[index - 1]:
             at = start + index * ui
             points += [(at - edge / 2, vdd * levels_[index - 1]), (at + edge / 2, vdd * levels_[index])]
+    return points
+
+
+def pwl(levels_, vdd, ui, edge, start=0.0):
+    """PWL text of a level list, one level a UI from start, with edges of the given 0-100% time."""
+    points = _corners(levels_, vdd, ui, edge, start)
     pairs = [f"{t * 1e12:.3f}p {v:.6g}" for t, v in points]
     rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=LINES):
-    """PWL of every named line for bits sent from start, bit n over [start + n ui, start + (n+1) ui)."""
+class Behavioural(str):
+    """A line's source value written as a B-source expression, which sets no breakpoints."""
+
+
+def behavioural(levels_, vdd, ui, edge, start=0.0):
+    """The waveform of pwl() as a B-source expression of time, for a source without breakpoints."""
+    points = _corners(levels_, vdd, ui, edge, start)
+    if len(points) == 1:
+        return Behavioural(f"v = {points[0][1]:.6g}")
+
+    # pwl() of a B-source carries its last slope on, so the last level is held to 1 s
+    points.append((points[-1][0] + 1.0, points[-1][1]))
+    pairs = [f"{t:.6e}, {v:.6g}" for t, v in points]
+    rows = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return Behavioural("v = pwl(time, " + ",\n+ ".join(rows) + ")")
+
+
+def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=LINES, breakpoints=True):
+    """PWL of every named line for bits sent from start, bit n over [start + n ui, start + (n+1) ui).
+
+    Without breakpoints each line gets the same waveform from a B-source.
+    """
     found = sequences(bits, previous)
     unknown = set(names) - set(found)
     if unknown:
         raise LineError(f"no lines {sorted(unknown)}")
-    return {name: pwl(found[name], vdd, ui, edge, start) for name in names}
+    shape = pwl if breakpoints else behavioural
+    return {name: shape(found[name], vdd, ui, edge, start) for name in names}
 
 
 def drivers(values, supply="vdd", ground="vss", wire=None):
     """Deck lines that drive each line from its source value through SOURCE_OHM and two kit inverters.
 
-    values maps a line to a source value (a DC level or a PWL). The two inverters
-    keep the line's polarity. wire adds a capacitor of that many farads on each line.
+    values maps a line to a source value (a DC level or a PWL, or a Behavioural expression for
+    a B-source). The two inverters keep the line's polarity. wire adds a capacitor of that many
+    farads on each line.
     """
     unknown = set(values) - set(LINES + CLASS_LINES)
     if unknown:
         raise LineError(f"no lines {sorted(unknown)}")
     out = []
     for name, value in values.items():
-        out += [f"vl_{name} {name}_src 0 {value}",
+        source = f"bl_{name}" if isinstance(value, Behavioural) else f"vl_{name}"
+        out += [f"{source} {name}_src 0 {value}",
                 f"rl_{name} {name}_src {name}_in {SOURCE_OHM}",
                 f"xl_{name}1 {name}_mid {name}_in {supply} {ground} {FIRST_CELL}",
                 f"xl_{name}2 {name} {name}_mid {supply} {ground} {LAST_CELL}"]

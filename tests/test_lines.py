@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from sst_tx import lines
+from sst_tx import lines, spice, wave
 from sst_tx.lines import LineError
 
 # (bit, previous, before): data rise fall trans, steady_trans steady_steady trans_steady
@@ -127,3 +127,72 @@ def test_drivers_of_the_lines():
     for unknown in ("dm", "dp", "data_x"):
         with pytest.raises(LineError):
             lines.drivers({unknown: "dc 0"})
+
+
+def behavioural_points(text):
+    """(time, value) pairs of a B-source's v = pwl(time, ...) expression."""
+    match = re.fullmatch(r"v = pwl\(time, (.*)\)", text.replace(",\n+ ", ", "), re.S)
+    assert match, text
+    values = [float(word) for word in match.group(1).split(", ")]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_behavioural_sources_keep_the_pwl_waveform():
+    bits = [0, 0, 1, 1, 0, 1, 0, 0]
+    plain = lines.bit_sources(bits, 1.2, 400e-12, 40e-12, start=1e-9)
+    free = lines.bit_sources(bits, 1.2, 400e-12, 40e-12, start=1e-9, breakpoints=False)
+    assert set(free) == set(plain)
+    for name in lines.LINES:
+        assert isinstance(free[name], lines.Behavioural) and not isinstance(plain[name], lines.Behavioural)
+        expected = points(plain[name])
+        found = behavioural_points(free[name]) if "pwl" in free[name] else [(0.0, float(free[name][4:]))]
+        if len(expected) == 1:
+            assert found == [(0.0, expected[0][1])]
+            continue
+        # the same corners, and the last level held on for 1 s, since pwl() of a B-source extrapolates
+        assert np.array(found[:-1]) == pytest.approx(np.array(expected), abs=1e-15)
+        assert found[-1] == pytest.approx((expected[-1][0] + 1.0, expected[-1][1]), abs=1e-6)
+    # data rises at bit 2 and falls at bit 4, both from 1 ns
+    assert [t for t, _ in behavioural_points(free["data"])][1:5] == pytest.approx(
+        [1.78e-9, 1.82e-9, 2.58e-9, 2.62e-9], abs=1e-15)
+    assert [v for _, v in behavioural_points(free["data_b"])][:5] == pytest.approx([1.2, 1.2, 0, 0, 1.2])
+    assert free["fall"] != free["rise"]
+    with pytest.raises(LineError):
+        lines.behavioural([], 1.2, 400e-12, 40e-12)
+    with pytest.raises(LineError):
+        lines.behavioural([0, 1], 1.2, 400e-12, 400e-12)
+
+
+def test_drivers_of_behavioural_sources():
+    value = lines.behavioural([0, 1], 1.2, 400e-12, 40e-12)
+    deck = lines.drivers({"data": value, "data_b": "dc 0"})
+    assert deck[0] == f"bl_data data_src 0 {value}"
+    assert deck[1] == f"rl_data data_src data_in {lines.SOURCE_OHM}"
+    assert deck[4] == "vl_data_b data_b_src 0 dc 0"
+    assert lines.behavioural([1, 1], 1.2, 400e-12, 40e-12) == "v = 1.2"
+
+
+def test_behavioural_source_in_ngspice_follows_its_pwl():
+    # each form through its own resistor, read past the last edge too
+    bits = [0, 0, 1, 1, 0, 1, 0, 0]
+    plain = lines.bit_sources(bits, 1.2, 400e-12, 40e-12, start=1e-9, names=("data", "rise"))
+    free = lines.bit_sources(bits, 1.2, 400e-12, 40e-12, start=1e-9, names=("data", "rise"), breakpoints=False)
+    deck = ["* behavioural line sources"]
+    for name in ("data", "rise"):
+        deck += [f"vp_{name} p_{name} 0 {plain[name]}", f"rp_{name} p_{name} 0 1k",
+                 f"bf_{name} f_{name} 0 {free[name]}", f"rf_{name} f_{name} 0 1k"]
+    folder = spice.BUILD / "tests" / "lines" / "behavioural"
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "tran 5p 6n 0 10p",
+             "wrdata sources.txt v(p_data) v(f_data) v(p_rise) v(f_rise)", ".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sources.txt").unlink(missing_ok=True)
+    spice.run("\n".join(deck) + "\n", folder, "sources")
+    data = wave.load(folder / "sources.txt")
+    assert data["time"][-1] == pytest.approx(6e-9)
+    for name in ("data", "rise"):
+        assert np.max(np.abs(data[f"v(f_{name})"] - data[f"v(p_{name})"])) < 1e-6
+    # data high over bits 2 and 3, rise over bits 2 and 5, both low from bit 6 to the end
+    found = wave.sample(data["time"], data["v(f_data)"], [2.2e-9, 2.9e-9, 5.9e-9])
+    assert found == pytest.approx([1.2, 0, 0], abs=1e-9)
+    found = wave.sample(data["time"], data["v(f_rise)"], [2.0e-9, 2.8e-9, 3.2e-9, 5.9e-9])
+    assert found == pytest.approx([1.2, 0, 1.2, 0], abs=1e-9)
