@@ -35,8 +35,6 @@ SECOND_HOLD = 5e-9
 # pair of breakpoints and not two.
 SETTLED_PIN_EDGE = 40e-12
 
-# Newton from the zero guess never reaches these operating points, so gmin stepping starts at once.
-HELD_OPTIONS = "noopiter"
 
 # s8 alone, held so that each leg drops vdd/4 with the 200 ohm leg at its target
 S8_DRIVE = ("s8_drive",)
@@ -200,7 +198,7 @@ def s8_levels(corner, folder, setup, pu, pd, track):
     states = {"drive": State(1, 1, 0, pu, pd, high=S8_DRIVE, track=track),
               "shunt": State(1, 1, 0, pu, pd, high=S8_SHUNT, track=track)}
     levels = drivestate.settle(corner, folder, states, S8_DRIVE_LOAD, setup, "s8", {"shunt": S8_SHUNT_HOLD},
-                               loads={"shunt": S8_SHUNT_LOAD}, options=HELD_OPTIONS)
+                               loads={"shunt": S8_SHUNT_LOAD}, options=drivestate.HELD_OPTIONS)
     return levels["drive"], levels["shunt"]
 
 
@@ -467,11 +465,11 @@ def run(corner, folder, files=None, cells=None, codes=None):
     isolated = isolated_tasks(corner, folder, setup, pu, pd, track)
     tasks = {
         "settled": (drivestate.settle, (corner, folder, states, drivestate.DIFF, setup, "settings", holds),
-                    {"options": HELD_OPTIONS, "pin_edge": SETTLED_PIN_EDGE}),
+                    {"options": drivestate.HELD_OPTIONS, "pin_edge": SETTLED_PIN_EDGE}),
         **isolated,
         "s8": (s8_levels, (corner, folder / "s8", setup, pu, pd, track), {}),
         "impedance": (drivestate.pad_impedance, (corner, folder / "impedance", pu, pd),
-                      {"setup_": setup, "options": HELD_OPTIONS}),
+                      {"setup_": setup, "options": drivestate.HELD_OPTIONS}),
     }
     runs = parallel.run(tasks)
 

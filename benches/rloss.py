@@ -19,8 +19,6 @@ START = 10e6
 STOP = 1.25e9
 POINTS = 125
 REFERENCE_OHM = 100.0
-# Newton from the zero guess never reaches these operating points, so gmin stepping starts at once.
-OPTIONS = "noopiter"
 
 # each pad through 50 ohm to vdd/2, so the port is 100 ohm differential and holds mission levels
 PORT = Load("hold", REFERENCE_OHM / 2, 0.5, ac=True)
@@ -90,7 +88,7 @@ def ac_waves(corner, folder, setup, pu, pd, track=None):
                     f"wrdata {path.name} re(vdiff) im(vdiff)"]
         previous = states[name]
     lines = drivestate.circuit(setup, states[names[0]], PORT)
-    text = drivestate.deck(f"tx_driver return loss, {corner}, setting {SETTING}", lines, control, options=OPTIONS)
+    text = drivestate.deck(f"tx_driver return loss, {corner}, setting {SETTING}", lines, control, options=drivestate.HELD_OPTIONS)
     spice.run(text, folder, "rloss")
     result = {}
     for name in names:

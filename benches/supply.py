@@ -26,8 +26,6 @@ SETTLE_BITS = 4
 TAIL_BITS = 3
 COMPARE_BITS = prbs.period(7)
 MAX_STEP = 25e-12
-# Newton from the zero guess never reaches the operating point, so gmin stepping starts at once.
-OPTIONS = "noopiter"
 # A pad edge of 60 to 80 ps (20 to 80%) starts switching about 50 ps ahead of its crossing, so each
 # window opens that much earlier to keep the whole edge in its own bit.
 LEAD = 50e-12
@@ -211,7 +209,7 @@ def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None):
     control = ["set wr_singlescale", "set wr_vecnames",
                f"tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
                f"wrdata {output.name} v(data) v(txp) v(txn) i(vvddtx) i(vvdd) i(vvdd_seg)"]
-    text = drivestate.deck(f"tx_driver supply charge, {corner}, setting {SETTING}", lines, control, options=OPTIONS)
+    text = drivestate.deck(f"tx_driver supply charge, {corner}, setting {SETTING}", lines, control, options=drivestate.HELD_OPTIONS)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "supply")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

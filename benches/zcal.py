@@ -67,11 +67,6 @@ RETRY_CAUSES = ("timestep too small", "time reversal")
 LOOP_SOLVERS = ("method=trap", "method=gear", "method=gear chgtol=1e-16")
 OFFSET_SOLVERS = ("method=gear", "method=trap", "method=gear chgtol=1e-16")
 
-# The tx_driver decks start from drivestate's start state, whose direct Newton solution
-# fails at every point, so their operating point goes straight to gmin stepping. It
-# starts from zero either way and gives the same levels, 100 Newton iterations sooner.
-DRIVER_OPTIONS = "noopiter"
-
 
 class BenchError(RuntimeError):
     pass
@@ -503,8 +498,8 @@ def main(argv=None):
         readings = parallel.run({
             "legs": (run_legs, (args.corner, folder / "legs", header, netlist, vdd, pu, pd), {}),
             "impedance": (drivestate.pad_impedance, (args.corner, folder / "impedance", pu, pd),
-                          {"setup_": driver, "options": DRIVER_OPTIONS}),
-            "s8": (trackcheck.s8_states, (args.corner, folder / "s8", driver, pu, pd), {"options": DRIVER_OPTIONS}),
+                          {"setup_": driver, "options": drivestate.HELD_OPTIONS}),
+            "s8": (trackcheck.s8_states, (args.corner, folder / "s8", driver, pu, pd), {"options": drivestate.HELD_OPTIONS}),
         })
         legs = readings["legs"][0]
         impedance = readings["impedance"][0]

@@ -32,6 +32,9 @@ DATA_EDGE = 40e-12
 PIN_EDGE = 100e-12
 HOLD_TIME = 3e-9
 HOLD_STEP = 200e-12
+# Newton from the zero guess never reaches a tx_driver operating point (it runs out of iterations
+# at -40 C and gives up at once at 105 C), so the held decks go to gmin stepping at once.
+HELD_OPTIONS = "noopiter"
 SETTLED = 2e-3
 
 

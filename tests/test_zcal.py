@@ -571,9 +571,9 @@ def test_impedance_deck_takes_the_driver_options(tmp_path, monkeypatch):
 
     monkeypatch.setattr(drivestate.spice, "run", fake_run)
     setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
-    for options in (bench.DRIVER_OPTIONS, ""):
+    for options in (drivestate.HELD_OPTIONS, ""):
         with pytest.raises(drivestate.spice.SimulationError):
             drivestate.pad_impedance("tt", tmp_path, 23, 15, setup_=setup, options=options)
-    assert bench.DRIVER_OPTIONS == "noopiter"
+    assert drivestate.HELD_OPTIONS == "noopiter"
     assert "\n.option klu\n.option noopiter\n.control\n" in decks[0]
     assert "noopiter" not in decks[1]
