@@ -79,7 +79,7 @@ def run(corner, folder):
     codes = lane.codes(corner, folder / "codes")
     track = codes["track"]
     timing = lane.timing_run(corner, folder / "timing", blocks, vdd,
-                             lane.drive(0, codes["pu"], codes["pd"], track))
+                             lane.drive(0, codes["pu"], codes["pd"], track), aggressors=False)
     drive = lane.drive(SETTING, codes["pu"], codes["pd"], track)
 
     # the measured window holds whole clk_word periods once the first word has reached the pads

@@ -68,6 +68,10 @@ LATENCY_WINDOW = 3
 COMPARE_BITS = 140
 MAX_STEP = 20e-12
 
+# The lane deck releases reset this much earlier than the front run, a whole number of ckin
+# periods, so that its clocks and words run exactly that much earlier.
+LANE_LEAD = 2 * CLOCK
+
 # channel sweep for the model: 100 MHz steps to 40 GHz
 SWEEP_POINTS = 401
 SWEEP_STOP = 40e9
@@ -263,7 +267,7 @@ def includes(header, design):
     return lines + [f".include {Path(path).resolve()}" for path in design.files + [design.channel]]
 
 
-def bench_sources(vdd, drive):
+def bench_sources(vdd, drive, release=RELEASE):
     """Supplies, bench clock and reset, static pins, and the RTL output register on its own
     supply (vdd_rtl) so that the IP's domains carry only the IP."""
     lines = [""] + [f"v{name} {name} 0 {vdd}" for name in SUPPLIES + ("vdd_rtl",)] + ["vvss vss 0 0"]
@@ -275,7 +279,7 @@ def bench_sources(vdd, drive):
         f"vckn ckn_src 0 PULSE({vdd} 0 {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CLOCK})",
         f"rckp ckp_src ckin_p {SOURCE_OHM}",
         f"rckn ckn_src ckin_n {SOURCE_OHM}",
-        f"vpor por_src 0 PWL(0 0 {RELEASE} 0 {RELEASE + PIN_EDGE} {vdd})",
+        f"vpor por_src 0 PWL(0 0 {release:.6g} 0 {release + PIN_EDGE:.6g} {vdd})",
         f"rpor por_src por_n {PIN_OHM}",
         f"rporreg por_src por_reg {PIN_OHM}",
     ]
@@ -320,10 +324,10 @@ def control(stop, probes, output):
     ]
 
 
-def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, output):
+def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, output, release=RELEASE):
     """Lane deck text. data holds the eight register D sources; aggressors is None for quiet
-    aggressor lines or a pair of (p, n) PWL sources."""
-    lines = [f"* {title}"] + includes(header, design) + bench_sources(vdd, drive) + register(data)
+    aggressor lines or a pair of (p, n) sources, each a PWL or a Behavioural expression."""
+    lines = [f"* {title}"] + includes(header, design) + bench_sources(vdd, drive, release) + register(data)
 
     # transmitter, channel and receiver
     lines += [
@@ -339,10 +343,11 @@ def deck(title, header, design, vdd, drive, data, aggressors, stop, probes, outp
     if aggressors is None:
         lines += [f"rquiet1 agg1_p agg1_n {RECEIVER_OHM}", f"rquiet2 agg2_p agg2_n {RECEIVER_OHM}"]
     else:
-        for index, (positive, negative) in enumerate(aggressors, start=1):
+        for index, pair in enumerate(aggressors, start=1):
+            for side, value in zip("pn", pair):
+                kind = "b" if isinstance(value, segment_lines.Behavioural) else "v"
+                lines.append(f"{kind}a{index}{side} agg{index}_src_{side} 0 {value}")
             lines += [
-                f"va{index}p agg{index}_src_p 0 {positive}",
-                f"va{index}n agg{index}_src_n 0 {negative}",
                 f"ra{index}p agg{index}_src_p agg{index}_p {SOURCE_OHM}",
                 f"ra{index}n agg{index}_src_n agg{index}_n {SOURCE_OHM}",
             ]
@@ -718,14 +723,15 @@ def analyse_step(waves, vdd):
 
 # Timing and aggressor sources from block runs
 
-def timing_run(corner, folder, design, vdd, drive):
+def timing_run(corner, folder, design, vdd, drive, aggressors=True):
     """Everything the lane deck needs before it is written, from short block runs: the
     register clock's phase and the first bit's delay to the data line (front run), the driver's
     delay, swing, edge and common mode at the pad (step run), and the aggressor source
-    that copies them."""
+    that copies them (left uncalibrated for a deck with quiet aggressors)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return timing_of(corner, folder, design, block_runs(timing_tasks(corner, folder, design, vdd, drive)))
+    return timing_of(corner, folder, design, block_runs(timing_tasks(corner, folder, design, vdd, drive)),
+                     aggressors)
 
 
 def timing_tasks(corner, folder, design, vdd, drive):
@@ -735,15 +741,15 @@ def timing_tasks(corner, folder, design, vdd, drive):
             "step": (step_run, (corner, folder / "step", design, drive.pu, drive.pd), {"track": drive.track})}
 
 
-def timing_of(corner, folder, design, runs):
-    """The timing from the front and step runs, with the aggressor source calibrated."""
+def timing_of(corner, folder, design, runs, aggressors=True):
+    """The timing from the front and step runs, with the aggressor source calibrated where asked."""
     word_edge, line_latency, dcd, front_cpu = runs["front"]
     step_time, step_value, delay, swing, edge, common, step_cpu = runs["step"]
     first = word_edge + line_latency + delay
     timing = Timing(word_edge, int(round((first - word_edge) / UI)), (first / UI) % 1.0, swing, edge,
                     common, front_cpu + step_cpu, line_latency=line_latency, driver_delay=delay, dcd=dcd,
                     step_time=step_time, step_value=step_value)
-    return calibrate(corner, folder, design, timing)
+    return calibrate(corner, folder, design, timing) if aggressors else timing
 
 
 def retime(corner, folder, design, timing, drive, step=None):
@@ -1038,8 +1044,9 @@ def lane_run(corner, folder, design, drive, timing, vdd, compare=COMPARE_BITS,
     window = range(max(timing.latency - LATENCY_WINDOW, 0), timing.latency + LATENCY_WINDOW + 2)
     first = window[-1]
     last = first + compare
-    stop = timing.word_edge + (last + 2) * UI
-    origin = timing.word_edge
+    lead = lane_lead()
+    origin = timing.word_edge - lead
+    stop = origin + (last + 2) * UI
 
     # victim words, changing half a word away from the register clock edges
     words = int(np.ceil(stop / WORD)) + 1
@@ -1048,29 +1055,47 @@ def lane_run(corner, folder, design, drive, timing, vdd, compare=COMPARE_BITS,
     data = [pwl(nrz(sent[i::8] * vdd, boundaries, PIN_EDGE)) for i in range(8)]
 
     # aggressors, synchronous with the victim's pad edges
-    start = (timing.pad_phase + aggressor_phase) % 1.0 + 1.0
-    count = int(np.ceil(stop / UI)) + 2
-    aggressors = []
-    patterns = []
-    for order, seed in AGGRESSORS:
-        pattern = prbs.prbs(order, count, seed)
-        patterns.append(pattern)
-        edges = (start + np.arange(count) - 1) * UI
-        positive = timing.common + (pattern * 2.0 - 1) * timing.source_swing / 4
-        negative = timing.common - (pattern * 2.0 - 1) * timing.source_swing / 4
-        aggressors.append((pwl(nrz(positive, edges, timing.source_ramp)),
-                           pwl(nrz(negative, edges, timing.source_ramp))))
+    aggressors, patterns, first_edge = aggressor_sources(timing, aggressor_phase, int(np.ceil(stop / UI)) + 2,
+                                                         int(round(lead / UI)))
 
     title = f"sst_tx lane, {corner}, setting {drive.setting}"
     text = deck(title, header, design, vdd, drive, data, aggressors, stop,
-                ["v(far_p)", "v(far_n)", "v(txp)", "v(txn)", "v(agg1_p)", "v(agg1_n)"], "lane.txt")
+                ["v(far_p)", "v(far_n)", "v(txp)", "v(txn)", "v(agg1_p)", "v(agg1_n)"], "lane.txt",
+                RELEASE - lead)
     waves, cpu = simulate(text, folder, "lane", "lane.txt", stop)
     reference = None
     if model is not None:
-        reference = Reference(model, drive.setting, patterns, (start - 1.0) * UI, ami)
+        reference = Reference(model, drive.setting, patterns, first_edge, ami)
     return analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, plot=plot,
                         title=f"sst_tx lane, {design.source}, {corner}, setting {drive.setting}",
                         reference=reference)
+
+
+def lane_lead():
+    """LANE_LEAD, which must be a whole number of ckin periods inside the front run's reset."""
+    periods = LANE_LEAD / CLOCK
+    if abs(periods - round(periods)) > 1e-6 or not 0 <= LANE_LEAD < RELEASE:
+        raise LaneError(f"lane lead {LANE_LEAD:.4g} s is not a whole number of {CLOCK:.4g} s periods "
+                        f"inside the {RELEASE:.4g} s reset")
+    return round(periods) * CLOCK
+
+
+def aggressor_sources(timing, aggressor_phase, count, skip=0):
+    """The (p, n) source pair of each aggressor, its symbols, and the time at which symbol 0
+    leaves its source, aggressor_phase UI after the victim's pad edges. The sources are
+    B-sources, which set no breakpoints. The patterns start skip symbols in, so that a deck
+    started skip UI early meets the victim with the same symbols."""
+    start = (timing.pad_phase + aggressor_phase) % 1.0 + 1.0
+    edges = (start + np.arange(count) - 1) * UI
+    sources, patterns = [], []
+    for order, seed in AGGRESSORS:
+        pattern = prbs.prbs(order, count + skip, seed)[skip:]
+        patterns.append(pattern)
+        positive = timing.common + (pattern * 2.0 - 1) * timing.source_swing / 4
+        negative = timing.common - (pattern * 2.0 - 1) * timing.source_swing / 4
+        sources.append((segment_lines.held_pwl(nrz(positive, edges, timing.source_ramp)),
+                        segment_lines.held_pwl(nrz(negative, edges, timing.source_ramp))))
+    return sources, patterns, (start - 1.0) * UI
 
 
 def pad_alignment(time, pad, sent, window, first, last, origin):

@@ -235,7 +235,8 @@ def circuit(setup, state, load, sources=None, hold_sources=None):
         lines += [f"vs_{pin} {pin}_src 0 {value}", f"rs_{pin} {pin}_src {pin} {PIN_OHM}"]
 
     lines += ["", "xdrv " + " ".join(PORTS) + " tx_driver", ""]
-    return lines + load.lines(setup.vdd, hold_sources)
+    # the lane's channel and the IBIS loads have no hold sources to step
+    return lines + (load.lines(setup.vdd) if hold_sources is None else load.lines(setup.vdd, hold_sources))
 
 
 def pwl(points):

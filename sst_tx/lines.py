@@ -88,17 +88,24 @@ class Behavioural(str):
     """A line's source value written as a B-source expression, which sets no breakpoints."""
 
 
-def behavioural(levels_, vdd, ui, edge, start=0.0):
-    """The waveform of pwl() as a B-source expression of time, for a source without breakpoints."""
-    points = _corners(levels_, vdd, ui, edge, start)
+def held_pwl(points):
+    """The waveform of a PWL source's (time, volts) corners as a B-source expression of time."""
+    if not points:
+        raise LineError("no points for a B-source")
     if len(points) == 1:
         return Behavioural(f"v = {points[0][1]:.6g}")
 
-    # pwl() of a B-source carries its last slope on, so the last level is held to 1 s
-    points.append((points[-1][0] + 1.0, points[-1][1]))
-    pairs = [f"{t:.6e}, {v:.6g}" for t, v in points]
+    # pwl() of a B-source carries its last slope on past the last point, where a PWL source
+    # holds the last value, so the last level is held for another second
+    held = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{t * 1e12:.3f}e-12, {v:.6g}" for t, v in held]
     rows = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     return Behavioural("v = pwl(time, " + ",\n+ ".join(rows) + ")")
+
+
+def behavioural(levels_, vdd, ui, edge, start=0.0):
+    """The waveform of pwl() as a B-source expression of time, for a source without breakpoints."""
+    return held_pwl(_corners(levels_, vdd, ui, edge, start))
 
 
 def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=LINES, breakpoints=True):

@@ -252,6 +252,96 @@ def test_deck_has_a_source_for_each_domain():
     assert "\n.option klu" in text
 
 
+def numbers_of(expression):
+    body = expression.replace("\n+ ", " ")
+    assert body.startswith("v = pwl(time, ") and body.endswith(")")
+    return [float(value) for value in body[len("v = pwl(time, "):-1].split(",")]
+
+
+def test_behavioural_source_holds_the_pwl_points():
+    points = lane.nrz([0.6, 0.9, 0.9, 0.6], [0, 1e-9, 2e-9, 3e-9], 100e-12)
+    text = lane.segment_lines.held_pwl(points)
+    assert isinstance(text, lane.segment_lines.Behavioural)
+    values = numbers_of(text)
+    assert values[:-2] == pytest.approx([number for point in points for number in point], rel=1e-6)
+    # the last value is held, not carried on along the last edge
+    assert values[-2:] == pytest.approx([3.05e-9 + 1.0, 0.6], rel=1e-9)
+    assert lane.segment_lines.held_pwl([(0.0, 0.75)]) == "v = 0.75"
+    with pytest.raises(lane.segment_lines.LineError):
+        lane.segment_lines.held_pwl([])
+
+
+def test_behavioural_source_runs_as_the_pwl_source():
+    # unequal levels and a last edge well before the stop time, where a B-source's pwl() would
+    # carry the edge's slope on
+    points = lane.nrz([0.6, 0.9, 0.9, 0.5, 0.7], 0.37e-9 + np.arange(5) * UI, 37e-12)
+    where = folder("behavioural")
+    text = "\n".join(["* B-source against PWL source", f"va a 0 {lane.pwl(points)}", "ra a 0 1k",
+                      f"bb b 0 {lane.segment_lines.held_pwl(points)}", "rb b 0 1k", ".control", "set wr_singlescale",
+                      "set wr_vecnames", "tran 1p 3n 0 5p", "wrdata out.txt v(a) v(b)", ".endc", ".end"]) + "\n"
+    lane.spice.run(text, where, "behavioural")
+    waves = wave.load(where / "out.txt")
+    assert waves["time"][-1] == pytest.approx(3e-9)
+    assert np.max(np.abs(waves["v(a)"] - waves["v(b)"])) < 1e-6
+    assert waves["v(b)"][-1] == pytest.approx(0.7, abs=1e-6)
+    assert np.interp(0.37e-9 + 1.5 * UI, waves["time"], waves["v(b)"]) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_deck_writes_b_sources_and_the_release():
+    free = lane.segment_lines.Behavioural
+    aggressors = [(free("v = 0.7"), "PWL(0 0.5 1n 0.5)"), ("DC 0.6", free("v = 0.4"))]
+    text = lane.deck("t", CASES / "standin_channel.spice", standin(), VDD, DRIVE, ["DC 0"] * 8, aggressors,
+                     1e-9, ["v(txp)"], "out.txt", release=0.3e-9)
+    lines = text.splitlines()
+    for line in ("ba1p agg1_src_p 0 v = 0.7", "va1n agg1_src_n 0 PWL(0 0.5 1n 0.5)", "va2p agg2_src_p 0 DC 0.6",
+                 "ba2n agg2_src_n 0 v = 0.4", "ra1p agg1_src_p agg1_p 50", "ra2n agg2_src_n agg2_n 50",
+                 f"vpor por_src 0 PWL(0 0 3e-10 0 4e-10 {VDD})"):
+        assert line in lines
+    plain = lane.deck("t", CASES / "standin_channel.spice", standin(), VDD, DRIVE, ["DC 0"] * 8, None,
+                      1e-9, ["v(txp)"], "out.txt").splitlines()
+    assert f"vpor por_src 0 PWL(0 0 1.9e-09 0 2e-09 {VDD})" in plain
+
+
+def test_aggressor_sources_known_answer():
+    timing = lane.Timing(2.6e-9, 16, 0.3, 0.5, 60e-12, 0.6, 0.0, source_swing=0.8, source_ramp=50e-12)
+    sources, patterns, first_edge = lane.aggressor_sources(timing, 0.5, 40)
+    skipped, later, same_edge = lane.aggressor_sources(timing, 0.5, 40, 3)
+
+    # symbol 0 leaves at 0.3 + 0.5 UI, and the skipped patterns start three symbols in
+    assert first_edge == same_edge == pytest.approx(0.8 * UI)
+    for (order, seed), pattern, moved in zip(lane.AGGRESSORS, patterns, later):
+        assert np.array_equal(pattern, prbs.prbs(order, 40, seed))
+        assert np.array_equal(moved, prbs.prbs(order, 43, seed)[3:])
+    assert all(isinstance(value, lane.segment_lines.Behavioural) for pair in sources + skipped for value in pair)
+
+    # each symbol's level at its middle, p above n for a one, 0.8 V / 4 a side
+    for (positive, negative), pattern in zip(skipped, later):
+        p_values, n_values = numbers_of(positive), numbers_of(negative)
+        middles = first_edge + (np.arange(39) + 0.5) * UI
+        p_level = np.interp(middles, p_values[::2], p_values[1::2])
+        n_level = np.interp(middles, n_values[::2], n_values[1::2])
+        assert p_level == pytest.approx(0.6 + (pattern[:39] * 2.0 - 1) * 0.2)
+        assert n_level == pytest.approx(0.6 - (pattern[:39] * 2.0 - 1) * 0.2)
+
+
+def test_timing_without_aggressors_makes_no_calibration_run(monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("calibration run made")
+
+    monkeypatch.setattr(lane, "calibrate", no_run)
+    offset = np.arange(-2 * UI, 4 * UI, 1e-12)
+    runs = {"front": (2.6e-9, 14.3 * UI, 1e-12, 3.0),
+            "step": (offset, np.tanh(offset / 50e-12), 0.5e-9, 0.5, 60e-12, 0.6, 4.0)}
+    timing = lane.timing_of("tt", folder("quiet_timing"), standin(), runs, aggressors=False)
+    # the first bit at the pad 14.3 UI + 0.5 ns after the word edge
+    assert timing.latency == 16
+    assert timing.pad_phase == pytest.approx((2.6e-9 / UI + 14.3 + 1.25) % 1.0)
+    assert timing.cpu == pytest.approx(7.0)
+    assert timing.source_swing == 0.0
+    with pytest.raises(AssertionError, match="calibration"):
+        lane.timing_of("tt", folder("quiet_timing"), standin(), runs)
+
+
 def test_front_lines_keep_the_driver_input_only():
     lines = lane.front_lines(standin().files)
     assert not any(" tx_driver" in line for line in lines)
@@ -444,6 +534,47 @@ def test_standin_lane_is_error_free(timing, good_lane):
 def test_standin_aggressors_land_at_the_asked_phase(good_lane):
     figures, _ = good_lane
     assert figures["aggressor_phase_ui"] == pytest.approx(lane.AGGRESSOR_PHASE, abs=0.05)
+
+
+def test_lane_lead_runs_the_same_lane_earlier(timing, monkeypatch):
+    # the stand-in lane released two ckin periods early: the same victim and aggressor bits,
+    # 1.6 ns earlier
+    lead = 2 * lane.CLOCK
+    figures, waves = {}, {}
+    for name, value in (("on_time", 0.0), ("early", lead)):
+        monkeypatch.setattr(lane, "LANE_LEAD", value)
+        where = folder(f"lead_{name}")
+        figures[name] = lane.lane_run("tt", where, standin(), DRIVE, timing, VDD, compare=32)
+        waves[name] = wave.load(where / "lane.txt")
+    for key in ("errors", "bits", "latency_ui"):
+        assert figures["early"][key] == figures["on_time"][key]
+    assert figures["early"]["errors"] == 0
+    assert figures["early"]["eye_height_mv"] == pytest.approx(figures["on_time"]["eye_height_mv"], abs=2)
+
+    # the aggressor pads, which no stand-in gate retimes, carry the same symbols, read late in
+    # each symbol, where the edge is over
+    early, on_time = waves["early"], waves["on_time"]
+    first_edge = (timing.pad_phase + lane.AGGRESSOR_PHASE) % 1.0 * UI
+    grid = first_edge + (np.arange(int(early["time"][-1] / UI) - 1) + 0.8) * UI
+    shifted = {name: np.interp(grid + lead, on_time["time"], on_time[name]) for name in ("v(agg1_p)", "v(agg1_n)")}
+    moved = {name: np.interp(grid, early["time"], early[name]) for name in shifted}
+    difference = (moved["v(agg1_p)"] - moved["v(agg1_n)"]) - (shifted["v(agg1_p)"] - shifted["v(agg1_n)"])
+    assert np.max(np.abs(difference)) < 0.01 * timing.swing
+
+    # the far end a UI apart over the compared bits
+    centres = timing.word_edge + (STANDIN_LATENCY + lane.LATENCY_WINDOW + 1 + np.arange(30) + 0.5) * UI
+    far_early = np.interp(centres - lead, early["time"], early["v(far_p)"] - early["v(far_n)"])
+    far_on_time = np.interp(centres, on_time["time"], on_time["v(far_p)"] - on_time["v(far_n)"])
+    assert np.max(np.abs(far_early - far_on_time)) < 0.02 * FAR_SWING
+
+
+def test_lane_lead_is_whole_ckin_periods_inside_the_reset(monkeypatch):
+    monkeypatch.setattr(lane, "LANE_LEAD", 2 * lane.CLOCK)
+    assert lane.lane_lead() == pytest.approx(1.6e-9)
+    for wrong in (1.5 * lane.CLOCK, lane.RELEASE + lane.CLOCK, -lane.CLOCK):
+        monkeypatch.setattr(lane, "LANE_LEAD", wrong)
+        with pytest.raises(lane.LaneError, match="lane lead"):
+            lane.lane_lead()
 
 
 def test_own_step_of_the_chosen_setting(timing, standin_model):
