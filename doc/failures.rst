@@ -1843,3 +1843,67 @@ once more on it (nominal code 11, strong 15, weak 11). The ripple is now 7.49 an
 and 8.10% at slow and 7.40 and 5.72% at fast, at -40 and 105 C (signoff sim supply at each corner,
 extracted output stage). The strong track takes its largest code, 15, so a stronger deficit there
 would need a wider leg set.
+
+Isolated levels after a setting other than 0
+--------------------------------------------
+
+The isolated bits were tried in two transients of eight settings in place of four of four, with
+the pads' delay found for each group of four blocks, to save a parse and an operating point on each
+run (0.59 to 0.63 times the CPU). Setting 13's low isolated level moved by 0.30 dB at slow and
+-40 C, and by 0.039 dB at slow and 105 C. While vmid settles, an isolated level follows the setting
+ahead of it: setting 13 read -4.747 dB after setting 0 and -4.451 dB after setting 12. The runs
+stay at four, each starting from setting 0.
+
+B-source PWL carried on past its last point
+-------------------------------------------
+
+The first B-source versions of the isolated bits' data lines and of the lane's aggressors wrote the
+PWL's corners as `v = pwl(time, ...)`. ngspice's pwl() of a B-source carries the slope of its last
+segment on past the last point, where a PWL source holds its last value, so a line whose last corner
+ended an edge ran on to -52.8 V in a test deck. sst_tx.lines.held_pwl now adds a point one second
+after the last that holds the last level, and a test runs each B-source beside its PWL source in
+ngspice.
+
+Channel load without hold sources
+---------------------------------
+
+Stepped hold levels, which let s8's drive and shunt states share a deck, made drivestate.circuit
+pass the stepped sources to every load's lines(). The lane's channel load and the IBIS loads take
+only vdd, so the lane's step runs stopped with a TypeError. The stand-in lane tests caught it before
+any bench ran on it. circuit now passes hold sources only to a load that has them.
+
+Comparator decisions under a looser reltol
+------------------------------------------
+
+reltol=2e-3 on the zcal loop held every code, impedance and offset at all 16 points, but at tt
+mismatch sample 4 the pull-down walk flipped one decision earlier (loop time 3.83146 against
+3.72907 us), and only the RTL's halving of the two flip points kept the code at 22. On the offset
+staircases it moved the high comparator's offset by 0.21 mV at slow and 105 C and stopped the bench
+at slow and -40 C and at fast and 105 C. tx_comp regenerates from near balance, where the tolerance
+moves its decision time by up to 10%. Every tx_cal deck keeps the default tolerances.
+
+Held states ringing under looser tolerances
+-------------------------------------------
+
+The held tx_driver decks take 200 ps steps, on which the trapezoidal rule leaves about 0.25 mV of
+point-to-point ringing on the pads. reltol=2e-3 or trtol=14 grew it to about 6 mV, and the settle
+check of the 3 ns states failed at slow and -40 C (2.11 mV late in a hold). The held decks keep the
+default tolerances and take noopiter, which reaches the same operating points, because the plain
+Newton pass from zero fails on every tx_driver deck and gmin stepping finds the point either way.
+
+s8's two states in one deck, shunt first
+----------------------------------------
+
+With s8's shunt state ahead of its drive state in one deck, the drive state started from the shunt
+state's vmid and read 0.07 mV off at tt and -40 C (4.75 mV at the end of a 3 ns hold in the deemph
+bench, which failed its settle check). The drive state now comes first, straight after the start
+state as in its own deck before, and the hold levels step to the shunt load's with the shunt state.
+Both states then read within 2 uV of their separate runs.
+
+Lane eye at fast under reltol=2e-3
+----------------------------------
+
+reltol=2e-3 on the lane deck moved the eye by -0.63 mV at tt and +0.15 mV at slow, but by -1.58 mV
+at fast (-1.15 mV with chgtol=1e-13), over the 1 mV allowed, for 0.92 times the CPU there. The lane
+keeps the default tolerances. The front run's duty-cycle figure moved by 0.07 to 0.25 ps under any
+change of its deck, a 1.6 ns shift of the reset included, so the front and step runs keep theirs.
