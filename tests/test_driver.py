@@ -1322,21 +1322,34 @@ def dc_points(corner, points, temp=None):
         probes = {**DC_PROBES, **s8_probes()}
         decks = [driver_deck(corner, folder, setting, level, [], load="diff", temp=temp, load_ohms=ohms)
                  for setting, level, ohms in new.values()]
-        # Each point prints to a file of its own, because the warnings of the next op go to
-        # stderr and can land inside a buffered print line of the log.
-        analysis = []
-        for index, deck in enumerate(decks):
-            (folder / f"point{index}.txt").unlink(missing_ok=True)
-            if index:
-                analysis += alter_lines(decks[index - 1], deck)
-            analysis += ["destroy all", "op"] + [f"let p{index}_{k} = {v}" for k, v in probes.items()]
-            analysis.append(f"print {' '.join(f'p{index}_{k}' for k in probes)} > point{index}.txt")
         setting, level, ohms = next(iter(new.values()))
-        deck = driver_deck(corner, folder, setting, level, analysis, load="diff", temp=temp, load_ohms=ohms)
+        deck = driver_deck(corner, folder, setting, level, ops_in_turn(folder, decks, probes), load="diff",
+                           temp=temp, load_ohms=ohms)
         spice.run(deck, folder, "op")
-        for index, key in enumerate(new):
-            DC_FIGURES[key] = point_figures(folder / f"point{index}.txt", f"p{index}_", probes)
+        DC_FIGURES.update(zip(new, figures_in_turn(folder, len(decks), probes)))
     return [DC_FIGURES[key] for key in keys]
+
+
+def ops_in_turn(folder, decks, probes):
+    """Control lines that solve the operating point of each deck in turn, in the first deck.
+
+    The sources that differ from the deck before are altered ahead of each op. Each point
+    prints to a file of its own, because the warnings of the next op go to stderr and can
+    land inside a buffered print line of the log.
+    """
+    analysis = []
+    for index, deck in enumerate(decks):
+        (folder / f"point{index}.txt").unlink(missing_ok=True)
+        if index:
+            analysis += alter_lines(decks[index - 1], deck)
+        analysis += ["destroy all", "op"] + [f"let p{index}_{k} = {v}" for k, v in probes.items()]
+        analysis.append(f"print {' '.join(f'p{index}_{k}' for k in probes)} > point{index}.txt")
+    return analysis
+
+
+def figures_in_turn(folder, count, probes):
+    """The figures of each point that ops_in_turn solved, in order."""
+    return [point_figures(folder / f"point{index}.txt", f"p{index}_", probes) for index in range(count)]
 
 
 def point_figures(path, prefix, probes):
@@ -1672,16 +1685,8 @@ def logic_figures(dm, dp):
         folder.mkdir(parents=True, exist_ok=True)
         decks = [logic_deck("tt", folder, *pair)[0] for pair in LOGIC_PAIRS]
         names = logic_deck("tt", folder, *LOGIC_PAIRS[0])[1]
-        analysis = []
-        for index, deck in enumerate(decks):
-            (folder / f"point{index}.txt").unlink(missing_ok=True)
-            if index:
-                analysis += alter_lines(decks[index - 1], deck)
-            analysis += ["destroy all", "op"] + [f"let p{index}_{k} = {v}" for k, v in names.items()]
-            analysis.append(f"print {' '.join(f'p{index}_{k}' for k in names)} > point{index}.txt")
-        spice.run(logic_deck("tt", folder, *LOGIC_PAIRS[0], analysis)[0], folder, "op")
-        for index, pair in enumerate(LOGIC_PAIRS):
-            LOGIC_FIGURES[pair] = point_figures(folder / f"point{index}.txt", f"p{index}_", names)
+        spice.run(logic_deck("tt", folder, *LOGIC_PAIRS[0], ops_in_turn(folder, decks, names))[0], folder, "op")
+        LOGIC_FIGURES.update(zip(LOGIC_PAIRS, figures_in_turn(folder, len(decks), names)))
     return LOGIC_FIGURES[dm, dp]
 
 
