@@ -598,3 +598,175 @@ in one parametrised test, took 2383 s (39.7 minutes) and 18,149 s of CPU (user 1
 197 s), and signed off the same way (spec 1749 s, faults 591 s). The lanes took 1092, 1062 and
 1233 CPU s, 3 to 7% more than in the run of 74d0c6a on the same decks, which is the machine's load
 of the day.
+
+Two-core budget
+---------------
+
+CI must also land on a 2-core machine, where .ci/run has the same 120 minutes, so the whole run is
+held to 12,000 CPU s. The run of 134cedb above took 18,149 CPU s on this machine, and the same kind
+of clone under `taskset` on two cores took 174 minutes. Each family of decks was compared against
+today's deck at tt, slow and fast, with these movements allowed: lane eye 1 mV with the same bits,
+levels 0.01 dB, impedance 0.05 ohm, return loss 0.05 dB, ripple 0.1 points and energy
+0.02 pJ/bit. A setting that passed at tt and moved a figure further at another corner was not taken
+for that family. The comparisons were made on a loaded machine (load 15 to 25 on 8 cores), so the
+CPU ratios below are from runs made side by side or at about the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - taken
+     - largest movement against today's deck
+     - CPU
+     - not taken, and why
+   * - lane transient (tx_top through the channel)
+     - aggressor sources as B-sources with the same waveform behind the same 50 ohm, and a
+       reset 1.6 ns (two ckin periods) ahead of the front run's, with the aggressor patterns
+       started 4 symbols in so that each victim bit meets the same aggressor bits
+     - eye +0.08, +0.31 and +0.42 mV at tt, slow and fast, the same 140 bit decisions, model and
+       AMI agreement within 0.09 points
+     - 0.92 to 0.94x
+     - reltol=2e-3 (eye -1.58 mV at fast), chgtol=1e-13 with it (-1.15 mV), trtol=14 (no effect)
+   * - front, step, delay and level runs of the model and lane benches
+     - unchanged
+     - 
+     - 
+     - any option or a shorter reset moved the front run's dcd by 0.07 to 0.25 ps, its printed
+       digit, and the step's edge by 0.2 ps for almost no CPU; FRONT_UI has under 1 UI to spare
+   * - isolated bits (deemph, model and lane benches, s15_data_swapped)
+     - data lines from B-sources with the PWL's waveform, reltol=2e-3, a 0.4 ns start
+     - every level within 0.0085 dB at seven points (tt, slow and fast at -40 and 105 C and tt at
+       25 C), isolated error within 0.0033 dB on the same setting
+     - 0.67 to 0.70x
+     - two transients of eight settings (setting 13 moved 0.30 dB at slow and -40 C), a shorter
+       tail (s15_data_swapped puts the pads 4 UI late at fast), trtol=14 (under 1%)
+   * - held states (deemph's settled states, s8 states and pad impedance)
+     - noopiter, holds of 9 and 5 ns in place of 12 and 7 ns, the enables and codes on the segment
+       lines' 40 ps edge, s8's drive and shunt states in one deck
+     - 0.0018 dB on any setting, impedance within 0.001 ohm, s8's legs within 0.016 ohm
+     - 0.70 to 0.80x
+     - reltol=2e-3 and trtol=14 (the settle check failed, Design failures), a 1 ns step (pd_ohm
+       -0.022 ohm and 0.0034 dB for 0.82x), holds of 7 and 4 ns (0.0044 dB for 3% more)
+   * - supply transient
+     - noopiter, 3 tail bits in place of 6
+     - ripple within 0.0007 points, the same worst bit and history, classes within 0.0001 pC
+     - 0.96x at -40 C, none at 105 C
+     - trtol=14 (ripple -0.107 points), a 40 ps step (+0.24 points and another worst bit)
+   * - rloss
+     - noopiter
+     - return loss the same to 0.0001 dB at all six points
+     - about 0.8x at -40 C, none at 105 C
+     - itl1=400, source stepping, gminfactor 3 to 100 and optran, each slower or no faster
+   * - zcal's loop and offset staircases
+     - unchanged
+     - 
+     - 
+     - reltol=2e-3 flipped a walk decision in the loop (tt sample 4) and moved or stopped the
+       staircases at slow and fast (Design failures); trtol=14 and itl4=30 changed no count
+   * - zcal's leg points (impedance and s8 states)
+     - noopiter, s8's two states in one deck (six ngspice runs a point in place of seven)
+     - codes, tracks, impedances, offsets and pins the same at all 16 points, shunt_to_drive
+       within 9e-5
+     - 0.84x over the 16 points
+     - the s8 states in the other order (0.07 mV on the drive state)
+   * - replica tables
+     - unchanged (they already skip the plain Newton pass)
+     - 
+     - 
+     - noopiter alone found another operating point at some codes (Cutting the run back)
+
+noopiter helps every tx_driver deck at -40 C, where the plain Newton pass from zero uses all its
+iterations before gmin stepping takes over; at 105 C it gives up after about three, so the gain
+there is small. Where it was taken, the figures matched today's to their last printed digit.
+
+In `make test`, tests/test_driver.py went from 1,478 to 921 CPU s on the same machine. The
+line-skew run takes a 15 ps step in place of 5 ps (88 to 92 CPU s a corner against 217 to 228), the
+held record of the timing tests is 3 UI shorter, every DC point of a corner and temperature is one
+deck with an alter between operating points, and the truth table of the segment logic is one deck.
+The line-skew figures moved by at most 0.32 ps (fast, setting 1 at 2.054 against 2.373 ps), which no
+tolerance of the list covers, and every test kept its verdict. For tests/test_serializer.py (3 x
+about 280 CPU s) and tests/test_clocks.py no setting held their figures: their decks are bound by the
+10 ps maximum step, reltol=2e-3 gave 0.99x on the serializer run, and a 20 ps step moved the
+serializer's alternation figure by 1.6 ps and the clock edges by 1.8 ps. tests/conftest.py now prints
+the CPU of each test module at the end of `make test`.
+
+Each bench prints ngspice_runs, the count of ngspice runs it made, its workers' included: 13 for
+the lane, 9 for deemph (10 before), 6 for zcal (7), 3 for supply and rloss, 5 for energy (6, its
+aggressor calibration dropped). sst_tx/parallel.py and .ci/run take their worker counts from the
+cores the process may use, so under `taskset -c 0,1` the benches fork two workers a group and
+`make test` runs on two.
+
+The faults are unchanged. s15_data_swapped keeps the model bench's eye row, which is the shortest
+bench with a model row. pd_code_reversed was run against rloss, the shortest bench near zcal, and
+it moves no return loss under 10 dB (its lowest, 15.67 dB at slow and 105 C against 20.62 dB
+today), so it stays on zout_pd.
+
+The clean-clone run of commit 3806e70 (`time taskset -c 2-7 bash .ci/run` with an empty HOME, six
+cores) ran beside a second clone of the same commit on the other two cores, recorded below. It took
+2431 s (40.5 minutes) and 13,594 CPU s (user 13,429 s, system 165 s), against 18,149 CPU s in the run
+of commit 134cedb, so the cuts took off about a quarter, and the run is still 1,594 CPU s over the
+12,000 s. The set-up took 59 s and the sign-off of sst_tx 2249 s (spec 1733 s, faults 483 s), and
+`make test` (756 passed, 21 listed misses, six workers at nice 19) ended 123 s after it. The verdict
+was SIGNOFF OPEN for sst_tx, with 29 of its 44 spec items met and the other 15, the rows of the
+3 Gb/s mode, on the pending list; all 7 faults were caught, and tx_outstage signed off (SIGNOFF
+PASS). Every 2.5 Gb/s row met before is still met.
+
+The CPU of each bench in that run, as the benches print it (their ngspice runs and those of their
+workers), and its count of ngspice runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs
+   * - lane
+     - 3
+     - 2,603 s (834, 821 and 948 s; transient 454, 456 and 546 s)
+     - 40
+   * - model
+     - 3
+     - 1,137 s
+     - 37
+   * - deemph
+     - 6
+     - 2,069 s (326 to 362 s a point)
+     - 54
+   * - zcal
+     - 16
+     - 1,439 s
+     - 96
+   * - supply
+     - 6
+     - 1,049 s
+     - 18
+   * - rloss
+     - 6
+     - 186 s
+     - 18
+   * - energy
+     - 1
+     - 337 s
+     - 5
+   * - faults: s15_data_swapped (model bench) and pd_code_reversed (zcal)
+     - 3 and 6
+     - 1,112 s and 550 s
+     -
+   * - make test
+     -
+     - 2,197 s (tests/test_driver.py 956 s, tests/test_serializer.py 839 s, tests/test_clocks.py
+       143 s, tests/test_lane_deck.py 88 s, tests/test_zqsearch.py 54 s, tests/test_rtl.py 42 s,
+       tests/test_txmodel.py 33 s, every other module under 10 s)
+     -
+
+The rest, about 900 CPU s, is the flow, the logic and reset benches, the four logic faults,
+tx_outstage's sign-off, the set-up and the benches' own Python. The figures of the spec table that
+moved, all within the tolerances: lane eyes 505.3, 418.1 and 554.8 to 505.4, 418.4 and 555.2 mVppd,
+model agreement at fast 0.8 to 0.9%, AMI agreement at slow and fast 4.4 and 5.4 to 4.3 and 5.5%,
+deemph_error at fast and -40 C 0.2943 to 0.2958 dB and at tt and 105 C 0.4659 to 0.4674 dB, and
+the line skew at fast 2.1 to 2.4 ps. The flow's slack moved with its own run (setup at slow 0.317 to
+0.331 ns). The model's eyes at 1e-12, the codes, impedances, return losses, ripple and energy are
+the same to the digits the README gives. One commit after this run, 65db904, only moves the DC and
+truth-table decks of tests/test_driver.py into one helper; its tests were run on their own (14
+passed, 1 listed miss).

@@ -365,9 +365,10 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 74d0c6a with an empty HOME. It ran ``signoff run signoff/sst_tx.toml`` whole, with
-codes and shunt track from zqcal on each corner's replica and the setting and aggressor phase from
-the model. Every row of the sst_tx specification is met. Each bench is named as signoff names it.
+clone of commit 3806e70 with an empty HOME, on six cores. It ran ``signoff run signoff/sst_tx.toml``
+whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
+phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
+mode have no bench yet and stand in signoff/pending. Each bench is named as signoff names it.
 
 .. list-table::
    :header-rows: 1
@@ -388,14 +389,14 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 505.3 mVppd
-     - 418.1 mVppd
-     - 554.8 mVppd
+     - 505.4 mVppd
+     - 418.4 mVppd
+     - 555.2 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
-     - 0.860 UI
+     - 0.861 UI
      - 0.804 UI
      - 0.853 UI
      - at least 0.6 UI
@@ -423,9 +424,9 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 0.1% (model 505.8 mVppd)
+     - 0.1% (model 505.9 mVppd)
      - 4.6% (model 437.5 mVppd)
-     - 0.8% (model 550.1 mVppd)
+     - 0.9% (model 550.1 mVppd)
      - within 20%
      - model and extracted
      - lane bench
@@ -554,7 +555,7 @@ the model. Every row of the sst_tx specification is met. Each bench is named as 
    * - line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16
      - 2.1 to 2.2 ps
      - 5.8 to 6.4 ps
-     - 2.1 ps
+     - 2.4 ps
      - none (design target 5 ps, missed at slow)
      - schematic
      - tests/test_driver.py in the whole run
@@ -582,7 +583,7 @@ The logic and the drawn output stage are held to these checks:
      - 0, at least 1
      - reset bench, RTL in Icarus
    * - tx_digital setup / hold slack, routed, 5% derate
-     - 0.317 / 0.237 ns at slow, 1.013 / 0.072 ns at fast
+     - 0.331 / 0.236 ns at slow, 1.018 / 0.071 ns at fast
      - at least 0
      - flow bench, OpenROAD flow
    * - tx_digital detailed-route violations
@@ -1144,22 +1145,22 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI against transistors
    * - tt
      - 11
-     - 505.3 mVppd
-     - 505.8 mVppd
+     - 505.4 mVppd
+     - 505.9 mVppd
      - 487.4 mVppd
      - 3.6%
    * - slow
      - 11
-     - 418.1 mVppd
+     - 418.4 mVppd
      - 437.5 mVppd
      - 436.4 mVppd
-     - 4.4%
+     - 4.3%
    * - fast
      - 10
-     - 554.8 mVppd
+     - 555.2 mVppd
      - 550.1 mVppd
      - 524.5 mVppd
-     - 5.4%
+     - 5.5%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
 AMI model built from that corner's own taps. The AMI eye sits within 4.7% of the model's at every
@@ -1244,8 +1245,9 @@ One item stays open:
   tx_balance still keys on trans_b alone and is to be rebuilt on the class lines, which changes the
   line the slip swaps. The patch was not run against this design.
 
-The plan's CPU budgets and CI time are not met on this machine. The lane's block runs and the model
-take 427 to 493 CPU s a corner against 300 s in the run of commit 74d0c6a (doc/ci_time.rst).
+The plan's CPU budgets are not met. The lane's block runs and the model take 360 to 396 CPU s a
+corner against 300 s, and the whole of CI took 13,594 CPU s against the 12,000 s that a 2-core
+machine allows, in the run of commit 3806e70 (doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and

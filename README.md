@@ -43,27 +43,27 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 74d0c6a with an empty HOME (doc/ci_time.rst).
+clone of commit 3806e70 with an empty HOME, on six cores (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 505.3 mVppd | 418.1 mVppd | 554.8 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.860 UI | 0.804 UI | 0.853 UI | 0.6 UI | extracted output stage, lane bench |
+| eye height at the far-end pad | 505.4 mVppd | 418.4 mVppd | 555.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.861 UI | 0.804 UI | 0.853 UI | 0.6 UI | extracted output stage, lane bench |
 | setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
 | model eye height and width at 1e-12, worse of even and odd bits | 410.7 mVppd, 0.774 UI | 346.1 mVppd, 0.746 UI | 448.9 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 193 mVppd | 178 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.1% (model 505.8 mVppd) | 4.6% (model 437.5 mVppd) | 0.8% (model 550.1 mVppd) | 20% | model and extracted output stage, lane bench |
+| model eye against transistors, same bits | 0.1% (model 505.9 mVppd) | 4.6% (model 437.5 mVppd) | 0.9% (model 550.1 mVppd) | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 410.8 / 410.7 mVppd | 346.8 / 346.1 mVppd | 448.9 / 449.3 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 487.4 mVppd) | 4.4% (AMI 436.4 mVppd) | 5.4% (AMI 524.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1058 s | 993 s | 1154 s | transient at most 8 s a bit (met: 4.2, 4.0 and 4.7 s); block runs and model at most 300 s (missed: 461, 427 and 493 s) | lane bench, inside the whole run |
+| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 487.4 mVppd) | 4.3% (AMI 436.4 mVppd) | 5.5% (AMI 524.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 834 s | 821 s | 948 s | transient at most 8 s a bit (met: 3.2, 3.3 and 3.9 s); block runs and model at most 300 s (missed: 375, 360 and 396 s) | lane bench, inside the whole run |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
 | impedance in 10 mismatch samples | 48.7 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.47 dB | 0.29 / 0.29 dB | 0.29 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.47 dB | 0.29 / 0.29 dB | 0.30 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
@@ -72,7 +72,7 @@ clone of commit 74d0c6a with an empty HOME (doc/ci_time.rst).
 | energy per bit at setting 16, tx_balance on | 9.68 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 15 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.323 / 0.237 ns | 1.015 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.331 / 0.236 ns | 1.018 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -81,7 +81,7 @@ clone of commit 74d0c6a with an empty HOME (doc/ci_time.rst).
 | shunt turn-on against its leg's drive turn-off, furthest either side | 12.6 ps | -29.3 ps (s2a) | 13.8 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt turn-off against its leg's drive turn-on, furthest either side | 13.6 ps | -34.9 ps (s4) | 19.3 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
-| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run (listed misses at slow) |
+| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.4 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
 | pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
 | pre-driver data chains and shunt-gate chains at setting 16 | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
@@ -175,15 +175,14 @@ pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye 
 the model's on the same bits. The lane bench also writes its eye diagram into its run folder, and
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
-CI's wall time on the 8-core machine is recorded in doc/ci_time.rst for each landing. The last
-clean-clone run, of commit 74d0c6a with the inverter pre-drivers, took 37.9 minutes and 17,288 CPU
-s, within the 45 minutes aimed at. The spec phase took 27.6 minutes and the fault phase 9.6, and
-`make test` beside them 35.9 minutes. The pre-drivers added 304 devices to tx_top (3129 in all).
-The run of commit 5dad061 took 48.3 minutes on much the same work as the 35.7 minutes of a90fbfd,
-because this machine runs the same decks 30 to 40% slower on some days. The benches run their independent
-block runs side by side, and the tests run at the lowest priority beside the sign-off. The lanes,
-whose transient through tx_top is one ngspice run, are the longest benches. Long design sweeps that
-are not part of CI are make targets, and their figures are in doc/sweeps.rst.
+CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
+in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. The last clean-clone
+run, of commit 3806e70 on six cores (`taskset -c 2-7`, beside a second clone on the other two),
+took 40.5 minutes and 13,594 CPU s, against 18,149 CPU s in the run of commit 134cedb. It is still
+over the 12,000 CPU s. The benches run their independent block runs side by side, on as many
+workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
+bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
+Long design sweeps that are not part of CI are make targets, and their figures are in doc/sweeps.rst.
 
 ## Getting started
 
@@ -208,8 +207,9 @@ model's setting and aggressor phase, prints the errors, the bits compared, the e
 at the far-end pad and the model's agreement, and writes doc/eye_tt.png, doc/training_tt.png and
 doc/bathtub_tt.png. `bash .ci/run` is what CI runs: it installs its packages, builds every netlist
 from its xschem source and the output stage from its layout script, prints signoff/pending, runs
-`make test` on four workers at the lowest priority beside signoff's run of signoff/sst_tx.toml, and
-then runs signoff on the other configurations in signoff/. It prints the wall time of each phase.
+`make test` on a worker for each core at the lowest priority beside signoff's run of
+signoff/sst_tx.toml, and then runs signoff on the other configurations in signoff/. It prints the
+wall time of each phase and, at its end, its CPU time.
 
 Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 
