@@ -765,7 +765,7 @@ tx_outstage's sign-off, the set-up and the benches' own Python. The figures of t
 moved, all within the tolerances: lane eyes 505.3, 418.1 and 554.8 to 505.4, 418.4 and 555.2 mVppd,
 model agreement at fast 0.8 to 0.9%, AMI agreement at slow and fast 4.4 and 5.4 to 4.3 and 5.5%,
 deemph_error at fast and -40 C 0.2943 to 0.2958 dB and at tt and 105 C 0.4659 to 0.4674 dB, and
-the line skew at fast 2.1 to 2.4 ps. The flow's slack moved with its own run (setup at slow 0.317 to
+the line skew at fast 2.1 to 2.4 ps. The flow's slacks are those of its own run (setup at slow
 0.331 ns). The model's eyes at 1e-12, the codes, impedances, return losses, ripple and energy are
 the same to the digits the README gives. One commit after this run, 65db904, only moves the DC and
 truth-table decks of tests/test_driver.py into one helper; its tests were run on their own (14
