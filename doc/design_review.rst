@@ -479,8 +479,9 @@ doc/ci_time.rst.
        carries the same inverter on the six lines s15 does not use, so every line sees six
        inverters at every setting
      - tests/test_driver.py::test_line_skew at settings 1, 8 and 16 at every corner: the skew
-       moves by at most 0.6 ps between settings (2.1 to 2.2 ps at tt, 5.8 to 6.4 ps at slow, 2.1 ps
-       at fast, with tx_mux2's output PMOS at 1.68 um)
+       moves by at most 0.6 ps between settings (2.1 to 2.2 ps at tt, 5.8 to 6.4 ps at slow, 2.4 ps
+       at fast, with tx_mux2's output PMOS at 1.68 um, on the test's 15 ps step in the run of commit
+       3806e70)
    * - 36
      - The lane's CPU budget can't hold on the retimed driver
      - moderate
@@ -488,10 +489,9 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       the clean-clone runs: the transient takes 4.0 to 4.7 CPU s a bit (met), the block runs and
-       model 427 to 493 CPU s (missed), and CI 37.9 minutes in the run of commit 74d0c6a with the
-       inverter pre-drivers (met), 32.5 minutes in the run of ee33832 and 48.3 minutes in the run of
-       5dad061 on much the same work, the machine's speed under load moving by 30 to 40%
+       the clean-clone runs: the transient takes 3.2 to 3.9 CPU s a bit (met), the block runs and
+       model 360 to 396 CPU s (missed), and CI 40.5 minutes on six cores and 13,594 CPU s in the run
+       of commit 3806e70, over the 12,000 CPU s that a 2-core machine allows (missed)
    * - 41
      - The planted s15 fault stops the model bench
      - serious
