@@ -92,7 +92,9 @@ With tx_ser8 driving tx_driver's input stage (every element on a segment line, t
 driver being behind the segment cells' line inverters), the eight lines cross within 2.1 to 2.2 ps
 of each other at tt, 5.8 to 6.4 ps at slow and 2.1 ps at fast, at settings 1, 8 and 16 alike
 (tests/test_driver.py, one transient a corner with the setting stepped between words, schematic, in
-the clean-clone run of commit a90fbfd). The rising lines spread by 2.0 to 2.1 ps at tt and 4.0 to 4.4 ps at slow, the falling ones by 1.1
+the clean-clone run of commit a90fbfd). The test now takes a 15 ps step in place of 5 ps, which
+reads 2.4 ps at fast and moves no other figure by more than 0.2 ps (clean-clone run of commit
+3806e70). The rising lines spread by 2.0 to 2.1 ps at tt and 4.0 to 4.4 ps at slow, the falling ones by 1.1
 and 5.7 to 6.4 ps. Each line leaves its final tx_mux2 through an output inverter whose PMOS (1.68
 um against 1.0 um NMOS) is set so that the rising and the falling lines cross mid-rail together:
 at 1.6 um the falling lines led, and the lines were 5.5 ps apart at tt and 11.3 to 11.6 ps at slow
