@@ -186,6 +186,13 @@ runs.
      - 2383 s (CPU: user 17,952 s, system 197 s)
      - SIGNOFF PASS, 29 of 29 rows met, 7 of 7 faults caught; lane CPU 1092, 1062 and 1233 s; SIGNOFF
        PASS for tx_outstage
+   * - CPU cuts of every deck family, the 3 Gb/s rows pending, clean clone of 3806e70 on six cores
+       (`taskset -c 2-7`) beside a second clone on two
+     - 2338 s (756 passed, 21 listed misses, six workers at nice 19, beside the sign-off)
+     - sst_tx spec 1733 s, faults 483 s; tx_outstage beside it (114 s of spec, 45 s of faults)
+     - 2431 s (CPU: user 13,429 s, system 165 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (29 of 44 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 7 of 7 faults caught; lane CPU 834, 821 and 948 s; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
