@@ -193,6 +193,11 @@ runs.
      - 2431 s (CPU: user 13,429 s, system 165 s)
      - SIGNOFF OPEN, every 2.5 Gb/s row met (29 of 44 spec items, the 15 rows of the 3 Gb/s mode
        pending), 7 of 7 faults caught; lane CPU 834, 821 and 948 s; SIGNOFF PASS for tx_outstage
+   * - the same commit, clean clone on two cores (`taskset -c 0,1`) beside the six-core run
+     - 6856 s (756 passed, 21 listed misses, two workers at nice 19, beside the sign-off)
+     - sst_tx spec 4962 s, faults 955 s; tx_outstage beside it (205 s of spec, 17 s of faults)
+     - 6947 s, 115.8 minutes (CPU: user 13,529 s, system 150 s)
+     - as the six-core run, with the same figures; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -777,3 +782,12 @@ the line skew at fast 2.1 to 2.4 ps. The flow's slacks are those of its own run 
 the same to the digits the README gives. One commit after this run, 65db904, only moves the DC and
 truth-table decks of tests/test_driver.py into one helper; its tests were run on their own (14
 passed, 1 listed miss).
+
+The second clean clone of commit 3806e70 ran at the same time under `taskset -c 0,1` with an empty
+HOME, so it had two cores of its own. It took 6947 s (115.8 minutes) and 13,679 CPU s (user
+13,529 s, system 150 s), and gave the same verdicts and figures as the six-core run. The set-up
+took 56 s, the sign-off of sst_tx 5951 s (spec 4962 s, faults 955 s), and `make test` ended 940 s
+after it (2,069 CPU s by the module table). That is inside the 120 minutes of a CI run with about 4
+minutes to spare, but over the 110 minutes aimed at, and its CPU is about the six-core run's, so
+the two cores were busy for the whole run. The CPU of the whole run has to come down by about
+another 1,700 s before a 2-core CI is safe.

@@ -178,8 +178,9 @@ doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. The last clean-clone
 run, of commit 3806e70 on six cores (`taskset -c 2-7`, beside a second clone on the other two),
-took 40.5 minutes and 13,594 CPU s, against 18,149 CPU s in the run of commit 134cedb. It is still
-over the 12,000 CPU s. The benches run their independent block runs side by side, on as many
+took 40.5 minutes and 13,594 CPU s, against 18,149 CPU s in the run of commit 134cedb. The second
+clone, on two cores (`taskset -c 0,1`), took 115.8 minutes and 13,679 CPU s, so a 2-core CI
+machine finishes with about 4 minutes to spare. Both are still over the 12,000 CPU s. The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
 bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
 Long design sweeps that are not part of CI are make targets, and their figures are in doc/sweeps.rst.
