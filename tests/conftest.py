@@ -105,3 +105,18 @@ def pytest_terminal_summary(terminalreporter):
     for module, seconds in sorted(MODULE_CPU.items(), key=lambda entry: -entry[1]):
         terminalreporter.write_line(f"{seconds:9.1f} s  {module}")
     terminalreporter.write_line(f"{sum(MODULE_CPU.values()):9.1f} s  all modules")
+
+
+@pytest.fixture
+def stopped_driver_decks(monkeypatch, tmp_path):
+    """A tx_driver setup whose ngspice runs are recorded and stopped, and the list of their decks."""
+    from sst_tx import drivestate
+    decks = []
+
+    def stop(text, folder, name):
+        decks.append(text)
+        raise drivestate.spice.SimulationError("stopped here")
+
+    monkeypatch.setattr(drivestate.spice, "run", stop)
+    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
+    return setup, decks

@@ -122,15 +122,8 @@ def test_s8_states_share_one_run(monkeypatch, tmp_path):
     assert load == trackcheck.S8_DRIVE_LOAD and loads == {"shunt": trackcheck.S8_SHUNT_LOAD}
 
 
-def test_s8_deck_holds_both_states_and_the_options(monkeypatch, tmp_path):
-    decks = []
-
-    def fake_run(text, folder, name):
-        decks.append(text)
-        raise trackcheck.spice.SimulationError("stopped here")
-
-    monkeypatch.setattr(drivestate.spice, "run", fake_run)
-    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
+def test_s8_deck_holds_both_states_and_the_options(stopped_driver_decks, tmp_path):
+    setup, decks = stopped_driver_decks
     with pytest.raises(trackcheck.spice.SimulationError):
         trackcheck.s8_states("tt", tmp_path, setup, 23, 15, options="noopiter")
     assert len(decks) == 1

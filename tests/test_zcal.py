@@ -561,16 +561,9 @@ def test_every_rtl_output_changes_on_an_edge(tmp_path):
     assert not stray, f"outputs change off the breakpoints at {stray[:5]}"
 
 
-def test_impedance_deck_takes_the_driver_options(tmp_path, monkeypatch):
+def test_impedance_deck_takes_the_driver_options(stopped_driver_decks, tmp_path):
     from sst_tx import drivestate
-    decks = []
-
-    def fake_run(text, folder, name):
-        decks.append(text)
-        raise drivestate.spice.SimulationError("stopped here")
-
-    monkeypatch.setattr(drivestate.spice, "run", fake_run)
-    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.2, False)
+    setup, decks = stopped_driver_decks
     for options in (drivestate.HELD_OPTIONS, ""):
         with pytest.raises(drivestate.spice.SimulationError):
             drivestate.pad_impedance("tt", tmp_path, 23, 15, setup_=setup, options=options)
