@@ -21,9 +21,10 @@ def child_cpu():
 
 
 def _call(function, args, kwargs):
-    before, runs = child_cpu(), spice.run_count()
+    before, runs, reused = child_cpu(), spice.run_count(), spice.reused_count()
     result = function(*args, **kwargs)
-    return result, child_cpu() - before, spice.run_count() - runs
+    return (result, child_cpu() - before, spice.run_count() - runs,
+            spice.reused_count() - reused)
 
 
 def _worker(connection, function, args, kwargs):
@@ -112,7 +113,8 @@ def run(tasks):
 def _results(tasks, outcomes, forked=False):
     # a forked worker's ngspice runs are counted here, where the bench reports them
     if forked:
-        spice.add_runs(sum(value[2] for kind, value in outcomes.values() if kind == "done"))
+        done = [value for kind, value in outcomes.values() if kind == "done"]
+        spice.add_runs(sum(value[2] for value in done), sum(value[3] for value in done))
     for label in tasks:
         kind, value = outcomes[label]
         if kind == "failed":

@@ -2,10 +2,13 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from sst_tx import runstore
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -41,16 +44,23 @@ class SimulationError(RuntimeError):
     pass
 
 
-# ngspice runs started by this process, and by its parallel workers once they have ended
-RUNS = {"count": 0}
+# ngspice runs started by this process, and by its parallel workers once they have ended, and
+# the runs whose files came from the run store instead
+RUNS = {"count": 0, "reused": 0}
+STORE = runstore.Store(BUILD / "runstore")
 
 
 def run_count():
     return RUNS["count"]
 
 
-def add_runs(count):
+def reused_count():
+    return RUNS["reused"]
+
+
+def add_runs(count, reused=0):
     RUNS["count"] += count
+    RUNS["reused"] += reused
 
 
 def corners():
@@ -184,7 +194,9 @@ def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder and return its printed figures.
 
     Any ngspice error, a missing or failed measure, or a non-zero exit raises
-    SimulationError, so a run that did not finish is never read as a result.
+    SimulationError, so a run that did not finish is never read as a result. A deck whose
+    run is in the run store (sst_tx/runstore.py) with all that it reads unchanged gets that
+    run's files in its folder and is read in the same way.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -193,17 +205,44 @@ def run(deck_text, folder, name="deck"):
     log = folder / f"{name}.log"
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(spiceinit_dir())
+    run_key = None
+    if runstore.enabled():
+        try:
+            run_key = runstore.key(deck_text, name, folder, env["SPICE_USERINIT_DIR"], PDK_ROOT,
+                                   shutil.which("ngspice") or "ngspice")
+        except runstore.Unkeyed:
+            run_key = None
+    if run_key is None:
+        return _simulate(deck, log, folder, env)
+    with STORE.lock(run_key):
+        source = STORE.fetch(run_key, folder)
+        if source is not None:
+            RUNS["reused"] += 1
+            (folder / f"{name}.reused").write_text(f"files of the run made in {source}\n")
+            return read_log(deck, log)
+        before = runstore.snapshot(folder)
+        figures = _simulate(deck, log, folder, env)
+        STORE.keep(run_key, folder, before, deck.name)
+        return figures
+
+
+def _simulate(deck, log, folder, env):
     add_runs(1)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    return read_log(deck, log, result.returncode)
+
+
+def read_log(deck, log, returncode=0):
+    """The figures of a run's log; SimulationError on an error line or a non-zero exit."""
+    text = Path(log).read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.search(r"\berror\b|failed|not found|singular|timestep too small|aborted",
                              line, re.IGNORECASE)
                 and "warning" not in line.lower()]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit {result.returncode}"
+    if returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit {returncode}"
         raise SimulationError(f"{deck}: {detail}")
     _, others = warnings(text)
     for line in dict.fromkeys(others):
