@@ -1327,6 +1327,7 @@ def main(argv=None):
     figures["cpu_s"] = cpu_seconds()
     figures["ngspice_runs"] = spice.run_count()
     figures["ngspice_reused"] = spice.reused_count()
+    figures["ngspice_reused_cpu_s"] = spice.reused_cpu()
     report(figures)
     return 0
 

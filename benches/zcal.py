@@ -547,6 +547,7 @@ def main(argv=None):
         "tap_hi_v": legs["pu0"][1], "tap_lo_v": legs["pu0"][2],
         "loop_us": loop["loop_us"], "solver_retries": len(retries), "cpu_s": cpu_seconds(),
         "ngspice_runs": spice.run_count(), "ngspice_reused": spice.reused_count(),
+        "ngspice_reused_cpu_s": spice.reused_cpu(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -552,3 +552,4 @@ def print_figures(result):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"ngspice_runs = {spice.run_count()}")
     print(f"ngspice_reused = {spice.reused_count()}")
+    print(f"ngspice_reused_cpu_s = {spice.reused_cpu():.1f}")

@@ -13,8 +13,8 @@ impedance decks. A run's key is built from all that ngspice reads for it:
 - any other file that a line names (a Verilog image of d_cosim, a PWL file) by its content;
 - the .spiceinit that ngspice loads, with each compiled model it names, and the ngspice binary.
 
-A run with a file it names missing or unreadable is never kept or looked up: it simply runs,
-and ngspice reports what is wrong. Only runs that ended without error are kept. Two processes
+A run with a file it names missing or unreadable, or one that writes outside its own folder,
+is never kept or looked up: it simply runs, and ngspice reports what is wrong. Only runs that ended without error are kept. Two processes
 asking for the same key at once take a lock on it, so the second waits for the first and then
 reads its files. SST_TX_RUN_STORE=0 turns the store off.
 """
@@ -26,9 +26,13 @@ import re
 import shutil
 from pathlib import Path
 
-VERSION = "runstore 1"
+VERSION = "runstore 2"
 PATH_TOKEN = re.compile(r"[^\s\"'\[\](),=]+")
 FILE_LIKE = re.compile(r"/|\.[A-Za-z][A-Za-z0-9_]*$")
+# where a control line writes: wrdata, write and fprint name their file first, echo and print
+# a redirection at the end
+WRITTEN = (re.compile(r"^(?:wrdata|write|fprint)\s+(\S+)", re.IGNORECASE),
+           re.compile(r"^(?:echo|print)\b.*>>?\s*(\S+)\s*$", re.IGNORECASE))
 
 
 class Unkeyed(Exception):
@@ -86,6 +90,15 @@ class Reader:
     def in_kit(self, path):
         return self.kit_root is not None and Path(path).resolve().is_relative_to(self.kit_root)
 
+    def written_outside(self, line, base):
+        # the store keeps only what a run writes in its folder
+        for pattern in WRITTEN:
+            match = pattern.match(line)
+            if match:
+                target = self.resolve(match.group(1).strip("\"'"), base).resolve()
+                if not target.is_relative_to(self.folder.resolve()):
+                    raise Unkeyed(f"the run writes outside its folder: {line}")
+
     def named_files(self, line, base):
         # a token that looks like a path and names an existing file is part of the key
         for token in PATH_TOKEN.findall(line):
@@ -115,6 +128,7 @@ class Reader:
                 self.files.append(file_identity(path, self.kit_root))
                 (block if block is not None else self.top).append(f".lib {path.resolve()} {words[2]}")
                 continue
+            self.written_outside(line, self.folder)
             self.named_files(line, base)
             if keyword == ".subckt":
                 if block is None:
@@ -217,19 +231,24 @@ class Store:
         return handle
 
     def fetch(self, run_key, folder):
-        """Copy a kept run's files into folder and return the folder it was made in, or None."""
+        """Copy a kept run's files into folder; (the folder it was made in, its CPU s), or None."""
         kept = self.root / run_key
         source = kept / ".source"
         if not source.is_file():
             return None
+        lines = source.read_text().splitlines()
+        try:
+            made_in, cpu = lines[0], float(lines[1])
+        except (IndexError, ValueError):
+            return None  # an entry in another format is made again
         for path in kept.rglob("*"):
             if path.is_file() and path != source:
                 target = Path(folder) / path.relative_to(kept)
                 target.parent.mkdir(parents=True, exist_ok=True)
                 shutil.copyfile(path, target)
-        return source.read_text().strip()
+        return made_in, cpu
 
-    def keep(self, run_key, folder, before, deck_name):
+    def keep(self, run_key, folder, before, deck_name, cpu):
         """Keep the files a run wrote in folder (new or changed since before), but its deck."""
         folder = Path(folder)
         after = snapshot(folder)
@@ -243,7 +262,7 @@ class Store:
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(folder / relative, target)
         staging.mkdir(parents=True, exist_ok=True)
-        (staging / ".source").write_text(f"{folder}\n")
+        (staging / ".source").write_text(f"{folder}\n{cpu:.3f}\n")
         final = self.root / run_key
         if final.exists():
             shutil.rmtree(final)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -46,7 +47,7 @@ class SimulationError(RuntimeError):
 
 # ngspice runs started by this process, and by its parallel workers once they have ended, and
 # the runs whose files came from the run store instead
-RUNS = {"count": 0, "reused": 0}
+RUNS = {"count": 0, "reused": 0, "reused_cpu": 0.0}
 STORE = runstore.Store(BUILD / "runstore")
 
 
@@ -58,9 +59,20 @@ def reused_count():
     return RUNS["reused"]
 
 
-def add_runs(count, reused=0):
+def reused_cpu():
+    """CPU seconds that the reused runs took where they were made."""
+    return RUNS["reused_cpu"]
+
+
+def add_runs(count, reused=0, cpu=0.0):
     RUNS["count"] += count
     RUNS["reused"] += reused
+    RUNS["reused_cpu"] += cpu
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corners():
@@ -215,14 +227,17 @@ def run(deck_text, folder, name="deck"):
     if run_key is None:
         return _simulate(deck, log, folder, env)
     with STORE.lock(run_key):
-        source = STORE.fetch(run_key, folder)
-        if source is not None:
-            RUNS["reused"] += 1
-            (folder / f"{name}.reused").write_text(f"files of the run made in {source}\n")
+        kept = STORE.fetch(run_key, folder)
+        if kept is not None:
+            source, cpu = kept
+            add_runs(0, 1, cpu)
+            (folder / f"{name}.reused").write_text(f"files of the run made in {source}, "
+                                                   f"which took {cpu:.1f} CPU s\n")
             return read_log(deck, log)
         before = runstore.snapshot(folder)
+        start = child_cpu()
         figures = _simulate(deck, log, folder, env)
-        STORE.keep(run_key, folder, before, deck.name)
+        STORE.keep(run_key, folder, before, deck.name, child_cpu() - start)
         return figures
 
 

@@ -81,15 +81,27 @@ def test_key_of_a_deck_with_a_missing_include_is_refused(tmp_path, init):
         key_of(DECK.format(title="t", cells=tmp_path / "open.spice"), tmp_path, init)
 
 
+def test_key_of_a_deck_that_writes_outside_its_folder_is_refused(tmp_path, init):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = DECK.format(title="t", cells=cells(tmp_path))
+    assert key_of(deck.replace("out.txt", str(folder / "out.txt")), folder, init)
+    for line in (f"wrdata {tmp_path}/out.txt v(b)", "wrdata ../out.txt v(b)", "echo row > ../rows.txt",
+                 f"print vb >> {tmp_path}/rows.txt"):
+        with pytest.raises(runstore.Unkeyed):
+            key_of(deck.replace("wrdata out.txt v(b)", line), folder, init)
+
+
 def test_second_run_reads_the_first_runs_files(tmp_path, store):
     deck = DECK.format(title="t", cells=cells(tmp_path, rb="3k"))
-    made, reused = spice.run_count(), spice.reused_count()
+    made, reused, saved = spice.run_count(), spice.reused_count(), spice.reused_cpu()
     first = spice.run(deck, tmp_path / "one")
     second = spice.run(deck.replace("* t", "* another title"), tmp_path / "two")
     assert first == second == {"vb": pytest.approx(0.75)}
     assert (spice.run_count() - made, spice.reused_count() - reused) == (1, 1)
     assert (tmp_path / "two" / "out.txt").read_text() == (tmp_path / "one" / "out.txt").read_text()
     assert str(tmp_path / "one") in (tmp_path / "two" / "deck.reused").read_text()
+    assert 0 < spice.reused_cpu() - saved < 5
     # another divider is simulated again
     third = spice.run(DECK.format(title="t", cells=cells(tmp_path, rb="1k", name="c3.spice")), tmp_path / "three")
     assert third == {"vb": pytest.approx(0.5)}
@@ -128,3 +140,13 @@ def test_two_workers_asking_at_once_make_one_run(tmp_path, store, monkeypatch):
     results = parallel.run({name: (run_in, (tmp_path / name, deck), {}) for name in ("a", "b")})
     assert results["a"][0] == results["b"][0] == {"vb": pytest.approx(0.9)}
     assert (spice.run_count() - made, spice.reused_count() - reused) == (1, 1)
+
+
+def test_entry_in_another_format_is_made_again(tmp_path, store):
+    deck = DECK.format(title="t", cells=cells(tmp_path, rb="4k"))
+    spice.run(deck, tmp_path / "one")
+    for source in store.root.glob("*/.source"):
+        source.write_text("a folder, no CPU\n")
+    made = spice.run_count()
+    assert spice.run(deck, tmp_path / "two") == {"vb": pytest.approx(0.8)}
+    assert spice.run_count() - made == 1
