@@ -237,6 +237,13 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 The model, lane, energy, deemph and zcal benches run their independent block runs side by side, one
 forked worker and one single-threaded ngspice each, on every core. `SST_TX_WORKERS=N` caps the
 workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the bench's own process.
+Every ngspice run keeps its files in build/runstore under a key of all that it reads: the deck, the
+project files it includes (with only the subcircuits it instantiates), the kit files by path, size
+and time, any other file a line names, the .spiceinit and ngspice itself (sst_tx/runstore.py). A
+later run of an equal deck, in the same bench or another, waits for the first and reads its files,
+so the lane bench reads the block runs that the model bench made at its corner. Each bench prints
+ngspice_runs (runs made), ngspice_reused and ngspice_reused_cpu_s (what the reused runs took where
+they were made). `SST_TX_RUN_STORE=0` turns the store off, and `make clean` empties it.
 
 ## Design
 
