@@ -91,7 +91,9 @@ def check_unshunted(devices, cell):
     raise BenchError(f"{cell} has a shunt-gate chain ({', '.join(pmos)}) that the bench would count as data")
 
 
-def deck(corner, folder, bits, shunt_vectors, waves):
+def deck(corner, folder, bits, shunt_vectors, waves, pu=deemph.PU_CODE, pd=deemph.PD_CODE, track=None):
+    """tx_driver on the bits at setting 16, on the given codes and track (the codes' own by default)."""
+    track = track or deemph.track(pu, pd)
     vdd = spice.corners()[corner]["vdd"]
     header = spice.header_file(corner, folder)
     cells = spice.netlist_file(CELLS, folder)
@@ -107,13 +109,13 @@ def deck(corner, folder, bits, shunt_vectors, waves):
     lines += segment_lines.drivers(sources, supply="vbench", ground="0", wire=drivestate.LINE_WIRE)
 
     # static enables and codes
-    for pin, level in deemph.enables(SETTING, deemph.PU_CODE, deemph.PD_CODE).items():
+    for pin, level in deemph.enables(SETTING, pu, pd, track=track).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
     for bit in range(6):
-        lines.append(f"vpu{bit} pu{bit} 0 {vdd if (deemph.PU_CODE >> bit) & 1 else 0}")
-        lines.append(f"vpd{bit} pd{bit} 0 {vdd if (deemph.PD_CODE >> bit) & 1 else 0}")
+        lines.append(f"vpu{bit} pu{bit} 0 {vdd if (pu >> bit) & 1 else 0}")
+        lines.append(f"vpd{bit} pd{bit} 0 {vdd if (pd >> bit) & 1 else 0}")
     lines.append(f"ven drv_en 0 {vdd}")
-    for pin, level in balance.levels(balance.code(SETTING, deemph.track(deemph.PU_CODE, deemph.PD_CODE))).items():
+    for pin, level in balance.levels(balance.code(SETTING, track)).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
 
     ports = ["0" if port == "vss" else port for port in drivestate.PORTS]
@@ -186,6 +188,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--bits", type=int, default=prbs.period(7), help="bits measured after the warm-up")
     parser.add_argument("--folder", default=str(spice.BUILD / "driver_power"))
+    parser.add_argument("--pu", type=int, default=deemph.PU_CODE, help="pull-up code (default: the fixed code)")
+    parser.add_argument("--pd", type=int, default=deemph.PD_CODE, help="pull-down code (default: the fixed code)")
+    parser.add_argument("--track", choices=deemph.TRACKS, help="shunt track (default: the codes' own)")
     args = parser.parse_args(argv)
     if args.bits < 16:
         raise BenchError("measure at least 16 bits")
@@ -213,14 +218,16 @@ def main(argv=None):
     waves = folder / "waves.txt"
     if waves.exists():
         waves.unlink()
-    spice.run(deck(args.corner, folder, bits, shunt_vectors, waves.name), folder, "power")
+    spice.run(deck(args.corner, folder, bits, shunt_vectors, waves.name, args.pu, args.pd, args.track),
+              folder, "power")
     data = wave.load(waves)
     vdd = spice.corners()[args.corner]["vdd"]
     start = WARMUP_BITS * UI
     result = powers(data, vdd, start, len(bits) * UI, shunt_vectors)
     driver, top = device_counts()
 
-    print(f"corner = {args.corner}, setting {SETTING}, PRBS7, {args.bits} bits measured after {WARMUP_BITS}")
+    print(f"corner = {args.corner}, setting {SETTING}, PRBS7, {args.bits} bits measured after {WARMUP_BITS}, "
+          f"codes {args.pu}/{args.pd}, {args.track or deemph.track(args.pu, args.pd)} track")
     print("segment logic: tx_segctl and tx_segdrv on vdd_seg, without the serializer's line decode, "
           "which forms the segment lines")
     print(f"bits = {args.bits}")

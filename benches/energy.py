@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain, on zqcal's codes."""
+"""Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain, on zqcal's codes.
+
+The driver's vdd carries its segment logic and pre-drivers together in tx_top, so the bench also
+takes the pre-drivers' share from the PMOS currents of their stages on vdd: the shunt-gate chains
+traced from each shunted pre-driver's sh and shb inputs (benches/driver_power.py), and the data
+chains as every other PMOS on vdd of the pre-drivers.
+"""
 
 import sys
 from pathlib import Path
@@ -11,6 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import driver_power  # noqa: E402
 import lane  # noqa: E402
 from sst_tx import deemph, drivestate, prbs  # noqa: E402
 
@@ -27,8 +34,62 @@ DOMAINS = {"clocks": "vdd_ck", "serializer": "vdd_ser", "driver_logic": "vdd", "
 ROWS = {"serializer": "serializer_line_decode_mux"}
 
 
+# tx_driver's pre-driver instances in tx_top, both pads, by cell
+PREDRIVERS = {"tx_predrv_trim": ("15",), "tx_predrv_trim8": ("8",), "tx_predrv_trim4": ("4",),
+              "tx_predrv_fixed": ("2a", "2b", "1")}
+DRIVER_PATH = "xtop.xdrv"
+
+
 class EnergyError(ValueError):
     pass
+
+
+def vdd_pmos(devices):
+    """PMOS devices of a pre-driver with their source on vdd."""
+    return [words[0] for words in devices if "sg13_lv_pmos" in words and words[3] == "vdd"]
+
+
+def predriver_vectors(netlist_text):
+    """Device-current vectors of the pre-drivers' PMOS on vdd, as (data chains, shunt-gate chains)."""
+    cells = driver_power.subcircuits(netlist_text)
+    data, shunt = [], []
+    for cell, segments in PREDRIVERS.items():
+        if cell not in cells:
+            raise EnergyError(f"no subcircuit {cell} in the netlist")
+        devices = cells[cell]
+        try:
+            if cell in driver_power.SHUNT_PREDRIVERS:
+                chain = set(driver_power.shunt_chain_pmos(devices))
+            else:
+                driver_power.check_unshunted(devices, cell)
+                chain = set()
+        except driver_power.BenchError as error:
+            raise EnergyError(str(error)) from None
+        pmos = vdd_pmos(devices)
+        if not pmos or not chain <= set(pmos):
+            raise EnergyError(f"{cell}: the shunt-gate chain must be a part of its PMOS on vdd")
+        for pad in ("p", "n"):
+            for segment in segments:
+                for device in pmos:
+                    vector = f"@n.{DRIVER_PATH}.x{pad}{segment}.{device.lower()}.nsg13_lv_pmos[ids]"
+                    (shunt if device in chain else data).append(vector)
+    return data, shunt
+
+
+def chain_power(time, waves, vectors, vdd, start, stop):
+    """Mean power in W drawn from vdd through the given PMOS (drain current negative while it sources)."""
+    missing = [vector for vector in vectors if vector not in waves]
+    if missing or not vectors:
+        raise EnergyError(f"no device current for {missing[:2] or 'any pre-driver PMOS'}")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 0.5e-12)) + 1)
+    total = np.zeros_like(grid)
+    for vector in vectors:
+        current = np.asarray(waves[vector], dtype=float)
+        if current.shape != np.shape(time) or not np.all(np.isfinite(current)):
+            raise EnergyError(f"{vector}: bad current record")
+        total += np.interp(grid, time, current)
+    power = abs(vdd * np.sum(np.diff(grid) * (total[1:] + total[:-1]) / 2) / (stop - start))
+    return power
 
 
 def mean_power(time, currents, vdd, start, stop):
@@ -89,7 +150,8 @@ def run(corner, folder):
     sent = prbs.prbs(lane.VICTIM[0], 8 * words, lane.VICTIM[1])
     boundaries = timing.word_edge + (np.arange(words) - 0.5) * lane.WORD
     data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
-    probes = [f"i(v{source})" for source in DOMAINS.values()]
+    data_vectors, shunt_vectors = predriver_vectors(Path(blocks.netlist).read_text())
+    probes = [f"i(v{source})" for source in DOMAINS.values()] + data_vectors + shunt_vectors
     text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
                      blocks, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
     for source in DOMAINS.values():
@@ -100,6 +162,13 @@ def run(corner, folder):
     powers = mean_power(waves["time"], currents, vdd, start, stop)
     result = {"pj_per_bit": pj_per_bit(powers)}
     result.update({f"{ROWS.get(name, name)}_mw": value * 1e3 for name, value in powers.items()})
+    chains = {"predriver_data_mw": chain_power(waves["time"], waves, data_vectors, vdd, start, stop),
+              "shunt_gate_mw": chain_power(waves["time"], waves, shunt_vectors, vdd, start, stop)}
+    if not 0 < sum(chains.values()) < powers["driver_logic"]:
+        raise EnergyError(f"the pre-drivers' {sum(chains.values()) * 1e3:.4g} mW do not fit in the "
+                          f"driver's vdd of {powers['driver_logic'] * 1e3:.4g} mW")
+    result.update({name: value * 1e3 for name, value in chains.items()})
+    result["driver_logic_other_mw"] = (powers["driver_logic"] - sum(chains.values())) * 1e3
     result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
                    "track": deemph.TRACKS.index(track), "balance_code": int(drive.bal),
                    "cpu_s": codes["cpu"] + timing.cpu + cpu})

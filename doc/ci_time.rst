@@ -791,3 +791,98 @@ after it (2,069 CPU s by the module table). That is inside the 120 minutes of a 
 minutes to spare, but over the 110 minutes aimed at, and its CPU is about the six-core run's, so
 the two cores were busy for the whole run. The CPU of the whole run has to come down by about
 another 1,700 s before a 2-core CI is safe.
+
+Runs shared by what they read
+-----------------------------
+
+Most of what was left over the 12,000 CPU s was the same deck simulated twice by two benches. At
+each corner the lane bench made the model bench's block runs again (codes, front, step, levels,
+the four isolated-bit transients, each setting's own step and the channel sweep, about 300 to 360
+CPU s a corner), the energy bench made the replica tables, front and step of the lane at tt, the
+deemph, rloss and supply benches each made the replica tables of the same point, and deemph at
+slow and 105 C and at fast and -40 C, where its points are the model's corners, made the model's
+isolated-bit transients. In the run folders of commit 3806e70, 82 of the 268 decks of the spec
+phase had the same lines, includes and named files as one before them.
+
+Every ngspice run now goes through a run store (sst_tx/runstore.py). A run's key covers all that
+ngspice reads for it: the deck's lines without comments, each project file it includes with only
+the subcircuits that its lines reach by name (so the unused cells of another bench's cell list
+don't part two equal runs), the kit's files by path, size and time of change, any other file that
+a line names by its content (the Verilog image of zcal's d_cosim, a PWL file), the .spiceinit
+with each compiled model it loads, and the ngspice binary. A run that ended without error keeps
+the files it wrote in its folder under build/runstore. A later run with the same key, in the same
+bench or another, takes a lock on the key, waits for the first run if it is still going, and gets
+those files in its own folder, where the bench reads them as it reads its own. A run whose named
+file is missing, or that writes outside its folder, is simply run. Each bench prints
+ngspice_runs (runs made), ngspice_reused (runs read from the store) and ngspice_reused_cpu_s
+(what those runs took where they were made), and every cpu_LABEL_s is the CPU of the runs the
+bench made itself. tests/test_runstore.py holds the key to the lines that count, a missing or
+open file, a run that writes outside its folder, a failed run (never kept), the switch
+`SST_TX_RUN_STORE=0` and two workers asking for one run at once.
+
+The faults gain little from it. signoff runs each fault in a copy of the project with build/
+copied after the spec phase, but the .spiceinit that it writes for the copy names the copy's
+root in ngspice's sourcepath, and that line is part of every key, so no fault run read a run of
+the spec phase (pd_code_reversed made all 36 of its runs, s15_data_swapped all 38). Leaving the
+sourcepath out of the key would need the key to follow ngspice's search of that path for every
+relative file name, and was not done.
+
+The clean-clone run of commit e44be72 on the 8-core machine (`time bash .ci/run` with an empty HOME,
+`env -i`, nothing else running) took 1460 s (24.3 minutes) and 10,863 CPU s (user 10,724 s,
+system 139 s), against 13,594 CPU s in the six-core run of commit 3806e70. The set-up took 31 s and
+the sign-off of sst_tx 1429 s (spec 1028 s, faults 400 s); `make test` (765 passed, 21 listed
+misses, eight workers at nice 19) took 1369 s and ended before it. The verdicts are those of the
+run of 3806e70: SIGNOFF OPEN for sst_tx with every 2.5 Gb/s row met (29 of 44 spec items, the 15
+rows of the 3 Gb/s mode pending), all 7 faults caught, and SIGNOFF PASS for tx_outstage. The
+spec table's values.csv is the same as that run's in every row and point, to the last digit
+written, so no figure moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made, and read from the store
+   * - lane
+     - 3
+     - 2,130 s (773, 476 and 881 s; at slow the lane and model benches ran at once and shared the
+       block runs between them)
+     - 31 and 9
+   * - model
+     - 3
+     - 357 s (24, 309 and 25 s)
+     - 9 and 28
+   * - deemph
+     - 6
+     - 1,475 s (119 and 121 s at slow and 105 C and at fast and -40 C, 296 to 322 s at the others)
+     - 29 and 25
+   * - zcal
+     - 16
+     - 1,409 s
+     - 96 and 0
+   * - supply
+     - 6
+     - 920 s
+     - 6 and 12
+   * - rloss
+     - 6
+     - 165 s
+     - 14 and 4
+   * - energy
+     - 1
+     - 204 s
+     - 1 and 4
+   * - faults: s15_data_swapped (model bench) and pd_code_reversed (zcal)
+     - 3 and 6
+     - 976 s and 502 s
+     - 38 and 0, 36 and 0
+   * - make test
+     -
+     - 1,978 s (tests/test_driver.py 891 s, tests/test_serializer.py 720 s, tests/test_clocks.py
+       126 s, tests/test_lane_deck.py 80 s, tests/test_zqsearch.py 52 s, tests/test_rtl.py 40 s,
+       tests/test_txmodel.py 29 s, every other module under 10 s)
+     -
+
+The rest, about 750 CPU s, is the flow, the logic and reset benches, the four logic faults,
+s8_data_swapped's test, tx_outstage's sign-off, the set-up and the benches' own Python.

@@ -910,10 +910,23 @@ The driver's share splits further on the schematic at tt, setting 16, with 127 b
 fixed codes. ``make driver-power`` on the inverter pre-drivers gives 1.016 mW for the segment
 logic, against the 0.5 mW allocated to it, 2.077 mW for the pre-driver data chains (2.5 mW planned),
 4.789 mW for the shunt-gate chains (3.0 mW planned) and 9.185 mW for the output stage, against
-1.138, 2.463, 4.599 and 9.557 mW on the NAND and NOR pre-drivers (doc/sweeps.rst). The energy
-bench gives only the supply domains, so the driver logic's 11.0 mW there holds all three. These
-come from the schematic and a longer pattern, so they do not add up exactly to the energy bench's
-figures. The extracted output stage raised the energy from the 6.62 pJ/bit of the previous
+1.138, 2.463, 4.599 and 9.557 mW on the NAND and NOR pre-drivers (doc/sweeps.rst). These come
+from the schematic, the fixed codes 25/20 on the nominal track and a longer pattern.
+
+The energy bench splits the driver logic's 11.04 mW itself, from the PMOS currents of the twelve
+pre-drivers on vdd, on zqcal's codes 26/21 and the strong track that the chip runs at tt, with the
+extracted output stage (run of `signoff sim signoff/sst_tx.toml energy --corner tt` on the tree
+after commit e44be72, 32 bits): 1.456 mW in the pre-driver data chains, 7.968 mW in the
+shunt-gate chains and 1.612 mW in the rest of the driver's vdd, which is the segment logic and
+tx_balance's input chain. The data chains are inside the plan's 2.5 mW; the shunt-gate chains are
+2.7 times its 3.0 mW. At setting 16 the strong track shunts on s8, s4, s2a and s1, where the
+nominal track shunts on s8 and s4 and splits s2a and s2b, and each shunting segment's gate chains
+switch on every change between a transition and a non-transition bit. benches/driver_power.py on
+the same codes, track and extracted output stage (``SST_TX_DRAWN=1 build/venv/bin/python
+benches/driver_power.py --corner tt --pu 26 --pd 21 --track strong``) reads 7.613 mW for the
+shunt-gate chains over 127 bits (2.217 mW for the rest of its pre-driver supply,
+which there holds tx_balance's input chain). The energy bench's data figure holds only the
+pre-drivers' PMOS outside the shunt chains. The extracted output stage raised the energy from the 6.62 pJ/bit of the previous
 landing's whole run on the schematic.
 
 The figure holds no current of tx_cal, whose replica is off in mission, and no power of

@@ -1907,3 +1907,17 @@ reltol=2e-3 on the lane deck moved the eye by -0.63 mV at tt and +0.15 mV at slo
 at fast (-1.15 mV with chgtol=1e-13), over the 1 mV allowed, for 0.92 times the CPU there. The lane
 keeps the default tolerances. The front run's duty-cycle figure moved by 0.07 to 0.25 ps under any
 change of its deck, a 1.6 ns shift of the reset included, so the front and step runs keep theirs.
+
+Shunt-gate chains over their allocation on the strong track
+-----------------------------------------------------------
+
+The energy bench now splits the driver's vdd by the PMOS currents of the pre-drivers. At tt, on
+zqcal's codes 26/21 and the strong track, with the extracted output stage, it reads 7.968 mW for the
+shunt-gate chains over 32 bits, against the plan's 3.0 mW and the 4.789 mW that `make driver-power`
+gives on the fixed codes 25/20 and the nominal track. At setting 16 the strong track shunts on s8,
+s4, s2a and s1, the nominal track on s8 and s4 only, so the fixed pre-drivers' shunt chains of
+s2a and s1 switch as well. benches/driver_power.py with ``--pu 26 --pd 21 --track strong`` on the
+extracted output stage (SST_TX_DRAWN=1) reads 7.613 mW over 127 bits, which places the cause in
+the track and not in the energy bench's reading. No fix has been made: the shunt-gate tapers are sized
+for the shunt edges of tests/test_driver.py, and the energy row (11 pJ/bit) is met at 9.684 pJ/bit.
+

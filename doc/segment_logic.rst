@@ -225,6 +225,11 @@ All figures come from the schematic at tt unless they say otherwise.
      - 2.077 mW, 4.789 mW, 9.185 mW on the inverter pre-drivers (2.463, 4.599 and 9.557 mW on the
        NAND and NOR pre-drivers), against the plan's 2.5 mW and 3.0 mW for the two chains
      - same target, schematic
+   * - pre-driver data chains and shunt-gate chains in tx_top, on zqcal's codes 26/21 and the
+       strong track
+     - 1.456 mW and 7.968 mW, and 1.612 mW for the segment logic and tx_balance's input chain on
+       the same vdd; the shunt-gate chains are over the plan's 3.0 mW
+     - energy bench, tt, 32 bits, extracted output stage, from the PMOS currents of the pre-drivers
    * - devices of tx_driver and tx_top
      - 1948 and 3129 with the inverter pre-drivers (1644 and 2825 on the NAND and NOR pre-drivers
        and tx_seglate)

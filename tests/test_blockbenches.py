@@ -666,3 +666,78 @@ def test_energy_refuses_missing_or_wrong_records():
     with pytest.raises(energy.EnergyError):
         energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)
 
+
+
+PREDRIVER_CELLS = """.subckt tx_predrv_trim pu pdb u d vdd vss
+xm1 u pu vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm2 u pu vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt tx_predrv_trim8 pu pdb sh shb u d sn sp vdd vss
+xm1 u pu vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm2 u pu vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm3 sp sh vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm4 sp sh vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt tx_predrv_trim4 pu pdb sh shb u d sn sp vdd vss
+xm1 u pu vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm3 sn shb vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt tx_predrv_fixed pu pdb sh shb u d sn sp vdd vss
+xm1 u pu vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm3 sp sh vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm5 d pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+"""
+
+
+def test_predriver_vectors_split_data_and_shunt_chains():
+    import energy
+    data, shunt = energy.predriver_vectors(PREDRIVER_CELLS)
+    # 15, 8 and 4 once a pad, the three fixed segments once a pad each: a data PMOS in each
+    assert len(data) == 2 * 6 and len(shunt) == 2 * 5
+    assert "@n.xtop.xdrv.xp15.xm1.nsg13_lv_pmos[ids]" in data
+    assert "@n.xtop.xdrv.xn2b.xm3.nsg13_lv_pmos[ids]" in shunt
+    assert not set(data) & set(shunt)
+    assert not any(".xp15." in vector or ".xn15." in vector for vector in shunt)
+
+
+def test_predriver_vectors_refuse_a_missing_cell_or_a_misfiled_chain():
+    import energy
+    with pytest.raises(energy.EnergyError):
+        energy.predriver_vectors(PREDRIVER_CELLS.replace("tx_predrv_trim4", "tx_other"))
+    # a shunt chain in the unshunted pre-driver would be counted as data
+    planted = PREDRIVER_CELLS.replace("xm2 u pu vss vss sg13_lv_nmos w=0.5u l=0.13u\n.ends\n.subckt tx_predrv_trim8",
+                                      "xm9 sp sh vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends\n.subckt tx_predrv_trim8", 1)
+    with pytest.raises(energy.EnergyError):
+        energy.predriver_vectors(planted)
+
+
+def test_predriver_vectors_of_the_driver_netlist():
+    import energy
+    text = "\n".join(spice.cell_netlist(cell).read_text() for cell in energy.PREDRIVERS)
+    data, shunt = energy.predriver_vectors(text)
+    assert data and shunt and not set(data) & set(shunt)
+    assert {vector.split(".")[3] for vector in shunt} == {f"x{pad}{seg}" for pad in "pn" for seg in ("8", "4", "2a", "2b", "1")}
+
+
+def test_chain_power_of_known_currents():
+    import energy
+    time = np.linspace(0, 10e-9, 10001)
+    waves = {"a": np.full(time.size, -1e-3), "b": -2e-3 * (time > 5e-9)}
+    # 1 mA for the whole window and 2 mA for its second half: 2 mA mean from 1.2 V
+    assert energy.chain_power(time, waves, ["a", "b"], 1.2, 0.0, 10e-9) == pytest.approx(2.4e-3, rel=1e-3)
+    assert energy.chain_power(time, waves, ["b"], 1.2, 5e-9, 10e-9) == pytest.approx(2.4e-3, rel=1e-3)
+    assert energy.chain_power(time, waves, ["b", "a"], 1.2, 0.0, 5e-9) == pytest.approx(1.2e-3, rel=2e-3)
+
+
+def test_chain_power_refuses_missing_or_garbled_currents():
+    import energy
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(energy.EnergyError):
+        energy.chain_power(time, {"a": np.zeros(101)}, ["a", "b"], 1.2, 0.0, 5e-9)
+    with pytest.raises(energy.EnergyError):
+        energy.chain_power(time, {}, [], 1.2, 0.0, 5e-9)
+    with pytest.raises(energy.EnergyError):
+        energy.chain_power(time, {"a": np.full(100, -1e-3)}, ["a"], 1.2, 0.0, 5e-9)
+    with pytest.raises(energy.EnergyError):
+        energy.chain_power(time, {"a": np.full(101, np.nan)}, ["a"], 1.2, 0.0, 5e-9)

@@ -84,7 +84,8 @@ clone of commit 3806e70 with an empty HOME, on six cores (doc/ci_time.rst).
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.4 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
 | pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
-| pre-driver data chains and shunt-gate chains at setting 16 | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
+| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and strong track | 1.456 mW and 7.968 mW | | | 2.5 and 3.0 mW planned (shunt-gate chains over) | energy bench at tt, 32 bits, extracted output stage (`signoff sim ... energy --corner tt`) |
+| the same on the fixed codes 25/20, nominal track | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
 The tests of tests/test_driver.py probe devices inside the output stage, so they run on the
@@ -118,7 +119,12 @@ The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 
 track: clocks 2.36 mW, serializer with the line decode and line multiplexers 1.33 mW, driver logic
 and pre-drivers 11.04 mW, output stage 9.48 mW (energy bench in the whole run, 32 bits, extracted
 output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
-than twice their earlier 0.98 mW.
+than twice their earlier 0.98 mW. The bench splits the driver's vdd by the PMOS currents of the
+pre-drivers: 1.456 mW in the pre-driver data chains (2.5 mW planned), 7.968 mW in the shunt-gate
+chains (3.0 mW planned, so over) and 1.612 mW in the segment logic and tx_balance's input chain
+(`signoff sim` energy at tt on the tree after commit e44be72). The strong track shunts on s8, s4,
+s2a and s1 at setting 16, the nominal one on s8 and s4 only (Design failures, Shunt-gate chains
+over their allocation on the strong track).
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic with the inverter pre-drivers): segment logic
 1.016 mW against an allocation of 0.5 mW, pre-driver data chains 2.077 mW (2.5 mW planned),
