@@ -820,12 +820,19 @@ bench made itself. tests/test_runstore.py holds the key to the lines that count,
 open file, a run that writes outside its folder, a failed run (never kept), the switch
 `SST_TX_RUN_STORE=0` and two workers asking for one run at once.
 
-The faults gain little from it. signoff runs each fault in a copy of the project with build/
-copied after the spec phase, but the .spiceinit that it writes for the copy names the copy's
-root in ngspice's sourcepath, and that line is part of every key, so no fault run read a run of
-the spec phase (pd_code_reversed made all 36 of its runs, s15_data_swapped all 38). Leaving the
-sourcepath out of the key would need the key to follow ngspice's search of that path for every
-relative file name, and was not done.
+In that run the faults gained nothing from it. signoff runs each fault in a copy of the project
+with build/ copied after the spec phase, but the .spiceinit that it writes for the copy names the
+copy's root in ngspice's sourcepath, and that line was part of every key, so no fault run read a
+run of the spec phase (pd_code_reversed made all 36 of its runs, s15_data_swapped all 38). After
+that run the key takes the sourcepath's folders out and follows ngspice's search instead: a file
+that a line names by a relative path is looked for beside the file naming it, in the run folder
+and then in each sourcepath folder, and enters the key by its content. Keys computed on that run's
+decks, with the fault decks' paths moved into a copy of the project with pd_code_reversed
+applied, put 18 of pd_code_reversed's 36 runs on spec-phase runs (the offset staircases and the
+leg points; the loop's Verilog image names the copy's sources, and the impedance and s8 decks hold
+the patched driver). s15_data_swapped patches the driver's input stage, which the front run copies
+as the serializer's load, so of its runs only the replica tables and the channel sweep can be
+shared.
 
 The clean-clone run of commit e44be72 on the 8-core machine (`time bash .ci/run` with an empty HOME,
 `env -i`, nothing else running) took 1460 s (24.3 minutes) and 10,863 CPU s (user 10,724 s,

@@ -26,11 +26,12 @@ import re
 import shutil
 from pathlib import Path
 
-VERSION = "runstore 2"
+VERSION = "runstore 3"
 PATH_TOKEN = re.compile(r"[^\s\"'\[\](),=]+")
 FILE_LIKE = re.compile(r"/|\.[A-Za-z][A-Za-z0-9_]*$")
 # where a control line writes: wrdata, write and fprint name their file first, echo and print
 # a redirection at the end
+SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\(\s*\$sourcepath((?:\s+'[^']*')+)\s*\)\s*$")
 WRITTEN = (re.compile(r"^(?:wrdata|write|fprint)\s+(\S+)", re.IGNORECASE),
            re.compile(r"^(?:echo|print)\b.*>>?\s*(\S+)\s*$", re.IGNORECASE))
 
@@ -75,9 +76,10 @@ def file_identity(path, kit_root):
 class Reader:
     """Collects the top-level lines, subcircuits and named files of a deck and its includes."""
 
-    def __init__(self, folder, kit_root):
+    def __init__(self, folder, kit_root, sourcepath=()):
         self.folder = Path(folder)
         self.kit_root = Path(kit_root).resolve() if kit_root else None
+        self.sourcepath = [Path(path) for path in sourcepath]
         self.top = []
         self.subckts = {}
         self.files = []
@@ -86,6 +88,17 @@ class Reader:
     def resolve(self, token, base):
         path = Path(token)
         return path if path.is_absolute() else Path(base) / path
+
+    def find(self, token, base):
+        """A file a line names, where ngspice looks for it: as given, beside the file that names it,
+        in the run folder, then in each folder of the sourcepath; None where it is in none."""
+        path = Path(token)
+        if path.is_absolute():
+            return path if path.is_file() else None
+        for folder in [Path(base), self.folder, *self.sourcepath]:
+            if (folder / path).is_file():
+                return folder / path
+        return None
 
     def in_kit(self, path):
         return self.kit_root is not None and Path(path).resolve().is_relative_to(self.kit_root)
@@ -103,8 +116,8 @@ class Reader:
         # a token that looks like a path and names an existing file is part of the key
         for token in PATH_TOKEN.findall(line):
             if FILE_LIKE.search(token):
-                path = self.resolve(token, base)
-                if path.is_file():
+                path = self.find(token, base)
+                if path is not None:
                     self.files.append(file_identity(path, self.kit_root))
 
     def read(self, text, base):
@@ -116,7 +129,9 @@ class Reader:
             if keyword == ".include" or keyword == ".inc":
                 if len(words) < 2:
                     raise Unkeyed(f"include without a file: {line}")
-                path = self.resolve(words[1].strip("\"'"), base)
+                path = self.find(words[1].strip("\"'"), base)
+                if path is None:
+                    raise Unkeyed(f"no file for {line}")
                 if self.in_kit(path):
                     self.files.append(file_identity(path, self.kit_root))
                     (block if block is not None else self.top).append(f".include kit:{path.resolve()}")
@@ -124,9 +139,12 @@ class Reader:
                     self.include(path, block)
                 continue
             if keyword == ".lib" and len(words) >= 3:
-                path = self.resolve(words[1].strip("\"'"), base)
+                path = self.find(words[1].strip("\"'"), base)
+                if path is None:
+                    raise Unkeyed(f"no file for {line}")
                 self.files.append(file_identity(path, self.kit_root))
-                (block if block is not None else self.top).append(f".lib {path.resolve()} {words[2]}")
+                where = path.resolve() if self.in_kit(path) else "file"
+                (block if block is not None else self.top).append(f".lib {where} {words[2]}")
                 continue
             self.written_outside(line, self.folder)
             self.named_files(line, base)
@@ -158,7 +176,7 @@ class Reader:
         (block if block is not None else self.top).append(marker)
         if block is not None:
             # an include inside a subcircuit: its lines are that subcircuit's
-            inner = Reader(self.folder, self.kit_root)
+            inner = Reader(self.folder, self.kit_root, self.sourcepath)
             inner.read(text, Path(path).parent)
             block.extend(inner.top)
             for name, bodies in inner.subckts.items():
@@ -188,17 +206,30 @@ class Reader:
 
 
 def key(deck_text, name, folder, spiceinit_dir, kit_root, ngspice):
-    """The run's key as a hex string; Unkeyed where a file it reads cannot be read."""
-    reader = Reader(folder, kit_root)
-    reader.read(deck_text, folder)
-    parts = [VERSION, f"name {name}", file_identity(ngspice, None)]
+    """The run's key as a hex string; Unkeyed where a file it reads cannot be read.
+
+    A sourcepath line of the .spiceinit enters the key as the files found through it, not as
+    its folders: signoff names the project's root there, and a fault's copy of the project has
+    another root with the same files.
+    """
     init = Path(spiceinit_dir) / ".spiceinit"
     try:
         init_text = init.read_text()
     except OSError as error:
         raise Unkeyed(str(error)) from error
-    parts.append(init_text)
+    sourcepath, init_lines = [], []
     for line in init_text.splitlines():
+        match = SOURCEPATH.match(line)
+        if match:
+            sourcepath += re.findall(r"'([^']*)'", match.group(1))
+            init_lines.append("setcs sourcepath")
+        else:
+            init_lines.append(line)
+    reader = Reader(folder, kit_root, sourcepath)
+    reader.read(deck_text, folder)
+    parts = [VERSION, f"name {name}", file_identity(ngspice, None)]
+    parts.extend(init_lines)
+    for line in init_lines:
         words = line.split()
         if len(words) >= 2 and words[0] == "osdi":
             parts.append(file_identity(words[1], kit_root))

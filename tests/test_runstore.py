@@ -73,6 +73,28 @@ def test_key_follows_a_used_cell_a_named_file_and_the_init(tmp_path, init):
     assert key_of(DECK.format(title="t", cells=cells(tmp_path)), tmp_path, init) != base
 
 
+def test_key_takes_the_files_of_the_sourcepath_not_its_folder(tmp_path, init):
+    roots = []
+    for name in ("project", "copy"):
+        root = tmp_path / name
+        (root / "spice").mkdir(parents=True)
+        (root / "spice" / "cells.spice").write_text(CELLS.format(rb="1k"))
+        roots.append(root)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = DECK.format(title="t", cells="spice/cells.spice")
+
+    def with_root(root):
+        (init / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+        return key_of(deck, folder, init)
+    assert with_root(roots[0]) == with_root(roots[1])
+    # the copy's file is patched: the include found through the sourcepath parts the keys
+    (roots[1] / "spice" / "cells.spice").write_text(CELLS.format(rb="2k"))
+    assert with_root(roots[0]) != with_root(roots[1])
+    with pytest.raises(runstore.Unkeyed):
+        with_root(tmp_path / "nowhere")
+
+
 def test_key_of_a_deck_with_a_missing_include_is_refused(tmp_path, init):
     with pytest.raises(runstore.Unkeyed):
         key_of(DECK.format(title="t", cells=tmp_path / "absent.spice"), tmp_path, init)
