@@ -198,6 +198,24 @@ runs.
      - sst_tx spec 4962 s, faults 955 s; tx_outstage beside it (205 s of spec, 17 s of faults)
      - 6947 s, 115.8 minutes (CPU: user 13,529 s, system 150 s)
      - as the six-core run, with the same figures; SIGNOFF PASS for tx_outstage
+   * - runs shared through the run store, clean clone of e44be72 on eight cores, nothing else
+       running
+     - 1369 s (765 passed, 21 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1028 s, faults 400 s; tx_outstage beside it
+     - 1460 s (CPU: user 10,724 s, system 139 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (29 of 44 spec items), 7 of 7 faults caught, values.csv
+       the same as the run of 3806e70; lane CPU 773, 476 and 881 s; SIGNOFF PASS for tx_outstage
+   * - the same commit, clean clone on two cores (`taskset -c 0,1`)
+     - 5348 s (765 passed, 21 listed misses, two workers at nice 19, beside the sign-off)
+     - sst_tx spec 3583 s, faults 882 s; tx_outstage beside it (119 s of spec, 12 s of faults)
+     - 5401 s, 90.0 minutes (CPU: user 10,596 s, system 126 s)
+     - as the eight-core run, with the same values.csv; SIGNOFF PASS for tx_outstage
+   * - the energy bench's split of the pre-drivers and fault runs sharing the spec phase's runs,
+       clean clone of 1438ef5 on six cores (`taskset -c 2-7`) beside the two-core run
+     - 1783 s (771 passed, 21 listed misses, six workers at nice 19, beside the sign-off)
+     - sst_tx spec 1304 s, faults 380 s; tx_outstage beside it
+     - 1817 s (CPU: user 10,140 s, system 132 s)
+     - as the run of e44be72, with the same values.csv; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -893,3 +911,33 @@ written, so no figure moved.
 
 The rest, about 750 CPU s, is the flow, the logic and reset benches, the four logic faults,
 s8_data_swapped's test, tx_outstage's sign-off, the set-up and the benches' own Python.
+
+The same commit in a second clean clone under `taskset -c 0,1` (empty HOME, `env -i`), started when
+the eight-core run had ended, took 5401 s (90.0 minutes) and 10,722 CPU s (user 10,596 s, system
+126 s), against 6947 s and 13,679 CPU s for commit 3806e70. For half of it the six-core run below
+used the other six cores. The set-up took 32 s, the sign-off of sst_tx 4466 s (spec 3583 s, faults
+882 s), and `make test` (765 passed, 21 listed misses, two workers at nice 19, 2,067 CPU s by the
+module table) ended 903 s after it. The verdicts and values.csv are those of the eight-core run.
+That is 30 minutes inside CI's 120 and 20 minutes inside the 110 aimed at. signoff ran two benches
+at a time there, the lane first at each corner, so the model bench read all its 37 runs from the
+store. The CPU of each bench, with its ngspice runs made and read from the store: lane 2,320 s (40
+and 0), model 73 s (0 and 37), deemph 1,420 s (29 and 25), zcal 1,390 s (96 and 0), supply 856 s
+(6 and 12), rloss 164 s (14 and 4), energy 200 s (1 and 4), s15_data_swapped 980 s (38 and 0) and
+pd_code_reversed 512 s (36 and 0).
+
+The clean clone of commit 1438ef5, which adds the energy bench's split of the pre-drivers and the
+sourcepath rule above, ran on six cores (`time taskset -c 2-7 bash .ci/run`, empty HOME, `env -i`)
+beside the two-core run of e44be72 below. It took 1817 s (30.3 minutes) and 10,272 CPU s (user
+10,140 s, system 132 s). The set-up took 32 s, the sign-off of sst_tx 1685 s (spec 1304 s, faults
+380 s), and `make test` (771 passed, 21 listed misses, six workers at nice 19) ended 100 s after it.
+The verdicts are the same (SIGNOFF OPEN for sst_tx with every 2.5 Gb/s row met and 7 of 7 faults
+caught, SIGNOFF PASS for tx_outstage), and values.csv is the same as in the run of e44be72 in every
+row and point. pd_code_reversed now reads its offset staircases and leg points from the spec phase
+(3 of 6 runs a point, 346 CPU s against 502 s), and s15_data_swapped its replica tables and channel
+sweep (3 of 13 runs a corner, 885 CPU s against 976 s). The energy bench, whose deck now also
+writes the currents of the pre-drivers' PMOS on vdd, took 193 CPU s, and its split is 1.456 mW for
+the pre-driver data chains, 7.968 mW for the shunt-gate chains and 1.612 mW for the rest of the
+driver's vdd. The benches took lane 1,683 s, model 700 s (the model and lane benches ran each
+corner at once and shared its block runs between them), deemph 1,426 s, zcal 1,352 s, supply 881 s,
+rloss 156 s and energy 193 s, and `make test` 1,919 s (tests/test_driver.py 844 s,
+tests/test_serializer.py 713 s).

@@ -365,7 +365,8 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 3806e70 with an empty HOME, on six cores. It ran ``signoff run signoff/sst_tx.toml``
+clone of commit 1438ef5 with an empty HOME, on six cores (the runs of commit e44be72 on eight and
+on two cores gave the same spec table in every row and point). It ran ``signoff run signoff/sst_tx.toml``
 whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
 phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
 mode have no bench yet and stand in signoff/pending. Each bench is named as signoff names it.
@@ -1258,9 +1259,11 @@ One item stays open:
   tx_balance still keys on trans_b alone and is to be rebuilt on the class lines, which changes the
   line the slip swaps. The patch was not run against this design.
 
-The plan's CPU budgets are not met. The lane's block runs and the model take 360 to 396 CPU s a
-corner against 300 s, and the whole of CI took 13,594 CPU s against the 12,000 s that a 2-core
-machine allows, in the run of commit 3806e70 (doc/ci_time.rst).
+The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 305
+to 358 CPU s a corner against 300 s, made once for the model and lane benches together through the
+run store, in the run of commit e44be72. The whole of CI took 10,863 CPU s in that run on eight
+cores, within the 12,000 s that a 2-core machine allows, and 90.0 minutes under `taskset -c 0,1`
+(doc/ci_time.rst).
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and

@@ -489,9 +489,10 @@ doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       the clean-clone runs: the transient takes 3.2 to 3.9 CPU s a bit (met), the block runs and
-       model 360 to 396 CPU s (missed), and CI 40.5 minutes on six cores and 13,594 CPU s in the run
-       of commit 3806e70, over the 12,000 CPU s that a 2-core machine allows (missed)
+       the clean-clone runs: in the run of commit e44be72 the transient takes 3.1 to 3.7 CPU s a
+       bit (met), the block runs and model 305 to 358 CPU s a corner, made once for the model and
+       lane benches through the run store (missed), and CI 24.3 minutes and 10,863 CPU s on eight
+       cores and 90.0 minutes on two, within the 12,000 CPU s that a 2-core machine allows (met)
    * - 41
      - The planted s15 fault stops the model bench
      - serious

@@ -43,7 +43,8 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 3806e70 with an empty HOME, on six cores (doc/ci_time.rst).
+clone of commit 1438ef5 with an empty HOME, on six cores; the runs of commit e44be72 on eight and on
+two cores gave the same spec table in every row and point (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -182,13 +183,14 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
-in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. The last clean-clone
-run, of commit 3806e70 on six cores (`taskset -c 2-7`, beside a second clone on the other two),
-took 40.5 minutes and 13,594 CPU s, against 18,149 CPU s in the run of commit 134cedb. The second
-clone, on two cores (`taskset -c 0,1`), took 115.8 minutes and 13,679 CPU s, so a 2-core CI
-machine finishes with about 4 minutes to spare. Both are still over the 12,000 CPU s. The benches run their independent block runs side by side, on as many
+in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. The clean-clone run of
+commit e44be72 on eight cores took 24.3 minutes and 10,863 CPU s, against 13,594 CPU s for commit
+3806e70, and the same commit under `taskset -c 0,1` took 90.0 minutes and 10,722 CPU s. Most of the
+cut is runs that two benches made alike, which the run store now makes once. The clean clone of
+commit 1438ef5 took 30.3 minutes and 10,272 CPU s on six cores. The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
-bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
+bench prints the count of ngspice runs it made and of those it read from the run store, and `make test`
+prints the CPU of each test module.
 Long design sweeps that are not part of CI are make targets, and their figures are in doc/sweeps.rst.
 
 ## Getting started
