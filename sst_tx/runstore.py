@@ -11,12 +11,14 @@ impedance decks. A run's key is built from all that ngspice reads for it:
 - each file of the kit (under $PDK_ROOT) by its path, size and time of change, since the kit
   is installed once and never written;
 - any other file that a line names (a Verilog image of d_cosim, a PWL file) by its content;
-- the .spiceinit that ngspice loads, with each compiled model it names, and the ngspice binary.
+- the .spiceinit that ngspice loads, with each compiled model it names, and the ngspice binary;
+  its sourcepath enters as the files found through it, not as its folders.
 
 A run with a file it names missing or unreadable, or one that writes outside its own folder,
-is never kept or looked up: it simply runs, and ngspice reports what is wrong. Only runs that ended without error are kept. Two processes
-asking for the same key at once take a lock on it, so the second waits for the first and then
-reads its files. SST_TX_RUN_STORE=0 turns the store off.
+is never kept or looked up: it simply runs, and ngspice reports what is wrong. Only runs that
+ended without error are kept. Two processes asking for the same key at once take a lock on it,
+so the second waits for the first and then reads its files. SST_TX_RUN_STORE=0 turns the store
+off.
 """
 
 import fcntl
@@ -29,9 +31,10 @@ from pathlib import Path
 VERSION = "runstore 3"
 PATH_TOKEN = re.compile(r"[^\s\"'\[\](),=]+")
 FILE_LIKE = re.compile(r"/|\.[A-Za-z][A-Za-z0-9_]*$")
+# the folders that a .spiceinit adds to ngspice's search for relative file names
+SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\(\s*\$sourcepath((?:\s+'[^']*')+)\s*\)\s*$")
 # where a control line writes: wrdata, write and fprint name their file first, echo and print
 # a redirection at the end
-SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\(\s*\$sourcepath((?:\s+'[^']*')+)\s*\)\s*$")
 WRITTEN = (re.compile(r"^(?:wrdata|write|fprint)\s+(\S+)", re.IGNORECASE),
            re.compile(r"^(?:echo|print)\b.*>>?\s*(\S+)\s*$", re.IGNORECASE))
 

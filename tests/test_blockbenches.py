@@ -667,7 +667,6 @@ def test_energy_refuses_missing_or_wrong_records():
         energy.mean_power(time, currents, 1.2, 1e-9, 5e-9)
 
 
-
 PREDRIVER_CELLS = """.subckt tx_predrv_trim pu pdb u d vdd vss
 xm1 u pu vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm2 u pu vss vss sg13_lv_nmos w=0.5u l=0.13u
