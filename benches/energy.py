@@ -35,8 +35,7 @@ ROWS = {"serializer": "serializer_line_decode_mux"}
 
 
 # tx_driver's pre-driver instances in tx_top, both pads, by cell
-PREDRIVERS = {"tx_predrv_trim": ("15",), "tx_predrv_trim8": ("8",), "tx_predrv_trim4": ("4",),
-              "tx_predrv_fixed": ("2a", "2b", "1")}
+PREDRIVERS = {"tx_predrv_trim": ("15",), **driver_power.SHUNT_PREDRIVERS}
 DRIVER_PATH = "xtop.xdrv"
 
 
@@ -76,40 +75,35 @@ def predriver_vectors(netlist_text):
     return data, shunt
 
 
-def chain_power(time, waves, vectors, vdd, start, stop):
-    """Mean power in W drawn from vdd through the given PMOS (drain current negative while it sources)."""
-    missing = [vector for vector in vectors if vector not in waves]
-    if missing or not vectors:
-        raise EnergyError(f"no device current for {missing[:2] or 'any pre-driver PMOS'}")
-    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 0.5e-12)) + 1)
-    total = np.zeros_like(grid)
-    for vector in vectors:
-        current = np.asarray(waves[vector], dtype=float)
-        if current.shape != np.shape(time) or not np.all(np.isfinite(current)):
-            raise EnergyError(f"{vector}: bad current record")
-        total += np.interp(grid, time, current)
-    power = abs(vdd * np.sum(np.diff(grid) * (total[1:] + total[:-1]) / 2) / (stop - start))
-    return power
-
-
-def mean_power(time, currents, vdd, start, stop):
-    """Mean power of each domain over [start, stop] in W, from its source current (negative when it delivers)."""
+def window_mean(time, current, start, stop, name):
+    """Mean of a current record over [start, stop], trapezoids on a 0.5 ps grid."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
         raise EnergyError("time must rise over two or more points")
     if not time[0] <= start < stop <= time[-1]:
         raise EnergyError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise EnergyError(f"{name}: bad current record")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 0.5e-12)) + 1)
+    value = np.interp(grid, time, current)
+    return np.sum(np.diff(grid) * (value[1:] + value[:-1]) / 2) / (stop - start)
+
+
+def chain_power(time, waves, vectors, vdd, start, stop):
+    """Mean power in W drawn from vdd through the given PMOS (drain current negative while it sources)."""
+    missing = [vector for vector in vectors if vector not in waves]
+    if missing or not vectors:
+        raise EnergyError(f"no device current for {missing[:2] or 'any pre-driver PMOS'}")
+    return abs(vdd * sum(window_mean(time, waves[vector], start, stop, vector) for vector in vectors))
+
+
+def mean_power(time, currents, vdd, start, stop):
+    """Mean power of each domain over [start, stop] in W, from its source current (negative when it delivers)."""
     missing = [name for name in DOMAINS if name not in currents]
     if missing:
         raise EnergyError(f"no current for {', '.join(missing)}")
-    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 0.5e-12)) + 1)
-    result = {}
-    for name in DOMAINS:
-        current = np.asarray(currents[name], dtype=float)
-        if current.shape != time.shape or not np.all(np.isfinite(current)):
-            raise EnergyError(f"{name}: bad current record")
-        drawn = -np.interp(grid, time, current)
-        result[name] = vdd * np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) / (stop - start)
+    result = {name: -vdd * window_mean(time, currents[name], start, stop, name) for name in DOMAINS}
     for name, value in result.items():
         if not value > 0:
             raise EnergyError(f"{name} draws {value:.4g} W")

@@ -3,7 +3,6 @@
 import multiprocessing
 import os
 import pickle
-import resource
 import sys
 import traceback
 from multiprocessing.connection import wait
@@ -15,9 +14,8 @@ class TaskError(RuntimeError):
     pass
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# CPU seconds of this process's finished children
+child_cpu = spice.child_cpu
 
 
 def _call(function, args, kwargs):

@@ -225,6 +225,7 @@ def run(deck_text, folder, name="deck"):
         except runstore.Unkeyed:
             run_key = None
     if run_key is None:
+        (folder / f"{name}.reused").unlink(missing_ok=True)
         return _simulate(deck, log, folder, env)
     with STORE.lock(run_key):
         kept = STORE.fetch(run_key, folder)
@@ -234,6 +235,8 @@ def run(deck_text, folder, name="deck"):
             (folder / f"{name}.reused").write_text(f"files of the run made in {source}, "
                                                    f"which took {cpu:.1f} CPU s\n")
             return read_log(deck, log)
+        # a marker left by an earlier reused run of this name no longer holds
+        (folder / f"{name}.reused").unlink(missing_ok=True)
         before = runstore.snapshot(folder)
         start = child_cpu()
         figures = _simulate(deck, log, folder, env)

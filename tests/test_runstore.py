@@ -172,3 +172,13 @@ def test_entry_in_another_format_is_made_again(tmp_path, store):
     made = spice.run_count()
     assert spice.run(deck, tmp_path / "two") == {"vb": pytest.approx(0.8)}
     assert spice.run_count() - made == 1
+
+
+def test_a_run_made_after_a_reused_one_drops_its_marker(tmp_path, store):
+    deck = DECK.format(title="t", cells=cells(tmp_path, rb="6k"))
+    spice.run(deck, tmp_path / "one")
+    spice.run(deck, tmp_path / "two")
+    assert (tmp_path / "two" / "deck.reused").exists()
+    other = DECK.format(title="t", cells=cells(tmp_path, rb="7k", name="c7.spice"))
+    assert spice.run(other, tmp_path / "two") == {"vb": pytest.approx(0.875)}
+    assert not (tmp_path / "two" / "deck.reused").exists()
