@@ -216,6 +216,12 @@ runs.
      - sst_tx spec 1304 s, faults 380 s; tx_outstage beside it
      - 1817 s (CPU: user 10,140 s, system 132 s)
      - as the run of e44be72, with the same values.csv; SIGNOFF PASS for tx_outstage
+   * - review mends (one child_cpu, the energy bench's shared window mean), clean clone of efe7016
+       on eight cores
+     - 1488 s (772 passed, 21 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1143 s, faults 394 s; tx_outstage beside it
+     - 1572 s (CPU: user 11,655 s, system 154 s)
+     - as the run of e44be72, with the same values.csv; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -941,3 +947,18 @@ driver's vdd. The benches took lane 1,683 s, model 700 s (the model and lane ben
 corner at once and shared its block runs between them), deemph 1,426 s, zcal 1,352 s, supply 881 s,
 rloss 156 s and energy 193 s, and `make test` 1,919 s (tests/test_driver.py 844 s,
 tests/test_serializer.py 713 s).
+
+The last clean clone, of commit efe7016 (review mends: parallel.py takes spice.py's child_cpu, a
+run made in a folder drops a stale reused marker, and the energy bench's domains and pre-driver
+chains share one window mean, with the same printed figures), ran on all eight cores with nothing
+else running. It took 1572 s (26.2 minutes) and 11,809 CPU s (user 11,655 s, system 154 s), with
+the same verdicts and values.csv as the runs before; `make test` had 772 passed and 21 listed
+misses. It made the same runs as the eight-core run of e44be72 (zcal 96, supply 6, deemph 29, and
+the model and lane 40 between them), but every part took more CPU: zcal 1,640 s against 1,409 s,
+supply 1,021 against 920 s, deemph 1,529 against 1,475 s, the model and lane 2,947 against 2,487 s,
+`make test` 2,112 against 1,978 s. The faults took less (pd_code_reversed 379 s with 18 of its 36
+runs read from the spec phase, s15_data_swapped 986 s with 9 of 38). So the same work ran about
+10 to 16% slower on the machine that hour, and the run kept 191 CPU s of the 12,000 s. A slower
+hour of a 2-core machine could go over the budget; the 2-core run of e44be72 took 90.0 minutes,
+30 minutes inside CI's 120.
+

@@ -187,7 +187,9 @@ in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. Th
 commit e44be72 on eight cores took 24.3 minutes and 10,863 CPU s, against 13,594 CPU s for commit
 3806e70, and the same commit under `taskset -c 0,1` took 90.0 minutes and 10,722 CPU s. Most of the
 cut is runs that two benches made alike, which the run store now makes once. The clean clone of
-commit 1438ef5 took 30.3 minutes and 10,272 CPU s on six cores. The benches run their independent block runs side by side, on as many
+commit 1438ef5 took 30.3 minutes and 10,272 CPU s on six cores, and the last one, of efe7016, 26.2
+minutes and 11,809 CPU s on eight, with the same runs each taking 10 to 16% more CPU that hour.
+The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
 bench prints the count of ngspice runs it made and of those it read from the run store, and `make test`
 prints the CPU of each test module.
