@@ -21,9 +21,12 @@ from sst_tx import balance, deemph, drivestate, replica, spice  # noqa: E402
 
 # every corner at its own temperature and at both ends of the range
 POINTS = (("tt", -40), ("tt", 25), ("tt", 105), ("slow", -40), ("slow", 105), ("fast", -40), ("fast", 105))
-PROBES = (0, balance.CODES[-1])
+# all codes 0, then each class alone at the top code
+TOP = balance.CODES[-1]
+PROBES = (balance.Code(0, 0, 0),) + tuple(balance.Code(*(TOP if i == k else 0 for i in range(len(balance.CLASSES))))
+                                          for k in range(len(balance.CLASSES)))
 SETTING = supply.SETTING
-FIGURE_NAMES = ("ripple_pct", "pu_code", "pd_code", "track", "balance_code")
+FIGURE_NAMES = ("ripple_pct", "pu_code", "pd_code", "track") + tuple(f"balance_{name}" for name in balance.CLASSES)
 
 
 class GeneratorError(RuntimeError):
@@ -60,6 +63,10 @@ def read_figures(text):
     return figures
 
 
+def probe_name(code):
+    return "code" + "_".join(str(part) for part in code)
+
+
 def bench(corner, temp, code, folder, netlist, reuse=False):
     """One supply-bench run on the extracted output stage, with its figures and each bit's charge.
 
@@ -73,10 +80,10 @@ def bench(corner, temp, code, folder, netlist, reuse=False):
         env.pop(name, None)
     env["SIGNOFF_NETLIST"] = str(netlist)
     command = [sys.executable, str(ROOT / "benches" / "supply.py"), "--corner", corner, "--temp", f"{temp:g}",
-               "--bal", str(code), "--folder", str(folder)]
+               "--bal", ",".join(str(part) for part in code), "--folder", str(folder)]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
     if result.returncode != 0:
-        raise GeneratorError(f"supply at {corner}, {temp:g} C, code {code} failed: {result.stderr[-1500:]}")
+        raise GeneratorError(f"supply at {corner}, {temp:g} C, codes {tuple(code)} failed: {result.stderr[-1500:]}")
     return finished(corner, temp, code, folder, read_figures(result.stdout))
 
 
@@ -84,80 +91,117 @@ def finished(corner, temp, code, folder, figures):
     missing = [name for name in FIGURE_NAMES if name not in figures]
     if missing:
         raise GeneratorError(f"supply at {corner}, {temp:g} C printed no {', '.join(missing)}")
-    if int(figures["balance_code"]) != code:
-        raise GeneratorError(f"supply at {corner}, {temp:g} C ran code {figures['balance_code']:g}, not {code}")
+    ran = tuple(int(figures[f"balance_{name}"]) for name in balance.CLASSES)
+    if ran != tuple(code):
+        raise GeneratorError(f"supply at {corner}, {temp:g} C ran codes {ran}, not {tuple(code)}")
     indices, bits, charges = supply.read_charges(folder / supply.CHARGES)
     return {"figures": figures, "indices": indices, "bits": bits, "charges": charges}
 
 
-def point_model(low, high):
-    """Each bit's charge at code 0 and its step per code, from the runs at the two probe codes.
+def point_model(runs):
+    """Each bit's charge at codes 0 and its step per code of each class, from the probe runs of one point.
 
-    The legs are copies of one unit, so the bleed is linear in the code to the accuracy of the
-    runs. Both runs must see the same codes, track and bits.
+    The legs are copies of one unit, so each leg set's bleed is linear in its code to the accuracy
+    of the runs. Every run must see the same codes, track and bits. runs maps each probe to its run.
     """
-    for name in ("pu_code", "pd_code", "track"):
-        if low["figures"][name] != high["figures"][name]:
-            raise GeneratorError(f"the probe runs found different {name}")
-    if not (np.array_equal(low["indices"], high["indices"]) and np.array_equal(low["bits"], high["bits"])):
-        raise GeneratorError("the probe runs measured different bits")
-    step = (high["charges"] - low["charges"]) / (PROBES[1] - PROBES[0])
-    base = low["charges"] - PROBES[0] * step
-    return base, step
+    zero = runs[PROBES[0]]
+    for probe in PROBES[1:]:
+        run = runs[probe]
+        for name in ("pu_code", "pd_code", "track"):
+            if run["figures"][name] != zero["figures"][name]:
+                raise GeneratorError(f"the probe runs found different {name}")
+        if not (np.array_equal(run["indices"], zero["indices"]) and np.array_equal(run["bits"], zero["bits"])):
+            raise GeneratorError("the probe runs measured different bits")
+    base = zero["charges"]
+    steps = np.array([(runs[probe]["charges"] - base) / TOP for probe in PROBES[1:]])
+    return base, steps
 
 
-def ripple_at(base, step, code):
-    charges = base + code * step
+def charges_at(base, steps, code):
+    return base + np.asarray(code, dtype=float) @ steps
+
+
+def ripple_at(base, steps, code):
+    charges = charges_at(base, steps, code)
     mean = charges.mean()
     return float(np.max(np.abs(charges - mean)) / mean * 100)
 
 
-def classes(bits, indices):
-    """Transition and non-transition masks of the measured bits, against the bench's own pattern."""
+def class_masks(bits, indices):
+    """The measured bits of each of the supply bench's four classes, against the bench's own pattern."""
     stream = supply.pattern()
     indices = np.asarray(indices)
-    if indices.min() < 1 or indices.max() >= stream.size or not np.array_equal(stream[indices], bits):
+    if indices.min() < 2 or indices.max() >= stream.size or not np.array_equal(stream[indices], bits):
         raise GeneratorError("the measured bits are not the supply bench's pattern")
-    now = stream[indices] != stream[indices - 1]
-    return now, ~now
+    names = supply.classify(stream, indices)
+    return {name: names == name for name in supply.CLASSES}
+
+
+# the supply bench's class of the bits that each leg set serves
+SERVED = {"steady_trans": "steady_after_transition", "steady_steady": "steady_after_steady",
+          "trans_steady": "transition_after_steady"}
+
+
+def all_codes():
+    grid = np.array(np.meshgrid(*[list(balance.CODES)] * len(balance.CLASSES), indexing="ij"))
+    return grid.reshape(len(balance.CLASSES), -1).T
 
 
 def setting16_codes(models):
-    """The code of setting 16 on each track that holds the lowest worst ripple over its points."""
+    """The codes of setting 16 on each track that hold the lowest worst ripple over its points.
+
+    A tie goes to the lowest sum of codes (the least bleed current), then to the first in order.
+    """
+    candidates = all_codes()
     chosen = {}
     for track in deemph.TRACKS:
         members = [model for model in models if model["track"] == track]
         if not members:
             raise GeneratorError(f"no point ran on the {track} track, so its setting 16 has no run")
-        worst = {code: max(ripple_at(m["base"], m["step"], code) for m in members) for code in balance.CODES}
-        best = min(worst.values())
-        chosen[track] = (min(code for code in balance.CODES if worst[code] == best), best)
+        worst = np.zeros(len(candidates))
+        for model in members:
+            charges = model["base"][None, :] + candidates @ model["steps"]
+            means = charges.mean(axis=1)
+            worst = np.maximum(worst, np.max(np.abs(charges - means[:, None]), axis=1) / means * 100)
+        best = worst.min()
+        ties = np.flatnonzero(worst <= best + 1e-9)
+        pick = ties[np.argmin(candidates[ties].sum(axis=1))]
+        chosen[track] = (balance.Code(*(int(part) for part in candidates[pick])), float(best))
     return chosen
 
 
 def rule_codes(track, models, code16):
     """Codes of settings 0 to 15 on a track by the rule below, setting 16 from the runs.
 
-    A transition bit draws Q_dc + q_sw, a non-transition bit of a row with neutral fraction x and split
-    fraction s draws (1 - x^2 + 2s) Q_dc. From the code-0 class means of the track's points at setting 16
-    we take Q_dc and q_sw, and from the runs the charge of one code step. Setting k then gets the code
-    nearest (q_sw + (x^2 - 2s) Q_dc) / step, within the code range.
+    A transition bit draws Q_dc + q_sw whatever the setting. A non-transition bit of a row with
+    neutral fraction x and split fraction s draws (1 - x^2 + 2s) Q_dc of DC, so its class's need
+    moves by (x^2 - 2s) Q_dc from that of setting 16, with Q_dc from the code-0 non-transition
+    bits after non-transition bits. The transition-after-non-transition set makes up the settling of
+    the shunted segments, so its code scales with x. Each class's step is the charge that one code
+    adds for each bit of its class.
     """
     rows = deemph.load()[track]
     members = [model for model in models if model["track"] == track]
-    transition = np.mean([m["base"][m["transition"]].mean() for m in members])
-    steady = np.mean([m["base"][m["steady"]].mean() for m in members])
-    step = np.mean([m["step"][m["steady"]].mean() for m in members])
-    if not step > 0:
-        raise GeneratorError(f"{track} track: a code step adds {step:.3g} C to non-transition bits")
-    dc = steady / (1 - deficit_fraction(rows[SETTING]))
-    switching = transition - dc
+    settled = np.mean([m["base"][m["masks"]["steady_after_steady"]].mean() for m in members])
+    dc = settled / (1 - deficit_fraction(rows[SETTING]))
+    steps = {}
+    for index, name in enumerate(balance.CLASSES):
+        steps[name] = np.mean([m["steps"][index].sum() / m["masks"][SERVED[name]].sum() for m in members])
+        if not steps[name] > 0:
+            raise GeneratorError(f"{track} track: a {name} code step adds {steps[name]:.3g} C")
+    x16 = neutral_fractions(rows[SETTING])[0]
     codes = []
     for setting in deemph.SETTINGS:
-        need = switching + deficit_fraction(rows[setting]) * dc
-        codes.append(int(np.clip(round(need / step), balance.CODES[0], balance.CODES[-1])))
+        parts = []
+        for name, value in zip(balance.CLASSES, code16):
+            if name == "trans_steady":
+                need = value * steps[name] * neutral_fractions(rows[setting])[0] / x16
+            else:
+                need = value * steps[name] + (deficit_fraction(rows[setting]) - deficit_fraction(rows[SETTING])) * dc
+            parts.append(int(np.clip(round(need / steps[name]), balance.CODES[0], balance.CODES[-1])))
+        codes.append(balance.Code(*parts))
     codes[SETTING] = code16
-    return codes, {"dc_pc": dc * 1e12, "switching_pc": switching * 1e12, "step_pc": step * 1e12}
+    return codes, {"dc_pc": dc * 1e12, **{f"{name}_step_pc": step * 1e12 for name, step in steps.items()}}
 
 
 def main(argv=None):
@@ -176,7 +220,7 @@ def main(argv=None):
         os.environ["SST_TX_DRAWN"] = "1"
         netlist = Path(args.netlist).resolve() if args.netlist else snapshot(folder)
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-            futures = {job: pool.submit(bench, *job, folder / f"{job[0]}_{job[1]:g}C_code{job[2]}", netlist,
+            futures = {job: pool.submit(bench, *job, folder / f"{job[0]}_{job[1]:g}C_{probe_name(job[2])}", netlist,
                                         args.reuse) for job in jobs}
             runs = {job: future.result() for job, future in futures.items()}
     except (GeneratorError, supply.SupplyError, spice.SimulationError, OSError) as error:
@@ -187,13 +231,12 @@ def main(argv=None):
     models = []
     try:
         for corner, temp in POINTS:
-            low, high = runs[(corner, temp, PROBES[0])], runs[(corner, temp, PROBES[1])]
-            base, step = point_model(low, high)
-            transition, steady = classes(low["bits"], low["indices"])
-            figures = low["figures"]
+            base, steps = point_model({probe: runs[(corner, temp, probe)] for probe in PROBES})
+            zero = runs[(corner, temp, PROBES[0])]
+            figures = zero["figures"]
             models.append({"corner": corner, "temp": temp, "track": deemph.TRACKS[int(figures["track"])],
                            "pu": int(figures["pu_code"]), "pd": int(figures["pd_code"]), "base": base,
-                           "step": step, "transition": transition, "steady": steady})
+                           "steps": steps, "masks": class_masks(zero["bits"], zero["indices"])})
         chosen = setting16_codes(models)
         blocks, rules = {}, {}
         for track in deemph.TRACKS:
@@ -202,20 +245,23 @@ def main(argv=None):
         print(f"balance-table: {error}", file=sys.stderr)
         return 1
 
-    header = ["Balance table for $readmemb: tx_balance code by track block (nominal, strong, weak) and setting 0 to 16.",
+    order = ", ".join(balance.CLASSES)
+    header = ["Balance table for $readmemb: tx_balance codes by track block (nominal, strong, weak) and setting 0 to 16.",
               "Generated by benches/balance_table.py (make balance-table) from supply-bench runs on the extracted",
-              f"output stage at setting {SETTING}, codes {PROBES[0]} and {PROBES[1]} at each point. Do not edit by hand.",
-              f"Setting {SETTING} takes the code with the lowest worst predicted ripple over its track's points:"]
+              f"output stage at setting {SETTING}, at codes 0 and with each class alone at code {TOP}, at each point.",
+              "Do not edit by hand.",
+              f"Setting {SETTING} takes the codes ({order}) with the lowest worst predicted ripple over",
+              "its track's points:"]
     for model in models:
         code = chosen[model["track"]][0]
         header.append(f"  {model['corner']} {model['temp']:g} C, codes {model['pu']}/{model['pd']}, {model['track']}: "
-                      f"{ripple_at(model['base'], model['step'], 0):.2f}% at code 0, "
-                      f"{ripple_at(model['base'], model['step'], code):.2f}% at code {code}")
-    header.append("Settings 0 to 15 by rule: code = (q_sw + (x^2 - 2s) Q_dc) / step, from the setting-16 runs:")
+                      f"{ripple_at(model['base'], model['steps'], (0, 0, 0)):.2f}% at codes 0, "
+                      f"{ripple_at(model['base'], model['steps'], code):.2f}% at codes {tuple(code)}")
+    header.append("Settings 0 to 15 by rule from the setting-16 codes (benches/balance_table.py, rule_codes):")
     for track in deemph.TRACKS:
         rule = rules[track]
-        header.append(f"  {track}: Q_dc {rule['dc_pc']:.3f} pC, q_sw {rule['switching_pc']:.3f} pC, "
-                      f"step {rule['step_pc']:.4f} pC")
+        steps = ", ".join(f"{rule[f'{name}_step_pc']:.4f}" for name in balance.CLASSES)
+        header.append(f"  {track}: Q_dc {rule['dc_pc']:.3f} pC, steps {steps} pC")
     Path(args.out).write_text(balance.text(blocks, header))
     balance.load(args.out)
 

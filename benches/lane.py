@@ -310,6 +310,9 @@ def register(data):
 
 
 def control(stop, probes, output):
+    # A device quantity (@...) is kept through the transient only when it is saved ahead of it,
+    # else wrdata writes its last value at every time point.
+    saved = [f"save {' '.join(probes)}"] if any(probe.startswith("@") for probe in probes) else []
     return [
         "",
         ".option klu",
@@ -317,6 +320,7 @@ def control(stop, probes, output):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *saved,
         f"tran 2p {stop:.6g} 0 {MAX_STEP}",
         f"wrdata {output} " + " ".join(probes),
         ".endc",
@@ -421,8 +425,8 @@ def element_nets(line):
 def front_lines(files):
     """tx_top's elements with the driver left out and the driver's input stage on the segment lines.
 
-    The input stage is every element of tx_driver that touches a segment line (the segment
-    cells, tx_balance and the line wires). It is placed with its other nets renamed, so the
+    The input stage is every element of tx_driver that touches a segment or class line (the
+    segment cells, tx_balance and the line wires). It is placed with its other nets renamed, so the
     serializer's line multiplexers see their real load.
     """
     top_ports, body = subckt_body(defining(files, "tx_top"), "tx_top")
@@ -437,17 +441,20 @@ def front_lines(files):
     return placed + input_stage(files, dict(zip(driver_ports, instances[0])))
 
 
+INPUT_LINES = segment_lines.LINES + segment_lines.CLASS_LINES
+
+
 def input_stage(files, mapping):
-    """Every element of tx_driver that touches a segment line, on the nets that mapping gives
+    """Every element of tx_driver that touches a segment or class line, on the nets that mapping gives
     tx_driver's ports, with its other nets renamed drvload_*."""
     driver_ports, driver_body = subckt_body(defining(files, "tx_driver"), "tx_driver")
-    absent = [name for name in segment_lines.LINES if name not in driver_ports]
+    absent = [name for name in INPUT_LINES if name not in driver_ports]
     if absent:
         raise LaneError(f"tx_driver has no ports {', '.join(absent)}")
     unmapped = [name for name in driver_ports if name not in mapping]
     if unmapped:
         raise LaneError(f"no nets for tx_driver's ports {', '.join(unmapped)}")
-    inputs = {mapping[name] for name in segment_lines.LINES}
+    inputs = {mapping[name] for name in INPUT_LINES}
     placed = []
     for line in driver_body:
         fields = line.split()

@@ -26,7 +26,7 @@ BENCHES = {
 TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast", "cold")}
 
 ENABLES_LINE = re.compile(r"^deemph: pu=(\d+) pd=(\d+) track=(\d+) setting=(\d+) enables=([01]{21})$", re.M)
-BALANCE_LINE = re.compile(r"^balance: track=(\d+) setting=(\d+) code=([01]{4})$", re.M)
+BALANCE_LINE = re.compile(r"^balance: track=(\d+) setting=(\d+) code=([01]{12})$", re.M)
 # Icarus only warns when $readmemb can't open or read its file
 READMEM_TROUBLE = re.compile(r"\$readmem[bh].*(unable|not enough|too many|error)", re.I)
 
@@ -99,7 +99,7 @@ def balance_mismatches(text, path=None):
         if sorted(settings) != list(deemph.SETTINGS):
             raise BenchError(f"track {track}: balance codes of settings {sorted(settings)} only")
         for setting, codes in sorted(settings.items()):
-            if codes != {table[deemph.TRACKS[track]][setting]}:
+            if codes != {balance.word(table[deemph.TRACKS[track]][setting])}:
                 wrong.append((track, setting))
     return wrong
 

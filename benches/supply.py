@@ -220,12 +220,12 @@ def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None):
 
 
 def run(corner, folder, files=None, cells=None, bal=None, codes=None):
-    """The bench at a corner on zqcal's codes and track; bal replaces the balance table's code."""
+    """The bench at a corner on zqcal's codes and track; bal replaces the balance table's codes."""
     folder = Path(folder)
     setup = drivestate.setup(corner, folder, files, cells)
     codes = codes or calibration.codes(corner, folder)
     track = codes["track"]
-    code = balance.code(SETTING, track) if bal is None else bal
+    code = balance.code(SETTING, track) if bal is None else balance.code_of(bal)
     stream = pattern()
     data, cpu = transient(corner, folder, setup, codes["pu"], codes["pd"], stream, track, code)
     found = measure(data, stream, setup.vdd)
@@ -237,7 +237,8 @@ def run(corner, folder, files=None, cells=None, bal=None, codes=None):
     result["worst_bit_index"] = int(found["worst_index"])
     result["worst_bit_pc"] = found["worst"] * 1e12
     result["worst_bit_history"] = int(found["worst_history"])
-    result["balance_code"] = int(code)
+    for name, value in zip(balance.CLASSES, code):
+        result[f"balance_{name}"] = int(value)
     result["balance_from_table"] = int(bal is None)
     result["pu_code"] = int(codes["pu"])
     result["pd_code"] = int(codes["pd"])
@@ -251,7 +252,8 @@ def arguments(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/supply/CORNER)")
     parser.add_argument("--temp", type=float, help="temperature outside signoff (default the corner's)")
-    parser.add_argument("--bal", type=int, help="balance code in place of the table's")
+    parser.add_argument("--bal", type=balance.parse,
+                        help="balance codes in place of the table's, steady_trans,steady_steady,trans_steady")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / args.corner)
     return args, folder

@@ -1921,3 +1921,49 @@ extracted output stage (SST_TX_DRAWN=1) reads 7.613 mW over 127 bits, which plac
 the track and not in the energy bench's reading. No fix has been made: the shunt-gate tapers are sized
 for the shunt edges of tests/test_driver.py, and the energy row (11 pJ/bit) is met at 9.684 pJ/bit.
 
+
+Supply ripple row: tx_balance by class
+--------------------------------------
+
+tx_balance was rebuilt as one leg set a bit class, switched by the class lines (Segment logic,
+Supply balance). Each attempt below was judged on the balance table's runs (``make balance-table``,
+benches/balance_table.py on a snapshot of the cells, extracted output stage, setting 16, 127 bits of
+PRBS7, codes 0 and each class alone at code 15 at each of the seven points, 28 runs), which
+predict each bit's charge at any codes from the bleed's linear step.
+
+The first code stage was a NAND2 of the shared node and the code bit, as in the bleed keyed on
+trans_b. With the chain's other polarity that left every leg of a set with code bit 0 conducting on
+every bit, and at codes 0 the supply bench at tt and 25 C read a mean charge of 6.95 pC against
+3.41 pC at codes 15. The code stage is now a NOR2 of the shared node and the inverted code bit.
+
+The second cell, sized for its own loads, switched a leg 53 to 85 ps ahead of s8's shunt NMOS gate
+(class line to gate at fast and -40 C, tt and 25 C, slow and 105 C, in copies of the supply deck
+cut to 12 ns), and its turn-off came 31 to 63 ps earlier than its turn-on. The legs then ran ahead
+of the bits they serve, and of a steady_trans leg's charge 3% (fast, -40 C) to 35% (slow, 105 C)
+fell in the bit before. The table predicted 11.75% at tt and -40 C, 10.32% at tt and 105 C and
+12.38% at slow and 105 C, with 4.79 to 9.73% at the other points, and at tt and 25 C the
+steady_trans and steady_steady codes were at the top of the range (15, 15, 4).
+
+Seven resizings of the chain's two inverters after the select gate and of the last two stages were
+tried in the cut decks before the third cell. Halving the last two stages (fanout 2 and 3, as the
+shunt path's) evened the two edges but made the turn-on 20 to 36 ps faster, because the NOR2's
+series PMOS then drives less. L = 0.26 um on both inverters made the legs 34 to 78 ps late, on the
+first alone the turn-off came 55 to 96 ps before the turn-on, and narrower devices at L = 0.13 um
+added only 20 to 39 ps. The third cell (kept) has the halved last stages, the first inverter at
+1.2/0.5 um and L = 0.26 um and the second at L = 0.2 um. Its legs turn on 3 to 9 ps ahead of the
+shunt gate at the three corners, their turn-off lags the class line by 13 to 28 ps more than their
+turn-on does, and 85 to 98% of each set's charge falls in its own class. The table predicts 3.26
+to 7.41%, the largest at tt and -40 C and at slow and 105 C, which share the nominal track's codes
+(11, 12, 3). At its own best codes tt and -40 C alone would read 3.12% (8, 9, 3) and slow and
+105 C 7.04% (12, 13, 4), so the two corners of one track pull its codes apart.
+
+``signoff sim signoff/sst_tx.toml supply`` on the third cell and its table (schematic of the output
+stage) read 7.42% and 4.04% at tt and -40 and 105 C and 6.07% and 7.52% at slow. The same bench
+at tt and -40 C on the tree before this change (bleed keyed on trans_b, its own table), run beside
+the new one with the run store off, read 7.49% in 169 CPU s against 7.42% in 175 CPU s.
+
+The planted fault (tests/faults/ripple_bleed_on_trans.patch, the select gate fed from the class line
+itself) was applied to a copy of the table's cell snapshot and the supply bench run at tt and
+-40 C on the table's codes: 25.09% against 7.42%, class charges 5.805, 5.177, 3.906 and 3.766 pC
+(transition after transition, transition after non-transition, non-transition after transition and
+non-transition after non-transition).

@@ -76,17 +76,15 @@ The three class lines carry the class of a bit from the bit, the one before it a
 that (prev_even for an even bit, prev_odd for an odd one): steady_trans (a non-transition bit after a
 transition), steady_steady (a non-transition bit after a non-transition bit) and trans_steady (a
 transition after a non-transition bit). Each has its own multiplexer and runs to the output stage
-with its route. tx_balance still keys on trans_b in this design, so nothing loads the class lines yet.
-Each class line is one AOI33 gate on the buffered streams, so it is no deeper than the segment
+with its route to the tx_balance instance of its class, whose line inverter is the same 1.0/0.8 um
+inverter as a segment cell's. Each class line is one AOI33 gate on the buffered streams, so it is no deeper than the segment
 lines.
 
 Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter of its own, so a
 line carries six identical inverters and 15 fF of route at every setting. Before, the data line
 carried ten selected rows at setting 1 and four at setting 16. The wider NMOS gives the inverter's
 falling output the rising output's delay. s15 uses only data and data_b, and tx_segdrv carries the
-same inverter on the other six lines as a load, with nothing behind it but its route. tx_balance's
-input chain sits at the end of the segment cells, so its 5 fF route to the legs hangs on its own
-armed net and trans_b sees only its first inverter.
+same inverter on the other six lines as a load, with nothing behind it but its route.
 
 With tx_ser8 driving tx_driver's input stage (every element on a segment line, the rest of the
 driver being behind the segment cells' line inverters), the eight lines cross within 2.1 to 2.2 ps
@@ -186,17 +184,35 @@ Supply balance
 --------------
 
 A transition bit draws more from vddtx than a non-transition bit of the same DC current, because it
-also charges the pads, the inner nodes and the shunt nodes. tx_balance, which sits by the output
-stage inside tx_driver, makes the difference up with a bleed from vddtx to vss on non-transition
-bits. It takes the retimed trans_b line, the line that switches the shunts, so the bleed follows the
-segments' own timing. trans_b runs about 350 ps ahead of the pad at tt, so tx_balance delays it
-through five inverters and an arming NAND of the held line and a copy two inverters later. The legs
-then turn on about 125 ps into the first bit of a non-transition run, where the segments are still
-settling into their neutral state, and off about 110 ps into the next transition bit (tt, -40 C).
-A transition after a non-transition bit draws about 0.2 pC less than one after a transition, and the
-bleed's tail makes up part of that. Each of the four binary legs is 2^n units of a 1 um by 16.9 um
-rppd and a 2 um NMOS switch, about 0.25 mA a unit at tt. The code comes from rtl/balance_table.mem
-by setting and shunt track.
+also charges the pads, the inner nodes and the shunt nodes, and on the strong track at setting 16 a
+non-transition bit also lacks (15/32)^2 of the DC current. The first non-transition bit of a run and
+the later ones draw differently, and so do transitions after a transition and after a
+non-transition bit, so tx_balance keys on the class of the bit and the bit before it. tx_driver holds
+three instances of it, one for each class it serves, each on its own class line: steady_trans (a
+non-transition bit after a transition), steady_steady (a non-transition bit after a non-transition
+bit) and trans_steady (a transition after a non-transition bit). A transition after a transition
+draws the most and gets no bleed. Each instance is four binary legs of 2^n units, a unit being a
+1 um by 16.9 um rppd and a 2 um NMOS switch (about 0.25 mA, 0.1 pC a bit, at tt), from vddtx to vss
+and clear of both pads. The codes come from rtl/balance_table.mem, one 4-bit code a class, by
+setting and shunt track, and reach the cell as bst[3:0], bss[3:0] and bts[3:0].
+
+The path from a class line to a leg's gate has the stages and inversions of the shunt-gate path
+(the line inverter of tx_segctl, its shunt select, its two output inverters, then the pre-driver's
+input inverter, its code select and its two-inverter taper): a line inverter, a select gate tied
+on, two inverters, a NOR2 code stage of the shared node and the inverted code bit, a select gate
+tied on, and two inverters. Six inversions leave each leg conducting while its class line is high.
+Sized for their own small loads the stages were 53 to 85 ps faster than the shunt gates (class line
+to gate at fast, tt and slow), and the legs ran that far ahead of the bits they serve, so up to 35%
+of a steady_trans leg's charge fell in the bit before (slow, 105 C). The delay stage now has L = 0.26 um and a narrow NMOS,
+the next one L = 0.2 um, and the last two stages run at fanout 2 and 3, as the shunt path's do. A leg
+then turns on 3 to 9 ps ahead of s8's shunt NMOS gate at tt, slow and fast, and its turn-off lags
+the class line by 13 to 28 ps more than its turn-on (copies of the supply bench's deck cut to 12 ns, steady_trans
+set at code 15, at tt and 25 C, slow and 105 C, fast and -40 C). 85 to 98% of each set's charge now
+falls in the bits of its class (the balance table's runs, extracted output stage).
+
+The table's codes are chosen on the charge of every bit, not on class means. Within a class the bits
+still spread by 2 to 5% with the bits further back, and that spread is what the ripple row has left
+(see Results).
 
 One-bit runs of non-transition bits showed a limit of the full-rate line timing. In shunt mode the
 txp half of a leg left drive on the falling edge of rise or fall and the txn half on the rising edge

@@ -1,39 +1,82 @@
-"""Balance table: the tx_balance code of each setting on each shunt track.
+"""Balance table: the tx_balance codes of each setting on each shunt track, one code a bit class.
 
-tx_balance bleeds code x 0.25 mA (at tt) from vddtx on non-transition bits, which
-makes up the switching charge that transition bits draw and the DC current that
-a setting's row leaves short. The table is rtl/balance_table.mem, read by
-$readmemb in deemph_decode and by load() here. It is written by
-benches/balance_table.py from supply-bench runs.
+tx_balance holds one leg set a class, each switched by its class line: non-transition after a
+transition (steady_trans), non-transition after a non-transition (steady_steady) and transition
+after a non-transition (trans_steady). Each set bleeds code x 0.25 mA (at tt) from vddtx in the
+bits of its class, which makes up the switching charge that a transition after a transition draws
+and the DC current that a setting's row leaves short. The table is rtl/balance_table.mem, read by
+$readmemb in deemph_decode and by load() here. It is written by benches/balance_table.py from
+supply-bench runs.
+
+A word of the table holds the three codes as the RTL's bal_code[11:0]: trans_steady in bits 11
+to 8, steady_steady in 7 to 4 and steady_trans in 3 to 0.
 """
 
 import re
+from collections import namedtuple
 from pathlib import Path
 
-from sst_tx import deemph
+from sst_tx import deemph, lines as segment_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "balance_table.mem"
 
+CLASSES = segment_lines.CLASS_LINES
+PREFIX = {"steady_trans": "bst", "steady_steady": "bss", "trans_steady": "bts"}
 BITS = 4
 CODES = range(2 ** BITS)
-PINS = tuple(f"bal{i}" for i in range(BITS))
-WORD = re.compile(r"^[01]{4}$")
+PINS = tuple(f"{PREFIX[name]}{i}" for name in CLASSES for i in range(BITS))
+WORD = re.compile(r"^[01]{4}_[01]{4}_[01]{4}$")
+
+Code = namedtuple("Code", CLASSES)
 
 
 class TableError(ValueError):
     pass
 
 
+def code_of(value):
+    """A Code from a Code, or from three class codes in CLASSES order."""
+    if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or len(value) != len(CLASSES):
+        raise ValueError(f"balance code {value!r} is not one code for each of {', '.join(CLASSES)}")
+    for name, part in zip(CLASSES, value):
+        if isinstance(part, bool) or not isinstance(part, int) or part not in CODES:
+            raise ValueError(f"{name} balance code {part!r} is not 0 to {CODES[-1]}")
+    return Code(*(int(part) for part in value))
+
+
+def word(value):
+    """The bal_code word of a code."""
+    value = code_of(value)
+    return sum(part << (BITS * index) for index, part in enumerate(value))
+
+
+def from_word(number):
+    if isinstance(number, bool) or not isinstance(number, int) or not 0 <= number < 2 ** (BITS * len(CLASSES)):
+        raise ValueError(f"balance word {number!r} is not {BITS * len(CLASSES)} bits")
+    return Code(*((number >> (BITS * index)) & (2 ** BITS - 1) for index in range(len(CLASSES))))
+
+
+def parse(text):
+    """A code from its command-line form, the three class codes in CLASSES order: '9,12,1'."""
+    parts = str(text).split(",")
+    try:
+        values = [int(part) for part in parts]
+    except ValueError:
+        raise ValueError(f"balance code {text!r} is not three integers joined by commas") from None
+    return code_of(values)
+
+
 def load(path=None):
     """Every track's codes, settings 0 to 16 each, in deemph.TRACKS order."""
     path = Path(path or TABLE)
-    words = deemph.memory_words(path, WORD, "a 4-bit code", TableError)
+    words = deemph.memory_words(path, WORD, "three 4-bit codes joined by underscores", TableError)
     settings = len(deemph.SETTINGS)
     expected = len(deemph.TRACKS) * settings
     if len(words) != expected:
         raise TableError(f"{path}: {len(words)} codes, expected {expected}")
-    return {track: words[index * settings:(index + 1) * settings] for index, track in enumerate(deemph.TRACKS)}
+    codes = [from_word(number) for number in words]
+    return {track: codes[index * settings:(index + 1) * settings] for index, track in enumerate(deemph.TRACKS)}
 
 
 def code(setting, track, path=None):
@@ -46,10 +89,14 @@ def code(setting, track, path=None):
 
 
 def levels(value):
-    """Logic level of each bal pin for a code."""
-    if isinstance(value, bool) or not isinstance(value, int) or value not in CODES:
-        raise ValueError(f"balance code {value!r} is not 0 to {CODES[-1]}")
-    return {pin: (value >> i) & 1 for i, pin in enumerate(PINS)}
+    """Logic level of each balance pin for a code."""
+    value = code_of(value)
+    return {f"{PREFIX[name]}{i}": (part >> i) & 1 for name, part in zip(CLASSES, value) for i in range(BITS)}
+
+
+def memory_word(value):
+    bits = f"{word(value):0{BITS * len(CLASSES)}b}"
+    return "_".join(bits[i:i + BITS] for i in range(0, len(bits), BITS))
 
 
 def text(blocks, header):
@@ -59,8 +106,7 @@ def text(blocks, header):
         codes = blocks[track]
         if len(codes) != len(deemph.SETTINGS):
             raise TableError(f"{track} block: {len(codes)} codes, expected {len(deemph.SETTINGS)}")
-        lines.append(f"// {track} track")
+        lines.append(f"// {track} track: trans_steady, steady_steady, steady_trans")
         for setting, value in enumerate(codes):
-            levels(value)
-            lines.append(f"{value:04b} // {setting:2d}")
+            lines.append(f"{memory_word(value)} // {setting:2d}")
     return "\n".join(lines) + "\n"

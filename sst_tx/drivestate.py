@@ -14,7 +14,7 @@ ROOT = spice.ROOT
 DRIVER = ROOT / "spice" / "tx_driver.spice"
 
 CODE_PINS = tuple(f"pu{i}" for i in range(6)) + tuple(f"pd{i}" for i in range(6))
-PORTS = (segment_lines.LINES + ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS + balance.PINS
+PORTS = (segment_lines.DRIVER_LINES + ("drv_en",) + deemph.ENABLE_PINS + CODE_PINS + balance.PINS
          + ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss"))
 CODES = range(64)
 SUPPLIES = ("vdd_seg", "vdd", "vddtx")
@@ -49,11 +49,12 @@ class StateError(RuntimeError):
 
 @dataclass(frozen=True)
 class State:
-    """One static state of the driver's inputs, the bit dm after the bit dp.
+    """One static state of the driver's inputs, the bit dm after the bit dp, which followed a bit equal to it.
 
     The enables are those of the de-emphasis setting on the state's track (the codes' track when
     None), unless high names the enable pins to set high instead (every other enable low).
-    bal is the tx_balance code, the balance table's code for the setting and track when None.
+    bal is the tx_balance code (a balance.Code), the balance table's code for the setting and track
+    when None.
     """
     dm: int
     dp: int
@@ -63,7 +64,7 @@ class State:
     drv_en: int = 1
     high: tuple = None
     track: str = None
-    bal: int = None
+    bal: tuple = None
 
     @property
     def transition(self):
@@ -80,6 +81,7 @@ class State:
                 raise StateError(f"{name} code {code!r} is not 0 to 63")
         try:
             levels = segment_lines.levels(self.dm, self.dp)
+            levels.update(segment_lines.class_levels(self.dm, self.dp, self.dp))
         except segment_lines.LineError as error:
             raise StateError(str(error)) from None
         levels["drv_en"] = self.drv_en
@@ -225,7 +227,7 @@ def circuit(setup, state, load, sources=None, hold_sources=None):
     lines += [""] + [f"v{name} {name} 0 dc {setup.vdd:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
     # line drivers
-    values = {name: sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}" for name in segment_lines.LINES}
+    values = {name: sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}" for name in segment_lines.DRIVER_LINES}
     lines += [""] + segment_lines.drivers(values, wire=LINE_WIRE)
 
     # static pins
@@ -250,7 +252,7 @@ def stepped_sources(setup, states, starts, pin_edge=PIN_EDGE):
     levels = [state.pins() for state in states]
     sources = {}
     for pin in levels[0]:
-        edge = DATA_EDGE if pin in segment_lines.LINES else pin_edge
+        edge = DATA_EDGE if pin in segment_lines.DRIVER_LINES else pin_edge
         values = [setup.vdd * level[pin] for level in levels]
         if len(set(values)) == 1:
             continue
@@ -310,7 +312,7 @@ def alter_lines(setup, before, after):
     lines = []
     for pin, level in new.items():
         if old[pin] != level:
-            source = f"vl_{pin}" if pin in segment_lines.LINES else f"vs_{pin}"
+            source = f"vl_{pin}" if pin in segment_lines.DRIVER_LINES else f"vs_{pin}"
             lines.append(f"alter {source} dc = {setup.vdd * level:.6g}")
     return lines
 

@@ -296,24 +296,31 @@ def vt_schedule():
 
 
 def line_sources(edges, vdd, edge=drivestate.DATA_EDGE):
-    """PWL of every segment line for data that starts low and toggles at each edge.
+    """PWL of every segment and class line for data that starts low and toggles at each edge.
 
     Each edge starts a transition bit one UI long, and the bits after it repeat it up to the next edge.
     """
     if any(later - earlier <= UI for earlier, later in zip(edges, edges[1:])):
         raise IbisError("V-t edges must be more than one UI apart")
+    # (time, bit, previous bit, the bit before it) wherever a line can change
     spans = []
     bit = 0
-    for at in edges:
-        spans += [(at, 1 - bit, bit), (at + UI, 1 - bit, 1 - bit)]
+    for index, at in enumerate(edges):
+        spans += [(at, 1 - bit, bit, bit), (at + UI, 1 - bit, 1 - bit, bit)]
+        if index + 1 == len(edges) or edges[index + 1] > at + 2 * UI:
+            spans.append((at + 2 * UI, 1 - bit, 1 - bit, 1 - bit))
         bit = 1 - bit
-    start = segment_lines.levels(0, 0)
+
+    def line_levels(bit, previous, before):
+        return {**segment_lines.levels(bit, previous), **segment_lines.class_levels(bit, previous, before)}
+
+    start = line_levels(0, 0, 0)
     sources = {}
-    for name in segment_lines.LINES:
+    for name in segment_lines.DRIVER_LINES:
         level = start[name]
         points = [(0.0, vdd * level)]
-        for at, bit, previous in spans:
-            new = segment_lines.levels(bit, previous)[name]
+        for at, bit, previous, before in spans:
+            new = line_levels(bit, previous, before)[name]
             if new != level:
                 points += [(at - edge / 2, vdd * level), (at + edge / 2, vdd * new)]
                 level = new

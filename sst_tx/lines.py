@@ -4,6 +4,7 @@ import numbers
 
 LINES = ("data", "data_b", "rise", "rise_b", "fall", "fall_b", "trans", "trans_b")
 CLASS_LINES = ("steady_trans", "steady_steady", "trans_steady")
+DRIVER_LINES = LINES + CLASS_LINES
 
 # bench line drivers: a source through SOURCE_OHM into two kit inverters, about as strong as
 # the output inverter of tx_mux2
@@ -53,7 +54,7 @@ def sequences(bits, previous=None, before=None):
     previous = bits[0] if previous is None else previous
     before = previous if before is None else before
     history = [before, previous] + bits
-    out = {name: [] for name in LINES + CLASS_LINES}
+    out = {name: [] for name in DRIVER_LINES}
     for index in range(2, len(history)):
         row = levels(history[index], history[index - 1])
         row.update(class_levels(history[index], history[index - 1], history[index - 2]))
@@ -108,7 +109,7 @@ def behavioural(levels_, vdd, ui, edge, start=0.0):
     return held_pwl(_corners(levels_, vdd, ui, edge, start))
 
 
-def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=LINES, breakpoints=True):
+def bit_sources(bits, vdd, ui, edge, start=0.0, previous=None, names=DRIVER_LINES, breakpoints=True):
     """PWL of every named line for bits sent from start, bit n over [start + n ui, start + (n+1) ui).
 
     Without breakpoints each line gets the same waveform from a B-source.
@@ -128,7 +129,7 @@ def drivers(values, supply="vdd", ground="vss", wire=None):
     a B-source). The two inverters keep the line's polarity. wire adds a capacitor of that many
     farads on each line.
     """
-    unknown = set(values) - set(LINES + CLASS_LINES)
+    unknown = set(values) - set(DRIVER_LINES)
     if unknown:
         raise LineError(f"no lines {sorted(unknown)}")
     out = []

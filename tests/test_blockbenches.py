@@ -14,6 +14,7 @@ from sst_tx.drivestate import State
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import deemph  # noqa: E402
+import lane  # noqa: E402
 import rloss  # noqa: E402
 import supply  # noqa: E402
 
@@ -630,7 +631,9 @@ def test_supply_bench_on_the_standin(tmp_path, monkeypatch):
     assert result["steady_after_steady_pc"] == pytest.approx(7.56e-3 * UI * 1e12, rel=0.03)
     assert 8 < result["ripple_pct"] < 13
     assert (result["pu_code"], result["pd_code"], result["track"]) == (25, 20, 0)
-    assert result["balance_code"] == balance.code(16, "nominal") and result["balance_from_table"] == 1
+    table_code = balance.code(16, "nominal")
+    assert tuple(result[f"balance_{name}"] for name in balance.CLASSES) == table_code
+    assert result["balance_from_table"] == 1
     assert result["worst_bit_history"] in (0, 1, 10, 11, 100, 101, 110, 111)
 
 
@@ -717,6 +720,72 @@ def test_predriver_vectors_of_the_driver_netlist():
     data, shunt = energy.predriver_vectors(text)
     assert data and shunt and not set(data) & set(shunt)
     assert {vector.split(".")[3] for vector in shunt} == {f"x{pad}{seg}" for pad in "pn" for seg in ("8", "4", "2a", "2b", "1")}
+
+
+BALANCE_CELL = """.subckt tx_balance cls b0 b1 b2 b3 vdd vddtx vss
+xmin_p cls_b cls vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmin_n cls_b cls vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmleg0_drive_p gate0 cls_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrleg0 vddtx leg0 vss rppd w=1e-6 l=16.9e-6 m=1 b=0
+xmleg0 leg0 gate0 vss vss sg13_lv_nmos w=2u l=0.13u
+xrleg1 vddtx leg1 vss rppd w=1e-6 l=16.9e-6 m=2 b=0
+xmleg1 leg1 gate0 vss vss sg13_lv_nmos w=2u l=0.13u m=2
+xmkeep gate0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+"""
+
+
+def test_balance_vectors_find_the_legs_and_the_logic_of_each_instance():
+    import energy
+    logic, legs = energy.balance_vectors(BALANCE_CELL, lane.BLOCKS)
+    # two PMOS on vdd and two leg switches in each of the driver's three class instances
+    assert len(logic) == 3 * 2 and len(legs) == 3 * 2
+    assert "@n.xtop.xdrv.xbal_ss.xmleg1.nsg13_lv_nmos[ids]" in legs
+    assert "@n.xtop.xdrv.xbal_ts.xmin_p.nsg13_lv_pmos[ids]" in logic
+    assert not any("xmkeep" in vector for vector in legs)
+    with pytest.raises(energy.EnergyError):
+        energy.balance_vectors(BALANCE_CELL.replace("tx_balance", "tx_other"), lane.BLOCKS)
+    with pytest.raises(energy.EnergyError):
+        energy.balance_vectors(BALANCE_CELL.replace("xrleg0 vddtx", "xrleg0 vdd").replace("xrleg1 vddtx", "xrleg1 vdd"),
+                               lane.BLOCKS)
+
+
+def test_balance_vectors_of_the_cell_netlist():
+    import energy
+    logic, legs = energy.balance_vectors(spice.cell_netlist("tx_balance").read_text(), lane.BLOCKS)
+    # four leg switches a class, and in each instance every PMOS of the cell on vdd
+    assert len(legs) == 3 * 4
+    assert {vector.split(".")[3] for vector in legs} == {"xbal_st", "xbal_ss", "xbal_ts"}
+    assert len(logic) % 3 == 0 and len(logic) > 3 * 4
+
+
+def test_line_vectors_take_the_cells_on_vdd_line():
+    import energy
+    text = spice.cell_netlist("tx_mux2").read_text() + spice.cell_netlist("tx_linedec").read_text()
+    vectors = energy.line_vectors(text, lane.BLOCKS)
+    instances = {vector.split(".")[3] for vector in vectors}
+    # the decode, four retiming flops, eight line and three class multiplexers, none of the 8:4 or 4:2 stages
+    assert "xdec" in instances and "xmux_ret_even" in instances and "xmux_steady_trans" in instances
+    assert len(instances) == 1 + 4 + 8 + 3
+    assert not instances & {"xmux_p", "xmux_even", "xmux_prev_odd"}
+    with pytest.raises(energy.EnergyError):
+        energy.line_vectors(text.replace("tx_linedec", "tx_other"), lane.BLOCKS)
+
+
+def test_chain_power_refuses_currents_that_never_change():
+    import energy
+    time = np.linspace(0, 10e-9, 101)
+    # the whole record of every vector is one value, as wrdata writes an unsaved device quantity
+    held = {"a": np.full(time.size, -1e-3), "b": np.full(time.size, -2e-3)}
+    with pytest.raises(energy.EnergyError, match="not saved"):
+        energy.chain_power(time, held, ["a", "b"], 1.2, 0.0, 10e-9)
+
+
+def test_lane_control_saves_device_quantities_ahead_of_the_transient():
+    text = lane.control(1e-9, ["i(vvdd)", "@n.xtop.xdrv.xp15.xm1.nsg13_lv_pmos[ids]"], "out.txt")
+    assert text.index("save i(vvdd) @n.xtop.xdrv.xp15.xm1.nsg13_lv_pmos[ids]") < next(
+        index for index, line in enumerate(text) if line.startswith("tran "))
+    assert not any(line.startswith("save") for line in lane.control(1e-9, ["v(txp)", "i(vvdd)"], "out.txt"))
 
 
 def test_chain_power_of_known_currents():

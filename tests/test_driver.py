@@ -531,7 +531,7 @@ def driver_lines(vdd, setting, ground, load="channel", load_ohms=100):
     lines.append(f"ven drv_en 0 {vdd}")
     for pin, level in balance.levels(balance.code(setting, deemph.track(PU_CODE, PD_CODE))).items():
         lines.append(f"v{pin} {pin} 0 {vdd * level}")
-    ports = (list(segment_lines.LINES) + ["drv_en"] + list(deemph.ENABLE_PINS) +
+    ports = (list(segment_lines.DRIVER_LINES) + ["drv_en"] + list(deemph.ENABLE_PINS) +
              [f"pu{b}" for b in range(6)] + [f"pd{b}" for b in range(6)] + list(balance.PINS) +
              ["txp", "txn", "vdd_seg", "vdd", "vddtx", ground])
     lines.append("xdrv " + " ".join(ports) + " tx_driver")
@@ -544,7 +544,7 @@ def driver_lines(vdd, setting, ground, load="channel", load_ohms=100):
 
 
 def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
-    """tx_driver with its eight lines driven through kit inverters, and the pads' load.
+    """tx_driver with its eight lines and three class lines driven through kit inverters, and the pads' load.
 
     data is a bit list for a transient, a single 0 or 1 for a DC point on a
     non-transition bit, or a (dm, dp) pair, the bit dm after the bit dp. The
@@ -563,7 +563,8 @@ def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=No
     if isinstance(data, (int, tuple)):
         bit, previous = (data, data) if isinstance(data, int) else data
         levels = segment_lines.levels(bit, previous)
-        sources = {name: f"{vdd * levels[name]:.6g}" for name in segment_lines.LINES}
+        levels.update(segment_lines.class_levels(bit, previous, previous))
+        sources = {name: f"{vdd * levels[name]:.6g}" for name in segment_lines.DRIVER_LINES}
     else:
         sources = segment_lines.bit_sources(list(data), vdd, UI, DATA_EDGE)
     # 5 fF of route on each line, as tx_top has between tx_ser8 and tx_driver
@@ -970,7 +971,7 @@ def skew_load(vdd):
     ports, _ = lane.subckt_body(driver, "tx_driver")
     lines = [f"* tx_driver's input stage at settings {', '.join(map(str, SKEW_SETTINGS))}",
              ".option klu", f"vseg vdd_seg 0 {vdd}", f"vdd vdd 0 {vdd}", f"vddtx vddtx 0 {vdd}"]
-    lines += [f"cw_{name} {name} vss {LINE_WIRE:.4g}" for name in segment_lines.LINES]
+    lines += [f"cw_{name} {name} vss {LINE_WIRE:.4g}" for name in segment_lines.DRIVER_LINES]
     # the enable, code and tx_balance sources of the whole driver's bench, without the driver
     # and its pads
     lines += [line for line in stepped_lines(vdd, SKEW_SETTINGS, SKEW_CHANGES, "vss")
@@ -1072,7 +1073,8 @@ def test_stepped_pins_hold_each_setting_between_changes():
             assert np.interp(at + 50e-12, times, values) == pytest.approx(vdd * setting_pins(after)[pin])
             if setting_pins(before)[pin] != setting_pins(after)[pin]:
                 moved.add(pin)
-    assert {"s1_shunt", "s4_shunt", "s8_shunt", "bal1", "bal2", "bal3"} <= moved
+    # the balance codes of settings 1, 8 and 16 differ, so some tx_balance pins step too
+    assert {"s1_shunt", "s4_shunt", "s8_shunt"} <= moved and moved & set(balance.PINS)
 
     # the deck is driver_lines at the first setting, but for the stepped sources
     fixed = driver_lines(vdd, 1, "vss")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sst_tx import balance, deemph, prbs, wave
+from sst_tx import balance, deemph, lines, prbs, wave
 from tests.cases.signals import nrz
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,8 +229,9 @@ def test_drive_pins():
     assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
     assert pins["drv_en"] == 1
     code = balance.code(16, deemph.track(0b101101, 0b000011))
-    assert [pins[f"bal{i}"] for i in range(4)] == [(code >> i) & 1 for i in range(4)]
-    assert lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, 0b1001).pins()["bal3"] == 1
+    assert [pins[f"bss{i}"] for i in range(4)] == [(code.steady_steady >> i) & 1 for i in range(4)]
+    given = lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, balance.Code(0b0001, 0b1001, 0b0100)).pins()
+    assert (given["bst0"], given["bst3"], given["bss3"], given["bts2"], given["bts0"]) == (1, 0, 1, 1, 0)
     assert set(pins) <= set(lane.TOP_PORTS)
     assert lane.TOP_PORTS[13:34] == list(deemph.ENABLE_PINS)
     assert lane.TOP_PORTS[-8:] == ["drv_en", "txp", "txn", "vdd_ck", "vdd_ser", "vdd", "vddtx", "vss"]
@@ -358,8 +359,8 @@ def element_nets(line):
 
 
 def loads_by_line(lines):
-    """Every element pin on each segment line, as (cell or capacitor value, pin index)."""
-    found = {name: [] for name in lane.segment_lines.LINES}
+    """Every element pin on each segment and class line, as (cell or capacitor value, pin index)."""
+    found = {name: [] for name in lane.INPUT_LINES}
     for line in lines:
         fields = line.split()
         for index, net in enumerate(element_nets(line)):
@@ -386,7 +387,8 @@ def test_front_lines_give_each_line_its_load_in_tx_top():
     front = lane.front_lines(files)
     expected = loads_by_line(flat)
     assert loads_by_line(front) == expected
-    assert [cell for cell, _ in expected["trans_b"]].count("tx_balance") == 1
+    assert [cell for cell, _ in expected["trans_b"]].count("tx_balance") == 0
+    assert all([cell for cell, _ in expected[name]].count("tx_balance") == 1 for name in lines.CLASS_LINES)
     assert [cell for cell, _ in expected["data"]].count("tx_segctl") == 5
 
     # the pre-drivers and the output stage stay out, and the segment cells' outputs are renamed
@@ -404,7 +406,7 @@ def test_front_lines_refuse_an_unplaced_element_or_a_missing_line(tmp_path):
         lane.front_lines(files)
 
     renamed = tmp_path / "renamed.spice"
-    renamed.write_text(pads.replace("trans trans_b drv_en", "trans trans_n drv_en", 1))
+    renamed.write_text(pads.replace("trans trans_b steady_trans", "trans trans_n steady_trans", 1))
     files = [CASES / "standin_core.spice", renamed, CASES / "standin_top.spice"]
     with pytest.raises(lane.LaneError, match="no ports trans_b"):
         lane.front_lines(files)
@@ -528,9 +530,6 @@ def test_standin_lane_is_error_free(timing, good_lane):
     assert swing == pytest.approx(timing.swing, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, reason="aggressors 0.558 UI after the victim's pad edges against 0.5 +- 0.05: "
-                   "the stand-in pads' adc_bridge starts each edge up to one time step late (19 ps in the "
-                   "step run), which the step's delay carries into the aggressors' placement")
 def test_standin_aggressors_land_at_the_asked_phase(good_lane):
     figures, _ = good_lane
     assert figures["aggressor_phase_ui"] == pytest.approx(lane.AGGRESSOR_PHASE, abs=0.05)

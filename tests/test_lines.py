@@ -96,7 +96,12 @@ def test_pwl_edges_at_their_bits():
 
 def test_bit_sources_follow_the_bits():
     sources = lines.bit_sources([0, 0, 1, 1], 1.2, 400e-12, 40e-12)
-    assert set(sources) == set(lines.LINES)
+    assert set(sources) == set(lines.DRIVER_LINES)
+    # the class lines: steady_trans over bit 3, trans_steady over bit 2
+    assert [v for _, v in points(sources["steady_trans"])] == pytest.approx([0, 0, 1.2])
+    assert [t for t, _ in points(sources["steady_trans"])][1:] == pytest.approx([1180e-12, 1220e-12], abs=1e-15)
+    assert [v for _, v in points(sources["trans_steady"])] == pytest.approx([0, 0, 1.2, 1.2, 0])
+    assert [v for _, v in points(sources["steady_steady"])] == pytest.approx([1.2, 1.2, 0])
     # data rises at bit 2, rise and trans pulse over bit 2 alone
     assert [t for t, _ in points(sources["data"])][1:] == pytest.approx([780e-12, 820e-12], abs=1e-15)
     assert [v for _, v in points(sources["rise"])] == pytest.approx([0, 0, 1.2, 1.2, 0])
