@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Energy per bit of tx_top at setting 16 under PRBS7 into the channel, by supply domain, on zqcal's codes.
 
-The driver's vdd carries its segment logic, pre-drivers and tx_balance's pre-drivers together in
-tx_top, and vddtx carries the output stage with tx_balance's legs, so the bench also splits the
-domains by device currents: the shunt-gate chains traced from each shunted pre-driver's sh and shb
-inputs (benches/driver_power.py), the data chains as every other PMOS on vdd of the pre-drivers,
-tx_balance's logic as its PMOS on vdd and its legs as their NMOS switches. tx_ser8's line decode and
-line multiplexers are its cells on vdd_line, counted by their PMOS on that supply. A PMOS's channel
-current leaves out its well's junction current, which stays with the remainder of its domain.
+The bench splits the domains further. Its copies of tx_driver and tx_top carry a 1 mohm resistor in
+series with the supply pins of the twelve pre-drivers, of tx_balance's logic, of tx_balance's legs
+and of tx_ser8's line stage (line decode, line multiplexers and stream flops on vdd_line), so each
+of those currents is read where it enters (a 0 V source there left the lane deck without an
+operating point, and the resistor drops under 20 uV). The pre-drivers' share is then split between their
+shunt-gate chains, traced from each shunted pre-driver's sh and shb inputs
+(benches/driver_power.py), and their data chains in the ratio of the channel currents of their PMOS
+on vdd. A channel current counts the charge that the well junctions hand back, so it reads up to a
+third over the supply current and serves only for that ratio.
 """
 
 import sys
@@ -101,43 +103,77 @@ def instances(files, parent, cells):
     return found
 
 
-def balance_vectors(netlist_text, files):
-    """Device-current vectors of tx_balance, as (PMOS on vdd, leg switches).
+# measured supply pins: the cells of each group in tx_driver, their port, and the net that the
+# energy deck's copy gives it behind its own meter resistor
+PREDRIVER_CELLS = ("tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4", "tx_predrv_fixed")
+METERS = {"predrivers": (PREDRIVER_CELLS, "vdd", "vdd_pre"), "balance_logic": (("tx_balance",), "vdd", "vdd_bal"),
+          "balance_legs": (("tx_balance",), "vddtx", "vddtx_bal")}
+LINE_METER = ("tx_ser8", "vdd_line", "vdd_line_meas")
+METER_OHM = 1e-3
 
-    A leg switch is an NMOS whose drain meets a kit resistor from vddtx.
+
+def metered(text, parent, groups, cells):
+    """A subcircuit's text with the given supply pins of its instances moved behind meter resistors.
+
+    groups maps a name to (cells, port, new net). cells maps each cell to its ports. The net that
+    each instance has on the port moves to the new net, and one resistor rmeas_NAME of METER_OHM
+    from the old net to the new one goes in ahead of .ends. Every group must move at least one instance, and every
+    instance of a group's cells must have the same net on the port.
     """
-    cells = driver_power.subcircuits(netlist_text)
-    if "tx_balance" not in cells:
-        raise EnergyError("no subcircuit tx_balance in the netlist")
-    devices = cells["tx_balance"]
-    legs = {words[2] for words in devices if words[0].lower().startswith("xr") and words[1] == "vddtx"}
-    switches = [words[0] for words in devices if "sg13_lv_nmos" in words and words[1] in legs]
-    pmos = vdd_pmos(devices)
-    placed = instances(files, "tx_driver", {"tx_balance": cell_ports(netlist_text, "tx_balance")})
-    if not placed or not switches or not pmos:
-        raise EnergyError("tx_driver must hold tx_balance instances with leg switches and PMOS on vdd")
-    logic, bleed = [], []
-    for name, _, nets in placed:
-        if nets.get("vdd") != "vdd" or nets.get("vddtx") != "vddtx":
-            raise EnergyError(f"tx_driver's {name} is not on vdd and vddtx")
-        logic += [f"@n.{DRIVER_PATH}.{name}.{device.lower()}.nsg13_lv_pmos[ids]" for device in pmos]
-        bleed += [f"@n.{DRIVER_PATH}.{name}.{device.lower()}.nsg13_lv_nmos[ids]" for device in switches]
-    return logic, bleed
-
-
-def line_vectors(netlist_text, files):
-    """Device-current vectors of the PMOS on vdd_line in tx_ser8's line decode and line multiplexers."""
-    cells = driver_power.subcircuits(netlist_text)
-    ports = {cell: cell_ports(netlist_text, cell) for cell in ("tx_mux2", "tx_linedec")}
-    vectors = []
-    for name, cell, nets in instances(files, "tx_ser8", ports):
-        if nets.get("vdd") != "vdd_line":
+    joined = text.replace("\n+", " ").splitlines()
+    start = next((i for i, line in enumerate(joined) if line.lower().startswith(f".subckt {parent} ")), None)
+    if start is None:
+        raise EnergyError(f"no subcircuit {parent}")
+    end = next(i for i in range(start, len(joined)) if joined[i].lower().startswith(".ends"))
+    old = {}
+    for index in range(start + 1, end):
+        fields = joined[index].split()
+        if not fields or fields[0][0].lower() != "x":
             continue
-        vectors += [f"@n.{SERIALIZER_PATH}.{name}.{device.lower()}.nsg13_lv_pmos[ids]"
-                    for device in vdd_pmos(cells[cell])]
-    if not vectors:
-        raise EnergyError("tx_ser8 has no line decode or line multiplexer on vdd_line")
-    return vectors
+        for name, (members, port, new) in groups.items():
+            cell = fields[-1]
+            if cell not in members:
+                continue
+            ports = cells[cell]
+            if len(fields) - 2 != len(ports):
+                raise EnergyError(f"{parent}: {fields[0]} does not take {cell}'s {len(ports)} ports")
+            position = 1 + ports.index(port)
+            if old.setdefault(name, fields[position]) != fields[position]:
+                raise EnergyError(f"{parent}: the {cell} instances are not all on one {port} net")
+            fields[position] = new
+        joined[index] = " ".join(fields)
+    missing = [name for name in groups if name not in old]
+    if missing:
+        raise EnergyError(f"{parent} has no instance for {', '.join(missing)}")
+    meters = [f"rmeas_{name} {old[name]} {groups[name][2]} {METER_OHM:g}" for name in groups]
+    return "\n".join(joined[:end] + meters + joined[end:]) + "\n"
+
+
+def meter_names(parent_path, groups):
+    return {name: f"@r.{parent_path}.rmeas_{name}[i]" for name in groups}
+
+
+def metered_design(blocks, netlist_text, folder):
+    """The lane's design with the energy deck's metered copies of tx_driver and tx_top."""
+    folder = Path(folder)
+    cells = {cell: cell_ports(netlist_text, cell) for cell in PREDRIVER_CELLS + ("tx_balance",)}
+    driver = lane.defining(blocks.files, "tx_driver")
+    top = lane.defining(blocks.files, "tx_top")
+    serializer_ports, _ = lane.subckt_body(lane.defining(blocks.files, "tx_ser8"), "tx_ser8")
+    files = []
+    for path in blocks.files:
+        if path == driver:
+            text = metered(Path(path).read_text(), "tx_driver", METERS, cells)
+        elif path == top:
+            cell, port, new = LINE_METER
+            text = metered(Path(path).read_text(), "tx_top", {"line": (cell, port, new)}, {cell: serializer_ports})
+        else:
+            files.append(path)
+            continue
+        copy = folder / f"metered_{Path(path).name}"
+        copy.write_text(text)
+        files.append(copy)
+    return lane.Design(files, blocks.channel, blocks.netlist, blocks.source)
 
 
 def window_mean(time, current, start, stop, name):
@@ -178,6 +214,32 @@ def mean_power(time, currents, vdd, start, stop):
     return result
 
 
+def split_power(time, waves, meters, data_vectors, shunt_vectors, powers, vdd, start, stop):
+    """Each block's power in W from the metered pins, the pre-drivers' split by channel currents,
+    and the rest of each domain."""
+    missing = [vector for vector in meters.values() if vector not in waves]
+    if missing:
+        raise EnergyError(f"no current for {', '.join(missing)}")
+    metered_power = {name: vdd * window_mean(time, waves[vector], start, stop, vector) for name, vector in meters.items()}
+    for name, value in metered_power.items():
+        if not value > 0:
+            raise EnergyError(f"{name} draws {value:.4g} W")
+    data = chain_power(time, waves, data_vectors, vdd, start, stop)
+    shunt = chain_power(time, waves, shunt_vectors, vdd, start, stop)
+    vdd_parts = metered_power["predrivers"] + metered_power["balance_logic"]
+    if not vdd_parts < powers["driver_logic"] or not metered_power["balance_legs"] < powers["output_stage"] \
+            or not metered_power["line"] < powers["serializer"]:
+        raise EnergyError("a metered block draws more than its domain")
+    share = shunt / (data + shunt)
+    return {"predriver_data": metered_power["predrivers"] * (1 - share),
+            "shunt_gate": metered_power["predrivers"] * share,
+            "segment_logic": powers["driver_logic"] - vdd_parts,
+            "balance_logic": metered_power["balance_logic"], "balance_legs": metered_power["balance_legs"],
+            "balance": metered_power["balance_logic"] + metered_power["balance_legs"],
+            "output_stage_only": powers["output_stage"] - metered_power["balance_legs"],
+            "line_decode_mux": metered_power["line"], "serializer_only": powers["serializer"] - metered_power["line"]}
+
+
 def pj_per_bit(powers, bit_rate=BIT_RATE):
     return sum(powers.values()) / bit_rate * 1e12
 
@@ -214,12 +276,11 @@ def run(corner, folder):
     data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
     netlist_text = Path(blocks.netlist).read_text()
     data_vectors, shunt_vectors = predriver_vectors(netlist_text)
-    balance_logic, balance_legs = balance_vectors(netlist_text, blocks.files)
-    line_stage = line_vectors(netlist_text, blocks.files)
-    probes = ([f"i(v{source})" for source in DOMAINS.values()] + data_vectors + shunt_vectors + balance_logic
-              + balance_legs + line_stage)
+    design = metered_design(blocks, netlist_text, folder)
+    meters = {**meter_names(DRIVER_PATH, METERS), **meter_names("xtop", {"line": LINE_METER})}
+    probes = [f"i(v{source})" for source in DOMAINS.values()] + list(meters.values()) + data_vectors + shunt_vectors
     text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
-                     blocks, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
+                     design, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
     for source in DOMAINS.values():
         if f"\nv{source} {source} " not in text:
             raise EnergyError(f"the lane deck has no source v{source} of its own")
@@ -229,23 +290,8 @@ def run(corner, folder):
     result = {"pj_per_bit": pj_per_bit(powers)}
     result.update({f"{ROWS.get(name, name)}_mw": value * 1e3 for name, value in powers.items()})
     time = waves["time"]
-    chains = {"predriver_data_mw": chain_power(time, waves, data_vectors, vdd, start, stop),
-              "shunt_gate_mw": chain_power(time, waves, shunt_vectors, vdd, start, stop),
-              "balance_logic_mw": chain_power(time, waves, balance_logic, vdd, start, stop)}
-    if not 0 < sum(chains.values()) < powers["driver_logic"]:
-        raise EnergyError(f"the pre-drivers' {sum(chains.values()) * 1e3:.4g} mW do not fit in the "
-                          f"driver's vdd of {powers['driver_logic'] * 1e3:.4g} mW")
-    legs = chain_power(time, waves, balance_legs, vdd, start, stop)
-    lines = chain_power(time, waves, line_stage, vdd, start, stop)
-    if not legs < powers["output_stage"] or not 0 < lines < powers["serializer"]:
-        raise EnergyError("tx_balance's legs or the line stage draw more than their domain")
-    result.update({name: value * 1e3 for name, value in chains.items()})
-    result["driver_logic_other_mw"] = (powers["driver_logic"] - sum(chains.values())) * 1e3
-    result["balance_legs_mw"] = legs * 1e3
-    result["balance_mw"] = (legs + chains["balance_logic_mw"]) * 1e3
-    result["output_stage_only_mw"] = (powers["output_stage"] - legs) * 1e3
-    result["line_decode_mux_mw"] = lines * 1e3
-    result["serializer_only_mw"] = (powers["serializer"] - lines) * 1e3
+    parts = split_power(time, waves, meters, data_vectors, shunt_vectors, powers, vdd, start, stop)
+    result.update({f"{name}_mw": value * 1e3 for name, value in parts.items()})
     result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
                    "track": deemph.TRACKS.index(track)})
     result.update({f"balance_{name}": int(value) for name, value in zip(balance.CLASSES, drive.bal)})

@@ -429,9 +429,9 @@ Fifth round: the tx_balance landing and the retimed segment lines
 A fifth round ran the tx_balance landing on a clean clone, read its failure notes, netlists and
 benches, and read the plan's change to retimed segment lines against the specification. Its rows
 carry the numbers 31 to 42 of the plan's own review. The rows below are those that the retimed lines
-cover. Rows 33 and 34 (the supply balance by bit class), 37 to 40 (bring-up at comparator offset,
-the logic bench's slips, the AMI model) are not covered yet, and row 42 (CI time) is covered by
-doc/ci_time.rst.
+cover, and rows 33 and 34, which the class-keyed tx_balance covers. Rows 37 to 40 (bring-up at
+comparator offset, the logic bench's slips, the AMI model) are not covered yet, and row 42 (CI time)
+is covered by doc/ci_time.rst.
 
 .. list-table::
    :header-rows: 1
@@ -470,6 +470,30 @@ doc/ci_time.rst.
      - tests/test_serializer.py, the line-function test over a whole PRBS7 period; the
        lane bench at every corner (0 errors in 140 bits at tt, slow and fast in the clean-clone run
        of commit 9c1d455)
+   * - 33
+     - A bleed keyed on the bit alone can't balance the classes
+     - serious
+     - tt and 25 C, strong track, setting 16: with the bleed switched at the segment window the first
+       non-transition bit of a run drew 3.09 pC and the later ones 2.47 pC, and the best single code
+       left 12.32%
+     - three tx_balance instances, one a class (non-transition after a transition, non-transition
+       after a non-transition, transition after a non-transition), each on its own retimed class
+       line from tx_linedec with its own leg set and 4-bit code from the balance table by setting
+       and shunt track
+     - the supply bench prints the four class charges and the worst bit with its two-bit history at
+       every corner at -40 and 105 C, and supply_ripple holds there (ROW33_CI); the table's
+       generator predicts each bit at any codes from runs of each class alone
+       (doc/failures.rst, Supply ripple row: tx_balance by class)
+   * - 34
+     - tx_balance fed with the wrong polarity
+     - moderate
+     - a bleed one inversion off its line conducts on the bits it should leave alone, 36.30%
+       against 8.26% at tt and -40 C for the slip on the bleed keyed on trans_b
+     - the path from a class line to a leg gate has the shunt-gate path's stages and six
+       inversions, so a leg conducts while its class line is high, and its delay stages put the
+       leg's turn-on 3 to 9 ps ahead of s8's shunt gate at tt, slow and fast
+     - the fault fault_ripple (tests/faults/ripple_bleed_on_trans.patch, the select gate fed from
+       the class line itself), run by signoff against supply_ripple (ROW34_CI)
    * - 35
      - Line loads change with the setting
      - moderate

@@ -722,54 +722,63 @@ def test_predriver_vectors_of_the_driver_netlist():
     assert {vector.split(".")[3] for vector in shunt} == {f"x{pad}{seg}" for pad in "pn" for seg in ("8", "4", "2a", "2b", "1")}
 
 
-BALANCE_CELL = """.subckt tx_balance cls b0 b1 b2 b3 vdd vddtx vss
-xmin_p cls_b cls vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmin_n cls_b cls vss vss sg13_lv_nmos w=0.8u l=0.13u
-xmleg0_drive_p gate0 cls_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrleg0 vddtx leg0 vss rppd w=1e-6 l=16.9e-6 m=1 b=0
-xmleg0 leg0 gate0 vss vss sg13_lv_nmos w=2u l=0.13u
-xrleg1 vddtx leg1 vss rppd w=1e-6 l=16.9e-6 m=2 b=0
-xmleg1 leg1 gate0 vss vss sg13_lv_nmos w=2u l=0.13u m=2
-xmkeep gate0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends
+METERED_PARENT = """* a parent of two pre-drivers and a balance set
+.subckt tx_driver a b vdd vddtx vss
+xp1 a u1 vdd vss tx_predrv_fixed
+xp2 b u2 vdd
++ vss tx_predrv_fixed
+xbal a b vdd vddtx vss tx_balance
+rload u1 vdd 1k
+.ends tx_driver
 """
+METERED_CELLS = {"tx_predrv_fixed": ["in", "out", "vdd", "vss"], "tx_balance": ["cls", "b0", "vdd", "vddtx", "vss"]}
 
 
-def test_balance_vectors_find_the_legs_and_the_logic_of_each_instance():
+def test_metered_copy_moves_each_supply_pin_behind_its_meter():
     import energy
-    logic, legs = energy.balance_vectors(BALANCE_CELL, lane.BLOCKS)
-    # two PMOS on vdd and two leg switches in each of the driver's three class instances
-    assert len(logic) == 3 * 2 and len(legs) == 3 * 2
-    assert "@n.xtop.xdrv.xbal_ss.xmleg1.nsg13_lv_nmos[ids]" in legs
-    assert "@n.xtop.xdrv.xbal_ts.xmin_p.nsg13_lv_pmos[ids]" in logic
-    assert not any("xmkeep" in vector for vector in legs)
-    with pytest.raises(energy.EnergyError):
-        energy.balance_vectors(BALANCE_CELL.replace("tx_balance", "tx_other"), lane.BLOCKS)
-    with pytest.raises(energy.EnergyError):
-        energy.balance_vectors(BALANCE_CELL.replace("xrleg0 vddtx", "xrleg0 vdd").replace("xrleg1 vddtx", "xrleg1 vdd"),
-                               lane.BLOCKS)
+    groups = {"pre": (("tx_predrv_fixed",), "vdd", "vdd_pre"), "legs": (("tx_balance",), "vddtx", "vddtx_bal")}
+    lines = energy.metered(METERED_PARENT, "tx_driver", groups, METERED_CELLS).splitlines()
+    assert "xp1 a u1 vdd_pre vss tx_predrv_fixed" in lines and "xp2 b u2 vdd_pre vss tx_predrv_fixed" in lines
+    assert "xbal a b vdd vddtx_bal vss tx_balance" in lines
+    # the load on vdd stays, and the meters sit inside the subcircuit ahead of .ends
+    assert "rload u1 vdd 1k" in lines
+    assert lines[-3:] == ["rmeas_pre vdd vdd_pre 0.001", "rmeas_legs vddtx vddtx_bal 0.001", ".ends tx_driver"]
+    assert energy.meter_names("xtop.xdrv", groups) == {"pre": "@r.xtop.xdrv.rmeas_pre[i]",
+                                                       "legs": "@r.xtop.xdrv.rmeas_legs[i]"}
 
 
-def test_balance_vectors_of_the_cell_netlist():
+def test_metered_copy_refuses_a_missing_cell_or_split_nets():
     import energy
-    logic, legs = energy.balance_vectors(spice.cell_netlist("tx_balance").read_text(), lane.BLOCKS)
-    # four leg switches a class, and in each instance every PMOS of the cell on vdd
-    assert len(legs) == 3 * 4
-    assert {vector.split(".")[3] for vector in legs} == {"xbal_st", "xbal_ss", "xbal_ts"}
-    assert len(logic) % 3 == 0 and len(logic) > 3 * 4
-
-
-def test_line_vectors_take_the_cells_on_vdd_line():
-    import energy
-    text = spice.cell_netlist("tx_mux2").read_text() + spice.cell_netlist("tx_linedec").read_text()
-    vectors = energy.line_vectors(text, lane.BLOCKS)
-    instances = {vector.split(".")[3] for vector in vectors}
-    # the decode, four retiming flops, eight line and three class multiplexers, none of the 8:4 or 4:2 stages
-    assert "xdec" in instances and "xmux_ret_even" in instances and "xmux_steady_trans" in instances
-    assert len(instances) == 1 + 4 + 8 + 3
-    assert not instances & {"xmux_p", "xmux_even", "xmux_prev_odd"}
+    groups = {"pre": (("tx_predrv_fixed",), "vdd", "vdd_pre")}
     with pytest.raises(energy.EnergyError):
-        energy.line_vectors(text.replace("tx_linedec", "tx_other"), lane.BLOCKS)
+        energy.metered(METERED_PARENT.replace("tx_predrv_fixed", "tx_other"), "tx_driver", groups, METERED_CELLS)
+    with pytest.raises(energy.EnergyError):
+        energy.metered(METERED_PARENT.replace("xp2 b u2 vdd", "xp2 b u2 vdd_other"), "tx_driver", groups,
+                       METERED_CELLS)
+    with pytest.raises(energy.EnergyError):
+        energy.metered(METERED_PARENT, "tx_top", groups, METERED_CELLS)
+
+
+def test_split_power_of_known_currents():
+    import energy
+    time = np.linspace(0, 10e-9, 1001)
+    meters = {"predrivers": "pre", "balance_logic": "bl", "balance_legs": "legs", "line": "line"}
+    waves = {"pre": np.full(time.size, 5e-3), "bl": np.full(time.size, 1e-3), "legs": np.full(time.size, 2e-3),
+             "line": np.full(time.size, 0.5e-3),
+             "d": -1e-3 * (time > 1e-9), "s": -3e-3 * (time > 1e-9)}
+    powers = {"driver_logic": 12e-3, "output_stage": 10e-3, "serializer": 1.2e-3, "clocks": 2e-3}
+    parts = energy.split_power(time, waves, meters, ["d"], ["s"], powers, 1.0, 2e-9, 10e-9)
+    # channel currents 1 : 3, so the shunt-gate chains take three quarters of the metered 5 mW
+    assert parts["shunt_gate"] == pytest.approx(3.75e-3) and parts["predriver_data"] == pytest.approx(1.25e-3)
+    assert parts["segment_logic"] == pytest.approx(6e-3)
+    assert parts["balance"] == pytest.approx(3e-3) and parts["output_stage_only"] == pytest.approx(8e-3)
+    assert parts["line_decode_mux"] == pytest.approx(0.5e-3) and parts["serializer_only"] == pytest.approx(0.7e-3)
+    with pytest.raises(energy.EnergyError):
+        energy.split_power(time, dict(waves, line=np.full(time.size, 2e-3)), meters, ["d"], ["s"], powers, 1.0,
+                           2e-9, 10e-9)
+    with pytest.raises(energy.EnergyError):
+        energy.split_power(time, {k: v for k, v in waves.items() if k != "legs"}, meters, ["d"], ["s"], powers, 1.0,
+                           2e-9, 10e-9)
 
 
 def test_chain_power_refuses_currents_that_never_change():

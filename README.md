@@ -390,13 +390,8 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 | zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in the whole run's fault check) |
 | zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in the whole run's fault check) |
 | s8_data_swapped | s8's data and data_b swapped on its instance line | the pads' impedance test at tt, test_pad_impedance[tt] of tests/test_driver.py (pull-up 134.7 ohm against 45 to 55); the model's eye stayed over its limit with this slip |
+| fault_ripple | tx_balance's select gate fed from the class line itself, one inversion short, so each leg set bleeds outside its class | supply ripple (25.09% at tt and -40 C against 7.42% clean, supply bench on the balance table's cell snapshot; FAULT_RIPPLE_CI) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
-
-The fault against the ripple row, tests/faults/ripple_bleed_on_trans.patch (tx_balance fed from
-trans in place of trans_b), is written but not listed as a fault of signoff/sst_tx.toml, because the
-clean design still misses that row at tt and -40 C and at slow. Applied to a copy of the tree on the
-cells of an earlier balance table, it read 36.30% at tt and -40 C against 8.26% without it (supply
-bench outside signoff, extracted output stage).
 
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
 failures met on the way, with their causes and fixes, are in doc/failures.rst. CI's wall time is in
