@@ -27,6 +27,9 @@ PROBES = (balance.Code(0, 0, 0),) + tuple(balance.Code(*(TOP if i == k else 0 fo
                                           for k in range(len(balance.CLASSES)))
 SETTING = supply.SETTING
 FIGURE_NAMES = ("ripple_pct", "pu_code", "pd_code", "track") + tuple(f"balance_{name}" for name in balance.CLASSES)
+# the supply bench's class of the bits that each leg set serves
+SERVED = {"steady_trans": "steady_after_transition", "steady_steady": "steady_after_steady",
+          "trans_steady": "transition_after_steady"}
 
 
 class GeneratorError(RuntimeError):
@@ -135,11 +138,6 @@ def class_masks(bits, indices):
         raise GeneratorError("the measured bits are not the supply bench's pattern")
     names = supply.classify(stream, indices)
     return {name: names == name for name in supply.CLASSES}
-
-
-# the supply bench's class of the bits that each leg set serves
-SERVED = {"steady_trans": "steady_after_transition", "steady_steady": "steady_after_steady",
-          "trans_steady": "transition_after_steady"}
 
 
 def all_codes():

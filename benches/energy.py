@@ -89,20 +89,6 @@ def cell_ports(netlist_text, cell):
     raise EnergyError(f"no subcircuit {cell} in the netlist")
 
 
-def instances(files, parent, cells):
-    """(instance, cell, {port: net}) of every instance of the given cells in a subcircuit of the design."""
-    _, body = lane.subckt_body(lane.defining(files, parent), parent)
-    found = []
-    for line in body:
-        for cell, ports in cells.items():
-            nets = lane.instance_of(line, cell)
-            if nets is not None:
-                if len(nets) != len(ports):
-                    raise EnergyError(f"{parent}: {line.split()[0]} does not take {cell}'s {len(ports)} ports")
-                found.append((line.split()[0].lower(), cell, dict(zip(ports, nets))))
-    return found
-
-
 # measured supply pins: the cells of each group in tx_driver, their port, and the net that the
 # energy deck's copy gives it behind its own meter resistor
 PREDRIVER_CELLS = ("tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4", "tx_predrv_fixed")

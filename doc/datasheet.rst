@@ -14,7 +14,7 @@ which the supply ripple row holds within 10% at every corner and temperature. ZQ
 the pull-up and pull-down codes against two external 600 ohm resistors.
 
 The IP is delivered as three blocks. tx_top holds the clocks, the serializer and the driver
-(spice/tx_top.spice, 2117 devices), tx_cal holds the calibration replica, reference taps and
+(spice/tx_top.spice, 3267 devices), tx_cal holds the calibration replica, reference taps and
 comparators (spice/tx_cal.spice, 180 devices), and tx_digital holds the logic in SystemVerilog
 (rtl/). Only the output stage tx_outstage is drawn (560 by 37.7 um), and tx_digital has been
 placed and routed by the kit's OpenROAD flow (34,450 um2). Every other block exists as schematics
@@ -80,11 +80,13 @@ tx_top's ports, in the order of its subcircuit line:
      - in
      - vdd, static
      - the 21 segment enables from tx_digital (De-emphasis)
-   * - bal0 to bal3
+   * - bst0 to bst3, bss0 to bss3, bts0 to bts3
      - in
      - vdd, static
-     - tx_balance code from tx_digital's balance table, bal0 the least significant bit. Each step
-       adds about 0.25 mA at tt to the vddtx bleed on non-transition bits.
+     - tx_balance codes from tx_digital's balance table, one for each class: bst for a
+       non-transition bit after a transition, bss for a non-transition bit after a non-transition
+       bit, bts for a transition after a non-transition bit, bit 0 the least significant. Each step
+       adds about 0.25 mA at tt to the vddtx bleed in the bits of its class.
    * - pu0 to pu5, pd0 to pd5
      - in
      - vdd, static
@@ -196,10 +198,10 @@ is on clk_ser.
      - out
      - tx_top pu0 to pu5, pd0 to pd5
      - driver codes, which change on the same clk_word edge as the enables
-   * - bal_code[3:0]
+   * - bal_code[11:0]
      - out
-     - tx_top bal0 to bal3
-     - balance code, from the setting and the shunt track on the same edge as the enables
+     - tx_top bst0 to bst3 (bits 3 to 0), bss0 to bss3 (7 to 4), bts0 to bts3 (11 to 8)
+     - balance codes, from the setting and the shunt track on the same edge as the enables
    * - drv_en
      - out
      - tx_top drv_en
@@ -497,20 +499,21 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 7.49 / 8.63%
-     - 6.73 / 8.10%
-     - 7.40 / 5.72%
+     - RIPPLE_TT
+     - RIPPLE_SLOW
+     - RIPPLE_FAST
      - at most 10%
      - extracted
-     - supply bench, 127 bits of PRBS7, balance codes 11 / 15, 11 / 11, 15 / 15
+     - supply bench, 127 bits of PRBS7, balance codes (steady_trans, steady_steady, trans_steady)
+       11, 12, 3 and 15, 14, 2 at tt, 11, 12, 4 and 11, 12, 3 at slow, 15, 14, 2 at fast
    * - energy per bit at setting 16
-     - 9.68 pJ/bit
+     - ENERGY_CI
      -
      -
      - at most 11 pJ/bit at tt
      - extracted
      - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
-       tx_balance at code 14
+       tx_balance at codes 15, 14, 2
    * - pad edge, 20 to 80%, setting 0
      - 62.0 to 62.1 ps
      - 87.5 to 90.8 ps
@@ -872,12 +875,69 @@ bench found, and the override codes pick the track while CONTROL.override is set
 The project records measured levels for settings 0 and 16 only (Electrical characteristics). For
 every other setting the deemph bench reports only the largest error and the largest step.
 
+Supply balance
+--------------
+
+The output stage draws the charge of a full-swing bit on every bit within the ripple row's 10%
+because tx_balance bleeds from vddtx in the bits that draw less: a non-transition bit after a
+transition, a non-transition bit after a non-transition bit, and a transition after a
+non-transition bit, each class with its own leg set and code. A transition after a transition
+draws the most and gets no bleed. The codes come from the balance table by setting and shunt track
+(see Pins for bal_code). The ripple row holds at every corner at -40 and 105 C (Electrical
+characteristics). The table was also checked between the corners and in mismatch, on the extracted
+output stage at setting 16, each point on the codes and track that zqcal finds there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Track
+     - Balance codes
+     - Ripple
+   * - tt, -40 C, 1.26 V
+     - strong
+     - 15, 14, 2
+     - 3.53%
+   * - tt, 105 C, 1.14 V
+     - strong
+     - 15, 14, 2
+     - 4.48%
+   * - tt, -40 C, 1.14 V
+     - nominal
+     - 11, 12, 3
+     - 8.31%
+   * - tt, 105 C, 1.26 V
+     - strong
+     - 15, 14, 2
+     - 3.96%
+   * - fast, 105 C
+     - strong
+     - 15, 14, 2
+     - RIPPLE_FAST105
+   * - tt, 25 C, mismatch sample 1 (codes 25/22)
+     - strong
+     - 15, 14, 2
+     - 2.94%
+   * - tt, 25 C, mismatch sample 2 (codes 28/21)
+     - nominal
+     - 11, 12, 3
+     - 7.44%
+   * - tt, 25 C, mismatch sample 3 (codes 28/22)
+     - strong
+     - 15, 14, 2
+     - 4.62%
+
+The between-corner points come from ``signoff sim signoff/sst_tx.toml supply --corner tt --at
+vdd=1.26`` and ``--at vdd=1.14`` (supply bench, 127 bits of PRBS7), the samples from ``--samples
+3`` (the kit's mismatch models with signoff's fixed seeds 1 to 3, at 25 C). Only the corner points are part of the
+whole run.
+
 Energy
 ------
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench in the whole run (32 bits, extracted) splits it as follows:
+bench splits each domain by the blocks on it (32 bits, extracted output stage, ENERGY_RUN):
 
 .. list-table::
    :header-rows: 1
@@ -887,48 +947,49 @@ bench in the whole run (32 bits, extracted) splits it as follows:
      - Power at tt
    * - clocks
      - vdd_ck
-     - 2.36 mW
-   * - serializer, line decode and line multiplexers
+     - 2.360 mW
+   * - serializer (8:4, 4:2 and previous-slot stages)
      - vdd_ser
-     - 1.33 mW
-   * - segment logic and pre-drivers
+     - 0.173 mW
+   * - line decode, stream flops and line multiplexers
+     - vdd_ser
+     - 1.166 mW
+   * - segment logic
      - vdd
-     - 10.94 mW
+     - 1.177 mW
+   * - pre-driver data chains
+     - vdd
+     - 2.752 mW
+   * - pre-driver shunt-gate chains
+     - vdd
+     - 6.820 mW
+   * - tx_balance logic
+     - vdd
+     - 0.458 mW
+   * - tx_balance legs
+     - vddtx
+     - 2.603 mW
    * - output stage
      - vddtx
-     - 9.41 mW
+     - 6.970 mW
 
-tx_clkbuf now drives fifteen multiplexers on ck, the eleven line multiplexers and the four stream
-flops among them, so the clocks take more than twice the 0.98 mW of the full-rate decode, and the
-serializer with its decode 1.33 mW against 0.41 mW. The whole comes to 9.68 pJ/bit against the
-8.94 pJ/bit of the full-rate decode.
-
-The bench searched its own codes before and found 25/20, whose rule gives the nominal track. There
-the energy was 8.06 pJ/bit, with 8.65 mW on vdd and 10.10 mW on vddtx (the whole run of commit
-368484b). With codes 26/21 on the strong track, vdd draws 2.4 mW more at setting 16.
+The pre-drivers', tx_balance's and the line stage's currents are read through a 1 mohm meter
+resistor on their supply pins in the energy deck's copies of tx_driver and tx_top. The pre-drivers'
+share is split between their shunt-gate and data chains by the channel currents of their PMOS, which
+read up to a third over the supply current and serve only for that ratio. The plan allocates 2.5 mW
+to the data chains, 3.0 mW to the shunt-gate chains, 1.0 mW to tx_balance and 1.0 mW to the line
+decode, line multiplexers and segment selection. The strong track shunts on s8, s4, s2a and s1 at
+setting 16 (the nominal one on s8 and s4), so every one of those segments' shunt chains switches
+on each change between a transition and a non-transition bit, and the strong track's steady
+classes take balance codes 15 and 14. The whole comes to 9.79 pJ/bit.
 
 The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7 on the
 fixed codes. ``make driver-power`` on the inverter pre-drivers gives 1.016 mW for the segment
 logic, against the 0.5 mW allocated to it, 2.077 mW for the pre-driver data chains (2.5 mW planned),
 4.789 mW for the shunt-gate chains (3.0 mW planned) and 9.185 mW for the output stage, against
 1.138, 2.463, 4.599 and 9.557 mW on the NAND and NOR pre-drivers (doc/sweeps.rst). These come
-from the schematic, the fixed codes 25/20 on the nominal track and a longer pattern.
-
-The energy bench splits the driver logic's 11.04 mW itself, from the PMOS currents of the twelve
-pre-drivers on vdd, on zqcal's codes 26/21 and the strong track that the chip runs at tt, with the
-extracted output stage (run of `signoff sim signoff/sst_tx.toml energy --corner tt` on the tree
-after commit e44be72, 32 bits): 1.456 mW in the pre-driver data chains, 7.968 mW in the
-shunt-gate chains and 1.612 mW in the rest of the driver's vdd, which is the segment logic and
-tx_balance's input chain. The data chains are inside the plan's 2.5 mW; the shunt-gate chains are
-2.7 times its 3.0 mW. At setting 16 the strong track shunts on s8, s4, s2a and s1, where the
-nominal track shunts on s8 and s4 and splits s2a and s2b, and each shunting segment's gate chains
-switch on every change between a transition and a non-transition bit. benches/driver_power.py on
-the same codes, track and extracted output stage (``SST_TX_DRAWN=1 build/venv/bin/python
-benches/driver_power.py --corner tt --pu 26 --pd 21 --track strong``) reads 7.613 mW for the
-shunt-gate chains over 127 bits (2.217 mW for the rest of its pre-driver supply,
-which there holds tx_balance's input chain). The energy bench's data figure holds only the
-pre-drivers' PMOS outside the shunt chains. The extracted output stage raised the energy from the 6.62 pJ/bit of the previous
-landing's whole run on the schematic.
+from the schematic, the fixed codes 25/20 on the nominal track and a longer pattern, and its chain
+figures are sums of channel currents, so they hold the junction charge that the meters leave out.
 
 The figure holds no current of tx_cal, whose replica is off in mission, and no power of
 tx_digital, which is not part of tx_top. The project gives no power figure for tx_digital.
@@ -1238,7 +1299,9 @@ What was not simulated
   adds under 1 ohm to the s1 leg at the far end.
 - The lane runs at each corner's own temperature (slow at 105 C, fast at -40 C), so the weak track
   was measured only in the block benches at slow and -40 C.
-- Mismatch was run only in the zcal bench, ten samples at tt and 25 C. At slow an offset of 12 mV
+- Mismatch was run in the zcal bench, ten samples at tt and 25 C, and in the supply bench, three
+  samples at tt and 25 C outside the whole run (``signoff sim signoff/sst_tx.toml supply --corner
+  tt --samples 3``, 2.94 to 7.44%). At slow an offset of 12 mV
   would move each polarity's search by about ten codes against eleven spare codes, so a sample there
   can end in fail. That case has not been simulated.
 - The routed tx_digital was timed by OpenSTA but not simulated with tx_top. The logic ran in
@@ -1252,12 +1315,6 @@ Rows not met
 ------------
 
 Every row of the sst_tx specification is met in the whole run, and every listed fault is caught.
-One item stays open:
-
-- The planted fault of the ripple row (tx_balance fed from trans in place of trans_b) is written
-  but not listed. The ripple row is met at every point on the inverter pre-drivers (5.72 to 8.63%), but
-  tx_balance still keys on trans_b alone and is to be rebuilt on the class lines, which changes the
-  line the slip swaps. The patch was not run against this design.
 
 The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 305
 to 358 CPU s a corner against 300 s, made once for the model and lane benches together through the

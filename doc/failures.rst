@@ -1912,9 +1912,12 @@ Shunt-gate chains over their allocation on the strong track
 -----------------------------------------------------------
 
 The energy bench now splits the driver's vdd by the PMOS currents of the pre-drivers. At tt, on
-zqcal's codes 26/21 and the strong track, with the extracted output stage, it reads 7.968 mW for the
+zqcal's codes 26/21 and the strong track, with the extracted output stage, it read 7.968 mW for the
 shunt-gate chains over 32 bits, against the plan's 3.0 mW and the 4.789 mW that `make driver-power`
-gives on the fixed codes 25/20 and the nominal track. At setting 16 the strong track shunts on s8,
+gives on the fixed codes 25/20 and the nominal track. That reading came from device currents written
+as their last value (Energy split from device currents written as their last value below). Read
+through the transient and through a meter on the pre-drivers' supply it is 6.820 mW, still over
+the plan. At setting 16 the strong track shunts on s8,
 s4, s2a and s1, the nominal track on s8 and s4 only, so the fixed pre-drivers' shunt chains of
 s2a and s1 switch as well. benches/driver_power.py with ``--pu 26 --pd 21 --track strong`` on the
 extracted output stage (SST_TX_DRAWN=1) reads 7.613 mW over 127 bits, which places the cause in
@@ -1967,3 +1970,26 @@ itself) was applied to a copy of the table's cell snapshot and the supply bench 
 -40 C on the table's codes: 25.09% against 7.42%, class charges 5.805, 5.177, 3.906 and 3.766 pC
 (transition after transition, transition after non-transition, non-transition after transition and
 non-transition after non-transition).
+
+Energy split from device currents written as their last value
+--------------------------------------------------------------
+
+The energy bench's split of the driver's vdd (pre-driver data chains 1.456 mW, shunt-gate chains
+7.968 mW, the rest 1.612 mW in the landing before this one) came from PMOS drain currents that the
+lane deck wrote with wrdata but never saved, so each vector held its value at the end of the
+transient at every time point and the window means were that one instant. The lane deck now saves
+every device quantity it writes ahead of the transient, and the bench refuses a set of device
+currents that never changes over the record. Read through the transient, the channel currents of
+the pre-drivers' PMOS on vdd summed to 11.6 mW against the 11.21 mW that the whole of the driver's
+vdd delivered, because a channel current also carries the charge that the drain's well junction
+hands back to vdd. An inverter of 8/4 um into 5 fF at tt showed the same: 28.2 uA of channel
+current against 21.6 uA from its supply. The bench now reads each block's supply current through a
+1 mohm resistor in series with its supply pins in the deck's copies of tx_driver and tx_top (a 0 V
+source there left the lane deck without an operating point), and uses the channel currents only to
+share the pre-drivers' current between their shunt-gate and data chains. At tt on zqcal's codes
+26/21 and the strong track (``signoff sim signoff/sst_tx.toml energy --corner tt``, 32 bits,
+extracted output stage) the pre-drivers take 9.572 mW, of which 6.820 mW falls to the shunt-gate
+chains and 2.752 mW to the data chains, against the plan's 3.0 and 2.5 mW. benches/driver_power.py
+saves its device currents and has a source of its own on the pre-drivers' vdd, but its shunt-gate
+figure (4.789 mW on the fixed codes, 7.613 mW on 26/21 and the strong track) is still the sum of
+channel currents and holds the junction charge too. It was not changed.

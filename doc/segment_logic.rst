@@ -243,12 +243,13 @@ All figures come from the schematic at tt unless they say otherwise.
      - same target, schematic
    * - pre-driver data chains and shunt-gate chains in tx_top, on zqcal's codes 26/21 and the
        strong track
-     - 1.456 mW and 7.968 mW, and 1.612 mW for the segment logic and tx_balance's input chain on
-       the same vdd; the shunt-gate chains are over the plan's 3.0 mW
-     - energy bench, tt, 32 bits, extracted output stage, from the PMOS currents of the pre-drivers
+     - 2.752 mW and 6.820 mW, 1.177 mW for the segment logic and 0.458 mW for tx_balance's logic
+       on the same vdd, and 2.603 mW in tx_balance's legs; both chains are over the plan
+     - energy bench, tt, 32 bits, extracted output stage, each block's supply pins metered and the
+       pre-drivers' share split by the channel currents of their PMOS
    * - devices of tx_driver and tx_top
-     - 1948 and 3129 with the inverter pre-drivers (1644 and 2825 on the NAND and NOR pre-drivers
-       and tx_seglate)
+     - 2086 and 3267 with the three tx_balance instances (1948 and 3129 with tx_balance keyed on
+       trans_b, 1644 and 2825 on the NAND and NOR pre-drivers and tx_seglate)
      - counted from the netlists by the same bench
    * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
      - 4.0 ps at tt, 0.5 ps at slow, 10.9 ps at fast (s2a and s2b in the split pair of setting 16;
@@ -271,7 +272,8 @@ All figures come from the schematic at tt unless they say otherwise.
        and 7 of 7 at fast before, with the last run outside the record at slow)
      - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS_HELD, 28 bits
    * - supply ripple at setting 16, -40 C
-     - 14.9% at tt (15.6% with the skewed shunt rows, 15.7% with one pre-driver for s15, s8 and
+     - 7.42% at tt with tx_balance by class, extracted output stage; 14.9% with no tx_balance on
+       the schematic (15.6% with the skewed shunt rows, 15.7% with one pre-driver for s15, s8 and
        s4, 15.3% before the sizing for power)
      - benches/supply.py, 127 bits of PRBS7 (signoff sim supply, tt)
    * - pad edge, 20 to 80%

@@ -68,9 +68,11 @@ two cores gave the same spec table in every row and point (doc/ci_time.rst).
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 7.49 / 8.63% | 6.73 / 8.10% | 7.40 / 5.72% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
-| balance code at setting 16, -40 / 105 C | 11 / 15 | 11 / 11 | 15 / 15 | | balance table, supply bench |
-| energy per bit at setting 16, tx_balance on | 9.68 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance code 15 |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | RIPPLE_TT | RIPPLE_SLOW | RIPPLE_FAST | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
+| balance codes at setting 16 (steady_trans, steady_steady, trans_steady), -40 / 105 C | 11, 12, 3 / 15, 14, 2 | 11, 12, 4 / 11, 12, 3 | 15, 14, 2 / 15, 14, 2 | | balance table, supply bench |
+| supply ripple between the corners | 3.53% at -40 C and 1.26 V, 4.48% at 105 C and 1.14 V (also 8.31% at -40 C and 1.14 V, 3.96% at 105 C and 1.26 V) | | 3.91% at 105 C | 10% | extracted output stage, `signoff sim ... supply --at vdd=...` |
+| supply ripple in 3 mismatch samples, 25 C | 2.94, 7.44 and 4.62% (strong, nominal and strong track) | | | 10% | extracted output stage, `signoff sim ... supply --corner tt --samples 3` (seeds 1 to 3) |
+| energy per bit at setting 16, tx_balance on | ENERGY_CI | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance codes 15, 14, 2 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.331 / 0.236 ns | 1.018 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
@@ -85,7 +87,8 @@ two cores gave the same spec table in every row and point (doc/ci_time.rst).
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.4 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
 | pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
-| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and strong track | 1.456 mW and 7.968 mW | | | 2.5 and 3.0 mW planned (shunt-gate chains over) | energy bench at tt, 32 bits, extracted output stage (`signoff sim ... energy --corner tt`) |
+| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and strong track | 2.752 mW and 6.820 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 32 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents (`signoff sim ... energy --corner tt`) |
+| tx_balance at setting 16, logic and legs | 0.458 mW and 2.603 mW | | | 1.0 mW planned (over) | same run |
 | the same on the fixed codes 25/20, nominal track | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
@@ -117,15 +120,31 @@ not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
-track: clocks 2.36 mW, serializer with the line decode and line multiplexers 1.33 mW, driver logic
-and pre-drivers 11.04 mW, output stage 9.48 mW (energy bench in the whole run, 32 bits, extracted
-output stage). The retimed lines put fifteen multiplexers on ck, which is why the clocks take more
-than twice their earlier 0.98 mW. The bench splits the driver's vdd by the PMOS currents of the
-pre-drivers: 1.456 mW in the pre-driver data chains (2.5 mW planned), 7.968 mW in the shunt-gate
-chains (3.0 mW planned, so over) and 1.612 mW in the segment logic and tx_balance's input chain
-(`signoff sim` energy at tt on the tree after commit e44be72). The strong track shunts on s8, s4,
-s2a and s1 at setting 16, the nominal one on s8 and s4 only (Design failures, Shunt-gate chains
-over their allocation on the strong track).
+track, and each domain by the blocks on it (`signoff sim signoff/sst_tx.toml energy --corner tt`
+after commit a781ebd, 32 bits, extracted output stage):
+
+| block | supply | power at tt |
+|---|---|---|
+| clocks | vdd_ck | 2.360 mW |
+| serializer (8:4, 4:2 and previous-slot stages) | vdd_ser | 0.173 mW |
+| line decode, stream flops and line multiplexers | vdd_ser | 1.166 mW |
+| segment logic | vdd | 1.177 mW |
+| pre-driver data chains | vdd | 2.752 mW |
+| pre-driver shunt-gate chains | vdd | 6.820 mW |
+| tx_balance logic | vdd | 0.458 mW |
+| tx_balance legs | vddtx | 2.603 mW |
+| output stage | vddtx | 6.970 mW |
+
+That is 9.79 pJ/bit. The pre-drivers', tx_balance's and the line stage's currents are read through
+a meter resistor on their supply pins in the energy deck's copies of tx_driver and tx_top, and the
+pre-drivers' share is split between the shunt-gate and data chains by the channel currents of their
+PMOS (Design failures, Energy split from device currents written as their last value). The retimed
+lines put fifteen multiplexers on ck, which is why the clocks take more than twice their earlier
+0.98 mW. The strong track shunts on s8, s4, s2a and s1 at setting 16, the nominal one on s8 and s4
+only, so the shunt-gate chains are over the plan's 3.0 mW (Design failures, Shunt-gate chains over
+their allocation on the strong track). tx_balance takes 3.06 mW against the plan's 1.0 mW, because
+the strong track's steady classes need codes 15 and 14.
+
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic with the inverter pre-drivers): segment logic
 1.016 mW against an allocation of 0.5 mW, pre-driver data chains 2.077 mW (2.5 mW planned),
@@ -158,15 +177,12 @@ at 140 bits, within the 8 s of the plan's budget), and its block runs and model 
 about twice the 300 s of that budget. In the run of commit 5dad061 the same decks took 720 to 819
 and 528 to 597 CPU s. The isolated-bit runs are the largest of them.
 
-tx_balance brings the supply ripple from 22.0 to 32.9% (balance code 0) down to the table's codes.
-On the full-rate decode it missed the row at tt and -40 C (10.84%) and at slow (15.22% at -40 C,
-12.81% at 105 C), because at slow a transition followed by a transition drew about 0.45 pC less
-than one followed by a non-transition bit. On the retimed lines the row was met at every point
-(5.83 to 8.93%). On the inverter pre-drivers the shunts no longer overlap their legs, a transition
-after a one-bit run drew 10 to 12% under the mean, and with the table regenerated and tx_balance's
-bleed tail lengthened the row is met at every point, 5.72 to 8.63%, the largest at tt and 105 C.
-tx_balance still keys on trans_b alone.
-The attempts are in doc/failures.rst.
+tx_balance brings the supply ripple from 21.5 to 35.6% (balance codes 0) down to the table's codes.
+Keyed on trans_b alone it met the row at 5.72 to 8.63% on the inverter pre-drivers, with the codes
+of the strong track at the top of the range. Keyed on the class lines, the first cell's legs ran 53
+to 85 ps ahead of the shunt gates and the table predicted 12.38% at slow and 105 C. With delay
+stages in the chain the legs turn on with the shunt gates and the row is met at every point,
+RIPPLE_RANGE in the whole run. The attempts are in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
 slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
@@ -235,7 +251,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | `make driver-power` | power of the segment logic, pre-driver data chains and shunt-gate chains at tt |
 | `make zcal-drift` | codes found at -40 and 25 C, impedance at 105 C (doc/calibration.rst) |
 | `make replica-tables` | rewrites tests/cases/replica_*.txt from the replica's block runs |
-| `make balance-table` | rewrites rtl/balance_table.mem from supply-bench runs at balance codes 0 and 15 at the ripple row's seven points |
+| `make balance-table` | rewrites rtl/balance_table.mem from supply-bench runs at balance codes 0 and with each class alone at code 15, at the ripple row's seven points |
 | `make rtl-bench`, `make reset-test` | the logic bench and the reset test in Icarus |
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of tx_digital on the kit's cells |
 | `make flow` | tx_digital through the kit's OpenROAD flow, then routed slack at slow and fast (benches/flow.py) |
@@ -271,9 +287,9 @@ they were made). `SST_TX_RUN_STORE=0` turns the store off, and `make clean` empt
 | tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 140 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 36 |
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
-| tx_balance | cells/tx_balance.sch | off-pad vddtx bleed on non-transition bits, four binary rppd legs and their gates on vdd | 54 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, tx_balance | 1948 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3129 |
+| tx_balance | cells/tx_balance.sch | off-pad vddtx bleed in the bits of one class, four binary rppd legs and their gates on vdd, one instance a class | 64 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, three tx_balance | 2086 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3267 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
@@ -311,15 +327,19 @@ doc/registers.rst the register map.
 | none | off | off |
 
 A transition bit also charges the pads, the inner nodes and the shunt nodes from vddtx, so it draws
-more than a non-transition bit of the same DC current. tx_balance makes that up with a bleed from
-vddtx to vss that runs on non-transition bits. It is four binary legs of rppd with an NMOS switch,
-about 0.25 mA a step at tt, gated by the static code bal_code[3:0] and timed from the retimed
-trans_b line so that it switches in the window of the bit it balances. It touches neither pad. The code
-comes from rtl/balance_table.mem, which deemph_decode indexes by the same track and setting as the
-decode table and registers on the same clk_word edge. `make balance-table` writes the table from
-supply-bench runs at codes 0 and 15 at every corner and at -40 and 105 C. Setting 16 of each track
-takes the code with the lowest worst ripple over that track's points, and the other settings follow
-the rule written in the table's header.
+more than a non-transition bit of the same DC current, and the first non-transition bit of a run
+draws differently from the later ones. tx_balance makes the difference up with a bleed from vddtx to
+vss in the bits of one class. tx_driver holds three instances, on the class lines steady_trans
+(non-transition after a transition), steady_steady (non-transition after a non-transition) and
+trans_steady (transition after a non-transition), each four binary legs of rppd with an NMOS switch,
+about 0.25 mA a step at tt, on its own 4-bit code of bal_code[11:0]. The path from a class line to a
+leg's gate has the shunt-gate path's stages and inversions, so a leg conducts in the window where the
+shunts change. It touches neither pad. The codes come from rtl/balance_table.mem, which
+deemph_decode indexes by the same track and setting as the decode table and registers on the same
+clk_word edge. `make balance-table` writes the table from supply-bench runs at codes 0 and with
+each class alone at code 15, at every corner and at -40 and 105 C. Setting 16 of each track takes
+the codes with the lowest worst ripple over that track's points, judged on every bit, and the other
+settings follow the rule written in the table's header.
 
 Calibration is described in doc/calibration.rst. zqcal searches the replica's codes on the
 comparator's decisions, with the codes of both input polarities averaged to cancel the offset, and
