@@ -392,9 +392,9 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 505.4 mVppd
-     - 418.4 mVppd
-     - 555.2 mVppd
+     - 505.1 mVppd
+     - 418.0 mVppd
+     - 554.7 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
@@ -413,9 +413,9 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 410.7 mVppd, 0.774 UI
-     - 346.1 mVppd, 0.746 UI
-     - 448.9 mVppd, 0.772 UI
+     - 410.4 mVppd, 0.774 UI
+     - 345.6 mVppd, 0.746 UI
+     - 448.6 mVppd, 0.772 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
@@ -427,9 +427,9 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 0.1% (model 505.9 mVppd)
-     - 4.6% (model 437.5 mVppd)
-     - 0.9% (model 550.1 mVppd)
+     - 0.1%
+     - 4.5%
+     - 0.9%
      - within 20%
      - model and extracted
      - lane bench
@@ -448,7 +448,7 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 48.7 to 50.5 ohm
+     - 49.0 to 50.5 ohm
      -
      -
      - 45 to 55 ohm
@@ -499,15 +499,15 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - RIPPLE_TT
-     - RIPPLE_SLOW
-     - RIPPLE_FAST
+     - 7.42 / 4.04%
+     - 6.07 / 7.52%
+     - 4.38 / 3.91%
      - at most 10%
      - extracted
      - supply bench, 127 bits of PRBS7, balance codes (steady_trans, steady_steady, trans_steady)
        11, 12, 3 and 15, 14, 2 at tt, 11, 12, 4 and 11, 12, 3 at slow, 15, 14, 2 at fast
    * - energy per bit at setting 16
-     - ENERGY_CI
+     - 9.79 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
@@ -587,7 +587,7 @@ The logic and the drawn output stage are held to these checks:
      - 0, at least 1
      - reset bench, RTL in Icarus
    * - tx_digital setup / hold slack, routed, 5% derate
-     - 0.331 / 0.236 ns at slow, 1.018 / 0.071 ns at fast
+     - 0.271 / 0.236 ns at slow, 0.994 / 0.071 ns at fast
      - at least 0
      - flow bench, OpenROAD flow
    * - tx_digital detailed-route violations
@@ -913,7 +913,7 @@ output stage at setting 16, each point on the codes and track that zqcal finds t
    * - fast, 105 C
      - strong
      - 15, 14, 2
-     - RIPPLE_FAST105
+     - 3.91%
    * - tt, 25 C, mismatch sample 1 (codes 25/22)
      - strong
      - 15, 14, 2
@@ -937,7 +937,7 @@ Energy
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench splits each domain by the blocks on it (32 bits, extracted output stage, ENERGY_RUN):
+bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit a781ebd, the same figures as ``signoff sim signoff/sst_tx.toml energy --corner tt`` on that tree):
 
 .. list-table::
    :header-rows: 1
@@ -1220,19 +1220,19 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI against transistors
    * - tt
      - 11
-     - 505.4 mVppd
+     - 505.1 mVppd
      - 505.9 mVppd
      - 487.4 mVppd
      - 3.6%
    * - slow
      - 11
-     - 418.4 mVppd
+     - 418.0 mVppd
      - 437.5 mVppd
      - 436.4 mVppd
      - 4.3%
    * - fast
      - 10
-     - 555.2 mVppd
+     - 554.7 mVppd
      - 550.1 mVppd
      - 524.5 mVppd
      - 5.5%

@@ -49,33 +49,33 @@ two cores gave the same spec table in every row and point (doc/ci_time.rst).
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 505.4 mVppd | 418.4 mVppd | 555.2 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye height at the far-end pad | 505.1 mVppd | 418.0 mVppd | 554.7 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
 | eye width at the far-end pad | 0.861 UI | 0.804 UI | 0.853 UI | 0.6 UI | extracted output stage, lane bench |
 | setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 410.7 mVppd, 0.774 UI | 346.1 mVppd, 0.746 UI | 448.9 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| model eye height and width at 1e-12, worse of even and odd bits | 410.4 mVppd, 0.774 UI | 345.6 mVppd, 0.746 UI | 448.6 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 193 mVppd | 178 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.1% (model 505.9 mVppd) | 4.6% (model 437.5 mVppd) | 0.9% (model 550.1 mVppd) | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 410.8 / 410.7 mVppd | 346.8 / 346.1 mVppd | 448.9 / 449.3 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.6% (AMI 487.4 mVppd) | 4.3% (AMI 436.4 mVppd) | 5.5% (AMI 524.5 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 834 s | 821 s | 948 s | transient at most 8 s a bit (met: 3.2, 3.3 and 3.9 s); block runs and model at most 300 s (missed: 375, 360 and 396 s) | lane bench, inside the whole run |
+| model eye against transistors, same bits | 0.1% | 4.5% | 0.9% | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 410.6 / 410.4 mVppd | 346.1 / 345.6 mVppd | 448.6 / 449.4 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.4 mVppd) | 4.5% (AMI 436.6 mVppd) | 5.5% (AMI 524.3 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 984 s | 602 s | 1137 s | transient at most 8 s a bit (met: 4.2, 4.1 and 4.9 s); block runs and model at most 300 s (missed: 393 s at tt and 446 s at fast; at slow the model bench made them) | lane bench, inside the whole run of commit a781ebd |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 48.7 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
+| impedance in 10 mismatch samples | 49.0 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
 | de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.47 dB | 0.29 / 0.29 dB | 0.30 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | RIPPLE_TT | RIPPLE_SLOW | RIPPLE_FAST | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 7.42 / 4.04% | 6.07 / 7.52% | 4.38 / 3.91% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
 | balance codes at setting 16 (steady_trans, steady_steady, trans_steady), -40 / 105 C | 11, 12, 3 / 15, 14, 2 | 11, 12, 4 / 11, 12, 3 | 15, 14, 2 / 15, 14, 2 | | balance table, supply bench |
 | supply ripple between the corners | 3.53% at -40 C and 1.26 V, 4.48% at 105 C and 1.14 V (also 8.31% at -40 C and 1.14 V, 3.96% at 105 C and 1.26 V) | | 3.91% at 105 C | 10% | extracted output stage, `signoff sim ... supply --at vdd=...` |
 | supply ripple in 3 mismatch samples, 25 C | 2.94, 7.44 and 4.62% (strong, nominal and strong track) | | | 10% | extracted output stage, `signoff sim ... supply --corner tt --samples 3` (seeds 1 to 3) |
-| energy per bit at setting 16, tx_balance on | ENERGY_CI | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance codes 15, 14, 2 |
+| energy per bit at setting 16, tx_balance on | 9.79 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance codes 15, 14, 2 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.331 / 0.236 ns | 1.018 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.271 / 0.236 ns | 0.994 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -182,7 +182,7 @@ Keyed on trans_b alone it met the row at 5.72 to 8.63% on the inverter pre-drive
 of the strong track at the top of the range. Keyed on the class lines, the first cell's legs ran 53
 to 85 ps ahead of the shunt gates and the table predicted 12.38% at slow and 105 C. With delay
 stages in the chain the legs turn on with the shunt gates and the row is met at every point,
-RIPPLE_RANGE in the whole run. The attempts are in doc/failures.rst.
+3.91 to 7.52% in the whole run. The attempts are in doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
 slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
