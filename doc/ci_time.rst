@@ -222,6 +222,21 @@ runs.
      - sst_tx spec 1143 s, faults 394 s; tx_outstage beside it
      - 1572 s (CPU: user 11,655 s, system 154 s)
      - as the run of e44be72, with the same values.csv; SIGNOFF PASS for tx_outstage
+   * - tx_balance by class, clean clone of a781ebd on eight cores, three supply-bench mismatch
+       samples beside it for its first 10 minutes
+     - 1831 s (780 passed, 20 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1360 s, faults 451 s; tx_outstage beside it
+     - 1884 s (CPU: user 13,937 s, system 181 s)
+     - SIGNOFF FAIL: every 2.5 Gb/s row met (29 of 44 spec items), 7 of 8 faults caught, because
+       fault_ripple read the spec phase's supply runs from the run store; SIGNOFF PASS for
+       tx_outstage
+   * - fault_ripple remakes the netlists, clean clone of 1c71205 on eight cores, nothing else
+       running
+     - 1735 s (780 passed, 20 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1232 s, faults 1192 s; tx_outstage beside it
+     - 2461 s, 41.0 minutes (CPU: user 13,932 s, system 166 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (29 of 44 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 8 of 8 faults caught; lane CPU 962, 901 and 1082 s; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -962,3 +977,41 @@ runs read from the spec phase, s15_data_swapped 986 s with 9 of 38). So the same
 hour of a 2-core machine could go over the budget; the 2-core run of e44be72 took 90.0 minutes,
 30 minutes inside CI's 120.
 
+Supply balance by class
+-----------------------
+
+tx_balance is now three instances of 64 devices, one a bit class, where it was one of 54, so
+tx_driver holds 2086 devices against 1948, and fault_ripple runs the supply bench at the six points
+of its row on the patched cell. The clean clone of commit a781ebd (three mismatch samples of the
+supply bench ran beside it for its first ten minutes) took 1884 s and 14,118 CPU s (user 13,937 s,
+system 181 s), and its fault check failed: the fault's patch changes cells/tx_balance.sch, but the
+fault copy keeps the spec phase's build/netlist, so its decks were those of the clean design and
+came from the run store (14 CPU s made, 1,376 s read). The fault now runs ``make netlists`` after
+its patch.
+
+The clean clone of commit 1c71205 on all eight cores with nothing else running (``env -i``, empty
+HOME) took 2461 s (41.0 minutes) and 14,098 CPU s (user 13,932 s, system 166 s). The set-up took
+36 s, the sign-off of sst_tx 2425 s (spec 1232 s, faults 1192 s), and ``make test`` (780
+passed, 20 listed misses) ended before it. SIGNOFF OPEN for sst_tx with every 2.5 Gb/s row met and 8
+of 8 faults caught (fault_ripple 24.87 to 33.62% at the six points), SIGNOFF PASS for tx_outstage.
+Against the run of efe7016, values.csv moved in the supply ripple (3.91 to 7.52% against 5.72 to
+8.63%), the energy (9.79 against 9.68 pJ/bit), the routed setup slack at slow (0.271 against 0.331
+ns, and 0.994 against 1.018 ns at fast, with bal_code 12 bits wide), the mismatch samples'
+impedances (the samples draw the devices in netlist order, and tx_driver has more of them; 49.0 to
+50.5 ohm against 48.7 to 50.5), the model's and the AMI model's agreement by up to 0.15 points,
+the eyes by under 0.6 mVppd, and the corner impedances and de-emphasis figures in their last
+digits.
+
+The benches' own runs took lane 2,945 s, model 139 s (the lane made the block runs at every corner
+this time), deemph 1,897 s, zcal 1,643 s, supply 1,122 s, rloss 203 s and energy 220 s, the faults
+fault_ripple 1,140 s, s15_data_swapped 1,084 s and pd_code_reversed 397 s, and ``make test``
+2,443 s (tests/test_driver.py 1,143 s, tests/test_serializer.py 868 s). So the run is 2,098 CPU s
+over the 12,000 s budget, and a 2-core machine would need at least 118 minutes for it, at the edge
+of CI's 120. fault_ripple adds about 1,140 s, and its six supply runs hold the fault phase open
+for 1192 s against 394 s in the run of efe7016. The rest of the rise against efe7016 (11,809 s) is spread
+over every bench: tests/test_serializer.py, which holds no tx_balance, took 868 s against 769 s,
+so the machine ran about 10% slower than in that run, and side by side on the same machine the
+supply bench at tt and -40 C took 175 CPU s on the new driver against 169 s on the old one
+(3.5%). No 2-core run of this landing was made. Cuts that were read but not made: tests/test_serializer.py
+simulates 71 ns at a 10 ps largest step (8,261 points at tt), and the supply bench at a 50 ps
+largest step in place of 25 ps saved 5% and moved the ripple at tt and -40 C from 7.42 to 7.73%.

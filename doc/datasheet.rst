@@ -367,8 +367,8 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 1438ef5 with an empty HOME, on six cores (the runs of commit e44be72 on eight and
-on two cores gave the same spec table in every row and point). It ran ``signoff run signoff/sst_tx.toml``
+clone of commit 1c71205 with an empty HOME, on eight cores (the run of commit a781ebd gave the same
+spec table in every row and point). It ran ``signoff run signoff/sst_tx.toml``
 whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
 phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
 mode have no bench yet and stand in signoff/pending. Each bench is named as signoff names it.
@@ -937,7 +937,7 @@ Energy
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit a781ebd, the same figures as ``signoff sim signoff/sst_tx.toml energy --corner tt`` on that tree):
+bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit 1c71205):
 
 .. list-table::
    :header-rows: 1
@@ -1316,11 +1316,11 @@ Rows not met
 
 Every row of the sst_tx specification is met in the whole run, and every listed fault is caught.
 
-The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 305
-to 358 CPU s a corner against 300 s, made once for the model and lane benches together through the
-run store, in the run of commit e44be72. The whole of CI took 10,863 CPU s in that run on eight
-cores, within the 12,000 s that a 2-core machine allows, and 90.0 minutes under `taskset -c 0,1`
-(doc/ci_time.rst).
+The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 362
+to 458 CPU s a corner against 300 s, made once for the model and lane benches together through the
+run store, in the run of commit 1c71205. The whole of CI took 14,098 CPU s in that run on eight
+cores (41.0 minutes), over the 12,000 s that a 2-core machine allows (doc/ci_time.rst). No 2-core
+run of this landing was made.
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In
 tests/test_driver.py these are the pad edge at slow and fast, the overlap of a leg's pull-up and

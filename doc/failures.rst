@@ -1960,8 +1960,9 @@ to 7.41%, the largest at tt and -40 C and at slow and 105 C, which share the nom
 (11, 12, 3). At its own best codes tt and -40 C alone would read 3.12% (8, 9, 3) and slow and
 105 C 7.04% (12, 13, 4), so the two corners of one track pull its codes apart.
 
-``signoff sim signoff/sst_tx.toml supply`` on the third cell and its table (schematic of the output
-stage) read 7.42% and 4.04% at tt and -40 and 105 C and 6.07% and 7.52% at slow. The same bench
+``signoff sim signoff/sst_tx.toml supply`` on the third cell and its table (extracted output stage)
+read 7.42% and 4.04% at tt and -40 and 105 C, 6.07% and 7.52% at slow and 4.38% and 3.91% at fast,
+and the whole run of commit 1c71205 gave the same figures. The same bench
 at tt and -40 C on the tree before this change (bleed keyed on trans_b, its own table), run beside
 the new one with the run store off, read 7.49% in 169 CPU s against 7.42% in 175 CPU s.
 
@@ -1993,3 +1994,13 @@ chains and 2.752 mW to the data chains, against the plan's 3.0 and 2.5 mW. bench
 saves its device currents and has a source of its own on the pre-drivers' vdd, but its shunt-gate
 figure (4.789 mW on the fixed codes, 7.613 mW on 26/21 and the strong track) is still the sum of
 channel currents and holds the junction charge too. It was not changed.
+
+Planted ripple fault read the clean design's runs
+-------------------------------------------------
+
+In the first clean-clone run with fault_ripple listed (commit a781ebd) the fault was not caught.
+Its patch changes cells/tx_balance.sch, but signoff runs a fault in a copy of the project with the
+spec phase's build/ copied in, and the benches read the cells from build/netlist, so the copy still
+simulated the clean tx_balance, and the run store handed it the spec phase's six supply runs (14
+CPU s made, 1,376 s read). The fault now runs ``make netlists`` after its patch, and in the run of
+commit 1c71205 it read 24.87 to 33.62% at the six points against 3.91 to 7.52% clean.
