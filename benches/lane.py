@@ -83,6 +83,8 @@ BLOCKS = [ROOT / "spice" / "tx_ser8.spice", ROOT / "spice" / "tx_driver.spice",
 CHANNEL = ROOT / "channel" / "channel.spice"
 
 SUPPLIES = ("vdd_ck", "vdd_ser", "vdd", "vddtx")
+# the driver's lines that tx_ser8 drives, whose load the front run places
+INPUT_LINES = segment_lines.LINES + segment_lines.CLASS_LINES
 TOP_PORTS = (["ckin_p", "ckin_n", "por_n"] + [f"ser{i}" for i in range(8)] + ["clk_ser", "clk_word"]
              + list(deemph.ENABLE_PINS) + list(balance.PINS)
              + [f"pu{i}" for i in range(6)] + [f"pd{i}" for i in range(6)]
@@ -111,7 +113,7 @@ class Drive:
     enables: dict
     pu: int
     pd: int
-    bal: int = None
+    bal: tuple = None
     track: str = None
 
     def pins(self):
@@ -439,9 +441,6 @@ def front_lines(files):
     if len(instances) != 1 or len(instances[0]) != len(driver_ports):
         raise LaneError("tx_top must hold one tx_driver instance on all its ports")
     return placed + input_stage(files, dict(zip(driver_ports, instances[0])))
-
-
-INPUT_LINES = segment_lines.LINES + segment_lines.CLASS_LINES
 
 
 def input_stage(files, mapping):
