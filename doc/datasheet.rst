@@ -929,7 +929,8 @@ output stage at setting 16, each point on the codes and track that zqcal finds t
 
 The between-corner points come from ``signoff sim signoff/sst_tx.toml supply --corner tt --at
 vdd=1.26`` and ``--at vdd=1.14`` (supply bench, 127 bits of PRBS7), the samples from ``--samples
-3`` (the kit's mismatch models with signoff's fixed seeds 1 to 3, at 25 C). Only the corner points are part of the
+3`` (the kit's mismatch models with signoff's fixed seeds 1 to 3, at 25 C), on the cells and
+table of commit 6177655. Only the corner points are part of the
 whole run.
 
 Energy

@@ -70,8 +70,8 @@ spec table in every row and point (doc/ci_time.rst).
 | deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
 | supply ripple at setting 16, -40 / 105 C, with tx_balance | 7.42 / 4.04% | 6.07 / 7.52% | 4.38 / 3.91% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
 | balance codes at setting 16 (steady_trans, steady_steady, trans_steady), -40 / 105 C | 11, 12, 3 / 15, 14, 2 | 11, 12, 4 / 11, 12, 3 | 15, 14, 2 / 15, 14, 2 | | balance table, supply bench |
-| supply ripple between the corners | 3.53% at -40 C and 1.26 V, 4.48% at 105 C and 1.14 V (also 8.31% at -40 C and 1.14 V, 3.96% at 105 C and 1.26 V) | | 3.91% at 105 C | 10% | extracted output stage, `signoff sim ... supply --at vdd=...` |
-| supply ripple in 3 mismatch samples, 25 C | 2.94, 7.44 and 4.62% (strong, nominal and strong track) | | | 10% | extracted output stage, `signoff sim ... supply --corner tt --samples 3` (seeds 1 to 3) |
+| supply ripple between the corners | 3.53% at -40 C and 1.26 V, 4.48% at 105 C and 1.14 V (also 8.31% at -40 C and 1.14 V, 3.96% at 105 C and 1.26 V) | | 3.91% at 105 C | 10% | extracted output stage, `signoff sim ... supply --corner tt --at vdd=...` on the cells and table of commit 6177655 |
+| supply ripple in 3 mismatch samples, 25 C | 2.94, 7.44 and 4.62% (strong, nominal and strong track) | | | 10% | extracted output stage, `signoff sim ... supply --corner tt --samples 3` (seeds 1 to 3), same cells and table |
 | energy per bit at setting 16, tx_balance on | 9.79 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance codes 15, 14, 2 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
