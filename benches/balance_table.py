@@ -125,9 +125,11 @@ def charges_at(base, steps, code):
 
 
 def ripple_at(base, steps, code):
+    """Predicted ripple in % at one set of codes, or at each row of an array of them."""
     charges = charges_at(base, steps, code)
-    mean = charges.mean()
-    return float(np.max(np.abs(charges - mean)) / mean * 100)
+    means = charges.mean(axis=-1, keepdims=True)
+    ripple = np.max(np.abs(charges - means), axis=-1) / means[..., 0] * 100
+    return float(ripple) if np.ndim(ripple) == 0 else ripple
 
 
 def class_masks(bits, indices):
@@ -156,11 +158,7 @@ def setting16_codes(models):
         members = [model for model in models if model["track"] == track]
         if not members:
             raise GeneratorError(f"no point ran on the {track} track, so its setting 16 has no run")
-        worst = np.zeros(len(candidates))
-        for model in members:
-            charges = model["base"][None, :] + candidates @ model["steps"]
-            means = charges.mean(axis=1)
-            worst = np.maximum(worst, np.max(np.abs(charges - means[:, None]), axis=1) / means * 100)
+        worst = np.max([ripple_at(model["base"], model["steps"], candidates) for model in members], axis=0)
         best = worst.min()
         ties = np.flatnonzero(worst <= best + 1e-9)
         pick = ties[np.argmin(candidates[ties].sum(axis=1))]

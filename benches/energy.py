@@ -42,7 +42,6 @@ ROWS = {"serializer": "serializer_line_decode_mux"}
 # tx_driver's pre-driver instances in tx_top, both pads, by cell
 PREDRIVERS = {"tx_predrv_trim": ("15",), **driver_power.SHUNT_PREDRIVERS}
 DRIVER_PATH = "xtop.xdrv"
-SERIALIZER_PATH = "xtop.xser"
 
 
 class EnergyError(ValueError):
@@ -91,7 +90,7 @@ def cell_ports(netlist_text, cell):
 
 # measured supply pins: the cells of each group in tx_driver, their port, and the net that the
 # energy deck's copy gives it behind its own meter resistor
-PREDRIVER_CELLS = ("tx_predrv_trim", "tx_predrv_trim8", "tx_predrv_trim4", "tx_predrv_fixed")
+PREDRIVER_CELLS = tuple(PREDRIVERS)
 METERS = {"predrivers": (PREDRIVER_CELLS, "vdd", "vdd_pre"), "balance_logic": (("tx_balance",), "vdd", "vdd_bal"),
           "balance_legs": (("tx_balance",), "vddtx", "vddtx_bal")}
 LINE_METER = ("tx_ser8", "vdd_line", "vdd_line_meas")
@@ -103,8 +102,8 @@ def metered(text, parent, groups, cells):
 
     groups maps a name to (cells, port, new net). cells maps each cell to its ports. The net that
     each instance has on the port moves to the new net, and one resistor rmeas_NAME of METER_OHM
-    from the old net to the new one goes in ahead of .ends. Every group must move at least one instance, and every
-    instance of a group's cells must have the same net on the port.
+    from the old net to the new one goes in ahead of .ends. Every group must move at least one
+    instance, and every instance of a group's cells must have the same net on the port.
     """
     joined = text.replace("\n+", " ").splitlines()
     start = next((i for i, line in enumerate(joined) if line.lower().startswith(f".subckt {parent} ")), None)
