@@ -237,6 +237,12 @@ runs.
      - 2461 s, 41.0 minutes (CPU: user 13,932 s, system 166 s)
      - SIGNOFF OPEN, every 2.5 Gb/s row met (29 of 44 spec items, the 15 rows of the 3 Gb/s mode
        pending), 8 of 8 faults caught; lane CPU 962, 901 and 1082 s; SIGNOFF PASS for tx_outstage
+   * - review mends (the generator's search, the energy bench's cell list), clean clone of 163b731
+       on eight cores, nothing else running
+     - 1714 s (780 passed, 20 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1173 s, faults 1212 s; tx_outstage beside it
+     - 2420 s, 40.3 minutes (CPU: user 13,616 s, system 160 s)
+     - as the run of 1c71205, with the same values.csv; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1015,3 +1021,13 @@ supply bench at tt and -40 C took 175 CPU s on the new driver against 169 s on t
 (3.5%). No 2-core run of this landing was made. Cuts that were read but not made: tests/test_serializer.py
 simulates 71 ns at a 10 ps largest step (8,261 points at tt), and the supply bench at a 50 ps
 largest step in place of 25 ps saved 5% and moved the ripple at tt and -40 C from 7.42 to 7.73%.
+
+The last clean clone, of commit 163b731 (review mends: the balance-table generator's code search
+reads its own ripple function on the whole code grid, and the energy bench takes its pre-driver
+cells from one list; neither changes a deck), ran on all eight cores with nothing else running. It
+took 2420 s (40.3 minutes) and 13,776 CPU s (user 13,616 s, system 160 s), with the set-up 34 s,
+the sign-off of sst_tx 2386 s (spec 1173 s, faults 1212 s) and ``make test`` (780 passed, 20 listed
+misses, 2,537 CPU s) ending before it. Its last lines are SIGNOFF OPEN for sst_tx (29 of 44 spec
+items, the 15 open ones the 3 Gb/s rows; faults 8 of 8, fault_ripple 24.87 to 33.62%) and SIGNOFF
+PASS for tx_outstage, and its values.csv is that of 1c71205 in every row and point. It is 1,776 CPU s
+over the 12,000 s budget, so a 2-core machine would need at least 115 minutes for it.

@@ -367,7 +367,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 1c71205 with an empty HOME, on eight cores (the run of commit a781ebd gave the same
+clone of commit 163b731 with an empty HOME, on eight cores (the runs of commits a781ebd and 1c71205 gave the same
 spec table in every row and point). It ran ``signoff run signoff/sst_tx.toml``
 whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
 phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
@@ -938,7 +938,7 @@ Energy
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit 1c71205):
+bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit 163b731):
 
 .. list-table::
    :header-rows: 1
@@ -1317,10 +1317,10 @@ Rows not met
 
 Every row of the sst_tx specification is met in the whole run, and every listed fault is caught.
 
-The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 362
-to 458 CPU s a corner against 300 s, made once for the model and lane benches together through the
-run store, in the run of commit 1c71205. The whole of CI took 14,098 CPU s in that run on eight
-cores (41.0 minutes), over the 12,000 s that a 2-core machine allows (doc/ci_time.rst). No 2-core
+The plan's CPU budget of the block runs is not met: the lane's block runs and the model take 343
+to 382 CPU s a corner against 300 s, made once for the model and lane benches together through the
+run store, in the run of commit 163b731. The whole of CI took 13,776 CPU s in that run on eight
+cores (40.3 minutes), over the 12,000 s that a 2-core machine allows (doc/ci_time.rst). No 2-core
 run of this landing was made.
 
 Design targets of the tests are listed misses, not rows of the sst_tx specification. In

@@ -481,7 +481,7 @@ is covered by doc/ci_time.rst.
        line from tx_linedec with its own leg set and 4-bit code from the balance table by setting
        and shunt track
      - the supply bench prints the four class charges and the worst bit with its two-bit history at
-       every corner at -40 and 105 C, and supply_ripple holds there (3.91 to 7.52% in the whole run of commit 1c71205, extracted output stage); the table's
+       every corner at -40 and 105 C, and supply_ripple holds there (3.91 to 7.52% in the whole run of commit 163b731, extracted output stage); the table's
        generator predicts each bit at any codes from runs of each class alone
        (doc/failures.rst, Supply ripple row: tx_balance by class)
    * - 34
@@ -494,7 +494,7 @@ is covered by doc/ci_time.rst.
        leg's turn-on 3 to 9 ps ahead of s8's shunt gate at tt, slow and fast
      - the fault fault_ripple (tests/faults/ripple_bleed_on_trans.patch, the select gate fed from
        the class line itself), run by signoff against supply_ripple at every corner and temperature
-       (24.87 to 33.62% against 3.91 to 7.52% clean in the whole run of commit 1c71205)
+       (24.87 to 33.62% against 3.91 to 7.52% clean in the whole run of commit 163b731)
    * - 35
      - Line loads change with the setting
      - moderate
@@ -514,9 +514,9 @@ is covered by doc/ci_time.rst.
      - the lane's transient at most 8 CPU s a bit, its block runs and model at most 300 CPU s, CI
        within 45 minutes
      - the lane prints cpu_s for each block run and for the transient, and doc/ci_time.rst records
-       the clean-clone runs: in the run of commit 1c71205 the transient takes 3.8 to 4.4 CPU s a
-       bit (met), the block runs and model 362 to 458 CPU s a corner, made once for the model and
-       lane benches through the run store (missed), and CI 41.0 minutes and 14,098 CPU s on eight
+       the clean-clone runs: in the run of commit 163b731 the transient takes 3.6 to 4.1 CPU s a
+       bit (met), the block runs and model 343 to 382 CPU s a corner, made once for the model and
+       lane benches through the run store (missed), and CI 40.3 minutes and 13,776 CPU s on eight
        cores, over the 12,000 CPU s that a 2-core machine allows (missed since tx_balance by class
        and its fault; 10,863 CPU s in the run of commit e44be72)
    * - 41

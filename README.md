@@ -43,8 +43,8 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 1c71205 with an empty HOME, on eight cores; the run of commit a781ebd gave the same
-spec table in every row and point (doc/ci_time.rst).
+clone of commit 163b731 with an empty HOME, on eight cores; the runs of commits a781ebd and 1c71205
+gave the same spec table in every row and point (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ spec table in every row and point (doc/ci_time.rst).
 | model eye against transistors, same bits | 0.1% | 4.5% | 0.9% | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 410.6 / 410.4 mVppd | 346.1 / 345.6 mVppd | 448.6 / 449.4 mVppd | | model (estimate), model bench |
 | IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.4 mVppd) | 4.5% (AMI 436.6 mVppd) | 5.5% (AMI 524.3 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 962 s | 901 s | 1082 s | transient at most 8 s a bit (met: 3.9, 3.8 and 4.4 s); block runs and model at most 300 s (missed: 409, 362 and 458 s) | lane bench, inside the whole run of commit 1c71205 |
+| lane CPU with block runs and model | 908 s | 845 s | 957 s | transient at most 8 s a bit (met: 3.7, 3.6 and 4.1 s); block runs and model at most 300 s (missed: 382, 343 and 380 s) | lane bench, inside the whole run of commit 163b731 |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
@@ -120,7 +120,7 @@ not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
-track, and each domain by the blocks on it (energy bench in the whole run of commit 1c71205, 32 bits,
+track, and each domain by the blocks on it (energy bench in the whole run of commit 163b731, 32 bits,
 extracted output stage):
 
 | block | supply | power at tt |
@@ -205,7 +205,7 @@ commit e44be72 on eight cores took 24.3 minutes and 10,863 CPU s, against 13,594
 cut is runs that two benches made alike, which the run store now makes once. The clean clone of
 commit 1438ef5 took 30.3 minutes and 10,272 CPU s on six cores, and that of efe7016 26.2 minutes
 and 11,809 CPU s on eight. With tx_balance by class and its planted fault, the clean clone of
-commit 1c71205 took 41.0 minutes and 14,098 CPU s on eight cores, which is over the budget: the
+commit 163b731 took 40.3 minutes and 13,776 CPU s on eight cores, which is over the budget: the
 fault adds about 1,140 CPU s of supply-bench runs, and the machine ran about 10% slower than in the
 run of efe7016. No 2-core run of it was made (doc/ci_time.rst, Supply balance by class).
 The benches run their independent block runs side by side, on as many
