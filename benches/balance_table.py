@@ -70,14 +70,9 @@ def probe_name(code):
     return "code" + "_".join(str(part) for part in code)
 
 
-def bench(corner, temp, code, folder, netlist, reuse=False):
-    """One supply-bench run on the extracted output stage, with its figures and each bit's charge.
-
-    With reuse, a run that already finished in folder is read instead of run again.
-    """
+def bench(corner, temp, code, folder, netlist):
+    """One supply-bench run on the extracted output stage, with its figures and each bit's charge."""
     folder = Path(folder)
-    if reuse and (folder / supply.FIGURES).exists() and (folder / supply.CHARGES).exists():
-        return finished(corner, temp, code, folder, read_figures((folder / supply.FIGURES).read_text()))
     env = dict(os.environ, SST_TX_DRAWN="1", PYTHONPATH=str(ROOT))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         env.pop(name, None)
@@ -206,7 +201,6 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "balance_table"))
     parser.add_argument("--out", default=str(balance.TABLE))
     parser.add_argument("--netlist", help="leaf netlists to run on, in place of a new snapshot of build/netlist")
-    parser.add_argument("--reuse", action="store_true", help="read runs that already finished in the folder")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
@@ -216,8 +210,8 @@ def main(argv=None):
         os.environ["SST_TX_DRAWN"] = "1"
         netlist = Path(args.netlist).resolve() if args.netlist else snapshot(folder)
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-            futures = {job: pool.submit(bench, *job, folder / f"{job[0]}_{job[1]:g}C_{probe_name(job[2])}", netlist,
-                                        args.reuse) for job in jobs}
+            futures = {job: pool.submit(bench, *job, folder / f"{job[0]}_{job[1]:g}C_{probe_name(job[2])}", netlist)
+                       for job in jobs}
             runs = {job: future.result() for job, future in futures.items()}
     except (GeneratorError, supply.SupplyError, spice.SimulationError, OSError) as error:
         print(f"balance-table: {error}", file=sys.stderr)

@@ -1232,7 +1232,7 @@ def analyse_lane(waves, sent, window, first, last, origin, timing, drive, cpu, p
 
 def report(figures, stream=sys.stdout):
     formats = {"errors": "d", "bits": "d", "latency_ui": "d", "setting": "d", "inverted": "d",
-               "pu_code": "d", "pd_code": "d", "ngspice_runs": "d", "ngspice_reused": "d"}
+               "pu_code": "d", "pd_code": "d", "ngspice_runs": "d"}
     for name, value in figures.items():
         form = formats.get(name, ".4g")
         print(f"{name} = {value:{form}}", file=stream)
@@ -1332,8 +1332,6 @@ def main(argv=None):
     figures.update(spent_figures(None if args.model_only else "lane"))
     figures["cpu_s"] = cpu_seconds()
     figures["ngspice_runs"] = spice.run_count()
-    figures["ngspice_reused"] = spice.reused_count()
-    figures["ngspice_reused_cpu_s"] = spice.reused_cpu()
     report(figures)
     return 0
 

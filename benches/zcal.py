@@ -546,8 +546,7 @@ def main(argv=None):
         "leg_pu_v": vdd - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],
         "tap_hi_v": legs["pu0"][1], "tap_lo_v": legs["pu0"][2],
         "loop_us": loop["loop_us"], "solver_retries": len(retries), "cpu_s": cpu_seconds(),
-        "ngspice_runs": spice.run_count(), "ngspice_reused": spice.reused_count(),
-        "ngspice_reused_cpu_s": spice.reused_cpu(),
+        "ngspice_runs": spice.run_count(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

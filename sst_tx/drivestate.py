@@ -549,9 +549,7 @@ def bench_arguments(name, description, argv=None):
 
 
 def print_figures(result):
-    """A bench's figures, and last the counts of ngspice runs it made and read from the store."""
+    """A bench's figures, and last the count of ngspice runs it made."""
     for name, value in result.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"ngspice_runs = {spice.run_count()}")
-    print(f"ngspice_reused = {spice.reused_count()}")
-    print(f"ngspice_reused_cpu_s = {spice.reused_cpu():.1f}")

@@ -19,10 +19,9 @@ child_cpu = spice.child_cpu
 
 
 def _call(function, args, kwargs):
-    before, runs, reused, saved = child_cpu(), spice.run_count(), spice.reused_count(), spice.reused_cpu()
+    before, runs = child_cpu(), spice.run_count()
     result = function(*args, **kwargs)
-    return (result, child_cpu() - before, spice.run_count() - runs,
-            spice.reused_count() - reused, spice.reused_cpu() - saved)
+    return result, child_cpu() - before, spice.run_count() - runs
 
 
 def _worker(connection, function, args, kwargs):
@@ -112,8 +111,7 @@ def _results(tasks, outcomes, forked=False):
     # a forked worker's ngspice runs are counted here, where the bench reports them
     if forked:
         done = [value for kind, value in outcomes.values() if kind == "done"]
-        spice.add_runs(sum(value[2] for value in done), sum(value[3] for value in done),
-                       sum(value[4] for value in done))
+        spice.add_runs(sum(value[2] for value in done))
     for label in tasks:
         kind, value = outcomes[label]
         if kind == "failed":

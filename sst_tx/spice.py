@@ -3,13 +3,11 @@
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from sst_tx import runstore
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -45,29 +43,16 @@ class SimulationError(RuntimeError):
     pass
 
 
-# ngspice runs started by this process, and by its parallel workers once they have ended, and
-# the runs whose files came from the run store instead
-RUNS = {"count": 0, "reused": 0, "reused_cpu": 0.0}
-STORE = runstore.Store(BUILD / "runstore")
+# ngspice runs started by this process, and by its parallel workers once they have ended
+RUNS = {"count": 0}
 
 
 def run_count():
     return RUNS["count"]
 
 
-def reused_count():
-    return RUNS["reused"]
-
-
-def reused_cpu():
-    """CPU seconds that the reused runs took where they were made."""
-    return RUNS["reused_cpu"]
-
-
-def add_runs(count, reused=0, cpu=0.0):
+def add_runs(count):
     RUNS["count"] += count
-    RUNS["reused"] += reused
-    RUNS["reused_cpu"] += cpu
 
 
 def child_cpu():
@@ -206,9 +191,7 @@ def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder and return its printed figures.
 
     Any ngspice error, a missing or failed measure, or a non-zero exit raises
-    SimulationError, so a run that did not finish is never read as a result. A deck whose
-    run is in the run store (sst_tx/runstore.py) with all that it reads unchanged gets that
-    run's files in its folder and is read in the same way.
+    SimulationError, so a run that did not finish is never read as a result.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -217,34 +200,6 @@ def run(deck_text, folder, name="deck"):
     log = folder / f"{name}.log"
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(spiceinit_dir())
-    run_key = None
-    if runstore.enabled():
-        try:
-            run_key = runstore.key(deck_text, name, folder, env["SPICE_USERINIT_DIR"], PDK_ROOT,
-                                   shutil.which("ngspice") or "ngspice")
-        except runstore.Unkeyed:
-            run_key = None
-    if run_key is None:
-        (folder / f"{name}.reused").unlink(missing_ok=True)
-        return _simulate(deck, log, folder, env)
-    with STORE.lock(run_key):
-        kept = STORE.fetch(run_key, folder)
-        if kept is not None:
-            source, cpu = kept
-            add_runs(0, 1, cpu)
-            (folder / f"{name}.reused").write_text(f"files of the run made in {source}, "
-                                                   f"which took {cpu:.1f} CPU s\n")
-            return read_log(deck, log)
-        # a marker left by an earlier reused run of this name no longer holds
-        (folder / f"{name}.reused").unlink(missing_ok=True)
-        before = runstore.snapshot(folder)
-        start = child_cpu()
-        figures = _simulate(deck, log, folder, env)
-        STORE.keep(run_key, folder, before, deck.name, child_cpu() - start)
-        return figures
-
-
-def _simulate(deck, log, folder, env):
     add_runs(1)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
