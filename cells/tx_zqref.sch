@@ -59,15 +59,15 @@ C {sg13g2_pr/rhigh.sym} 0 640 0 0 {name=Rwbot w=4e-6 l=17.4e-6 model=rhigh body=
 N 0 670 0 700 {lab=vss}
 C {lab_pin.sym} 0 700 0 0 {name=lw3 lab=vss}
 T {same width as the 3/4 string, 10 kohm, so the tap settles through the switch as tap_34 does} -40 740 0 0 0.15 0.15 {}
-T {strong bound, 0.599 vdd: below it the strong track is nearer} 560 440 0 0 0.2 0.2 {}
-T {lengths for 0.599 vdd, same width and total length as the weak divider} 660 530 0 0 0.15 0.15 {}
+T {strong bound, 0.592 vdd: below it only fast, where the nominal row reads -6.65 dB at setting 16} 560 440 0 0 0.2 0.2 {}
+T {lengths for 0.592 vdd, same width and total length as the weak divider} 660 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 480 0 0 {name=ls1 lab=vdd}
 N 600 480 600 510 {lab=vdd}
-C {sg13g2_pr/rhigh.sym} 600 540 0 0 {name=Rstop w=4e-6 l=11.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 540 0 0 {name=Rstop w=4e-6 l=11.56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 600 570 600 610 {lab=tap_strong}
 N 600 590 700 590 {lab=tap_strong}
 C {lab_pin.sym} 700 590 0 1 {name=ls2 lab=tap_strong}
-C {sg13g2_pr/rhigh.sym} 600 640 0 0 {name=Rsbot w=4e-6 l=17.04e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 640 0 0 {name=Rsbot w=4e-6 l=16.84e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 600 670 600 700 {lab=vss}
 C {lab_pin.sym} 600 700 0 0 {name=ls3 lab=vss}
 T {tap select, static, into the 2 pF hold capacitor only, so minimum size} 800 -160 0 0 0.3 0.3 {}
