@@ -29,7 +29,9 @@ from sst_tx import balance, deemph, drivestate, prbs  # noqa: E402
 SETTING = 16
 BIT_RATE = 1 / lane.UI
 CLOCK_WORD = 16 * lane.UI
-MEASURE_WORDS = 2
+# eight clk_word periods, 128 bits: a whole PRBS7 period and one bit, so the bleed and the class lines
+# are averaged over the pattern and the clocks over whole periods
+MEASURE_WORDS = 8
 SETTLE_UI = 8
 
 # tx_top's supply domains and the lane deck's source on each
