@@ -173,6 +173,17 @@ on both edges at tt and fast. A shunt that overlaps its own leg only drives the 
 the charge it draws falls in the wrong bit. tx_predrv_trim has no shunt chain, because s15 has no
 shunt gate.
 
+s1 uses tx_predrv_fixed, the pre-driver sized for s2a and s2b, although its shunt gates are 45 um
+against their 90 um. Its shunt chain therefore drives half the load of theirs and draws as much as
+s15's whole pre-driver when it switches (1.12 mW at tt and setting 16 on the strong track, energy
+bench in the whole run of commit 163b731). We keep the s2 chain, because the energy row is taken at
+tt, which now calibrates onto the nominal track, and there s1 drives at setting 16 and its shunt
+chain does not switch. s1 shunts at the odd settings of the nominal track and at setting 16 only on
+the strong and weak tracks (fast, and slow at -40 C). A chain at half width would save about half of
+that power at those settings, but s1 would then need a pre-driver cell of its own whose edges are
+tuned again against the dead-time and shunt-edge tests at every corner, where s1 already has the
+worst dead time at slow (17.9 ps).
+
 Since both edges of a leg now come through the same stages, the overlap and dead time of a leg
 track over the corners far better than before (26.8 ps of overlap at fast and 115.5 ps of dead time
 at slow on the NAND and NOR pre-drivers with tx_seglate). What is left is the move of the fingers'

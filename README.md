@@ -210,8 +210,7 @@ fault adds about 1,140 CPU s of supply-bench runs, and the machine ran about 10%
 run of efe7016. No 2-core run of it was made (doc/ci_time.rst, Supply balance by class).
 The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
-bench prints the count of ngspice runs it made and of those it read from the run store, and `make test`
-prints the CPU of each test module.
+bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
 Long design sweeps that are not part of CI are make targets, and their figures are in doc/sweeps.rst.
 
 ## Getting started
@@ -266,13 +265,9 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 The model, lane, energy, deemph and zcal benches run their independent block runs side by side, one
 forked worker and one single-threaded ngspice each, on every core. `SST_TX_WORKERS=N` caps the
 workers of each group, and `SST_TX_WORKERS=1` runs the blocks in turn in the bench's own process.
-Every ngspice run keeps its files in build/runstore under a key of all that it reads: the deck, the
-project files it includes (with only the subcircuits it instantiates), the kit files by path, size
-and time, any other file a line names, the .spiceinit and ngspice itself (sst_tx/runstore.py). A
-later run of an equal deck, in the same bench or another, waits for the first and reads its files,
-so the lane bench reads the block runs that the model bench made at its corner. Each bench prints
-ngspice_runs (runs made), ngspice_reused and ngspice_reused_cpu_s (what the reused runs took where
-they were made). `SST_TX_RUN_STORE=0` turns the store off, and `make clean` empties it.
+Benches share no results and keep no cache: each bench and each test makes every ngspice run it
+reads, in run folders of its own, and a bench's cpu_s and ngspice_runs are those of the runs it made.
+One bench may read several analyses from one run of a deck, and none makes the same run twice.
 
 ## Design
 
