@@ -65,6 +65,11 @@ def circuit(corner, folder, title, vdd, temp=None):
         # of its 100 iterations on all 128 rows of a table run (tt, 105 C) and gmin stepping found
         # each point, so that pass is skipped: the rows read within 1 uV and the run costs 9.5
         # CPU s against 21.4.
+        # With the default sparse solver, gmin stepping ended on a false solution in 6 of the 2,034 ops
+        # of the track check's nine points (an rppd's inner node left at exactly 1, 0.25 or 0.125 V
+        # against its own end resistance, the pin 3 to 10 mV off). KLU reads every row as the plain
+        # Newton pass does, at the same CPU.
+        ".option klu",
         ".option noopiter",
         f".include {header}",
         f".include {netlist}",
