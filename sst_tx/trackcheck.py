@@ -7,12 +7,19 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sst_tx import deemph, drivestate, replica, spice, zqsearch
+from sst_tx import deemph, drivestate, parallel, replica, spice, zqsearch
 from sst_tx.drivestate import Load, State
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_DB = deemph.nominal_db(16)
 LIMIT_DB = 0.5
+
+# Nominal is needed wherever setting 16 on it is within this of -6.02 dB, even where another track is
+# nearer, because it shunts fewer segments, draws less supply and leaves tx_balance's codes room.
+# Isolated non-transition bits read up to about 0.17 dB worse than the settled states (tt, 105 C),
+# so 0.33 dB settled keeps them inside deemph_error's 0.5 dB. Nominal sits 0.42 dB off at slow and
+# -40 C and 0.60 dB or more at fast, where the weak and the strong track must be taken.
+NOMINAL_TOLERANCE_DB = 0.33
 
 # every corner at both temperature ends, tt at 25 C, and the three points where the codes once took
 # the wrong row
@@ -57,16 +64,19 @@ def error_db(levels):
 
 
 def needed_track(per_track):
-    """The track whose setting 16 is nearest nominal, with its error and the next track's error.
+    """The track that setting 16 needs and every track's error in dB.
 
-    per_track maps every track to its {"high": dB, "low": dB}.
+    per_track maps every track to its {"high": dB, "low": dB}. Nominal is needed within
+    NOMINAL_TOLERANCE_DB of -6.02 dB, otherwise the nearest track.
     """
     missing = [track for track in deemph.TRACKS if track not in per_track]
     if missing:
         raise CheckError(f"no levels for tracks {missing}")
     errors = {track: error_db(per_track[track]) for track in deemph.TRACKS}
-    ranked = sorted(errors, key=lambda track: (errors[track], deemph.TRACKS.index(track)))
-    return ranked[0], errors[ranked[0]], errors[ranked[1]]
+    if errors["nominal"] <= NOMINAL_TOLERANCE_DB:
+        return "nominal", errors
+    nearest = min(errors, key=lambda track: (errors[track], deemph.TRACKS.index(track)))
+    return nearest, errors
 
 
 def shunt_ratio(drive, shunt, vdd):
@@ -121,23 +131,23 @@ def check_point(corner, temp, vdd, folder):
     levels = drivestate.settle(corner, folder / "driver", states, drivestate.DIFF, setup, "setting16", holds)
     per_track = {track: setting_db({name: drivestate.differential(levels[f"{track}_{name}"]) for name in STATES})
                  for track in deemph.TRACKS}
-    needed, needed_error, next_error = needed_track(per_track)
+    needed, errors = needed_track(per_track)
 
     ratio = s8_ratio(corner, folder / "driver", setup, pu, pd)
     read = replica.read(table)
     pin = read.shunt_uv.get((found["rep_pu"], found["rep_pd"]))
     return {"point": point_name(corner, temp, None if vdd == float(spice.corners()[corner]["vdd"]) else vdd),
             "pu": pu, "pd": pd, "picked": found.get("track"), "needed": needed,
-            "needed_error_db": needed_error, "next_error_db": next_error,
+            "errors_db": errors,
             "levels": {track: per_track[track] for track in deemph.TRACKS},
             "ratio": ratio,
             "pin_mv": None if pin is None else pin / 1000,
             "weak_mv": read.tap_weak_uv / 1000, "strong_mv": read.tap_strong_uv / 1000, "vdd": vdd}
 
 
-def run(folder, jobs=2, points=POINTS):
+def run(folder, jobs=None, points=POINTS):
     folder = Path(folder)
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or parallel.workers()) as pool:
         futures = [pool.submit(check_point, corner, temp, vdd,
                                folder / point_name(corner, temp, vdd).replace(" ", "_"))
                    for corner, temp, vdd in points]
@@ -145,8 +155,9 @@ def run(folder, jobs=2, points=POINTS):
 
 
 def report(results):
-    lines = ["| point | codes | s8 shunt/drive | pin, weak, strong (mV) | nominal | strong | weak | needed | picked |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| point | codes | s8 shunt/drive | pin, weak, strong (mV) | nominal | strong | weak | nominal off (dB) "
+             "| needed | picked |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     failures = []
     for r in results:
         cells = []
@@ -155,23 +166,29 @@ def report(results):
             cells.append(f"{values['high']:.2f}/{values['low']:.2f}")
         pin = "-" if r["pin_mv"] is None else f"{r['pin_mv']:.1f}"
         lines.append(f"| {r['point']} | {r['pu']}/{r['pd']} | {r['ratio']:.3f} | {pin}, {r['weak_mv']:.1f}, "
-                     f"{r['strong_mv']:.1f} | " + " | ".join(cells) + f" | {r['needed']} | {r['picked']} |")
-        if r["needed_error_db"] > LIMIT_DB:
-            failures.append(f"{r['point']}: the nearest track is {r['needed_error_db']:.2f} dB from nominal")
+                     f"{r['strong_mv']:.1f} | " + " | ".join(cells) + f" | {r['errors_db']['nominal']:.3f} "
+                     f"| {r['needed']} | {r['picked']} |")
+        errors = r["errors_db"]
+        nearest = min(errors.values())
+        if nearest > LIMIT_DB:
+            failures.append(f"{r['point']}: the nearest track is {nearest:.2f} dB from nominal")
         if r["picked"] != r["needed"]:
             failures.append(f"{r['point']}: the step picked {r['picked']}, setting 16 needs {r['needed']}")
+        if r["picked"] in errors and errors[r["picked"]] > LIMIT_DB and errors[r["picked"]] > nearest:
+            failures.append(f"{r['point']}: the picked track {r['picked']} is {errors[r['picked']]:.2f} dB "
+                            "from -6.02 dB")
     return "\n".join(lines), failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(spice.BUILD / "trackcheck"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=None, help="points side by side (default SST_TX_WORKERS)")
     args = parser.parse_args(argv)
     try:
         results = run(args.folder, args.jobs)
     except (CheckError, replica.TableError, zqsearch.SearchError, spice.SimulationError,
-            drivestate.StateError) as error:
+            drivestate.StateError, parallel.TaskError) as error:
         print(f"trackcheck: {error}", file=sys.stderr)
         return 1
     table, failures = report(results)

@@ -39,22 +39,84 @@ def test_error_is_the_worse_polarity_in_either_order():
     assert trackcheck.error_db({"high": -6.72, "low": -6.02}) == pytest.approx(0.7, abs=1e-3)
 
 
-def test_needed_track_is_the_nearest_in_any_order():
+def db_off(error):
+    """A level that sits error dB from -6.02 dB, on the deep side for a positive error."""
+    return trackcheck.TARGET_DB - error
+
+
+def test_needed_track_takes_nominal_inside_the_tolerance_though_strong_is_nearer():
+    # tt at 105 C: nominal 0.28 dB deep, strong 0.24 dB shallow
+    per_track = {"nominal": {"high": -6.30, "low": -6.30}, "strong": {"high": -5.78, "low": -5.78},
+                 "weak": {"high": -6.90, "low": -6.90}}
+    track, errors = trackcheck.needed_track(per_track)
+    assert track == "nominal"
+    assert errors["nominal"] == pytest.approx(0.279, abs=1e-3)
+    assert errors["strong"] == pytest.approx(0.241, abs=1e-3)
+    assert errors["weak"] == pytest.approx(0.879, abs=1e-3)
+    reordered = {name: per_track[name] for name in ("weak", "strong", "nominal")}
+    assert trackcheck.needed_track(reordered)[0] == "nominal"
+
+    # shallow side as well as deep
+    shallow = dict(per_track, nominal={"high": -5.72, "low": -5.72}, strong={"high": -5.90, "low": -5.90})
+    assert trackcheck.needed_track(shallow)[0] == "nominal"
+
+
+def test_needed_track_leaves_nominal_just_outside_the_tolerance():
+    inside, outside = trackcheck.NOMINAL_TOLERANCE_DB - 0.005, trackcheck.NOMINAL_TOLERANCE_DB + 0.005
+    strong = {"high": -5.76, "low": -5.76}
+    weak = {"high": -6.97, "low": -6.97}
+    level = db_off(inside)
+    assert trackcheck.needed_track({"nominal": {"high": level, "low": level}, "strong": strong,
+                                    "weak": weak})[0] == "nominal"
+    level = db_off(outside)
+    track, errors = trackcheck.needed_track({"nominal": {"high": level, "low": level}, "strong": strong,
+                                             "weak": weak})
+    assert track == "strong" and errors["nominal"] == pytest.approx(outside, abs=1e-6)
+
+    # slow at -40 C: nominal 0.42 dB shallow, weak nearer
+    cold = {"nominal": {"high": -5.60, "low": -5.60}, "strong": {"high": -5.01, "low": -5.01},
+            "weak": {"high": -6.11, "low": -6.11}}
+    assert trackcheck.needed_track(cold)[0] == "weak"
+
+    # fast: nominal 0.63 dB deep, strong on target
+    fast = {"nominal": {"high": -6.65, "low": -6.65}, "strong": {"high": -6.02, "low": -6.02},
+            "weak": {"high": -7.34, "low": -7.34}}
+    assert trackcheck.needed_track(fast)[0] == "strong"
+
+
+def test_needed_track_reads_the_worse_polarity_in_either_order():
+    strong = {"high": -5.80, "low": -5.80}
+    weak = {"high": -6.95, "low": -6.95}
+    for high, low in ((-6.10, db_off(0.38)), (db_off(0.38), -6.10)):
+        track, errors = trackcheck.needed_track({"nominal": {"high": high, "low": low}, "strong": strong,
+                                                 "weak": weak})
+        assert track == "strong" and errors["nominal"] == pytest.approx(0.38, abs=1e-6)
+    for high, low in ((-6.10, db_off(0.30)), (db_off(0.30), -6.10)):
+        assert trackcheck.needed_track({"nominal": {"high": high, "low": low}, "strong": strong,
+                                        "weak": weak})[0] == "nominal"
+
+
+def test_needed_track_is_the_nearest_outside_the_tolerance_in_any_order():
     per_track = {"nominal": {"high": -5.56, "low": -5.60}, "strong": {"high": -4.91, "low": -4.95},
                  "weak": {"high": -6.08, "low": -6.10}}
-    expected = ("weak", pytest.approx(0.08, abs=1e-3), pytest.approx(0.46, abs=1e-3))
-    assert trackcheck.needed_track(per_track) == expected
-    reordered = {track: per_track[track] for track in ("weak", "strong", "nominal")}
-    assert trackcheck.needed_track(reordered) == expected
+    track, errors = trackcheck.needed_track(per_track)
+    assert track == "weak"
+    assert errors["weak"] == pytest.approx(0.08, abs=1e-3) and errors["nominal"] == pytest.approx(0.46, abs=1e-3)
+    reordered = {name: per_track[name] for name in ("weak", "strong", "nominal")}
+    assert trackcheck.needed_track(reordered)[0] == "weak"
 
     strong = {"nominal": {"high": -6.42, "low": -6.40}, "strong": {"high": -5.99, "low": -6.00},
               "weak": {"high": -7.01, "low": -7.0}}
     assert trackcheck.needed_track(strong)[0] == "strong"
+    swapped = dict(strong, strong=strong["weak"], weak=strong["strong"])
+    assert trackcheck.needed_track(swapped)[0] == "weak"
 
 
-def test_needed_track_refuses_a_missing_track():
+@pytest.mark.parametrize("absent", ["nominal", "strong", "weak"])
+def test_needed_track_refuses_a_missing_track(absent):
+    per_track = {track: {"high": -6.0, "low": -6.0} for track in deemph.TRACKS if track != absent}
     with pytest.raises(trackcheck.CheckError):
-        trackcheck.needed_track({"nominal": {"high": -6.0, "low": -6.0}, "weak": {"high": -6.5, "low": -6.5}})
+        trackcheck.needed_track(per_track)
 
 
 def test_shunt_ratio_of_known_legs():
@@ -69,22 +131,35 @@ def test_shunt_ratio_of_known_legs():
         trackcheck.shunt_ratio({"vp": 0.5}, shunt, vdd)
 
 
-def result(point, picked, needed, error=0.2):
+def result(point, picked, needed, errors=None):
     levels = {track: {"high": -6.0, "low": -6.0} for track in deemph.TRACKS}
-    return {"point": point, "pu": 26, "pd": 21, "picked": picked, "needed": needed, "needed_error_db": error,
-            "next_error_db": 0.4, "levels": levels, "ratio": 1.0, "pin_mv": 700.0, "weak_mv": 710.0,
-            "strong_mv": 690.0, "vdd": 1.2}
+    errors = errors or {"nominal": 0.2, "strong": 0.4, "weak": 0.6}
+    return {"point": point, "pu": 26, "pd": 21, "picked": picked, "needed": needed, "errors_db": errors,
+            "levels": levels, "ratio": 1.0, "pin_mv": 700.0, "weak_mv": 710.0, "strong_mv": 690.0, "vdd": 1.2}
 
 
 def test_report_flags_a_wrong_pick_and_a_level_out_of_limit():
     table, failures = trackcheck.report([result("tt -40 C", "nominal", "nominal")])
-    assert failures == [] and "| tt -40 C | 26/21 |" in table
+    assert failures == [] and "| tt -40 C | 26/21 |" in table and "| 0.200 | nominal | nominal |" in table
     _, failures = trackcheck.report([result("tt -40 C", "strong", "nominal")])
     assert failures == ["tt -40 C: the step picked strong, setting 16 needs nominal"]
-    _, failures = trackcheck.report([result("slow -40 C", "weak", "weak", error=0.51)])
+    _, failures = trackcheck.report([result("slow -40 C", "weak", "weak",
+                                            {"nominal": 0.6, "strong": 1.1, "weak": 0.51})])
     assert len(failures) == 1 and "0.51 dB" in failures[0]
     _, failures = trackcheck.report([result("fast 105 C", None, "nominal")])
     assert len(failures) == 1
+
+
+def test_report_flags_a_picked_track_out_of_limit():
+    _, failures = trackcheck.report([result("fast -40 C", "nominal", "strong",
+                                            {"nominal": 0.63, "strong": 0.02, "weak": 1.3})])
+    assert failures == ["fast -40 C: the step picked nominal, setting 16 needs strong",
+                        "fast -40 C: the picked track nominal is 0.63 dB from -6.02 dB"]
+
+    # a picked track inside the limit is only a wrong pick
+    _, failures = trackcheck.report([result("tt 25 C", "strong", "nominal",
+                                            {"nominal": 0.28, "strong": 0.27, "weak": 0.9})])
+    assert failures == ["tt 25 C: the step picked strong, setting 16 needs nominal"]
 
 
 def test_target_is_setting_16():
