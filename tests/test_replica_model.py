@@ -49,12 +49,12 @@ def test_shunt_step(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = dict(re.findall(r"^([a-z .]+): (\S+)$", result.stdout, re.M))
 
-    # at tt the pin sits below both bounds, and the swap inverts each decision
+    # at tt the pin sits between the bounds, and the swap inverts each decision
     assert (lines["weak straight"], lines["weak swapped"]) == ("0", "1")
-    assert (lines["strong straight"], lines["strong swapped"]) == ("0", "1")
-    assert lines["expected track"] == "1"
-    # 30 mV of offset lifts the pin over the strong bound in one polarity only, so nominal
-    assert lines["strong with offset"] == "1"
+    assert (lines["strong straight"], lines["strong swapped"]) == ("1", "0")
+    assert lines["expected track"] == "0"
+    # 30 mV of offset takes the pin under the strong bound in one polarity only, so still nominal
+    assert lines["strong with offset"] == "0"
     assert lines["expected track with offset"] == "0"
     # an open copy leaves zq_pu where the pull-up step had it, above the weak bound
     assert lines["open copy"] == "1"

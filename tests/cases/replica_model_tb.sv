@@ -87,7 +87,7 @@ module replica_model_tb;
     $display("stale votes after the run: %0d", replica.stale_votes);
     replica.upsets = 1'b0;
 
-    // shunt step on the tt balance codes, whose pin sits below both bounds
+    // shunt step on the tt balance codes, whose pin sits between the bounds
     rep_pu_code = 6'd26;
     rep_pd_code = 6'd21;
     rep_shunt = 1'b1;
@@ -96,7 +96,7 @@ module replica_model_tb;
     shunt_compare(1'b0, 1'b1, "weak swapped");
     shunt_compare(1'b1, 1'b0, "strong straight");
     shunt_compare(1'b1, 1'b1, "strong swapped");
-    replica.offset_uv = 30000;
+    replica.offset_uv = -30000;
     shunt_compare(1'b1, 1'b0, "strong with offset");
     $display("expected track with offset: %0d", replica.expected_track(26, 21));
     replica.offset_uv = 0;
