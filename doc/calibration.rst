@@ -154,9 +154,22 @@ The step takes four decisions, 128 clk_word cycles, and seq gives it a time-out 
 cycles.
 
 The bounds are fractions of vdd made by rhigh dividers of 10 kohm in tx_zqref, 0.612 vdd (weak) and
-0.599 vdd (strong). They were placed from the track check below. The weak bound sits about halfway
-between the highest nominal point and the lowest weak point. The strong bound sits halfway between
-tt at -40 C, 1.26 V (strong) and tt at -40 C (nominal), which the check could still separate.
+0.592 vdd (strong, 11.56 um over 16.84 um of rhigh). They were placed from the track check below.
+The weak bound sits about halfway between the highest nominal point and the lowest weak point. The
+strong bound sits between the lowest tt point (105 C and 1.14 V, zq_pu at 0.5932 vdd) and the
+highest fast point (-40 C, 0.5893 vdd), so every tt point takes the nominal track and both fast
+points the strong one. At the codes found, zq_pu sits above the strong bound by 10.4 mV at tt and
+-40 C, 4.2 mV at 25 C, 2.9 mV at 105 C, 6.5 mV at -40 C and 1.26 V and 1.1 mV at 105 C and 1.14 V,
+by 13.0 mV at slow and 105 C and 33.5 mV at slow and -40 C, and below it by 3.4 mV at fast and -40 C
+and 5.8 mV at fast and 105 C.
+
+Those margins are small against the comparator's offset, which reached 8.9 mV in the tt mismatch
+samples of the zcal bench, where the strong bound itself moved by 8 mV (Results). An offset larger than a pin's distance to the strong bound splits
+the two polarities, and the step then takes the nominal track. That is the wanted track at every tt
+point, but at fast and -40 C it would leave setting 16 0.63 dB off. The logic bench shows it on
+the fast table, which takes the nominal track with 8 mV of offset either way and the strong one
+without (``signoff sim signoff/sst_tx.toml logic``, commit 4e568ba). Mismatch at the fast corner
+has not been simulated on transistors.
 
 Track check
 -----------
@@ -165,14 +178,23 @@ Track check
 at -40 C and 1.26 V and at 105 C and 1.14 V. At each point it runs the replica table at that
 temperature and supply, the zqcal search on it in Icarus, and tx_driver held in the four data states
 of setting 16 on each of the three tracks at the codes found, on the deemph bench's loads and hold
-times. The track that setting 16 needs is the one whose worse polarity is nearest -6.02 dB. The check
-fails a point where the step picks another track or where even the nearest track is more than
-0.5 dB off. It also prints the s8 shunt-to-drive ratio on tx_driver.
+times. It also prints the s8 shunt-to-drive ratio on tx_driver.
+
+Setting 16 needs the nominal track wherever the nominal track's worse polarity is within 0.33 dB of
+-6.02 dB, and otherwise the track nearest -6.02 dB. The nominal track comes first even where another
+track is a little nearer, because at setting 16 it shunts only s8 and s4, where the strong track also
+shunts s2a and s1. It therefore draws less supply, and tx_balance's codes keep room below the top of
+their range. The 0.33 dB is the 0.5 dB of deemph_error less 0.17 dB, by which isolated
+non-transition bits read worse than the settled states on the strong track at tt and 105 C (0.47
+against 0.30 dB, extracted output stage, deemph bench, as *sst_tx*, Results, gives them). It keeps
+the nominal track away from slow at -40 C (0.42 dB off) and from fast (0.60 and 0.63 dB off). The
+check fails a point where the step picks another track than the one needed, where even the nearest
+track is more than 0.5 dB off, or where the picked track is.
 
 Results from the schematic (tx_driver with the schematic of tx_outstage, tx_replica and tx_zqref,
-estimated wire loads), by one run of ``make track-check`` with the bounds above. Levels are setting
-16 in dB, high and low polarity. zq_pu is at the codes found, in mV, against the weak and the strong
-bound.
+estimated wire loads), by one run of ``make track-check`` on commit 4e568ba with the bounds above
+(1620 CPU s on three workers). Levels are setting 16 in dB, high and low polarity. zq_pu is at the
+codes found, in mV, against the weak and the strong bound.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +212,7 @@ bound.
    * - tt, -40 C
      - 23 / 15
      - 1.033
-     - 721.0, 734.1, 719.0
+     - 721.0, 734.1, 710.6
      - -6.24 / -6.24
      - -5.66 / -5.66
      - -6.86 / -6.86
@@ -199,25 +221,25 @@ bound.
    * - tt, 25 C
      - 26 / 21
      - 0.980
-     - 714.8, 734.1, 719.0
+     - 714.8, 734.1, 710.6
      - -6.30 / -6.30
      - -5.75 / -5.75
      - -6.92 / -6.92
-     - strong
-     - strong
+     - nominal
+     - nominal
    * - tt, 105 C
      - 30 / 33
      - 0.955
-     - 713.6, 734.1, 719.0
+     - 713.6, 734.1, 710.7
      - -6.30 / -6.30
      - -5.78 / -5.78
      - -6.90 / -6.90
-     - strong
-     - strong
+     - nominal
+     - nominal
    * - slow, -40 C
      - 42 / 27
      - 1.331
-     - 708.7, 697.6, 683.3
+     - 708.7, 697.6, 675.3
      - -5.60 / -5.60
      - -5.01 / -5.01
      - -6.11 / -6.11
@@ -226,7 +248,7 @@ bound.
    * - slow, 105 C
      - 52 / 52
      - 1.122
-     - 688.3, 697.6, 683.3
+     - 688.3, 697.6, 675.3
      - -5.91 / -5.91
      - -5.43 / -5.43
      - -6.44 / -6.44
@@ -235,7 +257,7 @@ bound.
    * - fast, -40 C
      - 8 / 8
      - 0.875
-     - 742.5, 770.5, 754.6
+     - 742.5, 770.5, 745.9
      - -6.65 / -6.65
      - -6.02 / -6.02
      - -7.34 / -7.34
@@ -244,7 +266,7 @@ bound.
    * - fast, 105 C
      - 13 / 22
      - 0.851
-     - 740.1, 770.5, 754.6
+     - 740.1, 770.5, 745.9
      - -6.62 / -6.62
      - -6.04 / -6.04
      - -7.29 / -7.29
@@ -253,35 +275,82 @@ bound.
    * - tt, -40 C, 1.26 V
      - 19 / 12
      - 0.983
-     - 752.7, 770.8, 755.0
-     - -6.35 / -6.35
+     - 752.7, 770.8, 746.2
+     - -6.35 / -6.34
      - -5.76 / -5.76
      - -6.97 / -6.97
-     - strong
-     - strong
+     - nominal
+     - nominal
    * - tt, 105 C, 1.14 V
      - 33 / 38
      - 0.969
-     - 676.2, 697.4, 683.1
+     - 676.2, 697.4, 675.1
      - -6.26 / -6.26
      - -5.74 / -5.74
      - -6.85 / -6.85
      - nominal
-     - strong
+     - nominal
 
-The step picks the needed track at eight of the nine points, and the check fails at tt, 105 C and
-1.14 V. There the nominal track is 0.24 dB from -6.02 dB and the strong track 0.28 dB, so the
-strong row that the step picks costs 0.04 dB and still meets the 0.5 dB limit. No placement of the
-bound removes this miss. At the five tt points the two tracks are within 0.07 dB of equally good,
-and the replica's reading does not order them the way the driver needs. As zq_pu over vdd they read
-0.5932 (105 C, 1.14 V, needs nominal), 0.5947 (105 C, strong), 0.5957 (25 C, strong), 0.5974
-(-40 C, 1.26 V, strong) and 0.6008 (-40 C, nominal), so no bound that is a fixed fraction of vdd
-separates them. The s8 ratio on tx_driver does not order them either (0.969, 0.955, 0.980, 0.983
-and 1.033). The s8 copy sees only s8's shunt leg, while setting 16 also shunts s4 and drives with
-the untrimmed s1 and s2 segments, whose share of the level can change with supply and temperature.
-Which of them moves the level at these points has not been measured. A first placement of the
-strong bound at 0.591 vdd, from a hand estimate, picked nominal at tt at 105 C and at tt at -40 C
-and 1.26 V instead, which cost 0.04 and 0.07 dB.
+The step picks the needed track at all nine points. The codes are those of the run with the earlier
+strong bound of 0.599 vdd, because the pull-up and pull-down steps do not use the bound taps, and
+every level is within 0.01 dB of that run. The nominal track is needed at all five tt points, 0.22
+to 0.33 dB from -6.02 dB, although the strong track is 0.01 dB nearer at 25 C, 0.04 dB at 105 C and
+0.07 dB at -40 C and 1.26 V. The closest of them to the tolerance is tt at -40 C and 1.26 V, 0.325
+dB off. Earlier placements of the strong bound, and why no bound that is a fixed fraction of vdd put
+each tt point on its nearest track, are in *Design failures* (sections "Strong bound from a hand
+estimate took the wrong row at two tt points" and "tt at 105 C and 1.14 V still takes the strong
+row").
+
+The deemph bench at tt on the codes and track that zqcal finds on the replica table, which is now
+the nominal track at both temperatures (schematic, ``signoff sim -j 1 signoff/sst_tx.toml deemph
+--corner tt`` on commit 4e568ba):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16
+
+   * - Figure
+     - -40 C
+     - 105 C
+     - Limit
+   * - codes pu / pd, track
+     - 23 / 15, nominal
+     - 30 / 33, nominal
+     -
+   * - deemph_error (dB)
+     - 0.226
+     - 0.287
+     - at most 0.5
+   * - settled states alone (dB)
+     - 0.226
+     - 0.287
+     -
+   * - isolated non-transition bits alone (dB)
+     - 0.154 (setting 1)
+     - 0.171 (setting 15)
+     -
+   * - largest step (dB)
+     - 0.584
+     - 0.526
+     - at most 1.0
+   * - deepest setting (dB)
+     - 6.246
+     - 6.302
+     - at least 5.5
+   * - shallowest setting (dB)
+     - 0.0005
+     - 0.0000
+     - -0.5 to 0.5
+   * - CPU (s)
+     - 752
+     - 766
+     -
+
+On the nominal track the settled levels of settings 12 to 16 are 0.18 to 0.29 dB deeper than
+nominal at 105 C (setting 16 at -6.30 dB), and an isolated bit reads 0.11 to 0.15 dB shallower than
+its settled state, so it lands nearer nominal. deemph_error is therefore the settled error at both
+temperatures. On the strong track the same bench had read 0.23 and 0.47 dB with the extracted
+output stage (*sst_tx*, Results).
 
 Replica tables
 --------------
@@ -296,6 +365,16 @@ weak and the strong bound, and each ``shunt PU PD V`` line gives zq_pu in the sh
 pull-up copy on code PU and the pull-down copy on code PD, for the 7 by 7 codes around the two
 balances. All values are in microvolts. The logic bench and the code search read them as the replica's model. For
 example, at tt the pull-up pin crosses the 900000 uV tap between codes 25 and 26.
+
+The operating points run with KLU. With ngspice's default sparse solver, gmin stepping ended on a
+false solution in 6 of the 2,034 operating points of the track check's nine points (schematic,
+the check's own decks run again with each solver setting). The pin read 3 to 10 mV off, and in the two that were
+looked at closely an rppd inner node was left at exactly 1, 0.25 or 0.125 V against its own end
+resistance. A shunt row showed this as a pin that moved with the bound select, and a code row as a
+step against the code's direction. With KLU every row of the nine points reads as with the plain
+Newton pass to the printed 1 uV, and a shunt deck at tt and 25 C takes 14 CPU s as before. The
+tables written with KLU for the 0.592 vdd strong bound differ from the earlier ones only in that
+bound's tap.
 
 The zcal bench
 --------------
@@ -429,7 +508,9 @@ runs shared the machine. The same tt run took 91 s on a quiet machine before the
 enlarged.
 
 The shunt step in the closed loop, from the schematic, by benches/zcal.py with the bounds above
-(replica's reading is replica_shunt_to_drive):
+(replica's reading is replica_shunt_to_drive). The tt rows are from ``signoff sim -j 1
+signoff/sst_tx.toml zcal --corner tt`` on commit 4e568ba, and the slow and fast rows from a run with
+the earlier strong bound of 0.599 vdd, whose weak bound and codes are the same:
 
 .. list-table::
    :header-rows: 1
@@ -443,12 +524,19 @@ The shunt step in the closed loop, from the schematic, by benches/zcal.py with t
      - s8 shunt / drive
      - Replica's reading
    * - tt
-     - 25
-     - 26 / 21
-     - strong
-     - 714.8, 734.1, 719.0
-     - 0.980
-     - 0.983
+     - -40
+     - 23 / 15
+     - nominal
+     - 721.0, 734.1, 710.7
+     - 1.033
+     - 1.042
+   * - tt
+     - 105
+     - 30 / 33
+     - nominal
+     - 713.6, 734.1, 710.7
+     - 0.955
+     - 0.957
    * - slow
      - -40
      - 42 / 27
@@ -468,11 +556,12 @@ Every run ended with done and without fail, on the same codes and track as the I
 replica table, and each loop took 3.73 us. The replica reads the shunt leg weaker than tx_driver's s8
 at slow and -40 C, most likely because its gate drops about twice as much as on a non-transition bit
 (this has not been checked on its own). The reading only has to order the points, which it does
-there.
-The runs took 243, 255 and 295 CPU s while other runs shared the machine. The impedance rows above and
-the mismatch rows below were run before the shunt step existed.
+there. At tt the two points took 225 and 206 CPU s with the pull-up and pull-down impedances at
+49.2 and 49.5 ohm (-40 C) and 49.7 and 50.1 ohm (105 C), within 0.4 ohm of the rows above. The
+impedance rows above were run before the shunt step existed.
 
-Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models):
+Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models), from the
+same run of the zcal bench at tt (171 to 224 CPU s a sample):
 
 .. list-table::
    :header-rows: 1
@@ -483,29 +572,43 @@ Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismat
      - Highest
      - Limit
    * - pull-up impedance, worse pad (ohm)
-     - 48.8
-     - 51.2
+     - 49.0
+     - 50.5
      - 45 to 55
    * - pull-down impedance, worse pad (ohm)
-     - 49.0
-     - 50.3
+     - 49.2
+     - 50.5
      - 45 to 55
    * - codes pu / pd
-     - 23 / 20
-     - 29 / 23
+     - 25 / 20
+     - 28 / 22
      -
    * - offset of the 3/4 vdd comparator (mV)
-     - -6.2
-     - 6.2
+     - -5.0
+     - 8.9
      -
    * - offset of the 1/4 vdd comparator (mV)
-     - -11.8
-     - 6.2
+     - -8.4
+     - 8.7
      -
    * - left after the swap, either comparator (mV)
-     - -0.69
-     - 0.28
+     - -0.52
+     - 0.17
      -
+   * - strong bound (mV)
+     - 704.8
+     - 713.0
+     -
+   * - zq_pu in the shunt step above the strong bound (mV)
+     - 1.5
+     - 9.5
+     -
+
+Every sample took the nominal track. In sample 9 zq_pu sat 1.5 mV above the strong bound with an
+offset of -5.0 mV on the 3/4 vdd comparator, so the two polarities split and the step kept the
+nominal track, as it would have with no offset. The strong bound moves by 8 mV across the samples,
+and together with the comparator's offset this is larger than the 3.4 and 5.8 mV by which the fast
+points sit below the bound (Shunt track step).
 
 The offsets are larger than the 4 um2 input pairs alone would give, so most of them come from the
 regeneration and the reset devices. The swap takes them down to less than a third of an LSB. At the

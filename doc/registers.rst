@@ -312,8 +312,9 @@ shunt step must fail that step within 160 cycles, in a bring-up and in a recalib
 shunt time-out shorter than the step must end it with the time-out flag set. At setting 6, where each
 track has a row of its own, recalibrations from the slow table to the fast one and back, and to slow
 at -40 C and back, must each change the codes, the track, the enables and the balance code on one
-clk_word edge. The tables give the nominal track at slow, the strong one at tt and fast and the weak
-one at slow and -40 C. The bench found the
+clk_word edge. The tables give the nominal track at tt and slow, the strong one at fast and the weak
+one at slow and -40 C. The fast table's pin sits 3.4 mV below the strong bound, so 8 mV of offset
+either way splits the two polarities there and the step takes the nominal track. The bench found the
 same codes at all three offsets:
 
 .. list-table::
