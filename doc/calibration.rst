@@ -352,6 +352,11 @@ its settled state, so it lands nearer nominal. deemph_error is therefore the set
 temperatures. On the strong track the same bench had read 0.23 and 0.47 dB with the extracted
 output stage (*sst_tx*, Results).
 
+The fast corner keeps the strong track. The same bench at fast (schematic, ``signoff sim -j 1
+signoff/sst_tx.toml deemph --corner fast`` on commit 4e568ba, 783 and 835 CPU s) found codes 8 / 8
+and 13 / 22 on the strong track and read deemph_error at 0.297 and 0.331 dB (-40 and 105 C), both
+from isolated bits of setting 5, with setting 16 at -6.03 and -6.05 dB.
+
 Replica tables
 --------------
 

@@ -14,11 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_DB = deemph.nominal_db(16)
 LIMIT_DB = 0.5
 
-# Nominal is needed wherever setting 16 on it is within this of -6.02 dB, even where another track is
-# nearer, because it shunts fewer segments, draws less supply and leaves tx_balance's codes room.
-# Isolated non-transition bits read up to about 0.17 dB worse than the settled states (tt, 105 C),
-# so 0.33 dB settled keeps them inside deemph_error's 0.5 dB. Nominal sits 0.42 dB off at slow and
-# -40 C and 0.60 dB or more at fast, where the weak and the strong track must be taken.
+# Nominal is needed wherever setting 16 on it is within this of -6.02 dB, even where another track
+# is nearer, because it shunts fewer segments, draws less supply and leaves tx_balance's codes room.
+# Isolated non-transition bits read up to 0.17 dB worse than the settled states (strong track, tt,
+# 105 C), so 0.33 dB settled keeps them inside deemph_error's 0.5 dB. Nominal sits 0.42 dB off at
+# slow and -40 C and 0.60 dB or more at fast, where the weak and the strong track must be taken.
 NOMINAL_TOLERANCE_DB = 0.33
 
 # every corner at both temperature ends, tt at 25 C, and the three points where the codes once took
