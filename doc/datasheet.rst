@@ -635,14 +635,18 @@ sit near vdd/2 and are not trimmed, and in the cold they are weak while the driv
 so the track can't be read from the drive codes. In the shunt step both calibrated drive copies
 stay on and a copy of the s8 shunt leg is bridged between zq_pu and zq_pd, which puts its middle at
 vdd/2 as in mission. The NMOS-input comparator then compares zq_pu with a weak bound at 0.612 vdd
-and a strong bound at 0.599 vdd, each in both comp_swap polarities, and a bound counts only where
+and a strong bound at 0.592 vdd, each in both comp_swap polarities, and a bound counts only where
 both polarities agree. The step fails if both bounds are crossed at once or if the polarities
 disagree at both, and it has its own 1024-cycle time-out. The codes and the track reach the driver
 on one clk_word edge, and the segment enables and the balance code decoded from them change on the
-same edge. On the schematic the step picks the track that setting 16 needs at 8 of 9 points (every
-corner at -40 and 105 C, and tt at -40 C and 1.26 V, tt at 105 C and 1.14 V and fast at 105 C).
-At tt, 105 C and 1.14 V it picks strong, 0.04 dB worse than nominal and inside the limit
-(``make track-check``, *ZQ calibration*).
+same edge. tt calibrates onto the nominal track at every temperature, fast onto the strong track,
+and slow onto the weak track at -40 C and the nominal one at 105 C. On the schematic the step picks
+the track that setting 16 needs at all 9 points of the track check (every corner at -40 and 105 C,
+tt at 25 C, tt at -40 C and 1.26 V and tt at 105 C and 1.14 V), where the nominal track is needed
+wherever its setting 16 is within 0.33 dB of -6.02 dB (``make track-check``, *ZQ calibration*).
+The fast points sit only 3.4 mV (-40 C) and 5.8 mV (105 C) below the strong bound, so a comparator
+offset larger than that splits the polarities there and leaves fast on the nominal track, 0.63 dB
+from nominal at setting 16. Mismatch at fast has not been simulated.
 
 Writing CONTROL.recal while the driver is on runs the calibration again with drv_en held high, so
 the live driver never sees trial codes. The same write in the error state retries the bring-up. A

@@ -2004,3 +2004,50 @@ spec phase's build/ copied in, and the benches read the cells from build/netlist
 simulated the clean tx_balance, and the run store handed it the spec phase's six supply runs (14
 CPU s made, 1,376 s read). The fault now runs ``make netlists`` after its patch, and in the run of
 commit 1c71205 it read 24.87 to 33.62% at the six points against 3.91 to 7.52% clean.
+
+Replica operating points on a false solution
+--------------------------------------------
+
+The first ``make track-check`` after the strong bound moved to 0.592 vdd stopped at tt and 25 C
+with "shunt row 29/22: the pin moves with the bound select". zq_pu at 29/22 read 721.622 mV in the
+run against the weak bound and 727.682 mV in the run against the strong one, although tx_zqref and
+tx_replica share only the ideal supplies. fast at 105 C did the same at 15/19 (753.830 against
+745.540 mV). The replica deck solves its operating points with ``.option noopiter``, and with
+ngspice's default sparse solver gmin stepping ended on points that are no solution: in the bad
+points the inner node of an rppd leg sat at exactly 1.0, 0.25 or 0.125 V while 2.44 mA flowed the
+other way through its end resistance. The decks of the nine track-check points were run again by
+hand (2,034 operating points, main rows and shunt rows, schematic). The committed setting left 6 of
+them 3.4 to 10.2 mV off, reltol=1e-4 left 5 others off, plain Newton without noopiter found none
+off at twice the CPU, and noopiter with ``.option klu`` found none off at the CPU of the committed
+setting, every row equal to the plain Newton run to the printed 1 uV. The replica deck now runs
+with KLU. The replica tables written with it differ from the committed ones only in the new strong
+tap, so no committed table held a false row.
+
+Fast within the comparator offset of the strong bound
+-----------------------------------------------------
+
+With the strong bound at 0.592 vdd tt takes the nominal track at 25 and 105 C (4.2 and 2.9 mV above
+the bound, track check on the schematic), and its setting 16 reads 0.28 dB from nominal there. The
+fast points sit 3.4 mV (-40 C) and 5.8 mV (105 C) below the bound, against 12.1 and 14.5 mV with
+the bound at 0.599 vdd. A bound counts only where both comp_swap polarities agree, so an offset
+larger than those margins splits the polarities and leaves fast on the nominal track, whose setting
+16 reads 0.63 dB from nominal. The logic bench shows it on the fast replica table at +8 and -8 mV,
+where bring-up ends on track 0, and the ten tt mismatch samples of the zcal bench put the shunt
+step's comparator offset at -5.0 to 8.9 mV. No bound that is a fixed fraction of vdd separates the
+tt and fast points by more, since they are 6.1 mV apart in zq_pu. No fix yet: a split at the strong
+bound that takes the strong track would keep fast right at any offset, but it also puts tt parts
+with a large offset on the strong track, whose balance codes are fitted only at fast, so it needs
+the shunt step's handling of offset and the balance fit changed together. Mismatch at fast has not
+been simulated.
+
+Energy averaged over two words
+------------------------------
+
+The energy bench averaged tx_top's supplies over two clk_word periods, bits 8 to 39 of the pattern.
+Those bits hold 12% more bleed units a bit than the PRBS7 period and 5% more class-line toggles, and
+a shift of 4 UI moved the bleed term from 6.84 to 8.66 units a bit, so the figure depended on where
+the window fell in the pattern. The bench now averages eight clk_word periods, 128 bits, which hold
+a whole PRBS7 period and one bit more, and prints the count (bits = 128). On the three-set tx_balance
+with tt on the nominal track (codes 26/21, balance codes 11, 12, 3) that gave 9.03 pJ/bit in
+1,414 CPU s (``signoff sim signoff/sst_tx.toml energy --corner tt``, five runs made), against
+356 CPU s for the two-word bench.
