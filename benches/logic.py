@@ -26,7 +26,7 @@ BENCHES = {
 TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast", "cold")}
 
 ENABLES_LINE = re.compile(r"^deemph: pu=(\d+) pd=(\d+) track=(\d+) setting=(\d+) enables=([01]{21})$", re.M)
-BALANCE_LINE = re.compile(r"^balance: track=(\d+) setting=(\d+) code=([01]{12})$", re.M)
+BALANCE_LINE = re.compile(r"^balance: track=(\d+) setting=(\d+) code=([01]{8})$", re.M)
 # Icarus only warns when $readmemb can't open or read its file
 READMEM_TROUBLE = re.compile(r"\$readmem[bh].*(unable|not enough|too many|error)", re.I)
 

@@ -253,7 +253,7 @@ def arguments(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/supply/CORNER)")
     parser.add_argument("--temp", type=float, help="temperature outside signoff (default the corner's)")
     parser.add_argument("--bal", type=balance.parse,
-                        help="balance codes in place of the table's, steady_trans,steady_steady,trans_steady")
+                        help="balance codes in place of the table's, steady,trans_steady")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / args.corner)
     return args, folder

@@ -23,10 +23,6 @@ C {opin.sym} -700 800 0 0 {name=p15 lab=trans_ev}
 C {opin.sym} -700 840 0 0 {name=p16 lab=trans_od}
 C {opin.sym} -700 880 0 0 {name=p17 lab=trans_b_ev}
 C {opin.sym} -700 920 0 0 {name=p18 lab=trans_b_od}
-C {opin.sym} -700 960 0 0 {name=p19 lab=steady_trans_ev}
-C {opin.sym} -700 1000 0 0 {name=p20 lab=steady_trans_od}
-C {opin.sym} -700 1040 0 0 {name=p21 lab=steady_steady_ev}
-C {opin.sym} -700 1080 0 0 {name=p22 lab=steady_steady_od}
 C {opin.sym} -700 1120 0 0 {name=p23 lab=trans_steady_ev}
 C {opin.sym} -700 1160 0 0 {name=p24 lab=trans_steady_od}
 C {opin.sym} -700 1200 0 0 {name=p25 lab=data_b_ev}
@@ -51,7 +47,7 @@ C {capa.sym} -740 330 0 0 {name=Cw_pe m=1 value=2f}
 C {lab_pin.sym} -740 360 0 1 {name=l_pe_1 lab=vss}
 T {wire-load estimates} -720 10 0 0 0.15 0.15 {}
 T {e_n at 6/3 um, the only gate on e besides route. It drives} -20 -100 0 0 0.15 0.15 {}
-T {e_t, the data mux and 14 gate inputs, about FO 5 at slow} -20 -85 0 0 0.15 0.15 {}
+T {e_t, the data mux and 10 gate inputs, about FO 4 at slow} -20 -85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_e_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN_e_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 0 -20 100 {lab=e}
@@ -89,7 +85,7 @@ N 280 100 280 130 {lab=vss}
 N 280 130 260 130 {lab=vss}
 C {lab_pin.sym} 280 130 0 1 {name=l_e_t_4 lab=vss}
 T {o_n at 4/2 um drives o_t, the data mux} 780 -100 0 0 0.15 0.15 {}
-T {and 7 gate inputs, about FO 4} 780 -85 0 0 0.15 0.15 {}
+T {and 5 gate inputs, about FO 3} 780 -85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP_o_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MN_o_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 780 100 {lab=o}
@@ -127,7 +123,7 @@ N 1080 100 1080 130 {lab=vss}
 N 1080 130 1060 130 {lab=vss}
 C {lab_pin.sym} 1080 130 0 1 {name=l_o_t_4 lab=vss}
 T {po_n at 4/2 um drives po_t and} 1580 -100 0 0 0.15 0.15 {}
-T {10 gate inputs, about FO 5} 1580 -85 0 0 0.15 0.15 {}
+T {6 gate inputs, about FO 3.5} 1580 -85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP_po_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MN_po_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 0 1580 100 {lab=po}
@@ -146,7 +142,7 @@ N 1620 100 1640 100 {lab=vss}
 N 1640 100 1640 130 {lab=vss}
 N 1640 130 1620 130 {lab=vss}
 C {lab_pin.sym} 1640 130 0 1 {name=l_po_n_5 lab=vss}
-T {po_t at 6/3 um, 10 gate inputs, about FO 2} 1820 160 0 0 0.15 0.15 {}
+T {po_t at 6/3 um, 6 gate inputs, about FO 1.2} 1820 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MP_po_t l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=MN_po_t l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 0 1820 100 {lab=po_n}
@@ -163,8 +159,8 @@ N 1860 100 1880 100 {lab=vss}
 N 1880 100 1880 130 {lab=vss}
 N 1880 130 1860 130 {lab=vss}
 C {lab_pin.sym} 1880 130 0 1 {name=l_po_t_4 lab=vss}
-T {pe_n at 1.6/0.8 um drives pe_t and three} 2380 -100 0 0 0.15 0.15 {}
-T {class inputs, about FO 4. pe comes first} 2380 -85 0 0 0.15 0.15 {}
+T {pe_n at 1.6/0.8 um drives pe_t and one} 2380 -100 0 0 0.15 0.15 {}
+T {class input, about FO 2. pe comes first} 2380 -85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP_pe_n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MN_pe_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 0 2380 100 {lab=pe}
@@ -183,7 +179,7 @@ N 2420 100 2440 100 {lab=vss}
 N 2440 100 2440 130 {lab=vss}
 N 2440 130 2420 130 {lab=vss}
 C {lab_pin.sym} 2440 130 0 1 {name=l_pe_n_5 lab=vss}
-T {pe_t at 2/1 um, three class inputs, about FO 2.5} 2620 160 0 0 0.15 0.15 {}
+T {pe_t at 2/1 um, one class input, about FO 1, off every critical path} 2620 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MP_pe_t l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MN_pe_t l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 0 2620 100 {lab=pe_n}
@@ -576,32 +572,32 @@ N 960 2580 980 2580 {lab=vss}
 N 980 2580 980 2680 {lab=vss}
 N 960 2650 980 2650 {lab=vss}
 C {lab_pin.sym} 980 2680 0 1 {name=l_trans_b_od_13 lab=vss}
-T {steady_trans, AOI33 ~(e.po.pe_n + e_n.po_n.pe) even and ~(o.e.po_n + o_n.e_n.po) odd, P 1.2 um and N 0.9 um even, 0.9/0.7 um odd,} -20 2715 0 0 0.15 0.15 {}
-T {about FO 4. Built as AOI22 and NAND2, two gates after the buffers, the class lines settled about 60 ps later at slow} -20 2730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MP_steady_trans_ev_e_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 2800 0 0 {name=MP_steady_trans_ev_po_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 2800 0 0 {name=MP_steady_trans_ev_pe_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_steady_trans_ev_pe_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 2880 0 0 {name=MP_steady_trans_ev_e_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 2880 0 0 {name=MP_steady_trans_ev_po_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2980 0 0 {name=MN_steady_trans_ev_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3050 0 0 {name=MN_steady_trans_ev_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MN_steady_trans_ev_pe_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 2980 0 0 {name=MN_steady_trans_ev_pe_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3050 0 0 {name=MN_steady_trans_ev_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3120 0 0 {name=MN_steady_trans_ev_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2800 0 0 {name=l_steady_trans_ev_1 lab=data_b_ev}
-C {lab_pin.sym} 120 2800 0 0 {name=l_steady_trans_ev_2 lab=po_t}
-C {lab_pin.sym} 260 2800 0 0 {name=l_steady_trans_ev_3 lab=pe_n}
-C {lab_pin.sym} -20 2880 0 0 {name=l_steady_trans_ev_4 lab=pe_t}
-C {lab_pin.sym} 120 2880 0 0 {name=l_steady_trans_ev_5 lab=data_ev}
-C {lab_pin.sym} 260 2880 0 0 {name=l_steady_trans_ev_6 lab=po_n}
-C {lab_pin.sym} -20 2980 0 0 {name=l_steady_trans_ev_7 lab=data_b_ev}
-C {lab_pin.sym} -20 3050 0 0 {name=l_steady_trans_ev_8 lab=po_t}
-C {lab_pin.sym} -20 3120 0 0 {name=l_steady_trans_ev_9 lab=pe_n}
-C {lab_pin.sym} 120 2980 0 0 {name=l_steady_trans_ev_10 lab=pe_t}
-C {lab_pin.sym} 120 3050 0 0 {name=l_steady_trans_ev_11 lab=data_ev}
-C {lab_pin.sym} 120 3120 0 0 {name=l_steady_trans_ev_12 lab=po_n}
+T {trans_steady, AOI33 ~(e.po_n.pe_n + e_n.po.pe) even and ~(o.e_n.po_n + o_n.e.po) odd, P 1.2 um and N 0.9 um even, 0.9/0.7 um odd,} -20 2715 0 0 0.15 0.15 {}
+T {about FO 4. Built as AOI22 and NAND2, two gates after the buffers, the class line settled about 60 ps later at slow} -20 2730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MP_trans_steady_ev_e_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 2800 0 0 {name=MP_trans_steady_ev_po_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 2800 0 0 {name=MP_trans_steady_ev_pe_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_trans_steady_ev_po_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 2880 0 0 {name=MP_trans_steady_ev_pe_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 2880 0 0 {name=MP_trans_steady_ev_e_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2980 0 0 {name=MN_trans_steady_ev_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3050 0 0 {name=MN_trans_steady_ev_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MN_trans_steady_ev_pe_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 2980 0 0 {name=MN_trans_steady_ev_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 3050 0 0 {name=MN_trans_steady_ev_pe_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 3120 0 0 {name=MN_trans_steady_ev_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2800 0 0 {name=l_trans_steady_ev_1 lab=data_b_ev}
+C {lab_pin.sym} 120 2800 0 0 {name=l_trans_steady_ev_2 lab=po_n}
+C {lab_pin.sym} 260 2800 0 0 {name=l_trans_steady_ev_3 lab=pe_n}
+C {lab_pin.sym} -20 2880 0 0 {name=l_trans_steady_ev_4 lab=po_t}
+C {lab_pin.sym} 120 2880 0 0 {name=l_trans_steady_ev_5 lab=pe_t}
+C {lab_pin.sym} 260 2880 0 0 {name=l_trans_steady_ev_6 lab=data_ev}
+C {lab_pin.sym} -20 2980 0 0 {name=l_trans_steady_ev_7 lab=data_b_ev}
+C {lab_pin.sym} -20 3050 0 0 {name=l_trans_steady_ev_8 lab=po_n}
+C {lab_pin.sym} -20 3120 0 0 {name=l_trans_steady_ev_9 lab=pe_n}
+C {lab_pin.sym} 120 2980 0 0 {name=l_trans_steady_ev_10 lab=po_t}
+C {lab_pin.sym} 120 3050 0 0 {name=l_trans_steady_ev_11 lab=pe_t}
+C {lab_pin.sym} 120 3120 0 0 {name=l_trans_steady_ev_12 lab=data_ev}
 N 20 2770 320 2770 {lab=vdd}
 N 20 2800 40 2800 {lab=vdd}
 N 40 2800 40 2770 {lab=vdd}
@@ -609,26 +605,26 @@ N 160 2800 180 2800 {lab=vdd}
 N 180 2800 180 2770 {lab=vdd}
 N 300 2800 320 2800 {lab=vdd}
 N 320 2800 320 2770 {lab=vdd}
-C {lab_pin.sym} 320 2770 0 1 {name=l_steady_trans_ev_13 lab=vdd}
-N 20 2830 20 2850 {lab=steady_trans_ev_pu}
-N 160 2830 160 2850 {lab=steady_trans_ev_pu}
-N 300 2830 300 2850 {lab=steady_trans_ev_pu}
-N 20 2840 160 2840 {lab=steady_trans_ev_pu}
-N 160 2840 300 2840 {lab=steady_trans_ev_pu}
-C {lab_pin.sym} 20 2880 0 1 {name=l_steady_trans_ev_14 lab=vdd}
-C {lab_pin.sym} 160 2880 0 1 {name=l_steady_trans_ev_15 lab=vdd}
-C {lab_pin.sym} 300 2880 0 1 {name=l_steady_trans_ev_16 lab=vdd}
-N 20 2910 20 2950 {lab=steady_trans_ev}
-N 160 2910 160 2950 {lab=steady_trans_ev}
-N 300 2910 300 2930 {lab=steady_trans_ev}
-N 20 2930 160 2930 {lab=steady_trans_ev}
-N 160 2930 300 2930 {lab=steady_trans_ev}
-N 300 2930 400 2930 {lab=steady_trans_ev}
-C {lab_pin.sym} 400 2930 0 1 {name=l_steady_trans_ev_17 lab=steady_trans_ev}
-N 20 3010 20 3020 {lab=steady_trans_ev_sa1}
-N 20 3080 20 3090 {lab=steady_trans_ev_sa2}
-N 160 3010 160 3020 {lab=steady_trans_ev_sb1}
-N 160 3080 160 3090 {lab=steady_trans_ev_sb2}
+C {lab_pin.sym} 320 2770 0 1 {name=l_trans_steady_ev_13 lab=vdd}
+N 20 2830 20 2850 {lab=trans_steady_ev_pu}
+N 160 2830 160 2850 {lab=trans_steady_ev_pu}
+N 300 2830 300 2850 {lab=trans_steady_ev_pu}
+N 20 2840 160 2840 {lab=trans_steady_ev_pu}
+N 160 2840 300 2840 {lab=trans_steady_ev_pu}
+C {lab_pin.sym} 20 2880 0 1 {name=l_trans_steady_ev_14 lab=vdd}
+C {lab_pin.sym} 160 2880 0 1 {name=l_trans_steady_ev_15 lab=vdd}
+C {lab_pin.sym} 300 2880 0 1 {name=l_trans_steady_ev_16 lab=vdd}
+N 20 2910 20 2950 {lab=trans_steady_ev}
+N 160 2910 160 2950 {lab=trans_steady_ev}
+N 300 2910 300 2930 {lab=trans_steady_ev}
+N 20 2930 160 2930 {lab=trans_steady_ev}
+N 160 2930 300 2930 {lab=trans_steady_ev}
+N 300 2930 400 2930 {lab=trans_steady_ev}
+C {lab_pin.sym} 400 2930 0 1 {name=l_trans_steady_ev_17 lab=trans_steady_ev}
+N 20 3010 20 3020 {lab=trans_steady_ev_sa1}
+N 20 3080 20 3090 {lab=trans_steady_ev_sa2}
+N 160 3010 160 3020 {lab=trans_steady_ev_sb1}
+N 160 3080 160 3090 {lab=trans_steady_ev_sb2}
 N 20 3150 180 3150 {lab=vss}
 N 20 2980 40 2980 {lab=vss}
 N 40 2980 40 3150 {lab=vss}
@@ -638,31 +634,31 @@ N 160 2980 180 2980 {lab=vss}
 N 180 2980 180 3150 {lab=vss}
 N 160 3050 180 3050 {lab=vss}
 N 160 3120 180 3120 {lab=vss}
-C {lab_pin.sym} 180 3150 0 1 {name=l_steady_trans_ev_18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=MP_steady_trans_od_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2800 0 0 {name=MP_steady_trans_od_o_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2800 0 0 {name=MP_steady_trans_od_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2880 0 0 {name=MP_steady_trans_od_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2880 0 0 {name=MP_steady_trans_od_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2880 0 0 {name=MP_steady_trans_od_o_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2980 0 0 {name=MN_steady_trans_od_e_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3050 0 0 {name=MN_steady_trans_od_o_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3120 0 0 {name=MN_steady_trans_od_po_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2980 0 0 {name=MN_steady_trans_od_po_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3050 0 0 {name=MN_steady_trans_od_e_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3120 0 0 {name=MN_steady_trans_od_o_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2800 0 0 {name=l_steady_trans_od_1 lab=data_b_ev}
-C {lab_pin.sym} 920 2800 0 0 {name=l_steady_trans_od_2 lab=data_b_od}
-C {lab_pin.sym} 1060 2800 0 0 {name=l_steady_trans_od_3 lab=po_n}
-C {lab_pin.sym} 780 2880 0 0 {name=l_steady_trans_od_4 lab=po_t}
-C {lab_pin.sym} 920 2880 0 0 {name=l_steady_trans_od_5 lab=data_ev}
-C {lab_pin.sym} 1060 2880 0 0 {name=l_steady_trans_od_6 lab=data_od}
-C {lab_pin.sym} 780 2980 0 0 {name=l_steady_trans_od_7 lab=data_b_ev}
-C {lab_pin.sym} 780 3050 0 0 {name=l_steady_trans_od_8 lab=data_b_od}
-C {lab_pin.sym} 780 3120 0 0 {name=l_steady_trans_od_9 lab=po_n}
-C {lab_pin.sym} 920 2980 0 0 {name=l_steady_trans_od_10 lab=po_t}
-C {lab_pin.sym} 920 3050 0 0 {name=l_steady_trans_od_11 lab=data_ev}
-C {lab_pin.sym} 920 3120 0 0 {name=l_steady_trans_od_12 lab=data_od}
+C {lab_pin.sym} 180 3150 0 1 {name=l_trans_steady_ev_18 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=MP_trans_steady_od_o_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2800 0 0 {name=MP_trans_steady_od_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2800 0 0 {name=MP_trans_steady_od_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2880 0 0 {name=MP_trans_steady_od_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2880 0 0 {name=MP_trans_steady_od_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2880 0 0 {name=MP_trans_steady_od_o_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2980 0 0 {name=MN_trans_steady_od_o_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3050 0 0 {name=MN_trans_steady_od_e_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3120 0 0 {name=MN_trans_steady_od_po_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2980 0 0 {name=MN_trans_steady_od_e_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3050 0 0 {name=MN_trans_steady_od_po_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3120 0 0 {name=MN_trans_steady_od_o_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2800 0 0 {name=l_trans_steady_od_1 lab=data_b_od}
+C {lab_pin.sym} 920 2800 0 0 {name=l_trans_steady_od_2 lab=data_ev}
+C {lab_pin.sym} 1060 2800 0 0 {name=l_trans_steady_od_3 lab=po_n}
+C {lab_pin.sym} 780 2880 0 0 {name=l_trans_steady_od_4 lab=data_b_ev}
+C {lab_pin.sym} 920 2880 0 0 {name=l_trans_steady_od_5 lab=po_t}
+C {lab_pin.sym} 1060 2880 0 0 {name=l_trans_steady_od_6 lab=data_od}
+C {lab_pin.sym} 780 2980 0 0 {name=l_trans_steady_od_7 lab=data_b_od}
+C {lab_pin.sym} 780 3050 0 0 {name=l_trans_steady_od_8 lab=data_ev}
+C {lab_pin.sym} 780 3120 0 0 {name=l_trans_steady_od_9 lab=po_n}
+C {lab_pin.sym} 920 2980 0 0 {name=l_trans_steady_od_10 lab=data_b_ev}
+C {lab_pin.sym} 920 3050 0 0 {name=l_trans_steady_od_11 lab=po_t}
+C {lab_pin.sym} 920 3120 0 0 {name=l_trans_steady_od_12 lab=data_od}
 N 820 2770 1120 2770 {lab=vdd}
 N 820 2800 840 2800 {lab=vdd}
 N 840 2800 840 2770 {lab=vdd}
@@ -670,26 +666,26 @@ N 960 2800 980 2800 {lab=vdd}
 N 980 2800 980 2770 {lab=vdd}
 N 1100 2800 1120 2800 {lab=vdd}
 N 1120 2800 1120 2770 {lab=vdd}
-C {lab_pin.sym} 1120 2770 0 1 {name=l_steady_trans_od_13 lab=vdd}
-N 820 2830 820 2850 {lab=steady_trans_od_pu}
-N 960 2830 960 2850 {lab=steady_trans_od_pu}
-N 1100 2830 1100 2850 {lab=steady_trans_od_pu}
-N 820 2840 960 2840 {lab=steady_trans_od_pu}
-N 960 2840 1100 2840 {lab=steady_trans_od_pu}
-C {lab_pin.sym} 820 2880 0 1 {name=l_steady_trans_od_14 lab=vdd}
-C {lab_pin.sym} 960 2880 0 1 {name=l_steady_trans_od_15 lab=vdd}
-C {lab_pin.sym} 1100 2880 0 1 {name=l_steady_trans_od_16 lab=vdd}
-N 820 2910 820 2950 {lab=steady_trans_od}
-N 960 2910 960 2950 {lab=steady_trans_od}
-N 1100 2910 1100 2930 {lab=steady_trans_od}
-N 820 2930 960 2930 {lab=steady_trans_od}
-N 960 2930 1100 2930 {lab=steady_trans_od}
-N 1100 2930 1200 2930 {lab=steady_trans_od}
-C {lab_pin.sym} 1200 2930 0 1 {name=l_steady_trans_od_17 lab=steady_trans_od}
-N 820 3010 820 3020 {lab=steady_trans_od_sa1}
-N 820 3080 820 3090 {lab=steady_trans_od_sa2}
-N 960 3010 960 3020 {lab=steady_trans_od_sb1}
-N 960 3080 960 3090 {lab=steady_trans_od_sb2}
+C {lab_pin.sym} 1120 2770 0 1 {name=l_trans_steady_od_13 lab=vdd}
+N 820 2830 820 2850 {lab=trans_steady_od_pu}
+N 960 2830 960 2850 {lab=trans_steady_od_pu}
+N 1100 2830 1100 2850 {lab=trans_steady_od_pu}
+N 820 2840 960 2840 {lab=trans_steady_od_pu}
+N 960 2840 1100 2840 {lab=trans_steady_od_pu}
+C {lab_pin.sym} 820 2880 0 1 {name=l_trans_steady_od_14 lab=vdd}
+C {lab_pin.sym} 960 2880 0 1 {name=l_trans_steady_od_15 lab=vdd}
+C {lab_pin.sym} 1100 2880 0 1 {name=l_trans_steady_od_16 lab=vdd}
+N 820 2910 820 2950 {lab=trans_steady_od}
+N 960 2910 960 2950 {lab=trans_steady_od}
+N 1100 2910 1100 2930 {lab=trans_steady_od}
+N 820 2930 960 2930 {lab=trans_steady_od}
+N 960 2930 1100 2930 {lab=trans_steady_od}
+N 1100 2930 1200 2930 {lab=trans_steady_od}
+C {lab_pin.sym} 1200 2930 0 1 {name=l_trans_steady_od_17 lab=trans_steady_od}
+N 820 3010 820 3020 {lab=trans_steady_od_sa1}
+N 820 3080 820 3090 {lab=trans_steady_od_sa2}
+N 960 3010 960 3020 {lab=trans_steady_od_sb1}
+N 960 3080 960 3090 {lab=trans_steady_od_sb2}
 N 820 3150 980 3150 {lab=vss}
 N 820 2980 840 2980 {lab=vss}
 N 840 2980 840 3150 {lab=vss}
@@ -699,250 +695,4 @@ N 960 2980 980 2980 {lab=vss}
 N 980 2980 980 3150 {lab=vss}
 N 960 3050 980 3050 {lab=vss}
 N 960 3120 980 3120 {lab=vss}
-C {lab_pin.sym} 980 3150 0 1 {name=l_steady_trans_od_18 lab=vss}
-T {steady_steady, AOI33 sized as the steady_trans row} -20 3215 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MP_steady_steady_ev_e_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 3300 0 0 {name=MP_steady_steady_ev_po_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 3300 0 0 {name=MP_steady_steady_ev_pe_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MP_steady_steady_ev_e_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 3380 0 0 {name=MP_steady_steady_ev_po_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 3380 0 0 {name=MP_steady_steady_ev_pe_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3480 0 0 {name=MN_steady_steady_ev_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3550 0 0 {name=MN_steady_steady_ev_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3620 0 0 {name=MN_steady_steady_ev_pe_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3480 0 0 {name=MN_steady_steady_ev_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3550 0 0 {name=MN_steady_steady_ev_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3620 0 0 {name=MN_steady_steady_ev_pe_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3300 0 0 {name=l_steady_steady_ev_1 lab=data_b_ev}
-C {lab_pin.sym} 120 3300 0 0 {name=l_steady_steady_ev_2 lab=po_t}
-C {lab_pin.sym} 260 3300 0 0 {name=l_steady_steady_ev_3 lab=pe_t}
-C {lab_pin.sym} -20 3380 0 0 {name=l_steady_steady_ev_4 lab=data_ev}
-C {lab_pin.sym} 120 3380 0 0 {name=l_steady_steady_ev_5 lab=po_n}
-C {lab_pin.sym} 260 3380 0 0 {name=l_steady_steady_ev_6 lab=pe_n}
-C {lab_pin.sym} -20 3480 0 0 {name=l_steady_steady_ev_7 lab=data_b_ev}
-C {lab_pin.sym} -20 3550 0 0 {name=l_steady_steady_ev_8 lab=po_t}
-C {lab_pin.sym} -20 3620 0 0 {name=l_steady_steady_ev_9 lab=pe_t}
-C {lab_pin.sym} 120 3480 0 0 {name=l_steady_steady_ev_10 lab=data_ev}
-C {lab_pin.sym} 120 3550 0 0 {name=l_steady_steady_ev_11 lab=po_n}
-C {lab_pin.sym} 120 3620 0 0 {name=l_steady_steady_ev_12 lab=pe_n}
-N 20 3270 320 3270 {lab=vdd}
-N 20 3300 40 3300 {lab=vdd}
-N 40 3300 40 3270 {lab=vdd}
-N 160 3300 180 3300 {lab=vdd}
-N 180 3300 180 3270 {lab=vdd}
-N 300 3300 320 3300 {lab=vdd}
-N 320 3300 320 3270 {lab=vdd}
-C {lab_pin.sym} 320 3270 0 1 {name=l_steady_steady_ev_13 lab=vdd}
-N 20 3330 20 3350 {lab=steady_steady_ev_pu}
-N 160 3330 160 3350 {lab=steady_steady_ev_pu}
-N 300 3330 300 3350 {lab=steady_steady_ev_pu}
-N 20 3340 160 3340 {lab=steady_steady_ev_pu}
-N 160 3340 300 3340 {lab=steady_steady_ev_pu}
-C {lab_pin.sym} 20 3380 0 1 {name=l_steady_steady_ev_14 lab=vdd}
-C {lab_pin.sym} 160 3380 0 1 {name=l_steady_steady_ev_15 lab=vdd}
-C {lab_pin.sym} 300 3380 0 1 {name=l_steady_steady_ev_16 lab=vdd}
-N 20 3410 20 3450 {lab=steady_steady_ev}
-N 160 3410 160 3450 {lab=steady_steady_ev}
-N 300 3410 300 3430 {lab=steady_steady_ev}
-N 20 3430 160 3430 {lab=steady_steady_ev}
-N 160 3430 300 3430 {lab=steady_steady_ev}
-N 300 3430 400 3430 {lab=steady_steady_ev}
-C {lab_pin.sym} 400 3430 0 1 {name=l_steady_steady_ev_17 lab=steady_steady_ev}
-N 20 3510 20 3520 {lab=steady_steady_ev_sa1}
-N 20 3580 20 3590 {lab=steady_steady_ev_sa2}
-N 160 3510 160 3520 {lab=steady_steady_ev_sb1}
-N 160 3580 160 3590 {lab=steady_steady_ev_sb2}
-N 20 3650 180 3650 {lab=vss}
-N 20 3480 40 3480 {lab=vss}
-N 40 3480 40 3650 {lab=vss}
-N 20 3550 40 3550 {lab=vss}
-N 20 3620 40 3620 {lab=vss}
-N 160 3480 180 3480 {lab=vss}
-N 180 3480 180 3650 {lab=vss}
-N 160 3550 180 3550 {lab=vss}
-N 160 3620 180 3620 {lab=vss}
-C {lab_pin.sym} 180 3650 0 1 {name=l_steady_steady_ev_18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MP_steady_steady_od_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3300 0 0 {name=MP_steady_steady_od_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3300 0 0 {name=MP_steady_steady_od_o_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3380 0 0 {name=MP_steady_steady_od_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3380 0 0 {name=MP_steady_steady_od_o_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3380 0 0 {name=MP_steady_steady_od_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3480 0 0 {name=MN_steady_steady_od_e_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3550 0 0 {name=MN_steady_steady_od_po_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3620 0 0 {name=MN_steady_steady_od_o_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3480 0 0 {name=MN_steady_steady_od_e_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3550 0 0 {name=MN_steady_steady_od_o_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3620 0 0 {name=MN_steady_steady_od_po_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 3300 0 0 {name=l_steady_steady_od_1 lab=data_b_ev}
-C {lab_pin.sym} 920 3300 0 0 {name=l_steady_steady_od_2 lab=po_t}
-C {lab_pin.sym} 1060 3300 0 0 {name=l_steady_steady_od_3 lab=data_b_od}
-C {lab_pin.sym} 780 3380 0 0 {name=l_steady_steady_od_4 lab=data_ev}
-C {lab_pin.sym} 920 3380 0 0 {name=l_steady_steady_od_5 lab=data_od}
-C {lab_pin.sym} 1060 3380 0 0 {name=l_steady_steady_od_6 lab=po_n}
-C {lab_pin.sym} 780 3480 0 0 {name=l_steady_steady_od_7 lab=data_b_ev}
-C {lab_pin.sym} 780 3550 0 0 {name=l_steady_steady_od_8 lab=po_t}
-C {lab_pin.sym} 780 3620 0 0 {name=l_steady_steady_od_9 lab=data_b_od}
-C {lab_pin.sym} 920 3480 0 0 {name=l_steady_steady_od_10 lab=data_ev}
-C {lab_pin.sym} 920 3550 0 0 {name=l_steady_steady_od_11 lab=data_od}
-C {lab_pin.sym} 920 3620 0 0 {name=l_steady_steady_od_12 lab=po_n}
-N 820 3270 1120 3270 {lab=vdd}
-N 820 3300 840 3300 {lab=vdd}
-N 840 3300 840 3270 {lab=vdd}
-N 960 3300 980 3300 {lab=vdd}
-N 980 3300 980 3270 {lab=vdd}
-N 1100 3300 1120 3300 {lab=vdd}
-N 1120 3300 1120 3270 {lab=vdd}
-C {lab_pin.sym} 1120 3270 0 1 {name=l_steady_steady_od_13 lab=vdd}
-N 820 3330 820 3350 {lab=steady_steady_od_pu}
-N 960 3330 960 3350 {lab=steady_steady_od_pu}
-N 1100 3330 1100 3350 {lab=steady_steady_od_pu}
-N 820 3340 960 3340 {lab=steady_steady_od_pu}
-N 960 3340 1100 3340 {lab=steady_steady_od_pu}
-C {lab_pin.sym} 820 3380 0 1 {name=l_steady_steady_od_14 lab=vdd}
-C {lab_pin.sym} 960 3380 0 1 {name=l_steady_steady_od_15 lab=vdd}
-C {lab_pin.sym} 1100 3380 0 1 {name=l_steady_steady_od_16 lab=vdd}
-N 820 3410 820 3450 {lab=steady_steady_od}
-N 960 3410 960 3450 {lab=steady_steady_od}
-N 1100 3410 1100 3430 {lab=steady_steady_od}
-N 820 3430 960 3430 {lab=steady_steady_od}
-N 960 3430 1100 3430 {lab=steady_steady_od}
-N 1100 3430 1200 3430 {lab=steady_steady_od}
-C {lab_pin.sym} 1200 3430 0 1 {name=l_steady_steady_od_17 lab=steady_steady_od}
-N 820 3510 820 3520 {lab=steady_steady_od_sa1}
-N 820 3580 820 3590 {lab=steady_steady_od_sa2}
-N 960 3510 960 3520 {lab=steady_steady_od_sb1}
-N 960 3580 960 3590 {lab=steady_steady_od_sb2}
-N 820 3650 980 3650 {lab=vss}
-N 820 3480 840 3480 {lab=vss}
-N 840 3480 840 3650 {lab=vss}
-N 820 3550 840 3550 {lab=vss}
-N 820 3620 840 3620 {lab=vss}
-N 960 3480 980 3480 {lab=vss}
-N 980 3480 980 3650 {lab=vss}
-N 960 3550 980 3550 {lab=vss}
-N 960 3620 980 3620 {lab=vss}
-C {lab_pin.sym} 980 3650 0 1 {name=l_steady_steady_od_18 lab=vss}
-T {trans_steady, AOI33 sized as the steady_trans row} -20 3715 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MP_trans_steady_ev_e_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 3800 0 0 {name=MP_trans_steady_ev_po_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 3800 0 0 {name=MP_trans_steady_ev_pe_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3880 0 0 {name=MP_trans_steady_ev_po_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 3880 0 0 {name=MP_trans_steady_ev_pe_t l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 3880 0 0 {name=MP_trans_steady_ev_e_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3980 0 0 {name=MN_trans_steady_ev_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4050 0 0 {name=MN_trans_steady_ev_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4120 0 0 {name=MN_trans_steady_ev_pe_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 3980 0 0 {name=MN_trans_steady_ev_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 4050 0 0 {name=MN_trans_steady_ev_pe_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 4120 0 0 {name=MN_trans_steady_ev_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3800 0 0 {name=l_trans_steady_ev_1 lab=data_b_ev}
-C {lab_pin.sym} 120 3800 0 0 {name=l_trans_steady_ev_2 lab=po_n}
-C {lab_pin.sym} 260 3800 0 0 {name=l_trans_steady_ev_3 lab=pe_n}
-C {lab_pin.sym} -20 3880 0 0 {name=l_trans_steady_ev_4 lab=po_t}
-C {lab_pin.sym} 120 3880 0 0 {name=l_trans_steady_ev_5 lab=pe_t}
-C {lab_pin.sym} 260 3880 0 0 {name=l_trans_steady_ev_6 lab=data_ev}
-C {lab_pin.sym} -20 3980 0 0 {name=l_trans_steady_ev_7 lab=data_b_ev}
-C {lab_pin.sym} -20 4050 0 0 {name=l_trans_steady_ev_8 lab=po_n}
-C {lab_pin.sym} -20 4120 0 0 {name=l_trans_steady_ev_9 lab=pe_n}
-C {lab_pin.sym} 120 3980 0 0 {name=l_trans_steady_ev_10 lab=po_t}
-C {lab_pin.sym} 120 4050 0 0 {name=l_trans_steady_ev_11 lab=pe_t}
-C {lab_pin.sym} 120 4120 0 0 {name=l_trans_steady_ev_12 lab=data_ev}
-N 20 3770 320 3770 {lab=vdd}
-N 20 3800 40 3800 {lab=vdd}
-N 40 3800 40 3770 {lab=vdd}
-N 160 3800 180 3800 {lab=vdd}
-N 180 3800 180 3770 {lab=vdd}
-N 300 3800 320 3800 {lab=vdd}
-N 320 3800 320 3770 {lab=vdd}
-C {lab_pin.sym} 320 3770 0 1 {name=l_trans_steady_ev_13 lab=vdd}
-N 20 3830 20 3850 {lab=trans_steady_ev_pu}
-N 160 3830 160 3850 {lab=trans_steady_ev_pu}
-N 300 3830 300 3850 {lab=trans_steady_ev_pu}
-N 20 3840 160 3840 {lab=trans_steady_ev_pu}
-N 160 3840 300 3840 {lab=trans_steady_ev_pu}
-C {lab_pin.sym} 20 3880 0 1 {name=l_trans_steady_ev_14 lab=vdd}
-C {lab_pin.sym} 160 3880 0 1 {name=l_trans_steady_ev_15 lab=vdd}
-C {lab_pin.sym} 300 3880 0 1 {name=l_trans_steady_ev_16 lab=vdd}
-N 20 3910 20 3950 {lab=trans_steady_ev}
-N 160 3910 160 3950 {lab=trans_steady_ev}
-N 300 3910 300 3930 {lab=trans_steady_ev}
-N 20 3930 160 3930 {lab=trans_steady_ev}
-N 160 3930 300 3930 {lab=trans_steady_ev}
-N 300 3930 400 3930 {lab=trans_steady_ev}
-C {lab_pin.sym} 400 3930 0 1 {name=l_trans_steady_ev_17 lab=trans_steady_ev}
-N 20 4010 20 4020 {lab=trans_steady_ev_sa1}
-N 20 4080 20 4090 {lab=trans_steady_ev_sa2}
-N 160 4010 160 4020 {lab=trans_steady_ev_sb1}
-N 160 4080 160 4090 {lab=trans_steady_ev_sb2}
-N 20 4150 180 4150 {lab=vss}
-N 20 3980 40 3980 {lab=vss}
-N 40 3980 40 4150 {lab=vss}
-N 20 4050 40 4050 {lab=vss}
-N 20 4120 40 4120 {lab=vss}
-N 160 3980 180 3980 {lab=vss}
-N 180 3980 180 4150 {lab=vss}
-N 160 4050 180 4050 {lab=vss}
-N 160 4120 180 4120 {lab=vss}
-C {lab_pin.sym} 180 4150 0 1 {name=l_trans_steady_ev_18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3800 0 0 {name=MP_trans_steady_od_o_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3800 0 0 {name=MP_trans_steady_od_e_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3800 0 0 {name=MP_trans_steady_od_po_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3880 0 0 {name=MP_trans_steady_od_e_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3880 0 0 {name=MP_trans_steady_od_po_t l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3880 0 0 {name=MP_trans_steady_od_o_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3980 0 0 {name=MN_trans_steady_od_o_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4050 0 0 {name=MN_trans_steady_od_e_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4120 0 0 {name=MN_trans_steady_od_po_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3980 0 0 {name=MN_trans_steady_od_e_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4050 0 0 {name=MN_trans_steady_od_po_t l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4120 0 0 {name=MN_trans_steady_od_o_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 3800 0 0 {name=l_trans_steady_od_1 lab=data_b_od}
-C {lab_pin.sym} 920 3800 0 0 {name=l_trans_steady_od_2 lab=data_ev}
-C {lab_pin.sym} 1060 3800 0 0 {name=l_trans_steady_od_3 lab=po_n}
-C {lab_pin.sym} 780 3880 0 0 {name=l_trans_steady_od_4 lab=data_b_ev}
-C {lab_pin.sym} 920 3880 0 0 {name=l_trans_steady_od_5 lab=po_t}
-C {lab_pin.sym} 1060 3880 0 0 {name=l_trans_steady_od_6 lab=data_od}
-C {lab_pin.sym} 780 3980 0 0 {name=l_trans_steady_od_7 lab=data_b_od}
-C {lab_pin.sym} 780 4050 0 0 {name=l_trans_steady_od_8 lab=data_ev}
-C {lab_pin.sym} 780 4120 0 0 {name=l_trans_steady_od_9 lab=po_n}
-C {lab_pin.sym} 920 3980 0 0 {name=l_trans_steady_od_10 lab=data_b_ev}
-C {lab_pin.sym} 920 4050 0 0 {name=l_trans_steady_od_11 lab=po_t}
-C {lab_pin.sym} 920 4120 0 0 {name=l_trans_steady_od_12 lab=data_od}
-N 820 3770 1120 3770 {lab=vdd}
-N 820 3800 840 3800 {lab=vdd}
-N 840 3800 840 3770 {lab=vdd}
-N 960 3800 980 3800 {lab=vdd}
-N 980 3800 980 3770 {lab=vdd}
-N 1100 3800 1120 3800 {lab=vdd}
-N 1120 3800 1120 3770 {lab=vdd}
-C {lab_pin.sym} 1120 3770 0 1 {name=l_trans_steady_od_13 lab=vdd}
-N 820 3830 820 3850 {lab=trans_steady_od_pu}
-N 960 3830 960 3850 {lab=trans_steady_od_pu}
-N 1100 3830 1100 3850 {lab=trans_steady_od_pu}
-N 820 3840 960 3840 {lab=trans_steady_od_pu}
-N 960 3840 1100 3840 {lab=trans_steady_od_pu}
-C {lab_pin.sym} 820 3880 0 1 {name=l_trans_steady_od_14 lab=vdd}
-C {lab_pin.sym} 960 3880 0 1 {name=l_trans_steady_od_15 lab=vdd}
-C {lab_pin.sym} 1100 3880 0 1 {name=l_trans_steady_od_16 lab=vdd}
-N 820 3910 820 3950 {lab=trans_steady_od}
-N 960 3910 960 3950 {lab=trans_steady_od}
-N 1100 3910 1100 3930 {lab=trans_steady_od}
-N 820 3930 960 3930 {lab=trans_steady_od}
-N 960 3930 1100 3930 {lab=trans_steady_od}
-N 1100 3930 1200 3930 {lab=trans_steady_od}
-C {lab_pin.sym} 1200 3930 0 1 {name=l_trans_steady_od_17 lab=trans_steady_od}
-N 820 4010 820 4020 {lab=trans_steady_od_sa1}
-N 820 4080 820 4090 {lab=trans_steady_od_sa2}
-N 960 4010 960 4020 {lab=trans_steady_od_sb1}
-N 960 4080 960 4090 {lab=trans_steady_od_sb2}
-N 820 4150 980 4150 {lab=vss}
-N 820 3980 840 3980 {lab=vss}
-N 840 3980 840 4150 {lab=vss}
-N 820 4050 840 4050 {lab=vss}
-N 820 4120 840 4120 {lab=vss}
-N 960 3980 980 3980 {lab=vss}
-N 980 3980 980 4150 {lab=vss}
-N 960 4050 980 4050 {lab=vss}
-N 960 4120 980 4120 {lab=vss}
-C {lab_pin.sym} 980 4150 0 1 {name=l_trans_steady_od_18 lab=vss}
+C {lab_pin.sym} 980 3150 0 1 {name=l_trans_steady_od_18 lab=vss}

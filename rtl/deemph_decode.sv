@@ -22,7 +22,7 @@ module deemph_decode #(
     input  logic [2:0]  check_swing,
     output logic        check_ok,
     output logic [20:0] enables,
-    output logic [11:0] bal_code
+    output logic [7:0]  bal_code
 );
 
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
@@ -32,7 +32,7 @@ module deemph_decode #(
 
   logic [17:0] rows[0:3*BLOCK-1];
 
-  logic [11:0] balance[0:3*BLOCK-1];
+  logic [7:0] balance[0:3*BLOCK-1];
 
   initial $readmemb(TABLE, rows);
   initial $readmemb(BALANCE, balance);
@@ -93,7 +93,7 @@ module deemph_decode #(
   end
 
   // balance code of the same track and setting
-  logic [11:0] bal_next;
+  logic [7:0] bal_next;
 
   assign bal_next = setting <= 5'(LAST_SETTING) ? balance[base + {1'b0, setting}] : balance[base];
 

@@ -44,7 +44,7 @@ module tx_digital #(
     output logic        s1_shunt,
     output logic        s1_up,
     output logic        s1_down,
-    output logic [11:0] bal_code,
+    output logic [7:0]  bal_code,
     output logic [5:0]  pu_code,
     output logic [5:0]  pd_code,
     output logic        drv_en,

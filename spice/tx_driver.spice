@@ -1,9 +1,8 @@
 * tx_driver: segment logic, pre-drivers and output stage of both pads
-.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b steady_trans steady_steady
-+ trans_steady drv_en s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down
-+ s2a_drive s2a_shunt s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up
-+ s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bst0 bst1 bst2 bst3 bss0 bss1 bss2 bss3
-+ bts0 bts1 bts2 bts3 txp txn vdd_seg vdd vddtx vss
+.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b trans_steady drv_en s15_drive
++ s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt s2a_up
++ s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down pu0 pu1 pu2 pu3 pu4
++ pu5 pd0 pd1 pd2 pd3 pd4 pd5 bs0 bs1 bs2 bs3 bts0 bts1 bts2 bts3 txp txn vdd_seg vdd vddtx vss
 
 * segment logic
 xc15 data data_b rise rise_b fall fall_b trans trans_b s15_drive drv_en c15_pu c15_pub c15_pd
@@ -56,9 +55,8 @@ xout p15_ub p15_u0 p15_u1 p15_u2 p15_u3 p15_u4 p15_u5 p15_db p15_d0 p15_d1 p15_d
 + n4_u1 n4_u2 n4_u3 n4_u4 n4_u5 n4_db n4_d0 n4_d1 n4_d2 n4_d3 n4_d4 n4_d5 n4_sn n4_sp n2a_u n2a_d
 + n2a_sn n2a_sp n2b_u n2b_d n2b_sn n2b_sp n1_u n1_d n1_sn n1_sp txp txn vddtx vss tx_outstage
 
-* supply balance, one leg set a bit class on its own class line
-xbal_st steady_trans bst0 bst1 bst2 bst3 vdd vddtx vss tx_balance
-xbal_ss steady_steady bss0 bss1 bss2 bss3 vdd vddtx vss tx_balance
+* supply balance: one leg set on every non-transition bit, one on a transition after a non-transition bit
+xbal_s trans_b bs0 bs1 bs2 bs3 vdd vddtx vss tx_balance
 xbal_ts trans_steady bts0 bts1 bts2 bts3 vdd vddtx vss tx_balance
 
 * wire-load estimates
@@ -71,9 +69,7 @@ cw_fall fall vss 10f
 cw_fall_b fall_b vss 10f
 cw_trans trans vss 10f
 cw_trans_b trans_b vss 10f
-* the class lines run the same way to tx_balance at the far end of the segment cells
-cw_steady_trans steady_trans vss 10f
-cw_steady_steady steady_steady vss 10f
+* trans_b ends at tx_balance beyond the last segment cell, and the class line runs the same way
 cw_trans_steady trans_steady vss 10f
 
 * The segment cells sit between the two pads' pre-drivers. pu and pdb run to

@@ -1,6 +1,6 @@
 * tx_ser8: 8:4 on ck4, 4:2 on ck2, half-rate line decode and one 2:1 on ck for each segment line
 .subckt tx_ser8 ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck ckb ck2 ck2b ck4 ck4b data data_b rise
-+ rise_b fall fall_b trans trans_b steady_trans steady_steady trans_steady vdd vdd_line vss
++ rise_b fall fall_b trans trans_b trans_steady vdd vdd_line vss
 
 * Every tx_mux2 inverts. The 8:4 and 4:2 stages give the half-rate streams the polarity of ser,
 * and each line multiplexer inverts the decode output it takes.
@@ -38,9 +38,8 @@ xmux_ret_prev_even prev_even prev_even ck ckb prev_even_c nc_ret_prev_even vdd_l
 * back, so its rise outputs feed the fall multiplexers, its data outputs the data_b multiplexer
 * and its buffered copies of the inputs the data multiplexer.
 xdec even_c odd_c prev_odd_c prev_even_c data_b_ev data_b_od fall_ev fall_od fall_b_ev fall_b_od
-+ rise_ev rise_od rise_b_ev rise_b_od trans_ev trans_od trans_b_ev trans_b_od steady_trans_ev
-+ steady_trans_od steady_steady_ev steady_steady_od trans_steady_ev trans_steady_od data_ev data_od
-+ vdd_line vss tx_linedec
++ rise_ev rise_od rise_b_ev rise_b_od trans_ev trans_od trans_b_ev trans_b_od trans_steady_ev
++ trans_steady_od data_ev data_od vdd_line vss tx_linedec
 
 * line multiplexers, all on the same ck edge: even slot while ck is high, odd slot while it is low
 xmux_data data_ev data_od ck ckb data nc_data vdd_line vss tx_mux2
@@ -52,11 +51,7 @@ xmux_fall_b fall_b_ev fall_b_od ck ckb fall_b nc_fall_b vdd_line vss tx_mux2
 xmux_trans trans_ev trans_od ck ckb trans nc_trans vdd_line vss tx_mux2
 xmux_trans_b trans_b_ev trans_b_od ck ckb trans_b nc_trans_b vdd_line vss tx_mux2
 
-* class lines of the bit and the two before it
-xmux_steady_trans steady_trans_ev steady_trans_od ck ckb steady_trans nc_steady_trans vdd_line vss
-+ tx_mux2
-xmux_steady_steady steady_steady_ev steady_steady_od ck ckb steady_steady nc_steady_steady vdd_line
-+ vss tx_mux2
+* class line of the bit and the two before it
 xmux_trans_steady trans_steady_ev trans_steady_od ck ckb trans_steady nc_trans_steady vdd_line vss
 + tx_mux2
 
@@ -93,10 +88,6 @@ cw_trans_ev trans_ev vss 3f
 cw_trans_od trans_od vss 3f
 cw_trans_b_ev trans_b_ev vss 3f
 cw_trans_b_od trans_b_od vss 3f
-cw_steady_trans_ev steady_trans_ev vss 3f
-cw_steady_trans_od steady_trans_od vss 3f
-cw_steady_steady_ev steady_steady_ev vss 3f
-cw_steady_steady_od steady_steady_od vss 3f
 cw_trans_steady_ev trans_steady_ev vss 3f
 cw_trans_steady_od trans_steady_od vss 3f
 
@@ -105,7 +96,7 @@ cw_ck4b ck4b vss 12f
 cw_ck2 ck2 vss 10f
 cw_ck2b ck2b vss 10f
 
-* ck and ckb run along the fifteen multiplexers on ck, about 80 um
-cw_ck ck vss 16f
-cw_ckb ckb vss 16f
+* ck and ckb run along the thirteen multiplexers on ck, about 70 um
+cw_ck ck vss 14f
+cw_ckb ckb vss 14f
 .ends tx_ser8

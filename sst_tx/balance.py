@@ -1,32 +1,33 @@
-"""Balance table: the tx_balance codes of each setting on each shunt track, one code a bit class.
+"""Balance table: the tx_balance codes of each setting on each shunt track, one code a leg set.
 
-tx_balance holds one leg set a class, each switched by its class line: non-transition after a
-transition (steady_trans), non-transition after a non-transition (steady_steady) and transition
-after a non-transition (trans_steady). Each set bleeds code x 0.25 mA (at tt) from vddtx in the
-bits of its class, which makes up the switching charge that a transition after a transition draws
-and the DC current that a setting's row leaves short. The table is rtl/balance_table.mem, read by
-$readmemb in deemph_decode and by load() here. It is written by benches/balance_table.py from
-supply-bench runs.
+tx_balance holds two leg sets. The steady set is keyed on trans_b and bleeds on every
+non-transition bit, and the trans_steady set on its class line bleeds on a transition after a
+non-transition bit. Each set bleeds code x 0.25 mA (at tt) from vddtx in the bits it serves, which
+makes up the switching charge that a transition after a transition draws and the DC current that a
+setting's row leaves short. The table is rtl/balance_table.mem, read by $readmemb in deemph_decode
+and by load() here. It is written by benches/balance_table.py from supply-bench runs.
 
-A word of the table holds the three codes as the RTL's bal_code[11:0]: trans_steady in bits 11
-to 8, steady_steady in 7 to 4 and steady_trans in 3 to 0.
+A word of the table holds the two codes as the RTL's bal_code[7:0]: trans_steady in bits 7 to 4
+and steady in 3 to 0.
 """
 
 import re
 from collections import namedtuple
 from pathlib import Path
 
-from sst_tx import deemph, lines as segment_lines
+from sst_tx import deemph
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "balance_table.mem"
 
-CLASSES = segment_lines.CLASS_LINES
-PREFIX = {"steady_trans": "bst", "steady_steady": "bss", "trans_steady": "bts"}
+CLASSES = ("steady", "trans_steady")
+# the driver line that switches each set
+LINES = {"steady": "trans_b", "trans_steady": "trans_steady"}
+PREFIX = {"steady": "bs", "trans_steady": "bts"}
 BITS = 4
 CODES = range(2 ** BITS)
 PINS = tuple(f"{PREFIX[name]}{i}" for name in CLASSES for i in range(BITS))
-WORD = re.compile(r"^[01]{4}_[01]{4}_[01]{4}$")
+WORD = re.compile(r"^[01]{4}_[01]{4}$")
 
 Code = namedtuple("Code", CLASSES)
 
@@ -36,7 +37,7 @@ class TableError(ValueError):
 
 
 def code_of(value):
-    """A Code from a Code, or from three class codes in CLASSES order."""
+    """A Code from a Code, or from one code a set in CLASSES order."""
     if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or len(value) != len(CLASSES):
         raise ValueError(f"balance code {value!r} is not one code for each of {', '.join(CLASSES)}")
     for name, part in zip(CLASSES, value):
@@ -58,19 +59,19 @@ def from_word(number):
 
 
 def parse(text):
-    """A code from its command-line form, the three class codes in CLASSES order: '9,12,1'."""
+    """A code from its command-line form, one code a set in CLASSES order: '9,3'."""
     parts = str(text).split(",")
     try:
         values = [int(part) for part in parts]
     except ValueError:
-        raise ValueError(f"balance code {text!r} is not three integers joined by commas") from None
+        raise ValueError(f"balance code {text!r} is not {len(CLASSES)} integers joined by commas") from None
     return code_of(values)
 
 
 def load(path=None):
     """Every track's codes, settings 0 to 16 each, in deemph.TRACKS order."""
     path = Path(path or TABLE)
-    words = deemph.memory_words(path, WORD, "three 4-bit codes joined by underscores", TableError)
+    words = deemph.memory_words(path, WORD, "two 4-bit codes joined by an underscore", TableError)
     settings = len(deemph.SETTINGS)
     expected = len(deemph.TRACKS) * settings
     if len(words) != expected:
@@ -106,7 +107,7 @@ def text(blocks, header):
         codes = blocks[track]
         if len(codes) != len(deemph.SETTINGS):
             raise TableError(f"{track} block: {len(codes)} codes, expected {len(deemph.SETTINGS)}")
-        lines.append(f"// {track} track: trans_steady, steady_steady, steady_trans")
+        lines.append(f"// {track} track: trans_steady, steady")
         for setting, value in enumerate(codes):
             lines.append(f"{memory_word(value)} // {setting:2d}")
     return "\n".join(lines) + "\n"

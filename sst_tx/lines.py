@@ -3,7 +3,8 @@
 import numbers
 
 LINES = ("data", "data_b", "rise", "rise_b", "fall", "fall_b", "trans", "trans_b")
-CLASS_LINES = ("steady_trans", "steady_steady", "trans_steady")
+# trans_b also keys the non-transition leg set of tx_balance, so only one class line of its own
+CLASS_LINES = ("trans_steady",)
 DRIVER_LINES = LINES + CLASS_LINES
 
 # bench line drivers: a source through SOURCE_OHM into two kit inverters, about as strong as
@@ -38,8 +39,7 @@ def class_levels(bit, previous, before):
     """Level of every class line for a bit after previous, which followed before."""
     bit, previous, before = _bit("bit", bit), _bit("previous bit", previous), _bit("bit before", before)
     now, then = bit ^ previous, previous ^ before
-    return {"steady_trans": int(not now and then), "steady_steady": int(not now and not then),
-            "trans_steady": int(now and not then)}
+    return {"trans_steady": int(now and not then)}
 
 
 def sequences(bits, previous=None, before=None):

@@ -31,7 +31,7 @@ cw_clk_word clk_word vss 30f
 # Each line carries 5 fF of route in tx_top, 10 fF along the segment cells in tx_driver and
 # one input inverter (P 1.0u, N 0.8u) in each of the six segment cells. The inverter takes
 # 3.7 fF at tt (3.5 at slow, 3.8 at fast) from its charge on a 30 ps input edge. trans_b also
-# drives tx_balance's first inverter, 0.9 fF.
+# drives the line inverter of tx_balance's steady set, of the same size.
 LINE_LOADS = """* tx_driver's lines, stated equivalents
 cl_data data vss 37f
 cl_data_b data_b vss 37f
@@ -40,13 +40,11 @@ cl_rise_b rise_b vss 37f
 cl_fall fall vss 37f
 cl_fall_b fall_b vss 37f
 cl_trans trans vss 37f
-cl_trans_b trans_b vss 38f
+cl_trans_b trans_b vss 41f
 """
 
-# class lines, route only as in tx_top
-CLASS_LOADS = """cl_steady_trans steady_trans vss 15f
-cl_steady_steady steady_steady vss 15f
-cl_trans_steady trans_steady vss 15f
+# class line, route only as in tx_top
+CLASS_LOADS = """cl_trans_steady trans_steady vss 15f
 """
 
 PROBES = ["ckin_p", "ck", "ckb", "ck2", "ck2b", "clk_ser", "ck4b", "clk_word", "rst_n", "por_n",

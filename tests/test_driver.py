@@ -544,7 +544,7 @@ def driver_lines(vdd, setting, ground, load="channel", load_ohms=100):
 
 
 def driver_deck(corner, folder, setting, data, analysis, load="channel", temp=None, load_ohms=100):
-    """tx_driver with its eight lines and three class lines driven through kit inverters, and the pads' load.
+    """tx_driver with its eight lines and its class line driven through kit inverters, and the pads' load.
 
     data is a bit list for a transient, a single 0 or 1 for a DC point on a
     non-transition bit, or a (dm, dp) pair, the bit dm after the bit dp. The

@@ -158,11 +158,11 @@ def test_garbled_driver_fails(tmp_path):
 
 
 def test_enables_reach_every_port():
-    assert drivestate.PORTS[:12] == lines.LINES + lines.CLASS_LINES + ("drv_en",)
-    assert drivestate.PORTS[12:33] == deemph.ENABLE_PINS
-    assert drivestate.PORTS[45:57] == tuple(f"b{name}{i}" for name in ("st", "ss", "ts") for i in range(4))
+    assert drivestate.PORTS[:10] == lines.LINES + ("trans_steady", "drv_en")
+    assert drivestate.PORTS[10:31] == deemph.ENABLE_PINS
+    assert drivestate.PORTS[43:51] == tuple(f"b{name}{i}" for name in ("s", "ts") for i in range(4))
     assert drivestate.PORTS[-6:] == ("txp", "txn", "vdd_seg", "vdd", "vddtx", "vss")
-    assert len(drivestate.PORTS) == 63
+    assert len(drivestate.PORTS) == 57
 
 
 def test_ports_are_the_drivers_own():
@@ -194,7 +194,7 @@ def test_circuit_drives_every_line_from_its_own_source():
         assert f"rl_{name} {name}_src {name}_in {lines.SOURCE_OHM}" in text
     # a falling bit after a steady one holds fall and trans_steady high, and the PWL replaces rise's DC level
     assert f"vl_trans_steady trans_steady_src 0 dc {setup.vdd:.6g}" in deck
-    assert "vl_steady_steady steady_steady_src 0 dc 0" in deck
+    assert "vl_trans_b trans_b_src 0 dc 0" in deck
     assert f"vl_fall fall_src 0 dc {setup.vdd:.6g}" in deck
     assert "vl_rise rise_src 0 pwl(0 0 1n 1.2)" in deck
     assert "vl_data data_src 0 dc 0" in deck
@@ -203,7 +203,7 @@ def test_circuit_drives_every_line_from_its_own_source():
         drivestate.circuit(setup, State(0, 1), drivestate.DIFF, sources={"dm": "dc 0"})
     assert drivestate.alter_lines(setup, State(1, 1), State(1, 0)) == [
         "alter vl_rise dc = 1.2", "alter vl_rise_b dc = 0", "alter vl_trans dc = 1.2", "alter vl_trans_b dc = 0",
-        "alter vl_steady_steady dc = 0", "alter vl_trans_steady dc = 1.2"]
+        "alter vl_trans_steady dc = 1.2"]
 
 
 def test_stepped_sources_take_the_pin_edge_given():
@@ -219,16 +219,15 @@ def test_stepped_sources_take_the_pin_edge_given():
 
 
 def test_balance_pins_of_a_state():
-    levels = State(1, 1, 16, 25, 20, bal=(0b1010, 0b0001, 0b1100)).pins()
-    assert [levels[f"bst{i}"] for i in range(4)] == [0, 1, 0, 1]
-    assert [levels[f"bss{i}"] for i in range(4)] == [1, 0, 0, 0]
-    assert [levels[f"bts{i}"] for i in range(4)] == [0, 0, 1, 1]
+    levels = State(1, 1, 16, 25, 20, bal=(0b1010, 0b0011)).pins()
+    assert [levels[f"bs{i}"] for i in range(4)] == [0, 1, 0, 1]
+    assert [levels[f"bts{i}"] for i in range(4)] == [1, 1, 0, 0]
     table = balance.load()
     for track in deemph.TRACKS:
         levels = State(1, 1, 16, 25, 20, track=track).pins()
-        assert tuple(sum(levels[f"{prefix}{i}"] << i for i in range(4)) for prefix in ("bst", "bss", "bts")) == \
+        assert tuple(sum(levels[f"{prefix}{i}"] << i for i in range(4)) for prefix in ("bs", "bts")) == \
             table[track][16]
-    for code in ((16, 0, 0), (0, -1, 0), (0, 0, True), (2.0, 0, 0), 10, (1, 2)):
+    for code in ((16, 0), (0, -1), (0, True), (2.0, 0), 10, (1, 2, 3)):
         with pytest.raises(StateError):
             State(1, 1, 16, 25, 20, bal=code).pins()
 

@@ -229,9 +229,10 @@ def test_drive_pins():
     assert [pins[f"pd{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 0]
     assert pins["drv_en"] == 1
     code = balance.code(16, deemph.track(0b101101, 0b000011))
-    assert [pins[f"bss{i}"] for i in range(4)] == [(code.steady_steady >> i) & 1 for i in range(4)]
-    given = lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, balance.Code(0b0001, 0b1001, 0b0100)).pins()
-    assert (given["bst0"], given["bst3"], given["bss3"], given["bts2"], given["bts0"]) == (1, 0, 1, 1, 0)
+    assert [pins[f"bs{i}"] for i in range(4)] == [(code.steady >> i) & 1 for i in range(4)]
+    assert [pins[f"bts{i}"] for i in range(4)] == [(code.trans_steady >> i) & 1 for i in range(4)]
+    given = lane.Drive(16, deemph.enables(16, 22, 15), 22, 15, balance.Code(0b1001, 0b0100)).pins()
+    assert (given["bs0"], given["bs1"], given["bs3"], given["bts2"], given["bts0"]) == (1, 0, 1, 1, 0)
     assert set(pins) <= set(lane.TOP_PORTS)
     assert lane.TOP_PORTS[13:34] == list(deemph.ENABLE_PINS)
     assert lane.TOP_PORTS[-8:] == ["drv_en", "txp", "txn", "vdd_ck", "vdd_ser", "vdd", "vddtx", "vss"]
@@ -387,8 +388,9 @@ def test_front_lines_give_each_line_its_load_in_tx_top():
     front = lane.front_lines(files)
     expected = loads_by_line(flat)
     assert loads_by_line(front) == expected
-    assert [cell for cell, _ in expected["trans_b"]].count("tx_balance") == 0
+    assert [cell for cell, _ in expected["trans_b"]].count("tx_balance") == 1
     assert all([cell for cell, _ in expected[name]].count("tx_balance") == 1 for name in lines.CLASS_LINES)
+    assert [cell for cell, _ in expected["trans"]].count("tx_balance") == 0
     assert [cell for cell, _ in expected["data"]].count("tx_segctl") == 5
 
     # the pre-drivers and the output stage stay out, and the segment cells' outputs are renamed
@@ -406,7 +408,7 @@ def test_front_lines_refuse_an_unplaced_element_or_a_missing_line(tmp_path):
         lane.front_lines(files)
 
     renamed = tmp_path / "renamed.spice"
-    renamed.write_text(pads.replace("trans trans_b steady_trans", "trans trans_n steady_trans", 1))
+    renamed.write_text(pads.replace("trans trans_b trans_steady", "trans trans_n trans_steady", 1))
     files = [CASES / "standin_core.spice", renamed, CASES / "standin_top.spice"]
     with pytest.raises(lane.LaneError, match="no ports trans_b"):
         lane.front_lines(files)

@@ -8,16 +8,16 @@ import pytest
 from sst_tx import lines, spice, wave
 from sst_tx.lines import LineError
 
-# (bit, previous, before): data rise fall trans, steady_trans steady_steady trans_steady
+# (bit, previous, before): data rise fall trans trans_steady
 TABLE = {
-    (0, 0, 0): (0, 0, 0, 0, 0, 1, 0),
-    (0, 0, 1): (0, 0, 0, 0, 1, 0, 0),
-    (0, 1, 0): (0, 0, 1, 1, 0, 0, 0),
-    (0, 1, 1): (0, 0, 1, 1, 0, 0, 1),
-    (1, 0, 0): (1, 1, 0, 1, 0, 0, 1),
-    (1, 0, 1): (1, 1, 0, 1, 0, 0, 0),
-    (1, 1, 0): (1, 0, 0, 0, 1, 0, 0),
-    (1, 1, 1): (1, 0, 0, 0, 0, 1, 0),
+    (0, 0, 0): (0, 0, 0, 0, 0),
+    (0, 0, 1): (0, 0, 0, 0, 0),
+    (0, 1, 0): (0, 0, 1, 1, 0),
+    (0, 1, 1): (0, 0, 1, 1, 1),
+    (1, 0, 0): (1, 1, 0, 1, 1),
+    (1, 0, 1): (1, 1, 0, 1, 0),
+    (1, 1, 0): (1, 0, 0, 0, 0),
+    (1, 1, 1): (1, 0, 0, 0, 0),
 }
 
 
@@ -32,12 +32,11 @@ def points(text):
 
 def test_every_line_of_every_bit_history():
     for (bit, previous, before), row in TABLE.items():
-        data, rise, fall, trans, steady_trans, steady_steady, trans_steady = row
+        data, rise, fall, trans, trans_steady = row
         assert lines.levels(bit, previous) == {
             "data": data, "data_b": 1 - data, "rise": rise, "rise_b": 1 - rise,
             "fall": fall, "fall_b": 1 - fall, "trans": trans, "trans_b": 1 - trans}
-        assert lines.class_levels(bit, previous, before) == {
-            "steady_trans": steady_trans, "steady_steady": steady_steady, "trans_steady": trans_steady}
+        assert lines.class_levels(bit, previous, before) == {"trans_steady": trans_steady}
 
 
 def test_numpy_bits_give_plain_levels():
@@ -51,12 +50,14 @@ def test_sequence_starts_after_its_first_bit_held():
     assert found["trans"] == [0, 1, 0, 1, 0]
     assert found["rise"] == [0, 0, 0, 1, 0]
     assert found["fall_b"] == [1, 0, 1, 1, 1]
-    assert found["steady_steady"] == [1, 0, 0, 0, 0]
-    assert found["steady_trans"] == [0, 0, 1, 0, 1]
+    assert found["trans_b"] == [1, 0, 1, 0, 1]
     assert found["trans_steady"] == [0, 1, 0, 1, 0]
     # with the two bits ahead given: 1 after 0 after 0 is a transition after a steady bit
     given = lines.sequences([1, 1], previous=0, before=0)
-    assert (given["rise"], given["trans_steady"], given["steady_trans"]) == ([1, 0], [1, 0], [0, 1])
+    assert (given["rise"], given["trans_steady"], given["trans_b"]) == ([1, 0], [1, 0], [0, 1])
+    # after a transition it is not
+    given = lines.sequences([1, 1], previous=0, before=1)
+    assert (given["rise"], given["trans_steady"]) == ([1, 0], [0, 0])
     assert set(given) == set(lines.LINES + lines.CLASS_LINES)
 
 
@@ -97,11 +98,10 @@ def test_pwl_edges_at_their_bits():
 def test_bit_sources_follow_the_bits():
     sources = lines.bit_sources([0, 0, 1, 1], 1.2, 400e-12, 40e-12)
     assert set(sources) == set(lines.DRIVER_LINES)
-    # the class lines: steady_trans over bit 3, trans_steady over bit 2
-    assert [v for _, v in points(sources["steady_trans"])] == pytest.approx([0, 0, 1.2])
-    assert [t for t, _ in points(sources["steady_trans"])][1:] == pytest.approx([1180e-12, 1220e-12], abs=1e-15)
+    # the class line: trans_steady over bit 2
     assert [v for _, v in points(sources["trans_steady"])] == pytest.approx([0, 0, 1.2, 1.2, 0])
-    assert [v for _, v in points(sources["steady_steady"])] == pytest.approx([1.2, 1.2, 0])
+    assert [t for t, _ in points(sources["trans_steady"])][1:] == pytest.approx(
+        [780e-12, 820e-12, 1180e-12, 1220e-12], abs=1e-15)
     # data rises at bit 2, rise and trans pulse over bit 2 alone
     assert [t for t, _ in points(sources["data"])][1:] == pytest.approx([780e-12, 820e-12], abs=1e-15)
     assert [v for _, v in points(sources["rise"])] == pytest.approx([0, 0, 1.2, 1.2, 0])

@@ -116,14 +116,14 @@ def balance_lines(table, change=None):
         for setting in deemph.SETTINGS:
             code = balance.word(table[name][setting])
             if change == (track, setting):
-                code ^= 0b1000_0000_0000
-            lines.append(f"balance: track={track} setting={setting} code={code:012b}")
+                code ^= 0b1000_0000
+            lines.append(f"balance: track={track} setting={setting} code={code:08b}")
     return "\n".join(lines) + "\n"
 
 
 def test_balance_codes_against_the_table(tmp_path):
     path = tmp_path / "balance.mem"
-    blocks = {name: [balance.Code((3 * track + setting) % 16, setting % 7, track) for setting in deemph.SETTINGS]
+    blocks = {name: [balance.Code((3 * track + setting) % 16, (setting + track) % 7) for setting in deemph.SETTINGS]
               for track, name in enumerate(deemph.TRACKS)}
     path.write_text(balance.text(blocks, ["test table"]))
     assert logic.balance_mismatches(balance_lines(blocks), path) == []
@@ -139,10 +139,11 @@ def test_balance_codes_against_the_table(tmp_path):
     path.write_text("0101\n")
     with pytest.raises(balance.TableError):
         logic.balance_mismatches(balance_lines(blocks), path)
-    # a code of the old 4-bit form, one class alone, is refused
-    path.write_text(balance.text(blocks, ["test table"]).replace(balance.memory_word(blocks["weak"][3]), "0101", 1))
-    with pytest.raises(balance.TableError):
-        logic.balance_mismatches(balance_lines(blocks), path)
+    # a code of one set alone, or of the three-set form, is refused
+    for short in ("0101", "0101_0011_0001"):
+        path.write_text(balance.text(blocks, ["test table"]).replace(balance.memory_word(blocks["weak"][3]), short, 1))
+        with pytest.raises(balance.TableError):
+            logic.balance_mismatches(balance_lines(blocks), path)
 
 
 def test_figures():

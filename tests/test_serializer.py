@@ -186,7 +186,7 @@ def test_line_mismatches_accept_the_functions_of_the_bits():
 def test_line_mismatches_catch_a_line_one_ui_late():
     bits = [int(b) for b in prbs.prbs(7, 40)]
     found, expected = synthetic_lines(bits)
-    for name in ("rise", "steady_trans"):
+    for name in ("rise", "trans_steady"):
         late = dict(found)
         late[name] = np.vstack([found[name][:1], found[name][:-1]])
         missed = serbench.line_mismatches(late, expected)
@@ -257,8 +257,8 @@ def corners(misses):
 
 # the half-rate decode settles after the line multiplexers' a latches close
 SETTLE_MISSES = {
-    "slow": "the line multiplexers' a inputs settle as late as 0.238 UI ahead of their select at slow "
-            "(xmux_steady_trans), under 0.5 UI",
+    "slow": "the line multiplexers' a inputs settle under 0.5 UI ahead of their select at slow "
+            "(0.238 UI at xmux_steady_trans, last run with three class lines)",
 }
 LINE_MISSES = {
     "slow": "every line matches on every UI of PRBS7 at slow, but the worst sample of the lines at 0.25, "

@@ -15,7 +15,7 @@ module reset_tb;
   logic s2a_drive, s2a_shunt, s2a_up, s2a_down, s2b_drive, s2b_shunt, s2b_up, s2b_down;
   logic s1_drive, s1_shunt, s1_up, s1_down;
   logic [5:0] pu_code, pd_code, rep_pu_code, rep_pd_code;
-  logic [11:0] bal_code;
+  logic [7:0] bal_code;
   logic drv_en, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, comp_clk;
 
   tx_digital dut (.*);
@@ -57,7 +57,7 @@ module reset_tb;
     output_port("s1_shunt", 16'(s1_shunt), 1);
     output_port("s1_up", 16'(s1_up), 1);
     output_port("s1_down", 16'(s1_down), 1);
-    output_port("bal_code", 16'(bal_code), 12);
+    output_port("bal_code", 16'(bal_code), 8);
     output_port("pu_code", 16'(pu_code), 6);
     output_port("pd_code", 16'(pd_code), 6);
     output_port("drv_en", 16'(drv_en), 1);

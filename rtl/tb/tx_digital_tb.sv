@@ -96,7 +96,7 @@ module tx_digital_tb;
 
   // our own reading of the decode table, its tracks and the swing field
   logic [17:0] rows[0:50];
-  logic [11:0] balance_rows[0:50];
+  logic [7:0] balance_rows[0:50];
 
   // The track that the codes took before the shunt step existed. The bench writes it as the
   // override track of an override pair, so the pairs still reach every block of the table.
@@ -140,7 +140,7 @@ module tx_digital_tb;
     end
   endfunction
 
-  function automatic logic [11:0] expected_balance(input integer setting, input integer track);
+  function automatic logic [7:0] expected_balance(input integer setting, input integer track);
     expected_balance = balance_rows[17*track+setting];
   endfunction
 

@@ -22,7 +22,7 @@ module tx_harness #(
   logic [15:0] reg_rdata;
   logic [7:0] ser;
   logic [20:0] enables;
-  logic [11:0] bal_code;
+  logic [7:0] bal_code;
   logic [5:0] pu_code, pd_code, rep_pu_code, rep_pd_code;
   logic drv_en, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, comp_clk;
 

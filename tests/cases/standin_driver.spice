@@ -3,11 +3,11 @@
 * pull-downs, so code 25 pulls up and code 20 pulls down with exactly 50 ohm a pad. Shunts go to a
 * 10k/10k divider on vddtx. The segment logic follows tx_driver's enable semantics. The balance pins
 * are not used.
-.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b steady_trans steady_steady
-+ trans_steady drv_en s15_drive s8_drive s8_shunt
+.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b trans_steady
++ drv_en s15_drive s8_drive s8_shunt
 + s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt s2a_up s2a_down s2b_drive
 + s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3
-+ pd4 pd5 bst0 bst1 bst2 bst3 bss0 bss1 bss2 bss3 bts0 bts1 bts2 bts3 txp txn vdd_seg vdd vddtx vss
++ pd4 pd5 bs0 bs1 bs2 bs3 bts0 bts1 bts2 bts3 txp txn vdd_seg vdd vddtx vss
 
 * data, transition and enable
 bm m vss v = u(v(data, vss) - v(vddtx, vss) / 2)

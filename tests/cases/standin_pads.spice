@@ -2,11 +2,11 @@
 * The pads are a 1.0 Vppd open-circuit source behind 50 ohm on each side with 100 ps linear edges,
 * starting 1 ps after the data line crosses 0.6 V. Every segment line carries 30 fF, and only the
 * data line is read. The class lines, enables, codes and balance codes are not used. invert=1 swaps the pads.
-.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b steady_trans steady_steady
-+ trans_steady drv_en
+.subckt tx_driver data data_b rise rise_b fall fall_b trans trans_b trans_steady
++ drv_en
 + s15_drive s8_drive s8_shunt s8_up s8_down s4_drive s4_shunt s4_up s4_down s2a_drive s2a_shunt
 + s2a_up s2a_down s2b_drive s2b_shunt s2b_up s2b_down s1_drive s1_shunt s1_up s1_down
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bst0 bst1 bst2 bst3 bss0 bss1 bss2 bss3 bts0 bts1 bts2 bts3
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 bs0 bs1 bs2 bs3 bts0 bts1 bts2 bts3
 + txp txn vdd_seg vdd vddtx vss params: invert=0
 cdata data vss 30f
 cdata_b data_b vss 30f
