@@ -60,7 +60,7 @@ C {lab_pin.sym} 720 190 0 1 {name=l18 lab=vss}
 N 680 60 680 160 {lab=cls_mid}
 N 720 90 720 130 {lab=cls_req}
 N 720 110 880 110 {lab=cls_req}
-T {input inverter, 6.8/3.4 um into the code selects and the route. Each select that is on adds its leg's stage a to the arm node (20 to 50 fF from code 0 to 15), and this stage is strong so that a leg's turn-on moves by about 10 ps between codes 8 and 15} 880 -40 0 0 0.15 0.15 {}
+T {input inverter, 6.8/3.4 um into the code selects and the route. Each select that is on adds its leg's stage a to the arm node (by estimate 20 to 50 fF from code 0 to 15), and this stage is strong so that a leg's turn-on moves by about 10 ps between codes 8 and 15} 880 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 60 0 0 {name=Mc_p l=0.13u w=6.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=Mc_n l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l19 lab=vdd}

@@ -68,17 +68,19 @@ another, and tx_mux2's output PMOS was 1.6 um, the slow figure was 0.259 UI.
 
 Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
 and a complement line comes from a multiplexer of its own fed with the other function, never from an
-inverter after one. The eight lines and three class lines then change on the same ck edge through
-the same latch, transmission gate and output inverter. The decode has the whole 2 UI slot to settle,
+inverter after one. The eight lines and the class line then change on the same ck edge through the
+same latch, transmission gate and output inverter. The decode has the whole 2 UI slot to settle,
 which leaves room for the later 3 Gb/s mode.
 
-The three class lines carry the class of a bit from the bit, the one before it and the one before
-that (prev_even for an even bit, prev_odd for an odd one): steady_trans (a non-transition bit after a
-transition), steady_steady (a non-transition bit after a non-transition bit) and trans_steady (a
-transition after a non-transition bit). Each has its own multiplexer and runs to the output stage
-with its route to the tx_balance instance of its class, whose line inverter is the same 1.0/0.8 um
-inverter as a segment cell's. Each class line is one AOI33 gate on the buffered streams, so it is no deeper than the segment
-lines.
+The class line trans_steady is high on a transition after a non-transition bit, so it needs the bit,
+the one before it and the one before that (prev_even for an even bit, prev_odd for an odd one). It
+has its own multiplexer and runs to the output stage with its route to tx_balance's trans_steady
+set, whose line inverter is the same 1.0/0.8 um inverter as a segment cell's. It is one AOI33 gate
+on the buffered streams, so it is no deeper than the segment lines. The other leg set of tx_balance
+serves every non-transition bit and takes trans_b, which therefore carries a seventh line inverter.
+Two more class lines (steady_trans and steady_steady, a non-transition bit after a transition and
+after a non-transition bit) had their own AOI33s and multiplexers until their two leg sets were
+merged into one on trans_b (Supply balance).
 
 Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter of its own, so a
 line carries six identical inverters and 15 fF of route at every setting. Before, the data line
@@ -185,30 +187,47 @@ Supply balance
 
 A transition bit draws more from vddtx than a non-transition bit of the same DC current, because it
 also charges the pads, the inner nodes and the shunt nodes, and on the strong track at setting 16 a
-non-transition bit also lacks (15/32)^2 of the DC current. The first non-transition bit of a run and
-the later ones draw differently, and so do transitions after a transition and after a
-non-transition bit, so tx_balance keys on the class of the bit and the bit before it. tx_driver holds
-three instances of it, one for each class it serves, each on its own class line: steady_trans (a
-non-transition bit after a transition), steady_steady (a non-transition bit after a non-transition
-bit) and trans_steady (a transition after a non-transition bit). A transition after a transition
-draws the most and gets no bleed. Each instance is four binary legs of 2^n units, a unit being a
-1 um by 16.9 um rppd and a 2 um NMOS switch (about 0.25 mA, 0.1 pC a bit, at tt), from vddtx to vss
-and clear of both pads. The codes come from rtl/balance_table.mem, one 4-bit code a class, by
-setting and shunt track, and reach the cell as bst[3:0], bss[3:0] and bts[3:0].
+non-transition bit also lacks (15/32)^2 of the DC current. A transition after a transition draws more
+than one after a non-transition bit, so tx_driver holds two tx_balance instances. The steady set
+(xbal_s) is switched by trans_b and bleeds on every non-transition bit. The trans_steady set
+(xbal_ts) is switched by its class line and bleeds on a transition after a non-transition bit. A
+transition after a transition draws the most and gets no bleed.
 
-The path from a class line to a leg's gate has the stages and inversions of the shunt-gate path
-(the line inverter of tx_segctl, its shunt select, its two output inverters, then the pre-driver's
-input inverter, its code select and its two-inverter taper): a line inverter, a select gate tied
-on, two inverters, a NOR2 code stage of the shared node and the inverted code bit, a select gate
-tied on, and two inverters. Six inversions leave each leg conducting while its class line is high.
-Sized for their own small loads the stages were 53 to 85 ps faster than the shunt gates (class line
-to gate at fast, tt and slow), and the legs ran that far ahead of the bits they serve, so up to 35%
-of a steady_trans leg's charge fell in the bit before (slow, 105 C). The delay stage now has L = 0.26 um and a narrow NMOS,
-the next one L = 0.2 um, and the last two stages run at fanout 2 and 3, as the shunt path's do. A leg
-then turns on 3 to 9 ps ahead of s8's shunt NMOS gate at tt, slow and fast, and its turn-off lags
-the class line by 13 to 28 ps more than its turn-on (copies of the supply bench's deck cut to 12 ns, steady_trans
-set at code 15, at tt and 25 C, slow and 105 C, fast and -40 C). 85 to 98% of each set's charge now
-falls in the bits of its class (the balance table's runs, extracted output stage).
+The first non-transition bit of a run and the later ones draw nearly the same charge once the legs
+switch in the shunt gates' window, so one set serves both. With three sets (one each for a
+non-transition bit after a transition and after a non-transition bit) the two classes drew 2.369 and
+2.316 pC at tt and 25 C at codes 0, and 1.989 and 1.947 pC at fast and -40 C, and the best codes of
+the two sets were within two steps of each other. Forcing them equal in the superposition of the same
+runs raised the predicted worst ripple of the nominal track from 7.41 to 7.77%, of the strong track
+from 3.43 to 4.47% and of the weak track from 6.13 to 6.43% (balance table runs of commit d1e7add,
+extracted output stage, 28 runs at the seven points).
+
+Each set is four binary legs of 2^n units, a unit being a 1 um by 16.9 um rppd and a 2 um NMOS switch
+(about 0.25 mA, 0.1 pC a bit, at tt), from vddtx to vss and clear of both pads. The codes come from
+rtl/balance_table.mem, one 4-bit code a set, by setting and shunt track, and reach the cell as
+bs[3:0] (bal_code[3:0]) and bts[3:0] (bal_code[7:4]).
+
+The path from a set's line to a leg's gate has the stages and inversions of the shunt-gate path (the
+line inverter of tx_segctl, its shunt select, its two output inverters, then the pre-driver's input
+inverter, its code select and its two-inverter taper): a line inverter, a select gate tied on, two
+inverters, an input inverter, a code select for each leg and two inverters. Six inversions leave each
+leg conducting while its line is high. The code select is a transmission gate on the leg's code bit
+with a minimum NMOS that holds the leg's stage a low while the bit is low, as in the pre-drivers, so a
+leg at code 0 never switches. The shared arm node then carries only the junctions of the selects that
+are off. Before, every code stage was a NOR2 of the arm node and the inverted code bit, so each set's
+arm node drove all 15 units (13.5 um of gate) whatever its code.
+
+The load of the arm node grows with each select that is on (by estimate about 20 fF at code 0 and
+50 fF at code 15), so the input inverter is strong (6.8/3.4 um) and the delay sits ahead of it, in the delay stage
+(1.2/0.9 um at L = 0.24 um) and the next one (2.4/1.2 um at L = 0.26 um). The delay stage's input load
+sets the turn-on and its NMOS the turn-off, and both were set on copies of the supply bench's deck
+cut to 12 ns (steady set at code 15, zqcal's codes, extracted output stage). A leg then turns on
+within 4 ps of s8's shunt NMOS gate at tt and 25 C and at fast and -40 C and up to 10 ps after it at
+slow and 105 C. It turns off within 4 ps of the shunt gate at tt, 11 ps at slow and 3 ps at fast.
+With leg 3 alone (code 8) at tt it turns on 5 to 9 ps and off 11 to 13 ps ahead of the shunt gate.
+An input inverter of 3.4/1.7 um at L = 0.15 um put both edges within 7 ps at code 15 but a lone leg 0
+42 ps ahead, and a wider second stage moved the turn-on by up to 46 ps, because the delay stage's
+1.2 um PMOS at L = 0.26 um drives it.
 
 The table's codes are chosen on the charge of every bit, not on class means. Within a class the bits
 still spread by 2 to 5% with the bits further back, and that spread is what the ripple row has left
