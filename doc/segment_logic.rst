@@ -63,7 +63,9 @@ buffers, so a tx_mux2 output drives one inverter and its route. In the serialize
 and class line matches the bits sent on all 152 UIs of three words and a PRBS7 period at tt, slow
 and fast, and the latest line-multiplexer input settles 0.238 UI ahead of its select at slow (a
 listed miss against 0.5 UI) and 0.724 UI at tt (tests/test_serializer.py with its output shown,
-schematic, one run a corner). When the three words had a 20 ns run of their own and the PRBS7 words
+schematic, one run a corner, with three class lines). With the one class line the tt run reads
+0.738 UI (xmux_trans_steady) and every line matches on all UIs (same test at tt, commit acdded3);
+slow and fast were not run again. When the three words had a 20 ns run of their own and the PRBS7 words
 another, and tx_mux2's output PMOS was 1.6 um, the slow figure was 0.259 UI.
 
 Each tx_mux2 inverts, so the decode hands every multiplexer the complement of its line's function,
@@ -229,6 +231,13 @@ An input inverter of 3.4/1.7 um at L = 0.15 um put both edges within 7 ps at cod
 42 ps ahead, and a wider second stage moved the turn-on by up to 46 ps, because the delay stage's
 1.2 um PMOS at L = 0.26 um drives it.
 
+At setting 16 the table takes codes (11, 4) (steady, trans_steady) on the nominal and weak tracks
+and (14, 1) on the strong one. Superposition of its runs predicts a worst ripple of 6.81% on the
+nominal track (tt and -40 C), 5.52% on the strong track (fast and -40 C) and 5.35% on the weak one
+(slow and -40 C), and the supply bench at tt on those codes reads 6.81% at -40 C and 5.42% at 105 C
+(balance table runs of commit e078809, 21 runs, and signoff sim supply at tt on acdded3, extracted
+output stage).
+
 The table's codes are chosen on the charge of every bit, not on class means. Within a class the bits
 still spread by 2 to 5% with the bits further back, and that spread is what the ripple row has left
 (see Results).
@@ -267,9 +276,11 @@ All figures come from the schematic at tt unless they say otherwise.
      - energy bench, tt, 32 bits, extracted output stage, each block's supply pins metered and the
        pre-drivers' share split by the channel currents of their PMOS
    * - devices of tx_driver and tx_top
-     - 2086 and 3267 with the three tx_balance instances (1948 and 3129 with tx_balance keyed on
-       trans_b, 1644 and 2825 on the NAND and NOR pre-drivers and tx_seglate)
-     - counted from the netlists by the same bench
+     - 2002 and 3063 with the two gated tx_balance sets, of which 1966 and 3027 are MOSFETs (PSP
+       instances). 2086 and 3267 with the three sets before (2046 and 3227 MOSFETs), 1948 and 3129
+       with tx_balance keyed on trans_b, 1644 and 2825 on the NAND and NOR pre-drivers and tx_seglate
+     - counted from the netlists of commit acdded3 by the same bench's device count (MOSFETs by a
+       flattening of the same netlists)
    * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
      - 4.0 ps at tt, 0.5 ps at slow, 10.9 ps at fast (s2a and s2b in the split pair of setting 16;
        s15, s8 and s4 at 4.0 to 4.6 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
@@ -290,11 +301,13 @@ All figures come from the schematic at tt unless they say otherwise.
      - 8 of 8 at tt, slow and fast, on sn and sp of both pads (6 and 4 of 7 at tt, 2 of 7 at slow
        and 7 of 7 at fast before, with the last run outside the record at slow)
      - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS_HELD, 28 bits
-   * - supply ripple at setting 16, -40 C
-     - 7.42% at tt with tx_balance by class, extracted output stage; 14.9% with no tx_balance on
-       the schematic (15.6% with the skewed shunt rows, 15.7% with one pre-driver for s15, s8 and
-       s4, 15.3% before the sizing for power)
-     - benches/supply.py, 127 bits of PRBS7 (signoff sim supply, tt)
+   * - supply ripple at setting 16, -40 and 105 C
+     - 6.81% and 5.42% at tt with the two gated sets on codes (11, 4), nominal track, extracted
+       output stage (superposition of the table's runs predicted 6.81% and 5.55%); three mismatch
+       samples 6.38 to 6.89%. 7.42% at -40 C with tx_balance by class (three sets, strong track at
+       the time), 14.9% with no tx_balance on the schematic
+     - benches/supply.py, 127 bits of PRBS7 (signoff sim supply --corner tt on commit acdded3,
+       1,605 CPU s for the five points)
    * - pad edge, 20 to 80%
      - 52.2 ps at tt, 79.7 to 80.4 ps at slow, 36.5 ps at fast (65.5 to 67.0, 92.2 to 93.6 and 47.8 to
        49.2 ps with tx_seglate)
