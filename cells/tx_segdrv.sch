@@ -248,7 +248,7 @@ C {capa.sym} 1400 1060 0 0 {name=Cw_pdb_node m=1 value=1f}
 C {lab_pin.sym} 1400 1030 0 0 {name=l79 lab=pdb_node}
 C {lab_pin.sym} 1400 1090 0 0 {name=l80 lab=vss}
 T {load-matching inverters} -300 700 0 0 0.3 0.3 {}
-T {s15 uses only data and data_b. The other six lines get the same P 1.0 / N 0.8 um inverter, so every line carries six identical inverters and crosses with the others. Their outputs carry only their own 1 fF route} -300 722 0 0 0.15 0.15 {}
+T {s15 uses only data and data_b. Five of the other six lines get the same P 1.0 / N 0.8 um inverter, so every line carries six identical inverters and crosses with the others. trans_b has none here, because its sixth is the line inverter of tx_balance's non-transition set. Their outputs carry only their own 1 fF route} -300 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 800 0 0 {name=Mrise_load_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 900 0 0 {name=Mrise_load_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 830 -200 870 {lab=rise_load}
@@ -309,15 +309,3 @@ C {lab_pin.sym} -200 1780 0 1 {name=l228 lab=vss}
 N -200 1730 -140 1730 {lab=trans_load}
 C {capa.sym} -140 1760 0 0 {name=Cw_trans_load m=1 value=1f}
 C {lab_pin.sym} -140 1790 0 0 {name=l229 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 1900 0 0 {name=Mtrans_b_load_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 2000 0 0 {name=Mtrans_b_load_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -200 1930 -200 1970 {lab=trans_b_load}
-N -240 1900 -240 2000 {lab=trans_b}
-C {lab_pin.sym} -240 1950 0 0 {name=l230 lab=trans_b}
-C {lab_pin.sym} -200 1870 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} -200 1900 0 1 {name=l232 lab=vdd}
-C {lab_pin.sym} -200 2030 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} -200 2000 0 1 {name=l234 lab=vss}
-N -200 1950 -140 1950 {lab=trans_b_load}
-C {capa.sym} -140 1980 0 0 {name=Cw_trans_b_load m=1 value=1f}
-C {lab_pin.sym} -140 2010 0 0 {name=l235 lab=vss}
