@@ -531,4 +531,87 @@ is covered by doc/ci_time.rst.
        27.13 and 36.10 mVppd at tt, slow and fast in the fault check of the clean-clone run of
        commit 74d0c6a, on the inverter pre-drivers; the isolated-bit tail was lengthened for it,
        because that driver's pads put the lag of best match on its 4 UI end)
-      
+
+Sixth round: the class balance and the energy figure
+----------------------------------------------------
+
+A sixth round read the class balance and the energy figure of the tx_balance-by-class landing
+(cells/tx_balance.sch, the balance-table generator, the energy and supply benches and their
+records) with three tx_driver runs of its own at tt and 25 C, and ran a clean clone of that
+landing with and without the run store. Its rows carry the numbers 52 to 57 of the plan's review.
+Unless a row names another run, its figures come from the extracted output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 52
+     - A run store shared results between benches
+     - serious
+     - sst_tx/runstore.py handed every finished ngspice run to any later run with the same key, so
+       the lane read the model bench's block runs, deemph, rloss and supply shared replica tables,
+       the tests read bench runs and a fault's copy read the spec phase's runs (2,286 CPU s of the
+       clean clone of commit e721c02 came from it, and in commit a781ebd it handed fault_ripple the
+       clean design's six supply runs)
+     - the store and its tests are gone, and the balance-table generator no longer reads an earlier
+       call's runs; every bench and test makes each run it reads
+     - CI without a store, each bench's CPU and ngspice runs in doc/ci_time.rst
+   * - 53
+     - tt sat on the strong shunt track
+     - serious
+     - tt and 25 C, setting 16: the strong row shunts s8, s4, s2a and s1, the balance codes sat at 15
+       and 14 and tx_balance drew 3.06 mW, while the nominal row reads only 0.01 dB further from
+       nominal (0.28 against 0.27 dB)
+     - tx_zqref's strong bound moved from 0.599 to 0.592 vdd, and the track check needs the nominal
+       track wherever its setting 16 is within 0.33 dB of nominal; fast now sits 3.4 and 5.8 mV
+       below the bound, so a comparator offset larger than that leaves fast on the nominal track
+       (open, Design failures, Fast within the comparator offset of the strong bound)
+     - ``make track-check`` (9 points, all on their needed track, schematic); deemph at tt on the
+       nominal track 0.23 and 0.29 dB at -40 and 105 C (``signoff sim ... deemph --corner tt``,
+       against 0.23 and 0.47 dB on the strong track); supply and energy benches in the whole run
+   * - 54
+     - Ripple judged only where its table was fitted
+     - moderate
+     - the generator picks setting 16's codes at the seven points that supply_ripple judges, with
+       the same bits and window, and the points outside the fit read worse (tt, -40 C, 1.14 V 8.31%;
+       a mismatch sample 7.44%)
+     - the locked row supply_ripple_mismatch, three tt mismatch samples each calibrated on its own
+       replica, which the fit never sees; the datasheet says where the codes were fitted
+     - supply_ripple_mismatch (6.38 to 6.89% in ``signoff sim ... supply --corner tt`` on the
+       two-set cell, before the whole run)
+   * - 55
+     - Energy over 32 bits
+     - moderate
+     - the energy bench averaged bits 8 to 39, which hold 12% more bleed units a bit than the PRBS7
+       period and 5% more class-line toggles
+     - eight clk_word periods, 128 bits, a whole PRBS7 period and one bit
+     - the energy bench prints bits = 128
+   * - 56
+     - Two non-transition leg sets did one job
+     - moderate
+     - the two non-transition classes draw the same charge and the best codes tie them, so a swap of
+       their class lines moved no row (5.04% predicted at tt); each set's arm node drove all 15 NOR
+       inputs at any code
+     - one set on trans_b for every non-transition bit and one on trans_steady, each leg's select
+       passing the arm node only while its code bit is high; steady_trans and steady_steady are gone
+       with their AOI33s and multiplexers, and tx_segdrv's load inverter on trans_b with them
+       (tx_top 3,025 PSP instances against 3,227)
+     - the generator's superposition on the three-set runs predicted 7.77, 4.47 and 6.43% (nominal,
+       strong and weak tracks) for two sets, and the two-set cell's own runs give 6.81, 5.52 and
+       5.35%; tests/test_bleed.py checks that every class but a transition after a transition gets
+       its set's bleed
+   * - 57
+     - A serial fault set CI's wall time
+     - moderate
+     - signoff runs a fault's row at each point one after another, and fault_ripple's six supply
+       runs took 19 of the clean clone's 42.8 minutes on one core
+     - fault_ripple fails tests/test_bleed.py at tt, two 31-bit tx_driver runs, in place of the
+       six-point row
+     - the fault's check in the whole run (a transition after a transition gains 3.01 pC of bleed
+       with the slip against 0.01 pC clean, on the schematic, 125 and 132 CPU s)

@@ -783,13 +783,9 @@ SHUNT_SLOW_MISS = {
     "shunt_release": ("shunt release s4 -34.9, s8 -25.5, s1 -22.7, s2a -21.9 ps at slow, the shunt off ahead of "
                       "its leg's turn-on"),
 }
-# At tt, since trans_b also carries tx_balance's steady set, s8's shunt is released up to 20.7 ps after its leg turns on.
-SHUNT_TT_MISS = {"shunt_release": "shunt release s8 20.7 ps (n8) and 20.4 ps (p8) at tt, the shunt off after its "
-                                  "leg's turn-on"}
 SHUNT_EDGES = [
     pytest.param(key, corner, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SHUNT_SLOW_MISS[key])
-                 if corner == "slow" else pytest.mark.xfail(strict=True, raises=AssertionError, reason=SHUNT_TT_MISS[key])
-                 if (corner, key) == ("tt", "shunt_release") else ())
+                 if corner == "slow" else ())
     for key in ("shunt_delay", "shunt_release") for corner in ("tt", "slow", "fast")
 ]
 
@@ -1229,12 +1225,8 @@ def skew_runs():
     return get
 
 
-# At slow the falling lines spread by up to 6.4 ps among themselves (data to fall_b). At tt trans_b
-# comes last since it also drives the line inverter of tx_balance's steady set.
+# At slow the falling lines spread by up to 6.4 ps among themselves (data to fall_b).
 SKEW_MISSES = {
-    ("tt", 1): "lines 6.1 ps apart at tt, setting 1 (fall_b to trans_b), rising 6.1 ps, falling 4.8 ps",
-    ("tt", 8): "lines 6.1 ps apart at tt, setting 8 (fall_b to trans_b), rising 6.1 ps, falling 3.5 ps",
-    ("tt", 16): "lines 6.1 ps apart at tt, setting 16 (fall_b to trans_b), rising 6.1 ps, falling 3.4 ps",
     ("slow", 1): "lines 6.4 ps apart at slow, setting 1 (data to fall_b), rising 4.0 ps, falling 6.4 ps",
     ("slow", 8): "lines 5.8 ps apart at slow, setting 8 (data to fall_b), rising 4.2 ps, falling 5.8 ps",
     ("slow", 16): "lines 5.9 ps apart at slow, setting 16 (fall to trans_b), rising 4.4 ps, falling 5.7 ps",

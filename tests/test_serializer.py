@@ -268,7 +268,7 @@ GRID_MISSES = {}
 CLOCK_MISSES = {corner: f"clocks {power} mW at {corner}, over their 1.5 mW allocation"
                 for corner, power in (("tt", "2.266"), ("slow", "2.079"), ("fast", "2.717"))}
 LINE_POWER_MISSES = {corner: f"line decode and line multiplexers {power} mW at {corner}, over 1.0 mW"
-                     for corner, power in (("slow", "1.001"), ("fast", "1.259"))}
+                     for corner, power in (("fast", "1.259"),)}
 
 
 def prbs_words():
