@@ -80,13 +80,13 @@ tx_top's ports, in the order of its subcircuit line:
      - in
      - vdd, static
      - the 21 segment enables from tx_digital (De-emphasis)
-   * - bst0 to bst3, bss0 to bss3, bts0 to bts3
+   * - bs0 to bs3, bts0 to bts3
      - in
      - vdd, static
-     - tx_balance codes from tx_digital's balance table, one for each class: bst for a
-       non-transition bit after a transition, bss for a non-transition bit after a non-transition
-       bit, bts for a transition after a non-transition bit, bit 0 the least significant. Each step
-       adds about 0.25 mA at tt to the vddtx bleed in the bits of its class.
+     - tx_balance codes from tx_digital's balance table, one for each leg set: bs for every
+       non-transition bit, bts for a transition after a non-transition bit, bit 0 the least
+       significant. Each step adds about 0.25 mA at tt to the vddtx bleed in the bits its set
+       serves.
    * - pu0 to pu5, pd0 to pd5
      - in
      - vdd, static
@@ -198,9 +198,9 @@ is on clk_ser.
      - out
      - tx_top pu0 to pu5, pd0 to pd5
      - driver codes, which change on the same clk_word edge as the enables
-   * - bal_code[11:0]
+   * - bal_code[7:0]
      - out
-     - tx_top bst0 to bst3 (bits 3 to 0), bss0 to bss3 (7 to 4), bts0 to bts3 (11 to 8)
+     - tx_top bs0 to bs3 (bits 3 to 0), bts0 to bts3 (7 to 4)
      - balance codes, from the setting and the shunt track on the same edge as the enables
    * - drv_en
      - out
@@ -883,10 +883,12 @@ Supply balance
 --------------
 
 The output stage draws the charge of a full-swing bit on every bit within the ripple row's 10%
-because tx_balance bleeds from vddtx in the bits that draw less: a non-transition bit after a
-transition, a non-transition bit after a non-transition bit, and a transition after a
-non-transition bit, each class with its own leg set and code. A transition after a transition
-draws the most and gets no bleed. The codes come from the balance table by setting and shunt track
+because tx_balance bleeds from vddtx in the bits that draw less. One leg set bleeds on every
+non-transition bit (keyed on trans_b), and one on a transition after a non-transition bit (keyed on
+its own class line trans_steady), each with its own code. A transition after a transition draws
+the most and gets no bleed. The two classes of non-transition bits, after a transition and after a
+non-transition bit, draw the same charge within 2% once the legs switch in the shunt gates' window,
+so one set serves both. The codes come from the balance table by setting and shunt track
 (see Pins for bal_code). The ripple row holds at every corner at -40 and 105 C (Electrical
 characteristics). The table was also checked between the corners and in mismatch, on the extracted
 output stage at setting 16, each point on the codes and track that zqcal finds there:

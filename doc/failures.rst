@@ -2051,3 +2051,32 @@ a whole PRBS7 period and one bit more, and prints the count (bits = 128). On the
 with tt on the nominal track (codes 26/21, balance codes 11, 12, 3) that gave 9.03 pJ/bit in
 1,414 CPU s (``signoff sim signoff/sst_tx.toml energy --corner tt``, five runs made), against
 356 CPU s for the two-word bench.
+
+Gated balance legs load their shared node by the code
+-----------------------------------------------------
+
+tx_balance now holds two leg sets, and each leg's code select passes the set's shared arm node only
+while its code bit is high, so a leg at code 0 never switches. The arm node's load then grows with
+the code (about 20 fF at code 0 to 50 fF at code 15, by estimate). The first chain for it kept the
+three-set cell's stages and added an input inverter onto the arm node, and ran 40 to 71 ps behind
+s8's shunt NMOS gate at tt and 25 C, because trans_b is a far heavier line than a class line and the
+NOR2 code stage it replaced had been part of the tuned delay. A 3.4/1.7 um input inverter at
+L = 0.15 um then met the shunt gate within 7 ps at code 15, but a lone leg 0 turned on 42 ps ahead.
+The kept chain has a strong input inverter (6.8/3.4 um at L = 0.13 um) with the delay moved ahead
+of it (1.2/0.9 um at L = 0.24 um and 2.4/1.2 um at L = 0.26 um). The steady set at code 15 turns on
+-3.4 to +3.5 ps and off -1.3 to +4.0 ps from the shunt gate at tt and 25 C, 0 to +10 ps at slow and
+105 C and -4 to 0 ps at fast and -40 C, and leg 3 alone (code 8) comes 5 to 13 ps earlier. All of
+these come from copies of the supply bench's deck cut to 30 bits (12.2 ns), extracted output stage,
+24 sizings in all. The trans_steady set's timing was measured only on an earlier sizing (50 to 54 ps
+ahead of the nearest shunt gate edge).
+
+trans_b late behind a seventh line inverter
+-------------------------------------------
+
+With the steady set of tx_balance on trans_b, that line carried seven 1.0/0.8 um line inverters
+against six on every other line. At tt trans_b crossed 6.1 ps after fall_b at settings 1, 8 and 16
+(against 2.1 to 2.2 ps before), over the 5 ps of tests/test_driver.py::test_line_skew, and s8's shunt
+turned off 20.7 ps after its leg turned on, over the 20 ps of test_shunt_edges. tx_segdrv carried a
+load inverter on trans_b only so that the line would see six, and tx_balance's line inverter now
+takes its place. With it removed the lines fall within 1.8 to 2.2 ps at tt and the latest shunt
+turn-off is 12.4 ps (schematic). Both tests were briefly listed as misses at tt and pass again.

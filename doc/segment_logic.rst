@@ -79,7 +79,12 @@ the one before it and the one before that (prev_even for an even bit, prev_odd f
 has its own multiplexer and runs to the output stage with its route to tx_balance's trans_steady
 set, whose line inverter is the same 1.0/0.8 um inverter as a segment cell's. It is one AOI33 gate
 on the buffered streams, so it is no deeper than the segment lines. The other leg set of tx_balance
-serves every non-transition bit and takes trans_b, which therefore carries a seventh line inverter.
+serves every non-transition bit and takes trans_b. Its line inverter stands in for the load
+inverter that tx_segdrv carries on every line s15 does not use, so trans_b keeps six line inverters.
+With both, trans_b came 6.1 ps after the other lines at tt (line skew at settings 1, 8 and 16), and
+s8's shunt turned off 20.7 ps after its leg turned on. With tx_segdrv's inverter on trans_b removed,
+the eight lines fall within 1.8 to 2.2 ps of each other at tt and the latest shunt turn-off is
+12.4 ps (tests/test_driver.py, test_line_skew and test_shunt_edges at tt, schematic).
 Two more class lines (steady_trans and steady_steady, a non-transition bit after a transition and
 after a non-transition bit) had their own AOI33s and multiplexers until their two leg sets were
 merged into one on trans_b (Supply balance).
@@ -88,7 +93,7 @@ Every segment cell takes each of the eight lines through one 1.0/0.8 um inverter
 line carries six identical inverters and 15 fF of route at every setting. Before, the data line
 carried ten selected rows at setting 1 and four at setting 16. The wider NMOS gives the inverter's
 falling output the rising output's delay. s15 uses only data and data_b, and tx_segdrv carries the
-same inverter on the other six lines as a load, with nothing behind it but its route.
+same inverter on five of the other six lines as a load, with nothing behind it but its route.
 
 With tx_ser8 driving tx_driver's input stage (every element on a segment line, the rest of the
 driver being behind the segment cells' line inverters), the eight lines cross within 2.1 to 2.2 ps

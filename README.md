@@ -24,7 +24,7 @@ the 156.25 MHz clock.
  +----v-------------v----------------v----------------------+-------------+
  | tx_ser8: 8:4 @ck4 -> 4:2 @ck2 (+ previous slot) -> flops @ck ->       |
  |          tx_linedec -> one 2:1 @ck per line => data, rise, fall,      |
- |          trans and complements, three class lines                     |
+ |          trans and complements, class line trans_steady               |
  | tx_driver: tx_segctl x5, tx_segdrv (one inverter per line each),      |
  |            tx_predrv_trim/trim8/trim4/fixed x12 (inverter tapers),    |
  |            tx_outstage (12 segments, shunt legs, vmid)                |---> txp, txn
@@ -276,18 +276,18 @@ One bench may read several analyses from one run of a deck, and none makes the s
 | tx_clkbuf | cells/tx_clkbuf.sch | tapered clock inverters with cross-coupled outputs, por_n synchroniser on ck | 63 |
 | tx_div2 | cells/tx_div2.sch | static divide-by-two with asynchronous reset, three in a ripple chain | 46 |
 | tx_mux2 | cells/tx_mux2.sch | half-rate 2:1 with retiming latches and transmission-gate select | 36 |
-| tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and class lines from the four retimed streams | 152 |
-| tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 980 |
+| tx_linedec | cells/tx_linedec.sch | half-rate decode of the segment lines and the class line trans_steady from the four retimed streams | 104 |
+| tx_ser8 | spice/tx_ser8.spice | 8:4 and 4:2 stages, previous-slot stages on ck2, stream flops on ck, tx_linedec and one 2:1 per line | 860 |
 | tx_segctl | cells/tx_segctl.sch | segment logic of s8 to s1, one inverter per line, lines picked by static enables | 140 |
-| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters; its first inverters delay s15 for the pad-edge stagger | 50 |
+| tx_segdrv | cells/tx_segdrv.sch | segment logic of s15, which only drives, with the same line inverters; its first inverters delay s15 for the pad-edge stagger | 48 |
 | tx_predrv_trim | cells/tx_predrv_trim.sch | pre-driver of s15, a static code select and a two-inverter taper per finger, no shunt chain | 124 |
 | tx_predrv_trim8 | cells/tx_predrv_trim8.sch | pre-driver of s8, sized for its fingers and shunt gate | 140 |
 | tx_predrv_trim4 | cells/tx_predrv_trim4.sch | pre-driver of s4, sized for its fingers and shunt gate | 140 |
 | tx_predrv_fixed | cells/tx_predrv_fixed.sch | pre-driver of an untrimmed segment | 36 |
 | tx_outstage | cells/tx_outstage.sch, layout/tx_outstage.tcl | both pads, 12 segments, rppd legs, shunt legs, vmid decoupling, drawn in Magic | 144 |
-| tx_balance | cells/tx_balance.sch | off-pad vddtx bleed in the bits of one class, four binary rppd legs and their gates on vdd, one instance a class | 64 |
-| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, three tx_balance | 2086 |
-| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3267 |
+| tx_balance | cells/tx_balance.sch | off-pad vddtx bleed, four binary rppd legs whose code selects gate their drive, gates on vdd; one set on trans_b, one on trans_steady | 54 |
+| tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, two tx_balance | 2000 |
+| tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3061 |
 | tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
 | tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
@@ -309,7 +309,7 @@ the Python side reads through sst_tx/deemph.py. Setting k makes k/32 of the pad'
 on non-transition bits, so its nominal de-emphasis is 20 log10(1 - k/32) dB. The shunt legs' gates sit
 near vdd/2 and are not trimmed, so the decode takes one of three tracks of the table. The nominal
 track makes exactly k/32 neutral, the strong track (shunt legs strong against the drive legs, as at
-fast and at tt except at -40 C and 1.2 V) one row less from setting 5 up, and the weak track (shunt legs weak, at
+fast) one row less from setting 5 up, and the weak track (shunt legs weak, at
 slow in the cold) one row more from setting 6 up. The track comes from a third calibration step on a
 copy of s8's shunt leg in tx_replica, never from the drive codes. Each
 segment gets static enables, as in the table below. doc/segment_logic.rst describes the segment logic, and
@@ -327,15 +327,15 @@ doc/registers.rst the register map.
 A transition bit also charges the pads, the inner nodes and the shunt nodes from vddtx, so it draws
 more than a non-transition bit of the same DC current, and the first non-transition bit of a run
 draws differently from the later ones. tx_balance makes the difference up with a bleed from vddtx to
-vss in the bits of one class. tx_driver holds three instances, on the class lines steady_trans
-(non-transition after a transition), steady_steady (non-transition after a non-transition) and
-trans_steady (transition after a non-transition), each four binary legs of rppd with an NMOS switch,
-about 0.25 mA a step at tt, on its own 4-bit code of bal_code[11:0]. The path from a class line to a
-leg's gate has the shunt-gate path's stages and inversions, so a leg conducts in the window where the
-shunts change. It touches neither pad. The codes come from rtl/balance_table.mem, which
+vss. tx_driver holds two instances: the steady set on trans_b bleeds on every non-transition bit,
+and the trans_steady set on its own class line on a transition after a non-transition bit. Each is
+four binary legs of rppd with an NMOS switch, about 0.25 mA a step at tt, on its own 4-bit code of
+bal_code[7:0], and each leg's code select passes the set's arm node only while its code bit is high,
+so a leg at code 0 never switches. The path from a line to a leg's gate has the shunt-gate path's
+stages and inversions, so a leg conducts in the window where the shunts change. It touches neither pad. The codes come from rtl/balance_table.mem, which
 deemph_decode indexes by the same track and setting as the decode table and registers on the same
 clk_word edge. `make balance-table` writes the table from supply-bench runs at codes 0 and with
-each class alone at code 15, at every corner and at -40 and 105 C. Setting 16 of each track takes
+each set alone at code 15, at every corner at -40 and 105 C and at tt and 25 C. Setting 16 of each track takes
 the codes with the lowest worst ripple over that track's points, judged on every bit, and the other
 settings follow the rule written in the table's header.
 
@@ -381,7 +381,8 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_serializer.py | every segment line and class line against the function of the bits sent at 25, 50 and 75% of every UI of a PRBS7 period, settle leads of every tx_mux2, bit order of tx_ser8, serializer, line and clock power |
 | tests/test_driver.py | segment logic against the enable rules, line skew of tx_ser8 into tx_driver's input stage at settings 1, 8 and 16 (one transient a corner, the setting stepped between words), the pre-drivers' code selects, break-before-make overlap, dead time and the shunt's turn-on and turn-off against its leg on every leg, pad edge, setting 16, shunt-to-drive resistance over temperature |
 | tests/test_redraw.py | each redrawn leaf's netlist against its netlist from before the redraw, with the devices of tx_clkbuf resized since then listed |
-| tests/test_lines.py | every segment line and class line of every bit history, line PWL edges and the bench line drivers |
+| tests/test_bleed.py | tx_balance on tx_driver at tt: at the top codes every bit class but a transition after a transition gains its set's bleed (0.6 to 1.5 times 15 units of 0.1 pC), and a transition after a transition less than 0.3 pC, over 24 bits of PRBS7 against codes 0 |
+| tests/test_lines.py | every segment line and the class line of every bit history, line PWL edges and the bench line drivers |
 | tests/test_outstage.py | at most 150 devices in tx_outstage's schematic and in Magic's extraction of its layout, the same count in the merged extraction, each txp port's capacitance against its txn twin |
 | tests/test_layout_finish.py | the resistor layers that layout/finish.py adds, on a small GDS, and its refusal of bad resistor lists |
 | tests/test_outstage_bench.py | the outstage bench's code search, return loss, worst state and gate levels on known answers, and its refusal of bad records |
@@ -408,7 +409,7 @@ Eight faults are planted by signoff in a copy of the project, each a patch in te
 | zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in the whole run's fault check) |
 | zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in the whole run's fault check) |
 | s8_data_swapped | s8's data and data_b swapped on its instance line | the pads' impedance test at tt, test_pad_impedance[tt] of tests/test_driver.py (pull-up 134.7 ohm against 45 to 55); the model's eye stayed over its limit with this slip |
-| fault_ripple | tx_balance's select gate fed from the class line itself, one inversion short, so each leg set bleeds outside its class | supply ripple (24.87 to 33.62% at the six points in the whole run's fault check, against 3.91 to 7.52% clean) |
+| fault_ripple | tx_balance's select gate fed from its input line itself, one inversion short, so each leg set bleeds outside the bits it serves | the bleed test at tt, test_bleed_only_in_its_classes of tests/test_bleed.py (a transition after a transition gains 3.01 pC of bleed at the top codes against 0.01 pC clean, schematic) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
 
 The design review of the plan and what covers each finding is in doc/design_review.rst. Design
