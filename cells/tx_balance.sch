@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {tx_balance: off-pad bleed from vddtx to vss in the bits of one class, four binary legs} -700 -400 0 0 0.4 0.4 {}
-T {One instance a leg set, switched by its class line. Each leg is 2^n copies of one unit (rppd 1 um by 16.9 um in series with a 2 um NMOS), so the steps stay binary at every corner. The unit draws about 0.25 mA at tt (0.1 pC in a 400 ps bit).} -700 -360 0 0 0.25 0.25 {}
+T {tx_balance: off-pad bleed from vddtx to vss in the bits its line marks, four binary legs} -700 -400 0 0 0.4 0.4 {}
+T {One instance a leg set, switched by its line (trans_b for every non-transition bit, trans_steady for a transition after one). Each leg is 2^n copies of one unit (rppd 1 um by 16.9 um in series with a 2 um NMOS), so the steps stay binary at every corner. The unit draws about 0.25 mA at tt (0.1 pC in a 400 ps bit).} -700 -360 0 0 0.25 0.25 {}
 T {The path from the class line to a leg gate has the shunt-gate path's stages, a line inverter, a select gate, two inverters, the input inverter, a code select and a two-inverter taper, six inversions, so a leg conducts while its class line is high and in the same window as the shunt gates. Each leg's code select passes the shared arm node only while its code bit is high, so a leg at code 0 never switches. The gates are on vdd, never on vddtx.} -700 -330 0 0 0.25 0.25 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=cls}
 C {ipin.sym} -700 40 0 0 {name=p2 lab=b0}
