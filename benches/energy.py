@@ -24,14 +24,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import driver_power  # noqa: E402
 import lane  # noqa: E402
-from sst_tx import balance, deemph, drivestate, prbs  # noqa: E402
+from sst_tx import balance, deemph, drivestate, parallel, prbs  # noqa: E402
 
 SETTING = 16
 BIT_RATE = 1 / lane.UI
 CLOCK_WORD = 16 * lane.UI
-# eight clk_word periods, 128 bits: a whole PRBS7 period and one bit, so the bleed and the class lines
-# are averaged over the pattern and the clocks over whole periods
+# Eight clk_word periods, 128 bits: a whole PRBS7 period and one bit, so the bleed and the class
+# lines are averaged over the pattern and the clocks over whole periods. They are measured as four
+# runs of two periods side by side, each with the pattern advanced by the bits of the runs before
+# it, so that the windows tile 128 consecutive bits and no single transient sets the bench's time.
 MEASURE_WORDS = 8
+PARTS = 4
 SETTLE_UI = 8
 
 # tx_top's supply domains and the lane deck's source on each
@@ -254,36 +257,56 @@ def run(corner, folder):
                              lane.drive(0, codes["pu"], codes["pd"], track), aggressors=False)
     drive = lane.drive(SETTING, codes["pu"], codes["pd"], track)
 
-    # the measured window holds whole clk_word periods once the first word has reached the pads
+    # each part's window holds whole clk_word periods once the first word has reached the pads
     start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI
-    stop = start + MEASURE_WORDS * CLOCK_WORD
-    words = int(np.ceil(stop / lane.WORD)) + 1
-    sent = prbs.prbs(lane.VICTIM[0], 8 * words, lane.VICTIM[1])
-    boundaries = timing.word_edge + (np.arange(words) - 0.5) * lane.WORD
-    data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
+    stop = start + MEASURE_WORDS // PARTS * CLOCK_WORD
     netlist_text = Path(blocks.netlist).read_text()
     data_vectors, shunt_vectors = predriver_vectors(netlist_text)
     design = metered_design(blocks, netlist_text, folder)
+    tasks = {f"part{index}": (part_powers, (corner, folder / f"part{index}", design, vdd, drive, timing, start, stop,
+                                            index * MEASURE_WORDS // PARTS * 16, data_vectors, shunt_vectors), {})
+             for index in range(PARTS)}
+    done = parallel.run(tasks)
+    parts = [done[label][0] for label in tasks]
+    powers = {name: np.mean([part[0][name] for part in parts]) for name in DOMAINS}
+    blocks_power = {name: np.mean([part[1][name] for part in parts]) for name in parts[0][1]}
+
+    result = {"pj_per_bit": pj_per_bit(powers)}
+    result.update({f"{ROWS.get(name, name)}_mw": value * 1e3 for name, value in powers.items()})
+    result.update({f"{name}_mw": value * 1e3 for name, value in blocks_power.items()})
+    result.update({"bits": int(round(PARTS * (stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
+                   "track": deemph.TRACKS.index(track)})
+    result.update({f"balance_{name}": int(value) for name, value in zip(balance.CLASSES, drive.bal)})
+    result["cpu_s"] = codes["cpu"] + timing.cpu + sum(cpu for _, cpu in done.values())
+    return result
+
+
+def part_pattern(words, shift):
+    """The victim's PRBS7 bits for a run of the given lane words, advanced by shift bits."""
+    if shift < 0 or shift % 8:
+        raise EnergyError(f"a part's pattern moves by whole lane words, not {shift} bits")
+    return prbs.prbs(lane.VICTIM[0], 8 * words + shift, lane.VICTIM[1])[shift:]
+
+
+def part_powers(corner, folder, design, vdd, drive, timing, start, stop, shift, data_vectors, shunt_vectors):
+    """Domain and block powers in W over [start, stop] of one run, its pattern advanced by shift bits."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    words = int(np.ceil(stop / lane.WORD)) + 1
+    sent = part_pattern(words, shift)
+    boundaries = timing.word_edge + (np.arange(words) - 0.5) * lane.WORD
+    data = [lane.pwl(lane.nrz(sent[i::8] * vdd, boundaries, lane.PIN_EDGE)) for i in range(8)]
     meters = {**meter_names(DRIVER_PATH, METERS), **meter_names("xtop", {"line": LINE_METER})}
     probes = [f"i(v{source})" for source in DOMAINS.values()] + list(meters.values()) + data_vectors + shunt_vectors
-    text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}", lane.spice.header_file(corner, folder),
+    text = lane.deck(f"sst_tx energy, {corner}, setting {SETTING}, bits {shift} on", lane.spice.header_file(corner, folder),
                      design, vdd, drive, data, None, stop + lane.UI, probes, "energy.txt")
     for source in DOMAINS.values():
         if f"\nv{source} {source} " not in text:
             raise EnergyError(f"the lane deck has no source v{source} of its own")
-    waves, cpu = lane.simulate(text, folder, "energy", "energy.txt", stop + lane.UI)
+    waves, _ = lane.simulate(text, folder, "energy", "energy.txt", stop + lane.UI)
     currents = {name: waves[f"i(v{source})"] for name, source in DOMAINS.items()}
     powers = mean_power(waves["time"], currents, vdd, start, stop)
-    result = {"pj_per_bit": pj_per_bit(powers)}
-    result.update({f"{ROWS.get(name, name)}_mw": value * 1e3 for name, value in powers.items()})
-    time = waves["time"]
-    parts = split_power(time, waves, meters, data_vectors, shunt_vectors, powers, vdd, start, stop)
-    result.update({f"{name}_mw": value * 1e3 for name, value in parts.items()})
-    result.update({"bits": int(round((stop - start) / lane.UI)), "pu_code": codes["pu"], "pd_code": codes["pd"],
-                   "track": deemph.TRACKS.index(track)})
-    result.update({f"balance_{name}": int(value) for name, value in zip(balance.CLASSES, drive.bal)})
-    result["cpu_s"] = codes["cpu"] + timing.cpu + cpu
-    return result
+    return powers, split_power(waves["time"], waves, meters, data_vectors, shunt_vectors, powers, vdd, start, stop)
 
 
 def main(argv=None):

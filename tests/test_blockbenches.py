@@ -653,6 +653,21 @@ def test_energy_of_known_currents():
     assert energy.pj_per_bit(powers) == pytest.approx(13.2e-3 * 1.2 / 2.5e9 * 1e12, rel=1e-4)
 
 
+def test_energy_parts_tile_consecutive_bits():
+    import energy
+    from sst_tx import prbs
+    bits_a_part = energy.MEASURE_WORDS // energy.PARTS * 16
+    first = 40
+    whole = prbs.prbs(lane.VICTIM[0], first + energy.PARTS * bits_a_part + 16, lane.VICTIM[1])
+    parts = [energy.part_pattern(12, index * bits_a_part) for index in range(energy.PARTS)]
+    windows = np.concatenate([part[first:first + bits_a_part] for part in parts])
+    assert energy.PARTS * bits_a_part >= 127
+    assert np.array_equal(windows, whole[first:first + energy.PARTS * bits_a_part])
+    # a part one bit off the lane words would break the 8:1 framing
+    with pytest.raises(energy.EnergyError):
+        energy.part_pattern(12, 3)
+
+
 def test_energy_refuses_missing_or_wrong_records():
     import energy
     time = np.linspace(0, 20e-9, 2001)
