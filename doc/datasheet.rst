@@ -392,21 +392,21 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 505.1 mVppd
-     - 418.0 mVppd
-     - 554.7 mVppd
+     - 505.2 mVppd
+     - 416.8 mVppd
+     - 554.6 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
      - 0.861 UI
-     - 0.804 UI
-     - 0.853 UI
+     - 0.803 UI
+     - 0.854 UI
      - at least 0.6 UI
      - extracted
      - lane bench
    * - de-emphasis setting, aggressor phase and shunt track of the lane
-     - 11, 0.4375 UI, strong
+     - 10, 0.4375 UI, nominal
      - 11, 0.4375 UI, nominal
      - 10, 0.5 UI, strong
      -
@@ -414,8 +414,8 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
      - 410.4 mVppd, 0.774 UI
-     - 345.6 mVppd, 0.746 UI
-     - 448.6 mVppd, 0.772 UI
+     - 345.2 mVppd, 0.745 UI
+     - 448.7 mVppd, 0.773 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
@@ -428,8 +428,8 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - model bench
    * - model eye height against transistors, same bits
      - 0.1%
-     - 4.5%
-     - 0.9%
+     - 4.7%
+     - 0.8%
      - within 20%
      - model and extracted
      - lane bench
@@ -448,7 +448,7 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 49.0 to 50.5 ohm
+     - 48.8 to 50.5 ohm
      -
      -
      - 45 to 55 ohm
@@ -471,14 +471,14 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - outstage bench (signoff/tx_outstage.toml)
    * - largest de-emphasis error from nominal, settled states and isolated non-transition bits,
        -40 / 105 C
-     - 0.23 / 0.45 dB
-     - 0.31 / 0.32 dB
-     - 0.27 / 0.32 dB
+     - 0.23 / 0.29 dB
+     - 0.29 / 0.29 dB
+     - 0.30 / 0.33 dB
      - at most 0.5 dB
      - extracted
      - deemph bench
    * - the same, settled states alone
-     - 0.23 / 0.30 dB
+     - 0.23 / 0.29 dB
      - 0.19 / 0.14 dB
      - 0.19 / 0.18 dB
      -
@@ -492,28 +492,36 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - deemph bench
    * - de-emphasis of setting 16, -40 / 105 C
-     - 6.25 / 5.78 dB
+     - 6.25 / 6.30 dB
      - 6.12 / 5.91 dB
      - 6.03 / 6.05 dB
      - at least 5.5 dB
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 7.42 / 4.04%
-     - 6.07 / 7.52%
-     - 4.38 / 3.91%
+     - 6.91 / 5.47%
+     - 6.60 / 7.04%
+     - 5.51 / 4.17%
      - at most 10%
      - extracted
-     - supply bench, 127 bits of PRBS7, balance codes (steady_trans, steady_steady, trans_steady)
-       11, 12, 3 and 15, 14, 2 at tt, 11, 12, 4 and 11, 12, 3 at slow, 15, 14, 2 at fast
+     - supply bench, 127 bits of PRBS7, output-stage supply (vddtx), balance codes (steady,
+       trans_steady) 11, 4 at tt and slow, 14, 1 at fast, fitted at these six points and at tt
+       and 25 C
+   * - supply ripple at setting 16 in 3 mismatch samples, 25 C, each calibrated on its own replica
+     - 6.92, 5.86 and 6.46%
+     -
+     -
+     - at most 10%
+     - extracted
+     - supply bench, output-stage supply (vddtx); the balance fit never saw these samples
    * - energy per bit at setting 16
-     - 9.79 pJ/bit
+     - 8.88 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
      - extracted
-     - energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits,
-       tx_balance at codes 15, 14, 2
+     - energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits
+       (a whole PRBS7 period), tx_balance at codes 11, 4
    * - pad edge, 20 to 80%, setting 0
      - 62.0 to 62.1 ps
      - 87.5 to 90.8 ps
@@ -524,28 +532,28 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
    * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
      - 4.0 ps
      - 0.5 ps
-     - 10.9 ps (s2a and s2b, in the split pair of setting 16)
+     - 7.6 ps (s2a, s2b)
      - none (design target 5 ps at fast, missed there)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - worst dead time, every leg of both pads
      - 5.2 ps
-     - 17.9 ps (s1)
-     - 3.8 ps
+     - 17.8 ps (s1)
+     - 3.5 ps
      - none (design target 15 ps at slow, missed there)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt turn-on against its leg's drive turn-off, furthest either side
-     - 12.6 ps
-     - -29.2 ps (s2a, ahead)
-     - 13.8 ps
+     - 10.9 ps
+     - -33.7 ps (s1)
+     - 13.5 ps
      - none (design target within 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt turn-off against its leg's drive turn-on, furthest either side
-     - 13.6 ps
-     - -34.9 ps (s4, ahead)
-     - 19.3 ps
+     - 12.4 ps
+     - -35.6 ps (s4)
+     - 17.1 ps
      - none (design target within 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
@@ -557,9 +565,9 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - schematic
      - tests/test_driver.py in the whole run
    * - line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16
-     - 2.1 to 2.2 ps
-     - 5.8 to 6.4 ps
-     - 2.4 ps
+     - 1.8 to 2.2 ps
+     - 5.6 to 6.3 ps
+     - 1.0 to 1.1 ps
      - none (design target 5 ps, missed at slow)
      - schematic
      - tests/test_driver.py in the whole run
@@ -889,9 +897,12 @@ its own class line trans_steady), each with its own code. A transition after a t
 the most and gets no bleed. The two classes of non-transition bits, after a transition and after a
 non-transition bit, draw the same charge within 2% once the legs switch in the shunt gates' window,
 so one set serves both. The codes come from the balance table by setting and shunt track
-(see Pins for bal_code). The ripple row holds at every corner at -40 and 105 C (Electrical
-characteristics). The table was also checked between the corners and in mismatch, on the extracted
-output stage at setting 16, each point on the codes and track that zqcal finds there:
+(see Pins for bal_code). The codes of setting 16 were fitted on supply-bench runs at the seven
+corner points (every corner at -40 and 105 C and tt at 25 C), and the ripple row holds at the six
+of them that it judges (Electrical characteristics). Three tt mismatch samples, each calibrated on
+its own replica and never seen by the fit, are judged by the row supply_ripple_mismatch. Both rows
+measure the charge drawn from the output-stage supply vddtx in each bit, at setting 16, on the
+extracted output stage and the codes and track that zqcal finds:
 
 .. list-table::
    :header-rows: 1
@@ -900,51 +911,30 @@ output stage at setting 16, each point on the codes and track that zqcal finds t
      - Track
      - Balance codes
      - Ripple
-   * - tt, -40 C, 1.26 V
-     - strong
-     - 15, 14, 2
-     - 3.53%
-   * - tt, 105 C, 1.14 V
-     - strong
-     - 15, 14, 2
-     - 4.48%
-   * - tt, -40 C, 1.14 V
-     - nominal
-     - 11, 12, 3
-     - 8.31%
-   * - tt, 105 C, 1.26 V
-     - strong
-     - 15, 14, 2
-     - 3.96%
-   * - fast, 105 C
-     - strong
-     - 15, 14, 2
-     - 3.91%
    * - tt, 25 C, mismatch sample 1 (codes 25/22)
-     - strong
-     - 15, 14, 2
-     - 2.94%
+     - nominal
+     - 11, 4
+     - 6.92%
    * - tt, 25 C, mismatch sample 2 (codes 28/21)
      - nominal
-     - 11, 12, 3
-     - 7.44%
+     - 11, 4
+     - 5.86%
    * - tt, 25 C, mismatch sample 3 (codes 28/22)
-     - strong
-     - 15, 14, 2
-     - 4.62%
+     - nominal
+     - 11, 4
+     - 6.46%
 
-The between-corner points come from ``signoff sim signoff/sst_tx.toml supply --corner tt --at
-vdd=1.26`` and ``--at vdd=1.14`` (supply bench, 127 bits of PRBS7), the samples from ``--samples
-3`` (the kit's mismatch models with signoff's fixed seeds 1 to 3, at 25 C), on the cells and
-table of commit 6177655. Only the corner points are part of the
-whole run.
+The samples come from the whole run of commit 3c0a861 (the kit's mismatch models with signoff's
+fixed seeds 1 to 3). The points between the corners (tt at -40 and 105 C with 1.14 and 1.26 V,
+3.53 to 8.31% on the three-set tx_balance of commit 6177655) were not run again on the two sets.
 
 Energy
 ------
 
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
-16, on the codes and shunt track that zqcal finds on the tt replica (26/21, strong). The energy
-bench splits each domain by the blocks on it (32 bits, extracted output stage, the whole run of commit 163b731):
+16, on the codes and shunt track that zqcal finds on the tt replica (26/21, nominal). The energy
+bench averages 128 bits, a whole PRBS7 period and one bit, and splits each domain by the blocks on
+it (extracted output stage, the whole run of commit 3c0a861):
 
 .. list-table::
    :header-rows: 1
@@ -954,41 +944,40 @@ bench splits each domain by the blocks on it (32 bits, extracted output stage, t
      - Power at tt
    * - clocks
      - vdd_ck
-     - 2.360 mW
+     - 2.248 mW
    * - serializer (8:4, 4:2 and previous-slot stages)
      - vdd_ser
-     - 0.173 mW
+     - 0.162 mW
    * - line decode, stream flops and line multiplexers
      - vdd_ser
-     - 1.166 mW
+     - 0.987 mW
    * - segment logic
      - vdd
-     - 1.177 mW
+     - 1.006 mW
    * - pre-driver data chains
      - vdd
-     - 2.752 mW
+     - 2.977 mW
    * - pre-driver shunt-gate chains
      - vdd
-     - 6.820 mW
+     - 4.598 mW
    * - tx_balance logic
      - vdd
-     - 0.458 mW
+     - 0.289 mW
    * - tx_balance legs
      - vddtx
-     - 2.603 mW
+     - 1.931 mW
    * - output stage
      - vddtx
-     - 6.970 mW
+     - 8.000 mW
 
 The pre-drivers', tx_balance's and the line stage's currents are read through a 1 mohm meter
 resistor on their supply pins in the energy deck's copies of tx_driver and tx_top. The pre-drivers'
 share is split between their shunt-gate and data chains by the channel currents of their PMOS, which
 read up to a third over the supply current and serve only for that ratio. The plan allocates 2.5 mW
 to the data chains, 3.0 mW to the shunt-gate chains, 1.0 mW to tx_balance and 1.0 mW to the line
-decode, line multiplexers and segment selection. The strong track shunts on s8, s4, s2a and s1 at
-setting 16 (the nominal one on s8 and s4), so every one of those segments' shunt chains switches
-on each change between a transition and a non-transition bit, and the strong track's steady
-classes take balance codes 15 and 14. The whole comes to 9.79 pJ/bit.
+decode, line multiplexers and segment selection. The nominal track shunts on s8 and s4 at setting
+16, so only their shunt chains switch on each change between a transition and a non-transition bit
+(the strong track, which tt took before, also shunts s2a and s1). The whole comes to 8.88 pJ/bit.
 
 The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7 on the
 fixed codes. ``make driver-power`` on the inverter pre-drivers gives 1.016 mW for the segment

@@ -43,52 +43,54 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 163b731 with an empty HOME, on eight cores; the runs of commits a781ebd and 1c71205
-gave the same spec table in every row and point (doc/ci_time.rst).
+clone of commit 3c0a861 with an empty HOME, on eight cores, with no run shared between benches
+(doc/ci_time.rst). The commits after it change the docs, the title texts of tx_balance's schematic
+and the energy bench, which now measures its 128 bits in four runs side by side (8.878 pJ/bit in
+`signoff sim signoff/sst_tx.toml energy --corner tt` against 8.879 pJ/bit in one run).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 505.1 mVppd | 418.0 mVppd | 554.7 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.861 UI | 0.804 UI | 0.853 UI | 0.6 UI | extracted output stage, lane bench |
-| setting and aggressor phase chosen by the model, shunt track | 11, 0.4375 UI, strong | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 410.4 mVppd, 0.774 UI | 345.6 mVppd, 0.746 UI | 448.6 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| eye height at the far-end pad | 505.2 mVppd | 416.8 mVppd | 554.6 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.861 UI | 0.803 UI | 0.854 UI | 0.6 UI | extracted output stage, lane bench |
+| setting and aggressor phase chosen by the model, shunt track | 10, 0.4375 UI, nominal | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
+| model eye height and width at 1e-12, worse of even and odd bits | 410.4 mVppd, 0.774 UI | 345.2 mVppd, 0.745 UI | 448.7 mVppd, 0.773 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
 | crosstalk-only closure | 193 mVppd | 178 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.1% | 4.5% | 0.9% | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 410.6 / 410.4 mVppd | 346.1 / 345.6 mVppd | 448.6 / 449.4 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.4 mVppd) | 4.5% (AMI 436.6 mVppd) | 5.5% (AMI 524.3 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 908 s | 845 s | 957 s | transient at most 8 s a bit (met: 3.7, 3.6 and 4.1 s); block runs and model at most 300 s (missed: 382, 343 and 380 s) | lane bench, inside the whole run of commit 163b731 |
+| model eye against transistors, same bits | 0.1% | 4.7% | 0.8% | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 410.5 / 410.4 mVppd | 346.1 / 345.2 mVppd | 448.7 / 449.0 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.4 mVppd) | 4.7% (AMI 436.3 mVppd) | 5.4% (AMI 524.3 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 1489 s | 1431 s | 1602 s | transient at most 8 s a bit (met: 5.9, 5.6 and 6.4 s); block runs and model at most 300 s (missed: 661, 643 and 710 s) | lane bench, inside the whole run of commit 3c0a861, which made every block run itself |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
-| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 strong | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 49.0 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (3 samples took the nominal track, 7 the strong) |
+| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 nominal | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
+| impedance in 10 mismatch samples | 48.8 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (all 10 samples took the nominal track) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
-| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.47 dB | 0.29 / 0.29 dB | 0.30 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
-| de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.30 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
+| de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.29 dB | 0.29 / 0.29 dB | 0.30 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
+| de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.29 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
-| deepest setting, -40 / 105 C | 6.25 / 5.78 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 7.42 / 4.04% | 6.07 / 7.52% | 4.38 / 3.91% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 |
-| balance codes at setting 16 (steady_trans, steady_steady, trans_steady), -40 / 105 C | 11, 12, 3 / 15, 14, 2 | 11, 12, 4 / 11, 12, 3 | 15, 14, 2 / 15, 14, 2 | | balance table, supply bench |
-| supply ripple between the corners | 3.53% at -40 C and 1.26 V, 4.48% at 105 C and 1.14 V (also 8.31% at -40 C and 1.14 V, 3.96% at 105 C and 1.26 V) | | 3.91% at 105 C | 10% | extracted output stage, `signoff sim ... supply --corner tt --at vdd=...` on the cells and table of commit 6177655 |
-| supply ripple in 3 mismatch samples, 25 C | 2.94, 7.44 and 4.62% (strong, nominal and strong track) | | | 10% | extracted output stage, `signoff sim ... supply --corner tt --samples 3` (seeds 1 to 3), same cells and table |
-| energy per bit at setting 16, tx_balance on | 9.79 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and strong track, tx_top into the channel, 32 bits, balance codes 15, 14, 2 |
+| deepest setting, -40 / 105 C | 6.25 / 6.30 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 6.91 / 5.47% | 6.60 / 7.04% | 5.51 / 4.17% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 on vddtx; the balance codes were fitted at these six points and at tt, 25 C |
+| balance codes at setting 16 (steady, trans_steady), -40 / 105 C | 11, 4 / 11, 4 | 11, 4 / 11, 4 | 14, 1 / 14, 1 | | balance table, supply bench |
+| supply ripple between the corners | not run on the two-set tx_balance (on the three-set cell of commit 6177655: 3.53 to 8.31% at tt, -40 and 105 C, 1.14 and 1.26 V) | | | 10% | |
+| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 6.92, 5.86 and 6.46% (codes 25/22, 28/21 and 28/22, all on the nominal track) | | | 10% | extracted output stage, supply bench, supply_ripple_mismatch (seeds 1 to 3); the balance fit never saw these samples |
+| energy per bit at setting 16, tx_balance on | 8.88 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 11, 4 |
 | logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.271 / 0.236 ns | 0.994 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.270 / 0.209 ns | 0.994 / 0.060 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 10.9 ps (s2a, s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
-| worst dead time, every leg of both pads | 5.2 ps | 17.9 ps (s1) | 3.8 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
-| shunt turn-on against its leg's drive turn-off, furthest either side | 12.6 ps | -29.3 ps (s2a) | 13.8 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
-| shunt turn-off against its leg's drive turn-on, furthest either side | 13.6 ps | -34.9 ps (s4) | 19.3 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 7.6 ps (s2a, s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
+| worst dead time, every leg of both pads | 5.2 ps | 17.8 ps (s1) | 3.5 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-on against its leg's drive turn-off, furthest either side | 10.9 ps | -33.7 ps (s1) | 13.5 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-off against its leg's drive turn-on, furthest either side | 12.4 ps | -35.6 ps (s4) | 17.1 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
-| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 2.1 to 2.2 ps | 5.8 to 6.4 ps | 2.4 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
+| line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 1.8 to 2.2 ps | 5.6 to 6.3 ps | 1.0 to 1.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
 | pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
-| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and strong track | 2.752 mW and 6.820 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 32 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents (`signoff sim ... energy --corner tt`) |
-| tx_balance at setting 16, logic and legs | 0.458 mW and 2.603 mW | | | 1.0 mW planned (over) | same run |
+| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and nominal track | 2.977 mW and 4.598 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 128 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents |
+| tx_balance at setting 16, logic and legs | 0.289 mW and 1.931 mW | | | 1.0 mW planned (over) | same run |
 | the same on the fixed codes 25/20, nominal track | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
@@ -119,31 +121,32 @@ moves more charge through vddtx on its inner and shunt nodes, which the static d
 not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW against 7.92 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
-The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the strong
-track, and each domain by the blocks on it (energy bench in the whole run of commit 163b731, 32 bits,
-extracted output stage):
+The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the nominal
+track, and each domain by the blocks on it (energy bench in the whole run of commit 3c0a861, 128
+bits, a whole PRBS7 period, extracted output stage):
 
 | block | supply | power at tt |
 |---|---|---|
-| clocks | vdd_ck | 2.360 mW |
-| serializer (8:4, 4:2 and previous-slot stages) | vdd_ser | 0.173 mW |
-| line decode, stream flops and line multiplexers | vdd_ser | 1.166 mW |
-| segment logic | vdd | 1.177 mW |
-| pre-driver data chains | vdd | 2.752 mW |
-| pre-driver shunt-gate chains | vdd | 6.820 mW |
-| tx_balance logic | vdd | 0.458 mW |
-| tx_balance legs | vddtx | 2.603 mW |
-| output stage | vddtx | 6.970 mW |
+| clocks | vdd_ck | 2.248 mW |
+| serializer (8:4, 4:2 and previous-slot stages) | vdd_ser | 0.162 mW |
+| line decode, stream flops and line multiplexers | vdd_ser | 0.987 mW |
+| segment logic | vdd | 1.006 mW |
+| pre-driver data chains | vdd | 2.977 mW |
+| pre-driver shunt-gate chains | vdd | 4.598 mW |
+| tx_balance logic | vdd | 0.289 mW |
+| tx_balance legs | vddtx | 1.931 mW |
+| output stage | vddtx | 8.000 mW |
 
-That is 9.79 pJ/bit. The pre-drivers', tx_balance's and the line stage's currents are read through
+That is 8.88 pJ/bit. The pre-drivers', tx_balance's and the line stage's currents are read through
 a meter resistor on their supply pins in the energy deck's copies of tx_driver and tx_top, and the
 pre-drivers' share is split between the shunt-gate and data chains by the channel currents of their
 PMOS (Design failures, Energy split from device currents written as their last value). The retimed
-lines put fifteen multiplexers on ck, which is why the clocks take more than twice their earlier
-0.98 mW. The strong track shunts on s8, s4, s2a and s1 at setting 16, the nominal one on s8 and s4
-only, so the shunt-gate chains are over the plan's 3.0 mW (Design failures, Shunt-gate chains over
-their allocation on the strong track). tx_balance takes 3.06 mW against the plan's 1.0 mW, because
-the strong track's steady classes need codes 15 and 14.
+lines put thirteen multiplexers on ck, which is why the clocks take more than twice their earlier
+0.98 mW. tt now calibrates onto the nominal track, which shunts only s8 and s4 at setting 16, so
+the shunt-gate chains fell from 6.820 to 4.598 mW and tx_balance from 3.06 to 2.22 mW (codes 11 and
+4 against 15, 14 and 2 on the strong track), against the landing before. Both are still over the
+plan's 3.0 and 1.0 mW. The output stage draws 8.00 mW against 6.97 mW, on another track and over
+another window of the pattern, and the two causes were not measured apart.
 
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic with the inverter pre-drivers): segment logic
