@@ -286,14 +286,15 @@ All figures come from the schematic at tt unless they say otherwise.
        NAND and NOR pre-drivers), against the plan's 2.5 mW and 3.0 mW for the two chains
      - same target, schematic
    * - pre-driver data chains and shunt-gate chains in tx_top, on zqcal's codes 26/21 and the
-       strong track
-     - 2.752 mW and 6.820 mW, 1.177 mW for the segment logic and 0.458 mW for tx_balance's logic
-       on the same vdd, and 2.603 mW in tx_balance's legs; both chains are over the plan
-     - energy bench, tt, 32 bits, extracted output stage, each block's supply pins metered and the
-       pre-drivers' share split by the channel currents of their PMOS
+       nominal track
+     - 2.977 mW and 4.598 mW, 1.006 mW for the segment logic and 0.289 mW for tx_balance's logic
+       on the same vdd, and 1.931 mW in tx_balance's legs; both chains are over the plan (6.820 and
+       2.752 mW, tx_balance 0.458 and 2.603 mW, on the strong track and 32 bits before)
+     - energy bench, tt, 128 bits, extracted output stage, each block's supply pins metered and the
+       pre-drivers' share split by the channel currents of their PMOS (whole run of commit 3c0a861)
    * - devices of tx_driver and tx_top
-     - 2002 and 3063 with the two gated tx_balance sets, of which 1966 and 3027 are MOSFETs (PSP
-       instances). 2086 and 3267 with the three sets before (2046 and 3227 MOSFETs), 1948 and 3129
+     - 2000 and 3061 with the two gated tx_balance sets and no load inverter on trans_b in tx_segdrv,
+       of which 1964 and 3025 are MOSFETs (PSP instances), 2002 and 3063 with that inverter. 2086 and 3267 with the three sets before (2046 and 3227 MOSFETs), 1948 and 3129
        with tx_balance keyed on trans_b, 1644 and 2825 on the NAND and NOR pre-drivers and tx_seglate
      - counted from the netlists of commit acdded3 by the same bench's device count (MOSFETs by a
        flattening of the same netlists)
@@ -320,7 +321,9 @@ All figures come from the schematic at tt unless they say otherwise.
    * - supply ripple at setting 16, -40 and 105 C
      - 6.81% and 5.42% at tt with the two gated sets on codes (11, 4), nominal track, extracted
        output stage (superposition of the table's runs predicted 6.81% and 5.55%); three mismatch
-       samples 6.38 to 6.89%. 7.42% at -40 C with tx_balance by class (three sets, strong track at
+       samples 6.38 to 6.89%. In the whole run of commit 3c0a861 (tx_segdrv without its trans_b load
+       inverter) 6.91% and 5.47% at tt, 6.60% and 7.04% at slow, 5.51% and 4.17% at fast, and the
+       three samples 5.86 to 6.92%. 7.42% at -40 C with tx_balance by class (three sets, strong track at
        the time), 14.9% with no tx_balance on the schematic
      - benches/supply.py, 127 bits of PRBS7 (signoff sim supply --corner tt on commit acdded3,
        1,605 CPU s for the five points)
