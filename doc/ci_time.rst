@@ -243,6 +243,14 @@ runs.
      - sst_tx spec 1173 s, faults 1212 s; tx_outstage beside it
      - 2420 s, 40.3 minutes (CPU: user 13,616 s, system 160 s)
      - as the run of 1c71205, with the same values.csv; SIGNOFF PASS for tx_outstage
+   * - no run store, tt on the nominal track, two balance leg sets, energy over 128 bits, fault_ripple
+       as a test at tt, clean clone of 3c0a861 on eight cores (four energy runs of the next commit
+       beside it for its last 13 minutes)
+     - 3319 s (779 passed, 19 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 2952 s, faults 658 s; tx_outstage beside it
+     - 3672 s, 61.2 minutes (CPU: user 25,788 s, system 240 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (30 of 45 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 8 of 8 faults caught; lane CPU 1489, 1431 and 1602 s; SIGNOFF PASS for tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1031,3 +1039,81 @@ misses, 2,537 CPU s) ending before it. Its last lines are SIGNOFF OPEN for sst_t
 items, the 15 open ones the 3 Gb/s rows; faults 8 of 8, fault_ripple 24.87 to 33.62%) and SIGNOFF
 PASS for tx_outstage, and its values.csv is that of 1c71205 in every row and point. It is 1,776 CPU s
 over the 12,000 s budget, so a 2-core machine would need at least 115 minutes for it.
+
+No run store
+------------
+
+The run store is gone, so every bench and every test makes each run it reads (Design review, row
+52). The clean clone of commit 3c0a861 (``time env HOME=<empty> CI=true bash .ci/run`` on all eight
+cores) took 3672 s (61.2 minutes) and 26,028 CPU s (user 25,788 s, system 240 s), which misses the
+45 minutes aimed at and the 12,000 CPU s budget by far. For its first 41 minutes nothing else ran
+on the machine; for the last 13 minutes of the spec phase a check of the next commit's energy bench
+(four ngspice runs) ran beside it. The set-up took 60 s and the sign-off of sst_tx 3612 s (spec
+2952 s, faults 658 s), and ``make test`` (779 passed, 19 listed misses, eight workers at nice 19)
+ended just before it, at 3319 s. SIGNOFF OPEN for sst_tx with every 2.5 Gb/s row met (30 of 45 spec
+items, supply_ripple_mismatch met at 5.86 to 6.92%), 8 of 8 faults caught, and SIGNOFF PASS for
+tx_outstage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made
+   * - lane
+     - 3
+     - 4,522 s (1489, 1431 and 1602 s; the transients 828, 788 and 892 s, the block runs and model
+       661, 643 and 710 s)
+     - 40
+   * - model
+     - 3
+     - 2,004 s (664, 638 and 703 s)
+     - 37
+   * - deemph
+     - 6
+     - 3,722 s (583 to 669 s a point)
+     - 54
+   * - zcal
+     - 16
+     - 3,115 s
+     - 96
+   * - supply
+     - 9 (six corner points, three mismatch samples)
+     - 2,869 s (296 to 345 s a point)
+     - 27
+   * - rloss
+     - 6
+     - 437 s
+     - 18
+   * - energy
+     - 1
+     - 981 s (one transient of 128 bits, with its codes and timing runs)
+     - 5
+   * - faults: s15_data_swapped (model bench), pd_code_reversed (zcal), fault_ripple (test)
+     - 3, 6 and 1
+     - 1,673 s, 476 s and 135 s
+     -
+   * - make test
+     -
+     - 3,867 s by the module table (tests/test_driver.py 1,663 s, tests/test_serializer.py 1,301 s,
+       tests/test_clocks.py 229 s, tests/test_lane_deck.py 174 s, tests/test_bleed.py 128 s)
+     -
+
+The same decks took more CPU than in the run of commit 163b731 (the lane's transient 828 against
+about 540 s at tt, tests/test_driver.py 1,663 against 1,143 s), although tx_top holds 3,025 PSP
+instances against 3,227, so the machine gave each process less that hour. The balance-table
+generator showed the same earlier in the day: its 28 supply runs took 12,153 CPU s with about nine
+runs on the eight cores and its 21 runs 6,611 s with fewer beside them, against about 5,000 s for
+28 runs on an idle machine. The shape of the run is what sets the wall time, though. signoff takes
+the points in the order of the locked rows, so the energy bench started about 37 minutes in, and
+its one transient of 128 bits (about 1,000 CPU s) ran on after every other spec point had ended.
+The commit after this run splits it into four runs of two clk_word periods side by side, each with
+the pattern advanced by the bits of the runs before it, so the windows tile the same 128 bits:
+``signoff sim signoff/sst_tx.toml energy --corner tt`` gave 8.878 pJ/bit against 8.879 pJ/bit in
+one run, in 1,557 CPU s and 8 runs against 981 s and 5 runs, so it trades about 580 CPU s for a
+shorter tail. No whole run of that commit was made here. fault_ripple now fails
+tests/test_bleed.py at tt in 135 CPU s, in place of six supply runs one after another (1,140 CPU s
+and 19 minutes of the run of e721c02). No 2-core run of this landing was made; at 26,028 CPU s it
+could not finish within CI's 120 minutes on two cores.
+
