@@ -202,15 +202,13 @@ the model's on the same bits. The lane bench also writes its eye diagram into it
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
-in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes. The clean-clone run of
-commit e44be72 on eight cores took 24.3 minutes and 10,863 CPU s, against 13,594 CPU s for commit
-3806e70, and the same commit under `taskset -c 0,1` took 90.0 minutes and 10,722 CPU s. Most of the
-cut is runs that two benches made alike, which the run store now makes once. The clean clone of
-commit 1438ef5 took 30.3 minutes and 10,272 CPU s on six cores, and that of efe7016 26.2 minutes
-and 11,809 CPU s on eight. With tx_balance by class and its planted fault, the clean clone of
-commit 163b731 took 40.3 minutes and 13,776 CPU s on eight cores, which is over the budget: the
-fault adds about 1,140 CPU s of supply-bench runs, and the machine ran about 10% slower than in the
-run of efe7016. No 2-core run of it was made (doc/ci_time.rst, Supply balance by class).
+in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
+minutes on eight cores. Neither is met. With no run shared between benches, the clean clone of
+commit 3c0a861 took 61.2 minutes and 26,028 CPU s on eight cores, against 40.3 minutes and 13,776
+CPU s for commit 163b731, which read about 2,300 CPU s of its runs from the run store. Every bench
+took more CPU that hour than before on the same decks, and the energy bench's single transient of
+128 bits ran on after every other point of the spec phase (doc/ci_time.rst, No run store). No 2-core
+run was made.
 The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
 bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
