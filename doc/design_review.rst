@@ -561,7 +561,9 @@ Unless a row names another run, its figures come from the extracted output stage
        clean design's six supply runs)
      - the store and its tests are gone, and the balance-table generator no longer reads an earlier
        call's runs; every bench and test makes each run it reads
-     - CI without a store, each bench's CPU and ngspice runs in doc/ci_time.rst
+     - CI without a store, each bench's CPU and ngspice runs in doc/ci_time.rst: the clean clone
+       of commit 3c0a861 took 61.2 minutes and 26,028 CPU s on eight cores, over the 45 minutes
+       aimed at and the 12,000 CPU s budget (missed)
    * - 53
      - tt sat on the strong shunt track
      - serious
@@ -574,7 +576,8 @@ Unless a row names another run, its figures come from the extracted output stage
        (open, Design failures, Fast within the comparator offset of the strong bound)
      - ``make track-check`` (9 points, all on their needed track, schematic); deemph at tt on the
        nominal track 0.23 and 0.29 dB at -40 and 105 C (``signoff sim ... deemph --corner tt``,
-       against 0.23 and 0.47 dB on the strong track); supply and energy benches in the whole run
+       against 0.23 and 0.47 dB on the strong track); in the whole run of commit 3c0a861 tt takes
+       the nominal track at both temperatures, supply ripple 6.91 and 5.47% and energy 8.88 pJ/bit
    * - 54
      - Ripple judged only where its table was fitted
      - moderate
@@ -583,15 +586,15 @@ Unless a row names another run, its figures come from the extracted output stage
        a mismatch sample 7.44%)
      - the locked row supply_ripple_mismatch, three tt mismatch samples each calibrated on its own
        replica, which the fit never sees; the datasheet says where the codes were fitted
-     - supply_ripple_mismatch (6.38 to 6.89% in ``signoff sim ... supply --corner tt`` on the
-       two-set cell, before the whole run)
+     - supply_ripple_mismatch (5.86 to 6.92% in the whole run of commit 3c0a861, all three samples
+       on the nominal track)
    * - 55
      - Energy over 32 bits
      - moderate
      - the energy bench averaged bits 8 to 39, which hold 12% more bleed units a bit than the PRBS7
        period and 5% more class-line toggles
      - eight clk_word periods, 128 bits, a whole PRBS7 period and one bit
-     - the energy bench prints bits = 128
+     - the energy bench prints bits = 128 (8.88 pJ/bit in the whole run of commit 3c0a861)
    * - 56
      - Two non-transition leg sets did one job
      - moderate
@@ -613,5 +616,5 @@ Unless a row names another run, its figures come from the extracted output stage
        runs took 19 of the clean clone's 42.8 minutes on one core
      - fault_ripple fails tests/test_bleed.py at tt, two 31-bit tx_driver runs, in place of the
        six-point row
-     - the fault's check in the whole run (a transition after a transition gains 3.01 pC of bleed
-       with the slip against 0.01 pC clean, on the schematic, 125 and 132 CPU s)
+     - the fault's check in the whole run of commit 3c0a861 (a transition after a transition gains
+       3.01 pC of bleed with the slip against 0.01 pC clean, on the schematic, 135 CPU s)
