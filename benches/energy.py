@@ -28,13 +28,13 @@ from sst_tx import balance, deemph, drivestate, parallel, prbs  # noqa: E402
 
 SETTING = 16
 BIT_RATE = 1 / lane.UI
-CLOCK_WORD = 16 * lane.UI
 # Eight clk_word periods, 128 bits: a whole PRBS7 period and one bit, so the bleed and the class
 # lines are averaged over the pattern and the clocks over whole periods. They are measured as four
 # runs of two periods side by side, each with the pattern advanced by the bits of the runs before
 # it, so that the windows tile 128 consecutive bits and no single transient sets the bench's time.
 MEASURE_WORDS = 8
 PARTS = 4
+BITS_A_PART = MEASURE_WORDS // PARTS * 16
 SETTLE_UI = 8
 
 # tx_top's supply domains and the lane deck's source on each
@@ -259,12 +259,12 @@ def run(corner, folder):
 
     # each part's window holds whole clk_word periods once the first word has reached the pads
     start = timing.word_edge + (timing.latency + SETTLE_UI) * lane.UI
-    stop = start + MEASURE_WORDS // PARTS * CLOCK_WORD
+    stop = start + BITS_A_PART * lane.UI
     netlist_text = Path(blocks.netlist).read_text()
     data_vectors, shunt_vectors = predriver_vectors(netlist_text)
     design = metered_design(blocks, netlist_text, folder)
     tasks = {f"part{index}": (part_powers, (corner, folder / f"part{index}", design, vdd, drive, timing, start, stop,
-                                            index * MEASURE_WORDS // PARTS * 16, data_vectors, shunt_vectors), {})
+                                            index * BITS_A_PART, data_vectors, shunt_vectors), {})
              for index in range(PARTS)}
     done = parallel.run(tasks)
     parts = [done[label][0] for label in tasks]

@@ -656,7 +656,8 @@ def test_energy_of_known_currents():
 def test_energy_parts_tile_consecutive_bits():
     import energy
     from sst_tx import prbs
-    bits_a_part = energy.MEASURE_WORDS // energy.PARTS * 16
+    bits_a_part = energy.BITS_A_PART
+    assert energy.PARTS * bits_a_part == energy.MEASURE_WORDS * 16
     first = 40
     whole = prbs.prbs(lane.VICTIM[0], first + energy.PARTS * bits_a_part + 16, lane.VICTIM[1])
     parts = [energy.part_pattern(12, index * bits_a_part) for index in range(energy.PARTS)]
