@@ -15,7 +15,10 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "tx_digital.sdc"
 STA_SCRIPT = FLOW / "sta.tcl"
-NUM_CORES = 2
+# The flow runs last in the sign-off, when most cores are free. Detailed routing takes most of its
+# time, the slacks and the violation count were the same on 2, 4 and 8 threads, and 8 threads
+# spent 60% more CPU.
+NUM_CORES = 4
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tx_digital"
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
