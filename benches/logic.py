@@ -20,7 +20,7 @@ BENCHES = {
     "logic": {"sources": ["replica_model", "tx_harness", "tx_digital_tb"],
               "figures": ["logic.failures", "logic.cal_fail_cases"]},
     "reset": {"sources": ["reset_tb"],
-              "figures": ["reset.unknown_outputs", "reset.outputs_checked"]},
+              "figures": ["reset.unknown_outputs", "reset.outputs_checked", "reset.failed_checks"]},
 }
 # the corners' tables, and slow at -40 C for a recalibration onto the weak track
 TABLES = {corner: ROOT / "tests" / "cases" / f"replica_{corner}.txt" for corner in ("tt", "slow", "fast", "cold")}
@@ -140,6 +140,9 @@ def run(name, folder, rtl=ROOT / "rtl"):
         raise BenchError("the bench did not finish")
 
     found = figures(log, bench["figures"])
+    # a failed check of the reset test has no row of its own, so it fails the bench
+    if found.pop("reset.failed_checks", 0):
+        raise BenchError("reset test checks failed:\n" + "\n".join(re.findall(r"^FAIL: .*$", log, re.M)))
     if name == "logic":
         wrong = enable_mismatches(log)
         for pu, pd, setting in wrong:

@@ -38,22 +38,26 @@ module seq #(
 
   logic [2:0] state_next;
   logic [TIMER_BITS-1:0] timer;
-  logic live, live_next, expired;
+  logic live, live_next, expired, finished;
 
   assign cal_start = state == CAL_START;
   assign expired = ((state == CAL_PU || state == CAL_PD) && timer == TIMEOUT_LAST)
                    || (state == CAL_SHUNT && timer == SHUNT_TIMEOUT_LAST);
-  assign cal_abort = expired && !cal_done && !cal_fail;
+  // A step that ends on the last cycle of its time-out has passed, so its end wins over the
+  // time-out in every calibration state.
+  assign finished = (state == CAL_PU && cal_pd_busy) || (state == CAL_PD && cal_shunt_busy)
+                    || (state == CAL_SHUNT && cal_done);
+  assign cal_abort = expired && !finished && !cal_fail;
 
   always_comb begin
     state_next = state;
     case (state)
       SETTLE:      if (timer == SETTLE_LAST) state_next = CAL_START;
       CAL_START:   state_next = CAL_PU;
-      CAL_PU:      if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
-                   else if (cal_pd_busy) state_next = CAL_PD;
-      CAL_PD:      if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
-                   else if (cal_shunt_busy) state_next = CAL_SHUNT;
+      CAL_PU:      if (cal_pd_busy) state_next = CAL_PD;
+                   else if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
+      CAL_PD:      if (cal_shunt_busy) state_next = CAL_SHUNT;
+                   else if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
       CAL_SHUNT:   if (cal_done) state_next = REPLICA_OFF;
                    else if (cal_fail || expired) state_next = live ? DRIVER_ON : ERROR;
       REPLICA_OFF: if (timer == REPLICA_OFF_LAST) state_next = DRIVER_ON;

@@ -3,11 +3,10 @@
 // ZQ calibration of the pull-up and pull-down codes on the replica legs. Each step runs a
 // 6-bit successive approximation on the replica's own code and then walks one LSB at a time
 // until the comparator decision flips, once with each comp_swap polarity. The centre of the
-// two flip points is kept, which cancels the comparator offset and lands within one LSB of
-// the balance. A third step holds both codes, puts the shunt copy between the pins and
-// compares zq_pu with the weak and then the strong bound, each in both polarities, to pick the
-// shunt track. The driver codes and the track take the results on one edge, and only after all
-// three steps passed.
+// two flip points is kept, which cancels the comparator offset. A third step holds both codes,
+// puts the shunt copy between the pins and compares zq_pu with the weak and then the strong
+// bound, each in both polarities, to pick the shunt track. The driver codes and the track take
+// the results on one edge, and only after all three steps passed.
 module zqcal #(
     parameter int COMPARES = 3,  // comparisons per decision, majority vote
     parameter int SETTLE = 1     // comp_clk periods skipped after each change
@@ -76,7 +75,8 @@ module zqcal #(
   logic [5:0] rep_pu_next, rep_pd_next, pu_next, pd_next;
   logic done_next, fail_next, comp_clk_next;
   logic shunt, shunt_next, bound, bound_next;
-  logic first_above, first_above_next, weak_above, weak_above_next, weak_split, weak_split_next;
+  logic first_above, first_above_next, weak_straight, weak_straight_next, weak_swapped, weak_swapped_next;
+  logic offset_positive, offset_positive_next, offset_negative, offset_negative_next;
   logic [1:0] track_next;
 
   // search step
@@ -85,7 +85,7 @@ module zqcal #(
   logic [5:0] code, kept, code_next;
   logic [5:0] flip, result;
   logic flip_found, end_hit;
-  logic above, strong_below, strong_split, shunt_fail;
+  logic above, weak_above, weak_split, strong_below, strong_split, split_by_offset, shunt_fail;
   logic [1:0] found_track;
 
   always_comb begin
@@ -107,13 +107,17 @@ module zqcal #(
     result = 6'((7'(first_flip) + 7'(flip)) >> 1);
 
     // Shunt step: above means zq_pu above the bound tap. A bound is passed only where both
-    // polarities agree, so a pin within the offset of a bound leaves the track nominal. Passing
-    // both bounds at once, or polarities that disagree at both, means a comparator or tap that
-    // does not follow its input, and fails the step.
+    // polarities agree, so a pin within the offset of a bound leaves the track nominal, even
+    // where that holds at both bounds. Passing both bounds at once can't come from working taps
+    // and fails the step. So does a split at both bounds that the offset the pull-up step saw on
+    // this comparator can't explain, which is how a comparator or tap that ignores its input shows.
     above = !decision;
+    weak_above = weak_straight && weak_swapped;
+    weak_split = weak_straight != weak_swapped;
     strong_below = !first_above && !above;
     strong_split = first_above != above;
-    shunt_fail = (weak_above && strong_below) || (weak_split && strong_split);
+    split_by_offset = weak_straight == first_above && (first_above ? offset_positive : offset_negative);
+    shunt_fail = (weak_above && strong_below) || (weak_split && strong_split && !split_by_offset);
     found_track = weak_above ? WEAK : strong_below ? STRONG : NOMINAL;
 
     if (!tracking)
@@ -140,8 +144,10 @@ module zqcal #(
     shunt_next = shunt;
     bound_next = bound;
     first_above_next = first_above;
-    weak_above_next = weak_above;
-    weak_split_next = weak_split;
+    weak_straight_next = weak_straight;
+    weak_swapped_next = weak_swapped;
+    offset_positive_next = offset_positive;
+    offset_negative_next = offset_negative;
     done_next = done;
     fail_next = fail;
 
@@ -177,8 +183,8 @@ module zqcal #(
           first_above_next = above;
           swap_next = 1'b1;
         end else if (!bound) begin
-          weak_above_next = first_above && above;
-          weak_split_next = first_above != above;
+          weak_straight_next = first_above;
+          weak_swapped_next = above;
           bound_next = 1'b1;
           swap_next = 1'b0;
         end else if (shunt_fail) begin
@@ -209,6 +215,10 @@ module zqcal #(
         swap_next = 1'b0;
         tracking_next = 1'b0;
         bit_index_next = 3'd5;
+        // A positive offset puts the flip with comp_swap low below the one with it high. Two
+        // codes apart, quantisation alone can't account for the order.
+        offset_positive_next = 7'(flip) >= 7'(first_flip) + 7'd2;
+        offset_negative_next = 7'(first_flip) >= 7'(flip) + 7'd2;
       end else if (flip_found) begin
         // both codes found, on to the shunt step on the NMOS comparator
         rep_pd_next = result;
@@ -257,8 +267,10 @@ module zqcal #(
       shunt <= 1'b0;
       bound <= 1'b0;
       first_above <= 1'b0;
-      weak_above <= 1'b0;
-      weak_split <= 1'b0;
+      weak_straight <= 1'b0;
+      weak_swapped <= 1'b0;
+      offset_positive <= 1'b0;
+      offset_negative <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
       comp_clk <= 1'b0;
@@ -283,8 +295,10 @@ module zqcal #(
       shunt <= shunt_next;
       bound <= bound_next;
       first_above <= first_above_next;
-      weak_above <= weak_above_next;
-      weak_split <= weak_split_next;
+      weak_straight <= weak_straight_next;
+      weak_swapped <= weak_swapped_next;
+      offset_positive <= offset_positive_next;
+      offset_negative <= offset_negative_next;
       done <= done_next;
       fail <= fail_next;
       comp_clk <= comp_clk_next;

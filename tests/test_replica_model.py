@@ -61,6 +61,25 @@ def test_shunt_step(tmp_path):
     assert lines["stuck swapped"] == "1"
 
 
+def test_offsets_margins_and_range(tmp_path):
+    result = run(tmp_path, CASES / "replica_tt.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = {name: int(value) for name, value in re.findall(r"^([a-z .-]+(?: -?\d+)?): (-?\d+)$", result.stdout, re.M)}
+
+    # the pull-down step decides on the PMOS comparator alone
+    assert lines["pull-down with the nmos offset"] == 0
+    assert lines["pull-down with the pmos offset"] == 1
+
+    # zq_pu 714814 uV against the weak bound 734122 and the strong bound 710650
+    assert lines["weak margin"] == -19308
+    assert lines["strong margin"] == 4164
+
+    # the pull-up pin at code 63 sits 48.20 mV above its tap, the pull-down pin 53.19 mV below
+    # its own, and code 0 is further away on both
+    assert [lines[f"pull-up range {offset}"] for offset in (48000, 48400, -48400, 53000)] == [1, 0, 0, 0]
+    assert [lines[f"pull-down range {offset}"] for offset in (48000, 53000, -53000, 53400)] == [1, 1, 1, 0]
+
+
 def test_shunt_step_outside_the_window_is_counted(tmp_path):
     result = run(tmp_path, CASES / "replica_tt.txt")
     assert result.returncode == 0, result.stdout + result.stderr

@@ -54,7 +54,9 @@ def test_synthesis_on_kit_cells(tmp_path):
     # the reset test on the gates, with the kit's cell models
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     image = tmp_path / "gates.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(image),
+    # GATE_LEVEL leaves out the reset test's look at ser16to8's own reset net, which the
+    # flattened netlist does not keep
+    build = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DGATE_LEVEL", "-o", str(image),
                             str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"),
                             str(tmp_path / "build" / "synth" / "tx_digital.v"),
                             str(ROOT / "rtl" / "tb" / "reset_tb.sv")], capture_output=True, text=True)
@@ -73,6 +75,19 @@ def test_reset_test_sees_an_unreset_flop(tmp_path):
     log, found = logic.run("reset", tmp_path / "run", rtl)
     assert found["reset.unknown_outputs"] >= 1
     assert "unknown: drv_en" in log
+
+
+def test_reset_test_sees_a_bypassed_serializer_synchroniser(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    serializer = rtl / "ser16to8.sv"
+    text = serializer.read_text()
+    assert "  assign ser_rst_n = reset_pipe[1];\n" in text
+    serializer.write_text(text.replace("  assign ser_rst_n = reset_pipe[1];\n", "  assign ser_rst_n = rst_n;\n"))
+    with pytest.raises(logic.BenchError, match="own synchroniser"):
+        logic.run("reset", tmp_path / "run", rtl)
+    log, found = logic.run("reset", tmp_path / "clean")
+    assert "released on rising clk_ser edge 2 after rst_n, on the edge 1" in log
+    assert found == {"reset.unknown_outputs": 0, "reset.outputs_checked": 86}
 
 
 def test_reset_test_checks_every_output():

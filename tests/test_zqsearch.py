@@ -76,6 +76,26 @@ def test_pin_within_the_offset_of_a_bound_stays_nominal(tmp_path):
     assert zqsearch.find_codes(table, tmp_path / "offset_low", -8.0)["track"] == "nominal"
 
 
+def test_pin_within_the_offset_of_both_bounds_stays_nominal(tmp_path):
+    # At 30/30 the pin sits 13.3 mV below the weak bound and 11.5 mV above the strong one, so 15 mV
+    # of offset splits the polarities at both. The pull-up step sees the same offset, and the step
+    # takes the nominal track.
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0)
+    weak, strong, pins = zqsearch.read_table(table)[5]
+    for index, offset_mv in enumerate((15.0, -15.0)):
+        codes = zqsearch.find_codes(table, tmp_path / f"run{index}", offset_mv)
+        pin = pins[(codes["pu"], codes["pd"])]
+        assert abs(pin - weak) < 15000 and abs(pin - strong) < 15000
+        assert (codes["fail"], codes["track"]) == (0, "nominal")
+
+
+def test_a_stuck_comparator_against_the_offset_fails(tmp_path):
+    # Stuck high, the comparator splits the polarities at both bounds as a positive offset would,
+    # while the pull-up step saw a negative one.
+    table = write_table(tmp_path / "table.txt", 30.0, 30.0)
+    assert zqsearch.find_codes(table, tmp_path / "run", -10.0, shunt_fault="stuck")["fail"] == 1
+
+
 def test_swapped_bounds_are_refused(tmp_path):
     table = write_table(tmp_path / "table.txt", 30.0, 30.0)
     text = table.read_text().splitlines(keepends=True)

@@ -16,11 +16,13 @@ module replica_model #(
     output logic       comp_out
 );
 
-  // The offset is input-referred at the non-inverting input, in microvolts. A reference
-  // is normal, open (no resistor on the pin) or shorted (pin tied to its far rail).
+  // Offsets are input-referred at the non-inverting input, in microvolts, offset_uv for the
+  // NMOS comparator (pull-up and shunt steps) and pd_offset_uv for the PMOS one (pull-down step).
+  // A reference is normal, open (no resistor on the pin) or shorted (pin tied to its far rail).
   localparam int NORMAL = 0, OPEN = 1, SHORT = 2;
   integer vdd_uv, tap_hi_uv, tap_lo_uv;
   integer offset_uv = 0;
+  integer pd_offset_uv = 0;
   integer pu_reference = NORMAL;
   integer pd_reference = NORMAL;
   integer pu_pin_uv[0:63];
@@ -134,6 +136,20 @@ module replica_model #(
     return 64000;
   endfunction
 
+  // Whether a search with the given offset finds both flip points inside the code range, where
+  // each polarity's decision must turn between code 0 and code 63
+  function automatic bit search_in_range(input bit pull_down, input integer offset);
+    integer tap, margin;
+    tap = pull_down ? -tap_lo_uv : tap_hi_uv;
+    margin = offset < 0 ? -offset : offset;
+    search_in_range = curve(pull_down, 0) - tap < -margin && curve(pull_down, 63) - tap > margin;
+  endfunction
+
+  // zq_pu in the shunt step at codes pu and pd, against the weak or the strong bound
+  function automatic integer shunt_margin_uv(input integer pu, input integer pd, input bit strong_bound);
+    shunt_margin_uv = shunt_pin_uv[pu][pd] - (strong_bound ? tap_strong_uv : tap_weak_uv);
+  endfunction
+
   // The track that zqcal's shunt step must pick on codes pu and pd with the present offset: a bound
   // is passed only where the decisions of both comp_swap polarities agree.
   function automatic integer expected_track(input integer pu, input integer pd);
@@ -223,7 +239,7 @@ module replica_model #(
 
     stale = edge_ns - changed_ns < decision_ns;
     seen_uv = stale ? settled_uv : input_uv;
-    decision = seen_uv + offset_uv > 0;
+    decision = seen_uv + (rep_step ? pd_offset_uv : offset_uv) > 0;
 
     slot = compare_index % (SKIPPED + VOTED);
     if (slot == 0) begin

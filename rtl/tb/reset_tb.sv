@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Reset test of tx_digital: no output may be unknown after por_n
+// Reset test of tx_digital: no output may be unknown after por_n, and ser16to8's clk_ser flops
+// leave reset from their own synchroniser
 module reset_tb;
 
   logic clk_word = 1'b0, clk_ser = 1'b0;
@@ -22,6 +23,26 @@ module reset_tb;
 
   integer unknown_outputs = 0;
   integer outputs_checked = 0;
+  integer failed_checks = 0;
+
+`ifndef GATE_LEVEL
+  // ser_rst_n must rise on the second rising clk_ser edge after rst_n, never with rst_n itself.
+  // clk_word's edges fall on clk_ser's falling edges here, so rst_n never races a rising one.
+  realtime ser_edge_ns = -1.0;
+  integer edges_since_release = 0;
+  integer release_edges = -1;
+  bit release_on_edge = 1'b0;
+
+  always @(posedge clk_ser) begin
+    ser_edge_ns = $realtime;
+    if (dut.rst_n === 1'b1) edges_since_release = edges_since_release + 1;
+  end
+
+  always @(posedge dut.serializer.ser_rst_n) begin
+    release_edges = edges_since_release;
+    release_on_edge = $realtime == ser_edge_ns;
+  end
+`endif
 
   task automatic output_port(input string name, input logic [15:0] value, input integer width);
     logic [15:0] mask;
@@ -92,8 +113,18 @@ module reset_tb;
       output_port($sformatf("reg_rdata at %0d", address), reg_rdata, 16);
     end
 
+`ifndef GATE_LEVEL
+    $display("case ser16to8 reset: released on rising clk_ser edge %0d after rst_n, on the edge %0d", release_edges,
+             release_on_edge);
+    if (release_edges != 2 || !release_on_edge) begin
+      $display("FAIL: ser16to8's clk_ser flops do not leave reset from their own synchroniser");
+      failed_checks = failed_checks + 1;
+    end
+`endif
+
     $display("reset.unknown_outputs = %0d", unknown_outputs);
     $display("reset.outputs_checked = %0d", outputs_checked);
+    $display("reset.failed_checks = %0d", failed_checks);
     $finish;
   end
 

@@ -3,7 +3,8 @@
 // Self-checking bench of tx_digital closed around the replica model
 module tx_digital_tb;
 
-  localparam logic [2:0] SETTLE = 3'd0, DRIVER_ON = 3'd5, ERROR = 3'd6, CAL_SHUNT = 3'd7;
+  localparam logic [2:0] SETTLE = 3'd0, CAL_START = 3'd1, REPLICA_OFF = 3'd4, DRIVER_ON = 3'd5, ERROR = 3'd6,
+                         CAL_SHUNT = 3'd7;
   localparam logic [3:0] CONTROL = 4'h0, DEEMPH = 4'h1, OVERRIDE = 4'h3, CODES = 4'h4, STATUS = 4'h6,
                          ERROR_COUNT = 4'h7, UNMAPPED = 4'hc;
   localparam logic [2:0] OFF = 3'd0, DRIVE = 3'd1, SHUNT = 3'd2, SPLIT_UP = 3'd3, SPLIT_DOWN = 3'd4;
@@ -12,6 +13,10 @@ module tx_digital_tb;
   localparam int RESET_CODE = 32;
   localparam int BRING_UP_LIMIT = 20000;
   localparam longint CK_LIMIT = 64'd20_000_000;
+
+  // CONTROL for runs that need no data. The constant FIXED_WORD 0x0000 keeps the data path still,
+  // which makes these runs much faster in Icarus.
+  localparam logic [15:0] QUIET = 16'h000e;
 
   integer failures = 0;
   integer cal_fail_cases = 0;
@@ -58,7 +63,11 @@ module tx_digital_tb;
   end
 
   tx_harness #(.CAL_TIMEOUT(8192)) lane (.clk_word, .clk_ser, .por_n);
-  tx_harness #(.CAL_TIMEOUT(200)) short_timeout (.clk_word, .clk_ser, .por_n);
+  // The short instance runs with the lane's first bring-ups and is held in reset after its case.
+  bit short_enable = 1'b1;
+  logic short_por_n;
+  assign short_por_n = por_n && short_enable;
+  tx_harness #(.CAL_TIMEOUT(200)) short_timeout (.clk_word, .clk_ser, .por_n(short_por_n));
 
   // An ordinary step of 16 decisions (512 cycles) passes within 768 cycles, and a step that
   // starts its tracking from the far end of the code range does not. The instance is held in
@@ -73,6 +82,19 @@ module tx_digital_tb;
   logic shunt_por_n;
   assign shunt_por_n = por_n && shunt_enable;
   tx_harness #(.SHUNT_TIMEOUT(96)) shunt_timeout (.clk_word, .clk_ser, .por_n(shunt_por_n));
+
+  // Seq spends 513 cycles in the pull-up step (zqcal's 512 and the one it takes to see the
+  // pull-down step start) and 128 in the shunt step, so with these time-outs both steps end on
+  // the last cycle of their time-out, and one cycle less times each out.
+  localparam int PULL_UP_CYCLES = 513;
+  localparam int SHUNT_CYCLES = 128;
+  bit last_enable = 1'b0;
+  logic last_por_n;
+  assign last_por_n = por_n && last_enable;
+  tx_harness #(.CAL_TIMEOUT(PULL_UP_CYCLES), .SHUNT_TIMEOUT(SHUNT_CYCLES)) last_cycle (
+      .clk_word, .clk_ser, .por_n(last_por_n));
+  tx_harness #(.CAL_TIMEOUT(PULL_UP_CYCLES - 1)) pull_up_short (.clk_word, .clk_ser, .por_n(last_por_n));
+  tx_harness #(.SHUNT_TIMEOUT(SHUNT_CYCLES - 1)) shunt_short (.clk_word, .clk_ser, .por_n(last_por_n));
 
   // checks
   task automatic check(input bit ok, input string what);
@@ -238,6 +260,16 @@ module tx_digital_tb;
     end
   end
 
+  // Whether the checker dropped its lock on the edge that took the armed STATUS write
+  bit same_edge_armed = 1'b0, same_edge_drop = 1'b0;
+
+  always @(posedge clk_word) begin
+    if (same_edge_armed && lane.reg_we) begin
+      same_edge_drop = lane.dut.chk_dropped;
+      same_edge_armed = 1'b0;
+    end
+  end
+
   task automatic watch_begin();
     watched_pu = lane.pu_code;
     watched_pd = lane.pd_code;
@@ -249,10 +281,15 @@ module tx_digital_tb;
 
   // recalibration on another corner's replica table, until the sequencer is back in driver on
   task automatic recalibrate(input integer corner, output bit reached);
-    bit left;
     if (corner < 3) lane.replica.load_table(tables[corner]);
     else lane.replica.load_table(cold_table);
-    lane.reg_write(CONTROL, 16'h0003);
+    rerun(16'h0002, reached);
+  endtask
+
+  // recalibration on the present table, CONTROL's other fields as given
+  task automatic rerun(input logic [15:0] control, output bit reached);
+    bit left;
+    lane.reg_write(CONTROL, control | 16'h0001);
     left = 1'b0;
     reached = 1'b0;
     for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
@@ -310,6 +347,9 @@ module tx_digital_tb;
     short_timeout.replica.load_table(tables[0]);
     late_timeout.replica.load_table(tables[0]);
     shunt_timeout.replica.load_table(tables[0]);
+    last_cycle.replica.load_table(tables[0]);
+    pull_up_short.replica.load_table(tables[0]);
+    shunt_short.replica.load_table(tables[0]);
 
     // Bring-up on each corner's table, offsets of both signs. It runs again with one comparison
     // of every vote inverted, and the majority must find the same codes.
@@ -367,6 +407,56 @@ module tx_digital_tb;
     check(short_timeout.pu_code == RESET_CODE && short_timeout.pd_code == RESET_CODE,
           "time-out copied codes");
     if (ok) cal_fail_cases = cal_fail_cases + 1;
+    short_enable = 1'b0;
+
+    // STATUS read on every clk_word cycle of a bring-up and of a recalibration at tt. The state
+    // field must pass every step in order, cal_busy must follow rep_en and the drv_en bit the pin,
+    // and cal_done must be set from the cycle zqcal ends a good run until the next run starts.
+    begin : status_steps
+      logic [2:0] order[0:15];
+      logic [2:0] expected_order[7];
+      logic [2:0] field;
+      integer steps, wrong, busy_in_shunt;
+      bit done_expected, in_order;
+      lane.replica.load_table(tables[0]);
+      lane.replica.offset_uv = 0;
+      lane.replica.pd_offset_uv = 0;
+      for (int run = 0; run < 2; run++) begin
+        if (run == 0) power_on();
+        else lane.reg_write(CONTROL, 16'h0003);
+        steps = 0;
+        wrong = 0;
+        busy_in_shunt = 0;
+        reached = 1'b0;
+        for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+          lane.reg_read(STATUS, status);
+          field = status[14:12];
+          if (steps == 0 || order[steps-1] != field) begin
+            if (steps < 16) order[steps] = field;
+            steps = steps + 1;
+          end
+          done_expected = field == REPLICA_OFF || field == DRIVER_ON || (field == CAL_SHUNT && !lane.rep_en)
+                          || (run == 1 && field == CAL_START);
+          if (field != lane.dut.seq_state || status[4] !== lane.rep_en || status[3] !== lane.drv_en
+              || status[0] !== done_expected || status[1] !== 1'b0 || status[2] !== 1'b0) begin
+            if (wrong < 4)
+              $display("FAIL: STATUS %h in state %0d with rep_en %0d drv_en %0d", status, lane.dut.seq_state,
+                       lane.rep_en, lane.drv_en);
+            wrong = wrong + 1;
+          end
+          if (field == CAL_SHUNT && status[4]) busy_in_shunt = busy_in_shunt + 1;
+          reached = field == DRIVER_ON && steps > 1;
+        end
+        // a recalibration is read from the cycle after its request, which seq has taken by then
+        expected_order = '{SETTLE, CAL_START, CAL_PU, CAL_PD, CAL_SHUNT, REPLICA_OFF, DRIVER_ON};
+        in_order = steps == 7 - run;
+        for (int step = 0; step < steps && in_order; step++) in_order = order[step] == expected_order[step + run];
+        $display("case status in every step of a %0s: %0d states in order %0d, %0d cycles of cal_busy in the shunt step, %0d wrong reads",
+                 run == 0 ? "bring-up" : "recalibration", steps, in_order, busy_in_shunt, wrong);
+        check(reached && in_order && wrong == 0 && busy_in_shunt == SHUNT_CYCLES - 1,
+              $sformatf("status in every step of run %0d", run));
+      end
+    end
 
     // Time-out in the pull-down step of a bring-up. The pull-down reference reads shorted until
     // the SAR has reached code 62, so the tracking starts from the top of the range.
@@ -400,6 +490,15 @@ module tx_digital_tb;
       check(late_timeout.pu_code == RESET_CODE && late_timeout.pd_code == RESET_CODE,
             "pull-down time-out copied codes");
       if (ok) cal_fail_cases = cal_fail_cases + 1;
+
+      // a good run from the error state, without a reset, clears the time-out flag
+      late_timeout.reg_write(CONTROL, 16'h0003);
+      late_timeout.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      late_timeout.reg_read(STATUS, status);
+      $display("case good run after the pull-down timeout: state %0d status %h", late_timeout.dut.seq_state,
+               status);
+      check(reached && status[0] && !status[1] && !status[2] && late_timeout.drv_en,
+            $sformatf("good run after a time-out: status %h", status));
     end
 
     // Time-out in a recalibration, the pull-up reference shorted until code 62. The driver must
@@ -437,6 +536,22 @@ module tx_digital_tb;
       ok = ok && reached && last_state == CAL_PU && status[1] && status[2] && !status[0] && status[3];
       check(ok, "recalibration time-out not flagged or driver disturbed");
       if (ok) cal_fail_cases = cal_fail_cases + 1;
+
+      // and a good recalibration after it clears the flag again
+      late_timeout.reg_write(CONTROL, 16'h0003);
+      ok = 1'b0;
+      reached = 1'b0;
+      for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+        @(posedge clk_word);
+        #0.5;
+        if (late_timeout.dut.seq_state != DRIVER_ON) ok = 1'b1;
+        reached = ok && late_timeout.dut.seq_state == DRIVER_ON;
+      end
+      late_timeout.reg_read(STATUS, status);
+      $display("case good recalibration after the recalibration timeout: state %0d status %h",
+               late_timeout.dut.seq_state, status);
+      check(reached && status[0] && !status[1] && !status[2] && late_timeout.drv_en,
+            $sformatf("good recalibration after a time-out: status %h", status));
       late_enable = 1'b0;
     end
 
@@ -607,6 +722,213 @@ module tx_digital_tb;
       check(reached, "shunt step time-out: the lane did not come back to driver on");
     end
 
+    // Steps that end on the last cycle of their time-out pass, and one cycle less times them out
+    begin : last_cycle_steps
+      integer pull_up[3], shunt[3];
+      logic [2:0] state[3], last_state[3];
+      bit ended[3];
+      string names[3];
+      names = '{"both steps on their last cycle", "pull-up time-out one cycle short",
+                "shunt time-out one cycle short"};
+      foreach (ended[index]) begin
+        pull_up[index] = 0;
+        shunt[index] = 0;
+        ended[index] = 1'b0;
+        last_state[index] = SETTLE;
+      end
+      last_enable = 1'b1;
+      power_on();
+      for (int count = 0; count < BRING_UP_LIMIT && !(ended[0] && ended[1] && ended[2]); count++) begin
+        @(posedge clk_word);
+        #0.5;
+        state[0] = last_cycle.dut.seq_state;
+        state[1] = pull_up_short.dut.seq_state;
+        state[2] = shunt_short.dut.seq_state;
+        foreach (state[index]) begin
+          if (!ended[index]) begin
+            if (state[index] == CAL_PU) pull_up[index] = pull_up[index] + 1;
+            if (state[index] == CAL_SHUNT) shunt[index] = shunt[index] + 1;
+            if (state[index] == DRIVER_ON || state[index] == ERROR) ended[index] = 1'b1;
+            else last_state[index] = state[index];
+          end
+        end
+      end
+      last_cycle.reg_read(STATUS, status);
+      $display("case %0s: state %0d after %0d, status %h, %0d cycles in the pull-up step, %0d in the shunt step",
+               names[0], state[0], last_state[0], status, pull_up[0], shunt[0]);
+      check(state[0] == DRIVER_ON && status[0] && !status[1] && !status[2] && pull_up[0] == PULL_UP_CYCLES
+            && shunt[0] == SHUNT_CYCLES, {names[0], ": not passed"});
+      pull_up_short.reg_read(STATUS, status);
+      $display("case %0s: state %0d after %0d, status %h, %0d cycles in the pull-up step", names[1], state[1],
+               last_state[1], status, pull_up[1]);
+      ok = state[1] == ERROR && last_state[1] == CAL_PU && status[1] && status[2] && !status[0]
+           && pull_up[1] == PULL_UP_CYCLES - 1;
+      check(ok, {names[1], ": no time-out"});
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+      shunt_short.reg_read(STATUS, status);
+      $display("case %0s: state %0d after %0d, status %h, %0d cycles in the shunt step", names[2], state[2],
+               last_state[2], status, shunt[2]);
+      ok = state[2] == ERROR && last_state[2] == CAL_SHUNT && status[1] && status[2] && !status[0]
+           && shunt[2] == SHUNT_CYCLES - 1;
+      check(ok, {names[2], ": no time-out"});
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+      last_enable = 1'b0;
+    end
+
+    // Shunt step against the offset of the NMOS comparator, which it shares with the pull-up step,
+    // on the four tables: up to 12 mV of either sign, and half a millivolt either side of each
+    // bound's distance from the pin at the codes found without offset. The PMOS comparator stays
+    // at 0, so the pull-down step never ends these runs. Every run must pass on the track of the
+    // model's rule, except one whose offset puts a flip point of the pull-up step beyond the code
+    // range, which must fail without the time-out and leave the driver on its codes and track.
+    begin : shunt_offsets
+      integer sweep[8], trial[16], weak_gap, strong_gap;
+      integer expected;
+      string corner;
+      sweep = '{4000, -4000, 8000, -8000, 10000, -10000, 12000, -12000};
+      for (int table_index = 0; table_index < 4; table_index++) begin
+        if (table_index < 3) begin
+          corner = corners[table_index];
+          lane.replica.load_table(tables[table_index]);
+        end else begin
+          corner = "slow -40 C";
+          lane.replica.load_table(cold_table);
+        end
+        lane.replica.offset_uv = 0;
+        lane.replica.pd_offset_uv = 0;
+        power_on();
+        lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+        check(reached && lane.dut.cal_done, {"shunt offsets ", corner, ": no driver on"});
+        lane.reg_write(FIXED_WORD, 16'h0000);
+        lane.reg_write(CONTROL, QUIET);
+        weak_gap = lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b0);
+        strong_gap = lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b1);
+        $display("case shunt margins %0s: pu %0d pd %0d, pin %0d uV from the weak bound and %0d uV from the strong bound",
+                 corner, lane.pu_code, lane.pd_code, weak_gap, strong_gap);
+        if (weak_gap < 0) weak_gap = -weak_gap;
+        if (strong_gap < 0) strong_gap = -strong_gap;
+        foreach (sweep[index]) trial[index] = sweep[index];
+        trial[8] = weak_gap - 500;
+        trial[9] = 500 - weak_gap;
+        trial[10] = weak_gap + 500;
+        trial[11] = -weak_gap - 500;
+        trial[12] = strong_gap - 500;
+        trial[13] = 500 - strong_gap;
+        trial[14] = strong_gap + 500;
+        trial[15] = -strong_gap - 500;
+        foreach (trial[index]) begin
+          old_pu = lane.pu_code;
+          old_pd = lane.pd_code;
+          old_track = lane.dut.track_code;
+          lane.replica.offset_uv = trial[index];
+          rerun(QUIET, reached);
+          lane.reg_read(STATUS, status);
+          if (lane.replica.search_in_range(1'b0, trial[index])) begin
+            expected = lane.replica.expected_track(lane.pu_code, lane.pd_code);
+            $display("case shunt offset %0s %0d uV: pu %0d pd %0d, pin %0d uV from the weak bound and %0d uV from the strong bound, track %0d, the rule gives %0d",
+                     corner, trial[index], lane.pu_code, lane.pd_code,
+                     lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b0),
+                     lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b1), lane.dut.track_code, expected);
+            check(reached && status[0] && !status[1] && !status[2] && expected >= 0
+                  && lane.dut.track_code == expected,
+                  $sformatf("shunt offset %0s %0d uV: status %h track %0d, the rule gives %0d", corner, trial[index],
+                            status, lane.dut.track_code, expected));
+          end else begin
+            $display("case shunt offset %0s %0d uV: beyond the pull-up step's range, status %h, pu %0d pd %0d track %0d",
+                     corner, trial[index], status, lane.pu_code, lane.pd_code, lane.dut.track_code);
+            ok = reached && status[1] && !status[0] && !status[2] && lane.pu_code == old_pu && lane.pd_code == old_pd
+                 && lane.dut.track_code == old_track;
+            check(ok, $sformatf("shunt offset %0s %0d uV: failure beyond the range not flagged", corner,
+                                trial[index]));
+            if (ok) cal_fail_cases = cal_fail_cases + 1;
+          end
+        end
+      end
+      lane.replica.offset_uv = 0;
+      lane.reg_write(FIXED_WORD, 16'h00ff);
+    end
+
+    // The slow table with the strong bound on its tap from before the track check placed it at
+    // 0.592 vdd (683265 uV, 0.599 vdd), so that the pin at 52/52 sits 9.4 mV below the weak bound
+    // and 5.0 mV above the strong one. 10 mV of offset either way splits the polarities at both
+    // bounds in the direction of the offset that the pull-up step saw, and the step must take the
+    // nominal track. A comparator stuck high through the step splits them the other way round at
+    // -10 mV, which must fail the step.
+    begin : double_split
+      integer weak_gap, strong_gap;
+      lane.replica.load_table(tables[1]);
+      lane.replica.tap_strong_uv = 683265;
+      lane.replica.offset_uv = 0;
+      lane.replica.pd_offset_uv = 0;
+      power_on();
+      lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      check(reached && lane.dut.cal_done, "double split: no driver on");
+      lane.reg_write(FIXED_WORD, 16'h0000);
+      lane.reg_write(CONTROL, QUIET);
+      for (int sign = 1; sign >= -1; sign -= 2) begin
+        lane.replica.offset_uv = 10000 * sign;
+        rerun(QUIET, reached);
+        lane.reg_read(STATUS, status);
+        weak_gap = lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b0);
+        strong_gap = lane.replica.shunt_margin_uv(lane.pu_code, lane.pd_code, 1'b1);
+        $display("case double split %0d uV: pu %0d pd %0d, pin %0d uV from the weak bound and %0d uV from the strong bound, status %h track %0d",
+                 lane.replica.offset_uv, lane.pu_code, lane.pd_code, weak_gap, strong_gap, status,
+                 lane.dut.track_code);
+        check(weak_gap > -10000 && weak_gap < 10000 && strong_gap > -10000 && strong_gap < 10000,
+              "double split: the pin is not within the offset of both bounds");
+        check(reached && status[0] && !status[1] && !status[2] && lane.dut.track_code == 0,
+              $sformatf("double split %0d uV: status %h track %0d, not nominal", lane.replica.offset_uv, status,
+                        lane.dut.track_code));
+      end
+      old_pu = lane.pu_code;
+      old_pd = lane.pd_code;
+      lane.replica.offset_uv = -10000;
+      lane.replica.shunt_fault = STUCK;
+      rerun(QUIET, reached);
+      lane.replica.shunt_fault = NORMAL;
+      lane.reg_read(STATUS, status);
+      $display("case double split against the offset, comparator stuck at -10000 uV: status %h, pu %0d pd %0d track %0d",
+               status, lane.pu_code, lane.pd_code, lane.dut.track_code);
+      ok = reached && status[1] && !status[0] && !status[2] && lane.pu_code == old_pu && lane.pd_code == old_pd
+           && lane.dut.track_code == 0;
+      check(ok, "double split against the offset: stuck comparator not flagged");
+      if (ok) cal_fail_cases = cal_fail_cases + 1;
+      lane.replica.offset_uv = 0;
+      lane.reg_write(FIXED_WORD, 16'h00ff);
+    end
+
+    // Both comparators at 12 mV of either sign on the slow table. The pull-down pin at code 63 sits
+    // less than that below its tap, so the pull-down step runs out of codes and the bring-up must
+    // end in the error state on the reset codes, without the time-out.
+    begin : offset_beyond_range
+      integer length;
+      logic [2:0] after;
+      lane.replica.load_table(tables[1]);
+      for (int sign = 1; sign >= -1; sign -= 2) begin
+        lane.replica.offset_uv = 12000 * sign;
+        lane.replica.pd_offset_uv = 12000 * sign;
+        power_on();
+        step_length(CAL_PD, length, after);
+        lane.wait_state(ERROR, BRING_UP_LIMIT, reached);
+        lane.reg_read(STATUS, status);
+        $display("case both comparators at %0d uV on slow: in range %0d %0d, state %0d after the pull-down step, status %h, pu %0d pd %0d",
+                 lane.replica.offset_uv, lane.replica.search_in_range(1'b0, lane.replica.offset_uv),
+                 lane.replica.search_in_range(1'b1, lane.replica.pd_offset_uv), after, status, lane.pu_code,
+                 lane.pd_code);
+        ok = !lane.replica.search_in_range(1'b1, lane.replica.pd_offset_uv) && reached && after == ERROR
+             && status[1] && !status[0] && !status[2] && lane.pu_code == RESET_CODE && lane.pd_code == RESET_CODE;
+        check(ok, $sformatf("both comparators at %0d uV on slow: failure not flagged", lane.replica.offset_uv));
+        if (ok) cal_fail_cases = cal_fail_cases + 1;
+      end
+      lane.replica.offset_uv = 0;
+      lane.replica.pd_offset_uv = 0;
+
+      // back on the slow table's codes, where the cases below expect the lane
+      power_on();
+      lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      check(reached, "slow table: no driver on");
+    end
+
     // every (swing, setting) pair, refused writes flagged and without effect
     accepted = 0;
     for (int swing = 0; swing < 8; swing++) begin
@@ -656,6 +978,29 @@ module tx_digital_tb;
         $display("balance: track=%0d setting=%0d code=%b", lane.dut.decode.track, setting, lane.bal_code);
       end
     end
+
+    // Override track 3, which the decode reads as nominal. Every setting's enables and balance
+    // code must be nominal's and never unknown, and CODES shows the track as written.
+    begin : override_track_3
+      integer wrong;
+      wrong = 0;
+      lane.reg_write(OVERRIDE, 16'hdb1a);
+      lane.reg_write(CONTROL, 16'h0020);
+      for (int setting = 0; setting <= 16; setting++) begin
+        lane.reg_write(DEEMPH, 16'(setting));
+        lane.cycles(2);
+        lane.reg_read(CODES, value);
+        if (lane.enables !== expected_enables(setting, 3'd0, 0) || lane.bal_code !== expected_balance(setting, 0)
+            || value !== 16'hdb1a) begin
+          $display("FAIL: override track 3 setting %0d: enables %b balance code %b CODES %h", setting, lane.enables,
+                   lane.bal_code, value);
+          wrong = wrong + 1;
+        end
+      end
+      $display("case override track 3: %0d of 17 settings off the nominal rows", wrong);
+      check(wrong == 0, "override track 3");
+    end
+
     lane.reg_write(CONTROL, 16'h0000);
     lane.reg_write(DEEMPH, 16'h0000);
     lane.reg_write(STATUS, 16'h0100);
@@ -671,6 +1016,92 @@ module tx_digital_tb;
     lane.reg_write(STATUS, 16'h0100);
     lane.reg_read(STATUS, status);
     check(!status[8], "refused flag not cleared");
+
+    // A write to every address, each one taken or refused as the map says. The aliases 0x8 to 0xF
+    // get values that the register of their low three address bits would take and that differ
+    // from what it holds, so a decode on three bits changes a register or leaves a write unrefused.
+    begin : every_address
+      logic [15:0] written[16];
+      logic [15:0] masks[4];
+      logic [15:0] held[4];
+      bit taken;
+      integer wrong;
+      written = '{16'h004a, 16'h0003, 16'h3c5a, 16'h9d0b, 16'h1111, 16'h2222, 16'h0100, 16'h3333,
+                  16'h0006, 16'h0005, 16'ha5c3, 16'h4e15, 16'h4444, 16'h5555, 16'h0140, 16'h6666};
+      masks = '{16'h006e, 16'h071f, 16'hffff, 16'hff3f};
+      wrong = 0;
+      for (int address = 0; address < 16; address++) begin
+        // STATUS is written with the refused flag set, so that its clear shows
+        if (address == STATUS) lane.reg_write(CODES, 16'h0000);
+        else lane.reg_write(STATUS, 16'h0100);
+        for (int target = 0; target < 4; target++) lane.reg_read(4'(target), held[target]);
+        lane.reg_write(4'(address), written[address]);
+        lane.cycles(2);
+        taken = address < 4 || address == STATUS;
+        lane.reg_read(STATUS, status);
+        if (status[8] != (address == STATUS ? 1'b0 : !taken)) begin
+          $display("FAIL: write to address %0d: refused flag %0d", address, status[8]);
+          wrong = wrong + 1;
+        end
+        for (int target = 0; target < 4; target++) begin
+          lane.reg_read(4'(target), value);
+          if (value !== (target == address ? written[address] & masks[target] : held[target])) begin
+            $display("FAIL: write of %h to address %0d: register %0d reads %h", written[address], address, target,
+                     value);
+            wrong = wrong + 1;
+          end
+        end
+      end
+      $display("case write to every address: %0d wrong", wrong);
+      check(wrong == 0, "write to every address");
+      lane.reg_write(CONTROL, 16'h0002);
+      lane.reg_write(DEEMPH, 16'h0000);
+      lane.reg_write(FIXED_WORD, 16'h00ff);
+      lane.reg_write(STATUS, 16'h0100);
+    end
+
+    // Every register read back in each of the 32 CONTROL modes (data source, pattern, override
+    // and polarity), with OVERRIDE on codes and a track of its own so that CODES shows which drive.
+    begin : every_mode
+      logic [15:0] mode_word, calibrated, replica_codes, expected;
+      integer wrong;
+      lane.reg_write(DEEMPH, 16'h0003);
+      lane.reg_write(FIXED_WORD, 16'h5aa5);
+      lane.reg_write(OVERRIDE, 16'h5b0d);
+      lane.cycles(2);
+      lane.reg_read(CODES, calibrated);
+      lane.reg_read(REPLICA, replica_codes);
+      wrong = 0;
+      for (int mode = 0; mode < 32; mode++) begin
+        mode_word = 16'(((mode >> 4) << 6) | (((mode >> 3) & 1) << 5) | (((mode >> 1) & 3) << 2) | ((mode & 1) << 1));
+        lane.reg_write(CONTROL, mode_word);
+        lane.cycles(2);
+        for (int address = 0; address < 16; address++) begin
+          lane.reg_read(4'(address), value);
+          case (address)
+            0: expected = mode_word;
+            1: expected = 16'h0003;
+            2: expected = 16'h5aa5;
+            3: expected = 16'h5b0d;
+            4: expected = mode_word[5] ? 16'h5b0d : calibrated;
+            5: expected = replica_codes;
+            6: expected = (value & 16'h8ff0) | 16'h5009;
+            7: expected = value;
+            default: expected = 16'h0000;
+          endcase
+          if (value !== expected) begin
+            if (wrong < 8) $display("FAIL: CONTROL %h: address %0d reads %h, not %h", mode_word, address, value, expected);
+            wrong = wrong + 1;
+          end
+        end
+      end
+      $display("case every register in every CONTROL mode: %0d wrong reads", wrong);
+      check(wrong == 0, "register read-back in every mode");
+      lane.reg_write(CONTROL, 16'h0002);
+      lane.reg_write(DEEMPH, 16'h0000);
+      lane.reg_write(FIXED_WORD, 16'h00ff);
+      lane.cycles(2);
+    end
 
     // Codes, track and enables on one clk_word edge. At setting 6 every track has a row of its own,
     // so an enable that lags its codes by one edge shows on every bound crossed.
@@ -869,6 +1300,82 @@ module tx_digital_tb;
           check(reached && lane.dut.chk_locked, {"checker ", name, ": no lock"});
           check(value == injected, $sformatf("checker %0s: count %0d of %0d", name, value, injected));
         end
+      end
+
+      // The lock rule at its limit in PRBS7: a word of seven errors keeps the lock and a word of
+      // exactly eight drops it, and both count in full.
+      begin : lock_limit
+        integer lost_after[2];
+        lane.reg_write(CONTROL, 16'h0002);
+        lane.cycles(100);
+        lane.reg_write(CONTROL, 16'h0012);
+        lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+        lane.cycles(4);
+        foreach (lost_after[index]) begin
+          @(posedge clk_word);
+          lane.inject = index == 0 ? 16'h00fe : 16'h0ff0;
+          lost_after[index] = 0;
+          for (int count = 0; count < 4; count++) begin
+            @(posedge clk_word);
+            #0.5;
+            if (!lane.dut.chk_locked) lost_after[index] = lost_after[index] + 1;
+          end
+          lane.reg_read(STATUS, status);
+          $display("case word of %0d errors: %0d of 4 cycles unlocked, lock-lost flag %0d", 7 + index,
+                   lost_after[index], status[LOCK_LOST]);
+          check(index == 0 ? lost_after[index] == 0 && !status[LOCK_LOST] : lost_after[index] > 0 && status[LOCK_LOST],
+                $sformatf("word of %0d errors: lock %0s", 7 + index, index == 0 ? "dropped" : "kept"));
+          lane.cycles(100);
+        end
+        lane.reg_read(ERROR_COUNT, value);
+        $display("case words of 7 and 8 errors: %0d counted", value);
+        check(lane.dut.chk_locked && value == 15, $sformatf("words of 7 and 8 errors: %0d counted, not 15", value));
+      end
+
+      // A drop on the same clk_word edge as a write that clears the lock-lost flag leaves it set
+      begin : same_edge_clear
+        lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+        lane.reg_read(STATUS, status);
+        check(lane.dut.chk_locked && !status[LOCK_LOST], "same-edge clear: no clean lock before the drop");
+        same_edge_armed = 1'b1;
+        @(posedge clk_word);
+        lane.inject = 16'hff00;
+        lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+        lane.reg_read(STATUS, status);
+        $display("case drop on the edge of a lock-lost clear: drop on the write's edge %0d, lock-lost flag %0d",
+                 same_edge_drop, status[LOCK_LOST]);
+        check(same_edge_drop && status[LOCK_LOST], "drop on the edge of a lock-lost clear: flag cleared");
+        lane.cycles(100);
+        lane.reg_write(STATUS, 16'(1 << LOCK_LOST));
+        lane.reg_read(STATUS, status);
+        check(lane.dut.chk_locked && !status[LOCK_LOST], "same-edge clear: flag not cleared after the drop");
+      end
+
+      // 70,000 errors, seven a word so that the lock holds, must saturate the count at 0xFFFF. It
+      // reads 63,000 exactly on the way.
+      begin : count_saturation
+        logic [15:0] on_the_way;
+        lane.reg_write(CONTROL, 16'h0012);
+        lane.cycles(4);
+        for (int words = 0; words < 10000; words++) begin
+          @(posedge clk_word);
+          lane.inject = 16'h7f00 >> (words % 9);
+          if (words == 8999) begin
+            lane.cycles(4);
+            lane.reg_read(ERROR_COUNT, on_the_way);
+          end
+        end
+        lane.cycles(4);
+        lane.reg_read(ERROR_COUNT, value);
+        lane.reg_read(STATUS, status);
+        $display("case 70000 injected errors: %0d counted after 63000, %0d after 70000, locked %0d, lock-lost flag %0d",
+                 on_the_way, value, status[5], status[LOCK_LOST]);
+        check(on_the_way == 63000 && value == 16'hffff && status[5] && !status[LOCK_LOST],
+              $sformatf("70000 injected errors: count %0d after 63000 and %0d after 70000", on_the_way, value));
+        lane.reg_write(CONTROL, 16'h0012);
+        lane.cycles(4);
+        lane.reg_read(ERROR_COUNT, value);
+        check(value == 0, "saturated count not cleared");
       end
       lane.through_driver = 1'b0;
     end

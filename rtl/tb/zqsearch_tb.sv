@@ -37,6 +37,7 @@ module zqsearch_tb;
     if (!$value$plusargs("shunt_fault=%d", shunt_fault)) shunt_fault = 0;
     replica.load_table(table_path);
     replica.offset_uv = offset_uv;
+    replica.pd_offset_uv = offset_uv;
     replica.shunt_fault = shunt_fault;
 
     repeat (4) @(posedge clk);

@@ -8,6 +8,7 @@ module replica_model_tb;
   logic [5:0] rep_pu_code = 6'd0, rep_pd_code = 6'd32;
   logic comp_out;
   string table_path;
+  integer range_offsets[6] = '{48000, 48400, -48400, 53000, -53000, 53400};
 
   replica_model replica (
       .rep_en, .rep_step, .comp_swap, .rep_shunt, .rep_bound, .rep_pu_code, .rep_pd_code, .comp_clk,
@@ -111,6 +112,26 @@ module replica_model_tb;
     rep_pu_code = 6'd60;
     shunt_compare(1'b0, 1'b1, "outside swapped");
     $display("outside after: %0d", replica.outside_window);
+
+    // each comparator with its own offset, on the tt pull-down pin at code 21 (0.6 mV below its tap)
+    rep_shunt = 1'b0;
+    rep_step = 1'b1;
+    rep_pd_code = 6'd21;
+    replica.offset_uv = 2000;
+    shunt_compare(1'b0, 1'b0, "pull-down with the nmos offset");
+    replica.offset_uv = 0;
+    replica.pd_offset_uv = 2000;
+    shunt_compare(1'b0, 1'b0, "pull-down with the pmos offset");
+    replica.pd_offset_uv = 0;
+    rep_step = 1'b0;
+
+    // the tt pin at 26/21 against each bound, and the offsets each search can cancel
+    $display("weak margin: %0d", replica.shunt_margin_uv(26, 21, 1'b0));
+    $display("strong margin: %0d", replica.shunt_margin_uv(26, 21, 1'b1));
+    foreach (range_offsets[index]) begin
+      $display("pull-up range %0d: %0d", range_offsets[index], replica.search_in_range(1'b0, range_offsets[index]));
+      $display("pull-down range %0d: %0d", range_offsets[index], replica.search_in_range(1'b1, range_offsets[index]));
+    end
     $finish;
   end
 
