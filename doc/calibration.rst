@@ -147,11 +147,30 @@ The NMOS comparator compares zq_pu with a bound on tap_hi, first the weak bound 
 bound, each with comp_swap low and then high. A bound counts as crossed only when the decisions of
 both polarities agree, so a pin within the comparator's offset of a bound leaves the track nominal.
 zq_pu above the weak bound picks the weak track, below the strong bound the strong track, and
-anything else the nominal one. A pin above the weak bound and below the strong bound at once, or a
-pin that splits the polarities at both bounds, can't come from a working comparator and taps, and it
-fails the step. Swapped bound taps and a comparator stuck high both end that way in the logic bench.
-The step takes four decisions, 128 clk_word cycles, and seq gives it a time-out of its own of 1024
-cycles.
+anything else the nominal one. This holds where the polarities split at both bounds as well, which
+takes an offset of more than half the distance between the bounds (11 to 12 mV), and the step then
+takes the nominal track.
+
+Two results can't come from a working comparator and taps, and they fail the step. One is a pin
+above the weak bound and below the strong bound at once, with both polarities agreeing. The other is
+a split at both bounds that the comparator's offset can't explain. The pull-up step runs on the same
+comparator, and an offset that splits both bounds puts its two flip points several codes apart. With
+a positive offset the flip with comp_swap low lies below the one with comp_swap high, and in the
+shunt step the decision with comp_swap low says above while the one with it high says below. zqcal
+keeps the order of the two flip points where they lie at least two codes apart, and a split at both
+bounds passes only in the direction that this order gives. In the logic bench, swapped bound taps
+fail the first way, and a comparator stuck high through the step fails the second way, at no offset
+and at -10 mV alike. The step takes four decisions, 128 clk_word cycles, and seq gives it a
+time-out of its own of 1024 cycles.
+
+The two bounds can't tell a broken shunt copy from a real track. An open copy leaves zq_pu where the
+pull-up step put it, at 3/4 vdd, and reads as the weak track, and a shorted copy pulls both pins
+toward vdd/2 and reads as the strong track. Neither fails the step. With the replica model's open
+copy, zqcal in Icarus took the weak track without fail on the tt and the fast table (run by hand
+through sst_tx.zqsearch). Catching an open copy would take one more comparison, for example zq_pd
+against the 1/4 vdd tap during the shunt step, where a working copy holds zq_pd about 0.16 vdd above
+the tap and an open one holds it at the tap. That comparison is not built, and the replica tables
+have no zq_pd rows for the shunt step.
 
 The bounds are fractions of vdd made by rhigh dividers of 10 kohm in tx_zqref, 0.612 vdd (weak) and
 0.592 vdd (strong, 11.56 um over 16.84 um of rhigh). They were placed from the track check below.
@@ -164,12 +183,106 @@ by 13.0 mV at slow and 105 C and 33.5 mV at slow and -40 C, and below it by 3.4 
 and 5.8 mV at fast and 105 C.
 
 Those margins are small against the comparator's offset, which reached 8.9 mV in the tt mismatch
-samples of the zcal bench, where the strong bound itself moved by 8 mV (Results). An offset larger than a pin's distance to the strong bound splits
-the two polarities, and the step then takes the nominal track. That is the wanted track at every tt
-point, but at fast and -40 C it would leave setting 16 0.63 dB off. The logic bench shows it on
-the fast table, which takes the nominal track with 8 mV of offset either way and the strong one
-without (``signoff sim signoff/sst_tx.toml logic``, commit 4e568ba). Mismatch at the fast corner
-has not been simulated on transistors.
+samples of the zcal bench, where the strong bound itself moved by 8 mV (Results). An offset larger
+than a pin's distance to a bound splits the two polarities there, and the step then takes the
+nominal track. That is the wanted track at every tt point, but at fast and -40 C it would leave
+setting 16 0.63 dB off. Mismatch at the fast corner has not been simulated on transistors.
+
+The logic bench runs the step on the four replica tables with offsets of the NMOS comparator of
+4, 8, 10 and 12 mV either way, and of half a millivolt either side of each bound's distance from the
+pin at the codes found without offset. The PMOS comparator stays at 0 in these runs, so the pull-down
+step never ends one. The table gives zq_pu against each bound at the codes found, as pin minus tap,
+from ``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13 (model: zqcal in Icarus against the
+replica tables, which are schematic operating points of tx_replica and tx_zqref). Every run took the
+track of the rule above, and none failed the shunt step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 15 15 14
+
+   * - Table
+     - Offsets (mV)
+     - Codes pu / pd
+     - Weak margin (mV)
+     - Strong margin (mV)
+     - Track
+   * - tt
+     - 0, 3.66, 4, 4.66, 8, 10, 12
+     - 26 / 21
+     - -19.31
+     - +4.16
+     - nominal
+   * - tt
+     - 18.81
+     - 27 / 21
+     - -16.38
+     - +7.09
+     - nominal
+   * - tt
+     - 19.81
+     - 28 / 21
+     - -13.55
+     - +9.92
+     - nominal
+   * - slow
+     - 0, 4, 8, 8.86
+     - 52 / 52
+     - -9.36
+     - +12.98
+     - nominal
+   * - slow
+     - 9.86, 10, 12, 12.48
+     - 53 / 52
+     - -7.68
+     - +14.65
+     - nominal
+   * - fast
+     - 0, 2.86
+     - 8 / 8
+     - -27.94
+     - -3.36
+     - strong
+   * - fast
+     - 3.86, 4, 8, 10, 12
+     - 8 / 8
+     - -27.94
+     - -3.36
+     - nominal
+   * - fast
+     - 27.44, 28.44
+     - 9 / 8
+     - -22.83
+     - +1.75
+     - nominal
+   * - slow, -40 C
+     - 0, 4, 8, 10, 10.63
+     - 42 / 27
+     - +11.13
+     - +33.46
+     - weak
+   * - slow, -40 C
+     - 11.63, 12
+     - 43 / 27
+     - +13.24
+     - +35.57
+     - weak
+
+Each offset ran with both signs, and both signs found the same codes. A large offset moves the
+pull-up code up by one or two, because the centre of the two flip points is taken in codes and the
+pull-up curve flattens toward the top. At tt with 18.81 and 19.81 mV and at fast with 27.44 and
+28.44 mV the polarities split at both bounds, and the step took the nominal track. The fast table
+keeps the strong track only while the offset stays below its 3.36 mV margin. The pull-up pin at code
+63 sits 12.67 mV above its tap on the slow table and 23.88 mV on the slow table at -40 C, so 13.48 mV
+there and 32.96 and 33.96 mV at -40 C leave a flip point of the pull-up step outside the code range.
+Those runs failed in the pull-up step as they must, with the driver left on its codes and track.
+
+The bench also moves the slow table's strong bound back to its tap from before the track check placed
+it (683265 uV, 0.599 vdd). The pin at 53 / 52 then sits 7.68 mV below the weak bound and 6.68 mV
+above the strong one, so 10 mV of offset either way splits both, and the step took the nominal
+track. The same bench with the earlier rule, which failed every split at both bounds, failed both
+of these recalibrations and left the driver on 52 / 52, where the pin sits 9.36 mV below the weak
+bound and 5.00 mV above the strong one, and it failed the runs at tt and fast that split both bounds
+as well.
 
 Track check
 -----------

@@ -63,7 +63,7 @@ Register map
      - none
      - none
      - reads 0
-     - every write is refused
+     - every write is refused, and none reaches the register at 0x0 to 0x7
 
 Fields
 ------
@@ -114,26 +114,28 @@ Fields
    * - STATUS
      - 0
      - ``cal_done``: the last run passed all three steps and the codes and the track were copied.
+       It is set from the cycle the run ends and cleared when the next run starts.
    * - STATUS
      - 1
      - ``cal_fail``: the last run hit either end of the code range, failed the shunt step or was
        aborted by a time-out.
    * - STATUS
      - 2
-     - ``timeout``: the last run was aborted by the sequencer's time-out.
+     - ``timeout``: the last run was aborted by the sequencer's time-out. Every new run clears it,
+       so a good run after a time-out reads 0 here without a reset.
    * - STATUS
      - 3
      - ``drv_en``
    * - STATUS
      - 4
-     - ``cal_busy``: a run is in progress.
+     - ``cal_busy``: a run is in progress, in any of its three steps. It equals ``rep_en``.
    * - STATUS
      - 5
      - ``chk_locked``: the checker is locked to the pattern on ``chk_data`` (Error checker below).
    * - STATUS
      - 6
      - ``lock_lost``: the checker lost its lock on errors since the flag was last cleared. Write 1
-       to clear it.
+       to clear it. A loss on the same clk_word edge as the clear leaves it set.
    * - STATUS
      - 8
      - ``refused``: a write was refused since the flag was last cleared. Write 1 to clear it.
@@ -172,7 +174,8 @@ nothing and sets STATUS.refused. The rules are:
   (rtl/deemph_table.mem) uses in shunt, split-up or split-down mode. A parked segment that every
   track's row only drives is fine. The check covers all three tracks so that a recalibration, which
   can move the codes to another track, never turns an accepted pair into one that can't be built.
-- Any write to CODES, REPLICA, ERROR_COUNT or an unmapped address.
+- Any write to CODES, REPLICA, ERROR_COUNT or an unmapped address (0x8 to 0xF). Writes are
+  decoded on all four address bits, so a write to 0x8 never reaches CONTROL.
 
 For example, setting 16 shunts s4 and splits s2a up against s2b down on the nominal track, and the
 weak track shunts s1 as well, so setting 16 is accepted only with swing 0. Setting 0 drives every
@@ -189,8 +192,13 @@ every pattern. While seeking, a PRBS checker loads its register from the receive
 each bit with the prediction from the bits before it, and the FIXED_WORD checker compares each word
 with FIXED_WORD. Four clean words in a row lock it. Once locked, a PRBS checker runs its register on
 its own, so each received bit error counts once in ERROR_COUNT, and a word with eight or more errors
-drops the lock. Errors are counted only while locked, and a word's errors reach ERROR_COUNT one
-clk_word cycle after the word is compared.
+drops the lock. A word of seven errors keeps it. Errors are counted only while locked, including
+those of the word that drops the lock, and a word's errors reach ERROR_COUNT one clk_word cycle after
+the word is compared. ERROR_COUNT saturates at 0xFFFF and holds there until CONTROL.error_clear.
+For example, in the logic bench (``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13, RTL
+in Icarus), a word of seven errors and then one of eight read 15, and 70,000 errors at seven a word
+read 63,000 after the first 9,000 words and 0xFFFF at the end. The same bench with a wrapping count
+read 0x1170.
 
 Some inputs can't be checked, so they never count as clean:
 
@@ -263,13 +271,13 @@ tables, of which the shunt step takes 128.
      - pulses zqcal's start for one cycle
    * - 2
      - zq pull-up
-     - pull-up step, time-out after 8192 cycles
+     - pull-up step, time-out after 8192 cycles in the state
    * - 3
      - zq pull-down
-     - pull-down step, time-out after 8192 cycles
+     - pull-down step, time-out after 8192 cycles in the state
    * - 7
      - shunt track
-     - shunt step, time-out after 1024 cycles
+     - shunt step, time-out after 1024 cycles in the state
    * - 4
      - replica off
      - waits 16 cycles with the replica off
@@ -279,6 +287,13 @@ tables, of which the shunt step takes 128.
    * - 6
      - error
      - ``drv_en`` low, waits for CONTROL.recal
+
+The time-out counts the cycles that seq spends in the step's state. In the logic bench
+(``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13) a normal run spends 513 of them in the
+pull-up state (zqcal's 512 and the cycle in which seq sees the pull-down step start), 512 in the
+pull-down state and 128 in the shunt state. A step whose end falls on the last cycle of its time-out
+has passed, so a pull-up time-out of 513 cycles and a shunt time-out of 128 let a normal run through,
+and 512 and 127 abort it.
 
 A failure during bring-up (either end of the code range, a failed shunt step, or a time-out that
 aborts zqcal) ends in the error state with the driver off, the codes at their reset value of 32 and
@@ -301,15 +316,22 @@ weak and the strong bound with each comp_swap polarity, and a bound counts only 
 polarities agree (see Shunt track step in ZQ calibration).
 
 The logic bench runs the calibration in Icarus on the replica tables in tests/cases, which are
-schematic runs of tx_replica and tx_zqref, with a comparator offset of 0, +8 and -8 mV in the
-replica model. Its replica model answers a comparison clocked within 2.2 ns of a code change with
+schematic runs of tx_replica and tx_zqref, with an offset of 0, +8 and -8 mV on both comparators of
+the replica model. Its replica model answers a comparison clocked within 2.2 ns of a code change with
 the old code's decision (tx_comp's decision time at slow is 2.17 ns in the zcal bench), and counts
 every such comparison that falls inside a vote, which the bench requires to be none. Every bring-up
 is run a second time with one comparison of each vote inverted, and it must find the same codes. An
 open or shorted reference must end its step at code 0 or 63 within 256 clk_word cycles, with the
 fail flag set and the time-out flag clear. Swapped bound taps and a comparator stuck high in the
 shunt step must fail that step within 160 cycles, in a bring-up and in a recalibration, and a
-shunt time-out shorter than the step must end it with the time-out flag set. At setting 6, where each
+shunt time-out shorter than the step must end it with the time-out flag set. The shunt step then
+runs on all four tables with offsets of the NMOS comparator up to 12 mV either way and half a
+millivolt either side of each bound's distance from the pin, and it must pick the track of the rule
+in ZQ calibration (Shunt track step) and never fail, unless the offset is too large for the pull-up
+step to find both flip points, which must fail the run. A comparator stuck high in the shunt step
+while the pull-up step saw a negative offset must fail it as well. With 12 mV on both comparators
+the slow table's pull-down step runs out of codes, because its pin at code 63 sits only 11.7 mV
+below the tap, and the bring-up must end in the error state. At setting 6, where each
 track has a row of its own, recalibrations from the slow table to the fast one and back, and to slow
 at -40 C and back, must each change the codes, the track, the enables and the balance code on one
 clk_word edge. The tables give the nominal track at tt and slow, the strong one at fast and the weak
