@@ -276,6 +276,20 @@ keeps the strong track only while the offset stays below its 3.36 mV margin. The
 there and 32.96 and 33.96 mV at -40 C leave a flip point of the pull-up step outside the code range.
 Those runs failed in the pull-up step as they must, with the driver left on its codes and track.
 
+The pull-down step has the same limit at the other end of its range, and it is the nearer one at
+slow and 105 C. There the pull-down pin at code 63 sits only 11.74 mV below tap_lo, so an offset of
+the PMOS comparator above that in one direction leaves a flip point of the pull-down step outside
+the code range, and bring-up ends in the error state (STATUS 0x6022, codes 32/32). The logic bench
+runs this case with both comparators at 12 mV on the slow table and expects the flagged failure.
+It is a range limit of the replica legs and the driver's code at slow, not of the logic, and the
+tt mismatch samples of the zcal bench measured offsets up to 11.8 mV, so a die at slow with such
+an offset would not calibrate. A wider code range, or legs that reach the balance at slow with
+more codes to spare, is not built. Mismatch at the slow corner has not been simulated on
+transistors. Beyond about 9 mV of offset the codes also land 1.2 to 1.6 LSB off the balance (53/53
+at slow against 51.4/51.5, pull-down 22 at tt against 20.8), because the centre of the flip points
+is taken in codes and the curves flatten toward the top, so the bring-up checks of the bench that
+ask for the codes within one LSB stay at 0 and 8 mV.
+
 The bench also moves the slow table's strong bound back to its tap from before the track check placed
 it (683265 uV, 0.599 vdd). The pin at 53 / 52 then sits 7.68 mV below the weak bound and 6.68 mV
 above the strong one, so 10 mV of offset either way splits both, and the step took the nominal
