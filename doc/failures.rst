@@ -2080,3 +2080,36 @@ turned off 20.7 ps after its leg turned on, over the 20 ps of test_shunt_edges. 
 load inverter on trans_b only so that the line would see six, and tx_balance's line inverter now
 takes its place. With it removed the lines fall within 1.8 to 2.2 ps at tt and the latest shunt
 turn-off is 12.4 ps (schematic). Both tests were briefly listed as misses at tt and pass again.
+
+Shunt step failed on a split at both bounds
+-------------------------------------------
+
+With the strong bound at 0.599 vdd and 10 mV of comparator offset on the slow replica table, the
+shunt pin at codes 52/52 sat 9.4 mV below the weak tap and 5.0 mV above the strong one, so the two
+polarities disagreed at both bounds. zqcal treated every such split as a comparator or tap that
+ignores its input and failed the step, and bring-up ended in the error state. Any offset above
+half the distance between the bounds (11 to 12 mV) gives that split on a working die. zqcal now
+takes the nominal track on a split at both bounds whose direction matches the order of the two
+flip points that the pull-up step found on the same comparator (at least two codes apart), and
+fails only where the offset can't explain the split, as a comparator stuck through the step does.
+The logic bench runs the old tap and offsets up to 12 mV on the four tables (commit 31f2d13), and
+the old rule is planted as zqcal_split_bound_fails.
+
+Calibration step ending on the last cycle of its time-out aborted
+-----------------------------------------------------------------
+
+seq tested the time-out of the pull-up and pull-down steps ahead of the step's end, so a step that
+ended on the last cycle of its time-out was aborted as timed out, while the shunt step already let
+it pass. The step's end now wins in every calibration state. The logic bench runs the pull-up and
+pull-down steps with time-outs that end on their last cycle (513 and 128 cycles, which pass) and
+one cycle earlier (512 and 127, which time out).
+
+Pull-down step out of range at slow with a large comparator offset
+------------------------------------------------------------------
+
+On the slow replica table the pull-down pin at code 63 sits only 11.74 mV below tap_lo, so a PMOS
+comparator offset above that in one direction leaves one flip point of the pull-down step outside
+the code range, and bring-up ends in the error state (STATUS 0x6022, codes 32/32). The tt mismatch
+samples measured offsets up to 11.8 mV. This is a range limit of the replica legs and the driver
+code at slow, and no fix is built. The logic bench runs it as a case whose failure must be flagged
+(Calibration, Shunt step).
