@@ -2112,4 +2112,4 @@ comparator offset above that in one direction leaves one flip point of the pull-
 the code range, and bring-up ends in the error state (STATUS 0x6022, codes 32/32). The tt mismatch
 samples measured offsets up to 11.8 mV. This is a range limit of the replica legs and the driver
 code at slow, and no fix is built. The logic bench runs it as a case whose failure must be flagged
-(Calibration, Shunt step).
+(ZQ calibration, Shunt track step).
