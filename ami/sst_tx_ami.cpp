@@ -1,8 +1,10 @@
 // sst_tx IBIS-AMI transmitter: the de-emphasis taps of the driver, one setting a simulation
 
+#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <cstring>
+#include <new>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -77,40 +79,158 @@ static_assert(taps_match_levels(), "parameter file: taps do not match the levels
 static_assert(delays_sound(), "parameter file: a post-cursor delay is outside 0 to 0.5 UI");
 static_assert(settings[0].post == 0.0, "parameter file: setting 0 must have no post-cursor");
 
+// Bit times from 100 ps to 10 ns cover every rate a board simulation would try and catch a units
+// slip (400 for 400e-12). The post-cursor needs a history of 1.5 UI, so 100,000 samples a UI keeps
+// it near 1.2 MB, far above the tens to hundreds of samples a UI that channel simulators use.
+constexpr double shortest_bit = 100e-12;
+constexpr double longest_bit = 10e-9;
+constexpr double most_samples = 100000;
+constexpr const char root[] = "sst_tx_ami";
+constexpr const char refused[] = "sst_tx_ami refused: ";
+
+struct Refusal {
+    std::string text;
+};
+
 struct Instance {
     Setting row;
-    double lag;                   // post-cursor lag in samples, 1 + delay UI
+    long whole = 0;               // post-cursor lag in samples, 1 + delay UI, split into whole
+    double fraction = 0.0;        // and fractional parts
     std::vector<double> history;  // last input samples of GetWave, oldest first
     std::string message;
     std::string parameters_out;
 };
 
-// Read (tx_setting N) from the parameter string; absent gives -2, unreadable -1.
-long find_setting(const char *text, std::string &word) {
-    if (!text) return -2;
-    const char *key = std::strstr(text, "(tx_setting");
-    if (!key) return -2;
-    key += std::strlen("(tx_setting");
-    while (*key == ' ' || *key == '\t' || *key == '\n') ++key;
-    const char *end = key;
-    while (*end && *end != ')' && *end != ' ' && *end != '\t' && *end != '\n') ++end;
-    word.assign(key, end - key);
-    if (word.empty()) return -1;
-    char *stop = nullptr;
-    long value = std::strtol(word.c_str(), &stop, 10);
-    if (*stop != '\0') return -1;
-    return value;
+// parameter string
+
+struct Node {
+    std::string name;
+    std::vector<std::string> values;
+    std::vector<Node> branches;
+};
+
+class Reader {
+  public:
+    explicit Reader(const char *text) : at(text) {}
+
+    Node tree() {
+        space();
+        if (*at != '(') throw Refusal{"the parameter string does not start with '('"};
+        Node node = branch(0);
+        space();
+        if (*at) throw Refusal{"text after the parameter tree"};
+        return node;
+    }
+
+  private:
+    const char *at;
+
+    void space() {
+        while (*at && std::isspace(static_cast<unsigned char>(*at))) ++at;
+    }
+
+    std::string word() {
+        const char *start = at;
+        while (*at && *at != '(' && *at != ')' && *at != '"' && !std::isspace(static_cast<unsigned char>(*at)))
+            ++at;
+        return std::string(start, at - start);
+    }
+
+    std::string quoted() {
+        const char *start = ++at;
+        while (*at && *at != '"') ++at;
+        if (!*at) throw Refusal{"a quoted string is not closed"};
+        ++at;
+        return std::string(start - 1, at - start + 1);
+    }
+
+    // The tree of this model is two levels deep, so a few more levels are allowed and anything
+    // deeper is refused before it can exhaust the stack.
+    Node branch(int depth) {
+        if (depth > 8) throw Refusal{"the parameter tree is nested too deep"};
+        ++at;
+        space();
+        Node node;
+        node.name = word();
+        if (node.name.empty()) throw Refusal{"a branch of the parameter tree has no name"};
+        for (;;) {
+            space();
+            if (!*at) throw Refusal{"the parentheses of the parameter string are not balanced"};
+            if (*at == ')') {
+                ++at;
+                return node;
+            }
+            if (*at == '(')
+                node.branches.push_back(branch(depth + 1));
+            else if (*at == '"')
+                node.values.push_back(quoted());
+            else
+                node.values.push_back(word());
+        }
+    }
+};
+
+// A decimal integer with an optional sign. strtol is avoided because glibc 2.38 headers bind it to
+// __isoc23_strtol, which would raise the library's glibc requirement from 2.14 to 2.38.
+bool integer(const std::string &text, long &value) {
+    size_t first = !text.empty() && (text[0] == '-' || text[0] == '+') ? 1 : 0;
+    if (first == text.size() || text.size() - first > 9) return false;
+    value = 0;
+    for (size_t k = first; k < text.size(); ++k) {
+        if (!std::isdigit(static_cast<unsigned char>(text[k]))) return false;
+        value = 10 * value + (text[k] - '0');
+    }
+    if (text[0] == '-') value = -value;
+    return true;
 }
 
-// x delayed by lag samples, with linear interpolation and x = 0 before the start
-double delayed(const double *x, long size, long n, double lag) {
-    double at = n - lag;
-    if (at < 0) return 0.0;
-    long below = static_cast<long>(std::floor(at));
-    double fraction = at - below;
-    double low = below < size ? x[below] : 0.0;
-    double high = below + 1 < size ? x[below + 1] : 0.0;
-    return low + fraction * (high - low);
+// tx_setting from the parameter string, 0 where the tree leaves it out
+int read_setting(const char *text) {
+    if (!text) throw Refusal{"no parameter string"};
+    Node tree = Reader(text).tree();
+    if (tree.name != root) throw Refusal{"root " + tree.name + " is not " + root};
+    if (!tree.values.empty()) throw Refusal{"stray value " + tree.values[0] + " under the root"};
+
+    int setting = 0;
+    bool found = false;
+    for (const Node &node : tree.branches) {
+        if (node.name != "tx_setting") throw Refusal{"unknown parameter " + node.name};
+        if (found) throw Refusal{"tx_setting is given twice"};
+        found = true;
+        if (!node.branches.empty() || node.values.size() != 1)
+            throw Refusal{"tx_setting takes one integer value"};
+        long value = 0;
+        if (!integer(node.values[0], value) || value < 0 || value > highest)
+            throw Refusal{"tx_setting " + node.values[0] + " is out of range 0 to " + std::to_string(highest)};
+        setting = static_cast<int>(value);
+    }
+    return setting;
+}
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+void check_grid(double sample_interval, double bit_time) {
+    if (!(std::isfinite(sample_interval) && sample_interval > 0))
+        throw Refusal{"sample interval " + number(sample_interval) + " s is not a positive time"};
+    if (!(bit_time >= shortest_bit && bit_time <= longest_bit))
+        throw Refusal{"bit time " + number(bit_time) + " s is outside " + number(shortest_bit) + " to " +
+                      number(longest_bit) + " s"};
+    double samples = bit_time / sample_interval;
+    if (!(samples >= 1 && samples <= most_samples))
+        throw Refusal{"bit time " + number(bit_time) + " s over sample interval " + number(sample_interval) +
+                      " s gives " + number(samples) + " samples a UI, outside 1 to " + number(most_samples)};
+}
+
+// x(n - lag), linear between samples and 0 before the first and after the last
+double delayed(const Instance &instance, const double *x, long size, long n) {
+    long late = n - instance.whole;
+    double near = late >= 0 && late < size ? x[late] : 0.0;
+    double far = late - 1 >= 0 && late - 1 < size ? x[late - 1] : 0.0;
+    return (1.0 - instance.fraction) * near + instance.fraction * far;
 }
 
 void describe(Instance &instance) {
@@ -123,35 +243,19 @@ void describe(Instance &instance) {
     instance.parameters_out = text;
 }
 
-}  // namespace
+void init(double *impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+          const char *parameters_in, Instance &instance) {
+    int setting = read_setting(parameters_in);
+    check_grid(sample_interval, bit_time);
+    if (row_size <= 0) throw Refusal{"row_size " + std::to_string(row_size) + " is not positive"};
+    if (aggressors < 0) throw Refusal{"aggressors " + std::to_string(aggressors) + " is negative"};
+    if (!impulse_matrix) throw Refusal{"no impulse matrix"};
 
-extern "C" {
-
-long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sample_interval,
-              double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
-              void **AMI_memory_handle, char **msg) {
-    auto *instance = new Instance();
-    *AMI_memory_handle = instance;
-    if (AMI_parameters_out) *AMI_parameters_out = nullptr;
-
-    std::string word;
-    long setting = find_setting(AMI_parameters_in, word);
-    if (setting == -2) setting = 0;
-    if (setting == -1 || setting < 0 || setting > highest) {
-        instance->message = "sst_tx_ami refused: tx_setting " + word + " is out of range 0 to " +
-                            std::to_string(highest);
-        if (msg) *msg = const_cast<char *>(instance->message.c_str());
-        return 0;
-    }
-    if (!(sample_interval > 0 && bit_time >= sample_interval) || row_size <= 0 || aggressors < 0) {
-        instance->message = "sst_tx_ami refused: sample interval, bit time or impulse size is not usable";
-        if (msg) *msg = const_cast<char *>(instance->message.c_str());
-        return 0;
-    }
-
-    instance->row = settings[setting];
-    instance->lag = (1.0 + instance->row.delay) * bit_time / sample_interval;
-    instance->history.assign(static_cast<size_t>(std::ceil(instance->lag)) + 2, 0.0);
+    instance.row = settings[setting];
+    double lag = (1.0 + instance.row.delay) * bit_time / sample_interval;
+    instance.whole = static_cast<long>(std::floor(lag));
+    instance.fraction = lag - static_cast<double>(instance.whole);
+    instance.history.assign(static_cast<size_t>(instance.whole) + 2, 0.0);
 
     // every row: the victim and the aggressors, which are the same transmitter
     std::vector<double> own(row_size);
@@ -159,39 +263,119 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
         double *h = impulse_matrix + column * row_size;
         own.assign(h, h + row_size);
         for (long n = 0; n < row_size; ++n)
-            h[n] = instance->row.main * own[n] + instance->row.post * delayed(own.data(), row_size, n, instance->lag);
+            h[n] = instance.row.main * own[n] + instance.row.post * delayed(instance, own.data(), row_size, n);
     }
 
-    describe(*instance);
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(instance->parameters_out.c_str());
-    instance->message = "sst_tx_ami: " + std::string(corner) + " taps, setting " + std::to_string(setting);
-    if (msg) *msg = const_cast<char *>(instance->message.c_str());
-    return 1;
+    describe(instance);
+    instance.message = "sst_tx_ami: " + std::string(corner) + " taps, setting " + std::to_string(setting);
+}
+
+void get_wave(double *wave, long wave_size, Instance &instance) {
+    if (instance.history.empty()) throw Refusal{"AMI_Init did not succeed on this handle"};
+    if (wave_size <= 0) throw Refusal{"wave_size " + std::to_string(wave_size) + " is not positive"};
+    if (!wave) throw Refusal{"no wave"};
+
+    // Input history ahead of this block, then the block. The room is reserved first, so a wave_size
+    // that can't be held is refused before wave + wave_size is formed.
+    std::vector<double> &history = instance.history;
+    long kept = static_cast<long>(history.size());
+    std::vector<double> x;
+    x.reserve(history.size() + static_cast<size_t>(wave_size));
+    x.assign(history.begin(), history.end());
+    x.insert(x.end(), wave, wave + wave_size);
+    for (long n = 0; n < wave_size; ++n)
+        wave[n] = instance.row.main * x[kept + n] +
+                  instance.row.post * delayed(instance, x.data(), kept + wave_size, kept + n);
+    history.assign(x.end() - kept, x.end());
+}
+
+// Messages that need no allocation, for a handle that could not be made or a message that could not
+// be written.
+const char no_memory[] = "sst_tx_ami refused: not enough memory for the sizes given";
+const char no_handle[] = "sst_tx_ami refused: no memory handle pointer";
+const char failed[] = "sst_tx_ami refused: internal error";
+
+}  // namespace
+
+// Every entry point catches everything, because an exception through extern "C" aborts the
+// simulator. A refusal returns 0, and its message goes through msg (AMI_Init) or
+// AMI_parameters_out (AMI_GetWave, which has no msg).
+
+extern "C" {
+
+long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sample_interval,
+              double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
+              void **AMI_memory_handle, char **msg) {
+    if (AMI_parameters_out) *AMI_parameters_out = nullptr;
+    if (!AMI_memory_handle) {
+        if (msg) *msg = const_cast<char *>(no_handle);
+        return 0;
+    }
+    *AMI_memory_handle = nullptr;
+
+    Instance *instance = nullptr;
+    try {
+        instance = new Instance();
+        *AMI_memory_handle = instance;
+        try {
+            init(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in, *instance);
+        } catch (const Refusal &refusal) {
+            instance->history.clear();
+            instance->message = refused + refusal.text;
+            if (msg) *msg = const_cast<char *>(instance->message.c_str());
+            return 0;
+        }
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(instance->parameters_out.c_str());
+        if (msg) *msg = const_cast<char *>(instance->message.c_str());
+        return 1;
+    } catch (const std::bad_alloc &) {
+        if (msg) *msg = const_cast<char *>(no_memory);
+    } catch (const std::length_error &) {
+        if (msg) *msg = const_cast<char *>(no_memory);
+    } catch (...) {
+        if (msg) *msg = const_cast<char *>(failed);
+    }
+    if (instance) instance->history.clear();
+    return 0;
 }
 
 long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out,
                  void *AMI_memory) {
     auto *instance = static_cast<Instance *>(AMI_memory);
-    if (!instance || instance->history.empty()) return 0;
+    if (!instance) {
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(no_handle);
+        return 0;
+    }
+    try {
+        try {
+            get_wave(wave, wave_size, *instance);
+        } catch (const Refusal &refusal) {
+            instance->message = refused + refusal.text;
+            if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(instance->message.c_str());
+            return 0;
+        }
 
-    // input history ahead of this block, then the block
-    std::vector<double> &history = instance->history;
-    long kept = static_cast<long>(history.size());
-    std::vector<double> x(history);
-    x.insert(x.end(), wave, wave + wave_size);
-    for (long n = 0; n < wave_size; ++n)
-        wave[n] = instance->row.main * x[kept + n] +
-                  instance->row.post * delayed(x.data(), kept + wave_size, kept + n, instance->lag);
-    history.assign(x.end() - kept, x.end());
-
-    // a transmitter recovers no clock
-    if (clock_times) clock_times[0] = -1.0;
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(instance->parameters_out.c_str());
-    return 1;
+        // a transmitter recovers no clock
+        if (clock_times) clock_times[0] = -1.0;
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(instance->parameters_out.c_str());
+        return 1;
+    } catch (const std::bad_alloc &) {
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(no_memory);
+    } catch (const std::length_error &) {
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(no_memory);
+    } catch (...) {
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(failed);
+    }
+    return 0;
 }
 
 long AMI_Close(void *AMI_memory) {
-    delete static_cast<Instance *>(AMI_memory);
+    if (!AMI_memory) return 0;
+    try {
+        delete static_cast<Instance *>(AMI_memory);
+    } catch (...) {
+        return 0;
+    }
     return 1;
 }
 

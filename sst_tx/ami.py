@@ -82,7 +82,12 @@ class Transmitter:
 
     def wave(self, stimulus, bits_per_call=128):
         """A stimulus through AMI_GetWave, in calls of bits_per_call bits."""
-        output, _, _ = self.model.getWave(np.asarray(stimulus, dtype=float), bits_per_call=bits_per_call)
+        output, _, returned = self.model.getWave(np.asarray(stimulus, dtype=float), bits_per_call=bits_per_call)
+
+        # pyibis-ami drops AMI_GetWave's return value, so a refusal is found by its message
+        for text in returned:
+            if text.startswith(REFUSED):
+                raise AmiError(text)
         if output.size != np.size(stimulus):
             raise AmiError(f"AMI_GetWave returned {output.size} samples for {np.size(stimulus)}")
         return output
