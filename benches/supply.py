@@ -133,6 +133,11 @@ def windows(data, vdd, first, count):
     edge and the first pad crossing, and the phase from the mean of every data
     crossing, so bits without an edge share it. Each window then holds the
     whole of the output stage's switching for its own edge.
+
+    The phase gives the data line's lag behind its bit only modulo a UI. Lags from
+    10 ps early (a line with no delay of its own, where rounding can put the mean a
+    little early) to UI/2 are placed, and any other raises, because a lag taken a UI
+    off would move every window by a bit.
     """
     time = np.asarray(data["time"], dtype=float)
     line = np.asarray(data["v(data)"], dtype=float)
@@ -149,6 +154,10 @@ def windows(data, vdd, first, count):
     if not -UI / 2 < delay < 4 * UI:
         raise SupplyError(f"data to pad delay of {delay:.4g} s is out of range")
     phase = bitcheck.crossing_phase(time, line - vdd / 2, UI, 0.0, time[0], time[-1])
+    earliest = -10e-12
+    if UI / 2 <= phase * UI < UI + earliest:
+        raise SupplyError(f"the data line lags its bits by {phase * UI * 1e12:.0f} ps modulo the UI, outside "
+                          f"the {earliest * 1e12:.0f} to {UI / 2 * 1e12:.0f} ps that the windows can place")
     phase = phase - 1 if phase >= 0.5 else phase
     return (np.arange(first, first + count) + phase) * UI + delay - LEAD, delay
 

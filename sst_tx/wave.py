@@ -42,24 +42,38 @@ def load(path):
 def crossings(time, value, level, direction=0):
     """Times at which value crosses level, linearly interpolated.
 
-    direction +1 keeps rising crossings, -1 falling ones, 0 both.
+    direction +1 keeps rising crossings, -1 falling ones, 0 both. A value that reaches the level
+    and turns back does not cross it. Where the value sits on the level for some samples before
+    going on, the crossing is the middle of that stretch, whichever way it goes.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - level
-    if time.shape != value.shape or time.size < 2:
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise WaveformError("time and value must be equal arrays of two or more points")
-    above = value > 0
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    rising = above[index + 1]
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("time, value or level is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+
+    # each pair of neighbouring samples off the level that lie on opposite sides of it
+    side = np.sign(value)
+    off = np.nonzero(side)[0]
+    before, after = off[:-1], off[1:]
+    change = side[before] != side[after]
+    before, after = before[change], after[change]
     if direction > 0:
-        index = index[rising]
+        keep = side[after] > 0
     elif direction < 0:
-        index = index[~rising]
-    v0 = value[index]
-    v1 = value[index + 1]
-    t0 = time[index]
-    t1 = time[index + 1]
-    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+        keep = side[after] < 0
+    else:
+        keep = np.ones(before.size, dtype=bool)
+    before, after = before[keep], after[keep]
+
+    v0, v1 = value[before], value[after]
+    t0, t1 = time[before], time[after]
+    through = t0 + (t1 - t0) * (-v0) / (v1 - v0)
+    resting = 0.5 * (time[before + 1] + time[after - 1])
+    return np.where(after == before + 1, through, resting)
 
 
 def sample(time, value, at):

@@ -528,17 +528,18 @@ def test_classes_of_a_known_stream():
         supply.classify(stream, np.arange(1, 8))
 
 
-def synthetic_supply(stream, base, extra, vdd=1.2, delay=850e-12):
-    """The data line at the driver, pads that follow it after delay, and a vddtx current of base plus a
-    40 ps triangle of charge extra centred on each pad crossing."""
+def synthetic_supply(stream, base, extra, vdd=1.2, delay=850e-12, lag=0.0):
+    """The data line at the driver lag behind its bits, pads that follow it after delay, and a vddtx
+    current of base plus a 40 ps triangle of charge extra centred on each pad crossing."""
     time = np.arange(0, (len(stream) + 1) * UI, 1e-12)
-    line = np.interp(time, *supply_edges(stream, vdd))
+    line_time, line_value = supply_edges(stream, vdd)
+    line = np.interp(time, line_time + lag, line_value)
     pad_time, pad_value = supply_edges(stream, 0.6)
-    pad = np.interp(time, pad_time + delay, pad_value - 0.3)
+    pad = np.interp(time, pad_time + lag + delay, pad_value - 0.3)
     current = np.full(time.size, base)
     for index in range(1, len(stream)):
         if stream[index] != stream[index - 1]:
-            centre = index * UI + delay
+            centre = index * UI + lag + delay
             current += extra / 20e-12 * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
     return {"time": time, "v(data)": line, "v(txp)": 0.6 + pad / 2, "v(txn)": 0.6 - pad / 2, "i(vvddtx)": -current}
 
@@ -600,6 +601,40 @@ def test_supply_windows_follow_the_pads():
     starts, delay = supply.windows(data, 1.2, 4, 10)
     assert delay == pytest.approx(700e-12, abs=1e-12)
     assert starts[0] == pytest.approx(4 * UI + 700e-12 - supply.LEAD, abs=1e-12)
+
+
+@pytest.mark.parametrize("lag", [-5e-12, 0.0, 90e-12, 190e-12])
+def test_supply_windows_place_the_data_line_lag(lag):
+    stream = supply.pattern()
+    data = synthetic_supply(stream, 7e-3, 0.5e-12, delay=700e-12, lag=lag)
+    starts, delay = supply.windows(data, 1.2, 4, 10)
+    assert delay == pytest.approx(700e-12, abs=1e-12)
+    assert starts == pytest.approx(np.arange(4, 14) * UI + lag + 700e-12 - supply.LEAD, abs=1e-12)
+
+    # each window keeps its own bit, so the classes are those of a line without lag
+    found = supply.measure(data, stream, 1.2)
+    assert found["transition_after_steady"] == pytest.approx(7e-3 * UI + 0.5e-12, rel=1e-4)
+    assert found["steady_after_transition"] == pytest.approx(7e-3 * UI, rel=1e-4)
+
+
+@pytest.mark.parametrize("lag", [-15e-12, -150e-12, 210e-12, 385e-12])
+def test_supply_windows_refuse_a_lag_they_cannot_place(lag):
+    data = synthetic_supply(supply.pattern(), 7e-3, 0.5e-12, delay=700e-12, lag=lag)
+    with pytest.raises(supply.SupplyError, match="outside the -10 to 200 ps that the windows can place"):
+        supply.windows(data, 1.2, 4, 10)
+
+
+def test_supply_windows_refuse_a_garbled_record():
+    data = synthetic_supply(supply.pattern(), 7e-3, 0.5e-12, delay=700e-12, lag=90e-12)
+    line = data["v(data)"].copy()
+    line[5000] = np.nan
+    with pytest.raises(supply.wave.WaveformError, match="not finite"):
+        supply.windows(dict(data, **{"v(data)": line}), 1.2, 4, 10)
+    backwards = {name: values[::-1] for name, values in data.items()}
+    with pytest.raises(supply.wave.WaveformError, match="time does not increase"):
+        supply.windows(backwards, 1.2, 4, 10)
+    with pytest.raises(KeyError):
+        supply.windows({name: values for name, values in data.items() if name != "v(txn)"}, 1.2, 4, 10)
 
 
 def test_supply_windows_need_data_edges_and_a_late_pad():

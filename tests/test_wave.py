@@ -22,6 +22,69 @@ def test_falling_edge_is_not_taken_as_rising():
     assert wave.crossings(time, value, 0.25, -1) == pytest.approx([0.55e-9], abs=1e-15)
 
 
+def test_crossings_of_a_triangle_in_order():
+    time = np.arange(9) * 1e-12
+    value = np.array([0, 2, 4, 2, 0, 2, 4, 2, 0]) - 1.0
+    assert wave.crossings(time, value, 2.0) == pytest.approx([1.5e-12, 2.5e-12, 5.5e-12, 6.5e-12], abs=1e-24)
+    assert wave.crossings(time, value, 2.0, +1) == pytest.approx([1.5e-12, 5.5e-12], abs=1e-24)
+    assert wave.crossings(time, value, 2.0, -1) == pytest.approx([2.5e-12, 6.5e-12], abs=1e-24)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_touch_of_the_level_is_no_crossing(sign):
+    time = np.arange(7) * 1e-12
+    # reaching the level for one sample, then for two, and turning back each time
+    value = sign * np.array([1.0, 0.5, 0.0, 0.5, 0.0, 0.0, 1.0])
+    for direction in (0, +1, -1):
+        assert wave.crossings(time, value, 0.0, direction).size == 0
+        assert wave.crossings(time, value + 0.3, 0.3, direction).size == 0
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_crossing_through_one_sample_on_the_level(sign):
+    time = np.arange(5) * 1e-12
+    value = sign * np.array([-2.0, -1.0, 0.0, 3.0, 4.0])
+    assert wave.crossings(time, value, 0.0) == pytest.approx([2e-12], abs=1e-24)
+    assert wave.crossings(time, value, 0.0, sign).size == 1
+    assert wave.crossings(time, value, 0.0, -sign).size == 0
+
+
+def test_a_crossing_on_a_flat_stretch_is_its_middle_both_ways():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0]) * 1e-12
+    rising = np.array([-1.0, -0.5, 0.0, 0.0, 0.0, 0.5, 1.0])
+    assert wave.crossings(time, rising, 0.0, +1) == pytest.approx([3e-12], abs=1e-24)
+    assert wave.crossings(time, -rising, 0.0, -1) == pytest.approx([3e-12], abs=1e-24)
+    # the same stretch run backwards in time crosses at the same middle
+    mirrored = time[-1] - time[::-1]
+    assert wave.crossings(mirrored, rising[::-1], 0.0, -1) == pytest.approx([4e-12], abs=1e-24)
+    assert wave.crossings(mirrored, -rising[::-1], 0.0, +1) == pytest.approx([4e-12], abs=1e-24)
+    # a record that starts on the level never left the other side, so it holds no crossing
+    assert wave.crossings(time[2:], rising[2:], 0.0).size == 0
+
+
+def test_crossings_refuse_bad_records():
+    time, value = ramp()
+    bad_value, bad_time = value.copy(), time.copy()
+    bad_value[300] = np.nan
+    bad_time[300] = np.nan
+    with pytest.raises(wave.WaveformError, match="not finite"):
+        wave.crossings(time, bad_value, 0.5)
+    with pytest.raises(wave.WaveformError, match="not finite"):
+        wave.crossings(bad_time, value, 0.5)
+    with pytest.raises(wave.WaveformError, match="not finite"):
+        wave.crossings(time, value, float("nan"))
+    with pytest.raises(wave.WaveformError, match="time does not increase"):
+        wave.crossings(time[::-1], value, 0.5)
+    repeated = time.copy()
+    repeated[500] = repeated[499]
+    with pytest.raises(wave.WaveformError, match="time does not increase"):
+        wave.crossings(repeated, value, 0.5)
+    with pytest.raises(wave.WaveformError, match="equal arrays"):
+        wave.crossings(time[:-1], value, 0.5)
+    with pytest.raises(wave.WaveformError, match="equal arrays"):
+        wave.crossings(time[:1], value[:1], 0.5)
+
+
 def test_edge_time_both_directions():
     for rise in (True, False):
         time, value = ramp(rise)
