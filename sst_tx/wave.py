@@ -44,7 +44,8 @@ def crossings(time, value, level, direction=0):
 
     direction +1 keeps rising crossings, -1 falling ones, 0 both. A value that reaches the level
     and turns back does not cross it. Where the value sits on the level for some samples before
-    going on, the crossing is the middle of that stretch, whichever way it goes.
+    going on, the crossing is the middle of that stretch, whichever way it goes. A repeated
+    time point is a vertical edge and crosses at that time.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - level
@@ -52,8 +53,8 @@ def crossings(time, value, level, direction=0):
         raise WaveformError("time and value must be equal arrays of two or more points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise WaveformError("time, value or level is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time runs backwards")
 
     # each pair of neighbouring samples off the level that lie on opposite sides of it
     side = np.sign(value)

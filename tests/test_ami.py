@@ -1,4 +1,5 @@
 import ctypes
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -380,6 +381,23 @@ def test_bad_parameters_are_refused_through_pyibis_ami(library, parameters, mess
 
 
 # the build
+
+def symbol_versions(library):
+    """Highest version of each of glibc, libstdc++ and the C++ ABI that the library asks for."""
+    found = subprocess.run(["objdump", "-T", str(library)], capture_output=True, text=True, check=True).stdout
+    highest = {}
+    for name, number in re.findall(r"\((GLIBC|GLIBCXX|CXXABI)_([0-9.]+)\)", found):
+        version = tuple(int(part) for part in number.split("."))
+        highest[name] = max(highest.get(name, version), version)
+    return highest
+
+
+# the host requirement that the datasheet gives for the released library
+def test_library_needs_glibc_2_14_and_libstdcxx_3_4_21(library):
+    found = symbol_versions(library)
+    assert set(found) == {"GLIBC", "GLIBCXX", "CXXABI"}
+    assert found["GLIBC"] <= (2, 14) and found["GLIBCXX"] <= (3, 4, 21) and found["CXXABI"] <= (1, 3, 9)
+
 
 def test_missing_parameter_file_fails_the_build(tmp_path):
     result = make_ami(tmp_path / "none.txt", tmp_path / "out")

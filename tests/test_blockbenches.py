@@ -631,7 +631,7 @@ def test_supply_windows_refuse_a_garbled_record():
     with pytest.raises(supply.wave.WaveformError, match="not finite"):
         supply.windows(dict(data, **{"v(data)": line}), 1.2, 4, 10)
     backwards = {name: values[::-1] for name, values in data.items()}
-    with pytest.raises(supply.wave.WaveformError, match="time does not increase"):
+    with pytest.raises(supply.wave.WaveformError, match="time runs backwards"):
         supply.windows(backwards, 1.2, 4, 10)
     with pytest.raises(KeyError):
         supply.windows({name: values for name, values in data.items() if name != "v(txn)"}, 1.2, 4, 10)

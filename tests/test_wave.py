@@ -62,6 +62,15 @@ def test_a_crossing_on_a_flat_stretch_is_its_middle_both_ways():
     assert wave.crossings(time[2:], rising[2:], 0.0).size == 0
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_vertical_edge_crosses_at_its_time(sign):
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0, 3.0]) * 1e-12
+    value = sign * np.array([-1.0, -1.0, 1.0, 1.0, 1.0, -1.0])
+    assert wave.crossings(time, value, 0.0) == pytest.approx([1e-12, 3e-12], abs=1e-24)
+    assert wave.crossings(time, value, 0.0, sign) == pytest.approx([1e-12], abs=1e-24)
+    assert wave.crossings(time, value, 0.0, -sign) == pytest.approx([3e-12], abs=1e-24)
+
+
 def test_crossings_refuse_bad_records():
     time, value = ramp()
     bad_value, bad_time = value.copy(), time.copy()
@@ -73,12 +82,12 @@ def test_crossings_refuse_bad_records():
         wave.crossings(bad_time, value, 0.5)
     with pytest.raises(wave.WaveformError, match="not finite"):
         wave.crossings(time, value, float("nan"))
-    with pytest.raises(wave.WaveformError, match="time does not increase"):
+    with pytest.raises(wave.WaveformError, match="time runs backwards"):
         wave.crossings(time[::-1], value, 0.5)
-    repeated = time.copy()
-    repeated[500] = repeated[499]
-    with pytest.raises(wave.WaveformError, match="time does not increase"):
-        wave.crossings(repeated, value, 0.5)
+    swapped = time.copy()
+    swapped[[500, 501]] = swapped[[501, 500]]
+    with pytest.raises(wave.WaveformError, match="time runs backwards"):
+        wave.crossings(swapped, value, 0.5)
     with pytest.raises(wave.WaveformError, match="equal arrays"):
         wave.crossings(time[:-1], value, 0.5)
     with pytest.raises(wave.WaveformError, match="equal arrays"):
