@@ -1044,8 +1044,28 @@ their own, later than the driving segments, so the post-cursor is applied (1 + d
 main cursor. The delay delta of each setting is fitted to that setting's own pad step in the model
 bench. AMI_Init applies the same filter to every row of the impulse matrix (the aggressors are
 taken as the same transmitter at the same setting) and AMI_GetWave to the waveform, keeping its
-history from one call to the next. A tx_setting outside 0 to 16 makes AMI_Init return 0 with the
-message "sst_tx_ami refused: tx_setting N is out of range 0 to 16".
+history from one call to the next.
+
+AMI_Init, AMI_GetWave and AMI_Close never let an exception reach the simulator. A bad input makes
+the call return 0 with a message that starts "sst_tx_ami refused:". AMI_Init gives it through msg,
+and AMI_GetWave, which has no msg argument, gives it through AMI_parameters_out and leaves the wave
+as it was. The model refuses a sample interval that is not a positive time, a bit time outside
+100 ps to 10 ns, a grid of more than 100,000 samples a UI or of less than one, a row_size or
+wave_size that is not positive, and a negative aggressor count. The parameter string must be one
+tree with the root sst_tx_ami and at most one (tx_setting N), N an integer from 0 to 16 (for example
+"(sst_tx_ami (tx_setting 11))"). Any other key or root, a repeated key, unbalanced parentheses or
+text after the tree are refused, and a tx_setting outside 0 to 16 gives "sst_tx_ami refused:
+tx_setting N is out of range 0 to 16". A tree without tx_setting runs at the default setting 0.
+tests/test_ami.py tries each of these through pyibis-ami and ctypes, and compares AMI_Init's
+impulse with AMI_GetWave's output at every setting on 1, 2.5, 5 and 10 ps grids.
+
+The library in build/ami is built on x86-64 Linux by g++ 12.4 against glibc 2.41. It needs symbol
+versions up to GLIBC_2.14, GLIBCXX_3.4.21 and CXXABI_1.3.9 (objdump -T), so it loads on an x86-64
+Linux host with glibc 2.14 or later and the libstdc++ of GCC 5.1 or later, and tests/test_ami.py
+checks these versions on every build. It links libstdc++, libm, libgcc_s and libc dynamically.
+Board teams on another platform, or with an older runtime, build the library from the committed
+source with ``make ami``, which needs only g++ with C++17 and the parameter file
+ami/sst_tx_taps.txt. A newer compiler or glibc can raise the versions that the library asks for.
 
 The buffer figures at each corner, from one ``make ibis`` run (291 CPU s):
 

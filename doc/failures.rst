@@ -2113,3 +2113,51 @@ the code range, and bring-up ends in the error state (STATUS 0x6022, codes 32/32
 samples measured offsets up to 11.8 mV. This is a range limit of the replica legs and the driver
 code at slow, and no fix is built. The logic bench runs it as a case whose failure must be flagged
 (ZQ calibration, Shunt track step).
+
+AMI_Init lost the post-cursor
+-----------------------------
+
+The fractional delay of the post-cursor returned 0 wherever the sample index less the lag fell
+between -1 and 0, where linear interpolation still gives weight to x[0]. On a 1 ps grid each lag of
+(1 + delta) UI is a whole number of samples, but at settings 6, 9, 10, 11 and 15 it rounds to just
+over it (550.0000000000001 at setting 9), so the whole post-cursor fell on the sample that was
+dropped. On 2.5, 5 and 10 ps grids most settings lost 20 to 100% of it. AMI_GetWave was right,
+because its history keeps earlier samples ahead of x[0], and the only test used setting 12, whose
+lag of 508 samples is exact. The lag is now split once into whole and fractional samples, and
+AMI_Init and AMI_GetWave share one two-sample delay. tests/test_ami.py compares the two at every
+setting on the four grids (worst difference 1.1e-16, against 0.242 on the 1 ps grid before).
+
+AMI model aborted or ran on bad input
+-------------------------------------
+
+A bit time of 400 (a units slip) or a sample interval of 1e-22 s asked for a history of 10^14 or
+more samples and threw std::bad_alloc, and AMI_GetWave with wave_size -1 threw std::length_error,
+both through extern "C", which aborts the simulator. The parameter string was searched for
+"(tx_setting", so garbage, an empty string, a misspelled key and a wrong root all ran as setting 0,
+and an unbalanced string or a repeated key ran too. Every entry point now catches every exception
+and returns 0 with a message, the grid and the sizes are checked against stated ranges, and the
+parameter string is parsed as a tree in which only the root sst_tx_ami and one tx_setting are known.
+The new bad-input tests failed 50 of 84 cases against the old library, and six of them aborted the
+test worker.
+
+Crossings of a touch and of a flat stretch
+------------------------------------------
+
+wave.crossings took a touch of its level from above as two crossings and one from below as none,
+timed a crossing on a flat stretch at its end when rising and at its start when falling, and passed
+NaN values and a time axis that runs backwards. It now raises on both, finds no crossing for a touch
+and times a flat stretch at its middle either way. A repeated time point is still a vertical edge,
+because the square-wave records of tests/test_clocks.py start with two points at t = 0. The old and
+the new function were run on the same arguments in every test module that calls them (1,699
+calls), and no count or time moved.
+
+Supply windows placed a bit off without an error
+------------------------------------------------
+
+supply.windows wrapped the data line's phase into plus or minus half a UI, so a lag over 200 ps
+would have moved every window by one bit without an error. It now raises outside -10 to 200 ps; the
+10 ps below zero allow for a line with no delay of its own, whose mean crossing can round a hair
+early. The lag is 91 ps at tt and -40 C and 126 ps at slow and 105 C, and supply_ripple gave the
+same figures at tt and -40 C and its three mismatch samples before and after the change. A lag of a
+whole UI or more still aliases onto the placed range, because windows sees the line's phase only
+modulo a UI and not the bits sent.
