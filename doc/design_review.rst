@@ -429,9 +429,9 @@ Fifth round: the tx_balance landing and the retimed segment lines
 A fifth round ran the tx_balance landing on a clean clone, read its failure notes, netlists and
 benches, and read the plan's change to retimed segment lines against the specification. Its rows
 carry the numbers 31 to 42 of the plan's own review. The rows below are those that the retimed lines
-cover, and rows 33 and 34, which the class-keyed tx_balance covers. Rows 37 to 40 (bring-up at
-comparator offset, the logic bench's slips, the AMI model) are not covered yet, and row 42 (CI time)
-is covered by doc/ci_time.rst.
+cover, rows 33 and 34, which the class-keyed tx_balance covers, and rows 37 to 40 (bring-up at
+comparator offset, the logic bench's slips, the AMI model). Row 42 (CI time) is covered by
+doc/ci_time.rst.
 
 .. list-table::
    :header-rows: 1
@@ -519,6 +519,61 @@ is covered by doc/ci_time.rst.
        lane benches through the run store (missed), and CI 40.3 minutes and 13,776 CPU s on eight
        cores, over the 12,000 CPU s that a 2-core machine allows (missed since tx_balance by class
        and its fault; 10,863 CPU s in the run of commit e44be72)
+   * - 37
+     - Bring-up fails at a measured comparator offset
+     - serious
+     - slow table with the strong bound at 0.599 vdd and 10 mV of offset: the shunt pin at 52/52 sits
+       9.4 mV below the weak tap and 5.0 mV above the strong one, both bounds split between the
+       two polarities, and the shunt step ended bring-up in the error state (STATUS 0x6022, codes
+       32/32); the tt mismatch samples measured up to 11.8 mV
+     - a split at both bounds takes the nominal track where its direction matches the order of the
+       flip points that the pull-up step found on the same comparator, and fails only where that
+       offset can't explain it (a comparator stuck through the step). An open or shorted shunt copy
+       reads as the weak or strong track and is not caught, because no comparison of zq_pd is built
+       for the step. The pull-down step runs out of codes at slow when the PMOS comparator's offset
+       passes 11.74 mV (ZQ calibration, Shunt track step), and no fix is built for that
+     - the logic bench on the replica tables of tt, slow, fast and slow at -40 C, with offsets of 4,
+       8, 10 and 12 mV either way and half a millivolt either side of each bound's margin, and the
+       slow table with the old strong tap (each bound's margin at each table in ZQ calibration,
+       Shunt track step; logic bench on commit 31f2d13); the fault zqcal_split_bound_fails
+   * - 38
+     - The logic bench passes eleven slips
+     - moderate
+     - a weak bound passed on one polarity, the balance index from the raw track, the shunt step's
+       time-out tested before its done, the time-out flag not cleared at a new run, register decode
+       on three address bits, CONTROL read back in the wrong bit, cal_busy without the shunt step,
+       lock-lost set ahead of a same-edge clear, the error count wrapping, the lock dropped only
+       above eight errors, ser16to8's synchroniser bypassed
+     - bench cases for each: offsets near each bound, override track 3, steps that end on the last
+       cycle of their time-out, a good run after a time-out without reset, a write to every
+       address, every register read back in all 32 CONTROL modes, STATUS in every step, a lock drop
+       on a clear's edge, 70,000 errors, a word of exactly eight errors, and the reset test on
+       ser16to8's own synchroniser. seq checked the pull-up and pull-down steps' time-out ahead of
+       their end, a real fault that the last-cycle case found and that is fixed
+     - each of the eleven slips, applied to a scratch copy, fails the logic bench (1 to 19
+       failures) or, for the synchroniser, the reset test's own check; the faults
+       zqcal_split_bound_fails, regs_three_bit_decode and prbs_chk_count_wraps, run by signoff
+       against logic_failures
+   * - 39
+     - AMI_Init loses the post-cursor
+     - serious
+     - a unit impulse at index 0 with 1 ps samples and a 400 ps UI: settings 6, 9, 10, 11 and 15
+       returned no post-cursor, and at 2.5, 5 and 10 ps samples most settings lost 20 to 100% of it;
+       setting 9's GetWave differed from the stimulus convolved with Init by 0.147
+     - the lag is split once into whole and fractional samples, and Init and GetWave share one
+       two-sample delay that reads x[0] for lags between -1 and 0
+     - tests/test_ami.py: the post-cursor tap and Init against GetWave (within 1e-12) at every
+       setting on 1, 2.5, 5 and 10 ps grids
+   * - 40
+     - The AMI model crashes or runs on bad input
+     - moderate
+     - a bit time of 400 or a 1e-22 s sample raised std::bad_alloc and GetWave with wave_size -1
+       std::length_error through extern "C"; garbage, an empty string, a misspelled tx_Setting and a
+       wrong root ran as setting 0, an unbalanced string ran and a duplicate key was taken silently
+     - every entry point catches its exceptions and returns 0 with a message; the grid, the sizes and
+       the parameter tree are checked against stated ranges (IBIS-AMI model in the datasheet)
+     - tests/test_ami.py: 36 bad inputs to AMI_Init, the refusals of GetWave and Close, and the bad
+       inputs through pyibis-ami, none of which may abort the process
    * - 41
      - The planted s15 fault stops the model bench
      - serious
