@@ -5,8 +5,9 @@
 // until the comparator decision flips, once with each comp_swap polarity. The centre of the
 // two flip points is kept, which cancels the comparator offset. A third step holds both codes,
 // puts the shunt copy between the pins and compares zq_pu with the weak and then the strong
-// bound, each in both polarities, to pick the shunt track. The driver codes and the track take
-// the results on one edge, and only after all three steps passed.
+// bound, each in both polarities, to pick the shunt track. It ends on the PMOS comparator, where
+// zq_pd must sit above tap_lo, which an open shunt copy would leave at the pull-down balance. The
+// driver codes and the track take the results on one edge, and only after all three steps passed.
 module zqcal #(
     parameter int COMPARES = 3,  // comparisons per decision, majority vote
     parameter int SETTLE = 1     // comp_clk periods skipped after each change
@@ -77,7 +78,7 @@ module zqcal #(
   logic shunt, shunt_next, bound, bound_next;
   logic first_above, first_above_next, weak_straight, weak_straight_next, weak_swapped, weak_swapped_next;
   logic offset_positive, offset_positive_next, offset_negative, offset_negative_next;
-  logic [1:0] track_next;
+  logic [1:0] track_next, shunt_track, shunt_track_next;
 
   // search step
   logic tick, sample, decided, raise, decision;
@@ -85,7 +86,7 @@ module zqcal #(
   logic [5:0] code, kept, code_next;
   logic [5:0] flip, result;
   logic flip_found, end_hit;
-  logic above, weak_above, weak_split, strong_below, strong_split, split_by_offset, shunt_fail;
+  logic above, pd_above, weak_above, weak_split, strong_below, strong_split, split_by_offset, shunt_fail;
   logic [1:0] found_track;
 
   always_comb begin
@@ -106,12 +107,14 @@ module zqcal #(
     end_hit = tracking && !flip_found && (decision ? code == 6'd63 : code == 6'd0);
     result = 6'((7'(first_flip) + 7'(flip)) >> 1);
 
-    // Shunt step: above means zq_pu above the bound tap. A bound is passed only where both
-    // polarities agree, so a pin within the offset of a bound leaves the track nominal, even
-    // where that holds at both bounds. Passing both bounds at once can't come from working taps
-    // and fails the step. So does a split at both bounds that the offset the pull-up step saw on
-    // this comparator can't explain, which is how a comparator or tap that ignores its input shows.
-    above = !decision;
+    // Shunt step: above means zq_pu above the bound tap, or zq_pd above tap_lo in the last two
+    // decisions. A bound is passed only where both polarities agree, so a pin within the offset of
+    // a bound leaves the track nominal, even where that holds at both bounds. Passing both bounds
+    // at once can't come from working taps and fails the step. So does a split at both bounds that
+    // the offset the pull-up step saw on this comparator can't explain, which is how a comparator
+    // or tap that ignores its input shows. zq_pd must then read above tap_lo in both polarities.
+    above = step ? decision : !decision;
+    pd_above = first_above && above;
     weak_above = weak_straight && weak_swapped;
     weak_split = weak_straight != weak_swapped;
     strong_below = !first_above && !above;
@@ -141,6 +144,7 @@ module zqcal #(
     pu_next = pu_code;
     pd_next = pd_code;
     track_next = track;
+    shunt_track_next = shunt_track;
     shunt_next = shunt;
     bound_next = bound;
     first_above_next = first_above;
@@ -187,13 +191,23 @@ module zqcal #(
           weak_swapped_next = above;
           bound_next = 1'b1;
           swap_next = 1'b0;
-        end else if (shunt_fail) begin
+        end else if (!step) begin
+          if (shunt_fail) begin
+            busy_next = 1'b0;
+            fail_next = 1'b1;
+          end else begin
+            // on to zq_pd against tap_lo on the PMOS comparator
+            shunt_track_next = found_track;
+            step_next = 1'b1;
+            swap_next = 1'b0;
+          end
+        end else if (!pd_above) begin
           busy_next = 1'b0;
           fail_next = 1'b1;
         end else begin
           pu_next = rep_pu_code;
           pd_next = rep_pd_code;
-          track_next = found_track;
+          track_next = shunt_track;
           busy_next = 1'b0;
           done_next = 1'b1;
         end
@@ -264,6 +278,7 @@ module zqcal #(
       pu_code <= MID_CODE;
       pd_code <= MID_CODE;
       track <= NOMINAL;
+      shunt_track <= NOMINAL;
       shunt <= 1'b0;
       bound <= 1'b0;
       first_above <= 1'b0;
@@ -292,6 +307,7 @@ module zqcal #(
       pu_code <= pu_next;
       pd_code <= pd_next;
       track <= track_next;
+      shunt_track <= shunt_track_next;
       shunt <= shunt_next;
       bound <= bound_next;
       first_above <= first_above_next;
@@ -311,7 +327,7 @@ module zqcal #(
   assign rep_shunt = busy && shunt;
   assign rep_bound = busy && shunt && bound;
   assign pu_busy = busy && !step && !shunt;
-  assign pd_busy = busy && step;
+  assign pd_busy = busy && step && !shunt;
   assign shunt_busy = busy && shunt;
 
 endmodule

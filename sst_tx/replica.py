@@ -45,6 +45,7 @@ class Table:
     tap_weak_uv: int = None
     tap_strong_uv: int = None
     shunt_uv: dict = None
+    shunt_pd_uv: dict = None
 
 
 def supply(corner):
@@ -115,7 +116,7 @@ def deck(corner, folder, vdd, temp=None):
 
 
 def shunt_deck(corner, folder, vdd, pu_center, pd_center, temp=None):
-    """The shunt step's pin and tap at each code pair of the window, against both bounds."""
+    """The shunt step's pins and tap at each code pair of the window, against both bounds."""
     lines = circuit(corner, folder, f"sst_tx replica shunt rows, {corner}", vdd, temp)
     control = [".control", "set num_threads=1", f"alter vrep_en dc = {vdd}", f"alter vrep_shunt dc = {vdd}",
                f'echo "# {corner}" > {SHUNT_ROWS}']
@@ -142,26 +143,28 @@ def balance_code(pins, tap):
 
 
 def parse_shunt(text, vdd, pu_codes, pd_codes):
-    """Pin of the shunt step at every code pair of the window, and the two bound taps, in volts.
+    """Both pins of the shunt step at every code pair of the window, and the two bound taps, in volts.
 
-    Every pair must be there against both bounds, and each bound's tap must read the same in
-    every row within 1 mV, because the codes do not move it.
+    Returns the weak and the strong tap and dicts of zq_pu and of zq_pd by code pair. Every pair
+    must be there against both bounds, each bound's tap must read the same in every row within
+    1 mV, because the codes do not move it, and neither pin may move with the bound select.
     """
-    rows, taps = {}, {0: [], 1: []}
+    rows, pd_rows, taps = {}, {}, {0: [], 1: []}
     for line in text.splitlines():
         match = SHUNT_ROW.match(line.strip())
         if not match:
             continue
         pu, pd, bound = (int(value) for value in match.groups()[:3])
         try:
-            pin, _, tap = (float(value) for value in match.groups()[3:])
+            pin, pd_pin, tap = (float(value) for value in match.groups()[3:])
         except ValueError as error:
             raise TableError(f"unreadable shunt row: {line.strip()}") from error
         if (pu, pd, bound) in rows:
             raise TableError(f"shunt row {pu}/{pd} against bound {bound} appears twice")
-        if not 0.0 <= pin <= vdd * 1.001 or not 0.0 <= tap <= vdd * 1.001:
+        if not all(0.0 <= value <= vdd * 1.001 for value in (pin, pd_pin, tap)):
             raise TableError(f"shunt row {pu}/{pd}: voltage outside the supply of {vdd} V")
         rows[(pu, pd, bound)] = pin
+        pd_rows[(pu, pd, bound)] = pd_pin
         taps[bound].append(tap)
     expected = {(pu, pd, bound) for pu in pu_codes for pd in pd_codes for bound in (0, 1)}
     if set(rows) != expected:
@@ -171,11 +174,13 @@ def parse_shunt(text, vdd, pu_codes, pd_codes):
         if max(values) - min(values) > 1e-3:
             raise TableError(f"bound {bound} tap moves by {1e3 * (max(values) - min(values)):.2f} mV with the codes")
     weak, strong = (sum(taps[bound]) / len(taps[bound]) for bound in (0, 1))
-    for (pu, pd, bound), pin in rows.items():
-        other = rows[(pu, pd, 1 - bound)]
-        if abs(pin - other) > 1e-3:
-            raise TableError(f"shunt row {pu}/{pd}: the pin moves with the bound select")
-    return weak, strong, {(pu, pd): rows[(pu, pd, 0)] for pu in pu_codes for pd in pd_codes}
+    for pins, name in ((rows, "zq_pu"), (pd_rows, "zq_pd")):
+        for (pu, pd, bound), pin in pins.items():
+            if abs(pin - pins[(pu, pd, 1 - bound)]) > 1e-3:
+                raise TableError(f"shunt row {pu}/{pd}: {name} moves with the bound select")
+    pairs = [(pu, pd) for pu in pu_codes for pd in pd_codes]
+    return (weak, strong, {pair: rows[pair + (0,)] for pair in pairs},
+            {pair: pd_rows[pair + (0,)] for pair in pairs})
 
 
 def parse(text, vdd):
@@ -219,8 +224,10 @@ def write(table, path):
         lines.append(f"{code} {table.pu_uv[code]} {table.pd_uv[code]}")
     if table.shunt_uv is not None:
         lines.append(f"shunt {table.tap_weak_uv} {table.tap_strong_uv}")
+        if set(table.shunt_pd_uv or {}) != set(table.shunt_uv):
+            raise TableError("the shunt rows need zq_pd at every code pair of zq_pu")
         for (pu, pd), uv in sorted(table.shunt_uv.items()):
-            lines.append(f"shunt {pu} {pd} {uv}")
+            lines.append(f"shunt {pu} {pd} {uv} {table.shunt_pd_uv[(pu, pd)]}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -231,7 +238,7 @@ def read(path):
     """A replica table as written by write(); anything else raises TableError.
 
     After the code lines come `shunt TAP_WEAK_UV TAP_STRONG_UV` and the window's
-    `shunt PU PD ZQ_PU_UV` rows, on a square window of consecutive codes.
+    `shunt PU PD ZQ_PU_UV ZQ_PD_UV` rows, on a square window of consecutive codes.
     """
     comments, values, shunt = [], [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
@@ -266,11 +273,12 @@ def read(path):
     weak, strong = shunt[0]
     if not 0 < strong < weak < vdd:
         raise TableError(f"{path}: shunt taps out of order: {shunt[0]}")
-    pins = {}
+    pins, pd_pins = {}, {}
     for row in shunt[1:]:
-        if len(row) != 3 or (row[0], row[1]) in pins or not 0 <= row[2] <= vdd:
+        if len(row) != 4 or (row[0], row[1]) in pins or not all(0 <= value <= vdd for value in row[2:]):
             raise TableError(f"{path}: bad shunt row {row}")
         pins[(row[0], row[1])] = row[2]
+        pd_pins[(row[0], row[1])] = row[3]
     pus = sorted({pu for pu, _ in pins})
     pds = sorted({pd for _, pd in pins})
     square = {(pu, pd) for pu in pus for pd in pds}
@@ -278,7 +286,7 @@ def read(path):
             or pds != list(range(pds[0], pds[-1] + 1))):
         raise TableError(f"{path}: the shunt rows are not a window of consecutive codes")
     return Table(vdd, high, low, [row[1] for row in rows], [row[2] for row in rows], comments,
-                 weak, strong, pins)
+                 weak, strong, pins, pd_pins)
 
 
 def table(corner, folder, path=None, temp=None, vdd=None):
@@ -300,9 +308,11 @@ def table(corner, folder, path=None, temp=None, vdd=None):
     rows = folder / SHUNT_ROWS
     if not rows.exists():
         raise TableError(f"{rows} was not written")
-    weak, strong, pins = parse_shunt(rows.read_text(errors="replace"), vdd, window(pu_center), window(pd_center))
+    weak, strong, pins, pd_pins = parse_shunt(rows.read_text(errors="replace"), vdd, window(pu_center),
+                                              window(pd_center))
     result.tap_weak_uv, result.tap_strong_uv = round(weak * 1e6), round(strong * 1e6)
     result.shunt_uv = {pair: round(pin * 1e6) for pair, pin in pins.items()}
+    result.shunt_pd_uv = {pair: round(pin * 1e6) for pair, pin in pd_pins.items()}
     source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
     if temp is None:
         temp = os.environ.get("SIGNOFF_TEMP", spice.corners()[corner]["temp"])
@@ -312,7 +322,7 @@ def table(corner, folder, path=None, temp=None, vdd=None):
         f"zq_pu: pull-up copy against {R_REF:.0f} ohm to vss; zq_pd: pull-down copy against"
         f" {R_REF:.0f} ohm to vdd; microvolts",
         "shunt step: both copies on their codes and the shunt copy between the pins; the weak and strong"
-        " bound taps, then zq_pu at each code pair",
+        " bound taps, then zq_pu and zq_pd at each code pair",
     ]
     return write(result, path or folder / f"replica_{corner}.txt")
 

@@ -33,8 +33,9 @@ def read_table(path):
 
     After the comment lines come `VDD_UV TAP_HI_UV TAP_LO_UV`, then
     `CODE PU_PIN_UV PD_PIN_UV` for codes 0 to 63, then `shunt TAP_WEAK_UV
-    TAP_STRONG_UV` and `shunt PU PD ZQ_PU_UV` for a window of code pairs, all in
-    microvolts. shunt is (tap_weak_uv, tap_strong_uv, {(pu, pd): zq_pu_uv}).
+    TAP_STRONG_UV` and `shunt PU PD ZQ_PU_UV ZQ_PD_UV` for a window of code pairs,
+    all in microvolts. shunt is (tap_weak_uv, tap_strong_uv, {(pu, pd): zq_pu_uv},
+    {(pu, pd): zq_pd_uv}).
     """
     path = Path(path)
     if not path.is_file():
@@ -80,18 +81,19 @@ def read_table(path):
     number, taps = shunt_rows[0]
     if len(taps) != 2 or not tap_lo < taps[1] < taps[0] < vdd:
         raise TableError(f"{path}:{number}: the shunt tap line needs TAP_WEAK_UV > TAP_STRONG_UV inside the taps")
-    pins = {}
+    pins, pd_pins = {}, {}
     for number, fields in shunt_rows[1:]:
-        if len(fields) != 3 or not all(code in CODES for code in fields[:2]):
-            raise TableError(f"{path}:{number}: expected `shunt PU PD ZQ_PU_UV`")
+        if len(fields) != 4 or not all(code in CODES for code in fields[:2]):
+            raise TableError(f"{path}:{number}: expected `shunt PU PD ZQ_PU_UV ZQ_PD_UV`")
         if tuple(fields[:2]) in pins:
             raise TableError(f"{path}:{number}: code pair {fields[0]}/{fields[1]} twice")
-        if not 0 <= fields[2] <= vdd:
+        if not all(0 <= value <= vdd for value in fields[2:]):
             raise TableError(f"{path}:{number}: pin voltage outside 0 to vdd")
         pins[tuple(fields[:2])] = fields[2]
+        pd_pins[tuple(fields[:2])] = fields[3]
     if not pins:
         raise TableError(f"{path}: no shunt step pins")
-    return vdd, tap_hi, tap_lo, pu, pd, (taps[0], taps[1], pins)
+    return vdd, tap_hi, tap_lo, pu, pd, (taps[0], taps[1], pins, pd_pins)
 
 
 def build(folder):

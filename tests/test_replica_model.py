@@ -60,6 +60,14 @@ def test_shunt_step(tmp_path):
     assert lines["open copy"] == "1"
     assert lines["stuck swapped"] == "1"
 
+    # zq_pd 191.7 mV above tap_lo reads above in both polarities at 12 mV of PMOS offset either way,
+    # whichever bound is selected and whatever the NMOS offset
+    assert (lines["pd straight"], lines["pd swapped"]) == ("1", "0")
+    assert (lines["pd straight low"], lines["pd swapped low"]) == ("1", "0")
+    # an open copy leaves zq_pd 0.6 mV below tap_lo, and 2 mV of offset splits the polarities
+    assert (lines["pd open straight"], lines["pd open swapped"]) == ("0", "1")
+    assert (lines["pd open straight offset"], lines["pd open swapped offset"]) == ("1", "1")
+
 
 def test_offsets_margins_and_range(tmp_path):
     result = run(tmp_path, CASES / "replica_tt.txt")
@@ -73,6 +81,8 @@ def test_offsets_margins_and_range(tmp_path):
     # zq_pu 714814 uV against the weak bound 734122 and the strong bound 710650
     assert lines["weak margin"] == -19308
     assert lines["strong margin"] == 4164
+    # zq_pd 491669 uV in the shunt step against tap_lo at 300000
+    assert lines["pull-down margin in the shunt step"] == 191669
 
     # the pull-up pin at code 63 sits 48.20 mV above its tap, the pull-down pin 53.19 mV below
     # its own, and code 0 is further away on both
@@ -88,6 +98,16 @@ def test_shunt_step_outside_the_window_is_counted(tmp_path):
     assert int(lines["outside after"]) >= 1
     # code 60 reads as the window's highest pull-up code, which is still below the weak bound
     assert lines["outside swapped"] == "1"
+
+
+def test_shunt_rows_without_zq_pd_fail(tmp_path):
+    table = tmp_path / "table.txt"
+    lines = (CASES / "replica_tt.txt").read_text().splitlines(keepends=True)
+    table.write_text("".join(" ".join(line.split()[:4]) + "\n" if line.startswith("shunt 26 21 ") else line
+                             for line in lines))
+    result = run(tmp_path, table)
+    assert result.returncode != 0
+    assert "bad shunt line: shunt 26 21 714814" in result.stdout
 
 
 def test_table_without_shunt_rows_fails(tmp_path):

@@ -254,9 +254,14 @@ def shunt_pins(low=20, high=22, base=690000):
             for pd in range(low, high + 1)}
 
 
+def shunt_pd_pins(low=20, high=22, base=480000):
+    return {(pu, pd): base + 300 * (pu - low) - 1200 * (pd - low) for pu in range(low, high + 1)
+            for pd in range(low, high + 1)}
+
+
 def test_table_round_trip(tmp_path):
     table = replica.Table(1140000, 855000, 285000, list(range(700000, 700064)), list(range(400000, 399936, -1)),
-                          ["written by a test"], 700000, 680000, shunt_pins())
+                          ["written by a test"], 700000, 680000, shunt_pins(), shunt_pd_pins())
     path = replica.write(table, tmp_path / "replica.txt")
     again = replica.read(path)
     assert again == table
@@ -265,12 +270,24 @@ def test_table_round_trip(tmp_path):
     assert lines[1] == "1140000 855000 285000"
     assert lines[2 + 63] == "63 700063 399937"
     assert lines[2 + 64] == "shunt 700000 680000"
-    assert lines[2 + 65] == "shunt 20 20 690000"
+    assert lines[2 + 65] == "shunt 20 20 690000 480000"
+    assert lines[2 + 66] == "shunt 20 21 689200 478800"
+    assert again.shunt_pd_uv[(22, 20)] == 480600
+
+
+def test_table_without_zq_pd_of_the_shunt_step_is_not_written(tmp_path):
+    table = replica.Table(1200000, 900000, 300000, [800000] * 64, [400000] * 64, ["test"], 730000, 710000,
+                          shunt_pins())
+    with pytest.raises(replica.TableError):
+        replica.write(table, tmp_path / "replica.txt")
+    table.shunt_pd_uv = {pair: pin for pair, pin in shunt_pd_pins().items() if pair != (21, 21)}
+    with pytest.raises(replica.TableError):
+        replica.write(table, tmp_path / "replica.txt")
 
 
 def test_garbled_tables_fail(tmp_path):
     table = replica.Table(1200000, 900000, 300000, [800000] * 64, [400000] * 64, ["test"], 730000, 710000,
-                          shunt_pins())
+                          shunt_pins(), shunt_pd_pins())
     text = replica.write(table, tmp_path / "good.txt").read_text()
     lines = text.splitlines()
     for name, bad in (("nocomment", "\n".join(lines[1:])),
@@ -282,7 +299,11 @@ def test_garbled_tables_fail(tmp_path):
                       ("hole", "\n".join(lines[:-1])),
                       ("twice", text + lines[-1] + "\n"),
                       ("late", text + "5 800000 400000\n"),
-                      ("shuntfloat", text.replace("shunt 20 20 690000", "shunt 20 20 690000.5"))):
+                      ("shuntfloat", text.replace("shunt 20 20 690000", "shunt 20 20 690000.5")),
+                      ("nopd", text.replace("shunt 20 20 690000 480000", "shunt 20 20 690000")),
+                      ("pdfloat", text.replace("shunt 20 20 690000 480000", "shunt 20 20 690000 480000.5")),
+                      ("pdhigh", text.replace("shunt 20 20 690000 480000", "shunt 20 20 690000 1200001")),
+                      ("extra", text.replace("shunt 20 20 690000 480000", "shunt 20 20 690000 480000 1"))):
         path = tmp_path / f"{name}.txt"
         path.write_text(bad + "\n")
         with pytest.raises(replica.TableError):
@@ -313,6 +334,12 @@ def test_committed_tables(name, corner, temp, vdd):
     assert table.shunt_uv[(pu + 1, pd)] > table.shunt_uv[(pu, pd)] > table.shunt_uv[(pu, pd + 1)]
     assert table.tap_lo_uv < table.tap_strong_uv < table.tap_weak_uv < table.tap_hi_uv
 
+    # zq_pd moves the same way, and a working shunt copy holds it well above tap_lo and below vdd/2
+    assert set(table.shunt_pd_uv) == set(table.shunt_uv)
+    assert table.shunt_pd_uv[(pu + 1, pd)] > table.shunt_pd_uv[(pu, pd)] > table.shunt_pd_uv[(pu, pd + 1)]
+    assert 0.1 * table.vdd_uv < table.shunt_pd_uv[(pu, pd)] - table.tap_lo_uv < 0.25 * table.vdd_uv
+    assert table.shunt_pd_uv[(pu, pd)] < table.shunt_uv[(pu, pd)]
+
 
 def test_balance_code_is_the_nearest_in_either_direction():
     rising = [100, 200, 300, 400]
@@ -330,25 +357,30 @@ def test_shunt_window_stays_inside_the_codes():
     assert list(replica.window(63)) == list(range(57, 64))
 
 
-def shunt_text(pus, pds, weak=0.73, strong=0.71, skip=None, pin=lambda pu, pd: 0.7 + 0.001 * pu):
+def shunt_text(pus, pds, weak=0.73, strong=0.71, skip=None, pin=lambda pu, pd: 0.7 + 0.001 * pu,
+               pd_pin=lambda pu, pd: 0.5 - 0.002 * pd):
     lines = ["# 1.2 V"]
     for pu in pus:
         for pd in pds:
             for bound in (0, 1):
                 if (pu, pd, bound) != skip:
-                    lines.append(f"shunt {pu} {pd} {bound} {pin(pu, pd)} {1.2 - pin(pu, pd)} "
+                    lines.append(f"shunt {pu} {pd} {bound} {pin(pu, pd):.6g} {pd_pin(pu, pd):.6g} "
                                  f"{strong if bound else weak}")
     return "\n".join(lines) + "\n"
 
 
 def test_shunt_rows_of_a_known_bridge():
-    weak, strong, pins = replica.parse_shunt(shunt_text(range(3), range(2)), 1.2, range(3), range(2))
+    weak, strong, pins, pd_pins = replica.parse_shunt(shunt_text(range(3), range(2)), 1.2, range(3), range(2))
     assert (weak, strong) == (pytest.approx(0.73), pytest.approx(0.71))
     assert pins[(2, 1)] == pytest.approx(0.702)
-    assert len(pins) == 6
+    assert pins[(1, 0)] == pytest.approx(0.701)
+    assert pd_pins[(2, 1)] == pytest.approx(0.498)
+    assert pd_pins[(2, 0)] == pytest.approx(0.5)
+    assert len(pins) == len(pd_pins) == 6
 
 
-@pytest.mark.parametrize("damage", ["missing", "doubled", "tap_moves", "pin_moves", "outside", "garbled"])
+@pytest.mark.parametrize("damage", ["missing", "doubled", "tap_moves", "pin_moves", "outside", "garbled",
+                                    "pd_moves", "pd_outside", "pd_garbled", "pd_missing"])
 def test_shunt_rows_refuse_bad_runs(damage):
     text = shunt_text(range(3), range(2))
     if damage == "missing":
@@ -361,8 +393,16 @@ def test_shunt_rows_refuse_bad_runs(damage):
         text = text.replace("shunt 2 1 1 0.702 0.498 0.71", "shunt 2 1 1 0.712 0.498 0.71")
     elif damage == "outside":
         text = text.replace("shunt 2 1 0 0.702", "shunt 2 1 0 1.5")
-    else:
+    elif damage == "garbled":
         text = text.replace("shunt 2 1 0 0.702", "shunt 2 1 0 abc")
+    elif damage == "pd_moves":
+        text = text.replace("shunt 2 1 1 0.702 0.498 0.71", "shunt 2 1 1 0.702 0.508 0.71")
+    elif damage == "pd_outside":
+        text = text.replace("shunt 2 1 0 0.702 0.498", "shunt 2 1 0 0.702 -0.1")
+    elif damage == "pd_garbled":
+        text = text.replace("shunt 2 1 0 0.702 0.498", "shunt 2 1 0 0.702 abc")
+    else:
+        text = text.replace("shunt 2 1 0 0.702 0.498", "shunt 2 1 0 0.702")
     with pytest.raises(replica.TableError):
         replica.parse_shunt(text, 1.2, range(3), range(2))
 
@@ -515,9 +555,11 @@ module tb;
   wire [1:0] track;
   zcal_top #(.HALF_PERIOD_NS({half}), .RESET_CYCLES({reset})) dut (.*);
 
-  // a comparator with its balance between codes 25 and 26 (pull-up) and 20 and 21 (pull-down)
+  // a comparator with its balance between codes 25 and 26 (pull-up) and 20 and 21 (pull-down), and
+  // zq_pd above tap_lo in the shunt step
   always @(posedge comp_clk)
-    comp_out <= #1 rep_step ? ((rep_pd_code < 6'd21) ^ comp_swap) : ((rep_pu_code < 6'd26) ^ comp_swap ^ 1'b1);
+    comp_out <= #1 rep_step ? (((rep_pd_code < 6'd21) || rep_shunt) ^ comp_swap)
+                            : ((rep_pu_code < 6'd26) ^ comp_swap ^ 1'b1);
 
   always @(comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, rep_pu_code, rep_pd_code, pu_code,
            pd_code, track, done, fail, finished)

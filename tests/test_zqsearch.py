@@ -9,20 +9,34 @@ WEAK_RATIO = 1.2
 STRONG_RATIO = 0.85
 
 
-def bridge_pin(pull_up, pull_down, shunt, vdd=VDD):
-    """zq_pu in the shunt step: both copies against their 600 ohm references, the shunt copy between."""
+def bridge_pins(pull_up, pull_down, shunt, vdd=VDD):
+    """zq_pu and zq_pd in the shunt step: both copies against their 600 ohm references, the shunt copy between."""
     # nodal equations of the two pins, solved by Cramer's rule
     a11, a12, b1 = 1 / pull_up + 1 / 600 + 1 / shunt, -1 / shunt, vdd / pull_up
     a21, a22, b2 = -1 / shunt, 1 / shunt + 1 / 600 + 1 / pull_down, vdd / 600
-    return (b1 * a22 - a12 * b2) / (a11 * a22 - a12 * a21)
+    determinant = a11 * a22 - a12 * a21
+    return (b1 * a22 - a12 * b2) / determinant, (a11 * b2 - a21 * b1) / determinant
+
+
+def bridge_pin(pull_up, pull_down, shunt, vdd=VDD):
+    return bridge_pins(pull_up, pull_down, shunt, vdd)[0]
+
+
+def test_bridge_of_equal_legs():
+    # 200 ohm legs against 600 ohm look like 3/4 and 1/4 vdd behind 150 ohm, and a 200 ohm shunt
+    # between them leaves 3/4 - 3/8 / 2.33 vdd on zq_pu, symmetric about vdd/2
+    pu, pd = bridge_pins(200, 200, 200)
+    assert pu == pytest.approx(VDD * (0.75 - 0.375 / (1.5 + 1)), rel=1e-12)
+    assert pd == pytest.approx(VDD - pu, rel=1e-12)
 
 
 def write_table(path, pu_balance, pd_balance, lsb=0.02, ratio=1.0, comment="# test table, tt, written by the test\n",
-                window=3):
+                window=3, pd_pin=None):
     """A replica table whose legs reach 200 ohm (a quarter of vdd across them) at the balance codes.
 
     The shunt copy is ratio times 200 ohm, and the bound taps sit where the bridge puts zq_pu
-    at WEAK_RATIO and STRONG_RATIO with both legs at 200 ohm.
+    at WEAK_RATIO and STRONG_RATIO with both legs at 200 ohm. pd_pin, where given, replaces
+    zq_pd of every shunt row.
     """
     def leg(balance, code):
         return 200.0 * (1 + lsb) ** (balance - code)
@@ -36,8 +50,8 @@ def write_table(path, pu_balance, pd_balance, lsb=0.02, ratio=1.0, comment="# te
     centers = [min(max(round(balance), window), 63 - window) for balance in (pu_balance, pd_balance)]
     for pu in range(centers[0] - window, centers[0] + window + 1):
         for pd in range(centers[1] - window, centers[1] + window + 1):
-            pin = bridge_pin(leg(pu_balance, pu), leg(pd_balance, pd), 200 * ratio)
-            lines.append(f"shunt {pu} {pd} {round(pin)}\n")
+            pin, low = bridge_pins(leg(pu_balance, pu), leg(pd_balance, pd), 200 * ratio)
+            lines.append(f"shunt {pu} {pd} {round(pin)} {round(low) if pd_pin is None else pd_pin}\n")
     path.write_text("".join(lines))
     return path
 
@@ -81,7 +95,7 @@ def test_pin_within_the_offset_of_both_bounds_stays_nominal(tmp_path):
     # of offset splits the polarities at both. The pull-up step sees the same offset, and the step
     # takes the nominal track.
     table = write_table(tmp_path / "table.txt", 30.0, 30.0)
-    weak, strong, pins = zqsearch.read_table(table)[5]
+    weak, strong, pins, _ = zqsearch.read_table(table)[5]
     for index, offset_mv in enumerate((15.0, -15.0)):
         codes = zqsearch.find_codes(table, tmp_path / f"run{index}", offset_mv)
         pin = pins[(codes["pu"], codes["pd"])]
@@ -114,6 +128,35 @@ def test_a_broken_shunt_step_fails(tmp_path, fault):
     assert codes["fail"] == 1
 
 
+@pytest.mark.parametrize("pu_balance, pd_balance, ratio", [(30.0, 30.0, 1.0), (30.3, 25.6, 1.45), (41.6, 20.3, 0.65)])
+@pytest.mark.parametrize("offset_mv", [0.0, 8.0, -12.0])
+def test_an_open_shunt_copy_fails(tmp_path, pu_balance, pd_balance, ratio, offset_mv):
+    # zq_pu at the pull-up balance reads as the weak track, so only zq_pd at the pull-down
+    # balance, never above tap_lo in both polarities, can fail the step
+    table = write_table(tmp_path / "table.txt", pu_balance, pd_balance, ratio=ratio)
+    assert zqsearch.find_codes(table, tmp_path / "good", offset_mv)["fail"] == 0
+    codes = zqsearch.find_codes(table, tmp_path / "open", offset_mv, shunt_fault="open")
+    assert (codes["fail"], codes["pu"], codes["pd"]) == (1, 32, 32)
+    assert abs(codes["rep_pu"] - pu_balance) <= 1 and abs(codes["rep_pd"] - pd_balance) <= 1
+
+
+# The tap_lo of write_table is 300000 uV. zq_pd must read above it in both polarities, so a pin
+# 12 mV above passes at 8 mV of offset and fails at 16, and a pin 1 mV below always fails. The
+# bridge's own zq_pd, 0.15 vdd above the tap, passes at 16 mV.
+@pytest.mark.parametrize("pd_pin, offset_mv, fail", [(None, 16.0, 0), (None, -16.0, 0),
+                                                     (312000, 0.0, 0), (312000, 8.0, 0), (312000, -8.0, 0),
+                                                     (312000, 16.0, 1), (312000, -16.0, 1),
+                                                     (299000, 0.0, 1), (299000, 8.0, 1), (299000, -8.0, 1),
+                                                     (301000, 0.0, 0), (301000, 2.0, 1)])
+def test_shunt_step_needs_zq_pd_above_tap_lo(tmp_path, pd_pin, offset_mv, fail):
+    # 16 mV is four LSB at the pull-up and pull-down balances here, which both searches still cancel
+    table = write_table(tmp_path / "table.txt", 30.5, 30.5, pd_pin=pd_pin)
+    codes = zqsearch.find_codes(table, tmp_path / "run", offset_mv)
+    assert codes["fail"] == fail
+    if not fail:
+        assert codes["track"] == "nominal"
+
+
 def test_codes_outside_the_shunt_window_raise(tmp_path):
     # the window is centred two codes off the balance and one code wide, so the codes found miss it
     table = write_table(tmp_path / "table.txt", 30.0, 30.0, window=0)
@@ -144,7 +187,7 @@ def test_missing_table(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["drop_code", "word", "levels", "order", "swap_taps", "no_shunt",
-                                    "shunt_word", "shunt_twice", "shunt_first"])
+                                    "shunt_word", "shunt_twice", "shunt_first", "shunt_no_pd", "shunt_pd_high"])
 def test_garbled_table(tmp_path, damage):
     table = write_table(tmp_path / "table.txt", 30.0, 30.0)
     lines = table.read_text().splitlines(keepends=True)
@@ -164,6 +207,10 @@ def test_garbled_table(tmp_path, damage):
         lines.append(lines[70])
     elif damage == "shunt_first":
         lines.insert(2, lines.pop(70))
+    elif damage == "shunt_no_pd":
+        lines[70] = " ".join(lines[70].split()[:4]) + "\n"
+    elif damage == "shunt_pd_high":
+        lines[70] = " ".join(lines[70].split()[:4] + [str(VDD + 1)]) + "\n"
     else:
         lines[1] = f"{VDD} {VDD // 4} {VDD * 3 // 4}\n"
     table.write_text("".join(lines))

@@ -17,7 +17,8 @@ module replica_model #(
 );
 
   // Offsets are input-referred at the non-inverting input, in microvolts, offset_uv for the
-  // NMOS comparator (pull-up and shunt steps) and pd_offset_uv for the PMOS one (pull-down step).
+  // NMOS comparator (pull-up step and the shunt step's bounds) and pd_offset_uv for the PMOS one
+  // (pull-down step and the shunt step's zq_pd).
   // A reference is normal, open (no resistor on the pin) or shorted (pin tied to its far rail).
   localparam int NORMAL = 0, OPEN = 1, SHORT = 2;
   integer vdd_uv, tap_hi_uv, tap_lo_uv;
@@ -29,12 +30,13 @@ module replica_model #(
   integer pd_pin_uv[0:63];
   bit loaded = 1'b0;
 
-  // Shunt step: zq_pu over the table's window of code pairs, and the two bound taps. A shunt
-  // fault is an open shunt copy (zq_pu as in the pull-up step), bound taps swapped, or a
-  // comparator stuck high through the step.
+  // Shunt step: both pins over the table's window of code pairs, and the two bound taps. A shunt
+  // fault is an open shunt copy (zq_pu as in the pull-up step and zq_pd as in the pull-down
+  // step), bound taps swapped, or a comparator stuck high through the step.
   localparam int SWAPPED = 2, STUCK = 3;
   integer tap_weak_uv, tap_strong_uv;
   integer shunt_pin_uv[0:63][0:63];
+  integer shunt_pd_pin_uv[0:63][0:63];
   bit shunt_known[0:63][0:63];
   integer shunt_fault = NORMAL;
   bit have_shunt_taps;
@@ -76,11 +78,12 @@ module replica_model #(
           if (fields != 2) table_error(path, {"bad shunt tap line: ", line});
           have_shunt_taps = 1'b1;
         end else begin
-          fields = $sscanf(line, "shunt %d %d %d %s", code, pd_code_read, pu_uv, extra);
-          if (fields != 3 || code < 0 || code > 63 || pd_code_read < 0 || pd_code_read > 63)
+          fields = $sscanf(line, "shunt %d %d %d %d %s", code, pd_code_read, pu_uv, pd_uv, extra);
+          if (fields != 4 || code < 0 || code > 63 || pd_code_read < 0 || pd_code_read > 63)
             table_error(path, {"bad shunt line: ", line});
           if (shunt_known[code][pd_code_read]) table_error(path, {"shunt pair twice: ", line});
           shunt_pin_uv[code][pd_code_read] = pu_uv;
+          shunt_pd_pin_uv[code][pd_code_read] = pd_uv;
           shunt_known[code][pd_code_read] = 1'b1;
           if (code < window_pu_low) window_pu_low = code;
           if (code > window_pu_high) window_pu_high = code;
@@ -150,6 +153,11 @@ module replica_model #(
     shunt_margin_uv = shunt_pin_uv[pu][pd] - (strong_bound ? tap_strong_uv : tap_weak_uv);
   endfunction
 
+  // zq_pd in the shunt step at codes pu and pd, against tap_lo
+  function automatic integer shunt_pd_margin_uv(input integer pu, input integer pd);
+    shunt_pd_margin_uv = shunt_pd_pin_uv[pu][pd] - tap_lo_uv;
+  endfunction
+
   // The track that zqcal's shunt step must pick on codes pu and pd with the present offset: a bound
   // is passed only where the decisions of both comp_swap polarities agree.
   function automatic integer expected_track(input integer pu, input integer pd);
@@ -181,19 +189,21 @@ module replica_model #(
   always @* begin
     tap_uv = rep_step ? tap_lo_uv : tap_hi_uv;
     reference = rep_step ? pd_reference : pu_reference;
-    if (rep_en && rep_shunt && !rep_step) begin
-      tap_uv = (rep_bound ^ (shunt_fault == SWAPPED)) ? tap_strong_uv : tap_weak_uv;
+    // In the shunt step rep_step selects the PMOS comparator on zq_pd and tap_lo, which the bound
+    // select does not move.
+    if (rep_en && rep_shunt) begin
+      if (!rep_step) tap_uv = (rep_bound ^ (shunt_fault == SWAPPED)) ? tap_strong_uv : tap_weak_uv;
       if (shunt_fault == OPEN)
-        pin_uv = pu_pin_uv[rep_pu_code];
+        pin_uv = rep_step ? pd_pin_uv[rep_pd_code] : pu_pin_uv[rep_pu_code];
       else if (shunt_known[rep_pu_code][rep_pd_code])
-        pin_uv = shunt_pin_uv[rep_pu_code][rep_pd_code];
+        pin_uv = rep_step ? shunt_pd_pin_uv[rep_pu_code][rep_pd_code] : shunt_pin_uv[rep_pu_code][rep_pd_code];
       else begin
         outside_window = outside_window + 1;
         window_pu = rep_pu_code < window_pu_low ? window_pu_low : rep_pu_code > window_pu_high ? window_pu_high
                     : rep_pu_code;
         window_pd = rep_pd_code < window_pd_low ? window_pd_low : rep_pd_code > window_pd_high ? window_pd_high
                     : rep_pd_code;
-        pin_uv = shunt_pin_uv[window_pu][window_pd];
+        pin_uv = rep_step ? shunt_pd_pin_uv[window_pu][window_pd] : shunt_pin_uv[window_pu][window_pd];
       end
     end else if (!rep_en || reference == SHORT)
       pin_uv = rep_step ? vdd_uv : 0;

@@ -77,17 +77,17 @@ module tx_digital_tb;
   assign late_por_n = por_n && late_enable;
   tx_harness #(.CAL_TIMEOUT(768)) late_timeout (.clk_word, .clk_ser, .por_n(late_por_n));
 
-  // The shunt step takes four decisions (128 cycles), so a shunt time-out of 96 cycles ends it.
+  // The shunt step takes six decisions (192 cycles), so a shunt time-out of 96 cycles ends it.
   bit shunt_enable = 1'b0;
   logic shunt_por_n;
   assign shunt_por_n = por_n && shunt_enable;
   tx_harness #(.SHUNT_TIMEOUT(96)) shunt_timeout (.clk_word, .clk_ser, .por_n(shunt_por_n));
 
   // Seq spends 513 cycles in the pull-up step (zqcal's 512 and the one it takes to see the
-  // pull-down step start) and 128 in the shunt step, so with these time-outs both steps end on
+  // pull-down step start) and 192 in the shunt step, so with these time-outs both steps end on
   // the last cycle of their time-out, and one cycle less times each out.
   localparam int PULL_UP_CYCLES = 513;
-  localparam int SHUNT_CYCLES = 128;
+  localparam int SHUNT_CYCLES = 192;
   bit last_enable = 1'b0;
   logic last_por_n;
   assign last_por_n = por_n && last_enable;
@@ -190,6 +190,11 @@ module tx_digital_tb;
   // one decision more.
   localparam int FAULT_STEP_LIMIT = 8 * 32;
   localparam int SHUNT_STEP_LIMIT = 5 * 32;
+
+  // An open shunt copy passes both bounds as the weak track and fails on zq_pd in the step's last
+  // two decisions, so it must end after the fourth decision and within one decision more than six.
+  localparam int OPEN_COPY_FIRST = 4 * 32;
+  localparam int OPEN_COPY_LIMIT = 7 * 32;
 
   // cycles the lane spends in one calibration step, and the state it goes to next
   task automatic step_length(input logic [2:0] step, output integer length, output logic [2:0] after);
@@ -701,6 +706,68 @@ module tx_digital_tb;
       end
     end
     lane.replica.shunt_fault = NORMAL;
+
+    // Open shunt copy on every table, in a bring-up and in a recalibration, with both comparators
+    // at 0 and at 8 mV either way. zq_pu stays at the pull-up balance, above both bounds, and
+    // zq_pd at the pull-down balance, which the PMOS comparator must not see above tap_lo.
+    begin : open_copy
+      integer open_offsets[3], length;
+      string corner, name;
+      open_offsets = '{0, 8000, -8000};
+      for (int table_index = 0; table_index < 4; table_index++) begin
+        if (table_index < 3) begin
+          corner = corners[table_index];
+          lane.replica.load_table(tables[table_index]);
+        end else begin
+          corner = "slow -40 C";
+          lane.replica.load_table(cold_table);
+        end
+        foreach (open_offsets[offset]) begin
+          for (int during_data = 0; during_data < 2; during_data++) begin
+            name = $sformatf("open shunt copy %0s %0d uV in a %0s", corner, open_offsets[offset],
+                             during_data ? "recalibration" : "bring-up");
+            lane.replica.shunt_fault = NORMAL;
+            lane.replica.offset_uv = open_offsets[offset];
+            lane.replica.pd_offset_uv = open_offsets[offset];
+            if (during_data) begin
+              power_on();
+              lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+              check(reached, {name, ": no driver on"});
+            end
+            old_pu = during_data ? lane.pu_code : 6'(RESET_CODE);
+            old_pd = during_data ? lane.pd_code : 6'(RESET_CODE);
+            old_track = during_data ? lane.dut.track_code : 2'd0;
+            lane.replica.shunt_fault = OPEN;
+            if (during_data) lane.reg_write(CONTROL, 16'h0003);
+            else power_on();
+            ok = 1'b1;
+            reached = 1'b0;
+            length = 0;
+            for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+              @(posedge clk_word);
+              #0.5;
+              if (lane.drv_en != during_data || lane.pu_code != old_pu || lane.pd_code != old_pd
+                  || lane.dut.track_code != old_track)
+                ok = 1'b0;
+              if (lane.dut.seq_state == CAL_SHUNT) length = length + 1;
+              reached = lane.dut.seq_state == (during_data ? DRIVER_ON : ERROR) && lane.dut.cal_fail;
+            end
+            lane.reg_read(STATUS, status);
+            $display("case %0s: state %0d status %h, %0d cycles in the step, replica %0d/%0d, zq_pd %0d uV from tap_lo",
+                     name, lane.dut.seq_state, status, length, lane.rep_pu_code, lane.rep_pd_code,
+                     lane.replica.pd_pin_uv[lane.rep_pd_code] - lane.replica.tap_lo_uv);
+            ok = ok && reached && status[1] && !status[2] && !status[0] && length > OPEN_COPY_FIRST
+                 && length <= OPEN_COPY_LIMIT;
+            check(ok, {name, ": failure not flagged, not on zq_pd, ended by the time-out or driver disturbed"});
+            if (ok) cal_fail_cases = cal_fail_cases + 1;
+          end
+        end
+      end
+      lane.replica.shunt_fault = NORMAL;
+      lane.replica.offset_uv = 0;
+      lane.replica.pd_offset_uv = 0;
+      lane.replica.load_table(tables[1]);
+    end
 
     // Time-out in the shunt step of a bring-up. The step is otherwise good, so only its own
     // time-out can end it, and the codes found by the first two steps must not reach the driver.

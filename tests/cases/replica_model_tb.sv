@@ -107,6 +107,29 @@ module replica_model_tb;
     shunt_compare(1'b0, 1'b1, "stuck swapped");
     replica.shunt_fault = 0;
 
+    // zq_pd on the PMOS comparator, against tap_lo whichever bound is selected. The NMOS offset
+    // must not reach it.
+    rep_step = 1'b1;
+    replica.offset_uv = 30000;
+    replica.pd_offset_uv = 12000;
+    shunt_compare(1'b0, 1'b0, "pd straight");
+    shunt_compare(1'b1, 1'b1, "pd swapped");
+    replica.pd_offset_uv = -12000;
+    shunt_compare(1'b1, 1'b0, "pd straight low");
+    shunt_compare(1'b0, 1'b1, "pd swapped low");
+    // an open copy leaves zq_pd at the pull-down balance, 0.6 mV below tap_lo at code 21
+    replica.offset_uv = 0;
+    replica.pd_offset_uv = 0;
+    replica.shunt_fault = 1;
+    shunt_compare(1'b1, 1'b0, "pd open straight");
+    shunt_compare(1'b1, 1'b1, "pd open swapped");
+    replica.pd_offset_uv = 2000;
+    shunt_compare(1'b1, 1'b0, "pd open straight offset");
+    shunt_compare(1'b1, 1'b1, "pd open swapped offset");
+    replica.pd_offset_uv = 0;
+    replica.shunt_fault = 0;
+    rep_step = 1'b0;
+
     // codes outside the table's window are counted and read as the window's nearest pair
     $display("outside before: %0d", replica.outside_window);
     rep_pu_code = 6'd60;
@@ -128,6 +151,7 @@ module replica_model_tb;
     // the tt pin at 26/21 against each bound, and the offsets each search can cancel
     $display("weak margin: %0d", replica.shunt_margin_uv(26, 21, 1'b0));
     $display("strong margin: %0d", replica.shunt_margin_uv(26, 21, 1'b1));
+    $display("pull-down margin in the shunt step: %0d", replica.shunt_pd_margin_uv(26, 21));
     foreach (range_offsets[index]) begin
       $display("pull-up range %0d: %0d", range_offsets[index], replica.search_in_range(1'b0, range_offsets[index]));
       $display("pull-down range %0d: %0d", range_offsets[index], replica.search_in_range(1'b1, range_offsets[index]));
