@@ -160,17 +160,111 @@ shunt step the decision with comp_swap low says above while the one with it high
 keeps the order of the two flip points where they lie at least two codes apart, and a split at both
 bounds passes only in the direction that this order gives. In the logic bench, swapped bound taps
 fail the first way, and a comparator stuck high through the step fails the second way, at no offset
-and at -10 mV alike. The step takes four decisions, 128 clk_word cycles, and seq gives it a
-time-out of its own of 1024 cycles.
+and at -10 mV alike.
 
-The two bounds can't tell a broken shunt copy from a real track. An open copy leaves zq_pu where the
-pull-up step put it, at 3/4 vdd, and reads as the weak track, and a shorted copy pulls both pins
-toward vdd/2 and reads as the strong track. Neither fails the step. With the replica model's open
-copy, zqcal in Icarus took the weak track without fail on the tt and the fast table (run by hand
-through sst_tx.zqsearch). Catching an open copy would take one more comparison, for example zq_pd
-against the 1/4 vdd tap during the shunt step, where a working copy holds zq_pd about 0.16 vdd above
-the tap and an open one holds it at the tap. That comparison is not built, and the replica tables
-have no zq_pd rows for the shunt step.
+The two bounds can't tell an open shunt copy from a real track. An open copy leaves zq_pu where the
+pull-up step put it, at 3/4 vdd, which reads as the weak track. The step therefore ends with two
+more decisions, on the PMOS comparator. zqcal raises rep_step, which selects that comparator's latch
+on comp_out and leaves both drive copies and the shunt copy on, and compares zq_pd with tap_lo with
+comp_swap low and then high. The bound select moves only tap_hi, so tap_lo is still the 1/4 vdd tap
+of the pull-down step. Both decisions must say that zq_pd is above tap_lo, otherwise the step fails
+with cal_fail, as on the other two failures, and the driver keeps its codes and track. A working
+copy holds zq_pd 151 to 212 mV above tap_lo at the codes found on the four replica tables (0.13 to
+0.17 vdd, table below), which no offset of the comparator comes near. An open copy leaves zq_pd at
+the pull-down balance, that is within an LSB of tap_lo, where the two polarities can't both say above.
+With no offset the pull-down step keeps the first code on the strong side of the tap, where zq_pd is
+below it (0.6 to 1.7 mV on the four tables). With an offset the code kept can land one code on the
+weak side, but then one polarity of the pull-down step saw zq_pd below its tap there, and the same
+polarity says below again in the shunt step, because both run on the same comparator with the same
+offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 22
+
+   * - Table
+     - Codes pu / pd
+     - zq_pd (mV)
+     - zq_pd above tap_lo (mV)
+   * - tt
+     - 26 / 21
+     - 491.67
+     - 191.67 (0.160 vdd)
+   * - slow
+     - 52 / 52
+     - 454.21
+     - 169.21 (0.148 vdd)
+   * - fast
+     - 8 / 8
+     - 526.54
+     - 211.54 (0.168 vdd)
+   * - slow, -40 C
+     - 42 / 27
+     - 436.27
+     - 151.26 (0.133 vdd)
+
+These are the shunt rows of the replica tables at the codes that zqcal finds without offset
+(schematic operating points of tx_replica and tx_zqref). With the open copy of the replica model,
+zq_pd sits 0.59, 0.57, 1.33 and 1.71 mV below tap_lo on the same four tables.
+
+The logic bench runs the replica model's open copy (zq_pu at the pull-up balance, zq_pd at the
+pull-down balance) on all four tables with both comparators at 0 and at 8 mV either way, in a
+bring-up and in a recalibration. In ``signoff sim signoff/sst_tx.toml logic`` on commit d7b5481 all
+24 runs failed the step with cal_fail after exactly 192 cycles in it, without the time-out, with a
+bring-up in the error state on the reset codes and a recalibration back in driver on with its codes
+and track, and every other case of the bench passed as before (model: zqcal in Icarus against the
+replica tables). The same bench on a copy of zqcal with the zq_pd check taken out failed those 24
+runs and no other case, each open copy passing the step with cal_done set.
+
+The step now takes six decisions, 192 clk_word cycles instead of 128, and a run 1217 cycles instead of
+1153 (sst_tx.zqsearch on the four replica tables). The shunt step's own time-out in seq stays at 1024
+cycles, which the step still fits five times over.
+
+The loop of the zcal bench makes the two new decisions on transistors. At tt and -40 C
+(``SST_TX_WORKERS=3 signoff sim signoff/sst_tx.toml zcal --corner tt --at temp=-40 --samples 0``,
+schematic, on commit d7b5481) zq_pd sat at 489 to 491 mV against tap_lo at 299 mV while rep_step was
+high in the shunt step, and the run ended with done on the same codes, track and impedances as on
+the commit before. The loop took 0.20 us longer, the two decisions of two comp_clk periods each that
+the bench takes with one comparison a decision:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24
+
+   * - Figure
+     - Before (45cbec3)
+     - After (d7b5481)
+   * - codes pu / pd, track
+     - 23 / 15, nominal
+     - 23 / 15, nominal
+   * - zout_pu / zout_pd (ohm)
+     - 49.226 / 49.489
+     - 49.226 / 49.489
+   * - zq_pu in the shunt step, weak, strong (mV)
+     - 721.0, 734.1, 710.7
+     - 721.0, 734.1, 710.7
+   * - loop_us
+     - 3.729
+     - 3.934
+   * - solver reruns
+     - 0
+     - 0
+   * - CPU (s)
+     - 148
+     - 178
+
+The CPU times were taken on a shared machine.
+
+The check does not catch a shorted shunt copy. A short pulls both pins toward vdd/2 and reads as the
+strong track, and with both copies calibrated to 200 ohm it leaves zq_pd at vdd/2 (by hand, not
+simulated), which is above tap_lo in both polarities, so the step passes on the strong track. A
+working copy holds zq_pd at 0.383 to 0.418 vdd at the codes found on the four tables (slow at
+-40 C and fast), so the two could be told apart by a tap between about 0.42 and 0.5 vdd on the PMOS
+comparator, which zq_pd must stay below, or by another comparison, for example zq_pu against a third
+bound on tap_hi between vdd/2 and the strong track's lowest pin (0.587 vdd at fast and 105 C in the
+track check). zq_pd at the track check's other points has not been looked at. Neither is built. A
+copy that is only partly shorted moves both pins less and can read as a real strong track in any
+of these schemes.
 
 The bounds are fractions of vdd made by rhigh dividers of 10 kohm in tx_zqref, 0.612 vdd (weak) and
 0.592 vdd (strong, 11.56 um over 16.84 um of rhigh). They were placed from the track check below.
@@ -194,7 +288,8 @@ pin at the codes found without offset. The PMOS comparator stays at 0 in these r
 step never ends one. The table gives zq_pu against each bound at the codes found, as pin minus tap,
 from ``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13 (model: zqcal in Icarus against the
 replica tables, which are schematic operating points of tx_replica and tx_zqref). Every run took the
-track of the rule above, and none failed the shunt step.
+track of the rule above, and none failed the shunt step. The same bench on commit d7b5481, with the
+zq_pd check in the step, gave the same codes, margins and tracks in every run.
 
 .. list-table::
    :header-rows: 1
@@ -493,9 +588,9 @@ operating point of tx_replica and tx_zqref per code and step, with the reference
 pins. The first comment line names the generator, the corner, the temperature, the supply and the
 source. The first data line holds the supply and the two taps, and each of the next 64 lines holds a
 code and the zq_pu and zq_pd voltages at it. Then come the shunt step's rows. ``shunt W S`` gives the
-weak and the strong bound, and each ``shunt PU PD V`` line gives zq_pu in the shunt step with the
-pull-up copy on code PU and the pull-down copy on code PD, for the 7 by 7 codes around the two
-balances. All values are in microvolts. The logic bench and the code search read them as the replica's model. For
+weak and the strong bound, and each ``shunt PU PD VPU VPD`` line gives zq_pu and zq_pd in the shunt
+step with the pull-up copy on code PU and the pull-down copy on code PD, for the 7 by 7 codes around
+the two balances. All values are in microvolts. The logic bench and the code search read them as the replica's model. For
 example, at tt the pull-up pin crosses the 900000 uV tap between codes 25 and 26.
 
 The operating points run with KLU. With ngspice's default sparse solver, gmin stepping ended on a
@@ -507,6 +602,13 @@ step against the code's direction. With KLU every row of the nine points reads a
 Newton pass to the printed 1 uV, and a shunt deck at tt and 25 C takes 14 CPU s as before. The
 tables written with KLU for the 0.592 vdd strong bound differ from the earlier ones only in that
 bound's tap.
+
+The shunt deck has always printed both pins, and the tables now keep zq_pd as well, for the last two
+decisions of the shunt step. A row whose zq_pd is missing, outside the supply or moves with the bound
+select by more than 1 mV is refused, like a row of zq_pu. The four tables were written again by
+``make replica-tables`` on commit d7b5481 (105 CPU s in all, schematic). Every code row, both bound
+taps and every zq_pu of the shunt rows read as before to the microvolt, and only the zq_pd column
+and the comment line that lists the shunt rows' contents are new.
 
 The zcal bench
 --------------

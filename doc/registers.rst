@@ -117,7 +117,8 @@ Fields
        It is set from the cycle the run ends and cleared when the next run starts.
    * - STATUS
      - 1
-     - ``cal_fail``: the last run hit either end of the code range, failed the shunt step or was
+     - ``cal_fail``: the last run hit either end of the code range, failed the shunt step (bounds
+       that can't both hold, or zq_pd not above tap_lo, as an open shunt copy leaves it) or was
        aborted by a time-out.
    * - STATUS
      - 2
@@ -253,8 +254,8 @@ pass, the driver codes and the track are copied on one clk_word edge, the replic
 and 16 cycles later ``drv_en`` goes high. The segment enables and the balance code are decoded from
 the track on its way into the register that holds it beside the codes, so the codes and their
 track's row reach the driver on the same edge, after a recalibration and an override alike. A normal
-run takes 1153 clk_word cycles (7.4 us) in the Icarus runs of sst_tx.zqsearch on the four replica
-tables, of which the shunt step takes 128.
+run takes 1217 clk_word cycles (7.8 us) in the Icarus runs of sst_tx.zqsearch on the four replica
+tables, of which the shunt step takes 192.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +290,11 @@ tables, of which the shunt step takes 128.
      - ``drv_en`` low, waits for CONTROL.recal
 
 The time-out counts the cycles that seq spends in the step's state. In the logic bench
-(``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13) a normal run spends 513 of them in the
+(``signoff sim signoff/sst_tx.toml logic`` on commit d7b5481) a normal run spends 513 of them in the
 pull-up state (zqcal's 512 and the cycle in which seq sees the pull-down step start), 512 in the
-pull-down state and 128 in the shunt state. A step whose end falls on the last cycle of its time-out
-has passed, so a pull-up time-out of 513 cycles and a shunt time-out of 128 let a normal run through,
-and 512 and 127 abort it.
+pull-down state and 192 in the shunt state. A step whose end falls on the last cycle of its time-out
+has passed, so a pull-up time-out of 513 cycles and a shunt time-out of 192 let a normal run through,
+and 512 and 191 abort it.
 
 A failure during bring-up (either end of the code range, a failed shunt step, or a time-out that
 aborts zqcal) ends in the error state with the driver off, the codes at their reset value of 32 and
@@ -313,7 +314,8 @@ successive approximation followed by one-LSB steps until the decision flips, and
 the two polarities are averaged. The comparator offset cancels in the average, so the code lands
 within one LSB of the balance. The shunt step then takes four decisions on the NMOS comparator, the
 weak and the strong bound with each comp_swap polarity, and a bound counts only where both
-polarities agree (see Shunt track step in ZQ calibration).
+polarities agree. Two decisions on the PMOS comparator follow, zq_pd against tap_lo with each
+polarity, and both must find zq_pd above the tap (see Shunt track step in ZQ calibration).
 
 The logic bench runs the calibration in Icarus on the replica tables in tests/cases, which are
 schematic runs of tx_replica and tx_zqref, with an offset of 0, +8 and -8 mV on both comparators of
@@ -324,7 +326,9 @@ is run a second time with one comparison of each vote inverted, and it must find
 open or shorted reference must end its step at code 0 or 63 within 256 clk_word cycles, with the
 fail flag set and the time-out flag clear. Swapped bound taps and a comparator stuck high in the
 shunt step must fail that step within 160 cycles, in a bring-up and in a recalibration, and a
-shunt time-out shorter than the step must end it with the time-out flag set. The shunt step then
+shunt time-out shorter than the step must end it with the time-out flag set. An open shunt copy
+must fail the step in its last two decisions, after 128 and within 224 cycles, on all four tables
+with both comparators at 0 and at 8 mV either way, in a bring-up and in a recalibration. The shunt step then
 runs on all four tables with offsets of the NMOS comparator up to 12 mV either way and half a
 millivolt either side of each bound's distance from the pin, and it must pick the track of the rule
 in ZQ calibration (Shunt track step) and never fail, unless the offset is too large for the pull-up
