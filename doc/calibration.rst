@@ -61,7 +61,8 @@ tx_cal ports, in order:
      - replica on; low in mission
    * - rep_step
      - in
-     - 0 for the pull-up step and the shunt step, 1 for the pull-down step
+     - 0 for the pull-up step and the bound decisions of the shunt step, 1 for the pull-down step
+       and the shunt step's two decisions on zq_pd against tap_lo
    * - rep_shunt
      - in
      - 1 for the shunt step: both drive copies and the shunt copy on, a bound on tap_hi

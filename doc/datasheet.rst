@@ -132,8 +132,9 @@ tx_cal is placed beside tx_top. Its ports are:
      - Function
    * - rep_en, rep_step, comp_swap, comp_clk
      - in
-     - replica on, step select (0 pull-up, 1 pull-down), comparator input swap and comparator clock,
-       all from tx_digital
+     - replica on, step select (0 the pull-up copy and the NMOS comparator on zq_pu, 1 the
+       pull-down copy and the PMOS comparator on zq_pd; in the shunt step both copies stay on and
+       only the comparator changes), comparator input swap and comparator clock, all from tx_digital
    * - rep_shunt, rep_bound
      - in
      - shunt step on (the s8 shunt-leg copy bridged between the two drive copies) and the bound on
@@ -644,8 +645,15 @@ so the track can't be read from the drive codes. In the shunt step both calibrat
 stay on and a copy of the s8 shunt leg is bridged between zq_pu and zq_pd, which puts its middle at
 vdd/2 as in mission. The NMOS-input comparator then compares zq_pu with a weak bound at 0.612 vdd
 and a strong bound at 0.592 vdd, each in both comp_swap polarities, and a bound counts only where
-both polarities agree. The step fails if both bounds are crossed at once or if the polarities
-disagree at both, and it has its own 1024-cycle time-out. The codes and the track reach the driver
+both polarities agree, so a pin within the comparator's offset of a bound leaves the track
+nominal. Polarities that disagree at both bounds also take the nominal track where the order of the
+pull-up step's two flip points on the same comparator shows an offset in that direction. The
+PMOS-input comparator then checks zq_pd against tap_lo in both polarities. The step fails if both
+bounds are crossed at once, if the polarities disagree at both bounds against the offset that the
+pull-up step saw, or if zq_pd does not read above tap_lo in both polarities, which is how an open
+shunt copy shows (a working copy holds zq_pd 151 to 212 mV above tap_lo on the four replica tables).
+A shorted shunt copy reads as the strong track and is not caught. The step takes six decisions in
+192 clk_word cycles and has its own 1024-cycle time-out. The codes and the track reach the driver
 on one clk_word edge, and the segment enables and the balance code decoded from them change on the
 same edge. tt calibrates onto the nominal track at every temperature, fast onto the strong track,
 and slow onto the weak track at -40 C and the nominal one at 105 C. On the schematic the step picks

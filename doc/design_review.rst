@@ -528,14 +528,18 @@ doc/ci_time.rst.
        32/32); the tt mismatch samples measured up to 11.8 mV
      - a split at both bounds takes the nominal track where its direction matches the order of the
        flip points that the pull-up step found on the same comparator, and fails only where that
-       offset can't explain it (a comparator stuck through the step). An open or shorted shunt copy
-       reads as the weak or strong track and is not caught, because no comparison of zq_pd is built
-       for the step. The pull-down step runs out of codes at slow when the PMOS comparator's offset
-       passes 11.74 mV (ZQ calibration, Shunt track step), and no fix is built for that
+       offset can't explain it (a comparator stuck through the step). Two more decisions on the
+       PMOS comparator check zq_pd against tap_lo and fail the step on an open shunt copy. A
+       shorted copy reads as the strong track and is not caught, because no tap lies between a
+       working copy's zq_pd (up to 0.42 vdd) and vdd/2. The pull-down step runs out of codes at
+       slow when the PMOS comparator's offset passes 11.74 mV (ZQ calibration, Shunt track step),
+       and no fix is built for that
      - the logic bench on the replica tables of tt, slow, fast and slow at -40 C, with offsets of 4,
        8, 10 and 12 mV either way and half a millivolt either side of each bound's margin, and the
        slow table with the old strong tap (each bound's margin at each table in ZQ calibration,
-       Shunt track step; logic bench on commit 31f2d13); the fault zqcal_split_bound_fails
+       Shunt track step; logic bench on commit 31f2d13), the open shunt copy on every table in a
+       bring-up and a recalibration (logic bench on commit d7b5481); the fault
+       zqcal_split_bound_fails
    * - 38
      - The logic bench passes eleven slips
      - moderate

@@ -2161,3 +2161,16 @@ early. The lag is 91 ps at tt and -40 C and 126 ps at slow and 105 C, and supply
 same figures at tt and -40 C and its three mismatch samples before and after the change. A lag of a
 whole UI or more still aliases onto the placed range, because windows sees the line's phase only
 modulo a UI and not the bits sent.
+
+Open shunt copy taken for the weak track
+----------------------------------------
+
+The shunt step compared only zq_pu with the two bounds. An open shunt copy leaves zq_pu where the
+pull-up step put it, at 3/4 vdd and above the weak bound, so bring-up passed on the weak track. The
+step now makes two more decisions on the PMOS comparator, zq_pd against tap_lo in both polarities,
+and fails unless both read above. A working copy holds zq_pd 151 to 212 mV above tap_lo at the codes
+found on the four replica tables, and an open one holds it at the pull-down balance, 0.6 to 1.7 mV
+below the tap. The logic bench's open-copy case fails with cal_fail on every table in a bring-up
+and a recalibration, and passed every one of those runs on a copy without the check (commit
+d7b5481). At tt and -40 C the zcal bench found the same codes, track and impedances with the check
+on transistors, and its loop grew from 3.73 to 3.93 us.

@@ -6,8 +6,9 @@ xrep rep_en rep_step rep_shunt rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 r
 + rep_pd3 rep_pd4 rep_pd5 zq_pu zq_pd vdd vddtx vss tx_replica
 xref tap_hi tap_lo rep_shunt rep_bound vdd vss tx_zqref
 
-* The shunt step compares zq_pu on the NMOS comparator, so rep_step stays low through it and
-* tx_zqref puts the bound taps on tap_hi.
+* The shunt step compares zq_pu with the bound that tx_zqref puts on tap_hi on the NMOS comparator,
+* then raises rep_step to compare zq_pd with tap_lo on the PMOS one. With rep_shunt high both drive
+* copies stay on whatever rep_step is.
 xcomp zq_pu tap_hi zq_pd tap_lo comp_clk comp_swap rep_step comp_out vdd vss tx_comp
 
 * wire-load estimates: the pin routes to the comparator switches, and the taps
