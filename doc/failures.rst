@@ -2170,7 +2170,7 @@ pull-up step put it, at 3/4 vdd and above the weak bound, so bring-up passed on 
 step now makes two more decisions on the PMOS comparator, zq_pd against tap_lo in both polarities,
 and fails unless both read above. A working copy holds zq_pd 151 to 212 mV above tap_lo at the codes
 found on the four replica tables, and an open one holds it at the pull-down balance, 0.6 to 1.7 mV
-below the tap. The logic bench's open-copy case fails with cal_fail on every table in a bring-up
-and a recalibration, and passed every one of those runs on a copy without the check (commit
-d7b5481). At tt and -40 C the zcal bench found the same codes, track and impedances with the check
+below the tap. With the check, each of the logic bench's 24 open-copy runs (four tables, offsets
+of 0 and 8 mV either way, a bring-up and a recalibration) ends with cal_fail (commit d7b5481). On a
+copy without it, all 24 ended with the driver on and cal_done. At tt and -40 C the zcal bench found the same codes, track and impedances with the check
 on transistors, and its loop grew from 3.73 to 3.93 us.
