@@ -1117,3 +1117,51 @@ tests/test_bleed.py at tt in 135 CPU s, in place of six supply runs one after an
 and 19 minutes of the run of e721c02). No 2-core run of this landing was made; at 26,028 CPU s it
 could not finish within CI's 120 minutes on two cores.
 
+
+Where the CPU goes
+------------------
+
+The landing's own CI run of commit e0569f6, with the energy bench in four runs side by side, passed
+in 3496 s (58.3 minutes). To see what sets the CPU time, one point each of three block benches was
+timed run by run on an otherwise quiet machine, three benches at once, with a wrapper outside the
+project logging each ngspice run's user time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and point
+     - runs and their CPU
+     - total
+   * - zcal, tt at -40 C
+     - loop 80.6 s, offset staircases 20.7 and 24.2 s, legs 3.8 s, pad impedance 19.3 s, s8 states
+       24.2 s
+     - 173 s
+   * - deemph, tt at 25 C
+     - replica tables 23.6 s, pad impedance 20.4 s, s8 states 24.5 s, four isolated-bit transients
+       76 to 87 s each, settled states 167 s
+     - 560 s
+   * - supply, tt at -40 C
+     - replica tables 26.5 s, PRBS7 transient 228 s
+     - 255 s
+
+One isolated-bit transient (tt at 25 C, settings 1 to 4, 15.6 ns) took 65.9 s alone, of which
+ngspice's own accounting gives 58.8 s to loading the devices, 3.8 s to factoring and 0.7 s to
+solving its 7,189 equations, over 3,968 Newton iterations (574 of them in the operating point) and
+815 time points, which its 20 ps maximum step sets. The same deck took 84 s a copy with eight
+copies at once, 81 s with eight more at nice 19 beside them, and 94 s in the CI run of commit
+3c0a861. So the work is the evaluation of tx_driver's PSP instances (about 1,960; tx_top holds
+3,025), and a machine with every core busy gives each run about 30% less than an idle one, whatever
+the priority of the rest.
+
+Options tried on that deck, none kept: vntol=1e-5 with abstol=1e-10 took 10% more iterations,
+bypass=1 changed nothing (the kit's PSP model is compiled OSDI), gminfactor=100 and source stepping
+(gminsteps=0) found no operating point at tt, and gminfactor=3 saved 2%. On the deemph bench's
+settled-state run (239 ns, 2,204 time points at its 200 ps maximum step, 143 CPU s), a 2 ns
+maximum step took 119 CPU s with the pads within 0.17 mV, about 150 CPU s over the six points, and
+was not taken. What would cut the CPU time is fewer device evaluations, that is fewer devices in
+tx_driver and tx_top or fewer bits and points, and the points are the locked specification's.
+
+The flow bench was the one part whose wall time could be cut without cutting work. It starts last,
+when most cores are free, and its detailed routing ran on two threads (556 s of wall time in the run
+of commit 3c0a861). Run alone, the flow took 310 s and 718 CPU s on four threads and 398 s and
+1,196 CPU s on eight, with the same slacks and violation count as on two, so it now runs on four.
