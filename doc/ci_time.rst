@@ -1163,5 +1163,6 @@ tx_driver and tx_top or fewer bits and points, and the points are the locked spe
 
 The flow bench was the one part whose wall time could be cut without cutting work. It starts last,
 when most cores are free, and its detailed routing ran on two threads (556 s of wall time in the run
-of commit 3c0a861). Run alone, the flow took 310 s and 718 CPU s on four threads and 398 s and
-1,196 CPU s on eight, with the same slacks and violation count as on two, so it now runs on four.
+of commit 3c0a861). On a shared machine the flow took 310 s and 718 CPU s on four threads and 398 s
+and 1,196 CPU s on eight, with the same slacks and violation count as on two, so it now runs on
+four.
