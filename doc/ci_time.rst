@@ -1144,7 +1144,7 @@ project logging each ngspice run's user time:
      - replica tables 26.5 s, PRBS7 transient 228 s
      - 255 s
 
-One isolated-bit transient (tt at 25 C, settings 1 to 4, 15.6 ns) took 65.9 s alone, of which
+One isolated-bit transient (tt at 25 C, settings 1 to 4, 15.6 ns) took 65.9 s on a lightly loaded machine, of which
 ngspice's own accounting gives 58.8 s to loading the devices, 3.8 s to factoring and 0.7 s to
 solving its 7,189 equations, over 3,968 Newton iterations (574 of them in the operating point) and
 815 time points, which its 20 ps maximum step sets. The same deck took 84 s a copy with eight
