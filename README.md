@@ -366,7 +366,14 @@ decides on the old code for 2.2 ns after each change (tx_comp's decision time at
 every bring-up with one comparison of each vote inverted. It checks that a reference fault ends at
 the end of the code range within the search's own length, times out the pull-up and pull-down steps
 and a recalibration, and exercises the checker on dead loopbacks, switches of pattern, bit slips and
-both PRBS polarities. doc/registers.rst has the register map and the checker's lock rule.
+both PRBS polarities. The shunt step runs on the replica tables of tt, slow, fast and slow at
+-40 C with comparator offsets up to 12 mV either way, on a split at both bounds, and with an open
+shunt copy, which must fail the step. The bench writes to every address, reads every register back
+in all 32 CONTROL modes, reads STATUS in every step of a bring-up, ends steps on the last cycle of
+their time-out and runs a good calibration after a time-out. It drops the checker's lock on a
+clear's edge, sends a word of exactly eight errors and 70,000 errors, which must saturate the
+count. The reset test checks that ser16to8's clk_ser flops leave reset through their own
+synchroniser. doc/registers.rst has the register map and the checker's lock rule.
 
 The channel in channel/ is the project's own model of the module flex and package, not a standard's
 channel. It is a coupled RLGC ladder for the victim and two aggressor pairs, with a sqrt(f) skin
@@ -390,6 +397,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_deemph.py | decode table, segment enables and their refusals |
 | tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
 | tests/test_rtl.py | logic bench, reset test, Verilator lint, Yosys synthesis, PRBS15 and PRBS31 first bits from their polynomials, four planted checker and decode faults each caught by its own bench line |
+| tests/test_ami.py | the IBIS-AMI model: the post-cursor of a unit impulse and AMI_Init against AMI_GetWave at every setting on 1, 2.5, 5 and 10 ps grids, refusals of bad grids, sizes and parameter strings through ctypes and pyibis-ami, the library's symbol versions, the parameter file |
 | tests/test_replica_model.py | the logic bench's replica model: decisions on the old code within its decision time, stale votes counted, one upset in every vote |
 | tests/test_decision_time.py | the zcal bench's comparator decision time on waveforms with known delays |
 | tests/test_flow.py | the flow bench's reading of its slack reports and the router's violation count |
