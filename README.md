@@ -43,10 +43,8 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 3c0a861 with an empty HOME, on eight cores, with no run shared between benches
-(doc/ci_time.rst). The commits after it change the docs, the title texts of tx_balance's schematic
-and the energy bench, which now measures its 128 bits in four runs side by side (8.878 pJ/bit in
-`signoff sim signoff/sst_tx.toml energy --corner tt` against 8.879 pJ/bit in one run).
+clone of commit 5141962 with an empty HOME, on eight cores, with no run shared between benches
+(doc/ci_time.rst). The commits after it change the docs only.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -75,9 +73,9 @@ and the energy bench, which now measures its 128 bits in four runs side by side 
 | supply ripple between the corners | not run on the two-set tx_balance (on the three-set cell of commit 6177655: 3.53 to 8.31% at tt, -40 and 105 C, 1.14 and 1.26 V) | | | 10% | |
 | supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 6.92, 5.86 and 6.46% (codes 25/22, 28/21 and 28/22, all on the nominal track) | | | 10% | extracted output stage, supply bench, supply_ripple_mismatch (seeds 1 to 3); the balance fit never saw these samples |
 | energy per bit at setting 16, tx_balance on | 8.88 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 11, 4 |
-| logic bench failures, calibration-fail cases | 0, 13 | | | 0, at least 1 | RTL in Icarus, logic bench |
+| logic bench failures, calibration-fail cases | 0, 48 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.270 / 0.209 ns | 0.994 / 0.060 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.296 / 0.236 ns | 1.006 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -203,12 +201,12 @@ doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
-minutes on eight cores. Neither is met. With no run shared between benches, the clean clone of
-commit 3c0a861 took 61.2 minutes and 26,028 CPU s on eight cores, against 40.3 minutes and 13,776
-CPU s for commit 163b731, which read about 2,300 CPU s of its runs from the run store. Every bench
-took more CPU that hour than before on the same decks, and the energy bench's single transient of
-128 bits ran on after every other point of the spec phase (doc/ci_time.rst, No run store). No 2-core
-run was made.
+minutes on eight cores. Neither is met. The clean clone of commit 5141962 took 71.5 minutes and
+32,310 CPU s on eight cores, against 61.2 minutes and 26,028 CPU s for commit 3c0a861. Unchanged
+decks took 5 to 26% more CPU than in that run, the seven logic faults now rerun a longer logic
+bench, and the tests ended 434 s after the sign-off. Nearly all of the work is the evaluation of
+the PSP instances of tx_driver and tx_top (doc/ci_time.rst, Where the CPU goes). No 2-core run was
+made.
 The benches run their independent block runs side by side, on as many
 workers as the job has cores, and the tests run at the lowest priority beside the sign-off. Each
 bench prints the count of ngspice runs it made, and `make test` prints the CPU of each test module.
@@ -354,9 +352,9 @@ with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: 
 MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at 1.08 V and 125
 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then times the
 routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics. In the
-whole run of this landing, synthesis gave 1920 cells, 30,686 um2 and 285 flip-flops, the routed
-block is 34,450 um2 at 34% utilisation, and the flow took 553 s on 2 cores. The setup slack is 0.317
-ns at slow and 1.013 ns at fast, the hold slack 0.237 ns and 0.072 ns, and the router left no
+whole run of this landing, synthesis gave 2125 cells, 33,382 um2 and 307 flip-flops, the routed
+block is 38,788 um2 at 35% utilisation, and the flow took 497 s on 4 threads. The setup slack is
+0.296 ns at slow and 1.006 ns at fast, the hold slack 0.236 ns and 0.071 ns, and the router left no
 violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
 prbs_chk adds each word's errors to its count one word after the compare, which took the slow
 corner's setup slack from -7 ps to 0.317 ns.
@@ -407,16 +405,19 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_spice.py | the ngspice runner's warnings |
 | tests/test_wave.py, test_prbs.py, test_bits.py, test_eye.py, test_channel_measure.py | the measurement code on signals with known answers |
 
-Eight faults are planted by signoff in a copy of the project, each a patch in tests/faults.
+Eleven faults are planted by signoff in a copy of the project, each a patch in tests/faults.
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (39.51, 81.34 and 30.70 mVppd at tt, slow and fast in the fault check of the whole run); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (12.14, 26.99 and 35.62 mVppd at tt, slow and fast in the fault check of the whole run); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
-| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (6 in the whole run's fault check) |
-| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (15 in the whole run's fault check) |
-| zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (8 in the whole run's fault check) |
-| zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (9 in the whole run's fault check) |
+| zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (25 in the whole run's fault check) |
+| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (23 in the whole run's fault check) |
+| zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (17 in the whole run's fault check) |
+| zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (10 in the whole run's fault check) |
+| zqcal_split_bound_fails | the shunt step fails on every split at both bounds, even where the offset that the pull-up step saw explains it | logic bench failures (10 in the whole run's fault check) |
+| regs_three_bit_decode | register writes decoded on the low three address bits, so a write to 0x8 rewrites CONTROL | logic bench failures (1 in the whole run's fault check) |
+| prbs_chk_count_wraps | the checker's error count wraps past 0xFFFF instead of saturating | logic bench failures (1 in the whole run's fault check) |
 | s8_data_swapped | s8's data and data_b swapped on its instance line | the pads' impedance test at tt, test_pad_impedance[tt] of tests/test_driver.py (pull-up 134.7 ohm against 45 to 55); the model's eye stayed over its limit with this slip |
 | fault_ripple | tx_balance's select gate fed from its input line itself, one inversion short, so each leg set bleeds outside the bits it serves | the bleed test at tt, test_bleed_only_in_its_classes of tests/test_bleed.py (a transition after a transition gains 3.01 pC of bleed at the top codes against 0.01 pC clean, schematic) |
 | resistor_contact_copied | in layout/tx_outstage.tcl the bottom contact of each resistor is drawn at its top end, a copy-paste slip | LVS of signoff/tx_outstage.toml (each pad lacks 6 rppd ends, 167 nets in the layout against 143) |
