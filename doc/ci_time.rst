@@ -251,6 +251,15 @@ runs.
      - 3672 s, 61.2 minutes (CPU: user 25,788 s, system 240 s)
      - SIGNOFF OPEN, every 2.5 Gb/s row met (30 of 45 spec items, the 15 rows of the 3 Gb/s mode
        pending), 8 of 8 faults caught; lane CPU 1489, 1431 and 1602 s; SIGNOFF PASS for tx_outstage
+   * - the flow on four threads, the shunt step's rule on split bounds and its zq_pd check, the
+       logic bench's new cases and three logic faults, the AMI model's refusals, clean clone of
+       5141962 on eight cores, nothing else running
+     - 4214 s (891 passed, 19 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 2936 s, faults 842 s; tx_outstage beside it
+     - 4288 s, 71.5 minutes (CPU: user 32,041 s, system 269 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (30 of 45 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 11 of 11 faults caught; lane CPU 1677, 1667 and 1812 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1166,3 +1175,68 @@ when most cores are free, and its detailed routing ran on two threads (556 s of 
 of commit 3c0a861). On a shared machine the flow took 310 s and 718 CPU s on four threads and 398 s
 and 1,196 CPU s on eight, with the same slacks and violation count as on two, so it now runs on
 four.
+
+The clean clone of commit 5141962 (``time env HOME=<empty> CI=true bash .ci/run`` on all eight
+cores, nothing else on the machine) took 4288 s (71.5 minutes) and 32,310 CPU s. The set-up took
+75 s, the spec phase 2936 s and the fault phase 842 s, and ``make test`` (891 passed, 19 listed
+misses) ended 434 s after the sign-off, on the last three transistor runs of its longest modules.
+Every 2.5 Gb/s row was met with the same figures as in the run of commit 3c0a861 but for the flow's
+(setup slack 0.296 and 1.006 ns, hold slack 0.236 and 0.071 ns at slow and fast), and all eleven
+faults were caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made
+   * - lane
+     - 3
+     - 5,156 s (1677, 1667 and 1812 s at tt, slow and fast; the transients 939, 928 and 1003 s)
+     - 40
+   * - model
+     - 3
+     - 2,289 s (759, 724 and 806 s)
+     - 37
+   * - deemph
+     - 6
+     - 4,422 s (638 to 803 s a point)
+     - 54
+   * - zcal
+     - 16
+     - 3,805 s (211 to 267 s a point)
+     - 96
+   * - supply
+     - 9
+     - 3,011 s (319 to 367 s a point)
+     - 27
+   * - rloss
+     - 6
+     - 551 s
+     - 18
+   * - energy
+     - 1
+     - 1,628 s (four runs of 32 bits side by side, with the codes and timing runs)
+     - 8
+   * - faults: s15_data_swapped (model bench), pd_code_reversed (zcal)
+     - 3 and 6
+     - about 1,920 s and 1,185 s
+     -
+   * - make test
+     -
+     - 4,981 s by the module table (tests/test_driver.py 1,943 s, tests/test_serializer.py 1,457 s,
+       tests/test_zqsearch.py 578 s, tests/test_rtl.py 249 s, tests/test_clocks.py 241 s)
+     -
+
+Decks that did not change took 5 to 26% more CPU than in the run of commit 3c0a861 (rloss 551
+against 437 s, the deemph points 638 to 803 against 583 to 669 s), so this hour the machine gave
+each process less again. The design added work too. The zcal loop makes the shunt step's two
+zq_pd decisions on transistors (3.93 against 3.73 us of loop), the logic bench runs the new cases
+(163 against about 56 CPU s) and each of the seven logic faults reruns it, and the zqcal searches
+of tests/test_zqsearch.py grew from 86 to 578 CPU s with the cases of the split bounds and the
+open copy. The energy bench's four runs took 605 s of wall time and ran on with the flow (497 s
+on four threads) and the last supply samples after the lanes had ended at about 2320 s, so the
+tail of the spec phase was about 10 minutes, as before. The 45 minutes and the 12,000 CPU s are
+missed again, and no further cut was found that keeps every figure: what is left is the device
+evaluations themselves (Where the CPU goes).
