@@ -2174,3 +2174,15 @@ below the tap. With the check, each of the logic bench's 24 open-copy runs (four
 of 0 and 8 mV either way, a bring-up and a recalibration) ends with cal_fail (commit d7b5481). On a
 copy without it, all 24 ended with the driver on and cal_done. At tt and -40 C the zcal bench found the same codes, track and impedances with the check
 on transistors, and its loop grew from 3.73 to 3.93 us.
+
+Replica model slow on its own table
+-----------------------------------
+
+The replica model of the logic bench computed the comparator's input in an always @* block, which
+put its table arrays (64 rows a step and a 64 by 64 window a pin) in the sensitivity list. Icarus
+then took 6.7 s for one zqcal search of zqsearch_tb (7.8 us of simulation), and
+tests/test_zqsearch.py took 578 CPU s in the CI run of commit 5141962. The block now lists its
+control inputs and the taps, and a counter that moves after each table load stands for the arrays.
+One search takes 0.1 s, the logic bench 109 against 175 s with the same output line for line, and
+tests/test_zqsearch.py 7.8 CPU s. The bench with zqcal_split_bound_fails planted still reads 10
+failures.

@@ -35,6 +35,7 @@ module replica_model #(
   // step), bound taps swapped, or a comparator stuck high through the step.
   localparam int SWAPPED = 2, STUCK = 3;
   integer tap_weak_uv, tap_strong_uv;
+  integer table_loads = 0;
   integer shunt_pin_uv[0:63][0:63];
   integer shunt_pd_pin_uv[0:63][0:63];
   bit shunt_known[0:63][0:63];
@@ -106,6 +107,7 @@ module replica_model #(
       end
     end
     $fclose(file);
+    table_loads = table_loads + 1;
 
     if (!have_levels) table_error(path, "no level line");
     if (count != 64) table_error(path, "not 64 code lines");
@@ -186,7 +188,11 @@ module replica_model #(
 
   // The change time is kept in the block that changes the input. In a block of its own it could
   // run after a comparison clocked on the same edge, which would then see the new input.
-  always @* begin
+  // The table's arrays stay out of the sensitivity list, and table_loads stands for them: with
+  // the arrays in it (always @*), Icarus took 6.7 s for one search of zqsearch_tb instead of 0.1 s.
+  always @(rep_en, rep_step, rep_shunt, rep_bound, rep_pu_code, rep_pd_code, comp_swap, shunt_fault,
+           pu_reference, pd_reference, vdd_uv, tap_hi_uv, tap_lo_uv, tap_weak_uv, tap_strong_uv,
+           table_loads) begin
     tap_uv = rep_step ? tap_lo_uv : tap_hi_uv;
     reference = rep_step ? pd_reference : pu_reference;
     // In the shunt step rep_step selects the PMOS comparator on zq_pd and tap_lo, which the bound
