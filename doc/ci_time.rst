@@ -1240,3 +1240,11 @@ on four threads) and the last supply samples after the lanes had ended at about 
 tail of the spec phase was about 10 minutes, as before. The 45 minutes and the 12,000 CPU s are
 missed again, and no further cut was found that keeps every figure: what is left is the device
 evaluations themselves (Where the CPU goes).
+
+After that run, the logic bench's replica model stopped listing its table arrays in the sensitivity
+of its comparator block (Design failures, Replica model slow on its own table). One zqcal search in
+Icarus then takes 0.1 s against 6.7 s, which takes about 570 CPU s off tests/test_zqsearch.py,
+about 65 s off the logic bench and each of its seven faults, and about 6.6 s off the codes of every
+bench point that calibrates on a replica table. No whole run of that commit was made here; the
+logic bench, tests/test_zqsearch.py, tests/test_replica_model.py, tests/test_rtl.py and
+tests/test_zcal.py were run on it.
