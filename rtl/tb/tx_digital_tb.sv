@@ -284,6 +284,42 @@ module tx_digital_tb;
     watching = 1'b1;
   endtask
 
+  // One calibration with a shunt-step fault of the replica model, in a bring-up or with the
+  // driver on. reached says it ended failed in the error state (bring-up) or back in driver on,
+  // ok that the driver kept its enable, codes and track throughout, and length counts the cycles
+  // in the shunt step.
+  task automatic shunt_fault_run(input integer fault, input bit during_data, input string name,
+                                 output bit ok, output bit reached, output integer length,
+                                 output logic [15:0] status);
+    logic [5:0] old_pu, old_pd;
+    logic [1:0] old_track;
+    lane.replica.shunt_fault = NORMAL;
+    if (during_data) begin
+      power_on();
+      lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
+      check(reached, {name, ": no driver on"});
+    end
+    old_pu = during_data ? lane.pu_code : 6'(RESET_CODE);
+    old_pd = during_data ? lane.pd_code : 6'(RESET_CODE);
+    old_track = during_data ? lane.dut.track_code : 2'd0;
+    lane.replica.shunt_fault = fault;
+    if (during_data) lane.reg_write(CONTROL, 16'h0003);
+    else power_on();
+    ok = 1'b1;
+    reached = 1'b0;
+    length = 0;
+    for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
+      @(posedge clk_word);
+      #0.5;
+      if (lane.drv_en != during_data || lane.pu_code != old_pu || lane.pd_code != old_pd
+          || lane.dut.track_code != old_track)
+        ok = 1'b0;
+      if (lane.dut.seq_state == CAL_SHUNT) length = length + 1;
+      reached = lane.dut.seq_state == (during_data ? DRIVER_ON : ERROR) && lane.dut.cal_fail;
+    end
+    lane.reg_read(STATUS, status);
+  endtask
+
   // recalibration on another corner's replica table, until the sequencer is back in driver on
   task automatic recalibrate(input integer corner, output bit reached);
     if (corner < 3) lane.replica.load_table(tables[corner]);
@@ -673,31 +709,7 @@ module tx_digital_tb;
         string name;
         name = $sformatf("%0s in a %0s", fault == SWAPPED ? "bound taps swapped" : "comparator stuck",
                          during_data ? "recalibration" : "bring-up");
-        lane.replica.shunt_fault = NORMAL;
-        if (during_data) begin
-          power_on();
-          lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
-          check(reached, {name, ": no driver on"});
-        end
-        old_pu = during_data ? lane.pu_code : 6'(RESET_CODE);
-        old_pd = during_data ? lane.pd_code : 6'(RESET_CODE);
-        old_track = during_data ? lane.dut.track_code : 2'd0;
-        lane.replica.shunt_fault = fault;
-        if (during_data) lane.reg_write(CONTROL, 16'h0003);
-        else power_on();
-        ok = 1'b1;
-        reached = 1'b0;
-        length = 0;
-        for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
-          @(posedge clk_word);
-          #0.5;
-          if (lane.drv_en != during_data || lane.pu_code != old_pu || lane.pd_code != old_pd
-              || lane.dut.track_code != old_track)
-            ok = 1'b0;
-          if (lane.dut.seq_state == CAL_SHUNT) length = length + 1;
-          reached = lane.dut.seq_state == (during_data ? DRIVER_ON : ERROR) && lane.dut.cal_fail;
-        end
-        lane.reg_read(STATUS, status);
+        shunt_fault_run(fault, during_data, name, ok, reached, length, status);
         $display("case shunt step %0s: state %0d status %h, %0d cycles in the step, track %0d", name,
                  lane.dut.seq_state, status, length, lane.dut.track_code);
         ok = ok && reached && status[1] && !status[2] && !status[0] && length > 0 && length <= SHUNT_STEP_LIMIT;
@@ -726,33 +738,9 @@ module tx_digital_tb;
           for (int during_data = 0; during_data < 2; during_data++) begin
             name = $sformatf("open shunt copy %0s %0d uV in a %0s", corner, open_offsets[offset],
                              during_data ? "recalibration" : "bring-up");
-            lane.replica.shunt_fault = NORMAL;
             lane.replica.offset_uv = open_offsets[offset];
             lane.replica.pd_offset_uv = open_offsets[offset];
-            if (during_data) begin
-              power_on();
-              lane.wait_state(DRIVER_ON, BRING_UP_LIMIT, reached);
-              check(reached, {name, ": no driver on"});
-            end
-            old_pu = during_data ? lane.pu_code : 6'(RESET_CODE);
-            old_pd = during_data ? lane.pd_code : 6'(RESET_CODE);
-            old_track = during_data ? lane.dut.track_code : 2'd0;
-            lane.replica.shunt_fault = OPEN;
-            if (during_data) lane.reg_write(CONTROL, 16'h0003);
-            else power_on();
-            ok = 1'b1;
-            reached = 1'b0;
-            length = 0;
-            for (int count = 0; count < BRING_UP_LIMIT && !reached; count++) begin
-              @(posedge clk_word);
-              #0.5;
-              if (lane.drv_en != during_data || lane.pu_code != old_pu || lane.pd_code != old_pd
-                  || lane.dut.track_code != old_track)
-                ok = 1'b0;
-              if (lane.dut.seq_state == CAL_SHUNT) length = length + 1;
-              reached = lane.dut.seq_state == (during_data ? DRIVER_ON : ERROR) && lane.dut.cal_fail;
-            end
-            lane.reg_read(STATUS, status);
+            shunt_fault_run(OPEN, during_data, name, ok, reached, length, status);
             $display("case %0s: state %0d status %h, %0d cycles in the step, replica %0d/%0d, zq_pd %0d uV from tap_lo",
                      name, lane.dut.seq_state, status, length, lane.rep_pu_code, lane.rep_pd_code,
                      lane.replica.pd_pin_uv[lane.rep_pd_code] - lane.replica.tap_lo_uv);
