@@ -44,7 +44,10 @@ and the setting and aggressor phase from the model. A short transient run proves
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
 clone of commit 5141962 with an empty HOME, on eight cores, with no run shared between benches
-(doc/ci_time.rst). The commits after it change the docs only.
+(doc/ci_time.rst). The commits after it change the docs and two parts of the logic bench: its
+replica model no longer lists the table arrays in the sensitivity of its comparator block, so a
+zqcal search takes 0.1 s in Icarus against 6.7 s, and one task runs its shunt-fault cases. The
+logic bench gave the same output line for line on both.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
