@@ -485,7 +485,7 @@ def run(corner, folder, files=None, cells=None, codes=None):
     result["error_db"] = max(settled_error, worst["isolated_error_db"])
 
     drive, shunt = runs["s8"][0]
-    ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vdd)
+    ratio, r_drive, r_shunt = shunt_ratio(drive, shunt, setup.vddtx)
     impedance = runs["impedance"][0]
 
     result.update({

@@ -21,6 +21,7 @@ from sst_tx import deemph, drivestate, parallel, spice, trackcheck, zcal  # noqa
 CAL_CELLS = ("tx_replica", "tx_zqref", "tx_comp")
 CAL = ROOT / "spice" / "tx_cal.spice"
 RTL = ROOT / "rtl" / "zqcal.sv"
+SEQ = ROOT / "rtl" / "seq.sv"
 WRAPPER = ROOT / "benches" / "zcal_top.sv"
 
 CAL_PORTS = (["rep_en", "rep_step", "rep_shunt", "rep_bound", "comp_swap"] + [f"rep_pu{i}" for i in range(6)]
@@ -91,7 +92,19 @@ def supply(corner):
     return float(spice.corners()[corner]["vdd"])
 
 
-def cal_lines(header, netlist, vdd, ref_pu, ref_pd):
+def output_supply(vdd):
+    """vddtx of the run: $SIGNOFF_VDDTX where a row sets it apart from vdd, else vdd."""
+    if os.environ.get("SIGNOFF_VDDTX"):
+        return float(os.environ["SIGNOFF_VDDTX"])
+    return vdd
+
+
+def nominal_taps(vdd, vddtx):
+    """The comparators' taps as tx_zqref makes them: 3/4 and 1/4 of vdd."""
+    return 0.75 * vdd, 0.25 * vdd
+
+
+def cal_lines(header, netlist, vdd, vddtx, ref_pu, ref_pd):
     """tx_cal with its supplies, ZQ pads and reference resistors.
 
     Every deck of a run instantiates tx_cal first and alone among the
@@ -102,7 +115,7 @@ def cal_lines(header, netlist, vdd, ref_pu, ref_pd):
         f".include {Path(netlist).resolve()}",
         f".include {CAL}",
         f"vvdd vdd 0 dc {vdd:.6g}",
-        f"vvddtx vddtx 0 dc {vdd:.6g}",
+        f"vvddtx vddtx 0 dc {vddtx:.6g}",
         "vvss vss 0 0",
         "xcal " + " ".join(CAL_PORTS) + " tx_cal",
         f"cpadpu zq_pu 0 {ZQ_PAD_CAP:.4g}",
@@ -156,10 +169,12 @@ def compile_rtl(folder, rtl):
         raise BenchError(f"{rtl} is missing, so the loop can't be closed")
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
+    if not SEQ.exists():
+        raise BenchError(f"{SEQ} is missing, so the bring-up can't run")
     vvp = Path(folder) / "zcal_top.vvp"
     parameters = [f"-Pzcal_top.HALF_PERIOD_NS={HALF_PERIOD * 1e9:.6g}", f"-Pzcal_top.RESET_CYCLES={RESET_CYCLES}"]
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "zcal_top", *parameters, str(WRAPPER),
-                             str(rtl)], capture_output=True, text=True)
+                             str(SEQ), str(rtl)], capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
     return vvp
@@ -168,9 +183,10 @@ def compile_rtl(folder, rtl):
 def rtl_edges(stop):
     """Times up to stop at which zcal_top's outputs can change.
 
-    The registers take their reset values on the first rising edge of clk_word. zqcal starts
-    on the rising edge after start, and from then on its outputs change only together with
-    comp_clk, which toggles every four clk_word periods.
+    The registers take their reset values on the first rising edge of clk_word. seq starts
+    zqcal on the third rising edge after the reset, and from then on zqcal's outputs change only
+    together with comp_clk, which toggles every four clk_word periods. seq turns the driver on
+    16 periods after done, on a comp_clk edge too (zcal_top's REPLICA_OFF_CYCLES).
     """
     first = (2 * RESET_CYCLES + 5) * HALF_PERIOD
     if not (isinstance(stop, (int, float)) and math.isfinite(stop) and stop >= first):
@@ -187,8 +203,8 @@ def edge_source(times):
     return [f"vrtl_edge rtl_edge 0 pwl({' '.join(points)})", "rrtl_edge rtl_edge 0 1meg"]
 
 
-def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
-    lines = [f"sst_tx zcal loop, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
+def loop_deck(corner, header, netlist, vdd, vddtx, vvp, step=LOOP_STEP):
+    lines = [f"sst_tx zcal loop, {corner}"] + cal_lines(header, netlist, vdd, vddtx, "dc 0", f"dc {vdd:.6g}")
 
     # clk_word, reset and start come from the Verilog wrapper
     lines += [
@@ -197,7 +213,7 @@ def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
     analog = ["comp_clk", "rep_en", "rep_step", "comp_swap", "rep_shunt", "rep_bound"]
     analog += [f"rep_pu{bit}" for bit in range(5, -1, -1)] + [f"rep_pd{bit}" for bit in range(5, -1, -1)]
     readback = [f"pu{bit}" for bit in range(5, -1, -1)] + [f"pd{bit}" for bit in range(5, -1, -1)]
-    readback += ["track1", "track0", "done", "fail", "finished"]
+    readback += ["track1", "track0", "done", "fail", "drv_en", "finished"]
     outputs = [f"{name}_d" for name in analog + readback]
     lines += [
         f".model zq_in adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=10p fall_delay=10p",
@@ -214,7 +230,7 @@ def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
     # at slow and 105 C stopped on a step too small at a comp_clk edge with every solver.
     lines += edge_source(rtl_edges(LOOP_LIMIT))
 
-    # run until the RTL is done or failed, and read the driver codes it copied
+    # run until the driver is on or zqcal failed, and read the driver codes it copied
     names = [f"{name}_o" for name in readback]
     control = [".option solver", ".control", "set num_threads=1",
                f"stop when v(finished_o) > {vdd / 2:.4g}",
@@ -230,18 +246,18 @@ def loop_deck(corner, header, netlist, vdd, vvp, step=LOOP_STEP):
     return "\n".join(lines + control) + "\n", readback
 
 
-def run_loop(corner, folder, header, netlist, vdd, rtl, retries):
+def run_loop(corner, folder, header, netlist, vdd, vddtx, rtl, retries):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = compile_rtl(folder, rtl)
-    text, readback = loop_deck(corner, header, netlist, vdd, vvp)
+    text, readback = loop_deck(corner, header, netlist, vdd, vddtx, vvp)
     try:
         simulate(text, folder, "loop", LOOP_SOLVERS, retries)
     except spice.SimulationError as error:
         if "time reversal" not in str(error).lower():
             raise
         retries.append(f"loop stopped on time reversal with every solver, run again on {FINE_LOOP_STEP:.3g} s steps")
-        text, readback = loop_deck(corner, header, netlist, vdd, vvp, FINE_LOOP_STEP)
+        text, readback = loop_deck(corner, header, netlist, vdd, vddtx, vvp, FINE_LOOP_STEP)
         simulate(text, folder, "loop", LOOP_SOLVERS[-1:], retries)
     rows = read_rows(folder / "loop.txt", None)
     if "loop" not in rows or len(rows["loop"]) != 1:
@@ -254,16 +270,16 @@ def run_loop(corner, folder, header, netlist, vdd, rtl, retries):
     pd = sum(bits[f"pd{bit}"] << bit for bit in range(6))
     track = 2 * bits["track1"] + bits["track0"]
     if not bits["finished"]:
-        raise BenchError(f"zqcal neither finished nor failed within {LOOP_LIMIT * 1e6:.0f} us")
+        raise BenchError(f"the driver neither came on nor did zqcal fail within {LOOP_LIMIT * 1e6:.0f} us")
     if track >= len(deemph.TRACKS):
         raise BenchError(f"zqcal ended on track {track}, which does not exist")
     return {"pu": pu, "pd": pd, "track": deemph.TRACKS[track], "done": bits["done"], "fail": bits["fail"],
-            "loop_us": end * 1e6}
+            "driver_on": bits["drv_en"], "loop_us": end * 1e6}
 
 
 # Replica legs at the codes found
 
-def run_legs(corner, folder, header, netlist, vdd, pu, pd):
+def run_legs(corner, folder, header, netlist, vdd, vddtx, pu, pd):
     """Pin voltages of both copies at the codes found and one code above, and the shunt step.
 
     The shunt rows (sh0 against the weak bound, sh1 against the strong one) hold both pins, the
@@ -271,7 +287,7 @@ def run_legs(corner, folder, header, netlist, vdd, pu, pd):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"sst_tx zcal replica legs, {corner}"] + cal_lines(header, netlist, vdd, "dc 0", f"dc {vdd:.6g}")
+    lines = [f"sst_tx zcal replica legs, {corner}"] + cal_lines(header, netlist, vdd, vddtx, "dc 0", f"dc {vdd:.6g}")
     lines += static_sources(vdd, {"rep_en": 1})
     lines += ["vs_clk comp_clk 0 0"]
     control = [".control", "set num_threads=1", 'echo "# legs" > legs.txt']
@@ -311,19 +327,20 @@ def run_legs(corner, folder, header, netlist, vdd, pu, pd):
     return rows
 
 
-def bridge_ratio(pin_pu, shunt_pu, shunt_pd, gate_amp, vdd, r_ref=R_REF):
+def bridge_ratio(pin_pu, shunt_pu, shunt_pd, gate_amp, vddtx, r_ref=R_REF):
     """Shunt copy over the calibrated pull-up copy, in the replica's own reading.
 
-    pin_pu is zq_pu in the pull-up step at the code found (copy against r_ref alone), shunt_pu
-    and shunt_pd the pins in the shunt step and gate_amp the current through the shunt copy.
+    pin_pu is zq_pu in the pull-up step at the code found (copy from vddtx against r_ref
+    alone), shunt_pu and shunt_pd the pins in the shunt step and gate_amp the current through
+    the shunt copy.
     """
-    values = (pin_pu, shunt_pu, shunt_pd, gate_amp, vdd)
+    values = (pin_pu, shunt_pu, shunt_pd, gate_amp, vddtx)
     if not all(math.isfinite(value) for value in values):
         raise BenchError(f"bridge values {values} are not all numbers")
-    if not 0 < pin_pu < vdd or not 0 < shunt_pd < shunt_pu < vdd or gate_amp <= 0:
+    if not 0 < pin_pu < vddtx or not 0 < shunt_pd < shunt_pu < vddtx or gate_amp <= 0:
         raise BenchError(f"bridge pins {pin_pu:.4g}, {shunt_pu:.4g}, {shunt_pd:.4g} V and "
                          f"{gate_amp:.4g} A are out of order")
-    drive = (vdd - pin_pu) * r_ref / pin_pu
+    drive = (vddtx - pin_pu) * r_ref / pin_pu
     return (shunt_pu - shunt_pd) / gate_amp / drive
 
 
@@ -333,7 +350,7 @@ def stairs(center_mv, span_mv, count):
     return [center_mv + span_mv * (2 * index / (count - 1) - 1) for index in range(count)]
 
 
-def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
+def offset_deck(corner, header, netlist, vdd, vddtx, levels_pu, levels_pd):
     """Both comparators on staircases of pin voltage, swap low and then high, replica off.
 
     levels_* hold (swap 0 steps, swap 1 steps) of pin minus nominal tap in mV.
@@ -344,7 +361,7 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
 
     # end where comp_clk starts to fall after the last decision
     stop = count * COMP_PERIOD + COMP_PERIOD / 2
-    nominal_hi, nominal_lo = 0.75 * vdd, 0.25 * vdd
+    nominal_hi, nominal_lo = nominal_taps(vdd, vddtx)
 
     def staircase(nominal, steps):
         points = [(0.0, nominal + steps[0] * 1e-3)]
@@ -355,7 +372,7 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
 
     ref_pu = staircase(nominal_hi, list(levels_pu[0]) + list(levels_pu[1]))
     ref_pd = staircase(nominal_lo, list(levels_pd[0]) + list(levels_pd[1]))
-    lines = [f"sst_tx zcal comparator offset, {corner}"] + cal_lines(header, netlist, vdd, ref_pu, ref_pd)
+    lines = [f"sst_tx zcal comparator offset, {corner}"] + cal_lines(header, netlist, vdd, vddtx, ref_pu, ref_pd)
     lines += static_sources(vdd, {})
 
     # comp_clk high in the first half of each period from the second period on
@@ -377,11 +394,11 @@ def offset_deck(corner, header, netlist, vdd, levels_pu, levels_pd):
     return "\n".join(lines + control) + "\n"
 
 
-def decisions(path, vdd, count):
+def decisions(path, vdd, vddtx, count):
     """Pin-minus-tap difference in mV and decision of both comparators at each comp_clk edge.
 
     Returns, for "hi" and "lo", the differences, the decisions and the mean
-    distance of the tap from its nominal 3/4 or 1/4 vdd in mV.
+    distance of the tap from its nominal (nominal_taps) in mV.
     """
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 12:
@@ -389,7 +406,7 @@ def decisions(path, vdd, count):
     time = data[:, 0]
     columns = {name: data[:, 2 * k + 1] for k, name in
                enumerate(("pu", "tap_hi", "pd", "tap_lo", "q_hi", "q_lo"))}
-    nominal = {"tap_hi": 0.75 * vdd, "tap_lo": 0.25 * vdd}
+    nominal = dict(zip(("tap_hi", "tap_lo"), nominal_taps(vdd, vddtx)))
     result = {"hi": ([], [], []), "lo": ([], [], [])}
     for index in range(count):
         edge = (index + 1) * COMP_PERIOD
@@ -420,7 +437,7 @@ def decision_delays(path, vdd):
         raise BenchError(f"{path}: {error}") from error
 
 
-def run_offset(corner, folder, header, netlist, vdd, retries):
+def run_offset(corner, folder, header, netlist, vdd, vddtx, retries):
     """Offset and swap residual of both comparators, in mV.
 
     The staircases are set against the nominal taps, so the fine pass is moved
@@ -435,9 +452,9 @@ def run_offset(corner, folder, header, netlist, vdd, retries):
                   for side in centers}
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        simulate(offset_deck(corner, header, netlist, vdd, levels["hi"], levels["lo"]), run, "offset",
+        simulate(offset_deck(corner, header, netlist, vdd, vddtx, levels["hi"], levels["lo"]), run, "offset",
                  OFFSET_SOLVERS, retries)
-        found = decisions(run / "offset.txt", vdd, 2 * STAIR)
+        found = decisions(run / "offset.txt", vdd, vddtx, 2 * STAIR)
         for side, times in decision_delays(run / "timing.txt", vdd).items():
             delays[side] += times
         thresholds = {}
@@ -475,6 +492,7 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "zcal" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply(args.corner)
+    vddtx = output_supply(vdd)
 
     try:
         header = spice.header_at(args.corner, folder, args.temp)
@@ -484,8 +502,9 @@ def main(argv=None):
 
         # the loop beside the comparators' offset runs
         first = parallel.run({
-            "loop": (with_retries, (run_loop, args.corner, folder / "loop", header, netlist, vdd, args.rtl), {}),
-            "offset": (with_retries, (run_offset, args.corner, folder / "offset", header, netlist, vdd), {}),
+            "loop": (with_retries, (run_loop, args.corner, folder / "loop", header, netlist, vdd, vddtx, args.rtl),
+                     {}),
+            "offset": (with_retries, (run_offset, args.corner, folder / "offset", header, netlist, vdd, vddtx), {}),
         })
         loop, retries = first["loop"][0]
         (offset, decision), more = first["offset"][0]
@@ -496,21 +515,21 @@ def main(argv=None):
         driver = drivestate.setup(args.corner, folder / "impedance")
         driver.header = Path(zout_header)
         readings = parallel.run({
-            "legs": (run_legs, (args.corner, folder / "legs", header, netlist, vdd, pu, pd), {}),
+            "legs": (run_legs, (args.corner, folder / "legs", header, netlist, vdd, vddtx, pu, pd), {}),
             "impedance": (drivestate.pad_impedance, (args.corner, folder / "impedance", pu, pd),
                           {"setup_": driver, "options": drivestate.HELD_OPTIONS}),
             "s8": (trackcheck.s8_states, (args.corner, folder / "s8", driver, pu, pd), {"options": drivestate.HELD_OPTIONS}),
         })
         legs = readings["legs"][0]
         impedance = readings["impedance"][0]
-        s8_ratio = trackcheck.shunt_ratio(*readings["s8"][0], driver.vdd)
-        replica_ratio = bridge_ratio(legs["pu0"][0], legs["sh0"][0], legs["sh0"][1], legs["sh0"][3], vdd)
+        s8_ratio = trackcheck.shunt_ratio(*readings["s8"][0], driver.vddtx)
+        replica_ratio = bridge_ratio(legs["pu0"][0], legs["sh0"][0], legs["sh0"][1], legs["sh0"][3], vddtx)
 
         pad_pu, zout_pu = zcal.worst(impedance, "pu")
         pad_pd, zout_pd = zcal.worst(impedance, "pd")
         pu_pins = {pu: legs["pu0"][0], pu + 1: legs["pu1"][0]}
         pd_pins = {pd: legs["pd0"][0], pd + 1: legs["pd1"][0]}
-        lsb_pu = zcal.lsb_pct(pu_pins, pu, vdd, R_REF, "pu") if pu < 63 else float("nan")
+        lsb_pu = zcal.lsb_pct(pu_pins, pu, vddtx, R_REF, "pu") if pu < 63 else float("nan")
         lsb_pd = zcal.lsb_pct(pd_pins, pd, vdd, R_REF, "pd") if pd < 63 else float("nan")
     except (BenchError, spice.SimulationError, zcal.MeasureError, drivestate.StateError,
             trackcheck.CheckError) as error:
@@ -521,8 +540,9 @@ def main(argv=None):
     temps = ""
     if args.temp is not None or args.zout_temp is not None:
         temps = f", calibrated at {spice.header_temp(header)} C, impedance at {spice.header_temp(zout_header)} C"
-    print(f"zcal {args.corner}{temps}, {source}: zqcal on tx_cal in {loop['loop_us']:.2f} us, "
-          f"impedance on tx_driver with the pads held at 50 ohm to vdd/2")
+    print(f"zcal {args.corner}{temps}, vdd {vdd:g} V, vddtx {vddtx:g} V, {source}: bring-up on tx_cal in "
+          f"{loop['loop_us']:.2f} us, driver {'on' if loop['driver_on'] else 'off'}, impedance on tx_driver "
+          f"with the pads held at 50 ohm to vddtx/2")
     print(f"shunt step: {loop['track']} track, zq_pu {legs['sh0'][0]:.4f} V against bounds "
           f"{legs['sh0'][2]:.4f} V (weak) and {legs['sh1'][2]:.4f} V (strong)")
     for retry in retries:
@@ -532,7 +552,7 @@ def main(argv=None):
         "zout_pu_txp_ohm": impedance["txp_pu"], "zout_pu_txn_ohm": impedance["txn_pu"],
         "zout_pd_txp_ohm": impedance["txp_pd"], "zout_pd_txn_ohm": impedance["txn_pd"],
         "worst_pu_is_txn": int(pad_pu == "txn"), "worst_pd_is_txn": int(pad_pd == "txn"),
-        "pu_code": pu, "pd_code": pd, "done": loop["done"], "fail": loop["fail"],
+        "pu_code": pu, "pd_code": pd, "done": loop["done"], "fail": loop["fail"], "driver_on": loop["driver_on"],
         "track": deemph.TRACKS.index(loop["track"]), "shunt_to_drive": s8_ratio,
         "replica_shunt_to_drive": replica_ratio, "shunt_pin_v": legs["sh0"][0],
         "bound_weak_v": legs["sh0"][2], "bound_strong_v": legs["sh1"][2],
@@ -543,7 +563,7 @@ def main(argv=None):
         "comp_decision_hi_ns": 1e9 * decision["hi"], "comp_decision_lo_ns": 1e9 * decision["lo"],
         "lsb_pu_pct": lsb_pu, "lsb_pd_pct": lsb_pd,
         "pin_pu_v": legs["pu0"][0], "pin_pd_v": legs["pd0"][0],
-        "leg_pu_v": vdd - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],
+        "leg_pu_v": vddtx - legs["pu0"][0], "leg_pd_v": legs["pd0"][0],
         "tap_hi_v": legs["pu0"][1], "tap_lo_v": legs["pu0"][2],
         "loop_us": loop["loop_us"], "solver_retries": len(retries), "cpu_s": cpu_seconds(),
         "ngspice_runs": spice.run_count(),

@@ -121,7 +121,7 @@ START = State(1, 1, 0, 0, 0)
 class Load:
     """Pad load: 100 ohm across the pads (diff), or each pad through a resistor to a level (hold).
 
-    Hold levels are fractions of vdd, level for txp and level_n for txn (the same
+    Hold levels are fractions of vddtx, level for txp and level_n for txn (the same
     when None). ac puts a 1 V differential AC source across the two hold levels,
     so the pads see a 2 * ohms differential port. Every load carries the pad
     capacitance.
@@ -163,18 +163,33 @@ HOLD = Load("hold", HOLD_OHM, 0.5)
 
 @dataclass
 class Setup:
-    """Where the models, cells and driver come from, and the supply of the run."""
+    """Where the models, cells and driver come from, and the supplies of the run.
+
+    vdd feeds vdd_seg, vdd and every pin and line. The output stage's vddtx follows vdd unless
+    output_supply sets it apart, and the pad loads are taken against vddtx.
+    """
     header: Path
     netlist: Path
     files: list
     vdd: float
     stdcells: bool
+    output_supply: float = None
+
+    @property
+    def vddtx(self):
+        return self.vdd if self.output_supply is None else self.output_supply
 
 
 def supply(corner):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
     return float(spice.corners()[corner]["vdd"])
+
+
+def output_supply():
+    """vddtx where a row sets it apart from vdd ($SIGNOFF_VDDTX), else None."""
+    value = os.environ.get("SIGNOFF_VDDTX")
+    return float(value) if value else None
 
 
 def driver_cells(files=(DRIVER,)):
@@ -202,7 +217,7 @@ def setup(corner, folder, files=None, cells=None):
     netlist = spice.netlist_file(driver_cells(files) if cells is None else cells, folder)
     text = Path(netlist).read_text().lower()
     return Setup(Path(header), Path(netlist), files, supply(corner),
-                 ".subckt sg13g2_inv_2 " not in text)
+                 ".subckt sg13g2_inv_2 " not in text, output_supply())
 
 
 def circuit(setup, state, load, sources=None, hold_sources=None):
@@ -224,7 +239,8 @@ def circuit(setup, state, load, sources=None, hold_sources=None):
     lines += [f".include {Path(f).resolve()}" for f in setup.files]
 
     # supplies, split so that each current can be read
-    lines += [""] + [f"v{name} {name} 0 dc {setup.vdd:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
+    volts = {name: setup.vddtx if name == "vddtx" else setup.vdd for name in SUPPLIES}
+    lines += [""] + [f"v{name} {name} 0 dc {volts[name]:.6g}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
     # line drivers
     values = {name: sources.get(name) or f"dc {setup.vdd * levels[name]:.6g}" for name in segment_lines.DRIVER_LINES}
@@ -238,7 +254,7 @@ def circuit(setup, state, load, sources=None, hold_sources=None):
 
     lines += ["", "xdrv " + " ".join(PORTS) + " tx_driver", ""]
     # the lane's channel and the IBIS loads have no hold sources to step
-    return lines + (load.lines(setup.vdd) if hold_sources is None else load.lines(setup.vdd, hold_sources))
+    return lines + (load.lines(setup.vddtx) if hold_sources is None else load.lines(setup.vddtx, hold_sources))
 
 
 def pwl(points):
@@ -277,7 +293,7 @@ def stepped_holds(setup, loads, starts):
             raise StateError("hold levels can step only on a hold load")
         if (load.ohms, load.pad_cap, load.ac) != (first.ohms, first.pad_cap, first.ac):
             raise StateError(f"a {load.ohms:g} ohm hold load can't follow a {first.ohms:g} ohm one in one run")
-    levels = [load.levels(setup.vdd) for load in loads]
+    levels = [load.levels(setup.vddtx) for load in loads]
     if len(set(levels)) == 1:
         return None
     sources = []
@@ -410,15 +426,15 @@ def differential(levels):
     return levels["vp"] - levels["vn"]
 
 
-def impedances(levels, vdd, load):
+def impedances(levels, vddtx, load):
     """Pull-up and pull-down impedance of each pad from a held-pad run.
 
-    levels holds a high state (txp pulled up, txn pulled down) and a low state.
-    Returns {"txp_pu", "txp_pd", "txn_pu", "txn_pd"} in ohm.
+    levels holds a high state (txp pulled up, txn pulled down) and a low state, and vddtx
+    is the output stage's supply. Returns {"txp_pu", "txp_pd", "txn_pu", "txn_pd"} in ohm.
     """
     if load.kind != "hold":
         raise StateError("impedance needs each pad held through its own resistor")
-    holds = dict(zip(("vp", "vn"), load.levels(vdd)))
+    holds = dict(zip(("vp", "vn"), load.levels(vddtx)))
     result = {}
     for state, (up_pad, down_pad) in (("high", ("vp", "vn")), ("low", ("vn", "vp"))):
         up = levels[state][up_pad]
@@ -429,7 +445,7 @@ def impedances(levels, vdd, load):
             raise StateError(f"{state} state: pads at {up:.4g} and {down:.4g} V do not drive against "
                              f"the hold levels")
         pads = {"vp": "txp", "vn": "txn"}
-        result[f"{pads[up_pad]}_pu"] = (vdd - up) / up_current
+        result[f"{pads[up_pad]}_pu"] = (vddtx - up) / up_current
         result[f"{pads[down_pad]}_pd"] = down / down_current
     return result
 
@@ -448,7 +464,7 @@ def code_impedances(corner, folder, pairs, load=HOLD, setup_=None, name="codes")
     levels = settle(corner, folder, states, load, setup_, name)
     ups, downs = {}, {}
     for index, (pu, pd) in enumerate(pairs):
-        z = impedances({"high": levels[f"p{index}_high"], "low": levels[f"p{index}_low"]}, setup_.vdd, load)
+        z = impedances({"high": levels[f"p{index}_high"], "low": levels[f"p{index}_low"]}, setup_.vddtx, load)
         ups[pu] = (z["txp_pu"] + z["txn_pu"]) / 2
         downs[pd] = (z["txp_pd"] + z["txn_pd"]) / 2
     return ups, downs
@@ -526,7 +542,7 @@ def pad_impedance(corner, folder, pu, pd, load=HOLD, setup_=None, options=""):
     setup_ = setup_ or setup(corner, folder)
     levels = settle(corner, folder, {"high": State(1, 1, 0, pu, pd), "low": State(0, 0, 0, pu, pd)},
                     load, setup_, "impedance", options=options)
-    return impedances(levels, setup_.vdd, load)
+    return impedances(levels, setup_.vddtx, load)
 
 
 def with_codes(state, pu, pd):

@@ -90,7 +90,7 @@ def shunt_ratio(drive, shunt, vdd):
 
 def s8_ratio(corner, folder, setup, pu, pd):
     """s8's shunt-to-drive ratio on tx_driver at the codes, from its two held-pad states."""
-    return shunt_ratio(*s8_states(corner, folder, setup, pu, pd), setup.vdd)
+    return shunt_ratio(*s8_states(corner, folder, setup, pu, pd), setup.vddtx)
 
 
 def s8_states(corner, folder, setup, pu, pd, name="s8_states", options=""):

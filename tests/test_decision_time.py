@@ -113,6 +113,6 @@ def test_bench_reads_both_latches(tmp_path):
 
 
 def test_offset_deck_writes_the_timing_vectors():
-    text = bench.offset_deck("slow", "header.spice", "netlist.spice", VDD,
+    text = bench.offset_deck("slow", "header.spice", "netlist.spice", VDD, VDD,
                              ([0.0] * 4, [0.0] * 4), ([0.0] * 4, [0.0] * 4))
     assert "wrdata timing.txt v(comp_clk) v(xcal.xcomp.q_hi) v(xcal.xcomp.q_lo)" in text

@@ -131,6 +131,27 @@ def test_known_impedance_from_levels():
     assert z["txp_pd"] == pytest.approx(40.0, abs=1e-9)
 
 
+def test_pull_up_impedance_against_vddtx_apart():
+    # vddtx at 1.14 V and the pads held at its mid level: 50 ohm up and 40 ohm down
+    up = 0.57 + 0.57 * 50 / 100
+    down = 0.57 - 0.57 * 50 / 90
+    z = drivestate.impedances({"high": {"vp": up, "vn": down}, "low": {"vp": down, "vn": up}},
+                              1.14, drivestate.HOLD)
+    assert z["txp_pu"] == pytest.approx(50.0, abs=1e-9)
+    assert z["txn_pd"] == pytest.approx(40.0, abs=1e-9)
+
+
+def test_circuit_feeds_vddtx_apart(tmp_path):
+    setup = drivestate.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", [drivestate.DRIVER], 1.26, False,
+                             1.14)
+    lines = drivestate.circuit(setup, drivestate.State(1, 1, 0, 20, 20), drivestate.HOLD)
+    assert "vvddtx vddtx 0 dc 1.14" in lines and "vvdd vdd 0 dc 1.26" in lines and "vvdd_seg vdd_seg 0 dc 1.26" in lines
+    assert "vholdp holdp 0 dc 0.57" in lines and "vholdn holdn 0 dc 0.57" in lines
+    assert "vs_drv_en drv_en_src 0 dc 1.26" in lines
+    setup.output_supply = None
+    assert "vvddtx vddtx 0 dc 1.26" in drivestate.circuit(setup, drivestate.State(1, 1, 0, 20, 20), drivestate.HOLD)
+
+
 def test_bad_states_and_inputs_fail():
     with pytest.raises(StateError):
         State(2, 0).pins()

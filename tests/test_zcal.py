@@ -163,7 +163,7 @@ def synthetic_offset(path, vdd, offset_mv, count):
 def test_decisions_read_the_offset_back(tmp_path):
     path = tmp_path / "offset.txt"
     synthetic_offset(path, 1.2, 2.2, 32)
-    found = bench.decisions(path, 1.2, 32)
+    found = bench.decisions(path, 1.2, 1.2, 32)
     for side in ("hi", "lo"):
         differences, outs, tap_error = found[side]
         assert tap_error == pytest.approx(0.0, abs=1e-6)
@@ -178,15 +178,15 @@ def test_decisions_refuse_a_short_or_garbled_run(tmp_path):
     path = tmp_path / "offset.txt"
     synthetic_offset(path, 1.2, 0.0, 32)
     with pytest.raises(bench.BenchError):
-        bench.decisions(path, 1.2, 40)
+        bench.decisions(path, 1.2, 1.2, 40)
     data = np.loadtxt(path)
     np.savetxt(path, data[:, :8])
     with pytest.raises(bench.BenchError):
-        bench.decisions(path, 1.2, 32)
+        bench.decisions(path, 1.2, 1.2, 32)
 
 
 def test_offset_run_ends_as_the_last_decision_is_held(tmp_path):
-    text = bench.offset_deck("tt", "header.spice", "netlist.spice", 1.2, ([0.0] * 4, [0.0] * 4),
+    text = bench.offset_deck("tt", "header.spice", "netlist.spice", 1.2, 1.2, ([0.0] * 4, [0.0] * 4),
                              ([0.0] * 4, [0.0] * 4))
     stop = float(re.search(r"^tran 20p (\S+) ", text, re.M).group(1))
     assert stop == pytest.approx(8.5 * bench.COMP_PERIOD, rel=1e-6)
@@ -196,11 +196,11 @@ def test_offset_run_ends_as_the_last_decision_is_held(tmp_path):
     synthetic_offset(path, 1.2, 2.2, 32)
     data = np.loadtxt(path)
     np.savetxt(path, data[data[:, 0] <= 32.5 * bench.COMP_PERIOD])
-    found = bench.decisions(path, 1.2, 32)
+    found = bench.decisions(path, 1.2, 1.2, 32)
     assert [len(found[side][0]) for side in ("hi", "lo")] == [32, 32]
     np.savetxt(path, data[data[:, 0] <= 32.2 * bench.COMP_PERIOD])
     with pytest.raises(bench.BenchError):
-        bench.decisions(path, 1.2, 32)
+        bench.decisions(path, 1.2, 1.2, 32)
 
 
 def test_echoed_rows(tmp_path):
@@ -490,6 +490,31 @@ def test_replica_copies_the_s8_shunt_leg():
     assert 2 * length(halves[0]) == pytest.approx(length(outstage["XRp8"]) + length(outstage["XRp8h"]), abs=2e-4)
 
 
+def test_bridge_ratio_takes_the_copy_against_vddtx():
+    # pull-up copy of 200 ohm from 1.14 V against 600: zq_pu at 0.855 V, shunt copy of 300 ohm
+    assert bench.bridge_ratio(0.855, 0.75, 0.45, 1e-3, 1.14) == pytest.approx(1.5)
+    # read against a 1.26 V rail the same pin would make the copy 284 ohm
+    assert bench.bridge_ratio(0.855, 0.75, 0.45, 1e-3, 1.26) == pytest.approx(300 / (600 * 0.405 / 0.855))
+
+
+def test_loop_deck_feeds_vddtx_apart(tmp_path):
+    text, readback = bench.loop_deck("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 1.26, 1.14,
+                                     tmp_path / "zcal_top.vvp")
+    lines = text.splitlines()
+    assert "vvdd vdd 0 dc 1.26" in lines and "vvddtx vddtx 0 dc 1.14" in lines
+    # the pull-down reference goes to vdd, the logic levels are vdd's
+    assert "vrefpd refpd 0 dc 1.26" in lines
+    assert any(line.startswith(".model zq_out dac_bridge out_low=0 out_high=1.26 ") for line in lines)
+    assert "drv_en" in readback and readback[-1] == "finished"
+
+
+def test_output_supply_follows_vdd_unless_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDTX", raising=False)
+    assert bench.output_supply(1.14) == 1.14
+    monkeypatch.setenv("SIGNOFF_VDDTX", "1.26")
+    assert bench.output_supply(1.14) == 1.26
+
+
 def test_bridge_ratio_of_known_legs():
     vdd = 1.2
     # pull-up copy of 200 ohm against 600: zq_pu at 0.9 V
@@ -537,7 +562,7 @@ def test_edge_source_has_a_corner_on_every_edge():
 
 
 def test_loop_deck_breaks_on_every_edge(tmp_path):
-    text, _ = bench.loop_deck("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2,
+    text, _ = bench.loop_deck("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 1.2,
                               tmp_path / "zcal_top.vvp")
     lines = text.splitlines()
     source = [line for line in lines if line.startswith("vrtl_edge ")]
@@ -550,24 +575,24 @@ def test_loop_deck_breaks_on_every_edge(tmp_path):
 TESTBENCH = """`timescale 1ns/1ps
 module tb;
   logic comp_out = 1'b0;
-  wire comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, done, fail, finished;
+  wire comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, done, fail, drv_en, finished;
   wire [5:0] rep_pu_code, rep_pd_code, pu_code, pd_code;
   wire [1:0] track;
   zcal_top #(.HALF_PERIOD_NS({half}), .RESET_CYCLES({reset})) dut (.*);
 
   // a comparator with its balance between codes 25 and 26 (pull-up) and 20 and 21 (pull-down), and
-  // zq_pd above tap_lo in the shunt step
+  // zq_pd above tap_lo in the shunt step; the pull-up balance lies beyond code 63 with {beyond}
   always @(posedge comp_clk)
     comp_out <= #1 rep_step ? (((rep_pd_code < 6'd21) || rep_shunt) ^ comp_swap)
-                            : ((rep_pu_code < 6'd26) ^ comp_swap ^ 1'b1);
+                            : (((rep_pu_code < 6'd26) || {beyond}) ^ comp_swap ^ 1'b1);
 
   always @(comp_clk, rep_en, rep_step, comp_swap, rep_shunt, rep_bound, rep_pu_code, rep_pd_code, pu_code,
-           pd_code, track, done, fail, finished)
+           pd_code, track, done, fail, drv_en, finished)
     if ($realtime > 0) $display("change %0.3f", $realtime);
 
   initial begin
     wait (finished);
-    $display("end pu %0d pd %0d done %0d", pu_code, pd_code, done);
+    $display("end pu %0d pd %0d done %0d fail %0d driver %0d", pu_code, pd_code, done, fail, drv_en);
     $finish;
   end
   initial begin
@@ -579,22 +604,33 @@ endmodule
 """
 
 
-def test_every_rtl_output_changes_on_an_edge(tmp_path):
+def wrapper_run(folder, beyond):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus is not installed")
-    bench.compile_rtl(tmp_path, bench.RTL)
-    source = tmp_path / "tb.sv"
+    bench.compile_rtl(folder, bench.RTL)
+    source = folder / "tb.sv"
     source.write_text(TESTBENCH.replace("{half}", f"{bench.HALF_PERIOD * 1e9:g}")
-                      .replace("{reset}", str(bench.RESET_CYCLES)).replace("{limit}", f"{bench.LOOP_LIMIT * 1e9:g}"))
-    image = tmp_path / "tb.vvp"
+                      .replace("{reset}", str(bench.RESET_CYCLES)).replace("{limit}", f"{bench.LOOP_LIMIT * 1e9:g}")
+                      .replace("{beyond}", "1'b1" if beyond else "1'b0"))
+    image = folder / "tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-o", str(image), str(source), str(bench.WRAPPER),
-                            str(bench.RTL)], capture_output=True, text=True)
+                            str(bench.SEQ), str(bench.RTL)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "end pu 26 pd 21 done 1" in result.stdout, result.stdout[-500:]
+    return result.stdout
 
-    changes = sorted({float(value) * 1e-9 for value in re.findall(r"^change (\S+)$", result.stdout, re.M)})
+
+def test_bring_up_fails_with_the_driver_off_beyond_the_code_range(tmp_path):
+    output = wrapper_run(tmp_path, beyond=True)
+    assert "end pu 32 pd 32 done 0 fail 1 driver 0" in output, output[-500:]
+
+
+def test_every_rtl_output_changes_on_an_edge(tmp_path):
+    output = wrapper_run(tmp_path, beyond=False)
+    assert "end pu 26 pd 21 done 1 fail 0 driver 1" in output, output[-500:]
+
+    changes = sorted({float(value) * 1e-9 for value in re.findall(r"^change (\S+)$", output, re.M)})
     edges = bench.rtl_edges(bench.LOOP_LIMIT)
     assert len(changes) > 100
     assert changes[0] == pytest.approx(edges[0], abs=1e-12)
