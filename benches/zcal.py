@@ -100,8 +100,8 @@ def output_supply(vdd):
 
 
 def nominal_taps(vdd, vddtx):
-    """The comparators' taps as tx_zqref makes them: 3/4 and 1/4 of vdd."""
-    return 0.75 * vdd, 0.25 * vdd
+    """The comparators' taps as tx_zqref makes them: 3/4 of vddtx and 1/4 of vdd."""
+    return 0.75 * vddtx, 0.25 * vdd
 
 
 def cal_lines(header, netlist, vdd, vddtx, ref_pu, ref_pd):

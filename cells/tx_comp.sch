@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ZQ comparators: NMOS StrongARM for the 3/4 vdd step, PMOS StrongARM for the 1/4 vdd step} -1200 -300 0 0 0.3 0.3 {}
+T {ZQ comparators: NMOS StrongARM for the 3/4 vddtx step, PMOS StrongARM for the 1/4 vdd step} -1200 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 0 0 0 {name=p1 lab=zq_pu}
 C {ipin.sym} -1200 40 0 0 {name=p2 lab=tap_hi}
 C {ipin.sym} -1200 80 0 0 {name=p3 lab=zq_pd}
@@ -16,7 +16,7 @@ C {opin.sym} -1000 280 0 0 {name=p8 lab=comp_out}
 C {iopin.sym} -1000 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -1000 360 0 0 {name=p10 lab=vss}
 
-T {input swap of the 3/4 vdd comparator} -40 -160 0 0 0.3 0.3 {}
+T {input swap of the 3/4 vddtx comparator} -40 -160 0 0 0.3 0.3 {}
 T {transmission gates into gates only, so minimum size} -40 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNsw1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 1 {name=MPsw1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 600 1120 0 0 {name=lc4 lab=inn_lo}
 N 0 1180 600 1180 {lab=vss}
 C {lab_pin.sym} 0 1180 0 0 {name=lc5 lab=vss}
 
-T {NMOS StrongARM, inputs near 3/4 vdd} 1480 80 0 0 0.3 0.3 {}
+T {NMOS StrongARM, inputs near 3/4 vddtx} 1480 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mhro1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=Mhcp1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 1 {name=Mhcp2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 2390 1150 0 0 {name=lk46 lab=dn_lo}
 C {lab_pin.sym} 2530 1100 0 0 {name=lk47 lab=q_lo}
 C {lab_pin.sym} 2430 1280 0 0 {name=lk48 lab=q_lo}
 
-T {output select, the 3/4 vdd decision on the pull-up step} 2840 -120 0 0 0.2 0.2 {}
+T {output select, the 3/4 vddtx decision on the pull-up step} 2840 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MPma l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPmb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2920 -30 3020 -30 {lab=vdd}

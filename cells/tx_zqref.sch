@@ -4,25 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {3/4 and 1/4 vdd taps for the ZQ comparators, and the two track bounds of the shunt step on tap_hi} -400 -200 0 0 0.3 0.3 {}
+T {3/4 vddtx and 1/4 vdd taps for the ZQ comparators, and the two track bounds of the shunt step on tap_hi} -400 -200 0 0 0.3 0.3 {}
 C {opin.sym} -400 0 0 0 {name=p1 lab=tap_hi}
 C {opin.sym} -400 40 0 0 {name=p2 lab=tap_lo}
 C {ipin.sym} -600 160 0 0 {name=p5 lab=rep_shunt}
 C {ipin.sym} -600 200 0 0 {name=p6 lab=rep_bound}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
-T {four equal rhigh units, 10 kohm, 120 uA from vdd} 60 -120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -60 0 0 {name=l1 lab=vdd}
-N 0 -60 0 -30 {lab=vdd}
+C {iopin.sym} -400 100 0 0 {name=p7 lab=vddtx}
+T {four equal rhigh units from vddtx, 10 kohm, 120 uA: the pull-up copy balances against its own supply} -120 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -60 0 0 {name=l1 lab=vddtx}
+N 0 -60 0 -30 {lab=vddtx}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rtop w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {2.5 kohm, 28 um2 for matching, 1.9 kohm at each tap so kickback settles} 60 -10 0 0 0.15 0.15 {}
 N 0 30 0 70 {lab=tap_34}
 C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=Rhi w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {same unit, same orientation} 60 90 0 0 0.15 0.15 {}
-N 0 130 0 170 {lab=mid}
+N 0 130 0 170 {lab=tx_mid}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=Rlo w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {same unit, same orientation} 60 190 0 0 0.15 0.15 {}
-N 0 230 0 270 {lab=tap_lo}
+N 0 230 0 270 {lab=tx_low}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rbot w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {same unit, same orientation} 60 290 0 0 0.15 0.15 {}
 N 0 330 0 360 {lab=vss}
@@ -38,36 +39,65 @@ C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=Chi model=cap_cmim w=36.5e-6 l=36.
 T {2 pF, kickback settles in 4 ns} 1530 120 0 0 0.15 0.15 {}
 N 1500 130 1500 160 {lab=vss}
 C {lab_pin.sym} 1500 160 0 0 {name=l4 lab=vss}
-N 0 250 300 250 {lab=tap_lo}
-N 300 250 300 270 {lab=tap_lo}
-N 300 250 400 250 {lab=tap_lo}
-C {lab_pin.sym} 400 250 0 1 {name=l5 lab=tap_lo}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Clo model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF, same as tap_hi} 330 320 0 0 0.15 0.15 {}
+T {the same four units from vdd: 1/4 vdd for the pull-down copy, whose reference goes to vdd} 260 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -60 0 0 {name=l9 lab=vdd}
+N 300 -60 300 -30 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=Rltop w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same unit as the vddtx string, 1.9 kohm at tap_lo} 360 -10 0 0 0.15 0.15 {}
+N 300 30 300 70 {lab=lo_high}
+C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=Rlhi w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same unit} 360 90 0 0 0.15 0.15 {}
+N 300 130 300 170 {lab=lo_mid}
+C {sg13g2_pr/rhigh.sym} 300 200 0 0 {name=Rllo w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same unit} 360 190 0 0 0.15 0.15 {}
+N 300 230 300 270 {lab=tap_lo}
+C {sg13g2_pr/rhigh.sym} 300 300 0 0 {name=Rlbot w=4e-6 l=7.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same unit} 360 290 0 0 0.15 0.15 {}
 N 300 330 300 360 {lab=vss}
-C {lab_pin.sym} 300 360 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 300 360 0 0 {name=l10 lab=vss}
+N 300 250 500 250 {lab=tap_lo}
+N 500 250 500 270 {lab=tap_lo}
+N 500 250 600 250 {lab=tap_lo}
+C {lab_pin.sym} 600 250 0 1 {name=l5 lab=tap_lo}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=Clo model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF, same as tap_hi} 530 320 0 0 0.15 0.15 {}
+N 500 330 500 360 {lab=vss}
+C {lab_pin.sym} 500 360 0 0 {name=l6 lab=vss}
 
-T {weak bound, 0.612 vdd: above it the weak track is nearer} -40 440 0 0 0.2 0.2 {}
-T {lengths for 0.612 vdd with the 0.12 um end of each rhigh, 10 kohm in all} 60 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 480 0 0 {name=lw1 lab=vdd}
-N 0 480 0 510 {lab=vdd}
-C {sg13g2_pr/rhigh.sym} 0 540 0 0 {name=Rwtop w=4e-6 l=11.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {weak bound, 0.612 of the supplies: above it the weak track is nearer} -40 420 0 0 0.2 0.2 {}
+T {0.543 vddtx + 0.069 vdd, as zq_pu of the bridge at that shunt ratio: 2.34 kohm at the tap} -40 445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 480 0 0 {name=lw1 lab=vddtx}
+N 0 480 0 510 {lab=vddtx}
+C {sg13g2_pr/rhigh.sym} 0 540 0 0 {name=Rwtop w=4e-6 l=12.42e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4.31 kohm} -120 530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 480 0 0 {name=lw4 lab=vdd}
+N 140 480 140 510 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} 140 540 0 0 {name=Rwsup w=2e-6 l=48.08e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {33.8 kohm, narrow to keep it short; 1% on it moves the tap 0.3 mV} 200 530 0 0 0.15 0.15 {}
+N 140 570 140 590 {lab=tap_weak}
 N 0 570 0 610 {lab=tap_weak}
-N 0 590 100 590 {lab=tap_weak}
-C {lab_pin.sym} 100 590 0 1 {name=lw2 lab=tap_weak}
+N 0 590 140 590 {lab=tap_weak}
+C {lab_pin.sym} 140 590 0 1 {name=lw2 lab=tap_weak}
 C {sg13g2_pr/rhigh.sym} 0 640 0 0 {name=Rwbot w=4e-6 l=17.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 0 670 0 700 {lab=vss}
 C {lab_pin.sym} 0 700 0 0 {name=lw3 lab=vss}
-T {same width as the 3/4 string, 10 kohm, so the tap settles through the switch as tap_34 does} -40 740 0 0 0.15 0.15 {}
-T {strong bound, 0.592 vdd: below it only fast, where the nominal row reads -6.65 dB at setting 16} 560 440 0 0 0.2 0.2 {}
-T {lengths for 0.592 vdd, same width and total length as the weak divider} 660 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 480 0 0 {name=ls1 lab=vdd}
-N 600 480 600 510 {lab=vdd}
-C {sg13g2_pr/rhigh.sym} 600 540 0 0 {name=Rstop w=4e-6 l=11.56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {6.02 kohm, the same width as the 3/4 string, so the tap settles through the switch as tap_34 does} -40 740 0 0 0.15 0.15 {}
+T {strong bound, 0.592 of the supplies: below it only fast, where the nominal row reads -6.65 dB at setting 16} 460 780 0 0 0.2 0.2 {}
+T {0.513 vddtx + 0.079 vdd, 2.37 kohm at the tap} 460 805 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 480 0 0 {name=ls1 lab=vddtx}
+N 600 480 600 510 {lab=vddtx}
+C {sg13g2_pr/rhigh.sym} 600 540 0 0 {name=Rstop w=4e-6 l=13.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4.63 kohm} 480 530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 480 0 0 {name=ls4 lab=vdd}
+N 740 480 740 510 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} 740 540 0 0 {name=Rssup w=2e-6 l=42.81e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {30.1 kohm} 770 600 0 0 0.15 0.15 {}
+N 740 570 740 590 {lab=tap_strong}
 N 600 570 600 610 {lab=tap_strong}
-N 600 590 700 590 {lab=tap_strong}
-C {lab_pin.sym} 700 590 0 1 {name=ls2 lab=tap_strong}
+N 600 590 740 590 {lab=tap_strong}
+C {lab_pin.sym} 740 590 0 1 {name=ls2 lab=tap_strong}
 C {sg13g2_pr/rhigh.sym} 600 640 0 0 {name=Rsbot w=4e-6 l=16.84e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {5.82 kohm, same width} 480 630 0 0 0.15 0.15 {}
 N 600 670 600 700 {lab=vss}
 C {lab_pin.sym} 600 700 0 0 {name=ls3 lab=vss}
 T {tap select, static, into the 2 pF hold capacitor only, so minimum size} 800 -160 0 0 0.3 0.3 {}

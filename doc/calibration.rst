@@ -3,10 +3,12 @@ ZQ calibration
 
 The driver's pull-up and pull-down codes are trimmed against two external 600 ohm resistors, one
 from zq_pu to vss and one from zq_pd to vdd. A replica of one s8 leg drives each pin, a clocked
-comparator compares the pin with a tap of vdd, and zqcal in the RTL searches the replica's own codes
-until the pin sits at the tap. 600 ohm is three times the 200 ohm of s8, so at balance the pull-up
-copy holds zq_pu at 3/4 vdd and the pull-down copy holds zq_pd at vdd/4. Each copy then drops vdd/4
-with its full gate drive, as a driving leg does on a transition bit. A third step compares a copy of
+comparator compares the pin with a tap of the copy's own supply, and zqcal in the RTL searches the
+replica's own codes until the pin sits at the tap. 600 ohm is three times the 200 ohm of s8, so at
+balance the pull-up copy, which hangs from vddtx, holds zq_pu at 3/4 vddtx, and the pull-down copy
+holds zq_pd at vdd/4. The pull-up copy then drops vddtx/4 with its full gate drive, as a driving leg
+does on a transition bit, and the pull-down copy drops vdd/4. The taps follow the same supplies, so
+the balance holds with vdd and vddtx anywhere in their range, apart or equal. A third step compares a copy of
 the s8 shunt leg with the two calibrated copies and picks the shunt track of the decode table.
 zqcal copies both codes and the track to the driver on one clk_word edge after all three steps have
 passed, so a recalibration while data runs never walks the live driver through trial codes, and the
@@ -32,14 +34,16 @@ Blocks
        (below), which rep_shunt turns on together with both drive copies.
    * - tx_zqref
      - cells/tx_zqref.sch
-     - four equal rhigh units of 2.5 kohm (4 um by 7.1 um) from vdd to vss, 120 uA. The taps at
-       3/4 and 1/4 vdd see 1.9 kohm and carry 2 pF of MIM each, so the comparators' kickback
-       settles within the low half of comp_clk. Two more 10 kohm rhigh dividers make the weak and
-       the strong bound of the shunt step. In the shunt step, transmission gates put one of them
-       on tap_hi in place of the 3/4 tap, as rep_bound selects.
+     - two strings of four equal rhigh units of 2.5 kohm (4 um by 7.1 um), 120 uA each, one from
+       vddtx to vss for the 3/4 vddtx tap and one from vdd to vss for the 1/4 vdd tap. Each tap
+       sees 1.9 kohm and carries 2 pF of MIM, so the comparators' kickback settles within the low
+       half of comp_clk. Two more rhigh networks, each with a resistor to vddtx, one to vdd and one
+       to vss, make the weak and the strong bound of the shunt step (Shunt track step). In the
+       shunt step, transmission gates put one of them on tap_hi in place of the 3/4 tap, as
+       rep_bound selects.
    * - tx_comp
      - cells/tx_comp.sch
-     - an NMOS-input StrongARM for the 3/4 vdd step and a PMOS-input StrongARM for the 1/4 vdd
+     - an NMOS-input StrongARM for the 3/4 vddtx step and a PMOS-input StrongARM for the 1/4 vdd
        step, each with transmission-gate input swap, 400 fF hold capacitors on both inputs, an
        inverter on each output and an SR latch. comp_out carries the latch of the step that
        rep_step selects.
@@ -86,7 +90,7 @@ tx_cal ports, in order:
      - the reference pins, 600 ohm to vss and 600 ohm to vdd on the board
    * - vdd, vddtx, vss
      - supply
-     - logic and comparators, replica legs, ground
+     - logic, comparators and the 1/4 vdd tap; replica legs and the 3/4 vddtx tap; ground
 
 Operation
 ---------
@@ -114,20 +118,23 @@ one row less, weak with one row more), and the shunt step measures which one the
 
 The step runs after the pull-down step, on the codes that the two searches found. Both drive copies
 stay on, and the shunt copy is switched in between zq_pu and zq_pd. Each pin is then held by its
-calibrated copy against its own 600 ohm reference, which looks like 3/4 vdd (zq_pu) or vdd/4 (zq_pd)
-behind 150 ohm, and the shunt copy carries current from one to the other. Because both copies are
-calibrated to the same 200 ohm, the bridge is symmetric, and the middle of the shunt copy sits at
-vdd/2 whatever its resistance. With the shunt leg r times its drive leg, zq_pu sits at
+calibrated copy against its own 600 ohm reference, which looks like 3/4 vddtx (zq_pu) or vdd/4
+(zq_pd) behind 150 ohm, and the shunt copy carries current from one to the other. Because both
+copies are calibrated to the same 200 ohm, the bridge is symmetric, and the middle of the shunt copy
+sits halfway between 3/4 vddtx and vdd/4 whatever its resistance, which is vdd/2 when the two
+supplies are equal. With the shunt leg r times its drive leg, zq_pu sits at
 
-    3/4 vdd - 3/8 vdd / (1.5 + r)
+    3/4 vddtx - (3/4 vddtx - 1/4 vdd) k,  with k = 0.75 / (1.5 + r)
 
-which is 0.6 vdd at r = 1 and moves by about 7 mV for a change of 0.1 in r at 1.2 V.
+which is 0.6 vdd at r = 1 with equal supplies and moves by about 7 mV for a change of 0.1 in r at
+1.2 V. A bound for a given r is therefore (1 - k) 3/4 vddtx + k/4 vdd, a fixed mix of the two
+supplies, and tx_zqref makes each bound as exactly that mix (below).
 
 The shunt copy is the s8 transmission gate of tx_outstage (250 um NMOS and PMOS, 50 fingers each,
 bodies on vss and vddtx) between two equal rppd halves. Together the halves have the width, the
 length and the four contacts of the s8 series and shunt rppd, so the copy is the whole shunt leg
-from pad to vmid. Splitting the resistor puts the gate in the middle of the bridge, at vdd/2, as it
-is against vmid. (In mission the txp gate sits just above vmid and the txn gate just below, so the
+from pad to vmid. Splitting the resistor puts the gate in the middle of the bridge, at vdd/2 with
+equal supplies, as it is against vmid. (In mission the txp gate sits just above vmid and the txn gate just below, so the
 copy sits at their average.) Its gates are driven to vdd and vss by inverters on vdd, as the
 pre-driver drives them, and the copy is off, with its gates the other way round, in every other
 step. In the zcal bench at tt it carries 1.14 mA, and the two pins sit at 0.715 and 0.492 V, 3 mV
@@ -164,7 +171,7 @@ fail the first way, and a comparator stuck high through the step fails the secon
 and at -10 mV alike.
 
 The two bounds can't tell an open shunt copy from a real track. An open copy leaves zq_pu where the
-pull-up step put it, at 3/4 vdd, which reads as the weak track. The step therefore ends with two
+pull-up step put it, at 3/4 vddtx, which reads as the weak track. The step therefore ends with two
 more decisions, on the PMOS comparator. zqcal raises rep_step, which selects that comparator's latch
 on comp_out and leaves both drive copies and the shunt copy on, and compares zq_pd with tap_lo with
 comp_swap low and then high. The bound select moves only tap_hi, so tap_lo is still the 1/4 vdd tap
@@ -267,17 +274,45 @@ track check). zq_pd at the track check's other points has not been looked at. Ne
 copy that is only partly shorted moves both pins less and can read as a real strong track in any
 of these schemes.
 
-The bounds are fractions of vdd made by rhigh dividers of 10 kohm in tx_zqref, 0.612 vdd (weak) and
-0.592 vdd (strong, 11.56 um over 16.84 um of rhigh). They were placed from the track check below.
-The weak bound sits about halfway between the highest nominal point and the lowest weak point. The
-strong bound sits between the lowest tt point (105 C and 1.14 V, zq_pu at 0.5932 vdd) and the
-highest fast point (-40 C, 0.5893 vdd), so every tt point takes the nominal track and both fast
-points the strong one. At the codes found, zq_pu sits above the strong bound by 10.4 mV at tt and
--40 C, 4.2 mV at 25 C, 2.9 mV at 105 C, 6.5 mV at -40 C and 1.26 V and 1.1 mV at 105 C and 1.14 V,
-by 13.0 mV at slow and 105 C and 33.5 mV at slow and -40 C, and below it by 3.4 mV at fast and -40 C
-and 5.8 mV at fast and 105 C.
+The bounds are 0.612 (weak) and 0.592 (strong) of the supply when vdd and vddtx are equal. They
+were placed from the track check below. The weak bound sits about halfway between the highest
+nominal point and the lowest weak point. The strong bound sits between the lowest tt point (105 C
+and 1.14 V, zq_pu at 0.5932 vdd) and the highest fast point (-40 C, 0.5893 vdd), so every tt point
+takes the nominal track and both fast points the strong one. Each bound is a node of tx_zqref with
+rhigh to vddtx, to vdd and to vss, sized so that it moves with the two supplies as the bridge's
+zq_pu does at the bound's shunt ratio (k = 0.277 weak, 0.316 strong):
 
-Those margins are small against the comparator's offset, which reached 8.9 mV in the tt mismatch
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 20 20 20
+
+   * - Bound
+     - Mix
+     - To vddtx
+     - To vdd
+     - To vss
+   * - weak
+     - 0.543 vddtx + 0.069 vdd
+     - 4.31 kohm (4 um by 12.42 um)
+     - 33.8 kohm (2 um by 48.08 um)
+     - 6.02 kohm (4 um by 17.4 um)
+   * - strong
+     - 0.513 vddtx + 0.079 vdd
+     - 4.63 kohm (4 um by 13.36 um)
+     - 30.1 kohm (2 um by 42.81 um)
+     - 5.82 kohm (4 um by 16.84 um)
+
+Each tap sees 2.3 to 2.4 kohm, as the 10 kohm dividers that the networks replaced did. The lengths
+were fitted on operating points of the networks alone at tt and 25 C, with the 0.12 um end of each
+rhigh, to within 0.02 mV of the earlier dividers at equal supplies and to the mix within 1e-4. The
+vdd resistor is narrow to keep it short, and a 1% error in it moves its tap by 0.3 mV.
+
+At the codes found, zq_pu sits above the strong bound by 10.5 mV at tt and -40 C, 4.3 mV at 25 C,
+3.1 mV at 105 C, 6.6 mV at -40 C and 1.26 V and 1.2 mV at 105 C and 1.14 V, by 13.2 mV at slow and
+105 C and 33.6 mV at slow and -40 C, and below it by 3.5 mV at fast and -40 C and 5.9 mV at fast and
+105 C (track check).
+
+Those margins are small against the comparator's offset, which reached 9.0 mV in the tt mismatch
 samples of the zcal bench, where the strong bound itself moved by 8 mV (Results). An offset larger
 than a pin's distance to a bound splits the two polarities there, and the step then takes the
 nominal track. That is the wanted track at every tt point, but at fast and -40 C it would leave
@@ -287,10 +322,11 @@ The logic bench runs the step on the four replica tables with offsets of the NMO
 4, 8, 10 and 12 mV either way, and of half a millivolt either side of each bound's distance from the
 pin at the codes found without offset. The PMOS comparator stays at 0 in these runs, so the pull-down
 step never ends one. The table gives zq_pu against each bound at the codes found, as pin minus tap,
-from ``signoff sim signoff/sst_tx.toml logic`` on commit 31f2d13 (model: zqcal in Icarus against the
-replica tables, which are schematic operating points of tx_replica and tx_zqref). Every run took the
-track of the rule above, and none failed the shunt step. The same bench on commit d7b5481, with the
-zq_pd check in the step, gave the same codes, margins and tracks in every run.
+from ``signoff sim signoff/sst_tx.toml logic`` on the replica tables written with the bound
+networks above (model: zqcal in Icarus against the replica tables, which are schematic operating
+points of tx_replica and tx_zqref). Every run took the track of the rule above, and none failed the
+shunt step. The bench sets some offsets from the margins, so these offsets moved with the bound taps
+by 0.1 to 0.2 mV against the tables of the earlier 10 kohm dividers.
 
 .. list-table::
    :header-rows: 1
@@ -303,74 +339,75 @@ zq_pd check in the step, gave the same codes, margins and tracks in every run.
      - Strong margin (mV)
      - Track
    * - tt
-     - 0, 3.66, 4, 4.66, 8, 10, 12
+     - 0, 3.77, 4, 4.77, 8, 10, 12
      - 26 / 21
-     - -19.31
-     - +4.16
+     - -19.22
+     - +4.27
      - nominal
    * - tt
-     - 18.81
+     - 18.72
      - 27 / 21
-     - -16.38
-     - +7.09
+     - -16.29
+     - +7.20
      - nominal
    * - tt
-     - 19.81
+     - 19.72
      - 28 / 21
-     - -13.55
-     - +9.92
+     - -13.46
+     - +10.02
      - nominal
    * - slow
-     - 0, 4, 8, 8.86
+     - 0, 4, 8, 8.67, 9.67
      - 52 / 52
-     - -9.36
-     - +12.98
+     - -9.17
+     - +13.19
      - nominal
    * - slow
-     - 9.86, 10, 12, 12.48
+     - 10, 12
      - 53 / 52
-     - -7.68
-     - +14.65
+     - -7.49
+     - +14.87
      - nominal
    * - fast
-     - 0, 2.86
+     - 0, 2.96
      - 8 / 8
-     - -27.94
-     - -3.36
+     - -28.04
+     - -3.46
      - strong
    * - fast
-     - 3.86, 4, 8, 10, 12
+     - 3.96, 4, 8, 10, 12
      - 8 / 8
-     - -27.94
-     - -3.36
+     - -28.04
+     - -3.46
      - nominal
    * - fast
-     - 27.44, 28.44
+     - 27.54, 28.54
      - 9 / 8
-     - -22.83
-     - +1.75
+     - -22.93
+     - +1.64
      - nominal
    * - slow, -40 C
-     - 0, 4, 8, 10, 10.63
+     - 0, 4, 8, 10, 10.82
      - 42 / 27
-     - +11.13
-     - +33.46
+     - +11.32
+     - +33.67
      - weak
    * - slow, -40 C
-     - 11.63, 12
+     - 11.82, 12
      - 43 / 27
-     - +13.24
-     - +35.57
+     - +13.43
+     - +35.78
      - weak
 
 Each offset ran with both signs, and both signs found the same codes. A large offset moves the
 pull-up code up by one or two, because the centre of the two flip points is taken in codes and the
 pull-up curve flattens toward the top. At tt with 18.81 and 19.81 mV and at fast with 27.44 and
-28.44 mV the polarities split at both bounds, and the step took the nominal track. The fast table
-keeps the strong track only while the offset stays below its 3.36 mV margin. The pull-up pin at code
-63 sits 12.67 mV above its tap on the slow table and 23.88 mV on the slow table at -40 C, so 13.48 mV
-there and 32.96 and 33.96 mV at -40 C leave a flip point of the pull-up step outside the code range.
-Those runs failed in the pull-up step as they must, with the driver left on its codes and track.
+28.54 mV the polarities split at both bounds, and the step took the nominal track. The fast table
+keeps the strong track only while the offset stays below its 3.46 mV margin. The pull-up pin at code
+63 sits 12.67 mV above its tap on the slow table and 23.88 mV on the slow table at -40 C, so 12.69
+and 13.69 mV there and 33.17 and 34.17 mV at -40 C leave a flip point of the pull-up step outside the
+code range. Those runs failed in the pull-up step as they must, with the driver left on its codes
+and track. They are four of the bench's 50 calibration-fail cases.
 
 The pull-down step has the same limit at the other end of its range, and it is the nearer one at
 slow and 105 C. There the pull-down pin at code 63 sits only 11.74 mV below tap_lo, so an offset of
@@ -378,7 +415,7 @@ the PMOS comparator above that in one direction leaves a flip point of the pull-
 the code range, and bring-up ends in the error state (STATUS 0x6022, codes 32/32). The logic bench
 runs this case with both comparators at 12 mV on the slow table and expects the flagged failure.
 It is a range limit of the replica legs and the driver's code at slow, not of the logic, and the
-tt mismatch samples of the zcal bench measured offsets up to 11.8 mV, so a die at slow with such
+tt mismatch samples of the zcal bench measured offsets up to 12.6 mV, so a die at slow with such
 an offset would not calibrate. A wider code range, or legs that reach the balance at slow with
 more codes to spare, is not built. Mismatch at the slow corner has not been simulated on
 transistors. Beyond about 9 mV of offset the codes also land 1.2 to 1.6 LSB off the balance (53/53
@@ -387,19 +424,20 @@ is taken in codes and the curves flatten toward the top, so the bring-up checks 
 ask for the codes within one LSB stay at 0 and 8 mV.
 
 The bench also moves the slow table's strong bound back to its tap from before the track check placed
-it (683265 uV, 0.599 vdd). The pin at 53 / 52 then sits 7.68 mV below the weak bound and 6.68 mV
+it (683265 uV, 0.599 vdd). The pin at 53 / 52 then sits 7.49 mV below the weak bound and 6.68 mV
 above the strong one, so 10 mV of offset either way splits both, and the step took the nominal
 track. The same bench with the earlier rule, which failed every split at both bounds, failed both
-of these recalibrations and left the driver on 52 / 52, where the pin sits 9.36 mV below the weak
-bound and 5.00 mV above the strong one, and it failed the runs at tt and fast that split both bounds
-as well.
+of these recalibrations and left the driver on 52 / 52, where the pin sat 9.36 mV below the weak
+bound and 5.00 mV above the strong one on the tables of that time, and it failed the runs at tt and
+fast that split both bounds as well.
 
 Track check
 -----------
 
-``make track-check`` (sst_tx/trackcheck.py) runs every corner at -40 and 105 C, tt at 25 C, and tt
-at -40 C and 1.26 V and at 105 C and 1.14 V. At each point it runs the replica table at that
-temperature and supply, the zqcal search on it in Icarus, and tx_driver held in the four data states
+``make track-check`` (sst_tx/trackcheck.py) runs every corner at -40 and 105 C, tt at 25 C, tt at
+-40 C and 1.26 V and at 105 C and 1.14 V, and each corner at its own temperature with vdd and vddtx
+at opposite ends of their range. At each point it runs the replica table at that temperature and
+supply, the zqcal search on it in Icarus, and tx_driver held in the four data states
 of setting 16 on each of the three tracks at the codes found, on the deemph bench's loads and hold
 times. It also prints the s8 shunt-to-drive ratio on tx_driver.
 
@@ -415,9 +453,9 @@ check fails a point where the step picks another track than the one needed, wher
 track is more than 0.5 dB off, or where the picked track is.
 
 Results from the schematic (tx_driver with the schematic of tx_outstage, tx_replica and tx_zqref,
-estimated wire loads), by one run of ``make track-check`` on commit 4e568ba with the bounds above
-(1620 CPU s on three workers). Levels are setting 16 in dB, high and low polarity. zq_pu is at the
-codes found, in mV, against the weak and the strong bound.
+estimated wire loads), by one run of ``make track-check`` with tx_zqref as above (964 CPU s on eight
+workers). Levels are setting 16 in dB, high and low polarity. zq_pu is at the codes found, in mV,
+against the weak and the strong bound.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +473,7 @@ codes found, in mV, against the weak and the strong bound.
    * - tt, -40 C
      - 23 / 15
      - 1.033
-     - 721.0, 734.1, 710.6
+     - 721.0, 734.0, 710.5
      - -6.24 / -6.24
      - -5.66 / -5.66
      - -6.86 / -6.86
@@ -444,7 +482,7 @@ codes found, in mV, against the weak and the strong bound.
    * - tt, 25 C
      - 26 / 21
      - 0.980
-     - 714.8, 734.1, 710.6
+     - 714.8, 734.0, 710.5
      - -6.30 / -6.30
      - -5.75 / -5.75
      - -6.92 / -6.92
@@ -453,7 +491,7 @@ codes found, in mV, against the weak and the strong bound.
    * - tt, 105 C
      - 30 / 33
      - 0.955
-     - 713.6, 734.1, 710.7
+     - 713.6, 734.0, 710.5
      - -6.30 / -6.30
      - -5.78 / -5.78
      - -6.90 / -6.90
@@ -462,7 +500,7 @@ codes found, in mV, against the weak and the strong bound.
    * - slow, -40 C
      - 42 / 27
      - 1.331
-     - 708.7, 697.6, 675.3
+     - 708.7, 697.4, 675.1
      - -5.60 / -5.60
      - -5.01 / -5.01
      - -6.11 / -6.11
@@ -471,7 +509,7 @@ codes found, in mV, against the weak and the strong bound.
    * - slow, 105 C
      - 52 / 52
      - 1.122
-     - 688.3, 697.6, 675.3
+     - 688.3, 697.4, 675.1
      - -5.91 / -5.91
      - -5.43 / -5.43
      - -6.44 / -6.44
@@ -480,7 +518,7 @@ codes found, in mV, against the weak and the strong bound.
    * - fast, -40 C
      - 8 / 8
      - 0.875
-     - 742.5, 770.5, 745.9
+     - 742.5, 770.6, 746.0
      - -6.65 / -6.65
      - -6.02 / -6.02
      - -7.34 / -7.34
@@ -489,7 +527,7 @@ codes found, in mV, against the weak and the strong bound.
    * - fast, 105 C
      - 13 / 22
      - 0.851
-     - 740.1, 770.5, 745.9
+     - 740.1, 770.6, 746.0
      - -6.62 / -6.62
      - -6.04 / -6.04
      - -7.29 / -7.29
@@ -498,7 +536,7 @@ codes found, in mV, against the weak and the strong bound.
    * - tt, -40 C, 1.26 V
      - 19 / 12
      - 0.983
-     - 752.7, 770.8, 746.2
+     - 752.7, 770.7, 746.1
      - -6.35 / -6.34
      - -5.76 / -5.76
      - -6.97 / -6.97
@@ -507,19 +545,91 @@ codes found, in mV, against the weak and the strong bound.
    * - tt, 105 C, 1.14 V
      - 33 / 38
      - 0.969
-     - 676.2, 697.4, 675.1
+     - 676.2, 697.3, 675.0
      - -6.26 / -6.26
      - -5.74 / -5.74
      - -6.85 / -6.85
      - nominal
      - nominal
+   * - tt, 25 C, vdd 1.26 V, vddtx 1.14 V
+     - 30 / 18
+     - 0.935
+     - 684.9, 705.6, 684.5
+     - -6.36 / -6.36
+     - -5.83 / -5.83
+     - -6.98 / -6.98
+     - strong
+     - nominal
+   * - tt, 25 C, vdd 1.14 V, vddtx 1.26 V
+     - 23 / 25
+     - 1.061
+     - 748.6, 762.4, 736.6
+     - -6.18 / -6.19
+     - -5.61 / -5.61
+     - -6.79 / -6.79
+     - nominal
+     - nominal
+   * - slow, 105 C, vdd 1.26 V, vddtx 1.14 V
+     - 52 / 41
+     - 1.017
+     - 691.0, 705.7, 684.5
+     - -6.07 / -6.07
+     - -5.60 / -5.60
+     - -6.61 / -6.61
+     - nominal
+     - nominal
+   * - slow, 105 C, vdd 1.14 V, vddtx 1.26 V
+     - 42 / 52
+     - 1.176
+     - 757.6, 762.6, 736.7
+     - -5.85 / -5.85
+     - -5.35 / -5.35
+     - -6.39 / -6.39
+     - nominal
+     - nominal
+   * - fast, -40 C, vdd 1.26 V, vddtx 1.14 V
+     - 13 / 8
+     - 0.864
+     - 679.4, 705.5, 684.4
+     - -6.65 / -6.65
+     - -6.04 / -6.04
+     - -7.33 / -7.33
+     - strong
+     - strong
+   * - fast, -40 C, vdd 1.14 V, vddtx 1.26 V
+     - 8 / 12
+     - 0.947
+     - 740.5, 762.2, 736.5
+     - -6.56 / -6.56
+     - -5.91 / -5.91
+     - -7.25 / -7.25
+     - strong
+     - nominal
 
-The step picks the needed track at all nine points. The codes are those of the run with the earlier
-strong bound of 0.599 vdd, because the pull-up and pull-down steps do not use the bound taps, and
-every level is within 0.01 dB of that run. The nominal track is needed at all five tt points, 0.22
-to 0.33 dB from -6.02 dB, although the strong track is 0.01 dB nearer at 25 C, 0.04 dB at 105 C and
-0.07 dB at -40 C and 1.26 V. The closest of them to the tolerance is tt at -40 C and 1.26 V, 0.325
-dB off. Earlier placements of the strong bound, and why no bound that is a fixed fraction of vdd put
+With equal supplies the step picks the needed track at all nine points. The nominal track is
+needed at all five tt points, 0.22 to 0.33 dB from -6.02 dB, although the strong track is 0.01 dB
+nearer at 25 C, 0.04 dB at 105 C and 0.07 dB at -40 C and 1.26 V. The closest of them to the
+tolerance is tt at -40 C and 1.26 V, 0.325 dB off.
+
+With the supplies apart the step picks the needed track at four of the six points, and the check
+fails the other two:
+
+- At fast with vdd at 1.14 V and vddtx at 1.26 V the step picks the nominal track, 0.54 dB from
+  -6.02 dB at setting 16, where the strong track is needed (0.11 dB). zq_pu sits 4.0 mV above the
+  strong bound. The low vdd weakens the shunt gates, so s8 reads 0.947 against 0.875 with equal
+  supplies, and the bridge reads it as the tt case does. The level at setting 16 stays near that of
+  fast with equal supplies all the same, so the s8 ratio alone does not tell this point from tt.
+- At tt with vdd at 1.26 V and vddtx at 1.14 V zq_pu sits 0.4 mV above the strong bound, and the
+  step picks nominal, 0.344 dB from -6.02 dB, just outside the 0.33 dB tolerance that asks for the
+  strong track. On transistors the zcal bench's loop at the same point took the strong track.
+
+The table also shows that no strong bound made as a mix a vddtx + b vdd serves every point. The
+fast point above needs it above 740.5 mV at vdd 1.14 V and vddtx 1.26 V, and the tt and slow points
+at vdd 1.26 V and vddtx 1.14 V need it between 684.9 and 691.0 mV, so the two must add to more than
+1425.4 mV. That sum is 2.4 (a + b), and the equal-supply points hold a + b between 0.5893 (fast at
+-40 C) and 0.5932 (tt at 105 C and 1.14 V), so the sum is at most 1423.6 mV. A track step that does
+not rest on s8's ratio alone is not built, so with vddtx above vdd at fast setting 16 runs 0.54 dB
+from nominal. Earlier placements of the strong bound, and why no bound that is a fixed fraction of vdd put
 each tt point on its nearest track, are in *Design failures* (sections "Strong bound from a hand
 estimate took the wrong row at two tt points" and "tt at 105 C and 1.14 V still takes the strong
 row").
@@ -604,24 +714,31 @@ Newton pass to the printed 1 uV, and a shunt deck at tt and 25 C takes 14 CPU s 
 tables written with KLU for the 0.592 vdd strong bound differ from the earlier ones only in that
 bound's tap.
 
-The shunt deck has always printed both pins, and the tables now keep zq_pd as well, for the last two
-decisions of the shunt step. A row whose zq_pd is missing, outside the supply or moves with the bound
-select by more than 1 mV is refused, like a row of zq_pu. The four tables were written again by
-``make replica-tables`` on commit d7b5481 (105 CPU s in all, schematic). Every code row, both bound
-taps and every zq_pu of the shunt rows read as before to the microvolt, and only the zq_pd column
-and the comment line that lists the shunt rows' contents are new.
+The tables keep zq_pd of the shunt rows for the last two decisions of the shunt step. A row whose
+zq_pd is missing, outside the supply or moves with the bound select by more than 1 mV is refused,
+like a row of zq_pu. The tables are written with vdd and vddtx equal. The four in tests/cases were
+written by ``make replica-tables`` with the bound networks of tx_zqref (46 CPU s in all,
+schematic). Against the tables of the 10 kohm dividers before them, every code row, tap_hi, tap_lo
+and every shunt row reads the same to the microvolt, and the bound taps moved by -0.21 to +0.11 mV.
 
 The zcal bench
 --------------
 
 benches/zcal.py closes the loop on transistors. zqcal runs in Icarus inside ngspice through
-d_cosim (benches/zcal_top.sv makes clk_word, the reset and one start pulse), and its outputs reach
-tx_cal through 1 kohm with 100 ps edges. After the loop it runs four operating points of the
-replica at the codes found and one code above them (leg voltages and the LSB), a coarse and a fine
-staircase on both comparators with the replica off (offset and what the swap leaves of it), and the
-two static states of tx_driver at the codes found with each pad held through 50 ohm at vdd/2, which
-puts the pads at 3/4 and 1/4 vdd. It prints the worse pad's impedance as zout_pu_ohm and
-zout_pd_ohm.
+d_cosim, and its outputs reach tx_cal through 1 kohm with 100 ps edges. benches/zcal_top.sv makes
+clk_word and the reset and holds seq and zqcal, wired as in tx_digital, so the loop runs the
+bring-up and ends when seq turns the driver on or zqcal fails. seq settles for two cycles in place of
+1024 and keeps the replica off for 15 cycles in place of 16, so that zqcal starts on the same edge as
+before and drv_en changes on a comp_clk edge, where the deck has a breakpoint. The bench prints
+driver_on, which is 1 when the bring-up ended with the driver on.
+
+After the loop it runs four operating points of the replica at the codes found and one code above
+them (leg voltages and the LSB), a coarse and a fine staircase on both comparators with the replica
+off (offset and what the swap leaves of it), and the two static states of tx_driver at the codes
+found with each pad held through 50 ohm at vddtx/2, which puts the pads at 3/4 and 1/4 vddtx. It
+prints the worse pad's impedance as zout_pu_ohm and zout_pd_ohm, the pull-up taken against vddtx.
+vdd and vddtx are the corner's supply unless a row sets them apart, which the bench reads from
+$SIGNOFF_VDDTX.
 
 The loop runs the shunt step as well, and the bench prints the track that zqcal found as track
 (0 nominal, 1 strong, 2 weak). Two more operating points at the codes found hold the shunt step
@@ -742,6 +859,83 @@ slow and 105 C). The CPU times were taken while other
 runs shared the machine. The same tt run took 91 s on a quiet machine before the latch pairs were
 enlarged.
 
+With vdd and vddtx at opposite ends of their range, each corner at its own temperature (schematic,
+``signoff sim signoff/sst_tx.toml zcal --corner tt,slow,fast --samples 0``, the rows
+zout_pu_vddtx_low to driver_on_vddtx_high), every bring-up ended with the driver on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 14 14 14 12
+
+   * - Corner
+     - vdd (V)
+     - vddtx (V)
+     - Codes pu / pd
+     - Pull-up (ohm)
+     - Pull-down (ohm)
+     - Track
+     - CPU (s)
+   * - tt
+     - 1.26
+     - 1.14
+     - 30 / 18
+     - 49.7
+     - 49.4
+     - strong
+     - 103
+   * - tt
+     - 1.14
+     - 1.26
+     - 23 / 25
+     - 49.6
+     - 50.0
+     - nominal
+     - 101
+   * - slow
+     - 1.26
+     - 1.14
+     - 52 / 42
+     - 50.7
+     - 50.1
+     - nominal
+     - 96
+   * - slow
+     - 1.14
+     - 1.26
+     - 42 / 52
+     - 50.5
+     - 51.0
+     - nominal
+     - 87
+   * - fast
+     - 1.26
+     - 1.14
+     - 13 / 8
+     - 48.4
+     - 48.4
+     - strong
+     - 94
+   * - fast
+     - 1.14
+     - 1.26
+     - 8 / 12
+     - 48.4
+     - 49.5
+     - nominal
+     - 93
+
+tap_hi sat at 0.750 vddtx and tap_lo at 0.250 vdd in every run. The pull-up code follows vddtx and
+the pull-down code vdd: a low vddtx asks for more pull-up fingers, and a low vdd, which lowers the
+pull-down's gate drive, for more pull-down fingers. At fast with vdd at 1.14 V and vddtx at 1.26 V
+the track is nominal, where the track check needs the strong track (Track check).
+
+The equal-supply runs of the same command found the codes and tracks of the shunt-step table below
+at every corner and temperature but one, with the same impedances to the milliohm at tt and -40 C
+(49.226 and 49.489 ohm). At tt and 105 C the loop kept pull-down code 34 in place of 33 (49.8 ohm
+against 50.1 ohm). There zq_pd sits 0.15 mV below tap_lo at code 33 and 1.87 mV below it at 34, and
+the comparator's swap leaves 0.25 to 0.27 mV of offset in both runs, so the last code decision rests
+on less than the residual. tap_lo read 300.005 and 300.006 mV in the two runs.
+
 The shunt step in the closed loop, from the schematic, by benches/zcal.py with the bounds above
 (replica's reading is replica_shunt_to_drive). The tt rows are from ``signoff sim -j 1
 signoff/sst_tx.toml zcal --corner tt`` on commit 4e568ba, and the slow and fast rows from a run with
@@ -796,7 +990,8 @@ there. At tt the two points took 225 and 206 CPU s with the pull-up and pull-dow
 impedance rows above were run before the shunt step existed.
 
 Ten mismatch samples at tt and 25 C (the fixed seeds 1 to 10 of the kit's mismatch models), from the
-same run of the zcal bench at tt (171 to 224 CPU s a sample):
+same run of the zcal bench at tt, ``signoff sim signoff/sst_tx.toml zcal --corner tt --samples 10``
+(98 to 123 CPU s a sample, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -807,43 +1002,48 @@ same run of the zcal bench at tt (171 to 224 CPU s a sample):
      - Highest
      - Limit
    * - pull-up impedance, worse pad (ohm)
-     - 49.0
-     - 50.5
+     - 48.8
+     - 50.2
      - 45 to 55
    * - pull-down impedance, worse pad (ohm)
-     - 49.2
-     - 50.5
+     - 48.7
+     - 50.4
      - 45 to 55
    * - codes pu / pd
      - 25 / 20
-     - 28 / 22
+     - 28 / 24
      -
-   * - offset of the 3/4 vdd comparator (mV)
-     - -5.0
-     - 8.9
+   * - offset of the 3/4 vddtx comparator (mV)
+     - -9.0
+     - 5.2
      -
    * - offset of the 1/4 vdd comparator (mV)
-     - -8.4
-     - 8.7
+     - -5.8
+     - 12.6
      -
    * - left after the swap, either comparator (mV)
-     - -0.52
-     - 0.17
+     - -0.44
+     - 0.23
      -
    * - strong bound (mV)
-     - 704.8
-     - 713.0
+     - 705.8
+     - 712.6
      -
    * - zq_pu in the shunt step above the strong bound (mV)
-     - 1.5
-     - 9.5
+     - -1.3
+     - 10.7
      -
 
-Every sample took the nominal track. In sample 9 zq_pu sat 1.5 mV above the strong bound with an
-offset of -5.0 mV on the 3/4 vdd comparator, so the two polarities split and the step kept the
-nominal track, as it would have with no offset. The strong bound moves by 8 mV across the samples,
-and together with the comparator's offset this is larger than the 3.4 and 5.8 mV by which the fast
-points sit below the bound (Shunt track step).
+Nine samples took the nominal track and sample 8 the strong one. In sample 8 zq_pu sat 1.3 mV below
+the strong bound with an offset of -1.9 mV on the 3/4 vddtx comparator, so both polarities read
+below, and the strong track is 0.01 dB nearer -6.02 dB than the nominal one at tt (Track check). In
+sample 9 zq_pu sat 0.9 mV above the strong bound with an offset of 2.1 mV, so the two polarities
+split and the step kept the nominal track, as it would have with no offset. The strong bound moves
+by 7 mV across the samples, and together with the comparator's offset this is larger than the 3.5
+and 5.9 mV by which the fast points sit below the bound (Shunt track step). tx_comp is unchanged,
+but the comparators' offsets of the same seeds differ from those of the runs before tx_zqref got its
+bound networks (-5.0 to 8.9 mV and -8.4 to 8.7 mV then), so a seed's draws depend on every device
+of the deck.
 
 The offsets are larger than the 4 um2 input pairs alone would give, so most of them come from the
 regeneration and the reset devices. The swap takes them down to less than a third of an LSB. At the

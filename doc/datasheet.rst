@@ -621,10 +621,11 @@ Calibration
 
 The pull-up and pull-down codes are trimmed against the two 600 ohm resistors. tx_replica holds a
 copy of the s8 pull-up leg on zq_pu and a copy of its pull-down leg on zq_pd. 600 ohm is three
-times the 200 ohm of s8, so at balance the pull-up copy holds zq_pu at 3/4 vdd and the pull-down
-copy holds zq_pd at vdd/4, and each copy drops vdd/4 with its full gate drive, as a driving leg does
-on a transition bit. An NMOS-input comparator decides the pull-up step against a 3/4 vdd tap and a
-PMOS-input comparator the pull-down step against a vdd/4 tap.
+times the 200 ohm of s8, so at balance the pull-up copy, on vddtx, holds zq_pu at 3/4 vddtx and the
+pull-down copy holds zq_pd at vdd/4. Each copy then drops a quarter of its own supply with its full
+gate drive, as a driving leg does on a transition bit. An NMOS-input comparator decides the pull-up
+step against a 3/4 vddtx tap and a PMOS-input comparator the pull-down step against a vdd/4 tap,
+so the balance holds with vdd and vddtx apart as well as equal.
 
 After por_n is released, the sequencer waits 1024 clk_word cycles for the references and then
 starts zqcal, which runs the pull-up step and then the pull-down step. Each step runs a 6-bit
@@ -643,8 +644,9 @@ A third step then picks the shunt track of the decode table. The shunt legs' tra
 sit near vdd/2 and are not trimmed, and in the cold they are weak while the drive legs are strong,
 so the track can't be read from the drive codes. In the shunt step both calibrated drive copies
 stay on and a copy of the s8 shunt leg is bridged between zq_pu and zq_pd, which puts its middle at
-vdd/2 as in mission. The NMOS-input comparator then compares zq_pu with a weak bound at 0.612 vdd
-and a strong bound at 0.592 vdd, each in both comp_swap polarities, and a bound counts only where
+vdd/2 as in mission. The NMOS-input comparator then compares zq_pu with a weak bound (0.543 vddtx
++ 0.069 vdd, which is 0.612 vdd with equal supplies) and a strong bound (0.513 vddtx + 0.079 vdd,
+0.592 vdd), each in both comp_swap polarities, and a bound counts only where
 both polarities agree, so a pin within the comparator's offset of a bound leaves the track
 nominal. Polarities that disagree at both bounds also take the nominal track where the order of the
 pull-up step's two flip points on the same comparator shows an offset in that direction. The
@@ -657,9 +659,14 @@ A shorted shunt copy reads as the strong track and is not caught. The step takes
 on one clk_word edge, and the segment enables and the balance code decoded from them change on the
 same edge. tt calibrates onto the nominal track at every temperature, fast onto the strong track,
 and slow onto the weak track at -40 C and the nominal one at 105 C. On the schematic the step picks
-the track that setting 16 needs at all 9 points of the track check (every corner at -40 and 105 C,
-tt at 25 C, tt at -40 C and 1.26 V and tt at 105 C and 1.14 V), where the nominal track is needed
-wherever its setting 16 is within 0.33 dB of -6.02 dB (``make track-check``, *ZQ calibration*).
+the track that setting 16 needs at the 9 equal-supply points of the track check (every corner at
+-40 and 105 C, tt at 25 C, tt at -40 C and 1.26 V and tt at 105 C and 1.14 V), where the nominal
+track is needed wherever its setting 16 is within 0.33 dB of -6.02 dB (``make track-check``, *ZQ
+calibration*). With vdd and vddtx at opposite ends of their range it picks the needed track at four
+of six points. At fast with vdd at 1.14 V and vddtx at 1.26 V it picks the nominal track, and
+setting 16 then reads 0.54 dB from nominal (0.11 dB on the strong track that the point needs). At tt
+with vdd at 1.26 V and vddtx at 1.14 V it picks nominal at 0.344 dB, just outside the 0.33 dB
+tolerance.
 The fast points sit only 3.4 mV (-40 C) and 5.8 mV (105 C) below the strong bound, so a comparator
 offset larger than that splits the polarities there and leaves fast on the nominal track, 0.63 dB
 from nominal at setting 16. Mismatch at fast has not been simulated.

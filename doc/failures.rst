@@ -2186,3 +2186,30 @@ control inputs and the taps, and a counter that moves after each table load stan
 One search takes 0.1 s, the logic bench 109 against 175 s with the same output line for line, and
 tests/test_zqsearch.py 7.8 CPU s. The bench with zqcal_split_bound_fails planted still reads 10
 failures.
+
+Pull-up copy balanced against a tap of the wrong supply
+-------------------------------------------------------
+
+tx_zqref took both comparator taps from one string on vdd, while the pull-up copy hangs from vddtx.
+At balance the copy dropped vddtx - 3/4 vdd, so zqcal trimmed it to 600 x (vddtx - 0.75 vdd) /
+(0.75 vdd) ohm, which is 200 ohm only when the two supplies are equal. Every bench held all four
+supplies at one value, so nothing showed it. With vdd and vddtx at opposite ends of their range
+the zcal bench found (schematic, commit 9d0725d):
+
+- vdd 1.26 V and vddtx 1.14 V: the pull-up search ran out of the top of the code range at tt, slow
+  and fast, and the bring-up ended in the error state with the driver off.
+- vdd 1.14 V and vddtx 1.26 V: codes 3 / 25 on the strong track with the pull-up at 64.2 ohm at tt,
+  11 / 52 with 66.9 ohm at slow, and at fast the search ran out of the bottom of the range.
+
+The shunt step's bounds were fractions of vdd as well, so the track moved too. tap_hi now comes
+from its own string of four units on vddtx and tap_lo from one on vdd, and each bound is a node with
+rhigh to vddtx, vdd and vss that moves as the bridge's zq_pu does at the bound's shunt ratio. With
+equal supplies every tap but the bounds reads as before to the microvolt, and the bounds moved by
+-0.21 to +0.11 mV. The six rows of the zcal bench with the supplies apart now hold at every corner
+(pull-up 48.4 to 50.7 ohm, pull-down 48.4 to 51.0 ohm, driver on in every run).
+
+The track check with the supplies apart then failed two of its six new points, which no bound of
+this kind can serve (*ZQ calibration*, Track check). At fast with vdd at 1.14 V and vddtx at 1.26 V
+the step picks the nominal track and setting 16 reads 0.54 dB from nominal, and at tt with vdd at
+1.26 V and vddtx at 1.14 V it picks nominal at 0.344 dB, just outside the 0.33 dB tolerance. No fix
+is built for these.

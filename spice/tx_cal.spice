@@ -4,7 +4,7 @@
 
 xrep rep_en rep_step rep_shunt rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 rep_pd0 rep_pd1 rep_pd2
 + rep_pd3 rep_pd4 rep_pd5 zq_pu zq_pd vdd vddtx vss tx_replica
-xref tap_hi tap_lo rep_shunt rep_bound vdd vss tx_zqref
+xref tap_hi tap_lo rep_shunt rep_bound vdd vss vddtx tx_zqref
 
 * The shunt step compares zq_pu with the bound that tx_zqref puts on tap_hi on the NMOS comparator,
 * then raises rep_step to compare zq_pd with tap_lo on the PMOS one. With rep_shunt high both drive

@@ -57,7 +57,7 @@ def supply(corner):
 PINS = [f"rep_pu{bit}" for bit in range(BITS)] + [f"rep_pd{bit}" for bit in range(BITS)]
 
 
-def circuit(corner, folder, title, vdd, temp=None):
+def circuit(corner, folder, title, vdd, temp=None, vddtx=None):
     header = spice.header_at(corner, folder, temp).resolve()
     netlist = Path(spice.netlist_file(CELLS, folder)).resolve()
     lines = [
@@ -75,10 +75,10 @@ def circuit(corner, folder, title, vdd, temp=None):
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
-        f"vddtx vddtx 0 {vdd}",
+        f"vddtx vddtx 0 {vdd if vddtx is None else vddtx}",
         "vss vss 0 0",
         "xrep rep_en rep_step rep_shunt " + " ".join(PINS) + " zq_pu zq_pd vdd vddtx vss tx_replica",
-        "xref tap_hi tap_lo rep_shunt rep_bound vdd vss tx_zqref",
+        "xref tap_hi tap_lo rep_shunt rep_bound vdd vss vddtx tx_zqref",
         f"rrefpu zq_pu vss {R_REF}",
         f"rrefpd zq_pd vdd {R_REF}",
     ]
@@ -94,8 +94,8 @@ def code_lines(name, code, vdd):
     return [f"alter vrep_{name}{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(BITS)]
 
 
-def deck(corner, folder, vdd, temp=None):
-    lines = circuit(corner, folder, f"sst_tx replica table, {corner}", vdd, temp)
+def deck(corner, folder, vdd, temp=None, vddtx=None):
+    lines = circuit(corner, folder, f"sst_tx replica table, {corner}", vdd, temp, vddtx)
 
     # One operating point a code and step. The rows go to their own file, because
     # ngspice's notes on stderr can split a line of the log.
@@ -115,9 +115,9 @@ def deck(corner, folder, vdd, temp=None):
     return "\n".join(lines + control) + "\n"
 
 
-def shunt_deck(corner, folder, vdd, pu_center, pd_center, temp=None):
+def shunt_deck(corner, folder, vdd, pu_center, pd_center, temp=None, vddtx=None):
     """The shunt step's pins and tap at each code pair of the window, against both bounds."""
-    lines = circuit(corner, folder, f"sst_tx replica shunt rows, {corner}", vdd, temp)
+    lines = circuit(corner, folder, f"sst_tx replica shunt rows, {corner}", vdd, temp, vddtx)
     control = [".control", "set num_threads=1", f"alter vrep_en dc = {vdd}", f"alter vrep_shunt dc = {vdd}",
                f'echo "# {corner}" > {SHUNT_ROWS}']
     for pu in window(pu_center):
@@ -289,22 +289,24 @@ def read(path):
                  weak, strong, pins, pd_pins)
 
 
-def table(corner, folder, path=None, temp=None, vdd=None):
+def table(corner, folder, path=None, temp=None, vdd=None, vddtx=None):
     """Run the replica legs at every code at a corner and write the replica table.
 
-    temp and vdd, where given, replace the corner's temperature and supply.
+    temp and vdd, where given, replace the corner's temperature and supply, and vddtx, where
+    given, sets the replica legs' supply apart from vdd.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply(corner) if vdd is None else float(vdd)
-    spice.run(deck(corner, folder, vdd, temp), folder, "replica")
+    vddtx = vdd if vddtx is None else float(vddtx)
+    spice.run(deck(corner, folder, vdd, temp, vddtx), folder, "replica")
     rows = folder / ROWS
     if not rows.exists():
         raise TableError(f"{rows} was not written")
     result = parse(rows.read_text(errors="replace"), vdd)
     pu_center = balance_code(result.pu_uv, result.tap_hi_uv)
     pd_center = balance_code(result.pd_uv, result.tap_lo_uv)
-    spice.run(shunt_deck(corner, folder, vdd, pu_center, pd_center, temp), folder, "replica_shunt")
+    spice.run(shunt_deck(corner, folder, vdd, pu_center, pd_center, temp, vddtx), folder, "replica_shunt")
     rows = folder / SHUNT_ROWS
     if not rows.exists():
         raise TableError(f"{rows} was not written")
@@ -316,8 +318,9 @@ def table(corner, folder, path=None, temp=None, vdd=None):
     source = "signoff netlist" if os.environ.get("SIGNOFF_NETLIST") else "schematic"
     if temp is None:
         temp = os.environ.get("SIGNOFF_TEMP", spice.corners()[corner]["temp"])
+    supplies = f"{vdd:g} V" if vddtx == vdd else f"vdd {vdd:g} V, vddtx {vddtx:g} V"
     result.comments = [
-        f"written by sst_tx/replica.py, corner {corner}, {float(temp):g} C, {vdd:g} V, {source} of tx_replica"
+        f"written by sst_tx/replica.py, corner {corner}, {float(temp):g} C, {supplies}, {source} of tx_replica"
         " and tx_zqref",
         f"zq_pu: pull-up copy against {R_REF:.0f} ohm to vss; zq_pd: pull-down copy against"
         f" {R_REF:.0f} ohm to vdd; microvolts",

@@ -21,11 +21,14 @@ LIMIT_DB = 0.5
 # slow and -40 C and 0.60 dB or more at fast, where the weak and the strong track must be taken.
 NOMINAL_TOLERANCE_DB = 0.33
 
-# every corner at both temperature ends, tt at 25 C, and the three points where the codes once took
-# the wrong row
+# every corner at both temperature ends, tt at 25 C, the three points where the codes once took the
+# wrong row, and each corner with vdd and vddtx at opposite ends of their range
 POINTS = (
-    ("tt", -40, None), ("tt", 25, None), ("tt", 105, None), ("slow", -40, None), ("slow", 105, None),
-    ("fast", -40, None), ("fast", 105, None), ("tt", -40, 1.26), ("tt", 105, 1.14),
+    ("tt", -40, None, None), ("tt", 25, None, None), ("tt", 105, None, None), ("slow", -40, None, None),
+    ("slow", 105, None, None), ("fast", -40, None, None), ("fast", 105, None, None), ("tt", -40, 1.26, None),
+    ("tt", 105, 1.14, None),
+    ("tt", 25, 1.26, 1.14), ("tt", 25, 1.14, 1.26), ("slow", 105, 1.26, 1.14), ("slow", 105, 1.14, 1.26),
+    ("fast", -40, 1.26, 1.14), ("fast", -40, 1.14, 1.26),
 )
 
 # both non-transition bits are held until vmid settles on its shunt legs, as in the deemph bench
@@ -39,9 +42,11 @@ class CheckError(RuntimeError):
     pass
 
 
-def point_name(corner, temp, vdd):
+def point_name(corner, temp, vdd, vddtx=None):
     name = f"{corner} {temp:g} C"
-    return name if vdd is None else f"{name} {vdd:g} V"
+    if vdd is not None:
+        name = f"{name} {vdd:g} V"
+    return name if vddtx is None else f"{name} vddtx {vddtx:g} V"
 
 
 def setting_db(levels):
@@ -108,11 +113,16 @@ def s8_states(corner, folder, setup, pu, pd, name="s8_states", options=""):
     return levels["drive"], levels["shunt"]
 
 
-def check_point(corner, temp, vdd, folder):
-    """Replica table, zqcal search and the settled setting-16 level of every track at one point."""
+def check_point(corner, temp, vdd, folder, vddtx=None):
+    """Replica table, zqcal search and the settled setting-16 level of every track at one point.
+
+    vdd, where given, replaces the corner's supply, and vddtx, where given, sets the output
+    stage and the replica legs apart from vdd.
+    """
     folder = Path(folder)
-    vdd = float(spice.corners()[corner]["vdd"]) if vdd is None else vdd
-    table = replica.table(corner, folder / "replica", temp=temp, vdd=vdd)
+    corner_vdd = float(spice.corners()[corner]["vdd"])
+    vdd = corner_vdd if vdd is None else vdd
+    table = replica.table(corner, folder / "replica", temp=temp, vdd=vdd, vddtx=vddtx)
     found = zqsearch.find_codes(table, folder / "zqsearch")
     if found["fail"]:
         raise CheckError(f"zqcal failed (pu {found['pu']}, pd {found['pd']})")
@@ -121,6 +131,7 @@ def check_point(corner, temp, vdd, folder):
     setup = drivestate.setup(corner, folder / "driver")
     setup.header = spice.header_at(corner, folder / "driver", temp)
     setup.vdd = vdd
+    setup.output_supply = vddtx
     states, holds = {}, {}
     for track in deemph.TRACKS:
         for name, state in drivestate.drive_states(16, pu, pd).items():
@@ -136,7 +147,7 @@ def check_point(corner, temp, vdd, folder):
     ratio = s8_ratio(corner, folder / "driver", setup, pu, pd)
     read = replica.read(table)
     pin = read.shunt_uv.get((found["rep_pu"], found["rep_pd"]))
-    return {"point": point_name(corner, temp, None if vdd == float(spice.corners()[corner]["vdd"]) else vdd),
+    return {"point": point_name(corner, temp, None if vdd == corner_vdd and vddtx is None else vdd, vddtx),
             "pu": pu, "pd": pd, "picked": found.get("track"), "needed": needed,
             "errors_db": errors,
             "levels": {track: per_track[track] for track in deemph.TRACKS},
@@ -149,8 +160,8 @@ def run(folder, jobs=None, points=POINTS):
     folder = Path(folder)
     with ProcessPoolExecutor(max_workers=jobs or parallel.workers()) as pool:
         futures = [pool.submit(check_point, corner, temp, vdd,
-                               folder / point_name(corner, temp, vdd).replace(" ", "_"))
-                   for corner, temp, vdd in points]
+                               folder / point_name(corner, temp, vdd, vddtx).replace(" ", "_"), vddtx)
+                   for corner, temp, vdd, vddtx in points]
         return [future.result() for future in futures]
 
 

@@ -78,9 +78,9 @@ def test_offsets_margins_and_range(tmp_path):
     assert lines["pull-down with the nmos offset"] == 0
     assert lines["pull-down with the pmos offset"] == 1
 
-    # zq_pu 714814 uV against the weak bound 734122 and the strong bound 710650
-    assert lines["weak margin"] == -19308
-    assert lines["strong margin"] == 4164
+    # zq_pu 714814 uV against the weak bound 734033 and the strong bound 710549
+    assert lines["weak margin"] == -19219
+    assert lines["strong margin"] == 4265
     # zq_pd 491669 uV in the shunt step against tap_lo at 300000
     assert lines["pull-down margin in the shunt step"] == 191669
 

@@ -211,3 +211,21 @@ def test_s8_deck_holds_both_states_and_the_options(stopped_driver_decks, tmp_pat
     source = {line.split()[0]: line for line in text.replace("\n+ ", " ").splitlines() if line.startswith("vs_s8")}
     assert pwl_points(source["vs_s8_shunt"])[-1] == (pytest.approx(6.05e-9), 1.2)
     assert pwl_points(source["vs_s8_drive"])[-1] == (pytest.approx(6.05e-9), 0.0)
+
+
+def test_point_names_with_the_supplies_apart():
+    assert trackcheck.point_name("tt", -40, None) == "tt -40 C"
+    assert trackcheck.point_name("tt", 105, 1.14) == "tt 105 C 1.14 V"
+    assert trackcheck.point_name("fast", -40, 1.14, 1.26) == "fast -40 C 1.14 V vddtx 1.26 V"
+    apart = [point for point in trackcheck.POINTS if point[3] is not None]
+    assert {(vdd, vddtx) for _, _, vdd, vddtx in apart} == {(1.26, 1.14), (1.14, 1.26)}
+    assert {corner for corner, *_ in apart} == {"tt", "slow", "fast"}
+
+
+def test_replica_decks_feed_vddtx_apart(tmp_path):
+    from sst_tx import replica
+    text = replica.deck("tt", tmp_path, 1.26, 25, 1.14)
+    assert "\nvdd vdd 0 1.26\n" in text and "\nvddtx vddtx 0 1.14\n" in text
+    assert "\nrrefpd zq_pd vdd 600.0\n" in text
+    assert "xref tap_hi tap_lo rep_shunt rep_bound vdd vss vddtx tx_zqref" in text
+    assert "\nvddtx vddtx 0 1.2\n" in replica.shunt_deck("tt", tmp_path, 1.2, 26, 21, 25)

@@ -290,10 +290,10 @@ One bench may read several analyses from one run of a deck, and none makes the s
 | tx_balance | cells/tx_balance.sch | off-pad vddtx bleed, four binary rppd legs whose code selects gate their drive, gates on vdd; one set on trans_b, one on trans_steady | 54 |
 | tx_driver | spice/tx_driver.spice | segment logic, 12 pre-drivers, tx_outstage, two tx_balance | 2000 |
 | tx_top | spice/tx_top.spice | clocks, serializer and driver of one lane | 3061 |
-| tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own | 90 |
-| tx_zqref | cells/tx_zqref.sch | 3/4 and 1/4 vdd taps, four matched 2.5 kohm rhigh units | 6 |
+| tx_replica | cells/tx_replica.sch | copies of the s8 pull-up and pull-down legs on codes of their own, and of the s8 shunt leg | 112 |
+| tx_zqref | cells/tx_zqref.sch | 3/4 vddtx and 1/4 vdd taps, each from four matched 2.5 kohm rhigh units on its own supply, and the shunt step's two bounds, each a mix of vddtx and vdd | 38 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
-| tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 180 |
+| tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 234 |
 | tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 1920 cells |
 
 Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
