@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output-stage supply charge per bit of tx_driver at setting 16 under PRBS7."""
+"""Output-stage supply charge per bit of tx_driver at setting 16 under PRBS7 into the channel."""
 
 import argparse
 import os
@@ -32,6 +32,9 @@ LEAD = 50e-12
 CLASSES = ("transition_after_transition", "transition_after_steady",
            "steady_after_transition", "steady_after_steady")
 CHARGES = "charges.txt"
+# The pads drive the lane's load, whose near-end voltage carries the line's reflections and
+# frequency-dependent input impedance, and the SST output current follows the pad voltage.
+LOAD = drivestate.ChannelLoad()
 FIGURES = "figures.txt"
 
 
@@ -207,11 +210,11 @@ def read_charges(path):
     return indices, bits, charges
 
 
-def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None):
+def transient(corner, folder, setup, pu, pd, stream, track=None, bal=None, load=LOAD):
     folder = Path(folder)
     state = State(int(stream[0]), int(stream[0]), SETTING, pu, pd, track=track, bal=bal)
     sources = segment_lines.bit_sources([int(bit) for bit in stream], setup.vdd, UI, DATA_EDGE)
-    lines = drivestate.circuit(setup, state, drivestate.DIFF, sources=sources)
+    lines = drivestate.circuit(setup, state, load, sources=sources)
     stop = (len(stream) + 0.5) * UI
     output = folder / "supply.txt"
     output.unlink(missing_ok=True)

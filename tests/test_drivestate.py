@@ -346,3 +346,22 @@ def test_settle_does_not_rerun_other_failures(monkeypatch):
     with pytest.raises(spice.SimulationError):
         drivestate.settle("tt", folder, drivestate.drive_states(16, 25, 20), setup_=setup)
     assert len(calls) == 1
+
+
+def test_channel_load_is_the_lanes(tmp_path):
+    load = drivestate.ChannelLoad()
+    lines = load.lines(1.14)
+    assert lines[0] == f".include {drivestate.CHANNEL.resolve()}"
+    assert "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel" in lines
+    assert "rrx far_p far_n 100" in lines
+    # quiet aggressors: each near-end pin through 50 ohm to vddtx/2, each far end across 100 ohm
+    assert "vquiet quiet 0 dc 0.57" in lines
+    for pair in ("agg1", "agg2"):
+        assert f"rq_{pair}_p {pair}_p quiet 50" in lines and f"rq_{pair}_n {pair}_n quiet 50" in lines
+        assert f"rq_{pair}f {pair}f_p {pair}f_n 100" in lines
+    # the channel carries its own pads, so the load adds no pad capacitors
+    assert not any(line.startswith("cpad") for line in lines)
+    with pytest.raises(StateError):
+        load.lines(1.2, ("pwl(0 0)", "pwl(0 0)"))
+    with pytest.raises(StateError):
+        drivestate.ChannelLoad(tmp_path / "nochannel.spice").lines(1.2)
