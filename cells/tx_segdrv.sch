@@ -82,7 +82,7 @@ N 460 970 620 970 {lab=data_b_sel}
 C {capa.sym} 460 1000 0 0 {name=Cw_data_b_sel m=1 value=1f}
 C {lab_pin.sym} 460 1030 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 500 970 0 1 {name=l114 lab=data_b_sel}
-T {data gates as in tx_segctl. The first inverter of each request (0.45 um PMOS, 0.15 um NMOS of 0.2 um length) delays s15, the late group of the pad-edge stagger, by 15 to 30 ps at tt. A longer delay gave the lane data-dependent jitter at slow. The 2.25 um outputs run at fanout 4} 560 -140 0 0 0.3 0.3 {}
+T {data gates as in tx_segctl. The first inverter of each request (0.25 um PMOS, 0.15 um NMOS of 0.2 um length) delays s15, the late group of the pad-edge stagger. Its PMOS is as weak as its NMOS, so a request is late on both edges and the two pads' s15 legs switch together, which keeps a pull-up on through every transition and the vddtx current whole. The 2.25 um outputs run at fanout 4} 560 -140 0 0 0.3 0.3 {}
 T {pub} 500 60 0 0 0.3 0.3 {}
 T {each output drives one tx_predrv_trim input inverter (4.3 and 4.55 um) and 8 fF of route} 960 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mpub_data_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 820 100 0 1 {name=l24 lab=vdd}
 N 720 160 820 160 {lab=pub_node}
 N 820 160 980 160 {lab=pub_node}
 C {lab_pin.sym} 900 160 0 1 {name=l25 lab=pub_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 110 0 0 {name=Mpub_p l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 210 0 0 {name=Mpub_n l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 140 1020 180 {lab=pub_mid}
 N 980 110 980 210 {lab=pub_node}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 820 520 0 1 {name=l38 lab=vss}
 N 720 460 820 460 {lab=pu_node}
 N 820 460 980 460 {lab=pu_node}
 C {lab_pin.sym} 900 460 0 1 {name=l39 lab=pu_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 410 0 0 {name=Mpu_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 410 0 0 {name=Mpu_p l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 510 0 0 {name=Mpu_n l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 440 1020 480 {lab=pu_mid}
 N 980 410 980 510 {lab=pu_node}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 820 700 0 1 {name=l52 lab=vdd}
 N 720 760 820 760 {lab=pdb_node}
 N 820 760 980 760 {lab=pdb_node}
 C {lab_pin.sym} 900 760 0 1 {name=l53 lab=pdb_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 710 0 0 {name=Mpdb_p l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=Mpdb_n l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 740 1020 780 {lab=pdb_mid}
 N 980 710 980 810 {lab=pdb_node}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 820 1120 0 1 {name=l66 lab=vss}
 N 720 1060 820 1060 {lab=pd_node}
 N 820 1060 980 1060 {lab=pd_node}
 C {lab_pin.sym} 900 1060 0 1 {name=l67 lab=pd_node}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1010 0 0 {name=Mpd_p l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1010 0 0 {name=Mpd_p l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1110 0 0 {name=Mpd_n l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 1040 1020 1080 {lab=pd_mid}
 N 980 1010 980 1110 {lab=pd_node}

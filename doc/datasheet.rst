@@ -500,39 +500,42 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 6.91 / 5.47%
-     - 6.60 / 7.04%
-     - 5.51 / 4.17%
+     - 5.66 / 4.40%
+     - 5.76 / 4.32%
+     - 4.60 / 5.11%
      - at most 10%
      - extracted
-     - supply bench, 127 bits of PRBS7, output-stage supply (vddtx), balance codes (steady,
-       trans_steady) 11, 4 at tt and slow, 14, 1 at fast, fitted at these six points and at tt
-       and 25 C
+     - supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor
+       lines, 127 bits of PRBS7, output-stage supply (vddtx), balance codes (steady,
+       trans_steady) 9, 2 on the nominal track (tt, slow at 105 C), 12, 4 on the weak track (slow
+       at -40 C) and 13, 1 on the strong track (fast), fitted into the channel at these six points
+       and at tt and 25 C; ``signoff sim signoff/sst_tx.toml supply``
    * - supply ripple at setting 16 in 3 mismatch samples, 25 C, each calibrated on its own replica
-     - 6.92, 5.86 and 6.46%
+     - 5.12, 4.17 and 4.95%
      -
      -
      - at most 10%
      - extracted
-     - supply bench, output-stage supply (vddtx); the balance fit never saw these samples
+     - supply bench into the channel, output-stage supply (vddtx), codes 25/21, 28/20 and 28/21 on
+       the nominal track; the balance fit never saw these samples
    * - energy per bit at setting 16
-     - 8.88 pJ/bit
+     - 8.70 pJ/bit
      -
      -
      - at most 11 pJ/bit at tt
      - extracted
      - energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits
-       (a whole PRBS7 period), tx_balance at codes 11, 4
+       (a whole PRBS7 period), tx_balance at codes 9, 2
    * - pad edge, 20 to 80%, setting 0
-     - 62.0 to 62.1 ps
-     - 87.5 to 90.8 ps
-     - 44.6 ps
-     - none (design target 60 to 80 ps, missed at slow and fast)
+     - 54.3 ps
+     - 75.5 to 75.8 ps
+     - 38.2 ps
+     - none (design target 60 to 80 ps, missed at tt and fast)
      - schematic
      - tests/test_driver.py, setting 0 run, on the inverter pre-drivers
    * - worst overlap of a leg's pull-up and pull-down, every leg of both pads
      - 4.0 ps
-     - 0.5 ps
+     - 0.4 ps
      - 7.6 ps (s2a, s2b)
      - none (design target 5 ps at fast, missed there)
      - schematic
@@ -540,14 +543,14 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
    * - worst dead time, every leg of both pads
      - 5.2 ps
      - 17.8 ps (s1)
-     - 3.5 ps
+     - 3.4 ps
      - none (design target 15 ps at slow, missed there)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
    * - shunt turn-on against its leg's drive turn-off, furthest either side
      - 10.9 ps
-     - -33.7 ps (s1)
-     - 13.5 ps
+     - -33.6 ps (s1)
+     - 13.4 ps
      - none (design target within 20 ps, missed at slow)
      - schematic
      - tests/test_driver.py, settings 16 and 15, on the inverter pre-drivers
@@ -910,9 +913,16 @@ because tx_balance bleeds from vddtx in the bits that draw less. One leg set ble
 non-transition bit (keyed on trans_b), and one on a transition after a non-transition bit (keyed on
 its own class line trans_steady), each with its own code. A transition after a transition draws
 the most and gets no bleed. The two classes of non-transition bits, after a transition and after a
-non-transition bit, draw the same charge within 2% once the legs switch in the shunt gates' window,
-so one set serves both. The codes come from the balance table by setting and shunt track
-(see Pins for bal_code). The codes of setting 16 were fitted on supply-bench runs at the seven
+non-transition bit, draw within 1.3 to 4.6% of each other at the six points of the ripple row once
+the legs switch in the shunt gates' window, so one set serves both. The codes come from the balance
+table by setting and shunt track (see Pins for bal_code).
+
+Both pads of a segment switch together at every transition, s15 as the late group of the pad-edge
+stagger on both edges, so one pull-up of each leg pair conducts all through the crossing and the
+vddtx current has no gap ahead of it (*Segment logic*). The load is that of Operating conditions:
+the supply bench drives the channel with its 200 fF pads, the 100 ohm receiver across the far end
+and quiet aggressor lines, each pin through 50 ohm to vddtx/2 at the near end and each pair across
+100 ohm at the far end. The codes of setting 16 were fitted on such supply-bench runs at the seven
 corner points (every corner at -40 and 105 C and tt at 25 C), and the ripple row holds at the six
 of them that it judges (Electrical characteristics). Three tt mismatch samples, each calibrated on
 its own replica and never seen by the fit, are judged by the row supply_ripple_mismatch. Both rows
@@ -926,22 +936,22 @@ extracted output stage and the codes and track that zqcal finds:
      - Track
      - Balance codes
      - Ripple
-   * - tt, 25 C, mismatch sample 1 (codes 25/22)
+   * - tt, 25 C, mismatch sample 1 (codes 25/21)
      - nominal
-     - 11, 4
-     - 6.92%
-   * - tt, 25 C, mismatch sample 2 (codes 28/21)
+     - 9, 2
+     - 5.12%
+   * - tt, 25 C, mismatch sample 2 (codes 28/20)
      - nominal
-     - 11, 4
-     - 5.86%
-   * - tt, 25 C, mismatch sample 3 (codes 28/22)
+     - 9, 2
+     - 4.17%
+   * - tt, 25 C, mismatch sample 3 (codes 28/21)
      - nominal
-     - 11, 4
-     - 6.46%
+     - 9, 2
+     - 4.95%
 
-The samples come from the whole run of commit 3c0a861 (the kit's mismatch models with signoff's
-fixed seeds 1 to 3). The points between the corners (tt at -40 and 105 C with 1.14 and 1.26 V,
-3.53 to 8.31% on the three-set tx_balance of commit 6177655) were not run again on the two sets.
+The samples come from ``signoff sim signoff/sst_tx.toml supply`` (the kit's mismatch models with
+signoff's fixed seeds 1 to 3). The points between the corners (tt at -40 and 105 C with 1.14 and
+1.26 V) were not run into the channel.
 
 Energy
 ------

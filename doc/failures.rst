@@ -2213,3 +2213,32 @@ this kind can serve (*ZQ calibration*, Track check). At fast with vdd at 1.14 V 
 the step picks the nominal track and setting 16 reads 0.54 dB from nominal, and at tt with vdd at
 1.26 V and vddtx at 1.14 V it picks nominal at 0.344 dB, just outside the 0.33 dB tolerance. No fix
 is built for these.
+
+Supply ripple into the channel from a one-sided stagger
+-------------------------------------------------------
+
+Once the supply bench drove the channel, as the lane does, the ripple row missed at slow: 12.80% at
+105 C and 11.83% at -40 C (extracted output stage, balance codes fitted into 100 ohm across the
+pads, which gave 7.04% at slow and 105 C). Each bit's charge followed whether the next bit was a
+transition, 4 to 6% either way into the lumped load and up to 9% into the channel, and a lookup on
+the bit before, the bit and the bit after left 4.8% of the 12.8%, where one on the last four bits
+alone left 7.7%.
+
+The cause was the s15 stagger. The first inverter of each tx_segdrv request had a 0.45 um PMOS
+against a 0.15 um NMOS of 0.2 um length, so it delayed only the rising request edge (by 40 ps at
+tt and 67 to 84 ps at slow against the falling one). At every transition the falling pad's s15 then
+switched with the early segments while the rising pad's s15 came 110 ps later at slow, so both
+pull-ups of s15 were off for that time, the vddtx current fell to nearly zero ahead of each
+crossing and both pads sank together (the common mode dipped from 0.57 to 0.27 V into 100 ohm). The
+gap sits across the window boundary, and into the channel the common-mode dip also travels down the
+line and comes back from its far end.
+
+The PMOS is now 0.25 um, as weak as the NMOS, so each request is late on both edges and both pads'
+s15 switch together. With the balance table fitted again into the channel (codes 9, 2 on the
+nominal track, 13, 1 on the strong one and 12, 4 on the weak one) the row reads 4.32 to 5.76% at
+its six points, 4.17 to 5.12% in the three tt mismatch samples of supply_ripple_mismatch, and 4.21
+to 6.22% and 3.97 to 4.57% in three samples each at slow and fast (signoff sim supply at the three
+corners, extracted output stage). The slow pad edge moved from 79.7 to 80.4 ps to 75.5 to 75.8 ps, inside
+its window, and the lane kept its figures (eye at slow 421.4 mVppd and 0.803 UI, the model's eye at
+1e-12 334.4 against 345.2 mVppd, an estimate). The rising requests of tx_segctl still lag their
+falling ones by 10 to 41 ps, which no row reads now.

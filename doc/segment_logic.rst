@@ -143,14 +143,19 @@ s15 only drives and has its own cell, tx_segdrv, with the same gates on its four
 late half of the pad-edge stagger. tx_segdrv has two transmission gates on each request node against
 five in tx_segctl and runs 20 ps ahead of it, so a slower s15 pre-driver input did nothing for the
 edge (Design failures, Pad-edge stagger lost in the segment cells). The delay sits in the first
-inverter after each row (0.45 um PMOS, 0.15 um NMOS of 0.2 um length), which delays the s15
-requests by 15 to 30 ps at tt, and its 2.25 um output inverters keep sharp edges into the
-pre-driver. Weak output inverters gave slow request edges, which the skewed last inverters of the
-pre-driver turned into shorter on-times of s15, and a one-bit pulse lost 136 ps at slow. The stagger
-is steep in these widths: a mid inverter with a 0.16 um NMOS length gave 54 ps at tt, 0.2 um with a
-3.4 um output 62.6 ps, and the staggers that gave 54 to 64 ps at tt left 0.05 to 0.105 UI of
-data-dependent jitter at slow on the calibrated codes (driver deck of tests/test_driver.py, PRBS7),
-so the edge is 52.2 ps at tt and its window is a listed miss there.
+inverter after each row (0.25 um PMOS, 0.15 um NMOS of 0.2 um length), and its 2.25 um output
+inverters keep sharp edges into the pre-driver. The PMOS is as weak as the NMOS, so each request is
+late on both edges: its rising and falling edges lie within 12 to 16 ps of each other at tt and
+fast and within 21 ps at slow (tx_driver at setting 16 into 100 ohm, 30 bits of PRBS7, crossings of
+vdd/2 after the data line). Both pads' s15 therefore switch together at every transition, so
+one pull-up of the pair is on all through the crossing and the vddtx current has no gap (Design
+failures, Supply ripple into the channel from a one-sided stagger). Weak output inverters gave slow
+request edges, which the skewed last inverters of the pre-driver turned into shorter on-times of
+s15, and a one-bit pulse lost 136 ps at slow. The stagger is steep in these widths: a mid inverter
+with a 0.16 um NMOS length gave 54 ps at tt, 0.2 um with a 3.4 um output 62.6 ps, and the staggers
+that gave 54 to 64 ps at tt left 0.05 to 0.105 UI of data-dependent jitter at slow on the calibrated
+codes (driver deck of tests/test_driver.py, PRBS7), so the edge is 54.3 ps at tt and its window is a
+listed miss there.
 
 Pre-drivers
 -----------
@@ -247,12 +252,12 @@ An input inverter of 3.4/1.7 um at L = 0.15 um put both edges within 7 ps at cod
 42 ps ahead, and a wider second stage moved the turn-on by up to 46 ps, because the delay stage's
 1.2 um PMOS at L = 0.26 um drives it.
 
-At setting 16 the table takes codes (11, 4) (steady, trans_steady) on the nominal and weak tracks
-and (14, 1) on the strong one. Superposition of its runs predicts a worst ripple of 6.81% on the
-nominal track (tt and -40 C), 5.52% on the strong track (fast and -40 C) and 5.35% on the weak one
-(slow and -40 C), and the supply bench at tt on those codes reads 6.81% at -40 C and 5.42% at 105 C
-(balance table runs of commit e078809, 21 runs, and signoff sim supply at tt on acdded3, extracted
-output stage).
+At setting 16 the table takes codes (9, 2) (steady, trans_steady) on the nominal track, (13, 1)
+on the strong one and (12, 4) on the weak one, fitted with tx_driver into the channel. Superposition
+of its runs predicts a worst ripple of 5.13% on the nominal track (tt and -40 C), 5.19% on the strong
+track (fast and 105 C) and 5.76% on the weak one (slow and -40 C), and the supply bench on those
+codes reads 4.32 to 5.76% at the six points of the ripple row (balance table runs, 21 runs and
+4,974 CPU s, and signoff sim supply at tt, slow and fast, extracted output stage).
 
 The table's codes are chosen on the charge of every bit, not on class means. Within a class the bits
 still spread by 2 to 5% with the bits further back, and that spread is what the ripple row has left
@@ -299,36 +304,32 @@ All figures come from the schematic at tt unless they say otherwise.
      - counted from the netlists of commit acdded3 by the same bench's device count (MOSFETs by a
        flattening of the same netlists)
    * - worst overlap of pull-up and pull-down, every leg of both pads, settings 16 and 15
-     - 4.0 ps at tt, 0.5 ps at slow, 10.9 ps at fast (s2a and s2b in the split pair of setting 16;
-       s15, s8 and s4 at 4.0 to 4.6 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
+     - 4.0 ps at tt, 0.4 ps at slow, 7.6 ps at fast (s2a and s2b in the split pair of setting 16;
+       s15, s8 and s4 at 4.1 to 5.0 ps). On the NAND and NOR pre-drivers with tx_seglate it was 23.2, 0 and
        26.8 ps, s1 worst
      - tests/test_driver.py::test_break_before_make, SHORT_RUNS_HELD, 28 bits, inverter pre-drivers
    * - worst dead time, same legs
-     - 5.2 ps at tt, 17.9 ps at slow (s1; s4 16.3 ps, the others 9.5 to 14.0 ps), 3.8 ps at fast
+     - 5.2 ps at tt, 17.8 ps at slow (s1; s4 16.3 ps, the others 9.1 to 14.0 ps), 3.4 ps at fast
        (57.2, 115.5 and 39.0 ps on the NAND and NOR pre-drivers)
      - tests/test_driver.py::test_dead_time, same run
    * - shunt turn-on against its leg's drive turn-off, furthest either side, s8, s4, s2a and s1
-     - 12.6 ps at tt, -29.3 ps at slow (s2a, ahead), 13.8 ps at fast (-63.7, -75.1 and -46.9 ps on the
+     - 10.9 ps at tt, -33.6 ps at slow (s1, ahead), 13.4 ps at fast (-63.7, -75.1 and -46.9 ps on the
        NAND and NOR pre-drivers, whose shunt chains were skewed to turn on early)
      - tests/test_driver.py::test_shunt_edges (shunt_delay), same run
    * - shunt turn-off against its leg's drive turn-on, furthest either side
-     - 13.6 ps at tt, -34.9 ps at slow (s4, ahead), 19.3 ps at fast
+     - 12.4 ps at tt, -35.6 ps at slow (s4, ahead), 17.1 ps at fast
      - tests/test_driver.py::test_shunt_edges (shunt_release), same run
    * - shunt gates of s8 and s4 at full swing on a non-transition run, setting 16
      - 8 of 8 at tt, slow and fast, on sn and sp of both pads (6 and 4 of 7 at tt, 2 of 7 at slow
        and 7 of 7 at fast before, with the last run outside the record at slow)
      - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS_HELD, 28 bits
-   * - supply ripple at setting 16, -40 and 105 C
-     - 6.81% and 5.42% at tt with the two gated sets on codes (11, 4), nominal track, extracted
-       output stage (superposition of the table's runs predicted 6.81% and 5.55%); three mismatch
-       samples 6.38 to 6.89%. In the whole run of commit 3c0a861 (tx_segdrv without its trans_b load
-       inverter) 6.91% and 5.47% at tt, 6.60% and 7.04% at slow, 5.51% and 4.17% at fast, and the
-       three samples 5.86 to 6.92%. 7.42% at -40 C with tx_balance by class (three sets, strong track at
-       the time), 14.9% with no tx_balance on the schematic
-     - benches/supply.py, 127 bits of PRBS7 (signoff sim supply --corner tt on commit acdded3,
-       1,605 CPU s for the five points)
+   * - supply ripple at setting 16 into the channel, -40 and 105 C
+     - 5.66% and 4.40% at tt, 5.76% and 4.32% at slow, 4.60% and 5.11% at fast, extracted output
+       stage; the three tt mismatch samples 4.17 to 5.12%
+     - benches/supply.py, 127 bits of PRBS7, tx_driver into the channel with its receiver and quiet
+       aggressor lines (signoff sim supply at tt, slow and fast, 3,455 CPU s for the fifteen points)
    * - pad edge, 20 to 80%
-     - 52.2 ps at tt, 79.7 to 80.4 ps at slow, 36.5 ps at fast (65.5 to 67.0, 92.2 to 93.6 and 47.8 to
+     - 54.3 ps at tt, 75.5 to 75.8 ps at slow, 38.2 ps at fast (65.5 to 67.0, 92.2 to 93.6 and 47.8 to
        49.2 ps with tx_seglate)
      - tests/test_driver.py, setting 0, 18 bits
 

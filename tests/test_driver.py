@@ -743,13 +743,13 @@ OVERLAP_CORNERS = [
     "tt",
     "slow",
     pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"overlap p2a and n2b 10.9, p2b 10.5, p1 5.9, n1 5.8 ps at fast, in the split pair of setting 16 "
+        f"overlap p2a and n2b 7.6, p2b 7.2 ps at fast, in the split pair of setting 16 "
         f"({TIMING_MISS})"))),
 ]
 DEAD_TIME_CORNERS = [
     "tt",
     pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"dead time p1 and n1 17.9, p4 and n4 16.3 ps at slow ({TIMING_MISS})"))),
+        f"dead time p1 and n1 17.8, p4 and n4 16.3 ps at slow ({TIMING_MISS})"))),
     "fast",
 ]
 
@@ -779,8 +779,8 @@ def test_dead_time(edge_timing, corner):
 # At slow the shunt gates sit near vdd/2 with little drive, so a shunt's conduction starts and ends
 # at other points of its gate edge than at tt and fast (Design failures, Shunt edges at slow).
 SHUNT_SLOW_MISS = {
-    "shunt_delay": "shunt delay s2a -29.3, s1 -26.9, s4 -21.0 ps at slow, the shunt on ahead of its leg's turn-off",
-    "shunt_release": ("shunt release s4 -34.9, s8 -25.5, s1 -22.7, s2a -21.9 ps at slow, the shunt off ahead of "
+    "shunt_delay": "shunt delay s1 -33.6, s2a -33.5, s4 -23.7 ps at slow, the shunt on ahead of its leg's turn-off",
+    "shunt_release": ("shunt release s4 -35.6, s8 -26.2, s2a -23.5, s1 -23.0 ps at slow, the shunt off ahead of "
                       "its leg's turn-on"),
 }
 SHUNT_EDGES = [
@@ -866,9 +866,9 @@ def setting0():
 # from fast to slow against the window's 1.33, so one sizing can't hold all three corners in it.
 EDGE_CORNERS = [
     pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "tt pad edge 52.2 ps, under 60 ps: a longer s15 stagger gave data-dependent jitter at slow"))),
-    pytest.param("slow", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="slow pad edge 79.7 to 80.4 ps, over 80 ps")),
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 36.5 ps, under 60 ps")),
+        "tt pad edge 54.3 ps, under 60 ps: a longer s15 stagger gave data-dependent jitter at slow"))),
+    "slow",
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="fast pad edge 38.2 ps, under 60 ps")),
 ]
 
 
@@ -1799,7 +1799,7 @@ def power_bench():
 POWER_BITS = 40
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.008 mW at tt on 40 bits of PRBS7, "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="segment logic 1.003 mW at tt on 40 bits of PRBS7, "
                    "over its 0.5 mW allocation")
 def test_segment_logic_power_tt(capsys):
     """vdd_seg of tx_driver at tt, setting 16, 40 bits of PRBS7, within the 0.5 mW of the segment logic."""

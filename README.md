@@ -71,24 +71,24 @@ logic bench gave the same output line for line on both.
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.29 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 6.30 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 6.91 / 5.47% | 6.60 / 7.04% | 5.51 / 4.17% | 10% | extracted output stage, supply bench, 127 bits of PRBS7 on vddtx; the balance codes were fitted at these six points and at tt, 25 C |
-| balance codes at setting 16 (steady, trans_steady), -40 / 105 C | 11, 4 / 11, 4 | 11, 4 / 11, 4 | 14, 1 / 14, 1 | | balance table, supply bench |
-| supply ripple between the corners | not run on the two-set tx_balance (on the three-set cell of commit 6177655: 3.53 to 8.31% at tt, -40 and 105 C, 1.14 and 1.26 V) | | | 10% | |
-| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 6.92, 5.86 and 6.46% (codes 25/22, 28/21 and 28/22, all on the nominal track) | | | 10% | extracted output stage, supply bench, supply_ripple_mismatch (seeds 1 to 3); the balance fit never saw these samples |
-| energy per bit at setting 16, tx_balance on | 8.88 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 11, 4 |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 5.66 / 4.40% | 5.76 / 4.32% | 4.60 / 5.11% | 10% | extracted output stage, supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor lines, 127 bits of PRBS7 on vddtx; the balance codes were fitted into the channel at these six points and at tt, 25 C (`signoff sim signoff/sst_tx.toml supply`) |
+| balance codes at setting 16 (steady, trans_steady), -40 / 105 C | 9, 2 / 9, 2 | 12, 4 / 9, 2 | 13, 1 / 13, 1 | | balance table, supply bench |
+| supply ripple between the corners | not run into the channel | | | 10% | |
+| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 5.12, 4.17 and 4.95% (codes 25/21, 28/20 and 28/21, all on the nominal track) | | | 10% | extracted output stage, supply bench into the channel, supply_ripple_mismatch (seeds 1 to 3, `signoff sim signoff/sst_tx.toml supply`); the balance fit never saw these samples |
+| energy per bit at setting 16, tx_balance on | 8.70 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 9, 2 (`signoff sim signoff/sst_tx.toml energy`) |
 | logic bench failures, calibration-fail cases | 0, 48 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
 | tx_digital setup / hold slack, routed, 5% derate | | 0.296 / 0.236 ns | 1.006 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
-| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.5 ps | 7.6 ps (s2a, s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
-| worst dead time, every leg of both pads | 5.2 ps | 17.8 ps (s1) | 3.5 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
-| shunt turn-on against its leg's drive turn-off, furthest either side | 10.9 ps | -33.7 ps (s1) | 13.5 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| worst overlap of a leg's pull-up and pull-down, every leg of both pads | 4.0 ps | 0.4 ps | 7.6 ps (s2a, s2b) | 5 ps at fast | schematic, tests/test_driver.py on the inverter pre-drivers, settings 16 and 15 (listed miss at fast) |
+| worst dead time, every leg of both pads | 5.2 ps | 17.8 ps (s1) | 3.4 ps | 15 ps at slow | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
+| shunt turn-on against its leg's drive turn-off, furthest either side | 10.9 ps | -33.6 ps (s1) | 13.4 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt turn-off against its leg's drive turn-on, furthest either side | 12.4 ps | -35.6 ps (s4) | 17.1 ps | within 20 ps | schematic, tests/test_driver.py on the inverter pre-drivers (listed miss at slow) |
 | shunt gates on for each non-transition run, setting 16 | 8 of 8 runs | 8 of 8 runs | 8 of 8 runs | every run | schematic, tests/test_driver.py in the whole run |
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 1.8 to 2.2 ps | 5.6 to 6.3 ps | 1.0 to 1.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
-| pad edge, 20 to 80% | 62.0 to 62.1 ps | 87.5 to 90.8 ps | 44.6 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at slow and fast) |
+| pad edge, 20 to 80% | 54.3 ps | 75.5 to 75.8 ps | 38.2 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at tt and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
 | pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and nominal track | 2.977 mW and 4.598 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 128 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents |
 | tx_balance at setting 16, logic and legs | 0.289 mW and 1.931 mW | | | 1.0 mW planned (over) | same run |
@@ -181,12 +181,11 @@ at 140 bits, within the 8 s of the plan's budget), and its block runs and model 
 about twice the 300 s of that budget. In the run of commit 5dad061 the same decks took 720 to 819
 and 528 to 597 CPU s. The isolated-bit runs are the largest of them.
 
-tx_balance brings the supply ripple from 21.5 to 35.6% (balance codes 0) down to the table's codes.
-Keyed on trans_b alone it met the row at 5.72 to 8.63% on the inverter pre-drivers, with the codes
-of the strong track at the top of the range. Keyed on the class lines, the first cell's legs ran 53
-to 85 ps ahead of the shunt gates and the table predicted 12.38% at slow and 105 C. With delay
-stages in the chain the legs turn on with the shunt gates and the row is met at every point,
-3.91 to 7.52% in the whole run. The attempts are in doc/failures.rst.
+tx_balance brings the supply ripple into the channel from 19.6 to 35.8% at balance codes 0 down to
+4.3 to 5.8% at the table's codes (the table's own supply-bench runs and `signoff sim` of the supply
+bench). Its legs turn on with the shunt gates, and both pads of every segment switch together, so a
+pull-up of each leg pair conducts through every crossing. The earlier cells and sizings are in
+doc/failures.rst.
 
 The model read 31.6% optimistic at slow while it built every setting from the setting-0 step. At
 slow the shunted segments switched about 130 ps after the driving ones, because the shared rise and
