@@ -309,7 +309,12 @@ Operating conditions
      - 2.5 Gb/s NRZ
    * - supplies
      - 1.2 V +-5% (1.14 to 1.26 V) on each of vdd_ck, vdd_ser, vdd and vddtx. The domains are
-       kept apart so the driver's switching current stays off the clock edges.
+       kept apart so the driver's switching current stays off the clock edges. vdd and vddtx may
+       differ by up to 0.12 V within that range: the zcal bench runs vdd at 1.26 V with vddtx at
+       1.14 V and the reverse at every corner, and each bring-up ends with the driver on and both
+       pads at 48.4 to 51.0 ohm. With vddtx above vdd at fast the shunt step picks the nominal
+       track, and setting 16 then reads 0.54 dB from nominal (track check, *ZQ calibration*). The
+       other rows were run with the four supplies equal.
    * - temperature
      - -40 to 105 C
    * - clock
