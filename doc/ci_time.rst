@@ -260,6 +260,15 @@ runs.
      - SIGNOFF OPEN, every 2.5 Gb/s row met (30 of 45 spec items, the 15 rows of the 3 Gb/s mode
        pending), 11 of 11 faults caught; lane CPU 1677, 1667 and 1812 s; SIGNOFF PASS for
        tx_outstage
+   * - tap_hi on vddtx and the bounds mixed from vdd and vddtx, six zcal rows with the supplies
+       apart, the supply bench into the channel, s15's requests delayed on both edges, the balance
+       table fitted into the channel; clean clone of a2d8fec on eight cores, nothing else running
+     - 2319 s (901 passed, 18 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1610 s, faults 491 s; tx_outstage beside it
+     - 2355 s, 39.3 minutes (CPU: user 17,564 s, system 179 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 11 of 11 faults caught; lane CPU 915, 886 and 1003 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1248,3 +1257,57 @@ about 65 s off the logic bench and each of its seven faults, and about 6.6 s off
 bench point that calibrates on a replica table. No whole run of that commit was made here; the
 logic bench, tests/test_zqsearch.py, tests/test_replica_model.py, tests/test_rtl.py and
 tests/test_zcal.py were run on it.
+
+The clean clone of commit a2d8fec (``.ci/run`` under ``env -i`` with PATH, PDK_ROOT, FLOW_HOME,
+PYTHON_EXE, TERM and an empty HOME, on all eight
+cores, nothing else on the machine) took 2355 s (39.3 minutes) and 17,743 CPU s. The set-up took
+36 s, the sst_tx sign-off 2102 s (spec 1610 s, faults 491 s), and ``make test`` (901 passed, 18
+listed misses, 2,490 CPU s by its module table) ended 217 s after it. Every 2.5 Gb/s row was met,
+the six new zcal rows among them, and all eleven faults were caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made
+   * - lane
+     - 3
+     - 2,804 s (915, 886 and 1003 s at tt, slow and fast; the transients 527, 512 and 589 s)
+     - 40
+   * - model
+     - 3
+     - 1,165 s (385, 371 and 410 s)
+     - 37
+   * - deemph
+     - 6
+     - 2,367 s (369 to 421 s a point)
+     - 54
+   * - zcal
+     - 22
+     - 2,336 s (662 s of it at the six points with vdd and vddtx apart)
+     - 133
+   * - supply
+     - 9
+     - 1,855 s, into the channel
+     - 27
+   * - rloss
+     - 6
+     - 229 s
+     - 18
+   * - energy
+     - 1
+     - 998 s
+     - 8
+   * - make test
+     -
+     - 2,490 s by the module table (tests/test_driver.py 1,165 s, tests/test_serializer.py 830 s)
+     -
+
+The same lane decks took 45% less CPU than in the run of commit 5141962 (915 to 1003 against 1677
+to 1812 s), and tests/test_driver.py 1,165 against 1,943 s, while their devices hardly changed, so
+this machine ran faster this time; the figures of the two runs are not a measure of the design's
+own change in CPU. The design added the zcal bench's six points with the supplies apart (662 CPU s)
+and the channel in the supply bench's decks. The 45 minutes were met in this run. The 12,000 CPU s
+that a 2-core machine would need to finish within 120 minutes were not, and no 2-core run was made.

@@ -373,8 +373,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit 163b731 with an empty HOME, on eight cores (the runs of commits a781ebd and 1c71205 gave the same
-spec table in every row and point). It ran ``signoff run signoff/sst_tx.toml``
+clone of commit a2d8fec with an empty HOME, on eight cores. It ran ``signoff run signoff/sst_tx.toml``
 whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
 phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
 mode have no bench yet and stand in signoff/pending. Each bench is named as signoff names it.
@@ -398,16 +397,16 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - lane bench
    * - eye height at the far-end pad
-     - 505.2 mVppd
-     - 416.8 mVppd
-     - 554.6 mVppd
+     - 504.5 mVppd
+     - 421.4 mVppd
+     - 553.9 mVppd
      - at least 200 mVppd (stretch 300 mVppd)
      - extracted
      - lane bench
    * - eye width at the far-end pad
-     - 0.861 UI
+     - 0.863 UI
      - 0.803 UI
-     - 0.854 UI
+     - 0.856 UI
      - at least 0.6 UI
      - extracted
      - lane bench
@@ -419,22 +418,22 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - model
      - lane and model benches
    * - eye height and width at 1e-12, the worse of even and odd bits
-     - 410.4 mVppd, 0.774 UI
-     - 345.2 mVppd, 0.745 UI
-     - 448.7 mVppd, 0.773 UI
+     - 409.1 mVppd, 0.769 UI
+     - 334.4 mVppd, 0.736 UI
+     - 448.0 mVppd, 0.772 UI
      - at least 200 mVppd and 0.6 UI
      - model, on block runs of the extracted output stage
      - model bench
    * - crosstalk-only closure
-     - 193 mVppd
-     - 178 mVppd
+     - 192 mVppd
+     - 177 mVppd
      - 207 mVppd
      -
      - model
      - model bench
    * - model eye height against transistors, same bits
-     - 0.1%
-     - 4.7%
+     - 0.0%
+     - 0.7%
      - 0.8%
      - within 20%
      - model and extracted
@@ -447,14 +446,22 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - zcal bench, zqcal RTL in the loop
    * - the same at 105 C
-     - 49.7 / 50.1 ohm
+     - 49.7 / 49.8 ohm
      - 50.7 / 50.7 ohm
      - 48.7 / 49.0 ohm
      - 45 to 55 ohm
      - extracted
      - zcal bench
+   * - the same with vdd 1.26 V and vddtx 1.14 V, and with vdd 1.14 V and vddtx 1.26 V, at the
+       corner's temperature
+     - 49.7 / 49.4 and 49.6 / 50.0 ohm
+     - 50.7 / 50.1 and 50.5 / 51.0 ohm
+     - 48.4 / 48.4 and 48.4 / 49.5 ohm
+     - 45 to 55 ohm, and the bring-up ends with the driver on (it does at all six points)
+     - extracted
+     - zcal bench
    * - impedance in 10 mismatch samples, 25 C
-     - 48.8 to 50.5 ohm
+     - 48.7 to 50.4 ohm
      -
      -
      - 45 to 55 ohm
@@ -499,7 +506,7 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - deemph bench
    * - de-emphasis of setting 16, -40 / 105 C
      - 6.25 / 6.30 dB
-     - 6.12 / 5.91 dB
+     - 6.11 / 5.91 dB
      - 6.03 / 6.05 dB
      - at least 5.5 dB
      - extracted
@@ -596,15 +603,15 @@ The logic and the drawn output stage are held to these checks:
      - Limit
      - Run
    * - logic bench failures, calibration-fail cases
-     - 0, 8
+     - 0, 50
      - 0, at least 1
      - logic bench, RTL in Icarus
    * - unknown outputs after reset, outputs checked
-     - 0, 80
+     - 0, 86
      - 0, at least 1
      - reset bench, RTL in Icarus
    * - tx_digital setup / hold slack, routed, 5% derate
-     - 0.271 / 0.236 ns at slow, 0.994 / 0.071 ns at fast
+     - 0.264 / 0.237 ns at slow, 0.991 / 0.072 ns at fast
      - at least 0
      - flow bench, OpenROAD flow
    * - tx_digital detailed-route violations
@@ -713,8 +720,8 @@ those runs. The design keeps at least four spare codes at each end of the 64-cod
      - 0.97 / 1.05
    * - tt
      - 105
-     - 30 / 33
-     - 49.7 / 50.1
+     - 30 / 34
+     - 49.7 / 49.8
      - 30, 33 / 34, 29
      - 0.88 / 0.74
    * - slow
@@ -743,8 +750,8 @@ those runs. The design keeps at least four spare codes at each end of the 64-cod
      - 1.40 / 0.98
 
 The fewest spare codes are 11 at the top (slow, 105 C) and 8 at the bottom (fast, -40 C). In ten
-mismatch samples at tt the comparator offsets reached -11.8 and 6.2 mV, and the swap left at most
-0.69 mV of them (schematic, zcal bench).
+mismatch samples at tt the comparator offsets reached -9.0 and 12.6 mV, and the swap left at most
+0.44 mV of them (extracted, zcal bench in the whole run).
 
 Drift after one calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -964,7 +971,7 @@ Energy
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, nominal). The energy
 bench averages 128 bits, a whole PRBS7 period and one bit, and splits each domain by the blocks on
-it (extracted output stage, the whole run of commit 3c0a861):
+it (extracted output stage, the whole run of commit a2d8fec):
 
 .. list-table::
    :header-rows: 1
@@ -983,22 +990,22 @@ it (extracted output stage, the whole run of commit 3c0a861):
      - 0.987 mW
    * - segment logic
      - vdd
-     - 1.006 mW
+     - 1.004 mW
    * - pre-driver data chains
      - vdd
-     - 2.977 mW
+     - 2.975 mW
    * - pre-driver shunt-gate chains
      - vdd
-     - 4.598 mW
+     - 4.599 mW
    * - tx_balance logic
      - vdd
-     - 0.289 mW
+     - 0.251 mW
    * - tx_balance legs
      - vddtx
-     - 1.931 mW
+     - 1.482 mW
    * - output stage
      - vddtx
-     - 8.000 mW
+     - 8.052 mW
 
 The pre-drivers', tx_balance's and the line stage's currents are read through a 1 mohm meter
 resistor on their supply pins in the energy deck's copies of tx_driver and tx_top. The pre-drivers'
@@ -1007,7 +1014,7 @@ read up to a third over the supply current and serve only for that ratio. The pl
 to the data chains, 3.0 mW to the shunt-gate chains, 1.0 mW to tx_balance and 1.0 mW to the line
 decode, line multiplexers and segment selection. The nominal track shunts on s8 and s4 at setting
 16, so only their shunt chains switch on each change between a transition and a non-transition bit
-(the strong track, which tt took before, also shunts s2a and s1). The whole comes to 8.88 pJ/bit.
+(the strong track, which tt took before, also shunts s2a and s1). The whole comes to 8.70 pJ/bit.
 
 The driver's share splits further on the schematic at tt, setting 16, with 127 bits of PRBS7 on the
 fixed codes. ``make driver-power`` on the inverter pre-drivers gives 1.016 mW for the segment
@@ -1265,26 +1272,26 @@ GetWave path by under 0.3 mV, which comes from the impulse record's end.
      - AMI eye, same bits
      - AMI against transistors
    * - tt
-     - 11
-     - 505.1 mVppd
-     - 505.9 mVppd
-     - 487.4 mVppd
-     - 3.6%
+     - 10
+     - 504.5 mVppd
+     - 504.4 mVppd
+     - 487.0 mVppd
+     - 3.5%
    * - slow
      - 11
-     - 418.0 mVppd
-     - 437.5 mVppd
-     - 436.4 mVppd
-     - 4.3%
+     - 421.4 mVppd
+     - 424.5 mVppd
+     - 437.4 mVppd
+     - 3.8%
    * - fast
      - 10
-     - 554.7 mVppd
-     - 550.1 mVppd
-     - 524.5 mVppd
-     - 5.5%
+     - 553.9 mVppd
+     - 549.3 mVppd
+     - 524.6 mVppd
+     - 5.3%
 
 Each row is the lane bench of the whole run (140 bits compared, extracted output stage), with the
-AMI model built from that corner's own taps. The AMI eye sits within 4.7% of the model's at every
+AMI model built from that corner's own taps. The AMI eye sits within 4.5% of the model's at every
 corner, and the rest of its error is the model's own.
 
 The model is linear, so it holds nothing of the driver's history. In a run of transitions the

@@ -43,42 +43,40 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit 5141962 with an empty HOME, on eight cores, with no run shared between benches
-(doc/ci_time.rst). The commits after it change the docs and two parts of the logic bench: its
-replica model no longer lists the table arrays in the sensitivity of its comparator block, so a
-zqcal search takes 0.1 s in Icarus against 6.7 s, and one task runs its shunt-fault cases. The
-logic bench gave the same output line for line on both.
+clone of commit a2d8fec with an empty HOME, on eight cores, with no run shared between benches
+(doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 of 140 bits | 0 of 140 bits | 0 of 140 bits | 0 | extracted output stage, lane bench |
-| eye height at the far-end pad | 505.2 mVppd | 416.8 mVppd | 554.6 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
-| eye width at the far-end pad | 0.861 UI | 0.803 UI | 0.854 UI | 0.6 UI | extracted output stage, lane bench |
+| eye height at the far-end pad | 504.5 mVppd | 421.4 mVppd | 553.9 mVppd | 200 (stretch 300) | extracted output stage, lane bench |
+| eye width at the far-end pad | 0.863 UI | 0.803 UI | 0.856 UI | 0.6 UI | extracted output stage, lane bench |
 | setting and aggressor phase chosen by the model, shunt track | 10, 0.4375 UI, nominal | 11, 0.4375 UI, nominal | 10, 0.5 UI, strong | | model, lane and model benches |
-| model eye height and width at 1e-12, worse of even and odd bits | 410.4 mVppd, 0.774 UI | 345.2 mVppd, 0.745 UI | 448.7 mVppd, 0.773 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
-| crosstalk-only closure | 193 mVppd | 178 mVppd | 207 mVppd | | model, model bench |
-| model eye against transistors, same bits | 0.1% | 4.7% | 0.8% | 20% | model and extracted output stage, lane bench |
-| model eye height at 1e-12, even / odd bits | 410.5 / 410.4 mVppd | 346.1 / 345.2 mVppd | 448.7 / 449.0 mVppd | | model (estimate), model bench |
-| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.4 mVppd) | 4.7% (AMI 436.3 mVppd) | 5.4% (AMI 524.3 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 1489 s | 1431 s | 1602 s | transient at most 8 s a bit (met: 5.9, 5.6 and 6.4 s); block runs and model at most 300 s (missed: 661, 643 and 710 s) | lane bench, inside the whole run of commit 3c0a861, which made every block run itself |
+| model eye height and width at 1e-12, worse of even and odd bits | 409.1 mVppd, 0.769 UI | 334.4 mVppd, 0.736 UI | 448.0 mVppd, 0.772 UI | 200 mVppd, 0.6 UI | model (estimate) on block runs of the extracted output stage, model bench |
+| crosstalk-only closure | 192 mVppd | 177 mVppd | 207 mVppd | | model, model bench |
+| model eye against transistors, same bits | 0.0% | 0.7% | 0.8% | 20% | model and extracted output stage, lane bench |
+| model eye height at 1e-12, even / odd bits | 409.2 / 409.1 mVppd | 335.1 / 334.4 mVppd | 448.0 / 448.2 mVppd | | model (estimate), model bench |
+| IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.0 mVppd) | 3.8% (AMI 437.4 mVppd) | 5.3% (AMI 524.6 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
+| lane CPU with block runs and model | 915 s | 886 s | 1003 s | transient at most 8 s a bit (met: 3.8, 3.7 and 4.2 s); block runs and model at most 300 s (missed: 382, 369 and 409 s) | lane bench, inside the whole run, which made every block run itself |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
-| the same at 105 C | 49.7 / 50.1 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
-| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/33 nominal | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
-| impedance in 10 mismatch samples | 48.8 to 50.5 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (all 10 samples took the nominal track) |
+| the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
+| the same with vdd 1.26 V and vddtx 1.14 V, and with vdd 1.14 V and vddtx 1.26 V, corner temperature | 49.7 / 49.4 and 49.6 / 50.0 ohm | 50.7 / 50.1 and 50.5 / 51.0 ohm | 48.4 / 48.4 and 48.4 / 49.5 ohm | 45 to 55, and bring-up ends with the driver on (met at all six points) | extracted output stage, zcal bench, rows zout_pu_vddtx_low to driver_on_vddtx_high |
+| codes found and shunt track, -40 C and 105 C (pu/pd) | 23/15 nominal, 30/34 nominal | 42/27 weak, 52/52 nominal | 8/8 strong, 13/23 strong | 4 spare each end | zcal bench |
+| impedance in 10 mismatch samples | 48.7 to 50.4 ohm | | | 45 to 55 | extracted output stage, zcal bench, tt (nine samples took the nominal track and sample 8 the strong one) |
 | return loss at the pads of tx_driver, worse of drive and shunt states, -40 / 105 C | 21.3 / 21.2 dB | 17.2 / 20.6 dB | 20.8 / 20.7 dB | 10 dB | extracted output stage, rloss bench |
 | return loss of the drawn output stage alone, drive state, -40 / 105 C | 20.7 / 20.9 dB | 21.4 / 21.6 dB | 20.0 / 20.2 dB | 10 dB | extracted, outstage bench (signoff/tx_outstage.toml) |
 | de-emphasis error with isolated non-transition bits, -40 / 105 C | 0.23 / 0.29 dB | 0.29 / 0.29 dB | 0.30 / 0.33 dB | 0.5 dB | extracted output stage, deemph bench |
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.29 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
-| deepest setting, -40 / 105 C | 6.25 / 6.30 dB | 6.12 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 5.66 / 4.40% | 5.76 / 4.32% | 4.60 / 5.11% | 10% | extracted output stage, supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor lines, 127 bits of PRBS7 on vddtx; the balance codes were fitted into the channel at these six points and at tt, 25 C (`signoff sim signoff/sst_tx.toml supply`) |
+| deepest setting, -40 / 105 C | 6.25 / 6.30 dB | 6.11 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 5.66 / 4.40% | 5.76 / 4.32% | 4.60 / 5.11% | 10% | extracted output stage, supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor lines, 127 bits of PRBS7 on vddtx; the balance codes were fitted into the channel at these six points and at tt, 25 C |
 | balance codes at setting 16 (steady, trans_steady), -40 / 105 C | 9, 2 / 9, 2 | 12, 4 / 9, 2 | 13, 1 / 13, 1 | | balance table, supply bench |
 | supply ripple between the corners | not run into the channel | | | 10% | |
-| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 5.12, 4.17 and 4.95% (codes 25/21, 28/20 and 28/21, all on the nominal track) | | | 10% | extracted output stage, supply bench into the channel, supply_ripple_mismatch (seeds 1 to 3, `signoff sim signoff/sst_tx.toml supply`); the balance fit never saw these samples |
-| energy per bit at setting 16, tx_balance on | 8.70 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 9, 2 (`signoff sim signoff/sst_tx.toml energy`) |
-| logic bench failures, calibration-fail cases | 0, 48 | | | 0, at least 1 | RTL in Icarus, logic bench |
+| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 5.12, 4.17 and 4.95% (codes 25/21, 28/20 and 28/21, all on the nominal track) | | | 10% | extracted output stage, supply bench into the channel, supply_ripple_mismatch (seeds 1 to 3); the balance fit never saw these samples |
+| energy per bit at setting 16, tx_balance on | 8.70 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 9, 2 |
+| logic bench failures, calibration-fail cases | 0, 50 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.296 / 0.236 ns | 1.006 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.264 / 0.237 ns | 0.991 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -90,8 +88,8 @@ logic bench gave the same output line for line on both.
 | line skew of the eight lines, tx_ser8 into tx_driver's input stage, settings 1, 8 and 16 | 1.8 to 2.2 ps | 5.6 to 6.3 ps | 1.0 to 1.1 ps | 5 ps | schematic, tests/test_driver.py in the whole run on a 15 ps step (listed misses at slow) |
 | pad edge, 20 to 80% | 54.3 ps | 75.5 to 75.8 ps | 38.2 ps | 60 to 80 ps planned | schematic, tests/test_driver.py on the inverter pre-drivers (listed misses at tt and fast) |
 | segment logic power at setting 16 | 1.016 mW | | | 0.5 mW allocated | schematic, `make driver-power`, 127 bits on the retimed lines and inverter pre-drivers; tests/test_driver.py reads 40 bits (listed miss) |
-| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and nominal track | 2.977 mW and 4.598 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 128 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents |
-| tx_balance at setting 16, logic and legs | 0.289 mW and 1.931 mW | | | 1.0 mW planned (over) | same run |
+| pre-driver data chains and shunt-gate chains at setting 16, zqcal's codes and nominal track | 2.975 mW and 4.599 mW | | | 2.5 and 3.0 mW planned (both over) | energy bench at tt, 128 bits, extracted output stage, pre-drivers' supply metered and shared by channel currents |
+| tx_balance at setting 16, logic and legs | 0.251 mW and 1.482 mW | | | 1.0 mW planned (over) | same run |
 | the same on the fixed codes 25/20, nominal track | 2.077 mW and 4.789 mW | | | 2.5 and 3.0 mW planned | schematic, `make driver-power`, 127 bits |
 | channel SDD21 and FEXT of each aggressor at 1.25 GHz | -6.00 dB, -26.0 dB | | | | channel model, tests/test_channel.py |
 
@@ -123,31 +121,29 @@ not balance, so the ripple grew by 6 to 8 points. The driver logic draws 8.68 mW
 and the output stage 7.55 against 7.25 mW. At tt the model now picks setting 10 in place of 9.
 
 The energy bench splits tx_top's power by supply domain at tt, on zqcal's codes 26/21 and the nominal
-track, and each domain by the blocks on it (energy bench in the whole run of commit 3c0a861, 128
-bits, a whole PRBS7 period, extracted output stage):
+track, and each domain by the blocks on it (energy bench in the whole run, 128 bits, a whole
+PRBS7 period, extracted output stage):
 
 | block | supply | power at tt |
 |---|---|---|
 | clocks | vdd_ck | 2.248 mW |
 | serializer (8:4, 4:2 and previous-slot stages) | vdd_ser | 0.162 mW |
 | line decode, stream flops and line multiplexers | vdd_ser | 0.987 mW |
-| segment logic | vdd | 1.006 mW |
-| pre-driver data chains | vdd | 2.977 mW |
-| pre-driver shunt-gate chains | vdd | 4.598 mW |
-| tx_balance logic | vdd | 0.289 mW |
-| tx_balance legs | vddtx | 1.931 mW |
-| output stage | vddtx | 8.000 mW |
+| segment logic | vdd | 1.004 mW |
+| pre-driver data chains | vdd | 2.975 mW |
+| pre-driver shunt-gate chains | vdd | 4.599 mW |
+| tx_balance logic | vdd | 0.251 mW |
+| tx_balance legs | vddtx | 1.482 mW |
+| output stage | vddtx | 8.052 mW |
 
-That is 8.88 pJ/bit. The pre-drivers', tx_balance's and the line stage's currents are read through
+That is 8.70 pJ/bit. The pre-drivers', tx_balance's and the line stage's currents are read through
 a meter resistor on their supply pins in the energy deck's copies of tx_driver and tx_top, and the
 pre-drivers' share is split between the shunt-gate and data chains by the channel currents of their
 PMOS (Design failures, Energy split from device currents written as their last value). The retimed
 lines put thirteen multiplexers on ck, which is why the clocks take more than twice their earlier
-0.98 mW. tt now calibrates onto the nominal track, which shunts only s8 and s4 at setting 16, so
-the shunt-gate chains fell from 6.820 to 4.598 mW and tx_balance from 3.06 to 2.22 mW (codes 11 and
-4 against 15, 14 and 2 on the strong track), against the landing before. Both are still over the
-plan's 3.0 and 1.0 mW. The output stage draws 8.00 mW against 6.97 mW, on another track and over
-another window of the pattern, and the two causes were not measured apart.
+0.98 mW. tt calibrates onto the nominal track, which shunts only s8 and s4 at setting 16, and
+tx_balance draws 1.73 mW there on codes 9 and 2. The shunt-gate chains and tx_balance are still over
+the plan's 3.0 and 1.0 mW.
 
 benches/driver_power.py splits the driver's share further on the fixed codes (tt, setting 16, 127
 bits of PRBS7, `make driver-power` on the schematic with the inverter pre-drivers): segment logic
@@ -197,16 +193,17 @@ calibration, the de-emphasis table, energy and the channel) is doc/datasheet.rst
 `make ami` builds an IBIS-AMI transmitter model: a C++ library with the de-emphasis taps of
 ami/sst_tx_taps.txt, the parameter file ami/sst_tx.ami and the buffer's I-V and V-t tables in
 ami/sst_tx.ibs. The lane bench builds the model again from its own corner's taps and runs it in
-pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 4.7% of
+pyibis-ami on the lane's bits, which gives the IBIS-AMI row above. Each AMI eye sits within 4.5% of
 the model's on the same bits. The lane bench also writes its eye diagram into its run folder, and
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run.
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
-minutes on eight cores. Neither is met. The clean clone of commit 5141962 took 71.5 minutes and
-32,310 CPU s on eight cores, against 61.2 minutes and 26,028 CPU s for commit 3c0a861. Unchanged
-decks took 5 to 26% more CPU than in that run, the seven logic faults now rerun a longer logic
-bench, and the tests ended 434 s after the sign-off. Nearly all of the work is the evaluation of
+minutes on eight cores. The clean clone of commit a2d8fec took 39.3 minutes and 17,743 CPU s on
+eight cores, within the 45 minutes and over the 12,000 CPU s, against 71.5 minutes and 32,310 CPU s
+for commit 5141962. The lane decks took 45% less CPU than in that run (915 to 1003 s against 1667 to
+1812 s a corner), with few devices changed, so most of the
+difference is the machine's load and not the design. Nearly all of the work is the evaluation of
 the PSP instances of tx_driver and tx_top (doc/ci_time.rst, Where the CPU goes). No 2-core run was
 made.
 The benches run their independent block runs side by side, on as many
@@ -293,7 +290,7 @@ One bench may read several analyses from one run of a deck, and none makes the s
 | tx_zqref | cells/tx_zqref.sch | 3/4 vddtx and 1/4 vdd taps, each from four matched 2.5 kohm rhigh units on its own supply, and the shunt step's two bounds, each a mix of vddtx and vdd | 38 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
 | tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 234 |
-| tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 1920 cells |
+| tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 2202 cells |
 
 Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
 each size beside its device. The blocks above them are SPICE in spice/. Every designed resistor and
@@ -354,10 +351,9 @@ with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: 
 MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at 1.08 V and 125
 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then times the
 routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics. In the
-whole run of this landing, synthesis gave 2125 cells, 33,382 um2 and 307 flip-flops, the routed
-block is 38,788 um2 at 35% utilisation, and the flow took 497 s on 4 threads. The setup slack is
-0.296 ns at slow and 1.006 ns at fast, the hold slack 0.236 ns and 0.071 ns, and the router left no
-violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
+whole run of this landing, synthesis gave 2202 cells, 34,269 um2 and 307 flip-flops, and the flow
+took 324 s on 4 threads. The setup slack is 0.264 ns at slow and 0.991 ns at fast, the hold slack
+0.237 ns and 0.072 ns, and the router left no violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
 prbs_chk adds each word's errors to its count one word after the compare, which took the slow
 corner's setup slack from -7 ps to 0.317 ns.
 
@@ -411,10 +407,10 @@ Eleven faults are planted by signoff in a copy of the project, each a patch in t
 
 | fault | slip | row it must fail |
 |---|---|---|
-| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (12.14, 26.99 and 35.62 mVppd at tt, slow and fast in the fault check of the whole run); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
+| s15_data_swapped | s15's data and data_b swapped on its instance line in tx_driver | model eye height (15.33, 90.17 and 24.44 mVppd at tt, slow and fast in the fault check of the whole run); at slow and fast the chosen setting's own step goes against the data, and that setting keeps its taps |
 | pd_code_reversed | the txn s15 pull-down pre-driver takes the pull-down code in reversed bit order | pull-down impedance (42.6 ohm at tt and -40 C, 60.1 ohm at slow and 105 C, 43.8 ohm at fast and 105 C in the whole run's fault check) |
 | zqcal_early_pullup_copy | the pull-up code reaches the driver before the pull-down step has passed | logic bench failures (25 in the whole run's fault check) |
-| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (23 in the whole run's fault check) |
+| zqcal_end_of_range_ignored | zqcal's end-of-range detection forced to 0, so a reference fault runs into the time-out | logic bench failures (25 in the whole run's fault check) |
 | zqcal_no_settle_wait | no settling wait after a code change, so the first comparison of a vote sees the old code | logic bench failures (17 in the whole run's fault check) |
 | zqcal_last_decision | the last comparison in place of the majority of three | logic bench failures (10 in the whole run's fault check) |
 | zqcal_split_bound_fails | the shunt step fails on every split at both bounds, even where the offset that the pull-up step saw explains it | logic bench failures (10 in the whole run's fault check) |
