@@ -530,20 +530,6 @@ def analyse_front(waves, vdd):
 
 # Driver step and levels into the channel
 
-class ChannelLoad:
-    """The channel with its receiver and quiet aggressor lines, as a drivestate load."""
-    kind = "channel"
-
-    def __init__(self, path):
-        self.path = Path(path)
-
-    def lines(self, vdd):
-        return [f".include {self.path.resolve()}",
-                "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel",
-                f"rrx far_p far_n {RECEIVER_OHM}"] + [
-            f"rq_{node} {node}_p {node}_n {RECEIVER_OHM}" for node in ("agg1", "agg1f", "agg2", "agg2f")]
-
-
 def driver_setup(corner, folder, design):
     cells = None if design.netlist is not None else []
     return drivestate.setup(corner, folder, files=[defining(design.files, "tx_driver")], cells=cells)
@@ -587,7 +573,7 @@ def transition_level(corner, folder, setup, pu, pd, track, channel):
     control = [".option gminsteps=0 noopiter", ".control", "set num_threads=1", "op",
                f'echo "level transition $&v(txp) $&v(txn)" >> {rows.name}']
     lines = [f"* tx_driver pad levels into the channel, {corner}"]
-    lines += drivestate.circuit(setup, state, ChannelLoad(channel))
+    lines += drivestate.circuit(setup, state, drivestate.ChannelLoad(channel))
     text = "\n".join(lines + control + [".endc", ".end"]) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, folder, "levels")
@@ -643,7 +629,7 @@ def step_deck(corner, folder, design, pu, pd, setting, stop, output, track=None)
     sources = segment_lines.bit_sources(stream, vdd, UI, drivestate.DATA_EDGE, start)
     state = drivestate.State(0, 0, setting, pu, pd, track=track)
     lines = [f"* tx_driver step into the channel, {corner}, setting {setting}"]
-    lines += drivestate.circuit(setup, state, ChannelLoad(design.channel), sources)
+    lines += drivestate.circuit(setup, state, drivestate.ChannelLoad(design.channel), sources)
 
     # Sparse and source stepping. Under KLU, gmin stepping takes about 20 s to tx_driver's
     # operating point and source stepping fails; Sparse finds the same point in about 8 s,

@@ -93,10 +93,9 @@ def supply(corner):
 
 
 def output_supply(vdd):
-    """vddtx of the run: $SIGNOFF_VDDTX where a row sets it apart from vdd, else vdd."""
-    if os.environ.get("SIGNOFF_VDDTX"):
-        return float(os.environ["SIGNOFF_VDDTX"])
-    return vdd
+    """vddtx of the run: where a row sets it apart from vdd (drivestate.output_supply), else vdd."""
+    vddtx = drivestate.output_supply()
+    return vdd if vddtx is None else vddtx
 
 
 def nominal_taps(vdd, vddtx):

@@ -512,18 +512,18 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - extracted
      - deemph bench
    * - supply ripple at setting 16 with tx_balance, -40 / 105 C
-     - 5.66 / 4.40%
-     - 5.76 / 4.32%
-     - 4.60 / 5.11%
+     - 5.71 / 4.39%
+     - 6.23 / 4.29%
+     - 4.60 / 5.13%
      - at most 10%
      - extracted
      - supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor
        lines, 127 bits of PRBS7, output-stage supply (vddtx), balance codes (steady,
-       trans_steady) 9, 2 on the nominal track (tt, slow at 105 C), 12, 4 on the weak track (slow
+       trans_steady) 9, 2 on the nominal track (tt, slow at 105 C), 11, 3 on the weak track (slow
        at -40 C) and 13, 1 on the strong track (fast), fitted into the channel at these six points
        and at tt and 25 C; ``signoff sim signoff/sst_tx.toml supply``
    * - supply ripple at setting 16 in 3 mismatch samples, 25 C, each calibrated on its own replica
-     - 5.12, 4.17 and 4.95%
+     - 5.11, 4.14 and 4.93%
      -
      -
      - at most 10%
@@ -925,7 +925,7 @@ because tx_balance bleeds from vddtx in the bits that draw less. One leg set ble
 non-transition bit (keyed on trans_b), and one on a transition after a non-transition bit (keyed on
 its own class line trans_steady), each with its own code. A transition after a transition draws
 the most and gets no bleed. The two classes of non-transition bits, after a transition and after a
-non-transition bit, draw within 1.3 to 4.6% of each other at the six points of the ripple row once
+non-transition bit, draw within 1.3 to 4.8% of each other at the six points of the ripple row once
 the legs switch in the shunt gates' window, so one set serves both. The codes come from the balance
 table by setting and shunt track (see Pins for bal_code).
 
@@ -933,8 +933,7 @@ Both pads of a segment switch together at every transition, s15 as the late grou
 stagger on both edges, so one pull-up of each leg pair conducts all through the crossing and the
 vddtx current has no gap ahead of it (*Segment logic*). The load is that of Operating conditions:
 the supply bench drives the channel with its 200 fF pads, the 100 ohm receiver across the far end
-and quiet aggressor lines, each pin through 50 ohm to vddtx/2 at the near end and each pair across
-100 ohm at the far end. The codes of setting 16 were fitted on such supply-bench runs at the seven
+and quiet aggressor lines with 100 ohm across each end, as in the lane's own decks. The codes of setting 16 were fitted on such supply-bench runs at the seven
 corner points (every corner at -40 and 105 C and tt at 25 C), and the ripple row holds at the six
 of them that it judges (Electrical characteristics). Three tt mismatch samples, each calibrated on
 its own replica and never seen by the fit, are judged by the row supply_ripple_mismatch. Both rows
@@ -951,15 +950,15 @@ extracted output stage and the codes and track that zqcal finds:
    * - tt, 25 C, mismatch sample 1 (codes 25/21)
      - nominal
      - 9, 2
-     - 5.12%
+     - 5.11%
    * - tt, 25 C, mismatch sample 2 (codes 28/20)
      - nominal
      - 9, 2
-     - 4.17%
+     - 4.14%
    * - tt, 25 C, mismatch sample 3 (codes 28/21)
      - nominal
      - 9, 2
-     - 4.95%
+     - 4.93%
 
 The samples come from ``signoff sim signoff/sst_tx.toml supply`` (the kit's mismatch models with
 signoff's fixed seeds 1 to 3). The points between the corners (tt at -40 and 105 C with 1.14 and

@@ -2235,10 +2235,16 @@ line and comes back from its far end.
 
 The PMOS is now 0.25 um, as weak as the NMOS, so each request is late on both edges and both pads'
 s15 switch together. With the balance table fitted again into the channel (codes 9, 2 on the
-nominal track, 13, 1 on the strong one and 12, 4 on the weak one) the row reads 4.32 to 5.76% at
-its six points, 4.17 to 5.12% in the three tt mismatch samples of supply_ripple_mismatch, and 4.21
-to 6.22% and 3.97 to 4.57% in three samples each at slow and fast (signoff sim supply at the three
+nominal track, 13, 1 on the strong one and 11, 3 on the weak one) the row reads 4.29 to 6.23% at
+its six points, 4.14 to 5.11% in the three tt mismatch samples of supply_ripple_mismatch, and 4.18
+to 6.21% and 3.95 to 4.57% in three samples each at slow and fast (signoff sim supply at the three
 corners, extracted output stage). The slow pad edge moved from 79.7 to 80.4 ps to 75.5 to 75.8 ps, inside
 its window, and the lane kept its figures (eye at slow 421.4 mVppd and 0.803 UI, the model's eye at
 1e-12 334.4 against 345.2 mVppd, an estimate). The rising requests of tx_segctl still lag their
 falling ones by 10 to 41 ps, which no row reads now.
+
+The runs above held each quiet aggressor pin through 50 ohm at vddtx/2, a second channel load
+beside the lane's own. The supply bench now takes the lane's load, with 100 ohm across each end of
+both aggressor pairs, and the table was fitted again on it. The weak track's codes moved from 12, 4
+to 11, 3, and the row from 5.76 to 6.23% at slow and -40 C, the most at any point. The 12.80 and
+11.83% of the miss were taken on the first load, and the figures after the fix on the lane's.

@@ -253,11 +253,11 @@ An input inverter of 3.4/1.7 um at L = 0.15 um put both edges within 7 ps at cod
 1.2 um PMOS at L = 0.26 um drives it.
 
 At setting 16 the table takes codes (9, 2) (steady, trans_steady) on the nominal track, (13, 1)
-on the strong one and (12, 4) on the weak one, fitted with tx_driver into the channel. Superposition
-of its runs predicts a worst ripple of 5.13% on the nominal track (tt and -40 C), 5.19% on the strong
-track (fast and 105 C) and 5.76% on the weak one (slow and -40 C), and the supply bench on those
-codes reads 4.32 to 5.76% at the six points of the ripple row (balance table runs, 21 runs and
-4,974 CPU s, and signoff sim supply at tt, slow and fast, extracted output stage).
+on the strong one and (11, 3) on the weak one, fitted with tx_driver into the channel. Superposition
+of its runs predicts a worst ripple of 5.12% on the nominal track (tt and -40 C), 5.22% on the strong
+track (fast and 105 C) and 5.80% on the weak one (slow and -40 C), and the supply bench on those
+codes reads 4.29 to 6.23% at the six points of the ripple row (balance table runs, 21 runs and
+4,334 CPU s, and signoff sim supply at tt, slow and fast, extracted output stage).
 
 The table's codes are chosen on the charge of every bit, not on class means. Within a class the bits
 still spread by 2 to 5% with the bits further back, and that spread is what the ripple row has left
@@ -324,10 +324,10 @@ All figures come from the schematic at tt unless they say otherwise.
        and 7 of 7 at fast before, with the last run outside the record at slow)
      - tests/test_driver.py::test_shunt_gate_on_every_run, SHORT_RUNS_HELD, 28 bits
    * - supply ripple at setting 16 into the channel, -40 and 105 C
-     - 5.66% and 4.40% at tt, 5.76% and 4.32% at slow, 4.60% and 5.11% at fast, extracted output
-       stage; the three tt mismatch samples 4.17 to 5.12%
+     - 5.71% and 4.39% at tt, 6.23% and 4.29% at slow, 4.60% and 5.13% at fast, extracted output
+       stage; the three tt mismatch samples 4.14 to 5.11%
      - benches/supply.py, 127 bits of PRBS7, tx_driver into the channel with its receiver and quiet
-       aggressor lines (signoff sim supply at tt, slow and fast, 3,455 CPU s for the fifteen points)
+       aggressor lines (signoff sim supply at tt, slow and fast, 2,817 CPU s for the fifteen points)
    * - pad edge, 20 to 80%
      - 54.3 ps at tt, 75.5 to 75.8 ps at slow, 38.2 ps at fast (65.5 to 67.0, 92.2 to 93.6 and 47.8 to
        49.2 ps with tx_seglate)

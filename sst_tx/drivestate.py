@@ -161,14 +161,12 @@ DIFF = Load("diff")
 HOLD = Load("hold", HOLD_OHM, 0.5)
 
 CHANNEL = ROOT / "channel" / "channel.spice"
-AGGRESSOR_OHM = 50
 
 
 @dataclass(frozen=True)
 class ChannelLoad:
-    """The lane's load: the channel with its own pads, the receiver across the far end, and
-    quiet aggressor lines, each pin through AGGRESSOR_OHM to vddtx/2 at the near end (a bench
-    source at rest) and each pair across RECEIVER_OHM at the far end."""
+    """The lane's load with quiet aggressors: the channel with its own pads, and the receiver's
+    RECEIVER_OHM across the victim's far end and across each end of both aggressor pairs."""
     path: Path = CHANNEL
     kind: str = "channel"
 
@@ -177,13 +175,10 @@ class ChannelLoad:
             raise StateError("only a hold load has hold sources to step")
         if not Path(self.path).exists():
             raise StateError(f"no channel netlist {self.path}")
-        lines = [f".include {Path(self.path).resolve()}",
-                 "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel",
-                 f"rrx far_p far_n {RECEIVER_OHM}", f"vquiet quiet 0 dc {vddtx / 2:.6g}"]
-        for pair in ("agg1", "agg2"):
-            lines += [f"rq_{pair}_{side} {pair}_{side} quiet {AGGRESSOR_OHM}" for side in "pn"]
-            lines.append(f"rq_{pair}f {pair}f_p {pair}f_n {RECEIVER_OHM}")
-        return lines
+        return [f".include {Path(self.path).resolve()}",
+                "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel",
+                f"rrx far_p far_n {RECEIVER_OHM}"] + [
+            f"rq_{node} {node}_p {node}_n {RECEIVER_OHM}" for node in ("agg1", "agg1f", "agg2", "agg2f")]
 
 
 @dataclass

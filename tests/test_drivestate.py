@@ -120,25 +120,18 @@ def test_impedance_refuses_pads_that_do_not_drive():
         drivestate.impedances(levels, 1.2, drivestate.DIFF)
 
 
-def test_known_impedance_from_levels():
-    # 60 ohm pull-up against 50 ohm to 0.6 V: pad at 0.6 + 0.6 * 50 / 110
-    up = 0.6 + 0.6 * 50 / 110
-    down = 0.6 - 0.6 * 50 / 90
+# vddtx, pull-up and pull-down in ohm: the pads held through 50 ohm at vddtx/2
+@pytest.mark.parametrize("vddtx,pull_up,pull_down", [(1.2, 60.0, 40.0), (1.14, 50.0, 40.0)])
+def test_known_impedance_from_levels(vddtx, pull_up, pull_down):
+    hold = vddtx / 2
+    up = hold + hold * 50 / (50 + pull_up)
+    down = hold - hold * 50 / (50 + pull_down)
     z = drivestate.impedances({"high": {"vp": up, "vn": down}, "low": {"vp": down, "vn": up}},
-                              1.2, drivestate.HOLD)
-    assert z["txp_pu"] == pytest.approx(60.0, abs=1e-9)
-    assert z["txn_pd"] == pytest.approx(40.0, abs=1e-9)
-    assert z["txp_pd"] == pytest.approx(40.0, abs=1e-9)
-
-
-def test_pull_up_impedance_against_vddtx_apart():
-    # vddtx at 1.14 V and the pads held at its mid level: 50 ohm up and 40 ohm down
-    up = 0.57 + 0.57 * 50 / 100
-    down = 0.57 - 0.57 * 50 / 90
-    z = drivestate.impedances({"high": {"vp": up, "vn": down}, "low": {"vp": down, "vn": up}},
-                              1.14, drivestate.HOLD)
-    assert z["txp_pu"] == pytest.approx(50.0, abs=1e-9)
-    assert z["txn_pd"] == pytest.approx(40.0, abs=1e-9)
+                              vddtx, drivestate.HOLD)
+    assert z["txp_pu"] == pytest.approx(pull_up, abs=1e-9)
+    assert z["txn_pu"] == pytest.approx(pull_up, abs=1e-9)
+    assert z["txn_pd"] == pytest.approx(pull_down, abs=1e-9)
+    assert z["txp_pd"] == pytest.approx(pull_down, abs=1e-9)
 
 
 def test_circuit_feeds_vddtx_apart(tmp_path):
@@ -354,11 +347,10 @@ def test_channel_load_is_the_lanes(tmp_path):
     assert lines[0] == f".include {drivestate.CHANNEL.resolve()}"
     assert "xch txp txn far_p far_n agg1_p agg1_n agg1f_p agg1f_n agg2_p agg2_n agg2f_p agg2f_n channel" in lines
     assert "rrx far_p far_n 100" in lines
-    # quiet aggressors: each near-end pin through 50 ohm to vddtx/2, each far end across 100 ohm
-    assert "vquiet quiet 0 dc 0.57" in lines
-    for pair in ("agg1", "agg2"):
-        assert f"rq_{pair}_p {pair}_p quiet 50" in lines and f"rq_{pair}_n {pair}_n quiet 50" in lines
-        assert f"rq_{pair}f {pair}f_p {pair}f_n 100" in lines
+    # quiet aggressors: 100 ohm across each end of both pairs, as in the lane's quiet decks
+    for node in ("agg1", "agg1f", "agg2", "agg2f"):
+        assert f"rq_{node} {node}_p {node}_n 100" in lines
+    assert len(lines) == 7
     # the channel carries its own pads, so the load adds no pad capacitors
     assert not any(line.startswith("cpad") for line in lines)
     with pytest.raises(StateError):
