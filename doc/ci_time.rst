@@ -269,6 +269,15 @@ runs.
      - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
        pending), 11 of 11 faults caught; lane CPU 915, 886 and 1003 s; SIGNOFF PASS for
        tx_outstage
+   * - one channel load for the lane and the supply bench (the lane's), the balance table fitted
+       again on it; clean clone of df139d8 (``git clone`` beside ../shared, ``HOME=$(mktemp -d)
+       bash .ci/run``) on eight cores, nothing else running
+     - 2387 s (901 passed, 18 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1643 s, faults 533 s; tx_outstage beside it
+     - 2429 s, 40.5 minutes (CPU: user 17,859 s, system 180 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 11 of 11 faults caught; lane CPU 925, 865 and 986 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1311,3 +1320,51 @@ this machine ran faster this time; the figures of the two runs are not a measure
 own change in CPU. The design added the zcal bench's six points with the supplies apart (662 CPU s)
 and the channel in the supply bench's decks. The 45 minutes were met in this run. The 12,000 CPU s
 that a 2-core machine would need to finish within 120 minutes were not, and no 2-core run was made.
+
+The clean clone of commit df139d8 (``rm -rf ../ci-clone && git clone -q . ../ci-clone``, then
+``HOME=$(mktemp -d) bash .ci/run`` in it, ../shared beside it) took 2429 s (40.5 minutes) and
+18,039 CPU s on all eight cores with nothing else on the machine. The set-up took 42 s, the sst_tx
+sign-off 2177 s (spec 1643 s, faults 533 s), and ``make test`` (901 passed, 18 listed misses, 2,580
+CPU s by its module table) ended 210 s after it. Against the run of a2d8fec only the supply rows
+and the flow's slacks moved, as the new balance table makes them. Each bench made every run it
+read; no run store exists in the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made
+   * - lane
+     - 3
+     - 2,776 s (925, 865 and 986 s at tt, slow and fast; the transients 529, 484 and 566 s)
+     - 40
+   * - model
+     - 3
+     - 1,193 s (394, 380 and 419 s)
+     - 37
+   * - deemph
+     - 6
+     - 2,253 s (351 to 397 s a point)
+     - 54
+   * - zcal
+     - 22
+     - 2,373 s (695 s of it at the six points with vdd and vddtx apart)
+     - 134
+   * - supply
+     - 9
+     - 1,896 s, into the channel
+     - 27
+   * - rloss
+     - 6
+     - 200 s
+     - 18
+   * - energy
+     - 1
+     - 1,063 s
+     - 8
+   * - make test
+     -
+     - 2,580 s by the module table (tests/test_driver.py 1,195 s, tests/test_serializer.py 860 s)
+     -

@@ -373,7 +373,7 @@ column reads as follows:
   noise
 
 Unless a row names another run, a figure comes from the whole run, which is ``.ci/run`` on a clean
-clone of commit a2d8fec with an empty HOME, on eight cores. It ran ``signoff run signoff/sst_tx.toml``
+clone of commit df139d8 with an empty HOME, on eight cores. It ran ``signoff run signoff/sst_tx.toml``
 whole, with codes and shunt track from zqcal on each corner's replica and the setting and aggressor
 phase from the model. Every 2.5 Gb/s row of the sst_tx specification is met. The rows of the 3 Gb/s
 mode have no bench yet and stand in signoff/pending. Each bench is named as signoff names it.
@@ -611,7 +611,7 @@ The logic and the drawn output stage are held to these checks:
      - 0, at least 1
      - reset bench, RTL in Icarus
    * - tx_digital setup / hold slack, routed, 5% derate
-     - 0.264 / 0.237 ns at slow, 0.991 / 0.072 ns at fast
+     - 0.286 / 0.236 ns at slow, 1.001 / 0.071 ns at fast
      - at least 0
      - flow bench, OpenROAD flow
    * - tx_digital detailed-route violations
@@ -970,7 +970,7 @@ Energy
 The energy row of Electrical characteristics holds tx_top's four supply domains at tt and setting
 16, on the codes and shunt track that zqcal finds on the tt replica (26/21, nominal). The energy
 bench averages 128 bits, a whole PRBS7 period and one bit, and splits each domain by the blocks on
-it (extracted output stage, the whole run of commit a2d8fec):
+it (extracted output stage, the whole run of commit df139d8):
 
 .. list-table::
    :header-rows: 1

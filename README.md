@@ -43,7 +43,7 @@ signoff/sst_tx.toml` on a clean clone of this landing, with codes from zqcal on 
 and the setting and aggressor phase from the model. A short transient run proves no low error rate,
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
-clone of commit a2d8fec with an empty HOME, on eight cores, with no run shared between benches
+clone of commit df139d8 with an empty HOME, on eight cores, with no run shared between benches
 (doc/ci_time.rst).
 
 | figure | tt | slow | fast | limit | source and run |
@@ -57,7 +57,7 @@ clone of commit a2d8fec with an empty HOME, on eight cores, with no run shared b
 | model eye against transistors, same bits | 0.0% | 0.7% | 0.8% | 20% | model and extracted output stage, lane bench |
 | model eye height at 1e-12, even / odd bits | 409.2 / 409.1 mVppd | 335.1 / 334.4 mVppd | 448.0 / 448.2 mVppd | | model (estimate), model bench |
 | IBIS-AMI eye against transistors, same bits | 3.5% (AMI 487.0 mVppd) | 3.8% (AMI 437.4 mVppd) | 5.3% (AMI 524.6 mVppd) | 20% | AMI model in pyibis-ami on the corner's taps and extracted output stage, lane bench |
-| lane CPU with block runs and model | 915 s | 886 s | 1003 s | transient at most 8 s a bit (met: 3.8, 3.7 and 4.2 s); block runs and model at most 300 s (missed: 382, 369 and 409 s) | lane bench, inside the whole run, which made every block run itself |
+| lane CPU with block runs and model | 925 s | 865 s | 986 s | transient at most 8 s a bit (met: 3.8, 3.5 and 4.0 s); block runs and model at most 300 s (missed: 395, 381 and 420 s) | lane bench, inside the whole run, which made every block run itself |
 | pull-up / pull-down impedance after calibration, -40 C | 49.2 / 49.5 ohm | 50.3 / 50.1 ohm | 48.4 / 48.7 ohm | 45 to 55 | extracted output stage, zcal bench (zqcal RTL in the loop) |
 | the same at 105 C | 49.7 / 49.8 ohm | 50.7 / 50.7 ohm | 48.7 / 49.0 ohm | 45 to 55 | extracted output stage, zcal bench |
 | the same with vdd 1.26 V and vddtx 1.14 V, and with vdd 1.14 V and vddtx 1.26 V, corner temperature | 49.7 / 49.4 and 49.6 / 50.0 ohm | 50.7 / 50.1 and 50.5 / 51.0 ohm | 48.4 / 48.4 and 48.4 / 49.5 ohm | 45 to 55, and bring-up ends with the driver on (met at all six points) | extracted output stage, zcal bench, rows zout_pu_vddtx_low to driver_on_vddtx_high |
@@ -76,7 +76,7 @@ clone of commit a2d8fec with an empty HOME, on eight cores, with no run shared b
 | energy per bit at setting 16, tx_balance on | 8.70 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 9, 2 |
 | logic bench failures, calibration-fail cases | 0, 50 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
-| tx_digital setup / hold slack, routed, 5% derate | | 0.264 / 0.237 ns | 0.991 / 0.072 ns | at least 0 | OpenROAD flow, flow bench |
+| tx_digital setup / hold slack, routed, 5% derate | | 0.286 / 0.236 ns | 1.001 / 0.071 ns | at least 0 | OpenROAD flow, flow bench |
 | tx_digital detailed-route violations | 0 | | | 0 | OpenROAD flow, flow bench |
 | tx_outstage DRC and LVS | no violation; 144 devices and 120 ports match | | | | layout, signoff/tx_outstage.toml |
 | tx_outstage devices after extraction, wiring capacitance of each pad | 144; 33.1 fF on txp and on txn | | | 150 devices | extracted, tests/test_outstage.py |
@@ -199,10 +199,10 @@ doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
-minutes on eight cores. The clean clone of commit a2d8fec took 39.3 minutes and 17,743 CPU s on
+minutes on eight cores. The clean clone of commit df139d8 took 40.5 minutes and 18,039 CPU s on
 eight cores, within the 45 minutes and over the 12,000 CPU s, against 71.5 minutes and 32,310 CPU s
-for commit 5141962. The lane decks took 45% less CPU than in that run (915 to 1003 s against 1667 to
-1812 s a corner), with few devices changed, so most of the
+for commit 5141962. The lane decks took 45 to 48% less CPU than in that run (865 to 986 s against
+1667 to 1812 s a corner), with few devices changed, so most of the
 difference is the machine's load and not the design. Nearly all of the work is the evaluation of
 the PSP instances of tx_driver and tx_top (doc/ci_time.rst, Where the CPU goes). No 2-core run was
 made.
@@ -290,7 +290,7 @@ One bench may read several analyses from one run of a deck, and none makes the s
 | tx_zqref | cells/tx_zqref.sch | 3/4 vddtx and 1/4 vdd taps, each from four matched 2.5 kohm rhigh units on its own supply, and the shunt step's two bounds, each a mix of vddtx and vdd | 38 |
 | tx_comp | cells/tx_comp.sch | NMOS- and PMOS-input StrongARM comparators with input swap and SR latches | 84 |
 | tx_cal | spice/tx_cal.spice | calibration block beside tx_top | 234 |
-| tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 2202 cells |
+| tx_digital | rtl/*.sv, flow/ | logic on clk_word (ser16to8's register on clk_ser), routed by the OpenROAD flow | 2122 cells |
 
 Leaf cells are xschem schematics in cells/, each drawn by hand as its circuit, with the reason for
 each size beside its device. The blocks above them are SPICE in spice/. Every designed resistor and
@@ -351,9 +351,9 @@ with the settings in flow/config.mk and the constraints in flow/tx_digital.sdc: 
 MHz and clk_ser at 312.5 MHz with aligned rising edges, both Liberty corners (slow at 1.08 V and 125
 C, fast at 1.32 V and -40 C) repaired together, and a 5% derate. The flow bench then times the
 routed design with OpenSTA (flow/sta.tcl) one corner at a time on the flow's parasitics. In the
-whole run of this landing, synthesis gave 2202 cells, 34,269 um2 and 307 flip-flops, and the flow
-took 324 s on 4 threads. The setup slack is 0.264 ns at slow and 0.991 ns at fast, the hold slack
-0.237 ns and 0.072 ns, and the router left no violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
+whole run of this landing, synthesis gave 2122 cells, 33,362 um2 and 306 flip-flops, and the flow
+took 341 s on 4 threads. The setup slack is 0.286 ns at slow and 1.001 ns at fast, the hold slack
+0.236 ns and 0.071 ns, and the router left no violation. ser16to8's clk_ser flops leave reset through their own synchroniser on clk_ser, and
 prbs_chk adds each word's errors to its count one word after the compare, which took the slow
 corner's setup slack from -7 ps to 0.317 ns.
 
