@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test lane model deemph-sweep lane-sweep replica-tables track-check zcal zcal-drift deemph rloss supply \
-        balance-table outstage layout extract energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis clean
+        balance-table outstage layout extract energy driver-power rtl-bench reset-test lint synth flow ami ami-params ibis ibis-check clean
 
 all: netlists layout
 
@@ -147,9 +147,13 @@ ami:
 	  || { echo "ami: the model does not build from $(AMI_PARAMS)" >&2; exit 1; }
 	cp ami/sst_tx.ami ami/sst_tx.ibs $(AMI_DIR)/
 
-# the .ibs file from tx_driver's I-V, .ac and edge runs at tt, slow and fast (about 5 CPU minutes)
+# the .ibs file from tx_driver's I-V, .ac and edge runs at tt, slow and fast (about 3 CPU minutes)
 ibis: netlists layout
 	SST_TX_DRAWN=1 $(PY) -m sst_tx.ibis --out ami/sst_tx.ibs
+
+# its ramps and V-t tables against fresh edge runs (about 75 CPU s)
+ibis-check: netlists layout
+	SST_TX_DRAWN=1 $(PY) -m sst_tx.ibis --check ami/sst_tx.ibs --workers 3
 
 # the parameter file from the model bench at CORNER, with an own pad step of every setting
 # (about 20 CPU minutes)

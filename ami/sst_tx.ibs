@@ -11,7 +11,7 @@
 [File Name]     sst_tx.ibs
 | Revision 1.x: data from simulation only, not yet correlated with silicon
 [File Rev]      1.0
-[Date]          2026-12-20
+[Date]          2026-12-24
 [Source]        Transistor-level ngspice runs of tx_driver in IHP SG13G2
 [Notes]         txp and txn are the two pads of one differential driver.
 Each pad is described by the same single-ended model, and the other pad is
@@ -45,11 +45,11 @@ Polarity        Non-Inverting
 | C_comp is the pad's susceptance at 1.25 GHz from an .ac run, txp held at
 | vdd/2 by a source, averaged over the high and the low state. It holds
 | the 200 fF of the pad. Its min and max are the smallest and largest of:
-|   tt    high  517.5 fF  low  579.6 fF  mean  548.6 fF
-|   slow  high  485.6 fF  low  526.4 fF  mean  506.0 fF
-|   fast  high  553.2 fF  low  610.2 fF  mean  581.7 fF
+|   tt    high  517.3 fF  low  579.5 fF  mean  548.4 fF
+|   slow  high  485.3 fF  low  526.4 fF  mean  505.8 fF
+|   fast  high  552.9 fF  low  610.0 fF  mean  581.4 fF
 | variable       typ        min        max
-C_comp          0.5486p    0.5060p    0.5817p
+C_comp          0.5484p    0.5058p    0.5814p
 |
 [Voltage Range]     1.20  1.14  1.26
 [Temperature Range] 25  105  -40
@@ -263,13 +263,13 @@ C_comp          0.5486p    0.5060p    0.5817p
    2.4300e+00  -2.9013e-02  -2.6928e-02  -3.1116e-02
    2.4600e+00  -2.9561e-02  -2.7374e-02  -3.1773e-02
    2.4900e+00  -3.0121e-02  -2.7830e-02  -3.2443e-02
-   2.5200e+00  -3.0691e-02  -2.8296e-02  -3.3125e-02
+   2.5200e+00  -3.0691e-02  -2.8295e-02  -3.3125e-02
 |
 | 20 to 80% of the edges into 50 ohm to the opposite rail
 [Ramp]
 | variable       typ              min              max
-dV/dt_r    0.3487/69.46p  0.3289/78.55p  0.3700/64.17p
-dV/dt_f    0.3426/85.83p  0.3265/98.93p  0.3624/74.45p
+dV/dt_r    0.3487/65.06p  0.3289/71.13p  0.3700/59.68p
+dV/dt_f    0.3426/83.84p  0.3265/117.25p  0.3624/71.62p
 R_load = 50
 |
 [Rising Waveform]
@@ -278,105 +278,105 @@ V_fixture = 0.00
 V_fixture_min = 0.00
 V_fixture_max = 0.00
 | time              V(typ)       V(min)       V(max)
-   0.0000e+00   2.0693e-07   7.2901e-07   1.1618e-07
-   3.7465e-10   2.0445e-07   7.2847e-07   1.7882e-06
-   4.1000e-10   1.9735e-07   7.2829e-07  -2.7256e-05
-   4.2600e-10   1.8952e-07   7.2842e-07   1.2231e-05
-   4.3400e-10   1.6577e-07   7.2864e-07   9.4925e-05
-   4.4796e-10   1.4525e-07   7.2935e-07   3.4349e-04
-   4.6299e-10   2.7191e-07   7.3032e-07   5.0565e-04
-   4.7866e-10   7.4180e-07   7.3064e-07   1.0580e-04
-   4.9465e-10   1.4305e-06   7.2982e-07  -1.7454e-03
-   5.1465e-10   1.4419e-06   7.2741e-07  -6.7743e-03
-   5.3039e-10  -8.5109e-07   7.2638e-07  -7.0840e-03
-   5.4654e-10  -6.8838e-06   7.2553e-07   1.0951e-02
-   5.6080e-10  -1.7825e-05   7.2330e-07   4.7899e-02
-   5.7238e-10  -2.3126e-05   7.2149e-07   9.2130e-02
-   5.8445e-10  -2.4554e-05   7.2113e-07   1.4980e-01
-   5.9605e-10   1.2560e-05   7.1584e-07   2.2068e-01
-   6.0364e-10   3.6857e-05   7.0942e-07   2.7806e-01
-   6.0950e-10   1.0810e-04   7.0446e-07   3.2231e-01
-   6.2755e-10   3.3138e-04   6.6877e-07   4.3957e-01
-   6.4364e-10   5.4197e-04   6.9744e-07   4.9527e-01
-   6.4755e-10   5.2677e-04   7.0707e-07   5.0880e-01
-   6.6364e-10   4.6418e-04   8.4851e-07   5.3464e-01
-   6.6755e-10   2.3640e-04   8.8730e-07   5.4092e-01
-   6.8364e-10  -7.0133e-04   1.3060e-06   5.5754e-01
-   6.8755e-10  -1.4154e-03   1.4190e-06   5.6158e-01
-   7.0364e-10  -4.3552e-03   2.0376e-06   5.7325e-01
-   7.0755e-10  -5.5577e-03   2.1945e-06   5.7608e-01
-   7.2364e-10  -1.0509e-02   2.1075e-06   5.8464e-01
-   7.2755e-10  -1.1104e-02   2.0544e-06   5.8672e-01
-   7.4364e-10  -1.3554e-02   1.2053e-06   5.9301e-01
-   7.4755e-10  -1.1453e-02   9.7152e-07   5.9454e-01
-   7.6364e-10  -2.8027e-03  -1.0628e-06   5.9919e-01
-   7.6755e-10   4.1086e-03  -1.6037e-06   6.0032e-01
-   7.8364e-10   3.2561e-02  -8.4981e-06   6.0376e-01
-   7.8755e-10   4.5458e-02  -1.0376e-05   6.0459e-01
-   7.9810e-10   8.0251e-02  -1.7146e-05   6.0626e-01
-   8.0755e-10   1.2312e-01  -2.3678e-05   6.0775e-01
-   8.1324e-10   1.4892e-01  -2.6315e-05   6.0841e-01
-   8.2758e-10   2.3234e-01  -3.0499e-05   6.1008e-01
-   8.4477e-10   3.4282e-01  -1.6739e-05   6.1157e-01
-   8.4755e-10   3.5608e-01  -1.4019e-05   6.1181e-01
-   8.6477e-10   4.3829e-01   6.6861e-05   6.1290e-01
-   8.6755e-10   4.4518e-01   8.1620e-05   6.1308e-01
-   8.8477e-10   4.8793e-01   2.6640e-04   6.1389e-01
-   8.8755e-10   4.9165e-01   2.9871e-04   6.1402e-01
-   9.0477e-10   5.1472e-01   4.9902e-04   6.1462e-01
-   9.1000e-10   5.1939e-01   5.5980e-04   6.1478e-01
-   9.2477e-10   5.3260e-01   6.5626e-04   6.1516e-01
-   9.3000e-10   5.3589e-01   6.9038e-04   6.1528e-01
-   9.4477e-10   5.4522e-01   6.1579e-04   6.1556e-01
-   9.5000e-10   5.4764e-01   5.8941e-04   6.1564e-01
-   9.6477e-10   5.5450e-01  -1.3718e-04   6.1585e-01
-   9.7000e-10   5.5628e-01  -3.9416e-04   6.1591e-01
-   9.8477e-10   5.6131e-01  -2.4397e-03   6.1607e-01
-   9.9000e-10   5.6264e-01  -3.1632e-03   6.1611e-01
-   1.0048e-09   5.6638e-01  -6.5244e-03   6.1623e-01
-   1.0100e-09   5.6736e-01  -7.7132e-03   6.1626e-01
-   1.0248e-09   5.7013e-01  -1.2627e-02   6.1634e-01
-   1.0300e-09   5.7086e-01  -1.4364e-02   6.1637e-01
-   1.0448e-09   5.7293e-01  -1.9969e-02   6.1643e-01
-   1.0500e-09   5.7347e-01  -2.1952e-02   6.1645e-01
-   1.0648e-09   5.7501e-01  -2.2981e-02   6.1650e-01
-   1.0700e-09   5.7541e-01  -2.3345e-02   6.1651e-01
-   1.0848e-09   5.7656e-01  -1.8480e-02   6.1654e-01
-   1.0900e-09   5.7686e-01  -1.6759e-02   6.1655e-01
-   1.1048e-09   5.7771e-01  -4.1249e-04   6.1658e-01
-   1.1100e-09   5.7794e-01   5.3691e-03   6.1659e-01
-   1.1248e-09   5.7857e-01   4.4680e-02   6.1660e-01
-   1.1300e-09   5.7874e-01   5.8584e-02   6.1661e-01
-   1.1448e-09   5.7921e-01   1.1543e-01   6.1662e-01
-   1.1500e-09   5.7934e-01   1.3554e-01   6.1663e-01
-   1.1648e-09   5.7969e-01   2.0563e-01   6.1664e-01
-   1.1681e-09   5.7975e-01   2.2149e-01   6.1664e-01
-   1.1881e-09   5.8009e-01   3.2476e-01   6.1665e-01
-   1.2081e-09   5.8035e-01   4.0565e-01   6.1666e-01
-   1.2281e-09   5.8054e-01   4.5359e-01   6.1666e-01
-   1.2481e-09   5.8068e-01   4.8120e-01   6.1667e-01
-   1.2681e-09   5.8079e-01   4.9928e-01   6.1667e-01
-   1.2881e-09   5.8086e-01   5.1196e-01   6.1667e-01
-   1.3081e-09   5.8092e-01   5.2119e-01   6.1667e-01
-   1.3281e-09   5.8097e-01   5.2799e-01   6.1667e-01
-   1.3481e-09   5.8100e-01   5.3305e-01   6.1667e-01
-   1.3681e-09   5.8102e-01   5.3682e-01   6.1668e-01
-   1.3881e-09   5.8104e-01   5.3964e-01   6.1668e-01
-   1.4081e-09   5.8106e-01   5.4175e-01   6.1668e-01
-   1.4281e-09   5.8107e-01   5.4333e-01   6.1668e-01
-   1.4481e-09   5.8107e-01   5.4452e-01   6.1668e-01
-   1.4681e-09   5.8108e-01   5.4541e-01   6.1668e-01
-   1.4881e-09   5.8108e-01   5.4608e-01   6.1668e-01
-   1.5081e-09   5.8109e-01   5.4659e-01   6.1668e-01
-   1.5281e-09   5.8109e-01   5.4697e-01   6.1668e-01
-   1.5481e-09   5.8109e-01   5.4725e-01   6.1668e-01
-   1.5681e-09   5.8109e-01   5.4747e-01   6.1668e-01
-   1.5881e-09   5.8109e-01   5.4763e-01   6.1668e-01
-   1.6281e-09   5.8109e-01   5.4784e-01   6.1668e-01
-   1.6481e-09   5.8109e-01   5.4791e-01   6.1668e-01
-   1.6881e-09   5.8109e-01   5.4800e-01   6.1668e-01
-   1.7681e-09   5.8109e-01   5.4809e-01   6.1668e-01
-   1.8881e-09   5.8109e-01   5.4812e-01   6.1668e-01
+   0.0000e+00   2.0681e-07   7.2887e-07   1.1618e-07
+   2.8541e-10   6.8757e-07   7.1986e-07  -1.1837e-05
+   3.0541e-10   7.7918e-07   7.2900e-07   1.2171e-04
+   3.2541e-10   1.8788e-08   7.2932e-07   6.2917e-04
+   3.4541e-10  -4.3680e-06   7.3472e-07   2.6496e-06
+   3.6541e-10  -1.2910e-05   7.7801e-07  -9.5843e-03
+   3.7840e-10  -1.6523e-05   8.4600e-07  -2.0689e-02
+   3.8000e-10  -1.6796e-05   8.5658e-07  -2.1903e-02
+   3.8136e-10  -1.6432e-05   8.7024e-07  -2.2467e-02
+   3.8408e-10  -1.5553e-05   8.9938e-07  -2.2665e-02
+   3.8952e-10  -1.3358e-05   9.6450e-07  -1.5171e-02
+   3.9808e-10  -8.8642e-06   1.0657e-06   2.5030e-02
+   4.0804e-10  -2.6747e-06   1.1757e-06   1.0955e-01
+   4.1704e-10   9.2409e-06   1.2332e-06   2.0072e-01
+   4.2000e-10   1.3741e-05   1.2483e-06   2.3039e-01
+   4.2163e-10   1.8185e-05   1.2471e-06   2.4597e-01
+   4.2490e-10   2.8871e-05   1.2389e-06   2.7610e-01
+   4.3144e-10   6.6752e-05   1.1966e-06   3.2972e-01
+   4.3400e-10   8.2840e-05   1.1782e-06   3.4558e-01
+   4.4452e-10   2.4527e-04   1.0649e-06   4.1078e-01
+   4.5000e-10   3.2993e-04   1.0059e-06   4.3092e-01
+   4.6452e-10   6.5937e-04   6.7914e-07   4.8426e-01
+   4.7000e-10   7.8376e-04   5.5578e-07   4.9516e-01
+   4.8424e-10   5.9460e-04  -1.0460e-06   5.2347e-01
+   4.9000e-10   5.1816e-04  -1.6933e-06   5.3088e-01
+   5.0424e-10  -2.5799e-03  -5.7995e-06   5.4922e-01
+   5.1000e-10  -3.8318e-03  -7.4587e-06   5.5442e-01
+   5.2424e-10  -1.2322e-02  -1.1064e-05   5.6727e-01
+   5.2680e-10  -1.3844e-02  -1.1710e-05   5.6894e-01
+   5.4427e-10  -2.3403e-02  -1.1334e-05   5.8031e-01
+   5.5777e-10  -1.3118e-02  -8.8483e-06   5.8676e-01
+   5.6424e-10   7.8860e-03  -7.1745e-06   5.8985e-01
+   5.6964e-10   2.5391e-02  -5.7796e-06   5.9174e-01
+   5.8215e-10   1.0100e-01  -3.1844e-06   5.9613e-01
+   5.8424e-10   1.1725e-01  -2.7542e-06   5.9687e-01
+   5.9393e-10   1.9260e-01   8.0286e-07   5.9938e-01
+   6.0424e-10   2.7098e-01   7.0256e-06   6.0205e-01
+   6.0686e-10   2.9088e-01   8.6052e-06   6.0255e-01
+   6.2241e-10   3.8191e-01   4.2971e-05   6.0552e-01
+   6.2424e-10   3.8862e-01   4.7773e-05   6.0587e-01
+   6.3000e-10   4.0968e-01   6.2835e-05   6.0668e-01
+   6.3953e-10   4.4455e-01   1.3179e-04   6.0803e-01
+   6.4424e-10   4.5449e-01   1.6590e-04   6.0870e-01
+   6.5000e-10   4.6663e-01   2.0755e-04   6.0930e-01
+   6.5953e-10   4.8672e-01   3.2041e-04   6.1029e-01
+   6.6424e-10   4.9288e-01   3.7625e-04   6.1078e-01
+   6.7953e-10   5.1288e-01   5.5292e-04   6.1196e-01
+   6.8424e-10   5.1716e-01   6.0660e-04   6.1233e-01
+   6.9000e-10   5.2237e-01   6.7213e-04   6.1265e-01
+   6.9953e-10   5.3101e-01   5.8291e-04   6.1320e-01
+   7.0424e-10   5.3409e-01   5.3877e-04   6.1346e-01
+   7.1000e-10   5.3786e-01   4.8487e-04   6.1371e-01
+   7.1953e-10   5.4409e-01  -4.4872e-04   6.1411e-01
+   7.2424e-10   5.4634e-01  -9.1055e-04   6.1431e-01
+   7.3000e-10   5.4909e-01  -1.4744e-03   6.1448e-01
+   7.3953e-10   5.5365e-01  -3.9374e-03   6.1478e-01
+   7.4424e-10   5.5532e-01  -5.1558e-03   6.1493e-01
+   7.5000e-10   5.5735e-01  -6.6434e-03   6.1506e-01
+   7.5953e-10   5.6071e-01  -9.9552e-03   6.1528e-01
+   7.7000e-10   5.6344e-01  -1.3594e-02   6.1548e-01
+   7.7953e-10   5.6593e-01  -1.3404e-02   6.1564e-01
+   7.9000e-10   5.6796e-01  -1.3196e-02   6.1579e-01
+   7.9953e-10   5.6981e-01  -3.2295e-03   6.1591e-01
+   8.0558e-10   5.7068e-01   3.0943e-03   6.1599e-01
+   8.1953e-10   5.7269e-01   2.8897e-02   6.1612e-01
+   8.2204e-10   5.7296e-01   3.3545e-02   6.1614e-01
+   8.3955e-10   5.7483e-01   7.2947e-02   6.1626e-01
+   8.5676e-10   5.7621e-01   1.3490e-01   6.1636e-01
+   8.5953e-10   5.7643e-01   1.5070e-01   6.1637e-01
+   8.7405e-10   5.7729e-01   2.3359e-01   6.1643e-01
+   8.7953e-10   5.7762e-01   2.6618e-01   6.1645e-01
+   8.9068e-10   5.7811e-01   3.3245e-01   6.1649e-01
+   8.9953e-10   5.7850e-01   3.7022e-01   6.1651e-01
+   9.0605e-10   5.7872e-01   3.9806e-01   6.1653e-01
+   9.1953e-10   5.7916e-01   4.3483e-01   6.1655e-01
+   9.2272e-10   5.7924e-01   4.4354e-01   6.1656e-01
+   9.4272e-10   5.7971e-01   4.7623e-01   6.1659e-01
+   9.6272e-10   5.8007e-01   4.9621e-01   6.1661e-01
+   9.8272e-10   5.8033e-01   5.0997e-01   6.1663e-01
+   1.0027e-09   5.8052e-01   5.1980e-01   6.1664e-01
+   1.0227e-09   5.8067e-01   5.2701e-01   6.1665e-01
+   1.0427e-09   5.8078e-01   5.3233e-01   6.1666e-01
+   1.0627e-09   5.8086e-01   5.3630e-01   6.1666e-01
+   1.0827e-09   5.8092e-01   5.3926e-01   6.1667e-01
+   1.1027e-09   5.8096e-01   5.4147e-01   6.1667e-01
+   1.1227e-09   5.8100e-01   5.4312e-01   6.1667e-01
+   1.1427e-09   5.8102e-01   5.4437e-01   6.1667e-01
+   1.1627e-09   5.8104e-01   5.4530e-01   6.1667e-01
+   1.1827e-09   5.8105e-01   5.4600e-01   6.1667e-01
+   1.2027e-09   5.8106e-01   5.4653e-01   6.1668e-01
+   1.2227e-09   5.8107e-01   5.4692e-01   6.1668e-01
+   1.2427e-09   5.8108e-01   5.4722e-01   6.1668e-01
+   1.2627e-09   5.8108e-01   5.4744e-01   6.1668e-01
+   1.2827e-09   5.8108e-01   5.4761e-01   6.1668e-01
+   1.3227e-09   5.8109e-01   5.4783e-01   6.1668e-01
+   1.3427e-09   5.8109e-01   5.4791e-01   6.1668e-01
+   1.3827e-09   5.8109e-01   5.4800e-01   6.1668e-01
+   1.4427e-09   5.8109e-01   5.4807e-01   6.1668e-01
+   1.5427e-09   5.8109e-01   5.4811e-01   6.1668e-01
    2.1000e-09   5.8109e-01   5.4812e-01   6.1668e-01
 |
 [Falling Waveform]
@@ -386,105 +386,105 @@ V_fixture_min = 0.00
 V_fixture_max = 0.00
 | time              V(typ)       V(min)       V(max)
    0.0000e+00   5.8109e-01   5.4812e-01   6.1668e-01
-   3.4260e-10   5.8109e-01   5.4812e-01   6.1668e-01
-   3.6260e-10   5.8109e-01   5.4812e-01   6.1668e-01
-   3.9400e-10   5.8109e-01   5.4812e-01   6.1669e-01
-   4.1000e-10   5.8109e-01   5.4812e-01   6.1666e-01
-   4.2000e-10   5.8109e-01   5.4812e-01   6.1660e-01
-   4.2200e-10   5.8109e-01   5.4812e-01   6.1659e-01
-   4.2600e-10   5.8109e-01   5.4812e-01   6.1655e-01
-   4.3400e-10   5.8109e-01   5.4812e-01   6.1648e-01
-   4.5000e-10   5.8109e-01   5.4812e-01   6.1651e-01
-   4.6875e-10   5.8109e-01   5.4812e-01   6.1738e-01
-   4.8092e-10   5.8109e-01   5.4812e-01   6.1861e-01
-   4.9438e-10   5.8110e-01   5.4812e-01   6.1970e-01
-   5.0770e-10   5.8110e-01   5.4812e-01   6.1613e-01
-   5.2260e-10   5.8110e-01   5.4812e-01   5.9684e-01
-   5.3677e-10   5.8110e-01   5.4812e-01   5.5435e-01
-   5.4262e-10   5.8110e-01   5.4812e-01   5.2004e-01
-   5.5229e-10   5.8109e-01   5.4812e-01   4.6333e-01
-   5.6156e-10   5.8108e-01   5.4812e-01   3.8998e-01
-   5.6600e-10   5.8107e-01   5.4812e-01   3.5492e-01
-   5.7753e-10   5.8104e-01   5.4812e-01   2.6735e-01
-   5.8156e-10   5.8103e-01   5.4812e-01   2.4001e-01
-   5.8961e-10   5.8100e-01   5.4812e-01   1.8548e-01
-   6.0156e-10   5.8095e-01   5.4812e-01   1.2536e-01
-   6.0394e-10   5.8096e-01   5.4812e-01   1.1342e-01
-   6.2027e-10   5.8101e-01   5.4812e-01   7.0277e-02
-   6.2156e-10   5.8101e-01   5.4812e-01   6.8552e-02
-   6.4027e-10   5.8152e-01   5.4812e-01   4.3517e-02
-   6.4156e-10   5.8155e-01   5.4812e-01   4.2490e-02
-   6.5915e-10   5.8255e-01   5.4812e-01   2.8483e-02
-   6.6156e-10   5.8269e-01   5.4812e-01   2.7302e-02
-   6.7915e-10   5.8359e-01   5.4812e-01   1.8716e-02
-   6.8156e-10   5.8371e-01   5.4812e-01   1.7954e-02
-   6.9915e-10   5.8076e-01   5.4813e-01   1.2418e-02
-   7.0156e-10   5.8035e-01   5.4813e-01   1.1928e-02
-   7.1915e-10   5.6538e-01   5.4813e-01   8.3626e-03
-   7.2156e-10   5.6332e-01   5.4813e-01   8.0321e-03
-   7.3915e-10   5.3343e-01   5.4813e-01   5.6290e-03
-   7.4156e-10   5.2932e-01   5.4813e-01   5.4104e-03
-   7.5826e-10   4.7788e-01   5.4813e-01   3.9015e-03
-   7.5915e-10   4.7312e-01   5.4813e-01   3.8215e-03
-   7.7628e-10   3.8094e-01   5.4812e-01   2.7616e-03
-   7.7915e-10   3.6281e-01   5.4812e-01   2.5846e-03
-   7.9102e-10   2.8760e-01   5.4811e-01   2.0947e-03
-   7.9915e-10   2.4288e-01   5.4810e-01   1.7595e-03
-   8.0576e-10   2.0651e-01   5.4809e-01   1.5719e-03
-   8.1797e-10   1.4934e-01   5.4806e-01   1.2252e-03
-   8.1915e-10   1.4517e-01   5.4806e-01   1.1920e-03
-   8.3341e-10   9.4431e-02   5.4802e-01   9.2125e-04
-   8.3915e-10   8.2488e-02   5.4801e-01   8.1225e-04
-   8.5006e-10   5.9794e-02   5.4798e-01   6.6958e-04
-   8.5915e-10   4.9556e-02   5.4800e-01   5.5067e-04
-   8.7006e-10   3.7271e-02   5.4803e-01   4.5508e-04
-   8.7915e-10   3.1099e-02   5.4817e-01   3.7541e-04
-   8.9006e-10   2.3692e-02   5.4834e-01   3.0953e-04
-   8.9915e-10   1.9896e-02   5.4862e-01   2.5464e-04
-   9.1006e-10   1.5342e-02   5.4896e-01   2.1044e-04
-   9.1915e-10   1.2956e-02   5.4933e-01   1.7362e-04
-   9.3006e-10   1.0094e-02   5.4977e-01   1.4320e-04
-   9.3915e-10   8.5740e-03   5.5016e-01   1.1786e-04
-   9.5006e-10   6.7502e-03   5.5063e-01   9.7387e-05
-   9.5915e-10   5.7501e-03   5.5065e-01   8.0330e-05
-   9.7000e-10   4.5563e-03   5.5066e-01   6.6382e-05
-   9.9000e-10   3.0991e-03   5.4658e-01   4.5160e-05
-   1.0100e-09   2.1133e-03   5.3362e-01   3.0784e-05
-   1.0300e-09   1.4487e-03   5.1250e-01   2.0954e-05
-   1.0500e-09   9.9293e-04   4.8546e-01   1.4315e-05
-   1.0700e-09   6.8311e-04   4.4248e-01   9.7536e-06
-   1.0900e-09   4.6925e-04   3.6709e-01   6.6935e-06
-   1.1100e-09   3.2346e-04   2.6927e-01   4.5697e-06
-   1.1263e-09   2.4089e-04   1.9639e-01   3.3403e-06
-   1.1301e-09   2.2214e-04   1.8353e-01   3.1628e-06
-   1.1431e-09   1.7742e-04   1.3855e-01   2.5272e-06
-   1.1501e-09   1.5336e-04   1.1973e-01   2.1674e-06
-   1.1583e-09   1.3363e-04   9.7529e-02   1.7433e-06
-   1.1701e-09   1.0550e-04   7.4677e-02   1.5310e-06
-   1.1753e-09   9.6970e-05   6.4479e-02   1.4498e-06
-   1.1953e-09   6.7000e-05   4.0708e-02   8.9795e-07
-   1.2153e-09   4.6178e-05   2.6660e-02   7.7265e-07
-   1.2353e-09   3.1975e-05   1.7508e-02   4.3550e-07
-   1.2553e-09   2.2068e-05   1.1463e-02   4.5872e-07
-   1.2753e-09   1.5335e-05   7.5277e-03   2.2190e-07
-   1.2953e-09   1.0613e-05   4.9822e-03   3.1263e-07
-   1.3153e-09   7.4215e-06   3.3304e-03   1.2442e-07
-   1.3353e-09   5.1655e-06   2.2465e-03   2.4433e-07
-   1.3553e-09   3.6528e-06   1.5276e-03   8.0351e-08
-   1.3753e-09   2.5724e-06   1.0460e-03   2.1179e-07
-   1.3953e-09   1.8555e-06   7.1995e-04   6.1211e-08
-   1.4153e-09   1.3369e-06   4.9812e-04   1.9573e-07
-   1.4353e-09   9.9632e-07   3.4572e-04   5.3654e-08
-   1.4553e-09   7.4746e-07   2.4099e-04   1.8725e-07
-   1.4753e-09   5.8481e-07   1.6828e-04   5.1464e-08
-   1.4953e-09   4.6596e-07   1.1804e-04   1.8223e-07
-   1.5153e-09   3.8708e-07   8.2883e-05   5.1742e-08
-   1.5353e-09   3.3140e-07   5.8535e-05   1.7881e-07
-   1.5553e-09   2.9170e-07   4.1376e-05   5.3135e-08
-   1.5953e-09   2.4547e-07   2.1052e-05   5.5008e-08
-   1.6353e-09   2.2293e-07   1.1034e-05   5.7066e-08
-   1.7553e-09   2.0372e-07   2.3023e-06   6.3277e-08
-   2.1000e-09   2.0573e-07   8.1720e-07   1.7093e-07
+   2.2541e-10   5.8109e-01   5.4812e-01   6.1668e-01
+   2.4541e-10   5.8109e-01   5.4812e-01   6.1667e-01
+   2.6541e-10   5.8109e-01   5.4812e-01   6.1663e-01
+   2.8541e-10   5.8110e-01   5.4812e-01   6.1656e-01
+   3.0541e-10   5.8110e-01   5.4812e-01   6.1671e-01
+   3.2541e-10   5.8110e-01   5.4812e-01   6.1741e-01
+   3.4541e-10   5.8108e-01   5.4812e-01   6.1293e-01
+   3.6541e-10   5.8105e-01   5.4812e-01   5.9106e-01
+   3.7852e-10   5.8102e-01   5.4813e-01   5.5942e-01
+   3.8000e-10   5.8102e-01   5.4813e-01   5.5455e-01
+   3.8137e-10   5.8102e-01   5.4813e-01   5.4930e-01
+   3.8410e-10   5.8101e-01   5.4813e-01   5.3758e-01
+   3.8957e-10   5.8100e-01   5.4813e-01   5.0614e-01
+   3.9799e-10   5.8099e-01   5.4813e-01   4.4118e-01
+   4.0924e-10   5.8099e-01   5.4813e-01   3.4419e-01
+   4.1948e-10   5.8099e-01   5.4813e-01   2.6076e-01
+   4.2000e-10   5.8099e-01   5.4813e-01   2.5676e-01
+   4.2104e-10   5.8099e-01   5.4813e-01   2.4884e-01
+   4.2311e-10   5.8100e-01   5.4813e-01   2.3317e-01
+   4.2600e-10   5.8101e-01   5.4813e-01   2.1222e-01
+   4.2726e-10   5.8103e-01   5.4813e-01   2.0309e-01
+   4.3400e-10   5.8110e-01   5.4813e-01   1.6081e-01
+   4.3555e-10   5.8115e-01   5.4813e-01   1.5106e-01
+   4.5000e-10   5.8158e-01   5.4813e-01   9.3327e-02
+   4.5215e-10   5.8168e-01   5.4813e-01   8.4748e-02
+   4.7000e-10   5.8250e-01   5.4812e-01   5.3314e-02
+   4.7215e-10   5.8230e-01   5.4812e-01   4.9535e-02
+   4.9000e-10   5.8064e-01   5.4811e-01   3.3531e-02
+   4.9058e-10   5.8021e-01   5.4811e-01   3.3014e-02
+   5.0860e-10   5.6683e-01   5.4809e-01   2.2436e-02
+   5.1000e-10   5.6579e-01   5.4809e-01   2.1913e-02
+   5.2689e-10   5.4112e-01   5.4807e-01   1.5623e-02
+   5.2860e-10   5.3754e-01   5.4807e-01   1.4988e-02
+   5.4456e-10   5.0401e-01   5.4805e-01   1.1023e-02
+   5.4860e-10   4.8875e-01   5.4805e-01   1.0022e-02
+   5.6216e-10   4.3737e-01   5.4804e-01   7.8295e-03
+   5.6860e-10   3.9941e-01   5.4804e-01   6.7897e-03
+   5.7499e-10   3.6166e-01   5.4804e-01   6.0823e-03
+   5.8843e-10   2.7138e-01   5.4805e-01   4.5970e-03
+   5.8860e-10   2.7040e-01   5.4805e-01   4.5787e-03
+   6.0298e-10   1.8483e-01   5.4809e-01   3.5263e-03
+   6.0860e-10   1.5983e-01   5.4811e-01   3.1153e-03
+   6.1000e-10   1.5358e-01   5.4811e-01   3.0445e-03
+   6.1845e-10   1.1599e-01   5.4821e-01   2.6185e-03
+   6.2860e-10   8.7989e-02   5.4833e-01   2.1067e-03
+   6.3000e-10   8.4115e-02   5.4834e-01   2.0595e-03
+   6.3845e-10   6.0809e-02   5.4856e-01   1.7761e-03
+   6.4860e-10   4.7495e-02   5.4883e-01   1.4355e-03
+   6.5000e-10   4.5653e-02   5.4886e-01   1.4029e-03
+   6.5766e-10   3.5609e-02   5.4918e-01   1.2253e-03
+   6.6860e-10   2.8532e-02   5.4964e-01   9.7158e-04
+   6.7000e-10   2.7624e-02   5.4970e-01   9.4988e-04
+   6.7766e-10   2.2671e-02   5.4985e-01   8.3157e-04
+   6.8860e-10   1.8349e-02   5.5006e-01   6.6252e-04
+   6.9000e-10   1.7794e-02   5.5009e-01   6.4750e-04
+   6.9766e-10   1.4768e-02   5.4862e-01   5.6557e-04
+   7.1000e-10   1.1776e-02   5.4624e-01   4.3851e-04
+   7.1766e-10   9.9196e-03   5.4076e-01   3.8398e-04
+   7.3000e-10   7.9289e-03   5.3192e-01   2.9912e-04
+   7.3766e-10   6.6941e-03   5.2294e-01   2.6126e-04
+   7.5000e-10   5.3846e-03   5.0845e-01   2.0256e-04
+   7.5766e-10   4.5724e-03   4.9816e-01   1.7742e-04
+   7.7000e-10   3.6758e-03   4.8157e-01   1.3827e-04
+   7.7766e-10   3.1197e-03   4.6839e-01   1.2066e-04
+   7.9000e-10   2.5165e-03   4.4714e-01   9.3829e-05
+   7.9766e-10   2.1423e-03   4.2863e-01   8.2102e-05
+   8.0695e-10   1.8290e-03   4.0616e-01   6.7873e-05
+   8.1766e-10   1.4677e-03   3.6856e-01   5.5303e-05
+   8.2433e-10   1.3149e-03   3.4514e-01   4.8530e-05
+   8.3766e-10   1.0096e-03   2.8219e-01   3.7672e-05
+   8.4236e-10   9.3508e-04   2.5996e-01   3.4763e-05
+   8.5807e-10   6.8854e-04   1.8559e-01   2.5361e-05
+   8.7351e-10   5.2161e-04   1.3115e-01   1.9060e-05
+   8.7766e-10   4.7683e-04   1.2095e-01   1.7497e-05
+   8.8730e-10   4.0497e-04   9.7207e-02   1.4727e-05
+   8.9766e-10   3.2779e-04   7.8215e-02   1.1858e-05
+   9.0296e-10   3.0065e-04   6.8488e-02   1.0864e-05
+   9.1931e-10   2.1966e-04   4.7217e-02   7.9447e-06
+   9.3931e-10   1.5124e-04   2.9543e-02   5.3976e-06
+   9.5931e-10   1.0390e-04   1.8003e-02   3.7445e-06
+   9.7931e-10   7.2165e-05   1.1094e-02   2.5551e-06
+   9.9931e-10   4.9966e-05   7.1159e-03   1.7998e-06
+   1.0193e-09   3.4497e-05   4.6322e-03   1.2413e-06
+   1.0393e-09   2.3751e-05   3.0865e-03   8.9846e-07
+   1.0593e-09   1.6458e-05   2.0821e-03   6.3423e-07
+   1.0793e-09   1.1345e-05   1.4243e-03   4.8025e-07
+   1.0993e-09   7.9167e-06   9.7904e-04   3.5393e-07
+   1.1193e-09   5.4730e-06   6.7800e-04   2.8585e-07
+   1.1393e-09   3.8698e-06   4.7001e-04   2.2468e-07
+   1.1593e-09   2.6932e-06   3.2734e-04   1.9524e-07
+   1.1793e-09   1.9514e-06   2.2786e-04   1.6523e-07
+   1.1993e-09   1.3773e-06   1.5919e-04   1.5284e-07
+   1.2193e-09   1.0413e-06   1.1111e-04   1.3802e-07
+   1.2393e-09   7.5452e-07   7.7838e-05   1.3287e-07
+   1.2593e-09   6.0908e-07   5.4481e-05   1.2565e-07
+   1.2793e-09   4.5985e-07   3.8306e-05   1.2337e-07
+   1.3193e-09   3.2073e-07   1.9055e-05   1.1879e-07
+   1.4193e-09   2.3599e-07   3.7803e-06   1.1630e-07
+   2.1000e-09   2.1015e-07   7.3970e-07   1.1611e-07
 |
 [Rising Waveform]
 R_fixture = 50
@@ -492,105 +492,105 @@ V_fixture = 1.20
 V_fixture_min = 1.14
 V_fixture_max = 1.26
 | time              V(typ)       V(min)       V(max)
-   0.0000e+00   6.2882e-01   5.9578e-01   6.5596e-01
-   5.0000e-11   6.2887e-01   5.9582e-01   6.5601e-01
-   1.2364e-10   6.2891e-01   5.9585e-01   6.5604e-01
-   2.0364e-10   6.2892e-01   5.9586e-01   6.5605e-01
-   3.3465e-10   6.2893e-01   5.9586e-01   6.5606e-01
-   3.7465e-10   6.2893e-01   5.9586e-01   6.5605e-01
-   3.9400e-10   6.2893e-01   5.9586e-01   6.5604e-01
-   4.1000e-10   6.2893e-01   5.9586e-01   6.5608e-01
-   4.2000e-10   6.2893e-01   5.9586e-01   6.5614e-01
-   4.3400e-10   6.2893e-01   5.9586e-01   6.5625e-01
-   4.4796e-10   6.2893e-01   5.9586e-01   6.5605e-01
-   4.6299e-10   6.2893e-01   5.9586e-01   6.5495e-01
-   4.7866e-10   6.2893e-01   5.9586e-01   6.5325e-01
-   4.9465e-10   6.2893e-01   5.9586e-01   6.5469e-01
-   5.1241e-10   6.2892e-01   5.9586e-01   6.6959e-01
-   5.2786e-10   6.2892e-01   5.9586e-01   6.9767e-01
-   5.4454e-10   6.2892e-01   5.9586e-01   7.5856e-01
-   5.5960e-10   6.2893e-01   5.9586e-01   8.6467e-01
-   5.6364e-10   6.2893e-01   5.9586e-01   8.9938e-01
-   5.7131e-10   6.2896e-01   5.9586e-01   9.6514e-01
-   5.8319e-10   6.2900e-01   5.9586e-01   1.0453e+00
-   5.9565e-10   6.2905e-01   5.9586e-01   1.1091e+00
-   6.0364e-10   6.2908e-01   5.9586e-01   1.1420e+00
-   6.1007e-10   6.2902e-01   5.9586e-01   1.1684e+00
-   6.2364e-10   6.2889e-01   5.9586e-01   1.1982e+00
-   6.3007e-10   6.2857e-01   5.9586e-01   1.2123e+00
-   6.4364e-10   6.2789e-01   5.9586e-01   1.2237e+00
-   6.5007e-10   6.2731e-01   5.9586e-01   1.2290e+00
-   6.6364e-10   6.2610e-01   5.9586e-01   1.2361e+00
-   6.7007e-10   6.2592e-01   5.9586e-01   1.2394e+00
-   6.8364e-10   6.2556e-01   5.9586e-01   1.2439e+00
-   6.9007e-10   6.2749e-01   5.9586e-01   1.2461e+00
-   7.0364e-10   6.3158e-01   5.9586e-01   1.2491e+00
-   7.1007e-10   6.3814e-01   5.9586e-01   1.2506e+00
-   7.2364e-10   6.5200e-01   5.9586e-01   1.2526e+00
-   7.3007e-10   6.6402e-01   5.9586e-01   1.2536e+00
-   7.4076e-10   6.8403e-01   5.9586e-01   1.2547e+00
-   7.5007e-10   7.1826e-01   5.9586e-01   1.2556e+00
-   7.5924e-10   7.5200e-01   5.9586e-01   1.2563e+00
-   7.7007e-10   8.1662e-01   5.9585e-01   1.2570e+00
-   7.7695e-10   8.5773e-01   5.9585e-01   1.2573e+00
-   7.9007e-10   9.3895e-01   5.9586e-01   1.2580e+00
-   7.9108e-10   9.4521e-01   5.9586e-01   1.2580e+00
-   8.0440e-10   1.0099e+00   5.9587e-01   1.2584e+00
-   8.1007e-10   1.0324e+00   5.9588e-01   1.2586e+00
-   8.1839e-10   1.0655e+00   5.9590e-01   1.2588e+00
-   8.3007e-10   1.1040e+00   5.9593e-01   1.2590e+00
-   8.3372e-10   1.1160e+00   5.9594e-01   1.2591e+00
-   8.5007e-10   1.1479e+00   5.9599e-01   1.2593e+00
-   8.5372e-10   1.1551e+00   5.9599e-01   1.2594e+00
-   8.7000e-10   1.1687e+00   5.9600e-01   1.2596e+00
-   8.7372e-10   1.1718e+00   5.9597e-01   1.2596e+00
-   8.9000e-10   1.1796e+00   5.9581e-01   1.2597e+00
-   8.9372e-10   1.1814e+00   5.9570e-01   1.2597e+00
-   9.1000e-10   1.1863e+00   5.9518e-01   1.2598e+00
-   9.1372e-10   1.1874e+00   5.9499e-01   1.2598e+00
-   9.3000e-10   1.1907e+00   5.9414e-01   1.2599e+00
-   9.3372e-10   1.1914e+00   5.9394e-01   1.2599e+00
-   9.5000e-10   1.1936e+00   5.9303e-01   1.2599e+00
-   9.5372e-10   1.1942e+00   5.9294e-01   1.2599e+00
-   9.7000e-10   1.1956e+00   5.9252e-01   1.2599e+00
-   9.7372e-10   1.1960e+00   5.9284e-01   1.2599e+00
-   9.9000e-10   1.1970e+00   5.9422e-01   1.2600e+00
-   9.9372e-10   1.1972e+00   5.9557e-01   1.2600e+00
-   1.0100e-09   1.1979e+00   6.0151e-01   1.2600e+00
-   1.0137e-09   1.1981e+00   6.0466e-01   1.2600e+00
-   1.0300e-09   1.1986e+00   6.1846e-01   1.2600e+00
-   1.0337e-09   1.1987e+00   6.2341e-01   1.2600e+00
-   1.0500e-09   1.1990e+00   6.4509e-01   1.2600e+00
-   1.0537e-09   1.1991e+00   6.5345e-01   1.2600e+00
-   1.0700e-09   1.1993e+00   6.9005e-01   1.2600e+00
-   1.0737e-09   1.1994e+00   7.0502e-01   1.2600e+00
-   1.0900e-09   1.1995e+00   7.7059e-01   1.2600e+00
-   1.0937e-09   1.1996e+00   7.8892e-01   1.2600e+00
-   1.1100e-09   1.1997e+00   8.6915e-01   1.2600e+00
-   1.1291e-09   1.1998e+00   9.4857e-01   1.2600e+00
-   1.1447e-09   1.1998e+00   9.9997e-01   1.2600e+00
-   1.1625e-09   1.1999e+00   1.0498e+00   1.2600e+00
-   1.1799e-09   1.1999e+00   1.0856e+00   1.2600e+00
-   1.1999e-09   1.1999e+00   1.1080e+00   1.2600e+00
-   1.2199e-09   1.2000e+00   1.1194e+00   1.2600e+00
-   1.2399e-09   1.2000e+00   1.1265e+00   1.2600e+00
-   1.2599e-09   1.2000e+00   1.1308e+00   1.2600e+00
-   1.2799e-09   1.2000e+00   1.1337e+00   1.2600e+00
-   1.2999e-09   1.2000e+00   1.1357e+00   1.2600e+00
-   1.3199e-09   1.2000e+00   1.1370e+00   1.2600e+00
-   1.3399e-09   1.2000e+00   1.1379e+00   1.2600e+00
-   1.3599e-09   1.2000e+00   1.1386e+00   1.2600e+00
-   1.3799e-09   1.2000e+00   1.1390e+00   1.2600e+00
-   1.3999e-09   1.2000e+00   1.1393e+00   1.2600e+00
-   1.4199e-09   1.2000e+00   1.1395e+00   1.2600e+00
-   1.4399e-09   1.2000e+00   1.1397e+00   1.2600e+00
-   1.4599e-09   1.2000e+00   1.1398e+00   1.2600e+00
-   1.4799e-09   1.2000e+00   1.1398e+00   1.2600e+00
-   1.4999e-09   1.2000e+00   1.1399e+00   1.2600e+00
-   1.5199e-09   1.2000e+00   1.1399e+00   1.2600e+00
-   1.5599e-09   1.2000e+00   1.1400e+00   1.2600e+00
-   1.6399e-09   1.2000e+00   1.1400e+00   1.2600e+00
-   1.7599e-09   1.2000e+00   1.1400e+00   1.2600e+00
+   0.0000e+00   6.2882e-01   5.9579e-01   6.5596e-01
+   3.4000e-11   6.2886e-01   5.9581e-01   6.5600e-01
+   9.0000e-11   6.2890e-01   5.9584e-01   6.5603e-01
+   1.6541e-10   6.2892e-01   5.9586e-01   6.5605e-01
+   2.4541e-10   6.2892e-01   5.9586e-01   6.5605e-01
+   2.6541e-10   6.2892e-01   5.9586e-01   6.5609e-01
+   2.8541e-10   6.2892e-01   5.9586e-01   6.5619e-01
+   3.0541e-10   6.2892e-01   5.9586e-01   6.5614e-01
+   3.2541e-10   6.2892e-01   5.9586e-01   6.5492e-01
+   3.4541e-10   6.2892e-01   5.9586e-01   6.5257e-01
+   3.6541e-10   6.2894e-01   5.9586e-01   6.6791e-01
+   3.7840e-10   6.2897e-01   5.9586e-01   7.1426e-01
+   3.8000e-10   6.2897e-01   5.9586e-01   7.2350e-01
+   3.8136e-10   6.2898e-01   5.9586e-01   7.3229e-01
+   3.8408e-10   6.2899e-01   5.9586e-01   7.5085e-01
+   3.8952e-10   6.2901e-01   5.9586e-01   7.9291e-01
+   3.9733e-10   6.2903e-01   5.9586e-01   8.6218e-01
+   4.0850e-10   6.2906e-01   5.9586e-01   9.6994e-01
+   4.1859e-10   6.2908e-01   5.9586e-01   1.0581e+00
+   4.2000e-10   6.2909e-01   5.9586e-01   1.0685e+00
+   4.2190e-10   6.2909e-01   5.9586e-01   1.0810e+00
+   4.2571e-10   6.2909e-01   5.9586e-01   1.1038e+00
+   4.3333e-10   6.2910e-01   5.9586e-01   1.1389e+00
+   4.3400e-10   6.2910e-01   5.9586e-01   1.1408e+00
+   4.4856e-10   6.2898e-01   5.9586e-01   1.1823e+00
+   4.5000e-10   6.2897e-01   5.9586e-01   1.1844e+00
+   4.6856e-10   6.2798e-01   5.9586e-01   1.2119e+00
+   4.7000e-10   6.2791e-01   5.9586e-01   1.2131e+00
+   4.8726e-10   6.2572e-01   5.9586e-01   1.2278e+00
+   4.9000e-10   6.2538e-01   5.9586e-01   1.2292e+00
+   5.0726e-10   6.2446e-01   5.9586e-01   1.2386e+00
+   5.1000e-10   6.2431e-01   5.9586e-01   1.2396e+00
+   5.2680e-10   6.3572e-01   5.9587e-01   1.2454e+00
+   5.2726e-10   6.3697e-01   5.9587e-01   1.2456e+00
+   5.4427e-10   6.8327e-01   5.9589e-01   1.2496e+00
+   5.4726e-10   7.0061e-01   5.9590e-01   1.2502e+00
+   5.6166e-10   7.8413e-01   5.9592e-01   1.2525e+00
+   5.6726e-10   8.2764e-01   5.9593e-01   1.2534e+00
+   5.7480e-10   8.8634e-01   5.9594e-01   1.2542e+00
+   5.8726e-10   9.8113e-01   5.9595e-01   1.2555e+00
+   5.8821e-10   9.8836e-01   5.9595e-01   1.2556e+00
+   6.0383e-10   1.0765e+00   5.9596e-01   1.2567e+00
+   6.0726e-10   1.0868e+00   5.9596e-01   1.2569e+00
+   6.1940e-10   1.1234e+00   5.9596e-01   1.2575e+00
+   6.2726e-10   1.1349e+00   5.9597e-01   1.2579e+00
+   6.3940e-10   1.1527e+00   5.9596e-01   1.2583e+00
+   6.4726e-10   1.1592e+00   5.9595e-01   1.2586e+00
+   6.5000e-10   1.1615e+00   5.9595e-01   1.2586e+00
+   6.5940e-10   1.1693e+00   5.9588e-01   1.2588e+00
+   6.6726e-10   1.1733e+00   5.9582e-01   1.2590e+00
+   6.7000e-10   1.1747e+00   5.9580e-01   1.2591e+00
+   6.7940e-10   1.1794e+00   5.9557e-01   1.2592e+00
+   6.8726e-10   1.1821e+00   5.9539e-01   1.2593e+00
+   6.9000e-10   1.1830e+00   5.9532e-01   1.2594e+00
+   6.9940e-10   1.1862e+00   5.9486e-01   1.2595e+00
+   7.0726e-10   1.1879e+00   5.9448e-01   1.2595e+00
+   7.1000e-10   1.1885e+00   5.9434e-01   1.2596e+00
+   7.1940e-10   1.1906e+00   5.9358e-01   1.2596e+00
+   7.3000e-10   1.1922e+00   5.9273e-01   1.2597e+00
+   7.3940e-10   1.1936e+00   5.9267e-01   1.2597e+00
+   7.5000e-10   1.1946e+00   5.9260e-01   1.2598e+00
+   7.5940e-10   1.1956e+00   5.9661e-01   1.2598e+00
+   7.7000e-10   1.1963e+00   6.0113e-01   1.2599e+00
+   7.7940e-10   1.1970e+00   6.1380e-01   1.2599e+00
+   7.9000e-10   1.1975e+00   6.2808e-01   1.2599e+00
+   7.9940e-10   1.1979e+00   6.5088e-01   1.2599e+00
+   8.0894e-10   1.1982e+00   6.7401e-01   1.2599e+00
+   8.1940e-10   1.1986e+00   7.1108e-01   1.2599e+00
+   8.2647e-10   1.1987e+00   7.3614e-01   1.2600e+00
+   8.3940e-10   1.1990e+00   8.0367e-01   1.2600e+00
+   8.4551e-10   1.1991e+00   8.3561e-01   1.2600e+00
+   8.5940e-10   1.1993e+00   9.2742e-01   1.2600e+00
+   8.6091e-10   1.1993e+00   9.3740e-01   1.2600e+00
+   8.7550e-10   1.1995e+00   1.0232e+00   1.2600e+00
+   8.7940e-10   1.1995e+00   1.0368e+00   1.2600e+00
+   8.8924e-10   1.1996e+00   1.0713e+00   1.2600e+00
+   8.9940e-10   1.1997e+00   1.0876e+00   1.2600e+00
+   9.0428e-10   1.1997e+00   1.0954e+00   1.2600e+00
+   9.2245e-10   1.1998e+00   1.1106e+00   1.2600e+00
+   9.4245e-10   1.1999e+00   1.1209e+00   1.2600e+00
+   9.6245e-10   1.1999e+00   1.1270e+00   1.2600e+00
+   9.8245e-10   1.1999e+00   1.1312e+00   1.2600e+00
+   1.0024e-09   1.1999e+00   1.1339e+00   1.2600e+00
+   1.0224e-09   1.2000e+00   1.1358e+00   1.2600e+00
+   1.0424e-09   1.2000e+00   1.1371e+00   1.2600e+00
+   1.0624e-09   1.2000e+00   1.1380e+00   1.2600e+00
+   1.0824e-09   1.2000e+00   1.1386e+00   1.2600e+00
+   1.1024e-09   1.2000e+00   1.1390e+00   1.2600e+00
+   1.1224e-09   1.2000e+00   1.1393e+00   1.2600e+00
+   1.1424e-09   1.2000e+00   1.1395e+00   1.2600e+00
+   1.1624e-09   1.2000e+00   1.1397e+00   1.2600e+00
+   1.1824e-09   1.2000e+00   1.1398e+00   1.2600e+00
+   1.2024e-09   1.2000e+00   1.1398e+00   1.2600e+00
+   1.2224e-09   1.2000e+00   1.1399e+00   1.2600e+00
+   1.2424e-09   1.2000e+00   1.1399e+00   1.2600e+00
+   1.2624e-09   1.2000e+00   1.1399e+00   1.2600e+00
+   1.2824e-09   1.2000e+00   1.1400e+00   1.2600e+00
+   1.3224e-09   1.2000e+00   1.1400e+00   1.2600e+00
+   1.4224e-09   1.2000e+00   1.1400e+00   1.2600e+00
    2.1000e-09   1.2000e+00   1.1400e+00   1.2600e+00
 |
 [Falling Waveform]
@@ -600,105 +600,105 @@ V_fixture_min = 1.14
 V_fixture_max = 1.26
 | time              V(typ)       V(min)       V(max)
    0.0000e+00   1.2000e+00   1.1400e+00   1.2600e+00
-   3.6260e-10   1.2000e+00   1.1400e+00   1.2600e+00
-   4.2000e-10   1.2000e+00   1.1400e+00   1.2600e+00
-   4.2600e-10   1.2000e+00   1.1400e+00   1.2600e+00
-   4.3400e-10   1.2000e+00   1.1400e+00   1.2600e+00
-   4.6875e-10   1.2000e+00   1.1400e+00   1.2594e+00
-   4.8092e-10   1.2000e+00   1.1400e+00   1.2596e+00
-   4.9438e-10   1.2000e+00   1.1400e+00   1.2609e+00
-   5.0770e-10   1.2000e+00   1.1400e+00   1.2643e+00
-   5.2260e-10   1.2000e+00   1.1400e+00   1.2703e+00
-   5.3687e-10   1.2000e+00   1.1400e+00   1.2706e+00
-   5.5239e-10   1.2000e+00   1.1400e+00   1.2530e+00
-   5.6595e-10   1.2000e+00   1.1400e+00   1.2175e+00
-   5.7735e-10   1.2000e+00   1.1400e+00   1.1654e+00
-   5.8944e-10   1.2000e+00   1.1400e+00   1.0850e+00
-   6.0365e-10   1.2000e+00   1.1400e+00   9.8279e-01
-   6.1999e-10   1.1998e+00   1.1400e+00   8.8805e-01
-   6.3996e-10   1.1997e+00   1.1400e+00   8.1273e-01
-   6.4156e-10   1.1996e+00   1.1400e+00   8.0907e-01
-   6.5996e-10   1.1997e+00   1.1400e+00   7.6725e-01
-   6.6156e-10   1.1997e+00   1.1400e+00   7.6487e-01
-   6.7996e-10   1.2006e+00   1.1400e+00   7.3762e-01
-   6.8156e-10   1.2007e+00   1.1400e+00   7.3596e-01
-   6.9996e-10   1.2035e+00   1.1400e+00   7.1694e-01
-   7.0156e-10   1.2038e+00   1.1400e+00   7.1573e-01
-   7.1996e-10   1.2083e+00   1.1400e+00   7.0192e-01
-   7.2156e-10   1.2087e+00   1.1400e+00   7.0103e-01
-   7.3996e-10   1.2101e+00   1.1400e+00   6.9076e-01
-   7.4156e-10   1.2103e+00   1.1400e+00   6.9008e-01
-   7.5825e-10   1.2004e+00   1.1400e+00   6.8307e-01
-   7.5996e-10   1.1981e+00   1.1400e+00   6.8236e-01
-   7.7626e-10   1.1764e+00   1.1400e+00   6.7718e-01
-   7.7996e-10   1.1690e+00   1.1400e+00   6.7601e-01
-   7.9099e-10   1.1469e+00   1.1400e+00   6.7335e-01
-   7.9996e-10   1.1164e+00   1.1400e+00   6.7119e-01
-   8.0573e-10   1.0967e+00   1.1400e+00   6.7014e-01
-   8.1794e-10   1.0361e+00   1.1400e+00   6.6790e-01
-   8.1996e-10   1.0250e+00   1.1400e+00   6.6754e-01
-   8.3337e-10   9.5109e-01   1.1400e+00   6.6568e-01
-   8.3996e-10   9.1876e-01   1.1400e+00   6.6476e-01
-   8.5002e-10   8.6934e-01   1.1400e+00   6.6370e-01
-   8.5996e-10   8.3347e-01   1.1399e+00   6.6266e-01
-   8.7002e-10   7.9716e-01   1.1399e+00   6.6185e-01
-   8.7996e-10   7.7332e-01   1.1398e+00   6.6106e-01
-   8.9002e-10   7.4919e-01   1.1398e+00   6.6045e-01
-   8.9996e-10   7.3312e-01   1.1398e+00   6.5985e-01
-   9.1002e-10   7.1684e-01   1.1397e+00   6.5939e-01
-   9.1996e-10   7.0556e-01   1.1397e+00   6.5893e-01
-   9.3002e-10   6.9414e-01   1.1397e+00   6.5858e-01
-   9.3996e-10   6.8603e-01   1.1399e+00   6.5824e-01
-   9.5002e-10   6.7781e-01   1.1401e+00   6.5797e-01
-   9.5996e-10   6.7186e-01   1.1407e+00   6.5771e-01
-   9.7002e-10   6.6585e-01   1.1414e+00   6.5751e-01
-   9.7996e-10   6.6144e-01   1.1427e+00   6.5731e-01
-   9.9002e-10   6.5697e-01   1.1440e+00   6.5716e-01
-   9.9996e-10   6.5366e-01   1.1458e+00   6.5701e-01
-   1.0100e-09   6.5031e-01   1.1476e+00   6.5689e-01
-   1.0300e-09   6.4528e-01   1.1508e+00   6.5669e-01
-   1.0500e-09   6.4145e-01   1.1484e+00   6.5654e-01
-   1.0700e-09   6.3852e-01   1.1354e+00   6.5642e-01
-   1.0900e-09   6.3628e-01   1.1144e+00   6.5633e-01
-   1.1100e-09   6.3457e-01   1.0884e+00   6.5627e-01
-   1.1263e-09   6.3350e-01   1.0563e+00   6.5622e-01
-   1.1300e-09   6.3326e-01   1.0447e+00   6.5622e-01
-   1.1430e-09   6.3260e-01   1.0040e+00   6.5619e-01
-   1.1500e-09   6.3225e-01   9.7539e-01   6.5618e-01
-   1.1582e-09   6.3193e-01   9.4219e-01   6.5616e-01
-   1.1700e-09   6.3148e-01   8.9148e-01   6.5615e-01
-   1.1752e-09   6.3132e-01   8.6935e-01   6.5614e-01
-   1.1900e-09   6.3088e-01   8.1415e-01   6.5613e-01
-   1.1952e-09   6.3077e-01   7.9491e-01   6.5612e-01
-   1.2100e-09   6.3043e-01   7.5389e-01   6.5611e-01
-   1.2152e-09   6.3034e-01   7.3959e-01   6.5611e-01
-   1.2352e-09   6.3001e-01   7.0100e-01   6.5610e-01
-   1.2552e-09   6.2976e-01   6.7372e-01   6.5609e-01
-   1.2752e-09   6.2956e-01   6.5387e-01   6.5608e-01
-   1.2952e-09   6.2942e-01   6.3920e-01   6.5608e-01
-   1.3152e-09   6.2930e-01   6.2828e-01   6.5607e-01
-   1.3352e-09   6.2922e-01   6.2015e-01   6.5607e-01
-   1.3552e-09   6.2915e-01   6.1409e-01   6.5607e-01
-   1.3752e-09   6.2910e-01   6.0959e-01   6.5606e-01
-   1.3952e-09   6.2906e-01   6.0623e-01   6.5606e-01
-   1.4152e-09   6.2903e-01   6.0371e-01   6.5606e-01
-   1.4352e-09   6.2900e-01   6.0183e-01   6.5606e-01
-   1.4552e-09   6.2899e-01   6.0040e-01   6.5606e-01
-   1.4752e-09   6.2897e-01   5.9933e-01   6.5606e-01
-   1.4952e-09   6.2896e-01   5.9851e-01   6.5606e-01
-   1.5152e-09   6.2895e-01   5.9789e-01   6.5606e-01
-   1.5352e-09   6.2895e-01   5.9742e-01   6.5606e-01
-   1.5552e-09   6.2894e-01   5.9706e-01   6.5606e-01
-   1.5752e-09   6.2894e-01   5.9678e-01   6.5606e-01
-   1.5952e-09   6.2894e-01   5.9657e-01   6.5606e-01
-   1.6152e-09   6.2894e-01   5.9641e-01   6.5606e-01
-   1.6352e-09   6.2893e-01   5.9628e-01   6.5606e-01
-   1.6552e-09   6.2893e-01   5.9619e-01   6.5606e-01
-   1.6952e-09   6.2893e-01   5.9606e-01   6.5606e-01
-   1.7352e-09   6.2893e-01   5.9598e-01   6.5606e-01
-   1.7752e-09   6.2893e-01   5.9594e-01   6.5606e-01
-   1.8952e-09   6.2893e-01   5.9588e-01   6.5606e-01
-   2.1000e-09   6.2893e-01   5.9587e-01   6.5606e-01
+   2.6541e-10   1.2000e+00   1.1400e+00   1.2600e+00
+   2.8541e-10   1.2000e+00   1.1400e+00   1.2600e+00
+   3.2541e-10   1.2000e+00   1.1400e+00   1.2597e+00
+   3.4541e-10   1.2000e+00   1.1400e+00   1.2629e+00
+   3.6541e-10   1.2000e+00   1.1400e+00   1.2707e+00
+   3.7825e-10   1.2000e+00   1.1400e+00   1.2718e+00
+   3.8000e-10   1.2000e+00   1.1400e+00   1.2711e+00
+   3.8135e-10   1.2000e+00   1.1400e+00   1.2702e+00
+   3.8404e-10   1.2000e+00   1.1400e+00   1.2680e+00
+   3.8944e-10   1.2000e+00   1.1400e+00   1.2610e+00
+   3.9788e-10   1.2000e+00   1.1400e+00   1.2442e+00
+   4.0800e-10   1.2000e+00   1.1400e+00   1.2121e+00
+   4.1857e-10   1.1999e+00   1.1400e+00   1.1593e+00
+   4.2000e-10   1.1999e+00   1.1400e+00   1.1505e+00
+   4.2171e-10   1.1999e+00   1.1400e+00   1.1393e+00
+   4.2514e-10   1.1999e+00   1.1400e+00   1.1162e+00
+   4.3200e-10   1.1999e+00   1.1400e+00   1.0666e+00
+   4.4572e-10   1.1997e+00   1.1400e+00   9.6812e-01
+   4.5000e-10   1.1997e+00   1.1400e+00   9.4431e-01
+   4.6572e-10   1.1999e+00   1.1400e+00   8.5682e-01
+   4.7000e-10   1.2000e+00   1.1400e+00   8.4265e-01
+   4.8495e-10   1.2021e+00   1.1400e+00   7.9312e-01
+   4.9000e-10   1.2028e+00   1.1400e+00   7.8334e-01
+   5.0495e-10   1.2078e+00   1.1400e+00   7.5436e-01
+   5.1000e-10   1.2094e+00   1.1400e+00   7.4793e-01
+   5.2495e-10   1.2120e+00   1.1400e+00   7.2886e-01
+   5.2686e-10   1.2123e+00   1.1400e+00   7.2715e-01
+   5.4442e-10   1.2012e+00   1.1400e+00   7.1129e-01
+   5.4495e-10   1.2004e+00   1.1400e+00   7.1080e-01
+   5.6159e-10   1.1753e+00   1.1400e+00   6.9970e-01
+   5.6495e-10   1.1689e+00   1.1400e+00   6.9745e-01
+   5.7417e-10   1.1514e+00   1.1400e+00   6.9284e-01
+   5.8495e-10   1.1268e+00   1.1400e+00   6.8744e-01
+   5.8737e-10   1.1213e+00   1.1400e+00   6.8652e-01
+   6.0194e-10   1.0736e+00   1.1399e+00   6.8100e-01
+   6.0495e-10   1.0598e+00   1.1399e+00   6.7986e-01
+   6.1688e-10   1.0054e+00   1.1399e+00   6.7643e-01
+   6.2495e-10   9.6355e-01   1.1399e+00   6.7411e-01
+   6.3612e-10   9.0571e-01   1.1398e+00   6.7168e-01
+   6.4495e-10   8.6569e-01   1.1398e+00   6.6975e-01
+   6.5000e-10   8.4284e-01   1.1398e+00   6.6891e-01
+   6.5605e-10   8.1545e-01   1.1398e+00   6.6791e-01
+   6.6495e-10   7.8819e-01   1.1399e+00   6.6644e-01
+   6.7000e-10   7.7274e-01   1.1399e+00   6.6580e-01
+   6.7605e-10   7.5423e-01   1.1403e+00   6.6504e-01
+   6.8495e-10   7.3778e-01   1.1408e+00   6.6392e-01
+   6.9000e-10   7.2845e-01   1.1411e+00   6.6344e-01
+   6.9605e-10   7.1728e-01   1.1420e+00   6.6287e-01
+   7.0495e-10   7.0681e-01   1.1434e+00   6.6202e-01
+   7.1000e-10   7.0087e-01   1.1442e+00   6.6165e-01
+   7.1605e-10   6.9376e-01   1.1458e+00   6.6122e-01
+   7.2495e-10   6.8654e-01   1.1480e+00   6.6057e-01
+   7.3000e-10   6.8245e-01   1.1493e+00   6.6030e-01
+   7.3605e-10   6.7755e-01   1.1504e+00   6.5997e-01
+   7.4495e-10   6.7232e-01   1.1519e+00   6.5948e-01
+   7.5000e-10   6.6935e-01   1.1528e+00   6.5927e-01
+   7.5605e-10   6.6580e-01   1.1510e+00   6.5902e-01
+   7.7000e-10   6.5969e-01   1.1469e+00   6.5849e-01
+   7.7605e-10   6.5705e-01   1.1414e+00   6.5830e-01
+   7.9000e-10   6.5243e-01   1.1287e+00   6.5790e-01
+   7.9605e-10   6.5043e-01   1.1211e+00   6.5776e-01
+   8.0695e-10   6.4769e-01   1.1073e+00   6.5751e-01
+   8.1605e-10   6.4540e-01   1.0947e+00   6.5734e-01
+   8.2433e-10   6.4380e-01   1.0832e+00   6.5720e-01
+   8.3605e-10   6.4155e-01   1.0660e+00   6.5703e-01
+   8.4237e-10   6.4062e-01   1.0568e+00   6.5695e-01
+   8.5605e-10   6.3860e-01   1.0343e+00   6.5679e-01
+   8.5807e-10   6.3837e-01   1.0310e+00   6.5677e-01
+   8.7352e-10   6.3663e-01   1.0005e+00   6.5664e-01
+   8.7605e-10   6.3634e-01   9.9439e-01   6.5662e-01
+   8.8730e-10   6.3537e-01   9.6708e-01   6.5653e-01
+   8.9605e-10   6.3461e-01   9.4098e-01   6.5648e-01
+   9.0296e-10   6.3415e-01   9.2033e-01   6.5644e-01
+   9.1605e-10   6.3328e-01   8.7590e-01   6.5638e-01
+   9.1931e-10   6.3312e-01   8.6481e-01   6.5637e-01
+   9.3931e-10   6.3214e-01   7.9742e-01   6.5629e-01
+   9.5931e-10   6.3139e-01   7.3973e-01   6.5623e-01
+   9.7931e-10   6.3082e-01   6.9562e-01   6.5619e-01
+   9.9931e-10   6.3038e-01   6.6456e-01   6.5616e-01
+   1.0193e-09   6.3004e-01   6.4399e-01   6.5614e-01
+   1.0393e-09   6.2978e-01   6.3044e-01   6.5612e-01
+   1.0593e-09   6.2958e-01   6.2121e-01   6.5610e-01
+   1.0793e-09   6.2943e-01   6.1471e-01   6.5609e-01
+   1.0993e-09   6.2931e-01   6.1000e-01   6.5608e-01
+   1.1193e-09   6.2922e-01   6.0654e-01   6.5608e-01
+   1.1393e-09   6.2915e-01   6.0396e-01   6.5607e-01
+   1.1593e-09   6.2910e-01   6.0202e-01   6.5607e-01
+   1.1793e-09   6.2906e-01   6.0055e-01   6.5607e-01
+   1.1993e-09   6.2903e-01   5.9944e-01   6.5607e-01
+   1.2193e-09   6.2901e-01   5.9859e-01   6.5606e-01
+   1.2393e-09   6.2899e-01   5.9795e-01   6.5606e-01
+   1.2593e-09   6.2897e-01   5.9746e-01   6.5606e-01
+   1.2793e-09   6.2896e-01   5.9708e-01   6.5606e-01
+   1.2993e-09   6.2895e-01   5.9679e-01   6.5606e-01
+   1.3393e-09   6.2894e-01   5.9641e-01   6.5606e-01
+   1.3793e-09   6.2894e-01   5.9618e-01   6.5606e-01
+   1.4393e-09   6.2893e-01   5.9601e-01   6.5606e-01
+   1.5993e-09   6.2893e-01   5.9588e-01   6.5606e-01
+   2.1000e-09   6.2893e-01   5.9586e-01   6.5606e-01
 |
 [Algorithmic Model]
 Executable Linux_gcc_64 sst_tx_ami.so sst_tx.ami

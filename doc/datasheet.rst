@@ -1103,7 +1103,8 @@ Board teams on another platform, or with an older runtime, build the library fro
 source with ``make ami``, which needs only g++ with C++17 and the parameter file
 ami/sst_tx_taps.txt. A newer compiler or glibc can raise the versions that the library asks for.
 
-The buffer figures at each corner, from one ``make ibis`` run (291 CPU s):
+The buffer figures at each corner, from one ``make ibis`` run on the schematic with the extracted
+output stage (168 CPU s):
 
 .. list-table::
    :header-rows: 1
@@ -1116,21 +1117,21 @@ The buffer figures at each corner, from one ``make ibis`` run (291 CPU s):
      - High level into 50 ohm to 0 V
    * - tt (typ)
      - 26 / 21
-     - 548.6 fF
-     - 69.5 ps
-     - 85.8 ps
+     - 548.4 fF
+     - 65.1 ps
+     - 83.8 ps
      - 0.581 V
    * - slow (min)
      - 52 / 52
-     - 506.0 fF
-     - 78.6 ps
-     - 98.9 ps
+     - 505.8 fF
+     - 71.1 ps
+     - 117.3 ps
      - 0.548 V
    * - fast (max)
      - 8 / 8
-     - 581.7 fF
-     - 64.2 ps
-     - 74.5 ps
+     - 581.4 fF
+     - 59.7 ps
+     - 71.6 ps
      - 0.617 V
 
 C_comp is the pad's susceptance at 1.25 GHz with the pad held at vdd/2, and it includes the 200 fF
@@ -1138,7 +1139,9 @@ of the pad. The drain capacitance sits behind the series resistors, so the figur
 frequency (532, 470 and 417 fF at 1, 2 and 3 GHz in a trial at tt). Each I-V table holds the whole
 pad current of its state, and there are no clamp tables, because the ESD clamps are not modelled.
 pyibis-ami reads the file without a warning. The official IBIS checker is not on this machine, so
-it was not run.
+it was not run. tests/test_ibis.py runs tx_driver's edges again at each corner and fails when
+a ramp of the file lies more than 1% from the circuit's or a V-t column more than 5 mV from it
+(``make ibis-check`` makes the same comparison). The I-V tables and C_comp are not compared.
 
 The taps in ami/sst_tx_taps.txt at tt (model bench, own pad step of every setting, codes 26/21):
 

@@ -2248,3 +2248,19 @@ beside the lane's own. The supply bench now takes the lane's load, with 100 ohm 
 both aggressor pairs, and the table was fitted again on it. The weak track's codes moved from 12, 4
 to 11, 3, and the row from 5.76 to 6.23% at slow and -40 C, the most at any point. The 12.80 and
 11.83% of the miss were taken on the first load, and the figures after the fix on the lane's.
+
+IBIS buffer file behind the circuit
+-----------------------------------
+
+ami/sst_tx.ibs was written once, when the IBIS-AMI model was added, and ``make ibis`` was not run
+again while the pre-drivers, the segment logic and the s15 stagger changed. Its tests read only the
+file's syntax, its IBIS limits and its header codes, so nothing failed. A comparison with fresh
+tx_driver edge runs (schematic with the extracted output stage) found every V-t column 533 to
+596 mV off at its worst point already on the tree before the s15 request inverters were weakened.
+On the current circuit the file's edges cross 180 to 300 ps later than the circuit's, its rising
+ramps are 6.8 to 10.4% longer, and its slow falling ramp is 98.9 ps against 117.3 ps, which the s15
+change brought.
+
+tests/test_ibis.py now runs the edges at each corner and fails when a ramp lies more than 1% from
+the file's or a V-t column more than 5 mV from it, and the file was written again by ``make ibis``.
+The I-V tables and C_comp, which moved by at most 0.3 fF, are not compared.

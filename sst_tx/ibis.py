@@ -58,6 +58,10 @@ SETTLE_SHARE = 0.2
 SETTLE_LIMIT = 0.005
 END_TOLERANCE = 0.02
 
+# a committed file against a fresh V-t run: each ramp's dV and dt, and each V-t column
+RAMP_TOLERANCE = 0.01
+WAVEFORM_TOLERANCE = 0.005
+
 
 class IbisError(RuntimeError):
     pass
@@ -369,6 +373,20 @@ def window(time, value, start, length=TABLE_TIME):
     return at - start, np.interp(at, time, value)
 
 
+def edge_windows(record):
+    """The table window of each edge of a corner's V-t record, in EDGES order."""
+    time, value, edges, _ = record
+    if len(edges) != len(EDGES):
+        raise IbisError(f"{len(edges)} edges in the V-t record, not {len(EDGES)}")
+    return [window(time, value, at) for at in edges]
+
+
+def edge_ramps(windows):
+    """{edge: (dV, dt)} of the edges into the fixture at the opposite rail, as [Ramp] gives them."""
+    return {edge: ramp(t, v, edge == "rising") for (edge, fixture), (t, v) in zip(EDGES, windows)
+            if (edge == "rising") == (fixture == 0.0)}
+
+
 def settled(time, value, vdd):
     """Fails unless the waveform moves less than SETTLE_LIMIT of vdd over its last SETTLE_SHARE."""
     time = np.asarray(time, dtype=float)
@@ -562,6 +580,156 @@ def ibis_text(file_name, figures, date):
     return check_lines("\n".join(lines) + "\n")
 
 
+# Committed file against the circuit
+
+UNITS = {"": 1.0, "p": 1e-12, "n": 1e-9}
+
+
+def quantity(word):
+    """A number of the file, with an optional p or n suffix."""
+    unit = word[-1] if word[-1:] in ("p", "n") else ""
+    try:
+        value = float(word[:-1] if unit else word)
+    except ValueError:
+        raise IbisError(f"{word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise IbisError(f"{word!r} is not finite")
+    return value * UNITS[unit]
+
+
+def read_edges(text):
+    """Ramps and V-t tables of an .ibs text as ibis_text writes them.
+
+    Returns {"ramps": {edge: {corner: (dv, dt)}}, "waveforms": {(edge, fixture): (time,
+    {corner: values})}}, the fixture as a fraction of each column's vdd.
+    """
+    vdd = None
+    ramps = {}
+    tables = {}
+    keyword = None
+    current = None
+    for index, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("|"):
+            continue
+        if line.startswith("["):
+            keyword = line.split("]")[0] + "]"
+            current = None
+            if keyword == "[Voltage Range]":
+                if len(words) != 2 + len(COLUMNS):
+                    raise IbisError(f"line {index}: [Voltage Range] needs three columns")
+                vdd = dict(zip(COLUMNS, (quantity(word) for word in words[2:])))
+            elif keyword in ("[Rising Waveform]", "[Falling Waveform]"):
+                current = {"edge": "rising" if keyword.startswith("[Rising") else "falling",
+                           "fixture": {}, "rows": []}
+                tables.setdefault(current["edge"], []).append(current)
+            continue
+        if keyword == "[Ramp]":
+            if words[0] in ("dV/dt_r", "dV/dt_f"):
+                edge = "rising" if words[0] == "dV/dt_r" else "falling"
+                if edge in ramps or len(words) != 4:
+                    raise IbisError(f"line {index}: a repeated ramp or one without three columns")
+                pairs = [word.split("/") for word in words[1:]]
+                if any(len(pair) != 2 for pair in pairs):
+                    raise IbisError(f"line {index}: a ramp is dV/dt")
+                ramps[edge] = {corner: (quantity(dv), quantity(dt)) for corner, (dv, dt) in zip(COLUMNS, pairs)}
+            elif not line.startswith("R_load"):
+                raise IbisError(f"line {index}: {line.strip()!r} in [Ramp]")
+        elif current is not None:
+            if "=" in line:
+                name, _, value = line.partition("=")
+                current["fixture"][name.strip()] = quantity(value.strip())
+            elif len(words) == 1 + len(COLUMNS):
+                current["rows"].append([quantity(word) for word in words])
+            else:
+                raise IbisError(f"line {index}: {line.strip()!r} is not a row of time and three columns")
+
+    if vdd is None:
+        raise IbisError("the file holds no [Voltage Range]")
+    missing = [edge for edge in ("rising", "falling") if edge not in ramps]
+    if missing:
+        raise IbisError(f"the file holds no {' or '.join(missing)} ramp")
+    waveforms = {}
+    names = dict(zip(COLUMNS, ("V_fixture", "V_fixture_min", "V_fixture_max")))
+    for edge, found in tables.items():
+        for table in found:
+            if any(name not in table["fixture"] for name in (*names.values(), "R_fixture")):
+                raise IbisError(f"a {edge} waveform without R_fixture, V_fixture, V_fixture_min "
+                                "and V_fixture_max")
+            if table["fixture"]["R_fixture"] != R_FIXTURE:
+                raise IbisError(f"a {edge} waveform into {table['fixture']['R_fixture']:g} ohm, "
+                                f"not {R_FIXTURE:g} ohm")
+            share = {table["fixture"][names[corner]] / vdd[corner] for corner in COLUMNS}
+            fixture = next((level for level in (0.0, 1.0) if all(abs(x - level) < 0.01 for x in share)), None)
+            if fixture is None or (edge, fixture) in waveforms:
+                raise IbisError(f"a {edge} waveform with its fixture at {sorted(share)} of vdd")
+            rows = np.asarray(table["rows"], dtype=float)
+            if rows.shape[0] < 2 or np.any(np.diff(rows[:, 0]) <= 0):
+                raise IbisError(f"the {edge} waveform to {fixture:g} vdd has no rising time column")
+            waveforms[(edge, fixture)] = (rows[:, 0], dict(zip(COLUMNS, rows[:, 1:].T)))
+    missing = [f"{edge} to {fixture:g} vdd" for edge, fixture in EDGES if (edge, fixture) not in waveforms]
+    if missing:
+        raise IbisError(f"the file holds no waveform {', '.join(missing)}")
+    return {"ramps": ramps, "waveforms": waveforms}
+
+
+def edge_differences(committed, corner, windows):
+    """How far a corner's columns of a read file lie from the windows of a fresh V-t run.
+
+    Returns {"ramps": {edge: (dV, dt)}} as fractions of the fresh figures, the file's less the
+    run's, and {"waveforms": {(edge, fixture): (volt, second)}} with the largest difference
+    of the file's column less the run's and where it lies. Both are linear between their
+    points, so the largest difference lies on a point of one of them.
+    """
+    if len(windows) != len(EDGES):
+        raise IbisError(f"{len(windows)} edge windows, not {len(EDGES)}")
+    differences = {"ramps": {}, "waveforms": {}}
+    for edge, (dv, dt) in edge_ramps(windows).items():
+        file_dv, file_dt = committed["ramps"][edge][corner]
+        differences["ramps"][edge] = (file_dv / dv - 1, file_dt / dt - 1)
+    for (edge, fixture), (t, v) in zip(EDGES, windows):
+        time, columns = committed["waveforms"][(edge, fixture)]
+        if abs(time[0] - t[0]) > 1e-15 or abs(time[-1] - t[-1]) > 1e-15:
+            raise IbisError(f"the file's {edge} waveform spans {time[0]:.4g} to {time[-1]:.4g} s, "
+                            f"the run's {t[0]:.4g} to {t[-1]:.4g} s")
+        at = np.union1d(time, t)
+        difference = np.interp(at, time, columns[corner]) - np.interp(at, t, v)
+        worst = int(np.argmax(np.abs(difference)))
+        differences["waveforms"][(edge, fixture)] = (float(difference[worst]), float(at[worst]))
+    return differences
+
+
+def edge_mismatches(corner, differences, ramp_tolerance=RAMP_TOLERANCE, tolerance=WAVEFORM_TOLERANCE):
+    """Each ramp or V-t column of one corner that lies outside its tolerance, as a line of text."""
+    lines = []
+    for edge, (dv, dt) in differences["ramps"].items():
+        if not (abs(dv) <= ramp_tolerance and abs(dt) <= ramp_tolerance):
+            lines.append(f"{corner} {edge} ramp: dV {dv:+.2%}, dt {dt:+.2%} against the circuit "
+                         f"(at most {ramp_tolerance:.0%})")
+    for (edge, fixture), (volt, second) in differences["waveforms"].items():
+        if not abs(volt) <= tolerance:
+            lines.append(f"{corner} {edge} waveform to {fixture:g} vdd: {volt * 1e3:+.1f} mV at "
+                         f"{second * 1e12:.0f} ps against the circuit (at most {tolerance * 1e3:g} mV)")
+    return lines
+
+
+def check_corner(text, corner, folder):
+    """Differences of one corner's ramps and V-t columns of an .ibs text from the circuit now."""
+    committed = read_edges(text)
+    folder = Path(folder) / corner
+    codes = calibrated_codes(corner, folder / "zqsearch")
+    record = vt_run(corner, folder / "vt", codes)
+    return edge_differences(committed, corner, edge_windows(record))
+
+
+def print_differences(corner, differences):
+    for edge, (dv, dt) in differences["ramps"].items():
+        print(f"{corner}.ramp_{edge}_dv_diff_pct = {dv * 100:.3f}")
+        print(f"{corner}.ramp_{edge}_dt_diff_pct = {dt * 100:.3f}")
+    for (edge, fixture), (volt, _) in differences["waveforms"].items():
+        print(f"{corner}.{edge}_fixture_{'vcc' if fixture else 'gnd'}_diff_mv = {volt * 1e3:.3f}")
+
+
 # Runs
 
 def corner_runs(corner, folder, vmax):
@@ -591,11 +759,11 @@ def figures_of(runs, corners):
         figures["iv"][name] = (voltage[rows], [column[rows] for column in columns])
 
     # V-t tables, ends against the I-V levels into the fixture
+    windows = {corner: edge_windows(runs[corner]["record"]) for corner in COLUMNS}
     for index, (edge, fixture) in enumerate(EDGES):
         records = []
         for column, corner in enumerate(COLUMNS):
-            time, value, edges, _ = runs[corner]["record"]
-            t, v = window(time, value, edges[index])
+            t, v = windows[corner][index]
             settled(t, v, vdd[corner])
             level = fixture * vdd[corner]
             low = fixture_level(*ground_curve(figures["iv"], "pulldown", column, vdd[corner]), R_FIXTURE, level)
@@ -604,10 +772,11 @@ def figures_of(runs, corners):
             label = f"{edge} waveform to {level:.2f} V"
             check_ends(label, corner, v, levels, vdd[corner])
             figures["ends"][(edge, fixture, corner)] = (float(v[0]), float(v[-1]), levels)
-            if (edge == "rising") == (fixture == 0.0):
-                figures["ramps"][edge][corner] = ramp(t, v, edge == "rising")
             records.append((t, v))
         figures["waveforms"][(edge, fixture)] = waveform_table(records)
+    for corner in COLUMNS:
+        for edge, value in edge_ramps(windows[corner]).items():
+            figures["ramps"][edge][corner] = value
     return figures
 
 
@@ -640,10 +809,14 @@ def print_figures(figures, cpu):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True, help="the .ibs file to write")
+    target = parser.add_mutually_exclusive_group(required=True)
+    target.add_argument("--out", help="the .ibs file to write")
+    target.add_argument("--check", help="an .ibs file whose ramps and V-t tables are compared with fresh runs")
     parser.add_argument("--folder", default=str(spice.BUILD / "ibis"), help="run folder")
     parser.add_argument("--workers", type=int, default=1, help="corners run at once")
     args = parser.parse_args(argv)
+    if args.check:
+        return check_main(Path(args.check), args)
     out = Path(args.out)
     if out.suffix != ".ibs" or out.name != out.name.lower():
         print(f"ibis: {out.name} must be a lower-case .ibs file name", file=sys.stderr)
@@ -669,6 +842,32 @@ def main(argv=None):
     out.write_text(text)
     print(f"ibis: wrote {out}, {source_name()}")
     print_figures(figures, cpu_seconds())
+    return 0
+
+
+def check_main(path, args):
+    """Compares the ramps and V-t tables of a file with fresh V-t runs at every corner."""
+    try:
+        text = path.read_text()
+        read_edges(text)
+        spice.spiceinit_dir()
+        with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+            futures = {corner: pool.submit(check_corner, text, corner, Path(args.folder) / "check")
+                       for corner in COLUMNS}
+            differences = {corner: future.result() for corner, future in futures.items()}
+    except drivestate.BENCH_ERRORS as error:
+        print(f"ibis: {error}", file=sys.stderr)
+        return 1
+    mismatches = []
+    for corner in COLUMNS:
+        print_differences(corner, differences[corner])
+        mismatches += edge_mismatches(corner, differences[corner])
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    for line in mismatches:
+        print(f"ibis: {path.name}: {line}", file=sys.stderr)
+    if mismatches:
+        return 1
+    print(f"ibis: the ramps and V-t tables of {path.name} are those of the {source_name()}")
     return 0
 
 

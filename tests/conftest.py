@@ -38,8 +38,8 @@ def module_name(item):
 
 def pytest_collection_modifyitems(items):
     # Tests of one module share run folders and module fixtures, so each module goes to
-    # one xdist worker. The driver tests and the serializer runs are split further,
-    # because they are the longest and each group has folders of its own.
+    # one xdist worker. The driver tests, the serializer runs and the IBIS edge runs are split
+    # further, because they are the longest and each group has folders of its own.
     for item in items:
         module = module_name(item)
         group = module
@@ -47,6 +47,8 @@ def pytest_collection_modifyitems(items):
             group = driver_group(item)
         elif module == "test_serializer" and "run" in item.fixturenames:
             group = f"{module}_{item.callspec.params['run']}"
+        elif module == "test_ibis" and item.originalname == "test_the_committed_file_holds_the_circuits_edges":
+            group = f"{module}_{item.callspec.params['corner']}"
         item.add_marker(pytest.mark.xdist_group(group))
 
     # xdist hands out the groups in the order of their first test; the driver power run is

@@ -270,6 +270,162 @@ def test_check_ends_against_the_iv_levels():
         ibis.check_ends("rising", "tt", value, (0.6, 0.0), 1.2)
 
 
+# committed file against the circuit
+
+def shifted_edges(shift=0.0, length=100e-12, bump=None):
+    """The four windows of one corner, EDGES order, each edge later by shift.
+
+    bump adds (volt, second) to the first window's value at one time point.
+    """
+    windows = []
+    for edge_name, fixture in ibis.EDGES:
+        time, value = edge(rising=edge_name == "rising", start=0.5e-9 + shift, length=length)
+        windows.append((time, value + 0.6 * fixture))
+    if bump is not None:
+        time, value = windows[0]
+        value = value.copy()
+        for volt, second in bump:
+            value[int(np.argmin(np.abs(time - second)))] += volt
+        windows[0] = (time, value)
+    return windows
+
+
+def file_text(windows):
+    """An .ibs text that ibis_text writes from the windows of each corner."""
+    grid = np.linspace(-1.26, 2.52, 5)
+    figures = {"vdd": VDD, "temp": {"tt": 25, "slow": 105, "fast": -40},
+               "codes": {corner: {"pu": 20, "pd": 20} for corner in ibis.COLUMNS},
+               "capacitance": {corner: {"high": 0.5e-12, "low": 0.6e-12} for corner in ibis.COLUMNS},
+               "iv": {"pulldown": (grid, [grid / 50] * 3), "pullup": (grid, [-grid / 50] * 3)},
+               "waveforms": {}, "ramps": {"rising": {}, "falling": {}}}
+    for index, key in enumerate(ibis.EDGES):
+        figures["waveforms"][key] = ibis.waveform_table([windows[corner][index] for corner in ibis.COLUMNS])
+    for corner in ibis.COLUMNS:
+        for edge_name, value in ibis.edge_ramps(windows[corner]).items():
+            figures["ramps"][edge_name][corner] = value
+    return ibis.ibis_text("sst_tx.ibs", figures, "2026-12-24")
+
+
+@pytest.fixture(scope="module")
+def written():
+    windows = {"tt": shifted_edges(), "slow": shifted_edges(length=200e-12), "fast": shifted_edges(shift=20e-12)}
+    return file_text(windows), windows
+
+
+def test_read_edges_gives_back_what_was_written(written):
+    text, windows = written
+    read = ibis.read_edges(text)
+    assert read["ramps"]["rising"]["slow"] == pytest.approx((0.36, 120e-12))
+    assert read["ramps"]["falling"]["fast"] == pytest.approx((0.36, 60e-12))
+    time, columns = read["waveforms"][("falling", 1.0)]
+    assert np.interp(0.55e-9, time, columns["tt"]) == pytest.approx(1.2 - 0.3, abs=1e-4)
+    assert np.interp(0.55e-9, time, columns["fast"]) == pytest.approx(1.2 - 0.18, abs=1e-4)
+    assert np.interp(0.55e-9, time, columns["slow"]) == pytest.approx(1.2 - 0.15, abs=1e-4)
+    for corner in ibis.COLUMNS:
+        differences = ibis.edge_differences(read, corner, windows[corner])
+        assert ibis.edge_mismatches(corner, differences) == []
+
+
+def test_an_edge_that_moved_is_found(written):
+    read = ibis.read_edges(written[0])
+
+    # the file's tt edges 10 ps later than the run's: 60 mV behind on the edge, same ramps
+    differences = ibis.edge_differences(read, "tt", shifted_edges(shift=-10e-12))
+    assert differences["ramps"]["rising"] == pytest.approx((0.0, 0.0), abs=1e-4)
+    volt, second = differences["waveforms"][("rising", 0.0)]
+    assert volt == pytest.approx(-0.06, abs=1e-4)
+    assert 0.49e-9 <= second <= 0.6e-9
+    assert differences["waveforms"][("falling", 0.0)][0] == pytest.approx(0.06, abs=1e-4)
+    assert differences["waveforms"][("rising", 1.0)][0] == pytest.approx(-0.06, abs=1e-4)
+    assert len(ibis.edge_mismatches("tt", differences)) == 4
+
+    # the file's edges 10% longer than the run's
+    differences = ibis.edge_differences(read, "tt", shifted_edges(length=100e-12 / 1.1))
+    assert differences["ramps"]["rising"] == pytest.approx((0.0, 0.1), abs=1e-4)
+    assert differences["ramps"]["falling"] == pytest.approx((0.0, 0.1), abs=1e-4)
+
+    # a run with twice the file's slow edge: the file's ramp is half the run's
+    differences = ibis.edge_differences(read, "slow", shifted_edges(length=400e-12))
+    assert differences["ramps"]["rising"][1] == pytest.approx(-0.5, abs=1e-4)
+    lines = ibis.edge_mismatches("slow", differences)
+    assert any(line.startswith("slow rising ramp: dV +0.00%, dt -50.00%") for line in lines)
+
+
+@pytest.mark.parametrize("bump, worst", [(((0.02, 0.2e-9), (-0.03, 1.5e-9)), (0.03, 1.5e-9)),
+                                         (((-0.03, 0.2e-9), (0.02, 1.5e-9)), (0.03, 0.2e-9))])
+def test_the_largest_difference_is_taken_in_either_order(written, bump, worst):
+    read = ibis.read_edges(written[0])
+    differences = ibis.edge_differences(read, "tt", shifted_edges(bump=bump))
+    volt, second = differences["waveforms"][("rising", 0.0)]
+    assert volt == pytest.approx(worst[0], abs=1e-4) and second == pytest.approx(worst[1], abs=1e-12)
+    assert ibis.edge_mismatches("tt", differences) == [
+        f"tt rising waveform to 0 vdd: {worst[0] * 1e3:+.1f} mV at {worst[1] * 1e12:.0f} ps against the "
+        "circuit (at most 5 mV)"]
+
+
+def test_tolerances_hold_on_both_sides():
+    inside = {"ramps": {"rising": (0.0099, -0.0099)}, "waveforms": {("rising", 0.0): (-0.0049, 1e-10)}}
+    assert ibis.edge_mismatches("tt", inside) == []
+    for outside in ({"ramps": {"rising": (0.0, -0.011)}, "waveforms": {}},
+                    {"ramps": {"falling": (0.011, 0.0)}, "waveforms": {}},
+                    {"ramps": {}, "waveforms": {("falling", 1.0): (-0.0051, 1e-10)}},
+                    {"ramps": {}, "waveforms": {("falling", 1.0): (0.0051, 1e-10)}}):
+        assert len(ibis.edge_mismatches("tt", outside)) == 1
+
+
+def test_swapped_or_missing_windows_fail(written):
+    read = ibis.read_edges(written[0])
+    windows = shifted_edges()
+    with pytest.raises(IbisError, match="a rising edge"):
+        ibis.edge_differences(read, "tt", [windows[1], windows[0], windows[2], windows[3]])
+    with pytest.raises(IbisError, match="3 edge windows"):
+        ibis.edge_differences(read, "tt", windows[:3])
+    time, value = windows[2]
+    short = windows[:2] + [(time[:-100], value[:-100])] + windows[3:]
+    with pytest.raises(IbisError, match="spans"):
+        ibis.edge_differences(read, "tt", short)
+
+
+def drop_section(text, keyword):
+    """The text without the first section of keyword."""
+    lines = text.splitlines()
+    start = lines.index(keyword)
+    end = next(k for k in range(start + 1, len(lines)) if lines[k].startswith("["))
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+def test_a_garbled_or_incomplete_file_fails(written):
+    text = written[0]
+    with pytest.raises(IbisError, match="no falling ramp"):
+        ibis.read_edges(re.sub(r"^dV/dt_f.*\n", "", text, flags=re.M))
+    with pytest.raises(IbisError, match="no waveform rising to 0 vdd"):
+        ibis.read_edges(drop_section(text, "[Rising Waveform]"))
+    with pytest.raises(IbisError, match="no \\[Voltage Range\\]"):
+        ibis.read_edges(re.sub(r"^\[Voltage Range\].*\n", "", text, flags=re.M))
+    rows = [line for line in text.splitlines() if re.match(r"^\s+[0-9]", line)]
+    with pytest.raises(IbisError, match="not a row"):
+        ibis.read_edges(text.replace(rows[-1], rows[-1].rsplit(" ", 1)[0]))
+    with pytest.raises(IbisError, match="not a number"):
+        ibis.read_edges(text.replace(rows[-1], rows[-1][:-3] + "abc"))
+    with pytest.raises(IbisError, match="25 ohm"):
+        ibis.read_edges(text.replace("R_fixture = 50", "R_fixture = 25", 1))
+    with pytest.raises(IbisError, match="fixture at"):
+        ibis.read_edges(text.replace("V_fixture = 0.00", "V_fixture = 0.60", 1))
+    with pytest.raises(IbisError, match="in \\[Ramp\\]"):
+        ibis.read_edges(text.replace("R_load = 50", "R_load = 50\nslope 2"))
+    with pytest.raises(IbisError, match="dV/dt"):
+        ibis.read_edges(re.sub(r"^(dV/dt_r\s+)\S+", r"\g<1>0.36", text, flags=re.M))
+
+
+@pytest.mark.parametrize("corner", ibis.COLUMNS)
+def test_the_committed_file_holds_the_circuits_edges(text, corner, tmp_path, monkeypatch):
+    # the file is written on the extracted output stage
+    monkeypatch.setenv("SST_TX_DRAWN", "1")
+    differences = ibis.check_corner(text, corner, tmp_path)
+    mismatches = ibis.edge_mismatches(corner, differences)
+    assert not mismatches, "\n".join(mismatches)
+
+
 # deck parts and file rules
 
 def test_pad_loads():

@@ -259,6 +259,7 @@ Other targets (`CORNER=tt`, `slow` or `fast` where a bench takes one):
 | `make ami` | the IBIS-AMI model from ami/sst_tx_taps.txt (or `AMI_PARAMS`) into build/ami, with sst_tx.ami and sst_tx.ibs beside it |
 | `make ami-params` | rewrites ami/sst_tx_taps.txt from the model bench at `CORNER` |
 | `make ibis` | rewrites ami/sst_tx.ibs from tx_driver's block runs at tt, slow and fast |
+| `make ibis-check` | the ramps and V-t tables of ami/sst_tx.ibs against fresh tx_driver edge runs at tt, slow and fast |
 
 The model, lane, energy, deemph and zcal benches run their independent block runs side by side, one
 forked worker and one single-threaded ngspice each, on every core. `SST_TX_WORKERS=N` caps the
@@ -393,6 +394,7 @@ channel/fit.py. doc/channel_loss.png shows its loss and crosstalk.
 | tests/test_deemph.py | decode table, segment enables and their refusals |
 | tests/test_zcal.py, test_zqsearch.py | calibration measurements, replica tables, the replica copy of s8, the code search in Icarus |
 | tests/test_rtl.py | logic bench, reset test, Verilator lint, Yosys synthesis, PRBS15 and PRBS31 first bits from their polynomials, four planted checker and decode faults each caught by its own bench line |
+| tests/test_ibis.py | the committed IBIS file: pyibis-ami reads it without a warning, its header codes are zqcal's, and its ramps and V-t tables lie within 1% and 5 mV of fresh tx_driver edge runs at each corner; the generator's tables, ramps, pad capacitance and file reader on known inputs, and their refusals of bad ones |
 | tests/test_ami.py | the IBIS-AMI model: the post-cursor of a unit impulse and AMI_Init against AMI_GetWave at every setting on 1, 2.5, 5 and 10 ps grids, refusals of bad grids, sizes and parameter strings through ctypes and pyibis-ami, the library's symbol versions, the parameter file |
 | tests/test_replica_model.py | the logic bench's replica model: decisions on the old code within its decision time, stale votes counted, one upset in every vote |
 | tests/test_decision_time.py | the zcal bench's comparator decision time on waveforms with known delays |
