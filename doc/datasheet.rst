@@ -521,7 +521,8 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
        lines, 127 bits of PRBS7, output-stage supply (vddtx), balance codes (steady,
        trans_steady) 9, 2 on the nominal track (tt, slow at 105 C), 11, 3 on the weak track (slow
        at -40 C) and 13, 1 on the strong track (fast), fitted into the channel at these six points
-       and at tt and 25 C; ``signoff sim signoff/sst_tx.toml supply``
+       and at tt and 25 C, bit windows opening 50 ps ahead of the pad crossing;
+       ``signoff sim signoff/sst_tx.toml supply``
    * - supply ripple at setting 16 in 3 mismatch samples, 25 C, each calibrated on its own replica
      - 5.11, 4.14 and 4.93%
      -
@@ -529,7 +530,8 @@ mode have no bench yet and stand in signoff/pending. Each bench is named as sign
      - at most 10%
      - extracted
      - supply bench into the channel, output-stage supply (vddtx), codes 25/21, 28/20 and 28/21 on
-       the nominal track; the balance fit never saw these samples
+       the nominal track, bit windows opening 50 ps ahead of the pad crossing; the balance fit
+       never saw these samples
    * - energy per bit at setting 16
      - 8.70 pJ/bit
      -
@@ -938,7 +940,10 @@ corner points (every corner at -40 and 105 C and tt at 25 C), and the ripple row
 of them that it judges (Electrical characteristics). Three tt mismatch samples, each calibrated on
 its own replica and never seen by the fit, are judged by the row supply_ripple_mismatch. Both rows
 measure the charge drawn from the output-stage supply vddtx in each bit, at setting 16, on the
-extracted output stage and the codes and track that zqcal finds:
+extracted output stage and the codes and track that zqcal finds. Each bit's window is one UI that
+opens 50 ps ahead of the pad crossing of the bit's data edge. The figure depends on where the
+window sits. Windows that open far enough ahead to hold a transition's whole vddtx current read
+above the specification's 10% at slow. The rows read:
 
 .. list-table::
    :header-rows: 1

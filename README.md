@@ -69,10 +69,10 @@ clone of commit df139d8 with an empty HOME, on eight cores, with no run shared b
 | de-emphasis error of the settled states alone, -40 / 105 C | 0.23 / 0.29 dB | 0.19 / 0.14 dB | 0.19 / 0.18 dB | | extracted output stage, deemph bench |
 | largest step between settings, -40 / 105 C | 0.58 / 0.53 dB | 0.59 / 0.56 dB | 0.60 / 0.58 dB | 1.0 dB | extracted output stage, deemph bench |
 | deepest setting, -40 / 105 C | 6.25 / 6.30 dB | 6.11 / 5.91 dB | 6.03 / 6.05 dB | at least 5.5 dB | extracted output stage, deemph bench |
-| supply ripple at setting 16, -40 / 105 C, with tx_balance | 5.71 / 4.39% | 6.23 / 4.29% | 4.60 / 5.13% | 10% | extracted output stage, supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor lines, 127 bits of PRBS7 on vddtx; the balance codes were fitted into the channel at these six points and at tt, 25 C |
+| supply ripple at setting 16, -40 / 105 C, with tx_balance | 5.71 / 4.39% | 6.23 / 4.29% | 4.60 / 5.13% | 10% | extracted output stage, supply bench, tx_driver into the channel with its 100 ohm receiver and quiet aggressor lines, 127 bits of PRBS7 on vddtx, bit windows opening 50 ps ahead of the pad crossing; the balance codes were fitted into the channel at these six points and at tt, 25 C |
 | balance codes at setting 16 (steady, trans_steady), -40 / 105 C | 9, 2 / 9, 2 | 11, 3 / 9, 2 | 13, 1 / 13, 1 | | balance table, supply bench |
 | supply ripple between the corners | not run into the channel | | | 10% | |
-| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 5.11, 4.14 and 4.93% (codes 25/21, 28/20 and 28/21, all on the nominal track) | | | 10% | extracted output stage, supply bench into the channel, supply_ripple_mismatch (seeds 1 to 3); the balance fit never saw these samples |
+| supply ripple in 3 mismatch samples, 25 C, each calibrated on its own replica | 5.11, 4.14 and 4.93% (codes 25/21, 28/20 and 28/21, all on the nominal track) | | | 10% | extracted output stage, supply bench into the channel, supply_ripple_mismatch (seeds 1 to 3), bit windows opening 50 ps ahead of the pad crossing; the balance fit never saw these samples |
 | energy per bit at setting 16, tx_balance on | 8.70 pJ/bit | | | 11 pJ/bit | extracted output stage, energy bench on zqcal's codes 26/21 and nominal track, tx_top into the channel, 128 bits, balance codes 9, 2 |
 | logic bench failures, calibration-fail cases | 0, 50 | | | 0, at least 1 | RTL in Icarus, logic bench |
 | unknown outputs after reset, outputs checked | 0, 86 | | | 0, at least 1 | RTL in Icarus, reset bench |
