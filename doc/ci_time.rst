@@ -278,6 +278,15 @@ runs.
      - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
        pending), 11 of 11 faults caught; lane CPU 925, 865 and 986 s; SIGNOFF PASS for
        tx_outstage
+   * - the committed IBIS file compared with fresh tx_driver edge runs in tests/test_ibis.py and
+       written again, the ripple rows' bit window in the datasheet; clean clone of 4d9bccd on eight
+       cores, nothing else running
+     - 1906 s (911 passed, 18 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1364 s, faults 374 s; tx_outstage beside it
+     - 1938 s, 32.3 minutes (CPU: user 14,430 s, system 156 s)
+     - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
+       pending), 11 of 11 faults caught; lane CPU 764, 739 and 813 s; SIGNOFF PASS for
+       tx_outstage
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1368,3 +1377,57 @@ read; no run store exists in the tree.
      -
      - 2,580 s by the module table (tests/test_driver.py 1,195 s, tests/test_serializer.py 860 s)
      -
+
+The clean clone of commit 4d9bccd (``rm -rf ../ci-clone && git clone -q . ../ci-clone``, then
+``HOME=$(mktemp -d) bash .ci/run`` in it, ../shared beside it) took 1938 s (32.3 minutes) and
+14,586 CPU s on all eight cores with nothing else on the machine. The set-up took 32 s, the sst_tx
+sign-off 1739 s (spec 1364 s, faults 374 s), and ``make test`` (911 passed, 18 listed misses,
+1,997 CPU s by its module table) ended 167 s after it. Every row gave the same figure as in the run
+of df139d8, because no circuit or bench changed. The new comparison of the IBIS file
+(tests/test_ibis.py, three V-t runs) took 85 CPU s of the module table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or part
+     - points
+     - CPU
+     - ngspice runs made
+   * - lane
+     - 3
+     - 2,316 s (764, 739 and 813 s at tt, slow and fast; the transients 434, 421 and 463 s)
+     - 40
+   * - model
+     - 3
+     - 991 s (328, 317 and 347 s)
+     - 37
+   * - deemph
+     - 6
+     - 1,986 s (306 to 359 s a point)
+     - 54
+   * - zcal
+     - 22
+     - 1,999 s (568 s of it at the six points with vdd and vddtx apart)
+     - 133
+   * - supply
+     - 9
+     - 1,487 s, into the channel
+     - 27
+   * - rloss
+     - 6
+     - 184 s
+     - 18
+   * - energy
+     - 1
+     - 860 s
+     - 8
+   * - make test
+     -
+     - 1,997 s by the module table (tests/test_driver.py 874 s, tests/test_serializer.py 634 s)
+     -
+
+The same decks took 8 to 22% less CPU than in the run of df139d8 (the lanes 15 to 18% less, 739 to
+813 against 865 to 986 s), so this machine ran faster again, and the drop is not a change of the
+design. The
+12,000 CPU s that a 2-core machine would need to finish within 120 minutes were missed by 2,586 s,
+and no 2-core run was made.

@@ -199,9 +199,9 @@ doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
-minutes on eight cores. The clean clone of commit df139d8 took 40.5 minutes and 18,039 CPU s on
+minutes on eight cores. The clean clone of commit 4d9bccd took 32.3 minutes and 14,586 CPU s on
 eight cores, within the 45 minutes and over the 12,000 CPU s, against 71.5 minutes and 32,310 CPU s
-for commit 5141962. The lane decks took 45 to 48% less CPU than in that run (865 to 986 s against
+for commit 5141962. The lane decks took 54 to 56% less CPU than in that run (739 to 813 s against
 1667 to 1812 s a corner), with few devices changed, so most of the
 difference is the machine's load and not the design. Nearly all of the work is the evaluation of
 the PSP instances of tx_driver and tx_top (doc/ci_time.rst, Where the CPU goes). No 2-core run was
