@@ -1382,8 +1382,9 @@ The clean clone of commit 4d9bccd (``rm -rf ../ci-clone && git clone -q . ../ci-
 ``HOME=$(mktemp -d) bash .ci/run`` in it, ../shared beside it) took 1938 s (32.3 minutes) and
 14,586 CPU s on all eight cores with nothing else on the machine. The set-up took 32 s, the sst_tx
 sign-off 1739 s (spec 1364 s, faults 374 s), and ``make test`` (911 passed, 18 listed misses,
-1,997 CPU s by its module table) ended 167 s after it. Every row gave the same figure as in the run
-of df139d8, because no circuit or bench changed. The new comparison of the IBIS file
+1,997 CPU s by its module table) ended 167 s after it. Every value of the sign-off's spec table
+equals the README's results table, which holds the run of df139d8, because no circuit or bench
+changed. The new comparison of the IBIS file
 (tests/test_ibis.py, three V-t runs) took 85 CPU s of the module table.
 
 .. list-table::

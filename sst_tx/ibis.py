@@ -713,9 +713,8 @@ def edge_mismatches(corner, differences, ramp_tolerance=RAMP_TOLERANCE, toleranc
     return lines
 
 
-def check_corner(text, corner, folder):
-    """Differences of one corner's ramps and V-t columns of an .ibs text from the circuit now."""
-    committed = read_edges(text)
+def check_corner(committed, corner, folder):
+    """Differences of one corner's ramps and V-t columns of a read file from the circuit now."""
     folder = Path(folder) / corner
     codes = calibrated_codes(corner, folder / "zqsearch")
     record = vt_run(corner, folder / "vt", codes)
@@ -848,11 +847,10 @@ def main(argv=None):
 def check_main(path, args):
     """Compares the ramps and V-t tables of a file with fresh V-t runs at every corner."""
     try:
-        text = path.read_text()
-        read_edges(text)
+        committed = read_edges(path.read_text())
         spice.spiceinit_dir()
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-            futures = {corner: pool.submit(check_corner, text, corner, Path(args.folder) / "check")
+            futures = {corner: pool.submit(check_corner, committed, corner, Path(args.folder) / "check")
                        for corner in COLUMNS}
             differences = {corner: future.result() for corner, future in futures.items()}
     except drivestate.BENCH_ERRORS as error:

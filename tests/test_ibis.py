@@ -421,7 +421,7 @@ def test_a_garbled_or_incomplete_file_fails(written):
 def test_the_committed_file_holds_the_circuits_edges(text, corner, tmp_path, monkeypatch):
     # the file is written on the extracted output stage
     monkeypatch.setenv("SST_TX_DRAWN", "1")
-    differences = ibis.check_corner(text, corner, tmp_path)
+    differences = ibis.check_corner(ibis.read_edges(text), corner, tmp_path)
     mismatches = ibis.edge_mismatches(corner, differences)
     assert not mismatches, "\n".join(mismatches)
 

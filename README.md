@@ -44,7 +44,8 @@ and the setting and aggressor phase from the model. A short transient run proves
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
 clone of commit df139d8 with an empty HOME, on eight cores, with no run shared between benches
-(doc/ci_time.rst).
+(doc/ci_time.rst). The whole run of commit 4d9bccd gave every value of this table again, except
+the CPU times.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
