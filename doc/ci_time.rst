@@ -287,6 +287,12 @@ runs.
      - SIGNOFF OPEN, every 2.5 Gb/s row met (36 of 51 spec items, the 15 rows of the 3 Gb/s mode
        pending), 11 of 11 faults caught; lane CPU 764, 739 and 813 s; SIGNOFF PASS for
        tx_outstage
+   * - the IBIS check reads the file once; clean clone of 76fa7d7 on eight cores, nothing else
+       running
+     - 2203 s (911 passed, 18 listed misses, eight workers at nice 19, beside the sign-off)
+     - sst_tx spec 1665 s, faults 366 s; tx_outstage beside it
+     - 2252 s, 37.5 minutes (CPU: user 16,795 s, system 178 s)
+     - as the run of 4d9bccd, with the same figures; lane CPU 982, 976 and 1070 s
 
 In the run before the second landing `make test` failed on four shunt-to-drive tests, which probed a net name that
 the redrawn output stage no longer has, so .ci/run stopped before signoff. signoff was then run
@@ -1432,3 +1438,14 @@ The same decks took 8 to 22% less CPU than in the run of df139d8 (the lanes 15 t
 design. The
 12,000 CPU s that a 2-core machine would need to finish within 120 minutes were missed by 2,586 s,
 and no 2-core run was made.
+
+The clean clone of commit 76fa7d7, whose only change after 4d9bccd is that the IBIS check reads the
+file once, took 2252 s (37.5 minutes) and 16,973 CPU s on all eight cores with nothing else on the
+machine. The set-up took 47 s, the sst_tx sign-off 2031 s (spec 1665 s, faults 366 s), and ``make
+test`` (911 passed, 18 listed misses, 2,004 CPU s by its module table, tests/test_ibis.py 79 s)
+ended 174 s after it. Every value of the spec table was that of the run of 4d9bccd except
+supply_ripple at tt and 105 C (4.3895 against 4.3896%). The benches took 2 to 42% more CPU than in
+that run (lane 3,027 s for 982, 976 and 1070 s at tt, slow and fast, with transients of 529, 526
+and 575 s; model 1,381 s; deemph 2,318 s; zcal 2,591 s, 591 s of it with the supplies apart;
+supply 1,709 s; rloss 261 s; energy 875 s), with the same ngspice runs (zcal 134), so the machine
+ran slower than in the run before. The 12,000 CPU s of a 2-core machine were missed by 4,973 s.

@@ -44,8 +44,8 @@ and the setting and aggressor phase from the model. A short transient run proves
 so every error count is given with the number of bits compared, and the model's figures at 1e-12 are
 estimates with 1.5 ps rms random jitter and 1 mV rms noise. The whole run was .ci/run on a clean
 clone of commit df139d8 with an empty HOME, on eight cores, with no run shared between benches
-(doc/ci_time.rst). The whole run of commit 4d9bccd gave every value of this table again, except
-the CPU times.
+(doc/ci_time.rst). The whole runs of commits 4d9bccd and 76fa7d7 gave every value of this table
+again, except the CPU times.
 
 | figure | tt | slow | fast | limit | source and run |
 |---|---|---|---|---|---|
@@ -200,9 +200,9 @@ doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png are those of the whole run
 
 CI's wall time and CPU time are recorded in doc/ci_time.rst for each landing. The whole run must fit
 in 12,000 CPU s, so that a 2-core machine finishes it within its 120 minutes, and it aims at 45
-minutes on eight cores. The clean clone of commit 4d9bccd took 32.3 minutes and 14,586 CPU s on
+minutes on eight cores. The clean clone of commit 76fa7d7 took 37.5 minutes and 16,973 CPU s on
 eight cores, within the 45 minutes and over the 12,000 CPU s, against 71.5 minutes and 32,310 CPU s
-for commit 5141962. The lane decks took 54 to 56% less CPU than in that run (739 to 813 s against
+for commit 5141962. The lane decks took 41 to 42% less CPU than in that run (976 to 1070 s against
 1667 to 1812 s a corner), with few devices changed, so most of the
 difference is the machine's load and not the design. Nearly all of the work is the evaluation of
 the PSP instances of tx_driver and tx_top (doc/ci_time.rst, Where the CPU goes). No 2-core run was
